@@ -1,0 +1,80 @@
+# ==============================================================================
+# Makefile                       LILAC netlists, benches and tests
+# ==============================================================================
+
+SHELL       := /bin/bash
+CELLS       := lilac_pfd lilac_cp lilac_lf lilac_vco lilac_mmd lilac_bias lilac_outbuf
+XSCHEMRC    := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+NETLISTS    := $(CELLS:%=build/xschem/%.spice)
+RTL         := $(wildcard rtl/*.sv)
+
+.PHONY: all netlists rtl unit test lock pending clean lock-copy
+
+# ------------------------------------------------------------------------------
+# main job: the closed loop at the typical corner
+# ------------------------------------------------------------------------------
+all: netlists rtl
+	signoff sim signoff/lilac.toml lock --corner tt
+
+# ------------------------------------------------------------------------------
+# schematics to SPICE
+# ------------------------------------------------------------------------------
+netlists: $(NETLISTS)
+
+# xschem exits 1 without a netlist when HOME has no .xschem folder.
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch) | build/xschem
+	mkdir -p $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+	    --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	test -s $@
+	grep -q '^\.subckt $* ' $@
+
+build/xschem:
+	mkdir -p $@
+
+# ------------------------------------------------------------------------------
+# logic
+# ------------------------------------------------------------------------------
+rtl: build/rtl/tb_spread.vvp build/rtl/tb_cosim_smoke.vvp build/rtl/lilac_cosim.vvp
+
+build/rtl/tb_spread.vvp: tb/tb_spread.sv $(RTL) | build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+build/rtl/tb_cosim_smoke.vvp: tb/tb_cosim_smoke.sv tb/lilac_cosim.sv $(RTL) | build/rtl
+	iverilog -g2012 -o $@ $^
+
+build/rtl/lilac_cosim.vvp: tb/lilac_cosim.sv $(RTL) | build/rtl
+	iverilog -g2012 -o $@ $^
+
+build/rtl:
+	mkdir -p $@
+
+# ------------------------------------------------------------------------------
+# tests
+# ------------------------------------------------------------------------------
+unit: rtl
+	tclsh tests/test_lockmeas.tcl
+	vvp -n build/rtl/tb_spread.vvp
+	vvp -n build/rtl/tb_cosim_smoke.vvp +midsweep +spread=1 +band=9 +icp=33
+
+test: unit netlists
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+	@$(MAKE) --no-print-directory pending
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+lock: netlists rtl
+	signoff sim signoff/lilac.toml lock --corner tt
+
+clean:
+	rm -rf build
+
+# Copies the locked limits into the project; CI never runs it.
+lock-copy:
+	rsync -rl --exclude pending ../shared/lock/ .
