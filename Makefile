@@ -9,7 +9,7 @@ CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLISTS    := $(CELLS:%=build/xschem/%.spice)
 RTL         := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl unit test lock pending clean lock-copy
+.PHONY: all netlists rtl unit test lock pending clean lock-copy dev
 
 # ------------------------------------------------------------------------------
 # main job: the closed loop at the typical corner
@@ -31,6 +31,20 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch) | build/xschem
 	grep -q '^\.subckt $* ' $@
 
 build/xschem:
+	mkdir -p $@
+
+# ------------------------------------------------------------------------------
+# corner headers for block development decks
+# ------------------------------------------------------------------------------
+dev: build/dev/tt.spice build/dev/slow.spice build/dev/fast.spice build/dev/spiceinit
+
+build/dev/%.spice: benches/corner_header.tcl | build/dev
+	tclsh $< $* $@
+
+build/dev/spiceinit: | build/dev
+	printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n' > $@
+
+build/dev:
 	mkdir -p $@
 
 # ------------------------------------------------------------------------------

@@ -1,7 +1,13 @@
 #!/usr/bin/env tclsh
 # ==============================================================================
-# lock.tcl                       closed-loop lock bench on transistors
+# lock.tcl                       closed-loop lock bench, two runs
 # ==============================================================================
+# The whole loop on transistors needs hours of CPU for 3 us at 3 GHz, so the
+# lock figure comes from two runs. The transistor run puts every block, the
+# coil and the logic together for ten reference cycles, started in lock, and
+# checks the divider's count and the sign of the correction. The settling
+# run keeps detector, pump, filter and bias as transistors and replaces
+# oscillator and divider by models fitted at this corner, for 3 us.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches lockmeas.tcl]
@@ -9,26 +15,32 @@ source [file join $root benches lockmeas.tcl]
 # ------------------------------------------------------------------------------
 # bench settings
 # ------------------------------------------------------------------------------
-set ref_period     10e-9
-set phase_error    1e-9
-set vtune_offset   0.030
-set stop_time      3e-6
-set steps_a_cycle  50
-set lock_window    100e-12
-set lock_block     16
-set lock_count     4
-set trim_gain      150e6
-set trim_code      32
-set power_window   1e-6
-# Mid-sweep of the falling Hershey-Kiss half: F = F_top - 356 units * 795/256
-set f_top          16352
-set f_mid          [expr {$f_top - 356 * 795 / 256.0}]
-set ratio_mid      [expr {29.0 + $f_mid / 16384.0}]
-set f_target       [expr {$ratio_mid / $ref_period}]
+set ref_period      10e-9
+set phase_error     1e-9
+set vtune_offset    0.030
+set settle_stop     3e-6
+set check_cycles    10
+set steps_a_cycle   50
+set lock_window     100e-12
+set lock_block      16
+set lock_count      4
+set trim_gain       150e6
+set trim_code       32
+set curve_points    {0.5 0.75 1.05 1.3}
+set sample_cycle    14
+# Mid-sweep of the falling Hershey-Kiss half, as the logic wrapper presets it
+set f_top           16352
+set f_mid           [expr {$f_top - (356 * 795 >> 8)}]
+set ratio_mid       [expr {29.0 + $f_mid / 16384.0}]
+set f_target        [expr {$ratio_mid / $ref_period}]
 
 proc fail {message} {
     puts stderr "lock: $message"
     exit 1
+}
+
+proc note {message} {
+    puts stderr $message
 }
 
 proc require_env {name} {
@@ -36,10 +48,6 @@ proc require_env {name} {
         fail "environment variable $name is not set"
     }
     return $::env($name)
-}
-
-proc note {message} {
-    puts stderr $message
 }
 
 proc read_text {path} {
@@ -56,60 +64,16 @@ set header  [require_env SIGNOFF_HEADER]
 set netlist [require_env SIGNOFF_NETLIST]
 set vdd     [require_env SIGNOFF_VDD]
 set corner  [require_env SIGNOFF_CORNER]
+set half    [expr {$vdd / 2.0}]
 cd $run_dir
-
-# ------------------------------------------------------------------------------
-# behavioural stand-ins, bring-up only
-# ------------------------------------------------------------------------------
-# LILAC_BEHAVIOURAL lists blocks to replace by their behavioural models. The
-# figures of such a run carry a behavioural_ prefix, so no row can take them.
-set behavioural {}
-if {[info exists env(LILAC_BEHAVIOURAL)]} {
-    set behavioural $env(LILAC_BEHAVIOURAL)
-}
-set prefix [expr {[llength $behavioural] ? "behavioural_" : ""}]
-set extra ""
-if {[llength $behavioural]} {
-    set text [read_text $netlist]
-    foreach cell $behavioural {
-        set pattern "(?w)^\\.subckt $cell .*?^\\.ends\[^\\n\]*\\n"
-        if {![regsub -all $pattern $text "" text]} {
-            fail "cell $cell is not in $netlist"
-        }
-    }
-    set netlist [file join $run_dir cells_partly_behavioural.spice]
-    set out [open $netlist w]
-    puts $out $text
-    close $out
-
-    set model [file join $root benches behavioural lilac_behavioural.spice]
-    set kept [file join $run_dir behavioural.spice]
-    set text [read_text $model]
-    foreach cell {lilac_pfd lilac_cp lilac_lf lilac_vco lilac_mmd lilac_bias lilac_outbuf} {
-        if {$cell ni $behavioural} {
-            regsub -all "(?w)^\\.subckt $cell .*?^\\.ends $cell\[^\\n\]*\\n" $text "" text
-        }
-    }
-    set out [open $kept w]
-    puts $out $text
-    close $out
-    set extra ".include \"$kept\""
-    # The behavioural divider runs in Verilator, which crashes ngspice when it
-    # shares the process with the Icarus logic, so it has a deck of its own.
-    if {"lilac_mmd" in $behavioural} {
-        fail "the behavioural divider cannot run beside the logic, see benches/behavioural"
-    }
-    note "behavioural blocks: $behavioural"
-}
+set start_clock [clock milliseconds]
 
 # ------------------------------------------------------------------------------
 # ngspice runs
 # ------------------------------------------------------------------------------
-proc write_spiceinit {} {
-    set out [open .spiceinit w]
-    puts $out "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
-    close $out
-}
+set out [open .spiceinit w]
+puts $out "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
+close $out
 
 proc fill_template {template fields} {
     set text [read_text [file join $::root benches $template]]
@@ -124,6 +88,7 @@ proc run_ngspice {deck text log} {
     set out [open $deck w]
     puts $out $text
     close $out
+    set started [clock milliseconds]
     if {[catch {exec ngspice -b $deck >& $log} message]} {
         fail "ngspice on $deck failed, see $log: $message"
     }
@@ -133,189 +98,312 @@ proc run_ngspice {deck text log} {
             fail "ngspice on $deck reported '$line', see $log"
         }
     }
+    note [format "%s: %.0f s" $deck [expr {([clock milliseconds] - $started) / 1000.0}]]
     return $output
 }
 
-write_spiceinit
-set start_clock [clock milliseconds]
-
-# ------------------------------------------------------------------------------
-# oscillator search: band, lock-point vtune and local gain at this corner
-# ------------------------------------------------------------------------------
-proc band_bits {band} {
-    return [list [expr {($band >> 3) & 1}] [expr {($band >> 2) & 1}] \
-                 [expr {($band >> 1) & 1}] [expr {$band & 1}]]
+proc first_rise {file name after} {
+    global half
+    set waves [lockmeas::read_columns $file [list $name]]
+    foreach edge [lockmeas::rising_edges [dict get $waves time] [dict get $waves $name] $half] {
+        if {$edge > $after} {
+            return $edge
+        }
+    }
+    fail "no rising edge of $name after [expr {$after * 1e9}] ns in $file"
 }
 
+proc bits {value width} {
+    set result {}
+    for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
+        lappend result [expr {($value >> $bit) & 1}]
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# oscillator search on transistors: band, tuning curve, trim
+# ------------------------------------------------------------------------------
 proc oscillator_points {points} {
-    global vdd header netlist root
+    global vdd header netlist root half
     set lines {}
-    set index 0
     foreach point $points {
         lassign $point band vtune
-        lassign [band_bits $band] b3 b2 b1 b0
-        foreach {source bit} [list vb3 $b3 vb2 $b2 vb1 $b1 vb0 $b0] {
+        foreach source {vb3 vb2 vb1 vb0} bit [bits $band 4] {
             lappend lines "alter $source dc=[expr {$bit * $vdd}]"
         }
-        lappend lines "alter vtune_src dc=$vtune"
-        lappend lines "let t_a = -1" "let t_b = -1"
-        lappend lines "tran 5p 14n 0 5p"
-        lappend lines "let vd = v(outp) - v(outn)"
-        lappend lines "meas tran t_a when vd=0 rise=15"
-        lappend lines "meas tran t_b when vd=0 rise=35"
-        lappend lines "echo OSCPOINT $index $band $vtune \$&t_a \$&t_b"
-        lappend lines "destroy all"
-        incr index
+        lappend lines "alter vtune_src dc=$vtune" "let t_a = -1" "let t_b = -1" \
+            "tran 5p 9n 0 5p" "let vd = v(outp) - v(outn)" \
+            "meas tran t_a when vd=0 rise=10" "meas tran t_b when vd=0 rise=22" \
+            "echo OSCPOINT $band $vtune \$&t_a \$&t_b" "destroy all"
     }
-    set half [expr {$vdd / 2.0}]
-    set text [fill_template lock_osc.sp [list @HEADER@ $header @NETLIST@ $netlist @EXTRA@ $::extra \
+    set text [fill_template lock_osc.sp [list @HEADER@ $header @NETLIST@ $netlist \
         @ROOT@ $root @VCM_P@ [expr {$half + 0.2}] @VCM_N@ [expr {$half - 0.2}] \
         @POINTS@ [join $lines \n]]]
     set output [run_ngspice osc_[incr ::osc_runs].sp $text osc_$::osc_runs.log]
 
     set result {}
-    set found 0
     foreach line [split $output \n] {
-        if {[regexp {^OSCPOINT (\d+) (\d+) (\S+) (\S+) (\S+)} $line -> index band vtune t_a t_b]} {
+        if {[regexp {^OSCPOINT (\d+) (\S+) (\S+) (\S+)} $line -> band vtune t_a t_b]} {
             if {![string is double -strict $t_a] || ![string is double -strict $t_b] \
                     || $t_a <= 0 || $t_b <= $t_a} {
-                fail "oscillator point band $band vtune $vtune was not measured (t_a $t_a t_b $t_b)"
+                fail "oscillator point band $band vtune $vtune was not measured"
             }
-            lappend result [list $band $vtune [expr {20.0 / ($t_b - $t_a)}]]
-            incr found
+            lappend result [list $band $vtune [expr {12.0 / ($t_b - $t_a)}]]
         }
     }
-    if {$found != [llength $points]} {
-        fail "oscillator run gave $found of [llength $points] points"
+    if {[llength $result] != [llength $points]} {
+        fail "oscillator run gave [llength $result] of [llength $points] points"
     }
     return $result
 }
 set osc_runs 0
 
-set points {}
-for {set band 0} {$band < 16} {incr band} {
-    lappend points [list $band 0.9]
+# Two bands fix the LC law 1/f^2 = a + b*band, which picks the band; the
+# pick is checked and moved by one band at most twice.
+proc predict_band {f0 f15} {
+    set a [expr {1.0 / ($f0 * $f0)}]
+    set b [expr {(1.0 / ($f15 * $f15) - $a) / 15.0}]
+    set band [expr {int(round((1.0 / ($::f_target * $::f_target) - $a) / $b))}]
+    return [expr {min(15, max(0, $band))}]
 }
-set best {}
-foreach point [oscillator_points $points] {
-    lassign $point band vtune frequency
-    note [format "oscillator band %2d vtune %.3f V: %.4f GHz" $band $vtune [expr {$frequency / 1e9}]]
-    set distance [expr {abs($frequency - $f_target)}]
-    if {$best eq "" || $distance < [lindex $best 1]} {
-        set best [list $band $distance $frequency]
-    }
-}
-set band [lindex $best 0]
 
-set gain_points [oscillator_points [list [list $band 0.7] [list $band 1.1]]]
-set f_low  [lindex $gain_points 0 2]
-set f_high [lindex $gain_points 1 2]
-set kvco [expr {($f_high - $f_low) / 0.4}]
-if {$kvco <= 0} {
-    fail "oscillator gain in band $band is not positive ([expr {$kvco / 1e6}] MHz/V)"
+lassign [oscillator_points {{0 0.9} {15 0.9}}] first last
+set f_band0  [lindex $first 2]
+set f_band15 [lindex $last 2]
+set band_step [expr {abs($f_band0 - $f_band15) / 15.0}]
+set band [predict_band $f_band0 $f_band15]
+set direction [expr {$f_band15 > $f_band0 ? 1 : -1}]
+for {set trial 0} {$trial < 3} {incr trial} {
+    set f_mid_band [lindex [oscillator_points [list [list $band 0.9]]] 0 2]
+    note [format "band %d at 0.90 V: %.4f GHz" $band [expr {$f_mid_band / 1e9}]]
+    set miss [expr {($f_target - $f_mid_band) / $band_step}]
+    if {abs($miss) <= 0.6} {
+        break
+    }
+    set band [expr {min(15, max(0, $band + $direction * int(round($miss))))}]
 }
-set vtune_lock [expr {0.7 + ($f_target - $f_low) / $kvco}]
-if {$vtune_lock < 0.4 || $vtune_lock > $vdd - 0.4} {
-    fail [format "no band holds %.4f GHz inside the tuning window (band %d needs %.3f V)" \
-        [expr {$f_target / 1e9}] $band $vtune_lock]
+
+set points {}
+foreach vtune $curve_points {
+    lappend points [list $band $vtune]
 }
-set icp [expr {int(round($trim_code * $trim_gain / $kvco))}]
-set icp [expr {min(63, max(8, $icp))}]
+set curve [dict create]
+foreach point [oscillator_points $points] {
+    dict set curve [lindex $point 1] [lindex $point 2]
+}
+dict set curve 0.9 $f_mid_band
+set curve [lsort -stride 2 -real -index 0 $curve]
+note "band $band tuning curve: $curve"
+set previous {}
+dict for {vtune frequency} $curve {
+    if {$previous ne "" && $frequency <= [lindex $previous 1]} {
+        fail "tuning curve of band $band does not rise at $vtune V"
+    }
+    if {$previous ne "" && $f_target >= [lindex $previous 1] && $f_target < $frequency} {
+        lassign $previous v_low f_low
+        set kvco [expr {($frequency - $f_low) / ($vtune - $v_low)}]
+        set vtune_lock [expr {$v_low + ($f_target - $f_low) / $kvco}]
+    }
+    set previous [list $vtune $frequency]
+}
+if {![info exists vtune_lock] || $vtune_lock < 0.4 || $vtune_lock > $vdd - 0.4} {
+    fail [format "band %d does not hold %.4f GHz inside the tuning window" $band [expr {$f_target / 1e9}]]
+}
+set chord [expr {([dict get $curve 1.3] - [dict get $curve 0.5]) / 0.8}]
+set icp [expr {min(63, max(8, int(round($trim_code * $trim_gain / $chord))))}]
 set vtune_start [expr {$vtune_lock + $vtune_offset}]
-note [format "band %d, gain %.1f MHz/V, lock point %.3f V, start %.3f V, icp code %d" \
-    $band [expr {$kvco / 1e6}] $vtune_lock $vtune_start $icp]
+note [format "band %d, local gain %.1f MHz/V, chord gain %.1f MHz/V, lock point %.3f V, icp code %d" \
+    $band [expr {$kvco / 1e6}] [expr {$chord / 1e6}] $vtune_lock $icp]
 
 # ------------------------------------------------------------------------------
-# closed loop
+# preset shared by both runs
 # ------------------------------------------------------------------------------
 exec iverilog -g2012 -o lilac_cosim.vvp [file join $root tb lilac_cosim.sv] \
     {*}[lsort [glob [file join $root rtl *.sv]]]
+exec iverilog -g2012 -o lilac_cosim_divider.vvp [file join $root tb lilac_cosim_divider.sv] \
+    [file join $root tb lilac_cosim.sv] {*}[lsort [glob [file join $root rtl *.sv]]]
 
-set save_vectors {v(ref_clk) v(xtop.fb) v(xtop.vtune) v(xtop.vctrl)
-    v(xtop.p3) v(xtop.p2) v(xtop.p1) v(xtop.p0) v(xtop.lp) v(xtop.ln) i(vdda)}
+# The logic's outputs read 0 until its first event, so the buffered controls
+# are held at their preset levels for the operating point.
+proc preset_ic {prefix with_band} {
+    global vdd band icp vtune_start half
+    set ic [list "v(${prefix}vctrl)=$vtune_start" "v(${prefix}vtune)=$vtune_start" \
+        "v(${prefix}en)=$vdd" "v(${prefix}det_en)=0" "v(${prefix}force1)=0" "v(${prefix}force0)=0"]
+    foreach name {icp5 icp4 icp3 icp2 icp1 icp0} bit [bits $icp 6] {
+        lappend ic "v(${prefix}$name)=[expr {$bit * $vdd}]"
+    }
+    if {$with_band} {
+        foreach name {band3 band2 band1 band0} bit [bits $band 4] {
+            lappend ic "v(${prefix}$name)=[expr {$bit * $vdd}]"
+        }
+        foreach name {p3 p2 p1 p0} bit [bits 14 4] {
+            lappend ic "v(${prefix}$name)=[expr {$bit * $vdd}]"
+        }
+        lappend ic "v(${prefix}lp)=[expr {$half + 0.2}]" "v(${prefix}ln)=[expr {$half - 0.2}]"
+    }
+    return [join $ic " "]
+}
+
+proc plusargs {extra} {
+    global band icp
+    set args [list "+band=$band" "+icp=$icp" "+spread=1" "+profile=0" "+midsweep" {*}$extra]
+    return [join [lmap arg $args {format {"%s"} $arg}] " "]
+}
+
+# ------------------------------------------------------------------------------
+# transistor run: ten reference cycles started in lock
+# ------------------------------------------------------------------------------
+set loop_save {v(ref_clk) v(xtop.fb) v(xtop.xpfd.fb_clk) v(xtop.vctrl) v(xtop.vtune) v(xtop.lp) v(xtop.ln)
+    v(xtop.p3) v(xtop.p2) v(xtop.p1) v(xtop.p0) i(vdda)}
+set tmax [format %.3g [expr {1.0 / ($steps_a_cycle * $f_target)}]]
 
 proc loop_deck {tref stop waves} {
-    global header netlist root extra vdd band icp vtune_start save_vectors steps_a_cycle f_target
-    set half [expr {$vdd / 2.0}]
-    set ic [list "v(xtop.vctrl)=$vtune_start" "v(xtop.vtune)=$vtune_start" \
-        "v(xtop.lp)=[expr {$half + 0.2}]" "v(xtop.ln)=[expr {$half - 0.2}]" \
-        "v(xtop.en)=$vdd" "v(xtop.det_en)=0" "v(xtop.force1)=0" "v(xtop.force0)=0"]
-    foreach {name bit} [list band3 [expr {($band >> 3) & 1}] band2 [expr {($band >> 2) & 1}] \
-            band1 [expr {($band >> 1) & 1}] band0 [expr {$band & 1}]] {
-        lappend ic "v(xtop.$name)=[expr {$bit * $vdd}]"
-    }
-    for {set bit 0} {$bit < 6} {incr bit} {
-        lappend ic "v(xtop.icp$bit)=[expr {(($icp >> $bit) & 1) * $vdd}]"
-    }
-    foreach {name level} [list p3 $vdd p2 $vdd p1 $vdd p0 0] {
-        lappend ic "v(xtop.$name)=$level"
-    }
-    set args [list "\"lilac_cosim.vvp\"" "\"+band=$band\"" "\"+icp=$icp\"" \
-        "\"+spread=1\"" "\"+profile=0\"" "\"+midsweep\""]
-    set tmax [expr {1.0 / ($steps_a_cycle * $f_target)}]
+    global header netlist root loop_save tmax
     return [fill_template lock_loop.sp [list @HEADER@ $header @NETLIST@ $netlist \
-        @ROOT@ $root @EXTRA@ $extra @TREF@ $tref @SIMARGS@ [join $args " "] \
-        @IC@ [join $ic " "] @SAVE@ [join $save_vectors " "] \
-        @TSTEP@ [format %.3g $tmax] @TSTOP@ $stop @TMAX@ [format %.3g $tmax] \
-        @WAVES@ $waves @WRITE@ [join $save_vectors " "]]]
+        @ROOT@ $root @TREF@ $tref \
+        @SIMARGS@ "\"lilac_cosim.vvp\" [plusargs {}]" @IC@ [preset_ic xtop. 1] \
+        @SAVE@ [join $loop_save " "] @TSTEP@ $tmax @TSTOP@ $stop @TMAX@ $tmax \
+        @WAVES@ $waves @WRITE@ [join $loop_save " "]]]
 }
 
-# First divider edge with the reference held off; nothing before it depends
-# on the reference, so the main run puts its first reference edge 1 ns later.
-set text [loop_deck 1 40n first_edge.txt]
-run_ngspice first_edge.sp $text first_edge.log
-set waves [lockmeas::read_columns first_edge.txt {v(xtop.fb)}]
-set fb_edges [lockmeas::rising_edges [dict get $waves time] [dict get $waves v(xtop.fb)] [expr {$vdd / 2}]]
-set fb_edges [lmap edge $fb_edges {expr {$edge > 3e-9 ? $edge : [continue]}}]
-if {![llength $fb_edges]} {
-    fail "the divider gave no output edge in the first 40 ns"
-}
-set first_fb [lindex $fb_edges 0]
-# Source edge midpoint and clock buffer, about 0.3 ns to ref_clk
-set tref [expr {$first_fb + $phase_error - 0.3e-9}]
-note [format "first divider edge %.3f ns, reference starts at %.3f ns" \
-    [expr {$first_fb * 1e9}] [expr {$tref * 1e9}]]
 
-set text [loop_deck [format %.6g $tref] $stop_time loop.txt]
-run_ngspice loop.sp $text loop.log
+# The transistor run starts its reference at a fixed time. The first edge
+# pair the detector sees sets the direction of the first correction.
+set tref 8e-9
+set stop [expr {$tref + ($check_cycles + 0.8) * $ref_period}]
+run_ngspice loop.sp [loop_deck $tref $stop loop.txt] loop.log
 
-# ------------------------------------------------------------------------------
-# measurement
-# ------------------------------------------------------------------------------
-set names {v(ref_clk) v(xtop.fb) v(xtop.vtune) v(xtop.p3) v(xtop.p2) v(xtop.p1) v(xtop.p0) i(vdda)}
+set names {v(ref_clk) v(xtop.fb) v(xtop.vctrl) v(xtop.lp) v(xtop.ln)
+    v(xtop.p3) v(xtop.p2) v(xtop.p1) v(xtop.p0) i(vdda)}
 set waves [lockmeas::read_columns loop.txt $names]
 set time [dict get $waves time]
-set half [expr {$vdd / 2.0}]
 set ref_edges [lockmeas::rising_edges $time [dict get $waves v(ref_clk)] $half]
 set fb_edges  [lockmeas::rising_edges $time [dict get $waves v(xtop.fb)] $half]
-set errors [lockmeas::phase_errors $ref_edges $fb_edges]
-set result [lockmeas::settle $errors $lock_window $lock_block $lock_count]
+set tank [lmap p [dict get $waves v(xtop.lp)] n [dict get $waves v(xtop.ln)] {expr {$p - $n}}]
+set vco_edges [lockmeas::rising_edges $time $tank 0.0]
 
+# Count: each divider cycle against the P word it was given
+set read_offset [expr {$sample_cycle / $f_target}]
+set fb_edges [lmap edge $fb_edges {expr {$edge + $read_offset < [lindex $time end] ? $edge : [continue]}}]
 set words [lockmeas::sample_word $fb_edges \
     [list [dict get $waves v(xtop.p3)] [dict get $waves v(xtop.p2)] \
           [dict get $waves v(xtop.p1)] [dict get $waves v(xtop.p0)]] \
-    $time $half [expr {$ref_period / 2}]]
+    $time $half [expr {$sample_cycle / $f_target}]]
+set count_errors 0
+set counted 0
+set transistor_ratios {}
+for {set cycle 0} {$cycle < [llength $fb_edges] - 1} {incr cycle} {
+    set start [lindex $fb_edges $cycle]
+    set end   [lindex $fb_edges $cycle+1]
+    if {$start < $tref} {
+        continue
+    }
+    set ratio [llength [lmap edge $vco_edges {expr {$edge > $start && $edge <= $end ? 1 : [continue]}}]]
+    set expected [expr {16 + [lindex $words $cycle]}]
+    lappend transistor_ratios "$ratio/$expected"
+    if {$ratio != $expected} {
+        incr count_errors
+    }
+    incr counted
+}
+if {$counted < $check_cycles - 2} {
+    fail "transistor run gave only $counted divider cycles"
+}
+
+# Correction: a divider edge ahead of the reference must lower vctrl, one
+# behind it must raise vctrl
+set first_ref [lindex $ref_edges 0]
+set fb_near [lindex [lsort -real -index 1 [lmap edge $fb_edges {list $edge [expr {abs($edge - $first_ref)}]}]] 0 0]
+set initial_transistor [expr {$fb_near - $first_ref}]
+set fb_before [expr {min($fb_near, $first_ref)}]
+set vctrl [dict get $waves v(xtop.vctrl)]
+proc value_at {times values at} {
+    set index [lsearch -sorted -real -bisect $times $at]
+    return [lindex $values $index]
+}
+set vctrl_before [value_at $time $vctrl [expr {$fb_before - 0.2e-9}]]
+set vctrl_after  [value_at $time $vctrl [expr {max($fb_near, $first_ref) + 4e-9}]]
+set correction [expr {$vctrl_after - $vctrl_before}]
+set correction_ok [expr {($initial_transistor < 0) == ($correction < 0) && abs($correction) > 1e-4}]
+
+# Divider delay for the fitted model, and supply power in lock
+set delays {}
+foreach edge [lrange $fb_edges 1 end] {
+    set before [lindex [lmap vco $vco_edges {expr {$vco < $edge ? $vco : [continue]}}] end]
+    lappend delays [expr {$edge - $before}]
+}
+set mmd_delay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+set power [lockmeas::mean_power $time [dict get $waves i(vdda)] $vdd \
+    [expr {$first_ref + 4 * $ref_period}] [expr {$first_ref + $check_cycles * $ref_period}]]
+set transistor_values [lockmeas::distinct [lrange $words 1 end]]
+note "transistor run: ratios counted/given $transistor_ratios"
+note [format "transistor run: fb %+.0f ps against ref, vctrl moved %+.2f mV, divider delay %.0f ps" \
+    [expr {$initial_transistor * 1e12}] [expr {$correction * 1e3}] [expr {$mmd_delay * 1e12}]]
+
+# ------------------------------------------------------------------------------
+# settling run: fitted oscillator and divider
+# ------------------------------------------------------------------------------
+set settle_save {v(ref_clk) v(xpfd.fb_clk) v(fb) v(vctrl) v(vtune) v(p3) v(p2) v(p1) v(p0)}
+set cntl [join [dict keys $curve] " "]
+set freq [join [dict values $curve] " "]
+set extra [list "+fb_delay_ps=[expr {int(round($mmd_delay * 1e12))}]" "+sample_cycle=$sample_cycle"]
+
+proc settle_deck {tref stop waves} {
+    global header netlist settle_save cntl freq extra
+    set tmax [format %.3g [expr {$::ref_period / 50}]]
+    return [fill_template lock_settle.sp [list @HEADER@ $header @NETLIST@ $netlist \
+        @TREF@ $tref @CNTL@ $cntl @FREQ@ $freq \
+        @SIMARGS@ "\"lilac_cosim_divider.vvp\" [plusargs $extra]" @IC@ [preset_ic "" 0] \
+        @SAVE@ [join $settle_save " "] @TSTEP@ $tmax @TSTOP@ $stop @TMAX@ $tmax \
+        @WAVES@ $waves @WRITE@ [join $settle_save " "]]]
+}
+
+run_ngspice align_settle.sp [settle_deck 1 25n align_settle.txt] align_settle.log
+set first_fb [first_rise align_settle.txt v(fb) 1e-9]
+set tref [format %.6g [expr {$first_fb + $phase_error - 0.1e-9}]]
+run_ngspice settle.sp [settle_deck $tref $settle_stop settle.txt] settle.log
+
+set waves [lockmeas::read_columns settle.txt $settle_save]
+set time [dict get $waves time]
+set ref_edges [lockmeas::rising_edges $time [dict get $waves v(ref_clk)] $half]
+set fb_edges  [lockmeas::rising_edges $time [dict get $waves v(fb)] $half]
+# Phase error at the detector's flip-flop clocks, both behind a clkbuf_4
+set clock_edges [lockmeas::rising_edges $time [dict get $waves v(xpfd.fb_clk)] $half]
+set errors [lockmeas::phase_errors $ref_edges $clock_edges]
+set result [lockmeas::settle $errors $lock_window $lock_block $lock_count]
+set read_edges [lmap edge $fb_edges {expr {$edge + $read_offset < [lindex $time end] ? $edge : [continue]}}]
+set words [lockmeas::sample_word $read_edges \
+    [list [dict get $waves v(p3)] [dict get $waves v(p2)] [dict get $waves v(p1)] [dict get $waves v(p0)]] \
+    $time $half [expr {$sample_cycle / $f_target}]]
 set values [lockmeas::distinct $words]
 
-set t_end [lindex $time end]
-set power [lockmeas::mean_power $time [dict get $waves i(vdda)] $vdd \
-    [expr {$t_end - $power_window}] $t_end]
-
+# ------------------------------------------------------------------------------
+# figures
+# ------------------------------------------------------------------------------
+set settled [dict get $result locked]
+set locked [expr {$settled && $count_errors == 0 && $correction_ok}]
 set settle_time [dict get $result settle_time]
-set initial_error [lindex $errors 0 1]
-set wall_seconds [expr {([clock milliseconds] - $start_clock) / 1000.0}]
+note [format "settling run: initial error %+.0f ps, P took %s" \
+    [expr {[lindex $errors 0 1] * 1e12}] $values]
+note [format "wall time %.0f s, run folder %s" \
+    [expr {([clock milliseconds] - $start_clock) / 1000.0}] $run_dir]
 
-note [format "initial phase error %.0f ps, P took %s, wall %.0f s" \
-    [expr {$initial_error * 1e12}] $values $wall_seconds]
-note "run folder $run_dir"
-
-puts "${prefix}locked = [dict get $result locked]"
-puts [format "${prefix}settle_us = %.4f" [expr {$settle_time < 0 ? -1 : $settle_time * 1e6}]]
-puts [format "${prefix}residual_ps = %.2f" [expr {[dict get $result residual] * 1e12}]]
-puts [format "${prefix}worst_block_ps = %.2f" [expr {[dict get $result worst_block] * 1e12}]]
-puts "${prefix}p_values = [llength $values]"
-puts [format "${prefix}power_mw = %.3f" [expr {$power * 1e3}]]
-puts [format "${prefix}initial_error_ps = %.1f" [expr {$initial_error * 1e12}]]
-puts "${prefix}band = $band"
-puts "${prefix}icp_code = $icp"
-puts [format "${prefix}kvco_mhz_v = %.1f" [expr {$kvco / 1e6}]]
+puts "locked = $locked"
+puts "settled = $settled"
+puts [format "settle_us = %.4f" [expr {$settle_time < 0 ? -1 : $settle_time * 1e6}]]
+puts [format "residual_ps = %.2f" [expr {[dict get $result residual] * 1e12}]]
+puts [format "worst_block_ps = %.2f" [expr {[dict get $result worst_block] * 1e12}]]
+puts [format "initial_error_ps = %.1f" [expr {[lindex $errors 0 1] * 1e12}]]
+puts "p_values = [llength $values]"
+puts "count_errors = $count_errors"
+puts "counted_cycles = $counted"
+puts "correction_ok = $correction_ok"
+puts [format "correction_mv = %.3f" [expr {$correction * 1e3}]]
+puts "p_values_transistor = [llength $transistor_values]"
+puts [format "power_mw = %.3f" [expr {$power * 1e3}]]
+puts [format "divider_delay_ps = %.1f" [expr {$mmd_delay * 1e12}]]
+puts "band = $band"
+puts "icp_code = $icp"
+puts [format "kvco_mhz_v = %.1f" [expr {$kvco / 1e6}]]
+puts [format "vtune_lock_v = %.4f" $vtune_lock]

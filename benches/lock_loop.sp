@@ -8,7 +8,6 @@
 .include "@NETLIST@"
 .include "@ROOT@/spice/lilac_coil.spice"
 .include "@ROOT@/spice/lilac_top.spice"
-@EXTRA@
 
 * ------------------------------------------------------------------------------
 * supplies: analog blocks, interface cells, serializer load

@@ -7,7 +7,6 @@
 .include "@HEADER@"
 .include "@NETLIST@"
 .include "@ROOT@/spice/lilac_coil.spice"
-@EXTRA@
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
