@@ -27,7 +27,12 @@ set lock_count      4
 set trim_gain       150e6
 set trim_code       32
 set curve_points    {0.5 0.75 1.05 1.3}
+# P is read this many oscillator cycles after an fb edge, and the word
+# launched at fb edge k sets the divider cycle that starts at edge k + 2
 set sample_cycle    14
+set divider_latency 2
+# Clock-to-output and routing of the P flip-flops in the logic
+set p_delay_ps      400
 # Mid-sweep of the falling Hershey-Kiss half, as the logic wrapper presets it
 set f_top           16352
 set f_mid           [expr {$f_top - (356 * 795 >> 8)}]
@@ -247,7 +252,8 @@ proc preset_ic {prefix with_band} {
 
 proc plusargs {extra} {
     global band icp
-    set args [list "+band=$band" "+icp=$icp" "+spread=1" "+profile=0" "+midsweep" {*}$extra]
+    set args [list "+band=$band" "+icp=$icp" "+spread=1" "+profile=0" "+midsweep" \
+        "+p_delay_ps=$::p_delay_ps" {*}$extra]
     return [join [lmap arg $args {format {"%s"} $arg}] " "]
 }
 
@@ -300,7 +306,10 @@ for {set cycle 0} {$cycle < [llength $fb_edges] - 1} {incr cycle} {
         continue
     }
     set ratio [llength [lmap edge $vco_edges {expr {$edge > $start && $edge <= $end ? 1 : [continue]}}]]
-    set expected [expr {16 + [lindex $words $cycle]}]
+    if {$cycle < $divider_latency} {
+        continue
+    }
+    set expected [expr {16 + [lindex $words $cycle-$divider_latency]}]
     lappend transistor_ratios "$ratio/$expected"
     if {$ratio != $expected} {
         incr count_errors
@@ -347,7 +356,7 @@ note [format "transistor run: fb %+.0f ps against ref, vctrl moved %+.2f mV, div
 set settle_save {v(ref_clk) v(xpfd.fb_clk) v(fb) v(vctrl) v(vtune) v(p3) v(p2) v(p1) v(p0)}
 set cntl [join [dict keys $curve] " "]
 set freq [join [dict values $curve] " "]
-set extra [list "+fb_delay_ps=[expr {int(round($mmd_delay * 1e12))}]" "+sample_cycle=$sample_cycle"]
+set extra [list "+fb_delay_ps=[expr {int(round($mmd_delay * 1e12))}]"]
 
 proc settle_deck {tref stop waves} {
     global header netlist settle_save cntl freq extra

@@ -57,7 +57,7 @@ aosc vtune dvco oscillator
 * ------------------------------------------------------------------------------
 * logic with the behavioural divider
 * ------------------------------------------------------------------------------
-vpor por 0 pwl(0 0 5p 0 10p {vdd})
+vpor por 0 pwl(0 0 2p 0 3p {vdd})
 aadc [ref_clk por] [dref dpor] logic_in
 acos [dref dvco dpor] [dlock den ddet dforce1 dforce0 dband3 dband2 dband1 dband0
 + dicp5 dicp4 dicp3 dicp2 dicp1 dicp0 dp3 dp2 dp1 dp0 dfb] logic
@@ -65,8 +65,8 @@ adac [den ddet dforce1 dforce0 dicp5 dicp4 dicp3 dicp2 dicp1 dicp0 dp3 dp2 dp1 d
 + [d_en d_det_en d_force1 d_force0 d_icp5 d_icp4 d_icp3 d_icp2 d_icp1 d_icp0
 + p3 p2 p1 p0 fb] logic_out
 .model logic_in  adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-.model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
-.model logic     d_cosim simulation="ivlng" sim_args=[@SIMARGS@]
+.model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
+.model logic     d_cosim delay=10p simulation="ivlng" sim_args=[@SIMARGS@]
 
 * ------------------------------------------------------------------------------
 * preset: codes and voltages of the lock point

@@ -100,20 +100,30 @@ block, in the order the blocks were brought up.
    so every logic output reads 0 at the operating point and until the first
    clock edge. The lock bench holds the buffered controls at their preset
    levels with `.ic` for the operating point, and a power-on input edge at
-   about 7 ps makes the logic drive them from then on.
+   about 2.5 ps makes the logic drive them from then on.
 
-4.2 Icarus and Verilator in one ngspice process
+4.2 Controls collapsed for the first nanosecond
+   d_cosim delays every output by 1 ns unless its delay parameter is set, so
+   the preset controls fell to 0 for about 1 ns after the operating point.
+   The analog enable dropped with them, the bias generator restarted, and
+   the pump ran with a collapsed bias for the first cycles. The first
+   transistor run reported a correction of the wrong sign (vctrl rising while
+   the divider led). The cosimulation now has a 10 ps delay, the power-on
+   edge comes at 2.5 ps, and the P outputs carry an explicit 400 ps for the
+   logic's clock-to-output and routing.
+
+4.3 Icarus and Verilator in one ngspice process
    Only one Icarus simulation fits in an ngspice process, so the behavioural
    divider was built with Verilator. With the Icarus logic beside it, ngspice
    ended in a segmentation fault. The behavioural divider therefore runs only
    in its own deck without the logic, and the lock bench refuses it.
 
-4.3 Behavioural oscillator measured on the wrong nodes
+4.4 Behavioural oscillator measured on the wrong nodes
    The first oscillator search measured the frequency across lp and ln, which
    the behavioural oscillator does not drive, and read 22 GHz. The search now
    measures across outp and outn, which every oscillator drives.
 
-4.4 A floating bias output crashed ngspice
+4.5 A floating bias output crashed ngspice
    A first behavioural check deck left one 25 uA bias output unloaded. The
    node voltage ran away and ngspice ended in a segmentation fault rather than
    an error. Every bias output is loaded in every deck.

@@ -75,7 +75,7 @@ module lilac_cosim (
     if ($value$plusargs("p_delay_ps=%d", delay_ps))
       p_delay_ns = delay_ps / 1000.0;
 
-    // Presets land at 1 ps, before the first power_on event at about 7 ps
+    // Presets land at 1 ps, before the first power_on event at about 2.5 ps
     #0.001 rst_n = 1'b1;
     core.reset_ref_chain = 2'b11;
     core.reset_div_chain = 2'b11;

@@ -4,8 +4,7 @@
 // Settling run of the lock bench: the oscillator is an XSPICE d_osc fitted to
 // the oscillator bench, and this wrapper divides its edges by 16 + P, where P
 // comes from the modulators in the logic. Plusargs as lilac_cosim, plus
-// +fb_delay_ps (divider input to fb, from the transistor run) and
-// +sample_cycle (input cycles into an output cycle at which P is read).
+// +fb_delay_ps (divider input to fb, from the transistor run).
 
 `timescale 1ns/1ps
 
@@ -31,28 +30,27 @@ module lilac_cosim_divider (
   );
 
   // ---------------------------------------------------------------- divider
-  // The ratio of each output cycle is read from P a fixed number of input
-  // cycles after the cycle starts, where the 2/3 chain takes its word.
+  // As in the transistor divider, the P word launched at output edge k sets
+  // the cycle that starts at edge k + 2. At each edge the bus still holds the
+  // word launched one edge earlier, so one stored word gives that latency.
   real fb_delay_ns = 0.0;
   int  delay_ps;
-  int  sample_cycle = 14;
-  int  count = 0;
-  int  ratio = 30;
+  int  count  = 0;
+  int  ratio  = 30;
+  int  stored = 30;
 
-  initial begin
+  initial
     if ($value$plusargs("fb_delay_ps=%d", delay_ps))
       fb_delay_ns = delay_ps / 1000.0;
-    void'($value$plusargs("sample_cycle=%d", sample_cycle));
-  end
 
   always @(posedge vco_clk) begin
     count = count + 1;
-    if (count == sample_cycle)
-      ratio = 16 + p;
     if (count == ratio / 2)
       fb <= #(fb_delay_ns) 1'b0;
     if (count >= ratio) begin
-      count = 0;
+      count  = 0;
+      ratio  = stored;
+      stored = 16 + p;
       fb <= #(fb_delay_ns) 1'b1;
     end
   end

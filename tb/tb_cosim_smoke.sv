@@ -29,7 +29,7 @@ module tb_cosim_smoke;
 
   assign din = {clk_ref, clk_div, power_on};
 
-  initial #0.007 power_on = 1'b1;
+  initial #0.003 power_on = 1'b1;
 
   // ---------------------------------------------------------------- bookkeeping
   int checks   = 0;

@@ -1,0 +1,42 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -100 -20 100 -20 100 200 -100 200 -100 -20 {}
+T {@symname} -90 205 0 0 0.3 0.3 {}
+T {@name} -90 -45 0 0 0.3 0.3 {}
+L 4 -120 0 -100 0 {}
+T {inp} -95 -6 0 0 0.2 0.2 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=inp dir=in}
+L 4 -120 20 -100 20 {}
+T {inn} -95 14 0 0 0.2 0.2 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=inn dir=in}
+L 4 -120 40 -100 40 {}
+T {p3} -95 34 0 0 0.2 0.2 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=p3 dir=in}
+L 4 -120 60 -100 60 {}
+T {p2} -95 54 0 0 0.2 0.2 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=p2 dir=in}
+L 4 -120 80 -100 80 {}
+T {p1} -95 74 0 0 0.2 0.2 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=p1 dir=in}
+L 4 -120 100 -100 100 {}
+T {p0} -95 94 0 0 0.2 0.2 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=p0 dir=in}
+L 4 -120 120 -100 120 {}
+T {ibias} -95 114 0 0 0.2 0.2 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=ibias dir=in}
+L 4 100 0 120 0 {}
+T {fb} 95 -6 0 1 0.2 0.2 {}
+B 5 117.5 -2.5 122.5 2.5 {name=fb dir=out}
+L 4 -120 140 -100 140 {}
+T {vdd} -95 134 0 0 0.2 0.2 {}
+B 5 -122.5 137.5 -117.5 142.5 {name=vdd dir=inout}
+L 4 -120 160 -100 160 {}
+T {vss} -95 154 0 0 0.2 0.2 {}
+B 5 -122.5 157.5 -117.5 162.5 {name=vss dir=inout}
