@@ -9,7 +9,7 @@ CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLISTS    := $(CELLS:%=build/xschem/%.spice)
 RTL         := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl unit test lock pending clean lock-copy dev
+.PHONY: all netlists rtl unit test lock pending clean lock-copy dev plots
 
 # ------------------------------------------------------------------------------
 # main job: the closed loop at the typical corner
@@ -78,6 +78,25 @@ test: unit netlists
 	    signoff run $$config || exit 1; \
 	done
 	@$(MAKE) --no-print-directory pending
+
+# ------------------------------------------------------------------------------
+# plots for doc/ (gnuplot); the lock plot reads the last lock run at tt
+# ------------------------------------------------------------------------------
+LOCK_RUN := build/signoff/lilac.sim.lock/spec/lock/tt
+
+plots: doc/vco_tuning.png doc/lock_transient.png
+
+build/run_vco/tune_%.log: benches/vco_tune.sp build/xschem/lilac_vco.spice build/dev/%.spice build/dev/spiceinit
+	mkdir -p build/run_vco
+	cp build/dev/spiceinit build/run_vco/.spiceinit
+	cp build/dev/$*.spice build/run_vco/corner.spice
+	cd build/run_vco && ngspice -b ../../benches/vco_tune.sp > tune_$*.log
+
+doc/vco_tuning.png: benches/plot_tuning.tcl build/run_vco/tune_tt.log build/run_vco/tune_slow.log build/run_vco/tune_fast.log
+	tclsh $< $@ tt=build/run_vco/tune_tt.log slow=build/run_vco/tune_slow.log fast=build/run_vco/tune_fast.log
+
+doc/lock_transient.png: benches/plot_lock.tcl $(LOCK_RUN)/settle.txt $(LOCK_RUN)/loop.txt
+	tclsh $< $(LOCK_RUN) $@
 
 pending:
 	@echo "signoff/pending:"

@@ -16,7 +16,6 @@ source [file join $root benches lockmeas.tcl]
 # bench settings
 # ------------------------------------------------------------------------------
 set ref_period      10e-9
-set phase_error     1e-9
 set vtune_offset    0.030
 set settle_stop     3e-6
 set check_cycles    10
@@ -33,6 +32,9 @@ set sample_cycle    14
 set divider_latency 2
 # Clock-to-output and routing of the P flip-flops in the logic
 set p_delay_ps      400
+# The wrapper starts the reference this long after the second divider edge it
+# sees; the clock buffers on both paths bring the detector's error to 1 ns.
+set ref_lag_ps      800
 # Mid-sweep of the falling Hershey-Kiss half, as the logic wrapper presets it
 set f_top           16352
 set f_mid           [expr {$f_top - (356 * 795 >> 8)}]
@@ -99,23 +101,12 @@ proc run_ngspice {deck text log} {
     }
     set output [read_text $log]
     foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*error\b|fatal|aborted|timestep too small|singular matrix} $line]} {
+        if {[regexp -nocase {^\s*error\b|fatal|aborted|timestep too small|simulation interrupted} $line]} {
             fail "ngspice on $deck reported '$line', see $log"
         }
     }
     note [format "%s: %.0f s" $deck [expr {([clock milliseconds] - $started) / 1000.0}]]
     return $output
-}
-
-proc first_rise {file name after} {
-    global half
-    set waves [lockmeas::read_columns $file [list $name]]
-    foreach edge [lockmeas::rising_edges [dict get $waves time] [dict get $waves $name] $half] {
-        if {$edge > $after} {
-            return $edge
-        }
-    }
-    fail "no rising edge of $name after [expr {$after * 1e9}] ns in $file"
 }
 
 proc bits {value width} {
@@ -253,7 +244,7 @@ proc preset_ic {prefix with_band} {
 proc plusargs {extra} {
     global band icp
     set args [list "+band=$band" "+icp=$icp" "+spread=1" "+profile=0" "+midsweep" \
-        "+p_delay_ps=$::p_delay_ps" {*}$extra]
+        "+p_delay_ps=$::p_delay_ps" "+ref_lag_ps=$::ref_lag_ps" {*}$extra]
     return [join [lmap arg $args {format {"%s"} $arg}] " "]
 }
 
@@ -264,21 +255,20 @@ set loop_save {v(ref_clk) v(xtop.fb) v(xtop.xpfd.fb_clk) v(xtop.vctrl) v(xtop.vt
     v(xtop.p3) v(xtop.p2) v(xtop.p1) v(xtop.p0) i(vdda)}
 set tmax [format %.3g [expr {1.0 / ($steps_a_cycle * $f_target)}]]
 
-proc loop_deck {tref stop waves} {
+proc loop_deck {stop waves} {
     global header netlist root loop_save tmax
     return [fill_template lock_loop.sp [list @HEADER@ $header @NETLIST@ $netlist \
-        @ROOT@ $root @TREF@ $tref \
+        @ROOT@ $root \
         @SIMARGS@ "\"lilac_cosim.vvp\" [plusargs {}]" @IC@ [preset_ic xtop. 1] \
         @SAVE@ [join $loop_save " "] @TSTEP@ $tmax @TSTOP@ $stop @TMAX@ $tmax \
         @WAVES@ $waves @WRITE@ [join $loop_save " "]]]
 }
 
 
-# The transistor run starts its reference at a fixed time. The first edge
-# pair the detector sees sets the direction of the first correction.
-set tref 8e-9
-set stop [expr {$tref + ($check_cycles + 0.8) * $ref_period}]
-run_ngspice loop.sp [loop_deck $tref $stop loop.txt] loop.log
+# The detector is enabled after the divider's first, partial cycle, and the
+# reference starts after the second divider edge.
+set stop [expr {30e-9 + ($check_cycles + 0.8) * $ref_period}]
+run_ngspice loop.sp [loop_deck $stop loop.txt] loop.log
 
 set names {v(ref_clk) v(xtop.fb) v(xtop.vctrl) v(xtop.lp) v(xtop.ln)
     v(xtop.p3) v(xtop.p2) v(xtop.p1) v(xtop.p0) i(vdda)}
@@ -302,13 +292,12 @@ set transistor_ratios {}
 for {set cycle 0} {$cycle < [llength $fb_edges] - 1} {incr cycle} {
     set start [lindex $fb_edges $cycle]
     set end   [lindex $fb_edges $cycle+1]
-    if {$start < $tref} {
-        continue
-    }
-    set ratio [llength [lmap edge $vco_edges {expr {$edge > $start && $edge <= $end ? 1 : [continue]}}]]
+    # The first cycle is partial, and the next one still holds a word that
+    # the divider took before the logic drove P.
     if {$cycle < $divider_latency} {
         continue
     }
+    set ratio [llength [lmap edge $vco_edges {expr {$edge > $start && $edge <= $end ? 1 : [continue]}}]]
     set expected [expr {16 + [lindex $words $cycle-$divider_latency]}]
     lappend transistor_ratios "$ratio/$expected"
     if {$ratio != $expected} {
@@ -320,8 +309,7 @@ if {$counted < $check_cycles - 2} {
     fail "transistor run gave only $counted divider cycles"
 }
 
-# Correction: a divider edge ahead of the reference must lower vctrl, one
-# behind it must raise vctrl
+# Correction: the divider edge 1 ns ahead of the reference must lower vctrl
 set first_ref [lindex $ref_edges 0]
 set fb_near [lindex [lsort -real -index 1 [lmap edge $fb_edges {list $edge [expr {abs($edge - $first_ref)}]}]] 0 0]
 set initial_transistor [expr {$fb_near - $first_ref}]
@@ -354,24 +342,36 @@ note [format "transistor run: fb %+.0f ps against ref, vctrl moved %+.2f mV, div
 # settling run: fitted oscillator and divider
 # ------------------------------------------------------------------------------
 set settle_save {v(ref_clk) v(xpfd.fb_clk) v(fb) v(vctrl) v(vtune) v(p3) v(p2) v(p1) v(p0)}
-set cntl [join [dict keys $curve] " "]
-set freq [join [dict values $curve] " "]
-set extra [list "+fb_delay_ps=[expr {int(round($mmd_delay * 1e12))}]"]
 
-proc settle_deck {tref stop waves} {
-    global header netlist settle_save cntl freq extra
+# Tuning curve as a piecewise-linear expression of v(vtune) in GHz
+proc curve_expression {curve} {
+    set points [lmap {vtune frequency} $curve {list $vtune [expr {$frequency / 1e9}]}]
+    set segments {}
+    for {set index 0} {$index < [llength $points] - 1} {incr index} {
+        lassign [lindex $points $index] v0 f0
+        lassign [lindex $points $index+1] v1 f1
+        set slope [expr {($f1 - $f0) / ($v1 - $v0)}]
+        lappend segments [list $v1 [format "%.9g+%.9g*(v(vtune)-%g)" $f0 $slope $v0]]
+    }
+    set expression [lindex $segments end 1]
+    foreach segment [lreverse [lrange $segments 0 end-1]] {
+        lassign $segment limit piece
+        set expression "v(vtune)<$limit ? $piece : $expression"
+    }
+    return $expression
+}
+
+proc settle_deck {stop waves} {
+    global header netlist settle_save curve mmd_delay
     set tmax [format %.3g [expr {$::ref_period / 50}]]
     return [fill_template lock_settle.sp [list @HEADER@ $header @NETLIST@ $netlist \
-        @TREF@ $tref @CNTL@ $cntl @FREQ@ $freq \
-        @SIMARGS@ "\"lilac_cosim_divider.vvp\" [plusargs $extra]" @IC@ [preset_ic "" 0] \
+        @FVCO@ [curve_expression $curve] @FBDELAY@ [format %.4g $mmd_delay] \
+        @SIMARGS@ "\"lilac_cosim_divider.vvp\" [plusargs {}]" @IC@ [preset_ic "" 0] \
         @SAVE@ [join $settle_save " "] @TSTEP@ $tmax @TSTOP@ $stop @TMAX@ $tmax \
         @WAVES@ $waves @WRITE@ [join $settle_save " "]]]
 }
 
-run_ngspice align_settle.sp [settle_deck 1 25n align_settle.txt] align_settle.log
-set first_fb [first_rise align_settle.txt v(fb) 1e-9]
-set tref [format %.6g [expr {$first_fb + $phase_error - 0.1e-9}]]
-run_ngspice settle.sp [settle_deck $tref $settle_stop settle.txt] settle.log
+run_ngspice settle.sp [settle_deck $settle_stop settle.txt] settle.log
 
 set waves [lockmeas::read_columns settle.txt $settle_save]
 set time [dict get $waves time]

@@ -2,10 +2,10 @@
 * lock_settle.sp                 settling run with behavioural oscillator
 * ==============================================================================
 * Template: lock.tcl replaces the @...@ fields. Detector, pump, filter and
-* bias are the signoff netlists. The oscillator is a d_osc holding the tuning
-* curve that the oscillator search measured on transistors at this corner,
-* and the divider sits in the logic wrapper with the delay measured in the
-* transistor run.
+* bias are the signoff netlists. Oscillator and divider are one d_osc that
+* runs at the tuning curve measured on transistors at this corner, divided
+* by the ratio the logic wrapper drives, with the divider delay measured in
+* the transistor run.
 
 .include "@HEADER@"
 .include "@NETLIST@"
@@ -14,9 +14,8 @@ vdda  vdda  0 {vdd}
 vddd  vddd  0 {vdd}
 
 * ------------------------------------------------------------------------------
-* reference: 50 ohm source, 0.2 ns edges
+* reference from the logic wrapper: 50 ohm source, 0.2 ns edges
 * ------------------------------------------------------------------------------
-vref  refsrc 0 pulse(0 {vdd} @TREF@ 0.2n 0.2n 4.8n 10n)
 rref  refsrc ref 50
 
 * ------------------------------------------------------------------------------
@@ -48,24 +47,34 @@ xben d_en     0 0 vddd vddd en     sky130_fd_sc_hd__buf_2
 xbde d_det_en 0 0 vddd vddd det_en sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
-* behavioural oscillator
+* behavioural oscillator and divider
 * ------------------------------------------------------------------------------
-aosc vtune dvco oscillator
-.model oscillator d_osc(cntl_array=[@CNTL@] freq_array=[@FREQ@]
-+ duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
+* fdiv is the divided frequency in GHz. The ratio reads 0 at the operating
+* point, before the logic drives it, hence the floor of 16.
+bratio ratio 0 v = max(16, 16*u(v(r4)-{vdd/2}) + 8*u(v(r3)-{vdd/2}) + 4*u(v(r2)-{vdd/2})
++ + 2*u(v(r1)-{vdd/2}) + u(v(r0)-{vdd/2}))
+bfdiv fdiv 0 v = (@FVCO@) / v(ratio)
+aosc  fdiv dfb oscillator
+.model oscillator d_osc(cntl_array=[0 1] freq_array=[0 1e9] duty_cycle=0.5
++ init_phase=0 rise_delay=@FBDELAY@ fall_delay=@FBDELAY@)
+afb   [dfb] [fb] fb_out
+.model fb_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 
 * ------------------------------------------------------------------------------
-* logic with the behavioural divider
+* logic with the ratio of the behavioural divider
 * ------------------------------------------------------------------------------
 vpor por 0 pwl(0 0 2p 0 3p {vdd})
 aadc [ref_clk por] [dref dpor] logic_in
-acos [dref dvco dpor] [dlock den ddet dforce1 dforce0 dband3 dband2 dband1 dband0
-+ dicp5 dicp4 dicp3 dicp2 dicp1 dicp0 dp3 dp2 dp1 dp0 dfb] logic
-adac [den ddet dforce1 dforce0 dicp5 dicp4 dicp3 dicp2 dicp1 dicp0 dp3 dp2 dp1 dp0 dfb]
+acos [dref dfb dpor] [dlock den ddet dforce1 dforce0 dband3 dband2 dband1 dband0
++ dicp5 dicp4 dicp3 dicp2 dicp1 dicp0 dp3 dp2 dp1 dp0 dref_out dr4 dr3 dr2 dr1 dr0] logic
+adac [den ddet dforce1 dforce0 dicp5 dicp4 dicp3 dicp2 dicp1 dicp0 dp3 dp2 dp1 dp0
++ dr4 dr3 dr2 dr1 dr0]
 + [d_en d_det_en d_force1 d_force0 d_icp5 d_icp4 d_icp3 d_icp2 d_icp1 d_icp0
-+ p3 p2 p1 p0 fb] logic_out
++ p3 p2 p1 p0 r4 r3 r2 r1 r0] logic_out
+aref  [dref_out] [refsrc] reference
 .model logic_in  adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
+.model reference dac_bridge(out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n)
 .model logic     d_cosim delay=10p simulation="ivlng" sim_args=[@SIMARGS@]
 
 * ------------------------------------------------------------------------------

@@ -74,7 +74,7 @@ write_rows [file join $data tank.txt] $rows
 # ------------------------------------------------------------------------------
 set script [file join $data lock.gp]
 set channel [open $script w]
-puts $channel "set terminal pngcairo size 900,1000 font ',9'
+puts $channel "set terminal pngcairo size 900,1000 font ',9' noenhanced
 set output '$output'
 set multiplot layout 4,1
 set grid

@@ -75,34 +75,135 @@ block, in the order the blocks were brought up.
    Standard-threshold force switches had 226 Ohm at 0.9 V. Low-threshold
    switches sized for each code fixed it.
 
-3. Modulators and logic wrapper
+3. Oscillator
+=============
+
+3.1 Tail in deep triode
+   With the first cross-coupled pairs (nfet 16 um, pfet 32 um) the tail node
+   sat at 26 mV and the core drew 1.5 mA. The pfet_01v8 source-gate voltage of
+   about 0.9 V plus the NMOS gate-source voltage used up the headroom. The
+   pairs are now nfet_01v8_lvt 64 um and pfet_01v8 160 um.
+
+3.2 pfet_01v8_lvt stalls the transient
+   With low-threshold PMOS in the cross-coupled pair, ngspice covered under
+   1 ns of simulated time in 5 CPU minutes, for every finger count tried. The
+   cause was not isolated. The pair uses pfet_01v8.
+
+3.3 Varactor units squared
+   The kit's varactor symbol passes VM as both vm and m, so VM=8 gave 64
+   units. The instance format drops m. Placing the units as separate
+   instances instead made every point about 25 times slower.
+
+3.4 Wide varactors barely tuned
+   cap_var_lvt W 20 L 0.5 moved the capacitance by only 15 fF differential
+   under full swing, with a Q of 1.5 to 6 at 3 GHz. cap_var_hvt W 2 L 0.35
+   has a Q of 13 to 19 at tt and is used instead.
+
+3.5 Slow varactor bias
+   66 kOhm gate bias resistors gave a 60 ns time constant. They are about
+   3 kOhm.
+
+3.6 Gain not flat at the low end
+   The first slice weights gave -5.9 % of gain at 0.4 to 0.6 V at tt. A
+   heavier first slice and a smaller fixed capacitor brought tt within
+   +-3.3 %. The fast corner stays at -11 %/+7 %, because the slice ladder
+   scales with vdd while the varactor threshold moves with process.
+
+4. Detector and pump
+====================
+
+4.1 PMOS headroom in the pump
+   pfet_01v8 has a threshold near 1.0 V, so the cascoded DAC had no headroom
+   and the up current fell 3 % by vctrl 1.4 V. The PMOS DAC, cascodes,
+   switches and follower use pfet_01v8_lvt.
+
+4.2 No low-threshold PMOS at L 0.15 um
+   Netlisting failed with "could not find a valid modelname". The steering
+   switches use L 0.35 um.
+
+4.3 Slow edges and crossing skew
+   dfrtp_1 driving the output splitters gave 200 ps edges and 45 to 60 ps of
+   up/up_b skew. dfrtp_2 and inv_4 output stages brought the skew to 30 ps.
+
+4.4 Reset delay too long
+   Two buf_1 in the reset path gave 265 ps with the stronger flip-flops. One
+   buf_1 gives 207 to 213 ps at tt. The slow corner still gives 289 to
+   292 ps, over the 250 ps of the plan.
+
+4.5 Operating point with the dn flip-flop set
+   At the fast corner the operating point latched the dn flip-flop high and
+   parked the dummy node at the rail. The detector is held in reset by its
+   enable at the operating point, the dummy node has a nodeset in the block
+   deck, and the follower tails went from 12.5 to 25 uA each.
+
+4.6 Low slope with fb leading
+   The charge slope with fb leading was 8 % low with a 1.3 pF capacitor on
+   the dummy node. 5 pF brought it to 185 to 190 uA.
+
+4.7 Static phase offset in the loop
+   The pump delivered +7.5 fC at zero phase error at tt, from switching
+   transients and the 47 ps longer dn pulse, so a settling run with spread
+   off locked with fb 57 ps ahead of ref. With spread on, the MASH phase
+   pattern spans about -360 to +480 ps every few cycles, and the detector's
+   16-cycle means settled at -100 to -145 ps, outside the +-100 ps lock
+   window. A 1 uA bleed from vctrl to vss, mirrored from the pump's bias at
+   1/25 of the reference diode, cancels the charge at zero error. The block
+   deck then gives -2.3 fC at zero error and a zero crossing at +11 ps.
+
+5. Divider
+==========
+
+5.1 P applied straight to the 2/3 cells
+   With P taken by the cells directly and fb from the last cell, ratios 25 to
+   30 counted wrong at 3.6 GHz with P changing every cycle. One cycle's swallow
+   decisions spread over 14 or more input periods, p3 first and p0 last, and
+   straddle any output edge. An internal P register, loaded by the cell-2
+   modulus output, and fb taken from that output fixed it. The word launched
+   at fb edge k now sets the cycle that starts at edge k + 2.
+
+5.2 Speed-up that broke the slow corner
+   A larger converter and an early clock for the swallow flip-flop passed
+   4.2 GHz at tt but miscounted odd ratios at the slow corner at 3.6 GHz. The
+   cause was not found. The first sizing, which passes all three corners at
+   3.6 GHz, was restored.
+
+5.3 Ideal delay line in the block deck
+   An ideal transmission line used to delay P caused "timestep too small".
+   Kit delay cells selected by resistor taps replace it.
+
+5.4 Sub-schematic symbols not found
+   xschem did not find the divider's sub-symbols by bare name with the kit's
+   rcfile. The top schematic names them by their path from the repository
+   root, where the Makefile runs xschem.
+
+6. Modulators and logic wrapper
 ===============================
 
-3.1 Presets lost in the cosimulation wrapper
+6.1 Presets lost in the cosimulation wrapper
    Presets written while the reset synchronizers were still asserted were
    overwritten by reset values. The wrapper releases both synchronizers in
    the same step as the presets.
 
-3.2 P driven unknown after a long output delay
+6.2 P driven unknown after a long output delay
    With a long P delay the delayed copy of P started unknown. It now starts at
    the reset value, 14.
 
-3.3 MASH sum-error check compared the wrong cycle
+6.3 MASH sum-error check compared the wrong cycle
    The first modulator test compared P with F of the same cycle, while P
    carries F from two cycles earlier, and reported errors up to 3.58. The test
    compares against F delayed by two cycles, and the bound is 2.
 
-4. Closed-loop bench
+7. Closed-loop bench
 ====================
 
-4.1 Logic outputs absent at the operating point
+7.1 Logic outputs absent at the operating point
    d_cosim passes new outputs to ngspice only when one of its inputs changes,
    so every logic output reads 0 at the operating point and until the first
    clock edge. The lock bench holds the buffered controls at their preset
    levels with `.ic` for the operating point, and a power-on input edge at
    about 2.5 ps makes the logic drive them from then on.
 
-4.2 Controls collapsed for the first nanosecond
+7.2 Controls collapsed for the first nanosecond
    d_cosim delays every output by 1 ns unless its delay parameter is set, so
    the preset controls fell to 0 for about 1 ns after the operating point.
    The analog enable dropped with them, the bias generator restarted, and
@@ -112,26 +213,54 @@ block, in the order the blocks were brought up.
    edge comes at 2.5 ps, and the P outputs carry an explicit 400 ps for the
    logic's clock-to-output and routing.
 
-4.3 Icarus and Verilator in one ngspice process
+7.3 Icarus and Verilator in one ngspice process
    Only one Icarus simulation fits in an ngspice process, so the behavioural
    divider was built with Verilator. With the Icarus logic beside it, ngspice
    ended in a segmentation fault. The behavioural divider therefore runs only
    in its own deck without the logic, and the lock bench refuses it.
 
-4.4 Behavioural oscillator measured on the wrong nodes
+7.4 Behavioural oscillator measured on the wrong nodes
    The first oscillator search measured the frequency across lp and ln, which
    the behavioural oscillator does not drive, and read 22 GHz. The search now
    measures across outp and outn, which every oscillator drives.
 
-4.5 A floating bias output crashed ngspice
+7.5 A floating bias output crashed ngspice
    A first behavioural check deck left one 25 uA bias output unloaded. The
    node voltage ran away and ngspice ended in a segmentation fault rather than
    an error. Every bias output is loaded in every deck.
 
-5. Lock-bench measurement
+7.6 The whole transistor loop needs hours for 3 us
+   One iteration of the whole loop took 5 to 8 ms, about 4 iterations a time
+   step, at 50 steps an oscillator cycle. The kit's FET models carry body
+   resistor networks (rbodymod 1) and series resistances, so each transistor
+   adds several nodes. 3 us would need about 2 CPU hours at tt. The lock bench
+   therefore uses the two-run replacement: ten reference cycles on
+   transistors and a 3 us settling run with fitted oscillator and divider.
+
+7.7 Phase error read across unequal buffers
+   The first settling run read the phase error between ref_clk, behind the
+   detector's clkbuf_4, and fb at the detector's pin, ahead of its own
+   clkbuf_4, and reported a residual of -152 ps. The error is now read at the
+   two flip-flop clocks, ref_clk and the buffered fb.
+
+7.8 The divider's first cycle is partial
+   The divider's flip-flops take an arbitrary state at the operating point,
+   so its first output cycle was 5.7 ns long. A detector enabled from the
+   start then saw a 6 ns error at the second edge. The logic wrapper enables
+   the detector at the first falling edge of clk_div, and the reference is
+   aligned to the second divider edge.
+
+7.9 Divider latency assumed as one cycle
+   The first transistor run compared each divider cycle with the P word
+   launched at its own start edge and found 8 of 10 cycles wrong. The counted
+   ratios matched the words launched two edges earlier exactly, as the
+   divider's internal P register makes it. The bench compares against that
+   latency, and the behavioural divider of the settling run has it too.
+
+8. Lock-bench measurement
 =========================
 
-5.1 Settling time on an oscillating record
+8.1 Settling time on an oscillating record
    A settling time defined only by the sliding means in band at the end of the
    record called a 300 ps oscillation settled, because the oscillation passed
    through zero in its last cycles. A settled stretch must now start at or

@@ -47,8 +47,12 @@ sign-off configuration (signoff/pending).
        divider from the modulators, so P stays at 14.
      - Serious
      - The cosimulated logic is preset in lock with spread on at mid-sweep,
-       and the lock bench prints how many values P took.
-     - Bench lock (rows lock_typical and lock_corners), figure p_values.
+       and the lock bench prints how many values P took. At mid-sweep
+       (F = 15247) the MASH gives P = 12 in about 0.13 % of cycles, so a
+       300-cycle run shows 13, 14 and 15 and seldom 12. All four values
+       are checked over whole profiles by the modulator test.
+     - Bench lock (rows lock_typical and lock_corners), figure p_values;
+       modulator test tb/tb_spread.sv for all four values.
    * - R4
      - A spread control written mid-profile moves the integrating profile
        counter for good (a profile change a quarter into a falling half adds
@@ -90,9 +94,13 @@ sign-off configuration (signoff/pending).
      - No bench changed the divide ratio every cycle, so a P word that arrives
        after a 2/3 cell samples it would go unseen.
      - Serious
-     - The mmd bench drives P from a dumped MASH sequence through kit
-       flip-flops, and the lock run has spread on.
-     - Bench lock (figure p_values). Row divider_speed not built yet (pending:
+     - The divider registers P internally, and the word launched at fb edge k
+       sets the cycle that starts at edge k + 2. The transistor run of the lock
+       bench compares every divider cycle, counted in oscillator cycles, with
+       the word the modulators launched for it.
+     - Bench lock, figure count_errors (transistor run, P from the
+       modulators). Divider deck benches/mmd_dev.sp at 3.6 GHz at every
+       corner. Row divider_speed not built yet (pending:
        lilac:spec:divider_speed).
    * - R9
      - CI took about 61 minutes on 8 cores.
@@ -172,15 +180,17 @@ its state in this revision.
        The logic bench sweeps the closing phase.
      - Not built yet (pending: sequencer, logic_bench).
    * - S2
-     - If the pump runs while vctrl is forced, the 1 kOhm switch lets the
-       forced points move by about 0.1 V, the gain count reads about 31
-       instead of 41, and the trimmed bandwidth rises to about 1.35 MHz.
+     - If the pump runs while vctrl is forced, the forced points move by about
+       0.1 V, the gain count reads about 31 instead of 41, and the trimmed
+       bandwidth rises to about 1.35 MHz.
      - Serious
-     - The detector's enable is held low, with both pump outputs off, from
-       band search until close. The detector has its own enable pin (det_en
-       at the top level), and en low holds both of its flip-flops in reset.
-     - Detector and pump bench benches/pfdcp_dev.sp (no pump current with en
-       low). The sequencer rule is not built yet (pending: sequencer).
+     - The detector has its own enable (det_en at the top level), and en low
+       holds both of its flip-flops in reset. The sequencer must hold it low
+       from band search until close.
+     - Deck benches/force_dev.sp on detector, pump, filter and bias: with the
+       enable low the forced vctrl is within 2.2 mV of 0.5, 0.9 and 1.3 V
+       after 2 us, with it high the error reaches 200 mV (tt). The sequencer
+       rule is not built yet (pending: sequencer).
    * - S3
      - The tracking row took one search temperature and one lock point per
        corner. A slow part calibrated at -40 C with the +0.15 V search offset
@@ -194,10 +204,11 @@ its state in this revision.
        that read it, so a late P can make the divider use 1100 and divide by
        28 instead of 29 or 30.
      - Serious
-     - The rising edge of fb launches P, and P must arrive within the window
-       given in the divider's datasheet section. The flow constrains p[3:0]
-       to it, and the divider is simulated at the shortest and longest
-       delays.
-     - Divider bench benches/mmd_dev.sp at 0.3 and 3 ns. The flow constraint
-       and the mmd bench are not built yet (pending: logic_flow,
-       lilac:spec:divider_speed).
+     - The rising edge of fb launches P. The divider loads it into an
+       internal register, so P may change from 0 ns after fb rise k until
+       about 0.25 ns before fb rise k + 1, and it sets the cycle that starts
+       at edge k + 2. The flow must constrain p[3:0] to that window.
+     - Deck benches/mmd_dev.sp with P arriving 0.36 and 3.0 ns after fb at
+       tt and 0.28 ns at fast, every cycle counted right at 3.6 GHz. The lock
+       bench uses 400 ps. The flow constraint is not built yet (pending:
+       logic_flow).

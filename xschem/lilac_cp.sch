@@ -500,3 +500,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 1400 0 0 {name=Cdum model=cap_mim_m3_1 W=
 C {lab_pin.sym} 3000 1370 0 0 {name=l309 lab=dummy}
 C {lab_pin.sym} 3000 1430 0 0 {name=l310 lab=vss}
 T {50u square: about 5 pF, holds dummy within 3 mV through a pulse} 3030 1380 0 0 0.15 0.15 {}
+T {-- offset bleed --} 200 1520 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1600 0 0 {name=Mbleed L=1 W=0.64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1570 0 1 {name=lbleed_d lab=vctrl}
+C {lab_pin.sym} 280 1600 0 0 {name=lbleed_g lab=ibias}
+C {lab_pin.sym} 320 1630 0 1 {name=lbleed_s lab=vss}
+C {lab_pin.sym} 320 1600 0 1 {name=lbleed_b lab=vss}
+T {W 0.64u L 1u: 1 uA sink, 1/25 of the reference diode; cancels the charge the pump delivers at zero phase error} 350 1590 0 0 0.15 0.15 {}

@@ -1,8 +1,8 @@
 # LILAC
 
 LILAC is a 3.0 GHz spread-spectrum transmit clock for the serial-link PHY of a
-storage controller, built at transistor level on the SKY130 PDK (sky130A) for
-1.8 V +-5 % and -40 to 125 C. A charge-pump PLL with an LC oscillator
+storage controller, designed at transistor level on the SKY130 PDK (sky130A)
+for 1.8 V +-5 % and -40 to 125 C. A charge-pump PLL with an LC oscillator
 multiplies a 100 MHz reference by 30. With spread on, two stacked sigma-delta
 modulators move the multi-modulus divider along a Hershey-Kiss frequency
 profile 4500 ppm deep at 31.25 kHz, and one register bit selects the plain
@@ -10,56 +10,107 @@ triangular profile.
 
 ```
  ref 100 MHz --> PFD --up/dn--> CP --> LF --vtune--> VCO == coil (pi model, outside)
- (50 ohm)         ^              ^icp[5:0] ^force     | band[3:0]
-                  |              |         |          +--> OUTBUF --> clk_p / clk_n
-                  |fb            |         |          v
-                  +------------ MMD <---- p[3:0] <-- LOGIC (registers, slope and
-                                 |                   division modulators)
-                                 +---- clk_div ----> 
+ (50 ohm)         ^              ^ icp    ^ force     | band
+                  | fb           |        |           +--> OUTBUF --> clk_p, clk_n
+                  |              |        |           v
+                  +------------ MMD <------------ p <-- LOGIC (registers, slope and
+                                 |                     division modulators)
+                                 +------ clk_div ----> 
  BIAS --> ibias to CP, VCO, MMD, OUTBUF; force voltages to LF
 ```
 
 ## 1. Results
 
-The table lists every figure measured so far. Each names the run that made it
-and whether it comes from the model, the schematic or an extracted layout.
-Nothing has been drawn or extracted yet, and the phase-domain model is not
-built, so every figure below is from schematics.
+The table gives every figure measured so far. Nothing has been drawn or
+extracted yet and the phase-domain model is not built, so every figure comes
+from schematics. Each names the run that made it.
 
 RESULTS_TABLE
 
-The rows of the specification that are not met or not built yet are listed,
-each with its reason, in `signoff/pending`, which CI prints at the end of
-every run.
+Every row of the specification that is not met or not built yet is listed
+with its reason in `signoff/pending`, which CI prints at the end of each run.
 
-## 2. Building and testing
+## 2. Blocks
+
+The analog path has seven leaf blocks, each one xschem schematic in
+`xschem/`, joined with the coil and the logic's interface buffers by
+`spice/lilac_top.spice`. The table gives each block's ports in netlist order
+and its first-cut design.
+
+| Cell | Ports | Design |
+|---|---|---|
+| lilac_pfd | ref fb en up up_b dn dn_b ref_clk vdd vss | dfrtp_2 flip-flops, 207 to 213 ps reset delay at tt, clkbuf_4 on ref (ref_clk, also to the logic) and on fb; en low holds both flip-flops in reset |
+| lilac_cp | up up_b dn dn_b icp5..icp0 ibias vctrl vdd vss | Cascoded current-steering pump, 6.25 uA a code, 200 uA at code 32, rail-to-rail follower holding the dummy node at vctrl |
+| lilac_lf | vctrl force1 force0 v_lo v_mid v_hi vtune vdd vss | R1 4.2 kOhm, C1 150 pF, C2 10 pF, R3 4 kOhm, C3 2 pF of xhigh_po and MIM; low-threshold force switches of 30 to 109 Ohm |
+| lilac_vco | vtune band3..band0 en ibias lp ln outp outn vdd vss | Complementary cross-coupled pair, four varactor slices at staggered bias, 4-bit MIM bank (code 0 highest), 3.5 mA |
+| lilac_mmd | inp inn p3..p0 ibias fb vdd vss | CML first 2/3 cell, converter, TSPC second cell, kit flip-flop cells 3 and 4, internal P register; P launched at fb edge k sets the cycle from edge k + 2 |
+| lilac_bias | en ibias_cp ibias_vco ibias_mmd ibias_ob v_lo v_mid v_hi vdd vss | PNP bandgap with start-up, I = V_ref / R_b in xhigh_po, four cascoded 25 uA outputs, buffered 0.5, 0.9 and 1.3 V |
+| lilac_outbuf | inp inn en ibias clk_p clk_n vdd vss | AC-coupled CML pre-amplifier, self-biased CML-to-CMOS stages, inverter drivers into the serializer's clkinv_4 and 40 fF |
+| lilac_coil | lp ln vss | 2.0 nH with 3.8 Ohm (Q of 10 at 3 GHz) and 50 fF to ground at each end, outside every drawn block |
+
+The logic (`rtl/`) holds the register block and the two modulators. The slope
+modulator runs on a clock enable at reference / 4 and passes each step to the
+division modulator through a toggle. The division modulator integrates the
+profile, scales it by D_hk or D_tri, saturates F and drives a second-order
+MASH 1-1 whose output sets P = 13 + y. Spread controls go through shadow
+registers that are applied only at a top cusp. The start-up sequencer, band
+search, trim and lock detection are not built yet, so band, pump code, force
+code and enable come from registers.
+
+## 3. Closed-loop lock bench
+
+The whole loop on transistors costs several seconds of CPU for each
+nanosecond, because every kit transistor carries body and series resistor
+networks, so 3 us would take about two CPU hours at tt. The lock bench
+(`benches/lock.tcl`, bench `lock` in `signoff/lilac.toml`) therefore uses the
+specification's two-run replacement at every corner:
+
+1. An oscillator search on the transistor oscillator with its real divider,
+   buffer and coil loads picks the band, the lock-point vtune, the local gain
+   and the pump code (code 32 at 150 MHz/V chord gain between 0.5 and 1.3 V).
+2. The transistor run puts every block, the coil and the logic (Icarus in
+   d_cosim, through kit buffers) together for ten reference cycles, started in
+   lock with spread on at mid-sweep, a 1 ns phase error and a 30 mV offset. It
+   checks that every divider cycle counts 16 + P of the word the modulators
+   launched for it, that the first correction has the right sign, and gives
+   the supply power of the analog blocks.
+3. The settling run keeps detector, pump, filter and bias on transistors and
+   replaces the oscillator by a d_osc holding the tuning curve from step 1 and
+   the divider by a counter with the delay and latency measured in step 2,
+   for 3 us. Lock is declared when, over the last 64 reference cycles, each
+   16-cycle mean of the phase error at the detector's flip-flop clocks lies
+   within +-100 ps.
+
+`locked` is 1 only when all three hold.
+
+## 4. Building and testing
 
 Two commands do all the set-up and work, from the repository root:
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the schematics and runs the closed-loop lock bench at the typical corner |
-| `make test` | Runs the project's own unit tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make` | Netlists the schematics and runs the lock bench at the typical corner |
+| `make test` | Runs the unit tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
 `make dev` writes the corner headers that the block development decks in
-`benches/` include. `.ci/run` installs what CI needs and calls `make test` on
-a clean clone.
+`benches/` include, and `make plots` redraws the PNG plots in `doc/`.
+`.ci/run` installs what CI needs and calls `make test` on a clean clone.
 
-The project needs these tools on the path: `signoff` (the project's sign-off
-command), ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog, Yosys
-and tclsh with tcllib, and the sky130A PDK under `$PDK_ROOT`. Only a last line
-of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
-everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command that judges every row of
+the specification, together with ngspice 45 (XSPICE, d_cosim), xschem, Icarus
+Verilog, tclsh with tcllib, gnuplot for the plots, and the sky130A PDK under
+`$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
+off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-## 3. Repository
+## 5. Repository
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | Leaf blocks as xschem schematics, one block a file |
-| `spice/` | The coil's pi model and the top level that joins the blocks |
+| `xschem/` | Leaf blocks as xschem schematics |
+| `spice/` | The coil's pi model and the top level |
 | `rtl/` | Synthesisable SystemVerilog of the logic |
-| `tb/` | Icarus testbenches and the d_cosim wrapper of the logic |
-| `benches/` | ngspice decks and Tcl bench scripts |
-| `tests/` | Unit tests, test inputs made here (`cases/`), fault patches (`faults/`) |
+| `tb/` | Icarus testbenches and the d_cosim wrappers of the logic |
+| `benches/` | ngspice decks, Tcl bench scripts and their measurement code |
+| `tests/` | Unit tests and the test inputs made here (`cases/`) |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Datasheet notes, review table, design failure notes and plots |
+| `doc/` | Review table, design failure notes and plots |
