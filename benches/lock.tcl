@@ -19,7 +19,9 @@ set ref_period      10e-9
 set vtune_offset    0.030
 set settle_stop     3e-6
 set check_cycles    10
-set steps_a_cycle   50
+# The transistor run counts cycles and reads power, so 25 steps an
+# oscillator cycle serve; the oscillator search keeps 5 ps steps.
+set steps_a_cycle   25
 set lock_window     100e-12
 set lock_block      16
 set lock_count      4

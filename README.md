@@ -40,7 +40,7 @@ and its first-cut design.
 | Cell | Ports | Design |
 |---|---|---|
 | lilac_pfd | ref fb en up up_b dn dn_b ref_clk vdd vss | dfrtp_2 flip-flops, 207 to 213 ps reset delay at tt, clkbuf_4 on ref (ref_clk, also to the logic) and on fb; en low holds both flip-flops in reset |
-| lilac_cp | up up_b dn dn_b icp5..icp0 ibias vctrl vdd vss | Cascoded current-steering pump, 6.25 uA a code, 200 uA at code 32, rail-to-rail follower holding the dummy node at vctrl |
+| lilac_cp | up up_b dn dn_b icp5..icp0 ibias vctrl vdd vss | Cascoded current-steering pump, 6.25 uA a code, 200 uA at code 32, rail-to-rail follower holding the dummy node at vctrl, 1 uA bleed that cancels the charge delivered at zero phase error |
 | lilac_lf | vctrl force1 force0 v_lo v_mid v_hi vtune vdd vss | R1 4.2 kOhm, C1 150 pF, C2 10 pF, R3 4 kOhm, C3 2 pF of xhigh_po and MIM; low-threshold force switches of 30 to 109 Ohm |
 | lilac_vco | vtune band3..band0 en ibias lp ln outp outn vdd vss | Complementary cross-coupled pair, four varactor slices at staggered bias, 4-bit MIM bank (code 0 highest), 3.5 mA |
 | lilac_mmd | inp inn p3..p0 ibias fb vdd vss | CML first 2/3 cell, converter, TSPC second cell, kit flip-flop cells 3 and 4, internal P register; P launched at fb edge k sets the cycle from edge k + 2 |
