@@ -34,9 +34,10 @@ set sample_cycle    14
 set divider_latency 2
 # Clock-to-output and routing of the P flip-flops in the logic
 set p_delay_ps      400
-# The wrapper starts the reference this long after the second divider edge it
-# sees; the clock buffers on both paths bring the detector's error to 1 ns.
-set ref_lag_ps      800
+# Settling run: first reference edge this long after the second divider edge
+set phase_error     1e-9
+# Transistor run: first reference edge, a few ns after the divider starts
+set transistor_tref 15e-9
 # Mid-sweep of the falling Hershey-Kiss half, as the logic wrapper presets it
 set f_top           16352
 set f_mid           [expr {$f_top - (356 * 795 >> 8)}]
@@ -246,7 +247,7 @@ proc preset_ic {prefix with_band} {
 proc plusargs {extra} {
     global band icp
     set args [list "+band=$band" "+icp=$icp" "+spread=1" "+profile=0" "+midsweep" \
-        "+p_delay_ps=$::p_delay_ps" "+ref_lag_ps=$::ref_lag_ps" {*}$extra]
+        "+p_delay_ps=$::p_delay_ps" {*}$extra]
     return [join [lmap arg $args {format {"%s"} $arg}] " "]
 }
 
@@ -257,20 +258,21 @@ set loop_save {v(ref_clk) v(xtop.fb) v(xtop.xpfd.fb_clk) v(xtop.vctrl) v(xtop.vt
     v(xtop.p3) v(xtop.p2) v(xtop.p1) v(xtop.p0) i(vdda)}
 set tmax [format %.3g [expr {1.0 / ($steps_a_cycle * $f_target)}]]
 
-proc loop_deck {stop waves} {
+proc loop_deck {tref stop waves} {
     global header netlist root loop_save tmax
     return [fill_template lock_loop.sp [list @HEADER@ $header @NETLIST@ $netlist \
-        @ROOT@ $root \
+        @ROOT@ $root @TREF@ $tref \
         @SIMARGS@ "\"lilac_cosim.vvp\" [plusargs {}]" @IC@ [preset_ic xtop. 1] \
         @SAVE@ [join $loop_save " "] @TSTEP@ $tmax @TSTOP@ $stop @TMAX@ $tmax \
         @WAVES@ $waves @WRITE@ [join $loop_save " "]]]
 }
 
 
-# The detector is enabled after the divider's first, partial cycle, and the
-# reference starts after the second divider edge.
-set stop [expr {30e-9 + ($check_cycles + 0.8) * $ref_period}]
-run_ngspice loop.sp [loop_deck $stop loop.txt] loop.log
+# The detector is enabled after the divider's first, partial cycle. The
+# reference starts at a fixed time, so the first correction can have either
+# sign, and the check follows the edge pair the detector saw.
+set stop [expr {$transistor_tref + ($check_cycles + 1.5) * $ref_period}]
+run_ngspice loop.sp [loop_deck $transistor_tref $stop loop.txt] loop.log
 
 set names {v(ref_clk) v(xtop.fb) v(xtop.vctrl) v(xtop.lp) v(xtop.ln)
     v(xtop.p3) v(xtop.p2) v(xtop.p1) v(xtop.p0) i(vdda)}
@@ -311,7 +313,8 @@ if {$counted < $check_cycles - 2} {
     fail "transistor run gave only $counted divider cycles"
 }
 
-# Correction: the divider edge 1 ns ahead of the reference must lower vctrl
+# Correction: a divider edge ahead of the reference must lower vctrl, one
+# behind it must raise vctrl
 set first_ref [lindex $ref_edges 0]
 set fb_near [lindex [lsort -real -index 1 [lmap edge $fb_edges {list $edge [expr {abs($edge - $first_ref)}]}]] 0 0]
 set initial_transistor [expr {$fb_near - $first_ref}]
@@ -363,17 +366,27 @@ proc curve_expression {curve} {
     return $expression
 }
 
-proc settle_deck {stop waves} {
+proc settle_deck {tref stop waves} {
     global header netlist settle_save curve mmd_delay
     set tmax [format %.3g [expr {$::ref_period / 50}]]
-    return [fill_template lock_settle.sp [list @HEADER@ $header @NETLIST@ $netlist \
+    return [fill_template lock_settle.sp [list @HEADER@ $header @NETLIST@ $netlist @TREF@ $tref \
         @FVCO@ [curve_expression $curve] @FBDELAY@ [format %.4g $mmd_delay] \
         @SIMARGS@ "\"lilac_cosim_divider.vvp\" [plusargs {}]" @IC@ [preset_ic "" 0] \
         @SAVE@ [join $settle_save " "] @TSTEP@ $tmax @TSTOP@ $stop @TMAX@ $tmax \
         @WAVES@ $waves @WRITE@ [join $settle_save " "]]]
 }
 
-run_ngspice settle.sp [settle_deck $settle_stop settle.txt] settle.log
+# Nothing before the first reference edge depends on the reference, so a
+# short run with it held off gives the second divider edge, and the main run
+# puts its first reference edge 1 ns after it (0.1 ns to the source's 50 %).
+run_ngspice align_settle.sp [settle_deck 1 30n align_settle.txt] align_settle.log
+set waves [lockmeas::read_columns align_settle.txt {v(fb)}]
+set edges [lockmeas::rising_edges [dict get $waves time] [dict get $waves v(fb)] $half]
+if {[llength $edges] < 2} {
+    fail "the settling run's divider gave fewer than two edges in 30 ns"
+}
+set tref [format %.6g [expr {[lindex $edges 1] + $phase_error - 0.1e-9}]]
+run_ngspice settle.sp [settle_deck $tref $settle_stop settle.txt] settle.log
 
 set waves [lockmeas::read_columns settle.txt $settle_save]
 set time [dict get $waves time]

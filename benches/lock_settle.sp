@@ -14,8 +14,9 @@ vdda  vdda  0 {vdd}
 vddd  vddd  0 {vdd}
 
 * ------------------------------------------------------------------------------
-* reference from the logic wrapper: 50 ohm source, 0.2 ns edges
+* reference: 50 ohm source, 0.2 ns edges
 * ------------------------------------------------------------------------------
+vref  refsrc 0 pulse(0 {vdd} @TREF@ 0.2n 0.2n 4.8n 10n)
 rref  refsrc ref 50
 
 * ------------------------------------------------------------------------------
@@ -66,15 +67,13 @@ afb   [dfb] [fb] fb_out
 vpor por 0 pwl(0 0 2p 0 3p {vdd})
 aadc [ref_clk por] [dref dpor] logic_in
 acos [dref dfb dpor] [dlock den ddet dforce1 dforce0 dband3 dband2 dband1 dband0
-+ dicp5 dicp4 dicp3 dicp2 dicp1 dicp0 dp3 dp2 dp1 dp0 dref_out dr4 dr3 dr2 dr1 dr0] logic
++ dicp5 dicp4 dicp3 dicp2 dicp1 dicp0 dp3 dp2 dp1 dp0 dr4 dr3 dr2 dr1 dr0] logic
 adac [den ddet dforce1 dforce0 dicp5 dicp4 dicp3 dicp2 dicp1 dicp0 dp3 dp2 dp1 dp0
 + dr4 dr3 dr2 dr1 dr0]
 + [d_en d_det_en d_force1 d_force0 d_icp5 d_icp4 d_icp3 d_icp2 d_icp1 d_icp0
 + p3 p2 p1 p0 r4 r3 r2 r1 r0] logic_out
-aref  [dref_out] [refsrc] reference
 .model logic_in  adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
-.model reference dac_bridge(out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n)
 .model logic     d_cosim delay=10p simulation="ivlng" sim_args=[@SIMARGS@]
 
 * ------------------------------------------------------------------------------

@@ -7,7 +7,7 @@
 
 module lilac_cosim (
   input  logic [2:0]  din,
-  output logic [19:0] dout
+  output logic [18:0] dout
 );
 
   // ---------------------------------------------------------------- ports
@@ -28,9 +28,7 @@ module lilac_cosim (
   // power_on only gives the logic an event at the start of the run, because
   // d_cosim passes new outputs to ngspice only when an input changes.
   assign {clk_ref, clk_div, power_on} = din;
-  logic       reference = 1'b0;
-
-  assign dout = {lock, en, detector_enable, force_code, band, icp, p_delayed, reference};
+  assign dout = {lock, en, detector_enable, force_code, band, icp, p_delayed};
 
   // The divider's first output cycle after the operating point is partial, so
   // the detector is enabled at the first falling edge of clk_div, as the
@@ -101,31 +99,6 @@ module lilac_cosim (
 
     if ($test$plusargs("midsweep") && core.registers.spread_enable)
       preset_midsweep();
-  end
-
-  // ---------------------------------------------------------------- reference
-  // Bench reference, 100 MHz, started ref_lag_ps after the second clk_div
-  // edge that the logic sees, so that the loop starts in lock with a chosen
-  // phase error. ngspice turns it into 0.2 ns edges behind 50 Ohm.
-  int ref_lag_ps = 800;
-  int divider_edges = 0;
-
-  initial void'($value$plusargs("ref_lag_ps=%d", ref_lag_ps));
-
-  always @(posedge clk_div) begin
-    divider_edges++;
-    if (divider_edges == 2)
-      fork
-        begin
-          #(ref_lag_ps / 1000.0);
-          forever begin
-            reference = 1'b1;
-            #5;
-            reference = 1'b0;
-            #5;
-          end
-        end
-      join_none
   end
 
   // ---------------------------------------------------------------- mid-sweep preset

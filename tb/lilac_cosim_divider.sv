@@ -10,20 +10,20 @@
 
 module lilac_cosim_divider (
   input  logic [2:0]  din,
-  output logic [24:0] dout
+  output logic [23:0] dout
 );
 
   logic        clk_ref;
   logic        fb;
   logic        power_on;
-  logic [19:0] logic_out;
+  logic [18:0] logic_out;
   logic [3:0]  p;
   logic [4:0]  ratio = 5'd30;
   int          stored = 30;
 
   assign {clk_ref, fb, power_on} = din;
   assign dout = {logic_out, ratio};
-  assign p    = logic_out[4:1];
+  assign p    = logic_out[3:0];
 
   lilac_cosim core (
     .din  ({clk_ref, fb, power_on}),

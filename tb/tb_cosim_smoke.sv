@@ -11,20 +11,19 @@ module tb_cosim_smoke;
   localparam int  CYCLES    = 512;
 
   logic [2:0]  din;
-  logic [19:0] dout;
+  logic [18:0] dout;
 
   lilac_cosim wrapper (.din, .dout);
 
   logic       clk_ref = 1'b0;
   logic       clk_div = 1'b0;
-  wire        lock       = dout[19];
-  wire        en         = dout[18];
-  wire        det_en     = dout[17];
-  wire [1:0]  force_code = dout[16:15];
-  wire [3:0]  band       = dout[14:11];
-  wire [5:0]  icp        = dout[10:5];
-  wire [3:0]  p          = dout[4:1];
-  wire        reference  = dout[0];
+  wire        lock       = dout[18];
+  wire        en         = dout[17];
+  wire        det_en     = dout[16];
+  wire [1:0]  force_code = dout[15:14];
+  wire [3:0]  band       = dout[13:10];
+  wire [5:0]  icp        = dout[9:4];
+  wire [3:0]  p          = dout[3:0];
 
   logic power_on = 1'b0;
 
@@ -88,13 +87,6 @@ module tb_cosim_smoke;
   function automatic real midsweep_ratio(input bit triangular);
     return 29.0 + f_after(triangular, 200) / 16384.0;
   endfunction
-
-  // ---------------------------------------------------------------- reference
-  real reference_edges[$];
-  real divider_edge_times[$];
-
-  always @(posedge reference) reference_edges.push_back($realtime);
-  always @(posedge clk_div) divider_edge_times.push_back($realtime);
 
   // ---------------------------------------------------------------- clocks
   always #5 clk_ref = ~clk_ref;
@@ -211,13 +203,6 @@ module tb_cosim_smoke;
       check(delay_error_peak < 0.002, $sformatf("P delay off by %0.3f ns", delay_error_peak));
     check(band == band_expected && icp == icp_expected, "band or icp moved");
     check(det_en == en, "detector enable differs from en while the divider runs");
-    check(reference_edges.size() >= 100, $sformatf("%0d reference edges", reference_edges.size()));
-    check(reference_edges[0] > divider_edge_times[1] + 0.799 &&
-          reference_edges[0] < divider_edge_times[1] + 0.801,
-          $sformatf("first reference edge at %0.3f ns, second divider edge at %0.3f ns",
-                    reference_edges[0], divider_edge_times[1]));
-    check(reference_edges[99] - reference_edges[0] > 989.999 &&
-          reference_edges[99] - reference_edges[0] < 990.001, "reference period is not 10 ns");
 
     $display("mean ratio %0.4f over %0d cycles, %0d P changes, first ratios %0d %0d %0d %0d %0d %0d",
              ratio_sum / CYCLES, CYCLES, p_changes, ratios[0], ratios[1], ratios[2], ratios[3],
