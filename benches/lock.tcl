@@ -293,15 +293,14 @@ set words [lockmeas::sample_word $fb_edges \
 set count_errors 0
 set counted 0
 set transistor_ratios {}
-for {set cycle 0} {$cycle < [llength $fb_edges] - 1} {incr cycle} {
-    set start [lindex $fb_edges $cycle]
-    set end   [lindex $fb_edges $cycle+1]
+set ratios [lockmeas::divider_ratios $vco_edges $fb_edges]
+for {set cycle 0} {$cycle < [llength $ratios]} {incr cycle} {
     # The first cycle is partial, and the next one still holds a word that
     # the divider took before the logic drove P.
     if {$cycle < $divider_latency} {
         continue
     }
-    set ratio [llength [lmap edge $vco_edges {expr {$edge > $start && $edge <= $end ? 1 : [continue]}}]]
+    set ratio [lindex $ratios $cycle]
     set expected [expr {16 + [lindex $words $cycle-$divider_latency]}]
     lappend transistor_ratios "$ratio/$expected"
     if {$ratio != $expected} {
@@ -313,10 +312,17 @@ if {$counted < $check_cycles - 2} {
     fail "transistor run gave only $counted divider cycles"
 }
 
-# Correction: a divider edge ahead of the reference must lower vctrl, one
-# behind it must raise vctrl
+# Correction: the detector runs from the divider's first falling edge, so a
+# divider edge after the first one and ahead of the first reference edge
+# sets dn and must lower vctrl; otherwise the reference sets up first and
+# vctrl must rise.
 set first_ref [lindex $ref_edges 0]
-set fb_near [lindex [lsort -real -index 1 [lmap edge $fb_edges {list $edge [expr {abs($edge - $first_ref)}]}]] 0 0]
+set fb_ahead [lmap edge [lrange $fb_edges 1 end] {expr {$edge < $first_ref ? $edge : [continue]}}]
+if {[llength $fb_ahead]} {
+    set fb_near [lindex $fb_ahead end]
+} else {
+    set fb_near [lindex [lmap edge $fb_edges {expr {$edge > $first_ref ? $edge : [continue]}}] 0]
+}
 set initial_transistor [expr {$fb_near - $first_ref}]
 set fb_before [expr {min($fb_near, $first_ref)}]
 set vctrl [dict get $waves v(xtop.vctrl)]

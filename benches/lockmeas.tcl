@@ -388,3 +388,43 @@ proc lockmeas::mean_power {times current volts t_from t_to} {
     set energy [expr {$energy + 0.5 * ($end_power + $last_power) * ($t_to - $last_time)}]
     return [expr {$energy / ($t_to - $t_from)}]
 }
+
+# ----------------------------------------------------------------------------
+# Divider cycle count
+# ----------------------------------------------------------------------------
+
+# Oscillator cycles in each divider cycle. The window of each count starts
+# half an oscillator period away from the oscillator edges, at the divider
+# edge less its mean delay from the oscillator (taken on the circle), so a
+# delay close to a whole period cannot move an edge between two windows.
+proc lockmeas::divider_ratios {vco_edges fb_edges} {
+    need_count $vco_edges 3 "divider_ratios: oscillator edges"
+    need_count $fb_edges 2 "divider_ratios: divider edges"
+    set period [mean_period $vco_edges]
+    set pi [expr {acos(-1)}]
+    set sum_sin 0.0
+    set sum_cos 0.0
+    foreach edge $fb_edges {
+        set index [lsearch -sorted -real -bisect $vco_edges $edge]
+        if {$index < 0} {
+            continue
+        }
+        set phase [expr {2 * $pi * ($edge - [lindex $vco_edges $index]) / $period}]
+        set sum_sin [expr {$sum_sin + sin($phase)}]
+        set sum_cos [expr {$sum_cos + cos($phase)}]
+    }
+    set delay [expr {atan2($sum_sin, $sum_cos) / (2 * $pi) * $period}]
+    set ratios {}
+    foreach start [lrange $fb_edges 0 end-1] end [lrange $fb_edges 1 end] {
+        set low  [expr {$start - $delay + $period / 2}]
+        set high [expr {$end - $delay + $period / 2}]
+        set count 0
+        foreach edge $vco_edges {
+            if {$edge > $low && $edge <= $high} {
+                incr count
+            }
+        }
+        lappend ratios $count
+    }
+    return $ratios
+}

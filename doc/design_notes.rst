@@ -247,8 +247,8 @@ block, in the order the blocks were brought up.
    The divider's flip-flops take an arbitrary state at the operating point,
    so its first output cycle was 5.7 ns long. A detector enabled from the
    start then saw a 6 ns error at the second edge. The logic wrapper enables
-   the detector at the first falling edge of clk_div, and the reference is
-   aligned to the second divider edge.
+   the detector at the first falling edge of clk_div, and the settling run
+   aligns the reference to the second divider edge.
 
 7.9 Divider latency assumed as one cycle
    The first transistor run compared each divider cycle with the P word
@@ -256,6 +256,38 @@ block, in the order the blocks were brought up.
    ratios matched the words launched two edges earlier exactly, as the
    divider's internal P register makes it. The bench compares against that
    latency, and the behavioural divider of the settling run has it too.
+
+7.10 Reference generated inside the logic simulator
+   To start the loop in lock without an alignment run, the reference was
+   made for a while by the logic wrapper, a fixed time after the second
+   divider edge. In a 3 us settling run it lost a whole cycle twice (periods
+   of 20 ns at 2.26 and 2.84 us): d_cosim does not deliver every output that
+   comes from a delay inside the Verilog. Each lost edge gave a 150 mV dn
+   pulse, and the phase error wandered by 200 ps, which read as a failed
+   lock. The reference is a pulse source again. The settling run finds the
+   second divider edge in a 30 ns run with the reference held off, and the
+   transistor run starts its reference at 15 ns.
+
+7.11 P = 12 seldom seen at mid-sweep
+   At mid-sweep F is 15247, and a MASH 1-1 gives y = -1 (P = 12) in about
+   0.13 % of cycles there. A 300-cycle settling run shows 13, 14 and 15. The
+   modulator test shows all four values over whole profiles.
+
+7.12 Counting window on an oscillator edge
+   At the fast corner the divider's edge fell 22 ps before an oscillator
+   edge. Counting oscillator edges between divider edges then moved one edge
+   from cycle to cycle with a few ps of timing noise, and two cycles read 30
+   and 29 where 29 and 30 were right. The count now takes the divider's
+   delay from the oscillator as a circular mean and opens each window half a
+   period away from the oscillator edges.
+
+7.13 Correction paired with the wrong divider edge
+   The correction check paired the first reference edge with the nearest
+   divider edge. At the fast corner the detector had already seen the
+   divider edge 7.8 ns before it and lowered vctrl, while the nearest edge
+   was 2 ns after it, so a right correction read as wrong. The check now
+   takes the last divider edge ahead of the reference, after the divider's
+   first edge, as the one the detector saw first.
 
 8. Lock-bench measurement
 =========================

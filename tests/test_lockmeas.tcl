@@ -299,6 +299,40 @@ test read-good {values of the ngspice fixture} -body {
 } -result {{i(vdda) time v(vdda) v(xpfd.fb_clk) v(xpfd.ref_clk)} 134 0.0 1 1 1 1}
 
 # ----------------------------------------------------------------------------
+# Divider cycle count
+# ----------------------------------------------------------------------------
+
+# Oscillator edges every 1/3 ns with 2 ps of alternating jitter; divider edges
+# after 29, 30, 31, 30 oscillator cycles, each a given delay after its edge
+proc divider_case {delay} {
+    set period [expr {1e-9 / 3}]
+    set vco {}
+    for {set index 0} {$index < 200} {incr index} {
+        lappend vco [expr {$index * $period + ($index % 2 ? 2e-12 : -2e-12)}]
+    }
+    set fb {}
+    set at 5
+    foreach ratio {29 30 31 30} {
+        lappend fb [expr {[lindex $vco $at] + $delay}]
+        incr at $ratio
+    }
+    lappend fb [expr {[lindex $vco $at] + $delay}]
+    return [lockmeas::divider_ratios $vco $fb]
+}
+
+test ratios-short-delay {a delay well inside the period} -body {
+    divider_case 100e-12
+} -result {29 30 31 30}
+
+test ratios-delay-near-period {a delay 1 ps short of the period, edges jittered by 2 ps} -body {
+    divider_case [expr {1e-9 / 3 - 1e-12}]
+} -result {29 30 31 30}
+
+test ratios-too-few {one divider edge is an error} -body {
+    lockmeas::divider_ratios {0 1e-9 2e-9 3e-9} {1e-9}
+} -returnCodes error -match glob -result {*need at least 2*}
+
+# ----------------------------------------------------------------------------
 # Summary
 # ----------------------------------------------------------------------------
 

@@ -21,11 +21,64 @@ triangular profile.
 
 ## 1. Results
 
-The table gives every figure measured so far. Nothing has been drawn or
-extracted yet and the phase-domain model is not built, so every figure comes
-from schematics. Each names the run that made it.
+Nothing has been drawn or extracted yet and the phase-domain model is not
+built, so every figure below comes from schematics, and each table names the
+run that made it. No figure here is a noise or jitter estimate.
 
-RESULTS_TABLE
+The closed-loop figures come from the lock bench in the clean-clone CI run
+of commit 4a537fb (`signoff run signoff/lilac.toml`), on schematics. The
+settling run behind them uses fitted oscillator and divider models, as
+section 3 describes.
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Locked (row lock_typical at tt, lock_corners at every corner) | 1 | 1 | see below | 1 |
+| Settling time, 1 ns and 30 mV start, spread on at mid-sweep | 1.48 us | 1.48 us | see below | |
+| Residual phase error, mean of the last 64 cycles | -43.8 ps | -42.3 ps | see below | |
+| Largest 16-cycle mean of the last 64 cycles | -49.5 ps | -54.4 ps | see below | +-100 ps |
+| Transistor run, divider cycles counted right | 11 of 11 | 11 of 11 | 10 of 10 (measurement rerun, see below) | every cycle |
+| Values of P in the 3 us settling run | 13, 14, 15 | 13, 14, 15 | | |
+| Supply power of the analog blocks in lock (row power) | 16.6 mW | 14.3 mW | | 34 mW at tt |
+| Band, pump code, lock-point vtune | 5, 31, 0.819 V | 4, 33, 1.017 V | 7, 32, 0.846 V | |
+| Lock bench CPU time | 34 min | 31 min | about 40 min | |
+
+In that CI run the fast corner's transistor run reported two miscounted
+cycles and a correction of the wrong sign. Both were faults of the
+measurement, not of the loop: the divider edge fell 22 ps before an
+oscillator edge, so a plain counting window split the edges, and the
+correction check paired the reference with the wrong divider edge. The
+measurement was fixed afterwards (`lockmeas::divider_ratios`, with tests) and
+rerun on the waveforms of that CI run: every cycle counts right at all three
+corners, and every first correction has the right sign. A whole CI run of the
+fixed measurement has not been made yet.
+
+The output buffer rows come from the `outbuf` bench in the same CI run.
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Duty cycle at 3.0 GHz into the serializer load (row output_duty) | 50.6 % | 50.9 % | 49.2 % | 45 to 55 % |
+| Swing of each side (row output_swing) | 109.5 % | 108.9 % | 107.8 % | 90 % of vdd |
+
+The block figures below come from the development decks in `benches/`, run on
+the netlisted schematics. They are not sign-off rows yet.
+
+| Figure | tt | slow | fast | Run |
+|---|---|---|---|---|
+| Oscillator range, lowest band at 0.4 V to highest band at vdd - 0.4 V | 2.678 to 3.309 GHz | 2.600 to 3.252 GHz | 2.753 to 3.352 GHz | `benches/vco_tune.sp`, schematic |
+| Oscillator, highest frequency with vtune 0 to vdd | 3.364 GHz | 3.282 GHz | 3.438 GHz | `benches/vco_tune.sp`, schematic |
+| Oscillator, least overlap of adjacent bands | 91 MHz | 75 MHz | 101 MHz | `benches/vco_tune.sp`, schematic |
+| Oscillator gain near 3 GHz, spread over 0.4 to 1.4 V | 149 MHz/V, -3.3/+2.9 % | 145 MHz/V, 120 MHz/V above 1.2 V | 153 MHz/V, -11/+7 % | `benches/vco_tune.sp`, schematic |
+| Oscillator supply current | 3.57 mA | 3.43 mA | 3.75 mA | `benches/vco_tune.sp`, schematic |
+| Divider counts right every cycle, P changing every cycle | up to 3.75 GHz | at 3.6 GHz (not searched above) | up to 4.2 GHz | `benches/mmd_dev.sp`, schematic |
+| Divider supply current at 3.6 GHz | 1.79 mA | 1.66 mA | 1.91 mA | `benches/mmd_dev.sp`, schematic |
+| Pump current at code 32, up/down | 201.2/200.0 uA | 201.2/199.9 uA | 201.5/200.1 uA | `benches/pfdcp_dev.sp` mode 0, schematic |
+| Pump up/down mismatch at code 32, vctrl 0.4 V to vdd - 0.4 V | +1.12/-0.60 % | +1.56/-0.91 % | +1.36/-0.47 % | `benches/pfdcp_dev.sp` mode 0, schematic |
+| Detector reset delay | 207 to 213 ps | 289 to 292 ps | 152 to 166 ps | `benches/pfdcp_dev.sp` mode 1, schematic |
+| Pump charge at zero phase error, with the 1 uA bleed | -2.3 fC | not rerun | not rerun | `benches/pfdcp_dev.sp` mode 1, schematic |
+| Bias output current | 25.05 uA | 21.88 uA | 29.34 uA | `benches/lfbias_dev.sp`, schematic |
+| Bias references v_lo, v_mid, v_hi | 0.500, 0.902, 1.301 V | 0.498, 0.899, 1.296 V | 0.499, 0.900, 1.298 V | `benches/lfbias_dev.sp`, schematic |
+| Forced vctrl error after 2 us, detector enable low | under 1.4 mV | under 2.2 mV (code 01 only) | under 1.2 mV (code 01 only) | `benches/force_dev.sp`, schematic |
+
 
 Every row of the specification that is not met or not built yet is listed
 with its reason in `signoff/pending`, which CI prints at the end of each run.
@@ -69,17 +122,19 @@ specification's two-run replacement at every corner:
    buffer and coil loads picks the band, the lock-point vtune, the local gain
    and the pump code (code 32 at 150 MHz/V chord gain between 0.5 and 1.3 V).
 2. The transistor run puts every block, the coil and the logic (Icarus in
-   d_cosim, through kit buffers) together for ten reference cycles, started in
-   lock with spread on at mid-sweep, a 1 ns phase error and a 30 mV offset. It
-   checks that every divider cycle counts 16 + P of the word the modulators
-   launched for it, that the first correction has the right sign, and gives
-   the supply power of the analog blocks.
+   d_cosim, through kit buffers) together, started from those codes and a
+   30 mV offset with spread on at mid-sweep, for ten reference cycles after
+   the reference starts at 15 ns. It checks that every divider cycle counts
+   16 + P of the word the modulators launched for it, that the first
+   correction has the sign of the first edge pair the detector saw, and
+   gives the supply power of the analog blocks over the last six cycles.
 3. The settling run keeps detector, pump, filter and bias on transistors and
-   replaces the oscillator by a d_osc holding the tuning curve from step 1 and
-   the divider by a counter with the delay and latency measured in step 2,
-   for 3 us. Lock is declared when, over the last 64 reference cycles, each
-   16-cycle mean of the phase error at the detector's flip-flop clocks lies
-   within +-100 ps.
+   replaces oscillator and divider by one d_osc that runs at the tuning
+   curve from step 1 divided by the ratio the logic drives, with the
+   divider's two-cycle P latency and the delay measured in step 2. It starts
+   with a 1 ns phase error and the 30 mV offset and runs 3 us. Lock is
+   declared when, over the last 64 reference cycles, each 16-cycle mean of
+   the phase error at the detector's flip-flop clocks lies within +-100 ps.
 
 `locked` is 1 only when all three hold.
 
