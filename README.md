@@ -52,6 +52,18 @@ rerun on the waveforms of that CI run: every cycle counts right at all three
 corners, and every first correction has the right sign. A whole CI run of the
 fixed measurement has not been made yet.
 
+The plot below shows the lock bench at tt from that CI run. The phase error
+carries the MASH pattern of about +-300 ps from cycle to cycle. Its mean
+crosses zero near 0.6 us and settles at about -40 ps, while vtune undershoots
+to 0.745 V and then follows the falling spread profile. The transistor run
+(bottom) shows the tank swinging 0.32 to 1.72 V on each side from the first
+nanosecond.
+
+![Lock bench at tt](doc/lock_transient.png)
+
+The oscillator's tuning curves at the three corners, from
+`benches/vco_tune.sp`, are in `doc/vco_tuning.png`.
+
 The output buffer rows come from the `outbuf` bench in the same CI run.
 
 | Figure | tt | slow | fast | Limit |
