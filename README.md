@@ -32,21 +32,22 @@ section 3 describes.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Locked (row lock_typical at tt, lock_corners at every corner) | 1 | 1 | see below | 1 |
-| Settling time, 1 ns and 30 mV start, spread on at mid-sweep | 1.48 us | 1.48 us | see below | |
-| Residual phase error, mean of the last 64 cycles | -43.8 ps | -42.3 ps | see below | |
-| Largest 16-cycle mean of the last 64 cycles | -49.5 ps | -54.4 ps | see below | +-100 ps |
+| Locked (row lock_typical at tt, lock_corners at every corner) | 1 | 1 | 0 in that run, 1 after the measurement fix (see below) | 1 |
+| Settling time, 1 ns and 30 mV start, spread on at mid-sweep | 1.48 us | 1.48 us | 1.39 us | |
+| Residual phase error, mean of the last 64 cycles | -43.8 ps | -42.3 ps | -33.4 ps | |
+| Largest 16-cycle mean of the last 64 cycles | -49.5 ps | -54.4 ps | -50.5 ps | +-100 ps |
 | Transistor run, divider cycles counted right | 11 of 11 | 11 of 11 | 10 of 10 (measurement rerun, see below) | every cycle |
-| Values of P in the 3 us settling run | 13, 14, 15 | 13, 14, 15 | | |
-| Supply power of the analog blocks in lock (row power) | 16.6 mW | 14.3 mW | | 34 mW at tt |
+| Values of P in the 3 us settling run | 13, 14, 15 | 13, 14, 15 | 13, 14, 15 | |
+| Supply power of the analog blocks in lock (row power) | 16.6 mW | 14.3 mW | 19.6 mW | 34 mW at tt |
 | Band, pump code, lock-point vtune | 5, 31, 0.819 V | 4, 33, 1.017 V | 7, 32, 0.846 V | |
-| Lock bench CPU time | 34 min | 31 min | about 40 min | |
+| Lock bench CPU time | 34 min | 31 min | 39 min | |
 
 In that CI run the fast corner's transistor run reported two miscounted
 cycles and a correction of the wrong sign. Both were faults of the
 measurement, not of the loop: the divider edge fell 22 ps before an
 oscillator edge, so a plain counting window split the edges, and the
 correction check paired the reference with the wrong divider edge. The
+run therefore ended SIGNOFF FAIL on row lock_corners. The
 measurement was fixed afterwards (`lockmeas::divider_ratios`, with tests) and
 rerun on the waveforms of that CI run: every cycle counts right at all three
 corners, and every first correction has the right sign. A whole CI run of the
