@@ -289,7 +289,7 @@ set fb_edges [lmap edge $fb_edges {expr {$edge + $read_offset < [lindex $time en
 set words [lockmeas::sample_word $fb_edges \
     [list [dict get $waves v(xtop.p3)] [dict get $waves v(xtop.p2)] \
           [dict get $waves v(xtop.p1)] [dict get $waves v(xtop.p0)]] \
-    $time $half [expr {$sample_cycle / $f_target}]]
+    $time $half $read_offset]
 set count_errors 0
 set counted 0
 set transistor_ratios {}
@@ -336,12 +336,7 @@ set correction [expr {$vctrl_after - $vctrl_before}]
 set correction_ok [expr {($initial_transistor < 0) == ($correction < 0) && abs($correction) > 1e-4}]
 
 # Divider delay for the fitted model, and supply power in lock
-set delays {}
-foreach edge [lrange $fb_edges 1 end] {
-    set before [lindex [lmap vco $vco_edges {expr {$vco < $edge ? $vco : [continue]}}] end]
-    lappend delays [expr {$edge - $before}]
-}
-set mmd_delay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+set mmd_delay [lockmeas::divider_delay $vco_edges [lrange $fb_edges 1 end]]
 set power [lockmeas::mean_power $time [dict get $waves i(vdda)] $vdd \
     [expr {$first_ref + 4 * $ref_period}] [expr {$first_ref + $check_cycles * $ref_period}]]
 set transistor_values [lockmeas::distinct [lrange $words 1 end]]
@@ -405,7 +400,7 @@ set result [lockmeas::settle $errors $lock_window $lock_block $lock_count]
 set read_edges [lmap edge $fb_edges {expr {$edge + $read_offset < [lindex $time end] ? $edge : [continue]}}]
 set words [lockmeas::sample_word $read_edges \
     [list [dict get $waves v(p3)] [dict get $waves v(p2)] [dict get $waves v(p1)] [dict get $waves v(p0)]] \
-    $time $half [expr {$sample_cycle / $f_target}]]
+    $time $half $read_offset]
 set values [lockmeas::distinct $words]
 
 # ------------------------------------------------------------------------------

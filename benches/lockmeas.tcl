@@ -393,13 +393,12 @@ proc lockmeas::mean_power {times current volts t_from t_to} {
 # Divider cycle count
 # ----------------------------------------------------------------------------
 
-# Oscillator cycles in each divider cycle. The window of each count starts
-# half an oscillator period away from the oscillator edges, at the divider
-# edge less its mean delay from the oscillator (taken on the circle), so a
-# delay close to a whole period cannot move an edge between two windows.
-proc lockmeas::divider_ratios {vco_edges fb_edges} {
-    need_count $vco_edges 3 "divider_ratios: oscillator edges"
-    need_count $fb_edges 2 "divider_ratios: divider edges"
+# Delay of the divider edges after the oscillator edges, from 0 to one
+# oscillator period, as a circular mean so that a delay close to a whole
+# period does not average edges on either side of the wrap.
+proc lockmeas::divider_delay {vco_edges fb_edges} {
+    need_count $vco_edges 3 "divider_delay: oscillator edges"
+    need_count $fb_edges 2 "divider_delay: divider edges"
     set period [mean_period $vco_edges]
     set pi [expr {acos(-1)}]
     set sum_sin 0.0
@@ -414,6 +413,15 @@ proc lockmeas::divider_ratios {vco_edges fb_edges} {
         set sum_cos [expr {$sum_cos + cos($phase)}]
     }
     set delay [expr {atan2($sum_sin, $sum_cos) / (2 * $pi) * $period}]
+    return [expr {$delay < 0 ? $delay + $period : $delay}]
+}
+
+# Oscillator cycles in each divider cycle. Each window opens half an
+# oscillator period away from the oscillator edges, at the divider edge less
+# its delay, so timing noise cannot move an edge between two windows.
+proc lockmeas::divider_ratios {vco_edges fb_edges} {
+    set delay [divider_delay $vco_edges $fb_edges]
+    set period [mean_period $vco_edges]
     set ratios {}
     foreach start [lrange $fb_edges 0 end-1] end [lrange $fb_edges 1 end] {
         set low  [expr {$start - $delay + $period / 2}]

@@ -328,6 +328,16 @@ test ratios-delay-near-period {a delay 1 ps short of the period, edges jittered 
     divider_case [expr {1e-9 / 3 - 1e-12}]
 } -result {29 30 31 30}
 
+test delay-wraps {a delay 5 ps short of the period, edges jittered by 2 ps, stays near the period} -body {
+    set period [expr {1e-9 / 3}]
+    set vco {}
+    for {set index 0} {$index < 200} {incr index} {
+        lappend vco [expr {$index * $period + ($index % 2 ? 2e-12 : -2e-12)}]
+    }
+    set fb [lmap at {5 34 64 95 125} {expr {[lindex $vco $at] + $period - 5e-12}}]
+    near [lockmeas::divider_delay $vco $fb] [expr {$period - 5e-12}] 3e-12
+} -result 1
+
 test ratios-too-few {one divider edge is an error} -body {
     lockmeas::divider_ratios {0 1e-9 2e-9 3e-9} {1e-9}
 } -returnCodes error -match glob -result {*need at least 2*}
