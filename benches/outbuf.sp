@@ -1,124 +1,77 @@
 LILAC output buffer bench
 * ==============================================================================
-* outbuf.sp  output buffer at 3.0 GHz into the serializer load
+* outbuf.sp                      output buffer at 3.0 GHz, serializer load
 * ==============================================================================
+* Template: outbuf_bench.tcl fills the @...@ fields.
+
+.include "@HEADER@"
+.include "@NETLIST@"
 
 * ------------------------------------------------------------------------------
-* Supplies
+* supplies and enable
 * ------------------------------------------------------------------------------
-Vdd      vdd      0  {vdd}
-Vload    vdd_load 0  {vdd}
-Ven      en       0  {vdd}
-Ibias    0        ibias  25u
+* The buffer has its own source so that its current is read apart from the
+* bias generator's.
+vdd_ob   vdd_ob   0  {vdd}
+vdda     vdda     0  {vdd}
+vddd     vddd     0  {vdd}
+vload    vload    0  {vdd}
+ven      den      0  {vdd}
+xben     den 0 0 vddd vddd en  sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
-* Tank drive
+* bias generator, every output loaded by a mirror input
 * ------------------------------------------------------------------------------
-Vtank_p  tank_p   0  SIN(0.9 0.6 3G 0 0 0)
-Vtank_n  tank_n   0  SIN(0.9 0.6 3G 0 0 180)
-Rsrc_p   tank_p   inp  50
-Rsrc_n   tank_n   inn  50
+xbias    en ibias_cp ibias_vco ibias_mmd ibias_ob v_lo v_mid v_hi vdda 0 lilac_bias
+vmob     ibias_ob ibias 0
+xdcp     ibias_cp  ibias_cp  0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xdvco    ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xdmmd    ibias_mmd ibias_mmd 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 
 * ------------------------------------------------------------------------------
-* Buffer under test
+* tank stand-in
 * ------------------------------------------------------------------------------
-Xbuffer  inp inn en ibias clk_p clk_n vdd 0  lilac_outbuf
+* Each side is a 3.0 GHz sine from 0.32 to 1.72 V, the swing of the tank in
+* the transistor run of the lock bench, behind 187 Ohm. That is half the
+* differential loss resistance of the tank at resonance (Q^2 * 3.8 Ohm for the
+* coil alone), which is larger than the impedance of the running oscillator,
+* so the input droops more here than in the loop. The tank's even harmonics
+* are left out. ctank is 60 um of met2 from the oscillator to the buffer.
+vtank_p  tank_p   0  sin(1.02 0.70 3.0e9 0 0 0)
+vtank_n  tank_n   0  sin(1.02 0.70 3.0e9 0 0 180)
+rtank_p  tank_p   inp  187
+rtank_n  tank_n   inn  187
+ctank_p  inp      0  12f
+ctank_n  inn      0  12f
 
 * ------------------------------------------------------------------------------
-* Serializer input load
+* buffer under test and serializer input load
 * ------------------------------------------------------------------------------
-Xload_p  clk_p  0 0 vdd_load vdd_load  load_out_p  sky130_fd_sc_hd__clkinv_4
-Xload_n  clk_n  0 0 vdd_load vdd_load  load_out_n  sky130_fd_sc_hd__clkinv_4
-Cwire_p  clk_p  0  40f
-Cwire_n  clk_n  0  40f
+xob      inp inn en ibias clk_p clk_n vdd_ob 0 lilac_outbuf
+xload_p  clk_p 0 0 vload vload load_p sky130_fd_sc_hd__clkinv_4
+xload_n  clk_n 0 0 vload vload load_n sky130_fd_sc_hd__clkinv_4
+cwire_p  clk_p 0  40f
+cwire_n  clk_n 0  40f
 
+* ------------------------------------------------------------------------------
+* start state
+* ------------------------------------------------------------------------------
+* The bandgap core has a second state with no current, so its reference
+* node is set on the running state.
+.ic v(xbias.vref)=@VREF@
+
+.options klu
 .options method=trap
-.tran 6.667p 12n 0 6.667p
+.tran 1p 12n 0 2p
 
-* ------------------------------------------------------------------------------
-* Measures
-* ------------------------------------------------------------------------------
 .control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
 run
-
-let window_start = 8n
-let window_stop  = 8n + 10/3G
-
-* Preset every measure to an impossible value so that a failed meas stops the run.
-let supply = -1
-meas tran supply avg v(vdd) from=$&window_start to=$&window_stop
-if supply < 0
-  echo "ERROR: supply measure failed"
-  quit 1
-end
-let half = supply/2
-
-* duty cycle of each side, edge by edge
-foreach side clk_p clk_n
-  let high = 0
-  let first_rise = -1
-  meas tran first_rise when v($side)=$&half rise=1 td=$&window_start
-  if first_rise < 0
-    echo "ERROR: no rising edge on $side"
-    quit 1
-  end
-  let edge_rise = first_rise
-  repeat 10
-    let edge_fall = -1
-    meas tran edge_fall when v($side)=$&half fall=1 td=$&edge_rise
-    let next_rise = -1
-    meas tran next_rise when v($side)=$&half rise=1 td=$&edge_fall
-    if edge_fall < 0
-      echo "ERROR: missing falling edge on $side"
-      quit 1
-    end
-    if next_rise < 0
-      echo "ERROR: missing rising edge on $side"
-      quit 1
-    end
-    let high = high + edge_fall - edge_rise
-    let edge_rise = next_rise
-  end
-  let duty_{$side} = 100*high/(edge_rise - first_rise)
-
-  let top = -1
-  let bottom = 1e3
-  meas tran top max v($side) from=$&window_start to=$&window_stop
-  meas tran bottom min v($side) from=$&window_start to=$&window_stop
-  if top < 0
-    echo "ERROR: swing measure failed on $side"
-    quit 1
-  end
-  if bottom > supply
-    echo "ERROR: swing measure failed on $side"
-    quit 1
-  end
-  let swing_{$side} = 100*(top - bottom)/supply
-end
-
-let supply_current = 1
-meas tran supply_current avg i(Vdd) from=$&window_start to=$&window_stop
-if supply_current > 0
-  echo "ERROR: supply current measure failed"
-  quit 1
-end
-
-* ------------------------------------------------------------------------------
-* Figures
-* ------------------------------------------------------------------------------
-let duty_pct = duty_clk_p
-if abs(duty_clk_n - 50) > abs(duty_clk_p - 50)
-  let duty_pct = duty_clk_n
-end
-let swing_pct = swing_clk_p
-if swing_clk_n < swing_clk_p
-  let swing_pct = swing_clk_n
-end
-let idd_ma = -1000*supply_current
-
-echo "duty_pct = $&duty_pct"
-echo "swing_pct = $&swing_pct"
-echo "idd_ma = $&idd_ma"
+wrdata outbuf_wave.txt v(clk_p) v(clk_n) v(inp) v(inn) i(vdd_ob) i(vmob)
+quit
 .endc
 
 .end
