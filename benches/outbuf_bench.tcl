@@ -11,11 +11,12 @@ source [file join $root benches outbuf_meas.tcl]
 # ------------------------------------------------------------------------------
 set measure_start   8e-9
 set periods         10
-# Each half period is averaged from 40 % to 60 % of its length after its
+# Each half period is averaged from 40 % to 55 % of its length after its
 # crossing. The driver's input edge kicks the output beyond the rail through
-# the gate-drain capacitance about 60 ps ahead of the next crossing, at 65 %.
+# the gate-drain capacitance from 55 % of the half period on at the slow
+# corner, 65 % at tt.
 set settle_from     0.40
-set settle_to       0.60
+set settle_to       0.55
 set bandgap_vref    1.23
 
 proc fail {message} {

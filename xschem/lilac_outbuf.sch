@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {lilac_outbuf.sch  CML pre-amplifier and CMOS clock drivers} -500 -900 0 0 0.5 0.5 {}
-L 4 -500 -910 3400 -910 {}
-L 4 -500 -850 3400 -850 {}
+L 4 -500 -910 4600 -910 {}
+L 4 -500 -850 4600 -850 {}
 C {ipin.sym} -500 -600 0 0 {name=p1 lab=inp}
 C {ipin.sym} -500 -560 0 0 {name=p2 lab=inn}
 C {ipin.sym} -500 -520 0 0 {name=p3 lab=en}
@@ -279,3 +279,40 @@ C {lab_pin.sym} 2820 1590 0 1 {name=l164 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2780 1560 0 0 {name=l165 sig_type=std_logic lab=out3_n}
 C {lab_pin.sym} 2820 1560 0 1 {name=l166 sig_type=std_logic lab=vss}
 T {MN4N: W 11u: P/N 2.2 centres the duty over the corners} 2940 1540 0 0 0.2 0.2 {}
+T {Estimated wire loads, 0.2 fF/um} 3700 -700 0 0 0.4 0.4 {}
+C {capa.sym} 3700 -550 0 0 {name=Cw1 value=5f m=1}
+C {lab_pin.sym} 3700 -580 0 1 {name=l200 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 3700 -520 0 1 {name=l201 sig_type=std_logic lab=vss}
+T {Cw1: inp: 25 um of met2, pin to CI1, 5 fF} 3820 -570 0 0 0.2 0.2 {}
+C {capa.sym} 3700 -390 0 0 {name=Cw2 value=5f m=1}
+C {lab_pin.sym} 3700 -420 0 1 {name=l202 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 3700 -360 0 1 {name=l203 sig_type=std_logic lab=vss}
+T {Cw2: inn: 25 um of met2, pin to CI2, 5 fF} 3820 -410 0 0 0.2 0.2 {}
+C {capa.sym} 3700 -230 0 0 {name=Cw3 value=8f m=1}
+C {lab_pin.sym} 3700 -260 0 1 {name=l204 sig_type=std_logic lab=pre_p}
+C {lab_pin.sym} 3700 -200 0 1 {name=l205 sig_type=std_logic lab=vss}
+T {Cw3: pre_p: 40 um of met1, pre-amplifier to CCP, 8 fF} 3820 -250 0 0 0.2 0.2 {}
+C {capa.sym} 3700 -70 0 0 {name=Cw4 value=8f m=1}
+C {lab_pin.sym} 3700 -100 0 1 {name=l206 sig_type=std_logic lab=pre_n}
+C {lab_pin.sym} 3700 -40 0 1 {name=l207 sig_type=std_logic lab=vss}
+T {Cw4: pre_n: 40 um of met1, pre-amplifier to CCN, 8 fF} 3820 -90 0 0 0.2 0.2 {}
+C {capa.sym} 3700 90 0 0 {name=Cw5 value=4f m=1}
+C {lab_pin.sym} 3700 60 0 1 {name=l208 sig_type=std_logic lab=clk_p}
+C {lab_pin.sym} 3700 120 0 1 {name=l209 sig_type=std_logic lab=vss}
+T {Cw5: clk_p: 20 um of met2, driver to pin, 4 fF} 3820 70 0 0 0.2 0.2 {}
+C {capa.sym} 3700 250 0 0 {name=Cw6 value=4f m=1}
+C {lab_pin.sym} 3700 220 0 1 {name=l210 sig_type=std_logic lab=clk_n}
+C {lab_pin.sym} 3700 280 0 1 {name=l211 sig_type=std_logic lab=vss}
+T {Cw6: clk_n: 20 um of met2, driver to pin, 4 fF} 3820 230 0 0 0.2 0.2 {}
+C {capa.sym} 3700 410 0 0 {name=Cw7 value=8f m=1}
+C {lab_pin.sym} 3700 380 0 1 {name=l212 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 3700 440 0 1 {name=l213 sig_type=std_logic lab=vss}
+T {Cw7: ibias: 40 um of met1, pin to MB0 and MT0, 8 fF} 3820 390 0 0 0.2 0.2 {}
+C {capa.sym} 3700 570 0 0 {name=Cw8 value=6f m=1}
+C {lab_pin.sym} 3700 540 0 1 {name=l214 sig_type=std_logic lab=vgate}
+C {lab_pin.sym} 3700 600 0 1 {name=l215 sig_type=std_logic lab=vss}
+T {Cw8: vgate: 30 um of met1, RB1 to RG1 and RG2, 6 fF} 3820 550 0 0 0.2 0.2 {}
+C {capa.sym} 3700 730 0 0 {name=Cw9 value=40f m=1}
+C {lab_pin.sym} 3700 700 0 1 {name=l216 sig_type=std_logic lab=en}
+C {lab_pin.sym} 3700 760 0 1 {name=l217 sig_type=std_logic lab=vss}
+T {Cw9: en: 200 um of met1 along both chains and the bias, 40 fF} 3820 710 0 0 0.2 0.2 {}
