@@ -36,6 +36,8 @@ build/xschem:
 # ------------------------------------------------------------------------------
 # corner headers for block development decks
 # ------------------------------------------------------------------------------
+# The runners benches/force_dev.tcl, lfbias_dev.tcl, mmd_dev.tcl and
+# pfdcp_dev.tcl make these themselves, one run folder a run under build/.
 dev: build/dev/tt.spice build/dev/slow.spice build/dev/fast.spice build/dev/spiceinit
 
 build/dev/%.spice: benches/corner_header.tcl | build/dev
@@ -69,6 +71,8 @@ build/rtl:
 # ------------------------------------------------------------------------------
 unit: rtl
 	tclsh tests/test_lockmeas.tcl
+	tclsh tests/outbuf_meas_test.tcl
+	tclsh tests/dev_run_test.tcl
 	vvp -n build/rtl/tb_spread.vvp
 	vvp -n build/rtl/tb_cosim_smoke.vvp +midsweep +spread=1 +band=9 +icp=33
 

@@ -86,7 +86,7 @@ if {[catch {exec ngspice -b outbuf_run.sp >& outbuf_run.log} message]} {
 }
 set cpu [expr {[child_cpu] - $cpu_before}]
 foreach line [split [read_text outbuf_run.log] \n] {
-    if {[regexp -nocase {^\s*error\b|fatal|aborted|timestep too small|simulation interrupted} $line]} {
+    if {[regexp -nocase {^\s*error\y|fatal|aborted|timestep too small|simulation interrupted} $line]} {
         fail "ngspice reported '$line', see $run_dir/outbuf_run.log"
     }
 }
