@@ -9,6 +9,8 @@ source [file join $root benches outbuf_meas.tcl]
 # ------------------------------------------------------------------------------
 # settings
 # ------------------------------------------------------------------------------
+# The coupling networks settle with time constants near 10 ns. At 8 ns the
+# duty cycle at the slow corner lies within 0.2 % of its value at 35 ns.
 set measure_start   8e-9
 set periods         10
 # Each half period is averaged from 40 % to 55 % of its length after its

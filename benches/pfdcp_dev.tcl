@@ -12,7 +12,7 @@
 
 source [file join [file dirname [info script]] dev_run.tcl]
 
-set pattern "^(code |CHARGE|ENOFF|\[a-z_\]+-\[a-z_\]+ =|(up|dn)_\[rf\] =|ipfd =|icp =|icp_idle =|dum\[a-z\]+ =|static|\\(q6|vc6 =|\[0-9\]+\t)"
+set pattern {^(code |CHARGE|ENOFF|[a-z_]+-[a-z_]+ =|(up|dn)_[rf] =|ipfd =|icp =|icp_idle =|dum[a-z]+ =|static|\(q6|vc6 =|[0-9]+\t)}
 
 if {[llength $argv] > 2} {
     dev_run::fail "usage: pfdcp_dev.tcl ?corner? ?mode?"
