@@ -31,15 +31,14 @@ xdmmd    ibias_mmd ibias_mmd 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as
 * ------------------------------------------------------------------------------
 * tank stand-in
 * ------------------------------------------------------------------------------
-* Each side is a 3.0 GHz sine from 0.32 to 1.72 V, the swing of the tank in
-* the transistor run of the lock bench, behind 187 Ohm. That is half of
-* Q^2 * 3.8 Ohm, the differential loss resistance of the coil alone at
-* resonance. Varactor and switch losses lower the real tank's impedance, so
-* this source droops more under load than the tank does. The tank's even
-* harmonics are left out. ctank is 60 um of met2 from the oscillator to the
-* buffer.
-vtank_p  tank_p   0  sin(1.02 0.70 3.0e9 0 0 0)
-vtank_n  tank_n   0  sin(1.02 0.70 3.0e9 0 0 180)
+* Each side is the tank's own waveform, its mean and first four harmonics as
+* the running oscillator gives them at this corner, moved to 3.0 GHz, behind
+* 187 Ohm. That is half of Q^2 * 3.8 Ohm, the differential loss resistance of
+* the coil alone at resonance. Varactor and switch losses lower the real
+* tank's impedance, and the terms were taken with the buffer already loading
+* the tank, so this source droops more than the tank does. ctank is 60 um of
+* met2 from the oscillator to the buffer.
+@TANK_SOURCES@
 rtank_p  tank_p   inp  187
 rtank_n  tank_n   inn  187
 ctank_p  inp      0  12f

@@ -20,6 +20,24 @@ set periods         10
 set settle_from     0.40
 set settle_to       0.55
 set bandgap_vref    1.23
+set frequency       3.0e9
+
+# ------------------------------------------------------------------------------
+# tank waveform
+# ------------------------------------------------------------------------------
+# Generated: the "tank terms" line that benches/outbuf_tank.tcl prints for each
+# corner at the lock bench's band and vtune (2.98 GHz at tt). Each side holds
+# its mean in V and the amplitude in V and sine phase in degrees of harmonics
+# 1 to 4, with time counted from the rising zero crossing of outp. The 2nd
+# and 4th harmonics are common mode.
+set tank_terms {
+    tt   {p {1.0024 {0.7150 0.0} {0.0135 -175.0} {0.0206 -61.9} {0.0090 87.7}}
+          n {1.0024 {0.7136 179.9} {0.0137 -174.4} {0.0205 118.0} {0.0090 87.9}}}
+    slow {p {0.9762 {0.6378 0.0} {0.0152 111.7} {0.0148 -67.2} {0.0058 57.5}}
+          n {0.9761 {0.6352 179.8} {0.0150 112.9} {0.0147 112.1} {0.0058 58.1}}}
+    fast {p {1.0404 {0.7973 0.0} {0.0181 -131.7} {0.0287 -57.5} {0.0118 120.1}}
+          n {1.0404 {0.7967 180.0} {0.0182 -131.6} {0.0286 122.5} {0.0118 120.1}}}
+}
 
 proc fail {message} {
     puts stderr "outbuf: $message"
@@ -63,6 +81,7 @@ set run_dir [require_env SIGNOFF_DIR]
 set header  [require_env SIGNOFF_HEADER]
 set netlist [require_env SIGNOFF_NETLIST]
 set vdd     [outbuf_meas::number [require_env SIGNOFF_VDD] SIGNOFF_VDD]
+set corner  [require_env SIGNOFF_CORNER]
 cd $run_dir
 
 # ------------------------------------------------------------------------------
@@ -72,8 +91,26 @@ set out [open .spiceinit w]
 puts $out "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
 close $out
 
-set text [string map [list @HEADER@ $header @NETLIST@ $netlist @VREF@ $bandgap_vref] \
-    [read_text [file join $root benches outbuf.sp]]]
+if {![dict exists $tank_terms $corner]} {
+    fail "no tank waveform for corner $corner"
+}
+set sources {}
+foreach side {p n} {
+    set terms [dict get $tank_terms $corner $side]
+    set node tank_$side
+    set h 0
+    foreach term [lrange $terms 1 end] {
+        incr h
+        lassign $term amplitude phase
+        set next [expr {$h == [llength $terms] - 1 ? 0 : "tank_${side}$h"}]
+        set offset [expr {$h == 1 ? [lindex $terms 0] : 0}]
+        lappend sources [format "vtank_%s%d  %-8s %-8s sin(%s %s %.6g 0 0 %s)" \
+            $side $h $node $next $offset $amplitude [expr {$h * $frequency}] $phase]
+        set node $next
+    }
+}
+set text [string map [list @HEADER@ $header @NETLIST@ $netlist @VREF@ $bandgap_vref \
+    @TANK_SOURCES@ [join $sources \n]] [read_text [file join $root benches outbuf.sp]]]
 if {[regexp {@[A-Z_]+@} $text field]} {
     fail "template field $field left unset"
 }
@@ -102,7 +139,7 @@ if {[catch {outbuf_meas::read_columns outbuf_wave.txt $names} waves]} {
 }
 set time [dict get $waves time]
 set half [expr {$vdd / 2.0}]
-set measure_stop [expr {$measure_start + $periods / 3.0e9}]
+set measure_stop [expr {$measure_start + $periods / $frequency}]
 
 if {[catch {
     foreach side {p n} {

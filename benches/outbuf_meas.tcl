@@ -219,3 +219,54 @@ proc outbuf_meas::worst_swing {swings} {
     }
     return [tcl::mathfunc::min {*}$swings]
 }
+
+# ------------------------------------------------------------------------------
+# harmonics of a periodic record
+# ------------------------------------------------------------------------------
+# Fourier terms of values over whole periods of frequency from t_from, as a
+# list {dc {amplitude phase} ...} for harmonics 1 to count, each term
+# amplitude * sin(h * 2 pi f (t - t_from) + phase) with phase in degrees.
+# The record is resampled linearly at points steps a period.
+proc outbuf_meas::harmonics {times values frequency t_from periods count {points 2000}} {
+    set period [expr {1.0 / $frequency}]
+    set t_to [expr {$t_from + $periods * $period}]
+    if {$t_from < [lindex $times 0] || $t_to > [lindex $times end]} {
+        error "harmonics: $periods periods from $t_from run outside the record"
+    }
+    set samples [expr {$periods * $points}]
+    set step [expr {$periods * $period / $samples}]
+    set pi [expr {acos(-1)}]
+
+    set resampled {}
+    set index 0
+    set last [expr {[llength $times] - 1}]
+    for {set k 0} {$k < $samples} {incr k} {
+        set t [expr {$t_from + $k * $step}]
+        while {$index < $last - 1 && [lindex $times $index+1] <= $t} {
+            incr index
+        }
+        set t0 [lindex $times $index]
+        set t1 [lindex $times $index+1]
+        set v0 [lindex $values $index]
+        set v1 [lindex $values $index+1]
+        lappend resampled [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+    }
+
+    set result [list [expr {[tcl::mathop::+ {*}$resampled] / $samples}]]
+    for {set h 1} {$h <= $count} {incr h} {
+        set sine 0.0
+        set cosine 0.0
+        set k 0
+        foreach v $resampled {
+            set angle [expr {2 * $pi * $h * $k / double($points)}]
+            set sine [expr {$sine + $v * sin($angle)}]
+            set cosine [expr {$cosine + $v * cos($angle)}]
+            incr k
+        }
+        set sine [expr {2 * $sine / $samples}]
+        set cosine [expr {2 * $cosine / $samples}]
+        lappend result [list [expr {hypot($sine, $cosine)}] \
+            [expr {atan2($cosine, $sine) * 180 / $pi}]]
+    }
+    return $result
+}

@@ -71,7 +71,7 @@ cwire_n  clk_n 0 40f
 
 .options klu
 .options method=trap
-.tran 1p 12n 0 2p
+.tran 1p @STOP@ 0 2p
 
 .control
 set num_threads=1

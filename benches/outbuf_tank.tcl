@@ -21,6 +21,12 @@ set measure_start 8e-9
 set periods       10
 set settle_from   0.40
 set settle_to     0.55
+# The kick across the tank is held through the operating point, so the input
+# coupling capacitors charge to it and release it as an input offset that
+# decays over about 7 ns. A 0.4 V kick left 55 % duty at 8 ns (slow corner),
+# so the kick is kept small.
+set kick          0.02
+set stop          12e-9
 
 if {[llength $argv] ni {0 1 3}} {
     dev_run::fail "usage: outbuf_tank.tcl ?corner? ?band vtune?"
@@ -45,8 +51,8 @@ set half [expr {$vdd / 2.0}]
 # ------------------------------------------------------------------------------
 # run
 # ------------------------------------------------------------------------------
-set fields [list @CORNER@ $corner @VTUNE@ $vtune \
-    @VCM_P@ [expr {$half + 0.2}] @VCM_N@ [expr {$half - 0.2}]]
+set fields [list @CORNER@ $corner @VTUNE@ $vtune @STOP@ $stop \
+    @VCM_P@ [expr {$half + $kick}] @VCM_N@ [expr {$half - $kick}]]
 foreach bit {3 2 1 0} {
     lappend fields @BAND$bit@ [expr {(($band >> $bit) & 1) * $vdd}]
 }
@@ -88,6 +94,24 @@ if {[catch {
             {expr {$t >= $first && $t <= $last ? $v : [continue]}}]
         set tank($side) [list [tcl::mathfunc::min {*}$window] [tcl::mathfunc::max {*}$window]]
     }
+    # harmonics of each side with time counted from the rising zero crossing
+    # of outp's fundamental
+    foreach side {p n} {
+        set terms($side) [outbuf_meas::harmonics $time [dict get $waves v(out$side)] \
+            $frequency $first $periods 4]
+    }
+    set reference [lindex $terms(p) 1 1]
+    foreach side {p n} {
+        set shifted [list [format %.4f [lindex $terms($side) 0]]]
+        set h 0
+        foreach term [lrange $terms($side) 1 end] {
+            incr h
+            set phase [expr {[lindex $term 1] - $h * $reference}]
+            set phase [expr {$phase - 360.0 * round($phase / 360.0)}]
+            lappend shifted [format "%.4f %.1f" [lindex $term 0] $phase]
+        }
+        set tank_terms($side) $shifted
+    }
     set current [expr {-[outbuf_meas::mean $time [dict get $waves i(vdd_ob)] $first $last]}]
     set bias [outbuf_meas::mean $time [dict get $waves i(vmob)] $first $last]
 } message]} {
@@ -99,6 +123,7 @@ foreach side {p n} {
     puts [format "out%s %.3f to %.3f V, clk_%s duty %.3f %%, swing %.3f %%" \
         $side {*}$tank($side) $side $duty($side) $swing($side)]
 }
+puts "tank terms $corner {p {$tank_terms(p)} n {$tank_terms(n)}}"
 puts [format "duty_pct = %.3f" [outbuf_meas::worst_duty [list $duty(p) $duty(n)]]]
 puts [format "swing_pct = %.3f" [outbuf_meas::worst_swing [list $swing(p) $swing(n)]]]
 puts [format "idd_ma = %.4f" [expr {$current * 1e3}]]
