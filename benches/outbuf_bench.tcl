@@ -26,17 +26,17 @@ set frequency       3.0e9
 # tank waveform
 # ------------------------------------------------------------------------------
 # Generated: the "tank terms" line that benches/outbuf_tank.tcl prints for each
-# corner at the lock bench's band and vtune (2.98 GHz at tt). Each side holds
+# corner at the lock bench's band and vtune (2.97 GHz). Each side holds
 # its mean in V and the amplitude in V and sine phase in degrees of harmonics
 # 1 to 4, with time counted from the rising zero crossing of outp. The 2nd
 # and 4th harmonics are common mode.
 set tank_terms {
-    tt   {p {1.0024 {0.7150 0.0} {0.0135 -175.0} {0.0206 -61.9} {0.0090 87.7}}
-          n {1.0024 {0.7136 179.9} {0.0137 -174.4} {0.0205 118.0} {0.0090 87.9}}}
-    slow {p {0.9762 {0.6378 0.0} {0.0152 111.7} {0.0148 -67.2} {0.0058 57.5}}
-          n {0.9761 {0.6352 179.8} {0.0150 112.9} {0.0147 112.1} {0.0058 58.1}}}
-    fast {p {1.0404 {0.7973 0.0} {0.0181 -131.7} {0.0287 -57.5} {0.0118 120.1}}
-          n {1.0404 {0.7967 180.0} {0.0182 -131.6} {0.0286 122.5} {0.0118 120.1}}}
+    tt   {p {0.9801 {0.7489 0.0} {0.0129 -164.9} {0.0244 -62.0} {0.0093 95.1}}
+          n {0.9800 {0.7488 180.0} {0.0129 -165.1} {0.0244 118.1} {0.0093 95.1}}}
+    slow {p {0.9454 {0.6819 0.0} {0.0137 116.5} {0.0190 -67.1} {0.0064 63.4}}
+          n {0.9454 {0.6818 180.0} {0.0137 116.5} {0.0190 112.9} {0.0064 63.4}}}
+    fast {p {1.0224 {0.8242 0.0} {0.0178 -124.1} {0.0320 -58.0} {0.0121 126.2}}
+          n {1.0224 {0.8242 180.0} {0.0177 -124.2} {0.0320 122.0} {0.0121 126.1}}}
 }
 
 proc fail {message} {
