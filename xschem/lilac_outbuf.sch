@@ -186,18 +186,18 @@ C {lab_pin.sym} 2120 590 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2080 560 0 0 {name=l104 sig_type=std_logic lab=out2_p}
 C {lab_pin.sym} 2120 560 0 1 {name=l105 sig_type=std_logic lab=vss}
 T {MN3P: W 8u: taper into the driver} 2240 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 400 0 0 {name=MP4P L=0.15 W=24 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 400 0 0 {name=MP4P L=0.15 W=32 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 370 0 1 {name=l106 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2820 430 0 1 {name=l107 sig_type=std_logic lab=clk_p}
 C {lab_pin.sym} 2780 400 0 0 {name=l108 sig_type=std_logic lab=out3_p}
 C {lab_pin.sym} 2820 400 0 1 {name=l109 sig_type=std_logic lab=vdd}
-T {MP4P: W 24u: drives clkinv_4 and 40 fF of wire} 2940 380 0 0 0.2 0.2 {}
+T {MP4P: W 32u: P/N 2.9 centres the duty from ss -40 C to ss 125 C at 1.71 V} 2940 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 560 0 0 {name=MN4P L=0.15 W=11 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 530 0 1 {name=l110 sig_type=std_logic lab=clk_p}
 C {lab_pin.sym} 2820 590 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2780 560 0 0 {name=l112 sig_type=std_logic lab=out3_p}
 C {lab_pin.sym} 2820 560 0 1 {name=l113 sig_type=std_logic lab=vss}
-T {MN4P: W 11u: P/N 2.2 centres the duty over the corners} 2940 540 0 0 0.2 0.2 {}
+T {MN4P: W 11u: drives clkinv_4 and 40 fF of wire} 2940 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1400 0 0 {name=CCN W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 1370 0 1 {name=l114 sig_type=std_logic lab=pre_n}
 C {lab_pin.sym} 0 1430 0 1 {name=l115 sig_type=std_logic lab=in1_n}
@@ -267,18 +267,18 @@ C {lab_pin.sym} 2120 1590 0 1 {name=l156 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2080 1560 0 0 {name=l157 sig_type=std_logic lab=out2_n}
 C {lab_pin.sym} 2120 1560 0 1 {name=l158 sig_type=std_logic lab=vss}
 T {MN3N: W 8u: taper into the driver} 2240 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 1400 0 0 {name=MP4N L=0.15 W=24 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1400 0 0 {name=MP4N L=0.15 W=32 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 1370 0 1 {name=l159 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2820 1430 0 1 {name=l160 sig_type=std_logic lab=clk_n}
 C {lab_pin.sym} 2780 1400 0 0 {name=l161 sig_type=std_logic lab=out3_n}
 C {lab_pin.sym} 2820 1400 0 1 {name=l162 sig_type=std_logic lab=vdd}
-T {MP4N: W 24u: drives clkinv_4 and 40 fF of wire} 2940 1380 0 0 0.2 0.2 {}
+T {MP4N: W 32u: matches MP4P} 2940 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 1560 0 0 {name=MN4N L=0.15 W=11 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 1530 0 1 {name=l163 sig_type=std_logic lab=clk_n}
 C {lab_pin.sym} 2820 1590 0 1 {name=l164 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2780 1560 0 0 {name=l165 sig_type=std_logic lab=out3_n}
 C {lab_pin.sym} 2820 1560 0 1 {name=l166 sig_type=std_logic lab=vss}
-T {MN4N: W 11u: P/N 2.2 centres the duty over the corners} 2940 1540 0 0 0.2 0.2 {}
+T {MN4N: W 11u: matches MN4P} 2940 1540 0 0 0.2 0.2 {}
 T {Estimated wire loads, 0.2 fF/um} 3700 -700 0 0 0.4 0.4 {}
 C {capa.sym} 3700 -550 0 0 {name=Cw1 value=5f m=1}
 C {lab_pin.sym} 3700 -580 0 1 {name=l200 sig_type=std_logic lab=inp}
