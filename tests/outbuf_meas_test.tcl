@@ -143,6 +143,39 @@ test levels-outside {a window beyond the record fails} -body {
     outbuf_meas::mean {0 1 2} {0 1 2} 1 3
 } -returnCodes error -match glob -result {*outside the record*}
 
+
+# ------------------------------------------------------------------------------
+# harmonics
+# ------------------------------------------------------------------------------
+proc tone {script {stop 2e-9} {step 0.5e-12}} {
+    set times {}
+    set values {}
+    for {set k 0} {$k * $step <= $stop} {incr k} {
+        set t [expr {$k * $step}]
+        lappend times $t
+        lappend values [apply [list t $script] $t]
+    }
+    return [list $times $values]
+}
+
+test harmonics-known {dc, fundamental and a second harmonic with its phase} -body {
+    lassign [tone {expr {1.0 + 0.7 * sin(2 * acos(-1) * 3e9 * $t)
+        + 0.02 * sin(2 * 2 * acos(-1) * 3e9 * $t + 30 * acos(-1) / 180)}}] times values
+    set terms [outbuf_meas::harmonics $times $values 3e9 [expr {1 / 3e9}] 3 2 500]
+    near [concat {*}$terms] {1.0 0.7 0.0 0.02 30.0} 1e-3
+} -result 1
+
+test harmonics-sign {a fundamental of opposite sign reads 180 degrees} -body {
+    lassign [tone {expr {-0.5 * sin(2 * acos(-1) * 3e9 * $t)}}] times values
+    set terms [outbuf_meas::harmonics $times $values 3e9 0.0 3 1 500]
+    list [near [lindex $terms 1 0] 0.5 1e-4] [near [expr {abs([lindex $terms 1 1])}] 180.0 1e-3]
+} -result {1 1}
+
+test harmonics-outside {periods beyond the record fail} -body {
+    lassign [tone {expr {sin(2 * acos(-1) * 3e9 * $t)}}] times values
+    outbuf_meas::harmonics $times $values 3e9 1e-9 10 2
+} -returnCodes error -match glob -result {*outside the record*}
+
 set failed $::tcltest::numTests(Failed)
 ::tcltest::cleanupTests
 exit [expr {$failed > 0}]
