@@ -60,8 +60,12 @@ cwire_n  clk_n 0  40f
 * node is set on the running state.
 .ic v(xbias.vref)=@VREF@
 
+* Direct Newton from zero can push the xhigh_po resistors to hundreds of volts,
+* where the voltage coefficient overflows (one mismatch sample at slow), so the
+* operating point uses source stepping.
 .options klu
 .options method=trap
+.options noopiter gminsteps=0
 .tran 1p 12n 0 2p
 
 .control
