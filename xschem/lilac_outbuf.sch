@@ -126,7 +126,7 @@ C {lab_pin.sym} 0 530 0 1 {name=l63 sig_type=std_logic lab=in1_p}
 C {lab_pin.sym} 0 590 0 1 {name=l64 sig_type=std_logic lab=out1_p}
 C {lab_pin.sym} -20 560 0 0 {name=l65 sig_type=std_logic lab=vss}
 T {RFP: 50 kOhm: holds stage 1 at its own threshold} 120 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 400 0 0 {name=MP1P L=0.15 W=6 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 400 0 0 {name=MP1P L=0.15 W=12 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 370 0 1 {name=l66 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 430 0 1 {name=l67 sig_type=std_logic lab=out1_p}
 C {lab_pin.sym} 680 400 0 0 {name=l68 sig_type=std_logic lab=in1_p}
@@ -138,13 +138,13 @@ C {lab_pin.sym} 720 590 0 1 {name=l71 sig_type=std_logic lab=out1_p}
 C {lab_pin.sym} 680 560 0 0 {name=l72 sig_type=std_logic lab=en}
 C {lab_pin.sym} 720 560 0 1 {name=l73 sig_type=std_logic lab=vdd}
 T {MQ1P: W 0.42u: holds the output high when disabled} 840 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 720 0 0 {name=MN1P L=0.15 W=3 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 720 0 0 {name=MN1P L=0.15 W=6 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 690 0 1 {name=l74 sig_type=std_logic lab=out1_p}
 C {lab_pin.sym} 720 750 0 1 {name=l75 sig_type=std_logic lab=foot1_p}
 C {lab_pin.sym} 680 720 0 0 {name=l76 sig_type=std_logic lab=in1_p}
 C {lab_pin.sym} 720 720 0 1 {name=l77 sig_type=std_logic lab=vss}
 T {MN1P: W 3u: area for threshold matching} 840 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 880 0 0 {name=MF1P L=0.15 W=6 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 880 0 0 {name=MF1P L=0.15 W=12 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 850 0 1 {name=l78 sig_type=std_logic lab=foot1_p}
 C {lab_pin.sym} 720 910 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 680 880 0 0 {name=l80 sig_type=std_logic lab=en}
@@ -186,7 +186,7 @@ C {lab_pin.sym} 2120 590 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2080 560 0 0 {name=l104 sig_type=std_logic lab=out2_p}
 C {lab_pin.sym} 2120 560 0 1 {name=l105 sig_type=std_logic lab=vss}
 T {MN3P: W 8u: taper into the driver} 2240 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 400 0 0 {name=MP4P L=0.15 W=32 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 400 0 0 {name=MP4P L=0.15 W=24 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 370 0 1 {name=l106 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2820 430 0 1 {name=l107 sig_type=std_logic lab=clk_p}
 C {lab_pin.sym} 2780 400 0 0 {name=l108 sig_type=std_logic lab=out3_p}
@@ -207,7 +207,7 @@ C {lab_pin.sym} 0 1530 0 1 {name=l116 sig_type=std_logic lab=in1_n}
 C {lab_pin.sym} 0 1590 0 1 {name=l117 sig_type=std_logic lab=out1_n}
 C {lab_pin.sym} -20 1560 0 0 {name=l118 sig_type=std_logic lab=vss}
 T {RFN: 50 kOhm: holds stage 1 at its own threshold} 120 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 1400 0 0 {name=MP1N L=0.15 W=6 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 1400 0 0 {name=MP1N L=0.15 W=12 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 1370 0 1 {name=l119 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 1430 0 1 {name=l120 sig_type=std_logic lab=out1_n}
 C {lab_pin.sym} 680 1400 0 0 {name=l121 sig_type=std_logic lab=in1_n}
@@ -219,13 +219,13 @@ C {lab_pin.sym} 720 1590 0 1 {name=l124 sig_type=std_logic lab=out1_n}
 C {lab_pin.sym} 680 1560 0 0 {name=l125 sig_type=std_logic lab=en}
 C {lab_pin.sym} 720 1560 0 1 {name=l126 sig_type=std_logic lab=vdd}
 T {MQ1N: W 0.42u: holds the output high when disabled} 840 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 1720 0 0 {name=MN1N L=0.15 W=3 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1720 0 0 {name=MN1N L=0.15 W=6 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 1690 0 1 {name=l127 sig_type=std_logic lab=out1_n}
 C {lab_pin.sym} 720 1750 0 1 {name=l128 sig_type=std_logic lab=foot1_n}
 C {lab_pin.sym} 680 1720 0 0 {name=l129 sig_type=std_logic lab=in1_n}
 C {lab_pin.sym} 720 1720 0 1 {name=l130 sig_type=std_logic lab=vss}
 T {MN1N: W 3u: area for threshold matching} 840 1700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 1880 0 0 {name=MF1N L=0.15 W=6 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1880 0 0 {name=MF1N L=0.15 W=12 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 1850 0 1 {name=l131 sig_type=std_logic lab=foot1_n}
 C {lab_pin.sym} 720 1910 0 1 {name=l132 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 680 1880 0 0 {name=l133 sig_type=std_logic lab=en}
@@ -267,7 +267,7 @@ C {lab_pin.sym} 2120 1590 0 1 {name=l156 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2080 1560 0 0 {name=l157 sig_type=std_logic lab=out2_n}
 C {lab_pin.sym} 2120 1560 0 1 {name=l158 sig_type=std_logic lab=vss}
 T {MN3N: W 8u: taper into the driver} 2240 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 1400 0 0 {name=MP4N L=0.15 W=32 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1400 0 0 {name=MP4N L=0.15 W=24 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 1370 0 1 {name=l159 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2820 1430 0 1 {name=l160 sig_type=std_logic lab=clk_n}
 C {lab_pin.sym} 2780 1400 0 0 {name=l161 sig_type=std_logic lab=out3_n}
