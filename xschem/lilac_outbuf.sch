@@ -131,7 +131,7 @@ C {lab_pin.sym} 720 370 0 1 {name=l66 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 430 0 1 {name=l67 sig_type=std_logic lab=out1_p}
 C {lab_pin.sym} 680 400 0 0 {name=l68 sig_type=std_logic lab=in1_p}
 C {lab_pin.sym} 720 400 0 1 {name=l69 sig_type=std_logic lab=vdd}
-T {MP1P: W 6u: area for threshold matching, P/N 2} 840 380 0 0 0.2 0.2 {}
+T {MP1P: W 12u: full swing at ss -40 C 1.71 V, P/N 2} 840 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 560 0 0 {name=MQ1P L=0.15 W=0.42 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 530 0 1 {name=l70 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 590 0 1 {name=l71 sig_type=std_logic lab=out1_p}
@@ -143,13 +143,13 @@ C {lab_pin.sym} 720 690 0 1 {name=l74 sig_type=std_logic lab=out1_p}
 C {lab_pin.sym} 720 750 0 1 {name=l75 sig_type=std_logic lab=foot1_p}
 C {lab_pin.sym} 680 720 0 0 {name=l76 sig_type=std_logic lab=in1_p}
 C {lab_pin.sym} 720 720 0 1 {name=l77 sig_type=std_logic lab=vss}
-T {MN1P: W 3u: area for threshold matching} 840 700 0 0 0.2 0.2 {}
+T {MN1P: W 6u: area for threshold matching} 840 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 880 0 0 {name=MF1P L=0.15 W=12 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 850 0 1 {name=l78 sig_type=std_logic lab=foot1_p}
 C {lab_pin.sym} 720 910 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 680 880 0 0 {name=l80 sig_type=std_logic lab=en}
 C {lab_pin.sym} 720 880 0 1 {name=l81 sig_type=std_logic lab=vss}
-T {MF1P: W 6u: enable foot, wide to keep the threshold} 840 860 0 0 0.2 0.2 {}
+T {MF1P: W 12u: enable foot, wide to keep the threshold} 840 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 400 0 0 {name=MP2P L=0.15 W=12 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 370 0 1 {name=l82 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 430 0 1 {name=l83 sig_type=std_logic lab=out2_p}
@@ -212,7 +212,7 @@ C {lab_pin.sym} 720 1370 0 1 {name=l119 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 1430 0 1 {name=l120 sig_type=std_logic lab=out1_n}
 C {lab_pin.sym} 680 1400 0 0 {name=l121 sig_type=std_logic lab=in1_n}
 C {lab_pin.sym} 720 1400 0 1 {name=l122 sig_type=std_logic lab=vdd}
-T {MP1N: W 6u: area for threshold matching, P/N 2} 840 1380 0 0 0.2 0.2 {}
+T {MP1N: W 12u: full swing at ss -40 C 1.71 V, P/N 2} 840 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 1560 0 0 {name=MQ1N L=0.15 W=0.42 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 1530 0 1 {name=l123 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 1590 0 1 {name=l124 sig_type=std_logic lab=out1_n}
@@ -224,13 +224,13 @@ C {lab_pin.sym} 720 1690 0 1 {name=l127 sig_type=std_logic lab=out1_n}
 C {lab_pin.sym} 720 1750 0 1 {name=l128 sig_type=std_logic lab=foot1_n}
 C {lab_pin.sym} 680 1720 0 0 {name=l129 sig_type=std_logic lab=in1_n}
 C {lab_pin.sym} 720 1720 0 1 {name=l130 sig_type=std_logic lab=vss}
-T {MN1N: W 3u: area for threshold matching} 840 1700 0 0 0.2 0.2 {}
+T {MN1N: W 6u: area for threshold matching} 840 1700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 1880 0 0 {name=MF1N L=0.15 W=12 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 1850 0 1 {name=l131 sig_type=std_logic lab=foot1_n}
 C {lab_pin.sym} 720 1910 0 1 {name=l132 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 680 1880 0 0 {name=l133 sig_type=std_logic lab=en}
 C {lab_pin.sym} 720 1880 0 1 {name=l134 sig_type=std_logic lab=vss}
-T {MF1N: W 6u: enable foot, wide to keep the threshold} 840 1860 0 0 0.2 0.2 {}
+T {MF1N: W 12u: enable foot, wide to keep the threshold} 840 1860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 1400 0 0 {name=MP2N L=0.15 W=12 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 1370 0 1 {name=l135 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 1430 0 1 {name=l136 sig_type=std_logic lab=out2_n}
