@@ -16,12 +16,17 @@ module lilac_logic (
   input  logic [15:0] write_data,
   output logic [15:0] read_data,
 
+  // window comparators on vctrl, asynchronous
+  input  logic        vctrl_low,
+  input  logic        vctrl_high,
+
   // analog controls
   output logic [3:0]  p,
   output logic [3:0]  band,
   output logic [5:0]  icp,
   output logic [1:0]  force_code,
   output logic        en,
+  output logic        detector_enable,
   output logic        lock
 );
 
@@ -51,16 +56,22 @@ module lilac_logic (
   // ---------------------------------------------------------------- registers
   logic        spread_enable;
   logic        triangular;
-  /* verilator lint_off UNUSEDSIGNAL */
   logic        recalibrate_enable;
-  /* verilator lint_on UNUSEDSIGNAL */
   logic [1:0]  manual_force;
   logic        analog_enable;
+  logic        manual;
   logic [11:0] d_hk;
   logic [11:0] d_tri;
   logic [13:0] f_top;
   logic [3:0]  manual_band;
   logic [5:0]  manual_trim;
+
+  logic        lock_lost;
+  logic        calibration_done;
+  logic        calibration_failed;
+  logic        vctrl_outside;
+  logic [15:0] gain_count;
+  logic [3:0]  state_code;
 
   lilac_regs registers (
     .clk                (clk_ref),
@@ -74,19 +85,69 @@ module lilac_logic (
     .recalibrate_enable (recalibrate_enable),
     .force_code         (manual_force),
     .analog_enable      (analog_enable),
+    .manual             (manual),
     .d_hk               (d_hk),
     .d_tri              (d_tri),
     .f_top              (f_top),
     .manual_band        (manual_band),
     .manual_trim        (manual_trim),
-    .lock               (1'b0),
-    .lock_lost          (1'b0),
-    .calibration_done   (1'b0),
-    .calibration_failed (1'b0),
-    .vctrl_outside      (1'b0),
-    .chosen_band        (4'd0),
-    .trim_code          (6'd0),
-    .gain_count         (16'd0)
+    .lock               (lock),
+    .lock_lost          (lock_lost),
+    .calibration_done   (calibration_done),
+    .calibration_failed (calibration_failed),
+    .vctrl_outside      (vctrl_outside),
+    .chosen_band        (band),
+    .trim_code          (icp),
+    .gain_count         (gain_count),
+    .state              (state_code)
+  );
+
+  // ---------------------------------------------------------------- sequencer
+  logic        request;
+  logic        sampled;
+  logic [15:0] snapshot;
+  logic        spread_request;
+  logic        spread_ready;
+  logic        spread_allow;
+
+  lilac_sequencer sequencer (
+    .clk                (clk_ref),
+    .rst_n              (rst_ref_n),
+    .analog_enable      (analog_enable),
+    .manual             (manual),
+    .recalibrate_enable (recalibrate_enable),
+    .manual_force       (manual_force),
+    .manual_band        (manual_band),
+    .manual_trim        (manual_trim),
+    .vctrl_low          (vctrl_low),
+    .vctrl_high         (vctrl_high),
+    .request            (request),
+    .sampled            (sampled),
+    .snapshot           (snapshot),
+    .spread_request     (spread_request),
+    .spread_ready       (spread_ready),
+    .spread_allow       (spread_allow),
+    .band               (band),
+    .icp                (icp),
+    .force_code         (force_code),
+    .detector_enable    (detector_enable),
+    .lock               (lock),
+    .lock_lost          (lock_lost),
+    .calibration_done   (calibration_done),
+    .calibration_failed (calibration_failed),
+    .vctrl_outside      (vctrl_outside),
+    .gain_count         (gain_count),
+    .state_code         (state_code)
+  );
+
+  lilac_div_count counter (
+    .clk_ref   (clk_ref),
+    .rst_ref_n (rst_ref_n),
+    .clk_div   (clk_div),
+    .rst_div_n (rst_div_n),
+    .request   (request),
+    .sampled   (sampled),
+    .snapshot  (snapshot)
   );
 
   // ---------------------------------------------------------------- spread modulators
@@ -101,6 +162,7 @@ module lilac_logic (
   lilac_slope_mod #(.K(200)) slope (
     .clk_ref           (clk_ref),
     .rst_n             (rst_ref_n),
+    .allow             (spread_allow),
     .spread_enable     (spread_enable),
     .triangular        (triangular),
     .d_hk              (d_hk),
@@ -118,6 +180,8 @@ module lilac_logic (
   lilac_div_mod #(.ALPHA(1), .BETA(3)) division (
     .clk_div           (clk_div),
     .rst_n             (rst_div_n),
+    .spread_request    (spread_request),
+    .spread_ready      (spread_ready),
     .toggle            (toggle),
     .bundle_run        (bundle_run),
     .bundle_falling    (bundle_falling),
@@ -128,15 +192,6 @@ module lilac_logic (
     .p                 (p)
   );
 
-  // ---------------------------------------------------------------- manual analog controls
-  // The start-up sequencer, band search, trim and lock detector are not built
-  // yet. Until they are, band, icp, force and en come from the manual
-  // registers, lock and the status fields read 0, and recalibrate enable has
-  // no effect.
-  assign band       = manual_band;
-  assign icp        = manual_trim;
-  assign force_code = manual_force;
-  assign en         = analog_enable;
-  assign lock       = 1'b0;
+  assign en = analog_enable;
 
 endmodule

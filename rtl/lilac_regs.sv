@@ -13,6 +13,7 @@
 //                    2      recalibrate_enable     rw      0
 //                    4:3    force_code             rw      0
 //                    5      analog_enable          rw      1
+//                    6      manual                 rw      0
 //  0x1   D_HK        11:0   d_hk                   rw *    795
 //  0x2   D_TRI       11:0   d_tri                  rw *    1416
 //  0x3   F_TOP       13:0   f_top                  rw *    16352
@@ -26,8 +27,12 @@
 //                    11:8   chosen_band            ro      0
 //  0x9   TRIM_CODE   5:0    trim_code              ro      0
 //  0xA   GAIN_COUNT  15:0   gain_count             ro      0
+//  0xB   SEQUENCER   3:0    state                  ro      0
 //
 //  * shadow field, taken up by the slope modulator at the next top cusp
+//
+//  With manual set, the sequencer skips calibration and closes the loop on
+//  manual_band, manual_trim and force_code. Otherwise force_code is unused.
 //
 //  Reads return the addressed register one clk_ref cycle later. Unused bits
 //  and unused addresses read 0.
@@ -50,6 +55,7 @@ module lilac_regs (
   output logic        recalibrate_enable,
   output logic [1:0]  force_code,
   output logic        analog_enable,
+  output logic        manual,
   output logic [11:0] d_hk,
   output logic [11:0] d_tri,
   output logic [13:0] f_top,
@@ -64,7 +70,8 @@ module lilac_regs (
   input  logic        vctrl_outside,
   input  logic [3:0]  chosen_band,
   input  logic [5:0]  trim_code,
-  input  logic [15:0] gain_count
+  input  logic [15:0] gain_count,
+  input  logic [3:0]  state
 );
 
   // ---------------------------------------------------------------- addresses
@@ -77,6 +84,7 @@ module lilac_regs (
   localparam logic [3:0] ADDR_STATUS     = 4'h8;
   localparam logic [3:0] ADDR_TRIM_CODE  = 4'h9;
   localparam logic [3:0] ADDR_GAIN_COUNT = 4'hA;
+  localparam logic [3:0] ADDR_SEQUENCER  = 4'hB;
 
   logic lock_lost_sticky;
 
@@ -90,6 +98,7 @@ module lilac_regs (
       recalibrate_enable <= 1'b0;
       force_code         <= 2'd0;
       analog_enable      <= 1'b1;
+      manual             <= 1'b0;
       d_hk               <= 12'd795;
       d_tri              <= 12'd1416;
       f_top              <= 14'd16352;
@@ -103,6 +112,7 @@ module lilac_regs (
           recalibrate_enable <= write_data[2];
           force_code         <= write_data[4:3];
           analog_enable      <= write_data[5];
+          manual             <= write_data[6];
         end
         ADDR_D_HK:  d_hk        <= write_data[11:0];
         ADDR_D_TRI: d_tri       <= write_data[11:0];
@@ -131,7 +141,7 @@ module lilac_regs (
     end else begin
       read_data <= 16'd0;
       case (address)
-        ADDR_CONTROL:    read_data[5:0]  <= {analog_enable, force_code, recalibrate_enable,
+        ADDR_CONTROL:    read_data[6:0]  <= {manual, analog_enable, force_code, recalibrate_enable,
                                              triangular, spread_enable};
         ADDR_D_HK:       read_data[11:0] <= d_hk;
         ADDR_D_TRI:      read_data[11:0] <= d_tri;
@@ -142,6 +152,7 @@ module lilac_regs (
                                              calibration_done, lock_lost_sticky, lock};
         ADDR_TRIM_CODE:  read_data[5:0]  <= trim_code;
         ADDR_GAIN_COUNT: read_data       <= gain_count;
+        ADDR_SEQUENCER:  read_data[3:0]  <= state;
         default: ;
       endcase
     end

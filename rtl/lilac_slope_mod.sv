@@ -11,7 +11,8 @@ module lilac_slope_mod #(
   input  logic        clk_ref,
   input  logic        rst_n,
 
-  // shadow registers
+  // spread allowed by the sequencer, and the shadow registers
+  input  logic        allow,
   input  logic        spread_enable,
   input  logic        triangular,
   input  logic [11:0] d_hk,
@@ -72,6 +73,16 @@ module lilac_slope_mod #(
       bundle_triangular <= 1'b0;
       bundle_d          <= 12'd0;
       bundle_f_top      <= 14'd0;
+    end else if (!allow) begin
+      // Loss of lock stops the profile at once. The division modulator is
+      // cleared by the same request, so no stop marker is sent.
+      prescale    <= prescale + 2'd1;
+      run         <= 1'b0;
+      count       <= TOP;
+      down        <= 1'b1;
+      falling     <= 1'b1;
+      accumulator <= 8'd0;
+      bundle_run  <= 1'b0;
     end else begin
       prescale <= prescale + 2'd1;
 

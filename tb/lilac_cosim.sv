@@ -6,7 +6,7 @@
 `timescale 1ns/1ps
 
 module lilac_cosim (
-  input  logic [2:0]  din,
+  input  logic [4:0]  din,
   output logic [18:0] dout
 );
 
@@ -23,38 +23,44 @@ module lilac_cosim (
   logic       lock;
 
   logic       power_on;
+  logic       vctrl_low;
+  logic       vctrl_high;
+  logic       sequencer_detector_enable;
   logic       detector_enable;
 
   // power_on only gives the logic an event at the start of the run, because
   // d_cosim passes new outputs to ngspice only when an input changes.
-  assign {clk_ref, clk_div, power_on} = din;
+  assign {clk_ref, clk_div, power_on, vctrl_low, vctrl_high} = din;
   assign dout = {lock, en, detector_enable, force_code, band, icp, p_delayed};
 
   // The divider's first output cycle after the operating point is partial, so
-  // the detector is enabled at the first falling edge of clk_div, as the
-  // sequencer closes the loop only with the divider running.
+  // the sequencer's enable reaches the detector only from the first falling
+  // edge of clk_div. On silicon the loop closes long after the divider starts.
   logic divider_seen = 1'b0;
   logic divider_running = 1'b0;
 
   always @(posedge clk_div) divider_seen <= 1'b1;
   always @(negedge clk_div) if (divider_seen) divider_running <= 1'b1;
 
-  assign detector_enable = en & divider_running;
+  assign detector_enable = sequencer_detector_enable & divider_running;
 
   lilac_logic core (
-    .clk_ref      (clk_ref),
-    .clk_div      (clk_div),
-    .rst_n        (rst_n),
-    .write_enable (1'b0),
-    .address      (4'd0),
-    .write_data   (16'd0),
-    .read_data    (),
-    .p            (p),
-    .band         (band),
-    .icp          (icp),
-    .force_code   (force_code),
-    .en           (en),
-    .lock         (lock)
+    .clk_ref         (clk_ref),
+    .clk_div         (clk_div),
+    .rst_n           (rst_n),
+    .write_enable    (1'b0),
+    .address         (4'd0),
+    .write_data      (16'd0),
+    .read_data       (),
+    .vctrl_low       (vctrl_low),
+    .vctrl_high      (vctrl_high),
+    .p               (p),
+    .band            (band),
+    .icp             (icp),
+    .force_code      (force_code),
+    .en              (en),
+    .detector_enable (sequencer_detector_enable),
+    .lock            (lock)
   );
 
   // ---------------------------------------------------------------- P output delay
@@ -71,8 +77,8 @@ module lilac_cosim (
   // ---------------------------------------------------------------- reset and presets
   // The reset synchronizers are released together with the presets, so the
   // first edges of either clock already see the preset state.
-  int band_value;
-  int icp_value;
+  int band_value    = 8;
+  int icp_value     = 32;
   int spread_value;
   int profile_value;
   int delay_ps;
@@ -88,18 +94,41 @@ module lilac_cosim (
     core.reset_ref_chain = 2'b11;
     core.reset_div_chain = 2'b11;
 
-    if ($value$plusargs("band=%d", band_value))
-      core.registers.manual_band = 4'(band_value);
-    if ($value$plusargs("icp=%d", icp_value))
-      core.registers.manual_trim = 6'(icp_value);
+    void'($value$plusargs("band=%d", band_value));
+    void'($value$plusargs("icp=%d", icp_value));
     if ($value$plusargs("profile=%d", profile_value))
       core.registers.triangular = (profile_value != 0);
     if ($value$plusargs("spread=%d", spread_value))
       core.registers.spread_enable = (spread_value != 0);
 
+    preset_locked(4'(band_value), 6'(icp_value));
+
     if ($test$plusargs("midsweep") && core.registers.spread_enable)
       preset_midsweep();
   end
+
+  // ---------------------------------------------------------------- locked preset
+  // Calibration done, loop closed and lock declared. The sampler starts with
+  // no previous snapshot, so the running difference takes its zero from the
+  // first sample after the reference starts and never from the idle time
+  // before it.
+  task automatic preset_locked(input logic [3:0] band_preset, input logic [5:0] icp_preset);
+    core.sequencer.state            = core.sequencer.LOCKED;
+    core.sequencer.timer            = 16'd0;
+    core.sequencer.measuring        = 1'b0;
+    core.sequencer.band             = band_preset;
+    core.sequencer.icp              = icp_preset;
+    core.sequencer.force_code       = 2'b00;
+    core.sequencer.detector_enable  = 1'b1;
+    core.sequencer.lock             = 1'b1;
+    core.sequencer.calibration_done = 1'b1;
+    core.sequencer.difference       = 8'sd0;
+    core.sequencer.good_cycles      = 16'(core.sequencer.LOCK_WINDOW);
+    core.sequencer.ready_chain      = 2'b11;
+    core.division.enable_meta       = 1'b1;
+    core.division.enable_sync       = 1'b1;
+    core.division.spread_ready      = 1'b1;
+  endtask
 
   // ---------------------------------------------------------------- mid-sweep preset
   // Places both modulators half way down a falling half period, with the
@@ -155,6 +184,7 @@ module lilac_cosim (
     core.division.toggle_meta     = core.slope.toggle;
     core.division.toggle_sync     = core.slope.toggle;
     core.division.toggle_seen     = core.slope.toggle;
+    core.division.arrived         = 1'b0;
     core.division.hold_run        = 1'b1;
     core.division.hold_falling    = 1'b1;
     core.division.hold_mode       = mode;
@@ -164,9 +194,9 @@ module lilac_cosim (
 
     // profile counter, F and MASH
     f_value = int'(f_top) - ((units * int'(d)) >>> 8);
-    core.division.run            = 1'b1;
+    core.division.mode           = core.division.RUN;
     core.division.f_top          = f_top;
-    core.division.profile        = 22'(units * int'(d));
+    core.division.profile        = 24'(units * int'(d));
     core.division.f_value        = 14'((f_value > 0) ? f_value : 0);
     core.division.mash_on        = 1'b1;
     core.division.accumulator1   = 14'd0;

@@ -9,24 +9,26 @@
 `timescale 1ns/1ps
 
 module lilac_cosim_divider (
-  input  logic [2:0]  din,
+  input  logic [4:0]  din,
   output logic [23:0] dout
 );
 
   logic        clk_ref;
   logic        fb;
   logic        power_on;
+  logic        vctrl_low;
+  logic        vctrl_high;
   logic [18:0] logic_out;
   logic [3:0]  p;
   logic [4:0]  ratio = 5'd30;
   int          stored = 30;
 
-  assign {clk_ref, fb, power_on} = din;
+  assign {clk_ref, fb, power_on, vctrl_low, vctrl_high} = din;
   assign dout = {logic_out, ratio};
   assign p    = logic_out[3:0];
 
   lilac_cosim core (
-    .din  ({clk_ref, fb, power_on}),
+    .din  ({clk_ref, fb, power_on, vctrl_low, vctrl_high}),
     .dout (logic_out)
   );
 

@@ -7,10 +7,10 @@
 
 module tb_cosim_smoke;
 
-  localparam real F_VCO_GHZ = 3.0;
+  localparam real PERIOD_NS = 10.0;
   localparam int  CYCLES    = 512;
 
-  logic [2:0]  din;
+  logic [4:0]  din;
   logic [18:0] dout;
 
   lilac_cosim wrapper (.din, .dout);
@@ -25,9 +25,11 @@ module tb_cosim_smoke;
   wire [5:0]  icp        = dout[9:4];
   wire [3:0]  p          = dout[3:0];
 
-  logic power_on = 1'b0;
+  logic power_on   = 1'b0;
+  logic vctrl_low  = 1'b0;
+  logic vctrl_high = 1'b0;
 
-  assign din = {clk_ref, clk_div, power_on};
+  assign din = {clk_ref, clk_div, power_on, vctrl_low, vctrl_high};
 
   initial #0.003 power_on = 1'b1;
 
@@ -89,9 +91,18 @@ module tb_cosim_smoke;
   endfunction
 
   // ---------------------------------------------------------------- clocks
-  always #5 clk_ref = ~clk_ref;
+  // The lock bench holds the reference off for its first 15 ns
+  int ref_start_ns = 0;
 
-  // P is taken 2 ns into each divider cycle, after the output delay
+  initial begin
+    void'($value$plusargs("ref_start_ns=%d", ref_start_ns));
+    #(ref_start_ns);
+    forever #5 clk_ref = ~clk_ref;
+  end
+
+  // The oscillator follows the ratio as a locked loop would, so every divider
+  // cycle lasts one reference period and the lock detector stays quiet. P is
+  // taken 2 ns into each divider cycle, after the output delay.
   int  ratios [CYCLES];
   int  cycle = 0;
   real edge_ns;
@@ -105,8 +116,8 @@ module tb_cosim_smoke;
       ratio = 16 + int'(p);
       if (cycle < CYCLES)
         ratios[cycle] = ratio;
-      #(ratio / (2.0 * F_VCO_GHZ) - 2.0) clk_div = 1'b0;
-      edge_ns += ratio / F_VCO_GHZ;
+      #(PERIOD_NS / 2.0 - 2.0) clk_div = 1'b0;
+      edge_ns += PERIOD_NS;
       cycle++;
     end
   end
@@ -120,7 +131,7 @@ module tb_cosim_smoke;
 
   always @(negedge clk_div) begin
     if (wrapper.core.division.arrived && wrapper.core.division.hold_run &&
-        wrapper.core.division.run && wrapper.core.division.hold_falling != falling) begin
+        wrapper.core.division.mode == 2'd1 && wrapper.core.division.hold_falling != falling) begin
       if (cusps < 2)
         cusp_f[cusps] = wrapper.core.division.f_value;
       cusps++;
@@ -158,7 +169,7 @@ module tb_cosim_smoke;
     check(icp == icp_expected, $sformatf("icp %0d, expected %0d", icp, icp_expected));
     check(force_code == 2'd0, "force not released");
     check(en == 1'b1, "en low");
-    check(lock == 1'b0, "lock high");
+    check(lock == 1'b1, "lock not preset");
 
     wait (cycle == CYCLES);
 
@@ -202,6 +213,7 @@ module tb_cosim_smoke;
     if (delay_ps < 2000)
       check(delay_error_peak < 0.002, $sformatf("P delay off by %0.3f ns", delay_error_peak));
     check(band == band_expected && icp == icp_expected, "band or icp moved");
+    check(lock == 1'b1, "lock lost");
     check(det_en == en, "detector enable differs from en while the divider runs");
 
     $display("mean ratio %0.4f over %0d cycles, %0d P changes, first ratios %0d %0d %0d %0d %0d %0d",
