@@ -223,6 +223,7 @@ module lilac_div_mod #(
         f_top   <= hold_f_top;
         profile <= 24'sd0;
       end else if (arrived && hold_run) begin
+        f_top <= hold_f_top;
         if (profile_next > 25'(PROFILE_MAX))
           profile <= PROFILE_MAX;
         else if (profile_next < 25'(PROFILE_MIN))

@@ -1,6 +1,6 @@
 // ----------------------------------------------------------------------------
 // tb_spread.sv
-// Spread profile testbench with a ratio-following divider
+// Spread profile testbench with an ideally locked divider
 // ----------------------------------------------------------------------------
 
 `timescale 1ns/1fs
@@ -12,7 +12,7 @@ module tb_spread;
   localparam int  ALPHA       = 1;
   localparam int  BETA        = 3;
   localparam int  PERIODS     = 100;
-  localparam real F_VCO_GHZ   = 3.0;
+  localparam real PERIOD_NS   = 10.0;
   localparam real SLOPE_NS    = 40.0;
   localparam real HALF_NS     = 2 * K * SLOPE_NS;
 
@@ -37,12 +37,14 @@ module tb_spread;
   logic [5:0]  icp;
   logic [1:0]  force_code;
   logic        en;
+  logic        detector_enable;
   logic        lock;
 
   lilac_logic dut (
     .clk_ref, .clk_div, .rst_n,
     .write_enable, .address, .write_data, .read_data,
-    .p, .band, .icp, .force_code, .en, .lock
+    .vctrl_low (1'b0), .vctrl_high (1'b0),
+    .p, .band, .icp, .force_code, .en, .detector_enable, .lock
   );
 
   // ---------------------------------------------------------------- bookkeeping
@@ -58,11 +60,34 @@ module tb_spread;
     end
   endtask
 
+  // Rules held on every divider cycle count as one check each at the end,
+  // and their messages are formatted only on a miss.
+  localparam int RULES = 5;
+  localparam int RATIO_RANGE = 0;
+  localparam int RESIDUE     = 1;
+  localparam int RAMP_RISES  = 2;
+  localparam int P_OFF_HELD  = 3;
+  localparam int CUSP_SEEN   = 4;
+
+  string rule_names [RULES] = '{"ratio within 28 to 31", "MASH residue within 2",
+                                "stop ramp rises", "P = 14 with spread off",
+                                "cusp seen every half period"};
+  int    misses [RULES] = '{0, 0, 0, 0, 0};
+
+  task automatic expect_always(input bit condition, input int rule, input string message);
+    if (!condition) begin
+      misses[rule]++;
+      if (misses[rule] <= 5)
+        $display("MISS at %0.3f ns: %s: %s", $realtime, rule_names[rule], message);
+    end
+  endtask
+
   // ---------------------------------------------------------------- clocks
   always #5 clk_ref = ~clk_ref;
 
-  // The divider takes P during the cycle after the edge that set it, so the
-  // ratio is sampled just after each rising edge.
+  // The oscillator follows the ratio as a locked loop would, so every divider
+  // cycle lasts one reference period. The ratio is sampled just after each
+  // rising edge.
   int  ratio;
   int  dump_file = 0;
   int  ratio_low = 99;
@@ -85,12 +110,13 @@ module tb_spread;
       ratio = 16 + int'(p);
       if (dump_file != 0)
         $fdisplay(dump_file, "%0d", ratio);
-      check(ratio >= 28 && ratio <= 31, $sformatf("ratio %0d outside 28 to 31", ratio));
+      if (ratio < 28 || ratio > 31)
+        expect_always(1'b0, RATIO_RANGE, $sformatf("ratio %0d", ratio));
       if (ratio < ratio_low)  ratio_low  = ratio;
       if (ratio > ratio_high) ratio_high = ratio;
       p_seen[p] = 1'b1;
-      edge_ns += ratio / F_VCO_GHZ;
-      #(edge_ns - ratio / (2.0 * F_VCO_GHZ) - $realtime) clk_div = 1'b0;
+      edge_ns += PERIOD_NS;
+      #(edge_ns - PERIOD_NS / 2.0 - $realtime) clk_div = 1'b0;
     end
   end
 
@@ -170,35 +196,53 @@ module tb_spread;
   // ---------------------------------------------------------------- cusp monitor
   // A cusp is the step that turns the sign. F is checked on the clk_div cycle
   // before that step lands, when it still holds the end of the half period.
+  localparam logic [1:0] IDLE  = 2'd0;
+  localparam logic [1:0] RUN   = 2'd1;
+  localparam logic [1:0] RAMP  = 2'd2;
+  localparam logic [1:0] FLUSH = 2'd3;
+
   int  tops        = 0;
   int  bottoms     = 0;
   int  starts      = 0;
   int  stops       = 0;
+  int  handoffs    = 0;
   bit  falling     = 1'b1;
   bit  spreading   = 1'b0;
+  bit  stopping    = 1'b0;
   int  since_start = 0;
-  int  since_stop  = 100;
-  real mash_error  = 0.0;
-  real mash_error_peak = 0.0;
-  int  f_history [2];
+  int  since_idle  = 0;
+  int  since_cusp  = 0;
+  int  flushes     = 0;
+  int  ramp_last   = 0;
+  real residue     = 0.0;
+  real residue_base = 0.0;
+  real residue_peak = 0.0;
+  real residue_low  = 0.0;
+  real residue_high = -9.0;
+  int  consumed [2] = '{16384, 16384};
 
   wire        arrived      = dut.division.arrived;
   wire        hold_run     = dut.division.hold_run;
   wire        hold_falling = dut.division.hold_falling;
-  wire        div_run      = dut.division.run;
+  wire [1:0]  mode         = dut.division.mode;
   wire [13:0] f_value      = dut.division.f_value;
+
+  // F taken by the MASH at this edge, 16384 while it idles at N = 30
+  always @(posedge clk_div) begin
+    consumed[1] = consumed[0];
+    consumed[0] = (dut.division.mash_on && (mode == RUN || mode == RAMP) &&
+                   !(mode == RAMP && dut.division.ramp_settled)) ? int'(f_value) : 16384;
+  end
 
   always @(negedge clk_div) begin
     if (rst_n) begin
 
       // steps, starts and stops
-      if (arrived && hold_run && div_run && hold_falling != falling) begin
+      if (arrived && hold_run && mode == RUN && hold_falling != falling) begin
         if (hold_falling) begin
           check(int'(f_value) == active_f_top,
                 $sformatf("top cusp F %0d, expected %0d", f_value, active_f_top));
           check(shadow_enable, "spread ran on past a top cusp after it was disabled");
-          check(mash_error < 2.0 && mash_error > -2.0,
-                $sformatf("MASH sum error %f", mash_error));
           take_shadow();
           tops++;
         end else begin
@@ -209,44 +253,80 @@ module tb_spread;
                                        active_d_tri)));
           bottoms++;
         end
-        falling = hold_falling;
-      end else if (arrived && hold_run && !div_run) begin
+        falling    = hold_falling;
+        since_cusp = 0;
+      end else if (arrived && hold_run && mode != RUN) begin
+        since_cusp  = 0;
         check(shadow_enable, "spread started without enable");
         take_shadow();
         falling     = 1'b1;
         spreading   = 1'b1;
+        stopping    = 1'b0;
         since_start = 0;
-        mash_error  = 0.0;
+        if (mode == IDLE)
+          residue_base = residue;
         starts++;
-      end else if (arrived && !hold_run && div_run) begin
+      end else if (arrived && !hold_run && mode == RUN) begin
         check(int'(f_value) == active_f_top,
               $sformatf("stop away from top cusp, F %0d, expected %0d", f_value, active_f_top));
         check(!falling, "stop before a rising half was complete");
         check(!shadow_enable, "spread stopped while enabled");
-        spreading  = 1'b0;
-        since_stop = 0;
+        spreading = 1'b0;
+        stopping  = 1'b1;
+        flushes   = 0;
+        ramp_last = int'(f_value);
         stops++;
       end
 
-      // F_top for the first slope clock after a start, then the MASH sum
-      // against its input two cycles earlier, which stays within 2
+      // Divisions sent less those asked for, with the MASH's one-cycle
+      // latency. It stays within (-2, 2) and is never reset, so any phase
+      // step that a start, stop or flush leaves behind accumulates here. A
+      // hand-off must leave it between one division below and no division
+      // above its value at the start from N = 30.
+      residue += (int'(p) - 13) - consumed[1] / 16384.0;
+      if (residue > residue_peak)  residue_peak = residue;
+      if (-residue > residue_peak) residue_peak = -residue;
+      if (!(residue < 2.0 && residue > -2.0))
+        expect_always(1'b0, RESIDUE, $sformatf("%f", residue));
+
       if (spreading) begin
         since_start++;
+        since_cusp++;
+        if (since_cusp > int'(HALF_NS / PERIOD_NS) + 8)
+          expect_always(1'b0, CUSP_SEEN, $sformatf("%0d cycles", since_cusp));
         if (since_start == 3)
           check(int'(f_value) == active_f_top,
                 $sformatf("start F %0d, expected %0d", f_value, active_f_top));
-        if (since_start >= 5)
-          mash_error += (int'(p) - 13) - f_history[1] / 16384.0;
-        if (mash_error > mash_error_peak)  mash_error_peak = mash_error;
-        if (-mash_error > mash_error_peak) mash_error_peak = -mash_error;
-      end else begin
-        since_stop++;
-        if (since_stop >= 4)
-          check(p == 4'd14, $sformatf("P %0d with spread off", p));
       end
 
-      f_history[1] = f_history[0];
-      f_history[0] = f_value;
+      // ramp rises to 16383, then at most one flush cycle each way
+      if (stopping && mode == RAMP) begin
+        if (int'(f_value) < ramp_last)
+          expect_always(1'b0, RAMP_RISES, $sformatf("%0d to %0d", ramp_last, f_value));
+        ramp_last = int'(f_value);
+      end
+      if (stopping && mode == FLUSH) begin
+        flushes++;
+        check(p == 4'd13 || p == 4'd15, $sformatf("flush with P %0d", p));
+        check(flushes <= 1, $sformatf("%0d flush cycles", flushes));
+      end
+      if (stopping && mode == IDLE) begin
+        stopping = 1'b0;
+        handoffs++;
+        if (residue - residue_base < residue_low)  residue_low  = residue - residue_base;
+        if (residue - residue_base > residue_high) residue_high = residue - residue_base;
+        check(residue - residue_base <= 0.002 && residue - residue_base > -1.002,
+              $sformatf("residue %f left at the hand-off", residue - residue_base));
+      end
+
+      if (mode == IDLE && !stopping) begin
+        since_idle++;
+        if (since_idle >= 2)
+          if (p != 4'd14)
+            expect_always(1'b0, P_OFF_HELD, $sformatf("P %0d", p));
+      end else begin
+        since_idle = 0;
+      end
     end
   end
 
@@ -273,6 +353,16 @@ module tb_spread;
     wait_top();
   endtask
 
+  task automatic stop_case(input bit rising, input int quarter);
+    int seen_stops = stops;
+    if (rising) wait_bottom();
+    else        wait_top();
+    #(quarter * HALF_NS / 4.0);
+    write_register(ADDR_CONTROL, control_word(1'b0, shadow_triangular));
+    wait (stops > seen_stops);
+    #60000;
+  endtask
+
   task automatic enable_case(input bit rising, input int quarter);
     int seen_stops;
     int seen_starts;
@@ -291,7 +381,7 @@ module tb_spread;
   endtask
 
   function automatic logic [15:0] control_word(input bit enable, input bit triangular);
-    return 16'h0020 | 16'(triangular) << 1 | 16'(enable);
+    return 16'h0060 | 16'(triangular) << 1 | 16'(enable);
   endfunction
 
   // ---------------------------------------------------------------- scenario
@@ -310,8 +400,9 @@ module tb_spread;
     check(p == 4'd14, "P after reset");
     check(band == 4'd8, "band after reset");
     check(icp == 6'd32, "icp after reset");
-    check(force_code == 2'd0, "force after reset");
+    check(force_code == 2'd2, "force after reset");
     check(en == 1'b1, "en after reset");
+    check(detector_enable == 1'b0, "detector enable after reset");
     check(lock == 1'b0, "lock after reset");
     read_register(ADDR_CONTROL, value);
     check(value == 16'h0020, $sformatf("CONTROL reads %h", value));
@@ -326,18 +417,22 @@ module tb_spread;
     read_register(ADDR_TRIM, value);
     check(value == 16'd32, $sformatf("TRIM reads %0d", value));
     read_register(ADDR_STATUS, value);
-    check(value == 16'd0, $sformatf("STATUS reads %h", value));
+    check(value == 16'h0800, $sformatf("STATUS reads %h", value));
 
-    // manual controls
+    // Manual mode closes the loop on the manual band and trim after the bias
+    // wait. The divider here always matches the reference, so lock follows.
     write_register(ADDR_BAND, 16'd5);
     write_register(ADDR_TRIM, 16'd47);
-    write_register(ADDR_CONTROL, 16'h0018);
-    @(negedge clk_ref);
-    check(band == 4'd5 && icp == 6'd47 && force_code == 2'd3 && en == 1'b0,
-          "manual controls do not follow the registers");
-    write_register(ADDR_BAND, 16'd8);
-    write_register(ADDR_TRIM, 16'd32);
+    write_register(ADDR_CONTROL, 16'h0000);
     write_register(ADDR_CONTROL, control_word(1'b0, 1'b0));
+    #3000;
+    check(band == 4'd5 && icp == 6'd47 && force_code == 2'd0 && detector_enable,
+          "manual controls do not follow the registers");
+    check(lock == 1'b0, "lock before the lock window");
+    #6000;
+    check(lock == 1'b1, "no lock in manual mode");
+    read_register(ADDR_STATUS, value);
+    check(value == 16'h0501, $sformatf("STATUS reads %h in lock", value));
     #2000;
 
     // Hershey-Kiss
@@ -365,14 +460,28 @@ module tb_spread;
     for (int i = 0; i < 8; i++)
       write_case(ADDR_D_TRI, 16'(d_tri_values[i]), i >= 4, i % 4);
 
+    // full stop, ramp and hand-off in each profile
+    stop_case(1'b1, 2);
+    check(handoffs == 1 && p == 4'd14, $sformatf("%0d hand-offs after a triangular stop", handoffs));
+    write_register(ADDR_CONTROL, control_word(1'b1, 1'b0));
+    repeat (3) wait_top();
+    stop_case(1'b0, 1);
+    check(handoffs == 2 && p == 4'd14, $sformatf("%0d hand-offs after a Hershey-Kiss stop", handoffs));
+
     // coverage and summary
+    for (int rule = 0; rule < RULES; rule++)
+      check(misses[rule] == 0, $sformatf("%s missed on %0d cycles", rule_names[rule], misses[rule]));
     for (int value_p = 12; value_p <= 15; value_p++)
       check(p_seen[value_p], $sformatf("P never took %0d", value_p));
     check(ratio_low == 28 && ratio_high == 31,
           $sformatf("ratio spanned %0d to %0d", ratio_low, ratio_high));
 
+    check(lock == 1'b1, "lock lost during the spread test");
+    read_register(ADDR_STATUS, value);
+    check(value[1] == 1'b0, "sticky loss of lock set during the spread test");
     $display("tops = %0d, bottoms = %0d, starts = %0d, stops = %0d", tops, bottoms, starts, stops);
-    $display("ratio %0d to %0d, MASH sum error peak %0.3f", ratio_low, ratio_high, mash_error_peak);
+    $display("ratio %0d to %0d, MASH residue peak %0.3f, %0d hand-offs with residue %0.4f to %0.4f",
+             ratio_low, ratio_high, residue_peak, handoffs, residue_low, residue_high);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     if (dump_file != 0)
