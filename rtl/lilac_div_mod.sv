@@ -36,7 +36,6 @@ module lilac_div_mod #(
   localparam logic [1:0] IDLE  = 2'd0;
   localparam logic [1:0] RUN   = 2'd1;
   localparam logic [1:0] RAMP  = 2'd2;
-  localparam logic [1:0] FLUSH = 2'd3;
 
   logic [1:0] mode;
 
@@ -115,7 +114,7 @@ module lilac_div_mod #(
   logic signed [23:0] profile;
   logic signed [23:0] step;
   logic signed [24:0] profile_next;
-  logic [13:0]        f_value;
+  logic [14:0]        f_value;
   logic signed [16:0] difference;
 
   always_comb begin
@@ -126,17 +125,6 @@ module lilac_div_mod #(
   end
 
   assign profile_next = hold_falling ? 25'(profile) + 25'(step) : 25'(profile) - 25'(step);
-
-  // ---------------------------------------------------------------- stop ramp
-  // After a register stop the deficit from N = 30 decays by 1/512 a cycle
-  // (5 us), well below the loop bandwidth, so the output frequency rises to
-  // nominal from below. The extra 1/256 LSB a cycle ends the ramp.
-  logic [22:0] deficit;
-  logic [13:0] ramp_f;
-  logic        ramp_settled;
-
-  assign ramp_f = (deficit == 23'd0) ? 14'd16383
-                                     : 14'(15'd16384 - 15'((deficit + 23'd255) >> 8));
 
   // ---------------------------------------------------------------- F with saturation
   logic signed [16:0] f_profile;
@@ -164,20 +152,37 @@ module lilac_div_mod #(
   logic        carry2_delayed;
   logic [14:0] sum1;
   logic [14:0] sum2;
+  logic        idle_equivalent;
 
-  assign sum1 = {1'b0, accumulator1} + {1'b0, f_value};
+  assign sum1 = {1'b0, accumulator1} + f_value;
   assign sum2 = {1'b0, accumulator2} + {1'b0, accumulator1};
 
-  // ---------------------------------------------------------------- hand-off residue
-  // Divisions sent less those asked for, in 1/16384, with the MASH's
-  // two-cycle latency. Fixed N = 30 takes over only once this lies in
-  // (-16384, 0], so the loop drops at most one output cycle and never gains
-  // one. Each flush cycle moves it by exactly one division.
-  logic signed [17:0] residue;
-  logic signed [17:0] residue_now;
 
-  assign residue_now = $signed({3'd0, carry2_delayed, 14'd0}) - $signed({3'd0, carry1_delayed, 14'd0})
-                       + $signed({4'd0, f_value}) - $signed({4'd0, accumulator1});
+  // ---------------------------------------------------------------- stop ramp
+  // After a register stop the deficit from N = 30 is the remaining ramp area
+  // over 512, so it decays with a 5 us time constant, far below the loop
+  // bandwidth, and the output frequency rises to nominal from below. The
+  // starting area is the smallest at or above 512 times the F_top deficit
+  // that equals the first accumulator modulo 16384. The accumulator then
+  // reaches exactly 0 as the area runs out, so fixed N = 30 takes over with
+  // no residue left to flush and no phase step at the hand-off.
+  logic [23:0] area;
+  logic [23:0] area_start;
+  logic [14:0] area_deficit;
+  logic [14:0] start_deficit;
+  logic [13:0] top_deficit;
+
+  assign area_deficit  = 15'((area + 24'd511) >> RAMP_SHIFT);
+  assign top_deficit   = 14'(F_FULL - {1'b0, f_top});
+  assign area_start    = {1'b0, top_deficit, 9'd0}
+                         + {10'd0, 14'(sum1[13:0] - {top_deficit[4:0], 9'd0})};
+  assign start_deficit = 15'((area_start + 24'd511) >> RAMP_SHIFT);
+
+  // ---------------------------------------------------------------- hand-off
+  // The MASH at F = 16384 with the first accumulator empty, carry 1 set and
+  // carry 2 clear sends exactly what fixed N = 30 sends.
+  assign idle_equivalent = (area == 24'd0) && (f_value == F_FULL) && (accumulator1 == 14'd0) &&
+                           carry1_delayed && !carry2_delayed;
 
   // ---------------------------------------------------------------- mode, profile and P
   // P leaves straight from these flip-flops
@@ -186,10 +191,8 @@ module lilac_div_mod #(
       mode           <= IDLE;
       f_top          <= 14'd0;
       profile        <= 24'sd0;
-      f_value        <= 14'd0;
-      deficit        <= 23'd0;
-      ramp_settled   <= 1'b0;
-      residue        <= 18'sd0;
+      f_value        <= F_FULL;
+      area           <= 24'd0;
       mash_on        <= 1'b0;
       accumulator1   <= 14'd0;
       accumulator2   <= 14'd0;
@@ -200,9 +203,8 @@ module lilac_div_mod #(
       // loss of lock or calibration: stop at once
       mode           <= IDLE;
       profile        <= 24'sd0;
-      deficit        <= 23'd0;
-      ramp_settled   <= 1'b0;
-      residue        <= 18'sd0;
+      f_value        <= F_FULL;
+      area           <= 24'd0;
       mash_on        <= 1'b0;
       accumulator1   <= 14'd0;
       accumulator2   <= 14'd0;
@@ -212,16 +214,19 @@ module lilac_div_mod #(
     end else begin
 
       // F for the next cycle
-      if (mode == RAMP)
-        f_value <= ramp_f;
-      else
-        f_value <= f_profile[13:0];
+      if (mode == RAMP) begin
+        f_value <= F_FULL - area_deficit;
+        area    <= area - 24'(area_deficit);
+      end else begin
+        f_value <= {1'b0, f_profile[13:0]};
+      end
 
       // crossing steps, starts and stops
       if (arrived && hold_run && mode != RUN) begin
         mode    <= RUN;
         f_top   <= hold_f_top;
         profile <= 24'sd0;
+        area    <= 24'd0;
       end else if (arrived && hold_run) begin
         f_top <= hold_f_top;
         if (profile_next > 25'(PROFILE_MAX))
@@ -231,26 +236,18 @@ module lilac_div_mod #(
         else
           profile <= profile_next[23:0];
       end else if (arrived && mode == RUN) begin
-        mode         <= RAMP;
-        deficit      <= 23'(F_FULL - {1'b0, f_top}) << 8;
-        ramp_settled <= 1'b0;
-      end
-
-      if (mode == RAMP) begin
-        if (deficit > ((deficit >> RAMP_SHIFT) + 23'd1))
-          deficit <= deficit - (deficit >> RAMP_SHIFT) - 23'd1;
-        else
-          deficit <= 23'd0;
-        ramp_settled <= (deficit == 23'd0) && (f_value == 14'd16383);
+        mode    <= RAMP;
+        f_value <= F_FULL - start_deficit;
+        area    <= area_start - 24'(start_deficit);
       end
 
       mash_on <= (mode == RUN) || (mode == RAMP);
 
-      // MASH, or the flush once the ramp has settled
-      if (mode == RAMP && ramp_settled && !(arrived && hold_run)) begin
-        flush(residue_now);
-      end else if (mode == FLUSH && !(arrived && hold_run)) begin
-        flush(residue);
+      // MASH, handing over once it is in the idle state with the ramp done
+      if (mode == RAMP && idle_equivalent && !(arrived && hold_run)) begin
+        mode           <= IDLE;
+        accumulator2   <= 14'd0;
+        p              <= P_OFF;
       end else if (mash_on && mode != IDLE) begin
         accumulator1   <= sum1[13:0];
         accumulator2   <= sum2[13:0];
@@ -266,27 +263,5 @@ module lilac_div_mod #(
       end
     end
   end
-
-  // ---------------------------------------------------------------- flush step
-  task automatic flush(input logic signed [17:0] value);
-    accumulator1   <= 14'd0;
-    accumulator2   <= 14'd0;
-    carry1_delayed <= 1'b1;
-    carry2_delayed <= 1'b0;
-    mash_on        <= 1'b0;
-    if (value > 18'sd0) begin
-      p       <= P_OFF - 4'd1;
-      residue <= value - 18'sd16384;
-      mode    <= FLUSH;
-    end else if (value <= -18'sd16384) begin
-      p       <= P_OFF + 4'd1;
-      residue <= value + 18'sd16384;
-      mode    <= FLUSH;
-    end else begin
-      p       <= P_OFF;
-      residue <= 18'sd0;
-      mode    <= IDLE;
-    end
-  endtask
 
 endmodule

@@ -261,12 +261,294 @@ module tb_logic;
              expected_code, loop.vtune(), expected_vtune, lock_time_us);
   endtask
 
+  // ---------------------------------------------------------------- calibration monitors
+  // Every count must be made at N = 30, and P must reach 14 within a few
+  // divider cycles of a loss of lock.
+  int  counted_off_ratio = 0;
+  int  cycles_since_loss = -1;
+  int  stop_cycles       = 0;
+
+  always @(posedge clk_div) begin
+    if (rst_n && dut.sequencer.measuring && dut.sequencer.state >= 4'd1 &&
+        dut.sequencer.state <= 4'd5 && loop.ratio_now != 30)
+      counted_off_ratio++;
+    if (cycles_since_loss >= 0) begin
+      cycles_since_loss++;
+      if (p == 4'd14 && dut.division.mode == 2'd0 && stop_cycles == 0)
+        stop_cycles = cycles_since_loss;
+    end
+  end
+
+  always @(negedge lock) begin
+    cycles_since_loss = 0;
+    stop_cycles       = 0;
+  end
+
+  // ---------------------------------------------------------------- helpers
+  localparam logic [15:0] MANUAL = 16'h0040;
+
+  task automatic manual_lock(input int band_code, input int trim_code, input logic [15:0] extra,
+                             input real divider_phase, output real lock_us);
+    bit  reached;
+    real closed_at;
+    start_corner("tt", divider_phase);
+    write_register(ADDR_BAND, 16'(band_code));
+    write_register(ADDR_TRIM, 16'(trim_code));
+    write_register(ADDR_CONTROL, ENABLE | MANUAL | extra);
+    wait (detector_enable);
+    closed_at = $realtime;
+    wait_state(LOCKED, FAILED, 30.0, reached);
+    lock_us = ($realtime - closed_at) / 1000.0;
+    check(reached && lock, $sformatf("manual close: no lock, state %0d", dut.sequencer.state));
+  endtask
+
+  task automatic calibrated_lock(input string corner, input logic [15:0] extra);
+    bit reached;
+    start_corner(corner, 0.37);
+    write_register(ADDR_CONTROL, ENABLE | extra);
+    wait_state(LOCKED, FAILED, 150.0, reached);
+    check(reached && lock, $sformatf("%s: no lock after calibration", corner));
+  endtask
+
+  // Clamps the oscillator 0.2% below its present frequency and checks that
+  // lock is lost within 10 us with the spread stopped at once.
+  task automatic clamp_case(input string label, output real loss_us);
+    bit          reached;
+    real         clamped_at;
+    logic [15:0] value;
+    loop.clamp_ghz = 0.998 * loop.frequency_ghz();
+    clamped_at = $realtime;
+    fork
+      begin wait (!lock); end
+      begin #20000; end
+    join_any
+    disable fork;
+    loss_us = ($realtime - clamped_at) / 1000.0;
+    check(!lock && loss_us < 10.0, $sformatf("%s: loss of lock after %0.2f us", label, loss_us));
+    repeat (8) @(posedge clk_div);
+    check(stop_cycles > 0 && stop_cycles <= 4,
+          $sformatf("%s: P = 14 and modulator idle %0d cycles after the loss", label, stop_cycles));
+    check(!dut.slope.run && !dut.slope.bundle_run, $sformatf("%s: slope modulator still running", label));
+    read_register(ADDR_STATUS, value);
+    check(value[1] && !value[0], $sformatf("%s: STATUS reads %h after the loss", label, value));
+    write_register(ADDR_STATUS, 16'h0002);
+    read_register(ADDR_STATUS, value);
+    check(!value[1], $sformatf("%s: sticky loss of lock not cleared", label));
+  endtask
+
+  // ---------------------------------------------------------------- case: closing phase
+  // The loop closes one band away from the calibrated one, 1.1% fast at
+  // 0.9 V, so it slips cycles while it pulls in, and the first divider edge
+  // after close is placed anywhere in the reference period.
+  int restarts = 0;
+
+  always @(posedge clk_ref)
+    if (dut.sequencer.state == ACQUIRE && dut.sequencer.delta_valid && dut.sequencer.outside_one)
+      restarts++;
+
+  task automatic closing_phase_case();
+    real lock_us;
+    real worst_us = 0.0;
+    int  slips    = 0;
+    for (int step = 0; step < 8; step++) begin
+      restarts = 0;
+      fork
+        manual_lock(5, 33, 16'h0000, 0.37, lock_us);
+        begin
+          wait (detector_enable);
+          loop.place_divider_edge(step * 1.25);
+        end
+      join
+      if (lock_us > worst_us) worst_us = lock_us;
+      slips += restarts;
+      check(lock_us < 20.0, $sformatf("closing phase %0.2f ns: lock after %0.1f us", step * 1.25,
+                                      lock_us));
+      #3000;
+      check(lock && average_ghz > NOMINAL_GHZ * (1.0 - 20e-6) &&
+            average_ghz < NOMINAL_GHZ * (1.0 + 20e-6),
+            $sformatf("closing phase %0.2f ns: %0.6f GHz after lock", step * 1.25, average_ghz));
+      $display("closing phase %0.2f ns: lock %0.2f us after close, %0d restarts of the lock window",
+               step * 1.25, lock_us, restarts);
+    end
+    check(slips > 0, "closing phase sweep: no cycle slip during acquisition");
+    $display("closing phase sweep: slowest lock %0.2f us after close", worst_us);
+  endtask
+
+  // ---------------------------------------------------------------- case: loss of lock
+  task automatic loss_case();
+    bit  reached;
+    real loss_us;
+    int  band_before;
+
+    // spread off, recalibration on
+    calibrated_lock("tt", RECALIBRATE);
+    band_before = band;
+    #3000;
+    clamp_case("spread off", loss_us);
+    wait_state(SEARCH, FAILED, 5.0, reached);
+    check(reached && dut.sequencer.state == SEARCH && p == 4'd14,
+          $sformatf("spread off: no band search from N = 30, state %0d, P %0d", dut.sequencer.state, p));
+    loop.clamp_ghz = 0.0;
+    wait_state(LOCKED, FAILED, 100.0, reached);
+    check(reached && lock && band == 4'(band_before),
+          $sformatf("spread off: relock %0d in band %0d", lock, band));
+    $display("loss of lock, spread off: %0.2f us after the clamp", loss_us);
+
+    // Hershey-Kiss, clamped at the bottom cusp
+    write_register(ADDR_CONTROL, ENABLE | RECALIBRATE | SPREAD);
+    @(negedge dut.slope.falling);
+    check(dut.division.mode == 2'd1, "spread not running at the bottom cusp");
+    clamp_case("bottom cusp", loss_us);
+    wait_state(SEARCH, FAILED, 5.0, reached);
+    check(reached && dut.sequencer.state == SEARCH && p == 4'd14,
+          $sformatf("bottom cusp: no band search from N = 30, state %0d, P %0d", dut.sequencer.state, p));
+    loop.clamp_ghz = 0.0;
+    wait_state(LOCKED, FAILED, 100.0, reached);
+    check(reached && lock, "bottom cusp: no relock");
+    repeat (40) @(posedge clk_div);
+    check(dut.division.mode == 2'd1, "bottom cusp: spread not restarted after relock");
+    $display("loss of lock at the bottom cusp: %0.2f us after the clamp", loss_us);
+
+    // recalibration off, the loop reacquires once the clamp goes
+    manual_lock(6, 33, 16'h0000, 0.37, loss_us);
+    #2000;
+    clamp_case("no recalibration", loss_us);
+    check(dut.sequencer.state == ACQUIRE && detector_enable,
+          $sformatf("no recalibration: state %0d after the loss", dut.sequencer.state));
+    #3000;
+    loop.clamp_ghz = 0.0;
+    wait_state(LOCKED, FAILED, 20.0, reached);
+    check(reached && lock, "no recalibration: no relock after the clamp went");
+  endtask
+
+  // ---------------------------------------------------------------- case: calibration failures
+  task automatic failure_case(input string label, input real frequency_scale, input real gain_scale,
+                              input real pump_scale);
+    bit          reached;
+    logic [15:0] value;
+    start_corner("tt", 0.37);
+    loop.frequency_scale = frequency_scale;
+    loop.gain_scale      = gain_scale;
+    loop.pump_scale      = pump_scale;
+    write_register(ADDR_CONTROL, ENABLE);
+    wait_state(FAILED, LOCKED, 150.0, reached);
+    check(reached && dut.sequencer.state == FAILED,
+          $sformatf("%s: state %0d, expected calibration failed", label, dut.sequencer.state));
+    #1000;
+    check(!lock && !detector_enable, $sformatf("%s: lock %0d, detector %0d", label, lock,
+                                               detector_enable));
+    read_register(ADDR_STATUS, value);
+    check(value[3] && !value[2] && !value[0], $sformatf("%s: STATUS reads %h", label, value));
+    $display("%s: calibration failed at %0.1f us, gain count %0d", label,
+             ($realtime - reset_release) / 1000.0 - 1.0, dut.sequencer.gain_count);
+  endtask
+
+  // ---------------------------------------------------------------- case: register stop with the loop
+  // The 1 us average must rise to 3.000 GHz from below after a stop. While
+  // the MASH still runs near F = 16384 its noise through the loop moves that
+  // average by about +-10 ppm. That band, 12 ppm above nominal, holds from
+  // the stop until the average has settled after the hand-off.
+  real stop_ramp_peak_ppm    = -1.0e9;
+  real stop_handoff_peak_ppm = -1.0e9;
+
+  task automatic stop_case(input logic [15:0] profile);
+    real   ramp_peak;
+    real   handoff_peak;
+    real   low;
+    real   start;
+    real   ppm;
+    string name;
+    name         = (profile != 0) ? "triangular" : "Hershey-Kiss";
+    ramp_peak    = -1.0e9;
+    handoff_peak = -1.0e9;
+    low          = 1.0e9;
+    write_register(ADDR_CONTROL, ENABLE | MANUAL | SPREAD | profile);
+    wait (dut.division.mode == 2'd1);
+    #20000;
+    write_register(ADDR_CONTROL, ENABLE | MANUAL | profile);
+    wait (dut.division.mode == 2'd2);
+    start = $realtime;
+    while (dut.division.mode != 2'd0 && $realtime - start < 100000.0) begin
+      @(posedge clk_ref);
+      ppm = (average_ghz / NOMINAL_GHZ - 1.0) * 1e6;
+      if (ppm > ramp_peak) ramp_peak = ppm;
+      if (ppm < low)       low       = ppm;
+    end
+    check(dut.division.mode == 2'd0, $sformatf("stop %s: no hand-over to N = 30", name));
+    repeat (100) @(posedge clk_ref);
+    repeat (1900) begin
+      @(posedge clk_ref);
+      ppm = (average_ghz / NOMINAL_GHZ - 1.0) * 1e6;
+      if (ppm > handoff_peak) handoff_peak = ppm;
+    end
+    check(ramp_peak < 12.0, $sformatf("stop %s: 1 us average %+0.2f ppm during the ramp", name, ramp_peak));
+    check(handoff_peak < 12.0, $sformatf("stop %s: 1 us average %+0.2f ppm after the hand-off", name,
+                                         handoff_peak));
+    check(ppm < 0.1 && ppm > -0.1, $sformatf("stop %s: %+0.3f ppm 20 us after the hand-off", name, ppm));
+    check(lock, $sformatf("stop %s: lock lost", name));
+    if (ramp_peak > stop_ramp_peak_ppm)       stop_ramp_peak_ppm    = ramp_peak;
+    if (handoff_peak > stop_handoff_peak_ppm) stop_handoff_peak_ppm = handoff_peak;
+    $display("stop %s: 1 us average %+0.2f to %+0.2f ppm during the %0.1f us ramp, at most %+0.2f ppm from 1 us after the hand-off",
+             name, low, ramp_peak, ($realtime - start) / 1000.0 - 20.0, handoff_peak);
+  endtask
+
+  // ---------------------------------------------------------------- case: reset and write orders
+  task automatic reset_case();
+    logic [3:0]  order [6] = '{ADDR_CONTROL, ADDR_D_HK, ADDR_D_TRI, ADDR_F_TOP, ADDR_BAND, ADDR_TRIM};
+    logic [15:0] data  [6] = '{ENABLE | SPREAD | RECALIBRATE, 16'd790, 16'd1400, 16'd16300,
+                               16'd7, 16'd30};
+    int          index;
+    for (int rotation = 0; rotation < 6; rotation++) begin
+      start_corner("tt", 0.1 * rotation);
+      for (int k = 0; k < 6; k++) begin
+        index = (rotation % 2 == 0) ? (k + rotation) % 6 : (5 - k + rotation) % 6;
+        write_register(order[index], data[index]);
+      end
+      repeat (50) @(posedge clk_ref);
+      check_known($sformatf("write order %0d", rotation));
+      check(p == 4'd14, $sformatf("write order %0d: P %0d before lock", rotation, p));
+    end
+
+    // reset while spread runs
+    manual_lock(6, 33, SPREAD, 0.37, index);
+    #5000;
+    rst_n = 1'b0;
+    #1;
+    check_known("reset while spread runs");
+    check(p == 4'd14 && !lock && !detector_enable, "outputs in reset while spread ran");
+    #30;
+    rst_n = 1'b1;
+    repeat (4) @(posedge clk_ref);
+    check_known("after a reset while spread ran");
+  endtask
+
   // ---------------------------------------------------------------- scenario
+  real scratch;
+
   initial begin
+    if ($test$plusargs("stop_only")) begin
+      manual_lock(6, 33, 16'h0000, 0.37, scratch);
+      stop_case(16'h0000);
+      stop_case(TRIANGULAR);
+      $finish;
+    end
     calibration_case("tt");
     calibration_case("slow");
     calibration_case("fast");
+    closing_phase_case();
+    loss_case();
+    failure_case("no band reaches the target", 0.90, 1.0, 1.0);
+    failure_case("loop never locks", 1.0, 1.0, -1.0);
+    failure_case("gain count below range", 1.0, 0.3, 1.0);
+    failure_case("gain count above range", 1.0, 5.0, 1.0);
+    manual_lock(6, 33, 16'h0000, 0.37, scratch);
+    stop_case(16'h0000);
+    stop_case(TRIANGULAR);
+    reset_case();
 
+    check(counted_off_ratio == 0, $sformatf("%0d calibration counts made away from N = 30",
+                                            counted_off_ratio));
+    check(reset_checks > 40, $sformatf("%0d reset checks", reset_checks));
     $display("reset_checks = %0d", reset_checks);
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("checks = %0d", checks);

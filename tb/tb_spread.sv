@@ -199,7 +199,6 @@ module tb_spread;
   localparam logic [1:0] IDLE  = 2'd0;
   localparam logic [1:0] RUN   = 2'd1;
   localparam logic [1:0] RAMP  = 2'd2;
-  localparam logic [1:0] FLUSH = 2'd3;
 
   int  tops        = 0;
   int  bottoms     = 0;
@@ -212,7 +211,6 @@ module tb_spread;
   int  since_start = 0;
   int  since_idle  = 0;
   int  since_cusp  = 0;
-  int  flushes     = 0;
   int  ramp_last   = 0;
   real residue     = 0.0;
   real residue_base = 0.0;
@@ -225,13 +223,12 @@ module tb_spread;
   wire        hold_run     = dut.division.hold_run;
   wire        hold_falling = dut.division.hold_falling;
   wire [1:0]  mode         = dut.division.mode;
-  wire [13:0] f_value      = dut.division.f_value;
+  wire [14:0] f_value      = dut.division.f_value;
 
   // F taken by the MASH at this edge, 16384 while it idles at N = 30
   always @(posedge clk_div) begin
     consumed[1] = consumed[0];
-    consumed[0] = (dut.division.mash_on && (mode == RUN || mode == RAMP) &&
-                   !(mode == RAMP && dut.division.ramp_settled)) ? int'(f_value) : 16384;
+    consumed[0] = (dut.division.mash_on && (mode == RUN || mode == RAMP)) ? int'(f_value) : 16384;
   end
 
   always @(negedge clk_div) begin
@@ -273,16 +270,14 @@ module tb_spread;
         check(!shadow_enable, "spread stopped while enabled");
         spreading = 1'b0;
         stopping  = 1'b1;
-        flushes   = 0;
-        ramp_last = int'(f_value);
+        ramp_last = 0;
         stops++;
       end
 
       // Divisions sent less those asked for, with the MASH's one-cycle
       // latency. It stays within (-2, 2) and is never reset, so any phase
-      // step that a start, stop or flush leaves behind accumulates here. A
-      // hand-off must leave it between one division below and no division
-      // above its value at the start from N = 30.
+      // step that a start or stop leaves behind accumulates here. A hand-off
+      // must leave it where it was at the start from N = 30.
       residue += (int'(p) - 13) - consumed[1] / 16384.0;
       if (residue > residue_peak)  residue_peak = residue;
       if (-residue > residue_peak) residue_peak = -residue;
@@ -299,23 +294,18 @@ module tb_spread;
                 $sformatf("start F %0d, expected %0d", f_value, active_f_top));
       end
 
-      // ramp rises to 16383, then at most one flush cycle each way
+      // ramp rises to 16384
       if (stopping && mode == RAMP) begin
         if (int'(f_value) < ramp_last)
           expect_always(1'b0, RAMP_RISES, $sformatf("%0d to %0d", ramp_last, f_value));
         ramp_last = int'(f_value);
-      end
-      if (stopping && mode == FLUSH) begin
-        flushes++;
-        check(p == 4'd13 || p == 4'd15, $sformatf("flush with P %0d", p));
-        check(flushes <= 1, $sformatf("%0d flush cycles", flushes));
       end
       if (stopping && mode == IDLE) begin
         stopping = 1'b0;
         handoffs++;
         if (residue - residue_base < residue_low)  residue_low  = residue - residue_base;
         if (residue - residue_base > residue_high) residue_high = residue - residue_base;
-        check(residue - residue_base <= 0.002 && residue - residue_base > -1.002,
+        check(residue - residue_base < 0.0001 && residue - residue_base > -0.0001,
               $sformatf("residue %f left at the hand-off", residue - residue_base));
       end
 
