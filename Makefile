@@ -9,7 +9,7 @@ CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLISTS    := $(CELLS:%=build/xschem/%.spice)
 RTL         := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl unit test lock pending clean lock-copy dev plots
+.PHONY: all netlists rtl unit test lock pending clean lock-copy dev plots logic synth dump
 
 # ------------------------------------------------------------------------------
 # main job: the closed loop at the typical corner
@@ -50,9 +50,16 @@ build/dev:
 # ------------------------------------------------------------------------------
 # logic
 # ------------------------------------------------------------------------------
-rtl: build/rtl/tb_spread.vvp build/rtl/tb_cosim_smoke.vvp build/rtl/lilac_cosim.vvp
+rtl: build/rtl/tb_spread.vvp build/rtl/tb_logic.vvp build/rtl/tb_cosim_smoke.vvp \
+     build/rtl/lilac_cosim.vvp build/rtl/lilac_cosim_divider.vvp
 
 build/rtl/tb_spread.vvp: tb/tb_spread.sv $(RTL) | build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+build/rtl/tb_logic.vvp: tb/tb_logic.sv tb/lilac_loop_model.sv $(RTL) | build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+build/rtl/tb_dump.vvp: tb/tb_dump.sv $(RTL) | build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
 build/rtl/tb_cosim_smoke.vvp: tb/tb_cosim_smoke.sv tb/lilac_cosim.sv $(RTL) | build/rtl
@@ -60,6 +67,28 @@ build/rtl/tb_cosim_smoke.vvp: tb/tb_cosim_smoke.sv tb/lilac_cosim.sv $(RTL) | bu
 
 build/rtl/lilac_cosim.vvp: tb/lilac_cosim.sv $(RTL) | build/rtl
 	iverilog -g2012 -o $@ $^
+
+build/rtl/lilac_cosim_divider.vvp: tb/lilac_cosim_divider.sv tb/lilac_cosim.sv $(RTL) | build/rtl
+	iverilog -g2012 -o $@ $^
+
+# Yosys reads the logic with slang and must infer no latch
+synth: | build/rtl
+	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -p "read_slang $(RTL); \
+	    hierarchy -top lilac_logic; synth; select -assert-none t:\$$dlatch t:\$$_DLATCH_*"
+
+# Divide sequences for the phase-domain model, one ratio a divider cycle
+dump: build/divide/hershey_kiss.txt build/divide/triangular.txt
+
+build/divide/hershey_kiss.txt: build/rtl/tb_dump.vvp
+	mkdir -p build/divide
+	vvp -n $< +dump=$@ +periods=4 +triangular=0
+
+build/divide/triangular.txt: build/rtl/tb_dump.vvp
+	mkdir -p build/divide
+	vvp -n $< +dump=$@ +periods=4 +triangular=1
+
+logic: rtl
+	signoff sim signoff/lilac.toml logic_bench
 
 build/rtl:
 	mkdir -p $@
@@ -69,8 +98,10 @@ build/rtl:
 # ------------------------------------------------------------------------------
 unit: rtl
 	tclsh tests/test_lockmeas.tcl
+	tclsh tests/test_logic_bench.tcl
 	vvp -n build/rtl/tb_spread.vvp
 	vvp -n build/rtl/tb_cosim_smoke.vvp +midsweep +spread=1 +band=9 +icp=33
+	vvp -n build/rtl/tb_cosim_smoke.vvp +midsweep +spread=1 +profile=1 +ref_start_ns=15
 
 test: unit netlists
 	@for config in $(CONFIGS); do \

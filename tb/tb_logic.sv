@@ -189,6 +189,21 @@ module tb_logic;
   always @(posedge rst_n) reset_release = $realtime;
   always @(posedge lock) lock_time_us = ($realtime - reset_release) / 1000.0;
 
+  // Ratio sent to the divider averaged over 100 divider cycles
+  int  ratio_history [100];
+  int  ratio_index = 0;
+  int  ratio_sum   = 3000;
+
+  initial
+    for (int i = 0; i < 100; i++)
+      ratio_history[i] = 30;
+
+  always @(posedge clk_div) begin
+    ratio_sum += loop.ratio_now - ratio_history[ratio_index];
+    ratio_history[ratio_index] = loop.ratio_now;
+    ratio_index = (ratio_index + 1) % 100;
+  end
+
   // ---------------------------------------------------------------- start-up
   task automatic start_corner(input string corner, input real divider_phase);
     string path;
@@ -454,6 +469,7 @@ module tb_logic;
   task automatic stop_case(input logic [15:0] profile);
     real   ramp_peak;
     real   handoff_peak;
+    int    ratio_peak;
     real   low;
     real   start;
     real   ppm;
@@ -462,6 +478,7 @@ module tb_logic;
     ramp_peak    = -1.0e9;
     handoff_peak = -1.0e9;
     low          = 1.0e9;
+    ratio_peak   = 0;
     write_register(ADDR_CONTROL, ENABLE | MANUAL | SPREAD | profile);
     wait (dut.division.mode == 2'd1);
     #20000;
@@ -471,15 +488,17 @@ module tb_logic;
     while (dut.division.mode != 2'd0 && $realtime - start < 100000.0) begin
       @(posedge clk_ref);
       ppm = (average_ghz / NOMINAL_GHZ - 1.0) * 1e6;
-      if (ppm > ramp_peak) ramp_peak = ppm;
-      if (ppm < low)       low       = ppm;
+      if (ppm > ramp_peak)       ramp_peak  = ppm;
+      if (ppm < low)             low        = ppm;
+      if (ratio_sum > ratio_peak) ratio_peak = ratio_sum;
     end
     check(dut.division.mode == 2'd0, $sformatf("stop %s: no hand-over to N = 30", name));
     repeat (100) @(posedge clk_ref);
     repeat (1900) begin
       @(posedge clk_ref);
       ppm = (average_ghz / NOMINAL_GHZ - 1.0) * 1e6;
-      if (ppm > handoff_peak) handoff_peak = ppm;
+      if (ppm > handoff_peak)     handoff_peak = ppm;
+      if (ratio_sum > ratio_peak) ratio_peak   = ratio_sum;
     end
     check(ramp_peak < 12.0, $sformatf("stop %s: 1 us average %+0.2f ppm during the ramp", name, ramp_peak));
     check(handoff_peak < 12.0, $sformatf("stop %s: 1 us average %+0.2f ppm after the hand-off", name,
@@ -490,6 +509,8 @@ module tb_logic;
     if (handoff_peak > stop_handoff_peak_ppm) stop_handoff_peak_ppm = handoff_peak;
     $display("stop %s: 1 us average %+0.2f to %+0.2f ppm during the %0.1f us ramp, at most %+0.2f ppm from 1 us after the hand-off",
              name, low, ramp_peak, ($realtime - start) / 1000.0 - 20.0, handoff_peak);
+    $display("stop %s: 100-cycle average of the ratio sent at most %0.2f, %+0.1f ppm of 30",
+             name, ratio_peak / 100.0, (ratio_peak / 3000.0 - 1.0) * 1e6);
   endtask
 
   // ---------------------------------------------------------------- case: reset and write orders
