@@ -46,6 +46,7 @@ module lilac_loop_model (
   real frequency_scale = 1.0;
   real clamp_ghz       = 0.0;
   real pump_scale      = 1.0;
+  bit  comparators_off = 1'b0;
 
   task automatic load_fit(input string path);
     int    file;
@@ -256,8 +257,8 @@ module lilac_loop_model (
       down = 1'b0;
     end
     current_ma = pump_scale * I_LSB * real'(icp) * ((up ? 1.0 : 0.0) - (down ? 1.0 : 0.0));
-    vctrl_low  = (v[1] < WINDOW);
-    vctrl_high = (v[1] > vdd - WINDOW);
+    vctrl_low  = !comparators_off && (v[1] < WINDOW);
+    vctrl_high = !comparators_off && (v[1] > vdd - WINDOW);
   endtask
 
   function automatic real vctrl();

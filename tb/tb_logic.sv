@@ -216,6 +216,7 @@ module tb_logic;
     loop.frequency_scale = 1.0;
     loop.clamp_ghz       = 0.0;
     loop.pump_scale      = 1.0;
+    loop.comparators_off = 1'b0;
     #0.5;
     rst_n = 1'b0;
     #1;
@@ -423,6 +424,15 @@ module tb_logic;
     repeat (40) @(posedge clk_div);
     check(dut.division.mode == 2'd1, "bottom cusp: spread not restarted after relock");
     $display("loss of lock at the bottom cusp: %0.2f us after the clamp", loss_us);
+
+    // the count alone, with both window comparators held low
+    manual_lock(6, 33, 16'h0000, 0.37, loss_us);
+    #2000;
+    loop.comparators_off = 1'b1;
+    clamp_case("count difference alone", loss_us);
+    loop.clamp_ghz       = 0.0;
+    loop.comparators_off = 1'b0;
+    $display("loss of lock by the count difference alone: %0.2f us after the clamp", loss_us);
 
     // recalibration off, the loop reacquires once the clamp goes
     manual_lock(6, 33, 16'h0000, 0.37, loss_us);
