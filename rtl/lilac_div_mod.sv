@@ -157,7 +157,6 @@ module lilac_div_mod #(
   assign sum1 = {1'b0, accumulator1} + f_value;
   assign sum2 = {1'b0, accumulator2} + {1'b0, accumulator1};
 
-
   // ---------------------------------------------------------------- stop ramp
   // After a register stop the deficit from N = 30 is the remaining ramp area
   // over 512, so it decays with a 5 us time constant, far below the loop
@@ -170,11 +169,11 @@ module lilac_div_mod #(
   logic [23:0] area_start;
   logic [14:0] area_deficit;
   logic [14:0] start_deficit;
-  logic [13:0] top_deficit;
+  logic [14:0] top_deficit;
 
   assign area_deficit  = 15'((area + 24'd511) >> RAMP_SHIFT);
-  assign top_deficit   = 14'(F_FULL - {1'b0, f_top});
-  assign area_start    = {1'b0, top_deficit, 9'd0}
+  assign top_deficit   = F_FULL - {1'b0, f_top};
+  assign area_start    = {top_deficit, 9'd0}
                          + {10'd0, 14'(sum1[13:0] - {top_deficit[4:0], 9'd0})};
   assign start_deficit = 15'((area_start + 24'd511) >> RAMP_SHIFT);
 

@@ -216,13 +216,16 @@ module lilac_sequencer #(
   logic [3:0]         trial;
   logic [3:0]         bit_mask;
   logic [3:0]         best_band;
+  logic [3:0]         kept;
   logic signed [31:0] best_error;
   logic signed [31:0] search_error;
   logic signed [31:0] check_error;
   logic signed [31:0] check_magnitude;
   logic signed [31:0] best_magnitude;
 
+  // A trial band still faster than the target keeps its bit
   assign search_error    = $signed({8'd0, window_result, 8'd0}) - 32'(SEARCH_TARGET);
+  assign kept            = (search_error > 0) ? trial : (trial & ~bit_mask);
   assign check_error     = $signed({8'd0, window_result, 8'd0}) - 32'(CHECK_TARGET);
   assign check_magnitude = (check_error < 0) ? -check_error : check_error;
   assign best_magnitude  = (best_error < 0) ? -best_error : best_error;
@@ -317,20 +320,16 @@ module lilac_sequencer #(
             if (window_bad) begin
               fail();
             end else if (window_done) begin
-              if (search_error > 0)
-                best_band <= trial;
-              else
-                best_band <= trial & ~bit_mask;
+              best_band <= kept;
               if (bit_mask == 4'b0001) begin
                 state <= CHECK;
-                band  <= (search_error > 0) ? trial : (trial & ~bit_mask);
-                begin_window(SETTLE_CYCLES);
+                band  <= kept;
               end else begin
-                trial    <= ((search_error > 0) ? trial : (trial & ~bit_mask)) | (bit_mask >> 1);
-                band     <= ((search_error > 0) ? trial : (trial & ~bit_mask)) | (bit_mask >> 1);
+                trial    <= kept | (bit_mask >> 1);
+                band     <= kept | (bit_mask >> 1);
                 bit_mask <= bit_mask >> 1;
-                begin_window(SETTLE_CYCLES);
               end
+              begin_window(SETTLE_CYCLES);
             end
           end
 

@@ -295,6 +295,14 @@ module tb_logic;
     end
   end
 
+  // The detector stays disabled, both pump outputs off, from band search to close
+  int pump_during_calibration = 0;
+
+  always @(posedge clk_ref)
+    if (rst_n && dut.sequencer.state >= 4'd1 && dut.sequencer.state <= 4'd6 &&
+        (detector_enable || loop.up || loop.down))
+      pump_during_calibration++;
+
   always @(negedge lock) begin
     cycles_since_loss = 0;
     stop_cycles       = 0;
@@ -579,6 +587,8 @@ module tb_logic;
 
     check(counted_off_ratio == 0, $sformatf("%0d calibration counts made away from N = 30",
                                             counted_off_ratio));
+    check(pump_during_calibration == 0, $sformatf("pump or detector on for %0d cycles of calibration",
+                                                  pump_during_calibration));
     check(reset_checks > 40, $sformatf("%0d reset checks", reset_checks));
     $display("reset_checks = %0d", reset_checks);
     $display("unknown_outputs = %0d", unknown_outputs);
