@@ -89,7 +89,7 @@ module lilac_loop_model (
     x = (v < 0.0) ? 0.0 : (v > vdd) ? vdd : v;
     x = x - 0.9;
     a = fit[band][1];
-    b = (fit[band][2] - fit[band][0]) / 1.0;
+    b = fit[band][2] - fit[band][0];
     c = (fit[band][2] + fit[band][0] - 2.0 * fit[band][1]) / 0.5;
     f = a + gain_scale * (b * x + c * x * x);
     slope = (v < 0.0 || v > vdd) ? 0.0 : gain_scale * (b + 2.0 * c * x);
@@ -186,9 +186,7 @@ module lilac_loop_model (
 
   bit  up;
   bit  down;
-  real both_since;
 
-  int  ratio_next;
   int  ratio_now;
   int  word_pipe [2];
 
@@ -260,10 +258,6 @@ module lilac_loop_model (
     vctrl_low  = !comparators_off && (v[1] < WINDOW);
     vctrl_high = !comparators_off && (v[1] > vdd - WINDOW);
   endtask
-
-  function automatic real vctrl();
-    return v[1];
-  endfunction
 
   function automatic real vtune();
     return v[2];
