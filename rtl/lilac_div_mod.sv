@@ -8,7 +8,8 @@
 module lilac_div_mod #(
   parameter int ALPHA      = 1,
   parameter int BETA       = 3,
-  parameter int RAMP_SHIFT = 9
+  parameter int RAMP_SHIFT = 9,
+  parameter int RAMP_FLOOR = 5
 ) (
   input  logic        clk_div,
   input  logic        rst_n,
@@ -171,11 +172,24 @@ module lilac_div_mod #(
   logic [14:0] start_deficit;
   logic [14:0] top_deficit;
 
-  assign area_deficit  = 15'((area + 24'd511) >> RAMP_SHIFT);
+  // The deficit stays at 5 LSB (10 ppm) until the area runs out, because the
+  // MASH noise moves the 1 us average by about 10 ppm while it still runs.
+  function automatic logic [14:0] ramp_deficit(input logic [23:0] remaining);
+    logic [23:0] proportional;
+    proportional = (remaining + 24'((1 << RAMP_SHIFT) - 1)) >> RAMP_SHIFT;
+    if (proportional >= 24'(RAMP_FLOOR))
+      return 15'(proportional);
+    else if (remaining >= 24'(RAMP_FLOOR))
+      return 15'(RAMP_FLOOR);
+    else
+      return 15'(remaining);
+  endfunction
+
+  assign area_deficit  = ramp_deficit(area);
   assign top_deficit   = F_FULL - {1'b0, f_top};
   assign area_start    = {top_deficit, 9'd0}
                          + {10'd0, 14'(sum1[13:0] - {top_deficit[4:0], 9'd0})};
-  assign start_deficit = 15'((area_start + 24'd511) >> RAMP_SHIFT);
+  assign start_deficit = ramp_deficit(area_start);
 
   // ---------------------------------------------------------------- hand-off
   // The MASH at F = 16384 with the first accumulator empty, carry 1 set and

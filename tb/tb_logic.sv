@@ -477,10 +477,10 @@ module tb_logic;
   endtask
 
   // ---------------------------------------------------------------- case: register stop with the loop
-  // The 1 us average must rise to 3.000 GHz from below after a stop. While
-  // the MASH still runs near F = 16384 its noise through the loop moves that
-  // average by about +-10 ppm. That band, 12 ppm above nominal, holds from
-  // the stop until the average has settled after the hand-off.
+  // The 1 us average must rise to 3.000 GHz from below after a stop. The
+  // ramp ends with a 10 ppm step, kept above the MASH noise, and the loop
+  // peaks on it by about a quarter, so 5 ppm above nominal is allowed after
+  // the hand-off and none before it.
   real stop_ramp_peak_ppm    = -1.0e9;
   real stop_handoff_peak_ppm = -1.0e9;
 
@@ -518,9 +518,9 @@ module tb_logic;
       if (ppm > handoff_peak)     handoff_peak = ppm;
       if (ratio_sum > ratio_peak) ratio_peak   = ratio_sum;
     end
-    check(ramp_peak < 12.0, $sformatf("stop %s: 1 us average %+0.2f ppm during the ramp", name, ramp_peak));
-    check(handoff_peak < 12.0, $sformatf("stop %s: 1 us average %+0.2f ppm after the hand-off", name,
-                                         handoff_peak));
+    check(ramp_peak < 0.0, $sformatf("stop %s: 1 us average %+0.2f ppm during the ramp", name, ramp_peak));
+    check(handoff_peak < 5.0, $sformatf("stop %s: 1 us average %+0.2f ppm after the hand-off", name,
+                                        handoff_peak));
     check(ppm < 0.1 && ppm > -0.1, $sformatf("stop %s: %+0.3f ppm 20 us after the hand-off", name, ppm));
     check(lock, $sformatf("stop %s: lock lost", name));
     if (ramp_peak > stop_ramp_peak_ppm)       stop_ramp_peak_ppm    = ramp_peak;
