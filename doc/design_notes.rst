@@ -38,6 +38,31 @@ block, in the order the blocks were brought up.
    The minimum-voltage measure started at -1, which a failed measure would
    have passed. It now starts at 1000 and is checked against vdd.
 
+1.6 Duty cycle of 43.7 % at ss, -40 C and 1.71 V
+   With lilac_bias and the tank's own waveform as input, the first CMOS
+   stage (P 6 um, N 3 um and its enable foot) was too slow at this crossing
+   and swung only 0.29 to 1.17 V, so threshold offsets became duty error.
+   Over eight mismatch seeds the duty reached 42.1 %. A wider driver PMOS
+   moved every corner by about +3 % and was taken back. The first stage was
+   doubled (P 12 um, N 6 um, foot 12 um), which gives 49.5 and 50.4 % there
+   and 48.8 to 50.8 % over eight seeds.
+
+1.7 Input offset from the oscillator's start kick
+   Driven from the running oscillator, the buffer first read 55.4 and
+   46.4 % at slow. The 0.2 V start kick on the tank is held through the
+   operating point, the input coupling capacitors charge to it, and they
+   release it as an offset over about 7 ns. That runner uses a 0.02 V kick.
+
+1.8 Operating point overflow in a mismatch sample
+   One mismatch seed at slow ended with an overflow in an xhigh_po resistor
+   of the bias generator during the operating-point search. The bench steps
+   its sources for the operating point.
+
+1.9 Settled window that took in the overshoot
+   A window from 40 to 70 % of each half period took in the kick past the
+   rail, which starts at about 55 % of the half period at slow. The window
+   is 40 to 55 %.
+
 2. Bias generator and loop filter
 =================================
 
@@ -192,6 +217,40 @@ block, in the order the blocks were brought up.
    The first modulator test compared P with F of the same cycle, while P
    carries F from two cycles earlier, and reported errors up to 3.58. The test
    compares against F delayed by two cycles, and the bound is 2.
+
+6.4 Reference edges lost in the loop model
+   The loop model of the logic testbench advanced its clock by a 50 ps
+   settle step past reference edges, so some reference periods read 20 to
+   30 ns, the counts read up to 4 high, and the slow corner picked band 5.
+   The settle wait no longer moves the model clock.
+
+6.5 Hand-off to N = 30 with a residue
+   Handing over to the fixed ratio with the MASH residue anywhere in
+   (-1, 0] made the loop's phase-step response dip by 412 ppm and then
+   overshoot by 73 ppm. The register stop now ramps F by the remaining
+   area, chosen so that the first accumulator reaches exactly 0 when the
+   ramp ends, and N = 30 takes over with no residue and no flush.
+
+6.6 A 29 at every spread start
+   The MASH started from cleared accumulators without its carry, so the
+   first ratio was 29, a step of -1 division at each start and a residue
+   offset of -1. The idle MASH state is now the state at F = 16384.
+
+6.7 MASH noise at the end of the stop ramp
+   With F close to 16384 the MASH noise put the end of the ramp 8.8 ppm above
+   nominal. The deficit from N = 30 is held at no less than 5 LSB until the
+   ramp area runs out, which leaves +2.5 ppm after the hand-off (loop model,
+   tt).
+
+6.8 Testbench divider running free
+   The cosimulation smoke test ran its divider at a fixed 3 GHz. With the
+   lock detector in the logic, lock dropped after about 9 us and the wait for
+   a cusp hung. The testbench divider follows the ratio.
+
+6.9 A closing-phase sweep that never slipped
+   Closing in the calibrated band, the first sweep of the closing phase never
+   slipped a cycle, so it did not test the restart of the lock count. The
+   sweep closes one band away from the calibrated one.
 
 7. Closed-loop bench
 ====================

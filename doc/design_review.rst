@@ -212,3 +212,158 @@ its state in this revision.
        tt and 0.28 ns at fast, every cycle counted right at 3.6 GHz. The lock
        bench uses 400 ps. The flow constraint is not built yet (pending:
        logic_flow).
+
+3. Findings on the first closed loop
+====================================
+
+The first closed loop was reviewed by reading its netlists, benches and
+waveforms, with short runs of a pump code step, an oscillator sweep at -40
+and 125 C and the closed-loop deck under several simulator settings, and by
+a clean-clone CI run. The table below holds each finding with its fix and
+cover in this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Stepping the pump code from 31 to 32 at slow and 125 C, the gate of
+       the 32-unit up cascode moves from 1.710 V to only 1.674 V in 2 us,
+       because single 0.42 um pass devices select it in subthreshold. The
+       loop closes after trim with no up current at code 32.
+     - Serious
+     - @L1_FIX@
+     - @L1_COVER@
+   * - L2
+     - At slow the oscillator drifts 0.255 V of vtune from -40 to 125 C.
+       With the +-0.15 V band-check offset and the 0.09 V spread, the
+       tracking row keeps 5 mV against its 50 mV.
+     - Serious
+     - A narrower band step (about 0.57 of the first one) with 1024-cycle
+       band checks and the tank lowered about 40 MHz, or a
+       temperature-compensating varactor bias. The band-check length is a
+       parameter of the logic.
+     - Row tracking of the vco bench. Not built yet (pending:
+       lilac:spec:tracking).
+   * - L3
+     - The transistor run started with up to a whole reference period of
+       phase error, the correction check passed any change of 0.1 mV with
+       the right sign (a dead pump passed whenever fb led), and the count
+       check passed a free-running oscillator.
+     - Serious
+     - @L3_FIX@
+     - @L3_COVER@
+   * - L4
+     - Only three divider nets carried wire loads. 20 fF on each tank side
+       lowers the frequency by about 11 MHz and moves every fitted curve.
+     - Serious
+     - @L4_FIX@
+     - @L4_COVER@
+   * - L5
+     - Dropping the MASH at a register stop discards up to 1.71 divisions and
+       steps the ratio by 65 ppm at the steepest point of the profile, so the
+       1 us filtered frequency rises 74 to 151 ppm above 3.000 GHz.
+     - Serious
+     - @L5_FIX@
+     - @L5_COVER@
+   * - L6
+     - The lock bench ran past its 45-minute limit at tt and fast in a
+       clean-clone CI run on a loaded machine.
+     - Serious
+     - @L6_FIX@
+     - @L6_COVER@
+   * - L7
+     - The crossing bundle was captured when the first synchronizer stage
+       differed from the second, so a late resolution of the first stage
+       could advance the second without a capture.
+     - Minor
+     - @L7_FIX@
+     - @L7_COVER@
+   * - L8
+     - The profile counter was unsigned, so a net negative value wrapped and
+       the low clamp set F to 0 at a top cusp.
+     - Minor
+     - @L8_FIX@
+     - @L8_COVER@
+   * - L9
+     - The output buffer bench used an ideal 25 uA bias and a sine through
+       50 Ohm, and counted overshoot above vdd in its swing (109.5 %).
+     - Minor
+     - @L9_FIX@
+     - @L9_COVER@
+   * - L10
+     - The block development decks use an ideal 25 uA bias, load the tank
+       with 40 fF instead of the divider and buffer, and walk P on a counter.
+     - Minor
+     - The signed-off vco, mmd and spur benches use lilac_bias and the real
+       loads.
+     - Not built yet (pending: lilac:spec:range_low, lilac:spec:divider_speed,
+       lilac:spec:ref_spur).
+   * - L11
+     - lockmeas::phase_errors dropped trailing cycles that had no matching fb
+       edge without saying so.
+     - Minor
+     - @L11_FIX@
+     - @L11_COVER@
+
+4. Findings on the revised plan
+===============================
+
+The plan as revised for the first loop's findings was reviewed once more
+against the specification. Its findings and their state follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - F stops at 16383, so the last move to N = 30 is a step up, and the
+       loop overshoots every step up (peak 1.24). Linear ramps of 2 to 20 us
+       leave the filtered frequency 17 to 204 ppm high, and flushing 1.71
+       divisions in one cycle gives N = 32.
+     - Serious
+     - @P1_FIX@
+     - @P1_COVER@
+   * - P2
+     - With a third less band span and 512-cycle checks, the lock point lands
+       up to 16.7 MHz from target against the 15.7 MHz that drift and spread
+       leave at 1.71 V.
+     - Serious
+     - About 0.57 of the first band step with 1024-cycle checks lands within
+       0.082 V. The band-check window is a parameter of the logic.
+     - Row tracking. Not built yet (pending: lilac:spec:tracking).
+   * - P3
+     - Lost at the bottom cusp with recalibration on, a stop that waits for
+       a top cusp and ramps lets band search run with the ratio moving, so
+       the band check reads 2.3 counts high and the trim errs by 7 %.
+     - Serious
+     - @P3_FIX@
+     - @P3_COVER@
+   * - P4
+     - With spread on at mid-sweep the MASH pattern summed over ten cycles
+       (-3.4 to +3.6 ns) outweighs a 300 ps offset, so a sign-only
+       correction check fails a sound loop in 15 % of start states, and a
+       pump at a quarter of its current passes with spread off.
+     - Serious
+     - @P4_FIX@
+     - @P4_COVER@
+   * - P5
+     - A loop gain 0.8 or 1.2 times nominal changes the step response by only
+       11.8 or 9.8 % of the step within 0.4 us, and 400 ns of the transistor
+       loop costs 47 to 87 CPU minutes a corner.
+     - Serious
+     - A row of the project's own that fits the loop gain from the
+       transistor record within +-10 %, beside the specification's row, and
+       KLU with the xtrtol shift stated where figures are relative.
+     - Agreement bench. Not built yet (pending:
+       lilac:spec:model_agreement).
