@@ -62,7 +62,7 @@ Xpfd   ref fb en_pfd up up_b dn dn_b ref_clk vdd 0 lilac_pfd
 Xcp    up up_b dn dn_b icp_one icp_zero icp_zero icp_zero icp_zero icp_zero
 +      ibias_cp cp_out vdd 0 lilac_cp
 Vmeas  cp_out vctrl 0
-Xlf    vctrl force1 force0 v_lo v_mid v_hi vtune vdd 0 lilac_lf
+Xlf    vctrl force1 force0 v_lo v_mid v_hi vtune win_low win_high vdd 0 lilac_lf
 Cclk   ref_clk 0 10f
 
 .ic v(vctrl)={vstart} v(xlf.vzero)={vstart} v(vtune)={vstart}

@@ -52,7 +52,7 @@ Xdob   dob  dob  0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.5
 * ---------------------------------------------------------------------------
 * Code sequence: 00, 01 at 12 us, 11 at 24 us, 01 at 36 us, 10 at 48 us,
 * 11 at 60 us, 10 at 72 us.
-Xlf vctrl force1 force0 v_lo v_mid v_hi vtune vddlf 0 lilac_lf
+Xlf vctrl force1 force0 v_lo v_mid v_hi vtune win_low win_high vddlf 0 lilac_lf
 
 * ---------------------------------------------------------------------------
 * Second bias generator into lumped 1 kOhm and 160 pF loads
@@ -97,7 +97,7 @@ Vrhi   rhi  0 1.3
 Vrf1   rf1  0 0
 Vrf0   rf0  0 0
 Iac    0 vc2 dc 0 ac 1
-Xlf2   vc2 rf1 rf0 rlo rmid rhi vt2 vddr 0 lilac_lf
+Xlf2   vc2 rf1 rf0 rlo rmid rhi vt2 win_low2 win_high2 vddr 0 lilac_lf
 Iideal 0 va dc 0 ac 1
 Ria    va vb 4.2k
 Cia    vb 0  150p

@@ -4,7 +4,7 @@
 * vdda feeds the seven analog blocks, vddd the interface cells that stand
 * between the logic and the blocks.
 
-.subckt lilac_top ref clk_p clk_n ref_clk fb_out
+.subckt lilac_top ref clk_p clk_n ref_clk fb_out vctrl_low vctrl_high
 + d_p3 d_p2 d_p1 d_p0 d_band3 d_band2 d_band1 d_band0
 + d_icp5 d_icp4 d_icp3 d_icp2 d_icp1 d_icp0 d_force1 d_force0 d_en d_det_en
 + vdda vddd vss
@@ -35,6 +35,8 @@ xbde    d_det_en vss vss vddd vddd det_en sky130_fd_sc_hd__buf_2
 * analog to logic buffers
 * ------------------------------------------------------------------------------
 xbfb    fb      vss vss vddd vddd fb_out sky130_fd_sc_hd__clkbuf_2
+xbwl    win_low  vss vss vddd vddd vctrl_low  sky130_fd_sc_hd__buf_2
+xbwh    win_high vss vss vddd vddd vctrl_high sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
 * loop
@@ -42,7 +44,7 @@ xbfb    fb      vss vss vddd vddd fb_out sky130_fd_sc_hd__clkbuf_2
 xbias   en ibias_cp ibias_vco ibias_mmd ibias_ob v_lo v_mid v_hi vdda vss lilac_bias
 xpfd    ref fb det_en up up_b dn dn_b ref_clk vdda vss lilac_pfd
 xcp     up up_b dn dn_b icp5 icp4 icp3 icp2 icp1 icp0 ibias_cp vctrl vdda vss lilac_cp
-xlf     vctrl force1 force0 v_lo v_mid v_hi vtune vdda vss lilac_lf
+xlf     vctrl force1 force0 v_lo v_mid v_hi vtune win_low win_high vdda vss lilac_lf
 xvco    vtune band3 band2 band1 band0 en ibias_vco lp ln outp outn vdda vss lilac_vco
 xcoil   lp ln vss lilac_coil
 xmmd    outp outn p3 p2 p1 p0 ibias_mmd fb vdda vss lilac_mmd

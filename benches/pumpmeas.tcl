@@ -1,0 +1,165 @@
+# ==============================================================================
+# pumpmeas.tcl                   measurements of the pump and window benches
+# ==============================================================================
+
+namespace eval pumpmeas {}
+
+# ------------------------------------------------------------------------------
+# tables written by ngspice wrdata with wr_vecnames and wr_singlescale
+# ------------------------------------------------------------------------------
+proc pumpmeas::read_table {path names} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[llength $lines] < 2} {
+        error "$path holds no data"
+    }
+
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    set columns {}
+    foreach name $names {
+        set index [lsearch -exact [string tolower $header] [string tolower $name]]
+        if {$index < 0} {
+            error "$path has no column $name"
+        }
+        lappend columns $index
+        dict set table $name {}
+    }
+
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $header]} {
+            error "$path line $row: [llength $fields] fields, [llength $header] expected"
+        }
+        foreach name $names index $columns {
+            set value [lindex $fields $index]
+            if {![string is double -strict $value]} {
+                error "$path line $row: '$value' is not a number"
+            }
+            dict lappend table $name $value
+        }
+    }
+    return $table
+}
+
+# ------------------------------------------------------------------------------
+# level crossings, linearly interpolated
+# ------------------------------------------------------------------------------
+proc pumpmeas::crossings {time signal level} {
+    set result {}
+    set count [llength $time]
+    for {set i 1} {$i < $count} {incr i} {
+        set before [expr {[lindex $signal [expr {$i - 1}]] - $level}]
+        set after  [expr {[lindex $signal $i] - $level}]
+        if {($before < 0 && $after >= 0) || ($before >= 0 && $after < 0)} {
+            set t0 [lindex $time [expr {$i - 1}]]
+            set t1 [lindex $time $i]
+            set t [expr {$t0 + ($t1 - $t0) * $before / ($before - $after)}]
+            lappend result $t [expr {$after >= 0 ? "rise" : "fall"}]
+        }
+    }
+    return $result
+}
+
+proc pumpmeas::value_at {time signal t} {
+    set count [llength $time]
+    if {$count < 2 || $t < [lindex $time 0] || $t > [lindex $time end]} {
+        error "time $t lies outside the record"
+    }
+    for {set i 1} {$i < $count} {incr i} {
+        set t1 [lindex $time $i]
+        if {$t1 >= $t} {
+            set t0 [lindex $time [expr {$i - 1}]]
+            set v0 [lindex $signal [expr {$i - 1}]]
+            set v1 [lindex $signal $i]
+            if {$t1 == $t0} {
+                return $v1
+            }
+            return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+        }
+    }
+}
+
+# Part of a record between two times, as the time list and each signal.
+proc pumpmeas::slice {time from to args} {
+    set first [lsearch -bisect -real $time $from]
+    set last  [lsearch -bisect -real $time $to]
+    if {$from < [lindex $time 0] || $to > [lindex $time end] || $last - $first < 2} {
+        error "record does not cover $from to $to"
+    }
+    set first [expr {max($first, 0)}]
+    set result [list [lrange $time $first $last]]
+    foreach signal $args {
+        lappend result [lrange $signal $first $last]
+    }
+    return $result
+}
+
+# Time average by the trapezoid rule.
+proc pumpmeas::average {time signal from to} {
+    lassign [slice $time $from $to $signal] times values
+    set area 0.0
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        set dt [expr {[lindex $times $i] - [lindex $times [expr {$i - 1}]]}]
+        set area [expr {$area + $dt * ([lindex $values $i] + [lindex $values [expr {$i - 1}]]) / 2.0}]
+    }
+    return [expr {$area / ([lindex $times end] - [lindex $times 0])}]
+}
+
+# ------------------------------------------------------------------------------
+# comparator thresholds from one slow sweep out and back
+# ------------------------------------------------------------------------------
+# The flag must switch exactly once each way. A flag that never switches or
+# chatters has no threshold, so it is an error rather than a figure.
+proc pumpmeas::flag_thresholds {time input flag level} {
+    set edges [crossings $time $flag $level]
+    set rises {}
+    set falls {}
+    foreach {t direction} $edges {
+        lappend [expr {$direction eq "rise" ? "rises" : "falls"}] $t
+    }
+    if {[llength $rises] != 1 || [llength $falls] != 1} {
+        error "flag switched [llength $rises] times on and [llength $falls] times off, once each expected"
+    }
+    return [dict create \
+        asserted   [value_at $time $input [lindex $rises 0]] \
+        deasserted [value_at $time $input [lindex $falls 0]]]
+}
+
+proc pumpmeas::worst_error {values target} {
+    if {[llength $values] == 0} {
+        error "no values"
+    }
+    set worst 0.0
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "'$value' is not a number"
+        }
+        set error [expr {abs($value - $target)}]
+        if {$error > $worst} {
+            set worst $error
+        }
+    }
+    return $worst
+}
+
+# ------------------------------------------------------------------------------
+# CPU seconds of this process and its reaped children (ngspice)
+# ------------------------------------------------------------------------------
+proc pumpmeas::cpu_seconds {} {
+    set channel [open /proc/self/stat r]
+    set text [read $channel]
+    close $channel
+    set fields [split [string range $text [expr {[string last ")" $text] + 2}] end]]
+    # utime, stime, cutime and cstime, in ticks of 1/100 s
+    set ticks 0
+    foreach index {11 12 13 14} {
+        incr ticks [lindex $fields $index]
+    }
+    return [expr {$ticks / 100.0}]
+}
