@@ -163,3 +163,36 @@ proc pumpmeas::cpu_seconds {} {
     }
     return [expr {$ticks / 100.0}]
 }
+
+# ------------------------------------------------------------------------------
+# pump currents a fixed delay after each code step
+# ------------------------------------------------------------------------------
+# steps holds {time code} pairs, static maps each code to its {up down}
+# currents from a separate run. Each current is averaged over a window
+# centred delay after the step, because trapezoidal integration leaves the
+# current through a capacitive node ringing from one time point to the next.
+# Returns {time code up_error down_error} in percent of the static current,
+# signed, positive when the step run is high.
+proc pumpmeas::step_errors {time up down steps static delay window} {
+    if {[llength $steps] == 0 || [llength $steps] % 2} {
+        error "steps must be time and code pairs"
+    }
+    set result {}
+    foreach {t code} $steps {
+        if {![dict exists $static $code] || [llength [dict get $static $code]] != 2} {
+            error "no static up and down current at code $code"
+        }
+        lassign [dict get $static $code] up_static down_static
+        if {$up_static <= 0 || $down_static <= 0} {
+            error "static current at code $code is not positive"
+        }
+        set from [expr {$t + $delay - $window / 2.0}]
+        set to   [expr {$t + $delay + $window / 2.0}]
+        set up_now   [average $time $up $from $to]
+        set down_now [average $time $down $from $to]
+        lappend result $t $code \
+            [expr {100.0 * ($up_now - $up_static) / $up_static}] \
+            [expr {100.0 * ($down_now - $down_static) / $down_static}]
+    }
+    return $result
+}

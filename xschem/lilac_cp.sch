@@ -95,6 +95,12 @@ C {lab_pin.sym} 1330 -100 0 0 {name=l46 lab=ibias}
 C {lab_pin.sym} 1370 -70 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 1370 -100 0 0 {name=l48 lab=vss}
 T {W 4u L 1u: one LSB from cascode diode} 1400 -120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1050 50 0 0 {name=Mstart L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1070 20 0 0 {name=lw601 lab=vdd}
+C {lab_pin.sym} 1030 50 0 0 {name=lw602 lab=ibias}
+C {lab_pin.sym} 1070 80 0 0 {name=lw603 lab=vcn}
+C {lab_pin.sym} 1070 50 0 0 {name=lw604 lab=vss}
+T {W 0.42u L 1u: start-up. The bias loop has a zero-current state, and a supply ramp lands in it (ibias at vdd, vcn at 0); this follower lifts vcn then and is 0.2 V off in operation} 1100 30 0 0 0.15 0.15 {}
 T {-- code inputs --} 1700 -460 0 0 0.4 0.4 {}
 C {sky130_stdcells/inv_1.sym} 1800 -400 0 0 {name=xbit0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1760 -400 0 0 {name=l49 lab=icp0}
@@ -130,46 +136,22 @@ C {lab_pin.sym} 320 300 0 0 {name=l64 lab=vdd}
 T {W 20u L 1u lvt x1: 6.25 uA for bit 0, L 1u for matching} 350 280 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 450 0 0 {name=Mpc_up0 L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 420 0 0 {name=l65 lab=pk_up0}
-C {lab_pin.sym} 280 450 0 0 {name=l66 lab=gcp0}
-C {lab_pin.sym} 320 480 0 0 {name=l67 lab=nup}
+C {lab_pin.sym} 280 450 0 0 {name=l66 lab=vcp}
+C {lab_pin.sym} 320 480 0 0 {name=l67 lab=dup0}
 C {lab_pin.sym} 320 450 0 0 {name=l68 lab=vdd}
-T {W 20u L 1u lvt x1: cascode, gate switched by bit} 350 430 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=Mgcp0n L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 570 0 0 {name=l69 lab=gcp0}
-C {lab_pin.sym} 280 600 0 0 {name=l70 lab=icp0}
-C {lab_pin.sym} 320 630 0 0 {name=l71 lab=vcp}
-C {lab_pin.sym} 320 600 0 0 {name=l72 lab=vss}
-T {min size: static gate switch} 350 580 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 700 0 0 {name=Mgcp0p L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 670 0 0 {name=l73 lab=vdd}
-C {lab_pin.sym} 280 700 0 0 {name=l74 lab=icp0}
-C {lab_pin.sym} 320 730 0 0 {name=l75 lab=gcp0}
-C {lab_pin.sym} 320 700 0 0 {name=l76 lab=vdd}
-T {min size: bit off pulls gate high} 350 680 0 0 0.15 0.15 {}
+T {W 20u L 1u lvt x1: cascode, static gate} 350 430 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1000 0 0 {name=Mnc_dn0 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 970 0 0 {name=l77 lab=ndn}
-C {lab_pin.sym} 280 1000 0 0 {name=l78 lab=gcn0}
+C {lab_pin.sym} 320 970 0 0 {name=l77 lab=ddn0}
+C {lab_pin.sym} 280 1000 0 0 {name=l78 lab=vcn}
 C {lab_pin.sym} 320 1030 0 0 {name=l79 lab=nk_dn0}
 C {lab_pin.sym} 320 1000 0 0 {name=l80 lab=vss}
-T {W 4u L 0.5u x1: cascode, gate switched by bit} 350 980 0 0 0.15 0.15 {}
+T {W 4u L 0.5u x1: cascode, static gate} 350 980 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1150 0 0 {name=Mnb_dn0 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1120 0 0 {name=l81 lab=nk_dn0}
 C {lab_pin.sym} 280 1150 0 0 {name=l82 lab=ibias}
 C {lab_pin.sym} 320 1180 0 0 {name=l83 lab=vss}
 C {lab_pin.sym} 320 1150 0 0 {name=l84 lab=vss}
 T {W 4u L 1u x1: 6.25 uA for bit 0, L 1u for matching} 350 1130 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1300 0 0 {name=Mgcn0p L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 1270 0 0 {name=l85 lab=vcn}
-C {lab_pin.sym} 280 1300 0 0 {name=l86 lab=icp0_b}
-C {lab_pin.sym} 320 1330 0 0 {name=l87 lab=gcn0}
-C {lab_pin.sym} 320 1300 0 0 {name=l88 lab=vdd}
-T {min size: static gate switch} 350 1280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1400 0 0 {name=Mgcn0n L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 1370 0 0 {name=l89 lab=gcn0}
-C {lab_pin.sym} 280 1400 0 0 {name=l90 lab=icp0_b}
-C {lab_pin.sym} 320 1430 0 0 {name=l91 lab=vss}
-C {lab_pin.sym} 320 1400 0 0 {name=l92 lab=vss}
-T {min size: bit off pulls gate low} 350 1380 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 650 300 0 0 {name=Mpb_up1 L=1 W=20 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 670 270 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} 630 300 0 0 {name=l94 lab=vbp}
@@ -178,46 +160,22 @@ C {lab_pin.sym} 670 300 0 0 {name=l96 lab=vdd}
 T {W 20u L 1u lvt x2: 12.5 uA for bit 1, L 1u for matching} 700 280 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 650 450 0 0 {name=Mpc_up1 L=1 W=20 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 670 420 0 0 {name=l97 lab=pk_up1}
-C {lab_pin.sym} 630 450 0 0 {name=l98 lab=gcp1}
-C {lab_pin.sym} 670 480 0 0 {name=l99 lab=nup}
+C {lab_pin.sym} 630 450 0 0 {name=l98 lab=vcp}
+C {lab_pin.sym} 670 480 0 0 {name=l99 lab=dup1}
 C {lab_pin.sym} 670 450 0 0 {name=l100 lab=vdd}
-T {W 20u L 1u lvt x2: cascode, gate switched by bit} 700 430 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 650 600 0 0 {name=Mgcp1n L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 670 570 0 0 {name=l101 lab=gcp1}
-C {lab_pin.sym} 630 600 0 0 {name=l102 lab=icp1}
-C {lab_pin.sym} 670 630 0 0 {name=l103 lab=vcp}
-C {lab_pin.sym} 670 600 0 0 {name=l104 lab=vss}
-T {min size: static gate switch} 700 580 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 650 700 0 0 {name=Mgcp1p L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 670 670 0 0 {name=l105 lab=vdd}
-C {lab_pin.sym} 630 700 0 0 {name=l106 lab=icp1}
-C {lab_pin.sym} 670 730 0 0 {name=l107 lab=gcp1}
-C {lab_pin.sym} 670 700 0 0 {name=l108 lab=vdd}
-T {min size: bit off pulls gate high} 700 680 0 0 0.15 0.15 {}
+T {W 20u L 1u lvt x2: cascode, static gate} 700 430 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 650 1000 0 0 {name=Mnc_dn1 L=0.5 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 670 970 0 0 {name=l109 lab=ndn}
-C {lab_pin.sym} 630 1000 0 0 {name=l110 lab=gcn1}
+C {lab_pin.sym} 670 970 0 0 {name=l109 lab=ddn1}
+C {lab_pin.sym} 630 1000 0 0 {name=l110 lab=vcn}
 C {lab_pin.sym} 670 1030 0 0 {name=l111 lab=nk_dn1}
 C {lab_pin.sym} 670 1000 0 0 {name=l112 lab=vss}
-T {W 4u L 0.5u x2: cascode, gate switched by bit} 700 980 0 0 0.15 0.15 {}
+T {W 4u L 0.5u x2: cascode, static gate} 700 980 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 650 1150 0 0 {name=Mnb_dn1 L=1 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 670 1120 0 0 {name=l113 lab=nk_dn1}
 C {lab_pin.sym} 630 1150 0 0 {name=l114 lab=ibias}
 C {lab_pin.sym} 670 1180 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 670 1150 0 0 {name=l116 lab=vss}
 T {W 4u L 1u x2: 12.5 uA for bit 1, L 1u for matching} 700 1130 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 650 1300 0 0 {name=Mgcn1p L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 670 1270 0 0 {name=l117 lab=vcn}
-C {lab_pin.sym} 630 1300 0 0 {name=l118 lab=icp1_b}
-C {lab_pin.sym} 670 1330 0 0 {name=l119 lab=gcn1}
-C {lab_pin.sym} 670 1300 0 0 {name=l120 lab=vdd}
-T {min size: static gate switch} 700 1280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 650 1400 0 0 {name=Mgcn1n L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 670 1370 0 0 {name=l121 lab=gcn1}
-C {lab_pin.sym} 630 1400 0 0 {name=l122 lab=icp1_b}
-C {lab_pin.sym} 670 1430 0 0 {name=l123 lab=vss}
-C {lab_pin.sym} 670 1400 0 0 {name=l124 lab=vss}
-T {min size: bit off pulls gate low} 700 1380 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 300 0 0 {name=Mpb_up2 L=1 W=20 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 0 {name=l125 lab=vdd}
 C {lab_pin.sym} 980 300 0 0 {name=l126 lab=vbp}
@@ -226,46 +184,22 @@ C {lab_pin.sym} 1020 300 0 0 {name=l128 lab=vdd}
 T {W 20u L 1u lvt x4: 25 uA for bit 2, L 1u for matching} 1050 280 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 450 0 0 {name=Mpc_up2 L=1 W=20 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 420 0 0 {name=l129 lab=pk_up2}
-C {lab_pin.sym} 980 450 0 0 {name=l130 lab=gcp2}
-C {lab_pin.sym} 1020 480 0 0 {name=l131 lab=nup}
+C {lab_pin.sym} 980 450 0 0 {name=l130 lab=vcp}
+C {lab_pin.sym} 1020 480 0 0 {name=l131 lab=dup2}
 C {lab_pin.sym} 1020 450 0 0 {name=l132 lab=vdd}
-T {W 20u L 1u lvt x4: cascode, gate switched by bit} 1050 430 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=Mgcp2n L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 570 0 0 {name=l133 lab=gcp2}
-C {lab_pin.sym} 980 600 0 0 {name=l134 lab=icp2}
-C {lab_pin.sym} 1020 630 0 0 {name=l135 lab=vcp}
-C {lab_pin.sym} 1020 600 0 0 {name=l136 lab=vss}
-T {min size: static gate switch} 1050 580 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 700 0 0 {name=Mgcp2p L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 670 0 0 {name=l137 lab=vdd}
-C {lab_pin.sym} 980 700 0 0 {name=l138 lab=icp2}
-C {lab_pin.sym} 1020 730 0 0 {name=l139 lab=gcp2}
-C {lab_pin.sym} 1020 700 0 0 {name=l140 lab=vdd}
-T {min size: bit off pulls gate high} 1050 680 0 0 0.15 0.15 {}
+T {W 20u L 1u lvt x4: cascode, static gate} 1050 430 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1000 0 0 {name=Mnc_dn2 L=0.5 W=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 970 0 0 {name=l141 lab=ndn}
-C {lab_pin.sym} 980 1000 0 0 {name=l142 lab=gcn2}
+C {lab_pin.sym} 1020 970 0 0 {name=l141 lab=ddn2}
+C {lab_pin.sym} 980 1000 0 0 {name=l142 lab=vcn}
 C {lab_pin.sym} 1020 1030 0 0 {name=l143 lab=nk_dn2}
 C {lab_pin.sym} 1020 1000 0 0 {name=l144 lab=vss}
-T {W 4u L 0.5u x4: cascode, gate switched by bit} 1050 980 0 0 0.15 0.15 {}
+T {W 4u L 0.5u x4: cascode, static gate} 1050 980 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1150 0 0 {name=Mnb_dn2 L=1 W=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1120 0 0 {name=l145 lab=nk_dn2}
 C {lab_pin.sym} 980 1150 0 0 {name=l146 lab=ibias}
 C {lab_pin.sym} 1020 1180 0 0 {name=l147 lab=vss}
 C {lab_pin.sym} 1020 1150 0 0 {name=l148 lab=vss}
 T {W 4u L 1u x4: 25 uA for bit 2, L 1u for matching} 1050 1130 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1300 0 0 {name=Mgcn2p L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 1270 0 0 {name=l149 lab=vcn}
-C {lab_pin.sym} 980 1300 0 0 {name=l150 lab=icp2_b}
-C {lab_pin.sym} 1020 1330 0 0 {name=l151 lab=gcn2}
-C {lab_pin.sym} 1020 1300 0 0 {name=l152 lab=vdd}
-T {min size: static gate switch} 1050 1280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1400 0 0 {name=Mgcn2n L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 1370 0 0 {name=l153 lab=gcn2}
-C {lab_pin.sym} 980 1400 0 0 {name=l154 lab=icp2_b}
-C {lab_pin.sym} 1020 1430 0 0 {name=l155 lab=vss}
-C {lab_pin.sym} 1020 1400 0 0 {name=l156 lab=vss}
-T {min size: bit off pulls gate low} 1050 1380 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1350 300 0 0 {name=Mpb_up3 L=1 W=20 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1370 270 0 0 {name=l157 lab=vdd}
 C {lab_pin.sym} 1330 300 0 0 {name=l158 lab=vbp}
@@ -274,46 +208,22 @@ C {lab_pin.sym} 1370 300 0 0 {name=l160 lab=vdd}
 T {W 20u L 1u lvt x8: 50 uA for bit 3, L 1u for matching} 1400 280 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1350 450 0 0 {name=Mpc_up3 L=1 W=20 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1370 420 0 0 {name=l161 lab=pk_up3}
-C {lab_pin.sym} 1330 450 0 0 {name=l162 lab=gcp3}
-C {lab_pin.sym} 1370 480 0 0 {name=l163 lab=nup}
+C {lab_pin.sym} 1330 450 0 0 {name=l162 lab=vcp}
+C {lab_pin.sym} 1370 480 0 0 {name=l163 lab=dup3}
 C {lab_pin.sym} 1370 450 0 0 {name=l164 lab=vdd}
-T {W 20u L 1u lvt x8: cascode, gate switched by bit} 1400 430 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1350 600 0 0 {name=Mgcp3n L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1370 570 0 0 {name=l165 lab=gcp3}
-C {lab_pin.sym} 1330 600 0 0 {name=l166 lab=icp3}
-C {lab_pin.sym} 1370 630 0 0 {name=l167 lab=vcp}
-C {lab_pin.sym} 1370 600 0 0 {name=l168 lab=vss}
-T {min size: static gate switch} 1400 580 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1350 700 0 0 {name=Mgcp3p L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1370 670 0 0 {name=l169 lab=vdd}
-C {lab_pin.sym} 1330 700 0 0 {name=l170 lab=icp3}
-C {lab_pin.sym} 1370 730 0 0 {name=l171 lab=gcp3}
-C {lab_pin.sym} 1370 700 0 0 {name=l172 lab=vdd}
-T {min size: bit off pulls gate high} 1400 680 0 0 0.15 0.15 {}
+T {W 20u L 1u lvt x8: cascode, static gate} 1400 430 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1350 1000 0 0 {name=Mnc_dn3 L=0.5 W=4 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1370 970 0 0 {name=l173 lab=ndn}
-C {lab_pin.sym} 1330 1000 0 0 {name=l174 lab=gcn3}
+C {lab_pin.sym} 1370 970 0 0 {name=l173 lab=ddn3}
+C {lab_pin.sym} 1330 1000 0 0 {name=l174 lab=vcn}
 C {lab_pin.sym} 1370 1030 0 0 {name=l175 lab=nk_dn3}
 C {lab_pin.sym} 1370 1000 0 0 {name=l176 lab=vss}
-T {W 4u L 0.5u x8: cascode, gate switched by bit} 1400 980 0 0 0.15 0.15 {}
+T {W 4u L 0.5u x8: cascode, static gate} 1400 980 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1350 1150 0 0 {name=Mnb_dn3 L=1 W=4 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1370 1120 0 0 {name=l177 lab=nk_dn3}
 C {lab_pin.sym} 1330 1150 0 0 {name=l178 lab=ibias}
 C {lab_pin.sym} 1370 1180 0 0 {name=l179 lab=vss}
 C {lab_pin.sym} 1370 1150 0 0 {name=l180 lab=vss}
 T {W 4u L 1u x8: 50 uA for bit 3, L 1u for matching} 1400 1130 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1350 1300 0 0 {name=Mgcn3p L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1370 1270 0 0 {name=l181 lab=vcn}
-C {lab_pin.sym} 1330 1300 0 0 {name=l182 lab=icp3_b}
-C {lab_pin.sym} 1370 1330 0 0 {name=l183 lab=gcn3}
-C {lab_pin.sym} 1370 1300 0 0 {name=l184 lab=vdd}
-T {min size: static gate switch} 1400 1280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1350 1400 0 0 {name=Mgcn3n L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1370 1370 0 0 {name=l185 lab=gcn3}
-C {lab_pin.sym} 1330 1400 0 0 {name=l186 lab=icp3_b}
-C {lab_pin.sym} 1370 1430 0 0 {name=l187 lab=vss}
-C {lab_pin.sym} 1370 1400 0 0 {name=l188 lab=vss}
-T {min size: bit off pulls gate low} 1400 1380 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 300 0 0 {name=Mpb_up4 L=1 W=20 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1720 270 0 0 {name=l189 lab=vdd}
 C {lab_pin.sym} 1680 300 0 0 {name=l190 lab=vbp}
@@ -322,46 +232,22 @@ C {lab_pin.sym} 1720 300 0 0 {name=l192 lab=vdd}
 T {W 20u L 1u lvt x16: 100 uA for bit 4, L 1u for matching} 1750 280 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 450 0 0 {name=Mpc_up4 L=1 W=20 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1720 420 0 0 {name=l193 lab=pk_up4}
-C {lab_pin.sym} 1680 450 0 0 {name=l194 lab=gcp4}
-C {lab_pin.sym} 1720 480 0 0 {name=l195 lab=nup}
+C {lab_pin.sym} 1680 450 0 0 {name=l194 lab=vcp}
+C {lab_pin.sym} 1720 480 0 0 {name=l195 lab=dup4}
 C {lab_pin.sym} 1720 450 0 0 {name=l196 lab=vdd}
-T {W 20u L 1u lvt x16: cascode, gate switched by bit} 1750 430 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 600 0 0 {name=Mgcp4n L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1720 570 0 0 {name=l197 lab=gcp4}
-C {lab_pin.sym} 1680 600 0 0 {name=l198 lab=icp4}
-C {lab_pin.sym} 1720 630 0 0 {name=l199 lab=vcp}
-C {lab_pin.sym} 1720 600 0 0 {name=l200 lab=vss}
-T {min size: static gate switch} 1750 580 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 700 0 0 {name=Mgcp4p L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1720 670 0 0 {name=l201 lab=vdd}
-C {lab_pin.sym} 1680 700 0 0 {name=l202 lab=icp4}
-C {lab_pin.sym} 1720 730 0 0 {name=l203 lab=gcp4}
-C {lab_pin.sym} 1720 700 0 0 {name=l204 lab=vdd}
-T {min size: bit off pulls gate high} 1750 680 0 0 0.15 0.15 {}
+T {W 20u L 1u lvt x16: cascode, static gate} 1750 430 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 1000 0 0 {name=Mnc_dn4 L=0.5 W=4 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1720 970 0 0 {name=l205 lab=ndn}
-C {lab_pin.sym} 1680 1000 0 0 {name=l206 lab=gcn4}
+C {lab_pin.sym} 1720 970 0 0 {name=l205 lab=ddn4}
+C {lab_pin.sym} 1680 1000 0 0 {name=l206 lab=vcn}
 C {lab_pin.sym} 1720 1030 0 0 {name=l207 lab=nk_dn4}
 C {lab_pin.sym} 1720 1000 0 0 {name=l208 lab=vss}
-T {W 4u L 0.5u x16: cascode, gate switched by bit} 1750 980 0 0 0.15 0.15 {}
+T {W 4u L 0.5u x16: cascode, static gate} 1750 980 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 1150 0 0 {name=Mnb_dn4 L=1 W=4 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 1120 0 0 {name=l209 lab=nk_dn4}
 C {lab_pin.sym} 1680 1150 0 0 {name=l210 lab=ibias}
 C {lab_pin.sym} 1720 1180 0 0 {name=l211 lab=vss}
 C {lab_pin.sym} 1720 1150 0 0 {name=l212 lab=vss}
 T {W 4u L 1u x16: 100 uA for bit 4, L 1u for matching} 1750 1130 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 1300 0 0 {name=Mgcn4p L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1720 1270 0 0 {name=l213 lab=vcn}
-C {lab_pin.sym} 1680 1300 0 0 {name=l214 lab=icp4_b}
-C {lab_pin.sym} 1720 1330 0 0 {name=l215 lab=gcn4}
-C {lab_pin.sym} 1720 1300 0 0 {name=l216 lab=vdd}
-T {min size: static gate switch} 1750 1280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 1400 0 0 {name=Mgcn4n L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1720 1370 0 0 {name=l217 lab=gcn4}
-C {lab_pin.sym} 1680 1400 0 0 {name=l218 lab=icp4_b}
-C {lab_pin.sym} 1720 1430 0 0 {name=l219 lab=vss}
-C {lab_pin.sym} 1720 1400 0 0 {name=l220 lab=vss}
-T {min size: bit off pulls gate low} 1750 1380 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2050 300 0 0 {name=Mpb_up5 L=1 W=20 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2070 270 0 0 {name=l221 lab=vdd}
 C {lab_pin.sym} 2030 300 0 0 {name=l222 lab=vbp}
@@ -370,66 +256,186 @@ C {lab_pin.sym} 2070 300 0 0 {name=l224 lab=vdd}
 T {W 20u L 1u lvt x32: 200 uA for bit 5, L 1u for matching} 2100 280 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2050 450 0 0 {name=Mpc_up5 L=1 W=20 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2070 420 0 0 {name=l225 lab=pk_up5}
-C {lab_pin.sym} 2030 450 0 0 {name=l226 lab=gcp5}
-C {lab_pin.sym} 2070 480 0 0 {name=l227 lab=nup}
+C {lab_pin.sym} 2030 450 0 0 {name=l226 lab=vcp}
+C {lab_pin.sym} 2070 480 0 0 {name=l227 lab=dup5}
 C {lab_pin.sym} 2070 450 0 0 {name=l228 lab=vdd}
-T {W 20u L 1u lvt x32: cascode, gate switched by bit} 2100 430 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2050 600 0 0 {name=Mgcp5n L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2070 570 0 0 {name=l229 lab=gcp5}
-C {lab_pin.sym} 2030 600 0 0 {name=l230 lab=icp5}
-C {lab_pin.sym} 2070 630 0 0 {name=l231 lab=vcp}
-C {lab_pin.sym} 2070 600 0 0 {name=l232 lab=vss}
-T {min size: static gate switch} 2100 580 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2050 700 0 0 {name=Mgcp5p L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2070 670 0 0 {name=l233 lab=vdd}
-C {lab_pin.sym} 2030 700 0 0 {name=l234 lab=icp5}
-C {lab_pin.sym} 2070 730 0 0 {name=l235 lab=gcp5}
-C {lab_pin.sym} 2070 700 0 0 {name=l236 lab=vdd}
-T {min size: bit off pulls gate high} 2100 680 0 0 0.15 0.15 {}
+T {W 20u L 1u lvt x32: cascode, static gate} 2100 430 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2050 1000 0 0 {name=Mnc_dn5 L=0.5 W=4 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2070 970 0 0 {name=l237 lab=ndn}
-C {lab_pin.sym} 2030 1000 0 0 {name=l238 lab=gcn5}
+C {lab_pin.sym} 2070 970 0 0 {name=l237 lab=ddn5}
+C {lab_pin.sym} 2030 1000 0 0 {name=l238 lab=vcn}
 C {lab_pin.sym} 2070 1030 0 0 {name=l239 lab=nk_dn5}
 C {lab_pin.sym} 2070 1000 0 0 {name=l240 lab=vss}
-T {W 4u L 0.5u x32: cascode, gate switched by bit} 2100 980 0 0 0.15 0.15 {}
+T {W 4u L 0.5u x32: cascode, static gate} 2100 980 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2050 1150 0 0 {name=Mnb_dn5 L=1 W=4 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2070 1120 0 0 {name=l241 lab=nk_dn5}
 C {lab_pin.sym} 2030 1150 0 0 {name=l242 lab=ibias}
 C {lab_pin.sym} 2070 1180 0 0 {name=l243 lab=vss}
 C {lab_pin.sym} 2070 1150 0 0 {name=l244 lab=vss}
 T {W 4u L 1u x32: 200 uA for bit 5, L 1u for matching} 2100 1130 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2050 1300 0 0 {name=Mgcn5p L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2070 1270 0 0 {name=l245 lab=vcn}
-C {lab_pin.sym} 2030 1300 0 0 {name=l246 lab=icp5_b}
-C {lab_pin.sym} 2070 1330 0 0 {name=l247 lab=gcn5}
-C {lab_pin.sym} 2070 1300 0 0 {name=l248 lab=vdd}
-T {min size: static gate switch} 2100 1280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2050 1400 0 0 {name=Mgcn5n L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2070 1370 0 0 {name=l249 lab=gcn5}
-C {lab_pin.sym} 2030 1400 0 0 {name=l250 lab=icp5_b}
-C {lab_pin.sym} 2070 1430 0 0 {name=l251 lab=vss}
-C {lab_pin.sym} 2070 1400 0 0 {name=l252 lab=vss}
-T {min size: bit off pulls gate low} 2100 1380 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 600 0 0 {name=Msel_up0 L=0.35 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 570 0 0 {name=lw401 lab=dup0}
+C {lab_pin.sym} 280 600 0 0 {name=lw402 lab=icp0_b}
+C {lab_pin.sym} 320 630 0 0 {name=lw403 lab=nup}
+C {lab_pin.sym} 320 600 0 0 {name=lw404 lab=vdd}
+T {lvt W 3u L 0.35u: select, 3u a unit} 350 580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 700 0 0 {name=Mdump_up0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 670 0 0 {name=lw405 lab=dup0}
+C {lab_pin.sym} 280 700 0 0 {name=lw406 lab=icp0_b}
+C {lab_pin.sym} 320 730 0 0 {name=lw407 lab=vss}
+C {lab_pin.sym} 320 700 0 0 {name=lw408 lab=vss}
+T {W 0.42u: steers the unit to vss when off, so its gates stay put} 350 680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1300 0 0 {name=Msel_dn0 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1270 0 0 {name=lw409 lab=ndn}
+C {lab_pin.sym} 280 1300 0 0 {name=lw410 lab=icp0}
+C {lab_pin.sym} 320 1330 0 0 {name=lw411 lab=ddn0}
+C {lab_pin.sym} 320 1300 0 0 {name=lw412 lab=vss}
+T {W 0.5u: select, 0.5u a unit, keeps the cascode saturated at vctrl 0.4 V} 350 1280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1400 0 0 {name=Mdump_dn0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1370 0 0 {name=lw413 lab=vdd}
+C {lab_pin.sym} 280 1400 0 0 {name=lw414 lab=icp0}
+C {lab_pin.sym} 320 1430 0 0 {name=lw415 lab=ddn0}
+C {lab_pin.sym} 320 1400 0 0 {name=lw416 lab=vdd}
+T {W 0.42u: steers the unit to vdd when off} 350 1380 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 650 600 0 0 {name=Msel_up1 L=0.35 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 670 570 0 0 {name=lw417 lab=dup1}
+C {lab_pin.sym} 630 600 0 0 {name=lw418 lab=icp1_b}
+C {lab_pin.sym} 670 630 0 0 {name=lw419 lab=nup}
+C {lab_pin.sym} 670 600 0 0 {name=lw420 lab=vdd}
+T {lvt W 6u L 0.35u: select, 3u a unit} 700 580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 650 700 0 0 {name=Mdump_up1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 670 670 0 0 {name=lw421 lab=dup1}
+C {lab_pin.sym} 630 700 0 0 {name=lw422 lab=icp1_b}
+C {lab_pin.sym} 670 730 0 0 {name=lw423 lab=vss}
+C {lab_pin.sym} 670 700 0 0 {name=lw424 lab=vss}
+T {W 0.42u: dump to vss} 700 680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 650 1300 0 0 {name=Msel_dn1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 670 1270 0 0 {name=lw425 lab=ndn}
+C {lab_pin.sym} 630 1300 0 0 {name=lw426 lab=icp1}
+C {lab_pin.sym} 670 1330 0 0 {name=lw427 lab=ddn1}
+C {lab_pin.sym} 670 1300 0 0 {name=lw428 lab=vss}
+T {W 1u: select, 0.5u a unit} 700 1280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 650 1400 0 0 {name=Mdump_dn1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 670 1370 0 0 {name=lw429 lab=vdd}
+C {lab_pin.sym} 630 1400 0 0 {name=lw430 lab=icp1}
+C {lab_pin.sym} 670 1430 0 0 {name=lw431 lab=ddn1}
+C {lab_pin.sym} 670 1400 0 0 {name=lw432 lab=vdd}
+T {W 0.42u: dump to vdd} 700 1380 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 600 0 0 {name=Msel_up2 L=0.35 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 570 0 0 {name=lw433 lab=dup2}
+C {lab_pin.sym} 980 600 0 0 {name=lw434 lab=icp2_b}
+C {lab_pin.sym} 1020 630 0 0 {name=lw435 lab=nup}
+C {lab_pin.sym} 1020 600 0 0 {name=lw436 lab=vdd}
+T {lvt W 12u L 0.35u: select, 3u a unit} 1050 580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 700 0 0 {name=Mdump_up2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 670 0 0 {name=lw437 lab=dup2}
+C {lab_pin.sym} 980 700 0 0 {name=lw438 lab=icp2_b}
+C {lab_pin.sym} 1020 730 0 0 {name=lw439 lab=vss}
+C {lab_pin.sym} 1020 700 0 0 {name=lw440 lab=vss}
+T {W 0.42u: dump to vss} 1050 680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1300 0 0 {name=Msel_dn2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1270 0 0 {name=lw441 lab=ndn}
+C {lab_pin.sym} 980 1300 0 0 {name=lw442 lab=icp2}
+C {lab_pin.sym} 1020 1330 0 0 {name=lw443 lab=ddn2}
+C {lab_pin.sym} 1020 1300 0 0 {name=lw444 lab=vss}
+T {W 2u: select, 0.5u a unit} 1050 1280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1400 0 0 {name=Mdump_dn2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1370 0 0 {name=lw445 lab=vdd}
+C {lab_pin.sym} 980 1400 0 0 {name=lw446 lab=icp2}
+C {lab_pin.sym} 1020 1430 0 0 {name=lw447 lab=ddn2}
+C {lab_pin.sym} 1020 1400 0 0 {name=lw448 lab=vdd}
+T {W 0.42u: dump to vdd} 1050 1380 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1350 600 0 0 {name=Msel_up3 L=0.35 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1370 570 0 0 {name=lw449 lab=dup3}
+C {lab_pin.sym} 1330 600 0 0 {name=lw450 lab=icp3_b}
+C {lab_pin.sym} 1370 630 0 0 {name=lw451 lab=nup}
+C {lab_pin.sym} 1370 600 0 0 {name=lw452 lab=vdd}
+T {lvt W 24u L 0.35u: select, 3u a unit} 1400 580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1350 700 0 0 {name=Mdump_up3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1370 670 0 0 {name=lw453 lab=dup3}
+C {lab_pin.sym} 1330 700 0 0 {name=lw454 lab=icp3_b}
+C {lab_pin.sym} 1370 730 0 0 {name=lw455 lab=vss}
+C {lab_pin.sym} 1370 700 0 0 {name=lw456 lab=vss}
+T {W 0.42u: dump to vss} 1400 680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1350 1300 0 0 {name=Msel_dn3 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1370 1270 0 0 {name=lw457 lab=ndn}
+C {lab_pin.sym} 1330 1300 0 0 {name=lw458 lab=icp3}
+C {lab_pin.sym} 1370 1330 0 0 {name=lw459 lab=ddn3}
+C {lab_pin.sym} 1370 1300 0 0 {name=lw460 lab=vss}
+T {W 4u: select, 0.5u a unit} 1400 1280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1350 1400 0 0 {name=Mdump_dn3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1370 1370 0 0 {name=lw461 lab=vdd}
+C {lab_pin.sym} 1330 1400 0 0 {name=lw462 lab=icp3}
+C {lab_pin.sym} 1370 1430 0 0 {name=lw463 lab=ddn3}
+C {lab_pin.sym} 1370 1400 0 0 {name=lw464 lab=vdd}
+T {W 0.42u: dump to vdd} 1400 1380 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 600 0 0 {name=Msel_up4 L=0.35 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1720 570 0 0 {name=lw465 lab=dup4}
+C {lab_pin.sym} 1680 600 0 0 {name=lw466 lab=icp4_b}
+C {lab_pin.sym} 1720 630 0 0 {name=lw467 lab=nup}
+C {lab_pin.sym} 1720 600 0 0 {name=lw468 lab=vdd}
+T {lvt W 48u L 0.35u: select, 3u a unit} 1750 580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 700 0 0 {name=Mdump_up4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 670 0 0 {name=lw469 lab=dup4}
+C {lab_pin.sym} 1680 700 0 0 {name=lw470 lab=icp4_b}
+C {lab_pin.sym} 1720 730 0 0 {name=lw471 lab=vss}
+C {lab_pin.sym} 1720 700 0 0 {name=lw472 lab=vss}
+T {W 1u: dump to vss} 1750 680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1300 0 0 {name=Msel_dn4 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 1270 0 0 {name=lw473 lab=ndn}
+C {lab_pin.sym} 1680 1300 0 0 {name=lw474 lab=icp4}
+C {lab_pin.sym} 1720 1330 0 0 {name=lw475 lab=ddn4}
+C {lab_pin.sym} 1720 1300 0 0 {name=lw476 lab=vss}
+T {W 8u: select, 0.5u a unit} 1750 1280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 1400 0 0 {name=Mdump_dn4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 1370 0 0 {name=lw477 lab=vdd}
+C {lab_pin.sym} 1680 1400 0 0 {name=lw478 lab=icp4}
+C {lab_pin.sym} 1720 1430 0 0 {name=lw479 lab=ddn4}
+C {lab_pin.sym} 1720 1400 0 0 {name=lw480 lab=vdd}
+T {W 1u: dump to vdd} 1750 1380 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2050 600 0 0 {name=Msel_up5 L=0.35 W=96 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2070 570 0 0 {name=lw481 lab=dup5}
+C {lab_pin.sym} 2030 600 0 0 {name=lw482 lab=icp5_b}
+C {lab_pin.sym} 2070 630 0 0 {name=lw483 lab=nup}
+C {lab_pin.sym} 2070 600 0 0 {name=lw484 lab=vdd}
+T {lvt W 96u L 0.35u: 3u a unit, keeps the cascode saturated at vctrl 1.31 V} 2100 580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2050 700 0 0 {name=Mdump_up5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2070 670 0 0 {name=lw485 lab=dup5}
+C {lab_pin.sym} 2030 700 0 0 {name=lw486 lab=icp5_b}
+C {lab_pin.sym} 2070 730 0 0 {name=lw487 lab=vss}
+C {lab_pin.sym} 2070 700 0 0 {name=lw488 lab=vss}
+T {W 2u: dump to vss} 2100 680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2050 1300 0 0 {name=Msel_dn5 L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2070 1270 0 0 {name=lw489 lab=ndn}
+C {lab_pin.sym} 2030 1300 0 0 {name=lw490 lab=icp5}
+C {lab_pin.sym} 2070 1330 0 0 {name=lw491 lab=ddn5}
+C {lab_pin.sym} 2070 1300 0 0 {name=lw492 lab=vss}
+T {W 16u: select, 0.5u a unit} 2100 1280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2050 1400 0 0 {name=Mdump_dn5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2070 1370 0 0 {name=lw493 lab=vdd}
+C {lab_pin.sym} 2030 1400 0 0 {name=lw494 lab=icp5}
+C {lab_pin.sym} 2070 1430 0 0 {name=lw495 lab=ddn5}
+C {lab_pin.sym} 2070 1400 0 0 {name=lw496 lab=vdd}
+T {W 2u: dump to vdd} 2100 1380 0 0 0.15 0.15 {}
 T {-- steering switches --} 2500 200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 300 0 0 {name=Msw_upo L=0.35 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 300 0 0 {name=Msw_upo L=0.35 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2620 270 0 0 {name=l253 lab=nup}
 C {lab_pin.sym} 2580 300 0 0 {name=l254 lab=up_b}
 C {lab_pin.sym} 2620 330 0 0 {name=l255 lab=vctrl}
 C {lab_pin.sym} 2620 300 0 0 {name=l256 lab=vdd}
-T {W 24u L 0.35u lvt: small drop keeps cascode saturated at vctrl 1.4 V} 2650 280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 300 0 0 {name=Msw_upd L=0.35 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {W 48u L 0.35u lvt: 32 mV at 200 uA, ss 125 C, so the cascode stays saturated at vctrl 1.31 V behind its select} 2650 280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 300 0 0 {name=Msw_upd L=0.35 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2920 270 0 0 {name=l257 lab=nup}
 C {lab_pin.sym} 2880 300 0 0 {name=l258 lab=up}
 C {lab_pin.sym} 2920 330 0 0 {name=l259 lab=dummy}
 C {lab_pin.sym} 2920 300 0 0 {name=l260 lab=vdd}
 T {twin of vctrl switch} 2950 280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 600 0 0 {name=Msw_dno L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 600 0 0 {name=Msw_dno L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 570 0 0 {name=l261 lab=vctrl}
 C {lab_pin.sym} 2580 600 0 0 {name=l262 lab=dn}
 C {lab_pin.sym} 2620 630 0 0 {name=l263 lab=ndn}
 C {lab_pin.sym} 2620 600 0 0 {name=l264 lab=vss}
-T {W 4u: small drop keeps cascode saturated at vctrl 0.4 V} 2650 580 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 600 0 0 {name=Msw_dnd L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W 8u: small drop keeps the cascode saturated at vctrl 0.4 V, code 63, behind its select} 2650 580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 600 0 0 {name=Msw_dnd L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2920 570 0 0 {name=l265 lab=dummy}
 C {lab_pin.sym} 2880 600 0 0 {name=l266 lab=dn_b}
 C {lab_pin.sym} 2920 630 0 0 {name=l267 lab=ndn}
