@@ -69,6 +69,7 @@ build/rtl:
 # ------------------------------------------------------------------------------
 unit: rtl
 	tclsh tests/test_lockmeas.tcl
+	tclsh tests/test_pumpmeas.tcl
 	vvp -n build/rtl/tb_spread.vvp
 	vvp -n build/rtl/tb_cosim_smoke.vvp +midsweep +spread=1 +band=9 +icp=33
 

@@ -4,6 +4,11 @@
 
 namespace eval pumpmeas {}
 
+# Tcl reads nan and inf as doubles, and ngspice prints them for failed values.
+proc pumpmeas::number {value} {
+    expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
+}
+
 # ------------------------------------------------------------------------------
 # tables written by ngspice wrdata with wr_vecnames and wr_singlescale
 # ------------------------------------------------------------------------------
@@ -38,7 +43,7 @@ proc pumpmeas::read_table {path names} {
         }
         foreach name $names index $columns {
             set value [lindex $fields $index]
-            if {![string is double -strict $value]} {
+            if {![number $value]} {
                 error "$path line $row: '$value' is not a number"
             }
             dict lappend table $name $value
@@ -89,7 +94,7 @@ proc pumpmeas::value_at {time signal t} {
 proc pumpmeas::slice {time from to args} {
     set first [lsearch -bisect -real $time $from]
     set last  [lsearch -bisect -real $time $to]
-    if {$from < [lindex $time 0] || $to > [lindex $time end] || $last - $first < 2} {
+    if {$from < [lindex $time 0] || $to > [lindex $time end] || $to <= $from} {
         error "record does not cover $from to $to"
     }
     set first [expr {max($first, 0)}]
@@ -100,15 +105,25 @@ proc pumpmeas::slice {time from to args} {
     return $result
 }
 
-# Time average by the trapezoid rule.
+# Time average by the trapezoid rule, with both ends interpolated.
 proc pumpmeas::average {time signal from to} {
     lassign [slice $time $from $to $signal] times values
-    set area 0.0
-    for {set i 1} {$i < [llength $times]} {incr i} {
-        set dt [expr {[lindex $times $i] - [lindex $times [expr {$i - 1}]]}]
-        set area [expr {$area + $dt * ([lindex $values $i] + [lindex $values [expr {$i - 1}]]) / 2.0}]
+    set points [list $from [value_at $time $signal $from]]
+    foreach t $times value $values {
+        if {$t > $from && $t < $to} {
+            lappend points $t $value
+        }
     }
-    return [expr {$area / ([lindex $times end] - [lindex $times 0])}]
+    lappend points $to [value_at $time $signal $to]
+    set area 0.0
+    for {set i 2} {$i < [llength $points]} {incr i 2} {
+        set t0 [lindex $points [expr {$i - 2}]]
+        set v0 [lindex $points [expr {$i - 1}]]
+        set t1 [lindex $points $i]
+        set v1 [lindex $points [expr {$i + 1}]]
+        set area [expr {$area + ($t1 - $t0) * ($v0 + $v1) / 2.0}]
+    }
+    return [expr {$area / ($to - $from)}]
 }
 
 # ------------------------------------------------------------------------------
@@ -137,7 +152,7 @@ proc pumpmeas::worst_error {values target} {
     }
     set worst 0.0
     foreach value $values {
-        if {![string is double -strict $value]} {
+        if {![number $value]} {
             error "'$value' is not a number"
         }
         set error [expr {abs($value - $target)}]
