@@ -9,7 +9,7 @@
 *   cp ../dev/spiceinit .spiceinit
 *   cp ../dev/tt.spice corner.spice        (or slow.spice, fast.spice)
 *   ngspice -b ../../benches/vco_tune.sp | grep -E '^(POINT|BAND|GAIN|TARGET|ENOFF)'
-* POINT rows are code, vtune, frequency, lp maximum and minimum, differential
+* POINT rows are code, vtune (0.4 V, 0.9 V and vdd - 0.4 V), frequency, lp maximum and minimum, differential
 * peak, common mode, vdd current and start-up time. Band code 0 is the highest
 * frequency. Every point starts from the .ic kick and is measured from 8 ns on.
 
@@ -55,22 +55,31 @@ XVCO    vtune band3 band2 band1 band0 en ibias lp ln outp outn vdd 0  lilac_vco
 XCOIL   lp ln 0  lilac_coil
 CLP     outp    0       40f
 CLN     outn    0       40f
+* estimated routes of lilac_top: coil 50 um, divider and buffer 140 um, both
+* 2 um met3 at 0.15 fF/um
+CWLP    lp      0       7.5f
+CWLN    ln      0       7.5f
+CWOP    outp    0       21f
+CWON    outn    0       21f
 
 .ic v(lp)=1.13 v(ln)=0.83
-.options method=trap
+.options klu method=trap
 
 .control
+set num_threads=1
 set target = 2.99325e9
 set best = 1e12
 set kband = 0
 op
 let vs = v(vdd)
 set vsup = "$&vs"
+let vwin = vs - 0.4
+set vtop = "$&vwin"
 destroy all
 
 * every band at three tuning points
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach v 0.4 0.9 1.4
+  foreach v 0.4 0.9 $vtop
     alterparam code=$code
     alterparam vt=$v
     reset

@@ -50,4 +50,77 @@ xcoil   lp ln vss lilac_coil
 xmmd    outp outn p3 p2 p1 p0 ibias_mmd fb vdda vss lilac_mmd
 xob     outp outn en ibias_ob clk_p clk_n vdda vss lilac_outbuf
 
+* ------------------------------------------------------------------------------
+* estimated wire loads
+* ------------------------------------------------------------------------------
+* Route lengths from the planned floorplan. Signal routes are met2 at minimum
+* width, 0.1 fF/um. These go when the top level is drawn.
+
+* tank, 2 um met3 at 0.15 fF/um
+cw_lp        lp        vss  7.5f  $ 50 um, coil to oscillator
+cw_ln        ln        vss  7.5f  $ 50 um, coil to oscillator
+cw_outp      outp      vss   21f  $ 140 um, oscillator to divider 60 um and buffer 80 um
+cw_outn      outn      vss   21f  $ 140 um, oscillator to divider 60 um and buffer 80 um
+
+* loop
+cw_vctrl     vctrl     vss   10f  $ 100 um, pump to filter
+cw_vtune     vtune     vss   20f  $ 200 um, filter to oscillator
+cw_fb        fb        vss   25f  $ 250 um, divider to detector and logic buffer
+cw_ref       ref       vss   30f  $ 300 um, pad to detector
+cw_ref_clk   ref_clk   vss   30f  $ 300 um, detector to logic
+
+* bias lines
+cw_ibias_cp  ibias_cp  vss   15f  $ 150 um, to pump
+cw_ibias_vco ibias_vco vss   20f  $ 200 um, to oscillator
+cw_ibias_mmd ibias_mmd vss   25f  $ 250 um, to divider
+cw_ibias_ob  ibias_ob  vss   30f  $ 300 um, to output buffer
+cw_v_lo      v_lo      vss   15f  $ 150 um, to filter
+cw_v_mid     v_mid     vss   15f  $ 150 um, to filter
+cw_v_hi      v_hi      vss   15f  $ 150 um, to filter
+
+* logic side of the interface buffers
+cw_d_p3      d_p3      vss   30f  $ 300 um, from or to the logic
+cw_d_p2      d_p2      vss   30f  $ 300 um, from or to the logic
+cw_d_p1      d_p1      vss   30f  $ 300 um, from or to the logic
+cw_d_p0      d_p0      vss   30f  $ 300 um, from or to the logic
+cw_d_band3   d_band3   vss   30f  $ 300 um, from or to the logic
+cw_d_band2   d_band2   vss   30f  $ 300 um, from or to the logic
+cw_d_band1   d_band1   vss   30f  $ 300 um, from or to the logic
+cw_d_band0   d_band0   vss   30f  $ 300 um, from or to the logic
+cw_d_icp5    d_icp5    vss   30f  $ 300 um, from or to the logic
+cw_d_icp4    d_icp4    vss   30f  $ 300 um, from or to the logic
+cw_d_icp3    d_icp3    vss   30f  $ 300 um, from or to the logic
+cw_d_icp2    d_icp2    vss   30f  $ 300 um, from or to the logic
+cw_d_icp1    d_icp1    vss   30f  $ 300 um, from or to the logic
+cw_d_icp0    d_icp0    vss   30f  $ 300 um, from or to the logic
+cw_d_force1  d_force1  vss   30f  $ 300 um, from or to the logic
+cw_d_force0  d_force0  vss   30f  $ 300 um, from or to the logic
+cw_d_en      d_en      vss   30f  $ 300 um, from or to the logic
+cw_d_det_en  d_det_en  vss   30f  $ 300 um, from or to the logic
+cw_fb_out    fb_out    vss   30f  $ 300 um, from or to the logic
+cw_vctrl_low vctrl_low vss   30f  $ 300 um, from or to the logic
+cw_vctrl_high vctrl_high vss   30f  $ 300 um, from or to the logic
+
+* block side of the interface buffers
+cw_p3        p3        vss    5f  $ 50 um, buffer to block
+cw_p2        p2        vss    5f  $ 50 um, buffer to block
+cw_p1        p1        vss    5f  $ 50 um, buffer to block
+cw_p0        p0        vss    5f  $ 50 um, buffer to block
+cw_band3     band3     vss    5f  $ 50 um, buffer to block
+cw_band2     band2     vss    5f  $ 50 um, buffer to block
+cw_band1     band1     vss    5f  $ 50 um, buffer to block
+cw_band0     band0     vss    5f  $ 50 um, buffer to block
+cw_icp5      icp5      vss    5f  $ 50 um, buffer to block
+cw_icp4      icp4      vss    5f  $ 50 um, buffer to block
+cw_icp3      icp3      vss    5f  $ 50 um, buffer to block
+cw_icp2      icp2      vss    5f  $ 50 um, buffer to block
+cw_icp1      icp1      vss    5f  $ 50 um, buffer to block
+cw_icp0      icp0      vss    5f  $ 50 um, buffer to block
+cw_force1    force1    vss    5f  $ 50 um, buffer to block
+cw_force0    force0    vss    5f  $ 50 um, buffer to block
+cw_en        en        vss    5f  $ 50 um, buffer to block
+cw_det_en    det_en    vss    5f  $ 50 um, buffer to block
+cw_win_low   win_low   vss    5f  $ 50 um, buffer to block
+cw_win_high  win_high  vss    5f  $ 50 um, buffer to block
+
 .ends lilac_top

@@ -442,3 +442,57 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 2420 0 0 {name=CL model=cap_mim_m3_1 W=30
 C {lab_pin.sym} 1680 2390 0 0 {name=l270 lab=xl}
 C {lab_pin.sym} 1680 2450 0 0 {name=l271 lab=v_lo}
 T {2 pF Miller} 1720 2460 0 0 0.15 0.15 {}
+T {Estimated wire loads} 4400 -760 0 0 0.3 0.3 {}
+T {Removed when the block is drawn. Signal routes are met2 at minimum width, 0.1 fF/um; tank routes are 2 um met3, 0.15 fF/um.} 4400 -720 0 0 0.15 0.15 {}
+C {capa.sym} 4400 -600 0 0 {name=Cw_ibias_cp value=4f m=1}
+C {lab_pin.sym} 4400 -630 0 0 {name=lw901 lab=ibias_cp}
+C {lab_pin.sym} 4400 -570 0 0 {name=lw902 lab=vss}
+T {40 um} 4430 -560 0 0 0.15 0.15 {}
+C {capa.sym} 4700 -600 0 0 {name=Cw_ibias_vco value=4f m=1}
+C {lab_pin.sym} 4700 -630 0 0 {name=lw903 lab=ibias_vco}
+C {lab_pin.sym} 4700 -570 0 0 {name=lw904 lab=vss}
+T {40 um} 4730 -560 0 0 0.15 0.15 {}
+C {capa.sym} 5000 -600 0 0 {name=Cw_ibias_mmd value=4f m=1}
+C {lab_pin.sym} 5000 -630 0 0 {name=lw905 lab=ibias_mmd}
+C {lab_pin.sym} 5000 -570 0 0 {name=lw906 lab=vss}
+T {40 um} 5030 -560 0 0 0.15 0.15 {}
+C {capa.sym} 5300 -600 0 0 {name=Cw_ibias_ob value=4f m=1}
+C {lab_pin.sym} 5300 -630 0 0 {name=lw907 lab=ibias_ob}
+C {lab_pin.sym} 5300 -570 0 0 {name=lw908 lab=vss}
+T {40 um} 5330 -560 0 0 0.15 0.15 {}
+C {capa.sym} 4400 -440 0 0 {name=Cw_v_lo value=4f m=1}
+C {lab_pin.sym} 4400 -470 0 0 {name=lw909 lab=v_lo}
+C {lab_pin.sym} 4400 -410 0 0 {name=lw910 lab=vss}
+T {40 um} 4430 -400 0 0 0.15 0.15 {}
+C {capa.sym} 4700 -440 0 0 {name=Cw_v_mid value=4f m=1}
+C {lab_pin.sym} 4700 -470 0 0 {name=lw911 lab=v_mid}
+C {lab_pin.sym} 4700 -410 0 0 {name=lw912 lab=vss}
+T {40 um} 4730 -400 0 0 0.15 0.15 {}
+C {capa.sym} 5000 -440 0 0 {name=Cw_v_hi value=4f m=1}
+C {lab_pin.sym} 5000 -470 0 0 {name=lw913 lab=v_hi}
+C {lab_pin.sym} 5000 -410 0 0 {name=lw914 lab=vss}
+T {40 um} 5030 -400 0 0 0.15 0.15 {}
+C {capa.sym} 5300 -440 0 0 {name=Cw_vref value=6f m=1}
+C {lab_pin.sym} 5300 -470 0 0 {name=lw915 lab=vref}
+C {lab_pin.sym} 5300 -410 0 0 {name=lw916 lab=vss}
+T {60 um} 5330 -400 0 0 0.15 0.15 {}
+C {capa.sym} 4400 -280 0 0 {name=Cw_pb value=15f m=1}
+C {lab_pin.sym} 4400 -310 0 0 {name=lw917 lab=pb}
+C {lab_pin.sym} 4400 -250 0 0 {name=lw918 lab=vss}
+T {150 um} 4430 -240 0 0 0.15 0.15 {}
+C {capa.sym} 4700 -280 0 0 {name=Cw_casc value=15f m=1}
+C {lab_pin.sym} 4700 -310 0 0 {name=lw919 lab=casc}
+C {lab_pin.sym} 4700 -250 0 0 {name=lw920 lab=vss}
+T {150 um} 4730 -240 0 0 0.15 0.15 {}
+C {capa.sym} 5000 -280 0 0 {name=Cw_vbn value=8f m=1}
+C {lab_pin.sym} 5000 -310 0 0 {name=lw921 lab=vbn}
+C {lab_pin.sym} 5000 -250 0 0 {name=lw922 lab=vss}
+T {80 um} 5030 -240 0 0 0.15 0.15 {}
+C {capa.sym} 5300 -280 0 0 {name=Cw_en value=10f m=1}
+C {lab_pin.sym} 5300 -310 0 0 {name=lw923 lab=en}
+C {lab_pin.sym} 5300 -250 0 0 {name=lw924 lab=vss}
+T {100 um} 5330 -240 0 0 0.15 0.15 {}
+C {capa.sym} 4400 -120 0 0 {name=Cw_en_b value=10f m=1}
+C {lab_pin.sym} 4400 -150 0 0 {name=lw925 lab=en_b}
+C {lab_pin.sym} 4400 -90 0 0 {name=lw926 lab=vss}
+T {100 um} 4430 -80 0 0 0.15 0.15 {}

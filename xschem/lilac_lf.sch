@@ -332,3 +332,81 @@ C {sky130_stdcells/inv_1.sym} 1600 2450 0 0 {name=x10 VGND=vss VNB=vss VPB=vdd V
 C {lab_pin.sym} 1560 2450 0 0 {name=lw236 lab=hi_o2}
 C {lab_pin.sym} 1640 2450 0 0 {name=lw237 lab=vctrl_high}
 T {min size, asserted above vref_hi} 1560 2490 0 0 0.15 0.15 {}
+T {Estimated wire loads} 2200 -460 0 0 0.3 0.3 {}
+T {Removed when the block is drawn. Signal routes are met2 at minimum width, 0.1 fF/um; tank routes are 2 um met3, 0.15 fF/um.} 2200 -420 0 0 0.15 0.15 {}
+C {capa.sym} 2200 -300 0 0 {name=Cw_vctrl value=20f m=1}
+C {lab_pin.sym} 2200 -330 0 0 {name=lw901 lab=vctrl}
+C {lab_pin.sym} 2200 -270 0 0 {name=lw902 lab=vss}
+T {200 um} 2230 -260 0 0 0.15 0.15 {}
+C {capa.sym} 2500 -300 0 0 {name=Cw_vzero value=15f m=1}
+C {lab_pin.sym} 2500 -330 0 0 {name=lw903 lab=vzero}
+C {lab_pin.sym} 2500 -270 0 0 {name=lw904 lab=vss}
+T {150 um} 2530 -260 0 0 0.15 0.15 {}
+C {capa.sym} 2800 -300 0 0 {name=Cw_vtune value=6f m=1}
+C {lab_pin.sym} 2800 -330 0 0 {name=lw905 lab=vtune}
+C {lab_pin.sym} 2800 -270 0 0 {name=lw906 lab=vss}
+T {60 um} 2830 -260 0 0 0.15 0.15 {}
+C {capa.sym} 3100 -300 0 0 {name=Cw_v_lo value=6f m=1}
+C {lab_pin.sym} 3100 -330 0 0 {name=lw907 lab=v_lo}
+C {lab_pin.sym} 3100 -270 0 0 {name=lw908 lab=vss}
+T {60 um} 3130 -260 0 0 0.15 0.15 {}
+C {capa.sym} 2200 -140 0 0 {name=Cw_v_mid value=6f m=1}
+C {lab_pin.sym} 2200 -170 0 0 {name=lw909 lab=v_mid}
+C {lab_pin.sym} 2200 -110 0 0 {name=lw910 lab=vss}
+T {60 um} 2230 -100 0 0 0.15 0.15 {}
+C {capa.sym} 2500 -140 0 0 {name=Cw_v_hi value=6f m=1}
+C {lab_pin.sym} 2500 -170 0 0 {name=lw911 lab=v_hi}
+C {lab_pin.sym} 2500 -110 0 0 {name=lw912 lab=vss}
+T {60 um} 2530 -100 0 0 0.15 0.15 {}
+C {capa.sym} 2800 -140 0 0 {name=Cw_lo_on value=4f m=1}
+C {lab_pin.sym} 2800 -170 0 0 {name=lw913 lab=lo_on}
+C {lab_pin.sym} 2800 -110 0 0 {name=lw914 lab=vss}
+T {40 um} 2830 -100 0 0 0.15 0.15 {}
+C {capa.sym} 3100 -140 0 0 {name=Cw_mid_on value=4f m=1}
+C {lab_pin.sym} 3100 -170 0 0 {name=lw915 lab=mid_on}
+C {lab_pin.sym} 3100 -110 0 0 {name=lw916 lab=vss}
+T {40 um} 3130 -100 0 0 0.15 0.15 {}
+C {capa.sym} 2200 20 0 0 {name=Cw_hi_on value=4f m=1}
+C {lab_pin.sym} 2200 -10 0 0 {name=lw917 lab=hi_on}
+C {lab_pin.sym} 2200 50 0 0 {name=lw918 lab=vss}
+T {40 um} 2230 60 0 0 0.15 0.15 {}
+C {capa.sym} 2500 20 0 0 {name=Cw_lo_b value=4f m=1}
+C {lab_pin.sym} 2500 -10 0 0 {name=lw919 lab=lo_b}
+C {lab_pin.sym} 2500 50 0 0 {name=lw920 lab=vss}
+T {40 um} 2530 60 0 0 0.15 0.15 {}
+C {capa.sym} 2800 20 0 0 {name=Cw_mid_b value=4f m=1}
+C {lab_pin.sym} 2800 -10 0 0 {name=lw921 lab=mid_b}
+C {lab_pin.sym} 2800 50 0 0 {name=lw922 lab=vss}
+T {40 um} 2830 60 0 0 0.15 0.15 {}
+C {capa.sym} 3100 20 0 0 {name=Cw_hi_b value=4f m=1}
+C {lab_pin.sym} 3100 -10 0 0 {name=lw923 lab=hi_b}
+C {lab_pin.sym} 3100 50 0 0 {name=lw924 lab=vss}
+T {40 um} 3130 60 0 0 0.15 0.15 {}
+C {capa.sym} 2200 180 0 0 {name=Cw_wref value=4f m=1}
+C {lab_pin.sym} 2200 150 0 0 {name=lw925 lab=wref}
+C {lab_pin.sym} 2200 210 0 0 {name=lw926 lab=vss}
+T {40 um} 2230 220 0 0 0.15 0.15 {}
+C {capa.sym} 2500 180 0 0 {name=Cw_vref_lo value=4f m=1}
+C {lab_pin.sym} 2500 150 0 0 {name=lw927 lab=vref_lo}
+C {lab_pin.sym} 2500 210 0 0 {name=lw928 lab=vss}
+T {40 um} 2530 220 0 0 0.15 0.15 {}
+C {capa.sym} 2800 180 0 0 {name=Cw_vref_hi value=4f m=1}
+C {lab_pin.sym} 2800 150 0 0 {name=lw929 lab=vref_hi}
+C {lab_pin.sym} 2800 210 0 0 {name=lw930 lab=vss}
+T {40 um} 2830 220 0 0 0.15 0.15 {}
+C {capa.sym} 3100 180 0 0 {name=Cw_ptail value=8f m=1}
+C {lab_pin.sym} 3100 150 0 0 {name=lw931 lab=ptail}
+C {lab_pin.sym} 3100 210 0 0 {name=lw932 lab=vss}
+T {80 um} 3130 220 0 0 0.15 0.15 {}
+C {capa.sym} 2200 340 0 0 {name=Cw_nbias value=4f m=1}
+C {lab_pin.sym} 2200 310 0 0 {name=lw933 lab=nbias}
+C {lab_pin.sym} 2200 370 0 0 {name=lw934 lab=vss}
+T {40 um} 2230 380 0 0 0.15 0.15 {}
+C {capa.sym} 2500 340 0 0 {name=Cw_vctrl_low value=2f m=1}
+C {lab_pin.sym} 2500 310 0 0 {name=lw935 lab=vctrl_low}
+C {lab_pin.sym} 2500 370 0 0 {name=lw936 lab=vss}
+T {20 um} 2530 380 0 0 0.15 0.15 {}
+C {capa.sym} 2800 340 0 0 {name=Cw_vctrl_high value=2f m=1}
+C {lab_pin.sym} 2800 310 0 0 {name=lw937 lab=vctrl_high}
+C {lab_pin.sym} 2800 370 0 0 {name=lw938 lab=vss}
+T {20 um} 2830 380 0 0 0.15 0.15 {}

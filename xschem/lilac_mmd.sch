@@ -231,6 +231,7 @@ T {W 2u: dummy, balances c1 and c2 load} 1110 1975 0 0 0.2 0.2 {}
 C {capa.sym} 1600 1920 0 0 {name=Cw1 value=4f m=1}
 C {lab_pin.sym} 1600 1890 0 0 {name=l143 sig_type=std_logic lab=clk2}
 C {lab_pin.sym} 1600 1950 0 0 {name=l144 sig_type=std_logic lab=vss}
+T {40 um} 1630 1960 0 0 0.15 0.15 {}
 T {Cell 2 (TSPC)} 0 2040 0 0 0.5 0.5 {}
 C {sky130_stdcells/a31oi_1.sym} 0 2220 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -80 2160 0 0 {name=l145 sig_type=std_logic lab=r2}
@@ -285,9 +286,11 @@ T {TSPC: retimed fb, low jitter} 2310 2275 0 0 0.2 0.2 {}
 C {capa.sym} 2800 2220 0 0 {name=Cw2 value=3f m=1}
 C {lab_pin.sym} 2800 2190 0 0 {name=l181 sig_type=std_logic lab=sw}
 C {lab_pin.sym} 2800 2250 0 0 {name=l182 sig_type=std_logic lab=vss}
+T {30 um} 2830 2260 0 0 0.15 0.15 {}
 C {capa.sym} 0 2520 0 0 {name=Cw3 value=3f m=1}
 C {lab_pin.sym} 0 2490 0 0 {name=l183 sig_type=std_logic lab=swb}
 C {lab_pin.sym} 0 2550 0 0 {name=l184 sig_type=std_logic lab=vss}
+T {30 um} 30 2560 0 0 0.15 0.15 {}
 T {Cell 3 (static)} 0 2640 0 0 0.5 0.5 {}
 C {sky130_stdcells/a31oi_1.sym} 0 2820 0 0 {name=x10 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -80 2760 0 0 {name=l185 sig_type=std_logic lab=r3}
@@ -364,3 +367,65 @@ C {sky130_stdcells/clkbuf_4.sym} 0 3720 0 0 {name=x19 VGND=vss VNB=vss VPB=vdd V
 C {lab_pin.sym} -40 3720 0 0 {name=l227 sig_type=std_logic lab=mod1}
 C {lab_pin.sym} 40 3720 0 0 {name=l228 sig_type=std_logic lab=fb}
 T {_4: 15 fF detector and logic load} -90 3775 0 0 0.2 0.2 {}
+T {Estimated wire loads} 4000 0 0 0 0.3 0.3 {}
+T {Removed when the block is drawn. Signal routes are met2 at minimum width, 0.1 fF/um; tank routes are 2 um met3, 0.15 fF/um.} 4000 40 0 0 0.15 0.15 {}
+C {capa.sym} 4000 160 0 0 {name=Cw_inp value=3f m=1}
+C {lab_pin.sym} 4000 130 0 0 {name=lw901 lab=inp}
+C {lab_pin.sym} 4000 190 0 0 {name=lw902 lab=vss}
+T {30 um} 4030 200 0 0 0.15 0.15 {}
+C {capa.sym} 4300 160 0 0 {name=Cw_inn value=3f m=1}
+C {lab_pin.sym} 4300 130 0 0 {name=lw903 lab=inn}
+C {lab_pin.sym} 4300 190 0 0 {name=lw904 lab=vss}
+T {30 um} 4330 200 0 0 0.15 0.15 {}
+C {capa.sym} 4600 160 0 0 {name=Cw_mod1 value=6f m=1}
+C {lab_pin.sym} 4600 130 0 0 {name=lw905 lab=mod1}
+C {lab_pin.sym} 4600 190 0 0 {name=lw906 lab=vss}
+T {60 um} 4630 200 0 0 0.15 0.15 {}
+C {capa.sym} 4900 160 0 0 {name=Cw_mod2 value=6f m=1}
+C {lab_pin.sym} 4900 130 0 0 {name=lw907 lab=mod2}
+C {lab_pin.sym} 4900 190 0 0 {name=lw908 lab=vss}
+T {60 um} 4930 200 0 0 0.15 0.15 {}
+C {capa.sym} 4000 320 0 0 {name=Cw_mod3 value=6f m=1}
+C {lab_pin.sym} 4000 290 0 0 {name=lw909 lab=mod3}
+C {lab_pin.sym} 4000 350 0 0 {name=lw910 lab=vss}
+T {60 um} 4030 360 0 0 0.15 0.15 {}
+C {capa.sym} 4300 320 0 0 {name=Cw_p0 value=8f m=1}
+C {lab_pin.sym} 4300 290 0 0 {name=lw911 lab=p0}
+C {lab_pin.sym} 4300 350 0 0 {name=lw912 lab=vss}
+T {80 um} 4330 360 0 0 0.15 0.15 {}
+C {capa.sym} 4600 320 0 0 {name=Cw_p1 value=8f m=1}
+C {lab_pin.sym} 4600 290 0 0 {name=lw913 lab=p1}
+C {lab_pin.sym} 4600 350 0 0 {name=lw914 lab=vss}
+T {80 um} 4630 360 0 0 0.15 0.15 {}
+C {capa.sym} 4900 320 0 0 {name=Cw_p2 value=8f m=1}
+C {lab_pin.sym} 4900 290 0 0 {name=lw915 lab=p2}
+C {lab_pin.sym} 4900 350 0 0 {name=lw916 lab=vss}
+T {80 um} 4930 360 0 0 0.15 0.15 {}
+C {capa.sym} 4000 480 0 0 {name=Cw_p3 value=8f m=1}
+C {lab_pin.sym} 4000 450 0 0 {name=lw917 lab=p3}
+C {lab_pin.sym} 4000 510 0 0 {name=lw918 lab=vss}
+T {80 um} 4030 520 0 0 0.15 0.15 {}
+C {capa.sym} 4300 480 0 0 {name=Cw_p0i value=6f m=1}
+C {lab_pin.sym} 4300 450 0 0 {name=lw919 lab=p0i}
+C {lab_pin.sym} 4300 510 0 0 {name=lw920 lab=vss}
+T {60 um} 4330 520 0 0 0.15 0.15 {}
+C {capa.sym} 4600 480 0 0 {name=Cw_p1i value=6f m=1}
+C {lab_pin.sym} 4600 450 0 0 {name=lw921 lab=p1i}
+C {lab_pin.sym} 4600 510 0 0 {name=lw922 lab=vss}
+T {60 um} 4630 520 0 0 0.15 0.15 {}
+C {capa.sym} 4900 480 0 0 {name=Cw_p2i value=6f m=1}
+C {lab_pin.sym} 4900 450 0 0 {name=lw923 lab=p2i}
+C {lab_pin.sym} 4900 510 0 0 {name=lw924 lab=vss}
+T {60 um} 4930 520 0 0 0.15 0.15 {}
+C {capa.sym} 4000 640 0 0 {name=Cw_p3i value=6f m=1}
+C {lab_pin.sym} 4000 610 0 0 {name=lw925 lab=p3i}
+C {lab_pin.sym} 4000 670 0 0 {name=lw926 lab=vss}
+T {60 um} 4030 680 0 0 0.15 0.15 {}
+C {capa.sym} 4300 640 0 0 {name=Cw_fb value=6f m=1}
+C {lab_pin.sym} 4300 610 0 0 {name=lw927 lab=fb}
+C {lab_pin.sym} 4300 670 0 0 {name=lw928 lab=vss}
+T {60 um} 4330 680 0 0 0.15 0.15 {}
+C {capa.sym} 4600 640 0 0 {name=Cw_ibias value=8f m=1}
+C {lab_pin.sym} 4600 610 0 0 {name=lw929 lab=ibias}
+C {lab_pin.sym} 4600 670 0 0 {name=lw930 lab=vss}
+T {80 um} 4630 680 0 0 0.15 0.15 {}

@@ -120,3 +120,49 @@ C {sky130_stdcells/inv_4.sym} 1000 630 0 0 {name=xinv_dn4 VGND=vss VNB=vss VPB=v
 C {lab_pin.sym} 960 630 0 0 {name=l55 lab=dn_t2}
 C {lab_pin.sym} 1040 630 0 0 {name=l56 lab=dn}
 T {inv_4: drives pump switch gates} 940 670 0 0 0.15 0.15 {}
+T {Estimated wire loads} 2400 -400 0 0 0.3 0.3 {}
+T {Removed when the block is drawn. Signal routes are met2 at minimum width, 0.1 fF/um; tank routes are 2 um met3, 0.15 fF/um.} 2400 -360 0 0 0.15 0.15 {}
+C {capa.sym} 2400 -240 0 0 {name=Cw_ref value=3f m=1}
+C {lab_pin.sym} 2400 -270 0 0 {name=lw901 lab=ref}
+C {lab_pin.sym} 2400 -210 0 0 {name=lw902 lab=vss}
+T {30 um} 2430 -200 0 0 0.15 0.15 {}
+C {capa.sym} 2700 -240 0 0 {name=Cw_fb value=3f m=1}
+C {lab_pin.sym} 2700 -270 0 0 {name=lw903 lab=fb}
+C {lab_pin.sym} 2700 -210 0 0 {name=lw904 lab=vss}
+T {30 um} 2730 -200 0 0 0.15 0.15 {}
+C {capa.sym} 3000 -240 0 0 {name=Cw_ref_clk value=3f m=1}
+C {lab_pin.sym} 3000 -270 0 0 {name=lw905 lab=ref_clk}
+C {lab_pin.sym} 3000 -210 0 0 {name=lw906 lab=vss}
+T {30 um} 3030 -200 0 0 0.15 0.15 {}
+C {capa.sym} 3300 -240 0 0 {name=Cw_fb_clk value=3f m=1}
+C {lab_pin.sym} 3300 -270 0 0 {name=lw907 lab=fb_clk}
+C {lab_pin.sym} 3300 -210 0 0 {name=lw908 lab=vss}
+T {30 um} 3330 -200 0 0 0.15 0.15 {}
+C {capa.sym} 2400 -80 0 0 {name=Cw_q_up value=3f m=1}
+C {lab_pin.sym} 2400 -110 0 0 {name=lw909 lab=q_up}
+C {lab_pin.sym} 2400 -50 0 0 {name=lw910 lab=vss}
+T {30 um} 2430 -40 0 0 0.15 0.15 {}
+C {capa.sym} 2700 -80 0 0 {name=Cw_q_dn value=3f m=1}
+C {lab_pin.sym} 2700 -110 0 0 {name=lw911 lab=q_dn}
+C {lab_pin.sym} 2700 -50 0 0 {name=lw912 lab=vss}
+T {30 um} 2730 -40 0 0 0.15 0.15 {}
+C {capa.sym} 3000 -80 0 0 {name=Cw_rst_b value=4f m=1}
+C {lab_pin.sym} 3000 -110 0 0 {name=lw913 lab=rst_b}
+C {lab_pin.sym} 3000 -50 0 0 {name=lw914 lab=vss}
+T {40 um} 3030 -40 0 0 0.15 0.15 {}
+C {capa.sym} 3300 -80 0 0 {name=Cw_up value=3f m=1}
+C {lab_pin.sym} 3300 -110 0 0 {name=lw915 lab=up}
+C {lab_pin.sym} 3300 -50 0 0 {name=lw916 lab=vss}
+T {30 um} 3330 -40 0 0 0.15 0.15 {}
+C {capa.sym} 2400 80 0 0 {name=Cw_up_b value=3f m=1}
+C {lab_pin.sym} 2400 50 0 0 {name=lw917 lab=up_b}
+C {lab_pin.sym} 2400 110 0 0 {name=lw918 lab=vss}
+T {30 um} 2430 120 0 0 0.15 0.15 {}
+C {capa.sym} 2700 80 0 0 {name=Cw_dn value=3f m=1}
+C {lab_pin.sym} 2700 50 0 0 {name=lw919 lab=dn}
+C {lab_pin.sym} 2700 110 0 0 {name=lw920 lab=vss}
+T {30 um} 2730 120 0 0 0.15 0.15 {}
+C {capa.sym} 3000 80 0 0 {name=Cw_dn_b value=3f m=1}
+C {lab_pin.sym} 3000 50 0 0 {name=lw921 lab=dn_b}
+C {lab_pin.sym} 3000 110 0 0 {name=lw922 lab=vss}
+T {30 um} 3030 120 0 0 0.15 0.15 {}

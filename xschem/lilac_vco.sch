@@ -321,3 +321,53 @@ C {sky130_fd_pr/res_generic_m1.sym} 900 2300 0 0 {name=RWN1 W=1 L=3 model=res_ge
 C {lab_pin.sym} 900 2270 0 0 {name=l182 lab=ln}
 C {lab_pin.sym} 900 2330 0 0 {name=l183 lab=outn}
 T {3 squares of metal 1} 960 2290 0 0 0.2 0.2 {}
+T {Estimated wire loads} 3800 -700 0 0 0.3 0.3 {}
+T {Removed when the block is drawn. Signal routes are met2 at minimum width, 0.1 fF/um; tank routes are 2 um met3, 0.15 fF/um.} 3800 -660 0 0 0.15 0.15 {}
+C {capa.sym} 3800 -540 0 0 {name=Cw_lp value=15f m=1}
+C {lab_pin.sym} 3800 -570 0 0 {name=lw901 lab=lp}
+C {lab_pin.sym} 3800 -510 0 0 {name=lw902 lab=vss}
+T {100 um} 3830 -500 0 0 0.15 0.15 {}
+C {capa.sym} 4100 -540 0 0 {name=Cw_ln value=15f m=1}
+C {lab_pin.sym} 4100 -570 0 0 {name=lw903 lab=ln}
+C {lab_pin.sym} 4100 -510 0 0 {name=lw904 lab=vss}
+T {100 um} 4130 -500 0 0 0.15 0.15 {}
+C {capa.sym} 4400 -540 0 0 {name=Cw_vtune value=12f m=1}
+C {lab_pin.sym} 4400 -570 0 0 {name=lw905 lab=vtune}
+C {lab_pin.sym} 4400 -510 0 0 {name=lw906 lab=vss}
+T {120 um} 4430 -500 0 0 0.15 0.15 {}
+C {capa.sym} 4700 -540 0 0 {name=Cw_vb1 value=6f m=1}
+C {lab_pin.sym} 4700 -570 0 0 {name=lw907 lab=vb1}
+C {lab_pin.sym} 4700 -510 0 0 {name=lw908 lab=vss}
+T {60 um} 4730 -500 0 0 0.15 0.15 {}
+C {capa.sym} 3800 -380 0 0 {name=Cw_vb2 value=6f m=1}
+C {lab_pin.sym} 3800 -410 0 0 {name=lw909 lab=vb2}
+C {lab_pin.sym} 3800 -350 0 0 {name=lw910 lab=vss}
+T {60 um} 3830 -340 0 0 0.15 0.15 {}
+C {capa.sym} 4100 -380 0 0 {name=Cw_vb3 value=6f m=1}
+C {lab_pin.sym} 4100 -410 0 0 {name=lw911 lab=vb3}
+C {lab_pin.sym} 4100 -350 0 0 {name=lw912 lab=vss}
+T {60 um} 4130 -340 0 0 0.15 0.15 {}
+C {capa.sym} 4400 -380 0 0 {name=Cw_vb4 value=6f m=1}
+C {lab_pin.sym} 4400 -410 0 0 {name=lw913 lab=vb4}
+C {lab_pin.sym} 4400 -350 0 0 {name=lw914 lab=vss}
+T {60 um} 4430 -340 0 0 0.15 0.15 {}
+C {capa.sym} 4700 -380 0 0 {name=Cw_ibias value=6f m=1}
+C {lab_pin.sym} 4700 -410 0 0 {name=lw915 lab=ibias}
+C {lab_pin.sym} 4700 -350 0 0 {name=lw916 lab=vss}
+T {60 um} 4730 -340 0 0 0.15 0.15 {}
+C {capa.sym} 3800 -220 0 0 {name=Cw_band0 value=10f m=1}
+C {lab_pin.sym} 3800 -250 0 0 {name=lw917 lab=band0}
+C {lab_pin.sym} 3800 -190 0 0 {name=lw918 lab=vss}
+T {100 um} 3830 -180 0 0 0.15 0.15 {}
+C {capa.sym} 4100 -220 0 0 {name=Cw_band1 value=10f m=1}
+C {lab_pin.sym} 4100 -250 0 0 {name=lw919 lab=band1}
+C {lab_pin.sym} 4100 -190 0 0 {name=lw920 lab=vss}
+T {100 um} 4130 -180 0 0 0.15 0.15 {}
+C {capa.sym} 4400 -220 0 0 {name=Cw_band2 value=10f m=1}
+C {lab_pin.sym} 4400 -250 0 0 {name=lw921 lab=band2}
+C {lab_pin.sym} 4400 -190 0 0 {name=lw922 lab=vss}
+T {100 um} 4430 -180 0 0 0.15 0.15 {}
+C {capa.sym} 4700 -220 0 0 {name=Cw_band3 value=10f m=1}
+C {lab_pin.sym} 4700 -250 0 0 {name=lw923 lab=band3}
+C {lab_pin.sym} 4700 -190 0 0 {name=lw924 lab=vss}
+T {100 um} 4730 -180 0 0 0.15 0.15 {}
