@@ -25,19 +25,26 @@ Rb3      b3_src   b3  300
 Rb2      b2_src   b2  300
 Rb1      b1_src   b1  300
 Rb0      b0_src   b0  300
+* 300 um from the logic to each buffer at 0.1 fF/um
+Cwd5     b5 0 30f
+Cwd4     b4 0 30f
+Cwd3     b3 0 30f
+Cwd2     b2 0 30f
+Cwd1     b1 0 30f
+Cwd0     b0 0 30f
 xbi5     b5 0 0 vddd vddd icp5 sky130_fd_sc_hd__buf_2
 xbi4     b4 0 0 vddd vddd icp4 sky130_fd_sc_hd__buf_2
 xbi3     b3 0 0 vddd vddd icp3 sky130_fd_sc_hd__buf_2
 xbi2     b2 0 0 vddd vddd icp2 sky130_fd_sc_hd__buf_2
 xbi1     b1 0 0 vddd vddd icp1 sky130_fd_sc_hd__buf_2
 xbi0     b0 0 0 vddd vddd icp0 sky130_fd_sc_hd__buf_2
-* 300 um of code bus at 0.06 fF/um on each bit
-Cwb5     icp5 0 18f
-Cwb4     icp4 0 18f
-Cwb3     icp3 0 18f
-Cwb2     icp2 0 18f
-Cwb1     icp1 0 18f
-Cwb0     icp0 0 18f
+* 50 um from each buffer to the pump at 0.1 fF/um
+Cwb5     icp5 0 5f
+Cwb4     icp4 0 5f
+Cwb3     icp3 0 5f
+Cwb2     icp2 0 5f
+Cwb1     icp1 0 5f
+Cwb0     icp0 0 5f
 
 * ------------------------------------------------------------------------------
 * enable and force code 10 (v_mid)

@@ -12,6 +12,7 @@
 * POINT rows are code, vtune (0.4 V, 0.9 V and vdd - 0.4 V), frequency, lp maximum and minimum, differential
 * peak, common mode, vdd current and start-up time. Band code 0 is the highest
 * frequency. Every point starts from the .ic kick and is measured from 8 ns on.
+* The run stops at 17 ns so that 20 cycles fit down to 2.4 GHz.
 
 .include corner.spice
 .include ../xschem/lilac_vco.spice
@@ -83,7 +84,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     alterparam code=$code
     alterparam vt=$v
     reset
-    tran 6p 16n 0 6p
+    tran 6p 17n 0 6p
     let vd = v(lp) - v(ln)
     let vc = (v(lp) + v(ln))/2
     let idd = -i(vdd)
@@ -114,7 +115,7 @@ foreach v 0 $vsup
   alterparam code=0
   alterparam vt=$v
   reset
-  tran 6p 16n 0 6p
+  tran 6p 17n 0 6p
   let vd = v(lp) - v(ln)
   meas tran ta when vd=0 rise=1 td=8n
   meas tran tb when vd=0 rise=21 td=8n
@@ -130,7 +131,7 @@ foreach v 0.4 0.6 0.8 1.0 1.2 1.4
   alterparam code=$kband
   alterparam vt=$v
   reset
-  tran 6p 16n 0 6p
+  tran 6p 17n 0 6p
   let vd = v(lp) - v(ln)
   meas tran ta when vd=0 rise=1 td=8n
   meas tran tb when vd=0 rise=21 td=8n
@@ -156,7 +157,7 @@ alterparam code=0
 alterparam vt=0.9
 alterparam ben=0
 reset
-tran 6p 16n 0 6p
+tran 6p 17n 0 6p
 let vd = v(lp) - v(ln)
 let idd = -i(vdd)
 meas tran dmax max vd from=8n to=16n

@@ -50,9 +50,9 @@ xlf      vctrl force1 force0 v_lo v_mid v_hi vtune win_low win_high vdd_lf 0 lil
 * ------------------------------------------------------------------------------
 xbwl     win_low  0 0 vddd vddd vctrl_low  sky130_fd_sc_hd__buf_2
 xbwh     win_high 0 0 vddd vddd vctrl_high sky130_fd_sc_hd__buf_2
-* synchronizer flip-flop pin (about 2 fF) and 150 um of route at 0.06 fF/um
-Cwl      vctrl_low  0  11f
-Cwh      vctrl_high 0  11f
+* synchronizer flip-flop pin (about 2 fF) and 300 um to the logic at 0.1 fF/um
+Cwl      vctrl_low  0  32f
+Cwh      vctrl_high 0  32f
 
 .options klu method=trap
 .ic v(vctrl)={vstart} v(xlf.vzero)={vstart} v(vtune)={vstart}
