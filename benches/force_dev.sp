@@ -1,7 +1,7 @@
 * force_dev.sp  forced vctrl with the detector enabled or held off
 * ---------------------------------------------------------------------------
-* Run notes. Run from build/run_force with benches/force_dev.sh, which writes
-* case.spice (kit header and the case parameters below) before each run.
+* Run notes. benches/force_dev.tcl runs it from its own folder under build/ and
+* writes case.spice (kit header and the case parameters below) before each run.
 * Blocks are the netlisted schematics in build/xschem.
 *   code     force1:force0 as 1 (01), 2 (10) or 3 (11)
 *   vstart   vctrl, C1 and vtune start here, released at t = 0

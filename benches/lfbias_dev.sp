@@ -1,8 +1,8 @@
 * lfbias_dev.sp  bias generator and loop filter testbench
 * ---------------------------------------------------------------------------
-* Run from build/run_lfbias with benches/lfbias_dev.sh, which writes
+* benches/lfbias_dev.tcl runs it from build/run_lfbias_CORNER and writes
 * corner.spice (kit header plus temperature) for each corner. Results are the
-* meas and print lines of build/run_lfbias/lfbias_<corner>.log.
+* meas and print lines of the run log.
 
 .include corner.spice
 .include ../xschem/lilac_bias.spice

@@ -4,9 +4,9 @@
 *------------------------------------------------------------------------------
 *
 * Run notes
-* benches/mmd_dev.sh corner fin_hz [amp_v] [ntap] [ncyc] [vcm_v] netlists
-* xschem/lilac_mmd.sch, writes a copy of this deck with the corner header
-* and parameters into build/run_mmd, runs it from there and counts input
+* benches/mmd_dev.tcl netlists the schematics, writes a copy of this deck
+* with the corner header and parameters into its own run folder under
+* build/, runs it from there and counts input
 * cycles between fb rising edges. P is registered inside the divider on the
 * fb rising edge and sets the cycle after the next one, so the count of the
 * cycle from fb rise k to k+1 is checked against the P present just before
