@@ -2,12 +2,6 @@
 # ==============================================================================
 # lock.tcl                       closed-loop lock bench, two runs
 # ==============================================================================
-# The whole loop on transistors needs hours of CPU for 3 us at 3 GHz, so the
-# lock figure comes from two runs. The transistor run puts every block, the
-# coil and the logic together for ten reference cycles, started in lock, and
-# checks the divider's count and the sign of the correction. The settling
-# run keeps detector, pump, filter and bias as transistors and replaces
-# oscillator and divider by models fitted at this corner, for 3 us.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches lockmeas.tcl]
@@ -19,25 +13,33 @@ set ref_period      10e-9
 set vtune_offset    0.030
 set settle_stop     3e-6
 set check_cycles    10
-# The transistor run counts cycles and reads power, so 25 steps an
-# oscillator cycle serve; the oscillator search keeps 5 ps steps.
-set steps_a_cycle   25
+set least_cycles    9
 set lock_window     100e-12
 set lock_block      16
 set lock_count      4
 set trim_gain       150e6
 set trim_code       32
-set curve_points    {0.5 0.75 1.05 1.3}
-# P is read this many oscillator cycles after an fb edge, and the word
-# launched at fb edge k sets the divider cycle that starts at edge k + 2
-set sample_cycle    14
-set divider_latency 2
-# Clock-to-output and routing of the P flip-flops in the logic
+set code_lsb        6.25e-6
+set curve_points    {0.5 0.9 1.3}
+set steps_a_cycle   50
+set filter          {4200.0 150e-12 10e-12 4000.0 2e-12}
+set phase_tolerance 100e-12
 set p_delay_ps      400
+set preset_word     14
+
+# The transistor run starts with the divider a few oscillator cycles ahead of
+# an output edge, and its first reference edge reaches the detector clock
+# start_offset after the divider's.
+set snapshot_lead   1e-9
+set start_offset    0.3e-9
+
+# The P bus is read this long before each divider edge, where it holds the
+# word that the divider's register loads at that edge.
+set word_guard      0.3e-9
+
 # Settling run: first reference edge this long after the second divider edge
 set phase_error     1e-9
-# Transistor run: first reference edge, a few ns after the divider starts
-set transistor_tref 15e-9
+
 # Mid-sweep of the falling Hershey-Kiss half, as the logic wrapper presets it
 set f_top           16352
 set f_mid           [expr {$f_top - (356 * 795 >> 8)}]
@@ -69,21 +71,26 @@ proc read_text {path} {
     return $text
 }
 
+proc write_text {path text} {
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+}
+
 set run_dir [require_env SIGNOFF_DIR]
 set header  [require_env SIGNOFF_HEADER]
 set netlist [require_env SIGNOFF_NETLIST]
 set vdd     [require_env SIGNOFF_VDD]
 set corner  [require_env SIGNOFF_CORNER]
 set half    [expr {$vdd / 2.0}]
+set tmax    [format %.4g [expr {1.0 / ($steps_a_cycle * $f_target)}]]
 cd $run_dir
 set start_clock [clock milliseconds]
 
 # ------------------------------------------------------------------------------
 # ngspice runs
 # ------------------------------------------------------------------------------
-set out [open .spiceinit w]
-puts $out "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
-close $out
+write_text .spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
 
 proc fill_template {template fields} {
     set text [read_text [file join $::root benches $template]]
@@ -94,13 +101,16 @@ proc fill_template {template fields} {
     return $text
 }
 
-proc run_ngspice {deck text log} {
-    set out [open $deck w]
-    puts $out $text
-    close $out
+# CPU seconds of each run, by stage
+set cpu [dict create]
+
+# ngspice prints no CPU time of its own, so bash's times reports it.
+proc run_ngspice {stage deck text log} {
+    write_text $deck $text
     set started [clock milliseconds]
-    if {[catch {exec ngspice -b $deck >& $log} message]} {
-        fail "ngspice on $deck failed, see $log: $message"
+    set script "ngspice -b $deck > $log 2>&1; status=\$?; times; exit \$status"
+    if {[catch {exec bash -c $script} times]} {
+        fail "ngspice on $deck failed, see $log: $times"
     }
     set output [read_text $log]
     foreach line [split $output \n] {
@@ -108,8 +118,24 @@ proc run_ngspice {deck text log} {
             fail "ngspice on $deck reported '$line', see $log"
         }
     }
-    note [format "%s: %.0f s" $deck [expr {([clock milliseconds] - $started) / 1000.0}]]
+    set child [lindex [split [string trim $times] \n] end]
+    if {![regexp {^(\d+)m([0-9.]+)s (\d+)m([0-9.]+)s$} $child -> user_min user_s system_min system_s]} {
+        fail "no CPU time for $deck: '$times'"
+    }
+    set seconds [expr {60 * $user_min + $user_s + 60 * $system_min + $system_s}]
+    dict set ::cpu $stage [expr {([dict exists $::cpu $stage] ? [dict get $::cpu $stage] : 0.0) + $seconds}]
+    note [format "%s: %.0f s CPU, %.0f s wall" $deck $seconds \
+        [expr {([clock milliseconds] - $started) / 1000.0}]]
     return $output
+}
+
+# Operating-point seconds of a run that printed rusage after its transient
+proc op_seconds {output} {
+    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $output -> total]
+            || ![regexp {Transient analysis time = ([0-9.eE+-]+)} $output -> transient]} {
+        fail "a transient run printed no analysis times"
+    }
+    return [expr {$total - $transient}]
 }
 
 proc bits {value width} {
@@ -120,35 +146,57 @@ proc bits {value width} {
     return $result
 }
 
+proc ic_line {pairs} {
+    return [join [lmap {node value} $pairs {format "v(%s)=%.6g" $node $value}] " "]
+}
+
+# ------------------------------------------------------------------------------
+# state nodes
+# ------------------------------------------------------------------------------
+# Every node inside the divider, the detector and the bias generator is set
+# by .ic in the transistor run, from a snapshot of the oscillator search.
+# The default operating point otherwise leaves the divider's state to chance.
+set cells [lockmeas::subckt_table [read_text $netlist]]
+set state_nodes {fb}
+foreach {instance cell} {xmmd lilac_mmd xpfd lilac_pfd xbias lilac_bias} {
+    foreach node [lockmeas::subckt_nodes $cells $cell] {
+        lappend state_nodes $instance.$node
+    }
+}
+note "state nodes: [llength $state_nodes]"
+
 # ------------------------------------------------------------------------------
 # oscillator search on transistors: band, tuning curve, trim
 # ------------------------------------------------------------------------------
-proc oscillator_points {points} {
-    global vdd header netlist root half
+set kick [list lp [expr {$half + 0.2}] ln [expr {$half - 0.2}]]
+
+# Each point is {band vtune stop first last extra}: the frequency is taken
+# from rising tank crossings first to last, and extra lines run after it.
+proc oscillator_points {points ic} {
+    global vdd root header netlist tmax
     set lines {}
     foreach point $points {
-        lassign $point band vtune
+        lassign $point band vtune stop first last extra
         foreach source {vb3 vb2 vb1 vb0} bit [bits $band 4] {
             lappend lines "alter $source dc=[expr {$bit * $vdd}]"
         }
         lappend lines "alter vtune_src dc=$vtune" "let t_a = -1" "let t_b = -1" \
-            "tran 5p 9n 0 5p" "let vd = v(outp) - v(outn)" \
-            "meas tran t_a when vd=0 rise=10" "meas tran t_b when vd=0 rise=22" \
-            "echo OSCPOINT $band $vtune \$&t_a \$&t_b" "destroy all"
+            "tran $tmax $stop 0 $tmax" "let vd = v(outp) - v(outn)" \
+            "meas tran t_a when vd=0 rise=$first" "meas tran t_b when vd=0 rise=$last" \
+            "echo OSCPOINT $band $vtune $first $last \$&t_a \$&t_b" {*}$extra "destroy all"
     }
     set text [fill_template lock_osc.sp [list @HEADER@ $header @NETLIST@ $netlist \
-        @ROOT@ $root @VCM_P@ [expr {$half + 0.2}] @VCM_N@ [expr {$half - 0.2}] \
-        @POINTS@ [join $lines \n]]]
-    set output [run_ngspice osc_[incr ::osc_runs].sp $text osc_$::osc_runs.log]
+        @ROOT@ $root @IC@ [ic_line $ic] @POINTS@ [join $lines \n]]]
+    set output [run_ngspice search osc_[incr ::osc_runs].sp $text osc_$::osc_runs.log]
 
     set result {}
     foreach line [split $output \n] {
-        if {[regexp {^OSCPOINT (\d+) (\S+) (\S+) (\S+)} $line -> band vtune t_a t_b]} {
+        if {[regexp {^OSCPOINT (\d+) (\S+) (\d+) (\d+) (\S+) (\S+)} $line -> band vtune first last t_a t_b]} {
             if {![string is double -strict $t_a] || ![string is double -strict $t_b] \
                     || $t_a <= 0 || $t_b <= $t_a} {
                 fail "oscillator point band $band vtune $vtune was not measured"
             }
-            lappend result [list $band $vtune [expr {12.0 / ($t_b - $t_a)}]]
+            lappend result [list $band $vtune [expr {($last - $first) / ($t_b - $t_a)}]]
         }
     }
     if {[llength $result] != [llength $points]} {
@@ -167,14 +215,19 @@ proc predict_band {f0 f15} {
     return [expr {min(15, max(0, $band))}]
 }
 
-lassign [oscillator_points {{0 0.9} {15 0.9}}] first last
+lassign [oscillator_points {{0 0.9 4e-9 4 11 {}} {15 0.9 4e-9 4 11 {}}} $kick] first last
 set f_band0  [lindex $first 2]
 set f_band15 [lindex $last 2]
 set band_step [expr {abs($f_band0 - $f_band15) / 15.0}]
 set band [predict_band $f_band0 $f_band15]
 set direction [expr {$f_band15 > $f_band0 ? 1 : -1}]
 for {set trial 0} {$trial < 3} {incr trial} {
-    set f_mid_band [lindex [oscillator_points [list [list $band 0.9]]] 0 2]
+    set points [lmap vtune $curve_points {list $band $vtune 5e-9 5 14 {}}]
+    set curve [dict create]
+    foreach point [oscillator_points $points $kick] {
+        dict set curve [lindex $point 1] [lindex $point 2]
+    }
+    set f_mid_band [dict get $curve 0.9]
     note [format "band %d at 0.90 V: %.4f GHz" $band [expr {$f_mid_band / 1e9}]]
     set miss [expr {($f_target - $f_mid_band) / $band_step}]
     if {abs($miss) <= 0.6} {
@@ -183,172 +236,220 @@ for {set trial 0} {$trial < 3} {incr trial} {
     set band [expr {min(15, max(0, $band + $direction * int(round($miss))))}]
 }
 
-set points {}
-foreach vtune $curve_points {
-    lappend points [list $band $vtune]
-}
-set curve [dict create]
-foreach point [oscillator_points $points] {
-    dict set curve [lindex $point 1] [lindex $point 2]
-}
-dict set curve 0.9 $f_mid_band
-set curve [lsort -stride 2 -real -index 0 $curve]
-note "band $band tuning curve: $curve"
-set previous {}
-dict for {vtune frequency} $curve {
-    if {$previous ne "" && $frequency <= [lindex $previous 1]} {
-        fail "tuning curve of band $band does not rise at $vtune V"
+proc lock_point {curve} {
+    set previous {}
+    dict for {vtune frequency} $curve {
+        if {$previous ne "" && $frequency <= [lindex $previous 1]} {
+            fail "tuning curve of band $::band does not rise at $vtune V"
+        }
+        if {$previous ne "" && $::f_target >= [lindex $previous 1] && $::f_target < $frequency} {
+            lassign $previous v_low f_low
+            set slope [expr {($frequency - $f_low) / ($vtune - $v_low)}]
+            return [list [expr {$v_low + ($::f_target - $f_low) / $slope}] $slope]
+        }
+        set previous [list $vtune $frequency]
     }
-    if {$previous ne "" && $f_target >= [lindex $previous 1] && $f_target < $frequency} {
-        lassign $previous v_low f_low
-        set kvco [expr {($frequency - $f_low) / ($vtune - $v_low)}]
-        set vtune_lock [expr {$v_low + ($f_target - $f_low) / $kvco}]
-    }
-    set previous [list $vtune $frequency]
+    return {}
 }
-if {![info exists vtune_lock] || $vtune_lock < 0.4 || $vtune_lock > $vdd - 0.4} {
+
+lassign [lock_point $curve] vtune_lock kvco
+if {$vtune_lock eq "" || $vtune_lock < 0.4 || $vtune_lock > $vdd - 0.4} {
     fail [format "band %d does not hold %.4f GHz inside the tuning window" $band [expr {$f_target / 1e9}]]
 }
 set chord [expr {([dict get $curve 1.3] - [dict get $curve 0.5]) / 0.8}]
 set icp [expr {min(63, max(8, int(round($trim_code * $trim_gain / $chord))))}]
-set vtune_start [expr {$vtune_lock + $vtune_offset}]
+set vtune_start [format %.4f [expr {$vtune_lock + $vtune_offset}]]
+
+# The start point runs long enough for the divider to leave its
+# operating-point state and count whole cycles. It gives the oscillator
+# frequency at the start voltage, and the state nodes for the transistor run.
+set snapshot_save [concat {v(lp) v(ln) v(fb) v(xpfd.fb_clk)} [lmap node [lrange $state_nodes 1 end] {format v(%s) $node}]]
+set start_points [oscillator_points [list [list $band $vtune_start 24e-9 10 30 \
+    [list "wrdata snapshot.txt [join $snapshot_save " "]"]]] $kick]
+set f_start [lindex $start_points 0 2]
+dict set curve $vtune_start $f_start
+set curve [lsort -stride 2 -real -index 0 $curve]
+note "band $band tuning curve: $curve"
 note [format "band %d, local gain %.1f MHz/V, chord gain %.1f MHz/V, lock point %.3f V, icp code %d" \
     $band [expr {$kvco / 1e6}] [expr {$chord / 1e6}] $vtune_lock $icp]
+
+# Snapshot just ahead of a divider edge that ends a whole cycle, at a falling
+# zero crossing of the tank, the phase at which the preset tank starts. The
+# transistor run then gives that edge snapshot_lead after its start.
+set waves [lockmeas::read_columns snapshot.txt $snapshot_save]
+set time [dict get $waves time]
+set edges [lockmeas::rising_edges $time [dict get $waves v(fb)] $half]
+set clock_edges [lockmeas::rising_edges $time [dict get $waves v(xpfd.fb_clk)] $half]
+set whole [expr {30.0 / $f_start}]
+set snapshot_edge ""
+foreach previous [lrange $edges 0 end-1] edge [lrange $edges 1 end] {
+    if {abs($edge - $previous - $whole) < 0.05 * $whole && $edge - $snapshot_lead > $previous} {
+        set snapshot_edge $edge
+    }
+}
+if {$snapshot_edge eq ""} {
+    fail "the divider gave no whole cycle in the start point (edges $edges)"
+}
+set falling [lockmeas::rising_edges $time \
+    [lmap p [dict get $waves v(lp)] n [dict get $waves v(ln)] {expr {$n - $p}}] 0.0]
+set snapshot_time [lindex $falling 0]
+foreach crossing $falling {
+    if {abs($crossing - ($snapshot_edge - $snapshot_lead)) < abs($snapshot_time - ($snapshot_edge - $snapshot_lead))} {
+        set snapshot_time $crossing
+    }
+}
+set snapshot {}
+foreach node $state_nodes {
+    lappend snapshot $node [lockmeas::interpolate $time [dict get $waves v($node)] $snapshot_time]
+}
+set snapshot_clock [lindex $clock_edges [lsearch -sorted -real -bisect $clock_edges [expr {$snapshot_edge + 0.5e-9}]]]
+set clock_delay [expr {$snapshot_clock - $snapshot_edge}]
+if {$clock_delay <= 0 || $clock_delay > 0.5e-9} {
+    fail "no fb clock edge follows the divider edge at $snapshot_edge"
+}
+note [format "snapshot at %.3f ns, %.3f ns ahead of a divider edge, fb clock %.0f ps behind it" \
+    [expr {$snapshot_time * 1e9}] [expr {($snapshot_edge - $snapshot_time) * 1e9}] [expr {$clock_delay * 1e12}]]
+set start_ic [concat $snapshot $kick]
+
+# ------------------------------------------------------------------------------
+# pump current at the trimmed code
+# ------------------------------------------------------------------------------
+set code_lines {}
+foreach name {icp5 icp4 icp3 icp2 icp1 icp0} bit [bits $icp 6] {
+    lappend code_lines "v$name d$name 0 [expr {$bit * $vdd}]" \
+        "x$name d$name 0 0 vddd vddd $name sky130_fd_sc_hd__buf_2"
+}
+set output [run_ngspice search pump.sp [fill_template lock_pump.sp [list @HEADER@ $header \
+    @NETLIST@ $netlist @VCTRL@ $vtune_start @CODE@ [join $code_lines \n]]] pump.log]
+foreach state {off up dn} {
+    if {![regexp "PUMP $state (\\S+)" $output -> value] || ![string is double -strict $value]} {
+        fail "the pump run did not measure the $state current"
+    }
+    # i(vctrl) is the current into the source, so the pump's output is its negative
+    set pump_$state [expr {-$value}]
+}
+set pump_currents [list [expr {$pump_up - $pump_off}] [expr {$pump_off - $pump_dn}] $pump_off]
+note [format "pump at code %d: up %.2f uA, dn %.2f uA, off %.3f uA" $icp \
+    [expr {[lindex $pump_currents 0] * 1e6}] [expr {[lindex $pump_currents 1] * 1e6}] [expr {$pump_off * 1e6}]]
 
 # ------------------------------------------------------------------------------
 # preset shared by both runs
 # ------------------------------------------------------------------------------
 exec iverilog -g2012 -o lilac_cosim.vvp [file join $root tb lilac_cosim.sv] \
     {*}[lsort [glob [file join $root rtl *.sv]]]
-exec iverilog -g2012 -o lilac_cosim_divider.vvp [file join $root tb lilac_cosim_divider.sv] \
-    [file join $root tb lilac_cosim.sv] {*}[lsort [glob [file join $root rtl *.sv]]]
 
 # The logic's outputs read 0 until its first event, so the buffered controls
 # are held at their preset levels for the operating point.
-proc preset_ic {prefix with_band} {
-    global vdd band icp vtune_start half
-    set ic [list "v(${prefix}vctrl)=$vtune_start" "v(${prefix}vtune)=$vtune_start" \
-        "v(${prefix}en)=$vdd" "v(${prefix}det_en)=0" "v(${prefix}force1)=0" "v(${prefix}force0)=0"]
+proc preset_ic {} {
+    global vdd band icp vtune_start preset_word
+    set ic [list vctrl $vtune_start vtune $vtune_start en $vdd det_en 0 force1 0 force0 0]
     foreach name {icp5 icp4 icp3 icp2 icp1 icp0} bit [bits $icp 6] {
-        lappend ic "v(${prefix}$name)=[expr {$bit * $vdd}]"
+        lappend ic $name [expr {$bit * $vdd}]
     }
-    if {$with_band} {
-        foreach name {band3 band2 band1 band0} bit [bits $band 4] {
-            lappend ic "v(${prefix}$name)=[expr {$bit * $vdd}]"
-        }
-        foreach name {p3 p2 p1 p0} bit [bits 14 4] {
-            lappend ic "v(${prefix}$name)=[expr {$bit * $vdd}]"
-        }
-        lappend ic "v(${prefix}lp)=[expr {$half + 0.2}]" "v(${prefix}ln)=[expr {$half - 0.2}]"
+    foreach name {band3 band2 band1 band0} bit [bits $band 4] {
+        lappend ic $name [expr {$bit * $vdd}]
     }
-    return [join $ic " "]
+    foreach name {p3 p2 p1 p0} bit [bits $preset_word 4] {
+        lappend ic $name [expr {$bit * $vdd}]
+    }
+    return $ic
 }
 
-proc plusargs {extra} {
+proc top_ic {pairs} {
+    return [ic_line [concat {*}[lmap {node value} $pairs {list xtop.$node $value}]]]
+}
+
+proc plusargs {} {
     global band icp
     set args [list "+band=$band" "+icp=$icp" "+spread=1" "+profile=0" "+midsweep" \
-        "+p_delay_ps=$::p_delay_ps" {*}$extra]
+        "+p_delay_ps=$::p_delay_ps"]
     return [join [lmap arg $args {format {"%s"} $arg}] " "]
 }
 
 # ------------------------------------------------------------------------------
 # transistor run: ten reference cycles started in lock
 # ------------------------------------------------------------------------------
-set loop_save {v(ref_clk) v(xtop.fb) v(xtop.xpfd.fb_clk) v(xtop.vctrl) v(xtop.vtune) v(xtop.lp) v(xtop.ln)
-    v(xtop.p3) v(xtop.p2) v(xtop.p1) v(xtop.p0) i(vdda)}
-set tmax [format %.3g [expr {1.0 / ($steps_a_cycle * $f_target)}]]
+set loop_save {v(ref_clk) v(xtop.fb) v(xtop.xpfd.fb_clk) v(xtop.up) v(xtop.dn) v(xtop.vctrl)
+    v(xtop.vtune) v(xtop.lp) v(xtop.ln) v(xtop.p3) v(xtop.p2) v(xtop.p1) v(xtop.p0) i(vdda)}
 
-proc loop_deck {tref stop waves} {
-    global header netlist root loop_save tmax
-    return [fill_template lock_loop.sp [list @HEADER@ $header @NETLIST@ $netlist \
-        @ROOT@ $root @TREF@ $tref \
-        @SIMARGS@ "\"lilac_cosim.vvp\" [plusargs {}]" @IC@ [preset_ic xtop. 1] \
-        @SAVE@ [join $loop_save " "] @TSTEP@ $tmax @TSTOP@ $stop @TMAX@ $tmax \
-        @WAVES@ $waves @WRITE@ [join $loop_save " "]]]
-}
+# The reference source crosses vdd/2 0.1 ns after its start and passes the
+# same clock buffer as fb, so its start is placed against the fb clock edge.
+set first_clock [expr {$snapshot_edge - $snapshot_time + $clock_delay}]
+set tref [format %.5g [expr {$first_clock + $start_offset - 0.1e-9 - $clock_delay}]]
+set loop_stop [format %.5g [expr {$tref + ($check_cycles + 0.5) * $ref_period + 0.5e-9}]]
+set loop_text [fill_template lock_loop.sp [list @HEADER@ $header @NETLIST@ $netlist \
+    @ROOT@ $root @TREF@ $tref @SIMARGS@ "\"lilac_cosim.vvp\" [plusargs]" \
+    @IC@ "[top_ic [preset_ic]] [top_ic $start_ic]" \
+    @SAVE@ [join $loop_save " "] @TSTEP@ $tmax @TSTOP@ $loop_stop @TMAX@ $tmax \
+    @WAVES@ loop.txt @WRITE@ [join $loop_save " "]]]
+set output [run_ngspice loop loop.sp $loop_text loop.log]
+set op_loop [op_seconds $output]
 
-
-# The detector is enabled after the divider's first, partial cycle. The
-# reference starts at a fixed time, so the first correction can have either
-# sign, and the check follows the edge pair the detector saw.
-set stop [expr {$transistor_tref + ($check_cycles + 1.5) * $ref_period}]
-run_ngspice loop.sp [loop_deck $transistor_tref $stop loop.txt] loop.log
-
-set names {v(ref_clk) v(xtop.fb) v(xtop.vctrl) v(xtop.lp) v(xtop.ln)
-    v(xtop.p3) v(xtop.p2) v(xtop.p1) v(xtop.p0) i(vdda)}
-set waves [lockmeas::read_columns loop.txt $names]
+set waves [lockmeas::read_columns loop.txt $loop_save]
 set time [dict get $waves time]
-set ref_edges [lockmeas::rising_edges $time [dict get $waves v(ref_clk)] $half]
-set fb_edges  [lockmeas::rising_edges $time [dict get $waves v(xtop.fb)] $half]
 set tank [lmap p [dict get $waves v(xtop.lp)] n [dict get $waves v(xtop.ln)] {expr {$p - $n}}]
-set vco_edges [lockmeas::rising_edges $time $tank 0.0]
+set divider_edges [lockmeas::rising_edges $time [dict get $waves v(xtop.fb)] $half]
+set p_bits [list [dict get $waves v(xtop.p3)] [dict get $waves v(xtop.p2)] \
+    [dict get $waves v(xtop.p1)] [dict get $waves v(xtop.p0)]]
+set record [dict create \
+    ref_edges     [lockmeas::rising_edges $time [dict get $waves v(ref_clk)] $half] \
+    fb_edges      [lockmeas::rising_edges $time [dict get $waves v(xtop.xpfd.fb_clk)] $half] \
+    divider_edges $divider_edges \
+    vco_edges     [lockmeas::rising_edges $time $tank 0.0] \
+    words         [lockmeas::sample_word $divider_edges $p_bits $time $half -$word_guard] \
+    up            [lockmeas::pulses $time [dict get $waves v(xtop.up)] $half] \
+    dn            [lockmeas::pulses $time [dict get $waves v(xtop.dn)] $half] \
+    vctrl_times   $time \
+    vctrl         [dict get $waves v(xtop.vctrl)] \
+    vtune_times   $time \
+    vtune         [dict get $waves v(xtop.vtune)] \
+    t_start       [lindex $time 0] \
+    t_end         [lindex $time end] \
+    preset_word   $preset_word \
+    pump_currents $pump_currents \
+    code_current  [expr {$icp * $code_lsb}] \
+    filter        $filter \
+    f_start       $f_start \
+    vtune_start   $vtune_start \
+    kvco          $kvco \
+    tolerance     $phase_tolerance \
+    least_cycles  $least_cycles]
+set verdict [lockmeas::transistor_verdict $record]
 
-# Count: each divider cycle against the P word it was given
-set read_offset [expr {$sample_cycle / $f_target}]
-set fb_edges [lmap edge $fb_edges {expr {$edge + $read_offset < [lindex $time end] ? $edge : [continue]}}]
-set words [lockmeas::sample_word $fb_edges \
-    [list [dict get $waves v(xtop.p3)] [dict get $waves v(xtop.p2)] \
-          [dict get $waves v(xtop.p1)] [dict get $waves v(xtop.p0)]] \
-    $time $half $read_offset]
-set count_errors 0
-set counted 0
-set transistor_ratios {}
-set ratios [lockmeas::divider_ratios $vco_edges $fb_edges]
-for {set cycle 0} {$cycle < [llength $ratios]} {incr cycle} {
-    # The first cycle is partial, and the next one still holds a word that
-    # the divider took before the logic drove P.
-    if {$cycle < $divider_latency} {
-        continue
-    }
-    set ratio [lindex $ratios $cycle]
-    set expected [expr {16 + [lindex $words $cycle-$divider_latency]}]
-    lappend transistor_ratios "$ratio/$expected"
-    if {$ratio != $expected} {
-        incr count_errors
-    }
-    incr counted
+# The record keeps edges and pulses, and vctrl and vtune at 0.1 ns.
+set coarse {}
+for {set at [lindex $time 0]} {$at <= [lindex $time end]} {set at [expr {$at + 0.1e-9}]} {
+    lappend coarse $at
 }
-if {$counted < $check_cycles - 2} {
-    fail "transistor run gave only $counted divider cycles"
-}
+dict set record vctrl_times $coarse
+dict set record vctrl [lmap at $coarse {lockmeas::interpolate $time [dict get $waves v(xtop.vctrl)] $at}]
+dict set record vtune_times $coarse
+dict set record vtune [lmap at $coarse {lockmeas::interpolate $time [dict get $waves v(xtop.vtune)] $at}]
+lockmeas::write_record loop.rec $record
 
-# Correction: the detector runs from the divider's first falling edge, so a
-# divider edge after the first one and ahead of the first reference edge
-# sets dn and must lower vctrl; otherwise the reference sets up first and
-# vctrl must rise.
-set first_ref [lindex $ref_edges 0]
-set fb_ahead [lmap edge [lrange $fb_edges 1 end] {expr {$edge < $first_ref ? $edge : [continue]}}]
-if {[llength $fb_ahead]} {
-    set fb_near [lindex $fb_ahead end]
-} else {
-    set fb_near [lindex [lmap edge $fb_edges {expr {$edge > $first_ref ? $edge : [continue]}}] 0]
-}
-set initial_transistor [expr {$fb_near - $first_ref}]
-set fb_before [expr {min($fb_near, $first_ref)}]
-set vctrl [dict get $waves v(xtop.vctrl)]
-proc value_at {times values at} {
-    set index [lsearch -sorted -real -bisect $times $at]
-    return [lindex $values $index]
-}
-set vctrl_before [value_at $time $vctrl [expr {$fb_before - 0.2e-9}]]
-set vctrl_after  [value_at $time $vctrl [expr {max($fb_near, $first_ref) + 4e-9}]]
-set correction [expr {$vctrl_after - $vctrl_before}]
-set correction_ok [expr {($initial_transistor < 0) == ($correction < 0) && abs($correction) > 1e-4}]
+# Oscillator frequency in the loop over its first divider cycle, against the
+# start point of the search
+set vco_edges [dict get $record vco_edges]
+set first_cycle [lmap edge $vco_edges {expr {$edge > [lindex $divider_edges 0] && $edge <= [lindex $divider_edges 1] ? $edge : [continue]}}]
+set f_loop [expr {1.0 / [lockmeas::mean_period $first_cycle]}]
+set period_shift [expr {1.0 / $f_loop - 1.0 / $f_start}]
 
-# Divider delay for the fitted model, and supply power in lock
-set mmd_delay [lockmeas::divider_delay $vco_edges [lrange $fb_edges 1 end]]
+set first_ref [lindex [dict get $record ref_edges] 0]
+set mmd_delay [lockmeas::divider_delay $vco_edges [lrange $divider_edges 1 end]]
 set power [lockmeas::mean_power $time [dict get $waves i(vdda)] $vdd \
     [expr {$first_ref + 4 * $ref_period}] [expr {$first_ref + $check_cycles * $ref_period}]]
-set transistor_values [lockmeas::distinct [lrange $words 1 end]]
-note "transistor run: ratios counted/given $transistor_ratios"
-note [format "transistor run: fb %+.0f ps against ref, vctrl moved %+.2f mV, divider delay %.0f ps" \
-    [expr {$initial_transistor * 1e12}] [expr {$correction * 1e3}] [expr {$mmd_delay * 1e12}]]
+set transistor_values [lockmeas::distinct [dict get $record words]]
+set vctrl_wave [dict get $waves v(xtop.vctrl)]
+set correction [expr {[lindex $vctrl_wave end] - [lindex $vctrl_wave 0]}]
+note "transistor run: ratios counted [dict get $verdict ratios], given [dict get $verdict expected]"
+note "transistor run: checks [dict get $verdict checks]"
+note [format "transistor run: start error %+.0f ps, phase deviation %.1f ps, correction gain %.3f, oscillator period %+.3f ps against the search" \
+    [expr {[dict get $verdict first_error] * 1e12}] [expr {[dict get $verdict deviation] * 1e12}] \
+    [dict get $verdict gain] [expr {$period_shift * 1e12}]]
 
 # ------------------------------------------------------------------------------
-# settling run: fitted oscillator and divider
+# settling run: fitted oscillator and divider in the real top level
 # ------------------------------------------------------------------------------
-set settle_save {v(ref_clk) v(xpfd.fb_clk) v(fb) v(vctrl) v(vtune) v(p3) v(p2) v(p1) v(p0)}
-
 # Tuning curve as a piecewise-linear expression of v(vtune) in GHz
 proc curve_expression {curve} {
     set points [lmap {vtune frequency} $curve {list $vtune [expr {$frequency / 1e9}]}]
@@ -367,48 +468,86 @@ proc curve_expression {curve} {
     return $expression
 }
 
+# lilac_top with the oscillator and divider instances pointed at the models
+proc model_top {} {
+    set statements {}
+    foreach line [split [read_text [file join $::root spice lilac_top.spice]] \n] {
+        if {[string index $line 0] eq "+" && [llength $statements]} {
+            lset statements end "[lindex $statements end]\n$line"
+        } else {
+            lappend statements $line
+        }
+    }
+    set swapped 0
+    set result {}
+    foreach statement $statements {
+        if {[regexp -nocase {^(xvco|xmmd)\s} $statement -> instance]} {
+            set model [expr {[string tolower $instance] eq "xvco" ? "lilac_vco_model" : "lilac_mmd_model"}]
+            if {![regsub {\S+\s*$} $statement $model statement]} {
+                fail "cannot replace the cell of $instance in lilac_top.spice"
+            }
+            incr swapped
+        }
+        lappend result $statement
+    }
+    if {$swapped != 2} {
+        fail "lilac_top.spice holds $swapped of the two instances xvco and xmmd"
+    }
+    return [join $result \n]
+}
+write_text lilac_top_models.spice [model_top]
+write_text lock_models.sp [fill_template lock_models.sp [list @FVCO@ [curve_expression $curve]]]
+
+set settle_save {v(ref_clk) v(xtop.xpfd.fb_clk) v(xtop.fb) v(xtop.vctrl) v(xtop.vtune)
+    v(xtop.p3) v(xtop.p2) v(xtop.p1) v(xtop.p0)}
+set settle_ic [lmap {node value} $snapshot {expr {[string match xmmd.* $node] || $node eq "fb" ? [continue] : [list $node $value]}}]
 proc settle_deck {tref stop waves} {
-    global header netlist settle_save curve mmd_delay
-    set tmax [format %.3g [expr {$::ref_period / 50}]]
-    return [fill_template lock_settle.sp [list @HEADER@ $header @NETLIST@ $netlist @TREF@ $tref \
-        @FVCO@ [curve_expression $curve] @FBDELAY@ [format %.4g $mmd_delay] \
-        @SIMARGS@ "\"lilac_cosim_divider.vvp\" [plusargs {}]" @IC@ [preset_ic "" 0] \
+    global header netlist settle_save settle_ic root
+    set tmax [format %.3g [expr {$::ref_period / 10}]]
+    return [fill_template lock_settle.sp [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root \
+        @TREF@ $tref @SIMARGS@ "\"lilac_cosim.vvp\" [plusargs]" \
+        @IC@ "[top_ic [preset_ic]] [top_ic [concat {*}$settle_ic]]" \
         @SAVE@ [join $settle_save " "] @TSTEP@ $tmax @TSTOP@ $stop @TMAX@ $tmax \
         @WAVES@ $waves @WRITE@ [join $settle_save " "]]]
 }
 
 # Nothing before the first reference edge depends on the reference, so a
 # short run with it held off gives the second divider edge, and the main run
-# puts its first reference edge 1 ns after it (0.1 ns to the source's 50 %).
-run_ngspice align_settle.sp [settle_deck 1 30n align_settle.txt] align_settle.log
-set waves [lockmeas::read_columns align_settle.txt {v(fb)}]
-set edges [lockmeas::rising_edges [dict get $waves time] [dict get $waves v(fb)] $half]
+# puts its first reference edge phase_error after it.
+run_ngspice settle align_settle.sp [settle_deck 1 30n align_settle.txt] align_settle.log
+set waves [lockmeas::read_columns align_settle.txt {v(xtop.fb)}]
+set edges [lockmeas::rising_edges [dict get $waves time] [dict get $waves v(xtop.fb)] $half]
 if {[llength $edges] < 2} {
     fail "the settling run's divider gave fewer than two edges in 30 ns"
 }
-set tref [format %.6g [expr {[lindex $edges 1] + $phase_error - 0.1e-9}]]
-run_ngspice settle.sp [settle_deck $tref $settle_stop settle.txt] settle.log
+set settle_tref [format %.6g [expr {[lindex $edges 1] + $phase_error - 0.1e-9}]]
+set output [run_ngspice settle settle.sp [settle_deck $settle_tref $settle_stop settle.txt] settle.log]
+set op_settle [op_seconds $output]
 
 set waves [lockmeas::read_columns settle.txt $settle_save]
 set time [dict get $waves time]
 set ref_edges [lockmeas::rising_edges $time [dict get $waves v(ref_clk)] $half]
-set fb_edges  [lockmeas::rising_edges $time [dict get $waves v(fb)] $half]
+set fb_edges  [lockmeas::rising_edges $time [dict get $waves v(xtop.fb)] $half]
 # Phase error at the detector's flip-flop clocks, both behind a clkbuf_4
-set clock_edges [lockmeas::rising_edges $time [dict get $waves v(xpfd.fb_clk)] $half]
-set errors [lockmeas::phase_errors $ref_edges $clock_edges]
+set clock_edges [lockmeas::rising_edges $time [dict get $waves v(xtop.xpfd.fb_clk)] $half]
+set phase [lockmeas::phase_errors $ref_edges $clock_edges [lindex $time 0] [lindex $time end]]
+set errors [dict get $phase pairs]
 set result [lockmeas::settle $errors $lock_window $lock_block $lock_count]
-set read_edges [lmap edge $fb_edges {expr {$edge + $read_offset < [lindex $time end] ? $edge : [continue]}}]
-set words [lockmeas::sample_word $read_edges \
-    [list [dict get $waves v(p3)] [dict get $waves v(p2)] [dict get $waves v(p1)] [dict get $waves v(p0)]] \
-    $time $half $read_offset]
+set words [lockmeas::sample_word [lrange $fb_edges 1 end] \
+    [list [dict get $waves v(xtop.p3)] [dict get $waves v(xtop.p2)] [dict get $waves v(xtop.p1)] [dict get $waves v(xtop.p0)]] \
+    $time $half -$word_guard]
 set values [lockmeas::distinct $words]
 
 # ------------------------------------------------------------------------------
 # figures
 # ------------------------------------------------------------------------------
-set settled [dict get $result locked]
-set locked [expr {$settled && $count_errors == 0 && $correction_ok}]
+set settle_edges_ok [expr {[dict get $phase missing] == 0 && [dict get $phase extra] == 0}]
+set settled [expr {[dict get $result locked] && $settle_edges_ok}]
+set transistor_ok [dict get $verdict locked]
+set locked [expr {$settled && $transistor_ok}]
 set settle_time [dict get $result settle_time]
+set checks [dict get $verdict checks]
+set cpu_total [expr {[tcl::mathop::+ {*}[dict values $cpu]]}]
 note [format "settling run: initial error %+.0f ps, P took %s" \
     [expr {[lindex $errors 0 1] * 1e12}] $values]
 note [format "wall time %.0f s, run folder %s" \
@@ -416,19 +555,40 @@ note [format "wall time %.0f s, run folder %s" \
 
 puts "locked = $locked"
 puts "settled = $settled"
+puts "transistor_ok = $transistor_ok"
 puts [format "settle_us = %.4f" [expr {$settle_time < 0 ? -1 : $settle_time * 1e6}]]
 puts [format "residual_ps = %.2f" [expr {[dict get $result residual] * 1e12}]]
 puts [format "worst_block_ps = %.2f" [expr {[dict get $result worst_block] * 1e12}]]
 puts [format "initial_error_ps = %.1f" [expr {[lindex $errors 0 1] * 1e12}]]
+puts "settle_missing_edges = [dict get $phase missing]"
+puts "settle_extra_edges = [dict get $phase extra]"
 puts "p_values = [llength $values]"
-puts "count_errors = $count_errors"
-puts "counted_cycles = $counted"
-puts "correction_ok = $correction_ok"
+puts "count_errors = [dict get $verdict count_errors]"
+puts "counted_cycles = [dict get $verdict counted]"
+puts "missing_edges = [dict get $verdict missing]"
+puts "extra_edges = [dict get $verdict extra]"
+puts [format "start_error_ps = %.1f" [expr {[dict get $verdict first_error] * 1e12}]]
+puts [format "phase_deviation_ps = %.1f" [expr {[dict get $verdict deviation] * 1e12}]]
+puts [format "phase_tolerance_ps = %.1f" [expr {$phase_tolerance * 1e12}]]
+puts "phase_ok = [dict get $checks phase]"
+puts "correction_ok = [dict get $checks correction]"
+puts [format "correction_gain = %.4f" [dict get $verdict gain]]
 puts [format "correction_mv = %.3f" [expr {$correction * 1e3}]]
+puts [format "predicted_peak_mv = %.3f" [expr {[dict get $verdict predicted_peak] * 1e3}]]
+puts [format "pump_up_ua = %.2f" [expr {[lindex $pump_currents 0] * 1e6}]]
+puts [format "pump_dn_ua = %.2f" [expr {[lindex $pump_currents 1] * 1e6}]]
+puts [format "pump_off_ua = %.3f" [expr {$pump_off * 1e6}]]
 puts "p_values_transistor = [llength $transistor_values]"
 puts [format "power_mw = %.3f" [expr {$power * 1e3}]]
 puts [format "divider_delay_ps = %.1f" [expr {$mmd_delay * 1e12}]]
+puts [format "period_shift_ps = %.3f" [expr {$period_shift * 1e12}]]
 puts "band = $band"
 puts "icp_code = $icp"
 puts [format "kvco_mhz_v = %.1f" [expr {$kvco / 1e6}]]
 puts [format "vtune_lock_v = %.4f" $vtune_lock]
+puts [format "cpu_min = %.2f" [expr {$cpu_total / 60.0}]]
+puts [format "cpu_search_min = %.2f" [expr {[dict get $cpu search] / 60.0}]]
+puts [format "cpu_loop_min = %.2f" [expr {[dict get $cpu loop] / 60.0}]]
+puts [format "cpu_settle_min = %.2f" [expr {[dict get $cpu settle] / 60.0}]]
+puts [format "op_loop_s = %.1f" $op_loop]
+puts [format "op_settle_s = %.1f" $op_settle]

@@ -1,8 +1,6 @@
 * ==============================================================================
 * lock_loop.sp                   closed loop with the logic in d_cosim
 * ==============================================================================
-* Template: lock.tcl replaces the @...@ fields. Every analog block is the
-* netlist that signoff supplies; only the coil is a pi model.
 
 .include "@HEADER@"
 .include "@NETLIST@"
@@ -54,20 +52,22 @@ adac [den ddet dforce1 dforce0 dband3 dband2 dband1 dband0
 .model logic     d_cosim delay=10p simulation="ivlng" sim_args=[@SIMARGS@]
 
 * ------------------------------------------------------------------------------
-* preset: codes and voltages of the lock point
+* preset: codes, voltages and state nodes of the lock point
 * ------------------------------------------------------------------------------
-* The logic's outputs read 0 until its first event, so the buffered controls
-* are held at their preset levels for the operating point.
 .ic @IC@
 
-.options method=trap
+.options method=trap klu
 .save @SAVE@
 
+* XSPICE devices force trtol to 1. The bench states the oscillator period
+* shift that xtrtol=2 leaves against the search (figure period_shift_ps).
 .control
+set xtrtol=2
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 tran @TSTEP@ @TSTOP@ 0 @TMAX@
+rusage all
 wrdata @WAVES@ @WRITE@
 quit
 .endc

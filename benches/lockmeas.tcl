@@ -7,7 +7,8 @@ package provide lockmeas 1.0
 
 namespace eval lockmeas {
     namespace export read_columns rising_edges mean_period phase_errors \
-        settle sample_word distinct mean_power
+        settle sample_word distinct mean_power subckt_nodes pulses \
+        filter_response correction_gain phase_prediction transistor_verdict
 }
 
 # ----------------------------------------------------------------------------
@@ -211,41 +212,47 @@ proc lockmeas::differences {list} {
     return $result
 }
 
-proc lockmeas::phase_errors {ref_edges fb_edges} {
+# Phase error fb - ref at each reference edge whose window of half a period
+# either side lies inside the record from t_start to t_end. A window with no
+# fb edge counts as missing and one with more than one fb edge counts the
+# surplus as extra, so a slipping or dead divider is never dropped.
+proc lockmeas::phase_errors {ref_edges fb_edges t_start t_end} {
     need_count $ref_edges 2 "phase_errors: ref edges"
-    need_count $fb_edges 1 "phase_errors: fb edges"
     need_increasing $ref_edges "phase_errors: ref edges"
-    need_increasing $fb_edges "phase_errors: fb edges"
+    if {[llength $fb_edges]} {
+        need_increasing $fb_edges "phase_errors: fb edges"
+    }
+    set t_start [number $t_start "phase_errors: t_start"]
+    set t_end [number $t_end "phase_errors: t_end"]
     set reach [expr {[median [differences $ref_edges]] / 2.0}]
 
-    # nearest fb edge per ref edge, empty when out of reach
-    set matches {}
-    set index 0
-    set last [expr {[llength $fb_edges] - 1}]
+    set pairs {}
+    set missing 0
+    set extra 0
+    set judged 0
     foreach ref $ref_edges {
-        while {$index < $last && abs([lindex $fb_edges $index+1] - $ref)
-                <= abs([lindex $fb_edges $index] - $ref)} {
-            incr index
+        if {$ref - $reach < $t_start || $ref + $reach > $t_end} {
+            continue
         }
-        set error [expr {[lindex $fb_edges $index] - $ref}]
-        lappend matches [expr {abs($error) <= $reach ? $error : ""}]
-    }
-
-    # gaps allowed only before the first match and after the last
-    set matched [lsearch -all -not -exact $matches ""]
-    if {[llength $matched] == 0} {
-        error "phase_errors: no fb edge lies within half a period of any ref edge"
-    }
-    set result {}
-    for {set position [lindex $matched 0]} {$position <= [lindex $matched end]} {incr position} {
-        set ref [lindex $ref_edges $position]
-        set error [lindex $matches $position]
-        if {$error eq ""} {
-            error "phase_errors: no fb edge within half a period of the ref edge at $ref"
+        incr judged
+        set inside {}
+        foreach fb $fb_edges {
+            if {$fb >= $ref - $reach && $fb < $ref + $reach} {
+                lappend inside $fb
+            }
         }
-        lappend result [list $ref $error]
+        if {[llength $inside] == 0} {
+            incr missing
+        } elseif {[llength $inside] > 1} {
+            incr extra [expr {[llength $inside] - 1}]
+        } else {
+            lappend pairs [list $ref [expr {[lindex $inside 0] - $ref}]]
+        }
     }
-    return $result
+    if {$judged == 0} {
+        error "phase_errors: no ref edge lies a half period inside the record"
+    }
+    return [dict create pairs $pairs missing $missing extra $extra]
 }
 
 # ----------------------------------------------------------------------------
@@ -435,4 +442,417 @@ proc lockmeas::divider_ratios {vco_edges fb_edges} {
         lappend ratios $count
     }
     return $ratios
+}
+
+# ----------------------------------------------------------------------------
+# Netlist walk
+# ----------------------------------------------------------------------------
+
+# Subcircuits of a SPICE text as a dict: name -> {ports elements}. Element
+# lines keep their words, with quoted expressions and parameters dropped.
+proc lockmeas::subckt_table {text} {
+    set lines {}
+    foreach line [split [string tolower $text] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {![llength $lines]} {
+                error "subckt_table: continuation line before any statement"
+            }
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+
+    set table [dict create]
+    set current ""
+    foreach line $lines {
+        set words {}
+        foreach word [regexp -all -inline {\S+} [regsub -all {'[^']*'|\{[^\}]*\}} $line x]] {
+            if {[string match *=* $word]} {
+                break
+            }
+            lappend words $word
+        }
+        set first [lindex $words 0]
+        if {$first eq ".subckt"} {
+            if {$current ne ""} {
+                error "subckt_table: .subckt [lindex $words 1] inside $current"
+            }
+            set current [lindex $words 1]
+            # the first definition holds, as in ngspice
+            if {[dict exists $table $current]} {
+                set current "-"
+            } else {
+                dict set table $current [dict create ports [lrange $words 2 end] elements {}]
+            }
+        } elseif {$first eq ".ends"} {
+            set current ""
+        } elseif {$current ni {"" "-"} && [string index $first 0] ne "."} {
+            dict with table $current {
+                lappend elements $words
+            }
+        }
+    }
+    return $table
+}
+
+# Nodes inside an instance of the named subcircuit, with their instance
+# paths (x1.tail), ports and ground excluded. Instances of subcircuits that
+# the text does not define are devices, and their own nodes are not walked.
+proc lockmeas::subckt_nodes {table name} {
+    set name [string tolower $name]
+    if {![dict exists $table $name]} {
+        error "subckt_nodes: no subcircuit $name"
+    }
+    set ports [dict get $table $name ports]
+    set nodes {}
+    foreach words [dict get $table $name elements] {
+        set kind [string index [lindex $words 0] 0]
+        switch -- $kind {
+            x {
+                set model [lindex $words end]
+                set pins [lrange $words 1 end-1]
+                if {[dict exists $table $model]} {
+                    set inner [dict get $table $model ports]
+                    if {[llength $inner] != [llength $pins]} {
+                        error "subckt_nodes: [lindex $words 0] gives [llength $pins] pins to $model, which has [llength $inner]"
+                    }
+                    foreach node [subckt_nodes $table $model] {
+                        lappend nodes "[lindex $words 0].$node"
+                    }
+                }
+            }
+            r - c - l - d {
+                set pins [lrange $words 1 2]
+            }
+            m {
+                set pins [lrange $words 1 4]
+            }
+            default {
+                set pins {}
+            }
+        }
+        foreach pin $pins {
+            if {$pin ni $ports && $pin ne "0"} {
+                lappend nodes $pin
+            }
+        }
+    }
+    return [lsort -unique $nodes]
+}
+
+# ----------------------------------------------------------------------------
+# Pump pulses and the filter
+# ----------------------------------------------------------------------------
+
+# Intervals above the threshold as {start end} pairs. A pulse open at either
+# end of the record is closed there.
+proc lockmeas::pulses {times values threshold} {
+    need_same_length $times $values pulses
+    need_count $times 2 pulses
+    set threshold [number $threshold "pulses: threshold"]
+    set result {}
+    set start ""
+    if {[lindex $values 0] >= $threshold} {
+        set start [lindex $times 0]
+    }
+    set last_time [lindex $times 0]
+    set last_value [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        if {($last_value < $threshold) != ($value < $threshold)} {
+            set at [expr {$last_time + ($threshold - $last_value) * ($time - $last_time) / ($value - $last_value)}]
+            if {$start eq ""} {
+                set start $at
+            } else {
+                lappend result [list $start $at]
+                set start ""
+            }
+        }
+        set last_time $time
+        set last_value $value
+    }
+    if {$start ne ""} {
+        lappend result [list $start $last_time]
+    }
+    return $result
+}
+
+# Part of each step of the grid that a pulse list covers
+proc lockmeas::coverage {pulse_list t_start step count} {
+    set cover [lrepeat $count 0.0]
+    foreach pulse $pulse_list {
+        lassign $pulse from to
+        set from [number $from "coverage: pulse start"]
+        set to [number $to "coverage: pulse end"]
+        if {$to < $from} {
+            error "coverage: pulse ends before it starts: $pulse"
+        }
+        set first [expr {max(0, int(floor(($from - $t_start) / $step)))}]
+        set last [expr {min($count - 1, int(floor(($to - $t_start) / $step)))}]
+        for {set index $first} {$index <= $last} {incr index} {
+            set low [expr {max($from, $t_start + $index * $step)}]
+            set high [expr {min($to, $t_start + ($index + 1) * $step)}]
+            if {$high > $low} {
+                lset cover $index [expr {[lindex $cover $index] + ($high - $low) / $step}]
+            }
+        }
+    }
+    return $cover
+}
+
+# Change of vctrl from t_start, at each sample time, for the pump current
+# i_up during up, -i_dn during dn and i_off throughout, into C2 at vctrl, R1
+# and C1 in series, and R3 to C3 at vtune.
+proc lockmeas::filter_response {up dn currents filter t_start sample_times} {
+    lassign $currents i_up i_dn i_off
+    foreach value [list $i_up $i_dn $i_off] {
+        number $value "filter_response: current"
+    }
+    if {[llength $filter] != 5} {
+        error "filter_response: filter needs r1 c1 c2 r3 c3, got \"$filter\""
+    }
+    lassign $filter r1 c1 c2 r3 c3
+    foreach value $filter {
+        if {[number $value "filter_response: filter"] <= 0} {
+            error "filter_response: filter value $value is not positive"
+        }
+    }
+    need_count $sample_times 1 "filter_response: sample times"
+    need_increasing $sample_times "filter_response: sample times"
+    set t_start [number $t_start "filter_response: t_start"]
+    if {[lindex $sample_times 0] < $t_start} {
+        error "filter_response: a sample lies before t_start"
+    }
+
+    set step 1e-12
+    set count [expr {int(ceil(([lindex $sample_times end] - $t_start) / $step)) + 1}]
+    set up_cover [coverage $up $t_start $step $count]
+    set dn_cover [coverage $dn $t_start $step $count]
+
+    set v1 0.0
+    set v2 0.0
+    set v3 0.0
+    set result {}
+    set sample_index 0
+    set sample [lindex $sample_times 0]
+    for {set index 0} {$index < $count} {incr index} {
+        set now [expr {$t_start + $index * $step}]
+        while {$sample_index < [llength $sample_times] && $sample <= $now} {
+            lappend result $v2
+            incr sample_index
+            set sample [lindex $sample_times $sample_index]
+        }
+        if {$sample_index == [llength $sample_times]} {
+            break
+        }
+        set current [expr {$i_up * [lindex $up_cover $index] - $i_dn * [lindex $dn_cover $index] + $i_off}]
+        set i1 [expr {($v2 - $v1) / $r1}]
+        set i3 [expr {($v2 - $v3) / $r3}]
+        set v2 [expr {$v2 + $step * ($current - $i1 - $i3) / $c2}]
+        set v1 [expr {$v1 + $step * $i1 / $c1}]
+        set v3 [expr {$v3 + $step * $i3 / $c3}]
+    }
+    while {[llength $result] < [llength $sample_times]} {
+        lappend result $v2
+    }
+    return $result
+}
+
+# Least-squares gain of the measured change against the predicted one
+proc lockmeas::correction_gain {measured predicted} {
+    need_same_length $measured $predicted correction_gain
+    need_count $predicted 2 correction_gain
+    set cross 0.0
+    set power 0.0
+    foreach m $measured p $predicted {
+        set m [number $m "correction_gain: measured"]
+        set p [number $p "correction_gain: predicted"]
+        set cross [expr {$cross + $m * $p}]
+        set power [expr {$power + $p * $p}]
+    }
+    if {$power == 0} {
+        error "correction_gain: the predicted change is zero"
+    }
+    return [expr {$cross / $power}]
+}
+
+# ----------------------------------------------------------------------------
+# Phase error prediction
+# ----------------------------------------------------------------------------
+
+# Phase error after each of the given divider cycles, from the first error,
+# the ratio and oscillator period of each cycle, and the reference period
+proc lockmeas::phase_prediction {first_error ratios periods ref_period} {
+    need_same_length $ratios $periods phase_prediction
+    set error [number $first_error "phase_prediction: first error"]
+    set ref_period [number $ref_period "phase_prediction: reference period"]
+    set result [list $error]
+    foreach ratio $ratios period $periods {
+        set error [expr {$error + [number $ratio "phase_prediction: ratio"] \
+            * [number $period "phase_prediction: period"] - $ref_period}]
+        lappend result $error
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------------
+# Transistor-run verdict
+# ----------------------------------------------------------------------------
+
+# Record of a run as a dict, one key a line
+proc lockmeas::write_record {path record} {
+    set channel [open $path w]
+    dict for {key value} $record {
+        puts $channel [list $key $value]
+    }
+    close $channel
+}
+
+proc lockmeas::read_record {path} {
+    if {![file readable $path]} {
+        error "read_record: cannot read \"$path\""
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set record [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} {
+            continue
+        }
+        if {[catch {llength $line} length] || $length != 2} {
+            error "read_record: $path: line $number is not a key and a value"
+        }
+        dict set record {*}$line
+    }
+    return $record
+}
+
+proc lockmeas::record_value {record key} {
+    if {![dict exists $record $key]} {
+        error "transistor_verdict: record has no $key"
+    }
+    return [dict get $record $key]
+}
+
+# Judges ten reference cycles of the closed loop started in lock. The record
+# holds the detector's clock edges (ref_edges, fb_edges), the divider output
+# (divider_edges) and oscillator edges, the P word that the divider loaded
+# at each divider edge, the up and dn pulses, vctrl and vtune samples, and
+# the settings the run was made with.
+proc lockmeas::transistor_verdict {record} {
+    foreach key {ref_edges fb_edges divider_edges vco_edges words up dn
+            vctrl_times vctrl vtune_times vtune t_start t_end preset_word
+            pump_currents code_current filter f_start vtune_start kvco
+            tolerance least_cycles} {
+        set $key [record_value $record $key]
+    }
+
+    # pairs at the detector, none missing or extra
+    set phase [phase_errors $ref_edges $fb_edges $t_start $t_end]
+    set pairs [dict get $phase pairs]
+    set missing [dict get $phase missing]
+    set extra [dict get $phase extra]
+
+    # each divider cycle against the word loaded one edge before it starts
+    need_same_length $divider_edges $words "transistor_verdict: words"
+    set ratios [divider_ratios $vco_edges $divider_edges]
+    set expected {}
+    set count_errors 0
+    set word $preset_word
+    foreach ratio $ratios next [lrange $words 0 end-1] {
+        lappend expected [expr {16 + $word}]
+        if {$ratio != 16 + $word} {
+            incr count_errors
+        }
+        set word $next
+    }
+
+    # phase error against the first error, the pattern of the words and the
+    # oscillator period at the run's own vtune
+    set deviation Inf
+    set first_error Inf
+    set judged 0
+    if {[llength $pairs] >= 2} {
+        lassign [lindex $pairs 0] first_ref first_error
+        # the divider edge behind the first judged fb edge starts the cycles
+        set cycle [lsearch -sorted -real -bisect $divider_edges [expr {$first_ref + $first_error}]]
+        if {$cycle < 0} {
+            error "transistor_verdict: no divider edge ahead of the first fb edge"
+        }
+        set ref_period [median [differences $ref_edges]]
+        set deviation 0.0
+        set step 0
+        set predicted $first_error
+        foreach pair [lrange $pairs 1 end] {
+            lassign $pair ref error
+            set cycles [expr {int(round(($ref - $first_ref) / $ref_period))}]
+            while {$step < $cycles} {
+                if {$cycle + $step >= [llength $expected]} {
+                    break
+                }
+                set from [lindex $divider_edges [expr {$cycle + $step}]]
+                set to [lindex $divider_edges [expr {$cycle + $step + 1}]]
+                set level [interpolate $vtune_times $vtune [expr {($from + $to) / 2}]]
+                set period [expr {1.0 / ($f_start + $kvco * ($level - $vtune_start))}]
+                set predicted [expr {$predicted + [lindex $expected [expr {$cycle + $step}]] * $period - $ref_period}]
+                incr step
+            }
+            if {$step < $cycles} {
+                break
+            }
+            set deviation [expr {max($deviation, abs($error - $predicted))}]
+            incr judged
+        }
+    }
+
+    # vctrl against the change the pulses predict through the filter
+    set first_pulse [lindex [lsort -real [concat [lmap p $up {lindex $p 0}] [lmap p $dn {lindex $p 0}]]] 0]
+    set gain 0.0
+    set predicted_peak 0.0
+    if {$first_pulse ne ""} {
+        set base_time [expr {$first_pulse - 0.1e-9}]
+        set base [interpolate $vctrl_times $vctrl $base_time]
+        set times {}
+        set measured {}
+        foreach time $vctrl_times value $vctrl {
+            if {$time >= $base_time && $time <= $t_end} {
+                lappend times $time
+                lappend measured [expr {$value - $base}]
+            }
+        }
+        set predicted [filter_response $up $dn $pump_currents $filter $base_time $times]
+        foreach value $predicted {
+            set predicted_peak [expr {max($predicted_peak, abs($value))}]
+        }
+        if {$predicted_peak > 0} {
+            set gain [correction_gain $measured $predicted]
+        }
+    }
+
+    # pump current at the code, against its nominal value
+    lassign $pump_currents i_up i_dn
+    set pump_ratio [expr {min($i_up, $i_dn) / $code_current}]
+
+    set checks [dict create \
+        pairs       [expr {[llength $pairs] >= $least_cycles && $missing == 0 && $extra == 0}] \
+        count       [expr {[llength $ratios] >= $least_cycles && $count_errors == 0}] \
+        start       [expr {abs($first_error) <= 1e-9}] \
+        phase       [expr {$judged >= $least_cycles - 1 && $deviation <= $tolerance}] \
+        correction  [expr {$gain >= 0.7 && $gain <= 1.3}] \
+        pump        [expr {$pump_ratio >= 0.5 && $pump_ratio <= 1.5}]]
+    set locked 1
+    dict for {name passed} $checks {
+        set locked [expr {$locked && $passed}]
+    }
+    return [dict create locked $locked checks $checks pairs [llength $pairs] \
+        missing $missing extra $extra counted [llength $ratios] count_errors $count_errors \
+        ratios $ratios expected $expected first_error $first_error deviation $deviation \
+        judged $judged gain $gain predicted_peak $predicted_peak pump_ratio $pump_ratio]
 }

@@ -111,27 +111,50 @@ test edges-lengths {times and values must match} -body {
 # Phase error
 # ----------------------------------------------------------------------------
 
+proc errors_of {result} {
+    lsearch -all -inline -index 1 -subindices [dict get $result pairs] *
+}
+
 test phase-lag {fb lagging by 50 ps reads +50 ps} -body {
-    set pairs [lockmeas::phase_errors $ref_edges [shifted $ref_edges 50e-12]]
-    list [llength $pairs] [near [lsearch -all -inline -index 1 -subindices $pairs *] [lrepeat 20 50e-12] 1e-15] \
-        [near [lindex $pairs 3 0] 35e-9 1e-15]
-} -result {20 1 1}
+    set result [lockmeas::phase_errors $ref_edges [shifted $ref_edges 50e-12] 0 205e-9]
+    list [llength [dict get $result pairs]] [near [errors_of $result] [lrepeat 20 50e-12] 1e-15] \
+        [near [lindex [dict get $result pairs] 3 0] 35e-9 1e-15] [dict get $result missing] [dict get $result extra]
+} -result {20 1 1 0 0}
 
 test phase-lead {fb leading by 50 ps reads -50 ps} -body {
-    set pairs [lockmeas::phase_errors $ref_edges [shifted $ref_edges -50e-12]]
-    near [lsearch -all -inline -index 1 -subindices $pairs *] [lrepeat 20 -50e-12] 1e-15
+    set result [lockmeas::phase_errors $ref_edges [shifted $ref_edges -50e-12] 0 205e-9]
+    near [errors_of $result] [lrepeat 20 -50e-12] 1e-15
 } -result 1
 
-test phase-ends {ref edges past either end of fb are skipped} -body {
-    set fb [lrange [shifted $ref_edges 50e-12] 2 end-3]
-    set pairs [lockmeas::phase_errors $ref_edges $fb]
-    list [llength $pairs] [near [lindex $pairs 0] {25e-9 50e-12} 1e-15]
-} -result {15 1}
+test phase-record-ends {ref edges too near the ends of the record are not judged} -body {
+    set result [lockmeas::phase_errors $ref_edges [shifted $ref_edges 50e-12] 12e-9 184e-9]
+    list [llength [dict get $result pairs]] [near [lindex [dict get $result pairs] 0] {25e-9 50e-12} 1e-15] \
+        [dict get $result missing]
+} -result {16 1 0}
 
-test phase-gap {a missing fb edge inside the record is an error} -body {
-    set fb [lreplace [shifted $ref_edges 50e-12] 9 9]
-    lockmeas::phase_errors $ref_edges $fb
-} -returnCodes error -match glob -result {*no fb edge*}
+test phase-trailing {fb edges that stop early are counted missing} -body {
+    set result [lockmeas::phase_errors $ref_edges [lrange [shifted $ref_edges 50e-12] 0 end-3] 0 205e-9]
+    list [llength [dict get $result pairs]] [dict get $result missing] [dict get $result extra]
+} -result {17 3 0}
+
+test phase-gap {a missing fb edge inside the record is counted} -body {
+    set result [lockmeas::phase_errors $ref_edges [lreplace [shifted $ref_edges 50e-12] 9 9] 0 205e-9]
+    list [llength [dict get $result pairs]] [dict get $result missing]
+} -result {19 1}
+
+test phase-slip {an fb edge too many is counted extra} -body {
+    set fb [lsort -real [linsert [shifted $ref_edges 50e-12] 5 57e-9]]
+    set result [lockmeas::phase_errors $ref_edges $fb 0 205e-9]
+    list [llength [dict get $result pairs]] [dict get $result missing] [dict get $result extra]
+} -result {19 0 1}
+
+test phase-no-fb {no fb edge at all counts every window missing} -body {
+    dict get [lockmeas::phase_errors $ref_edges {} 0 205e-9] missing
+} -result 20
+
+test phase-outside {a record that holds no whole window is an error} -body {
+    lockmeas::phase_errors $ref_edges $ref_edges 0 4e-9
+} -returnCodes error -match glob -result {*no ref edge*}
 
 # ----------------------------------------------------------------------------
 # Settling
@@ -294,7 +317,7 @@ test read-good {values of the ngspice fixture} -body {
     set fb [lockmeas::rising_edges $time [dict get $data v(xpfd.fb_clk)] 0.9]
     list [lsort [dict keys $data]] [llength $time] [lindex $time 0] [near [lindex $time end] 20e-9 1e-15] \
         [near $ref {1.05e-9 11.05e-9} 1e-13] \
-        [near [lsearch -all -inline -index 1 -subindices [lockmeas::phase_errors $ref $fb] *] {50e-12 50e-12} 1e-13] \
+        [near [errors_of [lockmeas::phase_errors $ref $fb 0 20e-9]] {50e-12} 1e-13] \
         [near [lockmeas::mean_power $time [dict get $data i(vdda)] [dict get $data v(vdda)] 0 20e-9] 3.24e-3 1e-9]
 } -result {{i(vdda) time v(vdda) v(xpfd.fb_clk) v(xpfd.ref_clk)} 134 0.0 1 1 1 1}
 
