@@ -628,10 +628,18 @@ proc lockmeas::filter_response {up dn currents filter t_start sample_times} {
         error "filter_response: a sample lies before t_start"
     }
 
-    set step 1e-12
-    set count [expr {int(ceil(([lindex $sample_times end] - $t_start) / $step)) + 1}]
-    set up_cover [coverage $up $t_start $step $count]
-    set dn_cover [coverage $dn $t_start $step $count]
+    # 10 ps steps, cut to 1 ps where a pulse edge falls
+    set coarse 10e-12
+    set fine 1e-12
+    set count [expr {int(ceil(([lindex $sample_times end] - $t_start) / $coarse)) + 1}]
+    set up_cover [coverage $up $t_start $fine [expr {10 * $count}]]
+    set dn_cover [coverage $dn $t_start $fine [expr {10 * $count}]]
+    set edges [dict create]
+    foreach pulse [concat $up $dn] {
+        foreach at $pulse {
+            dict set edges [expr {int(floor(($at - $t_start) / $coarse))}] 1
+        }
+    }
 
     set v1 0.0
     set v2 0.0
@@ -640,7 +648,7 @@ proc lockmeas::filter_response {up dn currents filter t_start sample_times} {
     set sample_index 0
     set sample [lindex $sample_times 0]
     for {set index 0} {$index < $count} {incr index} {
-        set now [expr {$t_start + $index * $step}]
+        set now [expr {$t_start + $index * $coarse}]
         while {$sample_index < [llength $sample_times] && $sample <= $now} {
             lappend result $v2
             incr sample_index
@@ -649,12 +657,25 @@ proc lockmeas::filter_response {up dn currents filter t_start sample_times} {
         if {$sample_index == [llength $sample_times]} {
             break
         }
-        set current [expr {$i_up * [lindex $up_cover $index] - $i_dn * [lindex $dn_cover $index] + $i_off}]
-        set i1 [expr {($v2 - $v1) / $r1}]
-        set i3 [expr {($v2 - $v3) / $r3}]
-        set v2 [expr {$v2 + $step * ($current - $i1 - $i3) / $c2}]
-        set v1 [expr {$v1 + $step * $i1 / $c1}]
-        set v3 [expr {$v3 + $step * $i3 / $c3}]
+        if {[dict exists $edges $index]} {
+            set steps [lrange [lmap up_part [lrange $up_cover [expr {10 * $index}] [expr {10 * $index + 9}]] \
+                dn_part [lrange $dn_cover [expr {10 * $index}] [expr {10 * $index + 9}]] {list $up_part $dn_part}] 0 end]
+            set step $fine
+        } else {
+            set up_part [lindex $up_cover [expr {10 * $index}]]
+            set dn_part [lindex $dn_cover [expr {10 * $index}]]
+            set steps [list [list $up_part $dn_part]]
+            set step $coarse
+        }
+        foreach part $steps {
+            lassign $part up_part dn_part
+            set current [expr {$i_up * $up_part - $i_dn * $dn_part + $i_off}]
+            set i1 [expr {($v2 - $v1) / $r1}]
+            set i3 [expr {($v2 - $v3) / $r3}]
+            set v2 [expr {$v2 + $step * ($current - $i1 - $i3) / $c2}]
+            set v1 [expr {$v1 + $step * $i1 / $c1}]
+            set v3 [expr {$v3 + $step * $i3 / $c3}]
+        }
     }
     while {[llength $result] < [llength $sample_times]} {
         lappend result $v2

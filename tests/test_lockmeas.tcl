@@ -366,6 +366,202 @@ test ratios-too-few {one divider edge is an error} -body {
 } -returnCodes error -match glob -result {*need at least 2*}
 
 # ----------------------------------------------------------------------------
+# Netlist walk
+# ----------------------------------------------------------------------------
+
+set netlist_text {
+* two levels and a device the text does not define
+.subckt inner a b vdd vss
+xm1 a n1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W='2*1'
++ nf=1
+r1 n1 b 1k
+.ends
+.subckt outer in out vdd vss
+x1 in mid vdd vss inner
+x2 mid out vdd vss inner
+c1 mid 0 1f
+.ends
+.subckt inner a b vdd vss
+r9 a hidden 1k
+.ends
+}
+
+test nodes-walk {internal nodes with their instance paths} -body {
+    lockmeas::subckt_nodes [lockmeas::subckt_table $netlist_text] outer
+} -result {mid x1.n1 x2.n1}
+
+test nodes-unknown {an unknown subcircuit is an error} -body {
+    lockmeas::subckt_nodes [lockmeas::subckt_table $netlist_text] nothing
+} -returnCodes error -match glob -result {*no subcircuit nothing*}
+
+test nodes-pins {an instance with a pin too few is an error} -body {
+    set text [string map {"x2 mid out vdd vss inner" "x2 mid out vdd inner"} $netlist_text]
+    lockmeas::subckt_nodes [lockmeas::subckt_table $text] outer
+} -returnCodes error -match glob -result {*gives 3 pins to inner, which has 4*}
+
+# ----------------------------------------------------------------------------
+# Pulses and filter
+# ----------------------------------------------------------------------------
+
+test pulses-square {pulse intervals of a sampled square wave} -body {
+    set pulses [lockmeas::pulses {0 1 2 3 4 5 6 7} {0 0 1.8 1.8 0 1.8 1.8 1.8} 0.9]
+    near [concat {*}$pulses] {1.5 3.5 4.5 7} 1e-12
+} -result 1
+
+test pulses-open-start {a pulse high at the first sample starts there} -body {
+    lockmeas::pulses {0 1 2} {1.8 0 0} 0.9
+} -result {{0 0.5}}
+
+test pulses-lengths {times and values must match} -body {
+    lockmeas::pulses {0 1 2} {0 1} 0.9
+} -returnCodes error -match glob -result {*lengths differ*}
+
+set filter {4200.0 150e-12 10e-12 4000.0 2e-12}
+
+# 100 uA for 1 ns is 100 fC: about 9.8 mV on C2 right after the pulse, and
+# 100 fC / 162 pF = 0.617 mV once C1 and C3 have taken their share
+test filter-up {an up pulse raises vctrl by its charge} -body {
+    set v [lockmeas::filter_response {{10e-9 11e-9}} {} {100e-6 100e-6 0.0} $filter 0 {5e-9 11e-9 1e-6}]
+    list [expr {[lindex $v 0] == 0}] [expr {[lindex $v 1] > 9.0e-3 && [lindex $v 1] < 10.0e-3}] \
+        [near [lindex $v 2] 0.6173e-3 0.006e-3]
+} -result {1 1 1}
+
+test filter-dn {a dn pulse lowers vctrl by its charge} -body {
+    set v [lockmeas::filter_response {} {{10e-9 11e-9}} {100e-6 50e-6 0.0} $filter 0 {1e-6}]
+    near $v -0.3086e-3 0.003e-3
+} -result 1
+
+test filter-both {overlapping pulses leave the difference of the currents} -body {
+    set v [lockmeas::filter_response {{10e-9 11e-9}} {{10.5e-9 11e-9}} {100e-6 100e-6 0.0} $filter 0 {1e-6}]
+    near $v 0.3086e-3 0.003e-3
+} -result 1
+
+test filter-bad {a filter value that is not positive is an error} -body {
+    lockmeas::filter_response {} {} {1e-4 1e-4 0} {4200.0 0 10e-12 4000.0 2e-12} 0 {1e-9}
+} -returnCodes error -match glob -result {*not positive*}
+
+test filter-reversed {a pulse that ends before it starts is an error} -body {
+    lockmeas::filter_response {{11e-9 10e-9}} {} {1e-4 1e-4 0} $filter 0 {20e-9}
+} -returnCodes error -match glob -result {*ends before*}
+
+test gain-known {measured at 0.8 of the prediction gives 0.8} -body {
+    near [lockmeas::correction_gain {0.8 -1.6 2.4} {1 -2 3}] 0.8 1e-12
+} -result 1
+
+test gain-sign {a measured change of the wrong sign gives a negative gain} -body {
+    expr {[lockmeas::correction_gain {-1 2 -3} {1 -2 3}] < 0}
+} -result 1
+
+test gain-zero {a zero prediction is an error} -body {
+    lockmeas::correction_gain {1 2} {0 0}
+} -returnCodes error -match glob -result {*zero*}
+
+# Reference period 10 ns and oscillator period 10/30 ns: a cycle of 31 puts fb
+# one oscillator period later, and 29 brings it back
+test prediction-pattern {phase error follows the ratios} -body {
+    set period [expr {10e-9 / 30}]
+    set e [lockmeas::phase_prediction 100e-12 {30 31 29 30} [lrepeat 4 $period] 10e-9]
+    near $e [list 100e-12 100e-12 [expr {100e-12 + $period}] 100e-12 100e-12] 1e-15
+} -result 1
+
+test prediction-lengths {ratios and periods must match} -body {
+    lockmeas::phase_prediction 0 {30 30} {1e-9} 10e-9
+} -returnCodes error -match glob -result {*lengths differ*}
+
+# ----------------------------------------------------------------------------
+# Transistor-run verdict on records of a behavioural loop
+# ----------------------------------------------------------------------------
+
+proc verdict {name {script {}}} {
+    set record [lockmeas::read_record [file join $::cases $name.rec]]
+    eval $script
+    return [lockmeas::transistor_verdict $record]
+}
+
+test verdict-locked {the locked record passes every check} -body {
+    set result [verdict locked]
+    list [dict get $result locked] [dict get $result checks] [dict get $result count_errors] \
+        [expr {abs([dict get $result gain] - 1) < 0.05}] [expr {[dict get $result deviation] < 10e-12}]
+} -result {1 {pairs 1 count 1 start 1 phase 1 correction 1 pump 1} 0 1 1}
+
+test verdict-open-loop {an oscillator that does not follow vtune fails} -body {
+    set result [verdict open_loop]
+    list [dict get $result locked] [dict get [dict get $result checks] phase]
+} -result {0 0}
+
+test verdict-dead-pump {pulses that move no charge fail} -body {
+    set result [verdict dead_pump]
+    list [dict get $result locked] [dict get [dict get $result checks] correction] \
+        [expr {[dict get $result gain] < 0.3}]
+} -result {0 0 1}
+
+test verdict-swapped-pulses {up and dn swapped give a correction of the wrong sign} -body {
+    set result [verdict locked {
+        set up [dict get $record up]
+        dict set record up [dict get $record dn]
+        dict set record dn $up
+    }]
+    list [dict get $result locked] [expr {[dict get $result gain] < 0}]
+} -result {0 1}
+
+test verdict-half-pump {a loop pump at half the measured current fails} -body {
+    set result [verdict locked {dict set record pump_currents {4e-4 4e-4 -1e-6}}]
+    list [dict get $result locked] [dict get [dict get $result checks] correction] \
+        [dict get [dict get $result checks] pump]
+} -result {0 0 0}
+
+test verdict-slip {a missing fb edge is counted and fails} -body {
+    set result [verdict locked {dict set record fb_edges [lreplace [dict get $record fb_edges] 5 5]}]
+    list [dict get $result locked] [dict get $result missing]
+} -result {0 1}
+
+test verdict-count {a cycle counted against another word fails} -body {
+    set result [verdict locked {
+        set words [dict get $record words]
+        dict set record words [lreplace $words 4 4 [expr {[lindex $words 4] == 13 ? 14 : 13}]]
+    }]
+    list [dict get $result locked] [dict get $result count_errors]
+} -result {0 1}
+
+# One fb edge moved 150 ps late, first early in the run and then at its end,
+# so the worst deviation is found in either place
+test verdict-phase-early {a late fb edge early in the run fails} -body {
+    set result [verdict locked {
+        set edges [dict get $record fb_edges]
+        dict set record fb_edges [lreplace $edges 2 2 [expr {[lindex $edges 2] + 150e-12}]]
+    }]
+    list [dict get $result locked] [near [dict get $result deviation] 150e-12 5e-12]
+} -result {0 1}
+
+test verdict-phase-late {a late fb edge at the end of the run fails} -body {
+    set result [verdict locked {
+        set edges [dict get $record fb_edges]
+        dict set record fb_edges [lreplace $edges 10 10 [expr {[lindex $edges 10] + 150e-12}]]
+    }]
+    list [dict get $result locked] [near [dict get $result deviation] 150e-12 5e-12]
+} -result {0 1}
+
+test verdict-far-start {a start a whole ns off is not in lock} -body {
+    set result [verdict locked {dict set record fb_edges [shifted [dict get $record fb_edges] 1.2e-9]}]
+    list [dict get $result locked] [dict get [dict get $result checks] start]
+} -result {0 0}
+
+test verdict-missing-key {a record without its dn pulses is an error} -body {
+    verdict locked {dict unset record dn}
+} -returnCodes error -match glob -result {*no dn*}
+
+test record-garbled {a record line that is not a key and a value is an error} -body {
+    set path [scratch "up {}\nthis is not a pair\n"]
+    lockmeas::read_record $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {*line 2*}
+
+test record-missing {a missing record file is an error} -body {
+    lockmeas::read_record [file join $cases absent.rec]
+} -returnCodes error -match glob -result {*cannot read*}
+
+# ----------------------------------------------------------------------------
 # Summary
 # ----------------------------------------------------------------------------
 
