@@ -724,9 +724,12 @@ proc lockmeas::phase_prediction {first_error ratios periods ref_period} {
 # Transistor-run verdict
 # ----------------------------------------------------------------------------
 
-# Record of a run as a dict, one key a line
-proc lockmeas::write_record {path record} {
+# Record of a run as a dict, one key a line, after optional comment lines
+proc lockmeas::write_record {path record {comments {}}} {
     set channel [open $path w]
+    foreach comment $comments {
+        puts $channel "# $comment"
+    }
     dict for {key value} $record {
         puts $channel [list $key $value]
     }

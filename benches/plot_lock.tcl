@@ -34,12 +34,12 @@ proc write_rows {path rows} {
 # settling run
 # ------------------------------------------------------------------------------
 set waves [lockmeas::read_columns [file join $run_dir settle.txt] \
-    {v(ref_clk) v(xpfd.fb_clk) v(fb) v(vtune) v(p3) v(p2) v(p1) v(p0)}]
+    {v(ref_clk) v(xtop.xpfd.fb_clk) v(xtop.fb) v(xtop.vtune) v(xtop.p3) v(xtop.p2) v(xtop.p1) v(xtop.p0)}]
 set time [dict get $waves time]
 set ref_edges [lockmeas::rising_edges $time [dict get $waves v(ref_clk)] $half]
-set clock_edges [lockmeas::rising_edges $time [dict get $waves v(xpfd.fb_clk)] $half]
+set clock_edges [lockmeas::rising_edges $time [dict get $waves v(xtop.xpfd.fb_clk)] $half]
 set rows {}
-foreach pair [lockmeas::phase_errors $ref_edges $clock_edges] {
+foreach pair [dict get [lockmeas::phase_errors $ref_edges $clock_edges [lindex $time 0] [lindex $time end]] pairs] {
     lassign $pair at error
     lappend rows [list [expr {$at * 1e6}] [expr {$error * 1e12}]]
 }
@@ -48,35 +48,40 @@ write_rows [file join $data phase.txt] $rows
 set rows {}
 set step [expr {max(1, [llength $time] / 4000)}]
 for {set index 0} {$index < [llength $time]} {incr index $step} {
-    lappend rows [list [expr {[lindex $time $index] * 1e6}] [lindex [dict get $waves v(vtune)] $index]]
+    lappend rows [list [expr {[lindex $time $index] * 1e6}] [lindex [dict get $waves v(xtop.vtune)] $index]]
 }
 write_rows [file join $data vtune.txt] $rows
 
-set fb_edges [lockmeas::rising_edges $time [dict get $waves v(fb)] $half]
-set fb_edges [lrange $fb_edges 0 end-1]
-set words [lockmeas::sample_word $fb_edges [list [dict get $waves v(p3)] [dict get $waves v(p2)] \
-    [dict get $waves v(p1)] [dict get $waves v(p0)]] $time $half 4.7e-9]
+# P read 0.3 ns ahead of each divider edge, the word loaded at that edge
+set fb_edges [lrange [lockmeas::rising_edges $time [dict get $waves v(xtop.fb)] $half] 1 end]
+set words [lockmeas::sample_word $fb_edges [list [dict get $waves v(xtop.p3)] [dict get $waves v(xtop.p2)] \
+    [dict get $waves v(xtop.p1)] [dict get $waves v(xtop.p0)]] $time $half -0.3e-9]
 write_rows [file join $data p.txt] [lmap at $fb_edges word $words {list [expr {$at * 1e6}] $word}]
 
 # ------------------------------------------------------------------------------
 # transistor run
 # ------------------------------------------------------------------------------
-set waves [lockmeas::read_columns [file join $run_dir loop.txt] {v(xtop.lp) v(xtop.ln) v(xtop.vctrl)}]
+set waves [lockmeas::read_columns [file join $run_dir loop.txt] {v(xtop.lp) v(xtop.ln) v(xtop.vctrl) v(xtop.vtune)}]
 set time [dict get $waves time]
 set rows {}
-foreach at $time p [dict get $waves v(xtop.lp)] n [dict get $waves v(xtop.ln)] vctrl [dict get $waves v(xtop.vctrl)] {
-    lappend rows [list [expr {$at * 1e9}] $p $n $vctrl]
+foreach at $time p [dict get $waves v(xtop.lp)] n [dict get $waves v(xtop.ln)] {
+    lappend rows [list [expr {$at * 1e9}] $p $n]
 }
 write_rows [file join $data tank.txt] $rows
+set rows {}
+foreach at $time vctrl [dict get $waves v(xtop.vctrl)] vtune [dict get $waves v(xtop.vtune)] {
+    lappend rows [list [expr {$at * 1e9}] [expr {$vctrl * 1e3}] [expr {$vtune * 1e3}]]
+}
+write_rows [file join $data control.txt] $rows
 
 # ------------------------------------------------------------------------------
 # plot
 # ------------------------------------------------------------------------------
 set script [file join $data lock.gp]
 set channel [open $script w]
-puts $channel "set terminal pngcairo size 900,1000 font ',9' noenhanced
+puts $channel "set terminal pngcairo size 900,1200 font ',9' noenhanced
 set output '$output'
-set multiplot layout 4,1
+set multiplot layout 5,1
 set grid
 set xlabel 'time (us)'
 set ylabel 'phase error (ps)'
@@ -94,8 +99,11 @@ plot '[file join $data p.txt]' using 1:2 with points pt 7 ps 0.4 notitle
 set autoscale y
 set xlabel 'time (ns)'
 set ylabel 'V'
-set title 'Transistor run: tank nodes lp, ln and vctrl'
-plot '[file join $data tank.txt]' using 1:2 with lines title 'lp', '' using 1:3 with lines title 'ln', '' using 1:4 with lines title 'vctrl'
+set title 'Transistor run: tank nodes lp and ln'
+plot '[file join $data tank.txt]' using 1:2 with lines title 'lp', '' using 1:3 with lines title 'ln'
+set ylabel 'mV'
+set title 'Transistor run: vctrl and vtune'
+plot '[file join $data control.txt]' using 1:2 with lines title 'vctrl', '' using 1:3 with lines title 'vtune'
 unset multiplot"
 close $channel
 exec gnuplot $script
