@@ -23,7 +23,7 @@ rref  refsrc ref 50
 * ------------------------------------------------------------------------------
 * PLL
 * ------------------------------------------------------------------------------
-xtop ref clk_p clk_n ref_clk fb_out
+xtop ref clk_p clk_n ref_clk fb_out vctrl_low vctrl_high
 + d_p3 d_p2 d_p1 d_p0 d_band3 d_band2 d_band1 d_band0
 + d_icp5 d_icp4 d_icp3 d_icp2 d_icp1 d_icp0 d_force1 d_force0 d_en d_det_en
 + vdda vddd 0 lilac_top
@@ -40,8 +40,8 @@ cwn  clk_n 0 40f
 * logic
 * ------------------------------------------------------------------------------
 vpor por 0 pwl(0 0 2p 0 3p {vdd})
-aadc [ref_clk fb_out por] [dref dfb dpor] logic_in
-acos [dref dfb dpor] [dlock den ddet dforce1 dforce0 dband3 dband2 dband1 dband0
+aadc [ref_clk fb_out por vctrl_low vctrl_high] [dref dfb dpor dlow dhigh] logic_in
+acos [dref dfb dpor dlow dhigh] [dlock den ddet dforce1 dforce0 dband3 dband2 dband1 dband0
 + dicp5 dicp4 dicp3 dicp2 dicp1 dicp0 dp3 dp2 dp1 dp0] logic
 adac [den ddet dforce1 dforce0 dband3 dband2 dband1 dband0
 + dicp5 dicp4 dicp3 dicp2 dicp1 dicp0 dp3 dp2 dp1 dp0]
