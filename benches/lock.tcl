@@ -215,7 +215,7 @@ proc predict_band {f0 f15} {
     return [expr {min(15, max(0, $band))}]
 }
 
-lassign [oscillator_points {{0 0.9 4e-9 4 11 {}} {15 0.9 4e-9 4 11 {}}} $kick] first last
+lassign [oscillator_points {{0 0.9 4.5e-9 4 11 {}} {15 0.9 4.5e-9 4 11 {}}} $kick] first last
 set f_band0  [lindex $first 2]
 set f_band15 [lindex $last 2]
 set band_step [expr {abs($f_band0 - $f_band15) / 15.0}]
