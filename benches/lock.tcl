@@ -501,6 +501,7 @@ write_text lock_models.sp [fill_template lock_models.sp [list @FVCO@ [curve_expr
 set settle_save {v(ref_clk) v(xtop.xpfd.fb_clk) v(xtop.fb) v(xtop.vctrl) v(xtop.vtune)
     v(xtop.p3) v(xtop.p2) v(xtop.p1) v(xtop.p0)}
 set settle_ic [lmap {node value} $snapshot {expr {[string match xmmd.* $node] || $node eq "fb" ? [continue] : [list $node $value]}}]
+# Steps of up to 1 ns serve between edges, where only the filter moves.
 proc settle_deck {tref stop waves} {
     global header netlist settle_save settle_ic root
     set tmax [format %.3g [expr {$::ref_period / 10}]]

@@ -60,8 +60,9 @@ adac [den ddet dforce1 dforce0 dband3 dband2 dband1 dband0
 .options method=trap klu
 .save @SAVE@
 
-* XSPICE devices force trtol to 1. At tt, xtrtol=2 moved the phase error of
-* single cycles by up to 25 ps and cut the run time by a third.
+* XSPICE devices force trtol to 1. Over the first 20 cycles at tt, xtrtol=2
+* with 1 ns steps moved single-cycle phase errors by up to 17 ps and took 29 %
+* less time than trtol=1 with 0.2 ns steps.
 .control
 set xtrtol=2
 set wr_singlescale
