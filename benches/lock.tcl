@@ -263,7 +263,7 @@ set vtune_start [format %.4f [expr {$vtune_lock + $vtune_offset}]]
 # The start point runs long enough for the divider to leave its
 # operating-point state and count whole cycles. It gives the oscillator
 # frequency at the start voltage, and the state nodes for the transistor run.
-set snapshot_save [concat {v(lp) v(ln) v(fb) v(xpfd.fb_clk)} [lmap node [lrange $state_nodes 1 end] {format v(%s) $node}]]
+set snapshot_save [concat {v(lp) v(ln)} [lmap node $state_nodes {format v(%s) $node}]]
 set start_points [oscillator_points [list [list $band $vtune_start 24e-9 10 30 \
     [list "wrdata snapshot.txt [join $snapshot_save " "]"]]] $kick]
 set f_start [lindex $start_points 0 2]
