@@ -320,13 +320,13 @@ foreach name {icp5 icp4 icp3 icp2 icp1 icp0} bit [bits $icp 6] {
         "x$name d$name 0 0 vddd vddd $name sky130_fd_sc_hd__buf_2"
 }
 set output [run_ngspice search pump.sp [fill_template lock_pump.sp [list @HEADER@ $header \
-    @NETLIST@ $netlist @VCTRL@ $vtune_start @CODE@ [join $code_lines \n]]] pump.log]
+    @NETLIST@ $netlist @VCTRL@ $vtune_start @VDD@ $vdd @CODE@ [join $code_lines \n]]] pump.log]
 foreach state {off up dn} {
     if {![regexp "PUMP $state (\\S+)" $output -> value] || ![string is double -strict $value]} {
         fail "the pump run did not measure the $state current"
     }
-    # i(vctrl) is the current into the source, so the pump's output is its negative
-    set pump_$state [expr {-$value}]
+    # i(vctrl) flows from vctrl through the source, so it is the pump's output
+    set pump_$state $value
 }
 set pump_currents [list [expr {$pump_up - $pump_off}] [expr {$pump_off - $pump_dn}] $pump_off]
 note [format "pump at code %d: up %.2f uA, dn %.2f uA, off %.3f uA" $icp \

@@ -36,11 +36,11 @@ xdob  ibias_ob  ibias_ob  0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2
 .control
 op
 echo PUMP off $&i(vctrl)
-alter vup dc={vdd}
+alter vup dc=@VDD@
 op
 echo PUMP up $&i(vctrl)
 alter vup dc=0
-alter vdn dc={vdd}
+alter vdn dc=@VDD@
 op
 echo PUMP dn $&i(vctrl)
 quit
