@@ -170,6 +170,22 @@ note "state nodes: [llength $state_nodes]"
 # ------------------------------------------------------------------------------
 set kick [list lp [expr {$half + 0.2}] ln [expr {$half - 0.2}]]
 
+# The top level's estimated wire loads on the nets that the search deck
+# shares with it, so that the search sees the loop's tank and fb loads
+proc top_wires {nodes} {
+    set lines {}
+    foreach line [split [read_text [file join $::root spice lilac_top.spice]] \n] {
+        if {[regexp -nocase {^(cw\S*)\s+(\S+)\s+vss\s+(\S+)} $line -> name node value]
+                && [string tolower $node] in $nodes} {
+            lappend lines "$name $node 0 $value"
+        }
+    }
+    return $lines
+}
+set search_wires [top_wires {lp ln outp outn fb vtune ibias_cp ibias_vco ibias_mmd ibias_ob
+    v_lo v_mid v_hi p3 p2 p1 p0 band3 band2 band1 band0 en}]
+note "search deck wire loads: [llength $search_wires]"
+
 # Each point is {band vtune stop first last extra}: the frequency is taken
 # from rising tank crossings first to last, and extra lines run after it.
 proc oscillator_points {points ic} {
@@ -186,7 +202,7 @@ proc oscillator_points {points ic} {
             "echo OSCPOINT $band $vtune $first $last \$&t_a \$&t_b" {*}$extra "destroy all"
     }
     set text [fill_template lock_osc.sp [list @HEADER@ $header @NETLIST@ $netlist \
-        @ROOT@ $root @IC@ [ic_line $ic] @POINTS@ [join $lines \n]]]
+        @ROOT@ $root @IC@ [ic_line $ic] @WIRES@ [join $::search_wires \n] @POINTS@ [join $lines \n]]]
     set output [run_ngspice search osc_[incr ::osc_runs].sp $text osc_$::osc_runs.log]
 
     set result {}

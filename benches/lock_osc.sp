@@ -51,6 +51,11 @@ xln   clk_n 0 0 vload vload clk_nb sky130_fd_sc_hd__clkinv_4
 cwp   clk_p 0 40f
 cwn   clk_n 0 40f
 
+* ------------------------------------------------------------------------------
+* wire loads of the top level
+* ------------------------------------------------------------------------------
+@WIRES@
+
 .ic @IC@
 .options method=trap klu
 
