@@ -186,43 +186,23 @@ set search_wires [top_wires {lp ln outp outn fb vtune ibias_cp ibias_vco ibias_m
     v_lo v_mid v_hi p3 p2 p1 p0 band3 band2 band1 band0 en}]
 note "search deck wire loads: [llength $search_wires]"
 
-# One transient a run. Each step is {start band vtune first last}: band and
-# vtune switch at start, and the frequency is taken from rising tank
-# crossings first to last counted from there. extra lines run after it.
-proc oscillator_run {steps stop ic extra} {
+# Each point is {band vtune stop first last extra}: the frequency is taken
+# from rising tank crossings first to last, and extra lines run after it.
+proc oscillator_points {points ic} {
     global vdd root header netlist tmax
-    set band_points {{} {} {} {}}
-    set vtune_points {}
-    set measures {}
-    set index 0
-    foreach step $steps {
-        lassign $step start band vtune first last
-        set edge [expr {$start == 0 ? 0 : $start + 20e-12}]
-        foreach position {0 1 2 3} bit [bits $band 4] {
-            set level [expr {$bit * $vdd}]
-            if {$start > 0} {
-                lset band_points $position end+1 "$start [lindex $band_points $position end end]"
-            }
-            lset band_points $position end+1 "$edge $level"
+    set lines {}
+    foreach point $points {
+        lassign $point band vtune stop first last extra
+        foreach source {vb3 vb2 vb1 vb0} bit [bits $band 4] {
+            lappend lines "alter $source dc=[expr {$bit * $vdd}]"
         }
-        if {$start > 0} {
-            lappend vtune_points "$start [lindex $vtune_points end end]"
-        }
-        lappend vtune_points "$edge $vtune"
-        lappend measures "meas tran a$index when vd=0 rise=$first td=$start" \
-            "meas tran b$index when vd=0 rise=$last td=$start" \
-            "echo OSCPOINT $band $vtune $first $last \$&a$index \$&b$index"
-        incr index
+        lappend lines "alter vtune_src dc=$vtune" "let t_a = -1" "let t_b = -1" \
+            "tran $tmax $stop 0 $tmax" "let vd = v(outp) - v(outn)" \
+            "meas tran t_a when vd=0 rise=$first" "meas tran t_b when vd=0 rise=$last" \
+            "echo OSCPOINT $band $vtune $first $last \$&t_a \$&t_b" {*}$extra "destroy all"
     }
-    set sources {}
-    foreach name {vb3 vb2 vb1 vb0} node {db3 db2 db1 db0} points $band_points {
-        lappend sources "$name $node 0 pwl([join $points " "])"
-    }
-    lappend sources "vtune_src vtsrc 0 pwl([join $vtune_points " "])"
-    set lines [list "tran $tmax $stop 0 $tmax" "let vd = v(outp) - v(outn)" {*}$measures {*}$extra]
     set text [fill_template lock_osc.sp [list @HEADER@ $header @NETLIST@ $netlist \
-        @ROOT@ $root @IC@ [ic_line $ic] @SOURCES@ [join $sources \n] \
-        @WIRES@ [join $::search_wires \n] @POINTS@ [join $lines \n]]]
+        @ROOT@ $root @IC@ [ic_line $ic] @WIRES@ [join $::search_wires \n] @POINTS@ [join $lines \n]]]
     set output [run_ngspice search osc_[incr ::osc_runs].sp $text osc_$::osc_runs.log]
 
     set result {}
@@ -235,8 +215,8 @@ proc oscillator_run {steps stop ic extra} {
             lappend result [list $band $vtune [expr {($last - $first) / ($t_b - $t_a)}]]
         }
     }
-    if {[llength $result] != [llength $steps]} {
-        fail "oscillator run gave [llength $result] of [llength $steps] points"
+    if {[llength $result] != [llength $points]} {
+        fail "oscillator run gave [llength $result] of [llength $points] points"
     }
     return $result
 }
@@ -251,19 +231,16 @@ proc predict_band {f0 f15} {
     return [expr {min(15, max(0, $band))}]
 }
 
-lassign [oscillator_run {{0 0 0.9 4 11} {4.5e-9 15 0.9 3 10}} 9e-9 $kick {}] first last
+lassign [oscillator_points {{0 0.9 4.5e-9 4 11 {}} {15 0.9 4.5e-9 4 11 {}}} $kick] first last
 set f_band0  [lindex $first 2]
 set f_band15 [lindex $last 2]
 set band_step [expr {abs($f_band0 - $f_band15) / 15.0}]
 set band [predict_band $f_band0 $f_band15]
 set direction [expr {$f_band15 > $f_band0 ? 1 : -1}]
 for {set trial 0} {$trial < 3} {incr trial} {
-    set steps {}
-    foreach vtune $curve_points {
-        lappend steps [list [expr {[llength $steps] ? [llength $steps] * 4e-9 + 1e-9 : 0}] $band $vtune 3 10]
-    }
+    set points [lmap vtune $curve_points {list $band $vtune 5e-9 5 14 {}}]
     set curve [dict create]
-    foreach point [oscillator_run $steps [expr {[llength $steps] * 4e-9 + 1e-9}] $kick {}] {
+    foreach point [oscillator_points $points $kick] {
         dict set curve [lindex $point 1] [lindex $point 2]
     }
     set f_mid_band [dict get $curve 0.9]
@@ -303,8 +280,8 @@ set vtune_start [format %.4f [expr {$vtune_lock + $vtune_offset}]]
 # operating-point state and count whole cycles. It gives the oscillator
 # frequency at the start voltage, and the state nodes for the transistor run.
 set snapshot_save [concat {v(lp) v(ln)} [lmap node $state_nodes {format v(%s) $node}]]
-set start_points [oscillator_run [list [list 0 $band $vtune_start 10 30]] 32e-9 $kick \
-    [list "wrdata snapshot.txt [join $snapshot_save " "]"]]
+set start_points [oscillator_points [list [list $band $vtune_start 32e-9 10 30 \
+    [list "wrdata snapshot.txt [join $snapshot_save " "]"]]] $kick]
 set f_start [lindex $start_points 0 2]
 dict set curve $vtune_start $f_start
 set curve [lsort -stride 2 -real -index 0 $curve]

@@ -9,18 +9,18 @@
 vdda  vdda  0 {vdd}
 vddd  vddd  0 {vdd}
 vload vload 0 {vdd}
-
-* ------------------------------------------------------------------------------
-* band and vtune steps
-* ------------------------------------------------------------------------------
-* vtune is driven through 100 ohm, so a step settles within 0.2 ns. The
-* filter's C3 holds it at least as firmly at the tank's frequencies.
-@SOURCES@
-rtune vtsrc vtune 100
+vtune_src vtsrc 0 0.9
+rtune vtsrc vtune 4k
+* C3 of the filter holds vtune at the tank's frequencies
+ctune vtune 0 2p
 
 * ------------------------------------------------------------------------------
 * controls through kit buffers
 * ------------------------------------------------------------------------------
+vb3 db3 0 0
+vb2 db2 0 0
+vb1 db1 0 0
+vb0 db0 0 0
 ven den 0 {vdd}
 vp  dp  0 {vdd}
 vpl dpl 0 0
