@@ -104,29 +104,48 @@ proc fill_template {template fields} {
 # CPU seconds of each run, by stage
 set cpu [dict create]
 
-# ngspice prints no CPU time of its own, so bash's times reports it.
-proc run_ngspice {stage deck text log} {
-    write_text $deck $text
+# ngspice prints no CPU time of its own, so bash's times reports it. Each
+# job is {stage deck text log}, and the jobs run side by side.
+proc run_parallel {jobs} {
+    set script {}
+    foreach job $jobs {
+        lassign $job stage deck text log
+        write_text $deck $text
+        file delete -force $deck.status $deck.times
+        append script "( ngspice -b $deck > $log 2>&1; echo \$? > $deck.status; times > $deck.times ) &\n"
+    }
+    append script "wait\n"
     set started [clock milliseconds]
-    set script "ngspice -b $deck > $log 2>&1; status=\$?; times; exit \$status"
-    if {[catch {exec bash -c $script} times]} {
-        fail "ngspice on $deck failed, see $log: $times"
+    if {[catch {exec bash -c $script} message]} {
+        fail "ngspice runs failed: $message"
     }
-    set output [read_text $log]
-    foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*error\b|fatal|aborted|timestep too small|simulation interrupted} $line]} {
-            fail "ngspice on $deck reported '$line', see $log"
+    set outputs {}
+    foreach job $jobs {
+        lassign $job stage deck text log
+        if {![file readable $deck.status] || [string trim [read_text $deck.status]] ne "0"} {
+            fail "ngspice on $deck failed, see $log"
         }
+        set output [read_text $log]
+        foreach line [split $output \n] {
+            if {[regexp -nocase {^\s*error\b|fatal|aborted|timestep too small|simulation interrupted} $line]} {
+                fail "ngspice on $deck reported '$line', see $log"
+            }
+        }
+        set child [lindex [split [string trim [read_text $deck.times]] \n] end]
+        if {![regexp {^(\d+)m([0-9.]+)s (\d+)m([0-9.]+)s$} $child -> user_min user_s system_min system_s]} {
+            fail "no CPU time for $deck: '$child'"
+        }
+        set seconds [expr {60 * $user_min + $user_s + 60 * $system_min + $system_s}]
+        dict set ::cpu $stage [expr {([dict exists $::cpu $stage] ? [dict get $::cpu $stage] : 0.0) + $seconds}]
+        note [format "%s: %.0f s CPU, %.0f s wall" $deck $seconds \
+            [expr {([clock milliseconds] - $started) / 1000.0}]]
+        lappend outputs $output
     }
-    set child [lindex [split [string trim $times] \n] end]
-    if {![regexp {^(\d+)m([0-9.]+)s (\d+)m([0-9.]+)s$} $child -> user_min user_s system_min system_s]} {
-        fail "no CPU time for $deck: '$times'"
-    }
-    set seconds [expr {60 * $user_min + $user_s + 60 * $system_min + $system_s}]
-    dict set ::cpu $stage [expr {([dict exists $::cpu $stage] ? [dict get $::cpu $stage] : 0.0) + $seconds}]
-    note [format "%s: %.0f s CPU, %.0f s wall" $deck $seconds \
-        [expr {([clock milliseconds] - $started) / 1000.0}]]
-    return $output
+    return $outputs
+}
+
+proc run_ngspice {stage deck text log} {
+    return [lindex [run_parallel [list [list $stage $deck $text $log]]] 0]
 }
 
 # Operating-point seconds of a run that printed rusage after its transient
@@ -398,70 +417,6 @@ set loop_text [fill_template lock_loop.sp [list @HEADER@ $header @NETLIST@ $netl
     @IC@ "[top_ic [preset_ic]] [top_ic $start_ic]" \
     @SAVE@ [join $loop_save " "] @TSTEP@ $tmax @TSTOP@ $loop_stop @TMAX@ $tmax \
     @WAVES@ loop.txt @WRITE@ [join $loop_save " "]]]
-set output [run_ngspice loop loop.sp $loop_text loop.log]
-set op_loop [op_seconds $output]
-
-set waves [lockmeas::read_columns loop.txt $loop_save]
-set time [dict get $waves time]
-set tank [lmap p [dict get $waves v(xtop.lp)] n [dict get $waves v(xtop.ln)] {expr {$p - $n}}]
-set divider_edges [lockmeas::rising_edges $time [dict get $waves v(xtop.fb)] $half]
-set p_bits [list [dict get $waves v(xtop.p3)] [dict get $waves v(xtop.p2)] \
-    [dict get $waves v(xtop.p1)] [dict get $waves v(xtop.p0)]]
-set record [dict create \
-    ref_edges     [lockmeas::rising_edges $time [dict get $waves v(ref_clk)] $half] \
-    fb_edges      [lockmeas::rising_edges $time [dict get $waves v(xtop.xpfd.fb_clk)] $half] \
-    divider_edges $divider_edges \
-    vco_edges     [lockmeas::rising_edges $time $tank 0.0] \
-    words         [lockmeas::sample_word $divider_edges $p_bits $time $half -$word_guard] \
-    up            [lockmeas::pulses $time [dict get $waves v(xtop.up)] $half] \
-    dn            [lockmeas::pulses $time [dict get $waves v(xtop.dn)] $half] \
-    vctrl_times   $time \
-    vctrl         [dict get $waves v(xtop.vctrl)] \
-    vtune_times   $time \
-    vtune         [dict get $waves v(xtop.vtune)] \
-    t_start       [lindex $time 0] \
-    t_end         [lindex $time end] \
-    preset_word   $preset_word \
-    pump_currents $pump_currents \
-    code_current  [expr {$icp * $code_lsb}] \
-    filter        $filter \
-    f_start       $f_start \
-    vtune_start   $vtune_start \
-    kvco          $kvco \
-    tolerance     $phase_tolerance \
-    least_cycles  $least_cycles]
-set verdict [lockmeas::transistor_verdict $record]
-
-# The record keeps edges and pulses, and vctrl and vtune at 0.1 ns.
-set coarse {}
-for {set at [lindex $time 0]} {$at <= [lindex $time end]} {set at [expr {$at + 0.1e-9}]} {
-    lappend coarse $at
-}
-dict set record vctrl_times $coarse
-dict set record vctrl [lmap at $coarse {lockmeas::interpolate $time [dict get $waves v(xtop.vctrl)] $at}]
-dict set record vtune_times $coarse
-dict set record vtune [lmap at $coarse {lockmeas::interpolate $time [dict get $waves v(xtop.vtune)] $at}]
-lockmeas::write_record loop.rec $record
-
-# Oscillator frequency in the loop over its first divider cycle, against the
-# start point of the search
-set vco_edges [dict get $record vco_edges]
-set first_cycle [lmap edge $vco_edges {expr {$edge > [lindex $divider_edges 0] && $edge <= [lindex $divider_edges 1] ? $edge : [continue]}}]
-set f_loop [expr {1.0 / [lockmeas::mean_period $first_cycle]}]
-set period_shift [expr {1.0 / $f_loop - 1.0 / $f_start}]
-
-set first_ref [lindex [dict get $record ref_edges] 0]
-set mmd_delay [lockmeas::divider_delay $vco_edges [lrange $divider_edges 1 end]]
-set power [lockmeas::mean_power $time [dict get $waves i(vdda)] $vdd \
-    [expr {$first_ref + 4 * $ref_period}] [expr {$first_ref + $check_cycles * $ref_period}]]
-set transistor_values [lockmeas::distinct [dict get $record words]]
-set vctrl_wave [dict get $waves v(xtop.vctrl)]
-set correction [expr {[lindex $vctrl_wave end] - [lindex $vctrl_wave 0]}]
-note "transistor run: ratios counted [dict get $verdict ratios], given [dict get $verdict expected]"
-note "transistor run: checks [dict get $verdict checks]"
-note [format "transistor run: start error %+.0f ps, phase deviation %.1f ps, correction gain %.3f, oscillator period %+.3f ps against the search" \
-    [expr {[dict get $verdict first_error] * 1e12}] [expr {[dict get $verdict deviation] * 1e12}] \
-    [dict get $verdict gain] [expr {$period_shift * 1e12}]]
 
 # ------------------------------------------------------------------------------
 # settling run: fitted oscillator and divider in the real top level
@@ -538,9 +493,86 @@ if {[llength $edges] < 2} {
     fail "the settling run's divider gave fewer than two edges in 30 ns"
 }
 set settle_tref [format %.6g [expr {[lindex $edges 1] + $phase_error - 0.1e-9}]]
-set output [run_ngspice settle settle.sp [settle_deck $settle_tref $settle_stop settle.txt] settle.log]
-set op_settle [op_seconds $output]
 
+# ------------------------------------------------------------------------------
+# transistor and settling runs side by side
+# ------------------------------------------------------------------------------
+# The two runs share nothing, so they run as two processes to cut the wall
+# time of the bench.
+lassign [run_parallel [list [list loop loop.sp $loop_text loop.log] \
+    [list settle settle.sp [settle_deck $settle_tref $settle_stop settle.txt] settle.log]]] \
+    loop_output settle_output
+set op_loop [op_seconds $loop_output]
+set op_settle [op_seconds $settle_output]
+
+# ------------------------------------------------------------------------------
+# transistor run: verdict
+# ------------------------------------------------------------------------------
+set waves [lockmeas::read_columns loop.txt $loop_save]
+set time [dict get $waves time]
+set tank [lmap p [dict get $waves v(xtop.lp)] n [dict get $waves v(xtop.ln)] {expr {$p - $n}}]
+set divider_edges [lockmeas::rising_edges $time [dict get $waves v(xtop.fb)] $half]
+set p_bits [list [dict get $waves v(xtop.p3)] [dict get $waves v(xtop.p2)] \
+    [dict get $waves v(xtop.p1)] [dict get $waves v(xtop.p0)]]
+set record [dict create \
+    ref_edges     [lockmeas::rising_edges $time [dict get $waves v(ref_clk)] $half] \
+    fb_edges      [lockmeas::rising_edges $time [dict get $waves v(xtop.xpfd.fb_clk)] $half] \
+    divider_edges $divider_edges \
+    vco_edges     [lockmeas::rising_edges $time $tank 0.0] \
+    words         [lockmeas::sample_word $divider_edges $p_bits $time $half -$word_guard] \
+    up            [lockmeas::pulses $time [dict get $waves v(xtop.up)] $half] \
+    dn            [lockmeas::pulses $time [dict get $waves v(xtop.dn)] $half] \
+    vctrl_times   $time \
+    vctrl         [dict get $waves v(xtop.vctrl)] \
+    vtune_times   $time \
+    vtune         [dict get $waves v(xtop.vtune)] \
+    t_start       [lindex $time 0] \
+    t_end         [lindex $time end] \
+    preset_word   $preset_word \
+    pump_currents $pump_currents \
+    code_current  [expr {$icp * $code_lsb}] \
+    filter        $filter \
+    f_start       $f_start \
+    vtune_start   $vtune_start \
+    kvco          $kvco \
+    tolerance     $phase_tolerance \
+    least_cycles  $least_cycles]
+set verdict [lockmeas::transistor_verdict $record]
+
+# The record keeps edges and pulses, and vctrl and vtune at 0.1 ns.
+set coarse {}
+for {set at [lindex $time 0]} {$at <= [lindex $time end]} {set at [expr {$at + 0.1e-9}]} {
+    lappend coarse $at
+}
+dict set record vctrl_times $coarse
+dict set record vctrl [lmap at $coarse {lockmeas::interpolate $time [dict get $waves v(xtop.vctrl)] $at}]
+dict set record vtune_times $coarse
+dict set record vtune [lmap at $coarse {lockmeas::interpolate $time [dict get $waves v(xtop.vtune)] $at}]
+lockmeas::write_record loop.rec $record
+
+# Oscillator frequency in the loop over its first divider cycle, against the
+# start point of the search
+set vco_edges [dict get $record vco_edges]
+set first_cycle [lmap edge $vco_edges {expr {$edge > [lindex $divider_edges 0] && $edge <= [lindex $divider_edges 1] ? $edge : [continue]}}]
+set f_loop [expr {1.0 / [lockmeas::mean_period $first_cycle]}]
+set period_shift [expr {1.0 / $f_loop - 1.0 / $f_start}]
+
+set first_ref [lindex [dict get $record ref_edges] 0]
+set mmd_delay [lockmeas::divider_delay $vco_edges [lrange $divider_edges 1 end]]
+set power [lockmeas::mean_power $time [dict get $waves i(vdda)] $vdd \
+    [expr {$first_ref + 4 * $ref_period}] [expr {$first_ref + $check_cycles * $ref_period}]]
+set transistor_values [lockmeas::distinct [dict get $record words]]
+set vctrl_wave [dict get $waves v(xtop.vctrl)]
+set correction [expr {[lindex $vctrl_wave end] - [lindex $vctrl_wave 0]}]
+note "transistor run: ratios counted [dict get $verdict ratios], given [dict get $verdict expected]"
+note "transistor run: checks [dict get $verdict checks]"
+note [format "transistor run: start error %+.0f ps, phase deviation %.1f ps, correction gain %.3f, oscillator period %+.3f ps against the search" \
+    [expr {[dict get $verdict first_error] * 1e12}] [expr {[dict get $verdict deviation] * 1e12}] \
+    [dict get $verdict gain] [expr {$period_shift * 1e12}]]
+
+# ------------------------------------------------------------------------------
+# settling run: verdict
+# ------------------------------------------------------------------------------
 set waves [lockmeas::read_columns settle.txt $settle_save]
 set time [dict get $waves time]
 set ref_edges [lockmeas::rising_edges $time [dict get $waves v(ref_clk)] $half]

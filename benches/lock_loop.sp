@@ -59,10 +59,9 @@ adac [den ddet dforce1 dforce0 dband3 dband2 dband1 dband0
 .options method=trap klu
 .save @SAVE@
 
-* XSPICE devices force trtol to 1. The bench states the oscillator period
-* shift that xtrtol=2 leaves against the search (figure period_shift_ps).
+* XSPICE devices force trtol to 1 here. xtrtol=2 stopped the tt run at 106 ns
+* with a time step too small in a varactor, so it is not set.
 .control
-set xtrtol=2
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
