@@ -357,8 +357,14 @@ proc lockmeas::distinct {values} {
 # Supply power
 # ----------------------------------------------------------------------------
 
+# Time average of a waveform from t_from to t_to
+proc lockmeas::mean_value {times values t_from t_to} {
+    return [mean_power $times $values -1.0 $t_from $t_to]
+}
+
 proc lockmeas::mean_power {times current volts t_from t_to} {
     need_count $times 2 "mean_power: times"
+    need_increasing $times "mean_power: times"
     need_same_length $times $current "mean_power: current and time"
     set t_from [number $t_from "mean_power: t_from"]
     set t_to [number $t_to "mean_power: t_to"]
@@ -823,7 +829,7 @@ proc lockmeas::transistor_verdict {record} {
                 }
                 set from [lindex $divider_edges [expr {$cycle + $step}]]
                 set to [lindex $divider_edges [expr {$cycle + $step + 1}]]
-                set level [interpolate $vtune_times $vtune [expr {($from + $to) / 2}]]
+                set level [mean_value $vtune_times $vtune $from $to]
                 set period [expr {1.0 / ($f_start + $kvco * ($level - $vtune_start))}]
                 set predicted [expr {$predicted + [lindex $expected [expr {$cycle + $step}]] * $period - $ref_period}]
                 incr step

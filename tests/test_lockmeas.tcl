@@ -268,6 +268,13 @@ test power-volts {voltage given as a waveform} -body {
     near [lockmeas::mean_power $times $current [lrepeat 11 1.5] 0 10e-9] 3e-3 1e-9
 } -result 1
 
+# A ramp from 0 to 10 over 10 ns averages 5 over the whole, 7.5 over the last half
+test mean-ramp {time average of a ramp} -body {
+    lassign [sample 11 1e-9 {expr {1e9 * $t}}] times values
+    list [near [lockmeas::mean_value $times $values 0 10e-9] 5.0 1e-9] \
+        [near [lockmeas::mean_value $times $values 5e-9 10e-9] 7.5 1e-9]
+} -result {1 1}
+
 test power-empty {an empty interval is an error} -body {
     lockmeas::mean_power {0 1 2} {-1 -1 -1} 1.8 1 1
 } -returnCodes error -match glob -result {*empty*}
