@@ -411,7 +411,10 @@ set loop_save {v(ref_clk) v(xtop.fb) v(xtop.xpfd.fb_clk) v(xtop.up) v(xtop.dn) v
 # same clock buffer as fb, so its start is placed against the fb clock edge.
 set first_clock [expr {$snapshot_edge - $snapshot_time + $clock_delay}]
 set tref [format %.5g [expr {$first_clock + $start_offset - 0.1e-9 - $clock_delay}]]
-set loop_stop [format %.5g [expr {$tref + ($check_cycles + 0.5) * $ref_period + 0.5e-9}]]
+# Ten reference cycles from the first reference edge. The detector sees the
+# second edge first, since the logic enables it after a falling divider edge,
+# so nine edges are judged.
+set loop_stop [format %.5g [expr {$tref + $check_cycles * $ref_period + 0.2e-9}]]
 set loop_text [fill_template lock_loop.sp [list @HEADER@ $header @NETLIST@ $netlist \
     @ROOT@ $root @TREF@ $tref @SIMARGS@ "\"lilac_cosim.vvp\" [plusargs]" \
     @IC@ "[top_ic [preset_ic]] [top_ic $start_ic]" \
@@ -560,7 +563,7 @@ set period_shift [expr {1.0 / $f_loop - 1.0 / $f_start}]
 set first_ref [lindex [dict get $record ref_edges] 0]
 set mmd_delay [lockmeas::divider_delay $vco_edges [lrange $divider_edges 1 end]]
 set power [lockmeas::mean_power $time [dict get $waves i(vdda)] $vdd \
-    [expr {$first_ref + 4 * $ref_period}] [expr {$first_ref + $check_cycles * $ref_period}]]
+    [expr {$first_ref + 3 * $ref_period}] [expr {$first_ref + 9 * $ref_period}]]
 set transistor_values [lockmeas::distinct [dict get $record words]]
 set vctrl_wave [dict get $waves v(xtop.vctrl)]
 set correction [expr {[lindex $vctrl_wave end] - [lindex $vctrl_wave 0]}]
