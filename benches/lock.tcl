@@ -11,7 +11,7 @@ source [file join $root benches lockmeas.tcl]
 # ------------------------------------------------------------------------------
 set ref_period      10e-9
 set vtune_offset    0.030
-set settle_stop     3e-6
+set settle_stop     2.5e-6
 set check_cycles    10
 set least_cycles    9
 set lock_window     100e-12
@@ -46,8 +46,15 @@ set f_mid           [expr {$f_top - (356 * 795 >> 8)}]
 set ratio_mid       [expr {29.0 + $f_mid / 16384.0}]
 set f_target        [expr {$ratio_mid / $ref_period}]
 
+# Runs still going on in the background end with the bench.
+set background {}
+
 proc fail {message} {
     puts stderr "lock: $message"
+    foreach pid $::background {
+        catch {exec pkill -P $pid}
+        catch {exec kill $pid}
+    }
     exit 1
 }
 
@@ -104,48 +111,43 @@ proc fill_template {template fields} {
 # CPU seconds of each run, by stage
 set cpu [dict create]
 
-# ngspice prints no CPU time of its own, so bash's times reports it. Each
-# job is {stage deck text log}, and the jobs run side by side.
-proc run_parallel {jobs} {
-    set script {}
-    foreach job $jobs {
-        lassign $job stage deck text log
-        write_text $deck $text
-        file delete -force $deck.status $deck.times
-        append script "( ngspice -b $deck > $log 2>&1; echo \$? > $deck.status; times > $deck.times ) &\n"
+# ngspice prints no CPU time of its own, so bash's times reports it. A run
+# started here goes on in the background until finish_run waits for it.
+proc start_run {stage deck text log} {
+    write_text $deck $text
+    file delete -force $deck.status $deck.times $deck.done
+    set script "ngspice -b $deck > $log 2>&1; echo \$? > $deck.status; times > $deck.times; touch $deck.done"
+    lappend ::background [exec bash -c $script &]
+    return [list $stage $deck $log [clock milliseconds]]
+}
+
+proc finish_run {job} {
+    lassign $job stage deck log started
+    while {![file exists $deck.done]} {
+        after 1000
     }
-    append script "wait\n"
-    set started [clock milliseconds]
-    if {[catch {exec bash -c $script} message]} {
-        fail "ngspice runs failed: $message"
+    if {[string trim [read_text $deck.status]] ne "0"} {
+        fail "ngspice on $deck failed, see $log"
     }
-    set outputs {}
-    foreach job $jobs {
-        lassign $job stage deck text log
-        if {![file readable $deck.status] || [string trim [read_text $deck.status]] ne "0"} {
-            fail "ngspice on $deck failed, see $log"
+    set output [read_text $log]
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*error\b|fatal|aborted|timestep too small|simulation interrupted} $line]} {
+            fail "ngspice on $deck reported '$line', see $log"
         }
-        set output [read_text $log]
-        foreach line [split $output \n] {
-            if {[regexp -nocase {^\s*error\b|fatal|aborted|timestep too small|simulation interrupted} $line]} {
-                fail "ngspice on $deck reported '$line', see $log"
-            }
-        }
-        set child [lindex [split [string trim [read_text $deck.times]] \n] end]
-        if {![regexp {^(\d+)m([0-9.]+)s (\d+)m([0-9.]+)s$} $child -> user_min user_s system_min system_s]} {
-            fail "no CPU time for $deck: '$child'"
-        }
-        set seconds [expr {60 * $user_min + $user_s + 60 * $system_min + $system_s}]
-        dict set ::cpu $stage [expr {([dict exists $::cpu $stage] ? [dict get $::cpu $stage] : 0.0) + $seconds}]
-        note [format "%s: %.0f s CPU, %.0f s wall" $deck $seconds \
-            [expr {([clock milliseconds] - $started) / 1000.0}]]
-        lappend outputs $output
     }
-    return $outputs
+    set child [lindex [split [string trim [read_text $deck.times]] \n] end]
+    if {![regexp {^(\d+)m([0-9.]+)s (\d+)m([0-9.]+)s$} $child -> user_min user_s system_min system_s]} {
+        fail "no CPU time for $deck: '$child'"
+    }
+    set seconds [expr {60 * $user_min + $user_s + 60 * $system_min + $system_s}]
+    dict set ::cpu $stage [expr {([dict exists $::cpu $stage] ? [dict get $::cpu $stage] : 0.0) + $seconds}]
+    note [format "%s: %.0f s CPU, %.0f s wall" $deck $seconds \
+        [expr {([clock milliseconds] - $started) / 1000.0}]]
+    return $output
 }
 
 proc run_ngspice {stage deck text log} {
-    return [lindex [run_parallel [list [list $stage $deck $text $log]]] 0]
+    return [finish_run [start_run $stage $deck $text $log]]
 }
 
 # Operating-point seconds of a run that printed rusage after its transient
@@ -257,7 +259,7 @@ set band_step [expr {abs($f_band0 - $f_band15) / 15.0}]
 set band [predict_band $f_band0 $f_band15]
 set direction [expr {$f_band15 > $f_band0 ? 1 : -1}]
 for {set trial 0} {$trial < 3} {incr trial} {
-    set points [lmap vtune $curve_points {list $band $vtune 5e-9 5 14 {}}]
+    set points [lmap vtune $curve_points {list $band $vtune 4e-9 4 11 {}}]
     set curve [dict create]
     foreach point [oscillator_points $points $kick] {
         dict set curve [lindex $point 1] [lindex $point 2]
@@ -295,6 +297,122 @@ set chord [expr {([dict get $curve 1.3] - [dict get $curve 0.5]) / 0.8}]
 set icp [expr {min(63, max(8, int(round($trim_code * $trim_gain / $chord))))}]
 set vtune_start [format %.4f [expr {$vtune_lock + $vtune_offset}]]
 
+# ------------------------------------------------------------------------------
+# preset shared by both runs
+# ------------------------------------------------------------------------------
+exec iverilog -g2012 -o lilac_cosim.vvp [file join $root tb lilac_cosim.sv] \
+    {*}[lsort [glob [file join $root rtl *.sv]]]
+
+# The logic's outputs read 0 until its first event, so the buffered controls
+# are held at their preset levels for the operating point.
+proc preset_ic {} {
+    global vdd band icp vtune_start preset_word
+    set ic [list vctrl $vtune_start vtune $vtune_start en $vdd det_en 0 force1 0 force0 0]
+    foreach name {icp5 icp4 icp3 icp2 icp1 icp0} bit [bits $icp 6] {
+        lappend ic $name [expr {$bit * $vdd}]
+    }
+    foreach name {band3 band2 band1 band0} bit [bits $band 4] {
+        lappend ic $name [expr {$bit * $vdd}]
+    }
+    foreach name {p3 p2 p1 p0} bit [bits $preset_word 4] {
+        lappend ic $name [expr {$bit * $vdd}]
+    }
+    return $ic
+}
+
+proc top_ic {pairs} {
+    return [ic_line [concat {*}[lmap {node value} $pairs {list xtop.$node $value}]]]
+}
+
+proc plusargs {} {
+    global band icp
+    set args [list "+band=$band" "+icp=$icp" "+spread=1" "+profile=0" "+midsweep" \
+        "+p_delay_ps=$::p_delay_ps"]
+    return [join [lmap arg $args {format {"%s"} $arg}] " "]
+}
+
+# ------------------------------------------------------------------------------
+# settling run: fitted oscillator and divider in the real top level
+# ------------------------------------------------------------------------------
+# Tuning curve as a piecewise-linear expression of v(vtune) in GHz
+proc curve_expression {curve} {
+    set points [lmap {vtune frequency} $curve {list $vtune [expr {$frequency / 1e9}]}]
+    set segments {}
+    for {set index 0} {$index < [llength $points] - 1} {incr index} {
+        lassign [lindex $points $index] v0 f0
+        lassign [lindex $points $index+1] v1 f1
+        set slope [expr {($f1 - $f0) / ($v1 - $v0)}]
+        lappend segments [list $v1 [format "%.9g+%.9g*(v(vtune)-%g)" $f0 $slope $v0]]
+    }
+    set expression [lindex $segments end 1]
+    foreach segment [lreverse [lrange $segments 0 end-1]] {
+        lassign $segment limit piece
+        set expression "v(vtune)<$limit ? $piece : $expression"
+    }
+    return $expression
+}
+
+# lilac_top with the oscillator and divider instances pointed at the models
+proc model_top {} {
+    set statements {}
+    foreach line [split [read_text [file join $::root spice lilac_top.spice]] \n] {
+        if {[string index $line 0] eq "+" && [llength $statements]} {
+            lset statements end "[lindex $statements end]\n$line"
+        } else {
+            lappend statements $line
+        }
+    }
+    set swapped 0
+    set result {}
+    foreach statement $statements {
+        if {[regexp -nocase {^(xvco|xmmd)\s} $statement -> instance]} {
+            set model [expr {[string tolower $instance] eq "xvco" ? "lilac_vco_model" : "lilac_mmd_model"}]
+            if {![regsub {\S+\s*$} $statement $model statement]} {
+                fail "cannot replace the cell of $instance in lilac_top.spice"
+            }
+            incr swapped
+        }
+        lappend result $statement
+    }
+    if {$swapped != 2} {
+        fail "lilac_top.spice holds $swapped of the two instances xvco and xmmd"
+    }
+    return [join $result \n]
+}
+write_text lilac_top_models.spice [model_top]
+write_text lock_models.sp [fill_template lock_models.sp [list @FVCO@ [curve_expression $curve]]]
+
+set settle_save {v(ref_clk) v(xtop.xpfd.fb_clk) v(xtop.fb) v(xtop.vctrl) v(xtop.vtune)
+    v(xtop.p3) v(xtop.p2) v(xtop.p1) v(xtop.p0)}
+# Steps of up to 1 ns serve between edges, where only the filter moves.
+proc settle_deck {tref stop waves} {
+    global header netlist settle_save root
+    set tmax [format %.3g [expr {$::ref_period / 10}]]
+    return [fill_template lock_settle.sp [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root \
+        @TREF@ $tref @SIMARGS@ "\"lilac_cosim.vvp\" [plusargs]" \
+        @IC@ [top_ic [preset_ic]] \
+        @SAVE@ [join $settle_save " "] @TSTEP@ $tmax @TSTOP@ $stop @TMAX@ $tmax \
+        @WAVES@ $waves @WRITE@ [join $settle_save " "]]]
+}
+
+# Nothing before the first reference edge depends on the reference, so a
+# short run with it held off gives the second divider edge, and the main run
+# puts its first reference edge phase_error after it.
+run_ngspice settle align_settle.sp [settle_deck 1 30n align_settle.txt] align_settle.log
+set waves [lockmeas::read_columns align_settle.txt {v(xtop.fb)}]
+set edges [lockmeas::rising_edges [dict get $waves time] [dict get $waves v(xtop.fb)] $half]
+if {[llength $edges] < 2} {
+    fail "the settling run's divider gave fewer than two edges in 30 ns"
+}
+set settle_tref [format %.6g [expr {[lindex $edges 1] + $phase_error - 0.1e-9}]]
+
+# The settling run needs nothing from the transistor run, so it goes on in
+# the background while the start point and the transistor run are made.
+set settle_job [start_run settle settle.sp [settle_deck $settle_tref $settle_stop settle.txt] settle.log]
+
+# ------------------------------------------------------------------------------
+# start point: oscillator frequency and state snapshot
+# ------------------------------------------------------------------------------
 # The start point runs long enough for the divider to leave its
 # operating-point state and count whole cycles. It gives the oscillator
 # frequency at the start voltage, and the state nodes for the transistor run.
@@ -368,40 +486,6 @@ note [format "pump at code %d: up %.2f uA, dn %.2f uA, off %.3f uA" $icp \
     [expr {[lindex $pump_currents 0] * 1e6}] [expr {[lindex $pump_currents 1] * 1e6}] [expr {$pump_off * 1e6}]]
 
 # ------------------------------------------------------------------------------
-# preset shared by both runs
-# ------------------------------------------------------------------------------
-exec iverilog -g2012 -o lilac_cosim.vvp [file join $root tb lilac_cosim.sv] \
-    {*}[lsort [glob [file join $root rtl *.sv]]]
-
-# The logic's outputs read 0 until its first event, so the buffered controls
-# are held at their preset levels for the operating point.
-proc preset_ic {} {
-    global vdd band icp vtune_start preset_word
-    set ic [list vctrl $vtune_start vtune $vtune_start en $vdd det_en 0 force1 0 force0 0]
-    foreach name {icp5 icp4 icp3 icp2 icp1 icp0} bit [bits $icp 6] {
-        lappend ic $name [expr {$bit * $vdd}]
-    }
-    foreach name {band3 band2 band1 band0} bit [bits $band 4] {
-        lappend ic $name [expr {$bit * $vdd}]
-    }
-    foreach name {p3 p2 p1 p0} bit [bits $preset_word 4] {
-        lappend ic $name [expr {$bit * $vdd}]
-    }
-    return $ic
-}
-
-proc top_ic {pairs} {
-    return [ic_line [concat {*}[lmap {node value} $pairs {list xtop.$node $value}]]]
-}
-
-proc plusargs {} {
-    global band icp
-    set args [list "+band=$band" "+icp=$icp" "+spread=1" "+profile=0" "+midsweep" \
-        "+p_delay_ps=$::p_delay_ps"]
-    return [join [lmap arg $args {format {"%s"} $arg}] " "]
-}
-
-# ------------------------------------------------------------------------------
 # transistor run: ten reference cycles started in lock
 # ------------------------------------------------------------------------------
 set loop_save {v(ref_clk) v(xtop.fb) v(xtop.xpfd.fb_clk) v(xtop.up) v(xtop.dn) v(xtop.vctrl)
@@ -411,6 +495,7 @@ set loop_save {v(ref_clk) v(xtop.fb) v(xtop.xpfd.fb_clk) v(xtop.up) v(xtop.dn) v
 # same clock buffer as fb, so its start is placed against the fb clock edge.
 set first_clock [expr {$snapshot_edge - $snapshot_time + $clock_delay}]
 set tref [format %.5g [expr {$first_clock + $start_offset - 0.1e-9 - $clock_delay}]]
+
 # Ten reference cycles from the first reference edge. The detector sees the
 # second edge first, since the logic enables it after a falling divider edge,
 # so nine edges are judged.
@@ -420,92 +505,10 @@ set loop_text [fill_template lock_loop.sp [list @HEADER@ $header @NETLIST@ $netl
     @IC@ "[top_ic [preset_ic]] [top_ic $start_ic]" \
     @SAVE@ [join $loop_save " "] @TSTEP@ $tmax @TSTOP@ $loop_stop @TMAX@ $tmax \
     @WAVES@ loop.txt @WRITE@ [join $loop_save " "]]]
-
-# ------------------------------------------------------------------------------
-# settling run: fitted oscillator and divider in the real top level
-# ------------------------------------------------------------------------------
-# Tuning curve as a piecewise-linear expression of v(vtune) in GHz
-proc curve_expression {curve} {
-    set points [lmap {vtune frequency} $curve {list $vtune [expr {$frequency / 1e9}]}]
-    set segments {}
-    for {set index 0} {$index < [llength $points] - 1} {incr index} {
-        lassign [lindex $points $index] v0 f0
-        lassign [lindex $points $index+1] v1 f1
-        set slope [expr {($f1 - $f0) / ($v1 - $v0)}]
-        lappend segments [list $v1 [format "%.9g+%.9g*(v(vtune)-%g)" $f0 $slope $v0]]
-    }
-    set expression [lindex $segments end 1]
-    foreach segment [lreverse [lrange $segments 0 end-1]] {
-        lassign $segment limit piece
-        set expression "v(vtune)<$limit ? $piece : $expression"
-    }
-    return $expression
-}
-
-# lilac_top with the oscillator and divider instances pointed at the models
-proc model_top {} {
-    set statements {}
-    foreach line [split [read_text [file join $::root spice lilac_top.spice]] \n] {
-        if {[string index $line 0] eq "+" && [llength $statements]} {
-            lset statements end "[lindex $statements end]\n$line"
-        } else {
-            lappend statements $line
-        }
-    }
-    set swapped 0
-    set result {}
-    foreach statement $statements {
-        if {[regexp -nocase {^(xvco|xmmd)\s} $statement -> instance]} {
-            set model [expr {[string tolower $instance] eq "xvco" ? "lilac_vco_model" : "lilac_mmd_model"}]
-            if {![regsub {\S+\s*$} $statement $model statement]} {
-                fail "cannot replace the cell of $instance in lilac_top.spice"
-            }
-            incr swapped
-        }
-        lappend result $statement
-    }
-    if {$swapped != 2} {
-        fail "lilac_top.spice holds $swapped of the two instances xvco and xmmd"
-    }
-    return [join $result \n]
-}
-write_text lilac_top_models.spice [model_top]
-write_text lock_models.sp [fill_template lock_models.sp [list @FVCO@ [curve_expression $curve]]]
-
-set settle_save {v(ref_clk) v(xtop.xpfd.fb_clk) v(xtop.fb) v(xtop.vctrl) v(xtop.vtune)
-    v(xtop.p3) v(xtop.p2) v(xtop.p1) v(xtop.p0)}
-set settle_ic [lmap {node value} $snapshot {expr {[string match xmmd.* $node] || $node eq "fb" ? [continue] : [list $node $value]}}]
-# Steps of up to 1 ns serve between edges, where only the filter moves.
-proc settle_deck {tref stop waves} {
-    global header netlist settle_save settle_ic root
-    set tmax [format %.3g [expr {$::ref_period / 10}]]
-    return [fill_template lock_settle.sp [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root \
-        @TREF@ $tref @SIMARGS@ "\"lilac_cosim.vvp\" [plusargs]" \
-        @IC@ "[top_ic [preset_ic]] [top_ic [concat {*}$settle_ic]]" \
-        @SAVE@ [join $settle_save " "] @TSTEP@ $tmax @TSTOP@ $stop @TMAX@ $tmax \
-        @WAVES@ $waves @WRITE@ [join $settle_save " "]]]
-}
-
-# Nothing before the first reference edge depends on the reference, so a
-# short run with it held off gives the second divider edge, and the main run
-# puts its first reference edge phase_error after it.
-run_ngspice settle align_settle.sp [settle_deck 1 30n align_settle.txt] align_settle.log
-set waves [lockmeas::read_columns align_settle.txt {v(xtop.fb)}]
-set edges [lockmeas::rising_edges [dict get $waves time] [dict get $waves v(xtop.fb)] $half]
-if {[llength $edges] < 2} {
-    fail "the settling run's divider gave fewer than two edges in 30 ns"
-}
-set settle_tref [format %.6g [expr {[lindex $edges 1] + $phase_error - 0.1e-9}]]
-
-# ------------------------------------------------------------------------------
-# transistor and settling runs side by side
-# ------------------------------------------------------------------------------
-# The two runs share nothing, so they run as two processes to cut the wall
-# time of the bench.
-lassign [run_parallel [list [list loop loop.sp $loop_text loop.log] \
-    [list settle settle.sp [settle_deck $settle_tref $settle_stop settle.txt] settle.log]]] \
-    loop_output settle_output
+set loop_output [run_ngspice loop loop.sp $loop_text loop.log]
 set op_loop [op_seconds $loop_output]
+
+set settle_output [finish_run $settle_job]
 set op_settle [op_seconds $settle_output]
 
 # ------------------------------------------------------------------------------
