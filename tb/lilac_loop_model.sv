@@ -46,6 +46,7 @@ module lilac_loop_model (
   real frequency_scale = 1.0;
   real clamp_ghz       = 0.0;
   real pump_scale      = 1.0;
+  bit  comparators_off = 1'b0;
 
   task automatic load_fit(input string path);
     int    file;
@@ -88,7 +89,7 @@ module lilac_loop_model (
     x = (v < 0.0) ? 0.0 : (v > vdd) ? vdd : v;
     x = x - 0.9;
     a = fit[band][1];
-    b = (fit[band][2] - fit[band][0]) / 1.0;
+    b = fit[band][2] - fit[band][0];
     c = (fit[band][2] + fit[band][0] - 2.0 * fit[band][1]) / 0.5;
     f = a + gain_scale * (b * x + c * x * x);
     slope = (v < 0.0 || v > vdd) ? 0.0 : gain_scale * (b + 2.0 * c * x);
@@ -185,9 +186,7 @@ module lilac_loop_model (
 
   bit  up;
   bit  down;
-  real both_since;
 
-  int  ratio_next;
   int  ratio_now;
   int  word_pipe [2];
 
@@ -256,13 +255,9 @@ module lilac_loop_model (
       down = 1'b0;
     end
     current_ma = pump_scale * I_LSB * real'(icp) * ((up ? 1.0 : 0.0) - (down ? 1.0 : 0.0));
-    vctrl_low  = (v[1] < WINDOW);
-    vctrl_high = (v[1] > vdd - WINDOW);
+    vctrl_low  = !comparators_off && (v[1] < WINDOW);
+    vctrl_high = !comparators_off && (v[1] > vdd - WINDOW);
   endtask
-
-  function automatic real vctrl();
-    return v[1];
-  endfunction
 
   function automatic real vtune();
     return v[2];
