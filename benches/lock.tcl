@@ -27,10 +27,12 @@ set phase_tolerance 100e-12
 set p_delay_ps      400
 set preset_word     14
 
-# The transistor run starts with the divider a few oscillator cycles ahead of
+# The transistor run starts with the divider some oscillator cycles ahead of
 # an output edge, and its first reference edge reaches the detector clock
-# start_offset after the divider's.
-set snapshot_lead   1e-9
+# start_offset after the divider's. The logic's first P word settles on the
+# bus about 0.6 ns into the run at the slow corner, so the divider's first
+# load must come later than with a 1 ns lead.
+set snapshot_lead   2e-9
 set start_offset    0.3e-9
 
 # The P bus is read this long before each divider edge, where it holds the
