@@ -133,7 +133,7 @@ proc finish_run {job} {
     }
     set output [read_text $log]
     foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*error\b|fatal|aborted|timestep too small|simulation interrupted} $line]} {
+        if {[regexp -nocase {^\s*error\y|fatal|aborted|timestep too small|simulation interrupted} $line]} {
             fail "ngspice on $deck reported '$line', see $log"
         }
     }
@@ -488,6 +488,19 @@ note [format "pump at code %d: up %.2f uA, dn %.2f uA, off %.3f uA" $icp \
     [expr {[lindex $pump_currents 0] * 1e6}] [expr {[lindex $pump_currents 1] * 1e6}] [expr {$pump_off * 1e6}]]
 
 # ------------------------------------------------------------------------------
+# filter step response at this corner
+# ------------------------------------------------------------------------------
+# The correction is predicted through the filter as drawn at this corner,
+# because its MIM capacitors and poly resistors move with the corner (C2 is
+# about 12 % high at slow). A 10 uA step keeps the filter near its
+# operating point. The run goes on beside the transistor run.
+set filter_current 10e-6
+set filter_stop    [expr {($check_cycles + 2) * $ref_period}]
+set filter_job [start_run search filter.sp [fill_template lock_filter.sp [list @HEADER@ $header \
+    @NETLIST@ $netlist @VSTART@ $vtune_start @T0@ 1n @T1@ 1.001n @ISTEP@ $filter_current \
+    @TSTEP@ 10p @TSTOP@ [format %.4g [expr {$filter_stop + 2e-9}]] @WAVES@ filter.txt]] filter.log]
+
+# ------------------------------------------------------------------------------
 # transistor run: ten reference cycles started in lock
 # ------------------------------------------------------------------------------
 set loop_save {v(ref_clk) v(xtop.fb) v(xtop.xpfd.fb_clk) v(xtop.up) v(xtop.dn) v(xtop.vctrl)
@@ -512,6 +525,18 @@ set op_loop [op_seconds $loop_output]
 
 set settle_output [finish_run $settle_job]
 set op_settle [op_seconds $settle_output]
+
+finish_run $filter_job
+set waves [lockmeas::read_columns filter.txt {step_v}]
+set filter_step {}
+foreach at [dict get $waves time] value [dict get $waves step_v] {
+    if {$at >= 1.001e-9} {
+        lappend filter_step [expr {$at - 1.001e-9}] [expr {$value / $filter_current}]
+    }
+}
+if {[llength $filter_step] < 4 || [lindex $filter_step 0] != 0.0} {
+    fail "the filter run gave no step response from the step on"
+}
 
 # ------------------------------------------------------------------------------
 # transistor run: verdict
@@ -540,6 +565,7 @@ set record [dict create \
     pump_currents $pump_currents \
     code_current  [expr {$icp * $code_lsb}] \
     filter        $filter \
+    filter_step   $filter_step \
     f_start       $f_start \
     vtune_start   $vtune_start \
     kvco          $kvco \

@@ -689,6 +689,65 @@ proc lockmeas::filter_response {up dn currents filter t_start sample_times} {
     return $result
 }
 
+# Change of vctrl from t_start, at each sample time, built from the filter's
+# own step response: step_times from the step, step_values in volts for each
+# ampere. The pump gives i_up during up, -i_dn during dn and i_off from
+# t_start on, and the filter is taken as linear.
+proc lockmeas::step_prediction {up dn currents step_times step_values t_start sample_times} {
+    lassign $currents i_up i_dn i_off
+    foreach value [list $i_up $i_dn $i_off] {
+        number $value "step_prediction: current"
+    }
+    need_same_length $step_times $step_values step_prediction
+    need_count $step_times 2 "step_prediction: step response"
+    need_increasing $step_times "step_prediction: step times"
+    foreach value $step_values {
+        number $value "step_prediction: step response"
+    }
+    if {[lindex $step_times 0] != 0} {
+        error "step_prediction: the step response must start at the step"
+    }
+    need_count $sample_times 1 "step_prediction: sample times"
+    need_increasing $sample_times "step_prediction: sample times"
+    set t_start [number $t_start "step_prediction: t_start"]
+    if {[lindex $sample_times 0] < $t_start} {
+        error "step_prediction: a sample lies before t_start"
+    }
+    if {[lindex $sample_times end] - $t_start > [lindex $step_times end]} {
+        error "step_prediction: the step response is shorter than the record"
+    }
+
+    # current steps: time and amplitude
+    set steps [list [list $t_start $i_off]]
+    foreach pulse $up {
+        lassign $pulse from to
+        if {$to < $from} {
+            error "step_prediction: pulse ends before it starts: $pulse"
+        }
+        lappend steps [list $from $i_up] [list $to [expr {-$i_up}]]
+    }
+    foreach pulse $dn {
+        lassign $pulse from to
+        if {$to < $from} {
+            error "step_prediction: pulse ends before it starts: $pulse"
+        }
+        lappend steps [list $from [expr {-$i_dn}]] [list $to $i_dn]
+    }
+
+    set result {}
+    foreach time $sample_times {
+        set value 0.0
+        foreach step $steps {
+            lassign $step at amplitude
+            if {$at < $time && $at >= $t_start} {
+                set value [expr {$value + $amplitude * [interpolate $step_times $step_values [expr {$time - $at}]]}]
+            }
+        }
+        lappend result $value
+    }
+    return $result
+}
+
 # Least-squares gain of the measured change against the predicted one
 proc lockmeas::correction_gain {measured predicted} {
     need_same_length $measured $predicted correction_gain
@@ -857,7 +916,13 @@ proc lockmeas::transistor_verdict {record} {
                 lappend measured [expr {$value - $base}]
             }
         }
-        set predicted [filter_response $up $dn $pump_currents $filter $base_time $times]
+        if {[dict exists $record filter_step]} {
+            set step [dict get $record filter_step]
+            set predicted [step_prediction $up $dn $pump_currents \
+                [lmap {at value} $step {set at}] [lmap {at value} $step {set value}] $base_time $times]
+        } else {
+            set predicted [filter_response $up $dn $pump_currents $filter $base_time $times]
+        }
         foreach value $predicted {
             set predicted_peak [expr {max($predicted_peak, abs($value))}]
         }

@@ -92,7 +92,7 @@ proc run_deck {name start schedule stop} {
         fail "ngspice failed in $name, see $name/pump_step.log: $message"
     }
     foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*error\b|fatal|aborted|timestep too small|simulation interrupted} $line]} {
+        if {[regexp -nocase {^\s*error\y|fatal|aborted|timestep too small|simulation interrupted} $line]} {
             fail "ngspice reported '$line' in $name"
         }
     }

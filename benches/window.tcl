@@ -50,7 +50,7 @@ set channel [open window.log r]
 set log [read $channel]
 close $channel
 foreach line [split $log \n] {
-    if {[regexp -nocase {^\s*error\b|fatal|aborted|timestep too small|simulation interrupted} $line]} {
+    if {[regexp -nocase {^\s*error\y|fatal|aborted|timestep too small|simulation interrupted} $line]} {
         fail "ngspice reported '$line', see window.log"
     }
 }

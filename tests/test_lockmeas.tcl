@@ -451,6 +451,44 @@ test filter-reversed {a pulse that ends before it starts is an error} -body {
     lockmeas::filter_response {{11e-9 10e-9}} {} {1e-4 1e-4 0} $filter 0 {20e-9}
 } -returnCodes error -match glob -result {*ends before*}
 
+# Step response of a plain 10 pF capacitor, in volts an ampere, over 50 ns
+set step_times {}
+set step_values {}
+for {set k 0} {$k <= 500} {incr k} {
+    lappend step_times [expr {$k * 0.1e-9}]
+    lappend step_values [expr {$k * 0.1e-9 / 10e-12}]
+}
+
+test step-up {an up pulse of 100 fC raises 10 pF by 10 mV} -body {
+    set v [lockmeas::step_prediction {{10e-9 11e-9}} {} {100e-6 100e-6 0.0} \
+        $step_times $step_values 0 {5e-9 10.5e-9 20e-9}]
+    near $v {0 5e-3 10e-3} 1e-9
+} -result 1
+
+test step-dn {a dn pulse lowers vctrl by its own current} -body {
+    set v [lockmeas::step_prediction {} {{10e-9 11e-9}} {100e-6 50e-6 0.0} \
+        $step_times $step_values 0 {20e-9}]
+    near $v -5e-3 1e-9
+} -result 1
+
+test step-both {overlapping pulses leave the difference, and i_off adds from t_start} -body {
+    set v [lockmeas::step_prediction {{10e-9 11e-9}} {{10.5e-9 11e-9}} {100e-6 100e-6 1e-6} \
+        $step_times $step_values 2e-9 {22e-9}]
+    near $v [expr {5e-3 + 1e-6 * 20e-9 / 10e-12}] 1e-9
+} -result 1
+
+test step-short {a step response shorter than the record is an error} -body {
+    lockmeas::step_prediction {} {} {1e-4 1e-4 0} $step_times $step_values 0 {60e-9}
+} -returnCodes error -match glob -result {*shorter than the record*}
+
+test step-garbled {a step response value that is not a number is an error} -body {
+    lockmeas::step_prediction {} {} {1e-4 1e-4 0} {0 1e-9 2e-9} {0 x 2} 0 {1e-9}
+} -returnCodes error -match glob -result {*step response*}
+
+test step-offset {a step response that does not start at the step is an error} -body {
+    lockmeas::step_prediction {} {} {1e-4 1e-4 0} {1e-9 2e-9} {0 1} 0 {1e-9}
+} -returnCodes error -match glob -result {*start at the step*}
+
 test gain-known {measured at 0.8 of the prediction gives 0.8} -body {
     near [lockmeas::correction_gain {0.8 -1.6 2.4} {1 -2 3}] 0.8 1e-12
 } -result 1
@@ -516,6 +554,37 @@ test verdict-half-pump {a loop pump at half the measured current fails} -body {
     list [dict get $result locked] [dict get [dict get $result checks] correction] \
         [dict get [dict get $result checks] pump]
 } -result {0 0 0}
+
+# Step response of the nominal filter, from the lumped model itself, so the
+# measured filter's path gives the same verdict as the lumped one
+proc lumped_step {filter length} {
+    set times {}
+    for {set k 0} {$k <= 400} {incr k} {
+        lappend times [expr {$k * $length / 400.0}]
+    }
+    set values [lockmeas::filter_response [list [list 0 [expr {2 * $length}]]] {} {1.0 1.0 0.0} \
+        $filter 0 $times]
+    return [concat {*}[lmap at $times value $values {list $at $value}]]
+}
+
+test verdict-filter-step {the filter's step response gives the lumped verdict and gain} -body {
+    set plain [verdict locked {}]
+    set stepped [verdict locked {
+        dict set record filter_step [lumped_step [dict get $record filter] \
+            [expr {[dict get $record t_end] - [dict get $record t_start]}]]
+    }]
+    list [dict get $stepped locked] [near [dict get $stepped gain] [dict get $plain gain] 0.02]
+} -result {1 1}
+
+test verdict-filter-step-stiff {a filter twice as stiff as the run's halves the gain and fails} -body {
+    set result [verdict locked {
+        set step [lumped_step [dict get $record filter] \
+            [expr {[dict get $record t_end] - [dict get $record t_start]}]]
+        dict set record filter_step [lmap {at value} $step {list $at [expr {2 * $value}]}]
+        dict set record filter_step [concat {*}[dict get $record filter_step]]
+    }]
+    list [dict get $result locked] [dict get [dict get $result checks] correction]
+} -result {0 0}
 
 test verdict-slip {a missing fb edge is counted and fails} -body {
     set result [verdict locked {dict set record fb_edges [lreplace [dict get $record fb_edges] 5 5]}]
