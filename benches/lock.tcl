@@ -113,6 +113,12 @@ proc fill_template {template fields} {
 # CPU seconds of each run, by stage
 set cpu [dict create]
 
+# The Icarus shim cannot step back when ngspice rejects a step, so logic
+# events may come early by the rejected part. 50 ps stays far inside the
+# 400 ps P launch delay and the 100 ps lock window, and more fails the run.
+set reversal_limit 50e-12
+set reversals [dict create count 0 largest 0.0]
+
 # ngspice prints no CPU time of its own, so bash's times reports it. A run
 # started here goes on in the background until finish_run waits for it.
 proc start_run {stage deck text log} {
@@ -132,7 +138,20 @@ proc finish_run {job} {
         fail "ngspice on $deck failed, see $log"
     }
     set output [read_text $log]
+    if {[catch {lockmeas::cosim_reversals $output} found]} {
+        fail "$deck: $found"
+    }
+    lassign $found count largest
+    if {$largest > $::reversal_limit} {
+        fail [format "ngspice on %s: the logic ran %.1f ps ahead of a rejected step, see %s" \
+            $deck [expr {$largest * 1e12}] $log]
+    }
+    dict incr ::reversals count $count
+    dict set ::reversals largest [expr {max([dict get $::reversals largest], $largest)}]
     foreach line [split $output \n] {
+        if {[string match "*time reversal*in Icarus Shim VPI!" $line]} {
+            continue
+        }
         if {[regexp -nocase {^\s*error\y|fatal|aborted|timestep too small|simulation interrupted} $line]} {
             fail "ngspice on $deck reported '$line', see $log"
         }
@@ -662,6 +681,8 @@ puts [format "pump_up_ua = %.2f" [expr {[lindex $pump_currents 0] * 1e6}]]
 puts [format "pump_dn_ua = %.2f" [expr {[lindex $pump_currents 1] * 1e6}]]
 puts [format "pump_off_ua = %.3f" [expr {$pump_off * 1e6}]]
 puts "p_values_transistor = [llength $transistor_values]"
+puts "cosim_reversals = [dict get $reversals count]"
+puts [format "cosim_reversal_ps = %.2f" [expr {[dict get $reversals largest] * 1e12}]]
 puts [format "power_mw = %.3f" [expr {$power * 1e3}]]
 puts [format "divider_delay_ps = %.1f" [expr {$mmd_delay * 1e12}]]
 puts [format "period_shift_ps = %.3f" [expr {$period_shift * 1e12}]]

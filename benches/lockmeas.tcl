@@ -748,6 +748,35 @@ proc lockmeas::step_prediction {up dn currents step_times step_values t_start sa
     return $result
 }
 
+# ----------------------------------------------------------------------------
+# Logic cosimulation
+# ----------------------------------------------------------------------------
+
+# Count and largest backward step of the time reversals that the Icarus shim
+# of d_cosim reports. ngspice rejects a step after the logic has advanced,
+# and the logic cannot go back, so its events can come early by that step.
+proc lockmeas::cosim_reversals {text} {
+    set count 0
+    set largest 0.0
+    foreach line [split $text \n] {
+        if {![string match "*time reversal*" $line]} {
+            continue
+        }
+        if {![regexp {^Error: time reversal \(([^ )]+)->([^ )]+)\) in Icarus Shim VPI!$} \
+                [string trim $line] -> logic_time analog_time]} {
+            error "cosim_reversals: unparsed line: $line"
+        }
+        set step [expr {[number $logic_time "cosim_reversals: time"] \
+            - [number $analog_time "cosim_reversals: time"]}]
+        if {$step <= 0} {
+            error "cosim_reversals: a reversal that goes forward: $line"
+        }
+        incr count
+        set largest [expr {max($largest, $step)}]
+    }
+    return [list $count $largest]
+}
+
 # Least-squares gain of the measured change against the predicted one
 proc lockmeas::correction_gain {measured predicted} {
     need_same_length $measured $predicted correction_gain

@@ -489,6 +489,25 @@ test step-offset {a step response that does not start at the step is an error} -
     lockmeas::step_prediction {} {} {1e-4 1e-4 0} {1e-9 2e-9} {0 1} 0 {1e-9}
 } -returnCodes error -match glob -result {*start at the step*}
 
+test reversals-known {two reversals give their count and the larger step} -body {
+    set text "Note: start\nError: time reversal (4.01e-10->3.802e-10) in Icarus Shim VPI!\nline\nError: time reversal (2.5479e-08->2.547122004e-08) in Icarus Shim VPI!\n"
+    lassign [lockmeas::cosim_reversals $text] count largest
+    list $count [near $largest 20.8e-12 0.01e-12]
+} -result {2 1}
+
+test reversals-none {a log without reversals gives zero} -body {
+    lockmeas::cosim_reversals "ngspice-45 done\n"
+} -result {0 0.0}
+
+test reversals-garbled {a reversal line that does not parse is an error} -body {
+    list [catch {lockmeas::cosim_reversals "Error: time reversal (x->3e-10) in Icarus Shim VPI!\n"}] \
+        [catch {lockmeas::cosim_reversals "Error: time reversal 3e-10 in Icarus Shim VPI!\n"} message] $message
+} -result {1 1 {cosim_reversals: unparsed line: Error: time reversal 3e-10 in Icarus Shim VPI!}}
+
+test reversals-forward {a reversal that goes forward is an error} -body {
+    lockmeas::cosim_reversals "Error: time reversal (3e-10->4e-10) in Icarus Shim VPI!\n"
+} -returnCodes error -match glob -result {*forward*}
+
 test gain-known {measured at 0.8 of the prediction gives 0.8} -body {
     near [lockmeas::correction_gain {0.8 -1.6 2.4} {1 -2 3}] 0.8 1e-12
 } -result 1
