@@ -114,9 +114,10 @@ proc fill_template {template fields} {
 set cpu [dict create]
 
 # The Icarus shim cannot step back when ngspice rejects a step, so logic
-# events may come early by the rejected part. 50 ps stays far inside the
-# 400 ps P launch delay and the 100 ps lock window, and more fails the run.
-set reversal_limit 50e-12
+# events may come early by the rejected part. In lock the logic times only
+# the P word, which leaves 400 ps after an fb edge and may arrive from 0 ps
+# on, so up to half of that launch delay is allowed and more fails the run.
+set reversal_limit 200e-12
 set reversals [dict create count 0 largest 0.0]
 
 # ngspice prints no CPU time of its own, so bash's times reports it. A run
