@@ -455,10 +455,12 @@ set waves [lockmeas::read_columns snapshot.txt $snapshot_save]
 set time [dict get $waves time]
 set edges [lockmeas::rising_edges $time [dict get $waves v(fb)] $half]
 set clock_edges [lockmeas::rising_edges $time [dict get $waves v(xpfd.fb_clk)] $half]
+# The edge must leave room for its fb clock edge inside the record.
 set whole [expr {30.0 / $f_start}]
 set snapshot_edge ""
 foreach previous [lrange $edges 0 end-1] edge [lrange $edges 1 end] {
-    if {abs($edge - $previous - $whole) < 0.05 * $whole && $edge - $snapshot_lead > $previous} {
+    if {abs($edge - $previous - $whole) < 0.05 * $whole && $edge - $snapshot_lead > $previous
+            && $edge + 0.5e-9 < [lindex $time end]} {
         set snapshot_edge $edge
     }
 }
