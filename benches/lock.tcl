@@ -150,7 +150,7 @@ proc finish_run {job} {
     dict incr ::reversals count $count
     dict set ::reversals largest [expr {max([dict get $::reversals largest], $largest)}]
     foreach line [split $output \n] {
-        if {[string match "*time reversal*in Icarus Shim VPI!" $line]} {
+        if {[string match "*Error: time reversal*in Icarus Shim VPI!*" $line]} {
             continue
         }
         if {[regexp -nocase {^\s*error\y|fatal|aborted|timestep too small|simulation interrupted} $line]} {

@@ -762,17 +762,21 @@ proc lockmeas::cosim_reversals {text} {
         if {![string match "*time reversal*" $line]} {
             continue
         }
-        if {![regexp {^Error: time reversal \(([^ )]+)->([^ )]+)\) in Icarus Shim VPI!$} \
-                [string trim $line] -> logic_time analog_time]} {
+        # The shim writes to stderr, so its message can land inside a line of
+        # ngspice's own output.
+        set found [regexp -all -inline {Error: time reversal \(([^ )]+)->([^ )]+)\) in Icarus Shim VPI!} $line]
+        if {![llength $found]} {
             error "cosim_reversals: unparsed line: $line"
         }
-        set step [expr {[number $logic_time "cosim_reversals: time"] \
-            - [number $analog_time "cosim_reversals: time"]}]
-        if {$step <= 0} {
-            error "cosim_reversals: a reversal that goes forward: $line"
+        foreach {match logic_time analog_time} $found {
+            set step [expr {[number $logic_time "cosim_reversals: time"] \
+                - [number $analog_time "cosim_reversals: time"]}]
+            if {$step <= 0} {
+                error "cosim_reversals: a reversal that goes forward: $line"
+            }
+            incr count
+            set largest [expr {max($largest, $step)}]
         }
-        incr count
-        set largest [expr {max($largest, $step)}]
     }
     return [list $count $largest]
 }

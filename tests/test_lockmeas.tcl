@@ -495,6 +495,11 @@ test reversals-known {two reversals give their count and the larger step} -body 
     list $count [near $largest 20.8e-12 0.01e-12]
 } -result {2 1}
 
+test reversals-interleaved {a reversal inside a line of ngspice output is read} -body {
+    lassign [lockmeas::cosim_reversals "XSPICE 1.3870293048Error: time reversal (1.387041e-06->1.387029305e-06) in Icarus Shim VPI!\n"] count largest
+    list $count [near $largest 11.695e-12 0.001e-12]
+} -result {1 1}
+
 test reversals-none {a log without reversals gives zero} -body {
     lockmeas::cosim_reversals "ngspice-45 done\n"
 } -result {0 0.0}
