@@ -100,6 +100,21 @@ block, in the order the blocks were brought up.
    Standard-threshold force switches had 226 Ohm at 0.9 V. Low-threshold
    switches sized for each code fixed it.
 
+2.8 High window comparator 40 mV low
+   The pfet_01v8 mirror load of the high comparator pushed its NMOS input
+   pair into triode near vdd - 0.4 V. Low-threshold mirror loads fixed it.
+
+2.9 Comparator reference node at 0.47 V
+   With a low-threshold PMOS input pair, the reference amplifier's output
+   could not rise far enough for its NMOS follower, so the node that sets the
+   2 uA string current sat at 0.47 V instead of 0.5 V. A standard-threshold
+   pair and a W 20 um low-threshold follower fixed it.
+
+2.10 Window bench operating point at fast
+   Source stepping failed and gmin stepping left lilac_bias in a false state
+   (v_lo 1.24 V, v_mid 0 V). The window and pump_step benches start from a
+   2 us supply ramp without a DC operating point.
+
 3. Oscillator
 =============
 
@@ -133,6 +148,10 @@ block, in the order the blocks were brought up.
    heavier first slice and a smaller fixed capacitor brought tt within
    +-3.3 %. The fast corner stays at -11 %/+7 %, because the slice ladder
    scales with vdd while the varactor threshold moves with process.
+
+3.7 Band 15 lost at 0.4 V at slow
+   At 2.58 GHz twenty cycles did not fit in the 8 ns window of the tuning
+   deck, so the measure failed. The deck runs to 17 ns.
 
 4. Detector and pump
 ====================
@@ -175,6 +194,38 @@ block, in the order the blocks were brought up.
    1/25 of the reference diode, cancels the charge at zero error. The block
    deck then gives -2.3 fC at zero error and a zero crossing at +11 ps.
 
+4.8 Up current off for tens of us after a code change
+   Each cascode gate was selected by a single W 0.42 um pass device that
+   worked in subthreshold, so after a step from code 31 to 32 at slow and
+   125 C the 32-unit up cascode gate had moved only from 1.710 V to 1.674 V
+   in 2 us. The cascode gates are now static at vcp and vcn, and each unit
+   is steered by its own select switch either to the output path or to a
+   dump (up units to vss, down units to vdd). No bias node moves on a code
+   change, and the currents settle within 10 to 50 ns. The unselected units
+   keep running, so the pump draws 683 uA at tt.
+
+4.9 Headroom lost in the select switches
+   The first select switches cut the up current by 2.1 % at 1.4 V (tt) and
+   3.4 % at 1.31 V (slow), and the down current by 2.5 % at 0.4 V (slow).
+   The selects were made four times wider, and the output switches were
+   doubled (48 um up, 8 um down).
+
+4.10 A zero-current state reached from a supply ramp
+   The pump has a state with ibias at vdd and vcn at 0, and a supply ramp
+   lands in it (the first pump had the same state). An NMOS follower from
+   ibias to vcn (W 0.42 um, L 1 um), 0.2 V off in operation, starts it.
+
+4.11 Ringing between time points in the pump step bench
+   Trapezoidal ringing of +-2.4 uA between time points in the ammeter
+   currents made the error depend on the sample point, up to 4.5 %. The
+   bench averages over 20 ns centred 200 ns after each step.
+
+4.12 Heavier switch gates at the detector outputs
+   The wider output switches load the detector's inv_4 stages more. The
+   up_b to up skew grew to 62 to 105 ps, the reset delay at slow to 306 to
+   341 ps, and the charge at zero phase error at slow to +7.2 fC (a zero
+   crossing near -36 ps, inside the 100 ps lock window). It is left as is.
+
 5. Divider
 ==========
 
@@ -201,8 +252,8 @@ block, in the order the blocks were brought up.
    rcfile. The top schematic names them by their path from the repository
    root, where the Makefile runs xschem.
 
-6. Modulators and logic wrapper
-===============================
+6. Logic
+========
 
 6.1 Presets lost in the cosimulation wrapper
    Presets written while the reset synchronizers were still asserted were
@@ -348,6 +399,54 @@ block, in the order the blocks were brought up.
    takes the last divider edge ahead of the reference, after the divider's
    first edge, as the one the detector saw first.
 
+7.14 Search deck without C3
+   The oscillator search loaded vtune with nothing, while the loop has C3
+   and the varactor bias on it, so the loop's oscillator ran 0.22 % slow at
+   fast and the phase deviation of the transistor run read 270 ps. The
+   search deck carries C3 and the top level's wire loads, and the period
+   shift between search and loop is now -0.04 to -0.12 ps.
+
+7.15 Slow divider start at the slow corner
+   The operating point left the divider's P register at 0 and its first
+   edge at 11.6 ns, so a 24 ns start-point run held no whole cycle. The run
+   lasts 32 ns.
+
+7.16 First P word raced the divider
+   A divider load 0.7 ns into the transistor run raced the logic's first P
+   word at slow and counted 31 where 29 was given. The snapshot places the
+   divider edge 2 ns into the run.
+
+7.17 Time step too small with xtrtol=2
+   With xtrtol=2 the transistor run stopped at about 106 ns with "timestep
+   too small" (a varactor node at tt, band3 at slow). The transistor run
+   keeps the default; the settling run uses xtrtol=2.
+
+7.18 Bands switched inside one transient
+   Stepping band and vtune by PWL inside one search transient to save
+   operating points gave no frequency change within 4 ns of a band switch,
+   because the bank's switch nodes are biased through xhigh_po resistors
+   and settle slowly. The search runs one transient a point.
+
+7.19 Correction predicted through the nominal filter
+   The correction check predicted the change of vctrl through the nominal
+   R1, C1, C2, R3 and C3. At slow the MIM capacitors are about 12 % larger
+   (2.231 against 2.00 fF/um2) and the correction read 0.686 of the
+   prediction, under the 0.7 floor, while tt read 0.779. The bench measures
+   the filter's step response at its corner (10 uA into a copy of lilac_lf
+   with the top level's wire loads, less a quiet copy) and predicts through
+   it. In a development run at tt the measured filter responded about 11 %
+   less than the nominal one 50 ns after a step.
+
+7.20 Cosimulation time reversals passed unseen
+   The log check looked for error lines with Tcl's \b, which is a backspace
+   in a Tcl regular expression, so no "Error:" line was ever caught. With
+   the word boundary fixed, every lock run stopped on "time reversal in
+   Icarus Shim VPI": ngspice rejects a step after the logic has advanced,
+   and the logic cannot step back. The shifts are 1 to 85 ps, while the P
+   word leaves 400 ps after an fb edge and may arrive from 0 ps on. The
+   bench counts the reversals, prints the largest, and fails a run with one
+   over 200 ps.
+
 8. Lock-bench measurement
 =========================
 
@@ -357,3 +456,16 @@ block, in the order the blocks were brought up.
    through zero in its last cycles. A settled stretch must now start at or
    before the first of the last 64 cycles, so a settling time always comes
    with a lock.
+
+8.2 Trailing cycles dropped
+   lockmeas::phase_errors dropped reference edges with no matching fb edge
+   at the end of a record. It now counts missing and extra edges, and the
+   verdict fails on either.
+
+8.3 Nan read as a number
+   Tcl accepts nan and inf as doubles, so a garbled table passed the pump
+   measurement. The readers reject them.
+
+8.4 Sign of the bench's own mean_value
+   The first mean_value of the verdict had a sign error, which its
+   known-answer test caught.

@@ -71,8 +71,9 @@ sign-off configuration (signoff/pending).
        lock at +-2, control-voltage window comparators, a 20 us time-out, and
        spread stop and recalibration on loss of lock.
      - Logic bench cases with the oscillator clamped 0.2 % short and with a
-       loop that never locks. Not built yet (pending: lock_detect,
-       logic_bench).
+       loop that never locks (rows logic_failures and logic_checks).
+       Window comparators: own rows window_low, window_high and
+       window_load.
    * - R6
      - Band search with 256-cycle windows leaves the lock point anywhere from
        0.82 to 1.18 V, and drift from -40 to 125 C was not budgeted.
@@ -120,7 +121,7 @@ sign-off configuration (signoff/pending).
      - A gain count of 12 gives trim code 41, which wrapped to 9 in 5 bits.
      - Minor
      - An out-of-range gain count fails calibration.
-     - Logic bench. Not built yet (pending: trim, logic_bench).
+     - Logic bench: gain counts of 12 and 204 end in calibration failed.
    * - M3
      - The forced gain step settles within half a count only with a force
        switch under about 1.1 kOhm.
@@ -138,8 +139,8 @@ sign-off configuration (signoff/pending).
        its 7 ns constraint.
      - Minor
      - P resets to 14.
-     - Modulator test and cosimulation smoke test. The Icarus reset test is
-       not built yet (pending: lilac:spec:logic_reset).
+     - Modulator test, cosimulation smoke test and the Icarus reset test of
+       the logic bench (row logic_reset).
    * - M6
      - Timed as related clocks, clk_ref and clk_div have edges 1 ns apart and
        the crossings fail setup.
@@ -178,7 +179,8 @@ its state in this revision.
      - Until lock is declared, the difference is cleared and the 512-cycle
        count restarts whenever it leaves +-1. It is never cleared after lock.
        The logic bench sweeps the closing phase.
-     - Not built yet (pending: sequencer, logic_bench).
+     - Logic bench: the closing phase swept over one reference period, one
+       band off the calibrated one, locks after a slip and a restart.
    * - S2
      - If the pump runs while vctrl is forced, the forced points move by about
        0.1 V, the gain count reads about 31 instead of 41, and the trimmed
@@ -189,8 +191,9 @@ its state in this revision.
        from band search until close.
      - Deck benches/force_dev.sp on detector, pump, filter and bias: with the
        enable low the forced vctrl is within 2.2 mV of 0.5, 0.9 and 1.3 V
-       after 2 us, with it high the error reaches 200 mV (tt). The sequencer
-       rule is not built yet (pending: sequencer).
+       after 2 us, with it high the error reaches 200 mV (tt). The logic
+       bench checks that the sequencer keeps the pump off from band search
+       until close.
    * - S3
      - The tracking row took one search temperature and one lock point per
        corner. A slow part calibrated at -40 C with the +0.15 V search offset
@@ -237,8 +240,12 @@ cover in this revision.
        because single 0.42 um pass devices select it in subthreshold. The
        loop closes after trim with no up current at code 32.
      - Serious
-     - @L1_FIX@
-     - @L1_COVER@
+     - The cascode gates are static, and each unit has its own select switch
+       that steers it to the output path or to a dump, so no bias node moves
+       on a code change.
+     - Own row pump_step (bench pump_step, every corner): both currents 200
+       ns after steps 31 to 32, 32 to 31, 8 to 63 and 63 to 8 against a
+       separate static run. The first pump fails it at slow.
    * - L2
      - At slow the oscillator drifts 0.255 V of vtune from -40 to 125 C.
        With the +-0.15 V band-check offset and the 0.09 V spread, the
@@ -256,46 +263,78 @@ cover in this revision.
        the right sign (a dead pump passed whenever fb led), and the count
        check passed a free-running oscillator.
      - Serious
-     - @L3_FIX@
-     - @L3_COVER@
+     - The transistor run starts from a snapshot of every divider, detector
+       and bias state node, with the reference 0.3 ns after a divider edge.
+       Its verdict needs every fb edge, every divider count, the phase error
+       within 100 ps of the start error plus the dumped ratio pattern, and
+       the vctrl change at 0.7 to 1.3 of the change predicted from the run's
+       own pulses. The settling deck is lilac_top with only the oscillator
+       and divider replaced.
+     - Bench lock (rows lock_typical and lock_corners). Tests of the verdict
+       in tests/test_lockmeas.tcl (make unit): an open-loop record and a
+       dead-pump record give locked = 0, as do a half pump, swapped pulses, a
+       slip and a miscount.
    * - L4
      - Only three divider nets carried wire loads. 20 fF on each tank side
        lowers the frequency by about 11 MHz and moves every fitted curve.
      - Serious
-     - @L4_FIX@
-     - @L4_COVER@
+     - Cw elements with stated route lengths on every net that leaves a
+       device's neighbourhood, in every schematic and in lilac_top (tank
+       routes 7.5 and 21 fF a side, vctrl 10 fF, vtune 20 fF, fb 25 fF, ref
+       30 fF, bias lines 15 to 30 fF, logic interface 30 fF).
+     - The lock bench and its oscillator search at every corner, with the top
+       level's loads on the search deck. The oscillator development deck at
+       every corner still meets range and overlap with the loads. Rows
+       range_low, range_high and band_overlap wait for the vco bench
+       (pending).
    * - L5
      - Dropping the MASH at a register stop discards up to 1.71 divisions and
        steps the ratio by 65 ppm at the steepest point of the profile, so the
        1 us filtered frequency rises 74 to 151 ppm above 3.000 GHz.
      - Serious
-     - @L5_FIX@
-     - @L5_COVER@
+     - At a register stop F ramps by the remaining area toward N = 30, with a
+       deficit of at least 5 LSB until the area runs out, and fixed N = 30
+       takes over when the first MASH accumulator reaches exactly zero, with
+       no flush.
+     - Logic bench: the stop cases (1 us average from -285 ppm to +2.5 ppm
+       after the hand-off in the loop model) and the hand-off residue check
+       over 10 starts and stops. The 2.5 ppm that remains is left to the
+       model rows hk_ceiling and tri_ceiling (pending).
    * - L6
      - The lock bench ran past its 45-minute limit at tt and fast in a
        clean-clone CI run on a loaded machine.
      - Serious
-     - @L6_FIX@
-     - @L6_COVER@
+     - KLU in every transient deck, a .ic snapshot of 282 state nodes, an
+       oscillator search of six points in three processes, a 2.5 us settling
+       run beside the transistor run, and CPU time printed by stage.
+     - CPU time figures of each bench, recorded in the README. The lock bench
+       still takes more than its 20-minute CPU target (see the README).
    * - L7
      - The crossing bundle was captured when the first synchronizer stage
        differed from the second, so a late resolution of the first stage
        could advance the second without a capture.
      - Minor
-     - @L7_FIX@
-     - @L7_COVER@
+     - The bundle is captured on the change of the second synchronizer stage,
+       and it is stable for a whole slope clock.
+     - Modulator testbench in the logic bench and the cosimulation smoke
+       tests.
    * - L8
      - The profile counter was unsigned, so a net negative value wrapped and
        the low clamp set F to 0 at a top cusp.
      - Minor
-     - @L8_FIX@
-     - @L8_COVER@
+     - The profile counter is signed and clamped at both ends.
+     - Modulator testbench in the logic bench (F at every cusp over 100
+       periods of each profile, every control written at 0, 1/4, 1/2 and 3/4
+       of a half period).
    * - L9
      - The output buffer bench used an ideal 25 uA bias and a sine through
        50 Ohm, and counted overshoot above vdd in its swing (109.5 %).
      - Minor
-     - @L9_FIX@
-     - @L9_COVER@
+     - The bench takes its bias from lilac_bias and its input from a source
+       made of the tank's own harmonics behind 187 Ohm, and reads the swing
+       from the mean levels between 40 and 55 % of each half period.
+     - Rows output_duty and output_swing (bench outbuf, every corner), and
+       tests/outbuf_meas_test.tcl.
    * - L10
      - The block development decks use an ideal 25 uA bias, load the tank
        with 40 fF instead of the divider and buffer, and walk P on a counter.
@@ -308,8 +347,10 @@ cover in this revision.
      - lockmeas::phase_errors dropped trailing cycles that had no matching fb
        edge without saying so.
      - Minor
-     - @L11_FIX@
-     - @L11_COVER@
+     - phase_errors counts missing and extra fb edges, and the verdict fails
+       on either.
+     - Tests phase-trailing, phase-gap, phase-slip and phase-no-fb in
+       tests/test_lockmeas.tcl.
 
 4. Findings on the revised plan
 ===============================
@@ -332,8 +373,11 @@ against the specification. Its findings and their state follow.
        leave the filtered frequency 17 to 204 ppm high, and flushing 1.71
        divisions in one cycle gives N = 32.
      - Serious
-     - @P1_FIX@
-     - @P1_COVER@
+     - The exponential ramp and zero-residue hand-off of L5, with at most one
+       extra division a cycle.
+     - Logic bench stop cases. make dump writes divide sequences that contain
+       a start and a stop for the model, whose rows hk_ceiling, tri_ceiling
+       and division_high are pending.
    * - P2
      - With a third less band span and 512-cycle checks, the lock point lands
        up to 16.7 MHz from target against the 15.7 MHz that drift and spread
@@ -347,16 +391,25 @@ against the specification. Its findings and their state follow.
        a top cusp and ramps lets band search run with the ratio moving, so
        the band check reads 2.3 counts high and the trim errs by 7 %.
      - Serious
-     - @P3_FIX@
-     - @P3_COVER@
+     - On loss of lock the spread stops at once through a request and ready
+       handshake (MASH and profile cleared, P = 14), and band search starts
+       only once ready has fallen with P = 14.
+     - Logic bench case with the oscillator clamped 0.2 % short at the bottom
+       cusp: P = 14 within four cycles, recalibration from N = 30 and lock
+       again.
    * - P4
      - With spread on at mid-sweep the MASH pattern summed over ten cycles
        (-3.4 to +3.6 ns) outweighs a 300 ps offset, so a sign-only
        correction check fails a sound loop in 15 % of start states, and a
        pump at a quarter of its current passes with spread off.
      - Serious
-     - @P4_FIX@
-     - @P4_COVER@
+     - The correction is judged against the change predicted from the run's
+       own up and down pulses, the measured pump currents and the filter's
+       step response at the corner (0.7 to 1.3), and the phase error against
+       the start error plus the dumped ratio pattern within 100 ps.
+     - Bench lock at every corner, and the verdict tests in
+       tests/test_lockmeas.tcl (half pump, swapped pulses, early and late
+       phase, a filter twice as stiff).
    * - P5
      - A loop gain 0.8 or 1.2 times nominal changes the step response by only
        11.8 or 9.8 % of the step within 0.4 us, and 400 ns of the transistor

@@ -10,148 +10,278 @@ triangular profile.
 
 ```
  ref 100 MHz --> PFD --up/dn--> CP --> LF --vtune--> VCO == coil (pi model, outside)
- (50 ohm)         ^              ^ icp    ^ force     | band
-                  | fb           |        |           +--> OUTBUF --> clk_p, clk_n
-                  |              |        |           v
-                  +------------ MMD <------------ p <-- LOGIC (registers, slope and
-                                 |                     division modulators)
-                                 +------ clk_div ----> 
+ (50 ohm)         ^  ^ det_en    ^ icp   ^ force  |    ^ band
+                  |  |           |       |        |    +--> OUTBUF --> clk_p, clk_n
+                  | fb           |       |  vctrl_low, vctrl_high
+                  +-------- MMD <-- p ---+--------+--- LOGIC (sequencer, band search,
+                             |                           trim, lock detection, registers,
+                             +------- clk_div ---------> slope and division modulators)
  BIAS --> ibias to CP, VCO, MMD, OUTBUF; force voltages to LF
 ```
 
 ## 1. Results
 
 Nothing has been drawn or extracted yet and the phase-domain model is not
-built, so every figure below comes from schematics, and each table names the
-run that made it. No figure here is a noise or jitter estimate.
+built, so every transistor figure below comes from schematics, and each table
+names the run that made it. No figure here is a noise or jitter estimate.
+Every row of the specification that is not met or not built yet is listed
+with its reason in `signoff/pending`, which CI prints at the end of each run.
 
-The closed-loop figures come from the lock bench in the clean-clone CI run
-of commit 4a537fb (`signoff run signoff/lilac.toml`), on schematics. The
-settling run behind them uses fitted oscillator and divider models, as
-section 3 describes.
+### 1.1 Closed loop
 
-| Figure | tt | slow | fast | Limit |
-|---|---|---|---|---|
-| Locked (row lock_typical at tt, lock_corners at every corner) | 1 | 1 | 0 in that run, 1 after the measurement fix (see below) | 1 |
-| Settling time, 1 ns and 30 mV start, spread on at mid-sweep | 1.48 us | 1.48 us | 1.39 us | |
-| Residual phase error, mean of the last 64 cycles | -43.8 ps | -42.3 ps | -33.4 ps | |
-| Largest 16-cycle mean of the last 64 cycles | -49.5 ps | -54.4 ps | -50.5 ps | +-100 ps |
-| Transistor run, divider cycles counted right | 11 of 11 | 11 of 11 | 10 of 10 (measurement rerun, see below) | every cycle |
-| Values of P in the 3 us settling run | 13, 14, 15 | 13, 14, 15 | 13, 14, 15 | |
-| Supply power of the analog blocks in lock (row power) | 16.6 mW | 14.3 mW | 19.6 mW | 34 mW at tt |
-| Band, pump code, lock-point vtune | 5, 31, 0.819 V | 4, 33, 1.017 V | 7, 32, 0.846 V | |
-| Lock bench CPU time | 34 min | 31 min | 39 min | |
-
-In that CI run the fast corner's transistor run reported two miscounted
-cycles and a correction of the wrong sign. Both were faults of the
-measurement, not of the loop: the divider edge fell 22 ps before an
-oscillator edge, so a plain counting window split the edges, and the
-correction check paired the reference with the wrong divider edge. The
-run therefore ended SIGNOFF FAIL on row lock_corners. The
-measurement was fixed afterwards (`lockmeas::divider_ratios`, with tests) and
-rerun on the waveforms of that CI run: every cycle counts right at all three
-corners, and every first correction has the right sign. A whole CI run of the
-fixed measurement has not been made yet.
-
-The plot below shows the lock bench at tt from that CI run. The phase error
-carries the MASH pattern of about +-300 ps from cycle to cycle. Its mean
-crosses zero near 0.6 us and settles at about -40 ps, while vtune undershoots
-to 0.745 V and then follows the falling spread profile. The transistor run
-(bottom) shows the tank swinging 0.32 to 1.72 V on each side from the first
-nanosecond.
-
-![Lock bench at tt](doc/lock_transient.png)
-
-The oscillator's tuning curves at the three corners, from
-`benches/vco_tune.sp`, are in `doc/vco_tuning.png`.
-
-The output buffer rows come from the `outbuf` bench in the same CI run.
+The closed-loop figures come from the lock bench (section 4), run with
+`signoff sim signoff/lilac.toml lock --corner C` at commit 2180387 on
+the schematics with their estimated wire loads. The settling run behind them
+uses fitted oscillator and divider models, as section 4 describes.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Duty cycle at 3.0 GHz into the serializer load (row output_duty) | 50.6 % | 50.9 % | 49.2 % | 45 to 55 % |
-| Swing of each side (row output_swing) | 109.5 % | 108.9 % | 107.8 % | 90 % of vdd |
+| Locked (row lock_typical at tt, lock_corners at every corner) | 1 | 0 (correction 0.693, see below) | 1 | 1 |
+| Settling run: settling time from a 1 ns error and 30 mV offset, spread on at mid-sweep | 1.47 us | 1.62 us | 1.47 us | |
+| Settling run: mean phase error of the last 64 cycles | 3.4 ps | 18.6 ps | -15.7 ps | |
+| Settling run: largest 16-cycle mean of the last 64 cycles | -17.8 ps | 51.5 ps | -27.2 ps | +-100 ps |
+| Settling run: values of P | 13, 14, 15 | 13, 14, 15 | 13, 14, 15 | |
+| Transistor run: divider cycles counted right, fb edges missing or extra | 10 of 10, 0 | 10 of 10, 0 | 10 of 10, 0 | every cycle, 0 |
+| Transistor run: start error | -335 ps | -338 ps | -333 ps | within 1 ns |
+| Transistor run: largest deviation of the phase error from the start error plus the ratio pattern | 50.0 ps | 40.0 ps | 52.7 ps | 100 ps |
+| Transistor run: vctrl change against the change predicted from its own pulses | 0.782 | 0.693 | 0.775 | 0.7 to 1.3 |
+| Transistor run: cosimulation time reversals, largest | 40, 85 ps | 161, 62 ps | 151, 35 ps | 200 ps |
+| Pump current at the trimmed code, up/down | 201.9/200.6 uA | 187.2/186.1 uA | 243.9/242.4 uA | |
+| Band, pump code, chord gain, lock-point vtune | 4, 32, 150.3 MHz/V, 0.838 V | 3, 34, 142.2 MHz/V, 0.994 V | 6, 33, 146.9 MHz/V, 0.894 V | |
+| Supply power of the analog blocks in lock (row power) | 17.8 mW | 15.3 mW | 21.0 mW | 34 mW at tt |
 
-The block figures below come from the development decks in `benches/`, run on
-the netlisted schematics. They are not sign-off rows yet.
+The slow corner misses row lock_corners. Its vctrl correction is 0.693 of
+the change that the run's own up and down pulses predict through the
+measured pump currents and the filter's step response at the corner, just
+under the 0.7 floor, while the count, the phase error and the settling run
+hold. The pump moves less charge a pulse than its pulse widths and static
+currents give, and the shortfall depends on where the pulse width is read
+(0.73, 0.69 and 0.66 at 30, 50 and 70 % of vdd at slow). The wider output
+switches of the repaired pump load the detector's inv_4 stages, and their
+slower edges are the likely cause. The row stays on the pending list until
+the detector's output stages are reworked and measured for charge against
+pulse width.
+
+### 1.2 Block benches
+
+The signed-off block benches give the figures below, from
+`signoff sim signoff/lilac.toml BENCH --corner C` on the schematics. The
+output buffer figures come from commit 81cfe23, the pump and comparator
+figures from commit f27698c.
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Output duty cycle at 3.0 GHz into the serializer load (row output_duty) | 51.7 % | 51.9 % | 52.3 % | 45 to 55 % |
+| Output swing of each side from its settled levels (row output_swing) | 99.6 % | 99.0 % | 99.9 % | 90 % of vdd |
+| Output buffer supply current | 3.40 mA | 3.16 mA | 3.71 mA | |
+| Pump currents 200 ns after a code step, worst error against the static current (own row pump_step) | 0.054 % | 0.28 % | 0.035 % | 2 % |
+| Pump current at code 32, up/down | 200.8/201.6 uA | 175.7/175.9 uA | 235.3/236.3 uA | |
+| Window comparator, low threshold error from 0.4 V (own row window_low) | 4.2 mV | 6.1 mV | 4.5 mV | 25 mV |
+| Window comparator, high threshold error from vdd - 0.4 V (own row window_high) | 5.6 mV | 7.6 mV | 5.4 mV | 25 mV |
+| Current drawn from vctrl by the filter and comparators (own row window_load) | 0.009 nA | 0.75 nA | 0.003 nA | 10 nA |
+
+The output buffer was also run at the crossings ss, -40 C, 1.71 V (duty
+49.5/50.4 %, swing 99.0 %) and ff, 125 C, 1.71 V (51.3/51.7 %, 99.5 %), and
+over eight mismatch seeds at slow (51.0 to 52.0 %) and at ss, -40 C
+(48.8 to 50.8 %), outside CI.
+
+### 1.3 Logic
+
+The logic bench (`signoff sim signoff/lilac.toml logic_bench`, commit
+4603e19) runs the calibration testbench around its event-driven loop model
+and the modulator testbench. It made 1161 checks with 0 failures and found
+0 unknown outputs after reset over 149 looks (rows logic_failures,
+logic_checks and logic_reset). The loop model takes its oscillator curves
+from `benches/vco_tune.sp` at commit fd00c36, typed into
+`tests/cases/logic/`. Its calibration results are model figures.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Chosen band (arithmetic) | 6 (6) | 4 (4) | 8 (8) |
+| Gain count (arithmetic) | 40 (40.6) | 39 (38.5) | 41 (40.3) |
+| Trim code (arithmetic) | 33 (33) | 34 (35) | 32 (33) |
+| Lock point vtune | 0.920 V | 0.844 V | 0.932 V |
+| Power-up to lock flag | 49.5 us | 49.5 us | 49.5 us |
+
+The loss-of-lock cases clamp the oscillator 0.2 % short after lock. Lock
+is lost 1.52 us later with spread off and 1.65 us later at the bottom cusp
+(the window comparator trips first), P returns to 14 within four cycles, and
+with recalibration enabled the loop calibrates again from N = 30 and locks.
+With the comparators held low the count difference alone drops lock after
+5.19 us. A band that cannot be reached, a loop that never locks and gain
+counts of 12 and 204 each end in calibration failed. A register stop leaves
+the 1 us filtered frequency at most 2.5 ppm above 3.000 GHz in the loop
+model, from the loop's peaking on the last 10 ppm step.
+
+### 1.4 CPU time
+
+Every bench prints its CPU time. The table gives the CPU time a corner of
+the runs named above.
+
+| Bench | tt | slow | fast | minutes |
+|---|---|---|---|---|
+| lock (search, transistor run, settling run) | 36.7 (6.3, 14.7, 15.7) | 33.4 (5.9, 12.6, 14.9) | 44.4 (7.0, 20.5, 16.9) | 45 |
+| lock, wall time | 20.9 | 18.3 | 27.7 | 45 |
+| pump_step | 1.3 | 1.3 | 1.4 | 15 |
+| window | 0.3 | 0.3 | 0.3 | 10 |
+| outbuf | 0.3 | 0.2 | 0.3 | 4 |
+| logic_bench (no corners) | 1.7 | | | 6 |
+
+Every figure is in CPU minutes but the wall-time row. The lock bench runs
+its transistor and settling runs side by side, so its wall time is about the
+search plus the longer of the two. It misses its target of 20 CPU minutes a
+corner, and at fast its wall time, measured with six other simulations on
+the machine, passed half of its 45 minutes. The operating point of the
+transistor run alone takes 150 to 220 s, because a singular matrix at the
+output buffer's input nodes starts gmin stepping.
+
+### 1.5 Development decks
+
+The block figures below come from the development decks in `benches/`, run
+on the netlisted schematics with their wire loads. They are not sign-off
+rows.
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| Oscillator range, lowest band at 0.4 V to highest band at vdd - 0.4 V | 2.678 to 3.309 GHz | 2.600 to 3.252 GHz | 2.753 to 3.352 GHz | `benches/vco_tune.sp`, schematic |
-| Oscillator, highest frequency with vtune 0 to vdd | 3.364 GHz | 3.282 GHz | 3.438 GHz | `benches/vco_tune.sp`, schematic |
-| Oscillator, least overlap of adjacent bands | 91 MHz | 75 MHz | 101 MHz | `benches/vco_tune.sp`, schematic |
-| Oscillator gain near 3 GHz, spread over 0.4 to 1.4 V | 149 MHz/V, -3.3/+2.9 % | 145 MHz/V, 120 MHz/V above 1.2 V | 153 MHz/V, -11/+7 % | `benches/vco_tune.sp`, schematic |
-| Oscillator supply current | 3.57 mA | 3.43 mA | 3.75 mA | `benches/vco_tune.sp`, schematic |
-| Divider counts right every cycle, P changing every cycle | up to 3.75 GHz | at 3.6 GHz (not searched above) | up to 4.2 GHz | `benches/mmd_dev.sp`, schematic |
-| Divider supply current at 3.6 GHz | 1.79 mA | 1.66 mA | 1.91 mA | `benches/mmd_dev.sp`, schematic |
-| Pump current at code 32, up/down | 201.2/200.0 uA | 201.2/199.9 uA | 201.5/200.1 uA | `benches/pfdcp_dev.sp` mode 0, schematic |
-| Pump up/down mismatch at code 32, vctrl 0.4 V to vdd - 0.4 V | +1.12/-0.60 % | +1.56/-0.91 % | +1.36/-0.47 % | `benches/pfdcp_dev.sp` mode 0, schematic |
-| Detector reset delay | 207 to 213 ps | 289 to 292 ps | 152 to 166 ps | `benches/pfdcp_dev.sp` mode 1, schematic |
-| Pump charge at zero phase error, with the 1 uA bleed | -2.3 fC | not rerun | not rerun | `benches/pfdcp_dev.sp` mode 1, schematic |
-| Bias output current | 25.05 uA | 21.88 uA | 29.34 uA | `benches/lfbias_dev.sp`, schematic |
-| Bias references v_lo, v_mid, v_hi | 0.500, 0.902, 1.301 V | 0.498, 0.899, 1.296 V | 0.499, 0.900, 1.298 V | `benches/lfbias_dev.sp`, schematic |
-| Forced vctrl error after 2 us, detector enable low | under 1.4 mV | under 2.2 mV (code 01 only) | under 1.2 mV (code 01 only) | `benches/force_dev.sp`, schematic |
+| Oscillator range, lowest band at 0.4 V to highest band at vdd - 0.4 V | 2.661 to 3.279 GHz | 2.585 to 3.212 GHz | 2.736 to 3.338 GHz | `benches/vco_tune.sp`, commits 35719ef (tt, fast) and f27698c (slow) |
+| Oscillator, highest band at vdd | 3.333 GHz | 3.252 GHz | 3.404 GHz | same |
+| Oscillator, least overlap of adjacent bands | 89.2 MHz | 66.0 MHz | 110.2 MHz | same |
+| Oscillator chord gain 0.4 to 1.4 V near 3 GHz, spread of the local gain | 150.0 MHz/V, -3.4/+3.1 % | 138.0 MHz/V, 118 MHz/V above 1.2 V | 148.3 MHz/V, -11.5/+6.8 % | same |
+| Oscillator supply current | 3.56 mA | 3.44 mA | 3.74 mA | same |
+| Pump up/down mismatch at code 32, vctrl 0.4 V to vdd - 0.4 V | +0.21/-1.55 % | +0.65/-1.52 % | +0.36/-1.59 % | `benches/pfdcp_dev.tcl` mode 0, commit f17e6f0 |
+| Pump charge at zero phase error, with the 1 uA bleed | +0.87 fC | +7.2 fC | -2.6 fC | `benches/pfdcp_dev.tcl` mode 1, commit 35719ef |
+| Detector reset delay | 224 to 242 ps | 306 to 341 ps | 172 to 179 ps | same |
+| Forced vctrl error 2 us after the force switch closes, detector off | -0.6, +1.3, +0.3 mV (codes 01, 10, 11) | -2.3, -4.7 mV (01, 11) | -1.3, -1.8 mV (01, 11) | `benches/force_dev.sp`, commit f27698c |
+| Bias output current | 25.05 uA | | | `benches/lfbias_dev.tcl`, commit 2c97ff4 |
+| Divider counts right every cycle at 3.6 GHz, P changing every cycle | 16 of 16 cycles, 1.79 mA | | | `benches/mmd_dev.tcl`, commit 2c97ff4 |
 
-
-Every row of the specification that is not met or not built yet is listed
-with its reason in `signoff/pending`, which CI prints at the end of each run.
+The pump mismatch figure at code 8 reads -2.5/-4.6 % at tt because the deck
+counts the 1 uA bleed against both currents (about 4 % at 50 uA). The
+detector reset delay at slow is over the 250 ps first-cut target.
 
 ## 2. Blocks
 
 The analog path has seven leaf blocks, each one xschem schematic in
 `xschem/`, joined with the coil and the logic's interface buffers by
-`spice/lilac_top.spice`. The table gives each block's ports in netlist order
-and its first-cut design.
+`spice/lilac_top.spice`. Every schematic carries estimated wire loads (Cw
+elements) with the route length beside each, at 0.1 fF/um for signal routes
+on met2 and 0.15 fF/um for the 2 um met3 tank routes. The table gives each
+block's ports in netlist order and its design.
 
 | Cell | Ports | Design |
 |---|---|---|
-| lilac_pfd | ref fb en up up_b dn dn_b ref_clk vdd vss | dfrtp_2 flip-flops, 207 to 213 ps reset delay at tt, clkbuf_4 on ref (ref_clk, also to the logic) and on fb; en low holds both flip-flops in reset |
-| lilac_cp | up up_b dn dn_b icp5..icp0 ibias vctrl vdd vss | Cascoded current-steering pump, 6.25 uA a code, 200 uA at code 32, rail-to-rail follower holding the dummy node at vctrl, 1 uA bleed that cancels the charge delivered at zero phase error |
-| lilac_lf | vctrl force1 force0 v_lo v_mid v_hi vtune vdd vss | R1 4.2 kOhm, C1 150 pF, C2 10 pF, R3 4 kOhm, C3 2 pF of xhigh_po and MIM; low-threshold force switches of 30 to 109 Ohm |
+| lilac_pfd | ref fb en up up_b dn dn_b ref_clk vdd vss | dfrtp_2 flip-flops, one buf_1 in the reset path, clkbuf_4 on ref (ref_clk, also to the logic) and on fb; en low holds both flip-flops in reset |
+| lilac_cp | up up_b dn dn_b icp5..icp0 ibias vctrl vdd vss | Cascoded current-steering pump, 6.25 uA a code, 200 uA at code 32. The cascode gates are static, and each unit is steered to a dump when its code bit is off, so a code change reaches both currents within a few tens of ns. Rail-to-rail follower holding the dummy node at vctrl, 1 uA bleed that cancels the charge delivered at zero phase error, start-up device |
+| lilac_lf | vctrl force1 force0 v_lo v_mid v_hi vtune vctrl_low vctrl_high vdd vss | R1 4.2 kOhm, C1 150 pF, C2 10 pF, R3 4 kOhm, C3 2 pF of xhigh_po and MIM; low-threshold force switches of 30 to 109 Ohm; two window comparators on vctrl with thresholds at 0.4 V and vdd - 0.4 V from a 2 uA resistor string, about 5 uA |
 | lilac_vco | vtune band3..band0 en ibias lp ln outp outn vdd vss | Complementary cross-coupled pair, four varactor slices at staggered bias, 4-bit MIM bank (code 0 highest), 3.5 mA |
 | lilac_mmd | inp inn p3..p0 ibias fb vdd vss | CML first 2/3 cell, converter, TSPC second cell, kit flip-flop cells 3 and 4, internal P register; P launched at fb edge k sets the cycle from edge k + 2 |
 | lilac_bias | en ibias_cp ibias_vco ibias_mmd ibias_ob v_lo v_mid v_hi vdd vss | PNP bandgap with start-up, I = V_ref / R_b in xhigh_po, four cascoded 25 uA outputs, buffered 0.5, 0.9 and 1.3 V |
-| lilac_outbuf | inp inn en ibias clk_p clk_n vdd vss | AC-coupled CML pre-amplifier, self-biased CML-to-CMOS stages, inverter drivers into the serializer's clkinv_4 and 40 fF |
+| lilac_outbuf | inp inn en ibias clk_p clk_n vdd vss | AC-coupled CML pre-amplifier, self-biased CML-to-CMOS stages (first stage P 12 um, N 6 um), inverter drivers into the serializer's clkinv_4 and 40 fF |
 | lilac_coil | lp ln vss | 2.0 nH with 3.8 Ohm (Q of 10 at 3 GHz) and 50 fF to ground at each end, outside every drawn block |
 
-The logic (`rtl/`) holds the register block and the two modulators. The slope
-modulator runs on a clock enable at reference / 4 and passes each step to the
-division modulator through a toggle. The division modulator integrates the
-profile, scales it by D_hk or D_tri, saturates F and drives a second-order
-MASH 1-1 whose output sets P = 13 + y. Spread controls go through shadow
-registers that are applied only at a top cusp. The start-up sequencer, band
-search, trim and lock detection are not built yet, so band, pump code, force
-code and enable come from registers.
+The top level passes ref_clk, fb and the two window flags to the logic
+through kit buffers, and the logic's band, pump code, force code, enables
+and P back through kit buffers.
 
-## 3. Closed-loop lock bench
+## 3. Logic
 
-The whole loop on transistors costs several seconds of CPU for each
-nanosecond, because every kit transistor carries body and series resistor
-networks, so 3 us would take about two CPU hours at tt. The lock bench
-(`benches/lock.tcl`, bench `lock` in `signoff/lilac.toml`) therefore uses the
-specification's two-run replacement at every corner:
+The logic (`rtl/`) holds the start-up sequencer, the divided-clock counter,
+the register block and the two modulators. It runs on clk_ref and clk_div,
+which are asynchronous. Counts of clk_div reach the clk_ref domain as a held
+16-bit snapshot behind a toggle request and acknowledge every 16 reference
+cycles, and the spread start and stop cross as a request and ready
+handshake.
 
-1. An oscillator search on the transistor oscillator with its real divider,
-   buffer and coil loads picks the band, the lock-point vtune, the local gain
-   and the pump code (code 32 at 150 MHz/V chord gain between 0.5 and 1.3 V).
+The sequencer takes the states below. Every counting window starts after 64
+cycles of settling.
+
+| State | Action |
+|---|---|
+| Bias | Wait 2 us for the bias generator |
+| Band search | vctrl forced to 0.9 V, detector off, four binary steps of 128-cycle counts at N = 30 against a target half the spread depth below 3.000 GHz |
+| Band check | The chosen band and its neighbour counted over 512 cycles each (parameter CHECK_WINDOW), the nearer kept; no band within 10000 ppm fails calibration |
+| Gain | vctrl forced to 0.5 V and 1.3 V, 1024 cycles each; the difference is the gain count |
+| Trim | Pump code round(1311 / gain count) from 8 to 63; a gain count outside that range fails calibration |
+| Acquire | Force released and detector enabled. The count difference is cleared and the 512-cycle lock count restarts whenever it leaves +-1, and no lock within 20 us fails calibration |
+| Locked | Lock flag set. The count difference is never cleared. It reaching +-2, a window flag or a stalled divider drops lock, stops the spread at once (MASH and profile cleared, P = 14) and sets the sticky bit; with recalibrate set, band search starts again once P = 14 holds |
+| Failed | Lock flag low, calibration failed set |
+
+Spread starts at a top cusp after lock when enabled. At a register stop the
+ratio returns from F_top to 30 along an exponential ramp, and fixed N = 30
+takes over when the MASH's first accumulator reaches exactly zero, so that
+the filtered frequency approaches 3.000 GHz from below. The register map
+follows.
+
+| Address | Register | Bits | Access | Reset |
+|---|---|---|---|---|
+| 0x0 | CONTROL: spread enable, triangular, recalibrate enable, force code (4:3), analog enable, manual | 0, 1, 2, 4:3, 5, 6 | rw (0 and 1 through shadow registers) | 0, 0, 0, 0, 1, 0 |
+| 0x1 | D_HK | 11:0 | rw, shadow | 795 |
+| 0x2 | D_TRI | 11:0 | rw, shadow | 1416 |
+| 0x3 | F_TOP | 13:0 | rw, shadow | 16352 |
+| 0x4 | BAND (manual) | 3:0 | rw | 8 |
+| 0x5 | TRIM (manual) | 5:0 | rw | 32 |
+| 0x8 | STATUS: lock, sticky loss of lock, calibration done, calibration failed, vctrl outside its window, band | 0, 1, 2, 3, 4, 11:8 | ro, bit 1 write-one-to-clear | 0 |
+| 0x9 | TRIM_CODE | 5:0 | ro | 0 |
+| 0xA | GAIN_COUNT | 15:0 | ro | 0 |
+| 0xB | SEQUENCER state | 3:0 | ro | 0 |
+
+Shadow fields take effect at the next top cusp. With manual set, the
+sequencer skips calibration and closes the loop on the manual band, trim and
+force code.
+
+## 4. Closed-loop lock bench
+
+The whole loop on transistors costs about 7.5 s of CPU for each simulated
+nanosecond at tt, because every kit transistor carries body and series
+resistor networks. The lock bench (`benches/lock.tcl`, bench `lock` in
+`signoff/lilac.toml`) therefore uses the specification's two-run replacement
+at every corner. Every transient deck uses KLU and sets its state nodes by
+.ic.
+
+1. An oscillator search on the transistor oscillator, loaded by the top
+   level's wire loads and the filter's C3, picks the band, the tuning curve,
+   the lock-point vtune and the pump code (code 32 at 150 MHz/V chord gain
+   between 0.5 and 1.3 V). A 32 ns run at the start voltage gives the
+   oscillator frequency there and a snapshot of the 282 state nodes of the
+   divider, detector and bias generator. A DC deck measures the pump's up,
+   down and off currents at the trimmed code, and a short run measures the
+   filter's step response at the corner.
 2. The transistor run puts every block, the coil and the logic (Icarus in
-   d_cosim, through kit buffers) together, started from those codes and a
-   30 mV offset with spread on at mid-sweep, for ten reference cycles after
-   the reference starts at 15 ns. It checks that every divider cycle counts
-   16 + P of the word the modulators launched for it, that the first
-   correction has the sign of the first edge pair the detector saw, and
-   gives the supply power of the analog blocks over the last six cycles.
-3. The settling run keeps detector, pump, filter and bias on transistors and
-   replaces oscillator and divider by one d_osc that runs at the tuning
-   curve from step 1 divided by the ratio the logic drives, with the
-   divider's two-cycle P latency and the delay measured in step 2. It starts
-   with a 1 ns phase error and the 30 mV offset and runs 3 us. Lock is
-   declared when, over the last 64 reference cycles, each 16-cycle mean of
-   the phase error at the detector's flip-flop clocks lies within +-100 ps.
+   d_cosim, preset in lock with spread on at mid-sweep) together, started
+   from the snapshot, with the first reference edge 0.3 ns after a divider
+   edge. Over ten reference cycles it checks that no fb edge is missing or
+   extra, that every divider cycle counts 16 + P of the word the modulators
+   launched for it, that the phase error follows the start error plus the
+   pattern of the dumped ratios within 100 ps, and that the change of vctrl
+   is 0.7 to 1.3 times the change predicted from the run's own up and down
+   pulses, the measured pump currents and the filter's step response.
+3. The settling run is lilac_top with only the oscillator and the divider
+   replaced by models fitted in step 1: the oscillator's tuning curve and a
+   divider with the two-cycle P latency. It starts with a 1 ns phase error
+   and a 30 mV offset with spread on at mid-sweep, and runs 2.5 us beside the
+   transistor run. Lock is declared when, over the last 64 reference cycles,
+   each 16-cycle mean of the phase error at the detector's flip-flop clocks
+   lies within +-100 ps.
 
-`locked` is 1 only when all three hold.
+`locked` is 1 only when both runs hold. The Icarus shim of d_cosim cannot
+step back when ngspice rejects a time step, so logic events can come early
+by the rejected part. The bench counts these reversals, prints the largest,
+and fails a run where one exceeds 200 ps, half of the 400 ps launch delay of the P word.
 
-## 4. Building and testing
+![Lock bench at tt](doc/lock_transient.png)
+
+The plot shows the lock bench at tt from the run named in section 1.1. The
+settling run's phase error climbs from -1.06 ns, carries the MASH pattern of
+about +-250 ps from cycle to cycle, and its mean settles near zero after
+about 1.5 us. vtune undershoots to 0.777 V and settles near the 0.838 V lock
+point. In the transistor run the tank swings 0.31 to 1.72 V on each side from
+the first nanosecond, and vctrl falls after the first dn pulses, as the
+-335 ps start error asks. A ripple of about +-15 mV at the oscillator
+frequency couples onto vtune through the varactors. The oscillator's tuning
+curves at the three corners, from `benches/vco_tune.sp` at commit 2180387
+with the wire loads, are in `doc/vco_tuning.png`.
+
+## 5. Building and testing
 
 Two commands do all the set-up and work, from the repository root:
 
@@ -160,8 +290,17 @@ Two commands do all the set-up and work, from the repository root:
 | `make` | Netlists the schematics and runs the lock bench at the typical corner |
 | `make test` | Runs the unit tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
-`make dev` writes the corner headers that the block development decks in
-`benches/` include, and `make plots` redraws the PNG plots in `doc/`.
+Other targets serve design work.
+
+| Command | What it does |
+|---|---|
+| `make unit` | Measurement tests, modulator testbench and cosimulation smoke tests |
+| `make logic` | Logic testbenches in Icarus |
+| `make synth` | Yosys synthesis of the logic, which must leave no latch |
+| `make dump` | Divide sequences of both profiles with a start and a register stop, from the RTL, into `build/divide/` |
+| `make dev` | Corner headers for the block development decks in `benches/` (run by `tclsh benches/NAME_dev.tcl`) |
+| `make plots` | Redraws the PNG plots in `doc/` |
+
 `.ci/run` installs what CI needs and calls `make test` on a clean clone.
 
 The project needs `signoff`, the sign-off command that judges every row of
@@ -170,7 +309,7 @@ Verilog, tclsh with tcllib, gnuplot for the plots, and the sky130A PDK under
 `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
 off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-## 5. Repository
+## 6. Repository
 
 | Folder | Contents |
 |---|---|
