@@ -91,10 +91,9 @@ proc run_deck {name start schedule stop} {
     if {$failed} {
         fail "ngspice failed in $name, see $name/pump_step.log: $message"
     }
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*error\y|fatal|aborted|timestep too small|simulation interrupted} $line]} {
-            fail "ngspice reported '$line' in $name"
-        }
+    set line [pumpmeas::log_error $log]
+    if {$line ne ""} {
+        fail "ngspice reported '$line' in $name"
     }
     if {[catch {pumpmeas::read_table [file join $name pump_step.txt] \
             {time i(vam_up) i(vam_dn) v(vctrl)}} table]} {

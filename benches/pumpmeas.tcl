@@ -10,6 +10,20 @@ proc pumpmeas::number {value} {
 }
 
 # ------------------------------------------------------------------------------
+# ngspice log
+# ------------------------------------------------------------------------------
+# The first line of an ngspice log that reports an error or a stopped run,
+# or an empty string
+proc pumpmeas::log_error {log} {
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*error\y|fatal|aborted|timestep too small|simulation interrupted} $line]} {
+            return $line
+        }
+    }
+    return ""
+}
+
+# ------------------------------------------------------------------------------
 # tables written by ngspice wrdata with wr_vecnames and wr_singlescale
 # ------------------------------------------------------------------------------
 proc pumpmeas::read_table {path names} {

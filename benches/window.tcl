@@ -49,10 +49,9 @@ if {[catch {exec ngspice -b window.sp >& window.log} message]} {
 set channel [open window.log r]
 set log [read $channel]
 close $channel
-foreach line [split $log \n] {
-    if {[regexp -nocase {^\s*error\y|fatal|aborted|timestep too small|simulation interrupted} $line]} {
-        fail "ngspice reported '$line', see window.log"
-    }
+set line [pumpmeas::log_error $log]
+if {$line ne ""} {
+    fail "ngspice reported '$line', see window.log"
 }
 
 # ------------------------------------------------------------------------------

@@ -203,6 +203,18 @@ test cpu-seconds {CPU time is a number that does not go back} -body {
     expr {[pumpmeas::cpu_seconds] >= $first && $first >= 0}
 } -result 1
 
+test log-error {the first error line of a log is returned} -body {
+    pumpmeas::log_error "Circuit: pump\nWarning: redefinition\nError: unknown subckt\ndoc fatal error\n"
+} -result {Error: unknown subckt}
+
+test log-stopped {a step that became too small stops the run} -body {
+    pumpmeas::log_error "tran started\ntimestep too small; time = 1e-9\n"
+} -result {timestep too small; time = 1e-9}
+
+test log-clean {a log without errors gives an empty string, and a word that only starts with error is no error} -body {
+    pumpmeas::log_error "Circuit: pump\nerrors_allowed = 0\nngspice-45 done\n"
+} -result {}
+
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 ::tcltest::cleanupTests
 exit $failed
