@@ -510,6 +510,18 @@ note [format "pump at code %d: up %.2f uA, dn %.2f uA, off %.3f uA" $icp \
     [expr {[lindex $pump_currents 0] * 1e6}] [expr {[lindex $pump_currents 1] * 1e6}] [expr {$pump_off * 1e6}]]
 
 # ------------------------------------------------------------------------------
+# charge of a detector cycle beyond its pulse widths
+# ------------------------------------------------------------------------------
+# The switches' channel charge and the edges' finite slopes move charge that
+# the widths read at vdd/2 do not account for, a constant amount per pulse.
+# One cycle of detector and pump with its edges together measures it, beside
+# the transistor run.
+set charge_window {11.5e-9 21.5e-9}
+set charge_job [start_run search charge.sp [fill_template lock_charge.sp [list @HEADER@ $header \
+    @NETLIST@ $netlist @VCTRL@ $vtune_start @CODE@ [join $code_lines \n] @TSTOP@ 22n \
+    @WAVES@ charge.txt]] charge.log]
+
+# ------------------------------------------------------------------------------
 # filter step response at this corner
 # ------------------------------------------------------------------------------
 # The correction is predicted through the filter as drawn at this corner,
@@ -548,6 +560,22 @@ set op_loop [op_seconds $loop_output]
 set settle_output [finish_run $settle_job]
 set op_settle [op_seconds $settle_output]
 
+finish_run $charge_job
+set waves [lockmeas::read_columns charge.txt {v(up) v(dn) i(vctrl)}]
+set time [dict get $waves time]
+set charge_up [lockmeas::pulses $time [dict get $waves v(up)] $half]
+set charge_dn [lockmeas::pulses $time [dict get $waves v(dn)] $half]
+# Pulses that touch the window are kept, so one cut by it is an error.
+set in_window {{pulses} {
+    lmap pulse $pulses {expr {[lindex $pulse 1] > [lindex $::charge_window 0]
+        && [lindex $pulse 0] < [lindex $::charge_window 1] ? $pulse : [continue]}}
+}}
+if {[catch {lockmeas::pulse_charge $time [dict get $waves i(vctrl)] \
+        [apply $in_window $charge_up] [apply $in_window $charge_dn] $pump_currents {*}$charge_window} pulse_charge]} {
+    fail "the charge run: $pulse_charge"
+}
+note [format "charge beyond the pulse widths: %.2f fC a pulse" [expr {$pulse_charge * 1e15}]]
+
 finish_run $filter_job
 set waves [lockmeas::read_columns filter.txt {step_v}]
 set filter_step {}
@@ -585,6 +613,7 @@ set record [dict create \
     t_end         [lindex $time end] \
     preset_word   $preset_word \
     pump_currents $pump_currents \
+    pulse_charge  $pulse_charge \
     code_current  [expr {$icp * $code_lsb}] \
     filter        $filter \
     filter_step   $filter_step \
@@ -683,6 +712,7 @@ puts [format "predicted_peak_mv = %.3f" [expr {[dict get $verdict predicted_peak
 puts [format "pump_up_ua = %.2f" [expr {[lindex $pump_currents 0] * 1e6}]]
 puts [format "pump_dn_ua = %.2f" [expr {[lindex $pump_currents 1] * 1e6}]]
 puts [format "pump_off_ua = %.3f" [expr {$pump_off * 1e6}]]
+puts [format "pulse_charge_fc = %.2f" [expr {$pulse_charge * 1e15}]]
 puts "p_values_transistor = [llength $transistor_values]"
 puts "cosim_reversals = [dict get $reversals count]"
 puts [format "cosim_reversal_ps = %.2f" [expr {[dict get $reversals largest] * 1e12}]]

@@ -8,7 +8,8 @@ package provide lockmeas 1.0
 namespace eval lockmeas {
     namespace export read_columns rising_edges mean_period phase_errors \
         settle sample_word distinct mean_power subckt_nodes pulses \
-        filter_response correction_gain phase_prediction transistor_verdict
+        filter_response step_prediction pulse_charge correction_gain phase_prediction \
+        transistor_verdict
 }
 
 # ----------------------------------------------------------------------------
@@ -692,12 +693,16 @@ proc lockmeas::filter_response {up dn currents filter t_start sample_times} {
 # Change of vctrl from t_start, at each sample time, built from the filter's
 # own step response: step_times from the step, step_values in volts for each
 # ampere. The pump gives i_up during up, -i_dn during dn and i_off from
-# t_start on, and the filter is taken as linear.
-proc lockmeas::step_prediction {up dn currents step_times step_values t_start sample_times} {
+# t_start on, and pulse_charge at the end of every pulse, spread over 10 ps.
+# The filter is taken as linear.
+proc lockmeas::step_prediction {up dn currents pulse_charge step_times step_values t_start sample_times} {
     lassign $currents i_up i_dn i_off
     foreach value [list $i_up $i_dn $i_off] {
         number $value "step_prediction: current"
     }
+    set pulse_charge [number $pulse_charge "step_prediction: pulse charge"]
+    set spread 10e-12
+    set i_charge [expr {$pulse_charge / $spread}]
     need_same_length $step_times $step_values step_prediction
     need_count $step_times 2 "step_prediction: step response"
     need_increasing $step_times "step_prediction: step times"
@@ -725,6 +730,7 @@ proc lockmeas::step_prediction {up dn currents step_times step_values t_start sa
             error "step_prediction: pulse ends before it starts: $pulse"
         }
         lappend steps [list $from $i_up] [list $to [expr {-$i_up}]]
+        lappend steps [list $to $i_charge] [list [expr {$to + $spread}] [expr {-$i_charge}]]
     }
     foreach pulse $dn {
         lassign $pulse from to
@@ -732,6 +738,7 @@ proc lockmeas::step_prediction {up dn currents step_times step_values t_start sa
             error "step_prediction: pulse ends before it starts: $pulse"
         }
         lappend steps [list $from [expr {-$i_dn}]] [list $to $i_dn]
+        lappend steps [list $to $i_charge] [list [expr {$to + $spread}] [expr {-$i_charge}]]
     }
 
     set result {}
@@ -746,6 +753,59 @@ proc lockmeas::step_prediction {up dn currents step_times step_values t_start sa
         lappend result $value
     }
     return $result
+}
+
+# Charge of each pulse beyond what its width explains, from a record of the
+# pump's output current over one detector cycle: the charge measured from
+# t_from to t_to, less i_up and i_dn over the up and dn widths and i_off
+# throughout, shared out over the pulses. Every pulse must lie inside.
+proc lockmeas::pulse_charge {times current up dn currents t_from t_to} {
+    lassign $currents i_up i_dn i_off
+    foreach value [list $i_up $i_dn $i_off] {
+        number $value "pulse_charge: current"
+    }
+    need_same_length $times $current pulse_charge
+    need_increasing $times "pulse_charge: times"
+    foreach value $current {
+        number $value "pulse_charge: current sample"
+    }
+    if {$t_from < [lindex $times 0] || $t_to > [lindex $times end] || $t_to <= $t_from} {
+        error "pulse_charge: window $t_from to $t_to lies outside the record"
+    }
+    set explained [expr {$i_off * ($t_to - $t_from)}]
+    set count 0
+    foreach {pulses i_pulse} [list $up $i_up $dn [expr {-$i_dn}]] {
+        foreach pulse $pulses {
+            lassign $pulse from to
+            if {$from < $t_from || $to > $t_to || $to < $from} {
+                error "pulse_charge: pulse $pulse does not lie inside the window"
+            }
+            set explained [expr {$explained + $i_pulse * ($to - $from)}]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        error "pulse_charge: no pulse in the window"
+    }
+
+    # trapezoids, cut at the window ends
+    set charge 0.0
+    set previous_time $t_from
+    set previous_value [interpolate $times $current $t_from]
+    foreach time $times value $current {
+        if {$time <= $t_from} {
+            continue
+        }
+        if {$time >= $t_to} {
+            break
+        }
+        set charge [expr {$charge + 0.5 * ($value + $previous_value) * ($time - $previous_time)}]
+        set previous_time $time
+        set previous_value $value
+    }
+    set last [interpolate $times $current $t_to]
+    set charge [expr {$charge + 0.5 * ($last + $previous_value) * ($t_to - $previous_time)}]
+    return [expr {($charge - $explained) / $count}]
 }
 
 # ----------------------------------------------------------------------------
@@ -951,7 +1011,7 @@ proc lockmeas::transistor_verdict {record} {
         }
         if {[dict exists $record filter_step]} {
             set step [dict get $record filter_step]
-            set predicted [step_prediction $up $dn $pump_currents \
+            set predicted [step_prediction $up $dn $pump_currents [record_value $record pulse_charge] \
                 [lmap {at value} $step {set at}] [lmap {at value} $step {set value}] $base_time $times]
         } else {
             set predicted [filter_response $up $dn $pump_currents $filter $base_time $times]

@@ -460,33 +460,103 @@ for {set k 0} {$k <= 500} {incr k} {
 }
 
 test step-up {an up pulse of 100 fC raises 10 pF by 10 mV} -body {
-    set v [lockmeas::step_prediction {{10e-9 11e-9}} {} {100e-6 100e-6 0.0} \
+    set v [lockmeas::step_prediction {{10e-9 11e-9}} {} {100e-6 100e-6 0.0} 0.0 \
         $step_times $step_values 0 {5e-9 10.5e-9 20e-9}]
     near $v {0 5e-3 10e-3} 1e-9
 } -result 1
 
 test step-dn {a dn pulse lowers vctrl by its own current} -body {
-    set v [lockmeas::step_prediction {} {{10e-9 11e-9}} {100e-6 50e-6 0.0} \
+    set v [lockmeas::step_prediction {} {{10e-9 11e-9}} {100e-6 50e-6 0.0} 0.0 \
         $step_times $step_values 0 {20e-9}]
     near $v -5e-3 1e-9
 } -result 1
 
 test step-both {overlapping pulses leave the difference, and i_off adds from t_start} -body {
-    set v [lockmeas::step_prediction {{10e-9 11e-9}} {{10.5e-9 11e-9}} {100e-6 100e-6 1e-6} \
+    set v [lockmeas::step_prediction {{10e-9 11e-9}} {{10.5e-9 11e-9}} {100e-6 100e-6 1e-6} 0.0 \
         $step_times $step_values 2e-9 {22e-9}]
     near $v [expr {5e-3 + 1e-6 * 20e-9 / 10e-12}] 1e-9
 } -result 1
 
+test step-charge {pulse charge lands at the end of every pulse} -body {
+    set v [lockmeas::step_prediction {{10e-9 11e-9}} {{10e-9 11e-9}} {100e-6 100e-6 0.0} 20e-15 \
+        $step_times $step_values 0 {10.5e-9 20e-9}]
+    near $v {0 4e-3} 1e-9
+} -result 1
+
+test step-charge-sign {a negative pulse charge lowers vctrl} -body {
+    set v [lockmeas::step_prediction {{10e-9 11e-9}} {} {100e-6 100e-6 0.0} -30e-15 \
+        $step_times $step_values 0 {20e-9}]
+    near $v 7e-3 1e-9
+} -result 1
+
+test step-charge-garbled {a pulse charge that is not a number is an error} -body {
+    lockmeas::step_prediction {} {} {1e-4 1e-4 0} x $step_times $step_values 0 {1e-9}
+} -returnCodes error -match glob -result {*pulse charge*}
+
+# Output current of one detector cycle: up 1.0 to 1.5 ns at 200 uA, dn 1.0
+# to 1.3 ns at 150 uA, -1 uA throughout, and 40 fC more in 0.1 ns at 1.6 ns
+proc cycle_current {} {
+    set times {}
+    set current {}
+    for {set k 0} {$k <= 3000} {incr k} {
+        set at [expr {$k * 1e-12}]
+        set value -1e-6
+        if {$at >= 1.0e-9 && $at < 1.5e-9} {
+            set value [expr {$value + 200e-6}]
+        }
+        if {$at >= 1.0e-9 && $at < 1.3e-9} {
+            set value [expr {$value - 150e-6}]
+        }
+        if {$at >= 1.6e-9 && $at < 1.7e-9} {
+            set value [expr {$value + 400e-6}]
+        }
+        lappend times $at
+        lappend current $value
+    }
+    return [list $times $current]
+}
+
+test charge-known {extra charge of a cycle is shared over its two pulses} -body {
+    lassign [cycle_current] times current
+    set q [lockmeas::pulse_charge $times $current {{1.0e-9 1.5e-9}} {{1.0e-9 1.3e-9}} \
+        {200e-6 150e-6 -1e-6} 0.5e-9 2.5e-9]
+    near $q 20e-15 0.2e-15
+} -result 1
+
+test charge-swapped {pulses read the wrong way round leave a charge far off} -body {
+    lassign [cycle_current] times current
+    set q [lockmeas::pulse_charge $times $current {{1.0e-9 1.3e-9}} {{1.0e-9 1.5e-9}} \
+        {150e-6 200e-6 -1e-6} 0.5e-9 2.5e-9]
+    expr {abs($q - 20e-15) > 30e-15}
+} -result 1
+
+test charge-outside {a pulse beyond the window is an error} -body {
+    lassign [cycle_current] times current
+    lockmeas::pulse_charge $times $current {{1.0e-9 1.5e-9}} {{1.0e-9 1.3e-9}} \
+        {200e-6 150e-6 -1e-6} 1.2e-9 2.5e-9
+} -returnCodes error -match glob -result {*inside the window*}
+
+test charge-none {a window with no pulse is an error} -body {
+    lassign [cycle_current] times current
+    lockmeas::pulse_charge $times $current {} {} {200e-6 150e-6 -1e-6} 0.5e-9 2.5e-9
+} -returnCodes error -match glob -result {*no pulse*}
+
+test charge-garbled {a current sample that is not a number is an error} -body {
+    lassign [cycle_current] times current
+    lockmeas::pulse_charge $times [lreplace $current 10 10 nan?] {{1.0e-9 1.5e-9}} {} \
+        {200e-6 150e-6 -1e-6} 0.5e-9 2.5e-9
+} -returnCodes error -match glob -result {*current sample*}
+
 test step-short {a step response shorter than the record is an error} -body {
-    lockmeas::step_prediction {} {} {1e-4 1e-4 0} $step_times $step_values 0 {60e-9}
+    lockmeas::step_prediction {} {} {1e-4 1e-4 0} 0.0 $step_times $step_values 0 {60e-9}
 } -returnCodes error -match glob -result {*shorter than the record*}
 
 test step-garbled {a step response value that is not a number is an error} -body {
-    lockmeas::step_prediction {} {} {1e-4 1e-4 0} {0 1e-9 2e-9} {0 x 2} 0 {1e-9}
+    lockmeas::step_prediction {} {} {1e-4 1e-4 0} 0.0 {0 1e-9 2e-9} {0 x 2} 0 {1e-9}
 } -returnCodes error -match glob -result {*step response*}
 
 test step-offset {a step response that does not start at the step is an error} -body {
-    lockmeas::step_prediction {} {} {1e-4 1e-4 0} {1e-9 2e-9} {0 1} 0 {1e-9}
+    lockmeas::step_prediction {} {} {1e-4 1e-4 0} 0.0 {1e-9 2e-9} {0 1} 0 {1e-9}
 } -returnCodes error -match glob -result {*start at the step*}
 
 test reversals-known {two reversals give their count and the larger step} -body {
@@ -596,8 +666,33 @@ test verdict-filter-step {the filter's step response gives the lumped verdict an
     set stepped [verdict locked {
         dict set record filter_step [lumped_step [dict get $record filter] \
             [expr {[dict get $record t_end] - [dict get $record t_start]}]]
+        dict set record pulse_charge 0.0
     }]
     list [dict get $stepped locked] [near [dict get $stepped gain] [dict get $plain gain] 0.02]
+} -result {1 1}
+
+test verdict-pulse-charge-missing {a step response without the pulse charge is an error} -body {
+    verdict locked {
+        dict set record filter_step [lumped_step [dict get $record filter] \
+            [expr {[dict get $record t_end] - [dict get $record t_start]}]]
+    }
+} -returnCodes error -match glob -result {*no pulse_charge*}
+
+# The record's loop has no pulse charge, so one put into the prediction
+# against the correction's sign raises the gain, and one with it lowers it.
+test verdict-pulse-charge {pulse charge in the prediction moves the gain both ways} -body {
+    set gains {}
+    foreach charge {-20e-15 20e-15} {
+        set result [verdict locked [string map [list @CHARGE@ $charge] {
+            dict set record filter_step [lumped_step [dict get $record filter] \
+                [expr {[dict get $record t_end] - [dict get $record t_start]}]]
+            dict set record pulse_charge @CHARGE@
+        }]]
+        lappend gains [dict get $result gain]
+    }
+    set plain [dict get [verdict locked {}] gain]
+    list [expr {([lindex $gains 0] - $plain) * ([lindex $gains 1] - $plain) < 0}] \
+        [expr {abs([lindex $gains 0] - $plain) > 0.02}]
 } -result {1 1}
 
 test verdict-filter-step-stiff {a filter twice as stiff as the run's halves the gain and fails} -body {
@@ -606,6 +701,7 @@ test verdict-filter-step-stiff {a filter twice as stiff as the run's halves the 
             [expr {[dict get $record t_end] - [dict get $record t_start]}]]
         dict set record filter_step [lmap {at value} $step {list $at [expr {2 * $value}]}]
         dict set record filter_step [concat {*}[dict get $record filter_step]]
+        dict set record pulse_charge 0.0
     }]
     list [dict get $result locked] [dict get [dict get $result checks] correction]
 } -result {0 0}

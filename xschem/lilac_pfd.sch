@@ -59,14 +59,14 @@ C {sky130_stdcells/inv_1.sym} 700 100 0 0 {name=xinv_up0 VGND=vss VNB=vss VPB=vd
 C {lab_pin.sym} 660 100 0 0 {name=l21 lab=q_up}
 C {lab_pin.sym} 740 100 0 0 {name=l22 lab=up_a1}
 T {inv_1: light load on flip-flop Q} 640 140 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_2.sym} 850 100 0 0 {name=xinv_up1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_4.sym} 850 100 0 0 {name=xinv_up1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 810 100 0 0 {name=l23 lab=up_a1}
 C {lab_pin.sym} 890 100 0 0 {name=l24 lab=up_a2}
-T {inv_2: fanout step to output stage} 790 140 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_4.sym} 1000 100 0 0 {name=xinv_up2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+T {inv_4: fanout of four into the inv_16} 790 140 0 0 0.15 0.15 {}
+C {sky130_stdcells/inv_16.sym} 1000 100 0 0 {name=xinv_up2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 960 100 0 0 {name=l25 lab=up_a2}
 C {lab_pin.sym} 1040 100 0 0 {name=l26 lab=up_b}
-T {inv_4: drives pump switch gates} 940 140 0 0 0.15 0.15 {}
+T {inv_16: the up switches are 48u lvt PMOS, about 190 fF with the route} 940 140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 230 0 0 {name=Mtg_upn L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 200 0 0 {name=l27 lab=q_up}
 C {lab_pin.sym} 700 230 0 0 {name=l28 lab=vdd}
@@ -79,14 +79,14 @@ C {lab_pin.sym} 700 330 0 0 {name=l32 lab=vss}
 C {lab_pin.sym} 740 360 0 0 {name=l33 lab=q_up}
 C {lab_pin.sym} 740 330 0 0 {name=l34 lab=vdd}
 T {W 2.5u: pass gate in place of inv_1 balances stage count} 770 310 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_2.sym} 850 230 0 0 {name=xinv_up3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_4.sym} 850 230 0 0 {name=xinv_up3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 810 230 0 0 {name=l35 lab=up_t1}
 C {lab_pin.sym} 890 230 0 0 {name=l36 lab=up_t2}
-T {inv_2: twin of inverted path stage} 790 270 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_4.sym} 1000 230 0 0 {name=xinv_up4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+T {inv_4: twin of inverted path stage} 790 270 0 0 0.15 0.15 {}
+C {sky130_stdcells/inv_16.sym} 1000 230 0 0 {name=xinv_up4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 960 230 0 0 {name=l37 lab=up_t2}
 C {lab_pin.sym} 1040 230 0 0 {name=l38 lab=up}
-T {inv_4: drives pump switch gates} 940 270 0 0 0.15 0.15 {}
+T {inv_16: twin of up_b driver} 940 270 0 0 0.15 0.15 {}
 T {-- dn output splitter --} 600 430 0 0 0.4 0.4 {}
 C {sky130_stdcells/inv_1.sym} 700 500 0 0 {name=xinv_dn0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 660 500 0 0 {name=l39 lab=q_dn}
