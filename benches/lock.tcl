@@ -231,22 +231,26 @@ note "search deck wire loads: [llength $search_wires]"
 
 # Each point is {band vtune stop first last extra}: the frequency is taken
 # from rising tank crossings first to last, and extra lines run after it.
+# The points run side by side, one ngspice each.
 proc oscillator_points {points ic} {
     global vdd root header netlist tmax
-    set lines {}
+    set jobs {}
     foreach point $points {
         lassign $point band vtune stop first last extra
+        set lines {}
         foreach source {vb3 vb2 vb1 vb0} bit [bits $band 4] {
             lappend lines "alter $source dc=[expr {$bit * $vdd}]"
         }
         lappend lines "alter vtune_src dc=$vtune" "let t_a = -1" "let t_b = -1" \
             "tran $tmax $stop 0 $tmax" "let vd = v(outp) - v(outn)" \
             "meas tran t_a when vd=0 rise=$first" "meas tran t_b when vd=0 rise=$last" \
-            "echo OSCPOINT $band $vtune $first $last \$&t_a \$&t_b" {*}$extra "destroy all"
+            "echo OSCPOINT $band $vtune $first $last \$&t_a \$&t_b" {*}$extra
+        set text [fill_template lock_osc.sp [list @HEADER@ $header @NETLIST@ $netlist \
+            @ROOT@ $root @IC@ [ic_line $ic] @WIRES@ [join $::search_wires \n] @POINTS@ [join $lines \n]]]
+        incr ::osc_runs
+        lappend jobs [start_run search osc_$::osc_runs.sp $text osc_$::osc_runs.log]
     }
-    set text [fill_template lock_osc.sp [list @HEADER@ $header @NETLIST@ $netlist \
-        @ROOT@ $root @IC@ [ic_line $ic] @WIRES@ [join $::search_wires \n] @POINTS@ [join $lines \n]]]
-    set output [run_ngspice search osc_[incr ::osc_runs].sp $text osc_$::osc_runs.log]
+    set output [join [lmap job $jobs {finish_run $job}] \n]
 
     set result {}
     foreach line [split $output \n] {
@@ -420,7 +424,19 @@ proc settle_deck {tref stop waves} {
 # Nothing before the first reference edge depends on the reference, so a
 # short run with it held off gives the second divider edge, and the main run
 # puts its first reference edge phase_error after it.
-run_ngspice settle align_settle.sp [settle_deck 1 30n align_settle.txt] align_settle.log
+set align_output [run_ngspice settle align_settle.sp [settle_deck 1 30n align_settle.txt] align_settle.log]
+
+# Started from .ic alone, the transistor run's operating point falls back on
+# gmin stepping, about 2,000 iterations, for want of a start for the pump's
+# bias loop and the filter. The settling deck holds the same pump and filter
+# at the same voltages, so its first solution seeds them by .nodeset.
+if {[catch {lockmeas::initial_solution $align_output} solution]} {
+    fail "align_settle.sp: $solution"
+}
+set loop_seed [dict filter $solution key xtop.xcp.* xtop.xlf.*]
+if {[dict size $loop_seed] < 20} {
+    fail "align_settle.sp gave [dict size $loop_seed] pump and filter nodes"
+}
 set waves [lockmeas::read_columns align_settle.txt {v(xtop.fb)}]
 set edges [lockmeas::rising_edges [dict get $waves time] [dict get $waves v(xtop.fb)] $half]
 if {[llength $edges] < 2} {
@@ -551,7 +567,7 @@ set tref [format %.5g [expr {$first_clock + $start_offset - 0.1e-9 - $clock_dela
 set loop_stop [format %.5g [expr {$tref + $check_cycles * $ref_period + 0.2e-9}]]
 set loop_text [fill_template lock_loop.sp [list @HEADER@ $header @NETLIST@ $netlist \
     @ROOT@ $root @TREF@ $tref @SIMARGS@ "\"lilac_cosim.vvp\" [plusargs]" \
-    @IC@ "[top_ic [preset_ic]] [top_ic $start_ic]" \
+    @IC@ "[top_ic [preset_ic]] [top_ic $start_ic]" @NODESET@ [ic_line $loop_seed] \
     @SAVE@ [join $loop_save " "] @TSTEP@ $tmax @TSTOP@ $loop_stop @TMAX@ $tmax \
     @WAVES@ loop.txt @WRITE@ [join $loop_save " "]]]
 set loop_output [run_ngspice loop loop.sp $loop_text loop.log]

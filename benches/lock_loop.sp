@@ -55,6 +55,7 @@ adac [den ddet dforce1 dforce0 dband3 dband2 dband1 dband0
 * preset: codes, voltages and state nodes of the lock point
 * ------------------------------------------------------------------------------
 .ic @IC@
+.nodeset @NODESET@
 
 .options method=trap klu
 .save @SAVE@

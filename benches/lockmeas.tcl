@@ -9,7 +9,7 @@ namespace eval lockmeas {
     namespace export read_columns rising_edges mean_period phase_errors \
         settle sample_word distinct mean_power subckt_nodes pulses \
         filter_response step_prediction pulse_charge correction_gain phase_prediction \
-        transistor_verdict
+        transistor_verdict initial_solution
 }
 
 # ----------------------------------------------------------------------------
@@ -806,6 +806,38 @@ proc lockmeas::pulse_charge {times current up dn currents t_from t_to} {
     set last [interpolate $times $current $t_to]
     set charge [expr {$charge + 0.5 * ($last + $previous_value) * ($t_to - $previous_time)}]
     return [expr {($charge - $explained) / $count}]
+}
+
+# Node voltages of the table that ngspice prints at the start of a
+# transient in batch mode, as a dict. Branch currents are left out.
+proc lockmeas::initial_solution {text} {
+    set lines [split $text \n]
+    set at [lsearch -exact $lines "Initial Transient Solution"]
+    if {$at < 0} {
+        error "initial_solution: no initial transient solution in the output"
+    }
+    set header [lsearch -regexp [lrange $lines $at end] {^Node\s+Voltage\s*$}]
+    if {$header < 0 || ![regexp {^-+\s+-+\s*$} [lindex $lines [expr {$at + $header + 1}]]]} {
+        error "initial_solution: the solution table has no header"
+    }
+    set result [dict create]
+    foreach line [lrange $lines [expr {$at + $header + 2}] end] {
+        if {[string trim $line] eq ""} {
+            break
+        }
+        if {[llength $line] != 2} {
+            error "initial_solution: unreadable line \"$line\""
+        }
+        lassign $line node value
+        if {[string match "*#branch*" $node]} {
+            continue
+        }
+        dict set result $node [number $value "initial_solution: $node"]
+    }
+    if {[dict size $result] == 0} {
+        error "initial_solution: the solution table is empty"
+    }
+    return $result
 }
 
 # ----------------------------------------------------------------------------

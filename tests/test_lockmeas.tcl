@@ -559,6 +559,25 @@ test step-offset {a step response that does not start at the step is an error} -
     lockmeas::step_prediction {} {} {1e-4 1e-4 0} 0.0 {1e-9 2e-9} {0 1} 0 {1e-9}
 } -returnCodes error -match glob -result {*start at the step*}
 
+set solution_text "Note: start\n\nInitial Transient Solution\n--------------------------\n\nNode                                   Voltage\n----                                   -------\nvdda                                       1.8\nxtop.xcp.vcn                          0.61234\nxtop.xlf.nz                        8.6e-01\nvdda#branch                       -0.00920133\n\nReducing trtol\n"
+
+test solution-known {node voltages of the initial solution, branches left out} -body {
+    set nodes [lockmeas::initial_solution $solution_text]
+    list [dict size $nodes] [dict get $nodes xtop.xcp.vcn] [dict get $nodes xtop.xlf.nz]
+} -result {3 0.61234 0.86}
+
+test solution-missing {output without the table is an error} -body {
+    lockmeas::initial_solution "Note: start\nDoing analysis\n"
+} -returnCodes error -match glob -result {*no initial transient solution*}
+
+test solution-garbled {a value that is not a number is an error} -body {
+    lockmeas::initial_solution [string map {0.61234 0.6x} $solution_text]
+} -returnCodes error -match glob -result {*xtop.xcp.vcn*}
+
+test solution-unreadable {a row of three fields is an error} -body {
+    lockmeas::initial_solution [string map {"0.61234" "0.61234 V"} $solution_text]
+} -returnCodes error -match glob -result {*unreadable line*}
+
 test reversals-known {two reversals give their count and the larger step} -body {
     set text "Note: start\nError: time reversal (4.01e-10->3.802e-10) in Icarus Shim VPI!\nline\nError: time reversal (2.5479e-08->2.547122004e-08) in Icarus Shim VPI!\n"
     lassign [lockmeas::cosim_reversals $text] count largest

@@ -63,10 +63,18 @@ C {sky130_stdcells/inv_4.sym} 850 100 0 0 {name=xinv_up1 VGND=vss VNB=vss VPB=vd
 C {lab_pin.sym} 810 100 0 0 {name=l23 lab=up_a1}
 C {lab_pin.sym} 890 100 0 0 {name=l24 lab=up_a2}
 T {inv_4: fanout of four into the inv_16} 790 140 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_16.sym} 1000 100 0 0 {name=xinv_up2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 960 100 0 0 {name=l25 lab=up_a2}
-C {lab_pin.sym} 1040 100 0 0 {name=l26 lab=up_b}
-T {inv_16: the up switches are 48u lvt PMOS, about 190 fF with the route} 940 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=Mdrv_ubn L=0.15 W=10 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 70 0 0 {name=l9ub1 lab=up_b}
+C {lab_pin.sym} 980 100 0 0 {name=l9ub2 lab=up_a2}
+C {lab_pin.sym} 1020 130 0 0 {name=l9ub3 lab=vss}
+C {lab_pin.sym} 1020 100 0 0 {name=l9ub4 lab=vss}
+T {W 10u nf 8: drives the 48u lvt up switch, about 190 fF with its route, in edges near those of dn} 1050 80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 200 0 0 {name=Mdrv_ubp L=0.15 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 1020 170 0 0 {name=l9ub5 lab=vdd}
+C {lab_pin.sym} 980 200 0 0 {name=l9ub6 lab=up_a2}
+C {lab_pin.sym} 1020 230 0 0 {name=l9ub7 lab=up_b}
+C {lab_pin.sym} 1020 200 0 0 {name=l9ub8 lab=vdd}
+T {W 16u nf 8 hvt: pull-up of the same driver, the inv_16 sizes as two devices} 1050 180 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 230 0 0 {name=Mtg_upn L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 200 0 0 {name=l27 lab=q_up}
 C {lab_pin.sym} 700 230 0 0 {name=l28 lab=vdd}
@@ -83,10 +91,18 @@ C {sky130_stdcells/inv_4.sym} 850 230 0 0 {name=xinv_up3 VGND=vss VNB=vss VPB=vd
 C {lab_pin.sym} 810 230 0 0 {name=l35 lab=up_t1}
 C {lab_pin.sym} 890 230 0 0 {name=l36 lab=up_t2}
 T {inv_4: twin of inverted path stage} 790 270 0 0 0.15 0.15 {}
-C {sky130_stdcells/inv_16.sym} 1000 230 0 0 {name=xinv_up4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 960 230 0 0 {name=l37 lab=up_t2}
-C {lab_pin.sym} 1040 230 0 0 {name=l38 lab=up}
-T {inv_16: twin of up_b driver} 940 270 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 330 0 0 {name=Mdrv_utn L=0.15 W=10 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 300 0 0 {name=l9ut1 lab=up}
+C {lab_pin.sym} 980 330 0 0 {name=l9ut2 lab=up_t2}
+C {lab_pin.sym} 1020 360 0 0 {name=l9ut3 lab=vss}
+C {lab_pin.sym} 1020 330 0 0 {name=l9ut4 lab=vss}
+T {W 10u nf 8: twin of the up_b driver, on the dump switch} 1050 310 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 430 0 0 {name=Mdrv_utp L=0.15 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 1020 400 0 0 {name=l9ut5 lab=vdd}
+C {lab_pin.sym} 980 430 0 0 {name=l9ut6 lab=up_t2}
+C {lab_pin.sym} 1020 460 0 0 {name=l9ut7 lab=up}
+C {lab_pin.sym} 1020 430 0 0 {name=l9ut8 lab=vdd}
+T {W 16u nf 8 hvt: pull-up of the same driver, the inv_16 sizes as two devices} 1050 410 0 0 0.15 0.15 {}
 T {-- dn output splitter --} 600 430 0 0 0.4 0.4 {}
 C {sky130_stdcells/inv_1.sym} 700 500 0 0 {name=xinv_dn0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 660 500 0 0 {name=l39 lab=q_dn}
