@@ -251,6 +251,7 @@ proc oscillator_points {points ic} {
         lappend jobs [start_run search osc_$::osc_runs.sp $text osc_$::osc_runs.log]
     }
     set output [join [lmap job $jobs {finish_run $job}] \n]
+    set ::osc_output $output
 
     set result {}
     foreach line [split $output \n] {
@@ -426,16 +427,8 @@ proc settle_deck {tref stop waves} {
 # puts its first reference edge phase_error after it.
 set align_output [run_ngspice settle align_settle.sp [settle_deck 1 30n align_settle.txt] align_settle.log]
 
-# Started from .ic alone, the transistor run's operating point falls back on
-# gmin stepping, about 2,000 iterations, for want of a start for the pump's
-# bias loop and the filter. The settling deck holds the same pump and filter
-# at the same voltages, so its first solution seeds them by .nodeset.
-if {[catch {lockmeas::initial_solution $align_output} solution]} {
-    fail "align_settle.sp: $solution"
-}
-set loop_seed [dict filter $solution key xtop.xcp.* xtop.xlf.*]
-if {[dict size $loop_seed] < 20} {
-    fail "align_settle.sp gave [dict size $loop_seed] pump and filter nodes"
+if {[catch {lockmeas::initial_solution $align_output} align_solution]} {
+    fail "align_settle.sp: $align_solution"
 }
 set waves [lockmeas::read_columns align_settle.txt {v(xtop.fb)}]
 set edges [lockmeas::rising_edges [dict get $waves time] [dict get $waves v(xtop.fb)] $half]
@@ -458,6 +451,9 @@ set snapshot_save [concat {v(lp) v(ln)} [lmap node $state_nodes {format v(%s) $n
 set start_points [oscillator_points [list [list $band $vtune_start 32e-9 10 30 \
     [list "wrdata snapshot.txt [join $snapshot_save " "]"]]] $kick]
 set f_start [lindex $start_points 0 2]
+if {[catch {lockmeas::initial_solution $osc_output} start_solution]} {
+    fail "start point: $start_solution"
+}
 dict set curve $vtune_start $f_start
 set curve [lsort -stride 2 -real -index 0 $curve]
 note "band $band tuning curve: $curve"
@@ -565,9 +561,37 @@ set tref [format %.5g [expr {$first_clock + $start_offset - 0.1e-9 - $clock_dela
 # second edge first, since the logic enables it after a falling divider edge,
 # so nine edges are judged.
 set loop_stop [format %.5g [expr {$tref + $check_cycles * $ref_period + 0.2e-9}]]
+# Started from .ic alone, the transistor run's operating point falls back on
+# gmin stepping or source stepping, 2,000 iterations or more. It is seeded by
+# .nodeset: oscillator and output buffer from the start point, which has the
+# same kick on the tank, and the rest from the settling deck's first
+# solution. The varactors' internal nodes stay out, since a .nodeset there
+# stops ngspice under KLU.
+set loop_ic [concat [top_ic [preset_ic]] [top_ic $start_ic]]
+set loop_seed [dict create]
+dict for {node value} $start_solution {
+    if {[regexp {^(xvco|xob)\.} $node] && ![regexp {^xvco\.xcv} $node]} {
+        dict set loop_seed xtop.$node $value
+    }
+}
+dict for {node value} $align_solution {
+    if {![regexp {^xtop\.(xvco|xmmd)\.|^xtop\.(outp|outn|lp|ln)$|^d_|^(vdda|vddd|vload|refsrc|por)$} $node]
+            && ![dict exists $loop_seed $node]} {
+        dict set loop_seed $node $value
+    }
+}
+foreach pair [split $loop_ic " "] {
+    if {[regexp {^v\((.*)\)=} $pair -> node]} {
+        dict unset loop_seed $node
+    }
+}
+if {[dict size $loop_seed] < 100} {
+    fail "the operating-point seed holds only [dict size $loop_seed] nodes"
+}
+
 set loop_text [fill_template lock_loop.sp [list @HEADER@ $header @NETLIST@ $netlist \
     @ROOT@ $root @TREF@ $tref @SIMARGS@ "\"lilac_cosim.vvp\" [plusargs]" \
-    @IC@ "[top_ic [preset_ic]] [top_ic $start_ic]" @NODESET@ [ic_line $loop_seed] \
+    @IC@ $loop_ic @NODESET@ [ic_line $loop_seed] \
     @SAVE@ [join $loop_save " "] @TSTEP@ $tmax @TSTOP@ $loop_stop @TMAX@ $tmax \
     @WAVES@ loop.txt @WRITE@ [join $loop_save " "]]]
 set loop_output [run_ngspice loop loop.sp $loop_text loop.log]

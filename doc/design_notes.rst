@@ -226,6 +226,29 @@ block, in the order the blocks were brought up.
    341 ps, and the charge at zero phase error at slow to +7.2 fC (a zero
    crossing near -36 ps, inside the 100 ps lock window). It is left as is.
 
+4.13 Weak up switch drivers
+   At slow the inv_4 stages drove the 48 um up switches, about 190 fF with
+   their route, in edges of about 120 ps, and up_b fell 105 ps before up
+   rose. Both up switches were on together for that time at every pulse
+   start. The last stage of each up path is now an inverter with the inv_16
+   sizes as two devices (W 10 um and 16 um hvt, eight fingers each), behind
+   an inv_4, which costs four transistors in simulation where the cell
+   costs 64. The detector and pump deck at slow gives a skew of +24 ps.
+
+4.14 Charge that the pulse widths do not explain
+   At zero phase error at slow, the first detector's pump moved +7.2 fC a
+   cycle, bleed included, where its up and dn widths at vdd/2 and its static
+   currents give -23.8 fC. The dn switch conducts only above about 1.25 V,
+   because its source sits at 0.6 to 0.7 V, so it conducts for less than
+   its width at vdd/2 on slow edges. Each edge of the 48 um up switch also
+   draws or returns its channel charge through vctrl in spikes of about
+   450 uA, and the two halves do not cancel exactly. With the drivers of
+   note 4.13 the gap is 14 fC a cycle. A half-size dummy switch on vctrl,
+   driven in antiphase, moved the charge at zero error by less than 0.5 fC
+   and was not kept. The loop cancels such a charge by a static phase
+   offset (about -46 ps at slow), and the lock bench measures it (note
+   7.21).
+
 5. Divider
 ==========
 
@@ -446,6 +469,33 @@ block, in the order the blocks were brought up.
    word leaves 400 ps after an fb edge and may arrive from 0 ps on. The
    bench counts the reversals, prints the largest, and fails a run with one
    over 200 ps.
+
+7.21 Correction predicted from the widths alone
+   The transistor run moved vctrl by 0.693 (slow) to 0.782 (tt) of the
+   change predicted from its pulse widths and the pump's static currents,
+   because each cycle carries the charge of note 4.14. The bench now runs
+   one cycle of detector and pump at its corner with the edges together,
+   takes the charge beyond what the widths and static currents explain, and
+   adds that charge at the end of every pulse of the prediction. It reads
+   +5.2 fC a pulse at tt and +3.9 fC at slow, and the correction reads
+   0.874 at tt and 0.822 at slow.
+
+7.22 Operating point by gmin stepping
+   The transistor run's operating point took 130 to 220 s, because Newton
+   from the .ic alone failed and ngspice went through dynamic and true gmin
+   stepping, about 2,000 iterations. Seeding groups of nodes from a solved
+   run showed that the pump's nodes were needed, together with the
+   filter's or the top level's, and that the output buffer's did not help.
+   The settling deck holds the same pump and filter at the same voltages,
+   so the first solution of its alignment run seeds them in the transistor
+   run by .nodeset, and the operating point takes 2 s. A .nodeset on the
+   varactors' internal nodes stops ngspice with KLU ("KLU mode cannot
+   create a new element"), so the seed stays with the pump and the filter.
+
+7.23 Oscillator points one after another
+   The search ran its points in sequence, one operating point each, about
+   six minutes before the start point. The points now run side by side, one
+   ngspice each.
 
 8. Lock-bench measurement
 =========================

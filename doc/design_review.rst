@@ -268,8 +268,9 @@ cover in this revision.
        Its verdict needs every fb edge, every divider count, the phase error
        within 100 ps of the start error plus the dumped ratio pattern, and
        the vctrl change at 0.7 to 1.3 of the change predicted from the run's
-       own pulses. The settling deck is lilac_top with only the oscillator
-       and divider replaced.
+       own pulses, the pump's static currents and the charge a pulse moves
+       beyond its width, both measured at the corner. The settling deck is
+       lilac_top with only the oscillator and divider replaced.
      - Bench lock (rows lock_typical and lock_corners). Tests of the verdict
        in tests/test_lockmeas.tcl (make unit): an open-loop record and a
        dead-pump record give locked = 0, as do a half pump, swapped pulses, a
@@ -304,9 +305,11 @@ cover in this revision.
      - The lock bench ran past its 45-minute limit at tt and fast in a
        clean-clone CI run on a loaded machine.
      - Serious
-     - KLU in every transient deck, a .ic snapshot of 282 state nodes, an
-       oscillator search of six points in three processes, a 2.5 us settling
-       run beside the transistor run, and CPU time printed by stage.
+     - KLU in every transient deck, a .ic snapshot of 282 state nodes, the
+       pump and filter of the transistor run seeded by .nodeset from the
+       settling deck's first solution, an oscillator search of six points
+       run side by side, a 2.5 us settling run beside the transistor run,
+       and CPU time printed by stage.
      - CPU time figures of each bench, recorded in the README. The lock bench
        still takes more than its 20-minute CPU target (see the README).
    * - L7
