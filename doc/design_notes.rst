@@ -481,21 +481,28 @@ block, in the order the blocks were brought up.
    0.874 at tt and 0.822 at slow.
 
 7.22 Operating point by gmin stepping
-   The transistor run's operating point took 130 to 220 s, because Newton
-   from the .ic alone failed and ngspice went through dynamic and true gmin
-   stepping, about 2,000 iterations. Seeding groups of nodes from a solved
-   run showed that the pump's nodes were needed, together with the
-   filter's or the top level's, and that the output buffer's did not help.
-   The settling deck holds the same pump and filter at the same voltages,
-   so the first solution of its alignment run seeds them in the transistor
-   run by .nodeset, and the operating point takes 2 s. A .nodeset on the
-   varactors' internal nodes stops ngspice with KLU ("KLU mode cannot
-   create a new element"), so the seed stays with the pump and the filter.
+   The transistor run's operating point took 130 to 270 s, because Newton
+   from the .ic alone failed and ngspice went through gmin stepping, and at
+   fast through source stepping as well. Seeding groups of nodes from a
+   solved run showed that the pump and the filter sufficed at tt and slow,
+   while fast also needed the oscillator, the output buffer and the top
+   level's nodes. The run is now seeded by .nodeset, the oscillator and the
+   output buffer from the start point (same kick on the tank) and the rest
+   from the first solution of the settling deck's alignment run, and its
+   operating point takes a few seconds at every corner. A .nodeset on the
+   varactors' internal nodes stops ngspice under KLU ("KLU mode cannot
+   create a new element"), so those nodes are left out.
 
 7.23 Oscillator points one after another
    The search ran its points in sequence, one operating point each, about
    six minutes before the start point. The points now run side by side, one
    ngspice each.
+
+7.24 Settling run on the critical path
+   With the search shortened, the settling run (about 19 CPU minutes at tt)
+   set the bench's wall time. At xtrtol=4 it takes 24 % less time than at
+   xtrtol=2. Over the whole run at tt the single-cycle phase errors moved by
+   up to 18 ps and the settling time stayed at 1.446 us.
 
 8. Lock-bench measurement
 =========================

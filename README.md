@@ -30,37 +30,33 @@ with its reason in `signoff/pending`, which CI prints at the end of each run.
 ### 1.1 Closed loop
 
 The closed-loop figures come from the lock bench (section 4), run with
-`signoff sim signoff/lilac.toml lock --corner C` at commit 2180387 on
+`signoff sim signoff/lilac.toml lock --corner C` at commit e1ff041 on
 the schematics with their estimated wire loads. The settling run behind them
 uses fitted oscillator and divider models, as section 4 describes.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Locked (row lock_typical at tt, lock_corners at every corner) | 1 | 0 (correction 0.693, see below) | 1 | 1 |
-| Settling run: settling time from a 1 ns error and 30 mV offset, spread on at mid-sweep | 1.47 us | 1.62 us | 1.47 us | |
-| Settling run: mean phase error of the last 64 cycles | 3.4 ps | 18.6 ps | -15.7 ps | |
-| Settling run: largest 16-cycle mean of the last 64 cycles | -17.8 ps | 51.5 ps | -27.2 ps | +-100 ps |
+| Locked (row lock_typical at tt, lock_corners at every corner) | 1 | 1 | 1 | 1 |
+| Settling run: settling time from a 1 ns error and 30 mV offset, spread on at mid-sweep | 1.45 us | 1.49 us | 1.44 us | |
+| Settling run: mean phase error of the last 64 cycles | -12.3 ps | 10.3 ps | -24.3 ps | |
+| Settling run: largest 16-cycle mean of the last 64 cycles | -35.2 ps | 46.4 ps | -36.8 ps | +-100 ps |
 | Settling run: values of P | 13, 14, 15 | 13, 14, 15 | 13, 14, 15 | |
 | Transistor run: divider cycles counted right, fb edges missing or extra | 10 of 10, 0 | 10 of 10, 0 | 10 of 10, 0 | every cycle, 0 |
 | Transistor run: start error | -335 ps | -338 ps | -333 ps | within 1 ns |
-| Transistor run: largest deviation of the phase error from the start error plus the ratio pattern | 50.0 ps | 40.0 ps | 52.7 ps | 100 ps |
-| Transistor run: vctrl change against the change predicted from its own pulses | 0.782 | 0.693 | 0.775 | 0.7 to 1.3 |
-| Transistor run: cosimulation time reversals, largest | 40, 85 ps | 161, 62 ps | 151, 35 ps | 200 ps |
+| Transistor run: largest deviation of the phase error from the start error plus the ratio pattern | 49.8 ps | 40.0 ps | 52.7 ps | 100 ps |
+| Transistor run: vctrl change against the change predicted from its own pulses | 0.874 | 0.822 | 0.868 | 0.7 to 1.3 |
+| Charge a pulse moves beyond its width at vdd/2 (detector and pump, one cycle) | 5.4 fC | 3.9 fC | 5.0 fC | |
+| Transistor run: cosimulation time reversals, largest | 51, 56 ps | 340, 85 ps | 76, 67 ps | 200 ps |
 | Pump current at the trimmed code, up/down | 201.9/200.6 uA | 187.2/186.1 uA | 243.9/242.4 uA | |
 | Band, pump code, chord gain, lock-point vtune | 4, 32, 150.3 MHz/V, 0.838 V | 3, 34, 142.2 MHz/V, 0.994 V | 6, 33, 146.9 MHz/V, 0.894 V | |
-| Supply power of the analog blocks in lock (row power) | 17.8 mW | 15.3 mW | 21.0 mW | 34 mW at tt |
+| Supply power of the analog blocks in lock (row power) | 17.8 mW | 15.4 mW | 21.1 mW | 34 mW at tt |
 
-The slow corner misses row lock_corners. Its vctrl correction is 0.693 of
-the change that the run's own up and down pulses predict through the
-measured pump currents and the filter's step response at the corner, just
-under the 0.7 floor, while the count, the phase error and the settling run
-hold. The pump moves less charge a pulse than its pulse widths and static
-currents give, and the shortfall depends on where the pulse width is read
-(0.73, 0.69 and 0.66 at 30, 50 and 70 % of vdd at slow). The wider output
-switches of the repaired pump load the detector's inv_4 stages, and their
-slower edges are the likely cause. The row stays on the pending list until
-the detector's output stages are reworked and measured for charge against
-pulse width.
+The pump moves a few femtocoulombs a pulse more than its pulse widths at
+vdd/2 and its static currents account for, from the channel charge of its
+output switches and from the dn switch, which conducts only well above
+vdd/2 (design notes 4.14). The loop cancels that charge with a static phase
+offset. The bench measures it at each corner on one cycle of detector and
+pump, and its prediction of the vctrl change carries it.
 
 ### 1.2 Block benches
 
@@ -120,20 +116,21 @@ the runs named above.
 
 | Bench | tt | slow | fast | minutes |
 |---|---|---|---|---|
-| lock (search, transistor run, settling run) | 36.7 (6.3, 14.7, 15.7) | 33.4 (5.9, 12.6, 14.9) | 44.4 (7.0, 20.5, 16.9) | 45 |
-| lock, wall time | 20.9 | 18.3 | 27.7 | 45 |
+| lock (search, transistor run, settling run) | 30.4 (6.4, 12.1, 11.9) | 26.8 (5.6, 9.7, 11.6) | 36.6 (6.9, 16.0, 13.8) | 45 |
+| lock, wall time | 16.2 | 13.5 | 20.6 | 45 |
 | pump_step | 1.3 | 1.3 | 1.4 | 15 |
 | window | 0.3 | 0.3 | 0.3 | 10 |
 | outbuf | 0.3 | 0.2 | 0.3 | 4 |
 | logic_bench (no corners) | 1.7 | | | 6 |
 
-Every figure is in CPU minutes but the wall-time row. The lock bench runs
-its transistor and settling runs side by side, so its wall time is about the
-search plus the longer of the two. It misses its target of 20 CPU minutes a
-corner, and at fast its wall time, measured with six other simulations on
-the machine, passed half of its 45 minutes. The operating point of the
-transistor run alone takes 150 to 220 s, because a singular matrix at the
-output buffer's input nodes starts gmin stepping.
+Every figure is in CPU minutes but the wall-time row. The lock figures come
+from the runs of section 1.1, with the three corners run side by side and
+nothing else on the machine. The bench runs its oscillator points, and then
+its transistor and settling runs, side by side, so its wall time is about
+the search plus the longer of the two. It misses its target of 20 CPU
+minutes a corner. The transistor run costs 6 to 10 CPU s a simulated ns on
+its ten reference cycles and the settling run about 3 CPU s a reference
+cycle, and neither can be shortened without losing what it shows.
 
 ### 1.5 Development decks
 
@@ -149,8 +146,9 @@ rows.
 | Oscillator chord gain 0.4 to 1.4 V near 3 GHz, spread of the local gain | 150.0 MHz/V, -3.4/+3.1 % | 138.0 MHz/V, 118 MHz/V above 1.2 V | 148.3 MHz/V, -11.5/+6.8 % | same |
 | Oscillator supply current | 3.56 mA | 3.44 mA | 3.74 mA | same |
 | Pump up/down mismatch at code 32, vctrl 0.4 V to vdd - 0.4 V | +0.21/-1.55 % | +0.65/-1.52 % | +0.36/-1.59 % | `benches/pfdcp_dev.tcl` mode 0, commit f17e6f0 |
-| Pump charge at zero phase error, with the 1 uA bleed | +0.87 fC | +7.2 fC | -2.6 fC | `benches/pfdcp_dev.tcl` mode 1, commit 35719ef |
-| Detector reset delay | 224 to 242 ps | 306 to 341 ps | 172 to 179 ps | same |
+| Pump charge at zero phase error, with the 1 uA bleed | +2.0 fC | +8.9 fC | -2.4 fC | `benches/pfdcp_dev.tcl` mode 1, commit e1ff041 |
+| Detector reset delay | 229 to 236 ps | 312 to 335 ps | 174 to 178 ps | same |
+| Detector up_b fall after up rise | 20 ps | 24 ps | 21 ps | same |
 | Forced vctrl error 2 us after the force switch closes, detector off | -0.6, +1.3, +0.3 mV (codes 01, 10, 11) | -2.3, -4.7 mV (01, 11) | -1.3, -1.8 mV (01, 11) | `benches/force_dev.sp`, commit f27698c |
 | Bias output current | 25.05 uA | | | `benches/lfbias_dev.tcl`, commit 2c97ff4 |
 | Divider counts right every cycle at 3.6 GHz, P changing every cycle | 16 of 16 cycles, 1.79 mA | | | `benches/mmd_dev.tcl`, commit 2c97ff4 |
@@ -170,7 +168,7 @@ block's ports in netlist order and its design.
 
 | Cell | Ports | Design |
 |---|---|---|
-| lilac_pfd | ref fb en up up_b dn dn_b ref_clk vdd vss | dfrtp_2 flip-flops, one buf_1 in the reset path, clkbuf_4 on ref (ref_clk, also to the logic) and on fb; en low holds both flip-flops in reset |
+| lilac_pfd | ref fb en up up_b dn dn_b ref_clk vdd vss | dfrtp_2 flip-flops, one buf_1 in the reset path, clkbuf_4 on ref (ref_clk, also to the logic) and on fb; en low holds both flip-flops in reset; up and up_b driven by inverters of the inv_16 sizes, dn and dn_b by inv_4 |
 | lilac_cp | up up_b dn dn_b icp5..icp0 ibias vctrl vdd vss | Cascoded current-steering pump, 6.25 uA a code, 200 uA at code 32. The cascode gates are static, and each unit is steered to a dump when its code bit is off, so a code change reaches both currents within a few tens of ns. Rail-to-rail follower holding the dummy node at vctrl, 1 uA bleed that cancels the charge delivered at zero phase error, start-up device |
 | lilac_lf | vctrl force1 force0 v_lo v_mid v_hi vtune vctrl_low vctrl_high vdd vss | R1 4.2 kOhm, C1 150 pF, C2 10 pF, R3 4 kOhm, C3 2 pF of xhigh_po and MIM; low-threshold force switches of 30 to 109 Ohm; two window comparators on vctrl with thresholds at 0.4 V and vdd - 0.4 V from a 2 uA resistor string, about 5 uA |
 | lilac_vco | vtune band3..band0 en ibias lp ln outp outn vdd vss | Complementary cross-coupled pair, four varactor slices at staggered bias, 4-bit MIM bank (code 0 highest), 3.5 mA |
@@ -243,18 +241,22 @@ at every corner. Every transient deck uses KLU and sets its state nodes by
    the lock-point vtune and the pump code (code 32 at 150 MHz/V chord gain
    between 0.5 and 1.3 V). A 32 ns run at the start voltage gives the
    oscillator frequency there and a snapshot of the 282 state nodes of the
-   divider, detector and bias generator. A DC deck measures the pump's up,
-   down and off currents at the trimmed code, and a short run measures the
-   filter's step response at the corner.
+   divider, detector and bias generator. The search points run side by
+   side. A DC deck measures the pump's up, down and off currents at the
+   trimmed code, one cycle of detector and pump with the edges together
+   measures the charge a pulse moves beyond its width, and a short run
+   measures the filter's step response at the corner.
 2. The transistor run puts every block, the coil and the logic (Icarus in
    d_cosim, preset in lock with spread on at mid-sweep) together, started
    from the snapshot, with the first reference edge 0.3 ns after a divider
-   edge. Over ten reference cycles it checks that no fb edge is missing or
+   edge. Its operating point is seeded by .nodeset from the start point and
+   from the settling deck's first solution. Over ten reference cycles it checks that no fb edge is missing or
    extra, that every divider cycle counts 16 + P of the word the modulators
    launched for it, that the phase error follows the start error plus the
    pattern of the dumped ratios within 100 ps, and that the change of vctrl
    is 0.7 to 1.3 times the change predicted from the run's own up and down
-   pulses, the measured pump currents and the filter's step response.
+   pulses, the measured pump currents and pulse charge, and the filter's
+   step response.
 3. The settling run is lilac_top with only the oscillator and the divider
    replaced by models fitted in step 1: the oscillator's tuning curve and a
    divider with the two-cycle P latency. It starts with a 1 ns phase error
