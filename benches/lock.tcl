@@ -232,7 +232,7 @@ note "search deck wire loads: [llength $search_wires]"
 # Each point is {band vtune stop first last extra}: the frequency is taken
 # from rising tank crossings first to last, and extra lines run after it.
 # The points run side by side, one ngspice each.
-proc oscillator_points {points ic} {
+proc oscillator_start {points ic} {
     global vdd root header netlist tmax
     set jobs {}
     foreach point $points {
@@ -250,6 +250,10 @@ proc oscillator_points {points ic} {
         incr ::osc_runs
         lappend jobs [start_run search osc_$::osc_runs.sp $text osc_$::osc_runs.log]
     }
+    return $jobs
+}
+
+proc oscillator_finish {jobs points} {
     set output [join [lmap job $jobs {finish_run $job}] \n]
     set ::osc_output $output
 
@@ -267,6 +271,10 @@ proc oscillator_points {points ic} {
         fail "oscillator run gave [llength $result] of [llength $points] points"
     }
     return $result
+}
+
+proc oscillator_points {points ic} {
+    return [oscillator_finish [oscillator_start $points $ic] $points]
 }
 set osc_runs 0
 
@@ -424,9 +432,32 @@ proc settle_deck {tref stop waves} {
 
 # Nothing before the first reference edge depends on the reference, so a
 # short run with it held off gives the second divider edge, and the main run
-# puts its first reference edge phase_error after it.
-set align_output [run_ngspice settle align_settle.sp [settle_deck 1 30n align_settle.txt] align_settle.log]
+# puts its first reference edge phase_error after it. The alignment run, the
+# pump's DC deck and the start point below run side by side.
+set align_job [start_run settle align_settle.sp [settle_deck 1 30n align_settle.txt] align_settle.log]
 
+set code_lines {}
+foreach name {icp5 icp4 icp3 icp2 icp1 icp0} bit [bits $icp 6] {
+    lappend code_lines "v$name d$name 0 [expr {$bit * $vdd}]" \
+        "x$name d$name 0 0 vddd vddd $name sky130_fd_sc_hd__buf_2"
+}
+set pump_job [start_run search pump.sp [fill_template lock_pump.sp [list @HEADER@ $header \
+    @NETLIST@ $netlist @VCTRL@ $vtune_start @VDD@ $vdd @CODE@ [join $code_lines \n]]] pump.log]
+
+# The start point runs long enough for the divider to leave its
+# operating-point state and count whole cycles. It gives the oscillator
+# frequency at the start voltage, and the state nodes for the transistor run.
+# A 24 ns run holds a whole cycle at tt and fast, and the slow corner's later
+# first divider edge takes a second run of 32 ns.
+set snapshot_save [concat {v(lp) v(ln)} [lmap node $state_nodes {format v(%s) $node}]]
+proc start_point {stop} {
+    global band vtune_start snapshot_save kick
+    set point [list $band $vtune_start $stop 10 30 [list "wrdata snapshot.txt [join $snapshot_save " "]"]]
+    return [list [oscillator_start [list $point] $kick] [list $point]]
+}
+set start_job [start_point 24e-9]
+
+set align_output [finish_run $align_job]
 if {[catch {lockmeas::initial_solution $align_output} align_solution]} {
     fail "align_settle.sp: $align_solution"
 }
@@ -442,15 +473,57 @@ set settle_tref [format %.6g [expr {[lindex $edges 1] + $phase_error - 0.1e-9}]]
 set settle_job [start_run settle settle.sp [settle_deck $settle_tref $settle_stop settle.txt] settle.log]
 
 # ------------------------------------------------------------------------------
+# pump current at the trimmed code
+# ------------------------------------------------------------------------------
+set output [finish_run $pump_job]
+foreach state {off up dn} {
+    if {![regexp "PUMP $state (\\S+)" $output -> value] || ![string is double -strict $value]} {
+        fail "the pump run did not measure the $state current"
+    }
+    # i(vctrl) flows from vctrl through the source, so it is the pump's output
+    set pump_$state $value
+}
+set pump_currents [list [expr {$pump_up - $pump_off}] [expr {$pump_off - $pump_dn}] $pump_off]
+note [format "pump at code %d: up %.2f uA, dn %.2f uA, off %.3f uA" $icp \
+    [expr {[lindex $pump_currents 0] * 1e6}] [expr {[lindex $pump_currents 1] * 1e6}] [expr {$pump_off * 1e6}]]
+
+# ------------------------------------------------------------------------------
 # start point: oscillator frequency and state snapshot
 # ------------------------------------------------------------------------------
-# The start point runs long enough for the divider to leave its
-# operating-point state and count whole cycles. It gives the oscillator
-# frequency at the start voltage, and the state nodes for the transistor run.
-set snapshot_save [concat {v(lp) v(ln)} [lmap node $state_nodes {format v(%s) $node}]]
-set start_points [oscillator_points [list [list $band $vtune_start 32e-9 10 30 \
-    [list "wrdata snapshot.txt [join $snapshot_save " "]"]]] $kick]
-set f_start [lindex $start_points 0 2]
+# Snapshot just ahead of a divider edge that ends a whole cycle, at a falling
+# zero crossing of the tank, the phase at which the preset tank starts. The
+# transistor run then gives that edge snapshot_lead after its start. The
+# edge must leave room for its fb clock edge inside the record.
+proc snapshot_edge {waves f_start} {
+    set time [dict get $waves time]
+    set edges [lockmeas::rising_edges $time [dict get $waves v(fb)] $::half]
+    set whole [expr {30.0 / $f_start}]
+    set chosen ""
+    foreach previous [lrange $edges 0 end-1] edge [lrange $edges 1 end] {
+        if {abs($edge - $previous - $whole) < 0.05 * $whole && $edge - $::snapshot_lead > $previous
+                && $edge + 0.5e-9 < [lindex $time end]} {
+            set chosen $edge
+        }
+    }
+    return [list $chosen $edges]
+}
+
+foreach stop {24e-9 32e-9} {
+    if {$stop != 24e-9} {
+        note "no whole divider cycle in the start point (edges $edges), run again to $stop s"
+        set start_job [start_point $stop]
+    }
+    set start_points [oscillator_finish {*}$start_job]
+    set f_start [lindex $start_points 0 2]
+    set waves [lockmeas::read_columns snapshot.txt $snapshot_save]
+    lassign [snapshot_edge $waves $f_start] snapshot_edge edges
+    if {$snapshot_edge ne ""} {
+        break
+    }
+}
+if {$snapshot_edge eq ""} {
+    fail "the divider gave no whole cycle in the start point (edges $edges)"
+}
 if {[catch {lockmeas::initial_solution $osc_output} start_solution]} {
     fail "start point: $start_solution"
 }
@@ -460,25 +533,8 @@ note "band $band tuning curve: $curve"
 note [format "band %d, local gain %.1f MHz/V, chord gain %.1f MHz/V, lock point %.3f V, icp code %d" \
     $band [expr {$kvco / 1e6}] [expr {$chord / 1e6}] $vtune_lock $icp]
 
-# Snapshot just ahead of a divider edge that ends a whole cycle, at a falling
-# zero crossing of the tank, the phase at which the preset tank starts. The
-# transistor run then gives that edge snapshot_lead after its start.
-set waves [lockmeas::read_columns snapshot.txt $snapshot_save]
 set time [dict get $waves time]
-set edges [lockmeas::rising_edges $time [dict get $waves v(fb)] $half]
 set clock_edges [lockmeas::rising_edges $time [dict get $waves v(xpfd.fb_clk)] $half]
-# The edge must leave room for its fb clock edge inside the record.
-set whole [expr {30.0 / $f_start}]
-set snapshot_edge ""
-foreach previous [lrange $edges 0 end-1] edge [lrange $edges 1 end] {
-    if {abs($edge - $previous - $whole) < 0.05 * $whole && $edge - $snapshot_lead > $previous
-            && $edge + 0.5e-9 < [lindex $time end]} {
-        set snapshot_edge $edge
-    }
-}
-if {$snapshot_edge eq ""} {
-    fail "the divider gave no whole cycle in the start point (edges $edges)"
-}
 set falling [lockmeas::rising_edges $time \
     [lmap p [dict get $waves v(lp)] n [dict get $waves v(ln)] {expr {$n - $p}}] 0.0]
 set snapshot_time [lindex $falling 0]
@@ -499,27 +555,6 @@ if {$clock_delay <= 0 || $clock_delay > 0.5e-9} {
 note [format "snapshot at %.3f ns, %.3f ns ahead of a divider edge, fb clock %.0f ps behind it" \
     [expr {$snapshot_time * 1e9}] [expr {($snapshot_edge - $snapshot_time) * 1e9}] [expr {$clock_delay * 1e12}]]
 set start_ic [concat $snapshot $kick]
-
-# ------------------------------------------------------------------------------
-# pump current at the trimmed code
-# ------------------------------------------------------------------------------
-set code_lines {}
-foreach name {icp5 icp4 icp3 icp2 icp1 icp0} bit [bits $icp 6] {
-    lappend code_lines "v$name d$name 0 [expr {$bit * $vdd}]" \
-        "x$name d$name 0 0 vddd vddd $name sky130_fd_sc_hd__buf_2"
-}
-set output [run_ngspice search pump.sp [fill_template lock_pump.sp [list @HEADER@ $header \
-    @NETLIST@ $netlist @VCTRL@ $vtune_start @VDD@ $vdd @CODE@ [join $code_lines \n]]] pump.log]
-foreach state {off up dn} {
-    if {![regexp "PUMP $state (\\S+)" $output -> value] || ![string is double -strict $value]} {
-        fail "the pump run did not measure the $state current"
-    }
-    # i(vctrl) flows from vctrl through the source, so it is the pump's output
-    set pump_$state $value
-}
-set pump_currents [list [expr {$pump_up - $pump_off}] [expr {$pump_off - $pump_dn}] $pump_off]
-note [format "pump at code %d: up %.2f uA, dn %.2f uA, off %.3f uA" $icp \
-    [expr {[lindex $pump_currents 0] * 1e6}] [expr {[lindex $pump_currents 1] * 1e6}] [expr {$pump_off * 1e6}]]
 
 # ------------------------------------------------------------------------------
 # charge of a detector cycle beyond its pulse widths
