@@ -60,9 +60,12 @@ adac [den ddet dforce1 dforce0 dband3 dband2 dband1 dband0
 .options method=trap klu
 .save @SAVE@
 
-* XSPICE devices force trtol to 1 here. xtrtol=2 stopped the tt run at 106 ns
-* with a time step too small in a varactor, so it is not set.
+* XSPICE devices force trtol to 1 here. The search decks carry no XSPICE
+* device and run at the default of 7, and the phase check predicts from their
+* oscillator frequency, so the transistor run takes xtrtol=7 as well. At fast
+* this lengthened the oscillator period by 0.12 ps and took 38 % less time.
 .control
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
