@@ -8,8 +8,9 @@ XSCHEMRC    := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLISTS    := $(CELLS:%=build/xschem/%.spice)
 RTL         := $(wildcard rtl/*.sv)
+PYTHON      ?= python3
 
-.PHONY: all netlists rtl unit test lock pending clean lock-copy dev plots logic synth dump
+.PHONY: all netlists rtl unit test lock pending clean lock-copy dev plots logic synth dump model
 
 # ------------------------------------------------------------------------------
 # main job: the closed loop at the typical corner
@@ -89,6 +90,24 @@ build/divide/triangular.txt: build/rtl/tb_dump.vvp
 	mkdir -p build/divide
 	vvp -n $< +dump=$@ +periods=4 +triangular=1
 
+# ------------------------------------------------------------------------------
+# phase-domain model at the typical corner
+# ------------------------------------------------------------------------------
+# The spectra need at least 32 whole profile periods between the first and
+# the last bottom cusp, so the dumps run 34 periods before the stop.
+MODEL_PERIODS := 34
+
+model: build/model/hershey_kiss.txt build/model/triangular.txt
+	$(PYTHON) model/run.py model/tt.txt $^
+
+build/model/hershey_kiss.txt: build/rtl/tb_dump.vvp
+	mkdir -p build/model
+	vvp -n $< +dump=$@ +periods=$(MODEL_PERIODS) +triangular=0
+
+build/model/triangular.txt: build/rtl/tb_dump.vvp
+	mkdir -p build/model
+	vvp -n $< +dump=$@ +periods=$(MODEL_PERIODS) +triangular=1
+
 logic: rtl
 	signoff sim signoff/lilac.toml logic_bench
 
@@ -104,6 +123,7 @@ unit: rtl
 	tclsh tests/dev_run_test.tcl
 	tclsh tests/test_logic_bench.tcl
 	tclsh tests/test_pumpmeas.tcl
+	$(PYTHON) tests/test_model.py
 	vvp -n build/rtl/tb_spread.vvp
 	vvp -n build/rtl/tb_cosim_smoke.vvp +midsweep +spread=1 +band=9 +icp=33
 	vvp -n build/rtl/tb_cosim_smoke.vvp +midsweep +spread=1 +profile=1 +ref_start_ns=15

@@ -1,0 +1,279 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# test_model.py                  known answers of the phase-domain model
+# ==============================================================================
+
+import contextlib
+import io
+import math
+import os
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import loop as loopmodel  # noqa: E402
+import run  # noqa: E402
+import spectrum  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases", "model")
+TT = os.path.join(ROOT, "model", "tt.txt")
+
+
+def plan_loop(**changes):
+    values = dict(icp=200e-6, r1=4200.0, c1=150e-12, c2=10e-12, r3=4000.0, c3=2e-12,
+                  kvco=150e6, n=30.0)
+    values.update(changes)
+    return loopmodel.Loop(**values)
+
+
+def second_order(natural_hz, damping, icp=100e-6, kvco=100e6, n=30.0):
+    """Loop with R1 and C1 alone, sized for a natural frequency and damping."""
+    omega = 2 * math.pi * natural_hz
+    c1 = icp * kvco / (n * omega ** 2)
+    r1 = 2 * damping / (c1 * omega)
+    return loopmodel.Loop(icp=icp, r1=r1, c1=c1, c2=0.0, r3=0.0, c3=0.0, kvco=kvco, n=n)
+
+
+def textbook(natural_hz, damping):
+    """-3 dB bandwidth and phase margin of the type-II second-order loop."""
+    spread = 1 + 2 * damping ** 2
+    bandwidth = natural_hz * math.sqrt(spread + math.sqrt(spread ** 2 + 1))
+    crossing = math.sqrt(2 * damping ** 2 + math.sqrt(4 * damping ** 4 + 1))
+    margin = math.degrees(math.atan(2 * damping * crossing))
+    return bandwidth, margin
+
+
+def sweep_phase(spread_hz, modulation_hz, periods, guard):
+    """Output phase in cycles of a triangular frequency sweep from the carrier
+    down by spread_hz."""
+    cycles = int(round(spectrum.REFERENCE_HZ / modulation_hz))
+    k = np.arange(periods * cycles + 2 * guard)
+    triangle = 2 * np.abs((k / cycles) % 1.0 - 0.5)
+    return np.cumsum(-spread_hz * triangle) / spectrum.REFERENCE_HZ
+
+
+# ------------------------------------------------------------------------------
+# loop gain and closed loop
+# ------------------------------------------------------------------------------
+class LoopTest(unittest.TestCase):
+
+    def test_second_order_textbook(self):
+        for natural, damping in ((300e3, 0.707), (150e3, 1.2)):
+            loop = second_order(natural, damping)
+            bandwidth, margin = textbook(natural, damping)
+            self.assertAlmostEqual(loopmodel.bandwidth_hz(loop) / bandwidth, 1.0, delta=2e-3)
+            self.assertAlmostEqual(loopmodel.phase_margin_deg(loop), margin, delta=0.1)
+
+    def test_pump_current_doubled(self):
+        # natural frequency and damping both grow by root 2
+        natural, damping = 300e3, 0.707
+        loop = second_order(natural, damping)
+        doubled = loop.scaled(icp=2 * loop.icp)
+        bandwidth, margin = textbook(natural * math.sqrt(2), damping * math.sqrt(2))
+        self.assertAlmostEqual(loopmodel.bandwidth_hz(doubled) / bandwidth, 1.0, delta=2e-3)
+        self.assertAlmostEqual(loopmodel.phase_margin_deg(doubled), margin, delta=0.1)
+        self.assertGreater(loopmodel.bandwidth_hz(doubled), 1.3 * loopmodel.bandwidth_hz(loop))
+        self.assertGreater(loopmodel.phase_margin_deg(doubled), loopmodel.phase_margin_deg(loop) + 5)
+
+    def test_plan_loop(self):
+        # the loop design figures at tt: 0.651 MHz, 56.1 degrees, 1.03 MHz, 2.3 dB
+        loop = plan_loop()
+        self.assertAlmostEqual(loopmodel.crossover_hz(loop) / 1e6, 0.651, delta=0.002)
+        self.assertAlmostEqual(loopmodel.phase_margin_deg(loop), 56.1, delta=0.1)
+        self.assertAlmostEqual(loopmodel.bandwidth_hz(loop) / 1e6, 1.03, delta=0.005)
+        self.assertAlmostEqual(loopmodel.peaking_db(loop), 2.3, delta=0.05)
+        sampled = loopmodel.phase_margin_deg(loop, delay=5e-9)
+        self.assertAlmostEqual(loopmodel.phase_margin_deg(loop) - sampled, 360 * 0.651e6 * 5e-9, delta=0.01)
+
+    def test_bad_parameters(self):
+        for change in (dict(icp=float("nan")), dict(c1=-1e-12), dict(kvco=0.0), dict(r3=0.0),
+                       dict(n="30")):
+            with self.assertRaises(ValueError):
+                plan_loop(**change)
+
+
+# ------------------------------------------------------------------------------
+# trim arithmetic of the sequencer
+# ------------------------------------------------------------------------------
+class TrimTest(unittest.TestCase):
+
+    def test_known_codes(self):
+        # round(1311 / gain), with the logic bench's gains 39, 40 and 41
+        for gain, code in ((39, 34), (40, 33), (41, 32), (21, 62), (174, 8), (52, 25), (50, 26)):
+            self.assertEqual(loopmodel.trim_code(gain), code, gain)
+
+    def test_out_of_range(self):
+        for gain in (0, -3, 12, 20, 175, 204):
+            with self.assertRaises(loopmodel.TrimFailed):
+                loopmodel.trim_code(gain)
+
+    def test_garbled_count(self):
+        for gain in (40.0, "40", None, True):
+            with self.assertRaises(ValueError):
+                loopmodel.trim_code(gain)
+
+    def test_gain_counts(self):
+        # exact counts give one value, fractional ones the floor and ceiling of each window
+        self.assertEqual(loopmodel.gain_counts(10.0 * 30 * 100e6 / 1024, 51.0 * 30 * 100e6 / 1024), [41])
+        self.assertEqual(loopmodel.gain_counts(10.5 * 30 * 100e6 / 1024, 51.25 * 30 * 100e6 / 1024),
+                         [40, 41, 42])
+
+
+# ------------------------------------------------------------------------------
+# time-domain loop
+# ------------------------------------------------------------------------------
+class PhaseTest(unittest.TestCase):
+
+    def test_ratio_step_settles(self):
+        ratios = np.concatenate((np.full(200, 30.0), np.full(3000, 29.9)))
+        ppm = spectrum.filtered_ppm(spectrum.output_phase(plan_loop(), ratios))
+        self.assertAlmostEqual(ppm[0], 0.0, delta=1e-9)
+        self.assertAlmostEqual(ppm[-1], -0.1 / 30 * 1e6, delta=0.01)
+        ratios = np.concatenate((np.full(200, 30.0), np.full(3000, 30.1)))
+        ppm = spectrum.filtered_ppm(spectrum.output_phase(plan_loop(), ratios))
+        self.assertAlmostEqual(ppm[-1], 0.1 / 30 * 1e6, delta=0.01)
+
+    def test_closed_loop_response(self):
+        # a sinusoidal ratio comes out as frequency scaled by the closed loop
+        loop = plan_loop()
+        for frequency in (100e3, 1.0e6, 2.0e6):
+            k = np.arange(40000)
+            ratios = 30 + 0.01 * np.sin(2 * np.pi * frequency * k / spectrum.REFERENCE_HZ)
+            phase = spectrum.output_phase(loop, ratios)
+            output = np.diff(phase)[20000:]
+            carrier = np.exp(-2j * np.pi * frequency * k[20000:] / spectrum.REFERENCE_HZ)
+            measured = 2 * abs(np.mean(output * carrier)) / 0.01
+            expected = abs(loop.closed_loop(frequency))
+            self.assertAlmostEqual(measured / expected, 1.0, delta=0.03, msg=frequency)
+
+    def test_doubled_pump_moves_response(self):
+        k = np.arange(40000)
+        ratios = 30 + 0.01 * np.sin(2 * np.pi * 2e6 * k / spectrum.REFERENCE_HZ)
+        responses = []
+        for icp in (200e-6, 400e-6):
+            output = np.diff(spectrum.output_phase(plan_loop(icp=icp), ratios))[20000:]
+            carrier = np.exp(-2j * np.pi * 2e6 * k[20000:] / spectrum.REFERENCE_HZ)
+            responses.append(2 * abs(np.mean(output * carrier)) / 0.01)
+        expected = abs(plan_loop(icp=400e-6).closed_loop(2e6)) / abs(plan_loop().closed_loop(2e6))
+        self.assertAlmostEqual(responses[1] / responses[0] / expected, 1.0, delta=0.03)
+
+    def test_bad_sequence(self):
+        for ratios in ([30.0], [30.0, float("nan"), 30.0], [[30.0, 30.0]]):
+            with self.assertRaises(ValueError):
+                spectrum.output_phase(plan_loop(), ratios)
+
+
+# ------------------------------------------------------------------------------
+# filtered frequency, depth and ceiling
+# ------------------------------------------------------------------------------
+class FrequencyTest(unittest.TestCase):
+
+    def test_ramp_below_and_above(self):
+        below = -0.1 * np.arange(1000)
+        self.assertEqual(tuple(round(value, 6) for value in spectrum.ceiling_and_depth(below)),
+                         (3333.333333, 3333.333333))
+        above = 0.1 * np.arange(1000)
+        self.assertEqual(tuple(round(value, 6) for value in spectrum.ceiling_and_depth(above)),
+                         (-3333.333333, -3333.333333))
+
+    def test_highest_and_lowest_in_both_orders(self):
+        # +10 ppm and -20 ppm, in either order
+        high = np.full(500, 10e-6 * 30)
+        low = np.full(500, -20e-6 * 30)
+        for steps in (np.concatenate((high, low)), np.concatenate((low, high))):
+            margin, depth = spectrum.ceiling_and_depth(np.concatenate(([0.0], np.cumsum(steps))))
+            self.assertAlmostEqual(margin, -10.0, delta=1e-6)
+            self.assertAlmostEqual(depth, 20.0, delta=1e-6)
+
+    def test_short_record(self):
+        with self.assertRaises(ValueError):
+            spectrum.filtered_ppm(np.zeros(100))
+
+    def test_division_range_both_orders(self):
+        first = np.array([30, 29, 31, 30])
+        second = np.array([28, 30, 30, 29])
+        self.assertEqual(spectrum.division_range(first, second), (28, 31))
+        self.assertEqual(spectrum.division_range(second, first), (28, 31))
+
+
+# ------------------------------------------------------------------------------
+# resolution-bandwidth analyser
+# ------------------------------------------------------------------------------
+class AnalyserTest(unittest.TestCase):
+
+    def test_enbw(self):
+        self.assertAlmostEqual(spectrum.enbw_hz(), 106.45e3, delta=10)
+
+    def test_carrier(self):
+        phase = np.zeros(20000)
+        average, peak = spectrum.reduction_db(phase, 4096, 9600, step_hz=10e3, low_hz=-300e3, high_hz=300e3)
+        self.assertAlmostEqual(average, 0.0, delta=0.01)
+        self.assertAlmostEqual(peak, 0.0, delta=0.01)
+
+    def test_offset_carrier(self):
+        # a tone 1 MHz below the carrier is found there at full power
+        phase = -1e6 / spectrum.REFERENCE_HZ * np.arange(20000)
+        offsets = np.array([-1e6, 0.0])
+        averages, _ = spectrum.analyse(phase, 4096, 9600, offsets)
+        self.assertAlmostEqual(averages[0], 1.0, delta=0.01)
+        self.assertLess(averages[1], 1e-6)
+
+    def test_flat_spread(self):
+        for spread in (2.5e6, 5e6):
+            phase = sweep_phase(spread, 250.0, 2, 4096)
+            average, _ = spectrum.reduction_db(phase, 4096, 800000, step_hz=20e3,
+                                               low_hz=-spread - 0.5e6, high_hz=0.5e6)
+            self.assertAlmostEqual(average, 10 * math.log10(spread / spectrum.enbw_hz()), delta=0.3)
+
+    def test_window_checked(self):
+        phase = np.zeros(20000)
+        for start, length in ((4001, 9600), (4096, 9601), (16384, 9600), (-32, 9600)):
+            with self.assertRaises(ValueError):
+                spectrum.analyse(phase, start, length, [0.0])
+
+
+# ------------------------------------------------------------------------------
+# inputs of the driver
+# ------------------------------------------------------------------------------
+class InputTest(unittest.TestCase):
+
+    def test_corner_file(self):
+        corner, values, points, bands = run.read_parameters(TT)
+        self.assertEqual(corner, "tt")
+        self.assertAlmostEqual(values["c1_pf"], 150e-12)
+        self.assertEqual(points, [0.4, 0.9, 1.4])
+        self.assertAlmostEqual(bands[15][2], 2.7928e9)
+
+    def test_bad_corner_files(self):
+        for name in ("params_missing", "params_garbled", "params_nan", "params_bands",
+                     "params_twice", "params_unknown", "no_such_file"):
+            with self.assertRaises((ValueError, OSError), msg=name):
+                run.read_parameters(os.path.join(CASES, name + ".txt"))
+
+    def test_bad_sequences(self):
+        for name in ("sequence_garbled", "sequence_empty", "sequence_fraction", "no_such_file"):
+            with self.assertRaises((ValueError, OSError), msg=name):
+                spectrum.read_sequence(os.path.join(CASES, name + ".txt"))
+
+    def test_too_few_periods(self):
+        # a ramp profile of four periods is refused under the 32-period rule
+        cycles = spectrum.PROFILE_CYCLES
+        k = np.arange(6 * cycles)
+        profile = 0.135 * 2 * np.abs((k / cycles) % 1.0 - 0.5)
+        fraction = 30 - profile
+        ratios = np.floor(np.cumsum(fraction)) - np.floor(np.concatenate(([0.0], np.cumsum(fraction)[:-1])))
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "short.txt")
+            np.savetxt(path, ratios.astype(int), fmt="%d")
+            with contextlib.redirect_stdout(io.StringIO()):
+                with self.assertRaises(ValueError):
+                    run.main([TT, path, path])
+
+
+if __name__ == "__main__":
+    unittest.main()
