@@ -10,6 +10,7 @@ import time
 
 import numpy as np
 
+import coldstart
 import loop as loopmodel
 import spectrum
 
@@ -221,9 +222,12 @@ def main(arguments=None):
     parser.add_argument("hershey_kiss", help="divide sequence of the Hershey-Kiss profile")
     parser.add_argument("triangular", help="divide sequence of the triangular profile")
     parser.add_argument("--min-periods", type=int, default=MIN_PERIODS)
+    parser.add_argument("--sequencer", default="rtl/lilac_sequencer.sv",
+                        help="sequencer RTL whose parameters time the cold start")
     options = parser.parse_args(arguments)
 
     corner, values, points, bands = read_parameters(options.parameters)
+    sequencer = coldstart.read_sequencer(options.sequencer)
     sequences = {"hk": spectrum.read_sequence(options.hershey_kiss),
                  "tri": spectrum.read_sequence(options.triangular)}
 
@@ -269,6 +273,20 @@ def main(arguments=None):
         show(f"{name}_run_top_ppm", result["run_top"], 2)
         show(f"{name}_stop_top_ppm", result["stop_top"], 2)
     show("hk_advantage_db", figures["hk"]["reduction"] - figures["tri"]["reduction"], 2)
+
+    # cold start in the searched band, spread off
+    band = Band(case["band"], points, bands[case["band"]])
+    vtune = band.vtune_for(NOMINAL_HZ, WINDOW_EDGE_V, values["vdd_v"] - WINDOW_EDGE_V)
+    if vtune is None:
+        raise ValueError(f"band {case['band']} cannot hold 3.000 GHz")
+    closing = case["loop"].scaled(kvco=band.gain(vtune))
+    before, trim, _ = coldstart.schedule_cycles(sequencer, case["code"])
+    state = coldstart.release_state(closing, trim, vtune)
+    acquisition, error = coldstart.acquire(closing, state, sequencer)
+    show("cold_release_us", before / spectrum.REFERENCE_HZ * 1e6, 2)
+    show("cold_acquire_us", acquisition / spectrum.REFERENCE_HZ * 1e6, 2)
+    show("cold_error_periods", error, 2)
+    show("cold_lock_us", (before + acquisition) / spectrum.REFERENCE_HZ * 1e6, 2)
 
     low, high = spectrum.division_range(*sequences.values())
     show("div_min", low, 0)

@@ -58,11 +58,12 @@ def expm(matrix):
     return result
 
 
-def output_phase(loop, ratios, reference=REFERENCE_HZ, nominal=NOMINAL_RATIO):
+def output_phase(loop, ratios, reference=REFERENCE_HZ, nominal=NOMINAL_RATIO, initial=None):
     """Oscillator phase in cycles, against nominal times reference, at each
     reference edge.
 
-    The sequence starts in lock at the nominal ratio. Each reference cycle
+    The sequence starts in lock at the nominal ratio, or from initial: C1,
+    vctrl and vtune against their lock point (V), and the phase (cycles). Each reference cycle
     the detector sees the divider edge (cumulative ratio against oscillator
     phase, over the oscillator frequency) and the pump delivers that time
     times Icp as one charge into C2. The filter and the phase then run one
@@ -99,6 +100,9 @@ def output_phase(loop, ratios, reference=REFERENCE_HZ, nominal=NOMINAL_RATIO):
     t = transition.tolist()
     g = (kick * charge_per_cycle).tolist()
     x0 = x1 = x2 = x3 = 0.0
+    if initial is not None:
+        x0, x1, x2, x3 = (float(value) for value in initial)
+        phase[0] = x3
     for k in range(len(ratios)):
         error = divider[k] - x3
         y0, y1, y2, y3 = x0, x1, x2, x3

@@ -16,12 +16,14 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
+import coldstart  # noqa: E402
 import loop as loopmodel  # noqa: E402
 import run  # noqa: E402
 import spectrum  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases", "model")
 TT = os.path.join(ROOT, "model", "tt.txt")
+SEQUENCER = os.path.join(ROOT, "rtl", "lilac_sequencer.sv")
 
 
 def plan_loop(**changes):
@@ -238,6 +240,45 @@ class AnalyserTest(unittest.TestCase):
 
 
 # ------------------------------------------------------------------------------
+# cold start
+# ------------------------------------------------------------------------------
+class ColdStartTest(unittest.TestCase):
+
+    def test_schedule(self):
+        # bias 201, four searches, two checks and two gain windows of 80 more
+        # cycles each, then 25 trim steps to code 32
+        sequencer = coldstart.read_sequencer(SEQUENCER)
+        self.assertEqual(coldstart.schedule_cycles(sequencer, 32), (4450, 25, 528))
+        self.assertEqual(coldstart.schedule_cycles(sequencer, 40, neighbour=False)[0], 4450 - 592 + 8)
+
+    def test_in_lock(self):
+        sequencer = coldstart.read_sequencer(SEQUENCER)
+        cycles, error = coldstart.acquire(plan_loop(), (0.0, 0.0, 0.0, 0.0), sequencer, starts=[0.0])
+        self.assertEqual(cycles, 512)
+        self.assertAlmostEqual(error, 0.0)
+
+    def test_far_from_lock(self):
+        # 1.5 V on the whole filter is 225 MHz, which slips cycles
+        sequencer = coldstart.read_sequencer(SEQUENCER)
+        with self.assertRaises(ValueError):
+            coldstart.acquire(plan_loop(), (1.5, 1.5, 1.5, 0.0), sequencer, starts=[0.0])
+
+    def test_release_state(self):
+        state = coldstart.release_state(plan_loop(), 0, 0.9)
+        self.assertAlmostEqual(state[0], 0.4)
+        later = coldstart.release_state(plan_loop(), 43, 0.9)
+        self.assertAlmostEqual(later[0], 0.4 * math.exp(-0.43e-6 / (4300 * 150e-12)))
+
+    def test_sequencer_garbled(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "sequencer.sv")
+            with open(SEQUENCER) as source, open(path, "w") as target:
+                target.write(source.read().replace("GAIN_WINDOW    = 1024", "GAIN_WINDOW    = 1k"))
+            with self.assertRaises(ValueError):
+                coldstart.read_sequencer(path)
+
+
+# ------------------------------------------------------------------------------
 # inputs of the driver
 # ------------------------------------------------------------------------------
 class InputTest(unittest.TestCase):
@@ -272,7 +313,7 @@ class InputTest(unittest.TestCase):
             np.savetxt(path, ratios.astype(int), fmt="%d")
             with contextlib.redirect_stdout(io.StringIO()):
                 with self.assertRaises(ValueError):
-                    run.main([TT, path, path])
+                    run.main([TT, path, path, "--sequencer", SEQUENCER])
 
 
 if __name__ == "__main__":
