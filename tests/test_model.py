@@ -220,10 +220,14 @@ class AnalyserTest(unittest.TestCase):
     def test_offset_carrier(self):
         # a tone 1 MHz below the carrier is found there at full power
         phase = -1e6 / spectrum.REFERENCE_HZ * np.arange(20000)
-        offsets = np.array([-1e6, 0.0])
-        averages, _ = spectrum.analyse(phase, 4096, 9600, offsets)
+        offsets = np.array([-1e6, 0.0, 1e6, -1.05e6])
+        averages, peaks = spectrum.analyse(phase, 4096, 9600, offsets)
         self.assertAlmostEqual(averages[0], 1.0, delta=0.01)
         self.assertLess(averages[1], 1e-6)
+        self.assertLess(averages[2], 1e-6)
+        # 50 kHz off is the filter's half-power point
+        self.assertAlmostEqual(averages[3], 0.5, delta=0.01)
+        self.assertAlmostEqual(peaks[3], 0.5, delta=0.01)
 
     def test_flat_spread(self):
         for spread in (2.5e6, 5e6):
@@ -300,6 +304,45 @@ class InputTest(unittest.TestCase):
         for name in ("sequence_garbled", "sequence_empty", "sequence_fraction", "no_such_file"):
             with self.assertRaises((ValueError, OSError), msg=name):
                 spectrum.read_sequence(os.path.join(CASES, name + ".txt"))
+
+    def test_driver_figures(self):
+        # a triangular F profile 4500 ppm deep through a MASH 1-1, six periods
+        cycles = spectrum.PROFILE_CYCLES
+        k = np.arange(7 * cycles)
+        top = 16352
+        depth = round(0.135 * 16384)
+        values = (top - depth * (1 - 2 * np.abs((k / cycles) % 1.0 - 0.5))).astype(int)
+        values[:cycles] = 16384
+        ratios = []
+        first = second = 0
+        carry_first = 1
+        carry_second = 0
+        for value in values:
+            sum_first = first + value
+            sum_second = second + first
+            ratios.append(29 + carry_first + (sum_second >> 14) - carry_second)
+            first, second = sum_first & 16383, sum_second & 16383
+            carry_first, carry_second = sum_first >> 14, sum_second >> 14
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "triangle.txt")
+            np.savetxt(path, np.array(ratios), fmt="%d")
+            output = io.StringIO()
+            with contextlib.redirect_stdout(output):
+                run.main([TT, path, path, "--sequencer", SEQUENCER, "--min-periods", "4"])
+        figures = {}
+        for line in output.getvalue().splitlines():
+            name, value = line.split(" = ")
+            self.assertNotIn(name, figures)
+            figures[name] = value
+        for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "hk_reduction_db", "tri_reduction_db",
+                     "hk_margin_ppm", "tri_margin_ppm", "hk_depth_ppm", "tri_depth_ppm", "div_min",
+                     "div_max", "hk_advantage_db", "cold_lock_us", "cpu_s"):
+            self.assertIn(name, figures)
+        self.assertAlmostEqual(float(figures["hk_depth_ppm"]), 1e6 * (16384 - top + depth) / 16384 / 30,
+                               delta=40)
+        self.assertEqual(float(figures["hk_advantage_db"]), 0.0)
+        self.assertEqual((figures["div_min"], figures["div_max"]), ("28", "31"))
+        self.assertGreater(float(figures["hk_margin_ppm"]), -1.0)
 
     def test_too_few_periods(self):
         # a ramp profile of four periods is refused under the 32-period rule
