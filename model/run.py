@@ -191,14 +191,12 @@ def spread_case(values, points, bands):
 def profile_figures(loop, ratios, min_periods):
     phase = spectrum.output_phase(loop, ratios)
     start, periods = spectrum.profile_window(ratios)
+    start += -start % spectrum.DECIMATION
+    if start + periods * spectrum.PROFILE_CYCLES > len(phase) - 1:
+        periods -= 1
     if periods < min_periods:
         raise ValueError(f"{periods} whole profile periods, at least {min_periods} needed")
-    start += -start % spectrum.DECIMATION
     length = periods * spectrum.PROFILE_CYCLES
-    if start + length > len(phase) - 1:
-        start -= spectrum.PROFILE_CYCLES
-        periods -= 1
-        length -= spectrum.PROFILE_CYCLES
     average, peak = spectrum.reduction_db(phase, start, length)
     margin, depth = spectrum.ceiling_and_depth(phase)
     ppm = spectrum.filtered_ppm(phase)
