@@ -252,6 +252,13 @@ def main(arguments=None):
     show("pm_sampled_min_deg", min(sampled), 2)
     show("peaking_max_db", max(peaking), 2)
 
+    # how far a loop gain 0.8 or 1.2 times moves the step response in 0.4 us
+    nominal = spread_case(values, points, bands)["loop"]
+    response = spectrum.step_response(nominal, 40)
+    for scale, name in ((0.8, "step_change_low_pct"), (1.2, "step_change_high_pct")):
+        moved = spectrum.step_response(nominal.scaled(icp=scale * nominal.icp), 40)
+        show(name, 100 * float(np.max(np.abs(moved - response))), 1)
+
     # spread profiles through the loop
     case = spread_case(values, points, bands)
     show("spread_band", case["band"], 0)

@@ -114,6 +114,14 @@ def output_phase(loop, ratios, reference=REFERENCE_HZ, nominal=NOMINAL_RATIO, in
     return phase
 
 
+def step_response(loop, cycles, nominal=NOMINAL_RATIO):
+    """Output frequency in each reference cycle after a step of the ratio,
+    as a share of the step."""
+    step = 0.01
+    ratios = np.full(cycles, nominal + step)
+    return np.diff(output_phase(loop, ratios, nominal=nominal)) / step
+
+
 def filtered_ppm(phase, cycles=AVERAGE_CYCLES, nominal=NOMINAL_RATIO):
     """Output frequency averaged over cycles reference periods, sliding by one
     period, in ppm of nominal."""

@@ -164,6 +164,12 @@ class PhaseTest(unittest.TestCase):
         expected = abs(plan_loop(icp=400e-6).closed_loop(2e6)) / abs(plan_loop().closed_loop(2e6))
         self.assertAlmostEqual(responses[1] / responses[0] / expected, 1.0, delta=0.03)
 
+    def test_step_response(self):
+        response = spectrum.step_response(plan_loop(), 3000)
+        self.assertAlmostEqual(response[-1], 1.0, delta=1e-3)
+        self.assertAlmostEqual(response[0], 0.0, delta=0.05)
+        self.assertAlmostEqual(np.max(response), 1.24, delta=0.03)
+
     def test_bad_sequence(self):
         for ratios in ([30.0], [30.0, float("nan"), 30.0], [[30.0, 30.0]]):
             with self.assertRaises(ValueError):
