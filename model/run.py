@@ -4,7 +4,7 @@
 # ==============================================================================
 
 import argparse
-import math
+import re
 import sys
 import time
 
@@ -40,14 +40,13 @@ SCALARS = {
 }
 
 
+NUMBER = re.compile(r"[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?")
+
+
 def _number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise ValueError(f"{where}: not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise ValueError(f"{where}: not a finite number: {text!r}")
-    return value
+    if not NUMBER.fullmatch(text):
+        raise ValueError(f"{where}: not a number: {text!r}")
+    return float(text)
 
 
 def read_parameters(path):

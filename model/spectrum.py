@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import re
 
 import numpy as np
 
@@ -25,10 +26,9 @@ def read_sequence(path):
             text = line.strip()
             if not text:
                 continue
-            try:
-                ratios.append(int(text, 10))
-            except ValueError:
-                raise ValueError(f"{path}:{number}: not a ratio: {text!r}") from None
+            if not re.fullmatch(r"[0-9]+", text):
+                raise ValueError(f"{path}:{number}: not a ratio: {text!r}")
+            ratios.append(int(text))
     if not ratios:
         raise ValueError(f"{path}: no ratios")
     return np.array(ratios, dtype=np.int64)

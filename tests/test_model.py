@@ -164,6 +164,13 @@ class PhaseTest(unittest.TestCase):
         expected = abs(plan_loop(icp=400e-6).closed_loop(2e6)) / abs(plan_loop().closed_loop(2e6))
         self.assertAlmostEqual(responses[1] / responses[0] / expected, 1.0, delta=0.03)
 
+    def test_matrix_exponential(self):
+        rotation = spectrum.expm(np.array([[0.0, -3.0], [3.0, 0.0]]))
+        self.assertTrue(np.allclose(rotation, [[math.cos(3), -math.sin(3)], [math.sin(3), math.cos(3)]],
+                                    atol=1e-12))
+        self.assertTrue(np.allclose(spectrum.expm(np.diag([-40.0, 0.0])), np.diag([math.exp(-40), 1.0]),
+                                    atol=1e-15))
+
     def test_step_response(self):
         response = spectrum.step_response(plan_loop(), 3000)
         self.assertAlmostEqual(response[-1], 1.0, delta=1e-3)
@@ -307,7 +314,8 @@ class InputTest(unittest.TestCase):
                 run.read_parameters(os.path.join(CASES, name + ".txt"))
 
     def test_bad_sequences(self):
-        for name in ("sequence_garbled", "sequence_empty", "sequence_fraction", "no_such_file"):
+        for name in ("sequence_garbled", "sequence_empty", "sequence_fraction", "sequence_underscore",
+                     "no_such_file"):
             with self.assertRaises((ValueError, OSError), msg=name):
                 spectrum.read_sequence(os.path.join(CASES, name + ".txt"))
 
