@@ -252,28 +252,38 @@ def main(arguments=None):
     show("peaking_max_db", max(peaking), 2)
 
     # how far a loop gain 0.8 or 1.2 times moves the step response in 0.4 us
-    nominal = spread_case(values, points, bands)["loop"]
-    response = spectrum.step_response(nominal, 40)
+    case = spread_case(values, points, bands)
+    response = spectrum.step_response(case["loop"], 40)
     for scale, name in ((0.8, "step_change_low_pct"), (1.2, "step_change_high_pct")):
-        moved = spectrum.step_response(nominal.scaled(icp=scale * nominal.icp), 40)
+        moved = spectrum.step_response(case["loop"].scaled(icp=scale * case["loop"].icp), 40)
         show(name, 100 * float(np.max(np.abs(moved - response))), 1)
 
     # spread profiles through the loop
-    case = spread_case(values, points, bands)
     show("spread_band", case["band"], 0)
     show("spread_gain_count", case["count"], 0)
     show("spread_code", case["code"], 0)
     show("spread_kvco_mhz_v", case["loop"].kvco / 1e6, 2)
     show("spread_bw_mhz", loopmodel.bandwidth_hz(case["loop"]) / 1e6, 3)
+
+    # The ceiling and depth also run through the loops of least phase margin
+    # and of least and greatest bandwidth, because the peaking sets the
+    # overshoot at the stop. The depth shown is the one farthest from 4500 ppm.
+    extremes = [cases[int(np.argmin(margins))]["loop"], cases[int(np.argmin(bandwidths))]["loop"],
+                cases[int(np.argmax(bandwidths))]["loop"]]
     figures = {}
     for name, ratios in sequences.items():
         figures[name] = profile_figures(case["loop"], ratios, options.min_periods)
         result = figures[name]
+        bounds = [spectrum.ceiling_and_depth(spectrum.output_phase(loop, ratios)) for loop in extremes]
+        margin = min([result["margin"]] + [bound[0] for bound in bounds])
+        depth = max([result["depth"]] + [bound[1] for bound in bounds], key=lambda value: abs(value - SPREAD_PPM))
         show(f"{name}_periods", result["periods"], 0)
         show(f"{name}_reduction_db", result["reduction"], 2)
         show(f"{name}_peak_hold_db", result["peak_hold"], 2)
-        show(f"{name}_depth_ppm", result["depth"], 1)
-        show(f"{name}_margin_ppm", result["margin"], 2)
+        show(f"{name}_depth_ppm", depth, 1)
+        show(f"{name}_spread_depth_ppm", result["depth"], 1)
+        show(f"{name}_margin_ppm", margin, 2)
+        show(f"{name}_spread_margin_ppm", result["margin"], 2)
         show(f"{name}_run_top_ppm", result["run_top"], 2)
         show(f"{name}_stop_top_ppm", result["stop_top"], 2)
     show("hk_advantage_db", figures["hk"]["reduction"] - figures["tri"]["reduction"], 2)
