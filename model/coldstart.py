@@ -10,6 +10,8 @@ import numpy as np
 import spectrum
 
 
+# The force switches of lilac_lf are 30 to 109 Ohm, and R1 is 4.2 kOhm, so
+# the switch is taken at 100 Ohm.
 SAMPLE_CYCLES = 16
 FORCE_OHM = 100.0
 FORCE_MID_V = 0.9
@@ -22,7 +24,7 @@ NAMES = ("BIAS_CYCLES", "SETTLE_CYCLES", "SEARCH_WINDOW", "CHECK_WINDOW", "GAIN_
 # sequencer parameters
 # ------------------------------------------------------------------------------
 def read_sequencer(path):
-    """Default parameter values of lilac_sequencer."""
+    """Default parameter values of lilac_sequencer, which lilac_logic keeps."""
     with open(path) as handle:
         text = handle.read()
     values = {}
