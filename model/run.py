@@ -200,9 +200,17 @@ def profile_figures(loop, ratios, min_periods):
     margin, depth = spectrum.ceiling_and_depth(phase)
     ppm = spectrum.filtered_ppm(phase)
     run_top = float(np.max(ppm[start:start + length - spectrum.AVERAGE_CYCLES]))
+
+    # spread of the cusps from period to period, where a walking profile shows
+    half = spectrum.PROFILE_CYCLES // 2
+    bottoms = [np.min(ppm[start + index * spectrum.PROFILE_CYCLES - half:][:spectrum.PROFILE_CYCLES])
+               for index in range(periods)]
+    tops = [np.max(ppm[start + index * spectrum.PROFILE_CYCLES:][:spectrum.PROFILE_CYCLES])
+            for index in range(periods)]
     stop_top = float(np.max(ppm[start + length:]))
     return dict(reduction=average, peak_hold=peak, margin=margin, depth=depth,
-                periods=periods, run_top=run_top, stop_top=stop_top)
+                periods=periods, run_top=run_top, stop_top=stop_top,
+                bottom_walk=float(np.ptp(bottoms)), top_walk=float(np.ptp(tops)))
 
 
 # ------------------------------------------------------------------------------
@@ -286,6 +294,8 @@ def main(arguments=None):
         show(f"{name}_spread_margin_ppm", result["margin"], 2)
         show(f"{name}_run_top_ppm", result["run_top"], 2)
         show(f"{name}_stop_top_ppm", result["stop_top"], 2)
+        show(f"{name}_bottom_walk_ppm", result["bottom_walk"], 1)
+        show(f"{name}_top_walk_ppm", result["top_walk"], 1)
     show("hk_advantage_db", figures["hk"]["reduction"] - figures["tri"]["reduction"], 2)
 
     # cold start in the searched band, spread off

@@ -319,13 +319,15 @@ class InputTest(unittest.TestCase):
             with self.assertRaises((ValueError, OSError), msg=name):
                 spectrum.read_sequence(os.path.join(CASES, name + ".txt"))
 
-    def test_driver_figures(self):
-        # a triangular F profile 4500 ppm deep through a MASH 1-1, six periods
+    def run_triangle(self, walk_lsb=0):
+        """Figures of the driver for a triangular F profile 4500 ppm deep
+        through a MASH 1-1, six periods after one at N = 30, with the profile
+        moving walk_lsb up each period."""
         cycles = spectrum.PROFILE_CYCLES
         k = np.arange(7 * cycles)
-        top = 16352
+        top = 16352 - 6 * walk_lsb
         depth = round(0.135 * 16384)
-        values = (top - depth * (1 - 2 * np.abs((k / cycles) % 1.0 - 0.5))).astype(int)
+        values = (top - depth * (1 - 2 * np.abs((k / cycles) % 1.0 - 0.5)) + walk_lsb * k / cycles).astype(int)
         values[:cycles] = 16384
         ratios = []
         first = second = 0
@@ -348,6 +350,10 @@ class InputTest(unittest.TestCase):
             name, value = line.split(" = ")
             self.assertNotIn(name, figures)
             figures[name] = value
+        return figures, top, depth
+
+    def test_driver_figures(self):
+        figures, top, depth = self.run_triangle()
         for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "hk_reduction_db", "tri_reduction_db",
                      "hk_margin_ppm", "tri_margin_ppm", "hk_depth_ppm", "tri_depth_ppm", "div_min",
                      "div_max", "hk_advantage_db", "cold_lock_us", "cpu_s"):
@@ -357,6 +363,14 @@ class InputTest(unittest.TestCase):
         self.assertEqual(float(figures["hk_advantage_db"]), 0.0)
         self.assertEqual((figures["div_min"], figures["div_max"]), ("28", "31"))
         self.assertGreater(float(figures["hk_margin_ppm"]), -1.0)
+        self.assertLess(float(figures["hk_top_walk_ppm"]), 15.0)
+        self.assertLess(float(figures["hk_bottom_walk_ppm"]), 15.0)
+
+    def test_walking_profile(self):
+        # 8 LSB of F a period is 16 ppm, so five periods move the cusps 80 ppm
+        figures, _, _ = self.run_triangle(walk_lsb=8)
+        self.assertGreater(float(figures["hk_top_walk_ppm"]), 60.0)
+        self.assertGreater(float(figures["hk_bottom_walk_ppm"]), 60.0)
 
     def test_too_few_periods(self):
         # a ramp profile of four periods is refused under the 32-period rule
