@@ -504,6 +504,25 @@ block, in the order the blocks were brought up.
    xtrtol=2. Over the whole run at tt the single-cycle phase errors moved by
    up to 18 ps and the settling time stayed at 1.446 us.
 
+7.25 Transistor run at a tighter tolerance than its search
+   XSPICE devices force trtol to 1 in the transistor run, while the search
+   decks carry none and run at the default of 7, and the phase check
+   predicts from the search's oscillator frequency. At fast the transistor
+   run rejected 7,600 time points and took 17 CPU minutes, and in a
+   clean-clone CI run the bench took 23.1 minutes, over half of its 45. The
+   run now sets xtrtol=7. It rejects almost no time points and takes about
+   11 CPU minutes at every corner, its oscillator period lies within 0.01 ps
+   of the search's (-0.03 to -0.13 ps before), and the phase deviation fell
+   to 22 to 33 ps. The "timestep too small" of note 7.17 did not return at
+   any corner.
+
+7.26 Start point and its neighbours in sequence
+   The alignment run, the pump's DC deck and the 32 ns start point ran one
+   after another ahead of the transistor run. They now run side by side,
+   and the start point stops at 24 ns and runs again to 32 ns only when it
+   holds no whole divider cycle, which happens at slow, where the first
+   divider edge comes at 11.6 ns.
+
 8. Lock-bench measurement
 =========================
 

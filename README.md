@@ -30,7 +30,7 @@ with its reason in `signoff/pending`, which CI prints at the end of each run.
 ### 1.1 Closed loop
 
 The closed-loop figures come from the lock bench (section 4), run with
-`signoff sim signoff/lilac.toml lock --corner C` at commit e1ff041 on
+`signoff sim signoff/lilac.toml lock --corner C` at commit 9ec5bf1 on
 the schematics with their estimated wire loads. The settling run behind them
 uses fitted oscillator and divider models, as section 4 describes.
 
@@ -42,11 +42,12 @@ uses fitted oscillator and divider models, as section 4 describes.
 | Settling run: largest 16-cycle mean of the last 64 cycles | -35.2 ps | 46.4 ps | -36.8 ps | +-100 ps |
 | Settling run: values of P | 13, 14, 15 | 13, 14, 15 | 13, 14, 15 | |
 | Transistor run: divider cycles counted right, fb edges missing or extra | 10 of 10, 0 | 10 of 10, 0 | 10 of 10, 0 | every cycle, 0 |
-| Transistor run: start error | -335 ps | -338 ps | -333 ps | within 1 ns |
-| Transistor run: largest deviation of the phase error from the start error plus the ratio pattern | 49.8 ps | 40.0 ps | 52.7 ps | 100 ps |
-| Transistor run: vctrl change against the change predicted from its own pulses | 0.874 | 0.822 | 0.868 | 0.7 to 1.3 |
+| Transistor run: start error | -331 ps | -336 ps | -329 ps | within 1 ns |
+| Transistor run: largest deviation of the phase error from the start error plus the ratio pattern | 23.6 ps | 33.0 ps | 21.7 ps | 100 ps |
+| Transistor run: oscillator period against the search's | +0.006 ps | +0.003 ps | -0.003 ps | |
+| Transistor run: vctrl change against the change predicted from its own pulses | 0.877 | 0.823 | 0.870 | 0.7 to 1.3 |
 | Charge a pulse moves beyond its width at vdd/2 (detector and pump, one cycle) | 5.4 fC | 3.9 fC | 5.0 fC | |
-| Transistor run: cosimulation time reversals, largest | 51, 56 ps | 340, 85 ps | 76, 67 ps | 200 ps |
+| Cosimulation time reversals, largest | 51, 56 ps | 340, 85 ps | 76, 67 ps | 200 ps |
 | Pump current at the trimmed code, up/down | 201.9/200.6 uA | 187.2/186.1 uA | 243.9/242.4 uA | |
 | Band, pump code, chord gain, lock-point vtune | 4, 32, 150.3 MHz/V, 0.838 V | 3, 34, 142.2 MHz/V, 0.994 V | 6, 33, 146.9 MHz/V, 0.894 V | |
 | Supply power of the analog blocks in lock (row power) | 17.8 mW | 15.4 mW | 21.1 mW | 34 mW at tt |
@@ -250,7 +251,8 @@ at every corner. Every transient deck uses KLU and sets its state nodes by
    d_cosim, preset in lock with spread on at mid-sweep) together, started
    from the snapshot, with the first reference edge 0.3 ns after a divider
    edge. Its operating point is seeded by .nodeset from the start point and
-   from the settling deck's first solution. Over ten reference cycles it checks that no fb edge is missing or
+   from the settling deck's first solution, and it runs at xtrtol=7, the
+   truncation tolerance of the search decks. Over ten reference cycles it checks that no fb edge is missing or
    extra, that every divider cycle counts 16 + P of the word the modulators
    launched for it, that the phase error follows the start error plus the
    pattern of the dumped ratios within 100 ps, and that the change of vctrl
