@@ -545,3 +545,36 @@ block, in the order the blocks were brought up.
 8.4 Sign of the bench's own mean_value
    The first mean_value of the verdict had a sign error, which its
    known-answer test caught.
+
+9. Phase-domain model
+=====================
+
+9.1 Overshoot after a register stop
+   After a register stop the 1 us filtered frequency rises 2.4 (Hershey-Kiss)
+   and 2.7 ppm (triangular) above 3.000 GHz in the model at tt, so rows
+   hk_ceiling and tri_ceiling fail. The stop ramp holds a deficit of 5 LSB,
+   about 10 ppm, until its area runs out and then hands off to N = 30, and
+   the loop's 24 % peaking overshoots on that last step. Floors of 0 to 16
+   LSB, tried outside the repository, left 2.0 to 8.7 ppm on one profile or
+   the other. The hand-off needs a shaped final approach or more damping,
+   and the rows stay pending.
+
+9.2 Depth read from a bottom-cusp start
+   A test profile that started at its bottom cusp read 5127 ppm of depth,
+   the 4565 ppm step times the loop's peaking. Test profiles start at a top
+   cusp, as the modulators do.
+
+9.3 Window past the end of the record
+   The driver moved a window that ran past the record back to fit, so the
+   periods it averaged were not whole. It now drops the last period.
+
+9.4 Underscores in numbers
+   Python's int and float accept 3_0 and 4_200, so a garbled corner file or
+   sequence read as valid. Inputs are matched against a plain decimal
+   pattern, with tests.
+
+9.5 Test cases that could not fail
+   A window check used a start of 4000, a multiple of the 32-cycle period,
+   and an acquisition test used an offset too small to slip a cycle. Both
+   were changed so that the fault they guard makes them fail.
+

@@ -40,8 +40,11 @@ sign-off configuration (signoff/pending).
      - The spectrum is the power average of a Gaussian 100 kHz filter over
        whole profile periods against the unspread carrier. Peak hold is
        printed beside it.
-     - Model rows hk_reduction and tri_reduction. Not built yet (pending:
-       model).
+     - Model rows hk_reduction and tri_reduction. The model (model/) reads
+       18.6 and 18.9 dB at tt from a development corner file, with peak hold
+       12.1 and 10.9 dB; its tests check a carrier (0 dB) and flat spreads
+       against 10 log10(delta_f / ENBW). The per-corner bench is not built
+       (pending: model).
    * - R3
      - A 3 us lock run that waits for lock before spread never drives the
        divider from the modulators, so P stays at 14.
@@ -89,8 +92,11 @@ sign-off configuration (signoff/pending).
      - A 6-bit pump DAC (code 8 to 63), gain counts over 1024 cycles at 0.5
        and 1.3 V, varactor slices at staggered offsets, and bandwidth taken
        with the local gain at every possible lock point.
-     - Model rows bandwidth_low, bandwidth_high and phase_margin. Not built
-       yet (pending: model).
+     - Model rows bandwidth_low, bandwidth_high and phase_margin. The model
+       reads 0.994 to 1.063 MHz and 55.9 degrees at tt over 84 cases of band,
+       gain count and lock point, from a development corner file; its tests
+       check a second-order loop against the textbook. The per-corner bench
+       is not built (pending: model).
    * - R8
      - No bench changed the divide ratio every cycle, so a P word that arrives
        after a 2/3 cell samples it would go unseen.
@@ -122,6 +128,7 @@ sign-off configuration (signoff/pending).
      - Minor
      - An out-of-range gain count fails calibration.
      - Logic bench: gain counts of 12 and 204 end in calibration failed.
+       The model's trim arithmetic fails at the same counts (tests).
    * - M3
      - The forced gain step settles within half a count only with a force
        switch under about 1.1 kOhm.
@@ -154,7 +161,9 @@ sign-off configuration (signoff/pending).
      - Minor
      - None within the specification's alpha, beta and K. The stretch row
        stays printed as unmet.
-     - Model row hk_advantage (stretch). Not built yet (pending: model).
+     - Model row hk_advantage (stretch): -0.33 dB at tt from the model's
+       development corner file. The per-corner bench is not built (pending:
+       model).
 
 2. Cases from the second review
 ===============================
@@ -422,4 +431,5 @@ against the specification. Its findings and their state follow.
        transistor record within +-10 %, beside the specification's row, and
        KLU with the xtrtol shift stated where figures are relative.
      - Agreement bench. Not built yet (pending:
-       lilac:spec:model_agreement).
+       lilac:spec:model_agreement). The model's ratio step response gives
+       11.7 and 9.8 % for 0.8 and 1.2 times the loop gain at tt.

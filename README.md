@@ -158,6 +158,34 @@ The pump mismatch figure at code 8 reads -2.5/-4.6 % at tt because the deck
 counts the 1 uA bleed against both currents (about 4 % at 50 uA). The
 detector reset delay at slow is over the 250 ps first-cut target.
 
+### 1.6 Phase-domain model
+
+The phase-domain model in `model/` (NumPy) takes the loop's open-loop gain
+from pump current, filter and oscillator gain, and the output phase from a
+divide sequence through the closed loop, one sample a reference cycle. The
+bench that measures each corner's blocks through the sign-off netlist and
+fits the model is not built yet, so the figures below come from `make model`
+at commit cf024e3 on `model/tt.txt`, a corner file typed from the
+development figures of sections 1.2 and 1.5 and the filter's design values.
+They are model figures, and no noise estimate is among them.
+
+| Figure | tt | Limit |
+|---|---|---|
+| Closed-loop -3 dB bandwidth after trim, least and greatest over bands, gain counts and lock points | 0.994 to 1.063 MHz | 0.8 to 1.2 MHz |
+| Least phase margin (with the half-period sampling delay) | 55.9 (54.8) deg | 50 deg |
+| Fundamental reduction, power average over 34 periods (peak hold), Hershey-Kiss | 18.6 (12.1) dB | 16 dB |
+| Fundamental reduction, triangular | 18.9 (10.9) dB | 13 dB |
+| Depth of the 1 us filtered frequency, Hershey-Kiss and triangular | 4539, 4550 ppm | 4400 to 4600 ppm |
+| Margin below 3.000 GHz at its highest, Hershey-Kiss and triangular | -2.43, -2.68 ppm | 0 ppm |
+| Division range over start, run and stop | 28 to 31 | 28 to 31 |
+| Power-up to lock flag (stretch) | 50.1 us | 60 us |
+| Hershey-Kiss advantage over triangular (stretch) | -0.33 dB | 2 dB |
+
+Both ceiling rows fail. After a register stop the stop ramp hands off to
+N = 30 with its last step of about 10 ppm, and the loop's 24 % peaking
+carries the filtered frequency 2.4 to 2.7 ppm above 3.000 GHz (design note
+9.1).
+
 ## 2. Blocks
 
 The analog path has seven leaf blocks, each one xschem schematic in
@@ -304,12 +332,14 @@ Other targets serve design work.
 | `make dump` | Divide sequences of both profiles with a start and a register stop, from the RTL, into `build/divide/` |
 | `make dev` | Corner headers for the block development decks in `benches/` (run by `tclsh benches/NAME_dev.tcl`) |
 | `make plots` | Redraws the PNG plots in `doc/` |
+| `make model` | Dumps 34 profile periods of both profiles from the RTL and runs the phase-domain model on `model/tt.txt` |
 
 `.ci/run` installs what CI needs and calls `make test` on a clean clone.
 
 The project needs `signoff`, the sign-off command that judges every row of
 the specification, together with ngspice 45 (XSPICE, d_cosim), xschem, Icarus
-Verilog, tclsh with tcllib, gnuplot for the plots, and the sky130A PDK under
+Verilog, tclsh with tcllib, Python 3 with NumPy for the model, gnuplot for
+the plots, and the sky130A PDK under
 `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
 off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
