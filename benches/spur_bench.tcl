@@ -256,7 +256,7 @@ proc charge_search {phases name} {
 }
 
 set charges [charge_search $search_phases search]
-set charge_zero [lindex $charges [lsearch -real $search_phases 0]]
+set charge_zero [lindex $charges [lsearch -exact -real $search_phases 0]]
 if {[catch {spurmeas::balance $search_phases $charges} balance]} {
     # One more search past the end that the charges point to, at the slope
     # found between the outer phases
@@ -320,7 +320,7 @@ if {![catch {read_text /proc/[pid]/stat} stat] && [regexp {\)\s+(.*)$} $stat -> 
     fail "cannot read the CPU time of this process"
 }
 
-puts [format "ref_spur_dbc = %.2f" $spur]
+puts [format "ref_spur_dbc = %.3f" $spur]
 puts [format "pump_ref_component_ua = %.4f" [expr {$i_ref * 1e6}]]
 puts [format "filter_z_vtune_ohm = %.3f" $z_tune]
 puts [format "filter_z_vtune_deg = %.2f" $z_phase]
