@@ -25,11 +25,15 @@ set time_step     10e-12
 # 8.5 ns after, which holds the pulses and the rest of the period.
 set before        1.5e-9
 set after         8.5e-9
+set margin        0.1e-9
 
-# The first cycle after the enable is not measured. The balance lies near
-# -46 ps at slow, so the phases bracket it with room for mismatch.
-set search_phases {-90e-12 -45e-12 0 45e-12}
-set spur_cycles   3
+# Phases are set at the sources. The kit buffer on fb puts the fb clock
+# about 156 ps behind the reference clock at tt, and the balance lies at
+# -193 to -87 ps over the corners. The charge is straight within 1 fC over
+# that span, so two phases serve. The first cycle after the enable is not
+# measured.
+set search_phases {-230e-12 -40e-12}
+set spur_cycles   2
 
 proc fail {message} {
     puts stderr "spur: $message"
@@ -238,7 +242,7 @@ note [format "filter at %.0f MHz: %.2f ohm at %.1f deg to vtune, %.2f ohm at vct
 proc charge_search {phases name} {
     global header netlist vtune_lock code_lines first_edge ref_period time_step before after
     set all [concat 0 $phases]
-    set stop [format %.6g [expr {$first_edge + ([llength $all] - 1) * $ref_period + $after}]]
+    set stop [format %.6g [expr {$first_edge + ([llength $all] - 1) * $ref_period + $after + $::margin}]]
     run_ngspice $name.sp [fill_template spur_charge.sp [list @HEADER@ $header @NETLIST@ $netlist \
         @VCTRL@ $vtune_lock @TREF@ $first_edge @FBPWL@ [fb_pwl $all] @CODE@ $code_lines \
         @TSTEP@ $time_step @TSTOP@ $stop @WAVES@ $name.txt]] $name.log [list $name.txt]
@@ -256,16 +260,15 @@ proc charge_search {phases name} {
 }
 
 set charges [charge_search $search_phases search]
-set charge_zero [lindex $charges [lsearch -exact -real $search_phases 0]]
+set charge_slope [expr {([lindex $charges end] - [lindex $charges 0]) /
+    ([lindex $search_phases end] - [lindex $search_phases 0])}]
 if {[catch {spurmeas::balance $search_phases $charges} balance]} {
     # One more search past the end that the charges point to, at the slope
     # found between the outer phases
-    set slope [expr {([lindex $charges end] - [lindex $charges 0]) /
-        ([lindex $search_phases end] - [lindex $search_phases 0])}]
-    if {$slope <= 0} {
+    if {$charge_slope <= 0} {
         fail "search: $balance"
     }
-    set guess [expr {[lindex $search_phases 0] - [lindex $charges 0] / $slope}]
+    set guess [expr {[lindex $search_phases 0] - [lindex $charges 0] / $charge_slope}]
     set more [list [expr {$guess - 30e-12}] [expr {$guess + 30e-12}]]
     note [format "no balance inside the search phases, a second search at %+.0f ps" [expr {$guess * 1e12}]]
     set charges [concat $charges [charge_search $more search_more]]
@@ -280,7 +283,7 @@ note [format "balance at fb %+.1f ps against ref at the sources" [expr {$balance
 # detector and pump at the balance into the filter
 # ------------------------------------------------------------------------------
 set spur_edges [edge_times [expr {$spur_cycles + 1}]]
-set stop [format %.6g [expr {[lindex $spur_edges end] + $after}]]
+set stop [format %.6g [expr {[lindex $spur_edges end] + $after + $margin}]]
 run_ngspice spur.sp [fill_template spur_pump.sp [list @HEADER@ $header @NETLIST@ $netlist \
     @VCTRL@ $vtune_lock @TREF@ $first_edge \
     @FBPWL@ [fb_pwl [lrepeat [llength $spur_edges] $balance]] @CODE@ $code_lines \
@@ -331,7 +334,7 @@ puts "gain_count = $gain"
 puts [format "gain_count_exact = %.3f" $gain_exact]
 puts "icp_code = $icp"
 puts [format "vtune_lock_v = %.4f" $vtune_lock]
-puts [format "charge_zero_phase_fc = %.3f" [expr {$charge_zero * 1e15}]]
+puts [format "charge_slope_fc_ps = %.4f" [expr {$charge_slope * 1e3}]]
 puts [format "balance_source_ps = %.2f" [expr {$balance * 1e12}]]
 puts [format "balance_clock_ps = %.2f" [expr {$clock_balance * 1e12}]]
 puts [format "balance_residual_fc = %.3f" [expr {$residual * 1e15}]]

@@ -50,7 +50,13 @@ cw_vlo   v_lo      0 15f
 cw_vmid  v_mid     0 15f
 cw_vhi   v_hi      0 15f
 
+* The varactor bias ladder is xhigh_po, whose voltage coefficient lets the
+* first operating-point iterations reach hundreds of volts and overflow the
+* varactor model, so its taps start at their divided levels.
 .options klu
+.nodeset v(xvco.vb1)={0.266*vdd} v(xvco.vb2)={0.508*vdd} v(xvco.vb3)={0.749*vdd} v(xvco.vb4)={0.991*vdd}
++ v(xvco.gp1)={0.266*vdd} v(xvco.gp2)={0.508*vdd} v(xvco.gp3)={0.749*vdd} v(xvco.gp4)={0.991*vdd}
++ v(xvco.gn1)={0.266*vdd} v(xvco.gn2)={0.508*vdd} v(xvco.gn3)={0.749*vdd} v(xvco.gn4)={0.991*vdd}
 
 .control
 ac lin 1 @FREF@ @FREF@
