@@ -29,11 +29,11 @@ set margin        0.1e-9
 
 # Phases are set at the sources. The kit buffer on fb puts the fb clock
 # about 156 ps behind the reference clock at tt, and the balance lies at
-# -193 to -87 ps over the corners. The charge is straight within 1 fC over
-# that span, so two phases serve. The first cycle after the enable is not
-# measured.
-set search_phases {-230e-12 -40e-12}
-set spur_cycles   2
+# -218 to -100 ps over the corners. The charge is nearly straight over that
+# span, so two phases serve, one a cycle from the enable on. The spur run
+# takes one cycle to settle and the Fourier component over the next.
+set search_phases {-290e-12 -50e-12}
+set spur_cycles   1
 
 proc fail {message} {
     puts stderr "spur: $message"
@@ -237,19 +237,29 @@ note [format "filter at %.0f MHz: %.2f ohm at %.1f deg to vtune, %.2f ohm at vct
     [expr {$f_ref / 1e6}] $z_tune $z_phase $z_ctrl]
 
 # ------------------------------------------------------------------------------
-# balance search with vctrl held at the lock point
+# balance search into the filter
 # ------------------------------------------------------------------------------
-proc charge_search {phases name} {
-    global header netlist vtune_lock code_lines first_edge ref_period time_step before after
-    set all [concat 0 $phases]
-    set stop [format %.6g [expr {$first_edge + ([llength $all] - 1) * $ref_period + $after + $::margin}]]
-    run_ngspice $name.sp [fill_template spur_charge.sp [list @HEADER@ $header @NETLIST@ $netlist \
-        @VCTRL@ $vtune_lock @TREF@ $first_edge @FBPWL@ [fb_pwl $all] @CODE@ $code_lines \
+# The search runs the very netlist of the spur run, because a mismatch sample
+# draws its devices in netlist order, so another netlist is another sample.
+# The charge of a cycle moves vctrl by about 0.2 mV on the filter.
+proc pump_run {name phases} {
+    global header netlist vtune_lock code_lines first_edge ref_period time_step after margin
+    set stop [format %.6g [expr {$first_edge + ([llength $phases] - 1) * $ref_period + $after + $margin}]]
+    run_ngspice $name.sp [fill_template spur_pump.sp [list @HEADER@ $header @NETLIST@ $netlist \
+        @VCTRL@ $vtune_lock @TREF@ $first_edge @FBPWL@ [fb_pwl $phases] @CODE@ $code_lines \
         @TSTEP@ $time_step @TSTOP@ $stop @WAVES@ $name.txt]] $name.log [list $name.txt]
+    if {[catch {lockmeas::read_columns $name.txt {i(vmeter) v(vctrl) v(ref_clk) v(xpfd.fb_clk)}} waves]} {
+        fail "$name: $waves"
+    }
+    return $waves
+}
+
+proc charge_search {phases name} {
+    global before after
+    set waves [pump_run $name $phases]
     if {[catch {
-        set waves [lockmeas::read_columns $name.txt {i(vhold)}]
-        spurmeas::cycle_charges [dict get $waves time] [dict get $waves i(vhold)] \
-            [lrange [edge_times [llength $all]] 1 end] $before $after
+        spurmeas::cycle_charges [dict get $waves time] [dict get $waves i(vmeter)] \
+            [edge_times [llength $phases]] $before $after
     } charges]} {
         fail "$name: $charges"
     }
@@ -283,14 +293,9 @@ note [format "balance at fb %+.1f ps against ref at the sources" [expr {$balance
 # detector and pump at the balance into the filter
 # ------------------------------------------------------------------------------
 set spur_edges [edge_times [expr {$spur_cycles + 1}]]
-set stop [format %.6g [expr {[lindex $spur_edges end] + $after + $margin}]]
-run_ngspice spur.sp [fill_template spur_pump.sp [list @HEADER@ $header @NETLIST@ $netlist \
-    @VCTRL@ $vtune_lock @TREF@ $first_edge \
-    @FBPWL@ [fb_pwl [lrepeat [llength $spur_edges] $balance]] @CODE@ $code_lines \
-    @TSTEP@ $time_step @TSTOP@ $stop @WAVES@ spur.txt]] spur.log {spur.txt}
+set waves [pump_run spur [lrepeat [llength $spur_edges] $balance]]
 
 if {[catch {
-    set waves [lockmeas::read_columns spur.txt {i(vmeter) v(vctrl) v(ref_clk) v(xpfd.fb_clk)}]
     set time    [dict get $waves time]
     set current [dict get $waves i(vmeter)]
     set t_from  [expr {[lindex $spur_edges 1] - $before}]
