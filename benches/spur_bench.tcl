@@ -82,14 +82,14 @@ set cpu_seconds 0.0
 
 proc fill_template {template fields} {
     set text [string map $fields [read_text [file join $::root benches $template]]]
-    if {[regexp {@[A-Z_]+@} $text field]} {
+    if {[regexp {@(?!OPTIONS@)[A-Z_]+@} $text field]} {
         fail "template $template: field $field left unset"
     }
     return $text
 }
 
 # ngspice prints no CPU time of its own, so bash's times reports it.
-proc run_ngspice {deck text log outputs} {
+proc ngspice_once {deck text log outputs} {
     write_text $deck $text
     file delete -force $deck.status $deck.times {*}$outputs
     exec bash -c "ngspice -b $deck > $log 2>&1; echo \$? > $deck.status; times > $deck.times"
@@ -103,18 +103,37 @@ proc run_ngspice {deck text log outputs} {
 
     set output [read_text $log]
     if {[string trim [read_text $deck.status]] ne "0"} {
-        fail "ngspice on $deck failed, see $log"
+        return [list 0 "ngspice on $deck failed, see $log"]
     }
     set error [pumpmeas::log_error $output]
     if {$error ne ""} {
-        fail "ngspice on $deck reported '$error', see $log"
+        return [list 0 "ngspice on $deck reported '$error', see $log"]
     }
     foreach path $outputs {
         if {![file exists $path]} {
-            fail "ngspice on $deck wrote no $path"
+            return [list 0 "ngspice on $deck wrote no $path"]
         }
     }
-    return $output
+    return [list 1 $output]
+}
+
+# Some mismatch samples overflow an xhigh_po resistor on the way to the
+# operating point by gmin stepping, others fail source stepping, so a run
+# that fails by one is made again by the other.
+proc run_ngspice {deck text log outputs} {
+    set first [string map {@OPTIONS@ {}} $text]
+    lassign [ngspice_once $deck $first $log $outputs] ok result
+    if {$ok} {
+        return $result
+    }
+    note "$result; again with source stepping"
+    file rename -force $log $log.first
+    set second [string map {@OPTIONS@ {.options noopiter gminsteps=0}} $text]
+    lassign [ngspice_once $deck $second $log $outputs] ok result
+    if {!$ok} {
+        fail $result
+    }
+    return $result
 }
 
 proc bits {value width} {

@@ -56,12 +56,11 @@ cw_vlo   v_lo     0 15f
 cw_vmid  v_mid    0 15f
 cw_vhi   v_hi     0 15f
 
-* Direct Newton from zero can push the xhigh_po resistors of the bias
-* generator to hundreds of volts, where their voltage coefficient overflows
-* (four mismatch samples of twenty), so the operating point uses source
-* stepping from the string's own levels.
+* Direct Newton from zero can push the xhigh_po resistors to hundreds of
+* volts, where their voltage coefficient overflows. The bias string starts at
+* its own levels, and the bench retries a run with source stepping.
 .options method=trap klu
-.options noopiter gminsteps=0
+@OPTIONS@
 .nodeset v(xbias.hi_raw)=1.34 v(xbias.vref_fb)=1.27 v(xbias.vref)=1.27 v(xbias.mid_raw)=0.92
 + v(xbias.casc)=0.72 v(xbias.lo_raw)=0.515
 .nodeset v(xcp.dummy)=@VCTRL@
