@@ -118,8 +118,8 @@ proc ngspice_once {deck text log outputs} {
 }
 
 # Some mismatch samples overflow an xhigh_po resistor on the way to the
-# operating point by gmin stepping, others fail source stepping, so a run
-# that fails by one is made again by the other.
+# operating point by gmin stepping, and others fail source stepping, so a
+# run that fails the first way is made again the second way.
 proc run_ngspice {deck text log outputs} {
     set first [string map {@OPTIONS@ {}} $text]
     lassign [ngspice_once $deck $first $log $outputs] ok result
@@ -128,7 +128,10 @@ proc run_ngspice {deck text log outputs} {
     }
     note "$result; again with source stepping"
     file rename -force $log $log.first
-    set second [string map {@OPTIONS@ {.options noopiter gminsteps=0}} $text]
+    set second [string map [list @OPTIONS@ [join {
+        {.options noopiter gminsteps=0}
+        {.nodeset v(xbias.hi_raw)=1.34 v(xbias.vref_fb)=1.27 v(xbias.vref)=1.27 v(xbias.mid_raw)=0.92}
+        {+ v(xbias.casc)=0.72 v(xbias.lo_raw)=0.515}} \n]] $text]
     lassign [ngspice_once $deck $second $log $outputs] ok result
     if {!$ok} {
         fail $result

@@ -51,15 +51,13 @@ cw_vmid  v_mid     0 15f
 cw_vhi   v_hi      0 15f
 
 * Direct Newton from zero can push the xhigh_po resistors to hundreds of
-* volts, where their voltage coefficient overflows. The bias string starts at
-* its own levels, and the bench retries a run with source stepping.
+* volts, where their voltage coefficient overflows. The bench then makes the
+* run again with source stepping from the bias string's own levels.
 * The varactor bias ladder is xhigh_po, whose voltage coefficient lets the
 * first operating-point iterations reach hundreds of volts and overflow the
 * varactor model, so its taps start at their divided levels.
 .options klu
 @OPTIONS@
-.nodeset v(xbias.hi_raw)=1.34 v(xbias.vref_fb)=1.27 v(xbias.vref)=1.27 v(xbias.mid_raw)=0.92
-+ v(xbias.casc)=0.72 v(xbias.lo_raw)=0.515
 .nodeset v(xvco.vb1)={0.266*vdd} v(xvco.vb2)={0.508*vdd} v(xvco.vb3)={0.749*vdd} v(xvco.vb4)={0.991*vdd}
 + v(xvco.gp1)={0.266*vdd} v(xvco.gp2)={0.508*vdd} v(xvco.gp3)={0.749*vdd} v(xvco.gp4)={0.991*vdd}
 + v(xvco.gn1)={0.266*vdd} v(xvco.gn2)={0.508*vdd} v(xvco.gn3)={0.749*vdd} v(xvco.gn4)={0.991*vdd}

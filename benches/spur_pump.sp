@@ -57,12 +57,10 @@ cw_vmid  v_mid    0 15f
 cw_vhi   v_hi     0 15f
 
 * Direct Newton from zero can push the xhigh_po resistors to hundreds of
-* volts, where their voltage coefficient overflows. The bias string starts at
-* its own levels, and the bench retries a run with source stepping.
+* volts, where their voltage coefficient overflows. The bench then makes the
+* run again with source stepping from the bias string's own levels.
 .options method=trap klu
 @OPTIONS@
-.nodeset v(xbias.hi_raw)=1.34 v(xbias.vref_fb)=1.27 v(xbias.vref)=1.27 v(xbias.mid_raw)=0.92
-+ v(xbias.casc)=0.72 v(xbias.lo_raw)=0.515
 .nodeset v(xcp.dummy)=@VCTRL@
 .ic v(vctrl)=@VCTRL@ v(xlf.vzero)=@VCTRL@ v(vtune)=@VCTRL@
 
