@@ -29,7 +29,7 @@ set margin        0.1e-9
 
 # Phases are set at the sources. The kit buffer on fb puts the fb clock
 # about 156 ps behind the reference clock at tt, and the balance lies at
-# -218 to -100 ps over the corners. The charge is nearly straight over that
+# -223 to -105 ps over the corners. The charge is nearly straight over that
 # span, so two phases serve, one a cycle from the enable on. The spur run
 # takes one cycle to settle and the Fourier component over the next.
 set search_phases {-290e-12 -50e-12}
