@@ -123,6 +123,7 @@ unit: rtl
 	tclsh tests/dev_run_test.tcl
 	tclsh tests/test_logic_bench.tcl
 	tclsh tests/test_pumpmeas.tcl
+	tclsh tests/test_spurmeas.tcl
 	$(PYTHON) tests/test_model.py
 	vvp -n build/rtl/tb_spread.vvp
 	vvp -n build/rtl/tb_cosim_smoke.vvp +midsweep +spread=1 +band=9 +icp=33
