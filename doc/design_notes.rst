@@ -578,3 +578,29 @@ block, in the order the blocks were brought up.
    and an acquisition test used an offset too small to slip a cycle. Both
    were changed so that the fault they guard makes them fail.
 
+10. Reference spur bench
+========================
+
+10.1 Balance search that missed the balance
+   The first search phases assumed a balance near -46 ps, but the kit
+   buffer on fb puts the fb clock 156 ps behind the reference clock at tt,
+   so the balance lies at -105 to -223 ps at the sources. The phases were
+   moved to bracket it at every corner.
+
+10.2 Mismatch drawn differently in two decks
+   The balance search first ran in its own deck with vctrl held. A sample
+   draws its mismatch in netlist order, so that deck was a different sample
+   and the spur run missed balance by 13 to 15 fC. The search now runs on
+   the spur deck itself, and the charge left at balance is -1.2 to -3.4 fC.
+
+10.3 Overflow in the varactor bias and in xhigh_po
+   At slow the filter run's operating point overflowed cosh in the varactor
+   model, from the varactor bias ladder, which now gets starting values. In
+   4 of 20 mismatch samples gmin stepping overflowed an xhigh_po resistor of
+   a bias string, while source stepping failed other samples, so a run
+   whose operating point fails is made once more with source stepping.
+
+10.4 Window past the record
+   The stop time was rounded to six digits and fell before the end of the
+   measured window. The run now stops 0.1 ns after it.
+

@@ -122,7 +122,10 @@ sign-off configuration (signoff/pending).
      - Minor
      - Spur from the pump current's reference-rate component through the
        filter impedance.
-     - Spur bench. Not built yet (pending: lilac:spec:ref_spur).
+     - Rows ref_spur and ref_spur_mismatch (bench spur): -87.6 to -90.0 dBc
+       at the corners and -87.2 dBc at worst over 20 samples; tests of the
+       spur arithmetic with a planted pump mismatch in
+       tests/test_spurmeas.tcl (make unit).
    * - M2
      - A gain count of 12 gives trim code 41, which wrapped to 9 in 5 bits.
      - Minor
@@ -353,8 +356,9 @@ cover in this revision.
      - Minor
      - The signed-off vco, mmd and spur benches use lilac_bias and the real
        loads.
-     - Not built yet (pending: lilac:spec:range_low, lilac:spec:divider_speed,
-       lilac:spec:ref_spur).
+     - Bench spur (lilac_bias, the real filter, the oscillator's varactors on
+       vtune). The vco and mmd benches are not built yet (pending:
+       lilac:spec:range_low, lilac:spec:divider_speed).
    * - L11
      - lockmeas::phase_errors dropped trailing cycles that had no matching fb
        edge without saying so.
