@@ -122,10 +122,11 @@ sign-off configuration (signoff/pending).
      - Minor
      - Spur from the pump current's reference-rate component through the
        filter impedance.
-     - Rows ref_spur and ref_spur_mismatch (bench spur): -87.6 to -90.0 dBc
-       at the corners and -87.2 dBc at worst over 20 samples; tests of the
-       spur arithmetic with a planted pump mismatch in
-       tests/test_spurmeas.tcl (make unit).
+     - Spur bench (benches/spur_bench.tcl): -87.6 to -90.0 dBc at the
+       corners and -87.2 dBc at worst over 20 samples in development runs;
+       tests of the spur arithmetic with a planted pump mismatch in
+       tests/test_spurmeas.tcl (make unit). Not yet in the sign-off run
+       (pending: lilac:spec:ref_spur).
    * - M2
      - A gain count of 12 gives trim code 41, which wrapped to 9 in 5 bits.
      - Minor
@@ -356,9 +357,10 @@ cover in this revision.
      - Minor
      - The signed-off vco, mmd and spur benches use lilac_bias and the real
        loads.
-     - Bench spur (lilac_bias, the real filter, the oscillator's varactors on
-       vtune). The vco and mmd benches are not built yet (pending:
-       lilac:spec:range_low, lilac:spec:divider_speed).
+     - Spur bench (lilac_bias, the real filter, the oscillator's varactors
+       on vtune), not yet in the sign-off run. The vco and mmd benches are
+       not built yet (pending: lilac:spec:range_low,
+       lilac:spec:divider_speed, lilac:spec:ref_spur).
    * - L11
      - lockmeas::phase_errors dropped trailing cycles that had no matching fb
        edge without saying so.

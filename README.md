@@ -76,12 +76,15 @@ figures from commit f27698c.
 | Window comparator, low threshold error from 0.4 V (own row window_low) | 4.2 mV | 6.1 mV | 4.5 mV | 25 mV |
 | Window comparator, high threshold error from vdd - 0.4 V (own row window_high) | 5.6 mV | 7.6 mV | 5.4 mV | 25 mV |
 | Current drawn from vctrl by the filter and comparators (own row window_load) | 0.009 nA | 0.75 nA | 0.003 nA | 10 nA |
-| Reference spur, detector and pump at their balance phase after trim (row ref_spur) | -90.0 dBc | -89.3 dBc | -87.6 dBc | -45 dBc |
-| Reference spur over 20 mismatch samples at tt (row ref_spur_mismatch) | -92.1 to -87.2 dBc | | | -45 dBc |
+| Reference spur, detector and pump at their balance phase after trim (row ref_spur, development run) | -90.0 dBc | -89.3 dBc | -87.6 dBc | -45 dBc |
+| Reference spur over 20 mismatch samples at tt (row ref_spur_mismatch, development run) | -92.1 to -87.2 dBc | | | -45 dBc |
 | Pump current at 100 MHz at balance, filter impedance to vtune at 100 MHz | 2.33 uA, 18.3 Ohm | 3.42 uA, 13.8 Ohm | 2.25 uA, 24.8 Ohm | |
 
-The spur figures come from `signoff sim signoff/lilac.toml spur` at commit
-dd308c7 (tt, slow) and 1814bf2 (fast, and the 20 mismatch samples at tt).
+The spur figures come from development runs of `benches/spur_bench.tcl`
+as bench spur at commit dd308c7 (tt, slow) and 1814bf2 (fast, and the 20
+mismatch samples at tt), about 1.1 to 1.5 CPU minutes a run. The bench is
+not yet in the sign-off run, whose lock bench it slows past half of its
+minutes, so both spur rows stay on the pending list.
 The bench sets band and pump code by the sequencer's arithmetic, finds the
 phase at which a reference cycle moves no net charge, and runs detector,
 pump and filter there. The spur is the pump current's 100 MHz component
@@ -136,7 +139,6 @@ the runs named above.
 | lock, wall time | 16.2 | 13.5 | 20.6 | 45 |
 | pump_step | 1.3 | 1.3 | 1.4 | 15 |
 | window | 0.3 | 0.3 | 0.3 | 10 |
-| spur (one run; the mismatch row runs 20 at tt) | 1.2 | 1.1 | 1.1 | 6 |
 | outbuf | 0.3 | 0.2 | 0.3 | 4 |
 | logic_bench (no corners) | 1.7 | | | 6 |
 
