@@ -135,20 +135,21 @@ the runs named above.
 
 | Bench | tt | slow | fast | minutes |
 |---|---|---|---|---|
-| lock (search, transistor run, settling run) | 30.4 (6.4, 12.1, 11.9) | 26.8 (5.6, 9.7, 11.6) | 36.6 (6.9, 16.0, 13.8) | 45 |
-| lock, wall time | 16.2 | 13.5 | 20.6 | 45 |
+| lock (search, transistor run, settling run) | 35.8 (8.3, 11.5, 16.1) | 36.9 (10.4, 10.7, 15.8) | 38.9 (8.9, 11.7, 18.3) | 45 |
+| lock, wall time | 18.8 | 19.1 | 21.4 | 45 |
 | pump_step | 1.3 | 1.3 | 1.4 | 15 |
 | window | 0.3 | 0.3 | 0.3 | 10 |
 | outbuf | 0.3 | 0.2 | 0.3 | 4 |
 | logic_bench (no corners) | 1.7 | | | 6 |
 
 Every figure is in CPU minutes but the wall-time row. The lock figures come
-from the runs of section 1.1, with the three corners run side by side and
-nothing else on the machine. The bench runs its oscillator points, and then
-its transistor and settling runs, side by side, so its wall time is about
-the search plus the longer of the two. It misses its target of 20 CPU
-minutes a corner. The transistor run costs 6 to 10 CPU s a simulated ns on
-its ten reference cycles and the settling run about 3 CPU s a reference
+from the clean-clone CI run of commit fd9207c (24.4 minutes of wall time in
+all), where every bench runs at once and the CPU times read higher than on a
+quiet machine. The bench runs its oscillator points, and then its transistor
+and settling runs, side by side, so its wall time is about the search and
+start point plus the longer of the two. It misses its target of 20 CPU
+minutes a corner. The transistor run costs about 6.5 CPU s a simulated ns on
+its ten reference cycles and the settling run about 3 to 4 CPU s a reference
 cycle, and neither can be shortened without losing what it shows.
 
 ### 1.5 Development decks
