@@ -158,6 +158,7 @@ module lilac_logic (
   logic        bundle_triangular;
   logic [11:0] bundle_d;
   logic [13:0] bundle_f_top;
+  logic        stopping;
 
   lilac_slope_mod #(.K(200)) slope (
     .clk_ref           (clk_ref),
@@ -168,6 +169,7 @@ module lilac_logic (
     .d_hk              (d_hk),
     .d_tri             (d_tri),
     .f_top             (f_top),
+    .stopping          (stopping),
     .toggle            (toggle),
     .bundle_run        (bundle_run),
     .bundle_falling    (bundle_falling),
@@ -189,7 +191,8 @@ module lilac_logic (
     .bundle_triangular (bundle_triangular),
     .bundle_d          (bundle_d),
     .bundle_f_top      (bundle_f_top),
-    .p                 (p)
+    .p                 (p),
+    .stopping          (stopping)
   );
 
   assign en = analog_enable;

@@ -62,17 +62,23 @@ module tb_spread;
 
   // Rules held on every divider cycle count as one check each at the end,
   // and their messages are formatted only on a miss.
-  localparam int RULES = 5;
+  localparam int RULES = 8;
   localparam int RATIO_RANGE = 0;
   localparam int RESIDUE     = 1;
   localparam int RAMP_RISES  = 2;
   localparam int P_OFF_HELD  = 3;
   localparam int CUSP_SEEN   = 4;
+  localparam int FRAME_RATIO = 5;
+  localparam int START_IDLE  = 6;
+  localparam int ONE_EVENT   = 7;
 
   string rule_names [RULES] = '{"ratio within 28 to 31", "MASH residue within 2",
                                 "stop ramp rises", "P = 14 with spread off",
-                                "cusp seen every half period"};
-  int    misses [RULES] = '{0, 0, 0, 0, 0};
+                                "cusp seen every half period",
+                                "ratio within 29 to 31 in the frame part",
+                                "start only from N = 30",
+                                "at most one event a cycle"};
+  int    misses [RULES] = '{0, 0, 0, 0, 0, 0, 0, 0};
 
   task automatic expect_always(input bit condition, input int rule, input string message);
     if (!condition) begin
@@ -205,6 +211,11 @@ module tb_spread;
   int  starts      = 0;
   int  stops       = 0;
   int  handoffs    = 0;
+  int  frame_events = 0;
+  int  stop_cycles  = 0;
+  int  stop_cycles_low  = 1 << 30;
+  int  stop_cycles_high = 0;
+  real handoff_ns   = 0.0;
   bit  falling     = 1'b1;
   bit  spreading   = 1'b0;
   bit  stopping    = 1'b0;
@@ -220,6 +231,8 @@ module tb_spread;
   int  consumed [2] = '{16384, 16384};
 
   wire        arrived      = dut.division.arrived;
+  wire        framing      = dut.division.framing;
+  wire        placed       = dut.division.place;
   wire        hold_run     = dut.division.hold_run;
   wire        hold_falling = dut.division.hold_falling;
   wire [1:0]  mode         = dut.division.mode;
@@ -253,6 +266,8 @@ module tb_spread;
         falling    = hold_falling;
         since_cusp = 0;
       end else if (arrived && hold_run && mode != RUN) begin
+        if (mode != IDLE || stopping)
+          expect_always(1'b0, START_IDLE, $sformatf("start in mode %0d", mode));
         since_cusp  = 0;
         check(shadow_enable, "spread started without enable");
         take_shadow();
@@ -268,9 +283,11 @@ module tb_spread;
               $sformatf("stop away from top cusp, F %0d, expected %0d", f_value, active_f_top));
         check(!falling, "stop before a rising half was complete");
         check(!shadow_enable, "spread stopped while enabled");
-        spreading = 1'b0;
-        stopping  = 1'b1;
-        ramp_last = 0;
+        spreading    = 1'b0;
+        stopping     = 1'b1;
+        ramp_last    = 0;
+        frame_events = 0;
+        stop_cycles  = 0;
         stops++;
       end
 
@@ -279,6 +296,18 @@ module tb_spread;
       // step that a start or stop leaves behind accumulates here. A hand-off
       // must leave it where it was at the start from N = 30.
       residue += (int'(p) - 13) - consumed[1] / 16384.0;
+
+      // Each event of the frame part asks for a hundredth of a division less.
+      if (framing && !dut.division.frame_done) begin
+        if (placed) begin
+          residue += 0.01;
+          frame_events++;
+        end
+        if (int'(p) < 13 || int'(p) > 15)
+          expect_always(1'b0, FRAME_RATIO, $sformatf("ratio %0d", 16 + int'(p)));
+        if (dut.division.pending > 3'd1)
+          expect_always(1'b0, ONE_EVENT, $sformatf("%0d events pending", dut.division.pending));
+      end
       if (residue > residue_peak)  residue_peak = residue;
       if (-residue > residue_peak) residue_peak = -residue;
       if (!(residue < 2.0 && residue > -2.0))
@@ -294,19 +323,27 @@ module tb_spread;
                 $sformatf("start F %0d, expected %0d", f_value, active_f_top));
       end
 
-      // ramp rises to 16384
-      if (stopping && mode == RAMP) begin
-        if (int'(f_value) < ramp_last)
+      // The MASH part of the stop rises to its held deficit of 32 and may
+      // step down to it from a higher F_top.
+      if (stopping && mode == RAMP && !framing) begin
+        if (int'(f_value) < ramp_last && int'(f_value) != 16384 - 32)
           expect_always(1'b0, RAMP_RISES, $sformatf("%0d to %0d", ramp_last, f_value));
         ramp_last = int'(f_value);
       end
+      if (stopping)
+        stop_cycles++;
       if (stopping && mode == IDLE) begin
-        stopping = 1'b0;
+        stopping   = 1'b0;
+        handoff_ns = $realtime;
         handoffs++;
+        if (stop_cycles < stop_cycles_low)  stop_cycles_low  = stop_cycles;
+        if (stop_cycles > stop_cycles_high) stop_cycles_high = stop_cycles;
         if (residue - residue_base < residue_low)  residue_low  = residue - residue_base;
         if (residue - residue_base > residue_high) residue_high = residue - residue_base;
-        check(residue - residue_base < 0.0001 && residue - residue_base > -0.0001,
+        check(frame_events == 100, $sformatf("%0d events in the frame part", frame_events));
+        check(residue - residue_base < 64.0 / 16384.0 && residue - residue_base > -64.0 / 16384.0,
               $sformatf("residue %f left at the hand-off", residue - residue_base));
+        check(stop_cycles < 4000, $sformatf("stop took %0d cycles", stop_cycles));
       end
 
       if (mode == IDLE && !stopping) begin
@@ -344,12 +381,21 @@ module tb_spread;
   endtask
 
   task automatic stop_case(input bit rising, input int quarter);
-    int seen_stops = stops;
+    int    seen_stops    = stops;
+    int    seen_handoffs = handoffs;
+    real   written;
+    string half;
+    half = rising ? "rising" : "falling";
     if (rising) wait_bottom();
     else        wait_top();
     #(quarter * HALF_NS / 4.0);
+    written = $realtime;
     write_register(ADDR_CONTROL, control_word(1'b0, shadow_triangular));
     wait (stops > seen_stops);
+    wait (handoffs > seen_handoffs);
+    $display("stop written at %0d/4 of a %s half: N = 30 for good %0.1f us after the write, the stop itself %0.1f us",
+             quarter, half, (handoff_ns - written) / 1000.0,
+             stop_cycles * PERIOD_NS / 1000.0);
     #60000;
   endtask
 
@@ -366,6 +412,7 @@ module tb_spread;
     seen_starts = starts;
     write_register(ADDR_CONTROL, control_word(1'b1, shadow_triangular));
     wait (starts > seen_starts);
+    check(handoffs == stops, "restart before the hand-off to N = 30");
     wait_top();
     wait_top();
   endtask
@@ -452,11 +499,13 @@ module tb_spread;
 
     // full stop, ramp and hand-off in each profile
     stop_case(1'b1, 2);
-    check(handoffs == 1 && p == 4'd14, $sformatf("%0d hand-offs after a triangular stop", handoffs));
+    check(handoffs == stops && p == 4'd14,
+          $sformatf("%0d hand-offs after %0d stops, triangular", handoffs, stops));
     write_register(ADDR_CONTROL, control_word(1'b1, 1'b0));
     repeat (3) wait_top();
     stop_case(1'b0, 1);
-    check(handoffs == 2 && p == 4'd14, $sformatf("%0d hand-offs after a Hershey-Kiss stop", handoffs));
+    check(handoffs == stops && p == 4'd14,
+          $sformatf("%0d hand-offs after %0d stops, Hershey-Kiss", handoffs, stops));
 
     // coverage and summary
     for (int rule = 0; rule < RULES; rule++)
@@ -472,6 +521,8 @@ module tb_spread;
     $display("tops = %0d, bottoms = %0d, starts = %0d, stops = %0d", tops, bottoms, starts, stops);
     $display("ratio %0d to %0d, MASH residue peak %0.3f, %0d hand-offs with residue %0.4f to %0.4f",
              ratio_low, ratio_high, residue_peak, handoffs, residue_low, residue_high);
+    $display("stop marker to N = 30: %0.1f to %0.1f us", stop_cycles_low * PERIOD_NS / 1000.0,
+             stop_cycles_high * PERIOD_NS / 1000.0);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     if (dump_file != 0)
