@@ -205,14 +205,22 @@ module lilac_div_mod #(
 
   // ---------------------------------------------------------------- stop, frame part
   // The frame part removes exactly one more division, as 100 events of a
-  // hundredth each, at a rate that decays with the same 512-cycle time
-  // constant. An event lowers the divider phase by one division in the slot
-  // of the present cycle and in that slot of every later 100-cycle frame, so
-  // the 1 us average sees each event as one step of a hundredth and never
-  // sees the frame pattern. A slot is lowered once a frame round; an event
-  // due in a lowered slot waits for the next free one. With every slot
-  // lowered the pattern is flat again, one division below, and N = 30 takes
-  // over.
+  // hundredth each. An event lowers the divider phase by one division in the
+  // slot of the present cycle and in that slot of every later 100-cycle
+  // frame, so the 1 us average sees each event as one step of a hundredth
+  // and never sees the frame pattern. A slot is lowered once a frame round;
+  // an event due in a lowered slot waits for the next free one. With every
+  // slot lowered the pattern is flat again, one division below, and N = 30
+  // takes over.
+  //
+  // The event rate decays with the 512-cycle time constant of the MASH part
+  // until TAIL_EVENTS are left. Their spacing then grows by 3/32 an event,
+  // counted from the last event placed, because the loop overshoots each
+  // event by about a quarter and a rate that keeps falling exponentially
+  // piles those overshoots up as the events thin out.
+  localparam int          TAIL_EVENTS  = 20;
+  localparam logic [13:0] TAIL_SPACING = 14'((512 << 4) / TAIL_EVENTS);
+
   logic                  framing;
   logic [FRAME-1:0]      lowered;
   logic [6:0]            filled;
@@ -220,9 +228,16 @@ module lilac_div_mod #(
   logic [EVENT_BITS+6:0] events_left;
   logic [EVENT_BITS-1:0] event_fraction;
   logic [2:0]            pending;
+  logic [6:0]            generated;
+  logic                  tail;
+  logic [13:0]           spacing;
+  logic [13:0]           elapsed;
 
   logic [EVENT_BITS+6:0] event_step;
   logic [EVENT_BITS:0]   event_sum;
+  logic [13:0]           elapsed_next;
+  logic                  tail_event;
+  logic                  new_event;
   logic [3:0]            due;
   logic                  place;
   logic                  slot_low;
@@ -232,12 +247,15 @@ module lilac_div_mod #(
 
   assign event_step  = (events_left + (EVENT_BITS+7)'((1 << RAMP_SHIFT) - 1)) >> RAMP_SHIFT;
   assign event_sum   = {1'b0, event_fraction} + event_step[EVENT_BITS:0];
-  assign due         = {1'b0, pending} + {3'd0, event_sum[EVENT_BITS]};
+  assign elapsed_next = elapsed + 14'd16;
+  assign tail_event   = (pending == 3'd0) && (elapsed_next >= spacing) && (generated != 7'(FRAME));
+  assign new_event    = tail ? tail_event : event_sum[EVENT_BITS];
+  assign due          = {1'b0, pending} + {3'd0, new_event};
   assign place       = (due != 4'd0) && !lowered[0];
   assign slot_low    = lowered[0] || place;
   assign filled_next = {1'b0, filled} + {7'd0, place};
   assign full        = (filled_next == 8'(FRAME));
-  assign frame_done  = (events_left == '0) && (pending == 3'd0) && (filled == 7'd0) && !previous_low;
+  assign frame_done  = (generated == 7'(FRAME)) && (pending == 3'd0) && (filled == 7'd0) && !previous_low;
 
   assign stopping = (mode == RAMP);
 
@@ -262,6 +280,10 @@ module lilac_div_mod #(
       events_left    <= '0;
       event_fraction <= '0;
       pending        <= 3'd0;
+      generated      <= 7'd0;
+      tail           <= 1'b0;
+      spacing        <= 14'd0;
+      elapsed        <= 14'd0;
       p              <= P_OFF;
     end else if (!enable_sync) begin
       // loss of lock or calibration: stop at once
@@ -281,6 +303,10 @@ module lilac_div_mod #(
       events_left    <= '0;
       event_fraction <= '0;
       pending        <= 3'd0;
+      generated      <= 7'd0;
+      tail           <= 1'b0;
+      spacing        <= 14'd0;
+      elapsed        <= 14'd0;
       p              <= P_OFF;
     end else if (framing) begin
 
@@ -293,6 +319,21 @@ module lilac_div_mod #(
         events_left    <= events_left - event_step;
         event_fraction <= event_sum[EVENT_BITS-1:0];
         pending        <= 3'(due - {3'd0, place});
+        generated      <= generated + {6'd0, new_event};
+
+        // spacing of the last events
+        if (!tail && new_event && generated == 7'(FRAME - TAIL_EVENTS - 1)) begin
+          tail    <= 1'b1;
+          spacing <= TAIL_SPACING;
+          elapsed <= 14'd0;
+        end else if (tail) begin
+          if (place)
+            elapsed <= 14'd0;
+          else if (pending == 3'd0)
+            elapsed <= elapsed_next;
+          if (tail_event)
+            spacing <= spacing + (spacing >> 4) + (spacing >> 5);
+        end
         lowered        <= full ? '0 : {slot_low, lowered[FRAME-1:1]};
         filled         <= full ? 7'd0 : filled_next[6:0];
         previous_low   <= slot_low && !full;
@@ -347,6 +388,10 @@ module lilac_div_mod #(
         events_left    <= (EVENT_BITS+7)'(FRAME << EVENT_BITS);
         event_fraction <= '0;
         pending        <= 3'd0;
+        generated      <= 7'd0;
+        tail           <= 1'b0;
+        spacing        <= 14'd0;
+        elapsed        <= 14'd0;
         p              <= P_OFF;
       end else if (mash_on && mode != IDLE) begin
         accumulator1   <= sum1[13:0];

@@ -482,7 +482,7 @@ module tb_logic;
   // the loop overshoots each by about a quarter, so the average may rise up
   // to STOP_CEILING_PPM above nominal as the events thin out and after the
   // hand-off.
-  localparam real STOP_CEILING_PPM = 2.2;
+  localparam real STOP_CEILING_PPM = 2.0;
 
   real stop_ramp_peak_ppm    = -1.0e9;
   real stop_handoff_peak_ppm = -1.0e9;
