@@ -213,6 +213,8 @@ module tb_spread;
   int  handoffs    = 0;
   int  frame_events = 0;
   int  stop_cycles  = 0;
+  int  frame_cycles = 0;
+  int  stop_deficit = 0;
   int  stop_cycles_low  = 1 << 30;
   int  stop_cycles_high = 0;
   real handoff_ns   = 0.0;
@@ -288,6 +290,8 @@ module tb_spread;
         ramp_last    = 0;
         frame_events = 0;
         stop_cycles  = 0;
+        frame_cycles = 0;
+        stop_deficit = 16384 - active_f_top;
         stops++;
       end
 
@@ -332,6 +336,8 @@ module tb_spread;
       end
       if (stopping)
         stop_cycles++;
+      if (stopping && framing)
+        frame_cycles++;
       if (stopping && mode == IDLE) begin
         stopping   = 1'b0;
         handoff_ns = $realtime;
@@ -343,7 +349,13 @@ module tb_spread;
         check(frame_events == 100, $sformatf("%0d events in the frame part", frame_events));
         check(residue - residue_base < 64.0 / 16384.0 && residue - residue_base > -64.0 / 16384.0,
               $sformatf("residue %f left at the hand-off", residue - residue_base));
-        check(stop_cycles < 4000, $sformatf("stop took %0d cycles", stop_cycles));
+        // The MASH part decays with a 512-cycle time constant to a deficit of
+        // 32 and then waits at most about two turns of its first accumulator.
+        check(stop_cycles - frame_cycles <
+              1100 + int'(512.0 * $ln(((stop_deficit > 32) ? stop_deficit : 32) / 32.0)),
+              $sformatf("MASH part of the stop from a deficit of %0d took %0d cycles", stop_deficit,
+                        stop_cycles - frame_cycles));
+        check(frame_cycles < 3000, $sformatf("frame part of the stop took %0d cycles", frame_cycles));
       end
 
       if (mode == IDLE && !stopping) begin
@@ -426,6 +438,7 @@ module tb_spread;
   int          d_hk_values  [8] = '{811, 779, 800, 790, 4095, 770, 805, 795};
   int          d_tri_values [8] = '{1430, 1400, 1450, 1380, 1500, 1200, 1420, 1416};
   int          f_top_values [8] = '{16000, 16383, 1500, 16300, 15872, 16100, 15950, 16352};
+  int          stop_tops    [3] = '{16383, 16000, 1500};
   real         started_at;
 
   initial begin
@@ -506,6 +519,16 @@ module tb_spread;
     stop_case(1'b0, 1);
     check(handoffs == stops && p == 4'd14,
           $sformatf("%0d hand-offs after %0d stops, Hershey-Kiss", handoffs, stops));
+
+    // stops from other tops, above, below and far below the hand-over deficit
+    foreach (stop_tops[i]) begin
+      write_register(ADDR_F_TOP, 16'(stop_tops[i]));
+      write_register(ADDR_CONTROL, control_word(1'b1, i % 2 == 1));
+      repeat (2) wait_top();
+      stop_case(i % 2 == 0, 2 * (i % 2));
+      check(handoffs == stops && p == 4'd14,
+            $sformatf("%0d hand-offs after %0d stops, F_top %0d", handoffs, stops, stop_tops[i]));
+    end
 
     // coverage and summary
     for (int rule = 0; rule < RULES; rule++)
