@@ -193,7 +193,7 @@ module lilac_div_mod #(
   assign area_deficit  = ramp_deficit(area);
   assign start_deficit = ramp_deficit(area_start);
 
-  // residue -acc1/16384 - carry1 + carry2 + 1 divisions, near 0 or 1 in its fraction
+  // The residue is 1 - acc1/16384 - carry 1 + carry 2 divisions.
   always_comb begin
     if (carry1_delayed && !carry2_delayed)
       residue_small = (accumulator1 < 14'(RESIDUE_WINDOW));
@@ -208,16 +208,16 @@ module lilac_div_mod #(
   // hundredth each. An event lowers the divider phase by one division in the
   // slot of the present cycle and in that slot of every later 100-cycle
   // frame, so the 1 us average sees each event as one step of a hundredth
-  // and never sees the frame pattern. A slot is lowered once a frame round;
-  // an event due in a lowered slot waits for the next free one. With every
-  // slot lowered the pattern is flat again, one division below, and N = 30
-  // takes over.
+  // and never sees the frame pattern. A slot is lowered only once, and an
+  // event due in a lowered slot waits for the next free one. With every slot
+  // lowered the pattern is flat again, one division below, and N = 30 takes
+  // over.
   //
   // The event rate decays with the 512-cycle time constant of the MASH part
-  // until TAIL_EVENTS are left. Their spacing then grows by 3/32 an event,
-  // counted from the last event placed, because the loop overshoots each
-  // event by about a quarter and a rate that keeps falling exponentially
-  // piles those overshoots up as the events thin out.
+  // until TAIL_EVENTS are left. Their spacing (in sixteenths of a cycle) then
+  // grows by 3/32 an event, counted from the last event placed, because the
+  // loop overshoots each event by about a quarter and a rate that keeps
+  // falling exponentially piles those overshoots up as the events thin out.
   localparam int          TAIL_EVENTS  = 20;
   localparam logic [13:0] TAIL_SPACING = 14'((512 << 4) / TAIL_EVENTS);
 
@@ -245,17 +245,18 @@ module lilac_div_mod #(
   logic                  full;
   logic                  frame_done;
 
-  assign event_step  = (events_left + (EVENT_BITS+7)'((1 << RAMP_SHIFT) - 1)) >> RAMP_SHIFT;
-  assign event_sum   = {1'b0, event_fraction} + event_step[EVENT_BITS:0];
+  assign event_step   = (events_left + (EVENT_BITS+7)'((1 << RAMP_SHIFT) - 1)) >> RAMP_SHIFT;
+  assign event_sum    = {1'b0, event_fraction} + event_step[EVENT_BITS:0];
   assign elapsed_next = elapsed + 14'd16;
   assign tail_event   = (pending == 3'd0) && (elapsed_next >= spacing) && (generated != 7'(FRAME));
   assign new_event    = tail ? tail_event : event_sum[EVENT_BITS];
   assign due          = {1'b0, pending} + {3'd0, new_event};
-  assign place       = (due != 4'd0) && !lowered[0];
-  assign slot_low    = lowered[0] || place;
-  assign filled_next = {1'b0, filled} + {7'd0, place};
-  assign full        = (filled_next == 8'(FRAME));
-  assign frame_done  = (generated == 7'(FRAME)) && (pending == 3'd0) && (filled == 7'd0) && !previous_low;
+  assign place        = (due != 4'd0) && !lowered[0];
+  assign slot_low     = lowered[0] || place;
+  assign filled_next  = {1'b0, filled} + {7'd0, place};
+  assign full         = (filled_next == 8'(FRAME));
+  assign frame_done   = (generated == 7'(FRAME)) && (pending == 3'd0) && (filled == 7'd0) &&
+                        !previous_low;
 
   assign stopping = (mode == RAMP);
 
@@ -310,7 +311,7 @@ module lilac_div_mod #(
       p              <= P_OFF;
     end else if (framing) begin
 
-      // frame part of a stop; starts wait in the slope modulator until it ends
+      // frame part of a stop, with any start held in the slope modulator
       if (frame_done) begin
         mode    <= IDLE;
         framing <= 1'b0;

@@ -57,7 +57,8 @@ module lilac_slope_mod #(
   // ---------------------------------------------------------------- stop hand-off
   // After a stop marker a new start waits until the division modulator has
   // been seen stopping and then idle, because its frame part cannot be left
-  // half way without a phase step.
+  // half way without a phase step. The stopping level comes from clk_div
+  // through two flip-flops and lasts thousands of cycles.
   logic [1:0] stopping_chain;
   logic       waiting;
   logic       seen_stopping;
@@ -96,13 +97,13 @@ module lilac_slope_mod #(
     end else if (!allow) begin
       // Loss of lock stops the profile at once. The division modulator is
       // cleared by the same request, so no stop marker is sent.
-      prescale    <= prescale + 2'd1;
-      run         <= 1'b0;
-      count       <= TOP;
-      down        <= 1'b1;
-      falling     <= 1'b1;
-      accumulator <= 8'd0;
-      bundle_run  <= 1'b0;
+      prescale      <= prescale + 2'd1;
+      run           <= 1'b0;
+      count         <= TOP;
+      down          <= 1'b1;
+      falling       <= 1'b1;
+      accumulator   <= 8'd0;
+      bundle_run    <= 1'b0;
       waiting       <= 1'b0;
       seen_stopping <= 1'b0;
     end else begin
