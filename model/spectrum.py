@@ -220,10 +220,16 @@ def analyse(phase, start, length, offsets_hz, reference=REFERENCE_HZ, rbw=RBW_HZ
     return averages, peaks
 
 
+def sweep(phase, start, length, step_hz=5e3, low_hz=-16e6, high_hz=2e6):
+    """Analyser offsets and both readings over the sweep."""
+    offsets = np.arange(low_hz, high_hz + step_hz / 2, step_hz)
+    averages, peaks = analyse(phase, start, length, offsets)
+    return offsets, averages, peaks
+
+
 def reduction_db(phase, start, length, step_hz=5e3, low_hz=-16e6, high_hz=2e6):
     """Peak reduction of the fundamental against the unspread carrier: the
     highest power average over the analyser sweep, and the peak-hold reading
     beside it, both in dB below the carrier."""
-    offsets = np.arange(low_hz, high_hz + step_hz / 2, step_hz)
-    averages, peaks = analyse(phase, start, length, offsets)
+    _, averages, peaks = sweep(phase, start, length, step_hz, low_hz, high_hz)
     return -10.0 * math.log10(np.max(averages)), -10.0 * math.log10(np.max(peaks))

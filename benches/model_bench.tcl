@@ -1,0 +1,112 @@
+#!/usr/bin/env tclsh
+# ==============================================================================
+# model_bench.tcl                block fits and phase-domain model of a corner
+# ==============================================================================
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches modelmeas.tcl]
+
+# ------------------------------------------------------------------------------
+# bench settings
+# ------------------------------------------------------------------------------
+# The spectra need at least 32 whole profile periods between the first and
+# the last bottom cusp, so the dumps run 34 periods before the register stop.
+set periods     34
+set min_periods 32
+
+# Figures of run.py that are judged or read beside the rows
+set shown {
+    loop_cases trim_failures temperatures lock_points_outside bands_min bands_max code_min code_max
+    bw_min_mhz bw_max_mhz pm_min_deg pm_sampled_min_deg peaking_max_db
+    spread_band spread_gain_count spread_code spread_kvco_mhz_v spread_bw_mhz
+    hk_periods hk_reduction_db hk_peak_hold_db hk_depth_ppm hk_margin_ppm hk_stop_top_ppm
+    tri_periods tri_reduction_db tri_peak_hold_db tri_depth_ppm tri_margin_ppm tri_stop_top_ppm
+    hk_advantage_db cold_lock_us div_min div_max divider_delay_ps reset_delay_ps
+}
+
+proc fail {message} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+if {[catch {
+    set run_dir [modelmeas::env SIGNOFF_DIR]
+    modelmeas::env SIGNOFF_CORNER
+} message]} {
+    fail $message
+}
+cd $run_dir
+set cpu_start [modelmeas::child_cpu]
+
+# ------------------------------------------------------------------------------
+# blocks at this corner
+# ------------------------------------------------------------------------------
+if {[catch {modelmeas::measure $run_dir} corner_file]} {
+    fail "block measurements: $corner_file"
+}
+puts stderr [read [set channel [open $corner_file r]]]
+close $channel
+
+# ------------------------------------------------------------------------------
+# divide sequences from the shipped RTL
+# ------------------------------------------------------------------------------
+set sources [lsort [glob [file join $root rtl *.sv]]]
+if {[catch {exec iverilog -g2012 -Wall -o tb_dump.vvp [file join $root tb tb_dump.sv] {*}$sources 2>@1} message]} {
+    fail "iverilog: $message"
+}
+set sequences {}
+foreach name {hershey_kiss triangular} triangular {0 1} {
+    file delete -force $name.txt
+    if {[catch {exec vvp -n tb_dump.vvp +dump=$name.txt +periods=$periods +triangular=$triangular 2>@1} message]} {
+        fail "dump of the $name profile: $message"
+    }
+    if {![file exists $name.txt] || [file size $name.txt] == 0} {
+        fail "dump of the $name profile wrote nothing"
+    }
+    lappend sequences [file normalize $name.txt]
+}
+
+# ------------------------------------------------------------------------------
+# model
+# ------------------------------------------------------------------------------
+file mkdir spectra
+if {[catch {exec python3 [file join $root model run.py] $corner_file {*}$sequences \
+        --min-periods $min_periods --sequencer [file join $root rtl lilac_sequencer.sv] \
+        --spectra spectra 2>@1} output]} {
+    fail "model/run.py: $output"
+}
+set figures [dict create]
+foreach line [split $output \n] {
+    if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+        if {[dict exists $figures $name]} {
+            fail "model/run.py printed $name twice"
+        }
+        dict set figures $name $value
+    } elseif {[string trim $line] ne ""} {
+        puts stderr $line
+    }
+}
+
+# ------------------------------------------------------------------------------
+# noise
+# ------------------------------------------------------------------------------
+# The jitter estimate is added here from the noise procedures, which run on
+# the same corner file. Until then no jitter figure is printed.
+
+# ------------------------------------------------------------------------------
+# figures
+# ------------------------------------------------------------------------------
+foreach name $shown {
+    if {![dict exists $figures $name]} {
+        fail "model/run.py printed no $name"
+    }
+    set value [dict get $figures $name]
+    if {![string is double -strict $value]} {
+        fail "model/run.py printed $name = $value"
+    }
+    puts "$name = $value"
+}
+foreach {name value} [modelmeas::figures] {
+    puts "$name = $value"
+}
+puts [format "cpu_min = %.2f" [expr {([modelmeas::child_cpu] - $cpu_start) / 60.0}]]
