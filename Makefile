@@ -140,8 +140,9 @@ test: unit netlists
 # plots for doc/ (gnuplot); the lock plot reads the last lock run at tt
 # ------------------------------------------------------------------------------
 LOCK_RUN := build/signoff/lilac.sim.lock/spec/lock/tt
+MODEL_RUN := build/signoff/lilac.sim.model/spec/model/tt
 
-plots: doc/vco_tuning.png doc/lock_transient.png
+plots: doc/vco_tuning.png doc/lock_transient.png doc/spectrum_hershey_kiss.png doc/spectrum_triangular.png
 
 build/run_vco/tune_%.log: benches/vco_tune.sp build/xschem/lilac_vco.spice build/dev/%.spice build/dev/spiceinit
 	mkdir -p build/run_vco
@@ -154,6 +155,13 @@ doc/vco_tuning.png: benches/plot_tuning.tcl build/run_vco/tune_tt.log build/run_
 
 doc/lock_transient.png: benches/plot_lock.tcl $(LOCK_RUN)/settle.txt $(LOCK_RUN)/loop.txt
 	tclsh $< $(LOCK_RUN) $@
+
+# The spectra read the last model bench run at tt (signoff sim ... model --corner tt).
+doc/spectrum_hershey_kiss.png: benches/plot_spectrum.tcl $(MODEL_RUN)/spectra/hk_spectrum.txt
+	tclsh $< $@ $(MODEL_RUN)/spectra/hk_spectrum.txt "Hershey-Kiss profile, model bench at tt"
+
+doc/spectrum_triangular.png: benches/plot_spectrum.tcl $(MODEL_RUN)/spectra/tri_spectrum.txt
+	tclsh $< $@ $(MODEL_RUN)/spectra/tri_spectrum.txt "Triangular profile, model bench at tt"
 
 pending:
 	@echo "signoff/pending:"

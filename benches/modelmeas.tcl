@@ -26,10 +26,10 @@ namespace eval modelmeas {
     variable pump_average 50e-9
     variable pump_edge 1e-9
 
-    # Bare tank points count 4 periods from the third rising crossing, the
+    # Bare tank points count 3 periods from the third rising crossing, the
     # loaded anchors 6 periods from the fourth, where the swing has grown
     # closer to its final value.
-    variable bare_count   {3 7 2.6e-9}
+    variable bare_count   {3 6 2.25e-9}
     variable loaded_count {4 10 3.4e-9}
     variable steps_a_cycle 50
 }
@@ -92,13 +92,25 @@ proc modelmeas::child_cpu {} {
 }
 
 # Any error line in an ngspice log fails the run.
+# The xhigh_po resistors' voltage coefficient can overflow in the first
+# Newton steps of an operating point, before gmin or source stepping takes
+# over. Such a line passes only when a stepping method then completes.
 proc modelmeas::log_error {log} {
+    set pending ""
     foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*error\y|fatal|aborted|timestep too small|simulation interrupted|no such vector} $line]} {
+        if {[regexp {^Error: \S+ out of range for} $line]} {
+            if {$pending eq ""} {
+                set pending $line
+            }
+        } elseif {[regexp -nocase {stepping completed} $line]} {
+            set pending ""
+        } elseif {[regexp -nocase {^\s*error\y|fatal|aborted|timestep too small|simulation interrupted|no such vector} $line]} {
             return $line
+        } elseif {$pending ne "" && [regexp {Initial Transient Solution|No. of Data Rows|^OSCPOINT|^PUMP|^PFD} $line]} {
+            return $pending
         }
     }
-    return ""
+    return $pending
 }
 
 proc modelmeas::ngspice {name text} {
@@ -283,10 +295,13 @@ proc modelmeas::pump {temperatures} {
     }
     # One transient a temperature walks through every vctrl, code and
     # detector state, each held for a segment whose end is averaged.
+    # The off state is the 1 uA bleed, which no code steers, so it is taken
+    # once a vctrl at the first code.
     set segments {}
     foreach vtune $voltages {
+        lappend segments [list $vtune [lindex $pump_codes 0] off]
         foreach code $pump_codes {
-            foreach state {off up dn} {
+            foreach state {up dn} {
                 lappend segments [list $vtune $code $state]
             }
         }
@@ -336,22 +351,28 @@ proc modelmeas::pump {temperatures} {
     }
     set log [ngspice pump [fill model_pump.sp $fields]]
     set found [dict create]
+    set bleed [dict create]
     foreach line [split $log \n] {
         if {[regexp {^PUMP (\S+) (\d+) (off|up|dn) (\S+) (\S+)\s*$} $line -> at code state vtune value]} {
             if {![string is double -strict $value] || $value == -1} {
                 error "pump run: '$line' holds no measured current"
             }
-            dict set found [list $at $code $vtune] $state $value
+            if {$state eq "off"} {
+                dict set bleed [list $at $vtune] $value
+            } else {
+                dict set found [list $at $code $vtune] $state $value
+            }
         }
     }
     # i(vctrl) flows from vctrl through the source into the pump's output
     set rows {}
     dict for {point states} $found {
-        if {[dict size $states] != 3} {
+        lassign $point at code vtune
+        if {[dict size $states] != 2 || ![dict exists $bleed [list $at $vtune]]} {
             error "pump run: point $point lacks a state"
         }
-        lappend rows [list {*}$point [expr {[dict get $states up] - [dict get $states off]}] \
-            [expr {[dict get $states off] - [dict get $states dn]}]]
+        set off [dict get $bleed [list $at $vtune]]
+        lappend rows [list {*}$point [expr {[dict get $states up] - $off}] [expr {$off - [dict get $states dn]}]]
     }
     set expected [expr {[llength $temperatures] * [llength $pump_codes] * ($pump_steps + 1)}]
     if {[llength $rows] != $expected} {
@@ -556,7 +577,9 @@ proc modelmeas::measure {run_dir} {
 
     # The two bands on either side of the search target at the forced mid
     # voltage are those the band check can keep. They are measured at the
-    # temperature ends too, with one anchor each at mid-window.
+    # temperature ends too, and moved onto the loaded tank with the offset
+    # of the corner's temperature, since the loads are gate and wire
+    # capacitance.
     set faster {}
     set slower {}
     foreach band $measured {
@@ -583,10 +606,6 @@ proc modelmeas::measure {run_dir} {
         }
         foreach point $points frequency [oscillator osc_temperatures bare $points] {
             dict set bare $point $frequency
-        }
-        set anchors [lmap temperature $ends {list $temperature [lindex $check 0] $middle}]
-        foreach point $anchors frequency [oscillator load_temperatures loaded $anchors] {
-            dict set loaded $point $frequency
         }
     }
 

@@ -275,8 +275,10 @@ def read_raw(path):
             raise ValueError(f"{path}: missing {key}")
     if raw["temperature"] not in raw["bare"]:
         raise ValueError(f"{path}: no oscillator points at the corner's temperature")
+    if raw["temperature"] not in raw["loaded"]:
+        raise ValueError(f"{path}: no loaded anchor at the corner's temperature")
     for temperature in raw["bare"]:
-        for key in ("loaded", "pump", "filter"):
+        for key in ("pump", "filter"):
             if temperature not in raw[key]:
                 raise ValueError(f"{path}: no {key} data at {temperature:g} C")
     return raw
@@ -301,17 +303,24 @@ def write_corner(raw, path):
     figures = {}
     lines = []
     slope = None
+    home_offset = None
     temperatures = [raw["temperature"]] + sorted(item for item in raw["bare"] if item != raw["temperature"])
     for position, temperature in enumerate(temperatures):
         tag = f"{'m' if temperature < 0 else ''}{abs(temperature):g}c"
         bare = raw["bare"][temperature]
-        loaded = [(band, vtune, frequency) for (band, vtune), frequency in raw["loaded"][temperature].items()]
-        offset, error = load_offsets(bare, loaded, slope)
+        if temperature in raw["loaded"]:
+            loaded = [(band, vtune, frequency) for (band, vtune), frequency in raw["loaded"][temperature].items()]
+            offset, error = load_offsets(bare, loaded, slope)
+            shifts = [frequency - bare[(band, vtune)] for band, vtune, frequency in loaded]
+            figures[f"load_shift_{tag}_mhz"] = float(np.mean(shifts)) / 1e6
+            figures[f"load_fit_error_{tag}_mhz"] = error / 1e6
+        elif position == 0:
+            raise ValueError("no loaded anchor at the corner's temperature")
+        else:
+            offset = home_offset
         if position == 0:
             slope = offset[1]
-        shifts = [frequency - bare[(band, vtune)] for band, vtune, frequency in loaded]
-        figures[f"load_shift_{tag}_mhz"] = float(np.mean(shifts)) / 1e6
-        figures[f"load_fit_error_{tag}_mhz"] = error / 1e6
+            home_offset = offset
 
         rows = band_rows(bare, points, offset)
         bands = complete_bands(rows, points) if position == 0 else \

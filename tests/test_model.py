@@ -7,6 +7,7 @@ import contextlib
 import io
 import math
 import os
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -17,6 +18,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import coldstart  # noqa: E402
+import fit  # noqa: E402
 import loop as loopmodel  # noqa: E402
 import run  # noqa: E402
 import spectrum  # noqa: E402
@@ -385,6 +387,259 @@ class InputTest(unittest.TestCase):
             with contextlib.redirect_stdout(io.StringIO()):
                 with self.assertRaises(ValueError):
                     run.main([TT, path, path, "--sequencer", SEQUENCER])
+
+
+# ------------------------------------------------------------------------------
+# fits of the model bench
+# ------------------------------------------------------------------------------
+def filter_response(loop, frequency):
+    s = 2j * np.pi * np.asarray(frequency)
+    impedance = loop.impedance(s) * (1 + s * loop.r3 * loop.c3)
+    transfer = 1 / (1 + s * loop.r3 * loop.c3)
+    return impedance, transfer
+
+
+def lc_frequency(band, vtune, load=0.0):
+    """Tank of 2 nH with a 0.5 pF band step and a varactor falling with vtune."""
+    capacitance = 0.9e-12 + 0.05e-12 * band + 0.4e-12 * math.exp(-vtune) + load
+    return 1 / (2 * math.pi * math.sqrt(2e-9 * capacitance))
+
+
+class FilterFitTest(unittest.TestCase):
+
+    def test_plan_filter(self):
+        frequency = np.logspace(3, 9, 121)
+        for change in ({}, dict(c1=75e-12), dict(r3=8000.0)):
+            loop = plan_loop(**change)
+            result = fit.fit_filter(frequency, *filter_response(loop, frequency))
+            for name in ("r1", "c1", "c2", "r3", "c3"):
+                self.assertAlmostEqual(result[name] / getattr(loop, name), 1.0, delta=0.005, msg=(change, name))
+            self.assertLess(result["error"], 1e-3)
+
+    def test_ac_file(self):
+        frequency = np.logspace(3, 9, 61)
+        impedance, transfer = filter_response(plan_loop(), frequency)
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "filter.txt")
+            rows = np.stack([frequency, impedance.real, impedance.imag, transfer.real, transfer.imag], axis=1)
+            np.savetxt(path, rows)
+            result = fit.fit_filter(*fit.read_ac(path))
+            self.assertAlmostEqual(result["c1"] / 150e-12, 1.0, delta=0.005)
+            np.savetxt(path, rows[:, :4])
+            with self.assertRaises(ValueError):
+                fit.read_ac(path)
+            np.savetxt(path, rows[::-1])
+            with self.assertRaises(ValueError):
+                fit.read_ac(path)
+            np.savetxt(path, rows[:5])
+            with self.assertRaises(ValueError):
+                fit.read_ac(path)
+            with open(path, "w") as handle:
+                handle.write("1e3 1 2 3 nan\n" * 20)
+            with self.assertRaises(ValueError):
+                fit.read_ac(path)
+
+
+class LoadFitTest(unittest.TestCase):
+
+    def test_load_offset(self):
+        # 30 fF across the tank, anchors given in either order
+        bare = {(band, vtune): lc_frequency(band, vtune) for band in (3, 9) for vtune in (0.4, 0.9, 1.4)}
+        anchors = [(3, 0.4, lc_frequency(3, 0.4, 30e-15)), (3, 1.4, lc_frequency(3, 1.4, 30e-15)),
+                   (9, 0.9, lc_frequency(9, 0.9, 30e-15))]
+        for order in (anchors, anchors[::-1]):
+            offset, error = fit.load_offsets(bare, order)
+            self.assertLess(error, 1e3)
+            moved = fit.move(bare[(9, 1.4)], 1.4, offset)
+            self.assertAlmostEqual(moved, lc_frequency(9, 1.4, 30e-15), delta=1e3)
+            self.assertLess(moved, bare[(9, 1.4)])
+
+    def test_single_vtune(self):
+        bare = {(3, 0.9): lc_frequency(3, 0.9)}
+        anchors = [(3, 0.9, lc_frequency(3, 0.9, 30e-15))]
+        with self.assertRaises(ValueError):
+            fit.load_offsets(bare, anchors)
+        offset, error = fit.load_offsets(bare, anchors, slope=0.0)
+        self.assertAlmostEqual(fit.move(bare[(3, 0.9)], 0.9, offset), anchors[0][2], delta=1.0)
+        with self.assertRaises(ValueError):
+            fit.load_offsets({}, anchors, slope=0.0)
+
+    def test_complete_bands(self):
+        points = [0.4, 0.9, 1.4]
+        rows = {band: [lc_frequency(band, vtune) for vtune in points] for band in (5, 6, 7)}
+        rows[0] = [lc_frequency(0, 0.9)]
+        rows[15] = [lc_frequency(15, 0.9)]
+        table = fit.complete_bands(rows, points)
+        self.assertEqual(sorted(table), list(range(16)))
+        for band in (0, 2, 11, 15):
+            for index, vtune in enumerate(points):
+                self.assertAlmostEqual(table[band][index] / lc_frequency(band, vtune), 1.0, delta=2e-3)
+        with self.assertRaises(ValueError):
+            fit.complete_bands({0: [3e9], 15: [2.7e9]}, points)
+
+
+class PumpTableTest(unittest.TestCase):
+
+    def test_mismatch_both_orders(self):
+        rows = [(32, 0.4, 202e-6, 198e-6), (32, 1.4, 199e-6, 201e-6)]
+        voltages, up, down = fit.pump_table(rows)
+        self.assertEqual(voltages, [0.4, 1.4])
+        self.assertAlmostEqual(fit.mismatch_pct(up, down), 2.0, delta=1e-9)
+        voltages, up, down = fit.pump_table([(code, vtune, b, a) for code, vtune, a, b in rows])
+        self.assertAlmostEqual(fit.mismatch_pct(up, down), -2.0, delta=1e-9)
+
+    def test_missing_point(self):
+        with self.assertRaises(ValueError):
+            fit.pump_table([(32, 0.4, 2e-4, 2e-4), (32, 1.4, 2e-4, 2e-4), (36, 0.4, 2.25e-4, 2.25e-4)])
+        with self.assertRaises(ValueError):
+            fit.pump_table([(32, 0.4, 2e-4, -2e-4)])
+
+    def test_dac_error(self):
+        codes = (28, 32, 36)
+        up = {code: [code * 6.25e-6] for code in codes}
+        self.assertAlmostEqual(fit.dac_error_pct([0.9], up, up), 0.0, delta=1e-9)
+        up[32] = [32 * 6.25e-6 * 1.03]
+        self.assertGreater(fit.dac_error_pct([0.9], up, up), 1.5)
+
+
+# ------------------------------------------------------------------------------
+# corner file with temperature sections
+# ------------------------------------------------------------------------------
+SECTION = """
+at_temperature_c 125
+r1_ohm 4300
+c1_pf 150
+c2_pf 10
+r3_ohm 4100
+c3_pf 2
+pump_points_v 0.4 1.4
+pump_up 28 170 168
+pump_down 28 169 168
+pump_up 36 220 216
+pump_down 36 219 217
+tune_points_v 0.4 0.9 1.4
+"""
+
+
+def corner_text(extra="", shift_ghz=-0.02):
+    with open(TT) as handle:
+        text = handle.read()
+    text = text.replace("corner           tt", "corner           tt\ntemperature_c    27")
+    bands = "".join(f"band {band} " + " ".join(f"{float(value) + shift_ghz:.4f}" for value in line.split()[2:]) + "\n"
+                    for band, line in zip(range(4, 10), [line for line in text.splitlines()
+                                                         if line.startswith("band")][4:10]))
+    return text + SECTION + bands + extra
+
+
+class SectionTest(unittest.TestCase):
+
+    def write(self, folder, text):
+        path = os.path.join(folder, "corner.txt")
+        with open(path, "w") as handle:
+            handle.write(text)
+        return path
+
+    def test_sections(self):
+        with tempfile.TemporaryDirectory() as folder:
+            data = run.read_corner(self.write(folder, corner_text()))
+            self.assertEqual([section["temperature"] for section in data["sections"]], [27.0, 125.0])
+            hot = data["sections"][1]
+            self.assertAlmostEqual(hot["values"]["r1_ohm"], 4300.0)
+            # half way between codes 28 and 36, and between 0.4 and 1.4 V
+            self.assertAlmostEqual(run.pump_current(hot, 32, 0.9), 0.5 * (168.75 + 218.0) * 1e-6, delta=1e-12)
+            self.assertAlmostEqual(run.pump_current(hot, 28, 0.4), 169.5e-6, delta=1e-12)
+            with self.assertRaises(ValueError):
+                run.pump_current(hot, 40, 0.9)
+            cases, failures, outside = run.loop_cases(data)
+            hot_cases = [case for case in cases if case["temperature"] == 125.0]
+            self.assertTrue(hot_cases)
+            self.assertEqual({case["band"] for case in hot_cases}, set(run.check_bands(data["sections"][0])))
+            # the hot section's bands run 20 MHz slower, so its lock points sit higher
+            cold = {case["band"]: case["vtune"] for case in cases if case["temperature"] == 27.0}
+            for case in hot_cases:
+                self.assertGreater(case["vtune"], min(cold[case["band"]], 1.3) - 1e-9)
+
+    def test_check_bands(self):
+        corner, values, points, bands = run.read_parameters(TT)
+        section = dict(points=points, bands=bands)
+        # target 2.99325 GHz at 0.9 V lies between band 6 (2.9971) and band 7 (2.9644)
+        self.assertEqual(run.check_bands(section), [6, 7])
+
+    def test_bad_sections(self):
+        cases = {
+            "no temperature": corner_text().replace("temperature_c    27\n", ""),
+            "missing band": corner_text().replace("pump_points_v 0.4 1.4", "pump_points_v 0.4 1.4")
+                                         .split("tune_points_v 0.4 0.9 1.4\n")[0] + "tune_points_v 0.4 0.9 1.4\n",
+            "missing filter": corner_text().replace("r1_ohm 4300\n", ""),
+            "short pump row": corner_text().replace("pump_up 28 170 168", "pump_up 28 170"),
+            "one direction": corner_text().replace("pump_down 36 219 217\n", ""),
+            "twice": corner_text(SECTION.replace("125", "27")),
+        }
+        with tempfile.TemporaryDirectory() as folder:
+            for name, text in cases.items():
+                with self.assertRaises(ValueError, msg=name):
+                    run.read_corner(self.write(folder, text))
+
+    def test_band_not_measured(self):
+        text = corner_text()
+        text = "\n".join(line for line in text.splitlines()
+                        if not (line.startswith("band 6 ") and text.index(line) > text.index("at_temperature_c")))
+        with tempfile.TemporaryDirectory() as folder:
+            data = run.read_corner(self.write(folder, text))
+            with self.assertRaises(ValueError):
+                run.loop_cases(data)
+
+
+# ------------------------------------------------------------------------------
+# measurement procedures of the bench
+# ------------------------------------------------------------------------------
+def tcl(script):
+    """Result of a Tcl script run after benches/modelmeas.tcl, or the error."""
+    source = os.path.join(ROOT, "benches", "modelmeas.tcl")
+    text = f"source {{{source}}}\nif {{[catch {{{script}}} result]}} {{puts ERROR:$result}} else {{puts $result}}\n"
+    output = subprocess.run(["tclsh"], input=text, capture_output=True, text=True, check=True).stdout.strip()
+    return output
+
+
+class BenchProcTest(unittest.TestCase):
+
+    def test_pulse_widths(self):
+        widths = [float(value) for value in tcl("modelmeas::pulse_widths 1e-9 1.5e-9 1.1e-9 1.35e-9").split()]
+        for value, expected in zip(widths, (0.25e-9, 0.5e-9, 0.25e-9)):
+            self.assertAlmostEqual(value, expected, delta=1e-15)
+        swapped = float(tcl("modelmeas::pulse_widths 1.1e-9 1.35e-9 1e-9 1.5e-9").split()[0])
+        self.assertAlmostEqual(swapped, 0.25e-9, delta=1e-15)
+        for edges in ("1.5e-9 1e-9 1.1e-9 1.35e-9", "-1 1e-9 1.1e-9 1.35e-9", "1e-9 1.5e-9 x 1.35e-9",
+                      "1e-9 5e-9 1.1e-9 1.35e-9"):
+            self.assertTrue(tcl(f"modelmeas::pulse_widths {edges}").startswith("ERROR:"), edges)
+
+    def test_edge_lag(self):
+        self.assertAlmostEqual(float(tcl("modelmeas::edge_lag {1e-9 1.3e-9 1.6e-9} {0.5e-9 1.45e-9} 1")),
+                               0.15e-9, delta=1e-15)
+        self.assertTrue(tcl("modelmeas::edge_lag {1e-9 1.3e-9} {0.5e-9} 1").startswith("ERROR:"))
+        self.assertTrue(tcl("modelmeas::edge_lag {2e-9} {0.5e-9 1e-9} 1").startswith("ERROR:"))
+
+    def test_oscillator_points(self):
+        points = "{27.0 4 0.4} {27.0 4 1.4}"
+        log = "OSCPOINT 27.0 4 0.4 1e-9 2.5e-9\nOSCPOINT 27.0 4 1.4 1e-9 2.4e-9"
+        result = tcl(f"modelmeas::oscillator_points {{{log}}} {{{points}}} 3 7").split()
+        self.assertAlmostEqual(float(result[0]), 4 / 1.5e-9, delta=1.0)
+        self.assertAlmostEqual(float(result[1]), 4 / 1.4e-9, delta=1.0)
+        for broken in ("OSCPOINT 27.0 4 0.4 1e-9 2.5e-9", "OSCPOINT 27.0 4 0.4 -1 2.5e-9\nOSCPOINT 27.0 4 1.4 1e-9 2.4e-9",
+                       "OSCPOINT 27.0 4 0.4 2.5e-9 1e-9\nOSCPOINT 27.0 4 1.4 1e-9 2.4e-9"):
+            self.assertTrue(tcl(f"modelmeas::oscillator_points {{{broken}}} {{{points}}} 3 7").startswith("ERROR:"))
+
+    def test_load_fit(self):
+        # the Tcl fit that steers the band search agrees with model/fit.py
+        pairs = [(0.4, lc_frequency(3, 0.4), lc_frequency(3, 0.4, 30e-15)),
+                 (1.4, lc_frequency(3, 1.4), lc_frequency(3, 1.4, 30e-15))]
+        text = " ".join("{" + " ".join(repr(value) for value in pair) + "}" for pair in pairs)
+        a, b = (float(value) for value in tcl(f"modelmeas::load_fit {{{text}}}").split())
+        bare = {(3, vtune): plain for vtune, plain, _ in pairs}
+        (a_fit, b_fit), _ = fit.load_offsets(bare, [(3, vtune, loaded) for vtune, _, loaded in pairs])
+        self.assertAlmostEqual(a / a_fit, 1.0, delta=1e-9)
+        self.assertAlmostEqual(b, b_fit, delta=abs(a_fit) * 1e-9)
+        self.assertTrue(tcl("modelmeas::load_fit {}").startswith("ERROR:"))
 
 
 if __name__ == "__main__":
