@@ -18,6 +18,7 @@ set min_periods 32
 set shown {
     loop_cases trim_failures temperatures lock_points_outside bands_min bands_max code_min code_max
     bw_min_mhz bw_max_mhz pm_min_deg pm_sampled_min_deg peaking_max_db
+    step_change_low_pct step_change_high_pct
     spread_band spread_gain_count spread_code spread_kvco_mhz_v spread_bw_mhz
     hk_periods hk_reduction_db hk_peak_hold_db hk_depth_ppm hk_margin_ppm hk_stop_top_ppm
     tri_periods tri_reduction_db tri_peak_hold_db tri_depth_ppm tri_margin_ppm tri_stop_top_ppm

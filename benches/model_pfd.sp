@@ -57,7 +57,7 @@ let up_rise = -1
 let up_fall = -1
 let dn_rise = -1
 let dn_fall = -1
-tran 5p 5.6n 0 5p
+tran 5p 6.2n 0 5p
 * second cycle, after the first has left the operating point behind
 meas tran up_rise when v(up)=half rise=2
 meas tran up_fall when v(up)=half fall=2

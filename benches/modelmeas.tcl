@@ -27,10 +27,10 @@ namespace eval modelmeas {
     variable pump_edge 1e-9
 
     # Bare tank points count 3 periods from the third rising crossing, the
-    # loaded anchors 6 periods from the fourth, where the swing has grown
+    # loaded anchors 5 periods from the fourth, where the swing has grown
     # closer to its final value.
     variable bare_count   {3 6 2.25e-9}
-    variable loaded_count {4 10 3.4e-9}
+    variable loaded_count {4 9 3.1e-9}
     variable steps_a_cycle 50
 }
 
@@ -448,7 +448,7 @@ proc modelmeas::divider_delay {} {
     set frequency 3.0e9
     set tmax [format %.4g [expr {1.0 / ($steps_a_cycle * $frequency)}]]
     set text [fill model_mmd.sp [list @HEADER@ [env SIGNOFF_HEADER] @NETLIST@ [env SIGNOFF_NETLIST] \
-        @FREQ@ $frequency @TSTEP@ $tmax @TSTOP@ 4.5e-9]]
+        @FREQ@ $frequency @TSTEP@ $tmax @TSTOP@ 4.2e-9]]
     ngspice mmd $text
     set waves [lockmeas::read_columns mmd.txt {vd v(fb)}]
     set time [dict get $waves time]

@@ -158,7 +158,7 @@ def complete_bands(rows, points):
         if len(row) not in (1, 3):
             raise ValueError(f"band {band}: {len(row)} frequencies")
     known = sorted(middle)
-    if len(known) < 2 and len(known) < 16:
+    if len(known) < 2:
         raise ValueError("at least two bands needed to fill the band table")
     result = {}
     for band in range(16):
