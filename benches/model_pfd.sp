@@ -12,9 +12,9 @@ vctrl vctrl 0 {vdd/2}
 * ------------------------------------------------------------------------------
 * reference from 50 ohm, fb through a kit buffer, edges together
 * ------------------------------------------------------------------------------
-vref   refsrc 0 pulse(0 {vdd} 2n 0.2n 0.2n 1.05n 2.5n)
+vref   refsrc 0 pulse(0 {vdd} 2n 0.2n 0.2n 4.8n 10n)
 rref   refsrc ref 50
-vfb    fbsrc  0 pulse(0 {vdd} 2n 0.2n 0.2n 1.05n 2.5n)
+vfb    fbsrc  0 pulse(0 {vdd} 2n 0.2n 0.2n 4.8n 10n)
 xfb    fbsrc 0 0 vddd vddd fb sky130_fd_sc_hd__buf_2
 cw_ref ref 0 30f
 cw_fb  fb  0 25f
@@ -57,12 +57,12 @@ let up_rise = -1
 let up_fall = -1
 let dn_rise = -1
 let dn_fall = -1
-tran 5p 6.2n 0 5p
-* second cycle, after the first has left the operating point behind
-meas tran up_rise when v(up)=half rise=2
-meas tran up_fall when v(up)=half fall=2
-meas tran dn_rise when v(dn)=half rise=2
-meas tran dn_fall when v(dn)=half fall=2
+tran 5p 4.5n 0 5p
+* one cycle from reset, the enable released 0.8 ns before the edges
+meas tran up_rise when v(up)=half rise=1
+meas tran up_fall when v(up)=half fall=1
+meas tran dn_rise when v(dn)=half rise=1
+meas tran dn_fall when v(dn)=half fall=1
 echo PFD $&up_rise $&up_fall $&dn_rise $&dn_fall
 quit
 .endc

@@ -19,17 +19,16 @@ namespace eval modelmeas {
     variable bottom     [expr {3.000e9 * (1 - 4500e-6)}]
     variable target     [expr {3.000e9 * (1 - 2250e-6)}]
     variable edge_v     0.4
-    variable force_mid  0.9
     variable pump_codes {28 32 36}
     variable pump_steps 2
     variable pump_segment 150e-9
     variable pump_average 50e-9
     variable pump_edge 1e-9
 
-    # Bare tank points count 3 periods from the third rising crossing, the
+    # Bare tank points count 2 periods from the third rising crossing, the
     # loaded anchors 5 periods from the fourth, where the swing has grown
     # closer to its final value.
-    variable bare_count   {3 6 2.25e-9}
+    variable bare_count   {3 5 2.0e-9}
     variable loaded_count {4 9 3.1e-9}
     variable steps_a_cycle 50
 }
@@ -98,7 +97,7 @@ proc modelmeas::child_cpu {} {
 proc modelmeas::log_error {log} {
     set pending ""
     foreach line [split $log \n] {
-        if {[regexp {^Error: \S+ out of range for} $line]} {
+        if {[regexp {^Error: .* out of range for} $line]} {
             if {$pending eq ""} {
                 set pending $line
             }
@@ -141,12 +140,6 @@ proc modelmeas::top_wires {nodes} {
         }
     }
     return [join $lines \n]
-}
-
-# Lines that report a value measured in this run: each meas target starts
-# at -1, so a measure that fails leaves a value the parser refuses.
-proc modelmeas::points_line {tag names} {
-    return "echo $tag [join [lmap name $names {format {$&%s} $name}] " "]"
 }
 
 # ------------------------------------------------------------------------------
@@ -209,7 +202,11 @@ proc modelmeas::oscillator {name mode points} {
         lappend lines "alter vtune_src dc=$vtune" "let t_a = -1" "let t_b = -1" \
             "tran $tmax $stop 0 $tmax" "let vd = v(outp) - v(outn)" \
             "meas tran t_a when vd=0 rise=$first" "meas tran t_b when vd=0 rise=$last" \
-            "echo OSCPOINT $at $band $vtune \$&t_a \$&t_b" "destroy all"
+            "echo OSCPOINT $at $band $vtune \$&t_a \$&t_b"
+        if {$mode eq "loaded"} {
+            lappend lines "wrdata ${name}_[llength $lines].txt vd v(fb)"
+        }
+        lappend lines "destroy all"
     }
     set kick [list "v(lp)=[expr {$half + 0.2}]" "v(ln)=[expr {$half - 0.2}]"]
     set text [fill model_osc.sp [list @HEADER@ [env SIGNOFF_HEADER] @NETLIST@ [env SIGNOFF_NETLIST] \
@@ -440,29 +437,50 @@ proc modelmeas::pulse_widths {up_rise up_fall dn_rise dn_fall} {
     return [list [expr {min($up, $dn)}] $up $dn]
 }
 
-# Lag of each divider edge behind the tank's rising crossing before it. The
-# first divider edge comes from the flip-flops' operating point, so the
-# second is taken.
-proc modelmeas::divider_delay {} {
+# Lag of a divider edge behind the tank's rising crossing before it, modulo
+# one tank period. The loaded runs drive the divider from the tank, and the
+# first of their records with a divider edge after its first 0.5 ns gives
+# the lag. Without one, a divider run on a 3 GHz source through 50 Ohm
+# gives it instead.
+proc modelmeas::divider_delay {records} {
     variable steps_a_cycle
+    foreach record $records {
+        set lag [record_lag $record]
+        if {$lag ne ""} {
+            return $lag
+        }
+    }
     set frequency 3.0e9
     set tmax [format %.4g [expr {1.0 / ($steps_a_cycle * $frequency)}]]
     set text [fill model_mmd.sp [list @HEADER@ [env SIGNOFF_HEADER] @NETLIST@ [env SIGNOFF_NETLIST] \
         @FREQ@ $frequency @TSTEP@ $tmax @TSTOP@ 4.2e-9]]
     ngspice mmd $text
-    set waves [lockmeas::read_columns mmd.txt {vd v(fb)}]
+    set lag [record_lag mmd.txt]
+    if {$lag eq ""} {
+        error "the divider gave no edge after 0.5 ns"
+    }
+    return $lag
+}
+
+proc modelmeas::record_lag {path} {
+    set waves [lockmeas::read_columns $path {vd v(fb)}]
     set time [dict get $waves time]
     set half [expr {[env SIGNOFF_VDD] / 2.0}]
     set tank [lockmeas::rising_edges $time [dict get $waves vd] 0.0]
-    set fb [lockmeas::rising_edges $time [dict get $waves v(fb)] $half]
-    return [edge_lag $tank $fb 1]
+    set fb [lmap edge [lockmeas::rising_edges $time [dict get $waves v(fb)] $half] {
+        expr {$edge > 0.5e-9 ? $edge : [continue]}
+    }]
+    if {![llength $fb]} {
+        return ""
+    }
+    return [edge_lag $tank $fb 0]
 }
 
 proc modelmeas::edge_lag {tank fb index} {
-    if {[llength $fb] <= $index} {
-        error "divider gave [llength $fb] edges, edge [expr {$index + 1}] needed"
-    }
     set edge [lindex $fb $index]
+    if {$edge eq ""} {
+        error "divider gave [llength $fb] edges, none at index $index"
+    }
     set before [lmap crossing $tank {expr {$crossing < $edge ? $crossing : [continue]}}]
     if {![llength $before]} {
         error "no tank crossing before divider edge at $edge"
@@ -476,16 +494,25 @@ proc modelmeas::edge_lag {tank fb index} {
 # Measures the blocks of the corner given by the SIGNOFF_ variables in
 # run_dir and returns the path of the corner file there.
 proc modelmeas::measure {run_dir} {
+
+    set here [pwd]
+    cd $run_dir
+    try {
+        return [measure_here]
+    } finally {
+        cd $here
+    }
+}
+
+proc modelmeas::measure_here {} {
     variable root
     variable cpu
     variable nominal
     variable bottom
     variable target
     variable edge_v
-    variable force_mid
+    variable figures
 
-    set here [pwd]
-    cd $run_dir
     set cpu_start [child_cpu]
     write_text .spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
 
@@ -566,10 +593,12 @@ proc modelmeas::measure {run_dir} {
 
     # Third anchor at the middle of the holder farthest from the first band,
     # so that the fit's error covers the band code too.
-    set far [lindex [lsort -integer -command {apply {{x y} {
-        upvar first first
-        expr {abs($y - $first) - abs($x - $first)}
-    }}} $holders] 0]
+    set far $first
+    foreach band $holders {
+        if {abs($band - $first) > abs($far - $first)} {
+            set far $band
+        }
+    }
     if {$far != $first} {
         set point [list $home $far $middle]
         dict set loaded $point [oscillator load_far loaded [list $point]]
@@ -627,13 +656,13 @@ proc modelmeas::measure {run_dir} {
     }
     lassign [reset_delay] reset up_width dn_width
     lappend raw [format "reset_delay_ps %.2f" [expr {$reset * 1e12}]]
-    lappend raw [format "divider_delay_ps %.2f" [expr {[divider_delay] * 1e12}]]
+    set records [concat [lsort [glob -nocomplain load_home_*.txt]] [lsort [glob -nocomplain load_far_*.txt]]]
+    lappend raw [format "divider_delay_ps %.2f" [expr {[divider_delay $records] * 1e12}]]
     write_text measured.txt [join $raw \n]
 
     if {[catch {exec python3 [file join $root model fit.py] measured.txt corner.txt 2>@1} output]} {
         error "model/fit.py failed: $output"
     }
-    variable figures
     set figures [list bands_holding [llength $holders] bands_measured [llength $measured] \
         up_pulse_ps [format %.1f [expr {$up_width * 1e12}]] dn_pulse_ps [format %.1f [expr {$dn_width * 1e12}]]]
     foreach line [split $output \n] {
@@ -644,9 +673,7 @@ proc modelmeas::measure {run_dir} {
     }
     set cpu [expr {[child_cpu] - $cpu_start}]
     lappend figures cpu_blocks_min [format %.2f [expr {$cpu / 60.0}]]
-    set corner_file [file normalize corner.txt]
-    cd $here
-    return $corner_file
+    return [file normalize corner.txt]
 }
 
 # Figures of the last measure, as name value pairs

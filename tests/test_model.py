@@ -629,6 +629,17 @@ class BenchProcTest(unittest.TestCase):
                        "OSCPOINT 27.0 4 0.4 2.5e-9 1e-9\nOSCPOINT 27.0 4 1.4 1e-9 2.4e-9"):
             self.assertTrue(tcl(f"modelmeas::oscillator_points {{{broken}}} {{{points}}} 3 7").startswith("ERROR:"))
 
+    def test_log_error(self):
+        overflow = "Error: 1.29e+158, 2 out of range for ^"
+        recovered = f"{overflow}\\nNote: Starting true gmin stepping\\nNote: True gmin stepping completed\\nOSCPOINT 1"
+        self.assertEqual(tcl(f"modelmeas::log_error \"{recovered}\""), "")
+        self.assertTrue(tcl(f"modelmeas::log_error \"{overflow}\\nOSCPOINT 1\"").startswith("Error: 1.29e+158"))
+        self.assertTrue(tcl(f"modelmeas::log_error \"{overflow}\"").startswith("Error: 1.29e+158"))
+        self.assertEqual(tcl("modelmeas::log_error \"Error: measure t_a: out of interval\""),
+                         "Error: measure t_a: out of interval")
+        self.assertEqual(tcl("modelmeas::log_error \"doAnalyses: TRAN:  Timestep too small\""),
+                         "doAnalyses: TRAN:  Timestep too small")
+
     def test_load_fit(self):
         # the Tcl fit that steers the band search agrees with model/fit.py
         pairs = [(0.4, lc_frequency(3, 0.4), lc_frequency(3, 0.4, 30e-15)),
