@@ -9,7 +9,7 @@ vdda  vdda  0 {vdd}
 vddd  vddd  0 {vdd}
 
 * ------------------------------------------------------------------------------
-* tank swing from 50 ohm on each side, P = 14 through kit buffers
+* tank swing from 50 ohm on each side, P = 0 through kit buffers
 * ------------------------------------------------------------------------------
 vinp  sp 0 sin({vdd/2} 0.7 @FREQ@ 0 0 0)
 vinn  sn 0 sin({vdd/2} 0.7 @FREQ@ 0 0 180)
@@ -17,11 +17,12 @@ rinp  sp outp 50
 rinn  sn outn 50
 cwp   outp 0 21f
 cwn   outn 0 21f
-vp1   dp1 0 {vdd}
+* The shortest ratio, 16, brings a divider edge within 16 tank cycles of any
+* state the operating point leaves.
 vp0   dp0 0 0
-xbp3  dp1 0 0 vddd vddd p3 sky130_fd_sc_hd__buf_2
-xbp2  dp1 0 0 vddd vddd p2 sky130_fd_sc_hd__buf_2
-xbp1  dp1 0 0 vddd vddd p1 sky130_fd_sc_hd__buf_2
+xbp3  dp0 0 0 vddd vddd p3 sky130_fd_sc_hd__buf_2
+xbp2  dp0 0 0 vddd vddd p2 sky130_fd_sc_hd__buf_2
+xbp1  dp0 0 0 vddd vddd p1 sky130_fd_sc_hd__buf_2
 xbp0  dp0 0 0 vddd vddd p0 sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------

@@ -478,6 +478,72 @@ class LoadFitTest(unittest.TestCase):
             fit.complete_bands({0: [3e9], 15: [2.7e9]}, points)
 
 
+class RawFileTest(unittest.TestCase):
+    """A measurement file made from known blocks gives a corner file that
+    holds them again."""
+
+    def write_raw(self, folder, drop=None):
+        points = [0.4, 0.9, 1.4]
+        frequency = np.logspace(3, 9, 61)
+        lines = ["corner tt", "vdd_v 1.8", "temperature_c 27", "tune_points_v 0.4 0.9 1.4",
+                 "divider_delay_ps 217.5", "reset_delay_ps 425.0"]
+        for temperature, shift in ((27.0, 0.0), (125.0, 20e-15)):
+            bands = range(16) if temperature == 27.0 else (4, 5)
+            for band in bands:
+                for vtune in (points if band in (3, 4, 5, 6) else [0.9]):
+                    lines.append(f"osc bare {temperature} {band} {vtune} {lc_frequency(band, vtune, shift):.6f}")
+            for code in (28, 32, 36):
+                for vtune in (0.4, 0.9, 1.4):
+                    lines.append(f"pump {temperature} {code} {vtune} {code * 6.25e-6 * 1.01} {code * 6.25e-6 * 0.99}")
+            impedance, transfer = filter_response(plan_loop(r1=4200.0 if temperature == 27.0 else 4300.0), frequency)
+            path = os.path.join(folder, f"filter_{temperature}.txt")
+            np.savetxt(path, np.stack([frequency, impedance.real, impedance.imag, transfer.real, transfer.imag],
+                                      axis=1))
+            lines.append(f"filter {temperature} {path}")
+        for band, vtune in ((4, 0.4), (4, 1.4), (6, 0.9)):
+            lines.append(f"osc loaded 27.0 {band} {vtune} {lc_frequency(band, vtune, 30e-15):.6f}")
+        if drop is not None:
+            lines = [line for line in lines if not line.startswith(drop)]
+        raw = os.path.join(folder, "measured.txt")
+        with open(raw, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        return raw
+
+    def test_round_trip(self):
+        with tempfile.TemporaryDirectory() as folder:
+            corner = os.path.join(folder, "corner.txt")
+            with contextlib.redirect_stdout(io.StringIO()):
+                fit.main([self.write_raw(folder), corner])
+            data = run.read_corner(corner)
+            home, hot = data["sections"]
+            self.assertEqual((home["temperature"], hot["temperature"]), (27.0, 125.0))
+            self.assertAlmostEqual(data["delays"]["divider_delay_ps"], 217.5e-12)
+            self.assertAlmostEqual(home["values"]["r1_ohm"] / 4200.0, 1.0, delta=0.005)
+            self.assertAlmostEqual(hot["values"]["r1_ohm"] / 4300.0, 1.0, delta=0.005)
+            self.assertAlmostEqual(home["values"]["icp_up_32_ua"], 202e-6, delta=1e-9)
+            self.assertAlmostEqual(run.pump_current(home, 32, 0.9), 200e-6, delta=1e-9)
+            # loaded frequencies, 30 fF below the bare tank, in a measured band and a filled one
+            self.assertAlmostEqual(home["bands"][5][2] / lc_frequency(5, 1.4, 30e-15), 1.0, delta=2e-4)
+            self.assertAlmostEqual(home["bands"][12][1] / lc_frequency(12, 0.9, 30e-15), 1.0, delta=5e-4)
+            # the hot tank, 20 fF more, takes the home offset
+            self.assertAlmostEqual(hot["bands"][4][0] / lc_frequency(4, 0.4, 50e-15), 1.0, delta=2e-4)
+            self.assertEqual(sorted(hot["bands"]), [4, 5])
+
+    def test_missing_parts(self):
+        for drop in ("osc loaded", "filter 125", "pump 125", "divider_delay_ps", "tune_points_v"):
+            with tempfile.TemporaryDirectory() as folder:
+                with self.assertRaises(ValueError, msg=drop):
+                    fit.write_corner(fit.read_raw(self.write_raw(folder, drop)), os.path.join(folder, "c.txt"))
+
+    def test_garbled_line(self):
+        with tempfile.TemporaryDirectory() as folder:
+            raw = self.write_raw(folder)
+            with open(raw, "a") as handle:
+                handle.write("osc bare 27.0 4 0.9 fast\n")
+            with self.assertRaises(ValueError):
+                fit.read_raw(raw)
+
+
 class PumpTableTest(unittest.TestCase):
 
     def test_mismatch_both_orders(self):
@@ -616,7 +682,10 @@ class BenchProcTest(unittest.TestCase):
     def test_edge_lag(self):
         self.assertAlmostEqual(float(tcl("modelmeas::edge_lag {1e-9 1.3e-9 1.6e-9} {0.5e-9 1.45e-9} 1")),
                                0.15e-9, delta=1e-15)
+        self.assertAlmostEqual(float(tcl("modelmeas::edge_lag {1e-9 1.3e-9 1.6e-9} {1.45e-9 1.62e-9} end")),
+                               0.02e-9, delta=1e-15)
         self.assertTrue(tcl("modelmeas::edge_lag {1e-9 1.3e-9} {0.5e-9} 1").startswith("ERROR:"))
+        self.assertTrue(tcl("modelmeas::edge_lag {1e-9 1.3e-9} {} 0").startswith("ERROR:"))
         self.assertTrue(tcl("modelmeas::edge_lag {2e-9} {0.5e-9 1e-9} 1").startswith("ERROR:"))
 
     def test_oscillator_points(self):
