@@ -17,8 +17,7 @@ rinp  sp outp 50
 rinn  sn outn 50
 cwp   outp 0 21f
 cwn   outn 0 21f
-* The shortest ratio, 16, brings a divider edge within 16 tank cycles of any
-* state the operating point leaves.
+* The shortest ratio, 16, brings the divider edges closest together.
 vp0   dp0 0 0
 xbp3  dp0 0 0 vddd vddd p3 sky130_fd_sc_hd__buf_2
 xbp2  dp0 0 0 vddd vddd p2 sky130_fd_sc_hd__buf_2

@@ -441,7 +441,8 @@ proc modelmeas::pulse_widths {up_rise up_fall dn_rise dn_fall} {
 # one tank period. The loaded runs drive the divider from the tank, and the
 # first of their records with a divider edge after its first 0.5 ns gives
 # the lag. Without one, a divider run at ratio 16 on a 3 GHz source through
-# 50 Ohm gives it instead.
+# 50 Ohm gives it instead. It runs 13 ns, because at the slow corner the
+# divider leaves its operating point with a first edge after about 11 ns.
 proc modelmeas::divider_delay {records} {
     variable steps_a_cycle
     foreach record $records {
@@ -453,7 +454,7 @@ proc modelmeas::divider_delay {records} {
     set frequency 3.0e9
     set tmax [format %.4g [expr {1.0 / ($steps_a_cycle * $frequency)}]]
     set text [fill model_mmd.sp [list @HEADER@ [env SIGNOFF_HEADER] @NETLIST@ [env SIGNOFF_NETLIST] \
-        @FREQ@ $frequency @TSTEP@ $tmax @TSTOP@ 7e-9]]
+        @FREQ@ $frequency @TSTEP@ $tmax @TSTOP@ 13e-9]]
     ngspice mmd $text
     set lag [record_lag mmd.txt]
     if {$lag eq ""} {
