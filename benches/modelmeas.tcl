@@ -10,27 +10,27 @@ source [file join [file dirname [file normalize [info script]]] lockmeas.tcl]
 namespace eval modelmeas {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
-    # ngspice runs of this corner, and their CPU seconds
-    variable runs 0
-    variable cpu 0.0
+    # ngspice runs, CPU seconds and figures of the last corner
+    variable runs    0
+    variable cpu     0.0
     variable figures {}
 
-    variable nominal    3.000e9
-    variable bottom     [expr {3.000e9 * (1 - 4500e-6)}]
-    variable target     [expr {3.000e9 * (1 - 2250e-6)}]
-    variable edge_v     0.4
-    variable pump_codes {28 32 36}
-    variable pump_steps 2
-    variable pump_segment 150e-9
-    variable pump_average 50e-9
-    variable pump_edge 1e-9
+    variable nominal       3.000e9
+    variable bottom        [expr {3.000e9 * (1 - 4500e-6)}]
+    variable target        [expr {3.000e9 * (1 - 2250e-6)}]
+    variable edge_v        0.4
+    variable pump_codes    {28 32 36}
+    variable pump_steps    2
+    variable pump_segment  150e-9
+    variable pump_average  50e-9
+    variable pump_edge     1e-9
+    variable steps_a_cycle 50
 
     # Bare tank points count 2 periods from the third rising crossing, the
     # loaded anchors 5 periods from the fourth, where the swing has grown
     # closer to its final value.
-    variable bare_count   {3 5 2.0e-9}
-    variable loaded_count {4 9 3.1e-9}
-    variable steps_a_cycle 50
+    variable bare_count    {3 5 2.0e-9}
+    variable loaded_count  {4 9 3.1e-9}
 }
 
 # ------------------------------------------------------------------------------
