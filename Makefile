@@ -10,7 +10,7 @@ NETLISTS    := $(CELLS:%=build/xschem/%.spice)
 RTL         := $(wildcard rtl/*.sv)
 PYTHON      ?= python3
 
-.PHONY: all netlists rtl unit test lock pending clean lock-copy dev plots logic synth dump model
+.PHONY: all netlists rtl unit test lock pending clean lock-copy dev plots logic synth dump model noise-plot
 
 # ------------------------------------------------------------------------------
 # main job: the closed loop at the typical corner
@@ -125,6 +125,7 @@ unit: rtl
 	tclsh tests/test_pumpmeas.tcl
 	tclsh tests/test_spurmeas.tcl
 	$(PYTHON) tests/test_model.py
+	$(PYTHON) tests/test_noise.py
 	vvp -n build/rtl/tb_spread.vvp
 	vvp -n build/rtl/tb_cosim_smoke.vvp +midsweep +spread=1 +band=9 +icp=33
 	vvp -n build/rtl/tb_cosim_smoke.vvp +midsweep +spread=1 +profile=1 +ref_start_ns=15
@@ -141,7 +142,7 @@ test: unit netlists
 # ------------------------------------------------------------------------------
 LOCK_RUN := build/signoff/lilac.sim.lock/spec/lock/tt
 
-plots: doc/vco_tuning.png doc/lock_transient.png
+plots: doc/vco_tuning.png doc/lock_transient.png doc/phase_noise_slow.png
 
 build/run_vco/tune_%.log: benches/vco_tune.sp build/xschem/lilac_vco.spice build/dev/%.spice build/dev/spiceinit
 	mkdir -p build/run_vco
@@ -155,9 +156,20 @@ doc/vco_tuning.png: benches/plot_tuning.tcl build/run_vco/tune_tt.log build/run_
 doc/lock_transient.png: benches/plot_lock.tcl $(LOCK_RUN)/settle.txt $(LOCK_RUN)/loop.txt
 	tclsh $< $(LOCK_RUN) $@
 
+# Phase noise by source from the last noise run at the slow corner
+NOISE_RUN := build/signoff/lilac.sim.noise/spec/noise/slow
+
+doc/phase_noise_slow.png: benches/noise.tcl $(NOISE_RUN)/spectra.txt
+	tclsh $< plot $(NOISE_RUN)/spectra.txt $@ 'LILAC phase noise by source, slow corner (estimate)'
+
+$(NOISE_RUN)/spectra.txt: | netlists
+	signoff sim signoff/lilac.toml noise --corner slow
+
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+noise-plot: doc/phase_noise_slow.png
 
 lock: netlists rtl
 	signoff sim signoff/lilac.toml lock --corner tt

@@ -1,0 +1,72 @@
+* ==============================================================================
+* noise_osc.sp                   oscillator impulse sensitivity by tank kicks
+* ==============================================================================
+
+.include "@HEADER@"
+.include "@NETLIST@"
+.include "@ROOT@/spice/lilac_coil.spice"
+
+vdda  vdda  0 {vdd}
+vddd  vddd  0 {vdd}
+vload vload 0 {vdd}
+vtune_src vtsrc 0 @VTUNE@
+rtune vtsrc vtune 4k
+* C3 of the filter holds vtune at the tank's frequencies
+ctune vtune 0 2p
+
+* ------------------------------------------------------------------------------
+* controls through kit buffers
+* ------------------------------------------------------------------------------
+@BAND@
+ven den 0 {vdd}
+vp  dp  0 {vdd}
+vpl dpl 0 0
+vlo low 0 0
+xben den 0 0 vddd vddd en    sky130_fd_sc_hd__buf_2
+xbp3 dp  0 0 vddd vddd p3    sky130_fd_sc_hd__buf_2
+xbp2 dp  0 0 vddd vddd p2    sky130_fd_sc_hd__buf_2
+xbp1 dp  0 0 vddd vddd p1    sky130_fd_sc_hd__buf_2
+xbp0 dpl 0 0 vddd vddd p0    sky130_fd_sc_hd__buf_2
+
+* ------------------------------------------------------------------------------
+* oscillator and its loads
+* ------------------------------------------------------------------------------
+* The detector is held in reset and loads fb as in the loop.
+xbias en ibias_cp ibias_vco ibias_mmd ibias_ob v_lo v_mid v_hi vdda 0 lilac_bias
+xdcp  ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2
+xvco  vtune band3 band2 band1 band0 en ibias_vco lp ln outp outn vdda 0 lilac_vco
+xcoil lp ln 0 lilac_coil
+xmmd  outp outn p3 p2 p1 p0 ibias_mmd fb vdda 0 lilac_mmd
+xpfd  low fb low up up_b dn dn_b ref_clk vdda 0 lilac_pfd
+xfbl  fb 0 0 vddd vddd fbo sky130_fd_sc_hd__clkbuf_2
+xob   outp outn en ibias_ob clk_p clk_n vdda 0 lilac_outbuf
+xlp   clk_p 0 0 vload vload clk_pb sky130_fd_sc_hd__clkinv_4
+xln   clk_n 0 0 vload vload clk_nb sky130_fd_sc_hd__clkinv_4
+cwp   clk_p 0 40f
+cwn   clk_n 0 40f
+
+* ------------------------------------------------------------------------------
+* charge kicks into lp
+* ------------------------------------------------------------------------------
+* Each kick is a trapezoid of @KICK_CHARGE@ C, a few percent of the tank's
+* charge swing, so that the phase response stays linear.
+ikick 0 lp pwl(@KICKS@)
+
+* ------------------------------------------------------------------------------
+* wire loads of the top level
+* ------------------------------------------------------------------------------
+@WIRES@
+
+.ic @IC@
+.options method=trap klu
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+tran @TMAX@ @TSTOP@ 0 @TMAX@
+wrdata tank.txt v(lp) v(ln)
+echo NOISE_OSC done
+quit
+.endc
+.end

@@ -1,0 +1,349 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# test_noise.py                  known answers of the noise estimate
+# ==============================================================================
+
+import contextlib
+import io
+import math
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import loop as loopmodel  # noqa: E402
+import noise  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases", "noise")
+BENCH = os.path.join(ROOT, "benches", "noise.tcl")
+
+
+def plan_loop(**changes):
+    values = dict(icp=200e-6, r1=4200.0, c1=150e-12, c2=10e-12, r3=4000.0, c3=2e-12,
+                  kvco=150e6, n=30.0)
+    values.update(changes)
+    return loopmodel.Loop(**values)
+
+
+def kicked_sine(frequency, kicks, width, charge, sensitivity, stop, step=1e-12):
+    """lp - ln of an ideal oscillator whose phase jumps by sensitivity(phase)
+    times charge at the end of each kick, phase 0 at a rising crossing."""
+    times = np.arange(0.0, stop, step)
+    phase = np.zeros_like(times)
+    offset = 0.0
+    for kick in kicks:
+        centre = kick + 0.5 * width
+        cycle = (2 * math.pi * frequency * centre + offset) % (2 * math.pi)
+        jump = sensitivity(cycle) * charge
+        offset += jump
+        phase[times >= kick + width] += jump
+    return times, np.sin(2 * math.pi * frequency * times + phase)
+
+
+# ------------------------------------------------------------------------------
+# integration
+# ------------------------------------------------------------------------------
+class IntegrationTest(unittest.TestCase):
+    def test_flat_spectrum(self):
+        # L(f) = -100 dBc/Hz is S_phi = 2e-10 rad^2/Hz, so 10 kHz to 50 MHz
+        # holds 2e-10 * 49.99e6 = 9.998e-3 rad^2: 0.09999 rad rms, which at
+        # 3 GHz is 0.09999 / (2 pi 3e9) = 5.3046 ps.
+        grid = noise.frequency_grid()
+        power = np.full_like(grid, 2e-10)
+        self.assertAlmostEqual(noise.jitter_s(grid, power, 3e9) * 1e12, 5.3046, places=3)
+        self.assertAlmostEqual(float(noise.ssb_dbc(power[0])), -100.0, places=6)
+
+    def test_falling_spectrum(self):
+        # S_phi = K / f^2 integrates to K (1/f1 - 1/f2)
+        grid = noise.frequency_grid(1e4, 1e6, 7)
+        power = 1e-2 / grid ** 2
+        self.assertAlmostEqual(noise.integrate(grid, power) / (1e-2 * (1e-4 - 1e-6)), 1.0, places=9)
+
+    def test_bad_spectrum(self):
+        grid = noise.frequency_grid()
+        with self.assertRaises(noise.NoiseError):
+            noise.integrate(grid, -np.ones_like(grid))
+        with self.assertRaises(noise.NoiseError):
+            noise.integrate(grid[::-1], np.ones_like(grid))
+        with self.assertRaises(noise.NoiseError):
+            noise.integrate(grid, np.full_like(grid, np.nan))
+
+
+# ------------------------------------------------------------------------------
+# loop transfer
+# ------------------------------------------------------------------------------
+class TransferTest(unittest.TestCase):
+    def test_oscillator_high_pass(self):
+        loop = plan_loop()
+        low, high = noise.oscillator_transfer(loop, np.array([1e3, 1e9]))
+        self.assertLess(low, 1e-4)
+        self.assertAlmostEqual(high, 1.0, places=3)
+
+    def test_pump_low_pass(self):
+        loop = plan_loop()
+        low, high = noise.current_transfer(loop, np.array([1e3, 1e9]))
+        self.assertAlmostEqual(low / (2 * math.pi * 30 / 200e-6) ** 2, 1.0, places=3)
+        self.assertLess(high / low, 1e-6)
+
+    def test_timing_in_band(self):
+        # An input edge's timing moves the output by the same time in band
+        loop = plan_loop()
+        value = noise.timing_transfer(loop, np.array([1e3]), 100e6)[0]
+        self.assertAlmostEqual(value / (2 * math.pi * 3e9) ** 2, 1.0, places=3)
+
+    def test_tune_band_pass(self):
+        loop = plan_loop()
+        low, middle, high = noise.tune_transfer(loop, np.array([1e3, 1e6, 1e9]))
+        self.assertLess(low, middle)
+        self.assertLess(high, middle)
+        self.assertAlmostEqual(high / (150e6 / 1e9) ** 2, 1.0, places=3)
+
+
+# ------------------------------------------------------------------------------
+# impulse sensitivity
+# ------------------------------------------------------------------------------
+class SensitivityTest(unittest.TestCase):
+    frequency = 3e9
+    width = 10e-12
+    charge = 100e-15
+
+    def fit(self, sensitivity):
+        period = 1 / self.frequency
+        kicks = 1e-9 + np.arange(24) * (1 + 7 / 24) * period
+        times, difference = kicked_sine(self.frequency, kicks, self.width, self.charge,
+                                        sensitivity, kicks[-1] + 3e-9)
+        return noise.isf_fit(times, difference, kicks, self.width, self.charge)
+
+    def test_known_sensitivity(self):
+        # 0.3 rad/pC peak at the rising crossing and 0.04 rad/pC of mean
+        result = self.fit(lambda phase: 0.3e12 * math.cos(phase) + 0.04e12)
+        coefficients = result["coefficients"]
+        self.assertAlmostEqual(result["frequency"] / self.frequency, 1.0, places=5)
+        self.assertAlmostEqual(coefficients[0] / 0.04e12, 1.0, delta=0.03)
+        self.assertAlmostEqual(coefficients[1] / 0.3e12, 1.0, delta=0.02)
+        self.assertLess(abs(coefficients[2]), 0.01e12)
+
+    def test_swapped_sign_and_edge(self):
+        # A sine sensitivity tells a rising from a falling reference, and its
+        # sign must come back unchanged
+        result = self.fit(lambda phase: -0.2e12 * math.sin(phase))
+        coefficients = result["coefficients"]
+        self.assertAlmostEqual(coefficients[2] / -0.2e12, 1.0, delta=0.02)
+        self.assertLess(abs(coefficients[1]), 0.01e12)
+
+    def test_too_few_kicks(self):
+        times = np.arange(0, 5e-9, 1e-12)
+        with self.assertRaises(noise.NoiseError):
+            noise.isf_fit(times, np.sin(2 * math.pi * 3e9 * times), [1e-9, 2e-9], 10e-12, 1e-13)
+
+    def test_bias_points(self):
+        times = np.arange(0, 3e-9, 1e-13)
+        positive = 0.9 + 0.7 * np.sin(2 * math.pi * 3e9 * times)
+        negative = 0.9 - 0.7 * np.sin(2 * math.pi * 3e9 * times)
+        high, low = noise.bias_points(times, positive, negative, 1e-9, 4)
+        np.testing.assert_allclose(high, [0.9, 1.6, 0.9, 0.2], atol=1e-3)
+        np.testing.assert_allclose(low, [0.9, 0.2, 0.9, 1.6], atol=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# weighting of the device noise
+# ------------------------------------------------------------------------------
+def tank_table(frequency, columns):
+    table = {"frequency": np.asarray(frequency, dtype=float)}
+    for name, value in columns.items():
+        table[name] = np.full(len(frequency), float(value))
+    return table
+
+
+class WeightingTest(unittest.TestCase):
+    frequency = [1e4, 1e6, 1e8, 1e10]
+    instances = {"xvco": "oscillator", "xbias": "bias"}
+    white = "onoise.m.xvco.xmn1.msky130_fd_pr__nfet_01v8.id"
+    flicker = "onoise.m.xbias.xmt.msky130_fd_pr__nfet_01v8.1overf"
+
+    def tables(self, points, into_p, into_n, into_both):
+        return [[tank_table(self.frequency, {self.white: into_p[0], self.flicker: into_p[1]}),
+                 tank_table(self.frequency, {self.white: into_n[0], self.flicker: into_n[1]}),
+                 tank_table(self.frequency, {self.white: into_both[0], self.flicker: into_both[1]})]
+                for _ in range(points)]
+
+    def test_white_mean_square(self):
+        # 1e-11 A/rtHz into lp alone, sensitivity 0.3 rad/pC cos: the phase
+        # rate is 1e-22 * 0.09e24 / 2 = 4.5 (rad/s)^2/Hz
+        tables = self.tables(8, (1e-11, 0), (0, 0), (1e-11, 0))
+        coefficients = np.array([0.0, 0.3e12, 0.0])
+        grid = np.array([1e6])
+        result = noise.oscillator_noise(tables, coefficients, 3e9, grid, self.instances)
+        self.assertAlmostEqual(result["oscillator"][0] * (2 * math.pi * 1e6) ** 2, 4.5, places=6)
+        self.assertLess(result["bias"][0], 1e-300)
+
+    def test_flicker_mean(self):
+        # 1e-10 A/rtHz into lp and ln alike: only the mean of the two sides'
+        # sensitivities is left, 2 * 0.05 rad/pC, so the rate is 1e-20 * 1e22
+        tables = self.tables(8, (0, 1e-10), (0, 1e-10), (0, 2e-10))
+        coefficients = np.array([0.05e12, 0.3e12, 0.0])
+        grid = np.array([1e6])
+        result = noise.oscillator_noise(tables, coefficients, 3e9, grid, self.instances)
+        self.assertAlmostEqual(result["bias"][0] * (2 * math.pi * 1e6) ** 2 / 100.0, 1.0, places=6)
+
+    def test_opposite_sides_cancel(self):
+        # The same flicker current out of ln as into lp leaves only the
+        # difference of the sensitivities, whose mean is zero
+        tables = self.tables(8, (0, 1e-10), (0, 1e-10), (0, 0))
+        coefficients = np.array([0.05e12, 0.3e12, 0.0])
+        result = noise.oscillator_noise(tables, coefficients, 3e9, np.array([1e6]), self.instances)
+        self.assertLess(result["bias"][0] * (2 * math.pi * 1e6) ** 2, 1e-6)
+
+    def test_unknown_instance(self):
+        tables = self.tables(8, (1e-11, 0), (0, 0), (1e-11, 0))
+        with self.assertRaises(noise.NoiseError):
+            noise.oscillator_noise(tables, np.array([0.0, 0.3e12, 0.0]), 3e9,
+                                   np.array([1e6]), {"xvco": "oscillator"})
+
+    def test_pulse_weight(self):
+        self.assertEqual(noise.pulse_weight(0.04, False), 0.04)
+        self.assertAlmostEqual(noise.pulse_weight(0.04, True), 0.0016)
+
+    def test_generators(self):
+        table = {"frequency": np.ones(2), "onoise_spectrum": np.ones(2),
+                 "onoise.m.xvco.xmn1.msky130_fd_pr__nfet_01v8": np.ones(2),
+                 self.white: np.ones(2), "onoise_r.xlf.xr1a.x0.rend1": np.ones(2),
+                 "onoise_r.xlf.xr1a.x0.rend1_thermal": np.ones(2), "onoise_rtune": np.ones(2)}
+        leaves = noise.generators(table)
+        self.assertEqual(sorted(leaves), sorted([self.white, "onoise_r.xlf.xr1a.x0.rend1_thermal",
+                                                 "onoise_rtune"]))
+        self.assertEqual(noise.instance_of(self.white), "xvco")
+        self.assertEqual(noise.instance_of("onoise_r.xlf.xr1a.x0.rend1_thermal"), "xlf")
+        self.assertEqual(noise.instance_of("onoise_rtune"), "rtune")
+
+
+class EdgeTest(unittest.TestCase):
+    def test_white_edge(self):
+        # C = 20 fF, I = 1 mA, 1.8 V: t_d = 18 ps. S_w = 1e-22 gives a
+        # variance of 1e-22 * 18e-12 / (2 * 1e-6) = 9e-28 s^2 an edge, spread
+        # over 50 MHz: 1.8e-35 s^2/Hz
+        timing = noise.edge_timing(1e-22, 0.0, 1e-3, 20e-15, 1.8, 100e6)
+        self.assertAlmostEqual(float(timing) / 1.8e-35, 1.0, places=9)
+
+    def test_flicker_edge(self):
+        # Slow current noise moves the delay by t_d dI / I
+        timing = noise.edge_timing(0.0, 1e-20, 1e-3, 20e-15, 1.8, 100e6)
+        self.assertAlmostEqual(float(timing) / ((18e-12 / 1e-3) ** 2 * 1e-20), 1.0, places=9)
+
+    def test_no_current(self):
+        with self.assertRaises(noise.NoiseError):
+            noise.edge_timing(1e-22, 0.0, 0.0, 20e-15, 1.8, 100e6)
+
+
+# ------------------------------------------------------------------------------
+# inputs
+# ------------------------------------------------------------------------------
+class InputTest(unittest.TestCase):
+    def test_case_table(self):
+        table = noise.read_columns(os.path.join(CASES, "pump_on.txt"))
+        self.assertEqual(len(table["frequency"]), 3)
+        self.assertEqual(len(noise.generators(table)), 2)
+
+    def test_missing_file(self):
+        with self.assertRaises(noise.NoiseError):
+            noise.read_columns(os.path.join(CASES, "absent.txt"))
+
+    def test_garbled_tables(self):
+        for name in ("garbled_number.txt", "short_row.txt", "header_only.txt"):
+            with self.subTest(name=name), self.assertRaises(noise.NoiseError):
+                noise.read_columns(os.path.join(CASES, name))
+
+    def test_settings(self):
+        settings = noise.read_settings(os.path.join(CASES, "settings_bad.txt"))
+        with self.assertRaises(noise.NoiseError):
+            noise.setting(settings, "icp")
+        with self.assertRaises(noise.NoiseError):
+            noise.setting(settings, "kvco")
+        with self.assertRaises(noise.NoiseError):
+            noise.setting(settings, "filter", float, 5)
+
+    def test_estimate_of_empty_folder_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            stderr = io.StringIO()
+            with contextlib.redirect_stderr(stderr):
+                self.assertEqual(noise.main(["estimate", folder]), 1)
+            self.assertIn("cannot read", stderr.getvalue())
+
+
+# ------------------------------------------------------------------------------
+# bench procs in Tcl
+# ------------------------------------------------------------------------------
+def tcl(script):
+    """Runs script after sourcing the bench's procs; returns stdout."""
+    with tempfile.NamedTemporaryFile("w", suffix=".tcl", delete=False) as handle:
+        handle.write(script + "\n")
+    program = (f"source {{{BENCH}}}\n"
+               f"if {{[catch {{source {{{handle.name}}}}} message]}} {{puts stderr $message; exit 1}}\n")
+    try:
+        done = subprocess.run(["tclsh"], input=program, capture_output=True, text=True, timeout=60)
+    finally:
+        os.unlink(handle.name)
+    if done.returncode != 0:
+        raise RuntimeError(done.stderr.strip())
+    return done.stdout.strip()
+
+
+@unittest.skipIf(shutil.which("tclsh") is None, "tclsh is needed")
+class BenchProcTest(unittest.TestCase):
+    def test_band_law(self):
+        # Frequencies that follow 1/f^2 = a + b band give back the band
+        a, b = 1 / 3.3e9 ** 2, (1 / 2.7e9 ** 2 - 1 / 3.3e9 ** 2) / 15
+        target = 1 / math.sqrt(a + 6 * b)
+        self.assertEqual(tcl(f"puts [noise::predict_band 3.3e9 2.7e9 {target}]"), "6")
+        self.assertEqual(tcl(f"puts [noise::predict_band 2.7e9 3.3e9 {target}]"), "9")
+        with self.assertRaises(RuntimeError):
+            tcl("noise::predict_band 3e9 3e9 3e9")
+
+    def test_kicks(self):
+        text = tcl("puts [noise::kick_pwl {1e-9} 10e-3 2e-12 8e-12]\n"
+                   "puts [noise::kick_charge 10e-3 2e-12 8e-12]")
+        pwl, charge = text.split("\n")
+        values = [float(value) for value in pwl.split()]
+        times, levels = np.array(values[0::2]), np.array(values[1::2])
+        self.assertAlmostEqual(float(np.sum(0.5 * (levels[1:] + levels[:-1]) * np.diff(times))) / 100e-15, 1.0, places=9)
+        self.assertAlmostEqual(float(charge) / 100e-15, 1.0, places=9)
+        spacing = tcl("puts [noise::kick_times 1e-9 1e-9 1.5 3]")
+        np.testing.assert_allclose([float(value) for value in spacing.split()], [1e-9, 2.5e-9, 4e-9])
+
+    def test_tagged(self):
+        output = "junk line {\\nPUMP up -2.0E-04\\nPUMP dn 2.0E-04\\nVCOPOINT 5_0.9 1e-9 2e-9"
+        self.assertEqual(tcl(f'puts [noise::tagged "{output}" PUMP 1 up]'), "-2.0E-04")
+        self.assertEqual(tcl(f'puts [noise::tagged "{output}" VCOPOINT 2 5_0.9]'), "1e-9 2e-9")
+        for script in (f'noise::tagged "{output}" PUMP 1 off',
+                       f'noise::tagged "{output}" PUMP 1',
+                       'noise::tagged "PULSE 4e-10 nan" PULSE 2',
+                       'noise::tagged "PULSE 4e-10" PULSE 2'):
+            with self.subTest(script=script), self.assertRaises(RuntimeError):
+                tcl(script)
+
+    def test_cpu_seconds(self):
+        self.assertAlmostEqual(float(tcl('puts [noise::cpu_seconds "1m3.5s 0m0.5s"]')), 64.0)
+        with self.assertRaises(RuntimeError):
+            tcl('noise::cpu_seconds "0m3.5s"')
+
+    def test_noisy_netlist(self):
+        netlist = (".subckt cell a b vss\n"
+                   "XR1 a mid vss sky130_fd_pr__res_xhigh_po_1p41 L=5.655 mult=1 m=1\n"
+                   "XR2 mid b vss sky130_fd_pr__res_high_po_0p35 L=3.3 mult=1 m=1\n.ends cell")
+        text = tcl(f"puts [noise::noisy_netlist {{{netlist}}}]")
+        self.assertIn("fnz_xr1 a mid vnz_xr1 1", text)
+        self.assertIn("(5.655-0.0592)/(1.41-0.056", text)
+        self.assertNotIn("xr2", text.lower().replace("xr2 mid", ""))
+        with self.assertRaises(RuntimeError):
+            tcl("noise::noisy_netlist {XR2 a b vss sky130_fd_pr__res_high_po_0p35 L=3.3}")
+
+
+if __name__ == "__main__":
+    unittest.main()
