@@ -17,17 +17,18 @@ namespace eval noise {
     variable search_vtune   0.9
     variable gain_points    {0.5 1.3}
 
-    # tank kicks: 20 phases, 1 + 7/20 cycles apart so that they step through
-    # the cycle in 1/20 steps. A 10 mA kick of 10 ps is 100 fC, about 5 % of
-    # the tank's charge swing, so the phase response stays linear.
+    # tank kicks: 1.5 cycles apart plus half a cycle times a van der Corput
+    # sequence, so that their phases fill the cycle evenly even when the
+    # loaded tank runs a few percent off the search's frequency. A 10 mA kick
+    # of 10 ps is 100 fC, about 5 % of the tank's charge swing, so the phase
+    # response stays linear.
     variable kick_count     20
-    variable kick_spacing   [expr {1.0 + 7.0 / 20.0}]
     variable kick_current   10e-3
     variable kick_edge      2e-12
     variable kick_flat      8e-12
-    variable kick_start     2.0e-9
+    variable kick_start     1.5e-9
     variable kick_tail      0.6e-9
-    variable steps_a_cycle  150
+    variable steps_a_cycle  120
     variable bias_points    10
 
     variable cpu 0.0
@@ -299,11 +300,19 @@ proc noise::find_band {context target} {
 # ------------------------------------------------------------------------------
 # tank kicks
 # ------------------------------------------------------------------------------
-# Start of each kick, spacing cycles of period apart from start
-proc noise::kick_times {start period spacing count} {
+# Start of each kick: 1.5 cycles apart, each moved on by half a cycle times
+# the base-2 van der Corput value of its pair's index. Even kicks then fill
+# the first half of the cycle and odd kicks the second.
+proc noise::kick_times {start period count} {
     set times {}
     for {set index 0} {$index < $count} {incr index} {
-        lappend times [expr {$start + $index * $spacing * $period}]
+        set fraction 0.0
+        set weight 0.5
+        for {set rest [expr {$index >> 1}]} {$rest > 0} {set rest [expr {$rest >> 1}]} {
+            set fraction [expr {$fraction + ($rest & 1) * $weight}]
+            set weight [expr {$weight / 2}]
+        }
+        lappend times [expr {$start + (1.5 * $index + 0.5 * $fraction) * $period}]
     }
     return $times
 }
@@ -335,7 +344,6 @@ proc noise::estimate {run_dir header netlist vdd} {
     variable trim_gain
     variable trim_code
     variable kick_count
-    variable kick_spacing
     variable kick_current
     variable kick_edge
     variable kick_flat
@@ -423,7 +431,7 @@ proc noise::estimate {run_dir header netlist vdd} {
 
     # kick run with the divider, buffer and detector loads
     set period [expr {1.0 / $frequency}]
-    set kicks [kick_times $kick_start $period $kick_spacing $kick_count]
+    set kicks [kick_times $kick_start $period $kick_count]
     set stop [expr {[lindex $kicks end] + $kick_tail + 2 * $period}]
     set tmax [format %.4g [expr {$period / $steps_a_cycle}]]
     set text [fill_template noise_osc.sp [dict merge $context [list @VTUNE@ $lock @BAND@ $band_text \

@@ -329,12 +329,16 @@ def oscillator_noise(tables, coefficients, f0, grid, instances):
             weighted = weight_p ** 2 * into_p + weight_n ** 2 * into_n + 2 * weight_p * weight_n * cross
             white_rate[source] += float(np.mean(weighted))
     omega = 2 * math.pi * grid
-    return {source: (white_rate[source] + flicker[source]) / omega ** 2 for source in SOURCES}
+    spectra = {source: (white_rate[source] + flicker[source]) / omega ** 2 for source in SOURCES}
+    spectra["white_rate"] = sum(white_rate.values())
+    spectra["flicker_rate"] = sum(flicker.values())
+    return spectra
 
 
 def flicker_corner(white_rate, flicker_rate, grid):
-    """Offset at which the upconverted flicker equals the white part, or None."""
-    above = np.nonzero(flicker_rate >= white_rate)[0]
+    """Highest offset at which the upconverted flicker reaches the white
+    part, or None where it stays below over the whole grid."""
+    above = np.nonzero(np.asarray(flicker_rate) >= white_rate)[0]
     if len(above) == 0 or white_rate <= 0:
         return None
     return float(grid[above[-1]])
@@ -520,7 +524,6 @@ def estimate(folder):
         spectra[source] += timing * transfer
 
     total = sum(spectra.values())
-    white_rate = open_loop["oscillator"][-1] * (2 * math.pi * grid[-1]) ** 2
     return dict(fit=fit, loop=loop, grid=grid, spectra=spectra, total=total, f0=f0,
                 edges=edges, open_loop=open_loop)
 
@@ -544,6 +547,18 @@ def report(result):
         print(f"pn_{int(offset / 1e3)}k_dbc = {ssb_dbc(result['total'][index]):.2f}")
     for name, value in sorted(result["edges"].items()):
         print(f"edge_{name}_fs = {value * 1e15:.3f}")
+
+    # oscillator alone, open loop
+    open_loop = result["open_loop"]
+    alone = sum(open_loop[source] for source in SOURCES)
+    index = int(np.argmin(np.abs(grid - 1e6)))
+    print(f"oscillator_open_1m_dbc = {ssb_dbc(alone[index]):.2f}")
+    corner = flicker_corner(open_loop["white_rate"], open_loop["flicker_rate"], grid)
+    if corner is None:
+        print("noise.py: the oscillator's upconverted flicker stays below its white noise "
+              "from 10 kHz to 50 MHz, so no corner is printed", file=sys.stderr)
+    else:
+        print(f"oscillator_flicker_corner_khz = {corner / 1e3:.1f}")
 
 
 def write_spectra(result, path):

@@ -207,6 +207,11 @@ class WeightingTest(unittest.TestCase):
             noise.oscillator_noise(tables, np.array([0.0, 0.3e12, 0.0]), 3e9,
                                    np.array([1e6]), {"xvco": "oscillator"})
 
+    def test_flicker_corner(self):
+        grid = noise.frequency_grid(1e4, 1e8, 41)
+        self.assertAlmostEqual(noise.flicker_corner(1.0, 1e6 / grid, grid), 1e6, delta=1.0)
+        self.assertIsNone(noise.flicker_corner(1.0, 1e3 / grid, grid))
+
     def test_pulse_weight(self):
         self.assertEqual(noise.pulse_weight(0.04, False), 0.04)
         self.assertAlmostEqual(noise.pulse_weight(0.04, True), 0.0016)
@@ -314,8 +319,13 @@ class BenchProcTest(unittest.TestCase):
         times, levels = np.array(values[0::2]), np.array(values[1::2])
         self.assertAlmostEqual(float(np.sum(0.5 * (levels[1:] + levels[:-1]) * np.diff(times))) / 100e-15, 1.0, places=9)
         self.assertAlmostEqual(float(charge) / 100e-15, 1.0, places=9)
-        spacing = tcl("puts [noise::kick_times 1e-9 1e-9 1.5 3]")
-        np.testing.assert_allclose([float(value) for value in spacing.split()], [1e-9, 2.5e-9, 4e-9])
+        # 1.5 cycles apart plus half a cycle of 0, 0, 1/2, 1/2
+        spacing = tcl("puts [noise::kick_times 1e-9 1e-9 4]")
+        np.testing.assert_allclose([float(value) for value in spacing.split()],
+                                   [1e-9, 2.5e-9, 4.25e-9, 5.75e-9])
+        phases = tcl("puts [noise::kick_times 0 1.0 16]")
+        fractions = sorted(float(value) % 1.0 for value in phases.split())
+        self.assertLess(max(np.diff(fractions)), 0.07)
 
     def test_tagged(self):
         output = "junk line {\\nPUMP up -2.0E-04\\nPUMP dn 2.0E-04\\nVCOPOINT 5_0.9 1e-9 2e-9"
