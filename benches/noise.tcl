@@ -26,7 +26,7 @@ namespace eval noise {
     variable kick_current   10e-3
     variable kick_edge      2e-12
     variable kick_flat      8e-12
-    variable kick_start     1.5e-9
+    variable kick_start     2.5e-9
     variable kick_tail      0.6e-9
     variable steps_a_cycle  120
     variable bias_points    10

@@ -347,11 +347,14 @@ def flicker_corner(white_rate, flicker_rate, grid):
 # ------------------------------------------------------------------------------
 # loop transfer of each source
 # ------------------------------------------------------------------------------
-def pulse_weight(share, flicker):
-    """Power weight of a noise current gated on for a share of each reference
-    cycle. White noise adds over the on-time (the share); noise far slower
-    than the reference moves the mean current by the share (its square)."""
-    return share ** 2 if flicker else share
+def gated_power(power_on, power_off, share, flicker):
+    """Power of a noise current that takes its on-state value for a share of
+    each reference cycle and its off-state value for the rest. White noise
+    adds by time, while noise far slower than the reference moves the mean
+    current, so its amplitudes add by time."""
+    if flicker:
+        return (share * np.sqrt(power_on) + (1 - share) * np.sqrt(power_off)) ** 2
+    return share * power_on + (1 - share) * power_off
 
 
 def oscillator_transfer(loop, grid):
@@ -486,12 +489,14 @@ def estimate(folder):
     pump_off = generators(read_columns(os.path.join(folder, "pump_off.txt")))
     frequency = read_columns(os.path.join(folder, "pump_on.txt"))["frequency"]
     transfer = current_transfer(loop, grid)
-    for table, weight in ((pump_on, share), (pump_off, 1 - share)):
-        for name, density in table.items():
-            source = source_of(name, INSTANCES)
-            if source != "bench":
-                spectra[source] += pulse_weight(weight, is_flicker(name)) \
-                    * power_law(frequency, density, grid) * transfer
+    if set(pump_on) != set(pump_off):
+        raise NoiseError("pump tables with both switches on and off hold different generators")
+    for name in pump_on:
+        source = source_of(name, INSTANCES)
+        if source != "bench":
+            power = gated_power(power_law(frequency, pump_on[name], grid),
+                                power_law(frequency, pump_off[name], grid), share, is_flicker(name))
+            spectra[source] += power * transfer
 
     # filter, open-loop noise at vtune
     filter_table = read_columns(os.path.join(folder, "filter.txt"))

@@ -212,9 +212,15 @@ class WeightingTest(unittest.TestCase):
         self.assertAlmostEqual(noise.flicker_corner(1.0, 1e6 / grid, grid), 1e6, delta=1.0)
         self.assertIsNone(noise.flicker_corner(1.0, 1e3 / grid, grid))
 
-    def test_pulse_weight(self):
-        self.assertEqual(noise.pulse_weight(0.04, False), 0.04)
-        self.assertAlmostEqual(noise.pulse_weight(0.04, True), 0.0016)
+    def test_gated_power(self):
+        # On for 4 % of the cycle: white adds 4 % of the on power, flicker
+        # moves the mean by 4 % of its amplitude, and an element on in both
+        # states keeps its whole power either way
+        self.assertAlmostEqual(noise.gated_power(1.0, 0.0, 0.04, False), 0.04)
+        self.assertAlmostEqual(noise.gated_power(1.0, 0.0, 0.04, True), 0.0016)
+        self.assertAlmostEqual(noise.gated_power(0.0, 1.0, 0.04, True), 0.9216)
+        self.assertAlmostEqual(noise.gated_power(2.0, 2.0, 0.04, True), 2.0)
+        self.assertAlmostEqual(noise.gated_power(2.0, 2.0, 0.04, False), 2.0)
 
     def test_generators(self):
         table = {"frequency": np.ones(2), "onoise_spectrum": np.ones(2),
