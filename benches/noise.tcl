@@ -550,11 +550,12 @@ proc noise::plot {spectra output title} {
             }
         }
     }
+    set colours {black #1b9e77 #377eb8 #e6ab02 #d95f02 #7570b3 #e7298a #666666 #a6761d}
     set curves {}
     set column 2
-    foreach name $names {
-        set style [expr {$name eq "total" ? "lw 3 lc rgb 'black'" : "lw 1.5"}]
-        lappend curves "'$spectra' using 1:$column with lines $style title '$name'"
+    foreach name $names colour [lrange $colours 0 [expr {[llength $names] - 1}]] {
+        set width [expr {$name eq "total" ? 3 : 1.5}]
+        lappend curves "'$spectra' using 1:$column with lines lw $width lc rgb '$colour' title '$name'"
         incr column
     }
     set script [file rootname $output].gp
