@@ -27,11 +27,12 @@ namespace eval noise {
     variable kick_edge      2e-12
     variable kick_flat      8e-12
     variable kick_start     2.5e-9
-    variable kick_tail      0.6e-9
-    variable steps_a_cycle  120
-    variable bias_points    10
+    variable kick_tail      0.5e-9
+    variable steps_a_cycle  100
+    variable bias_points    8
 
     variable cpu 0.0
+    variable search_cpu 0.0
     variable vdd 1.8
     variable runs 0
     variable search_runs 0
@@ -245,7 +246,9 @@ proc noise::vco_frequencies {points context} {
     }
     set text [fill_template noise_vco.sp [dict merge $context [list @VTUNE@ [lindex $points 0 1] \
         @BAND@ [band_lines [lindex $points 0 0] $vdd] @POINTS@ [join $lines \n]]]]
+    set before $::noise::cpu
     set output [run vco_$::noise::search_runs.sp $text]
+    set ::noise::search_cpu [expr {$::noise::search_cpu + $::noise::cpu - $before}]
     set result {}
     foreach point $points {
         lassign $point band vtune
@@ -336,7 +339,7 @@ proc noise::kick_charge {current edge flat} {
 # ------------------------------------------------------------------------------
 # one corner
 # ------------------------------------------------------------------------------
-proc noise::estimate {run_dir header netlist vdd} {
+proc noise::estimate {header netlist vdd} {
     variable root
     variable reference_hz
     variable ratio
@@ -360,6 +363,8 @@ proc noise::estimate {run_dir header netlist vdd} {
     set target [expr {$ratio * $reference_hz}]
 
     # band, gain, trim
+    # Run on its own, the bench finds these with the oscillator alone. The
+    # model bench has them from its own search.
     set search [find_band $context $target]
     dict with search {}
     set icp_code [expr {min(63, max(8, int(round($trim_code * $trim_gain / $chord))))}]
@@ -374,7 +379,6 @@ proc noise::estimate {run_dir header netlist vdd} {
     # pump at the trimmed code
     set output [run noise_pump.sp [fill_template noise_pump.sp [dict merge $context $noisy [list \
         @VCTRL@ $lock @VDD@ $vdd @CODE@ [code_lines $icp_code $vdd]]]]]
-    set off [tagged $output PUMP 1 off]
     set up  [tagged $output PUMP 1 up]
     set dn  [tagged $output PUMP 1 dn]
     # i(vsense) flows from the holding source into vctrl, against the pump
@@ -508,8 +512,7 @@ proc noise::main {} {
     }
     cd $::env(SIGNOFF_DIR)
     write_text .spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
-    if {[catch {estimate $::env(SIGNOFF_DIR) $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) \
-            $::env(SIGNOFF_VDD)} result]} {
+    if {[catch {estimate $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_VDD)} result]} {
         fail $result
     }
     set figures [dict get $result figures]
@@ -523,6 +526,7 @@ proc noise::main {} {
     puts [format "noise_icp_ua = %.2f" [expr {[dict get $result icp] * 1e6}]]
     puts [format "noise_kvco_mhz_per_v = %.2f" [expr {[dict get $result chord] / 1e6}]]
     puts [format "noise_pump_on_share_pct = %.3f" [expr {[dict get $result share] * 100}]]
+    puts [format "cpu_search_min = %.2f" [expr {$::noise::search_cpu / 60.0}]]
     puts [format "cpu_min = %.2f" [expr {$cpu / 60.0}]]
 }
 

@@ -43,8 +43,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-op
-echo PUMP off $&i(vsense)
 alter vup dc=@VDD@
 op
 echo PUMP up $&i(vsense)

@@ -51,8 +51,9 @@ def read_columns(path):
         except ValueError:
             raise NoiseError(f"{path}:{number}: not a number in {' '.join(fields)!r}") from None
     data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise NoiseError(f"{path}: a value is not finite")
+    for index, name in enumerate(names):
+        if not name.startswith(("onoise", "inoise")) and not np.all(np.isfinite(data[:, index])):
+            raise NoiseError(f"{path}: a value of {name} is not finite")
     columns = {}
     for index, name in enumerate(names):
         columns.setdefault(name, data[:, index])
@@ -218,16 +219,37 @@ def bias_points(times, positive, negative, after, count):
 # ------------------------------------------------------------------------------
 # noise generators from ngspice .noise tables
 # ------------------------------------------------------------------------------
+# Channel generators that the kit's models left without a finite value
+NOT_FINITE = set()
+
+
 def generators(columns):
     """Leaf noise generators of an onoise table: name to density (V/rtHz),
-    with each device's or element's total left out."""
+    with each device's or element's total left out.
+
+    The kit's nfet_01v8 fully on at zero drain voltage (the oscillator's bank
+    switches) gives a negative channel thermal noise at the fast corner,
+    which ngspice prints as nan. Such a channel generator counts as silent
+    and its name is kept in NOT_FINITE for the report; any other non-finite
+    generator is an error."""
     names = [name for name in columns if name.startswith("onoise") and name != "onoise_spectrum"]
     parents = set()
     for name in names:
         for position, character in enumerate(name):
             if character in "._" and position > len("onoise"):
                 parents.add(name[:position])
-    return {name: columns[name] for name in names if name not in parents}
+    result = {}
+    for name in names:
+        if name in parents:
+            continue
+        density = columns[name]
+        if not np.all(np.isfinite(density)):
+            if not name.endswith(".id"):
+                raise NoiseError(f"noise generator {name} is not finite")
+            NOT_FINITE.add(name)
+            density = np.where(np.isfinite(density), density, 0.0)
+        result[name] = density
+    return result
 
 
 def is_flicker(name):
@@ -552,6 +574,10 @@ def report(result):
         print(f"pn_{int(offset / 1e3)}k_dbc = {ssb_dbc(result['total'][index]):.2f}")
     for name, value in sorted(result["edges"].items()):
         print(f"edge_{name}_fs = {value * 1e15:.3f}")
+
+    print(f"noise_generators_not_finite = {len(NOT_FINITE)}")
+    for name in sorted(NOT_FINITE):
+        print(f"noise.py: {name} is not finite and counts as silent", file=sys.stderr)
 
     # oscillator alone, open loop
     open_loop = result["open_loop"]

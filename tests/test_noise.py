@@ -262,6 +262,21 @@ class InputTest(unittest.TestCase):
         self.assertEqual(len(table["frequency"]), 3)
         self.assertEqual(len(noise.generators(table)), 2)
 
+    def test_channel_not_finite(self):
+        # A nan channel generator counts as silent and is listed; a nan in
+        # any other generator or in the frequency column fails
+        noise.NOT_FINITE.clear()
+        table = noise.read_columns(os.path.join(CASES, "channel_nan.txt"))
+        leaves = noise.generators(table)
+        self.assertEqual(noise.NOT_FINITE, {"onoise.m.xvco.xms0.msky130_fd_pr__nfet_01v8.id"})
+        self.assertEqual(float(np.sum(leaves["onoise.m.xvco.xms0.msky130_fd_pr__nfet_01v8.id"])), 0.0)
+        noise.NOT_FINITE.clear()
+        table["onoise.m.xvco.xms0.msky130_fd_pr__nfet_01v8.1overf"] = np.array([np.nan, 1.0])
+        with self.assertRaises(noise.NoiseError):
+            noise.generators(table)
+        with self.assertRaises(noise.NoiseError):
+            noise.read_columns(os.path.join(CASES, "frequency_nan.txt"))
+
     def test_missing_file(self):
         with self.assertRaises(noise.NoiseError):
             noise.read_columns(os.path.join(CASES, "absent.txt"))
