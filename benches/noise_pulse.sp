@@ -39,7 +39,7 @@ vctrl vctrl 0 @VCTRL@
 .control
 set num_threads=1
 option numdgt=10
-tran 5p 2.5n 0 5p
+tran 5p 3n 0 5p
 let w_up = -1
 let w_dn = -1
 meas tran w_up trig v(up) val=@HALF@ td=0.8n rise=1 targ v(up) val=@HALF@ td=0.8n fall=1
