@@ -61,6 +61,7 @@ ikick 0 lp pwl(@KICKS@)
 .options method=trap klu
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
