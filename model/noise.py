@@ -183,6 +183,20 @@ def isf_fit(times, difference, kicks, kick_width, charge, harmonics=HARMONICS, g
                 scatter=float(np.std(scatter)), delays=delays)
 
 
+SCATTER_LIMIT = 0.2
+
+
+def check_fit(fit):
+    """A kick run whose sensitivities scatter about their Fourier fit by more
+    than SCATTER_LIMIT of its rms (an unsettled start, kicks too close or too
+    large) cannot weight the device noise."""
+    rms = math.sqrt(np.mean(fourier_value(fit["coefficients"],
+                                          np.linspace(0, 2 * math.pi, 360, endpoint=False)) ** 2))
+    if not rms > 0 or fit["scatter"] > SCATTER_LIMIT * rms:
+        raise NoiseError(f"sensitivity scatter {fit['scatter']:.3g} against an rms of {rms:.3g} rad/C")
+    return rms
+
+
 def fourier_fit(phases, values, harmonics):
     """c0, then a_n and b_n of cos and sin for n = 1 .. harmonics."""
     columns = [np.ones_like(phases)]
@@ -486,6 +500,7 @@ def estimate(folder):
     kicks = np.array(get("kick_times", float, int(get("kick_count", int))))
     fit = isf_fit(tank["time"], tank["v(lp)"] - tank["v(ln)"], kicks,
                   get("kick_width"), get("kick_charge"))
+    check_fit(fit)
     f0 = fit["frequency"]
 
     # loop at the corner
@@ -564,7 +579,7 @@ def report(result):
     fit = result["fit"]
     loop = result["loop"]
     print(f"oscillator_ghz = {f0 / 1e9:.5f}")
-    print(f"isf_rms_rad_per_pc = {math.sqrt(np.mean(fourier_value(fit['coefficients'], np.linspace(0, 2 * math.pi, 360, endpoint=False)) ** 2)) * 1e-12:.5f}")
+    print(f"isf_rms_rad_per_pc = {check_fit(fit) * 1e-12:.5f}")
     print(f"isf_dc_rad_per_pc = {fit['coefficients'][0] * 1e-12:.5f}")
     print(f"isf_scatter_rad_per_pc = {fit['scatter'] * 1e-12:.5f}")
     print(f"isf_kicks = {len(fit['phases'])}")

@@ -138,6 +138,14 @@ class SensitivityTest(unittest.TestCase):
         self.assertAlmostEqual(coefficients[2] / -0.2e12, 1.0, delta=0.02)
         self.assertLess(abs(coefficients[1]), 0.01e12)
 
+    def test_scattered_fit_fails(self):
+        # A scatter of a quarter of the rms fails
+        good = self.fit(lambda phase: 0.3e12 * math.cos(phase))
+        self.assertAlmostEqual(noise.check_fit(good) / (0.3e12 / math.sqrt(2)), 1.0, delta=0.02)
+        bad = dict(good, scatter=0.25 * 0.3e12 / math.sqrt(2))
+        with self.assertRaises(noise.NoiseError):
+            noise.check_fit(bad)
+
     def test_too_few_kicks(self):
         times = np.arange(0, 5e-9, 1e-12)
         with self.assertRaises(noise.NoiseError):
