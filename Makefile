@@ -10,7 +10,7 @@ NETLISTS    := $(CELLS:%=build/xschem/%.spice)
 RTL         := $(wildcard rtl/*.sv)
 PYTHON      ?= python3
 
-.PHONY: all netlists rtl unit test lock pending clean lock-copy dev plots logic synth dump model
+.PHONY: all netlists rtl unit test lock pending clean lock-copy dev plots logic synth dump model noise-plot
 
 # ------------------------------------------------------------------------------
 # main job: the closed loop at the typical corner
@@ -125,6 +125,7 @@ unit: rtl
 	tclsh tests/test_pumpmeas.tcl
 	tclsh tests/test_spurmeas.tcl
 	$(PYTHON) tests/test_model.py
+	$(PYTHON) tests/test_noise.py
 	vvp -n build/rtl/tb_spread.vvp
 	vvp -n build/rtl/tb_cosim_smoke.vvp +midsweep +spread=1 +band=9 +icp=33
 	vvp -n build/rtl/tb_cosim_smoke.vvp +midsweep +spread=1 +profile=1 +ref_start_ns=15
@@ -142,7 +143,8 @@ test: unit netlists
 LOCK_RUN := build/signoff/lilac.sim.lock/spec/lock/tt
 MODEL_RUN := build/signoff/lilac.sim.model/spec/model/tt
 
-plots: doc/vco_tuning.png doc/lock_transient.png doc/spectrum_hershey_kiss.png doc/spectrum_triangular.png
+plots: doc/vco_tuning.png doc/lock_transient.png doc/spectrum_hershey_kiss.png doc/spectrum_triangular.png \
+       doc/phase_noise_slow.png
 
 build/run_vco/tune_%.log: benches/vco_tune.sp build/xschem/lilac_vco.spice build/dev/%.spice build/dev/spiceinit
 	mkdir -p build/run_vco
@@ -163,9 +165,17 @@ doc/spectrum_hershey_kiss.png: benches/plot_spectrum.tcl $(MODEL_RUN)/spectra/hk
 doc/spectrum_triangular.png: benches/plot_spectrum.tcl $(MODEL_RUN)/spectra/tri_spectrum.txt
 	tclsh $< $@ $(MODEL_RUN)/spectra/tri_spectrum.txt "Triangular profile, model bench at tt"
 
+# Phase noise by source from the last model bench run at the slow corner
+NOISE_RUN := build/signoff/lilac.sim.model/spec/model/slow/noise
+
+doc/phase_noise_slow.png: benches/noise.tcl $(NOISE_RUN)/spectra.txt
+	tclsh $< plot $(NOISE_RUN)/spectra.txt $@ 'LILAC phase noise by source, slow corner (estimate)'
+
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+noise-plot: doc/phase_noise_slow.png
 
 lock: netlists rtl
 	signoff sim signoff/lilac.toml lock --corner tt

@@ -91,8 +91,47 @@ foreach line [split $output \n] {
 # ------------------------------------------------------------------------------
 # noise
 # ------------------------------------------------------------------------------
-# The jitter estimate is added here from the noise procedures, which run on
-# the same corner file. Until then no jitter figure is printed.
+# The noise procedures run in a folder of their own, because their decks
+# share names with the block decks, and take the filter as fitted here.
+source [file join $root benches noise.tcl]
+set filter {}
+foreach {name scale} {r1_ohm 1 c1_pf 1e-12 c2_pf 1e-12 r3_ohm 1 c3_pf 1e-12} {
+    if {![regexp -line "^$name\\s+(\\S+)\\s*$" [modelmeas::read_text $corner_file] -> value]
+            || ![string is double -strict $value] || $value <= 0} {
+        fail "corner file holds no $name"
+    }
+    lappend filter [expr {$value * $scale}]
+}
+set noise::filter $filter
+file mkdir noise
+cd noise
+noise::write_text .spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
+if {[catch {noise::estimate $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_VDD)} result]} {
+    fail "noise: $result"
+}
+cd $run_dir
+set noise_figures [dict create]
+foreach line [split [dict get $result figures] \n] {
+    if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+        if {[dict exists $figures $name] || [dict exists $noise_figures $name]} {
+            fail "noise estimate printed $name twice"
+        }
+        dict set noise_figures $name $value
+    } elseif {[string trim $line] ne ""} {
+        puts stderr $line
+    }
+}
+if {![dict exists $noise_figures jitter_ps]} {
+    fail "noise estimate printed no jitter"
+}
+dict for {name value} $noise_figures {
+    if {![string is double -strict $value]} {
+        fail "noise estimate printed $name = $value"
+    }
+}
+dict set noise_figures noise_band [dict get $result band]
+dict set noise_figures noise_pump_code [dict get $result code]
+dict set noise_figures noise_lock_vtune_v [dict get $result lock]
 
 # ------------------------------------------------------------------------------
 # figures
@@ -108,6 +147,9 @@ foreach name $shown {
     puts "$name = $value"
 }
 foreach {name value} [modelmeas::figures] {
+    puts "$name = $value"
+}
+dict for {name value} $noise_figures {
     puts "$name = $value"
 }
 puts [format "cpu_min = %.2f" [expr {([modelmeas::child_cpu] - $cpu_start) / 60.0}]]
