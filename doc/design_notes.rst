@@ -601,6 +601,37 @@ block, in the order the blocks were brought up.
    and an acquisition test used an offset too small to slip a cycle. Both
    were changed so that the fault they guard makes them fail.
 
+9.6 Pump sweeps by operating point
+   The model bench's first pump deck swept vctrl by .dc, and every point
+   started its operating point afresh with gmin stepping, 160 s of CPU a
+   temperature. One transient a temperature that steps codes, vctrl and
+   pump states takes about 11 s.
+
+9.7 Operating-point overflow in the first Newton steps
+   The xhigh_po resistors' voltage coefficient prints an out-of-range line
+   for ^ in the first Newton steps of some operating points. The bench's log
+   check accepts that line only when a stepping method completes after it.
+
+9.8 Detector and divider runs that ended too early
+   At slow the detector deck ended before its second cycle and the divider
+   gave no feedback edge within 4 to 7 ns (its operating point leaves the
+   first edge at about 10.7 ns). The detector deck runs one cycle from
+   reset over 4.5 ns, and the divider's delay is taken from the loaded
+   oscillator records, with a 13 ns run at ratio 16 as fallback.
+
+9.9 Loaded tank below the bare one
+   The divider, detector and output buffer pull the tank 41 to 53 MHz below
+   the bare oscillator. The bench measures that offset at loaded anchor
+   points, fits it as a straight line in vtune in 1/f^2 and applies it to
+   every bare point (fit error 0.29 to 0.35 MHz at a third anchor).
+
+9.10 Varactor capacitance on vtune
+   The varactors and wires on vtune raise the filter's C3 from its 2 pF
+   design value to 3.2 to 3.4 pF as fitted, which costs 2 to 3 degrees of
+   phase margin. At fast, where R1 and C1 are both low, the least phase
+   margin is 50.03 degrees (band 4, lock point 0.44 V, gain count 43,
+   code 30).
+
 10. Reference spur bench
 ========================
 
@@ -627,3 +658,39 @@ block, in the order the blocks were brought up.
    The stop time was rounded to six digits and fell before the end of the
    measured window. The run now stops 0.1 ns after it.
 
+11. Noise estimate
+==================
+
+11.1 Noiseless xhigh_po bodies
+   The kit models the res_xhigh_po body as a resistor whose value depends
+   on its own voltage, and ngspice gives it no noise. R1, R3, the bias
+   resistor and the oscillator's ladders were silent, and the filter read
+   0.019 ps at tt. For the .noise decks only, each of the 47 instances gets a
+   4kT/R current across its terminals. The filter then reads 0.153 ps at tt.
+
+11.2 Nan channel noise of fully-on switches
+   At fast (ff, -40 C) the bank switches xms0 to xms2 (nfet_01v8 fully on
+   at zero Vds) give nan channel noise. They are counted as silent, named in
+   the log and counted in noise_generators_not_finite, and any other nan
+   fails the run. At tt the same switches give about 1e-12 A/sqrt(Hz)
+   against 3e-11 A/sqrt(Hz) of tank current noise.
+
+11.3 Pump flicker weighted by the on-time share
+   The first pump model weighted flicker by the on-time share rather than
+   its square, although the slow mean current moves by share times the
+   current's change. The pump's share at tt fell from 0.87 to 0.47 ps.
+
+11.4 Kick phases bunched
+   Kicks 1 + 7/24 cycles apart fell into three phase clusters because the
+   loaded tank runs about 2 % below the search's frequency. The kicks are
+   now 1.5 cycles apart plus half a cycle times a van der Corput sequence.
+
+11.5 Kicks inside the start-up
+   At slow, kicks from 1.5 ns fell inside the amplitude start-up, and the
+   fitted sensitivities scattered by half their rms. Kicks start at 2.5 ns
+   (scatter 0.016 against 0.196 rad/pC rms), and the model fails a kick run
+   whose scatter exceeds a fifth of its rms.
+
+11.6 Noise plot after an operating point
+   After op runs, a noise run's plot is not noise1, so the deck read the
+   wrong vectors. Every plot is destroyed before each noise run.
