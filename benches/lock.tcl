@@ -120,13 +120,30 @@ set cpu [dict create]
 set reversal_limit 200e-12
 set reversals [dict create count 0 largest 0.0]
 
+# At most run_limit ngspice processes run at once, because CI may have only
+# two cores.
+set run_limit 2
+set running {}
+
+proc wait_for_slot {} {
+    while 1 {
+        set ::running [lmap deck $::running {expr {[file exists $deck.done] ? [continue] : $deck}}]
+        if {[llength $::running] < $::run_limit} {
+            return
+        }
+        after 500
+    }
+}
+
 # ngspice prints no CPU time of its own, so bash's times reports it. A run
 # started here goes on in the background until finish_run waits for it.
 proc start_run {stage deck text log} {
+    wait_for_slot
     write_text $deck $text
     file delete -force $deck.status $deck.times $deck.done
     set script "ngspice -b $deck > $log 2>&1; echo \$? > $deck.status; times > $deck.times; touch $deck.done"
     lappend ::background [exec bash -c $script &]
+    lappend ::running $deck
     return [list $stage $deck $log [clock milliseconds]]
 }
 
@@ -233,7 +250,7 @@ note "search deck wire loads: [llength $search_wires]"
 # from rising tank crossings first to last, and extra lines run after it.
 # The points run side by side, one ngspice each.
 proc oscillator_start {points ic} {
-    global vdd root header netlist tmax
+    global vdd root header netlist tmax search_seed
     set jobs {}
     foreach point $points {
         lassign $point band vtune stop first last extra
@@ -245,8 +262,10 @@ proc oscillator_start {points ic} {
             "tran $tmax $stop 0 $tmax" "let vd = v(outp) - v(outn)" \
             "meas tran t_a when vd=0 rise=$first" "meas tran t_b when vd=0 rise=$last" \
             "echo OSCPOINT $band $vtune $first $last \$&t_a \$&t_b" {*}$extra
+        set seed [expr {[llength $search_seed] ? ".nodeset [ic_line $search_seed]" : "* no seed"}]
         set text [fill_template lock_osc.sp [list @HEADER@ $header @NETLIST@ $netlist \
-            @ROOT@ $root @IC@ [ic_line $ic] @WIRES@ [join $::search_wires \n] @POINTS@ [join $lines \n]]]
+            @ROOT@ $root @IC@ [ic_line $ic] @NODESET@ $seed @WIRES@ [join $::search_wires \n] \
+            @POINTS@ [join $lines \n]]]
         incr ::osc_runs
         lappend jobs [start_run search osc_$::osc_runs.sp $text osc_$::osc_runs.log]
     }
@@ -278,6 +297,25 @@ proc oscillator_points {points ic} {
 }
 set osc_runs 0
 
+# Unseeded, a point's operating point takes about 2,000 iterations, half of
+# its CPU time. Every point after the first is seeded by .nodeset from the
+# first one's solution, which cuts that to under a hundred. The varactors'
+# internal nodes stay out, since a .nodeset there stops ngspice under KLU.
+set search_seed {}
+
+proc seed_from {output ic} {
+    if {[catch {lockmeas::initial_solution $output} solution]} {
+        fail "oscillator point: $solution"
+    }
+    set seed {}
+    dict for {node value} $solution {
+        if {![regexp {^xvco\.xcv} $node] && $node ni [dict keys $ic]} {
+            lappend seed $node $value
+        }
+    }
+    return $seed
+}
+
 # Two bands fix the LC law 1/f^2 = a + b*band, which picks the band; the
 # pick is checked and moved by one band at most twice.
 proc predict_band {f0 f15} {
@@ -287,7 +325,9 @@ proc predict_band {f0 f15} {
     return [expr {min(15, max(0, $band))}]
 }
 
-lassign [oscillator_points {{0 0.9 4.5e-9 4 11 {}} {15 0.9 4.5e-9 4 11 {}}} $kick] first last
+set first [lindex [oscillator_points {{0 0.9 4.5e-9 4 11 {}}} $kick] 0]
+set search_seed [seed_from $osc_output $kick]
+set last [lindex [oscillator_points {{15 0.9 4.5e-9 4 11 {}}} $kick] 0]
 set f_band0  [lindex $first 2]
 set f_band15 [lindex $last 2]
 set band_step [expr {abs($f_band0 - $f_band15) / 15.0}]
@@ -574,12 +614,14 @@ set charge_job [start_run search charge.sp [fill_template lock_charge.sp [list @
 # The correction is predicted through the filter as drawn at this corner,
 # because its MIM capacitors and poly resistors move with the corner (C2 is
 # about 12 % high at slow). A 10 uA step keeps the filter near its
-# operating point. The run goes on beside the transistor run.
+# operating point. The run goes on beside the transistor run. Steps of up to
+# 100 ps follow the response within 0.1 uV of 10 ps steps at a tenth of the
+# CPU time.
 set filter_current 10e-6
 set filter_stop    [expr {($check_cycles + 2) * $ref_period}]
 set filter_job [start_run search filter.sp [fill_template lock_filter.sp [list @HEADER@ $header \
     @NETLIST@ $netlist @VSTART@ $vtune_start @T0@ 1n @T1@ 1.001n @ISTEP@ $filter_current \
-    @TSTEP@ 10p @TSTOP@ [format %.4g [expr {$filter_stop + 2e-9}]] @WAVES@ filter.txt]] filter.log]
+    @TSTEP@ 10p @TMAX@ 100p @TSTOP@ [format %.4g [expr {$filter_stop + 2e-9}]] @WAVES@ filter.txt]] filter.log]
 
 # ------------------------------------------------------------------------------
 # transistor run: ten reference cycles started in lock

@@ -33,7 +33,7 @@ cwtq  vtune_q 0 20f
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-tran @TSTEP@ @TSTOP@ 0 @TSTEP@
+tran @TSTEP@ @TSTOP@ 0 @TMAX@
 let step_v = v(vctrl_s) - v(vctrl_q)
 wrdata @WAVES@ step_v
 quit

@@ -59,6 +59,7 @@ cwn   clk_n 0 40f
 @WIRES@
 
 .ic @IC@
+@NODESET@
 .options method=trap klu
 
 .control

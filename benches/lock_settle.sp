@@ -60,13 +60,12 @@ adac [den ddet dforce1 dforce0 dband3 dband2 dband1 dband0
 .options method=trap klu
 .save @SAVE@
 
-* XSPICE devices force trtol to 1. Over the first 20 cycles at tt, xtrtol=2
-* with 1 ns steps moved single-cycle phase errors by up to 17 ps against
-* trtol=1 with 0.2 ns steps. Over the whole run at tt, xtrtol=4 moved them
-* by up to 18 ps from xtrtol=2, left the settling time within 0.1 ns and
-* took 24 % less time.
+* XSPICE devices force trtol to 1, and the run takes back the default of 7,
+* as the transistor run does. Over the first 30 cycles at tt, xtrtol=7 took
+* 21 % fewer Newton iterations than xtrtol=4 and moved single-cycle phase
+* errors by up to 14 ps.
 .control
-set xtrtol=4
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
