@@ -602,7 +602,8 @@ set start_ic [concat $snapshot $kick]
 # The switches' channel charge and the edges' finite slopes move charge that
 # the widths read at vdd/2 do not account for, a constant amount per pulse.
 # One cycle of detector and pump with its edges together measures it, beside
-# the transistor run.
+# the transistor run. Steps of up to 10 ps read the charge within 0.03 fC of
+# 5 ps steps at tt, and 50 ps steps read it 0.6 fC high.
 set charge_window {11.5e-9 21.5e-9}
 set charge_job [start_run search charge.sp [fill_template lock_charge.sp [list @HEADER@ $header \
     @NETLIST@ $netlist @VCTRL@ $vtune_start @CODE@ [join $code_lines \n] @TSTOP@ 22n \

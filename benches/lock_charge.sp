@@ -47,7 +47,7 @@ xdob   ibias_ob  ibias_ob  0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-tran 5p @TSTOP@ 0 5p
+tran 5p @TSTOP@ 0 10p
 rusage all
 wrdata @WAVES@ v(up) v(dn) i(vctrl)
 quit
