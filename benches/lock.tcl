@@ -487,15 +487,17 @@ set pump_job [start_run search pump.sp [fill_template lock_pump.sp [list @HEADER
 # The start point runs long enough for the divider to leave its
 # operating-point state and count whole cycles. It gives the oscillator
 # frequency at the start voltage, and the state nodes for the transistor run.
-# A 24 ns run holds a whole cycle at tt and fast, and the slow corner's later
-# first divider edge takes a second run of 32 ns.
+# The first divider edge ends a partial cycle, and the next cycle may still
+# count the P word left by the operating point, so the first whole cycle can
+# end as late as about 31 ns. A 24 ns run with a second run of 32 ns on a
+# miss cost 295 CPU s at tt, against about 170 s for one run of 32 ns.
 set snapshot_save [concat {v(lp) v(ln)} [lmap node $state_nodes {format v(%s) $node}]]
 proc start_point {stop} {
     global band vtune_start snapshot_save kick
     set point [list $band $vtune_start $stop 10 30 [list "wrdata snapshot.txt [join $snapshot_save " "]"]]
     return [list [oscillator_start [list $point] $kick] [list $point]]
 }
-set start_job [start_point 24e-9]
+set start_job [start_point 32e-9]
 
 set align_output [finish_run $align_job]
 if {[catch {lockmeas::initial_solution $align_output} align_solution]} {
@@ -548,19 +550,10 @@ proc snapshot_edge {waves f_start} {
     return [list $chosen $edges]
 }
 
-foreach stop {24e-9 32e-9} {
-    if {$stop != 24e-9} {
-        note "no whole divider cycle in the start point (edges $edges), run again to $stop s"
-        set start_job [start_point $stop]
-    }
-    set start_points [oscillator_finish {*}$start_job]
-    set f_start [lindex $start_points 0 2]
-    set waves [lockmeas::read_columns snapshot.txt $snapshot_save]
-    lassign [snapshot_edge $waves $f_start] snapshot_edge edges
-    if {$snapshot_edge ne ""} {
-        break
-    }
-}
+set start_points [oscillator_finish {*}$start_job]
+set f_start [lindex $start_points 0 2]
+set waves [lockmeas::read_columns snapshot.txt $snapshot_save]
+lassign [snapshot_edge $waves $f_start] snapshot_edge edges
 if {$snapshot_edge eq ""} {
     fail "the divider gave no whole cycle in the start point (edges $edges)"
 }
