@@ -325,8 +325,41 @@ proc predict_band {f0 f15} {
     return [expr {min(15, max(0, $band))}]
 }
 
+# The divider's P register (dfxtp_1 cells with D on p3 to p0) comes out of
+# an unseeded operating point holding 0, so the cycle after the first
+# divider edge counts 16. Its latches are seeded with the preset word, so
+# that cycle is already whole. Q follows a_891_413# and a_634_159#, and
+# their inverses a_1059_315# and a_466_413#.
+proc register_seed {word} {
+    global cells vdd
+    set latch {a_891_413# 1 a_634_159# 1 a_1059_315# 0 a_466_413# 0}
+    set cell sky130_fd_sc_hd__dfxtp_1
+    if {![dict exists $cells $cell]} {
+        return {}
+    }
+    set inner [lockmeas::subckt_nodes $cells $cell]
+    foreach {node level} $latch {
+        if {$node ni $inner} {
+            return {}
+        }
+    }
+    set seed {}
+    foreach words [dict get $cells lilac_mmd elements] {
+        set data [lsearch -exact {p3 p2 p1 p0} [lindex $words 2]]
+        if {[lindex $words end] ne $cell || $data < 0} {
+            continue
+        }
+        set bit [expr {($word >> (3 - $data)) & 1}]
+        lappend seed xmmd.[lindex $words end-1] [expr {$bit * $vdd}]
+        foreach {node level} $latch {
+            lappend seed xmmd.[lindex $words 0].$node [expr {($bit == $level) * $vdd}]
+        }
+    }
+    return [expr {[llength $seed] == 4 * 10 ? $seed : {}}]
+}
+
 set first [lindex [oscillator_points {{0 0.9 4.5e-9 4 11 {}}} $kick] 0]
-set search_seed [seed_from $osc_output $kick]
+set search_seed [dict merge [seed_from $osc_output $kick] [register_seed $preset_word]]
 set last [lindex [oscillator_points {{15 0.9 4.5e-9 4 11 {}}} $kick] 0]
 set f_band0  [lindex $first 2]
 set f_band15 [lindex $last 2]
@@ -487,17 +520,23 @@ set pump_job [start_run search pump.sp [fill_template lock_pump.sp [list @HEADER
 # The start point runs long enough for the divider to leave its
 # operating-point state and count whole cycles. It gives the oscillator
 # frequency at the start voltage, and the state nodes for the transistor run.
-# The first divider edge ends a partial cycle, and the next cycle may still
-# count the P word left by the operating point, so the first whole cycle can
-# end as late as about 31 ns. A 24 ns run with a second run of 32 ns on a
-# miss cost 295 CPU s at tt, against about 170 s for one run of 32 ns.
+# With the P register seeded, the first divider edge ends a partial cycle
+# and the next one ends a whole cycle, by about 21 ns. Without it the cycle
+# between them may count the operating point's word, and the first whole
+# cycle can end as late as about 31 ns.
 set snapshot_save [concat {v(lp) v(ln)} [lmap node $state_nodes {format v(%s) $node}]]
 proc start_point {stop} {
     global band vtune_start snapshot_save kick
     set point [list $band $vtune_start $stop 10 30 [list "wrdata snapshot.txt [join $snapshot_save " "]"]]
     return [list [oscillator_start [list $point] $kick] [list $point]]
 }
-set start_job [start_point 32e-9]
+if {[llength [register_seed $preset_word]]} {
+    set start_stop 24e-9
+} else {
+    note "no P register of four dfxtp_1 cells found in lilac_mmd, start point run to 32 ns"
+    set start_stop 32e-9
+}
+set start_job [start_point $start_stop]
 
 set align_output [finish_run $align_job]
 if {[catch {lockmeas::initial_solution $align_output} align_solution]} {
