@@ -629,34 +629,6 @@ note [format "snapshot at %.3f ns, %.3f ns ahead of a divider edge, fb clock %.0
 set start_ic [concat $snapshot $kick]
 
 # ------------------------------------------------------------------------------
-# charge of a detector cycle beyond its pulse widths
-# ------------------------------------------------------------------------------
-# The switches' channel charge and the edges' finite slopes move charge that
-# the widths read at vdd/2 do not account for, a constant amount per pulse.
-# One cycle of detector and pump with its edges together measures it, beside
-# the transistor run. Steps of up to 10 ps read the charge within 0.03 fC of
-# 5 ps steps at tt, and 50 ps steps read it 0.6 fC high.
-set charge_window {11.5e-9 21.5e-9}
-set charge_job [start_run search charge.sp [fill_template lock_charge.sp [list @HEADER@ $header \
-    @NETLIST@ $netlist @VCTRL@ $vtune_start @CODE@ [join $code_lines \n] @TSTOP@ 22n \
-    @WAVES@ charge.txt]] charge.log]
-
-# ------------------------------------------------------------------------------
-# filter step response at this corner
-# ------------------------------------------------------------------------------
-# The correction is predicted through the filter as drawn at this corner,
-# because its MIM capacitors and poly resistors move with the corner (C2 is
-# about 12 % high at slow). A 10 uA step keeps the filter near its
-# operating point. The run goes on beside the transistor run. Steps of up to
-# 100 ps follow the response within 0.1 uV of 10 ps steps at a tenth of the
-# CPU time.
-set filter_current 10e-6
-set filter_stop    [expr {($check_cycles + 2) * $ref_period}]
-set filter_job [start_run search filter.sp [fill_template lock_filter.sp [list @HEADER@ $header \
-    @NETLIST@ $netlist @VSTART@ $vtune_start @T0@ 1n @T1@ 1.001n @ISTEP@ $filter_current \
-    @TSTEP@ 10p @TMAX@ 100p @TSTOP@ [format %.4g [expr {$filter_stop + 2e-9}]] @WAVES@ filter.txt]] filter.log]
-
-# ------------------------------------------------------------------------------
 # transistor run: ten reference cycles started in lock
 # ------------------------------------------------------------------------------
 set loop_save {v(ref_clk) v(xtop.fb) v(xtop.xpfd.fb_clk) v(xtop.up) v(xtop.dn) v(xtop.vctrl)
@@ -704,7 +676,37 @@ set loop_text [fill_template lock_loop.sp [list @HEADER@ $header @NETLIST@ $netl
     @IC@ $loop_ic @NODESET@ [ic_line $loop_seed] \
     @SAVE@ [join $loop_save " "] @TSTEP@ $tmax @TSTOP@ $loop_stop @TMAX@ $tmax \
     @WAVES@ loop.txt @WRITE@ [join $loop_save " "]]]
-set loop_output [run_ngspice loop loop.sp $loop_text loop.log]
+set loop_job [start_run loop loop.sp $loop_text loop.log]
+
+# ------------------------------------------------------------------------------
+# charge of a detector cycle beyond its pulse widths
+# ------------------------------------------------------------------------------
+# The switches' channel charge and the edges' finite slopes move charge that
+# the widths read at vdd/2 do not account for, a constant amount per pulse.
+# One cycle of detector and pump with its edges together measures it, beside
+# the transistor run once the settling run is done. Steps of up to 10 ps read
+# the charge within 0.03 fC of 5 ps steps at tt, while 50 ps steps read it
+# 0.6 fC high.
+set charge_window {11.5e-9 21.5e-9}
+set charge_job [start_run search charge.sp [fill_template lock_charge.sp [list @HEADER@ $header \
+    @NETLIST@ $netlist @VCTRL@ $vtune_start @CODE@ [join $code_lines \n] @TSTOP@ 22n \
+    @WAVES@ charge.txt]] charge.log]
+
+# ------------------------------------------------------------------------------
+# filter step response at this corner
+# ------------------------------------------------------------------------------
+# The correction is predicted through the filter as drawn at this corner,
+# because its MIM capacitors and poly resistors move with the corner (C2 is
+# about 12 % high at slow). A 10 uA step keeps the filter near its
+# operating point. Steps of up to 100 ps follow the response within 0.1 uV of
+# 10 ps steps at a tenth of the CPU time.
+set filter_current 10e-6
+set filter_stop    [expr {($check_cycles + 2) * $ref_period}]
+set filter_job [start_run search filter.sp [fill_template lock_filter.sp [list @HEADER@ $header \
+    @NETLIST@ $netlist @VSTART@ $vtune_start @T0@ 1n @T1@ 1.001n @ISTEP@ $filter_current \
+    @TSTEP@ 10p @TMAX@ 100p @TSTOP@ [format %.4g [expr {$filter_stop + 2e-9}]] @WAVES@ filter.txt]] filter.log]
+
+set loop_output [finish_run $loop_job]
 set op_loop [op_seconds $loop_output]
 
 set settle_output [finish_run $settle_job]
