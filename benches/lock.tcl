@@ -120,13 +120,30 @@ set cpu [dict create]
 set reversal_limit 200e-12
 set reversals [dict create count 0 largest 0.0]
 
+# At most run_limit ngspice processes run at once, because CI may have only
+# two cores.
+set run_limit 2
+set running {}
+
+proc wait_for_slot {} {
+    while 1 {
+        set ::running [lmap deck $::running {expr {[file exists $deck.done] ? [continue] : $deck}}]
+        if {[llength $::running] < $::run_limit} {
+            return
+        }
+        after 500
+    }
+}
+
 # ngspice prints no CPU time of its own, so bash's times reports it. A run
 # started here goes on in the background until finish_run waits for it.
 proc start_run {stage deck text log} {
+    wait_for_slot
     write_text $deck $text
     file delete -force $deck.status $deck.times $deck.done
     set script "ngspice -b $deck > $log 2>&1; echo \$? > $deck.status; times > $deck.times; touch $deck.done"
     lappend ::background [exec bash -c $script &]
+    lappend ::running $deck
     return [list $stage $deck $log [clock milliseconds]]
 }
 
@@ -233,7 +250,7 @@ note "search deck wire loads: [llength $search_wires]"
 # from rising tank crossings first to last, and extra lines run after it.
 # The points run side by side, one ngspice each.
 proc oscillator_start {points ic} {
-    global vdd root header netlist tmax
+    global vdd root header netlist tmax search_seed
     set jobs {}
     foreach point $points {
         lassign $point band vtune stop first last extra
@@ -245,8 +262,10 @@ proc oscillator_start {points ic} {
             "tran $tmax $stop 0 $tmax" "let vd = v(outp) - v(outn)" \
             "meas tran t_a when vd=0 rise=$first" "meas tran t_b when vd=0 rise=$last" \
             "echo OSCPOINT $band $vtune $first $last \$&t_a \$&t_b" {*}$extra
+        set seed [expr {[llength $search_seed] ? ".nodeset [ic_line $search_seed]" : "* no seed"}]
         set text [fill_template lock_osc.sp [list @HEADER@ $header @NETLIST@ $netlist \
-            @ROOT@ $root @IC@ [ic_line $ic] @WIRES@ [join $::search_wires \n] @POINTS@ [join $lines \n]]]
+            @ROOT@ $root @IC@ [ic_line $ic] @NODESET@ $seed @WIRES@ [join $::search_wires \n] \
+            @POINTS@ [join $lines \n]]]
         incr ::osc_runs
         lappend jobs [start_run search osc_$::osc_runs.sp $text osc_$::osc_runs.log]
     }
@@ -278,6 +297,25 @@ proc oscillator_points {points ic} {
 }
 set osc_runs 0
 
+# Unseeded, a point's operating point takes about 2,000 iterations, half of
+# its CPU time. Every point after the first is seeded by .nodeset from the
+# first one's solution, which cuts that to under a hundred. The varactors'
+# internal nodes stay out, since a .nodeset there stops ngspice under KLU.
+set search_seed {}
+
+proc seed_from {output ic} {
+    if {[catch {lockmeas::initial_solution $output} solution]} {
+        fail "oscillator point: $solution"
+    }
+    set seed {}
+    dict for {node value} $solution {
+        if {![regexp {^xvco\.xcv} $node] && $node ni [dict keys $ic]} {
+            lappend seed $node $value
+        }
+    }
+    return $seed
+}
+
 # Two bands fix the LC law 1/f^2 = a + b*band, which picks the band; the
 # pick is checked and moved by one band at most twice.
 proc predict_band {f0 f15} {
@@ -287,7 +325,42 @@ proc predict_band {f0 f15} {
     return [expr {min(15, max(0, $band))}]
 }
 
-lassign [oscillator_points {{0 0.9 4.5e-9 4 11 {}} {15 0.9 4.5e-9 4 11 {}}} $kick] first last
+# The divider's P register (dfxtp_1 cells with D on p3 to p0) comes out of
+# an unseeded operating point holding 0, so the cycle after the first
+# divider edge counts 16. Its latches are seeded with the preset word, so
+# that cycle is already whole. Q follows a_891_413# and a_634_159#, and
+# their inverses a_1059_315# and a_466_413#.
+proc register_seed {word} {
+    global cells vdd
+    set latch {a_891_413# 1 a_634_159# 1 a_1059_315# 0 a_466_413# 0}
+    set cell sky130_fd_sc_hd__dfxtp_1
+    if {![dict exists $cells $cell]} {
+        return {}
+    }
+    set inner [lockmeas::subckt_nodes $cells $cell]
+    foreach {node level} $latch {
+        if {$node ni $inner} {
+            return {}
+        }
+    }
+    set seed {}
+    foreach words [dict get $cells lilac_mmd elements] {
+        set data [lsearch -exact {p3 p2 p1 p0} [lindex $words 2]]
+        if {[lindex $words end] ne $cell || $data < 0} {
+            continue
+        }
+        set bit [expr {($word >> (3 - $data)) & 1}]
+        lappend seed xmmd.[lindex $words end-1] [expr {$bit * $vdd}]
+        foreach {node level} $latch {
+            lappend seed xmmd.[lindex $words 0].$node [expr {($bit == $level) * $vdd}]
+        }
+    }
+    return [expr {[llength $seed] == 4 * 10 ? $seed : {}}]
+}
+
+set first [lindex [oscillator_points {{0 0.9 4.5e-9 4 11 {}}} $kick] 0]
+set search_seed [dict merge [seed_from $osc_output $kick] [register_seed $preset_word]]
+set last [lindex [oscillator_points {{15 0.9 4.5e-9 4 11 {}}} $kick] 0]
 set f_band0  [lindex $first 2]
 set f_band15 [lindex $last 2]
 set band_step [expr {abs($f_band0 - $f_band15) / 15.0}]
@@ -447,15 +520,23 @@ set pump_job [start_run search pump.sp [fill_template lock_pump.sp [list @HEADER
 # The start point runs long enough for the divider to leave its
 # operating-point state and count whole cycles. It gives the oscillator
 # frequency at the start voltage, and the state nodes for the transistor run.
-# A 24 ns run holds a whole cycle at tt and fast, and the slow corner's later
-# first divider edge takes a second run of 32 ns.
+# With the P register seeded, the first divider edge ends a partial cycle
+# and the next one ends a whole cycle, by about 21 ns. Without it the cycle
+# between them may count the operating point's word, and the first whole
+# cycle can end as late as about 31 ns.
 set snapshot_save [concat {v(lp) v(ln)} [lmap node $state_nodes {format v(%s) $node}]]
 proc start_point {stop} {
     global band vtune_start snapshot_save kick
     set point [list $band $vtune_start $stop 10 30 [list "wrdata snapshot.txt [join $snapshot_save " "]"]]
     return [list [oscillator_start [list $point] $kick] [list $point]]
 }
-set start_job [start_point 24e-9]
+if {[llength [register_seed $preset_word]]} {
+    set start_stop 24e-9
+} else {
+    note "no P register of four dfxtp_1 cells found in lilac_mmd, start point run to 32 ns"
+    set start_stop 32e-9
+}
+set start_job [start_point $start_stop]
 
 set align_output [finish_run $align_job]
 if {[catch {lockmeas::initial_solution $align_output} align_solution]} {
@@ -508,19 +589,10 @@ proc snapshot_edge {waves f_start} {
     return [list $chosen $edges]
 }
 
-foreach stop {24e-9 32e-9} {
-    if {$stop != 24e-9} {
-        note "no whole divider cycle in the start point (edges $edges), run again to $stop s"
-        set start_job [start_point $stop]
-    }
-    set start_points [oscillator_finish {*}$start_job]
-    set f_start [lindex $start_points 0 2]
-    set waves [lockmeas::read_columns snapshot.txt $snapshot_save]
-    lassign [snapshot_edge $waves $f_start] snapshot_edge edges
-    if {$snapshot_edge ne ""} {
-        break
-    }
-}
+set start_points [oscillator_finish {*}$start_job]
+set f_start [lindex $start_points 0 2]
+set waves [lockmeas::read_columns snapshot.txt $snapshot_save]
+lassign [snapshot_edge $waves $f_start] snapshot_edge edges
 if {$snapshot_edge eq ""} {
     fail "the divider gave no whole cycle in the start point (edges $edges)"
 }
@@ -555,31 +627,6 @@ if {$clock_delay <= 0 || $clock_delay > 0.5e-9} {
 note [format "snapshot at %.3f ns, %.3f ns ahead of a divider edge, fb clock %.0f ps behind it" \
     [expr {$snapshot_time * 1e9}] [expr {($snapshot_edge - $snapshot_time) * 1e9}] [expr {$clock_delay * 1e12}]]
 set start_ic [concat $snapshot $kick]
-
-# ------------------------------------------------------------------------------
-# charge of a detector cycle beyond its pulse widths
-# ------------------------------------------------------------------------------
-# The switches' channel charge and the edges' finite slopes move charge that
-# the widths read at vdd/2 do not account for, a constant amount per pulse.
-# One cycle of detector and pump with its edges together measures it, beside
-# the transistor run.
-set charge_window {11.5e-9 21.5e-9}
-set charge_job [start_run search charge.sp [fill_template lock_charge.sp [list @HEADER@ $header \
-    @NETLIST@ $netlist @VCTRL@ $vtune_start @CODE@ [join $code_lines \n] @TSTOP@ 22n \
-    @WAVES@ charge.txt]] charge.log]
-
-# ------------------------------------------------------------------------------
-# filter step response at this corner
-# ------------------------------------------------------------------------------
-# The correction is predicted through the filter as drawn at this corner,
-# because its MIM capacitors and poly resistors move with the corner (C2 is
-# about 12 % high at slow). A 10 uA step keeps the filter near its
-# operating point. The run goes on beside the transistor run.
-set filter_current 10e-6
-set filter_stop    [expr {($check_cycles + 2) * $ref_period}]
-set filter_job [start_run search filter.sp [fill_template lock_filter.sp [list @HEADER@ $header \
-    @NETLIST@ $netlist @VSTART@ $vtune_start @T0@ 1n @T1@ 1.001n @ISTEP@ $filter_current \
-    @TSTEP@ 10p @TSTOP@ [format %.4g [expr {$filter_stop + 2e-9}]] @WAVES@ filter.txt]] filter.log]
 
 # ------------------------------------------------------------------------------
 # transistor run: ten reference cycles started in lock
@@ -629,7 +676,37 @@ set loop_text [fill_template lock_loop.sp [list @HEADER@ $header @NETLIST@ $netl
     @IC@ $loop_ic @NODESET@ [ic_line $loop_seed] \
     @SAVE@ [join $loop_save " "] @TSTEP@ $tmax @TSTOP@ $loop_stop @TMAX@ $tmax \
     @WAVES@ loop.txt @WRITE@ [join $loop_save " "]]]
-set loop_output [run_ngspice loop loop.sp $loop_text loop.log]
+set loop_job [start_run loop loop.sp $loop_text loop.log]
+
+# ------------------------------------------------------------------------------
+# charge of a detector cycle beyond its pulse widths
+# ------------------------------------------------------------------------------
+# The switches' channel charge and the edges' finite slopes move charge that
+# the widths read at vdd/2 do not account for, a constant amount per pulse.
+# One cycle of detector and pump with its edges together measures it, beside
+# the transistor run once the settling run is done. Steps of up to 10 ps read
+# the charge within 0.03 fC of 5 ps steps at tt, while 50 ps steps read it
+# 0.6 fC high.
+set charge_window {11.5e-9 21.5e-9}
+set charge_job [start_run search charge.sp [fill_template lock_charge.sp [list @HEADER@ $header \
+    @NETLIST@ $netlist @VCTRL@ $vtune_start @CODE@ [join $code_lines \n] @TSTOP@ 22n \
+    @WAVES@ charge.txt]] charge.log]
+
+# ------------------------------------------------------------------------------
+# filter step response at this corner
+# ------------------------------------------------------------------------------
+# The correction is predicted through the filter as drawn at this corner,
+# because its MIM capacitors and poly resistors move with the corner (C2 is
+# about 12 % high at slow). A 10 uA step keeps the filter near its
+# operating point. Steps of up to 100 ps follow the response within 0.1 uV of
+# 10 ps steps at a tenth of the CPU time.
+set filter_current 10e-6
+set filter_stop    [expr {($check_cycles + 2) * $ref_period}]
+set filter_job [start_run search filter.sp [fill_template lock_filter.sp [list @HEADER@ $header \
+    @NETLIST@ $netlist @VSTART@ $vtune_start @T0@ 1n @T1@ 1.001n @ISTEP@ $filter_current \
+    @TSTEP@ 10p @TMAX@ 100p @TSTOP@ [format %.4g [expr {$filter_stop + 2e-9}]] @WAVES@ filter.txt]] filter.log]
+
+set loop_output [finish_run $loop_job]
 set op_loop [op_seconds $loop_output]
 
 set settle_output [finish_run $settle_job]
