@@ -526,6 +526,35 @@ block, in the order the blocks were brought up.
    holds no whole divider cycle, which happens at slow, where the first
    divider edge comes at 11.6 ns.
 
+7.27 Search points from a cold operating point
+   Every oscillator point of the search found its operating point from
+   nothing, 2,058 Newton iterations and about half of its CPU at tt. The
+   first point (band 0) now runs alone and every later point starts from its
+   solution (varactor inner nodes left out): 57 iterations, 40 s down to
+   21 s a point, the same frequency to every printed digit. At fast the
+   first Newton attempt meets a singular matrix at xbias.xl and falls back
+   to gmin stepping with or without the start values, and the cause was not
+   found.
+
+7.28 Start point after a seeded search
+   Seeded from band 0's solution, the divider's P register started at 0,
+   so the cycle after the first edge counted 16 and the 24 ns start point
+   held no whole cycle, which cost a 32 ns rerun (295 CPU s at tt). The
+   bench now starts the four kit flip-flops whose data pins are p3 to p0
+   at the preset word 14, so 24 ns suffices at every corner. If it cannot
+   find them it runs 32 ns and says so.
+
+7.29 Filter, charge and settling steps
+   The filter run now steps by up to 100 ps (49 s down to 6 s of CPU, the
+   step response within 56 nV of a 40 mV peak) and the charge run by up to
+   10 ps (50 s down to 28 s, pulse charge 5.42 to 5.44 fC; 50 ps read
+   6.06 fC and was not used). The settling run uses xtrtol=7 like the
+   transistor run, with 18 % fewer Newton iterations at tt. Its settling
+   time at slow moved from 1.49 to 1.64 us, because near settling the
+   16-cycle mean falls only about 25 ps every 100 ns, and the 2.5 us record
+   still holds 22 cycles after settling beside the criterion's 64. A
+   reltol of 2e-3 moved phase errors by up to 80 ps and was not used.
+
 8. Lock-bench measurement
 =========================
 
