@@ -1,0 +1,278 @@
+# ==============================================================================
+# mmdmeas.tcl                    divider cycle count and frequency search
+# ==============================================================================
+
+package require Tcl 8.6
+package provide mmdmeas 1.0
+
+namespace eval mmdmeas {
+    # A cycle whose length lies further than this from a whole number of
+    # input periods is undecided, and fails.
+    variable residue_limit 0.3
+    variable ratio_low     16
+    variable ratio_high    31
+}
+
+proc mmdmeas::number {value what} {
+    if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+        error "$what: not a number: \"$value\""
+    }
+    return [expr {double($value)}]
+}
+
+# ------------------------------------------------------------------------------
+# divide sequence
+# ------------------------------------------------------------------------------
+# One ratio a line, 28 to 31, lines starting with # are comments.
+proc mmdmeas::read_sequence {path} {
+    if {![file readable $path]} {
+        error "read_sequence: cannot read \"$path\""
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set ratios {}
+    set row 0
+    foreach line [split $text \n] {
+        incr row
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![string is integer -strict $line] || $line < 28 || $line > 31} {
+            error "read_sequence: $path line $row: \"$line\" is not a ratio of 28 to 31"
+        }
+        lappend ratios [expr {int($line)}]
+    }
+    if {[llength $ratios] < 4} {
+        error "read_sequence: $path: [llength $ratios] ratios, need at least 4"
+    }
+    return $ratios
+}
+
+# ------------------------------------------------------------------------------
+# edges
+# ------------------------------------------------------------------------------
+proc mmdmeas::rising {times values level} {
+    set edges {}
+    foreach {time direction} [pumpmeas::crossings $times $values $level] {
+        if {$direction eq "rise"} {
+            lappend edges $time
+        }
+    }
+    return $edges
+}
+
+# Position of time on the input edges, in input periods from the first edge
+proc mmdmeas::edge_index {edges time} {
+    set count [llength $edges]
+    if {$count < 2 || $time < [lindex $edges 0] || $time > [lindex $edges end]} {
+        error "edge_index: $time lies outside the input edges"
+    }
+    set low [lsearch -bisect -real $edges $time]
+    if {$low == $count - 1} {
+        return [expr {double($low)}]
+    }
+    set t0 [lindex $edges $low]
+    set t1 [lindex $edges $low+1]
+    return [expr {$low + ($time - $t0) / ($t1 - $t0)}]
+}
+
+# P word on the four bit columns at one time
+proc mmdmeas::word_at {times bits time threshold} {
+    set word 0
+    foreach column $bits {
+        set word [expr {2 * $word + ([pumpmeas::value_at $times $column $time] > $threshold)}]
+    }
+    return $word
+}
+
+# Word on the P bus guard before each fb edge. An edge too early in the
+# record for that gives word 0, which no checked cycle reads.
+proc mmdmeas::bus_words {times bits fb_edges guard threshold} {
+    if {[llength $bits] != 4} {
+        error "bus_words: [llength $bits] bit columns, 4 expected"
+    }
+    set words {}
+    foreach edge $fb_edges {
+        set time [expr {$edge - $guard}]
+        if {$time < [lindex $times 0]} {
+            lappend words 0
+        } else {
+            lappend words [word_at $times $bits $time $threshold]
+        }
+    }
+    return $words
+}
+
+# ------------------------------------------------------------------------------
+# cycle count
+# ------------------------------------------------------------------------------
+# words holds the P word sampled just before each fb edge. The divider loads
+# the word at edge k - 1 and divides by 16 + P from edge k to k + 1, so the
+# cycle that starts at edge k is checked against word k - 1. Cycles are
+# checked from edge first on, and expected of them must end inside the run.
+# Each cycle is counted in input periods from where its two fb edges fall
+# on the input edges, so a divider delay longer than an input period does
+# not move the count. Returns a dict: cycles (a list of start, count,
+# ratio, verdict), checked, wrong, missing, extra, undecided and pass.
+proc mmdmeas::count_cycles {input_edges fb_edges words first expected} {
+    variable residue_limit
+    variable ratio_low
+    variable ratio_high
+
+    if {[llength $words] != [llength $fb_edges]} {
+        error "count_cycles: [llength $words] words for [llength $fb_edges] fb edges"
+    }
+    if {![string is integer -strict $first] || $first < 1} {
+        error "count_cycles: first edge must be 1 or later, got \"$first\""
+    }
+    if {![string is integer -strict $expected] || $expected < 1} {
+        error "count_cycles: expected cycles must be a positive integer, got \"$expected\""
+    }
+    if {[llength $input_edges] < 2} {
+        error "count_cycles: [llength $input_edges] input edges"
+    }
+    foreach word $words {
+        if {![string is integer -strict $word] || $word < 0 || $word > 15} {
+            error "count_cycles: \"$word\" is not a 4-bit word"
+        }
+    }
+
+    set cycles {}
+    set counts [dict create ok 0 wrong 0 missing 0 extra 0 undecided 0]
+    set last [expr {min([llength $fb_edges] - 2, $first + $expected - 1)}]
+    for {set k $first} {$k <= $last} {incr k} {
+        set start [lindex $fb_edges $k]
+        set stop [lindex $fb_edges $k+1]
+        set ratio [expr {16 + [lindex $words $k-1]}]
+        if {$start < [lindex $input_edges 0] || $stop > [lindex $input_edges end]} {
+            error "count_cycles: cycle at $start lies outside the input edges"
+        }
+        set length [expr {[edge_index $input_edges $stop] - [edge_index $input_edges $start]}]
+        set count [expr {int(round($length))}]
+        if {abs($length - $count) > $residue_limit} {
+            set verdict undecided
+        } elseif {$count < $ratio_low} {
+            set verdict extra
+        } elseif {$count > $ratio_high} {
+            set verdict missing
+        } elseif {$count != $ratio} {
+            set verdict wrong
+        } else {
+            set verdict ok
+        }
+        dict incr counts $verdict
+        lappend cycles [list $start $count $ratio $verdict]
+    }
+
+    # fb edges that never came are missing
+    set checked [llength $cycles]
+    if {$checked < $expected} {
+        dict incr counts missing [expr {$expected - $checked}]
+    }
+    set pass [expr {[dict get $counts ok] == $expected}]
+    return [dict create cycles $cycles checked $checked wrong [dict get $counts wrong] \
+        missing [dict get $counts missing] extra [dict get $counts extra] \
+        undecided [dict get $counts undecided] pass $pass]
+}
+
+# The sampled words must walk the ring in order from some start. Returns
+# that start, or an error when the stimulus did not follow the sequence.
+proc mmdmeas::ring_start {words sequence} {
+    set length [llength $sequence]
+    if {$length == 0 || [llength $words] == 0} {
+        error "ring_start: no words or no sequence"
+    }
+    set starts {}
+    for {set start 0} {$start < $length} {incr start} {
+        set match 1
+        set index 0
+        foreach word $words {
+            if {$word != [lindex $sequence [expr {($start + $index) % $length}]] - 16} {
+                set match 0
+                break
+            }
+            incr index
+        }
+        if {$match} {
+            lappend starts $start
+        }
+    }
+    if {[llength $starts] == 0} {
+        error "ring_start: the P words {$words} do not follow the sequence"
+    }
+    return [lindex $starts 0]
+}
+
+# Delay from each fb edge to the last P bit change before the next fb edge,
+# for the cycles where P changed. change_lists holds one list of crossing
+# times for each bit.
+proc mmdmeas::launch_delays {fb_edges change_lists} {
+    set changes [lsort -real [concat {*}$change_lists]]
+    set delays {}
+    foreach start [lrange $fb_edges 0 end-1] stop [lrange $fb_edges 1 end] {
+        set latest ""
+        foreach time $changes {
+            if {$time > $start && $time < $stop} {
+                set latest $time
+            }
+        }
+        if {$latest ne ""} {
+            lappend delays [expr {$latest - $start}]
+        }
+    }
+    return $delays
+}
+
+# ------------------------------------------------------------------------------
+# frequency search
+# ------------------------------------------------------------------------------
+# Bisection for the highest grid index that passes, kept as a state {low
+# failing} so that two searches can run side by side. low has passed, and
+# failing has failed or lies one past the top of the grid.
+proc mmdmeas::search_start {low high} {
+    if {![string is integer -strict $low] || ![string is integer -strict $high] || $high <= $low} {
+        error "search_start: need integer indices low < high, got \"$low\" and \"$high\""
+    }
+    return [list $low [expr {$high + 1}]]
+}
+
+# Next index to run, or an empty string once the search is done
+proc mmdmeas::search_next {state} {
+    lassign $state low failing
+    if {$failing - $low <= 1} {
+        return ""
+    }
+    return [expr {($low + $failing) / 2}]
+}
+
+proc mmdmeas::search_update {state index pass} {
+    lassign $state low failing
+    if {$pass ni {0 1}} {
+        error "search_update: result \"$pass\" at $index is not 0 or 1"
+    }
+    if {$index <= $low || $index >= $failing} {
+        error "search_update: index $index lies outside the open bracket $low to $failing"
+    }
+    return [expr {$pass ? [list $index $failing] : [list $low $index]}]
+}
+
+# Whole search with one test command, for tests and serial use. Returns the
+# highest passing index and the list of {index pass} runs.
+proc mmdmeas::bisect {low high test} {
+    set state [search_start $low $high]
+    set runs {}
+    while {[set index [search_next $state]] ne ""} {
+        set pass [{*}$test $index]
+        set state [search_update $state $index $pass]
+        lappend runs [list $index $pass]
+    }
+    return [list [lindex $state 0] $runs]
+}
+
+# The worse of the two launch timings
+proc mmdmeas::worst {first second} {
+    return [expr {min([number $first "worst"], [number $second "worst"])}]
+}

@@ -1,0 +1,235 @@
+# ----------------------------------------------------------------------------
+# test_mmdmeas.tcl    Known-answer tests of the divider count and search
+# ----------------------------------------------------------------------------
+
+package require tcltest 2
+namespace import ::tcltest::test
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches pumpmeas.tcl]
+source [file join $here .. benches mmdmeas.tcl]
+set cases [file join $here cases mmd]
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+
+set period [expr {1.0 / 3.6e9}]
+set delay  0.41e-9
+set words  {12 15 13 14 12 13 15 12 14 13 15 14}
+
+proc input_edges {count} {
+    lmap k [lsearch -all [lrepeat $count x] x] {expr {$k * $::period}}
+}
+
+# fb edges of a divider that loads word k - 1 at edge k - 1 and divides the
+# cycle from edge k by 16 + word k - 1, latency being the edges between the
+# word on the bus and its cycle
+proc fb_edges {words {latency 1}} {
+    set edges [list [expr {7 * $::period + $::delay}]]
+    set position 7
+    for {set k 0} {$k < [llength $words]} {incr k} {
+        set index [expr {$k - $latency}]
+        set ratio [expr {$index < 0 ? 30 : 16 + [lindex $words $index]}]
+        incr position $ratio
+        lappend edges [expr {$position * $::period + $::delay}]
+    }
+    return $edges
+}
+
+proc counts {result} {
+    lmap cycle [dict get $result cycles] {lindex $cycle 1}
+}
+
+proc summary {result} {
+    concat {*}[lmap key {pass checked wrong missing extra undecided} {list $key [dict get $result $key]}]
+}
+
+set inputs [input_edges 600]
+
+# ----------------------------------------------------------------------------
+# Cycle count
+# ----------------------------------------------------------------------------
+
+test count-good {every cycle counted as its word asks, across an fb delay longer than an input period} -body {
+    set fb [fb_edges $words]
+    set result [mmdmeas::count_cycles $inputs $fb [lrange [concat $words 0] 0 [llength $fb]-1] 2 10]
+    list [summary $result] [counts $result]
+} -result {{pass 1 checked 10 wrong 0 missing 0 extra 0 undecided 0} {31 29 30 28 29 31 28 30 29 31}}
+
+test count-halved-input {an input twice as fast doubles every count, and each reads as a missing edge} -body {
+    set fast [lmap t [input_edges 1200] {expr {$t / 2.0}}]
+    set fb [fb_edges $words]
+    set result [mmdmeas::count_cycles $fast $fb [lrange [concat $words 0] 0 [llength $fb]-1] 2 10]
+    list [summary $result] [lrange [counts $result] 0 1]
+} -result {{pass 0 checked 10 wrong 0 missing 10 extra 0 undecided 0} {62 58}}
+
+test count-swapped {two cycles divided in swapped order give two wrong counts} -body {
+    set divided [lreplace $words 3 4 [lindex $words 4] [lindex $words 3]]
+    set fb [fb_edges $divided]
+    set result [mmdmeas::count_cycles $inputs $fb [lrange [concat $words 0] 0 [llength $fb]-1] 2 10]
+    summary $result
+} -result {pass 0 checked 10 wrong 2 missing 0 extra 0 undecided 0}
+
+test count-latency {a divider one cycle early on its words fails} -body {
+    set fb [fb_edges $words 0]
+    set result [mmdmeas::count_cycles $inputs $fb [lrange [concat $words 0] 0 [llength $fb]-1] 2 10]
+    expr {[dict get $result pass] == 0 && [dict get $result wrong] >= 5}
+} -result 1
+
+test count-missing-edge {a lost fb edge is a missing edge} -body {
+    set fb [fb_edges $words]
+    set bus [lrange [concat $words 0] 0 [llength $fb]-1]
+    set fb [lreplace $fb 5 5]
+    set bus [lreplace $bus 5 5]
+    set result [mmdmeas::count_cycles $inputs $fb $bus 2 9]
+    list [dict get $result pass] [dict get $result missing] [lindex [counts $result] 2]
+} -result {0 1 58}
+
+test count-extra-edge {an fb edge inside a cycle is an extra edge} -body {
+    set fb [fb_edges $words]
+    set bus [lrange [concat $words 0] 0 [llength $fb]-1]
+    set fb [linsert $fb 5 [expr {[lindex $fb 4] + 10 * $period}]]
+    set bus [linsert $bus 5 [lindex $bus 4]]
+    set result [mmdmeas::count_cycles $inputs $fb $bus 2 10]
+    list [dict get $result pass] [dict get $result extra] [lrange [counts $result] 2 3]
+} -result {0 1 {10 20}}
+
+test count-undecided {an fb edge half an input period off is undecided and fails} -body {
+    set fb [fb_edges $words]
+    lset fb 6 [expr {[lindex $fb 6] + 0.5 * $period}]
+    set result [mmdmeas::count_cycles $inputs $fb [lrange [concat $words 0] 0 [llength $fb]-1] 2 10]
+    list [dict get $result pass] [dict get $result undecided]
+} -result {0 2}
+
+test count-short-run {cycles that never ended count as missing} -body {
+    set fb [lrange [fb_edges $words] 0 7]
+    set result [mmdmeas::count_cycles $inputs $fb [lrange $words 0 7] 2 10]
+    summary $result
+} -result {pass 0 checked 5 wrong 0 missing 5 extra 0 undecided 0}
+
+test count-bad-word {a word that is not four bits is an error} -body {
+    set fb [fb_edges $words]
+    mmdmeas::count_cycles $inputs $fb [lreplace [lrange [concat $words 0] 0 [llength $fb]-1] 3 3 x] 2 10
+} -returnCodes error -match glob -result {*"x" is not a 4-bit word}
+
+test count-word-length {words and fb edges must pair up} -body {
+    mmdmeas::count_cycles $inputs [fb_edges $words] $words 2 10
+} -returnCodes error -match glob -result {*words for * fb edges}
+
+test count-outside {a cycle beyond the input record is an error, not a count} -body {
+    set fb [fb_edges $words]
+    mmdmeas::count_cycles [lrange $inputs 0 100] $fb [lrange [concat $words 0] 0 [llength $fb]-1] 2 10
+} -returnCodes error -match glob -result {*outside the input edges}
+
+test count-first {the first checked edge needs a word before it} -body {
+    set fb [fb_edges $words]
+    mmdmeas::count_cycles $inputs $fb [lrange [concat $words 0] 0 [llength $fb]-1] 0 10
+} -returnCodes error -match glob -result {*first edge must be 1 or later*}
+
+# ----------------------------------------------------------------------------
+# Records, edges and bus words
+# ----------------------------------------------------------------------------
+
+test rising-sine {rising zero crossings of a sampled sine} -body {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 400} {incr k} {
+        set t [expr {$k * 1e-12}]
+        lappend times $t
+        lappend values [expr {sin(2 * acos(-1) * 1e10 * $t - 1.0)}]
+    }
+    lmap edge [mmdmeas::rising $times $values 0.0] {format %.2f [expr {$edge * 1e12}]}
+} -result {15.92 115.92 215.92 315.92}
+
+test edge-index {position on the input edges in input periods} -body {
+    list [mmdmeas::edge_index {0 1 2 4} 3.0] [mmdmeas::edge_index {0 1 2 4} 0.25]
+} -result {2.5 0.25}
+
+test bus-words {words read before each fb edge, bit 3 first} -body {
+    set times {0 1 2 3 4 5}
+    set bits {{0 0 1.8 1.8 0 0} {0 0 0 0 1.8 1.8} {1.8 1.8 1.8 1.8 1.8 1.8} {0 1.8 1.8 0 0 0}}
+    mmdmeas::bus_words $times $bits {0.1 2.2 4.8} 0.2 0.9
+} -result {0 11 6}
+
+test bus-words-columns {the bus has four bits} -body {
+    mmdmeas::bus_words {0 1} {{0 0} {0 0} {0 0}} {0.5} 0.1 0.9
+} -returnCodes error -result {bus_words: 3 bit columns, 4 expected}
+
+test wave-garbled {a garbled wave record is an error} -body {
+    pumpmeas::read_table [file join $cases garbled_wave.txt] {time v(fb)}
+} -returnCodes error -match glob -result {*is not a number}
+
+test wave-missing {a missing wave record is an error} -body {
+    pumpmeas::read_table [file join $cases no_such_wave.txt] {time v(fb)}
+} -returnCodes error -match glob -result {cannot read *}
+
+# ----------------------------------------------------------------------------
+# Sequence and stimulus
+# ----------------------------------------------------------------------------
+
+test sequence-read {ratios read past comments} -body {
+    mmdmeas::read_sequence [file join $cases sequence_good.txt]
+} -result {29 31 28 30 29 30}
+
+test sequence-range {a ratio outside 28 to 31 is an error} -body {
+    mmdmeas::read_sequence [file join $cases sequence_range.txt]
+} -returnCodes error -match glob -result {*"27" is not a ratio of 28 to 31}
+
+test sequence-missing {a missing sequence file is an error} -body {
+    mmdmeas::read_sequence [file join $cases no_such_sequence.txt]
+} -returnCodes error -match glob -result {read_sequence: cannot read *}
+
+test ring-start {words that walk the ring from its fourth entry, across the wrap} -body {
+    mmdmeas::ring_start {14 13 14 13 15} {29 31 28 30 29 30}
+} -result 3
+
+test ring-broken {a word out of turn is an error} -body {
+    mmdmeas::ring_start {14 13 15 13} {29 31 28 30 29 30}
+} -returnCodes error -match glob -result {*do not follow the sequence}
+
+test launch-delays {last P change after each fb edge, cycles without a change left out} -body {
+    lmap delay [mmdmeas::launch_delays {0 10 20 30} {{0.3 10.5} {0.2 20.1 20.4}}] {format %.2f $delay}
+} -result {0.30 0.50 0.40}
+
+# ----------------------------------------------------------------------------
+# Search and the worse timing
+# ----------------------------------------------------------------------------
+
+proc below {limit index} {
+    expr {$index <= $limit}
+}
+
+test bisect-known {highest passing index of a threshold, in six runs over 60 steps} -body {
+    lassign [mmdmeas::bisect 20 80 {below 37}] found runs
+    list $found [llength $runs]
+} -result {37 6}
+
+test bisect-top {a pass at the top counts only once run} -body {
+    lassign [mmdmeas::bisect 20 80 {below 100}] found runs
+    list $found [lindex $runs end]
+} -result {80 {80 1}}
+
+test bisect-none {nothing above the low end passes} -body {
+    lindex [mmdmeas::bisect 20 80 {below 0}] 0
+} -result 20
+
+test search-undecided {a result other than 0 or 1 is an error} -body {
+    mmdmeas::search_update {20 81} 50 maybe
+} -returnCodes error -match glob -result {*is not 0 or 1}
+
+test search-outside {an index outside the bracket is an error} -body {
+    mmdmeas::search_update {20 50} 60 1
+} -returnCodes error -match glob -result {*outside the open bracket*}
+
+test worst-both-orders {the lower frequency in either order} -body {
+    list [mmdmeas::worst 4.2 4.35] [mmdmeas::worst 4.35 4.2]
+} -result {4.2 4.2}
+
+test worst-garbled {a garbled frequency is an error} -body {
+    mmdmeas::worst 4.2 nan
+} -returnCodes error -match glob -result {*not a number*}
+
+set failed [expr {$::tcltest::numTests(Failed) > 0}]
+::tcltest::cleanupTests
+exit $failed
