@@ -295,9 +295,11 @@ proc analyse {folder index timing} {
     # launch clock and delay line behind fb_out
     set clock_edges [mmdmeas::rising $times [dict get $table v(fb_out)] $::half]
     set taps {}
-    for {set tap 1} {$tap <= $::delay_taps} {incr tap} {
-        set tap_edges [mmdmeas::rising $times [dict get $table v(tap$tap)] $::half]
-        lappend taps [mean_delay $clock_edges $tap_edges]
+    if {[llength $clock_edges] >= 2} {
+        for {set tap 1} {$tap <= $::delay_taps} {incr tap} {
+            set tap_edges [mmdmeas::rising $times [dict get $table v(tap$tap)] $::half]
+            lappend taps [mean_delay $clock_edges $tap_edges]
+        }
     }
     dict set result taps $taps
 
@@ -375,6 +377,9 @@ if {![dict exists $early_run current]} {
 }
 set tap [dict get $late_tap $corner]
 set launch [lindex [dict get $late_run taps] [expr {$tap - 1}]]
+if {$launch eq ""} {
+    fail "no launch delay measured at [expr {[frequency $current_index] / 1e9}] GHz"
+}
 if {$launch < $launch_bound} {
     fail [format "launch tap %d gives %.0f ps, less than %.0f ps" $tap [expr {$launch * 1e12}] [expr {$launch_bound * 1e12}]]
 }

@@ -147,8 +147,11 @@ proc mmdmeas::count_cycles {input_edges fb_edges words first expected} {
         set start [lindex $fb_edges $k]
         set stop [lindex $fb_edges $k+1]
         set ratio [expr {16 + [lindex $words $k-1]}]
-        if {$start < [lindex $input_edges 0] || $stop > [lindex $input_edges end]} {
-            error "count_cycles: cycle at $start lies outside the input edges"
+        if {$start < [lindex $input_edges 0]} {
+            error "count_cycles: cycle at $start starts before the input edges"
+        }
+        if {$stop > [lindex $input_edges end]} {
+            break
         }
         set length [expr {[edge_index $input_edges $stop] - [edge_index $input_edges $start]}]
         set count [expr {int(round($length))}]
@@ -167,7 +170,7 @@ proc mmdmeas::count_cycles {input_edges fb_edges words first expected} {
         lappend cycles [list $start $count $ratio $verdict]
     }
 
-    # fb edges that never came are missing
+    # cycles that did not end inside the record are missing
     set checked [llength $cycles]
     if {$checked < $expected} {
         dict incr counts missing [expr {$expected - $checked}]

@@ -117,10 +117,15 @@ test count-word-length {words and fb edges must pair up} -body {
     mmdmeas::count_cycles $inputs [fb_edges $words] $words 2 10
 } -returnCodes error -match glob -result {*words for * fb edges}
 
-test count-outside {a cycle beyond the input record is an error, not a count} -body {
+test count-outside {a cycle that ends after the input record is missing, not counted} -body {
     set fb [fb_edges $words]
-    mmdmeas::count_cycles [lrange $inputs 0 100] $fb [lrange [concat $words 0] 0 [llength $fb]-1] 2 10
-} -returnCodes error -match glob -result {*outside the input edges}
+    summary [mmdmeas::count_cycles [lrange $inputs 0 100] $fb [lrange [concat $words 0] 0 [llength $fb]-1] 2 10]
+} -result {pass 0 checked 1 wrong 0 missing 9 extra 0 undecided 0}
+
+test count-before {a cycle that starts before the input record is an error} -body {
+    set fb [fb_edges $words]
+    mmdmeas::count_cycles [lrange $inputs 200 end] $fb [lrange [concat $words 0] 0 [llength $fb]-1] 2 10
+} -returnCodes error -match glob -result {*starts before the input edges}
 
 test count-first {the first checked edge needs a word before it} -body {
     set fb [fb_edges $words]
