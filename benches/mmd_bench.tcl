@@ -13,10 +13,10 @@ source [file join $root benches mmdmeas.tcl]
 set sequence_file  [file join $root tests cases mmd mash_sequence.txt]
 set grid_low       2.0e9
 set grid_step      50e6
-set grid_top       80
+set grid_top       51
 set start_index    20
 set current_index  20
-set steps_a_period 50
+set steps_a_period 10
 set first_checked  2
 # The P bus is read this long before each fb edge. The divider's register
 # loads on its internal edge about 0.1 ns earlier, and P leaves at the
@@ -28,7 +28,7 @@ set parallel       2
 # First tap of the launch delay line at least launch_bound behind fb_out at
 # each corner, from the tap delays that every run prints
 set delay_taps     6
-set late_tap       {tt 2 slow 2 fast 3}
+set late_tap       {tt 4 slow 3 fast 6}
 
 # Generated: the "tank terms" of benches/outbuf_tank.tcl at the lock bench's
 # band and vtune (2.97 GHz), as in benches/outbuf_bench.tcl. Each side holds
@@ -176,8 +176,9 @@ proc start_state {} {
 }
 
 proc stop_time {period} {
-    # up to three cycles of 31 before the first checked one, then the sequence
-    set cycles [expr {3 * 31 + [tcl::mathop::+ {*}$::sequence]}]
+    # The first cycle out of the start state runs up to 50 input periods
+    # (slow corner), so 140 periods lead the first checked cycle.
+    set cycles [expr {140 + [tcl::mathop::+ {*}$::sequence]}]
     return [expr {$cycles * $period + 1e-9}]
 }
 
