@@ -235,7 +235,7 @@ proc run_batch {points} {
         file copy .spiceinit [file join $folder .spiceinit]
         write_text [file join $folder mmd.sp] [deck $index $timing]
         cd $folder
-        set channel [open "|ngspice -b mmd.sp >& mmd.log" r]
+        set channel [open "|ngspice -b mmd.sp >& mmd.log" w]
         cd ..
         lappend started $point $channel
     }
