@@ -30,7 +30,7 @@ with its reason in `signoff/pending`, which CI prints at the end of each run.
 ### 1.1 Closed loop
 
 The closed-loop figures come from the lock bench (section 4), run with
-`signoff sim signoff/lilac.toml lock --corner C` at commit e1ff041 on
+`signoff sim signoff/lilac.toml lock --corner C` at commit 9ec5bf1 on
 the schematics with their estimated wire loads. The settling run behind them
 uses fitted oscillator and divider models, as section 4 describes.
 
@@ -42,11 +42,12 @@ uses fitted oscillator and divider models, as section 4 describes.
 | Settling run: largest 16-cycle mean of the last 64 cycles | -35.2 ps | 46.4 ps | -36.8 ps | +-100 ps |
 | Settling run: values of P | 13, 14, 15 | 13, 14, 15 | 13, 14, 15 | |
 | Transistor run: divider cycles counted right, fb edges missing or extra | 10 of 10, 0 | 10 of 10, 0 | 10 of 10, 0 | every cycle, 0 |
-| Transistor run: start error | -335 ps | -338 ps | -333 ps | within 1 ns |
-| Transistor run: largest deviation of the phase error from the start error plus the ratio pattern | 49.8 ps | 40.0 ps | 52.7 ps | 100 ps |
-| Transistor run: vctrl change against the change predicted from its own pulses | 0.874 | 0.822 | 0.868 | 0.7 to 1.3 |
+| Transistor run: start error | -331 ps | -336 ps | -329 ps | within 1 ns |
+| Transistor run: largest deviation of the phase error from the start error plus the ratio pattern | 23.6 ps | 33.0 ps | 21.7 ps | 100 ps |
+| Transistor run: oscillator period against the search's | +0.006 ps | +0.003 ps | -0.003 ps | |
+| Transistor run: vctrl change against the change predicted from its own pulses | 0.877 | 0.823 | 0.870 | 0.7 to 1.3 |
 | Charge a pulse moves beyond its width at vdd/2 (detector and pump, one cycle) | 5.4 fC | 3.9 fC | 5.0 fC | |
-| Transistor run: cosimulation time reversals, largest | 51, 56 ps | 340, 85 ps | 76, 67 ps | 200 ps |
+| Cosimulation time reversals, largest | 51, 56 ps | 340, 85 ps | 76, 67 ps | 200 ps |
 | Pump current at the trimmed code, up/down | 201.9/200.6 uA | 187.2/186.1 uA | 243.9/242.4 uA | |
 | Band, pump code, chord gain, lock-point vtune | 4, 32, 150.3 MHz/V, 0.838 V | 3, 34, 142.2 MHz/V, 0.994 V | 6, 33, 146.9 MHz/V, 0.894 V | |
 | Supply power of the analog blocks in lock (row power) | 17.8 mW | 15.4 mW | 21.1 mW | 34 mW at tt |
@@ -75,6 +76,24 @@ figures from commit f27698c.
 | Window comparator, low threshold error from 0.4 V (own row window_low) | 4.2 mV | 6.1 mV | 4.5 mV | 25 mV |
 | Window comparator, high threshold error from vdd - 0.4 V (own row window_high) | 5.6 mV | 7.6 mV | 5.4 mV | 25 mV |
 | Current drawn from vctrl by the filter and comparators (own row window_load) | 0.009 nA | 0.75 nA | 0.003 nA | 10 nA |
+| Reference spur, detector and pump at their balance phase after trim (row ref_spur, development run) | -90.0 dBc | -89.3 dBc | -87.6 dBc | -45 dBc |
+| Reference spur over 20 mismatch samples at tt (row ref_spur_mismatch, development run) | -92.1 to -87.2 dBc | | | -45 dBc |
+| Pump current at 100 MHz at balance, filter impedance to vtune at 100 MHz | 2.33 uA, 18.3 Ohm | 3.42 uA, 13.8 Ohm | 2.25 uA, 24.8 Ohm | |
+
+The spur figures come from development runs of `benches/spur_bench.tcl`
+as bench spur at commit dd308c7 (tt, slow) and 1814bf2 (fast, and the 20
+mismatch samples at tt), about 1.1 to 1.5 CPU minutes a run. The bench is
+not yet in the sign-off run, whose lock bench it slows past half of its
+minutes, so both spur rows stay on the pending list.
+The bench sets band and pump code by the sequencer's arithmetic, finds the
+phase at which a reference cycle moves no net charge, and runs detector,
+pump and filter there. The spur is the pump current's 100 MHz component
+through the filter's transimpedance to vtune (an AC run with the oscillator's
+varactors on vtune) and the oscillator gain, as the FM sideband
+20 log10(Kvco |Z| I / (2 f_ref)). The oscillator gain comes from the logic
+bench's tables in `tests/cases/logic/` rather than from the bench itself,
+which the pending list records. About half of the 100 MHz current comes from
+the 1 uA bleed and half from the switches' channel-charge spikes.
 
 The output buffer was also run at the crossings ss, -40 C, 1.71 V (duty
 49.5/50.4 %, swing 99.0 %) and ff, 125 C, 1.71 V (51.3/51.7 %, 99.5 %), and
@@ -116,20 +135,21 @@ the runs named above.
 
 | Bench | tt | slow | fast | minutes |
 |---|---|---|---|---|
-| lock (search, transistor run, settling run) | 30.4 (6.4, 12.1, 11.9) | 26.8 (5.6, 9.7, 11.6) | 36.6 (6.9, 16.0, 13.8) | 45 |
-| lock, wall time | 16.2 | 13.5 | 20.6 | 45 |
+| lock (search, transistor run, settling run) | 35.8 (8.3, 11.5, 16.1) | 36.9 (10.4, 10.7, 15.8) | 38.9 (8.9, 11.7, 18.3) | 45 |
+| lock, wall time | 18.8 | 19.1 | 21.4 | 45 |
 | pump_step | 1.3 | 1.3 | 1.4 | 15 |
 | window | 0.3 | 0.3 | 0.3 | 10 |
 | outbuf | 0.3 | 0.2 | 0.3 | 4 |
 | logic_bench (no corners) | 1.7 | | | 6 |
 
 Every figure is in CPU minutes but the wall-time row. The lock figures come
-from the runs of section 1.1, with the three corners run side by side and
-nothing else on the machine. The bench runs its oscillator points, and then
-its transistor and settling runs, side by side, so its wall time is about
-the search plus the longer of the two. It misses its target of 20 CPU
-minutes a corner. The transistor run costs 6 to 10 CPU s a simulated ns on
-its ten reference cycles and the settling run about 3 CPU s a reference
+from the clean-clone CI run of commit fd9207c (24.4 minutes of wall time in
+all), where every bench runs at once and the CPU times read higher than on a
+quiet machine. The bench runs its oscillator points, and then its transistor
+and settling runs, side by side, so its wall time is about the search and
+start point plus the longer of the two. It misses its target of 20 CPU
+minutes a corner. The transistor run costs about 6.5 CPU s a simulated ns on
+its ten reference cycles and the settling run about 3 to 4 CPU s a reference
 cycle, and neither can be shortened without losing what it shows.
 
 ### 1.5 Development decks
@@ -156,6 +176,34 @@ rows.
 The pump mismatch figure at code 8 reads -2.5/-4.6 % at tt because the deck
 counts the 1 uA bleed against both currents (about 4 % at 50 uA). The
 detector reset delay at slow is over the 250 ps first-cut target.
+
+### 1.6 Phase-domain model
+
+The phase-domain model in `model/` (NumPy) takes the loop's open-loop gain
+from pump current, filter and oscillator gain, and the output phase from a
+divide sequence through the closed loop, one sample a reference cycle. The
+bench that measures each corner's blocks through the sign-off netlist and
+fits the model is not built yet, so the figures below come from `make model`
+at commit cf024e3 on `model/tt.txt`, a corner file typed from the
+development figures of sections 1.2 and 1.5 and the filter's design values.
+They are model figures, and no noise estimate is among them.
+
+| Figure | tt | Limit |
+|---|---|---|
+| Closed-loop -3 dB bandwidth after trim, least and greatest over bands, gain counts and lock points | 0.994 to 1.063 MHz | 0.8 to 1.2 MHz |
+| Least phase margin (with the half-period sampling delay) | 55.9 (54.8) deg | 50 deg |
+| Fundamental reduction, power average over 34 periods (peak hold), Hershey-Kiss | 18.6 (12.1) dB | 16 dB |
+| Fundamental reduction, triangular | 18.9 (10.9) dB | 13 dB |
+| Depth of the 1 us filtered frequency, Hershey-Kiss and triangular | 4539, 4550 ppm | 4400 to 4600 ppm |
+| Margin below 3.000 GHz at its highest, Hershey-Kiss and triangular | -2.43, -2.68 ppm | 0 ppm |
+| Division range over start, run and stop | 28 to 31 | 28 to 31 |
+| Power-up to lock flag (stretch) | 50.1 us | 60 us |
+| Hershey-Kiss advantage over triangular (stretch) | -0.33 dB | 2 dB |
+
+Both ceiling rows fail. After a register stop the stop ramp hands off to
+N = 30 with its last step of about 10 ppm, and the loop's 24 % peaking
+carries the filtered frequency 2.4 to 2.7 ppm above 3.000 GHz (design note
+9.1).
 
 ## 2. Blocks
 
@@ -250,7 +298,8 @@ at every corner. Every transient deck uses KLU and sets its state nodes by
    d_cosim, preset in lock with spread on at mid-sweep) together, started
    from the snapshot, with the first reference edge 0.3 ns after a divider
    edge. Its operating point is seeded by .nodeset from the start point and
-   from the settling deck's first solution. Over ten reference cycles it checks that no fb edge is missing or
+   from the settling deck's first solution, and it runs at xtrtol=7, the
+   truncation tolerance of the search decks. Over ten reference cycles it checks that no fb edge is missing or
    extra, that every divider cycle counts 16 + P of the word the modulators
    launched for it, that the phase error follows the start error plus the
    pattern of the dumped ratios within 100 ps, and that the change of vctrl
@@ -302,12 +351,14 @@ Other targets serve design work.
 | `make dump` | Divide sequences of both profiles with a start and a register stop, from the RTL, into `build/divide/` |
 | `make dev` | Corner headers for the block development decks in `benches/` (run by `tclsh benches/NAME_dev.tcl`) |
 | `make plots` | Redraws the PNG plots in `doc/` |
+| `make model` | Dumps 34 profile periods of both profiles from the RTL and runs the phase-domain model on `model/tt.txt` |
 
 `.ci/run` installs what CI needs and calls `make test` on a clean clone.
 
 The project needs `signoff`, the sign-off command that judges every row of
 the specification, together with ngspice 45 (XSPICE, d_cosim), xschem, Icarus
-Verilog, tclsh with tcllib, gnuplot for the plots, and the sky130A PDK under
+Verilog, tclsh with tcllib, Python 3 with NumPy for the model, gnuplot for
+the plots, and the sky130A PDK under
 `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
 off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
