@@ -50,25 +50,25 @@ xmmd     inp inn p3 p2 p1 p0 ibias_mmd fb vdd_mmd 0 lilac_mmd
 cw_fb    fb       0  25f  $ 250 um, divider to detector and logic buffer
 xdet_buf fb 0 0 vdda vdda fb_clk sky130_fd_sc_hd__clkbuf_4
 cw_fbclk fb_clk   0  3f   $ 30 um, inside the detector
-xdet_ff  fb_clk vdda vdda 0 0 vdda vdda det_q sky130_fd_sc_hd__dfrtp_2
 xbfb     fb 0 0 vddd vddd fb_out sky130_fd_sc_hd__clkbuf_2
 cw_fbout fb_out   0  30f  $ 300 um, to the logic
 
 * ------------------------------------------------------------------------------
-* launch delay line of the logic's clock, kit delay buffers
+* launch clock of the logic's P register
 * ------------------------------------------------------------------------------
-* Present in every run so that fb_out carries the same load. The P register
-* is clocked from fb_out itself (earliest launch) or from the first tap at
-* least 400 ps behind it (latest launch).
-@DELAY_LINE@
+* fb_out itself for the earliest launch. For the latest, a chain of kit delay
+* cells sized by the bench so that P reaches the divider just inside the set-up
+* time of its own register at the next fb edge of a ratio-28 cycle. fb is
+* high for only 2 to 3 input periods, which such a chain swallows, so the
+* chain carries a wider pulse from a flip-flop that the chain itself resets.
+@LAUNCH_CHAIN@
 
 * ------------------------------------------------------------------------------
 * divide sequence
 * ------------------------------------------------------------------------------
 * The dumped ratios stand in a ring of digital flip-flops clocked by fb_out,
 * one word a divider cycle. The next word leaves half of the shortest divider
-* cycle after the edge, so the P register samples it mid-cycle at either
-* launch.
+* cycle after the edge, well clear of both launch clocks.
 aclk     [fb_out] [ring_clk] ring_in
 alow     ring_low ring_tie
 @RING@
@@ -111,9 +111,10 @@ cw_p0    p0       0  5f   $ 50 um, buffer to divider
 .ic @IC@
 
 * XSPICE parts force the truncation tolerance to 1. xtrtol gives the analog
-* part ngspice's default of 7 back, as in a deck without them. Direct Newton
-* can push the bias generator's xhigh_po resistors to hundreds of volts, so
-* the operating point uses source stepping.
+* part ngspice's default of 7 back, as in a deck without them, which moves
+* fb edges by less than a picosecond against xtrtol=1. Direct Newton can push
+* the bias generator's xhigh_po resistors to hundreds of volts, so the
+* operating point uses source stepping.
 .options klu
 .options method=trap
 .options noopiter gminsteps=0
@@ -121,7 +122,8 @@ cw_p0    p0       0  5f   $ 50 um, buffer to divider
 
 .control
 set num_threads=1
-set xtrtol=7
+save @SAVE@
+set xtrtol=@XTRTOL@
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -2,6 +2,8 @@
 # ==============================================================================
 # mmd_bench.tcl                  divider speed with P changing every cycle
 # ==============================================================================
+# Usage under signoff: tclsh benches/mmd_bench.tcl ?GHZ early|late?
+# With a frequency and a timing it runs that one point and prints its count.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches pumpmeas.tcl]
@@ -11,24 +13,33 @@ source [file join $root benches mmdmeas.tcl]
 # settings
 # ------------------------------------------------------------------------------
 set sequence_file  [file join $root tests cases mmd mash_sequence.txt]
-set grid_low       2.0e9
+set limit          3.6e9
 set grid_step      50e6
-set grid_top       51
-set start_index    20
-set current_index  20
-set steps_a_period 10
-set first_checked  2
-# The P bus is read this long before each fb edge. The divider's register
-# loads on its internal edge about 0.1 ns earlier, and P leaves at the
-# earliest 0.3 ns after an fb edge, so the word read is the one loaded.
-set word_guard     0.25e-9
-set launch_bound   400e-12
-set parallel       2
+# 16 grid steps take exactly four halvings: up to 4.35 GHz from a pass at the
+# limit, down to 2.80 GHz from a fail.
+set grid_span      16
+set steps_a_period 5
+set lead_cycles    1
+# The first fb edge comes 36 input periods in at tt.
+set lead_periods   60
+set xtrtol         7
 
-# First tap of the launch delay line at least launch_bound behind fb_out at
-# each corner, from the tap delays that every run prints
-set delay_taps     6
-set late_tap       {tt 4 slow 3 fast 6}
+# Set-up time of the divider's P register (sky130_fd_sc_hd__dfxtp_1), the
+# worse of D rising and falling at 0.06 ns on D and 0.1 ns on the clock, from
+# the kit's Liberty at tt 25 C 1.80 V, ss 100 C 1.60 V and ff -40 C 1.95 V
+set setup_time     {tt 0.13e-9 slow 0.28e-9 fast 0.09e-9}
+
+# Latest launch: a pulse flip-flop on fb_out, then delay cells, coarse and
+# fine. The cell delays and the fixed part of the path (pulse flip-flop, P
+# register, buffer) are first guesses from development runs, and every late
+# run measures its arrival and corrects the next chain.
+set coarse_cell    sky130_fd_sc_hd__clkdlybuf4s50_1
+set fine_cell      sky130_fd_sc_hd__clkbuf_1
+set cell_delays    {tt {0.373e-9 0.052e-9} slow {0.490e-9 0.070e-9} fast {0.284e-9 0.040e-9}}
+set late_fixed     {tt 1.25e-9 slow 1.45e-9 fast 1.05e-9}
+set reset_tap      3
+set late_tolerance 120e-12
+set late_margin    10e-12
 
 # Generated: the "tank terms" of benches/outbuf_tank.tcl at the lock bench's
 # band and vtune (2.97 GHz), as in benches/outbuf_bench.tcl. Each side holds
@@ -92,13 +103,24 @@ if {[catch {mmdmeas::number $vdd SIGNOFF_VDD} vdd]} {
     fail $vdd
 }
 set half [expr {$vdd / 2.0}]
-if {![dict exists $tank_terms $corner] || ![dict exists $late_tap $corner]} {
-    fail "no tank waveform or launch tap for corner $corner"
+foreach table {tank_terms setup_time cell_delays late_fixed} {
+    if {![dict exists [set $table] $corner]} {
+        fail "no entry for corner $corner in $table"
+    }
 }
 if {[catch {mmdmeas::read_sequence $sequence_file} sequence]} {
     fail $sequence
 }
-set checked_cycles [llength $sequence]
+if {[llength $argv] ni {0 2} || ([llength $argv] == 2 &&
+        (![string is double -strict [lindex $argv 0]] || [lindex $argv 1] ni {early late}))} {
+    fail "usage: mmd_bench.tcl ?GHZ early|late?"
+}
+
+# Every ratio and every change between neighbours of the ring is checked:
+# one cycle more than the ring, so that the wrap lies between checked cycles.
+set checked_cycles [expr {[llength $sequence] + 1}]
+set first_checked  $lead_cycles
+set late_offset    0.0
 cd $run_dir
 set cpu_start [pumpmeas::cpu_seconds]
 
@@ -106,7 +128,7 @@ set cpu_start [pumpmeas::cpu_seconds]
 # deck
 # ------------------------------------------------------------------------------
 proc frequency {index} {
-    return [expr {$::grid_low + $index * $::grid_step}]
+    return [expr {$::limit + $index * $::grid_step}]
 }
 
 proc tank_sources {frequency} {
@@ -128,14 +150,46 @@ proc tank_sources {frequency} {
     return [join $sources \n]
 }
 
-proc delay_line {} {
-    set lines {}
-    set from fb_out
-    for {set tap 1} {$tap <= $::delay_taps} {incr tap} {
-        lappend lines [format "xdly%d    %-7s 0 0 vddd vddd tap%d sky130_fd_sc_hd__clkdlybuf4s15_1" $tap $from $tap]
-        set from tap$tap
+# Latest arrival of P at the divider that its own register still takes at
+# the next fb edge of a ratio-28 cycle: the register loads on mod1, lag
+# before fb, and needs its set-up time.
+proc arrival_bound {frequency lag} {
+    return [expr {28.0 / $frequency - $lag - [dict get $::setup_time $::corner]}]
+}
+
+# Typical lag of fb behind mod1 until a run has measured it
+set fb_lag 0.10e-9
+
+# Returns the clock node of the P register, the chain's lines, and for a
+# late launch the cell counts and the arrival they should give. The pulse
+# flip-flop is reset from the chain's reset tap, so the pulse is a few cells
+# wide at every corner and ends well before the next fb edge.
+proc launch_chain {frequency timing} {
+    if {$timing eq "early"} {
+        return [list fb_out {} {}]
     }
-    return [join $lines \n]
+    lassign [dict get $::cell_delays $::corner] coarse fine
+    set fixed [expr {[dict get $::late_fixed $::corner] + $::late_offset}]
+    set target [expr {[arrival_bound $frequency $::fb_lag] - $::late_margin - $fixed}]
+    if {[catch {mmdmeas::chain_cells $target $coarse $fine} cells]} {
+        fail "late launch at [expr {$frequency / 1e9}] GHz: $cells"
+    }
+    lassign $cells coarse_cells fine_cells
+    if {$coarse_cells <= $::reset_tap} {
+        fail "late launch at [expr {$frequency / 1e9}] GHz: $coarse_cells delay cells, the pulse needs more than $::reset_tap"
+    }
+    set lines [list \
+        "xpulse   fb_out  vddd pulse_rb 0 0 vddd vddd dly0 sky130_fd_sc_hd__dfrtp_1" \
+        "xpulse_r dly$::reset_tap 0 0 vddd vddd pulse_rb sky130_fd_sc_hd__inv_1"]
+    set index 0
+    foreach {count cell} [list $coarse_cells $::coarse_cell $fine_cells $::fine_cell] {
+        for {set k 0} {$k < $count} {incr k} {
+            lappend lines [format "xdly%-4d dly%-4d 0 0 vddd vddd dly%d %s" $index $index [expr {$index + 1}] $cell]
+            incr index
+        }
+    }
+    set predicted [expr {$fixed + $coarse_cells * $coarse + $fine_cells * $fine}]
+    return [list dly$index [join $lines \n] [list $coarse_cells $fine_cells $predicted]]
 }
 
 # Ring of digital flip-flops, stage i holding ratio i of the sequence, each
@@ -156,7 +210,14 @@ proc ring {} {
     return [join $lines \n]
 }
 
-proc start_state {} {
+# Word on the bus at the first fb edge. An early launch takes the ring's
+# first word at that edge. A late one takes its second, because the ring has
+# moved on by then, so it starts from the first.
+proc start_word {timing} {
+    return [expr {[lindex $::sequence [expr {$timing eq "early" ? "end" : 0}]] - 16}]
+}
+
+proc start_state {timing chain} {
     set vdd $::vdd
     set pairs [list xbias.vref $::bandgap_vref]
     foreach {name levels} $::cml_state {
@@ -166,54 +227,69 @@ proc start_state {} {
     foreach {node level} $::logic_state {
         lappend pairs [expr {$node eq "fb" ? "fb" : "xmmd.$node"}] [expr {$level * $vdd}]
     }
-    # register and bus hold the last word of the ring, which precedes the first
-    set word [expr {[lindex $::sequence end] - 16}]
+    # Both P registers hold the start word in their slave latches as well,
+    # because with only Q set the operating point can leave a flip-flop in
+    # the other state, and it flips 0.3 ns into the run.
+    set word [start_word $timing]
+    set x 22
     foreach bit {3 2 1 0} {
         set level [expr {(($word >> $bit) & 1) * $vdd}]
+        set inverse [expr {$vdd - $level}]
         lappend pairs xmmd.p${bit}i $level d_p$bit $level p$bit $level
+        foreach register [list xpr$bit xmmd.x$x] {
+            lappend pairs $register.a_891_413# $level $register.a_1059_315# $inverse
+        }
+        incr x
+    }
+    # pulse chain idle, so that no stray edge clocks the P register
+    if {$chain ne ""} {
+        lassign $chain coarse_cells fine_cells
+        for {set index 0} {$index <= $coarse_cells + $fine_cells} {incr index} {
+            lappend pairs dly$index 0
+        }
+        lappend pairs pulse_rb $vdd
     }
     return [join [lmap {node value} $pairs {format "v(%s)=%.4g" $node $value}] " "]
 }
 
-proc stop_time {period} {
-    # The first cycle out of the start state runs up to 50 input periods
-    # (slow corner), so 140 periods lead the first checked cycle.
-    set cycles [expr {140 + [tcl::mathop::+ {*}$::sequence]}]
-    return [expr {$cycles * $period + 1e-9}]
-}
-
-proc clock_node {timing} {
-    return [expr {$timing eq "early" ? "fb_out" : "tap[dict get $::late_tap $::corner]"}]
-}
-
-proc save_list {timing} {
-    set names {v(inp) v(inn) v(fb) v(fb_out) v(p3) v(p2) v(p1) v(p0) i(vdd_mmd)}
-    for {set tap 1} {$tap <= $::delay_taps} {incr tap} {
-        lappend names v(tap$tap)
+# The first fb edge within the lead, then the first cycle, the checked ones
+# and a few periods for the last edge
+proc stop_time {period timing} {
+    set periods [expr {$::lead_periods + 31 + 16 * $::checked_cycles + 3}]
+    set word [start_word $timing]
+    set next [expr {$timing eq "early" ? 0 : 1}]
+    for {set k 0} {$k < $::checked_cycles} {incr k} {
+        incr periods $word
+        set word [expr {[lindex $::sequence [expr {($k + $next) % [llength $::sequence]}]] - 16}]
     }
-    return $names
+    return [expr {$periods * $period}]
 }
 
-proc deck {index timing} {
-    set frequency [frequency $index]
+proc save_list {} {
+    return {v(inp) v(inn) v(fb) v(xmmd.mod1) v(p3) v(p2) v(p1) v(p0) i(vdd_mmd)}
+}
+
+proc deck {frequency timing} {
     set period [expr {1.0 / $frequency}]
+    lassign [launch_chain $frequency $timing] clock chain cells
     set fields [list \
-        @HEADER@      $::header \
-        @NETLIST@     $::netlist \
+        @HEADER@       $::header \
+        @NETLIST@      $::netlist \
         @TANK_SOURCES@ [tank_sources $frequency] \
-        @DELAY_LINE@  [delay_line] \
-        @RING@        [ring] \
-        @WORD_DELAY@  [format %.4g [expr {14 * $period}]] \
-        @PCLK@        [clock_node $timing] \
-        @IC@          [start_state] \
-        @STEP@        [format %.4g [expr {$period / $::steps_a_period}]] \
-        @STOP@        [format %.6g [stop_time $period]] \
-        @SAVE@        [join [save_list $timing] " "]]
+        @LAUNCH_CHAIN@ $chain \
+        @RING@         [ring] \
+        @WORD_DELAY@   [format %.4g [expr {14 * $period}]] \
+        @PCLK@         $clock \
+        @IC@           [start_state $timing $cells] \
+        @STEP@         [format %.4g [expr {$period / $::steps_a_period}]] \
+        @STOP@         [format %.6g [stop_time $period $timing]] \
+        @XTRTOL@       $::xtrtol \
+        @SAVE@         [join [save_list] " "]]
     set text [string map $fields [read_text [file join $::root benches mmd.sp]]]
     if {[regexp {@[A-Z_]+@} $text field]} {
         fail "template field $field left unset"
     }
-    return $text
+    return [list $text $cells]
 }
 
 # ------------------------------------------------------------------------------
@@ -221,88 +297,170 @@ proc deck {index timing} {
 # ------------------------------------------------------------------------------
 write_text .spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
 
-proc folder {index timing} {
-    return [format "run_%s_%02d" $timing $index]
+proc folder {frequency timing} {
+    return [format "run_%s_%04.0f" $timing [expr {$frequency / 1e6}]]
 }
 
+proc start_run {frequency timing} {
+    set folder [folder $frequency $timing]
+    file delete -force $folder
+    file mkdir $folder
+    file copy .spiceinit [file join $folder .spiceinit]
+    lassign [deck $frequency $timing] text cells
+    write_text [file join $folder mmd.sp] $text
+    cd $folder
+    set channel [open "|ngspice -b mmd.sp >& mmd.log" w]
+    cd ..
+    return [list $channel $cells]
+}
+
+proc finish_run {frequency timing channel cells} {
+    set folder [folder $frequency $timing]
+    if {[catch {close $channel} message]} {
+        fail "ngspice failed in $folder: $message"
+    }
+    set problem [pumpmeas::log_error [read_text [file join $folder mmd.log]]]
+    if {$problem ne ""} {
+        fail "ngspice reported '$problem' in $folder"
+    }
+    if {[catch {analyse $folder $frequency} result]} {
+        fail "$folder: $result"
+    }
+    dict set result cells $cells
+    return $result
+}
+
+proc report_run {frequency timing result} {
+    set line [format "%-5s %.3f GHz  %s  cycles %d, wrong %d, missing %d, extra %d, undecided %d" \
+        $timing [expr {$frequency / 1e9}] \
+        [expr {[dict get $result pass] ? "pass" : "FAIL"}] \
+        [dict get $result checked] [dict get $result wrong] [dict get $result missing] \
+        [dict get $result extra] [dict get $result undecided]]
+    if {[dict exists $result arrivals] && [llength [dict get $result arrivals]]} {
+        append line [format ", P arrival %.0f to %.0f ps" \
+            [expr {[tcl::mathfunc::min {*}[dict get $result arrivals]] * 1e12}] \
+            [expr {[tcl::mathfunc::max {*}[dict get $result arrivals]] * 1e12}]]
+    }
+    if {$timing eq "late"} {
+        lassign [dict get $result cells] coarse_cells fine_cells
+        append line [format " (bound %.0f ps, %d + %d cells)" [expr {[dict get $result bound] * 1e12}] \
+            $coarse_cells $fine_cells]
+    }
+    note $line
+}
+
+# A late run is valid when P arrives within late_tolerance of its bound,
+# when it passed with P later still, or when it failed with P earlier. Any
+# other late run is run again once, its chain corrected by what it measured.
 proc run_batch {points} {
-    set started {}
-    foreach point $points {
-        lassign $point index timing
-        set folder [folder $index $timing]
-        file delete -force $folder
-        file mkdir $folder
-        file copy .spiceinit [file join $folder .spiceinit]
-        write_text [file join $folder mmd.sp] [deck $index $timing]
-        cd $folder
-        set channel [open "|ngspice -b mmd.sp >& mmd.log" w]
-        cd ..
-        lappend started $point $channel
+    set again {}
+    foreach round {first second} {
+        set started {}
+        foreach point [expr {$round eq "first" ? $points : $again}] {
+            lassign $point frequency timing
+            lappend started $point [start_run $frequency $timing]
+        }
+        set again {}
+        foreach {point run} $started {
+            lassign $point frequency timing
+            lassign $run channel cells
+            set result [finish_run $frequency $timing $channel $cells]
+            report_run $frequency $timing $result
+            dict set ::results $timing $frequency $result
+            if {$timing eq "late" && ![late_valid $result]} {
+                if {$round eq "second"} {
+                    fail [format "late launch at %.3f GHz: P arrives at %.0f ps against a bound of %.0f ps" \
+                        [expr {$frequency / 1e9}] [expr {[late_arrival $result] * 1e12}] \
+                        [expr {[dict get $result bound] * 1e12}]]
+                }
+                lappend again $point
+            }
+        }
+        if {[llength $again] == 0} {
+            break
+        }
     }
-    set passes {}
-    foreach {point channel} $started {
-        lassign $point index timing
-        set folder [folder $index $timing]
-        if {[catch {close $channel} message]} {
-            fail "ngspice failed in $folder: $message"
-        }
-        set problem [pumpmeas::log_error [read_text [file join $folder mmd.log]]]
-        if {$problem ne ""} {
-            fail "ngspice reported '$problem' in $folder"
-        }
-        if {[catch {analyse $folder $index $timing} result]} {
-            fail "$folder: $result"
-        }
-        dict set ::results $timing $index $result
-        note [format "%-5s %.3f GHz  %s  cycles %d, wrong %d, missing %d, extra %d, undecided %d" \
-            $timing [expr {[frequency $index] / 1e9}] \
-            [expr {[dict get $result pass] ? "pass" : "FAIL"}] \
-            [dict get $result checked] [dict get $result wrong] [dict get $result missing] \
-            [dict get $result extra] [dict get $result undecided]]
-        lappend passes [dict get $result pass]
+    return [lmap point $points {dict get $::results [lindex $point 1] [lindex $point 0] pass}]
+}
+
+proc late_arrival {result} {
+    set arrivals [dict get $result arrivals]
+    if {[llength $arrivals] == 0} {
+        return -Inf
     }
-    return $passes
+    return [tcl::mathfunc::max {*}$arrivals]
+}
+
+# Judges a late run's arrival against its bound and keeps the measured
+# error of the chain for the next one
+proc late_valid {result} {
+    set arrival [late_arrival $result]
+    set pass [dict get $result pass]
+    if {$arrival == -Inf} {
+        if {$pass} {
+            fail "late launch: P never changed in a passing run"
+        }
+        return 1
+    }
+    set predicted [lindex [dict get $result cells] 2]
+    set ::late_offset [expr {$::late_offset + $arrival - $predicted}]
+    if {[dict get $result lag] ne ""} {
+        set ::fb_lag [dict get $result lag]
+    }
+    set bound [dict get $result bound]
+    if {[mmdmeas::on_target $arrival $bound $::late_tolerance]} {
+        return 1
+    }
+    return [expr {$pass ? $arrival > $bound : $arrival < $bound}]
 }
 
 # ------------------------------------------------------------------------------
 # one run's record
 # ------------------------------------------------------------------------------
-proc analyse {folder index timing} {
-    set names [concat time [save_list $timing]]
+proc analyse {folder frequency} {
+    set names [concat time [save_list]]
     set table [pumpmeas::read_table [file join $folder mmd_wave.txt] $names]
     set times [dict get $table time]
     set difference [lmap p [dict get $table v(inp)] n [dict get $table v(inn)] {expr {$p - $n}}]
     set input_edges [mmdmeas::rising $times $difference 0.0]
     set fb_edges [mmdmeas::rising $times [dict get $table v(fb)] $::half]
+    set mod1_edges [mmdmeas::rising $times [dict get $table v(xmmd.mod1)] $::half]
     set bits [lmap bit {3 2 1 0} {dict get $table v(p$bit)}]
 
-    # words on the bus just before each fb edge
-    set words [mmdmeas::bus_words $times $bits $fb_edges $::word_guard $::half]
+    # The word on the bus at each fb edge is the one launched in the cycle
+    # before. An early launch changes P well after the edge and a late one
+    # ends at least the register's set-up time before it.
+    set words [mmdmeas::bus_words $times $bits $fb_edges 0.0 $::half]
     set result [mmdmeas::count_cycles $input_edges $fb_edges $words $::first_checked $::checked_cycles]
-
-    # A passing run must have walked the dumped sequence, every word in turn.
     if {[dict get $result pass]} {
         set used [lrange $words [expr {$::first_checked - 1}] [expr {$::first_checked + $::checked_cycles - 2}]]
         dict set result ring_start [mmdmeas::ring_start $used $::sequence]
     }
 
-    # P arrival at the divider after each fb edge
+    # P arrival at the divider after each checked fb edge
     set changes [lmap column $bits {
         lmap {time direction} [pumpmeas::crossings $times $column $::half] {set time}
     }]
-    set checked_edges [lrange $fb_edges $::first_checked end]
+    set checked_edges [lrange $fb_edges $::first_checked [expr {$::first_checked + $::checked_cycles}]]
     dict set result arrivals [mmdmeas::launch_delays $checked_edges $changes]
 
-    # launch clock and delay line behind fb_out
-    set clock_edges [mmdmeas::rising $times [dict get $table v(fb_out)] $::half]
-    set taps {}
-    if {[llength $clock_edges] >= 2} {
-        for {set tap 1} {$tap <= $::delay_taps} {incr tap} {
-            set tap_edges [mmdmeas::rising $times [dict get $table v(tap$tap)] $::half]
-            lappend taps [mean_delay $clock_edges $tap_edges]
-        }
+    # A run whose first fb edge came after the lead may have lost its last
+    # cycles to the stop time, not to the divider.
+    set lead [expr {$::lead_periods / $frequency}]
+    if {![dict get $result pass] && [llength $fb_edges] && [lindex $fb_edges 0] > $lead} {
+        error [format "first fb edge at %.2f ns, after the lead of %.2f ns" \
+            [expr {[lindex $fb_edges 0] * 1e9}] [expr {$lead * 1e9}]]
     }
-    dict set result taps $taps
+
+    # fb behind the divider's own register clock, where it still runs
+    if {[catch {mmdmeas::mean_delay $mod1_edges $fb_edges} lag]} {
+        if {[dict get $result pass]} {
+            error $lag
+        }
+        set lag ""
+    }
+    dict set result lag $lag
+    dict set result bound [arrival_bound $frequency [expr {$lag eq "" ? $::fb_lag : $lag}]]
 
     # divider supply current over the checked cycles
     set cycles [dict get $result cycles]
@@ -314,37 +472,50 @@ proc analyse {folder index timing} {
     return $result
 }
 
-# Mean delay from each edge of the first list to the next edge of the second
-proc mean_delay {from_edges to_edges} {
-    set delays {}
-    foreach edge $from_edges {
-        set index [lsearch -bisect -real $to_edges $edge]
-        set next [lindex $to_edges [expr {$index + 1}]]
-        if {$next ne ""} {
-            lappend delays [expr {$next - $edge}]
-        }
+# ------------------------------------------------------------------------------
+# one development point
+# ------------------------------------------------------------------------------
+set results [dict create]
+if {[llength $argv] == 2} {
+    lassign $argv ghz timing
+    set frequency [expr {$ghz * 1e9}]
+    set start [pumpmeas::cpu_seconds]
+    set result [finish_run $frequency $timing {*}[start_run $frequency $timing]]
+    report_run $frequency $timing $result
+    if {$timing eq "late"} {
+        note [format "late arrival %.0f ps against %.0f ps predicted" \
+            [expr {[late_arrival $result] * 1e12}] [expr {[lindex [dict get $result cells] 2] * 1e12}]]
     }
-    if {[llength $delays] == 0} {
-        error "no edges to measure a delay"
+    foreach cycle [dict get $result cycles] {
+        note [format "  fb %8.3f ns  count %2d  ratio %2d  %s" [expr {[lindex $cycle 0] * 1e9}] {*}[lrange $cycle 1 end]]
     }
-    return [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+    note [format "fb lag %.0f ps, bound %.0f ps, cpu %.1f s" [expr {[dict get $result lag] * 1e12}] \
+        [expr {[dict get $result bound] * 1e12}] [expr {[pumpmeas::cpu_seconds] - $start}]]
+    exit 0
 }
 
 # ------------------------------------------------------------------------------
 # search
 # ------------------------------------------------------------------------------
-set results [dict create]
-lassign [run_batch [list [list $start_index early] [list $start_index late]]] early_start late_start
+# Both timings run side by side: the limit first, then four halvings of the
+# grid above it (or below it, from the floor, after a fail).
+lassign [run_batch [list [list $limit early] [list $limit late]]] early_start late_start
 
+set floor_points {}
 foreach timing {early late} {
     if {[set ${timing}_start]} {
-        set state($timing) [mmdmeas::search_start $start_index $grid_top]
+        set state($timing) [mmdmeas::search_start 0 [expr {$grid_span - 1}]]
     } else {
-        lassign [run_batch [list [list 0 $timing]]] floor
-        if {!$floor} {
-            fail "$timing launch: the divider miscounts at [expr {[frequency 0] / 1e9}] GHz, the floor of the search"
+        lappend floor_points [list [frequency -$grid_span] $timing]
+    }
+}
+if {[llength $floor_points]} {
+    foreach point $floor_points pass [run_batch $floor_points] {
+        set timing [lindex $point 1]
+        if {!$pass} {
+            fail "$timing launch: the divider miscounts at [expr {[lindex $point 0] / 1e9}] GHz, the floor of the search"
         }
-        set state($timing) [mmdmeas::search_start 0 [expr {$start_index - 1}]]
+        set state($timing) [mmdmeas::search_start -$grid_span -1]
     }
 }
 
@@ -359,7 +530,8 @@ while {1} {
     if {[llength $points] == 0} {
         break
     }
-    foreach point $points pass [run_batch $points] {
+    set batch [lmap point $points {list [frequency [lindex $point 0]] [lindex $point 1]}]
+    foreach point $points pass [run_batch $batch] {
         lassign $point index timing
         set state($timing) [mmdmeas::search_update $state($timing) $index $pass]
     }
@@ -371,34 +543,27 @@ while {1} {
 foreach timing {early late} {
     set f_max($timing) [expr {[frequency [lindex $state($timing) 0]] / 1e9}]
 }
-set early_run [dict get $results early $current_index]
-set late_run [dict get $results late $current_index]
+set early_run [dict get $results early $limit]
+set late_run [dict get $results late $limit]
 if {![dict exists $early_run current]} {
-    fail "no supply current at [expr {[frequency $current_index] / 1e9}] GHz"
+    fail "no supply current at [expr {$limit / 1e9}] GHz"
 }
-set tap [dict get $late_tap $corner]
-set launch [lindex [dict get $late_run taps] [expr {$tap - 1}]]
-if {$launch eq ""} {
-    fail "no launch delay measured at [expr {[frequency $current_index] / 1e9}] GHz"
+if {[llength [dict get $early_run arrivals]] == 0} {
+    fail "early launch: P never changed at [expr {$limit / 1e9}] GHz"
 }
-if {$launch < $launch_bound} {
-    fail [format "launch tap %d gives %.0f ps, less than %.0f ps" $tap [expr {$launch * 1e12}] [expr {$launch_bound * 1e12}]]
-}
+set runs 0
 foreach timing {early late} {
-    set arrivals [dict get [dict get $results $timing $current_index] arrivals]
-    if {[llength $arrivals] == 0} {
-        fail "$timing launch: P never changed at [expr {[frequency $current_index] / 1e9}] GHz"
-    }
+    incr runs [dict size [dict get $results $timing]]
 }
 
 puts [format "f_max_ghz = %.3f" [mmdmeas::worst $f_max(early) $f_max(late)]]
 puts [format "f_max_early_ghz = %.3f" $f_max(early)]
 puts [format "f_max_late_ghz = %.3f" $f_max(late)]
-puts [format "idd_3ghz_ma = %.4f" [expr {[dict get $early_run current] * 1e3}]]
-puts [format "launch_delay_ps = %.1f" [expr {$launch * 1e12}]]
+puts [format "idd_ma = %.4f" [expr {[dict get $early_run current] * 1e3}]]
 puts [format "p_arrival_early_ps = %.1f" [expr {[tcl::mathfunc::min {*}[dict get $early_run arrivals]] * 1e12}]]
-puts [format "p_arrival_late_ps = %.1f" [expr {[tcl::mathfunc::max {*}[dict get $late_run arrivals]] * 1e12}]]
+puts [format "p_arrival_late_ps = %.1f" [expr {[late_arrival $late_run] * 1e12}]]
+puts [format "p_arrival_bound_ps = %.1f" [expr {[dict get $late_run bound] * 1e12}]]
+puts [format "fb_lag_ps = %.1f" [expr {[dict get $early_run lag] * 1e12}]]
 puts "cycles_checked = $checked_cycles"
-puts "runs = [llength [concat {*}[dict values [dict map {timing runs} $results {dict keys $runs}]]]]"
-note "tap delays behind fb_out at [expr {[frequency $current_index] / 1e9}] GHz: [lmap delay [dict get $early_run taps] {format %.0f [expr {$delay * 1e12}]}] ps"
+puts "runs = $runs"
 puts [format "cpu_min = %.2f" [expr {([pumpmeas::cpu_seconds] - $cpu_start) / 60.0}]]

@@ -229,6 +229,54 @@ proc mmdmeas::launch_delays {fb_edges change_lists} {
     return $delays
 }
 
+# Mean delay from each edge of the first list to the next edge of the second
+proc mmdmeas::mean_delay {from_edges to_edges} {
+    set delays {}
+    foreach edge $from_edges {
+        set index [lsearch -bisect -real $to_edges $edge]
+        set next [lindex $to_edges [expr {$index + 1}]]
+        if {$next ne ""} {
+            lappend delays [expr {$next - $edge}]
+        }
+    }
+    if {[llength $delays] == 0} {
+        error "mean_delay: no edge of the second list follows one of the first"
+    }
+    return [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+}
+
+# ------------------------------------------------------------------------------
+# latest launch
+# ------------------------------------------------------------------------------
+# Coarse cells, then fine ones, adding up to the longest delay not over the
+# target. Returns {coarse fine}.
+proc mmdmeas::chain_cells {target coarse fine} {
+    set target [number $target "chain_cells target"]
+    set coarse [number $coarse "chain_cells coarse delay"]
+    set fine [number $fine "chain_cells fine delay"]
+    if {$coarse <= 0 || $fine <= 0 || $fine >= $coarse} {
+        error "chain_cells: need delays 0 < fine < coarse, got $fine and $coarse"
+    }
+    if {$target < 0} {
+        error "chain_cells: target $target is negative"
+    }
+    set coarse_cells [expr {int(floor($target / $coarse))}]
+    set fine_cells [expr {int(floor(($target - $coarse_cells * $coarse) / $fine))}]
+    return [list $coarse_cells $fine_cells]
+}
+
+# A late launch is on target when its latest arrival lies at most tolerance
+# before the bound and not after it.
+proc mmdmeas::on_target {arrival bound tolerance} {
+    set arrival [number $arrival "on_target arrival"]
+    set bound [number $bound "on_target bound"]
+    set tolerance [number $tolerance "on_target tolerance"]
+    if {$tolerance <= 0} {
+        error "on_target: tolerance must be positive, got $tolerance"
+    }
+    return [expr {$arrival <= $bound && $arrival >= $bound - $tolerance}]
+}
+
 # ------------------------------------------------------------------------------
 # frequency search
 # ------------------------------------------------------------------------------

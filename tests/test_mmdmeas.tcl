@@ -197,6 +197,58 @@ test launch-delays {last P change after each fb edge, cycles without a change le
     lmap delay [mmdmeas::launch_delays {0 10 20 30} {{0.3 10.5} {0.2 20.1 20.4}}] {format %.2f $delay}
 } -result {0.30 0.50 0.40}
 
+test mean-delay {fb 90 ps behind mod1, a stray mod1 edge after the last fb edge left out} -body {
+    format %.1f [expr {[mmdmeas::mean_delay {1.0e-9 9.0e-9 17.0e-9 25.0e-9} {1.09e-9 9.08e-9 17.10e-9}] * 1e12}]
+} -result 90.0
+
+test mean-delay-swapped {lists in swapped order measure to the following edge, not back} -body {
+    format %.1f [expr {[mmdmeas::mean_delay {1.09e-9 9.08e-9} {1.0e-9 9.0e-9 17.0e-9}] * 1e9}]
+} -result 7.9
+
+test mean-delay-none {no following edge is an error} -body {
+    mmdmeas::mean_delay {5.0e-9} {1.0e-9 2.0e-9}
+} -returnCodes error -match glob -result {mean_delay: no edge*}
+
+# ----------------------------------------------------------------------------
+# Latest launch
+# ----------------------------------------------------------------------------
+
+test chain-known {6.6 ns from 0.373 ns and 0.052 ns cells} -body {
+    mmdmeas::chain_cells 6.6e-9 0.373e-9 0.052e-9
+} -result {17 4}
+
+test chain-short {a target under one coarse cell takes fine cells only} -body {
+    mmdmeas::chain_cells 0.2e-9 0.373e-9 0.052e-9
+} -result {0 3}
+
+test chain-swapped {coarse and fine cells given in swapped order are an error} -body {
+    mmdmeas::chain_cells 6.6e-9 0.052e-9 0.373e-9
+} -returnCodes error -match glob -result {chain_cells: need delays 0 < fine < coarse*}
+
+test chain-negative {a negative target is an error} -body {
+    mmdmeas::chain_cells -1e-9 0.373e-9 0.052e-9
+} -returnCodes error -match glob -result {*is negative}
+
+test chain-garbled {a garbled delay is an error} -body {
+    mmdmeas::chain_cells 6.6e-9 0.3x7e-9 0.052e-9
+} -returnCodes error -match glob -result {*not a number*}
+
+test on-target-inside {an arrival 50 ps inside a 120 ps window} -body {
+    mmdmeas::on_target 7.45e-9 7.5e-9 120e-12
+} -result 1
+
+test on-target-sides {an arrival after the bound, or too early, is off target} -body {
+    list [mmdmeas::on_target 7.51e-9 7.5e-9 120e-12] [mmdmeas::on_target 7.37e-9 7.5e-9 120e-12]
+} -result {0 0}
+
+test on-target-swapped {arrival and bound swapped are off target} -body {
+    mmdmeas::on_target 7.5e-9 7.45e-9 120e-12
+} -result 0
+
+test on-target-garbled {a missing arrival is an error} -body {
+    mmdmeas::on_target {} 7.5e-9 120e-12
+} -returnCodes error -match glob -result {*not a number*}
+
 # ----------------------------------------------------------------------------
 # Search and the worse timing
 # ----------------------------------------------------------------------------
