@@ -124,6 +124,7 @@ unit: rtl
 	tclsh tests/test_logic_bench.tcl
 	tclsh tests/test_pumpmeas.tcl
 	tclsh tests/test_mmdmeas.tcl
+	tclsh tests/test_mmd_sequence.tcl
 	tclsh tests/test_spurmeas.tcl
 	$(PYTHON) tests/test_model.py
 	vvp -n build/rtl/tb_spread.vvp

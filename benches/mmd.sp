@@ -60,7 +60,8 @@ cw_fbout fb_out   0  30f  $ 300 um, to the logic
 * cells sized by the bench so that P reaches the divider just inside the set-up
 * time of its own register at the next fb edge of a ratio-28 cycle. fb is
 * high for only 2 to 3 input periods, which such a chain swallows, so the
-* chain carries a wider pulse from a flip-flop that the chain itself resets.
+* chain carries a wider pulse from a flip-flop that the chain itself resets,
+* through stages that alternate the polarity of each edge.
 @LAUNCH_CHAIN@
 
 * ------------------------------------------------------------------------------
@@ -105,16 +106,19 @@ cw_p0    p0       0  5f   $ 50 um, buffer to divider
 * ------------------------------------------------------------------------------
 * start state
 * ------------------------------------------------------------------------------
-* The divider's latches, flip-flops and P register and the bandgap core are
-* set, so the operating point is short and the first edges repeat from run
-* to run. The first two divider cycles are not checked.
+* The divider's latches, flip-flops and P register, the logic's P register
+* and the bandgap core are set, so the operating point is short and the
+* first fb edge comes early and at the same place in every run.
 .ic @IC@
 
 * XSPICE parts force the truncation tolerance to 1. xtrtol gives the analog
-* part ngspice's default of 7 back, as in a deck without them, which moves
-* fb edges by less than a picosecond against xtrtol=1. Direct Newton can push
-* the bias generator's xhigh_po resistors to hundreds of volts, so the
-* operating point uses source stepping.
+* part ngspice's default of 7 back. Against xtrtol=1 (tt, 3.6 GHz) it moved
+* fb edges by 2.8 to 5.8 ps and each divider cycle by at most 2.0 ps, under
+* 1% of an input period, for half of the Newton iterations. A step of a tenth
+* of an input period takes the fewest iterations: a fifth and an eighth were
+* rejected often, a twelfth and a fifteenth took more points. Direct Newton
+* can push the bias generator's xhigh_po resistors to hundreds of volts, so
+* the operating point uses source stepping.
 .options klu
 .options method=trap
 .options noopiter gminsteps=0

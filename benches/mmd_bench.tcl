@@ -18,10 +18,10 @@ set grid_step      50e6
 # 16 grid steps take exactly four halvings: up to 4.35 GHz from a pass at the
 # limit, down to 2.80 GHz from a fail.
 set grid_span      16
-set steps_a_period 5
-set lead_cycles    1
-# The first fb edge comes 36 input periods in at tt.
-set lead_periods   60
+set steps_a_period 10
+# The first fb edge comes 10, 50 and 5 input periods in at tt, slow and fast.
+# At slow the converter after the CML cell idles for the first 5 ns.
+set lead_periods   {tt 20 slow 60 fast 15}
 set xtrtol         7
 
 # Set-up time of the divider's P register (sky130_fd_sc_hd__dfxtp_1), the
@@ -29,15 +29,15 @@ set xtrtol         7
 # the kit's Liberty at tt 25 C 1.80 V, ss 100 C 1.60 V and ff -40 C 1.95 V
 set setup_time     {tt 0.13e-9 slow 0.28e-9 fast 0.09e-9}
 
-# Latest launch: a pulse flip-flop on fb_out, then delay cells, coarse and
-# fine. The cell delays and the fixed part of the path (pulse flip-flop, P
-# register, buffer) are first guesses from development runs, and every late
-# run measures its arrival and corrects the next chain.
+# Latest launch: a pulse flip-flop on fb_out, then coarse delay stages and
+# fine cells. The delays and the fixed part of the path (pulse flip-flop, P
+# register, buffer) come from development runs, and every late run measures
+# its arrival and corrects the next chain.
 set coarse_cell    sky130_fd_sc_hd__clkdlybuf4s50_1
 set fine_cell      sky130_fd_sc_hd__clkbuf_1
-set cell_delays    {tt {0.373e-9 0.052e-9} slow {0.490e-9 0.070e-9} fast {0.284e-9 0.040e-9}}
-set late_fixed     {tt 1.25e-9 slow 1.45e-9 fast 1.05e-9}
-set reset_tap      3
+set cell_delays    {tt {0.38e-9 0.052e-9} slow {0.50e-9 0.070e-9} fast {0.29e-9 0.040e-9}}
+set late_fixed     {tt 1.09e-9 slow 1.30e-9 fast 0.92e-9}
+set reset_tap      4
 set late_tolerance 120e-12
 set late_margin    10e-12
 
@@ -55,12 +55,16 @@ set tank_terms {
 }
 
 # Divider state at the start: CML latch outputs as {p n} in V below vdd,
-# static nodes as 0 or 1
+# static nodes as 0 or 1. Cells 2 to 4 stand two cell-2 clocks before mod1
+# rises, as a tt run showed them, so the first fb edge comes about 12 input
+# periods in.
 set cml_state {q1 {0.25 0} m1 {0 0.25} m2 {0.25 0} r1 {0.25 0}}
 set logic_state {
-    q2 0 q2b 1 r2 0 r2b 1 sw 0 swb 1 mod1 0 mod1b 1
-    q3 0 r3 0 mod2 0 q4 0 r4 0 mod3 0 fb 0
+    q2 1 q2b 0 r2 0 r2b 1 sw 0 swb 1 mod1 0 mod1b 1
+    q3 0 r3 0 mod2 1 q4 0 r4 0 mod3 1 fb 0
 }
+# kit flip-flops of cells 3 and 4, whose slave latches are set to match
+set divider_registers {x11 q3 x12 r3 x14 mod2 x16 q4 x17 r4 x18 mod3}
 set bandgap_vref 1.23
 
 proc fail {message} {
@@ -103,7 +107,7 @@ if {[catch {mmdmeas::number $vdd SIGNOFF_VDD} vdd]} {
     fail $vdd
 }
 set half [expr {$vdd / 2.0}]
-foreach table {tank_terms setup_time cell_delays late_fixed} {
+foreach table {tank_terms setup_time cell_delays late_fixed lead_periods} {
     if {![dict exists [set $table] $corner]} {
         fail "no entry for corner $corner in $table"
     }
@@ -119,7 +123,6 @@ if {[llength $argv] ni {0 2} || ([llength $argv] == 2 &&
 # Every ratio and every change between neighbours of the ring is checked:
 # one cycle more than the ring, so that the wrap lies between checked cycles.
 set checked_cycles [expr {[llength $sequence] + 1}]
-set first_checked  $lead_cycles
 set late_offset    0.0
 cd $run_dir
 set cpu_start [pumpmeas::cpu_seconds]
@@ -161,9 +164,11 @@ proc arrival_bound {frequency lag} {
 set fb_lag 0.10e-9
 
 # Returns the clock node of the P register, the chain's lines, and for a
-# late launch the cell counts and the arrival they should give. The pulse
-# flip-flop is reset from the chain's reset tap, so the pulse is a few cells
-# wide at every corner and ends well before the next fb edge.
+# late launch the stage counts and the arrival they should give. Each coarse
+# stage is a delay cell and an inverter, so that a pulse meets the cell's
+# rising and falling delays in turn and keeps its width. An odd count ends
+# in one more inverter. The pulse flip-flop is reset from a tap of the chain,
+# so the pulse is a few stages wide and ends well before the next fb edge.
 proc launch_chain {frequency timing} {
     if {$timing eq "early"} {
         return [list fb_out {} {}]
@@ -176,20 +181,26 @@ proc launch_chain {frequency timing} {
     }
     lassign $cells coarse_cells fine_cells
     if {$coarse_cells <= $::reset_tap} {
-        fail "late launch at [expr {$frequency / 1e9}] GHz: $coarse_cells delay cells, the pulse needs more than $::reset_tap"
+        fail "late launch at [expr {$frequency / 1e9}] GHz: $coarse_cells delay stages, the pulse needs more than $::reset_tap"
     }
     set lines [list \
         "xpulse   fb_out  vddd pulse_rb 0 0 vddd vddd dly0 sky130_fd_sc_hd__dfrtp_1" \
         "xpulse_r dly$::reset_tap 0 0 vddd vddd pulse_rb sky130_fd_sc_hd__inv_1"]
-    set index 0
-    foreach {count cell} [list $coarse_cells $::coarse_cell $fine_cells $::fine_cell] {
-        for {set k 0} {$k < $count} {incr k} {
-            lappend lines [format "xdly%-4d dly%-4d 0 0 vddd vddd dly%d %s" $index $index [expr {$index + 1}] $cell]
-            incr index
-        }
+    for {set index 1} {$index <= $coarse_cells} {incr index} {
+        lappend lines [format "xdly%-4d dly%-4d 0 0 vddd vddd dly%d_m %s" $index [expr {$index - 1}] $index $::coarse_cell]
+        lappend lines [format "xinv%-4d dly%d_m 0 0 vddd vddd dly%d sky130_fd_sc_hd__inv_1" $index $index $index]
+    }
+    set from dly$coarse_cells
+    if {$coarse_cells % 2} {
+        lappend lines "xinv_end $from 0 0 vddd vddd dly_end sky130_fd_sc_hd__inv_1"
+        set from dly_end
+    }
+    for {set k 1} {$k <= $fine_cells} {incr k} {
+        lappend lines [format "xfine%-3d %-7s 0 0 vddd vddd fine%d %s" $k $from $k $::fine_cell]
+        set from fine$k
     }
     set predicted [expr {$fixed + $coarse_cells * $coarse + $fine_cells * $fine}]
-    return [list dly$index [join $lines \n] [list $coarse_cells $fine_cells $predicted]]
+    return [list $from [join $lines \n] [list $coarse_cells $fine_cells $predicted]]
 }
 
 # Ring of digital flip-flops, stage i holding ratio i of the sequence, each
@@ -210,11 +221,18 @@ proc ring {} {
     return [join $lines \n]
 }
 
-# Word on the bus at the first fb edge. An early launch takes the ring's
-# first word at that edge. A late one takes its second, because the ring has
-# moved on by then, so it starts from the first.
-proc start_word {timing} {
-    return [expr {[lindex $::sequence [expr {$timing eq "early" ? "end" : 0}]] - 16}]
+# Words of the checked cycles, from the first fb edge on. The first comes
+# from the divider's own register as set at the start and the second from
+# the bus. An early launch then takes the ring's first word at that edge. A
+# late one takes its second, because the ring has moved on by then.
+proc checked_words {timing} {
+    set length [llength $::sequence]
+    set first [expr {$timing eq "early" ? $length - 2 : $length - 1}]
+    set words {}
+    for {set k 0} {$k < $::checked_cycles} {incr k} {
+        lappend words [expr {[lindex $::sequence [expr {($first + $k) % $length}]] - 16}]
+    }
+    return $words
 }
 
 proc start_state {timing chain} {
@@ -227,40 +245,47 @@ proc start_state {timing chain} {
     foreach {node level} $::logic_state {
         lappend pairs [expr {$node eq "fb" ? "fb" : "xmmd.$node"}] [expr {$level * $vdd}]
     }
-    # Both P registers hold the start word in their slave latches as well,
-    # because with only Q set the operating point can leave a flip-flop in
-    # the other state, and it flips 0.3 ns into the run.
-    set word [start_word $timing]
+    foreach {register node} $::divider_registers {
+        set level [expr {[dict get $::logic_state $node] * $vdd}]
+        lappend pairs xmmd.$register.a_891_413# $level xmmd.$register.a_1059_315# [expr {$vdd - $level}]
+    }
+    # The registers hold their words in their slave latches as well, because
+    # with only Q set the operating point can leave a flip-flop in the other
+    # state, and it flips 0.3 ns into the run.
+    lassign [checked_words $timing] inside bus
     set x 22
     foreach bit {3 2 1 0} {
-        set level [expr {(($word >> $bit) & 1) * $vdd}]
-        set inverse [expr {$vdd - $level}]
-        lappend pairs xmmd.p${bit}i $level d_p$bit $level p$bit $level
-        foreach register [list xpr$bit xmmd.x$x] {
-            lappend pairs $register.a_891_413# $level $register.a_1059_315# $inverse
-        }
+        set level [expr {(($inside >> $bit) & 1) * $vdd}]
+        set bus_level [expr {(($bus >> $bit) & 1) * $vdd}]
+        lappend pairs xmmd.p${bit}i $level d_p$bit $bus_level p$bit $bus_level
+        lappend pairs xmmd.x$x.a_891_413# $level xmmd.x$x.a_1059_315# [expr {$vdd - $level}]
+        lappend pairs xpr$bit.a_891_413# $bus_level xpr$bit.a_1059_315# [expr {$vdd - $bus_level}]
         incr x
     }
     # pulse chain idle, so that no stray edge clocks the P register
     if {$chain ne ""} {
         lassign $chain coarse_cells fine_cells
-        for {set index 0} {$index <= $coarse_cells + $fine_cells} {incr index} {
-            lappend pairs dly$index 0
+        lappend pairs dly0 0 pulse_rb $vdd
+        for {set index 1} {$index <= $coarse_cells} {incr index} {
+            set level [expr {$index % 2 ? $vdd : 0}]
+            lappend pairs dly${index}_m [expr {$vdd - $level}] dly$index $level
         }
-        lappend pairs pulse_rb $vdd
+        if {$coarse_cells % 2} {
+            lappend pairs dly_end 0
+        }
+        for {set k 1} {$k <= $fine_cells} {incr k} {
+            lappend pairs fine$k 0
+        }
     }
     return [join [lmap {node value} $pairs {format "v(%s)=%.4g" $node $value}] " "]
 }
 
-# The first fb edge within the lead, then the first cycle, the checked ones
-# and a few periods for the last edge
+# The first fb edge within the lead, the checked cycles and a few periods
+# for the last edge
 proc stop_time {period timing} {
-    set periods [expr {$::lead_periods + 31 + 16 * $::checked_cycles + 3}]
-    set word [start_word $timing]
-    set next [expr {$timing eq "early" ? 0 : 1}]
-    for {set k 0} {$k < $::checked_cycles} {incr k} {
+    set periods [expr {[dict get $::lead_periods $::corner] + 16 * $::checked_cycles + 3}]
+    foreach word [checked_words $timing] {
         incr periods $word
-        set word [expr {[lindex $::sequence [expr {($k + $next) % [llength $::sequence]}]] - 16}]
     }
     return [expr {$periods * $period}]
 }
@@ -323,7 +348,7 @@ proc finish_run {frequency timing channel cells} {
     if {$problem ne ""} {
         fail "ngspice reported '$problem' in $folder"
     }
-    if {[catch {analyse $folder $frequency} result]} {
+    if {[catch {analyse $folder $frequency $timing} result]} {
         fail "$folder: $result"
     }
     dict set result cells $cells
@@ -417,7 +442,7 @@ proc late_valid {result} {
 # ------------------------------------------------------------------------------
 # one run's record
 # ------------------------------------------------------------------------------
-proc analyse {folder frequency} {
+proc analyse {folder frequency timing} {
     set names [concat time [save_list]]
     set table [pumpmeas::read_table [file join $folder mmd_wave.txt] $names]
     set times [dict get $table time]
@@ -429,11 +454,14 @@ proc analyse {folder frequency} {
 
     # The word on the bus at each fb edge is the one launched in the cycle
     # before. An early launch changes P well after the edge and a late one
-    # ends at least the register's set-up time before it.
+    # ends at least the register's set-up time before it. The cycle from the
+    # first edge divides by the word set in the divider's register, which
+    # stands before the bus words at time 0.
     set words [mmdmeas::bus_words $times $bits $fb_edges 0.0 $::half]
-    set result [mmdmeas::count_cycles $input_edges $fb_edges $words $::first_checked $::checked_cycles]
+    set result [mmdmeas::count_cycles $input_edges [linsert $fb_edges 0 0.0] \
+        [linsert $words 0 [lindex [checked_words $timing] 0]] 1 $::checked_cycles]
     if {[dict get $result pass]} {
-        set used [lrange $words [expr {$::first_checked - 1}] [expr {$::first_checked + $::checked_cycles - 2}]]
+        set used [lrange [linsert $words 0 [lindex [checked_words $timing] 0]] 0 [expr {$::checked_cycles - 1}]]
         dict set result ring_start [mmdmeas::ring_start $used $::sequence]
     }
 
@@ -441,12 +469,12 @@ proc analyse {folder frequency} {
     set changes [lmap column $bits {
         lmap {time direction} [pumpmeas::crossings $times $column $::half] {set time}
     }]
-    set checked_edges [lrange $fb_edges $::first_checked [expr {$::first_checked + $::checked_cycles}]]
+    set checked_edges [lrange $fb_edges 0 $::checked_cycles]
     dict set result arrivals [mmdmeas::launch_delays $checked_edges $changes]
 
     # A run whose first fb edge came after the lead may have lost its last
     # cycles to the stop time, not to the divider.
-    set lead [expr {$::lead_periods / $frequency}]
+    set lead [expr {[dict get $::lead_periods $::corner] / $frequency}]
     if {![dict get $result pass] && [llength $fb_edges] && [lindex $fb_edges 0] > $lead} {
         error [format "first fb edge at %.2f ns, after the lead of %.2f ns" \
             [expr {[lindex $fb_edges 0] * 1e9}] [expr {$lead * 1e9}]]
@@ -466,7 +494,7 @@ proc analyse {folder frequency} {
     set cycles [dict get $result cycles]
     if {[llength $cycles] >= 2} {
         set from [lindex $cycles 0 0]
-        set to [lindex $fb_edges [expr {$::first_checked + [llength $cycles]}]]
+        set to [lindex $fb_edges [llength $cycles]]
         dict set result current [expr {-[pumpmeas::average $times [dict get $table i(vdd_mmd)] $from $to]}]
     }
     return $result
@@ -497,68 +525,71 @@ if {[llength $argv] == 2} {
 # ------------------------------------------------------------------------------
 # search
 # ------------------------------------------------------------------------------
-# Both timings run side by side: the limit first, then four halvings of the
-# grid above it (or below it, from the floor, after a fail).
-lassign [run_batch [list [list $limit early] [list $limit late]]] early_start late_start
-
-set floor_points {}
-foreach timing {early late} {
-    if {[set ${timing}_start]} {
-        set state($timing) [mmdmeas::search_start 0 [expr {$grid_span - 1}]]
-    } else {
-        lappend floor_points [list [frequency -$grid_span] $timing]
+# Four halvings of the 16 grid steps above the limit find the early launch's
+# highest pass. The limit itself runs only when nothing above it passes, and
+# after a fail there the search drops to the 16 steps below it, from a floor
+# that must pass. The late launch then runs at the early figure, and only
+# when it fails does it get its own halvings below that point. A corner
+# takes 5 runs when both launches pass at the same point.
+proc search {timing low high} {
+    if {$high <= $low} {
+        return $low
     }
-}
-if {[llength $floor_points]} {
-    foreach point $floor_points pass [run_batch $floor_points] {
-        set timing [lindex $point 1]
-        if {!$pass} {
-            fail "$timing launch: the divider miscounts at [expr {[lindex $point 0] / 1e9}] GHz, the floor of the search"
-        }
-        set state($timing) [mmdmeas::search_start -$grid_span -1]
+    set state [mmdmeas::search_start $low $high]
+    while {[set index [mmdmeas::search_next $state]] ne ""} {
+        lassign [run_batch [list [list [frequency $index] $timing]]] pass
+        set state [mmdmeas::search_update $state $index $pass]
     }
+    return [lindex $state 0]
 }
 
-while {1} {
-    set points {}
-    foreach timing {early late} {
-        set index [mmdmeas::search_next $state($timing)]
-        if {$index ne ""} {
-            lappend points [list $index $timing]
-        }
+proc passes {timing index} {
+    lassign [run_batch [list [list [frequency $index] $timing]]] pass
+    return $pass
+}
+
+# Highest passing index up to high, high taken to fail
+proc highest {timing high} {
+    set best [search $timing 0 [expr {min($high, $::grid_span) - 1}]]
+    if {$best > 0 || [passes $timing 0]} {
+        return $best
     }
-    if {[llength $points] == 0} {
-        break
+    if {![passes $timing -$::grid_span]} {
+        fail "$timing launch: the divider miscounts at [expr {[frequency -$::grid_span] / 1e9}] GHz, the floor of the search"
     }
-    set batch [lmap point $points {list [frequency [lindex $point 0]] [lindex $point 1]}]
-    foreach point $points pass [run_batch $batch] {
-        lassign $point index timing
-        set state($timing) [mmdmeas::search_update $state($timing) $index $pass]
-    }
+    return [search $timing -$::grid_span -1]
+}
+
+set best(early) [highest early $grid_span]
+if {[passes late $best(early)]} {
+    set best(late) $best(early)
+} elseif {$best(early) > 0} {
+    set best(late) [highest late $best(early)]
+} elseif {$best(early) > -$grid_span && [passes late -$grid_span]} {
+    set best(late) [search late -$grid_span [expr {$best(early) - 1}]]
+} else {
+    fail "late launch: the divider miscounts at [expr {[frequency -$grid_span] / 1e9}] GHz, the floor of the search"
 }
 
 # ------------------------------------------------------------------------------
 # figures
 # ------------------------------------------------------------------------------
-foreach timing {early late} {
-    set f_max($timing) [expr {[frequency [lindex $state($timing) 0]] / 1e9}]
-}
-set early_run [dict get $results early $limit]
-set late_run [dict get $results late $limit]
+# The late figure is searched no higher than the early one. Supply current
+# and arrival times are those of the runs at the figure.
+set figure [expr {min($best(early), $best(late))}]
+set f_max [expr {[frequency $figure] / 1e9}]
+set early_run [dict get $results early [frequency $best(early)]]
+set late_run [dict get $results late [frequency $best(late)]]
 if {![dict exists $early_run current]} {
-    fail "no supply current at [expr {$limit / 1e9}] GHz"
-}
-if {[llength [dict get $early_run arrivals]] == 0} {
-    fail "early launch: P never changed at [expr {$limit / 1e9}] GHz"
+    fail "no supply current in the early run at [expr {[frequency $best(early)] / 1e9}] GHz"
 }
 set runs 0
 foreach timing {early late} {
     incr runs [dict size [dict get $results $timing]]
 }
 
-puts [format "f_max_ghz = %.3f" [mmdmeas::worst $f_max(early) $f_max(late)]]
-puts [format "f_max_early_ghz = %.3f" $f_max(early)]
-puts [format "f_max_late_ghz = %.3f" $f_max(late)]
+puts [format "f_max_ghz = %.3f" $f_max]
+puts [format "f_max_early_ghz = %.3f" [expr {[frequency $best(early)] / 1e9}]]
 puts [format "idd_ma = %.4f" [expr {[dict get $early_run current] * 1e3}]]
 puts [format "p_arrival_early_ps = %.1f" [expr {[tcl::mathfunc::min {*}[dict get $early_run arrivals]] * 1e12}]]
 puts [format "p_arrival_late_ps = %.1f" [expr {[late_arrival $late_run] * 1e12}]]
