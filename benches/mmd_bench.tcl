@@ -19,9 +19,12 @@ set grid_step      50e6
 # limit, down to 2.80 GHz from a fail.
 set grid_span      16
 set steps_a_period 10
-# The first fb edge comes 10, 50 and 5 input periods in at tt, slow and fast.
-# At slow the converter after the CML cell idles for the first 5 ns.
-set lead_periods   {tt 20 slow 60 fast 15}
+# Start-up allowed before the first cell-2 clock. The first fb edge can come
+# a whole cycle later than the start state asks (tt 3.9 GHz, slow 3.6 GHz),
+# so the lead is this and one ratio-31 cycle, and the first cycle can be
+# short (tt 3.9 GHz). At slow the converter after the CML cell idles for
+# about 5.4 ns.
+set start_time     {tt 4e-9 slow 7e-9 fast 3e-9}
 set xtrtol         7
 
 # Set-up time of the divider's P register (sky130_fd_sc_hd__dfxtp_1), the
@@ -36,7 +39,7 @@ set setup_time     {tt 0.13e-9 slow 0.28e-9 fast 0.09e-9}
 set coarse_cell    sky130_fd_sc_hd__clkdlybuf4s50_1
 set fine_cell      sky130_fd_sc_hd__clkbuf_1
 set cell_delays    {tt {0.38e-9 0.052e-9} slow {0.50e-9 0.070e-9} fast {0.29e-9 0.040e-9}}
-set late_fixed     {tt 1.09e-9 slow 1.30e-9 fast 0.92e-9}
+set late_fixed     {tt 1.09e-9 slow 1.46e-9 fast 0.92e-9}
 set reset_tap      4
 set late_tolerance 120e-12
 set late_margin    10e-12
@@ -56,8 +59,8 @@ set tank_terms {
 
 # Divider state at the start: CML latch outputs as {p n} in V below vdd,
 # static nodes as 0 or 1. Cells 2 to 4 stand two cell-2 clocks before mod1
-# rises, as a tt run showed them, so the first fb edge comes about 12 input
-# periods in.
+# rises, as a tt run showed them, so the first fb edge can come about 10
+# input periods in.
 set cml_state {q1 {0.25 0} m1 {0 0.25} m2 {0.25 0} r1 {0.25 0}}
 set logic_state {
     q2 1 q2b 0 r2 0 r2b 1 sw 0 swb 1 mod1 0 mod1b 1
@@ -107,7 +110,7 @@ if {[catch {mmdmeas::number $vdd SIGNOFF_VDD} vdd]} {
     fail $vdd
 }
 set half [expr {$vdd / 2.0}]
-foreach table {tank_terms setup_time cell_delays late_fixed lead_periods} {
+foreach table {tank_terms setup_time cell_delays late_fixed start_time} {
     if {![dict exists [set $table] $corner]} {
         fail "no entry for corner $corner in $table"
     }
@@ -221,18 +224,26 @@ proc ring {} {
     return [join $lines \n]
 }
 
-# Words of the checked cycles, from the first fb edge on. The first comes
-# from the divider's own register as set at the start and the second from
-# the bus. An early launch then takes the ring's first word at that edge. A
+# Words of the checked cycles, which run from the second fb edge on and use
+# the bus words at the first edge and after. The bus holds its start word at
+# the first edge. An early launch then takes the ring's first word there. A
 # late one takes its second, because the ring has moved on by then.
 proc checked_words {timing} {
     set length [llength $::sequence]
-    set first [expr {$timing eq "early" ? $length - 2 : $length - 1}]
+    set first [expr {$timing eq "early" ? $length - 1 : 0}]
     set words {}
     for {set k 0} {$k < $::checked_cycles} {incr k} {
         lappend words [expr {[lindex $::sequence [expr {($first + $k) % $length}]] - 16}]
     }
     return $words
+}
+
+# Word in the divider's own register at the start, the one before the first
+# checked word in the ring
+proc inside_word {timing} {
+    set length [llength $::sequence]
+    set first [expr {$timing eq "early" ? $length - 1 : 0}]
+    return [expr {[lindex $::sequence [expr {($first + $length - 1) % $length}]] - 16}]
 }
 
 proc start_state {timing chain} {
@@ -252,7 +263,8 @@ proc start_state {timing chain} {
     # The registers hold their words in their slave latches as well, because
     # with only Q set the operating point can leave a flip-flop in the other
     # state, and it flips 0.3 ns into the run.
-    lassign [checked_words $timing] inside bus
+    set inside [inside_word $timing]
+    set bus [lindex [checked_words $timing] 0]
     set x 22
     foreach bit {3 2 1 0} {
         set level [expr {(($inside >> $bit) & 1) * $vdd}]
@@ -280,14 +292,14 @@ proc start_state {timing chain} {
     return [join [lmap {node value} $pairs {format "v(%s)=%.4g" $node $value}] " "]
 }
 
-# The first fb edge within the lead, the checked cycles and a few periods
-# for the last edge
+# The first fb edge within the lead, the first cycle, the checked ones and
+# a few periods for the last edge
 proc stop_time {period timing} {
-    set periods [expr {[dict get $::lead_periods $::corner] + 16 * $::checked_cycles + 3}]
+    set periods [expr {31 + [inside_word $timing] + 16 * ($::checked_cycles + 1) + 3}]
     foreach word [checked_words $timing] {
         incr periods $word
     }
-    return [expr {$periods * $period}]
+    return [expr {[dict get $::start_time $::corner] + $periods * $period}]
 }
 
 proc save_list {} {
@@ -454,14 +466,12 @@ proc analyse {folder frequency timing} {
 
     # The word on the bus at each fb edge is the one launched in the cycle
     # before. An early launch changes P well after the edge and a late one
-    # ends at least the register's set-up time before it. The cycle from the
-    # first edge divides by the word set in the divider's register, which
-    # stands before the bus words at time 0.
+    # ends at least the register's set-up time before it. The first cycle
+    # can be short or long after the start, so it is not checked.
     set words [mmdmeas::bus_words $times $bits $fb_edges 0.0 $::half]
-    set result [mmdmeas::count_cycles $input_edges [linsert $fb_edges 0 0.0] \
-        [linsert $words 0 [lindex [checked_words $timing] 0]] 1 $::checked_cycles]
+    set result [mmdmeas::count_cycles $input_edges $fb_edges $words 1 $::checked_cycles]
     if {[dict get $result pass]} {
-        set used [lrange [linsert $words 0 [lindex [checked_words $timing] 0]] 0 [expr {$::checked_cycles - 1}]]
+        set used [lrange $words 0 [expr {$::checked_cycles - 1}]]
         dict set result ring_start [mmdmeas::ring_start $used $::sequence]
     }
 
@@ -469,12 +479,12 @@ proc analyse {folder frequency timing} {
     set changes [lmap column $bits {
         lmap {time direction} [pumpmeas::crossings $times $column $::half] {set time}
     }]
-    set checked_edges [lrange $fb_edges 0 $::checked_cycles]
+    set checked_edges [lrange $fb_edges 1 [expr {$::checked_cycles + 1}]]
     dict set result arrivals [mmdmeas::launch_delays $checked_edges $changes]
 
     # A run whose first fb edge came after the lead may have lost its last
     # cycles to the stop time, not to the divider.
-    set lead [expr {[dict get $::lead_periods $::corner] / $frequency}]
+    set lead [expr {[dict get $::start_time $::corner] + 31.0 / $frequency}]
     if {![dict get $result pass] && [llength $fb_edges] && [lindex $fb_edges 0] > $lead} {
         error [format "first fb edge at %.2f ns, after the lead of %.2f ns" \
             [expr {[lindex $fb_edges 0] * 1e9}] [expr {$lead * 1e9}]]
@@ -494,7 +504,7 @@ proc analyse {folder frequency timing} {
     set cycles [dict get $result cycles]
     if {[llength $cycles] >= 2} {
         set from [lindex $cycles 0 0]
-        set to [lindex $fb_edges [llength $cycles]]
+        set to [lindex $fb_edges [expr {[llength $cycles] + 1}]]
         dict set result current [expr {-[pumpmeas::average $times [dict get $table i(vdd_mmd)] $from $to]}]
     }
     return $result
