@@ -23,8 +23,8 @@ set steps_a_period 10
 # a whole cycle later than the start state asks (tt 3.9 GHz, slow 3.6 GHz),
 # so the lead is this and one ratio-31 cycle, and the first cycle can be
 # short (tt 3.9 GHz). At slow the converter after the CML cell idles for
-# about 5.4 ns.
-set start_time     {tt 4e-9 slow 7e-9 fast 3e-9}
+# 5.4 ns at 3.6 GHz and 7.0 ns at 3.95 GHz.
+set start_time     {tt 5e-9 slow 10e-9 fast 4e-9}
 set xtrtol         7
 
 # Set-up time of the divider's P register (sky130_fd_sc_hd__dfxtp_1), the
@@ -483,9 +483,11 @@ proc analyse {folder frequency timing} {
     dict set result arrivals [mmdmeas::launch_delays $checked_edges $changes]
 
     # A run whose first fb edge came after the lead may have lost its last
-    # cycles to the stop time, not to the divider.
+    # cycles to the stop time, not to the divider. Where it miscounted as
+    # well, the fail stands.
     set lead [expr {[dict get $::start_time $::corner] + 31.0 / $frequency}]
-    if {![dict get $result pass] && [llength $fb_edges] && [lindex $fb_edges 0] > $lead} {
+    set miscounts [expr {[dict get $result wrong] + [dict get $result extra] + [dict get $result undecided]}]
+    if {![dict get $result pass] && $miscounts == 0 && [llength $fb_edges] && [lindex $fb_edges 0] > $lead} {
         error [format "first fb edge at %.2f ns, after the lead of %.2f ns" \
             [expr {[lindex $fb_edges 0] * 1e9}] [expr {$lead * 1e9}]]
     }
