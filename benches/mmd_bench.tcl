@@ -163,8 +163,8 @@ proc arrival_bound {frequency lag} {
     return [expr {28.0 / $frequency - $lag - [dict get $::setup_time $::corner]}]
 }
 
-# Typical lag of fb behind mod1 until a run has measured it
-set fb_lag 0.10e-9
+# Lag of fb behind mod1 until a run has measured it, from development runs
+set fb_lag [dict get {tt 0.169e-9 slow 0.227e-9 fast 0.137e-9} $corner]
 
 # Returns the clock node of the P register, the chain's lines, and for a
 # late launch the stage counts and the arrival they should give. Each coarse
