@@ -322,8 +322,3 @@ proc mmdmeas::bisect {low high test} {
     }
     return [list [lindex $state 0] $runs]
 }
-
-# The worse of the two launch timings
-proc mmdmeas::worst {first second} {
-    return [expr {min([number $first "worst"], [number $second "worst"])}]
-}

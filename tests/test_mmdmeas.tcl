@@ -250,7 +250,7 @@ test on-target-garbled {a missing arrival is an error} -body {
 } -returnCodes error -match glob -result {*not a number*}
 
 # ----------------------------------------------------------------------------
-# Search and the worse timing
+# Search
 # ----------------------------------------------------------------------------
 
 proc below {limit index} {
@@ -278,14 +278,6 @@ test search-undecided {a result other than 0 or 1 is an error} -body {
 test search-outside {an index outside the bracket is an error} -body {
     mmdmeas::search_update {20 50} 60 1
 } -returnCodes error -match glob -result {*outside the open bracket*}
-
-test worst-both-orders {the lower frequency in either order} -body {
-    list [mmdmeas::worst 4.2 4.35] [mmdmeas::worst 4.35 4.2]
-} -result {4.2 4.2}
-
-test worst-garbled {a garbled frequency is an error} -body {
-    mmdmeas::worst 4.2 nan
-} -returnCodes error -match glob -result {*not a number*}
 
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 ::tcltest::cleanupTests
