@@ -123,6 +123,8 @@ unit: rtl
 	tclsh tests/dev_run_test.tcl
 	tclsh tests/test_logic_bench.tcl
 	tclsh tests/test_pumpmeas.tcl
+	tclsh tests/test_mmdmeas.tcl
+	tclsh tests/test_mmd_sequence.tcl
 	tclsh tests/test_spurmeas.tcl
 	$(PYTHON) tests/test_model.py
 	$(PYTHON) tests/test_noise.py
