@@ -723,3 +723,35 @@ block, in the order the blocks were brought up.
 11.6 Noise plot after an operating point
    After op runs, a noise run's plot is not noise1, so the deck read the
    wrong vectors. Every plot is destroyed before each noise run.
+
+12. Divider speed bench
+=======================
+
+12.1 Feedback pulse lost in a delay chain
+   The late P register was clocked from fb through a chain of delay cells,
+   and fb, high for only 0.6 to 0.9 ns, shrank by about 50 ps a cell until
+   it vanished and P stuck at 0000. The late register is now clocked by a
+   pulse flip-flop (dfrtp_1, reset from a chain tap) followed by stages that
+   alternate the edge's polarity.
+
+12.2 P flip-flops flipping at the start
+   With .ic on Q only, a kit flip-flop's slave latch could settle in the
+   other state and P flipped 0.3 ns into the run. The slave latch nodes are
+   set by .ic as well.
+
+12.3 Erratic first divider cycle
+   The first feedback edge comes 2.7 ns into a run or a whole cycle later,
+   the first cycle can be short (26.86 input periods at tt, 3.9 GHz), and at
+   slow the converter after the CML cell idles for 5.4 to 7.0 ns whatever
+   its .ic. The first cycle is not checked, and the lead before the checked
+   cycles is a start-up allowance plus one ratio-31 cycle. A failing run
+   whose first edge came after that lead stops the bench, unless it
+   miscounted.
+
+12.4 Truncation tolerance
+   Against xtrtol=1, xtrtol=7 moved the feedback edges by 2.8 to 5.8 ps and
+   each cycle by at most 2.0 ps (under 1 % of an input period at 3.6 GHz)
+   for half the Newton iterations, so the bench runs at xtrtol=7 with a
+   maximum step of a tenth of an input period (T/5 and T/8 rejected steps,
+   T/12 and T/15 took more points).
+
