@@ -104,6 +104,7 @@ unit: rtl
 	tclsh tests/dev_run_test.tcl
 	tclsh tests/test_logic_bench.tcl
 	tclsh tests/test_pumpmeas.tcl
+	tclsh tests/test_vcomeas.tcl
 	vvp -n build/rtl/tb_spread.vvp
 	vvp -n build/rtl/tb_cosim_smoke.vvp +midsweep +spread=1 +band=9 +icp=33
 	vvp -n build/rtl/tb_cosim_smoke.vvp +midsweep +spread=1 +profile=1 +ref_start_ns=15

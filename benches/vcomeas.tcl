@@ -1,0 +1,304 @@
+# ==============================================================================
+# vcomeas.tcl                    oscillator bench measurements
+# ==============================================================================
+
+package require Tcl 8.6
+package provide vcomeas 1.0
+
+namespace eval vcomeas {}
+
+# ------------------------------------------------------------------------------
+# checks
+# ------------------------------------------------------------------------------
+proc vcomeas::number {text where} {
+    # nan and inf pass string is double, and ngspice prints them when a run
+    # diverges
+    if {![string is double -strict $text] || $text != $text || abs($text) == Inf} {
+        error "$where: not a number: \"$text\""
+    }
+    return [expr {double($text)}]
+}
+
+# ------------------------------------------------------------------------------
+# reader
+# ------------------------------------------------------------------------------
+# Reads a wrdata table written with wr_singlescale and wr_vecnames and returns
+# a dict from each requested column name to its list of values.
+proc vcomeas::read_columns {path names} {
+    if {![file readable $path]} {
+        error "read_columns: cannot read \"$path\""
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[llength $lines] < 3} {
+        error "read_columns: $path: no data"
+    }
+
+    set header [lindex $lines 0]
+    set indices {}
+    foreach name $names {
+        set index [lsearch -exact $header $name]
+        if {$index < 0} {
+            error "read_columns: $path: no column \"$name\""
+        }
+        lappend indices $index
+    }
+
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        if {[llength $line] != [llength $header]} {
+            error "read_columns: $path line $row: [llength $line] fields, header has [llength $header]"
+        }
+        foreach name $names index $indices {
+            dict lappend columns $name [number [lindex $line $index] "$path line $row"]
+        }
+    }
+
+    set previous -Inf
+    foreach time [dict get $columns [lindex $names 0]] {
+        if {$time <= $previous} {
+            error "read_columns: $path: [lindex $names 0] does not increase at $time"
+        }
+        set previous $time
+    }
+    return $columns
+}
+
+# ------------------------------------------------------------------------------
+# frequency
+# ------------------------------------------------------------------------------
+# Times at which values rises through level, by linear interpolation
+proc vcomeas::rising_crossings {times values level} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "rising_crossings: need two equal lists of at least two samples"
+    }
+    set edges {}
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        if {$v0 < $level && $v1 >= $level} {
+            lappend edges [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $edges
+}
+
+# Frequency over the whole periods between the first rising zero crossing at
+# or after start and the last one. The periods are split into an early and a
+# late half, and a record whose halves differ by more than tolerance_ppm of
+# the frequency fails, since the kick has not died away. Returns a dict of
+# frequency, cycles, drift_ppm (late half less early half) and the swing
+# (largest less smallest value) of each half.
+proc vcomeas::frequency {times values start least_cycles tolerance_ppm} {
+    set edges {}
+    foreach edge [rising_crossings $times $values 0.0] {
+        if {$edge >= $start} {
+            lappend edges $edge
+        }
+    }
+    set cycles [expr {[llength $edges] - 1}]
+    if {$cycles < $least_cycles} {
+        error "frequency: $cycles whole periods after [format %.3g $start] s, need $least_cycles"
+    }
+    set middle [expr {$cycles / 2}]
+    set first  [lindex $edges 0]
+    set centre [lindex $edges $middle]
+    set last   [lindex $edges end]
+    set frequency [expr {$cycles / ($last - $first)}]
+    set early [expr {$middle / ($centre - $first)}]
+    set late  [expr {($cycles - $middle) / ($last - $centre)}]
+    set drift [expr {($late - $early) / $frequency * 1e6}]
+    if {abs($drift) > $tolerance_ppm} {
+        error [format "frequency: the late half runs %+.0f ppm from the early half, over %.0f ppm" \
+            $drift $tolerance_ppm]
+    }
+
+    set swings {}
+    foreach {from to} [list $first $centre $centre $last] {
+        set high -Inf
+        set low Inf
+        foreach t $times v $values {
+            if {$t >= $from && $t <= $to} {
+                set high [expr {max($high, $v)}]
+                set low  [expr {min($low, $v)}]
+            }
+        }
+        lappend swings [expr {$high - $low}]
+    }
+    return [dict create frequency $frequency cycles $cycles drift_ppm $drift swings $swings]
+}
+
+# ------------------------------------------------------------------------------
+# band overlap
+# ------------------------------------------------------------------------------
+# bands maps each code 0 to 15 to the {lowest highest} frequencies it reaches
+# inside the tuning window. Each pair of adjacent codes in which either band
+# meets low to high is judged by its overlap, the length of the shared part
+# of the two bands, negative for a gap. Returns {overlap code code} of the
+# least overlap.
+proc vcomeas::least_overlap {bands low high} {
+    for {set code 0} {$code < 16} {incr code} {
+        if {![dict exists $bands $code]} {
+            error "least_overlap: no band $code"
+        }
+        lassign [dict get $bands $code] bottom top
+        number $bottom "least_overlap: band $code"
+        number $top "least_overlap: band $code"
+        if {$top < $bottom} {
+            error "least_overlap: band $code runs from $bottom down to $top"
+        }
+    }
+    set least {}
+    for {set code 0} {$code < 15} {incr code} {
+        set next [expr {$code + 1}]
+        lassign [dict get $bands $code] bottom_a top_a
+        lassign [dict get $bands $next] bottom_b top_b
+        if {($top_a < $low || $bottom_a > $high) && ($top_b < $low || $bottom_b > $high)} {
+            continue
+        }
+        set overlap [expr {min($top_a, $top_b) - max($bottom_a, $bottom_b)}]
+        if {$least eq "" || $overlap < [lindex $least 0]} {
+            set least [list $overlap $code $next]
+        }
+    }
+    if {$least eq ""} {
+        error "least_overlap: no band reaches into $low to $high"
+    }
+    return $least
+}
+
+# ------------------------------------------------------------------------------
+# band search of the sequencer
+# ------------------------------------------------------------------------------
+# The search of lilac_sequencer on the oscillator frequencies at the forced
+# vctrl, given by the dict frequencies from code to Hz. Each count is its
+# expected value, the window's reference cycles times the divided frequency
+# over the reference, and the targets are the RTL's integer ones in 1/256 of
+# a count. Returns {need CODE} when a code that the search visits is missing,
+# else {band CODE visited CODES}.
+proc vcomeas::band_search {frequencies {ratio 30} {reference 100e6} {search_window 128}
+        {check_window 512} {target_ppm 2250} {range_ppm 10000}} {
+    set search_target [expr {$search_window * 256 - ($search_window * 256 * $target_ppm) / 1000000}]
+    set check_target  [expr {$check_window * 256 - ($check_window * 256 * $target_ppm) / 1000000}]
+    set check_range   [expr {($check_window * 256 * $range_ppm) / 1000000}]
+    set visited {}
+
+    # binary steps, code 0 the highest band
+    set kept 0
+    foreach mask {8 4 2 1} {
+        set trial [expr {$kept | $mask}]
+        if {![dict exists $frequencies $trial]} {
+            return [list need $trial]
+        }
+        lappend visited $trial
+        set count [expr {$search_window * [dict get $frequencies $trial] / ($ratio * $reference)}]
+        if {$count * 256 > $search_target} {
+            set kept $trial
+        }
+    }
+
+    # long count of the pick, then of its neighbour toward the target
+    if {![dict exists $frequencies $kept]} {
+        return [list need $kept]
+    }
+    lappend visited $kept
+    set count [expr {$check_window * [dict get $frequencies $kept] / ($ratio * $reference)}]
+    set error [expr {$count * 256 - $check_target}]
+    set band $kept
+    if {($error > 0 && $kept != 15) || ($error <= 0 && $kept != 0)} {
+        set neighbour [expr {$error > 0 ? $kept + 1 : $kept - 1}]
+        if {![dict exists $frequencies $neighbour]} {
+            return [list need $neighbour]
+        }
+        lappend visited $neighbour
+        set count [expr {$check_window * [dict get $frequencies $neighbour] / ($ratio * $reference)}]
+        set other [expr {$count * 256 - $check_target}]
+        if {abs($other) < abs($error)} {
+            set band $neighbour
+            set error $other
+        }
+    }
+    if {abs($error) > $check_range} {
+        return [list band {} visited $visited]
+    }
+    return [list band $band visited $visited]
+}
+
+# ------------------------------------------------------------------------------
+# tuning curve
+# ------------------------------------------------------------------------------
+# points holds {vtune frequency} pairs of one band at one temperature. Returns
+# {vtune extrapolated}: the control voltage at which the curve reaches target,
+# interpolated between the measured points that bracket it, or extrapolated
+# from the two nearest points when none does. The curve must rise.
+proc vcomeas::vtune_at {points target} {
+    if {[llength $points] < 2} {
+        error "vtune_at: need two points, got [llength $points]"
+    }
+    set points [lsort -real -index 0 $points]
+    set previous {}
+    foreach point $points {
+        lassign $point vtune frequency
+        number $vtune "vtune_at: vtune"
+        number $frequency "vtune_at: frequency"
+        if {$previous ne "" && ($vtune <= [lindex $previous 0] || $frequency <= [lindex $previous 1])} {
+            error "vtune_at: the curve does not rise at $vtune V"
+        }
+        set previous $point
+    }
+
+    set extrapolated 1
+    if {$target < [lindex $points 0 1]} {
+        set pair [lrange $points 0 1]
+    } elseif {$target > [lindex $points end 1]} {
+        set pair [lrange $points end-1 end]
+    } else {
+        set extrapolated 0
+        foreach below [lrange $points 0 end-1] above [lrange $points 1 end] {
+            if {$target <= [lindex $above 1]} {
+                set pair [list $below $above]
+                break
+            }
+        }
+    }
+    lassign $pair first second
+    lassign $first v0 f0
+    lassign $second v1 f1
+    return [list [expr {$v0 + ($target - $f0) * ($v1 - $v0) / ($f1 - $f0)}] $extrapolated]
+}
+
+# Least distance of the voltages from the edges low and high of the window,
+# negative for a voltage outside it
+proc vcomeas::window_margin {voltages low high} {
+    if {[llength $voltages] == 0} {
+        error "window_margin: no voltages"
+    }
+    set least Inf
+    foreach vtune $voltages {
+        number $vtune "window_margin"
+        set least [expr {min($least, $vtune - $low, $high - $vtune)}]
+    }
+    return $least
+}
+
+# ------------------------------------------------------------------------------
+# CPU time
+# ------------------------------------------------------------------------------
+# CPU seconds of the children from the two lines that bash's times prints
+proc vcomeas::child_seconds {text} {
+    set lines [split [string trim $text] \n]
+    if {[llength $lines] != 2
+            || ![regexp {^(\d+)m([0-9.]+)s (\d+)m([0-9.]+)s$} [lindex $lines 1] -> \
+                user_min user_s system_min system_s]} {
+        error "child_seconds: cannot read \"$text\""
+    }
+    return [expr {60 * $user_min + $user_s + 60 * $system_min + $system_s}]
+}

@@ -1,0 +1,297 @@
+# ==============================================================================
+# test_vcomeas.tcl               known-answer tests of the oscillator measurements
+# ==============================================================================
+
+package require tcltest 2
+namespace import ::tcltest::test
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches vcomeas.tcl]
+set cases [file join $here cases vcomeas]
+
+# ------------------------------------------------------------------------------
+# helpers
+# ------------------------------------------------------------------------------
+set pi [expr {acos(-1)}]
+
+# Differential tank voltage sampled every step, its frequency sweeping
+# linearly from frequency to frequency * (1 + chirp) over the record
+proc tank {frequency {chirp 0.0} {stop 4e-9} {step 3e-12} {amplitude 1.4}} {
+    set times {}
+    set values {}
+    for {set k 0} {$k * $step <= $stop} {incr k} {
+        set t [expr {$k * $step}]
+        set phase [expr {2 * $::pi * $frequency * ($t + $chirp * $t * $t / (2 * $stop))}]
+        lappend times $t
+        lappend values [expr {$amplitude * sin($phase)}]
+    }
+    return [list $times $values]
+}
+
+proc near {got expected tolerance} {
+    expr {abs($got - $expected) <= $tolerance}
+}
+
+# Sixteen bands on the LC law, code 0 the highest, each rising by gain Hz/V
+# over 0.4 to 1.4 V
+proc lc_bands {top bottom gain} {
+    set bands [dict create]
+    set a [expr {1.0 / ($top * $top)}]
+    set b [expr {(1.0 / ($bottom * $bottom) - $a) / 15.0}]
+    for {set code 0} {$code < 16} {incr code} {
+        set middle [expr {1.0 / sqrt($a + $b * $code)}]
+        dict set bands $code [list [expr {$middle - 0.5 * $gain}] [expr {$middle + 0.5 * $gain}]]
+    }
+    return $bands
+}
+
+# ------------------------------------------------------------------------------
+# reader
+# ------------------------------------------------------------------------------
+test read-good {a table reads into its columns} -body {
+    vcomeas::read_columns [file join $cases good.txt] {time vd}
+} -result {time {0.0 1e-10 2e-10 3e-10} vd {-0.5 0.5 -0.5 0.5}}
+
+test read-missing {a missing file fails} -body {
+    vcomeas::read_columns [file join $cases none.txt] {time vd}
+} -returnCodes error -match glob -result {*cannot read*}
+
+test read-garbled {nan in a column fails} -body {
+    vcomeas::read_columns [file join $cases garbled.txt] {time vd}
+} -returnCodes error -match glob -result {*not a number*}
+
+test read-short {a row with a missing field fails} -body {
+    vcomeas::read_columns [file join $cases short_row.txt] {time vd}
+} -returnCodes error -match glob -result {*fields, header has*}
+
+test read-backwards {time that goes back fails} -body {
+    vcomeas::read_columns [file join $cases backwards.txt] {time vd}
+} -returnCodes error -match glob -result {*does not increase*}
+
+test read-column {a column that is not in the table fails} -body {
+    vcomeas::read_columns [file join $cases good.txt] {time v(outp)}
+} -returnCodes error -match glob -result {*no column*}
+
+# ------------------------------------------------------------------------------
+# frequency
+# ------------------------------------------------------------------------------
+test crossings-rising {rising crossings only, at their interpolated times} -body {
+    # up through zero at 0.25 and 2.25, down at 1.25
+    set times  {0 0.5 1 1.5 2 2.5}
+    set values {-1 1 1 -1 -1 1}
+    vcomeas::rising_crossings $times $values 0.0
+} -result {0.25 2.25}
+
+test frequency-3ghz {a 3.000 GHz tank reads 3.000 GHz} -body {
+    lassign [tank 3.0e9] times values
+    near [dict get [vcomeas::frequency $times $values 1e-9 6 300] frequency] 3.0e9 3e3
+} -result 1
+
+test frequency-half {a 1.5 GHz tank reads 1.5 GHz, not 3 GHz} -body {
+    lassign [tank 1.5e9 0.0 8e-9] times values
+    near [dict get [vcomeas::frequency $times $values 1e-9 6 300] frequency] 1.5e9 2e3
+} -result 1
+
+test frequency-cycles {the count of whole periods after the start} -body {
+    lassign [tank 3.0e9] times values
+    dict get [vcomeas::frequency $times $values 1e-9 6 300] cycles
+} -result 8
+
+test frequency-few {too few periods after the start fail} -body {
+    lassign [tank 3.0e9] times values
+    vcomeas::frequency $times $values 3e-9 6 300
+} -returnCodes error -match glob -result {*whole periods*need 6}
+
+test frequency-chirp {a record still sweeping by 2000 ppm fails} -body {
+    lassign [tank 3.0e9 2e-3] times values
+    vcomeas::frequency $times $values 1e-9 6 300
+} -returnCodes error -match glob -result {*late half runs +*}
+
+test frequency-chirp-down {a sweep downward reads a negative drift} -body {
+    lassign [tank 3.0e9 -2e-4] times values
+    expr {[dict get [vcomeas::frequency $times $values 1e-9 6 300] drift_ppm] < -50}
+} -result 1
+
+test frequency-swing {the swing of each half} -body {
+    lassign [tank 3.0e9 0.0 4e-9 1e-12 0.7] times values
+    set swings [dict get [vcomeas::frequency $times $values 1e-9 6 300] swings]
+    list [near [lindex $swings 0] 1.4 1e-3] [near [lindex $swings 1] 1.4 1e-3]
+} -result {1 1}
+
+# ------------------------------------------------------------------------------
+# band overlap
+# ------------------------------------------------------------------------------
+test overlap-known {bands 32 MHz apart and 100 MHz wide overlap by 68 MHz} -body {
+    set bands [dict create]
+    for {set code 0} {$code < 16} {incr code} {
+        set bottom [expr {3.2e9 - 32e6 * $code}]
+        dict set bands $code [list $bottom [expr {$bottom + 100e6}]]
+    }
+    lassign [vcomeas::least_overlap $bands 2.90e9 3.05e9] overlap
+    near $overlap 68e6 1
+} -result 1
+
+# Bands 4 and 5 overlap by 10 MHz, bands 7 and 8 by 30 MHz, all others by
+# 68 MHz; the two are swapped for the second order.
+proc uneven {first second} {
+    set bands [dict create]
+    set bottom 3.2e9
+    for {set code 0} {$code < 16} {incr code} {
+        set overlap [expr {$code == 5 ? $first : $code == 8 ? $second : 68e6}]
+        set top [expr {$code == 0 ? $bottom + 100e6 : $previous + $overlap}]
+        dict set bands $code [list [expr {$top - 100e6}] $top]
+        set previous [expr {$top - 100e6}]
+    }
+    return $bands
+}
+
+test overlap-order-1 {the smaller of two overlaps, found first} -body {
+    set least [vcomeas::least_overlap [uneven 10e6 30e6] 2.5e9 3.3e9]
+    list [near [lindex $least 0] 10e6 1] {*}[lrange $least 1 2]
+} -result {1 4 5}
+
+test overlap-order-2 {the smaller of two overlaps, found second} -body {
+    set least [vcomeas::least_overlap [uneven 30e6 10e6] 2.5e9 3.3e9]
+    list [near [lindex $least 0] 10e6 1] {*}[lrange $least 1 2]
+} -result {1 7 8}
+
+test overlap-gap {a gap reads as a negative overlap} -body {
+    set bands [uneven -20e6 30e6]
+    near [lindex [vcomeas::least_overlap $bands 2.5e9 3.3e9] 0] -20e6 1
+} -result 1
+
+test overlap-outside {a narrow pair outside the range is left out} -body {
+    # bands 4 and 5 sit near 3.1 GHz, above a range of 2.70 to 2.95 GHz
+    set least [vcomeas::least_overlap [uneven 10e6 30e6] 2.70e9 2.95e9]
+    lrange $least 1 2
+} -result {7 8}
+
+test overlap-edge {a gap at the range's edge counts, though one band stays below it} -body {
+    # band 2 starts at 2.90 GHz, band 3 ends at 2.88 GHz
+    set bands [dict create]
+    for {set code 0} {$code < 16} {incr code} {
+        set bottom [expr {3.0e9 - 50e6 * $code}]
+        dict set bands $code [list $bottom [expr {$bottom + 60e6}]]
+    }
+    dict set bands 3 {2.80e9 2.88e9}
+    set least [vcomeas::least_overlap $bands 2.90e9 3.05e9]
+    list [near [lindex $least 0] -20e6 1] {*}[lrange $least 1 2]
+} -result {1 2 3}
+
+test overlap-missing {a missing band fails} -body {
+    set bands [uneven 10e6 30e6]
+    dict unset bands 9
+    vcomeas::least_overlap $bands 2.5e9 3.3e9
+} -returnCodes error -match glob -result {*no band 9*}
+
+test overlap-garbled {a band with a garbled frequency fails} -body {
+    set bands [uneven 10e6 30e6]
+    dict set bands 3 {2.9e9 nan}
+    vcomeas::least_overlap $bands 2.5e9 3.3e9
+} -returnCodes error -match glob -result {*not a number*}
+
+test overlap-none {no band in the range fails} -body {
+    vcomeas::least_overlap [uneven 10e6 30e6] 4.0e9 4.1e9
+} -returnCodes error -match glob -result {*no band reaches*}
+
+# ------------------------------------------------------------------------------
+# band search
+# ------------------------------------------------------------------------------
+# Search frequencies at the forced vctrl: 3.20 GHz at code 0 down by
+# step Hz a code
+proc ladder {step {top 3.2e9}} {
+    set frequencies [dict create]
+    for {set code 0} {$code < 16} {incr code} {
+        dict set frequencies $code [expr {$top - $step * $code}]
+    }
+    return $frequencies
+}
+
+test search-nearest {the band nearest 2.99325 GHz is picked} -body {
+    # code 6 at 3.008 GHz and code 7 at 2.976 GHz: 6 is nearer
+    dict get [vcomeas::band_search [ladder 32e6]] band
+} -result 6
+
+test search-other-side {the nearer band below the target is picked} -body {
+    # code 6 at 3.020 GHz and code 7 at 2.990 GHz: 7 is nearer
+    dict get [vcomeas::band_search [ladder 30e6 3.2e9]] band
+} -result 7
+
+test search-path {the binary steps visit 8, 4, 6 and 7, then check 6 and 7} -body {
+    dict get [vcomeas::band_search [ladder 32e6]] visited
+} -result {8 4 6 7 6 7}
+
+test search-missing {a visited band that is missing is asked for} -body {
+    set frequencies [ladder 32e6]
+    dict unset frequencies 4
+    vcomeas::band_search $frequencies
+} -result {need 4}
+
+test search-none {no band within 10000 ppm gives no band} -body {
+    dict get [vcomeas::band_search [ladder 1e6 2.5e9]] band
+} -result {}
+
+test search-factor {a tank read at twice its frequency finds no band} -body {
+    set frequencies [dict map {code frequency} [ladder 32e6] {expr {$frequency * 2}}]
+    dict get [vcomeas::band_search $frequencies] band
+} -result {}
+
+# ------------------------------------------------------------------------------
+# tuning curve and window margin
+# ------------------------------------------------------------------------------
+set line {{0.4 2.94e9} {0.9 3.015e9} {1.4 3.09e9}}
+
+test vtune-inside {3.000 GHz on a 150 MHz/V line is held at 0.8 V} -body {
+    lassign [vcomeas::vtune_at $line 3.0e9] vtune extrapolated
+    list [near $vtune 0.8 1e-9] $extrapolated
+} -result {1 0}
+
+test vtune-order {the points may come in any order} -body {
+    lassign [vcomeas::vtune_at [lreverse $line] 3.0e9] vtune
+    near $vtune 0.8 1e-9
+} -result 1
+
+test vtune-below {a target below the curve is extrapolated below 0.4 V} -body {
+    lassign [vcomeas::vtune_at $line 2.9265e9] vtune extrapolated
+    list [near $vtune 0.31 1e-9] $extrapolated
+} -result {1 1}
+
+test vtune-falling {a falling curve fails} -body {
+    vcomeas::vtune_at {{0.4 3.0e9} {0.9 2.95e9}} 2.98e9
+} -returnCodes error -match glob -result {*does not rise*}
+
+test vtune-one {a single point fails} -body {
+    vcomeas::vtune_at {{0.4 3.0e9}} 2.98e9
+} -returnCodes error -match glob -result {*need two points*}
+
+test margin-low {the lower edge is nearer} -body {
+    near [vcomeas::window_margin {0.45 1.2} 0.4 1.31] 0.05 1e-12
+} -result 1
+
+test margin-high {the upper edge is nearer, given in either order} -body {
+    list [near [vcomeas::window_margin {0.6 1.29} 0.4 1.31] 0.02 1e-12] \
+        [near [vcomeas::window_margin {1.29 0.6} 0.4 1.31] 0.02 1e-12]
+} -result {1 1}
+
+test margin-outside {a voltage outside the window gives a negative margin} -body {
+    near [vcomeas::window_margin {0.9 0.35} 0.4 1.31] -0.05 1e-12
+} -result 1
+
+test margin-empty {no voltage fails} -body {
+    vcomeas::window_margin {} 0.4 1.31
+} -returnCodes error -match glob -result {*no voltages*}
+
+# ------------------------------------------------------------------------------
+# CPU time
+# ------------------------------------------------------------------------------
+test cpu-known {the children's user and system time add up} -body {
+    vcomeas::child_seconds "0m0.004s 0m0.000s\n1m19.737s 0m0.540s\n"
+} -result 80.277
+
+test cpu-garbled {a times report without its children's line fails} -body {
+    vcomeas::child_seconds "0m0.004s 0m0.000s\n"
+} -returnCodes error -match glob -result {*cannot read*}
+
+set failed [expr {$::tcltest::numTests(Failed) > 0}]
+::tcltest::cleanupTests
+exit $failed
