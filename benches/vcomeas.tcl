@@ -232,6 +232,12 @@ proc vcomeas::band_search {frequencies {ratio 30} {reference 100e6} {search_wind
     return [list band $band visited $visited]
 }
 
+# Oscillator frequency at which a binary step of that search keeps its bit
+proc vcomeas::search_threshold {{ratio 30} {reference 100e6} {search_window 128} {target_ppm 2250}} {
+    set search_target [expr {$search_window * 256 - ($search_window * 256 * $target_ppm) / 1000000}]
+    return [expr {$search_target / 256.0 / $search_window * $ratio * $reference}]
+}
+
 # ------------------------------------------------------------------------------
 # tuning curve
 # ------------------------------------------------------------------------------

@@ -236,6 +236,10 @@ test search-factor {a tank read at twice its frequency finds no band} -body {
     dict get [vcomeas::band_search $frequencies] band
 } -result {}
 
+test search-threshold {a binary step keeps its bit above 2.99332 GHz, the RTL's rounded target} -body {
+    near [vcomeas::search_threshold] 2.993317e9 1e3
+} -result 1
+
 # ------------------------------------------------------------------------------
 # tuning curve and window margin
 # ------------------------------------------------------------------------------
