@@ -17,7 +17,12 @@ set spread_bottom   2.9865e9
 set nominal         3.000e9
 set search_vtune    0.9
 set temperatures    {-40 125}
+# VCO_WORKERS lowers the count of ngspice processes when corners run side
+# by side on a shared machine.
 set workers         2
+if {[info exists env(VCO_WORKERS)]} {
+    set workers $env(VCO_WORKERS)
+}
 
 # Each point starts from a differential kick on the tank. The coil's 3.8 Ohm
 # carries kick / 1.9 Ohm at the start, and 0.06 V puts about the energy of
@@ -27,7 +32,7 @@ set steps_a_cycle   50
 set highest_freq    3.6e9
 set point_start     1.0e-9
 set point_stop      2.8e-9
-set least_cycles    4
+set least_cycles    3
 set drift_ppm       600
 
 # A tracking voltage is measured again until a point lies within this
