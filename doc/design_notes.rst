@@ -504,6 +504,25 @@ block, in the order the blocks were brought up.
    xtrtol=2. Over the whole run at tt the single-cycle phase errors moved by
    up to 18 ps and the settling time stayed at 1.446 us.
 
+7.25 Transistor run at a tighter tolerance than its search
+   XSPICE devices force trtol to 1 in the transistor run, while the search
+   decks carry none and run at the default of 7, and the phase check
+   predicts from the search's oscillator frequency. At fast the transistor
+   run rejected 7,600 time points and took 17 CPU minutes, and in a
+   clean-clone CI run the bench took 23.1 minutes, over half of its 45. The
+   run now sets xtrtol=7. It rejects almost no time points and takes about
+   11 CPU minutes at every corner, its oscillator period lies within 0.01 ps
+   of the search's (-0.03 to -0.13 ps before), and the phase deviation fell
+   to 22 to 33 ps. The "timestep too small" of note 7.17 did not return at
+   any corner.
+
+7.26 Start point and its neighbours in sequence
+   The alignment run, the pump's DC deck and the 32 ns start point ran one
+   after another ahead of the transistor run. They now run side by side,
+   and the start point stops at 24 ns and runs again to 32 ns only when it
+   holds no whole divider cycle, which happens at slow, where the first
+   divider edge comes at 11.6 ns.
+
 8. Lock-bench measurement
 =========================
 
@@ -526,3 +545,62 @@ block, in the order the blocks were brought up.
 8.4 Sign of the bench's own mean_value
    The first mean_value of the verdict had a sign error, which its
    known-answer test caught.
+
+9. Phase-domain model
+=====================
+
+9.1 Overshoot after a register stop
+   After a register stop the 1 us filtered frequency rises 2.4 (Hershey-Kiss)
+   and 2.7 ppm (triangular) above 3.000 GHz in the model at tt, so rows
+   hk_ceiling and tri_ceiling fail. The stop ramp holds a deficit of 5 LSB,
+   about 10 ppm, until its area runs out and then hands off to N = 30, and
+   the loop's 24 % peaking overshoots on that last step. Floors of 0 to 16
+   LSB, tried outside the repository, left 2.0 to 8.7 ppm on one profile or
+   the other. The hand-off needs a shaped final approach or more damping,
+   and the rows stay pending.
+
+9.2 Depth read from a bottom-cusp start
+   A test profile that started at its bottom cusp read 5127 ppm of depth,
+   the 4565 ppm step times the loop's peaking. Test profiles start at a top
+   cusp, as the modulators do.
+
+9.3 Window past the end of the record
+   The driver moved a window that ran past the record back to fit, so the
+   periods it averaged were not whole. It now drops the last period.
+
+9.4 Underscores in numbers
+   Python's int and float accept 3_0 and 4_200, so a garbled corner file or
+   sequence read as valid. Inputs are matched against a plain decimal
+   pattern, with tests.
+
+9.5 Test cases that could not fail
+   A window check used a start of 4000, a multiple of the 32-cycle period,
+   and an acquisition test used an offset too small to slip a cycle. Both
+   were changed so that the fault they guard makes them fail.
+
+10. Reference spur bench
+========================
+
+10.1 Balance search that missed the balance
+   The first search phases assumed a balance near -46 ps, but the kit
+   buffer on fb puts the fb clock 156 ps behind the reference clock at tt,
+   so the balance lies at -105 to -223 ps at the sources. The phases were
+   moved to bracket it at every corner.
+
+10.2 Mismatch drawn differently in two decks
+   The balance search first ran in its own deck with vctrl held. A sample
+   draws its mismatch in netlist order, so that deck was a different sample
+   and the spur run missed balance by 13 to 15 fC. The search now runs on
+   the spur deck itself, and the charge left at balance is -1.2 to -3.4 fC.
+
+10.3 Overflow in the varactor bias and in xhigh_po
+   At slow the filter run's operating point overflowed cosh in the varactor
+   model, from the varactor bias ladder, which now gets starting values. In
+   4 of 20 mismatch samples gmin stepping overflowed an xhigh_po resistor of
+   a bias string, while source stepping failed other samples, so a run
+   whose operating point fails is made once more with source stepping.
+
+10.4 Window past the record
+   The stop time was rounded to six digits and fell before the end of the
+   measured window. The run now stops 0.1 ns after it.
+
