@@ -178,14 +178,64 @@ proc vcomeas::least_overlap {bands low high} {
 # ------------------------------------------------------------------------------
 # band search of the sequencer
 # ------------------------------------------------------------------------------
+# Default values of the sequencer's parameters that the band search uses, read
+# from the RTL so that the bench follows it. Returns a dict with the keys
+# search_window, check_window, target_ppm and range_ppm.
+proc vcomeas::sequencer_parameters {path} {
+    if {[catch {open $path r} channel]} {
+        error "sequencer_parameters: cannot read \"$path\""
+    }
+    set text [read $channel]
+    close $channel
+    set result [dict create]
+    foreach {name key} {SEARCH_WINDOW search_window CHECK_WINDOW check_window
+            TARGET_PPM target_ppm BAND_RANGE_PPM range_ppm} {
+        set found [regexp -all -inline "parameter\\s+int\\s+$name\\s*=\\s*(\\d+)\\s*\[,)\]" $text]
+        if {[llength $found] != 2} {
+            error "sequencer_parameters: $path: parameter $name not found once"
+        }
+        dict set result $key [lindex $found 1]
+    }
+    if {[dict get $result search_window] == 0 || [dict get $result check_window] == 0} {
+        error "sequencer_parameters: $path: a window of 0 cycles"
+    }
+    return $result
+}
+
+# Parameters of the search, the sequencer's defaults unless given
+proc vcomeas::search_settings {parameters} {
+    set settings [dict create ratio 30 reference 100e6 search_window 128 check_window 1024 \
+        target_ppm 0 range_ppm 10000 phase {}]
+    dict for {key value} $parameters {
+        if {![dict exists $settings $key]} {
+            error "search_settings: unknown parameter $key"
+        }
+        dict set settings $key $value
+    }
+    return $settings
+}
+
+# A count as a window reads it, the expected value when phase is empty
+proc vcomeas::read_count {expected phase} {
+    if {$phase eq ""} {
+        return $expected
+    }
+    return [expr {floor($expected + $phase)}]
+}
+
 # The search of lilac_sequencer on the oscillator frequencies at the forced
 # vctrl, given by the dict frequencies from code to Hz. Each count is its
 # expected value, the window's reference cycles times the divided frequency
 # over the reference, and the targets are the RTL's integer ones in 1/256 of
-# a count. Returns {need CODE} when a code that the search visits is missing,
-# else {band CODE visited CODES}.
-proc vcomeas::band_search {frequencies {ratio 30} {reference 100e6} {search_window 128}
-        {check_window 512} {target_ppm 2250} {range_ppm 10000}} {
+# a count. With phase given (0 to 1), each count is instead whole, the
+# expected value plus phase rounded down, as a window that starts that far
+# into a divided cycle reads it. After the binary steps the chosen band is
+# counted long, then its neighbours toward the target one by one while each
+# is nearer and still on the same side. Returns {need CODE} when a code that
+# the search visits is missing, else {band CODE visited CODES}.
+proc vcomeas::band_search {frequencies {parameters {}}} {
+    set settings [search_settings $parameters]
+    dict with settings {}
     set search_target [expr {$search_window * 256 - ($search_window * 256 * $target_ppm) / 1000000}]
     set check_target  [expr {$check_window * 256 - ($check_window * 256 * $target_ppm) / 1000000}]
     set check_range   [expr {($check_window * 256 * $range_ppm) / 1000000}]
@@ -199,43 +249,80 @@ proc vcomeas::band_search {frequencies {ratio 30} {reference 100e6} {search_wind
             return [list need $trial]
         }
         lappend visited $trial
-        set count [expr {$search_window * [dict get $frequencies $trial] / ($ratio * $reference)}]
+        set count [read_count [expr {$search_window * [dict get $frequencies $trial] / ($ratio * $reference)}] $phase]
         if {$count * 256 > $search_target} {
             set kept $trial
         }
     }
 
-    # long count of the pick, then of its neighbour toward the target
-    if {![dict exists $frequencies $kept]} {
-        return [list need $kept]
-    }
-    lappend visited $kept
-    set count [expr {$check_window * [dict get $frequencies $kept] / ($ratio * $reference)}]
-    set error [expr {$count * 256 - $check_target}]
+    # long counts
     set band $kept
-    if {($error > 0 && $kept != 15) || ($error <= 0 && $kept != 0)} {
-        set neighbour [expr {$error > 0 ? $kept + 1 : $kept - 1}]
-        if {![dict exists $frequencies $neighbour]} {
-            return [list need $neighbour]
+    set error {}
+    while 1 {
+        if {![dict exists $frequencies $band]} {
+            return [list need $band]
         }
-        lappend visited $neighbour
-        set count [expr {$check_window * [dict get $frequencies $neighbour] / ($ratio * $reference)}]
+        lappend visited $band
+        set count [read_count [expr {$check_window * [dict get $frequencies $band] / ($ratio * $reference)}] $phase]
         set other [expr {$count * 256 - $check_target}]
-        if {abs($other) < abs($error)} {
-            set band $neighbour
-            set error $other
+        if {$error ne "" && abs($other) >= abs($error)} {
+            set band $best
+            break
+        }
+        set best $band
+        set error_before $error
+        set error $other
+        if {$error_before ne "" && ($error > 0) != ($error_before > 0)} {
+            break
+        }
+        if {$error > 0 && $band != 15} {
+            incr band
+        } elseif {$error <= 0 && $band != 0} {
+            incr band -1
+        } else {
+            break
         }
     }
     if {abs($error) > $check_range} {
         return [list band {} visited $visited]
     }
-    return [list band $band visited $visited]
+    return [list band $best visited $visited]
 }
 
 # Oscillator frequency at which a binary step of that search keeps its bit
-proc vcomeas::search_threshold {{ratio 30} {reference 100e6} {search_window 128} {target_ppm 2250}} {
+proc vcomeas::search_threshold {{parameters {}}} {
+    set settings [search_settings $parameters]
+    dict with settings {}
     set search_target [expr {$search_window * 256 - ($search_window * 256 * $target_ppm) / 1000000}]
     return [expr {$search_target / 256.0 / $search_window * $ratio * $reference}]
+}
+
+# Oscillator frequency that the long counts aim at
+proc vcomeas::check_target {{parameters {}}} {
+    set settings [search_settings $parameters]
+    dict with settings {}
+    set target [expr {$check_window * 256 - ($check_window * 256 * $target_ppm) / 1000000}]
+    return [expr {$target / 256.0 / $check_window * $ratio * $reference}]
+}
+
+# Farthest that the chosen band's frequency at the forced vctrl can lie from
+# the check target: half the larger band step to a neighbour, plus one count
+# of the long window, since each count reads up to one edge high or low.
+proc vcomeas::lock_bound {steps {parameters {}}} {
+    set settings [search_settings $parameters]
+    dict with settings {}
+    if {[llength $steps] == 0} {
+        error "lock_bound: no band step"
+    }
+    set largest 0.0
+    foreach step $steps {
+        number $step "lock_bound: step"
+        if {$step <= 0} {
+            error "lock_bound: a band step of $step Hz does not fall with the code"
+        }
+        set largest [expr {max($largest, $step)}]
+    }
+    return [expr {$largest / 2.0 + $ratio * $reference / $check_window}]
 }
 
 # ------------------------------------------------------------------------------

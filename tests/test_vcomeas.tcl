@@ -207,24 +207,48 @@ proc ladder {step {top 3.2e9}} {
     return $frequencies
 }
 
+# The search as the sequencer had it before the band plan, aiming at the
+# centre of the spread with 512-cycle checks
+set centred {check_window 512 target_ppm 2250}
+
 test search-nearest {the band nearest 2.99325 GHz is picked} -body {
     # code 6 at 3.008 GHz and code 7 at 2.976 GHz: 6 is nearer
-    dict get [vcomeas::band_search [ladder 32e6]] band
+    dict get [vcomeas::band_search [ladder 32e6] $centred] band
 } -result 6
 
 test search-other-side {the nearer band below the target is picked} -body {
     # code 6 at 3.020 GHz and code 7 at 2.990 GHz: 7 is nearer
-    dict get [vcomeas::band_search [ladder 30e6 3.2e9]] band
+    dict get [vcomeas::band_search [ladder 30e6 3.2e9] $centred] band
 } -result 7
 
 test search-path {the binary steps visit 8, 4, 6 and 7, then check 6 and 7} -body {
-    dict get [vcomeas::band_search [ladder 32e6]] visited
+    dict get [vcomeas::band_search [ladder 32e6] $centred] visited
 } -result {8 4 6 7 6 7}
+
+test search-target {a target a quarter of the spread below 3 GHz picks the upper band} -body {
+    # code 7 at 2.9990 GHz and code 8 at 2.9908 GHz: against 2.99663 GHz
+    # code 7 is nearer, against 2.99325 GHz code 8 is
+    set frequencies [ladder 8.2e6 3.0564e9]
+    list [dict get [vcomeas::band_search $frequencies {target_ppm 1125}] band] \
+        [dict get [vcomeas::band_search $frequencies {target_ppm 2250}] band]
+} -result {7 8}
+
+test search-walk {whole counts read high land the binary steps low, and the long counts walk up} -body {
+    # 12 MHz steps from 3.098 GHz. Counts read up to 0.99 high keep code 10
+    # (2.978 GHz) in the 128-cycle steps. The long counts walk to 9
+    # (2.990 GHz, 1021 counts) and to 8 (3.002 GHz, 1025), which reads
+    # farther from the target of 1022.85, so 9 is kept.
+    vcomeas::band_search [ladder 12e6 3.098e9] {target_ppm 1125 phase 0.99}
+} -result {band 9 visited {8 12 10 11 10 9 8}}
+
+test search-walk-exact {with expected counts the same ladder needs one neighbour} -body {
+    vcomeas::band_search [ladder 12e6 3.098e9] {target_ppm 1125}
+} -result {band 8 visited {8 12 10 9 8 9}}
 
 test search-missing {a visited band that is missing is asked for} -body {
     set frequencies [ladder 32e6]
     dict unset frequencies 4
-    vcomeas::band_search $frequencies
+    vcomeas::band_search $frequencies $centred
 } -result {need 4}
 
 test search-none {no band within 10000 ppm gives no band} -body {
@@ -236,9 +260,60 @@ test search-factor {a tank read at twice its frequency finds no band} -body {
     dict get [vcomeas::band_search $frequencies] band
 } -result {}
 
+test search-unknown {an unknown search parameter fails} -body {
+    vcomeas::band_search [ladder 32e6] {check_windows 1024}
+} -returnCodes error -match glob -result {*unknown parameter check_windows*}
+
 test search-threshold {a binary step keeps its bit above 2.99332 GHz, the RTL's rounded target} -body {
-    near [vcomeas::search_threshold] 2.993317e9 1e3
+    near [vcomeas::search_threshold $centred] 2.993317e9 1e3
 } -result 1
+
+test search-check-target {the long counts aim at 2.996635 GHz with 1024 cycles} -body {
+    near [vcomeas::check_target {check_window 1024 target_ppm 1125}] 2.996635e9 1e3
+} -result 1
+
+# ------------------------------------------------------------------------------
+# sequencer parameters and the lock bound
+# ------------------------------------------------------------------------------
+test parameters-rtl {the defaults are read from the RTL's parameter list} -body {
+    vcomeas::sequencer_parameters [file join $cases sequencer_good.sv]
+} -result {search_window 128 check_window 1024 target_ppm 0 range_ppm 10000}
+
+test parameters-missing {a parameter that is not in the RTL fails} -body {
+    vcomeas::sequencer_parameters [file join $cases sequencer_missing.sv]
+} -returnCodes error -match glob -result {*TARGET_PPM not found once*}
+
+test parameters-twice {a parameter given twice fails} -body {
+    vcomeas::sequencer_parameters [file join $cases sequencer_twice.sv]
+} -returnCodes error -match glob -result {*CHECK_WINDOW not found once*}
+
+test parameters-no-file {a missing RTL file fails} -body {
+    vcomeas::sequencer_parameters [file join $cases none.sv]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test bound-known {a 16 MHz step and 1024-cycle counts leave 8 MHz plus 2.93 MHz} -body {
+    near [vcomeas::lock_bound {16e6} {check_window 1024}] 10.9297e6 1e2
+} -result 1
+
+test bound-window {512-cycle counts leave twice the count's share} -body {
+    near [vcomeas::lock_bound {16e6} {check_window 512}] 13.8594e6 1e2
+} -result 1
+
+test bound-larger-1 {the larger step counts, given first} -body {
+    near [vcomeas::lock_bound {20e6 16e6}] 12.9297e6 1e2
+} -result 1
+
+test bound-larger-2 {the larger step counts, given second} -body {
+    near [vcomeas::lock_bound {16e6 20e6}] 12.9297e6 1e2
+} -result 1
+
+test bound-sign {a step that rises with the code fails} -body {
+    vcomeas::lock_bound {16e6 -16e6}
+} -returnCodes error -match glob -result {*does not fall*}
+
+test bound-empty {no step fails} -body {
+    vcomeas::lock_bound {}
+} -returnCodes error -match glob -result {*no band step*}
 
 # ------------------------------------------------------------------------------
 # tuning curve and window margin
