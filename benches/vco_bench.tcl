@@ -17,6 +17,7 @@ set spread_bottom   2.9865e9
 set nominal         3.000e9
 set search_vtune    0.9
 set temperatures    {-40 125}
+set grid_step       0.1
 # VCO_WORKERS lowers the count of ngspice processes when corners run side
 # by side on a shared machine.
 set workers         2
@@ -27,18 +28,20 @@ if {[info exists env(VCO_WORKERS)]} {
 # Each point starts from a differential kick on the tank. The coil's 3.8 Ohm
 # carries kick / 1.9 Ohm at the start, and 0.06 V puts about the energy of
 # the settled swing into the coil, so the swing settles within a few cycles.
+# The varactor gate bias then drifts for tens of ns, which every point shares
+# because each runs the same schedule.
 set kick            0.06
 set steps_a_cycle   50
 set highest_freq    3.6e9
-set point_start     1.0e-9
-set point_stop      2.8e-9
-set least_cycles    3
-set drift_ppm       600
+set point_start     0.6e-9
+set point_stop      1.7e-9
+set least_cycles    2
+set drift_ppm       1000
 
-# A tracking voltage is measured again until a point lies within this
-# frequency of its target, at most refine_rounds times.
-set refine_hz       1.0e6
-set refine_rounds   2
+# Count limits of the loops below
+set search_rounds   5
+set grid_rounds     4
+set ramp_levels     3
 
 proc fail {message} {
     puts stderr "vco: $message"
@@ -101,16 +104,18 @@ set corner  [require_env SIGNOFF_CORNER]
 if {[catch {
     set vdd         [vcomeas::number [require_env SIGNOFF_VDD] SIGNOFF_VDD]
     set corner_temp [vcomeas::number [require_env SIGNOFF_TEMP] SIGNOFF_TEMP]
+    set sequencer   [vcomeas::sequencer_parameters [file join $root rtl lilac_sequencer.sv]]
 } message]} {
     fail $message
 }
 set corner_temp [format %g $corner_temp]
-set half       [expr {$vdd / 2.0}]
+set half        [expr {$vdd / 2.0}]
 set window_low  $window_edge
 set window_high [format %.4f [expr {$vdd - $window_edge}]]
-set tmax [format %.4g [expr {1.0 / ($steps_a_cycle * $highest_freq)}]]
 cd $run_dir
 set start_clock [clock milliseconds]
+
+set calibrations $temperatures
 
 # ------------------------------------------------------------------------------
 # deck
@@ -143,11 +148,23 @@ proc point_key {band vtune temp} {
     return [format "%d %.4f %g" $band $vtune $temp]
 }
 
+# Time step for 50 steps a cycle at the point's frequency, estimated 5%
+# high, or at highest_freq before its band has been measured
+proc point_step {band vtune temp} {
+    global steps_a_cycle highest_freq
+    set frequency $highest_freq
+    if {[llength [curve $band $::corner_temp]]} {
+        set frequency [expr {min($highest_freq, 1.05 * [estimate $band $vtune $temp])}]
+    }
+    return [format %.4g [expr {1.0 / ($steps_a_cycle * $frequency)}]]
+}
+
 proc point_lines {index band vtune temp {stop ""}} {
-    global vdd tmax point_stop
+    global vdd point_stop
     if {$stop eq ""} {
         set stop $point_stop
     }
+    set tmax [point_step $band $vtune $temp]
     set lines {}
     foreach source {vb3 vb2 vb1 vb0} bit {8 4 2 1} {
         lappend lines "alter $source dc=[expr {($band & $bit) ? $vdd : 0}]"
@@ -159,24 +176,26 @@ proc point_lines {index band vtune temp {stop ""}} {
 }
 
 # ------------------------------------------------------------------------------
-# points
+# operating points
 # ------------------------------------------------------------------------------
 # measured maps each point key to its frequency, checks to the figures of
-# its record. The points of one call are shared out over the workers, one
-# ngspice process each, and run side by side.
+# its record.
 set measured [dict create]
 set checks   [dict create]
 set cpu_children 0.0
 set point_count  0
 set deck_count   0
 
-# The operating point from scratch takes thousands of iterations, so each
-# temperature gets one, and every deck at that temperature is seeded with it
-# by .nodeset. Nodes that move with the band and vtune, the kicked tank and
-# the varactors' internal nodes (a .nodeset there stops KLU) are left out.
+# The operating point from scratch fails at some temperatures, so each
+# temperature gets one, reached from a solved temperature, and every deck at
+# that temperature starts from it by .nodeset. Holding it by .ic instead
+# spoils the first cycles at -40 C. Nodes that move with the band and vtune,
+# the kicked tank and the varactors' internal nodes (a .nodeset there stops
+# KLU) are left out, unless a band and vtune are given.
 set seeds [dict create]
 
-proc seed_text {temp} {
+proc seed_text {temp {band ""} {vtune ""}} {
+    global vdd
     if {![dict exists $::seeds $temp]} {
         return ""
     }
@@ -188,13 +207,34 @@ proc seed_text {temp} {
         }
         lappend pairs [format "v(%s)=%.6g" $node $value]
     }
+    if {$band ne ""} {
+        foreach bit {0 1 2 3} {
+            set on [expr {($band >> $bit) & 1}]
+            set high [expr {$on ? $vdd : 0}]
+            set low  [expr {$on ? 0 : $vdd}]
+            lappend pairs "v(db$bit)=$high" "v(band$bit)=$high" "v(xvco.bandb$bit)=$low" \
+                "v(xvco.sa$bit)=$low" "v(xvco.sb$bit)=$low"
+            foreach resistor {xrpa xrpb} {
+                foreach end {t1 t2} {
+                    lappend pairs "v(xvco.$resistor$bit.x0.$end)=$low"
+                }
+            }
+        }
+        lappend pairs "v(vtsrc)=$vtune" "v(vtune)=$vtune"
+    }
     return ".nodeset [join $pairs " "]"
 }
 
-# Starts one ngspice on the points {index band vtune temp}, all at one
-# temperature, and returns its job
-proc start_deck {share {extra {}}} {
+# Starts one ngspice on the points {index band vtune temp ?stop?}, all at one
+# temperature, and returns its job. The points hold their temperature's
+# solution, and a seed deck instead starts from the solution at seed_temp.
+proc start_deck {share {seed_temp ""}} {
     global template header netlist root wires ic
+    lassign [lindex $share 0] index band vtune temp
+    set seed [seed_text $temp]
+    if {$seed_temp ne ""} {
+        set seed [seed_text $seed_temp $band $vtune]
+    }
     incr ::deck_count
     set deck vco_$::deck_count.sp
     set lines {}
@@ -202,8 +242,8 @@ proc start_deck {share {extra {}}} {
         lappend lines {*}[point_lines {*}$entry]
     }
     set text [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root \
-        @WIRES@ [join $wires \n] @IC@ $ic @SEED@ [seed_text [lindex $share 0 3]] \
-        @POINTS@ [join [concat $lines $extra] \n]] $template]
+        @WIRES@ [join $wires \n] @IC@ $ic @SEED@ $seed \
+        @POINTS@ [join $lines \n]] $template]
     if {[regexp {@[A-Z_]+@} $text field]} {
         fail "template vco_osc.sp: field $field left unset"
     }
@@ -214,17 +254,21 @@ proc start_deck {share {extra {}}} {
     return [list $deck $share]
 }
 
-# Waits for a deck, adds its CPU time and returns its log. Every point must
-# have run at its own temperature.
-proc finish_deck {job} {
-    lassign $job deck share
+proc wait_deck {deck} {
     while {![file exists $deck.done]} {
-        after 500
+        after 200
     }
     if {[catch {vcomeas::child_seconds [read_text $deck.times]} seconds]} {
         fail "$deck: $seconds"
     }
     set ::cpu_children [expr {$::cpu_children + $seconds}]
+}
+
+# Waits for a deck and returns its log. Every point must have run at its own
+# temperature.
+proc finish_deck {job} {
+    lassign $job deck share
+    wait_deck $deck
     if {[string trim [read_text $deck.status]] ne "0"} {
         fail "ngspice on $deck failed, see $deck.log"
     }
@@ -254,53 +298,77 @@ proc finish_deck {job} {
     return $log
 }
 
-# Operating points of the temperatures that have none yet, side by side
-proc make_seeds {temps} {
-    global workers search_vtune
-    set jobs {}
-    foreach temp $temps {
-        if {[dict exists $::seeds $temp] || $temp in $::unsolved} {
-            continue
-        }
-        if {[llength $jobs] == $workers} {
-            seed_from [lindex $jobs 0]
-            set jobs [lrange $jobs 1 end]
-        }
-        lappend jobs [start_deck [list [list seed[llength $jobs] 8 $search_vtune $temp 20e-12]]]
+# Solution of a seed deck, or "" when its operating point failed
+proc seed_result {job} {
+    lassign $job deck share
+    wait_deck $deck
+    set log [read_text $deck.log]
+    if {[regexp {could not be simulated|Transient op failed} $log]
+            || [catch {lockmeas::initial_solution $log} solution]} {
+        return ""
     }
-    foreach job $jobs {
-        seed_from $job
-    }
+    return $solution
 }
 
-# A temperature whose operating point fails is recorded, its points are
-# left out, and the bench fails once the other figures are printed.
+proc seed_job {temp from} {
+    global search_vtune
+    return [start_deck [list [list seed[format %g $temp] 8 $search_vtune $temp 20e-12]] $from]
+}
+
+# The corner's temperature is solved from scratch. Every other temperature
+# starts from the nearest solved one, and a failure is retried from a
+# temperature halfway between, down to ramp_levels halvings.
 set unsolved {}
 
-proc seed_from {job} {
-    set temp [lindex $job 1 0 3]
-    lassign $job deck
-    while {![file exists $deck.done]} {
-        after 500
-    }
-    set log [read_text $deck.log]
-    if {[regexp {could not be simulated|Transient op failed} $log]} {
-        if {[catch {vcomeas::child_seconds [read_text $deck.times]} seconds]} {
-            fail "$deck: $seconds"
+proc make_seeds {temps} {
+    global corner_temp ramp_levels
+    if {![dict exists $::seeds $corner_temp]} {
+        set solution [seed_result [seed_job $corner_temp ""]]
+        if {$solution eq ""} {
+            fail "no operating point at the corner's temperature $corner_temp C"
         }
-        set ::cpu_children [expr {$::cpu_children + $seconds}]
-        note "operating point at $temp C failed, see $deck.log"
-        lappend ::unsolved $temp
-        return
+        dict set ::seeds $corner_temp $solution
+        note "operating point at $corner_temp C: [dict size $solution] nodes"
     }
-    set log [finish_deck $job]
-    if {[catch {lockmeas::initial_solution $log} solution]} {
-        fail "operating point at $temp C: $solution"
+    set jobs {}
+    foreach temp $temps {
+        if {![dict exists $::seeds $temp] && $temp ni $::unsolved} {
+            lappend jobs [list $temp [seed_job $temp $corner_temp] $corner_temp 0]
+        }
     }
-    dict set ::seeds $temp $solution
-    note "operating point at $temp C: [dict size $solution] nodes"
+    while {[llength $jobs]} {
+        set job [lindex $jobs 0]
+        set jobs [lrange $jobs 1 end]
+        lassign $job temp deck from level
+        set solution [seed_result $deck]
+        if {$solution ne ""} {
+            dict set ::seeds $temp $solution
+            note "operating point at $temp C from $from C: [dict size $solution] nodes"
+            continue
+        }
+        if {$level == $ramp_levels} {
+            note "operating point at $temp C failed after $level halvings, see [lindex $deck 0].log"
+            lappend ::unsolved $temp
+            continue
+        }
+        set step [format %g [expr {($temp + $from) / 2.0}]]
+        note "operating point at $temp C from $from C failed, stepping through $step C"
+        set solution [seed_result [seed_job $step $from]]
+        if {$solution eq ""} {
+            note "operating point at $step C failed"
+            lappend ::unsolved $temp
+            continue
+        }
+        dict set ::seeds $step $solution
+        lappend jobs [list $temp [seed_job $temp $step] $step [expr {$level + 1}]]
+    }
 }
 
+# ------------------------------------------------------------------------------
+# points
+# ------------------------------------------------------------------------------
+# The points of one call are shared out over the workers, one ngspice
+# process each at one temperature, and run side by side.
 proc run_points {points} {
     global workers measured checks point_count point_start least_cycles drift_ppm point_stop
     set fresh {}
@@ -330,7 +398,7 @@ proc run_points {points} {
     set shares {}
     set total [llength $fresh]
     dict for {temp entries} $groups {
-        set count [expr {max(1, min($workers, round($workers * [llength $entries] / double($total))))}]
+        set count [expr {max(1, min($workers, [llength $entries], round($workers * [llength $entries] / double($total))))}]
         for {set share 0} {$share < $count} {incr share} {
             set part {}
             for {set index $share} {$index < [llength $entries]} {incr index $count} {
@@ -403,7 +471,141 @@ proc curve {band temp} {
 }
 
 # ------------------------------------------------------------------------------
-# window ends of every band, the ceiling, and the search's first trial
+# estimates
+# ------------------------------------------------------------------------------
+# A band's curve at a temperature where few of its points are measured is
+# its curve at the corner's temperature, moved to pass through the measured
+# point nearest vtune, or moved by the mean offset of the other bands
+# measured there.
+proc offset_count {temp} {
+    set count 0
+    dict for {key frequency} $::measured {
+        incr count [expr {[lindex $key 2] == $temp}]
+    }
+    return $count
+}
+
+proc offset_at {temp} {
+    global corner_temp
+    set offsets {}
+    dict for {key frequency} $::measured {
+        lassign $key band vtune at
+        if {$at == $temp && $temp != $corner_temp} {
+            lappend offsets [expr {$frequency - [corner_estimate $band $vtune]}]
+        }
+    }
+    if {[llength $offsets] == 0} {
+        return 0.0
+    }
+    return [expr {[tcl::mathop::+ {*}$offsets] / [llength $offsets]}]
+}
+
+# Frequency of a band at the corner's temperature on its measured curve,
+# straight between and beyond the measured points
+proc corner_estimate {band vtune} {
+    return [along [curve $band $::corner_temp] $vtune]
+}
+
+proc along {pairs vtune} {
+    if {[llength $pairs] == 1} {
+        return [lindex $pairs 0 1]
+    }
+    set pair [lrange $pairs 0 1]
+    foreach below [lrange $pairs 0 end-1] above [lrange $pairs 1 end] {
+        set pair [list $below $above]
+        if {$vtune <= [lindex $above 0]} {
+            break
+        }
+    }
+    lassign $pair first second
+    lassign $first v0 f0
+    lassign $second v1 f1
+    return [expr {$f0 + ($f1 - $f0) * ($vtune - $v0) / ($v1 - $v0)}]
+}
+
+proc estimate {band vtune temp} {
+    set key [point_key $band $vtune $temp]
+    if {[dict exists $::measured $key]} {
+        return [dict get $::measured $key]
+    }
+    set own [curve $band $temp]
+    if {[llength $own] >= 2} {
+        return [along $own $vtune]
+    }
+    set base [corner_estimate $band $vtune]
+    if {[llength $own] == 1} {
+        lassign [lindex $own 0] at frequency
+        return [expr {$base + $frequency - [corner_estimate $band $at]}]
+    }
+    return [expr {$base + [offset_at $temp]}]
+}
+
+# vtune at which the estimated curve of a band reaches frequency, by bisection
+# over 0 to vdd; the ends when it lies beyond them
+proc estimate_vtune {band temp frequency} {
+    set low 0.0
+    set high $::vdd
+    if {$frequency <= [estimate $band $low $temp]} {
+        return $low
+    }
+    if {$frequency >= [estimate $band $high $temp]} {
+        return $high
+    }
+    for {set round 0} {$round < 40} {incr round} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[estimate $band $middle $temp] < $frequency} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# ------------------------------------------------------------------------------
+# band table for the logic bench
+# ------------------------------------------------------------------------------
+# With VCO_TABLE set to a file name, the bench measures every band at 0.4,
+# 0.9 and 1.4 V at the corner's temperature, writes the table that the logic
+# bench reads, and stops. It runs outside the sign-off run.
+if {[info exists env(VCO_TABLE)] && $env(VCO_TABLE) ne ""} {
+    set table_vtunes {0.4 0.9 1.4}
+    set points {}
+    for {set band 0} {$band < 16} {incr band} {
+        foreach vtune $table_vtunes {
+            lappend points [list $band $vtune $corner_temp]
+        }
+    }
+    make_seeds [list $corner_temp]
+    run_points $points
+    if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
+        fail "cannot read the commit: $commit"
+    }
+    if {![catch {exec git -C $root status --porcelain -- xschem benches spice} changes] && $changes ne ""} {
+        append commit " with uncommitted changes"
+    }
+    set lines [list "# lilac_vco band table, frequency in GHz at vtune 0.4, 0.9 and 1.4 V" \
+        "# Generated by benches/vco_bench.tcl with VCO_TABLE set, on the schematic of commit $commit," \
+        "# corner $corner at $corner_temp C, with the coil, divider, output buffer and bias as in" \
+        "# the vco bench. Each frequency is read from 0.8 to 1.8 ns after the tank's kick." \
+        "# The logic bench fits a parabola through each row." \
+        [format "vdd %.2f" $vdd]]
+    for {set band 0} {$band < 16} {incr band} {
+        set row [format "%-3d" $band]
+        foreach vtune $table_vtunes {
+            append row [format " %.4f" [expr {[frequency_at $band $vtune $corner_temp] / 1e9}]]
+        }
+        lappend lines $row
+    }
+    write_text $env(VCO_TABLE) [join $lines \n]
+    note "band table written to $env(VCO_TABLE)"
+    puts "points = $point_count"
+    puts [format "cpu_min = %.2f" [expr {($cpu_children + [own_cpu]) / 60.0}]]
+    exit 0
+}
+
+# ------------------------------------------------------------------------------
+# window ends of every band and the ceiling
 # ------------------------------------------------------------------------------
 set first_points {}
 for {set band 0} {$band < 16} {incr band} {
@@ -412,6 +614,7 @@ for {set band 0} {$band < 16} {incr band} {
     }
 }
 lappend first_points [list 0 $vdd $corner_temp]
+make_seeds $calibrations
 run_points $first_points
 
 set bands [dict create]
@@ -456,162 +659,201 @@ puts "top_monotonic = $ceiling_monotonic"
 flush stdout
 
 # ------------------------------------------------------------------------------
-# band search at this corner
+# band searches at the calibration temperatures
 # ------------------------------------------------------------------------------
-# Bands not yet measured at the search voltage are estimated on the straight
-# line between their window ends. Each band that the search counts long is
-# measured, and so is every band of a binary step whose estimate lies within
+# Bands not yet measured at the search voltage are estimated. Each band that
+# the search counts long is measured, with its neighbours for the band step,
+# and so is every band of a binary step whose estimate lies within
 # search_margin of the step's threshold. This repeats until no such band is
 # left unmeasured.
 set search_margin 15e6
-proc search_frequencies {estimate} {
-    global bands window_low window_high search_vtune corner_temp
-    set frequencies [dict create]
-    for {set band 0} {$band < 16} {incr band} {
-        set key [point_key $band $search_vtune $corner_temp]
-        if {[dict exists $::measured $key]} {
-            dict set frequencies $band [dict get $::measured $key]
-        } elseif {$estimate} {
-            set bottom [frequency_at $band $window_low $corner_temp]
-            set top    [frequency_at $band $window_high $corner_temp]
-            dict set frequencies $band [expr {$bottom + ($top - $bottom)
-                * ($search_vtune - $window_low) / ($window_high - $window_low)}]
-        }
-    }
-    return $frequencies
-}
+set threshold [vcomeas::search_threshold $sequencer]
+set check_target [vcomeas::check_target $sequencer]
+set searches [dict create]
 
-set threshold [vcomeas::search_threshold]
 for {set round 0} {1} {incr round} {
-    set frequencies [search_frequencies 1]
-    set search [vcomeas::band_search $frequencies]
-    set visited [dict get $search visited]
-    set needed {}
-    foreach band [lrange $visited 4 end] {
-        lappend needed $band
-    }
-    foreach band [lrange $visited 0 3] {
-        if {abs([dict get $frequencies $band] - $threshold) < $search_margin} {
-            lappend needed $band
+    set points {}
+    foreach temp $calibrations {
+        if {$temp in $unsolved} {
+            continue
         }
-    }
-    set needed [lmap band $needed {
-        expr {[dict exists $measured [point_key $band $search_vtune $corner_temp]] ? [continue] : $band}
-    }]
-    if {[llength $needed] == 0} {
-        break
-    }
-    if {$round == 4} {
-        fail "the band search still needs bands $needed after $round rounds"
-    }
-    set points [lmap band $needed {list $band $search_vtune $corner_temp}]
-    # The window ends of the likely pick at the tracking temperatures go
-    # with the search points, to save one round of ngspice runs.
-    if {[dict get $search band] ne ""} {
-        foreach temp $temperatures {
-            foreach vtune [list $window_low $window_high] {
-                lappend points [list [dict get $search band] $vtune $temp]
+        set frequencies [dict create]
+        for {set band 0} {$band < 16} {incr band} {
+            dict set frequencies $band [estimate $band $search_vtune $temp]
+        }
+        set search [vcomeas::band_search $frequencies $sequencer]
+        dict set searches $temp $search
+        set visited [dict get $search visited]
+        set pick [dict get $search band]
+        if {$temp != $corner_temp && [offset_count $temp] == 0 && $pick ne ""} {
+            lappend points [list $pick $search_vtune $temp]
+            continue
+        }
+        set needed [lrange $visited 4 end]
+        foreach band [lrange $visited 0 3] {
+            if {abs([dict get $frequencies $band] - $threshold) < $search_margin} {
+                lappend needed $band
             }
         }
+        if {$pick ne ""} {
+            lappend needed {*}[lmap band [list [expr {$pick - 1}] [expr {$pick + 1}]] {
+                expr {$band < 0 || $band > 15 ? [continue] : $band}
+            }]
+        }
+        foreach band [lsort -integer -unique $needed] {
+            if {![dict exists $measured [point_key $band $search_vtune $temp]]} {
+                lappend points [list $band $search_vtune $temp]
+            }
+        }
+        # the pick at the other temperatures as well, for the drift
+        if {$pick ne ""} {
+            foreach other $temperatures {
+                if {$other != $temp && $other ni $unsolved
+                        && ![dict exists $measured [point_key $pick $search_vtune $other]]} {
+                    lappend points [list $pick $search_vtune $other]
+                }
+            }
+        }
+    }
+    if {[llength $points] == 0} {
+        break
+    }
+    if {$round == $search_rounds} {
+        fail "the band searches still need [llength $points] points after $round rounds"
     }
     run_points $points
 }
-set pick [dict get $search band]
-if {$pick eq ""} {
-    fail "no band comes within 10000 ppm of the search target at the forced vctrl"
-}
-note "band search visits [dict get $search visited], picks band $pick"
 
-# ------------------------------------------------------------------------------
-# tracking of the picked band at -40 and 125 C
-# ------------------------------------------------------------------------------
-set ends {}
-foreach temp $temperatures {
-    foreach vtune [list $window_low $window_high] {
-        lappend ends [list $pick $vtune $temp]
+foreach temp $calibrations {
+    if {$temp in $unsolved} {
+        continue
     }
+    set search [dict get $searches $temp]
+    if {[dict get $search band] eq ""} {
+        fail "at $temp C no band comes within the band check's range of the target"
+    }
+    note "band search at $temp C visits [dict get $search visited], picks band [dict get $search band]"
 }
-run_points $ends
 
-proc tracking_voltages {} {
-    global temperatures spread_bottom nominal pick
-    set result [dict create]
-    foreach temp $temperatures {
-        if {$temp in $::unsolved} {
-            continue
+# ------------------------------------------------------------------------------
+# tracking
+# ------------------------------------------------------------------------------
+# The band check leaves the picked band's frequency at the search voltage
+# anywhere within bound of its target. For each calibration temperature the
+# picked band's curves at -40 and 125 C are moved so that it lies at either
+# end of that span, and the control voltages that hold the spread's bottom
+# and 3.000 GHz are read from them. Only the lowest and the highest of these
+# voltages bear on the margin, so the curves are measured on a grid of
+# grid_step around those two.
+proc grid_below {vtune} {
+    global grid_step vdd
+    set below [expr {floor($vtune / $grid_step + 1e-9) * $grid_step}]
+    return [format %.4f [expr {min($below, $vdd - $grid_step)}]]
+}
+
+proc lock_cases {temp} {
+    global searches search_vtune sequencer check_target spread_bottom nominal
+    set pick [dict get $searches $temp band]
+    set steps {}
+    foreach {upper lower} [list [expr {$pick - 1}] $pick $pick [expr {$pick + 1}]] {
+        if {$upper >= 0 && $lower <= 15} {
+            lappend steps [expr {[estimate $upper $search_vtune $temp] - [estimate $lower $search_vtune $temp]}]
         }
+    }
+    if {[catch {vcomeas::lock_bound $steps $sequencer} bound]} {
+        fail "band $pick at $temp C: $bound"
+    }
+    set at_search [estimate $pick $search_vtune $temp]
+    set cases {}
+    foreach error [list [expr {-$bound}] $bound] {
+        set move [expr {$check_target + $error - $at_search}]
         foreach target [list $spread_bottom $nominal] {
-            if {[catch {vcomeas::vtune_at [curve $pick $temp] $target} found]} {
-                fail "band $pick at $temp C: $found"
-            }
-            dict set result [list $temp $target] $found
+            lappend cases [list $error $target [expr {$target - $move}]]
         }
     }
-    return $result
+    return [list $pick $bound $steps $cases]
 }
 
-# With only its window ends measured, a temperature's curve is guessed as
-# the curve at this corner plus a drift that runs straight between the ends.
-proc guess_vtune {temp target} {
-    global pick corner_temp window_low window_high
-    set points [curve $pick $temp]
-    if {[llength $points] < 3 && $temp != $corner_temp} {
-        set low  [expr {[frequency_at $pick $window_low $temp] - [frequency_at $pick $window_low $corner_temp]}]
-        set high [expr {[frequency_at $pick $window_high $temp] - [frequency_at $pick $window_high $corner_temp]}]
-        set points [lmap pair [curve $pick $corner_temp] {
-            lassign $pair vtune frequency
-            list $vtune [expr {$frequency + $low + ($high - $low) * ($vtune - $window_low) / ($window_high - $window_low)}]
-        }]
-    }
-    if {[catch {vcomeas::vtune_at $points $target} found]} {
-        fail "band $pick at $temp C: $found"
-    }
-    return [lindex $found 0]
-}
-
-for {set round 0} {$round < $refine_rounds} {incr round} {
-    set more {}
+# The cases {temp error target frequency} of one calibration whose estimated
+# voltages are the lowest and the highest
+proc extreme_cases {calibration} {
+    global temperatures unsolved
+    lassign [lock_cases $calibration] pick bound steps cases
+    set rated {}
     foreach temp $temperatures {
         if {$temp in $unsolved} {
             continue
         }
-        foreach target [list $spread_bottom $nominal] {
-            set nearest Inf
-            foreach pair [curve $pick $temp] {
-                set nearest [expr {min($nearest, abs([lindex $pair 1] - $target))}]
-            }
-            if {$nearest > $refine_hz} {
-                set vtune [expr {min($vdd, max(0.0, [guess_vtune $temp $target]))}]
-                lappend more [list $pick $vtune $temp]
-            }
+        foreach case $cases {
+            lappend rated [list [estimate_vtune $pick $temp [lindex $case 2]] $temp {*}$case]
         }
     }
-    if {[llength $more] == 0} {
+    set rated [lsort -real -index 0 $rated]
+    return [list [lrange [lindex $rated 0] 1 end] [lrange [lindex $rated end] 1 end]]
+}
+
+for {set round 0} {1} {incr round} {
+    set points {}
+    foreach calibration $calibrations {
+        if {$calibration in $unsolved} {
+            continue
+        }
+        set pick [dict get $searches $calibration band]
+        foreach case [extreme_cases $calibration] {
+            lassign $case temp error target frequency
+            set below [grid_below [estimate_vtune $pick $temp $frequency]]
+            set above [format %.4f [expr {$below + $grid_step}]]
+            lappend points [list $pick $below $temp] [list $pick $above $temp]
+        }
+    }
+    set points [lmap point $points {
+        expr {[dict exists $measured [point_key {*}$point]] ? [continue] : $point}
+    }]
+    if {[llength $points] == 0} {
         break
     }
-    run_points $more
+    if {$round == $grid_rounds} {
+        fail "the tracking curves still need [llength $points] points after $round rounds"
+    }
+    run_points $points
 }
 
-set track [tracking_voltages]
 set voltages {}
 set outside 0
-dict for {case found} $track {
-    lassign $found vtune extrapolated
-    lappend voltages $vtune
-    incr outside $extrapolated
+foreach calibration $calibrations {
+    if {$calibration in $unsolved} {
+        continue
+    }
+    lassign [lock_cases $calibration] pick bound steps
+    note [format "calibrated at %s C: band %d, steps %s MHz, lock bound %.2f MHz" $calibration \
+        $pick [join [lmap step $steps {format %.2f [expr {$step / 1e6}]}] /] [expr {$bound / 1e6}]]
+    foreach case [extreme_cases $calibration] {
+        lassign $case temp error target frequency
+        if {[catch {vcomeas::vtune_at [curve $pick $temp] $frequency} found]} {
+            fail "band $pick at $temp C: $found"
+        }
+        lassign $found vtune extrapolated
+        lappend voltages $vtune
+        incr outside $extrapolated
+        note [format "  run at %4s C, band error %+6.2f MHz: %.4f GHz at %.4f V" \
+            $temp [expr {$error / 1e6}] [expr {$target / 1e9}] $vtune]
+    }
 }
-set track_margin [vcomeas::window_margin $voltages $window_low $window_high]
-set shift ""
-if {[llength $unsolved] == 0} {
-    set shift [expr {[lindex [dict get $track [list 125 $nominal]] 0] - [lindex [dict get $track [list -40 $nominal]] 0]}]
+if {[llength $voltages]} {
+    set track_margin [vcomeas::window_margin $voltages $window_low $window_high]
 }
 
-# Band step at the search voltage around the pick, from the measured points
-set neighbours [search_frequencies 0]
-set steps {}
-foreach {upper lower} [list [expr {$pick - 1}] $pick $pick [expr {$pick + 1}]] {
-    if {[dict exists $neighbours $upper] && [dict exists $neighbours $lower]} {
-        lappend steps [expr {[dict get $neighbours $upper] - [dict get $neighbours $lower]}]
+# Frequency drift from -40 to 125 C at the search voltage in each picked
+# band
+set drifts {}
+foreach calibration $calibrations {
+    if {$calibration in $unsolved} {
+        continue
+    }
+    set pick [dict get $searches $calibration band]
+    set keys [lmap temp $temperatures {point_key $pick $search_vtune $temp}]
+    if {[llength [lmap key $keys {expr {[dict exists $measured $key] ? $key : [continue]}}]] == 2} {
+        lappend drifts [expr {[dict get $measured [lindex $keys 0]] - [dict get $measured [lindex $keys 1]]}]
     }
 }
 
@@ -631,23 +873,27 @@ note [format "wall time %.0f s, run folder %s" \
 # The row's figure needs both temperatures, the others stand alone.
 if {[llength $unsolved] == 0} {
     puts [format "track_margin_mv = %.1f" [expr {$track_margin * 1e3}]]
-    puts [format "track_shift_mv = %.1f" [expr {$shift * 1e3}]]
-} else {
+} elseif {[info exists track_margin]} {
     puts [format "track_margin_solved_mv = %.1f" [expr {$track_margin * 1e3}]]
 }
-puts "track_band = $pick"
-foreach temp $temperatures name {cold hot} {
-    if {$temp in $unsolved} {
-        continue
+foreach calibration $calibrations name [lmap temp $calibrations {
+    expr {$temp < 0 ? "m[expr {-$temp}]" : $temp}
+}] {
+    if {$calibration ni $unsolved} {
+        lassign [lock_cases $calibration] pick bound steps
+        puts "track_band_$name = $pick"
+        puts [format "lock_bound_mhz_$name = %.2f" [expr {$bound / 1e6}]]
+        puts [format "band_step_mhz_$name = %.2f" [expr {[tcl::mathfunc::max {*}$steps] / 1e6}]]
     }
-    foreach target [list $spread_bottom $nominal] label {spread nominal} {
-        puts [format "vtune_%s_%s_v = %.4f" $name $label [lindex [dict get $track [list $temp $target]] 0]]
-    }
+}
+if {[llength $voltages]} {
+    puts [format "track_vtune_low_v = %.4f" [tcl::mathfunc::min {*}$voltages]]
+    puts [format "track_vtune_high_v = %.4f" [tcl::mathfunc::max {*}$voltages]]
+}
+if {[llength $drifts]} {
+    puts [format "track_drift_mhz = %.2f" [tcl::mathfunc::max {*}$drifts]]
 }
 puts "track_extrapolated = $outside"
-if {[llength $steps]} {
-    puts [format "band_step_mhz = %.2f" [expr {[tcl::mathop::+ {*}$steps] / [llength $steps] / 1e6}]]
-}
 puts "points = $point_count"
 puts "fewest_cycles = $fewest"
 puts [format "worst_drift_ppm = %.1f" $worst_drift]
