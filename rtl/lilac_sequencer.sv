@@ -9,11 +9,11 @@ module lilac_sequencer #(
   parameter int BIAS_CYCLES    = 200,
   parameter int SETTLE_CYCLES  = 64,
   parameter int SEARCH_WINDOW  = 128,
-  parameter int CHECK_WINDOW   = 512,
+  parameter int CHECK_WINDOW   = 1024,
   parameter int GAIN_WINDOW    = 1024,
   parameter int LOCK_WINDOW    = 512,
   parameter int LOCK_TIMEOUT   = 2000,
-  parameter int TARGET_PPM     = 2250,
+  parameter int TARGET_PPM     = 0,
   parameter int BAND_RANGE_PPM = 10000,
   parameter int TRIM_PRODUCT   = 1311,
   parameter int CODE_MIN       = 8,
@@ -68,8 +68,11 @@ module lilac_sequencer #(
   localparam logic [1:0] FORCE_MID  = 2'b10;
   localparam logic [1:0] FORCE_HIGH = 2'b11;
 
-  // Targets and limits in 1/256 of a count. The search target sits half the
-  // spread depth below 3.000 GHz, so the lock point is centred on the sweep.
+  // Targets and limits in 1/256 of a count. The search aims at 3.000 GHz,
+  // the top of the sweep, at the forced 0.9 V, so the sweep locks below
+  // 0.9 V. At 1.71 V the window ends at 1.31 V, and the gain is lowest near
+  // it, so the drift from -40 to 125 C needs more room above the lock point
+  // than below it.
   localparam longint SEARCH_TARGET = longint'(SEARCH_WINDOW) * 256
                                      - longint'(SEARCH_WINDOW) * 256 * TARGET_PPM / 1000000;
   localparam longint CHECK_TARGET  = longint'(CHECK_WINDOW) * 256
@@ -333,7 +336,7 @@ module lilac_sequencer #(
             end
           end
 
-          // long count of the chosen band, then of its neighbour toward the target
+          // long count of the chosen band, then of its neighbours toward the target
           CHECK: begin
             if (window_bad) begin
               fail();
@@ -351,6 +354,9 @@ module lilac_sequencer #(
             end
           end
 
+          // A nearer band still on the same side of the target moves the
+          // check on by one more band, since the 128-cycle search can land a
+          // band or two away from the nearest when the band step is small.
           NEIGHBOUR: begin
             if (window_bad) begin
               fail();
@@ -358,10 +364,17 @@ module lilac_sequencer #(
               if (check_magnitude < best_magnitude) begin
                 best_band  <= band;
                 best_error <= check_error;
-                if (check_magnitude > 32'(CHECK_RANGE))
+                if (check_error > 0 && best_error > 0 && band != 4'd15) begin
+                  band <= band + 4'd1;
+                  begin_window(SETTLE_CYCLES);
+                end else if (check_error <= 0 && best_error <= 0 && band != 4'd0) begin
+                  band <= band - 4'd1;
+                  begin_window(SETTLE_CYCLES);
+                end else if (check_magnitude > 32'(CHECK_RANGE)) begin
                   fail();
-                else
+                end else begin
                   start_gain();
+                end
               end else begin
                 band <= best_band;
                 if (best_magnitude > 32'(CHECK_RANGE))

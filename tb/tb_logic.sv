@@ -8,8 +8,9 @@
 module tb_logic;
 
   // ---------------------------------------------------------------- constants
-  localparam real TARGET_GHZ   = 2.99325;
+  localparam real TARGET_GHZ   = 3.0;
   localparam real NOMINAL_GHZ  = 3.0;
+  localparam int  CHECK_WINDOW = 1024;
   localparam int  GAIN_WINDOW  = 1024;
   localparam int  TRIM_PRODUCT = 1311;
 
@@ -25,6 +26,7 @@ module tb_logic;
   localparam logic [3:0] ADDR_STATE     = 4'hB;
 
   localparam logic [3:0] SEARCH  = 4'd1;
+  localparam logic [3:0] CHECK   = 4'd2;
   localparam logic [3:0] ACQUIRE = 4'd7;
   localparam logic [3:0] LOCKED  = 4'd8;
   localparam logic [3:0] FAILED  = 4'd10;
@@ -138,6 +140,16 @@ module tb_logic;
     return best;
   endfunction
 
+  // Each long count reads up to one edge high or low, so the band check may
+  // keep a band up to two counts farther from the target than the nearest.
+  function automatic bit band_allowed(input int code);
+    real error   = band_ghz(code, 0.9) - TARGET_GHZ;
+    real nearest = band_ghz(nearest_band(), 0.9) - TARGET_GHZ;
+    if (error < 0.0) error = -error;
+    if (nearest < 0.0) nearest = -nearest;
+    return error <= nearest + 2.0 * NOMINAL_GHZ / CHECK_WINDOW;
+  endfunction
+
   function automatic real gain_count_of(input int code);
     return (band_ghz(code, 1.3) - band_ghz(code, 0.5)) / NOMINAL_GHZ * GAIN_WINDOW;
   endfunction
@@ -246,12 +258,14 @@ module tb_logic;
     #5000;
 
     expected_band  = nearest_band();
+    check(band_allowed(band), $sformatf("%s: band %0d, expected %0d or one within two counts of it",
+                                        corner, band, expected_band));
+    if (band_allowed(band))
+      expected_band = band;
     expected_gain  = gain_count_of(expected_band);
     expected_code  = int'(real'(TRIM_PRODUCT) / expected_gain + 0.5);
     expected_vtune = lock_point(expected_band, NOMINAL_GHZ);
 
-    check(band == 4'(expected_band), $sformatf("%s: band %0d, expected %0d", corner, band,
-                                               expected_band));
     check(real'(dut.sequencer.gain_count) > expected_gain - 2.5 &&
           real'(dut.sequencer.gain_count) < expected_gain + 2.5,
           $sformatf("%s: gain count %0d, expected %0.1f", corner, dut.sequencer.gain_count,
@@ -275,6 +289,31 @@ module tb_logic;
     $display("%s: band %0d (expected %0d), gain count %0d (expected %0.1f), code %0d (expected %0d), vtune %0.4f V (expected %0.4f V), lock at %0.1f us",
              corner, band, expected_band, dut.sequencer.gain_count, expected_gain, icp,
              expected_code, loop.vtune(), expected_vtune, lock_time_us);
+  endtask
+
+  // ---------------------------------------------------------------- case: band check walk
+  // The oscillator reads 1.5% fast through the binary steps, so the search
+  // lands several bands too slow, and the long counts must walk back to a
+  // band that the check allows.
+  task automatic walk_case();
+    bit         reached;
+    logic [3:0] searched;
+
+    start_corner("tt", 0.37);
+    loop.frequency_scale = 1.015;
+    write_register(ADDR_CONTROL, ENABLE);
+    wait_state(CHECK, CHECK, 60.0, reached);
+    check(reached, "walk: no band check");
+    searched             = band;
+    loop.frequency_scale = 1.0;
+    wait_state(LOCKED, FAILED, 150.0, reached);
+    check(reached && dut.sequencer.state == LOCKED,
+          $sformatf("walk: no lock, state %0d", dut.sequencer.state));
+    check(int'(searched) - int'(band) >= 2,
+          $sformatf("walk: search landed on band %0d, check ended on %0d", searched, band));
+    check(band_allowed(band), $sformatf("walk: band %0d, expected %0d or one within two counts of it",
+                                        band, nearest_band()));
+    $display("walk: search band %0d, checked band %0d (nearest %0d)", searched, band, nearest_band());
   endtask
 
   // ---------------------------------------------------------------- calibration monitors
@@ -321,6 +360,8 @@ module tb_logic;
     write_register(ADDR_CONTROL, ENABLE | MANUAL | extra);
     wait (detector_enable);
     closed_at = $realtime;
+    $display("manual close: band %0d at %0.4f GHz, vtune %0.4f V", band,
+             loop.oscillator_ghz(loop.vtune()), loop.vtune());
     wait_state(LOCKED, FAILED, 30.0, reached);
     lock_us = ($realtime - closed_at) / 1000.0;
     check(reached && lock, $sformatf("manual close: no lock, state %0d", dut.sequencer.state));
@@ -361,7 +402,7 @@ module tb_logic;
   endtask
 
   // ---------------------------------------------------------------- case: closing phase
-  // The loop closes one band away from the calibrated one, 1.1% fast at
+  // The loop closes four bands away from the calibrated one, 1.9% slow at
   // 0.9 V, so it slips cycles while it pulls in, and the first divider edge
   // after close is placed anywhere in the reference period.
   int restarts = 0;
@@ -377,7 +418,7 @@ module tb_logic;
     for (int step = 0; step < 8; step++) begin
       restarts = 0;
       fork
-        manual_lock(5, 33, 16'h0000, 0.37, lock_us);
+        manual_lock(10, 33, 16'h0000, 0.37, lock_us);
         begin
           wait (detector_enable);
           loop.place_divider_edge(step * 1.25);
@@ -574,6 +615,7 @@ module tb_logic;
     calibration_case("tt");
     calibration_case("slow");
     calibration_case("fast");
+    walk_case();
     closing_phase_case();
     loss_case();
     failure_case("no band reaches the target", 0.90, 1.0, 1.0);
