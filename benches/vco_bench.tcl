@@ -189,9 +189,10 @@ set deck_count   0
 # The operating point from scratch fails at some temperatures, so each
 # temperature gets one, reached from a solved temperature, and every deck at
 # that temperature starts from it by .nodeset. Holding it by .ic instead
-# spoils the first cycles at -40 C. Nodes that move with the band and vtune,
-# the kicked tank and the varactors' internal nodes (a .nodeset there stops
-# KLU) are left out, unless a band and vtune are given.
+# spoils the first cycles at -40 C. The bank's nodes and vtune are set for
+# the deck's band and first point, since left free they fail the operating
+# point at -40 C. The kicked tank and the varactors' internal nodes (a
+# .nodeset there stops KLU) are left out.
 set seeds [dict create]
 
 proc seed_text {temp {band ""} {vtune ""}} {
@@ -231,7 +232,7 @@ proc seed_text {temp {band ""} {vtune ""}} {
 proc start_deck {share {seed_temp ""}} {
     global template header netlist root wires ic
     lassign [lindex $share 0] index band vtune temp
-    set seed [seed_text $temp]
+    set seed [seed_text $temp $band $vtune]
     if {$seed_temp ne ""} {
         set seed [seed_text $seed_temp $band $vtune]
     }
@@ -367,8 +368,8 @@ proc make_seeds {temps} {
 # ------------------------------------------------------------------------------
 # points
 # ------------------------------------------------------------------------------
-# The points of one call are shared out over the workers, one ngspice
-# process each at one temperature, and run side by side.
+# The points of one call run in one ngspice process for each band and
+# temperature, workers of them side by side.
 proc run_points {points} {
     global workers measured checks point_count point_start least_cycles drift_ppm point_stop
     set fresh {}
@@ -387,26 +388,16 @@ proc run_points {points} {
         return
     }
 
-    # one temperature a deck, the points shared out over the workers
+    # one band at one temperature a deck
     set groups [dict create]
     foreach item $fresh {
         incr point_count
         lassign $item key point
-        dict lappend groups [lindex $point 2] [list $point_count {*}$point]
+        lassign $point band vtune temp
+        dict lappend groups [list $temp $band] [list $point_count {*}$point]
         file delete -force point_$point_count.txt
     }
-    set shares {}
-    set total [llength $fresh]
-    dict for {temp entries} $groups {
-        set count [expr {max(1, min($workers, [llength $entries], round($workers * [llength $entries] / double($total))))}]
-        for {set share 0} {$share < $count} {incr share} {
-            set part {}
-            for {set index $share} {$index < [llength $entries]} {incr index $count} {
-                lappend part [lindex $entries $index]
-            }
-            lappend shares $part
-        }
-    }
+    set shares [dict values $groups]
 
     # at most workers decks at once
     set running {}
