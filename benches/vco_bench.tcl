@@ -191,13 +191,11 @@ set deck_count   0
 # that temperature starts from it by .nodeset. Holding it by .ic instead
 # spoils the first cycles at -40 C. The bank's nodes and vtune are set for
 # the deck's band and first point, since left free they fail the operating
-# point at -40 C. The bias generator, whose solution does not depend on the
-# band, is held by .ic, because its resistor strings otherwise run off to
-# hundreds of volts in the search at -40 C. The kicked tank and the
-# varactors' internal nodes (a .nodeset there stops KLU) are left out.
+# point at -40 C. The kicked tank and the varactors' internal nodes (a
+# .nodeset there stops KLU) are left out.
 set seeds [dict create]
 
-proc seed_text {temp {band ""} {vtune ""} {hold_bias 0}} {
+proc seed_text {temp {band ""} {vtune ""}} {
     global vdd
     if {![dict exists $::seeds $temp]} {
         return ""
@@ -225,19 +223,7 @@ proc seed_text {temp {band ""} {vtune ""} {hold_bias 0}} {
         }
         lappend pairs "v(vtsrc)=$vtune" "v(vtune)=$vtune"
     }
-    if {!$hold_bias} {
-        return ".nodeset [join $pairs " "]"
-    }
-    set held {}
-    set free {}
-    foreach pair $pairs {
-        if {[regexp {^v\((xbias\.|ibias_|v_lo|v_mid|v_hi)} $pair]} {
-            lappend held $pair
-        } else {
-            lappend free $pair
-        }
-    }
-    return ".ic [join $held " "]\n.nodeset [join $free " "]"
+    return ".nodeset [join $pairs " "]"
 }
 
 # Starts one ngspice on the points {index band vtune temp ?stop?}, all at one
@@ -246,7 +232,7 @@ proc seed_text {temp {band ""} {vtune ""} {hold_bias 0}} {
 proc start_deck {share {seed_temp ""}} {
     global template header netlist root wires ic
     lassign [lindex $share 0] index band vtune temp
-    set seed [seed_text $temp $band $vtune 1]
+    set seed [seed_text $temp $band $vtune]
     if {$seed_temp ne ""} {
         set seed [seed_text $seed_temp $band $vtune]
     }
