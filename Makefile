@@ -125,6 +125,7 @@ unit: rtl
 	tclsh tests/test_pumpmeas.tcl
 	tclsh tests/test_mmdmeas.tcl
 	tclsh tests/test_mmd_sequence.tcl
+	tclsh tests/test_vcomeas.tcl
 	tclsh tests/test_spurmeas.tcl
 	$(PYTHON) tests/test_model.py
 	$(PYTHON) tests/test_noise.py

@@ -1,0 +1,896 @@
+#!/usr/bin/env tclsh
+# ==============================================================================
+# vco_bench.tcl                  oscillator range, band overlap and tracking
+# ==============================================================================
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches vcomeas.tcl]
+source [file join $root benches lockmeas.tcl]
+
+# ------------------------------------------------------------------------------
+# bench settings
+# ------------------------------------------------------------------------------
+set window_edge     0.4
+set range_low       2.90e9
+set range_high      3.05e9
+set spread_bottom   2.9865e9
+set nominal         3.000e9
+set search_vtune    0.9
+set temperatures    {-40 125}
+set grid_step       0.1
+# VCO_WORKERS lowers the count of ngspice processes when corners run side
+# by side on a shared machine.
+set workers         2
+if {[info exists env(VCO_WORKERS)]} {
+    set workers $env(VCO_WORKERS)
+}
+
+# Each point starts from a differential kick on the tank. The coil's 3.8 Ohm
+# carries kick / 1.9 Ohm at the start, and 0.06 V puts about the energy of
+# the settled swing into the coil, so the swing settles within a few cycles.
+# The varactor gate bias then drifts for tens of ns, which every point shares
+# because each runs the same schedule.
+set kick            0.06
+set steps_a_cycle   50
+set highest_freq    3.6e9
+set point_start     0.6e-9
+set point_stop      1.7e-9
+set least_cycles    2
+set drift_ppm       1000
+
+# Count limits of the loops below
+set search_rounds   5
+set grid_rounds     4
+set ramp_levels     3
+
+proc fail {message} {
+    puts stderr "vco: $message"
+    if {[info exists ::cpu_children]} {
+        puts [format "cpu_min = %.2f" [expr {($::cpu_children + [own_cpu]) / 60.0}]]
+    }
+    foreach pid $::background {
+        catch {exec pkill -P $pid}
+        catch {exec kill $pid}
+    }
+    exit 1
+}
+
+proc note {message} {
+    puts stderr $message
+}
+
+proc require_env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "environment variable $name is not set"
+    }
+    return $::env($name)
+}
+
+proc read_text {path} {
+    if {[catch {open $path r} channel]} {
+        fail "cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+}
+
+# CPU seconds of this Tcl process, from the kernel's own count
+proc own_cpu {} {
+    set stat [read_text /proc/self/stat]
+    if {[catch {exec getconf CLK_TCK} ticks] || ![string is integer -strict $ticks]} {
+        fail "cannot read the clock tick of the CPU count"
+    }
+    set fields [split [string trim [string range $stat [string last ")" $stat]+1 end]]]
+    set utime [lindex $fields 11]
+    set stime [lindex $fields 12]
+    if {![string is integer -strict $utime] || ![string is integer -strict $stime]} {
+        fail "cannot parse /proc/self/stat"
+    }
+    return [expr {($utime + $stime) / double($ticks)}]
+}
+
+set background {}
+set run_dir [require_env SIGNOFF_DIR]
+set header  [require_env SIGNOFF_HEADER]
+set netlist [require_env SIGNOFF_NETLIST]
+set corner  [require_env SIGNOFF_CORNER]
+if {[catch {
+    set vdd         [vcomeas::number [require_env SIGNOFF_VDD] SIGNOFF_VDD]
+    set corner_temp [vcomeas::number [require_env SIGNOFF_TEMP] SIGNOFF_TEMP]
+    set sequencer   [vcomeas::sequencer_parameters [file join $root rtl lilac_sequencer.sv]]
+} message]} {
+    fail $message
+}
+set corner_temp [format %g $corner_temp]
+set half        [expr {$vdd / 2.0}]
+set window_low  $window_edge
+set window_high [format %.4f [expr {$vdd - $window_edge}]]
+cd $run_dir
+set start_clock [clock milliseconds]
+
+set calibrations $temperatures
+
+# ------------------------------------------------------------------------------
+# deck
+# ------------------------------------------------------------------------------
+write_text .spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
+
+# The top level's estimated wire loads on the nets that the bench shares
+# with it: tank routes, vtune, fb, bias lines and the interface buffers' side
+proc top_wires {nodes} {
+    set lines {}
+    foreach line [split [read_text [file join $::root spice lilac_top.spice]] \n] {
+        if {[regexp -nocase {^(cw\S*)\s+(\S+)\s+vss\s+(\S+)} $line -> name node value]
+                && [string tolower $node] in $nodes} {
+            lappend lines "$name $node 0 $value"
+        }
+    }
+    return $lines
+}
+set wire_nets {lp ln outp outn vtune fb ibias_cp ibias_vco ibias_mmd ibias_ob
+    v_lo v_mid v_hi p3 p2 p1 p0 band3 band2 band1 band0 en}
+set wires [top_wires $wire_nets]
+if {[llength $wires] != [llength $wire_nets]} {
+    fail "lilac_top.spice gave [llength $wires] wire loads for the [llength $wire_nets] nets"
+}
+
+set template [read_text [file join $root benches vco_osc.sp]]
+set ic [format "v(lp)=%.4f v(ln)=%.4f" [expr {$half + $kick}] [expr {$half - $kick}]]
+
+proc point_key {band vtune temp} {
+    return [format "%d %.4f %g" $band $vtune $temp]
+}
+
+# Time step for 50 steps a cycle at the point's frequency, estimated 5%
+# high, or at highest_freq before its band has been measured
+proc point_step {band vtune temp} {
+    global steps_a_cycle highest_freq
+    set frequency $highest_freq
+    if {[llength [curve $band $::corner_temp]]} {
+        set frequency [expr {min($highest_freq, 1.05 * [estimate $band $vtune $temp])}]
+    }
+    return [format %.4g [expr {1.0 / ($steps_a_cycle * $frequency)}]]
+}
+
+proc point_lines {index band vtune temp {stop ""}} {
+    global vdd point_stop
+    if {$stop eq ""} {
+        set stop $point_stop
+    }
+    set tmax [point_step $band $vtune $temp]
+    set lines {}
+    foreach source {vb3 vb2 vb1 vb0} bit {8 4 2 1} {
+        lappend lines "alter $source dc=[expr {($band & $bit) ? $vdd : 0}]"
+    }
+    lappend lines "alter vtune_src dc=$vtune" "option temp=$temp" \
+        "tran $tmax $stop 0 $tmax" "let vd = v(outp) - v(outn)" \
+        "wrdata point_$index.txt vd" "echo VCOPOINT $index" "destroy all"
+    return $lines
+}
+
+# ------------------------------------------------------------------------------
+# operating points
+# ------------------------------------------------------------------------------
+# measured maps each point key to its frequency, checks to the figures of
+# its record.
+set measured [dict create]
+set checks   [dict create]
+set cpu_children 0.0
+set point_count  0
+set deck_count   0
+
+# The operating point from scratch fails at some temperatures, so each
+# temperature gets one, reached from a solved temperature, and every deck at
+# that temperature starts from it by .nodeset. Holding it by .ic instead
+# spoils the first cycles at -40 C. The bank's nodes and vtune are set for
+# the deck's band and first point, since left free they fail the operating
+# point at -40 C. The kicked tank and the varactors' internal nodes (a
+# .nodeset there stops KLU) are left out.
+set seeds [dict create]
+
+proc seed_text {temp {band ""} {vtune ""}} {
+    global vdd
+    if {![dict exists $::seeds $temp]} {
+        return ""
+    }
+    set pairs {}
+    dict for {node value} [dict get $::seeds $temp] {
+        if {[regexp {^(db[0-3]|band[0-3]|vtune|vtsrc|lp|ln|outp|outn|vdda|vddd|vload)$} $node]
+                || [regexp {^xvco\.(bandb[0-3]|sa[0-3]|sb[0-3]|xrp[ab][0-3]\.|xcv)} $node]} {
+            continue
+        }
+        lappend pairs [format "v(%s)=%.6g" $node $value]
+    }
+    if {$band ne ""} {
+        foreach bit {0 1 2 3} {
+            set on [expr {($band >> $bit) & 1}]
+            set high [expr {$on ? $vdd : 0}]
+            set low  [expr {$on ? 0 : $vdd}]
+            lappend pairs "v(db$bit)=$high" "v(band$bit)=$high" "v(xvco.bandb$bit)=$low" \
+                "v(xvco.sa$bit)=$low" "v(xvco.sb$bit)=$low"
+            foreach resistor {xrpa xrpb} {
+                foreach end {t1 t2} {
+                    lappend pairs "v(xvco.$resistor$bit.x0.$end)=$low"
+                }
+            }
+        }
+        lappend pairs "v(vtsrc)=$vtune" "v(vtune)=$vtune"
+    }
+    return ".nodeset [join $pairs " "]"
+}
+
+# Starts one ngspice on the points {index band vtune temp ?stop?}, all at one
+# temperature, and returns its job. The points hold their temperature's
+# solution, and a seed deck instead starts from the solution at seed_temp.
+proc start_deck {share {seed_temp ""}} {
+    global template header netlist root wires ic
+    lassign [lindex $share 0] index band vtune temp
+    set seed [seed_text $temp $band $vtune]
+    if {$seed_temp ne ""} {
+        set seed [seed_text $seed_temp $band $vtune]
+    }
+    incr ::deck_count
+    set deck vco_$::deck_count.sp
+    set lines {}
+    foreach entry $share {
+        lappend lines {*}[point_lines {*}$entry]
+    }
+    set text [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root \
+        @WIRES@ [join $wires \n] @IC@ $ic @SEED@ $seed \
+        @POINTS@ [join $lines \n]] $template]
+    if {[regexp {@[A-Z_]+@} $text field]} {
+        fail "template vco_osc.sp: field $field left unset"
+    }
+    write_text $deck $text
+    file delete -force $deck.status $deck.times $deck.done
+    set script "ngspice -b $deck > $deck.log 2>&1; echo \$? > $deck.status; times > $deck.times; touch $deck.done"
+    lappend ::background [exec bash -c $script &]
+    return [list $deck $share]
+}
+
+proc wait_deck {deck} {
+    while {![file exists $deck.done]} {
+        after 200
+    }
+    if {[catch {vcomeas::child_seconds [read_text $deck.times]} seconds]} {
+        fail "$deck: $seconds"
+    }
+    set ::cpu_children [expr {$::cpu_children + $seconds}]
+}
+
+# Waits for a deck and returns its log. Every point must have run at its own
+# temperature.
+proc finish_deck {job} {
+    lassign $job deck share
+    wait_deck $deck
+    if {[string trim [read_text $deck.status]] ne "0"} {
+        fail "ngspice on $deck failed, see $deck.log"
+    }
+    # The varactor model's cosh overflows in a rejected Newton step. A run
+    # that stops on it in the last step before its end has its whole record,
+    # as the record length check below makes sure, and any other stop fails.
+    set log [read_text $deck.log]
+    set stop [expr {[llength [lindex $share 0]] > 4 ? [lindex $share 0 4] : $::point_stop}]
+    foreach line [split $log \n] {
+        if {[regexp {Timestep too small; time = (\S+),} $line -> at]
+                && [string is double -strict $at] && $at >= 0.999 * $stop} {
+            continue
+        }
+        if {[regexp {^Error: \S+ out of range for cosh$|^\s*in line b\.\S+\.bcg$|^tran simulation\(s\) aborted$} $line]} {
+            continue
+        }
+        if {[regexp -nocase {^\s*error\y|fatal|aborted|timestep too small|simulation interrupted|could not be simulated} $line]} {
+            fail "ngspice on $deck reported '$line', see $deck.log"
+        }
+    }
+    set temps [regexp -all -inline {Doing analysis at TEMP = (\S+)} $log]
+    set temps [lmap {match value} $temps {format %g $value}]
+    set expected [lmap entry $share {format %g [lindex $entry 3]}]
+    if {$temps ne $expected} {
+        fail "$deck ran at temperatures {$temps}, not {$expected}"
+    }
+    return $log
+}
+
+# Solution of a seed deck, or "" when its operating point failed
+proc seed_result {job} {
+    lassign $job deck share
+    wait_deck $deck
+    set log [read_text $deck.log]
+    if {[regexp {could not be simulated|Transient op failed} $log]
+            || [catch {lockmeas::initial_solution $log} solution]} {
+        return ""
+    }
+    return $solution
+}
+
+proc seed_job {temp from} {
+    global search_vtune
+    return [start_deck [list [list seed[format %g $temp] 8 $search_vtune $temp 20e-12]] $from]
+}
+
+# The corner's temperature is solved from scratch. Every other temperature
+# starts from the nearest solved one, and a failure is retried from a
+# temperature halfway between, down to ramp_levels halvings.
+set unsolved {}
+
+proc make_seeds {temps} {
+    global corner_temp ramp_levels
+    if {![dict exists $::seeds $corner_temp]} {
+        set solution [seed_result [seed_job $corner_temp ""]]
+        if {$solution eq ""} {
+            fail "no operating point at the corner's temperature $corner_temp C"
+        }
+        dict set ::seeds $corner_temp $solution
+        note "operating point at $corner_temp C: [dict size $solution] nodes"
+    }
+    set jobs {}
+    foreach temp $temps {
+        if {![dict exists $::seeds $temp] && $temp ni $::unsolved} {
+            lappend jobs [list $temp [seed_job $temp $corner_temp] $corner_temp 0]
+        }
+    }
+    while {[llength $jobs]} {
+        set job [lindex $jobs 0]
+        set jobs [lrange $jobs 1 end]
+        lassign $job temp deck from level
+        set solution [seed_result $deck]
+        if {$solution ne ""} {
+            dict set ::seeds $temp $solution
+            note "operating point at $temp C from $from C: [dict size $solution] nodes"
+            continue
+        }
+        if {$level == $ramp_levels} {
+            note "operating point at $temp C failed after $level halvings, see [lindex $deck 0].log"
+            lappend ::unsolved $temp
+            continue
+        }
+        set step [format %g [expr {($temp + $from) / 2.0}]]
+        note "operating point at $temp C from $from C failed, stepping through $step C"
+        set solution [seed_result [seed_job $step $from]]
+        if {$solution eq ""} {
+            note "operating point at $step C failed"
+            lappend ::unsolved $temp
+            continue
+        }
+        dict set ::seeds $step $solution
+        lappend jobs [list $temp [seed_job $temp $step] $step [expr {$level + 1}]]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# points
+# ------------------------------------------------------------------------------
+# The points of one call run in one ngspice process for each band and
+# temperature, workers of them side by side.
+proc run_points {points} {
+    global workers measured checks point_count point_start least_cycles drift_ppm point_stop
+    set fresh {}
+    foreach point $points {
+        set key [point_key {*}$point]
+        if {![dict exists $measured $key] && $key ni [lmap item $fresh {lindex $item 0}]} {
+            lappend fresh [list $key $point]
+        }
+    }
+    if {[llength $fresh] == 0} {
+        return
+    }
+    make_seeds [lsort -unique [lmap item $fresh {lindex $item 1 2}]]
+    set fresh [lmap item $fresh {expr {[lindex $item 1 2] in $::unsolved ? [continue] : $item}}]
+    if {[llength $fresh] == 0} {
+        return
+    }
+
+    # one band at one temperature a deck
+    set groups [dict create]
+    foreach item $fresh {
+        incr point_count
+        lassign $item key point
+        lassign $point band vtune temp
+        dict lappend groups [list $temp $band] [list $point_count {*}$point]
+        file delete -force point_$point_count.txt
+    }
+    set shares [dict values $groups]
+
+    # at most workers decks at once
+    set running {}
+    set done {}
+    foreach share $shares {
+        if {[llength $running] == $workers} {
+            lappend done [list [lindex $running 0] [finish_deck [lindex $running 0]]]
+            set running [lrange $running 1 end]
+        }
+        lappend running [start_deck $share]
+    }
+    foreach job $running {
+        lappend done [list $job [finish_deck $job]]
+    }
+
+    foreach finished $done {
+        lassign $finished job log
+        lassign $job deck share
+        foreach entry $share {
+            lassign $entry index band vtune temp
+            if {![regexp "(?n)^VCOPOINT $index\$" $log]} {
+                fail "$deck did not finish point $index (band $band, $vtune V, $temp C)"
+            }
+            if {[catch {
+                set waves [vcomeas::read_columns point_$index.txt {time vd}]
+                set times [dict get $waves time]
+                if {[lindex $times end] < 0.999 * $point_stop} {
+                    error "the record ends at [lindex $times end] s"
+                }
+                vcomeas::frequency $times [dict get $waves vd] $point_start $least_cycles $drift_ppm
+            } result]} {
+                fail "point $index (band $band, $vtune V, $temp C): $result"
+            }
+            set key [point_key $band $vtune $temp]
+            dict set measured $key [dict get $result frequency]
+            dict set checks $key $result
+            note [format "point %3d  band %2d  %6.3f V  %4s C  %.5f GHz  %2d cycles  drift %+5.0f ppm  swing %.3f %.3f V" \
+                $index $band $vtune $temp [expr {[dict get $result frequency] / 1e9}] \
+                [dict get $result cycles] [dict get $result drift_ppm] {*}[dict get $result swings]]
+        }
+    }
+}
+
+proc frequency_at {band vtune temp} {
+    set key [point_key $band $vtune $temp]
+    if {![dict exists $::measured $key]} {
+        fail "point $key was not measured"
+    }
+    return [dict get $::measured $key]
+}
+
+# Measured {vtune frequency} pairs of one band at one temperature
+proc curve {band temp} {
+    set pairs {}
+    dict for {key frequency} $::measured {
+        lassign $key code vtune at
+        if {$code == $band && $at == $temp} {
+            lappend pairs [list $vtune $frequency]
+        }
+    }
+    return [lsort -real -index 0 $pairs]
+}
+
+# ------------------------------------------------------------------------------
+# estimates
+# ------------------------------------------------------------------------------
+# A band's curve at a temperature where few of its points are measured is
+# its curve at the corner's temperature, moved to pass through the measured
+# point nearest vtune, or moved by the mean offset of the other bands
+# measured there.
+proc offset_count {temp} {
+    set count 0
+    dict for {key frequency} $::measured {
+        incr count [expr {[lindex $key 2] == $temp}]
+    }
+    return $count
+}
+
+proc offset_at {temp} {
+    global corner_temp
+    set offsets {}
+    dict for {key frequency} $::measured {
+        lassign $key band vtune at
+        if {$at == $temp && $temp != $corner_temp} {
+            lappend offsets [expr {$frequency - [corner_estimate $band $vtune]}]
+        }
+    }
+    if {[llength $offsets] == 0} {
+        return 0.0
+    }
+    return [expr {[tcl::mathop::+ {*}$offsets] / [llength $offsets]}]
+}
+
+# Frequency of a band at the corner's temperature on its measured curve,
+# straight between and beyond the measured points
+proc corner_estimate {band vtune} {
+    return [along [curve $band $::corner_temp] $vtune]
+}
+
+proc along {pairs vtune} {
+    if {[llength $pairs] == 1} {
+        return [lindex $pairs 0 1]
+    }
+    set pair [lrange $pairs 0 1]
+    foreach below [lrange $pairs 0 end-1] above [lrange $pairs 1 end] {
+        set pair [list $below $above]
+        if {$vtune <= [lindex $above 0]} {
+            break
+        }
+    }
+    lassign $pair first second
+    lassign $first v0 f0
+    lassign $second v1 f1
+    return [expr {$f0 + ($f1 - $f0) * ($vtune - $v0) / ($v1 - $v0)}]
+}
+
+proc estimate {band vtune temp} {
+    set key [point_key $band $vtune $temp]
+    if {[dict exists $::measured $key]} {
+        return [dict get $::measured $key]
+    }
+    set own [curve $band $temp]
+    if {[llength $own] >= 2} {
+        return [along $own $vtune]
+    }
+    set base [corner_estimate $band $vtune]
+    if {[llength $own] == 1} {
+        lassign [lindex $own 0] at frequency
+        return [expr {$base + $frequency - [corner_estimate $band $at]}]
+    }
+    return [expr {$base + [offset_at $temp]}]
+}
+
+# vtune at which the estimated curve of a band reaches frequency, by bisection
+# over 0 to vdd; the ends when it lies beyond them
+proc estimate_vtune {band temp frequency} {
+    set low 0.0
+    set high $::vdd
+    if {$frequency <= [estimate $band $low $temp]} {
+        return $low
+    }
+    if {$frequency >= [estimate $band $high $temp]} {
+        return $high
+    }
+    for {set round 0} {$round < 40} {incr round} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[estimate $band $middle $temp] < $frequency} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# ------------------------------------------------------------------------------
+# band table for the logic bench
+# ------------------------------------------------------------------------------
+# With VCO_TABLE set to a file name, the bench measures every band at 0.4,
+# 0.9 and 1.4 V at the corner's temperature, writes the table that the logic
+# bench reads, and stops. It runs outside the sign-off run.
+if {[info exists env(VCO_TABLE)] && $env(VCO_TABLE) ne ""} {
+    set table_vtunes {0.4 0.9 1.4}
+    set points {}
+    for {set band 0} {$band < 16} {incr band} {
+        foreach vtune $table_vtunes {
+            lappend points [list $band $vtune $corner_temp]
+        }
+    }
+    make_seeds [list $corner_temp]
+    run_points $points
+    if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
+        fail "cannot read the commit: $commit"
+    }
+    if {![catch {exec git -C $root status --porcelain -- xschem spice} changes] && $changes ne ""} {
+        append commit " with uncommitted changes"
+    }
+    set lines [list "# lilac_vco band table, frequency in GHz at vtune 0.4, 0.9 and 1.4 V" \
+        "# Generated by benches/vco_bench.tcl with VCO_TABLE set, on the schematic of commit $commit," \
+        "# corner $corner at $corner_temp C, with the coil, divider, output buffer and bias as in" \
+        [format "# the vco bench. Each frequency is read from %.1f to %.1f ns after the tank's kick." \
+            [expr {$point_start * 1e9}] [expr {$point_stop * 1e9}]] \
+        "# The logic bench fits a parabola through each row." \
+        [format "vdd %.2f" $vdd]]
+    for {set band 0} {$band < 16} {incr band} {
+        set row [format "%-3d" $band]
+        foreach vtune $table_vtunes {
+            append row [format " %.4f" [expr {[frequency_at $band $vtune $corner_temp] / 1e9}]]
+        }
+        lappend lines $row
+    }
+    write_text $env(VCO_TABLE) [join $lines \n]
+    note "band table written to $env(VCO_TABLE)"
+    puts "points = $point_count"
+    puts [format "cpu_min = %.2f" [expr {($cpu_children + [own_cpu]) / 60.0}]]
+    exit 0
+}
+
+# ------------------------------------------------------------------------------
+# window ends of every band and the ceiling
+# ------------------------------------------------------------------------------
+set first_points {}
+for {set band 0} {$band < 16} {incr band} {
+    foreach vtune [list $window_low $window_high] {
+        lappend first_points [list $band $vtune $corner_temp]
+    }
+}
+lappend first_points [list 0 $vdd $corner_temp]
+make_seeds $calibrations
+run_points $first_points
+
+set bands [dict create]
+set f_low Inf
+set f_high -Inf
+for {set band 0} {$band < 16} {incr band} {
+    set bottom [frequency_at $band $window_low $corner_temp]
+    set top    [frequency_at $band $window_high $corner_temp]
+    dict set bands $band [list [expr {min($bottom, $top)}] [expr {max($bottom, $top)}]]
+    set f_low  [expr {min($f_low, $bottom, $top)}]
+    set f_high [expr {max($f_high, $bottom, $top)}]
+}
+if {[catch {vcomeas::least_overlap $bands $range_low $range_high} least]} {
+    fail $least
+}
+lassign $least overlap_min overlap_from overlap_to
+
+# The highest band is measured at 0 V as well when its curve does not rise
+# through the window ends to vdd.
+proc rising {pairs} {
+    foreach below [lrange $pairs 0 end-1] above [lrange $pairs 1 end] {
+        if {[lindex $above 1] <= [lindex $below 1]} {
+            return 0
+        }
+    }
+    return 1
+}
+set ceiling_monotonic [rising [curve 0 $corner_temp]]
+if {!$ceiling_monotonic} {
+    run_points [list [list 0 0.0 $corner_temp]]
+}
+set f_top [tcl::mathfunc::max {*}[lmap pair [curve 0 $corner_temp] {lindex $pair 1}]]
+
+# The range figures stand before the runs at other temperatures start.
+puts [format "f_low_ghz = %.5f" [expr {$f_low / 1e9}]]
+puts [format "f_high_ghz = %.5f" [expr {$f_high / 1e9}]]
+puts [format "overlap_min_mhz = %.2f" [expr {$overlap_min / 1e6}]]
+puts "overlap_band_low = $overlap_from"
+puts "overlap_band_high = $overlap_to"
+puts [format "f_top_ghz = %.5f" [expr {$f_top / 1e9}]]
+puts "top_monotonic = $ceiling_monotonic"
+flush stdout
+
+# ------------------------------------------------------------------------------
+# band searches at the calibration temperatures
+# ------------------------------------------------------------------------------
+# Bands not yet measured at the search voltage are estimated. Each band that
+# the search counts long is measured, with its neighbours for the band step,
+# and so is every band of a binary step whose estimate lies within
+# search_margin of the step's threshold. This repeats until no such band is
+# left unmeasured.
+set search_margin 15e6
+set threshold [vcomeas::search_threshold $sequencer]
+set check_target [vcomeas::check_target $sequencer]
+set searches [dict create]
+
+for {set round 0} {1} {incr round} {
+    set points {}
+    foreach temp $calibrations {
+        if {$temp in $unsolved} {
+            continue
+        }
+        set frequencies [dict create]
+        for {set band 0} {$band < 16} {incr band} {
+            dict set frequencies $band [estimate $band $search_vtune $temp]
+        }
+        set search [vcomeas::band_search $frequencies $sequencer]
+        dict set searches $temp $search
+        set visited [dict get $search visited]
+        set pick [dict get $search band]
+        if {$temp != $corner_temp && [offset_count $temp] == 0 && $pick ne ""} {
+            lappend points [list $pick $search_vtune $temp]
+            continue
+        }
+        set needed [lrange $visited 4 end]
+        foreach band [lrange $visited 0 3] {
+            if {abs([dict get $frequencies $band] - $threshold) < $search_margin} {
+                lappend needed $band
+            }
+        }
+        if {$pick ne ""} {
+            lappend needed {*}[lmap band [list [expr {$pick - 1}] [expr {$pick + 1}]] {
+                expr {$band < 0 || $band > 15 ? [continue] : $band}
+            }]
+        }
+        foreach band [lsort -integer -unique $needed] {
+            if {![dict exists $measured [point_key $band $search_vtune $temp]]} {
+                lappend points [list $band $search_vtune $temp]
+            }
+        }
+        # the pick at the other temperatures as well, for the drift
+        if {$pick ne ""} {
+            foreach other $temperatures {
+                if {$other != $temp && $other ni $unsolved
+                        && ![dict exists $measured [point_key $pick $search_vtune $other]]} {
+                    lappend points [list $pick $search_vtune $other]
+                }
+            }
+        }
+    }
+    if {[llength $points] == 0} {
+        break
+    }
+    if {$round == $search_rounds} {
+        fail "the band searches still need [llength $points] points after $round rounds"
+    }
+    run_points $points
+}
+
+foreach temp $calibrations {
+    if {$temp in $unsolved} {
+        continue
+    }
+    set search [dict get $searches $temp]
+    if {[dict get $search band] eq ""} {
+        fail "at $temp C no band comes within the band check's range of the target"
+    }
+    note "band search at $temp C visits [dict get $search visited], picks band [dict get $search band]"
+}
+
+# ------------------------------------------------------------------------------
+# tracking
+# ------------------------------------------------------------------------------
+# The band check leaves the picked band's frequency at the search voltage
+# anywhere within bound of its target. For each calibration temperature the
+# picked band's curves at -40 and 125 C are moved so that it lies at either
+# end of that span, and the control voltages that hold the spread's bottom
+# and 3.000 GHz are read from them. Only the lowest and the highest of these
+# voltages bear on the margin, so the curves are measured on a grid of
+# grid_step around those two.
+proc grid_below {vtune} {
+    global grid_step vdd
+    set below [expr {floor($vtune / $grid_step + 1e-9) * $grid_step}]
+    return [format %.4f [expr {min($below, $vdd - $grid_step)}]]
+}
+
+proc lock_cases {temp} {
+    global searches search_vtune sequencer check_target spread_bottom nominal
+    set pick [dict get $searches $temp band]
+    set steps {}
+    foreach {upper lower} [list [expr {$pick - 1}] $pick $pick [expr {$pick + 1}]] {
+        if {$upper >= 0 && $lower <= 15} {
+            lappend steps [expr {[estimate $upper $search_vtune $temp] - [estimate $lower $search_vtune $temp]}]
+        }
+    }
+    if {[catch {vcomeas::lock_bound $steps $sequencer} bound]} {
+        fail "band $pick at $temp C: $bound"
+    }
+    set at_search [estimate $pick $search_vtune $temp]
+    set cases {}
+    foreach error [list [expr {-$bound}] $bound] {
+        set move [expr {$check_target + $error - $at_search}]
+        foreach target [list $spread_bottom $nominal] {
+            lappend cases [list $error $target [expr {$target - $move}]]
+        }
+    }
+    return [list $pick $bound $steps $cases]
+}
+
+# The cases {temp error target frequency} of one calibration whose estimated
+# voltages are the lowest and the highest
+proc extreme_cases {calibration} {
+    global temperatures unsolved
+    lassign [lock_cases $calibration] pick bound steps cases
+    set rated {}
+    foreach temp $temperatures {
+        if {$temp in $unsolved} {
+            continue
+        }
+        foreach case $cases {
+            lappend rated [list [estimate_vtune $pick $temp [lindex $case 2]] $temp {*}$case]
+        }
+    }
+    set rated [lsort -real -index 0 $rated]
+    return [list [lrange [lindex $rated 0] 1 end] [lrange [lindex $rated end] 1 end]]
+}
+
+for {set round 0} {1} {incr round} {
+    set points {}
+    foreach calibration $calibrations {
+        if {$calibration in $unsolved} {
+            continue
+        }
+        set pick [dict get $searches $calibration band]
+        foreach case [extreme_cases $calibration] {
+            lassign $case temp error target frequency
+            set below [grid_below [estimate_vtune $pick $temp $frequency]]
+            set above [format %.4f [expr {$below + $grid_step}]]
+            lappend points [list $pick $below $temp] [list $pick $above $temp]
+        }
+    }
+    set points [lmap point $points {
+        expr {[dict exists $measured [point_key {*}$point]] ? [continue] : $point}
+    }]
+    if {[llength $points] == 0} {
+        break
+    }
+    if {$round == $grid_rounds} {
+        fail "the tracking curves still need [llength $points] points after $round rounds"
+    }
+    run_points $points
+}
+
+set voltages {}
+set outside 0
+foreach calibration $calibrations {
+    if {$calibration in $unsolved} {
+        continue
+    }
+    lassign [lock_cases $calibration] pick bound steps
+    note [format "calibrated at %s C: band %d, steps %s MHz, lock bound %.2f MHz" $calibration \
+        $pick [join [lmap step $steps {format %.2f [expr {$step / 1e6}]}] /] [expr {$bound / 1e6}]]
+    foreach case [extreme_cases $calibration] {
+        lassign $case temp error target frequency
+        if {[catch {vcomeas::vtune_at [curve $pick $temp] $frequency} found]} {
+            fail "band $pick at $temp C: $found"
+        }
+        lassign $found vtune extrapolated
+        lappend voltages $vtune
+        incr outside $extrapolated
+        note [format "  run at %4s C, band error %+6.2f MHz: %.4f GHz at %.4f V" \
+            $temp [expr {$error / 1e6}] [expr {$target / 1e9}] $vtune]
+    }
+}
+if {[llength $voltages]} {
+    set track_margin [vcomeas::window_margin $voltages $window_low $window_high]
+}
+
+# Frequency drift from -40 to 125 C at the search voltage in each picked
+# band
+set drifts {}
+foreach calibration $calibrations {
+    if {$calibration in $unsolved} {
+        continue
+    }
+    set pick [dict get $searches $calibration band]
+    set keys [lmap temp $temperatures {point_key $pick $search_vtune $temp}]
+    if {[llength [lmap key $keys {expr {[dict exists $measured $key] ? $key : [continue]}}]] == 2} {
+        lappend drifts [expr {[dict get $measured [lindex $keys 0]] - [dict get $measured [lindex $keys 1]]}]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# figures
+# ------------------------------------------------------------------------------
+set worst_drift 0.0
+set fewest Inf
+dict for {key check} $checks {
+    set worst_drift [expr {max($worst_drift, abs([dict get $check drift_ppm]))}]
+    set fewest [expr {min($fewest, [dict get $check cycles])}]
+}
+set cpu_total [expr {$cpu_children + [own_cpu]}]
+note [format "wall time %.0f s, run folder %s" \
+    [expr {([clock milliseconds] - $start_clock) / 1000.0}] $run_dir]
+
+# The row's figure needs both temperatures, the others stand alone.
+if {[llength $unsolved] == 0} {
+    puts [format "track_margin_mv = %.1f" [expr {$track_margin * 1e3}]]
+} elseif {[info exists track_margin]} {
+    puts [format "track_margin_solved_mv = %.1f" [expr {$track_margin * 1e3}]]
+}
+foreach calibration $calibrations name [lmap temp $calibrations {
+    expr {$temp < 0 ? "m[expr {-$temp}]" : $temp}
+}] {
+    if {$calibration ni $unsolved} {
+        lassign [lock_cases $calibration] pick bound steps
+        puts "track_band_$name = $pick"
+        puts [format "lock_bound_mhz_$name = %.2f" [expr {$bound / 1e6}]]
+        puts [format "band_step_mhz_$name = %.2f" [expr {[tcl::mathfunc::max {*}$steps] / 1e6}]]
+    }
+}
+if {[llength $voltages]} {
+    puts [format "track_vtune_low_v = %.4f" [tcl::mathfunc::min {*}$voltages]]
+    puts [format "track_vtune_high_v = %.4f" [tcl::mathfunc::max {*}$voltages]]
+}
+if {[llength $drifts]} {
+    puts [format "track_drift_mhz = %.2f" [expr {[tcl::mathfunc::max {*}$drifts] / 1e6}]]
+}
+puts "track_extrapolated = $outside"
+puts "points = $point_count"
+puts "fewest_cycles = $fewest"
+puts [format "worst_drift_ppm = %.1f" $worst_drift]
+puts [format "wall_min = %.2f" [expr {([clock milliseconds] - $start_clock) / 60000.0}]]
+if {[llength $unsolved]} {
+    fail "no operating point at [join $unsolved " and "] C, so the tracking row has no figure"
+}
+puts [format "cpu_min = %.2f" [expr {$cpu_total / 60.0}]]
