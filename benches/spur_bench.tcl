@@ -16,8 +16,6 @@ set ref_period    10e-9
 set ratio         30
 set f_nominal     3.0e9
 set spread_ppm    4500
-set target_ppm    2250
-set gain_window   1024
 set first_edge    3e-9
 set time_step     10e-12
 
@@ -34,6 +32,22 @@ set margin        0.1e-9
 # takes one cycle to settle and the Fourier component over the next.
 set search_phases {-290e-12 -50e-12}
 set spur_cycles   1
+
+# Oscillator points take 50 steps a cycle. A window opens first_settle after
+# the kick and lasts window, which holds least_periods whole periods or more
+# down to 2.7 GHz. A band change needs a new run, because the bank's switch
+# nodes settle through their bias resistors over several ns.
+set tmax          [format %.4g [expr {1.0 / (50 * $f_nominal)}]]
+set first_settle  1.6e-9
+set window        1.5e-9
+set least_periods 3
+set vtune_tolerance 0.015
+
+# A search trial is decided from the LC law when its band lies further than
+# predict_margin band steps from the target, and from the first run, whose
+# vtune is not yet compensated, when that lies further than first_margin.
+set predict_margin 0.6
+set first_margin   15e6
 
 proc fail {message} {
     puts stderr "spur: $message"
@@ -88,8 +102,23 @@ proc fill_template {template fields} {
     return $text
 }
 
+# Estimated wire loads of the top level on the nets a deck shares with it
+proc top_wires {nodes} {
+    set lines {}
+    foreach line [split [read_text [file join $::root spice lilac_top.spice]] \n] {
+        if {[regexp -nocase {^(cw\S*)\s+(\S+)\s+vss\s+(\S+)} $line -> name node value]
+                && [string tolower $node] in $nodes} {
+            lappend lines "$name $node 0 $value"
+        }
+    }
+    if {[llength $lines] != [llength $nodes]} {
+        fail "lilac_top.spice gives wire loads for [llength $lines] of [llength $nodes] nets"
+    }
+    return $lines
+}
+
 # ngspice prints no CPU time of its own, so bash's times reports it.
-proc ngspice_once {deck text log outputs} {
+proc ngspice_once {deck text log outputs {checker pumpmeas::log_error}} {
     write_text $deck $text
     file delete -force $deck.status $deck.times {*}$outputs
     exec bash -c "ngspice -b $deck > $log 2>&1; echo \$? > $deck.status; times > $deck.times"
@@ -105,7 +134,7 @@ proc ngspice_once {deck text log outputs} {
     if {[string trim [read_text $deck.status]] ne "0"} {
         return [list 0 "ngspice on $deck failed, see $log"]
     }
-    set error [pumpmeas::log_error $output]
+    set error [$checker $output]
     if {$error ne ""} {
         return [list 0 "ngspice on $deck reported '$error', see $log"]
     }
@@ -203,41 +232,233 @@ proc clock_phase {waves from} {
 }
 
 # ------------------------------------------------------------------------------
-# band, gain count and trim as the logic sets them
+# oscillator runs
 # ------------------------------------------------------------------------------
-# The oscillator's curves come from the logic bench's band tables of this
-# corner, where the lock bench measures them on transistors at 6 CPU minutes.
-# The trim holds pump current times chord gain, so the spur, which scales
-# with their product, moves little with the tables' age.
-set table_path [file join $root tests cases logic vco_$corner.txt]
-if {[catch {spurmeas::read_bands $table_path} table]} {
-    fail $table
+# The varactor model's cosh overflows on wild Newton iterations while the
+# operating point steps gmin. ngspice rejects those iterations, so the
+# message is let pass before the initial solution and fails after it.
+proc osc_error {output} {
+    set solved 0
+    foreach line [split $output \n] {
+        if {[string match "Initial Transient Solution*" $line]} {
+            set solved 1
+        }
+        if {!$solved && [regexp {^Error: \S+ out of range for cosh$} $line]} {
+            continue
+        }
+        if {[regexp -nocase {^\s*error\y|fatal|aborted|timestep too small} $line]} {
+            return $line
+        }
+    }
+    return ""
 }
-if {abs([dict get $table vdd] - $vdd) > 1e-3} {
-    fail "band table $table_path is for vdd [dict get $table vdd], the corner has $vdd"
-}
-set search_target [expr {$f_nominal * (1.0 - $target_ppm * 1e-6)}]
-set band [spurmeas::band $table $search_target]
-set row  [dict get $table band $band]
 
-# The edge count can read either side of the exact difference, and the
-# lower count gives the higher code and pump current.
-set gain_exact [spurmeas::gain_count $row $ratio $f_ref $gain_window]
-set gain [expr {int(floor($gain_exact))}]
-if {[catch {spurmeas::trim_code $gain} icp]} {
+proc band_levels {band} {
+    set fields {}
+    foreach name {@BAND3@ @BAND2@ @BAND1@ @BAND0@} bit [bits $band 4] {
+        lappend fields $name [expr {$bit * $::vdd}]
+    }
+    return $fields
+}
+
+proc osc_text {band force ic control} {
+    global header netlist root
+    lassign [bits $force 2] force1 force0
+    return [fill_template spur_osc.sp [concat [list @HEADER@ $header @NETLIST@ $netlist \
+        @ROOT@ $root @WIRES@ [join $::osc_wires \n] @IC@ $ic @CONTROL@ [join $control \n] \
+        @FORCE1@ [expr {$force1 * $::vdd}] @FORCE0@ [expr {$force0 * $::vdd}]] [band_levels $band]]]
+}
+
+# Commands that measure the tank from t_from on: the first rising crossing,
+# the second, and the last, from which the bench counts whole periods. The
+# mean of vtune over the same span is printed beside them.
+proc window_commands {tag t_from t_to} {
+    set from [format %.6g $t_from]
+    set to   [format %.6g $t_to]
+    return [list "let vd = v(outp) - v(outn)" "let t_a = -1" "let t_b = -1" "let t_z = -1" \
+        "let v_t = -1" \
+        "meas tran t_a when vd=0 rise=1 td=$from" "meas tran t_b when vd=0 rise=2 td=$from" \
+        "meas tran t_z when vd=0 rise=last" "meas tran v_t avg v(vtune) from=$from to=$to" \
+        "echo OSCWINDOW $tag \$&t_a \$&t_b \$&t_z \$&v_t"]
+}
+
+# Frequency from a window's crossings; the whole periods between the first
+# and the last crossing are counted from the first period.
+proc window_frequency {output tag t_from} {
+    if {![regexp -line "^OSCWINDOW $tag (\\S+) (\\S+) (\\S+) (\\S+)\\s*$" $output -> t_a t_b t_z v_t]} {
+        fail "oscillator window $tag printed nothing"
+    }
+    foreach value [list $t_a $t_b $t_z $v_t] {
+        if {![string is double -strict $value]} {
+            fail "oscillator window $tag: \"$value\" is not a number"
+        }
+    }
+    if {$t_a < $t_from || $t_b <= $t_a || $t_z < $t_b || $v_t < 0} {
+        fail "oscillator window $tag was not measured (crossings $t_a, $t_b, $t_z)"
+    }
+    set periods [expr {int(round(($t_z - $t_a) / ($t_b - $t_a)))}]
+    if {$periods < $::least_periods} {
+        fail "oscillator window $tag holds $periods periods, fewer than $::least_periods"
+    }
+    return [list [expr {$periods / ($t_z - $t_a)}] $v_t]
+}
+
+proc proc_cpu {process} {
+    if {[catch {read_text /proc/$process/stat} stat] || ![regexp {\)\s+(.*)$} $stat -> fields]} {
+        fail "cannot read the CPU time of ngspice process $process"
+    }
+    return [expr {([lindex $fields 11] + [lindex $fields 12]) / 100.0}]
+}
+
+# One oscillator point a run: a kick on the tank, a settling time, and one
+# window. The first run solves the operating point from scratch; the later
+# ones start divider and bias from its solution, which spares them the gmin
+# stepping.
+set parameters [spurmeas::sequencer_parameters [file join $root rtl lilac_sequencer.sv] \
+    {SEARCH_WINDOW CHECK_WINDOW GAIN_WINDOW TARGET_PPM BAND_RANGE_PPM TRIM_PRODUCT CODE_MIN CODE_MAX}]
+set osc_wires [top_wires {lp ln outp outn fb vtune vctrl ibias_cp ibias_vco ibias_mmd ibias_ob v_lo v_mid v_hi}]
+set kick [format "v(lp)=%.4g v(ln)=%.4g" [expr {$half + 0.2}] [expr {$half - 0.2}]]
+set force_code [dict create v_lo 1 v_mid 2 v_hi 3]
+set osc_runs 0
+set state_ic {}
+set vtune_shift 0.0
+set vtune_worst 0.0
+
+proc oscillator_point {band level} {
+    global tmax first_settle window kick state_ic vtune_shift
+    set stop [format %.6g [expr {$first_settle + $window}]]
+    set control [concat {"set wr_singlescale" "option numdgt=12"} [list "tran $tmax $stop 0 $tmax"] \
+        [window_commands $band $first_settle $stop] {quit}]
+    set ic [list $kick]
+    if {[llength $state_ic]} {
+        set ic [concat $ic $state_ic [list [format "v(vtune)=%.5g" [expr {$::force($level) - $vtune_shift}]]]]
+    }
+    set name osc_[incr ::osc_runs]
+    lassign [ngspice_once $name.sp [osc_text $band [dict get $::force_code $level] [join $ic "\n+ "] $control] \
+        $name.log {} osc_error] ok output
+    if {!$ok} {
+        fail $output
+    }
+    lassign [window_frequency $output $band $first_settle] frequency vtune
+    note [format "%s: band %d at %s, %.4f GHz, vtune %.4f V" $name $band $level [expr {$frequency / 1e9}] $vtune]
+    return [list $frequency $vtune $output]
+}
+
+# The tank's swing builds up faster than vtune can settle through the
+# filter's R3, so vtune sits some tens of mV off its force in a short run.
+# The first run measures that shift and the later ones start vtune that far
+# on the other side; what remains must stay within vtune_tolerance.
+lassign [oscillator_point 8 v_mid] first_frequency first_vtune first_output
+if {[catch {lockmeas::initial_solution $first_output} solution]} {
+    fail "first oscillator run: $solution"
+}
+foreach name {v_lo v_mid v_hi} {
+    if {![dict exists $solution $name]} {
+        fail "first oscillator run: no $name in the initial solution"
+    }
+    set force($name) [dict get $solution $name]
+}
+set vtune_shift [expr {$first_vtune - $force(v_mid)}]
+dict for {node value} $solution {
+    if {[string match xmmd.* $node] || [string match xbias.* $node] || $node eq "fb"} {
+        lappend state_ic [format "v(%s)=%.6g" $node $value]
+    }
+}
+note [format "vtune shift in a short run: %+.1f mV" [expr {$vtune_shift * 1e3}]]
+
+# ------------------------------------------------------------------------------
+# band search at the middle force
+# ------------------------------------------------------------------------------
+# A search trial whose band lies clearly on one side of the target is
+# decided from the LC law through the bands already run; every other trial,
+# and both bands of the check, are run.
+set measured [dict create]
+set search_target [expr {[spurmeas::count_target [dict get $parameters SEARCH_WINDOW] \
+    [dict get $parameters TARGET_PPM]] * $ratio * $f_ref / (256.0 * [dict get $parameters SEARCH_WINDOW])}]
+
+proc measure_band {level band} {
+    global measured vtune_worst
+    set key [list $band $level]
+    if {![dict exists $measured $key]} {
+        lassign [oscillator_point $band $level] frequency vtune
+        set offset [expr {$vtune - $::force($level)}]
+        if {abs($offset) > $::vtune_tolerance} {
+            fail [format "band %d at %s: vtune %.4f V is %+.1f mV off its force" $band $level $vtune [expr {$offset * 1e3}]]
+        }
+        set vtune_worst [expr {max($vtune_worst, abs($offset))}]
+        dict set measured $key [list $frequency $vtune]
+    }
+    return [dict get $measured $key]
+}
+
+proc search_frequency {band stage} {
+    global measured search_target first_frequency
+    set known [dict create]
+    dict for {key value} $measured {
+        lassign $key known_band level
+        if {$level eq "v_mid"} {
+            dict set known $known_band [lindex $value 0]
+        }
+    }
+    set with_first $known
+    if {![dict exists $with_first 8]} {
+        dict set with_first 8 $first_frequency
+    }
+    if {$stage eq "search" && [dict size $with_first] >= 2} {
+        set guess [spurmeas::lc_predict $with_first $band]
+        set step [expr {abs([spurmeas::lc_predict $with_first [expr {$band < 15 ? $band + 1 : $band - 1}]] - $guess)}]
+        if {abs($guess - $search_target) > $::predict_margin * $step} {
+            return $guess
+        }
+    }
+    if {$stage eq "search" && $band == 8 && ![dict size $known]
+            && abs($first_frequency - $search_target) > $::first_margin} {
+        return $first_frequency
+    }
+    return [lindex [measure_band v_mid $band] 0]
+}
+
+if {[catch {spurmeas::band_search search_frequency $parameters $ratio $f_ref} search]} {
+    fail $search
+}
+set band [dict get $search band]
+lassign [measure_band v_mid $band] f_mid vtune_mid
+note "band search trials (band, GHz): [lmap {trial frequency} [dict get $search trials] {format "%d %.4f" $trial [expr {$frequency / 1e9}]}]"
+
+# ------------------------------------------------------------------------------
+# gain counts at the low and high force
+# ------------------------------------------------------------------------------
+lassign [measure_band v_lo $band] f_low vtune_low
+lassign [measure_band v_hi $band] f_high vtune_high
+
+# ------------------------------------------------------------------------------
+# trim and lock point
+# ------------------------------------------------------------------------------
+# The window counts can read either side of their exact values. The lowest
+# gain count gives the highest code and pump current, so it is taken.
+set gain_window [dict get $parameters GAIN_WINDOW]
+set gain_exact [expr {($f_high - $f_low) * $gain_window / ($ratio * $f_ref)}]
+set counts [spurmeas::gain_counts $f_low $f_high $gain_window $ratio $f_ref]
+set gain [lindex $counts 0]
+if {[catch {spurmeas::trim_code $gain [dict get $parameters TRIM_PRODUCT] \
+        [dict get $parameters CODE_MIN] [dict get $parameters CODE_MAX]} icp]} {
     fail $icp
 }
 
-# Lock points at the top and bottom of the spread; the larger local gain
+set curve [list [list $vtune_low $f_low] [list $vtune_mid $f_mid] [list $vtune_high $f_high]]
 set f_bottom [expr {$f_nominal * (1.0 - $spread_ppm * 1e-6)}]
 if {[catch {
-    set vtune_lock [format %.4f [spurmeas::lock_point $row $f_nominal]]
-    spurmeas::worst_gain $row [list $f_nominal $f_bottom] 0.4 [expr {$vdd - 0.4}]
+    set vtune_lock [format %.4f [spurmeas::lock_point $curve $f_nominal 0.4 [expr {$vdd - 0.4}]]]
+    spurmeas::worst_gain $curve [list $f_nominal $f_bottom] 0.4 [expr {$vdd - 0.4}]
 } kvco]} {
     fail "band $band: $kvco"
 }
-note [format "band %d, gain count %.2f read as %d, code %d, lock point %.3f V, gain %.1f MHz/V" \
-    $band $gain_exact $gain $icp $vtune_lock [expr {$kvco / 1e6}]]
+set chord [expr {($f_high - $f_low) / ($force(v_hi) - $force(v_lo))}]
+note [format "band %d: %.4f/%.4f/%.4f GHz at %.3f/%.3f/%.3f V, gain count %.2f read as %s, code %d" \
+    $band [expr {$f_low / 1e9}] [expr {$f_mid / 1e9}] [expr {$f_high / 1e9}] \
+    $vtune_low $vtune_mid $vtune_high $gain_exact [join $counts " or "] $icp]
+note [format "lock point %.3f V, local gain %.1f MHz/V, chord gain %.1f MHz/V" \
+    $vtune_lock [expr {$kvco / 1e6}] [expr {$chord / 1e6}]]
 
 set code_lines [logic_lines {icp5 icp4 icp3 icp2 icp1 icp0} $icp]
 

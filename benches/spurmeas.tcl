@@ -189,97 +189,141 @@ proc spurmeas::balance {phases charges} {
 # ------------------------------------------------------------------------------
 # calibration as the logic does it
 # ------------------------------------------------------------------------------
-# Band table of the logic bench: vdd, then band and GHz at 0.4, 0.9, 1.4 V
-proc spurmeas::read_bands {path} {
+# Parameter defaults of the sequencer's RTL, as a dict of the names asked for
+proc spurmeas::sequencer_parameters {path names} {
     if {![file readable $path]} {
-        error "band table: cannot read $path"
+        error "sequencer parameters: cannot read $path"
     }
     set channel [open $path r]
-    set lines [split [read $channel] \n]
+    set text [read $channel]
     close $channel
 
-    set table [dict create]
-    set number 0
-    foreach line $lines {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
+    set result [dict create]
+    foreach name $names {
+        set pattern "parameter\\s+int\\s+$name\\s*=\\s*(\[^,)\\s\]+)"
+        set found [regexp -all -inline $pattern $text]
+        if {[llength $found] != 2} {
+            error "sequencer parameters: $name found [expr {[llength $found] / 2}] times in $path"
         }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[lindex $fields 0] eq "vdd" && [llength $fields] == 2} {
-            dict set table vdd [positive [lindex $fields 1] "band table line $number"]
-            continue
+        set value [lindex $found 1]
+        if {![string is integer -strict $value] || $value < 0} {
+            error "sequencer parameters: $name = \"$value\" is not a whole number"
         }
-        if {[llength $fields] != 4 || ![string is integer -strict [lindex $fields 0]]} {
-            error "band table line $number: \"$line\""
-        }
-        set band [lindex $fields 0]
-        if {$band < 0 || $band > 15 || [dict exists $table band $band]} {
-            error "band table line $number: band $band out of range or repeated"
-        }
-        dict set table band $band [lmap value [lrange $fields 1 end] {
-            expr {1e9 * [positive $value "band table line $number"]}
-        }]
+        dict set result $name $value
     }
-    if {![dict exists $table vdd] || ![dict exists $table band] || [dict size [dict get $table band]] != 16} {
-        error "band table $path: needs vdd and all 16 bands"
-    }
-    return $table
+    return $result
 }
 
-# Parabola through 0.4, 0.9 and 1.4 V as the logic bench fits it, in Hz
-proc spurmeas::frequency {row vtune} {
-    lassign $row f_low f_mid f_high
-    set x [expr {$vtune - 0.9}]
-    return [expr {$f_mid + ($f_high - $f_low) * $x + 2.0 * ($f_high - 2.0 * $f_mid + $f_low) * $x * $x}]
-}
-
-proc spurmeas::local_gain {row vtune} {
-    lassign $row f_low f_mid f_high
-    return [expr {($f_high - $f_low) + 4.0 * ($f_high - 2.0 * $f_mid + $f_low) * ($vtune - 0.9)}]
-}
-
-# Band whose frequency at the 0.9 V force is nearest the search target
-proc spurmeas::band {table target} {
-    set target [positive $target "band: target"]
-    set best ""
-    dict for {band row} [dict get $table band] {
-        set miss [expr {abs([frequency $row 0.9] - $target)}]
-        if {$best eq "" || $miss < $best_miss} {
-            set best $band
-            set best_miss $miss
+# Count target in 1/256 of a count, in the sequencer's integer arithmetic
+proc spurmeas::count_target {window ppm} {
+    foreach value [list $window $ppm] {
+        if {![string is integer -strict $value] || $value < 0} {
+            error "count target: \"$value\" is not a whole number"
         }
     }
-    return $best
+    return [expr {$window * 256 - ($window * 256 * $ppm) / 1000000}]
 }
 
-# Control voltage of a band at frequency, by bisection inside 0 to 1.8 V
-proc spurmeas::lock_point {row target} {
-    set target [positive $target "lock point: target"]
-    set low 0.0
-    set high 1.8
-    if {([frequency $row $low] - $target) * ([frequency $row $high] - $target) > 0} {
-        error "lock point: the band does not reach [expr {$target / 1e9}] GHz"
+# Error of a window count against its target in 1/256 of a count. The
+# count is taken at its exact value, the mean over the window's phase.
+proc spurmeas::count_error {frequency window ratio f_ref target} {
+    set frequency [positive $frequency "count error: frequency"]
+    set window    [positive $window "count error: window"]
+    set ratio     [positive $ratio "count error: ratio"]
+    set f_ref     [positive $f_ref "count error: reference"]
+    set target    [number $target "count error: target"]
+    return [expr {256.0 * $window * $frequency / ($ratio * $f_ref) - $target}]
+}
+
+# Band search of the sequencer: a binary search from band 8 over windows of
+# SEARCH_WINDOW (code 0 is the highest band), then the long count of the
+# chosen band and of its neighbour toward the target, keeping the nearer.
+# measure is a command prefix that returns the frequency of a band at the
+# middle force, called with the band and the stage (search or check). The
+# result is a dict of band, error and trials.
+proc spurmeas::band_search {measure parameters ratio f_ref} {
+    foreach name {SEARCH_WINDOW CHECK_WINDOW TARGET_PPM BAND_RANGE_PPM} {
+        if {![dict exists $parameters $name]} {
+            error "band search: no $name"
+        }
+        set $name [dict get $parameters $name]
     }
-    for {set step 0} {$step < 60} {incr step} {
-        set middle [expr {0.5 * ($low + $high)}]
-        if {([frequency $row $low] - $target) * ([frequency $row $middle] - $target) <= 0} {
-            set high $middle
-        } else {
-            set low $middle
+    set search_target [count_target $SEARCH_WINDOW $TARGET_PPM]
+    set check_target  [count_target $CHECK_WINDOW $TARGET_PPM]
+    set check_range   [expr {($CHECK_WINDOW * 256 * $BAND_RANGE_PPM) / 1000000}]
+    set trials {}
+
+    set trial 8
+    set mask 8
+    while 1 {
+        set frequency [{*}$measure $trial search]
+        lappend trials $trial $frequency
+        set error [count_error $frequency $SEARCH_WINDOW $ratio $f_ref $search_target]
+        set kept [expr {$error > 0 ? $trial : ($trial & ~$mask)}]
+        if {$mask == 1} {
+            break
+        }
+        set mask [expr {$mask >> 1}]
+        set trial [expr {$kept | $mask}]
+    }
+
+    set best $kept
+    set frequency [{*}$measure $best check]
+    set best_error [count_error $frequency $CHECK_WINDOW $ratio $f_ref $check_target]
+    lappend trials $best $frequency
+    if {($best_error > 0 && $best != 15) || ($best_error <= 0 && $best != 0)} {
+        set neighbour [expr {$best_error > 0 ? $best + 1 : $best - 1}]
+        set frequency [{*}$measure $neighbour check]
+        lappend trials $neighbour $frequency
+        set error [count_error $frequency $CHECK_WINDOW $ratio $f_ref $check_target]
+        if {abs($error) < abs($best_error)} {
+            set best $neighbour
+            set best_error $error
         }
     }
-    return [expr {0.5 * ($low + $high)}]
+    if {abs($best_error) > $check_range} {
+        error [format "band search: band %d misses the target by %.1f counts of 256, over %d, calibration fails" \
+            $best [expr {abs($best_error)}] $check_range]
+    }
+    return [dict create band $best error $best_error trials $trials]
 }
 
-# Difference of the divided-clock counts over window reference cycles at
-# the two forced voltages, before it is rounded to a whole count
-proc spurmeas::gain_count {row ratio f_ref window} {
-    set ratio  [positive $ratio "gain count: ratio"]
-    set f_ref  [positive $f_ref "gain count: reference"]
-    set window [positive $window "gain count: window"]
-    return [expr {([frequency $row 1.3] - [frequency $row 0.5]) * $window / ($ratio * $f_ref)}]
+# Frequency of a band by the LC law 1/f^2 = a + b*band through the two
+# known bands nearest it; known is a dict of band and frequency
+proc spurmeas::lc_predict {known band} {
+    if {[dict size $known] < 2} {
+        error "LC law: needs two bands, has [dict size $known]"
+    }
+    set order [lsort -integer -index 1 [lsort -integer -index 0 \
+        [lmap key [dict keys $known] {list $key [expr {abs($key - $band)}]}]]]
+    lassign [lindex $order 0] b0
+    lassign [lindex $order 1] b1
+    set y0 [expr {1.0 / [positive [dict get $known $b0] "LC law: band $b0"] ** 2}]
+    set y1 [expr {1.0 / [positive [dict get $known $b1] "LC law: band $b1"] ** 2}]
+    set y [expr {$y0 + ($y1 - $y0) * ($band - $b0) / double($b1 - $b0)}]
+    if {$y <= 0} {
+        error "LC law: no frequency for band $band"
+    }
+    return [expr {1.0 / sqrt($y)}]
+}
+
+# Gain counts the sequencer can read from the oscillator at the low and
+# high force, each window count the floor or ceiling of its exact value,
+# lowest first
+proc spurmeas::gain_counts {f_low f_high window ratio f_ref} {
+    set f_low  [positive $f_low "gain counts: low frequency"]
+    set f_high [positive $f_high "gain counts: high frequency"]
+    set scale [expr {[positive $window "gain counts: window"] /
+        ([positive $ratio "gain counts: ratio"] * [positive $f_ref "gain counts: reference"])}]
+    set low  [expr {$f_low * $scale}]
+    set high [expr {$f_high * $scale}]
+    set counts {}
+    foreach high_count [list [expr {entier(floor($high))}] [expr {entier(ceil($high))}]] {
+        foreach low_count [list [expr {entier(floor($low))}] [expr {entier(ceil($low))}]] {
+            lappend counts [expr {$high_count - $low_count}]
+        }
+    }
+    return [lsort -integer -unique $counts]
 }
 
 # Smallest code from code_min whose product with the gain count reaches the
@@ -303,20 +347,106 @@ proc spurmeas::trim_code {gain {product 1311} {code_min 8} {code_max 63}} {
     return $code
 }
 
+# ------------------------------------------------------------------------------
+# tuning curve of the chosen band
+# ------------------------------------------------------------------------------
+# A curve is a list of {vtune frequency} points, three of them, through
+# which a parabola is taken.
+proc spurmeas::curve_check {points} {
+    if {[llength $points] != 3} {
+        error "curve: [llength $points] points, not 3"
+    }
+    set previous ""
+    foreach point [lsort -real -index 0 $points] {
+        if {[llength $point] != 2} {
+            error "curve: \"$point\" is not a pair"
+        }
+        lassign $point vtune frequency
+        number $vtune "curve: control voltage"
+        positive $frequency "curve: frequency"
+        if {$previous ne "" && $vtune <= [lindex $previous 0]} {
+            error "curve: control voltage $vtune given twice"
+        }
+        if {$previous ne "" && $frequency <= [lindex $previous 1]} {
+            error "curve: frequency does not rise from [lindex $previous 0] to $vtune V"
+        }
+        set previous $point
+    }
+    return [lsort -real -index 0 $points]
+}
+
+proc spurmeas::curve_frequency {points vtune} {
+    set sum 0.0
+    foreach this $points {
+        lassign $this x_this f_this
+        set weight 1.0
+        foreach other $points {
+            set x_other [lindex $other 0]
+            if {$x_other != $x_this} {
+                set weight [expr {$weight * ($vtune - $x_other) / ($x_this - $x_other)}]
+            }
+        }
+        set sum [expr {$sum + $weight * $f_this}]
+    }
+    return $sum
+}
+
+proc spurmeas::curve_gain {points vtune} {
+    set sum 0.0
+    foreach this $points {
+        lassign $this x_this f_this
+        set others {}
+        set denominator 1.0
+        foreach other $points {
+            set x_other [lindex $other 0]
+            if {$x_other != $x_this} {
+                lappend others $x_other
+                set denominator [expr {$denominator * ($x_this - $x_other)}]
+            }
+        }
+        lassign $others a b
+        set sum [expr {$sum + $f_this * (2.0 * $vtune - $a - $b) / $denominator}]
+    }
+    return $sum
+}
+
+# Control voltage at which the curve gives the target, by bisection inside
+# low to high
+proc spurmeas::lock_point {points target low high} {
+    set points [curve_check $points]
+    set target [positive $target "lock point: target"]
+    set f_low  [curve_frequency $points $low]
+    set f_high [curve_frequency $points $high]
+    if {($f_low - $target) * ($f_high - $target) > 0} {
+        error [format "lock point: %.4f GHz lies outside %.4f to %.4f GHz of %.2f to %.2f V" \
+            [expr {$target / 1e9}] [expr {$f_low / 1e9}] [expr {$f_high / 1e9}] $low $high]
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {($f_low - $target) * ([curve_frequency $points $middle] - $target) <= 0} {
+            set high $middle
+        } else {
+            set low $middle
+            set f_low [curve_frequency $points $low]
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
 # Largest local gain over the lock points of the given frequencies, each of
 # which must lie inside the tuning window
-proc spurmeas::worst_gain {row frequencies v_low v_high} {
+proc spurmeas::worst_gain {points frequencies low high} {
     if {![llength $frequencies]} {
         error "worst gain: no frequency given"
     }
+    set points [curve_check $points]
     set worst ""
     foreach frequency $frequencies {
-        set vtune [lock_point $row $frequency]
-        if {$vtune < $v_low || $vtune > $v_high} {
-            error [format "worst gain: %.4f GHz needs %.3f V, outside %.2f to %.2f V" \
-                [expr {$frequency / 1e9}] $vtune $v_low $v_high]
+        set vtune [lock_point $points $frequency $low $high]
+        set gain [curve_gain $points $vtune]
+        if {$gain <= 0} {
+            error [format "worst gain: the curve does not rise at %.3f V" $vtune]
         }
-        set gain [local_gain $row $vtune]
         if {$worst eq "" || $gain > $worst} {
             set worst $gain
         }

@@ -8,7 +8,6 @@ namespace import ::tcltest::test
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. benches spurmeas.tcl]
 set cases [file join $here cases spurmeas]
-set logic [file join $here cases logic]
 
 # ------------------------------------------------------------------------------
 # helpers
@@ -251,52 +250,172 @@ test trim-garbled {a gain count that is not whole fails} -body {
     spurmeas::trim_code 40.6
 } -returnCodes error -match glob -result {*not a whole number*}
 
-test bands-pick {the bands nearest 2.99325 GHz at 0.9 V are 6, 4 and 8} -body {
-    lmap corner {tt slow fast} {
-        spurmeas::band [spurmeas::read_bands [file join $logic vco_$corner.txt]] 2.99325e9
-    }
-} -result {6 4 8}
+# ------------------------------------------------------------------------------
+# sequencer parameters and band search
+# ------------------------------------------------------------------------------
+set rtl [file join $here .. rtl lilac_sequencer.sv]
+set names {SEARCH_WINDOW CHECK_WINDOW GAIN_WINDOW TARGET_PPM BAND_RANGE_PPM TRIM_PRODUCT CODE_MIN CODE_MAX}
 
-test bands-gain {gain counts of the chosen bands are 40.6, 38.5 and 40.3} -body {
-    lmap corner {tt slow fast} band {6 4 8} {
-        set table [spurmeas::read_bands [file join $logic vco_$corner.txt]]
-        format %.1f [spurmeas::gain_count [dict get $table band $band] 30 1e8 1024]
-    }
-} -result {40.6 38.5 40.3}
+# Bands of an LC tank from 3.20 GHz (band 0) to 2.70 GHz (band 15)
+proc lc_band {band args} {
+    set a [expr {1.0 / (3.20e9 * 3.20e9)}]
+    set b [expr {(1.0 / (2.70e9 * 2.70e9) - $a) / 15.0}]
+    return [expr {1.0 / sqrt($a + $b * $band)}]
+}
 
-test bands-lock {band 6 at tt holds 3.000 GHz at 0.920 V} -body {
-    set table [spurmeas::read_bands [file join $logic vco_tt.txt]]
-    format %.3f [spurmeas::lock_point [dict get $table band 6] 3.0e9]
-} -result 0.920
+# The same bands moved by shift, counting the calls
+proc shifted_band {shift band stage} {
+    incr ::calls
+    return [expr {[lc_band $band] + $shift}]
+}
 
-test bands-worst {the larger local gain is taken whichever lock point comes first} -body {
-    set row {2.90e9 3.00e9 3.20e9}
-    set low  [spurmeas::local_gain $row [spurmeas::lock_point $row 2.95e9]]
-    set high [spurmeas::local_gain $row [spurmeas::lock_point $row 3.05e9]]
-    list [expr {$high > $low}] \
-        [expr {[spurmeas::worst_gain $row {2.95e9 3.05e9} 0.4 1.4] == $high}] \
-        [expr {[spurmeas::worst_gain $row {3.05e9 2.95e9} 0.4 1.4] == $high}]
-} -result {1 1 1}
+test parameters-rtl {the sequencer's defaults are read from its RTL} -body {
+    spurmeas::sequencer_parameters $rtl $names
+} -result {SEARCH_WINDOW 128 CHECK_WINDOW 512 GAIN_WINDOW 1024 TARGET_PPM 2250 BAND_RANGE_PPM 10000 TRIM_PRODUCT 1311 CODE_MIN 8 CODE_MAX 63}
 
-test bands-window {a lock point outside the window fails} -body {
-    spurmeas::worst_gain {2.90e9 3.00e9 3.20e9} {2.895e9} 0.4 1.4
-} -returnCodes error -match glob -result {*outside 0.40 to 1.40 V*}
+test parameters-missing {a parameter the RTL does not hold fails} -body {
+    spurmeas::sequencer_parameters $rtl {SEARCH_WINDOW NO_SUCH_WINDOW}
+} -returnCodes error -match glob -result {*NO_SUCH_WINDOW found 0 times*}
 
-test bands-garbled {a garbled band table fails} -body {
-    spurmeas::read_bands [file join $cases bands_garbled.txt]
+test parameters-garbled {a parameter that is not a whole number fails} -body {
+    spurmeas::sequencer_parameters [file join $cases sequencer_garbled.sv] {CHECK_WINDOW}
+} -returnCodes error -match glob -result {*not a whole number*}
+
+test parameters-absent {an RTL file that is not there fails} -body {
+    spurmeas::sequencer_parameters [file join $cases nothing.sv] {CHECK_WINDOW}
+} -returnCodes error -match glob -result {*cannot read*}
+
+# 128 * 256 less 2250 ppm of it, the ppm part floored as the RTL divides
+test target-known {count targets of 128 and 512 cycles at 2250 ppm are 32695 and 130778} -body {
+    list [spurmeas::count_target 128 2250] [spurmeas::count_target 512 2250]
+} -result {32695 130778}
+
+test error-known {3.000 GHz over 512 cycles at N = 30 is 294 counts of 256 above 130778} -body {
+    format %.3f [spurmeas::count_error 3.0e9 512 30 1e8 130778]
+} -result 294.000
+
+test error-sign {a slower oscillator gives a negative error} -body {
+    expr {[spurmeas::count_error 2.98e9 512 30 1e8 130778] < 0}
+} -result 1
+
+test error-garbled {a garbled frequency fails} -body {
+    spurmeas::count_error 3.0x9 512 30 1e8 130778
 } -returnCodes error -match glob -result {*not a number*}
 
-test bands-missing {a band table without band 15 fails} -body {
-    spurmeas::read_bands [file join $cases bands_missing.txt]
-} -returnCodes error -match glob -result {*all 16 bands*}
+# Target 2.99327 GHz between band 5 (3.0038) and band 6 (2.9687): the
+# search keeps band 5 and the check finds band 6 further away.
+test search-known {the LC bands give band 5, trials 8 4 6 5, then 5 and its neighbour 6} -body {
+    set parameters [spurmeas::sequencer_parameters $rtl $names]
+    set result [spurmeas::band_search lc_band $parameters 30 1e8]
+    list [dict get $result band] [dict keys [dict get $result trials]]
+} -result {5 {8 4 6 5}}
 
-test bands-no-vdd {a band table without vdd fails} -body {
-    spurmeas::read_bands [file join $cases bands_no_vdd.txt]
-} -returnCodes error -match glob -result {*needs vdd*}
+# 30 MHz slower moves the target between bands 4 (3.0102) and 5 (2.9738),
+# and band 4 is nearer.
+test search-shifted {the same bands 30 MHz slower give band 4} -body {
+    set parameters [spurmeas::sequencer_parameters $rtl $names]
+    dict get [spurmeas::band_search {shifted_band -30e6} $parameters 30 1e8] band
+} -result 4
 
-test bands-absent {a band table that is not there fails} -body {
-    spurmeas::read_bands [file join $cases nothing.txt]
-} -returnCodes error -match glob -result {*cannot read*}
+test search-calls {the search asks for at most six frequencies} -body {
+    set ::calls 0
+    set parameters [spurmeas::sequencer_parameters $rtl $names]
+    spurmeas::band_search {shifted_band 0} $parameters 30 1e8
+    expr {$::calls <= 6}
+} -result 1
+
+test search-fails {bands that all run 500 MHz fast fail calibration} -body {
+    set parameters [spurmeas::sequencer_parameters $rtl $names]
+    spurmeas::band_search {shifted_band 500e6} $parameters 30 1e8
+} -returnCodes error -match glob -result {*band 15 misses the target*calibration fails*}
+
+test search-top {bands that all run slow end at band 0 and fail} -body {
+    set parameters [spurmeas::sequencer_parameters $rtl $names]
+    spurmeas::band_search {shifted_band -400e6} $parameters 30 1e8
+} -returnCodes error -match glob -result {*band 0 misses the target*}
+
+test search-missing {a missing parameter fails} -body {
+    spurmeas::band_search lc_band {SEARCH_WINDOW 128} 30 1e8
+} -returnCodes error -match glob -result {*no CHECK_WINDOW*}
+
+test lc-known {bands 0 and 15 of the LC law give band 7 within 1 kHz} -body {
+    set known [dict create 0 [lc_band 0] 15 [lc_band 15]]
+    near [spurmeas::lc_predict $known 7] [lc_band 7] 1e3
+} -result 1
+
+test lc-nearest {the two known bands nearest the band are taken} -body {
+    set known [dict create 0 3.3e9 6 [lc_band 6] 8 [lc_band 8]]
+    near [spurmeas::lc_predict $known 7] [lc_band 7] 1e3
+} -result 1
+
+test lc-one {one known band fails} -body {
+    spurmeas::lc_predict [dict create 8 2.9e9] 7
+} -returnCodes error -match glob -result {*needs two bands*}
+
+# ------------------------------------------------------------------------------
+# gain counts
+# ------------------------------------------------------------------------------
+# 2.95 and 3.07 GHz over 1024 cycles at N = 30: 1006.93 and 1047.89 counts
+test counts-known {2.95 and 3.07 GHz read 40, 41 or 42} -body {
+    spurmeas::gain_counts 2.95e9 3.07e9 1024 30 1e8
+} -result {40 41 42}
+
+test counts-order {swapped frequencies give negative counts, which the trim refuses} -body {
+    set counts [spurmeas::gain_counts 3.07e9 2.95e9 1024 30 1e8]
+    list $counts [catch {spurmeas::trim_code [lindex $counts 0]}]
+} -result {{-42 -41 -40} 1}
+
+test counts-whole {an exact whole count on both ends reads one value} -body {
+    spurmeas::gain_counts 3.0e9 3.09375e9 1024 30 1e8
+} -result 32
+
+test counts-garbled {a garbled frequency fails} -body {
+    spurmeas::gain_counts nan 3.07e9 1024 30 1e8
+} -returnCodes error -match glob -result {*not a number*}
+
+# ------------------------------------------------------------------------------
+# tuning curve
+# ------------------------------------------------------------------------------
+# f = 3.0 GHz + 150 MHz/V (v - 0.9) - 50 MHz/V^2 (v - 0.9)^2 through three
+# unevenly spaced points
+proc parabola {vtune} {
+    set x [expr {$vtune - 0.9}]
+    return [expr {3.0e9 + 150e6 * $x - 50e6 * $x * $x}]
+}
+set curve [lmap vtune {0.52 0.93 1.31} {list $vtune [parabola $vtune]}]
+
+test curve-known {the parabola is recovered at 1.1 V with its gain of 130 MHz/V} -body {
+    list [near [spurmeas::curve_frequency $curve 1.1] [parabola 1.1] 1.0] \
+        [format %.1f [expr {[spurmeas::curve_gain $curve 1.1] / 1e6}]]
+} -result {1 130.0}
+
+test curve-lock {3.000 GHz lies at 0.900 V} -body {
+    format %.4f [spurmeas::lock_point $curve 3.0e9 0.4 1.4]
+} -result 0.9000
+
+test curve-worst {the larger local gain is taken whichever lock point comes first} -body {
+    set low  [spurmeas::curve_gain $curve [spurmeas::lock_point $curve 2.95e9 0.4 1.4]]
+    set high [spurmeas::curve_gain $curve [spurmeas::lock_point $curve 3.05e9 0.4 1.4]]
+    list [expr {$low > $high}] \
+        [expr {[spurmeas::worst_gain $curve {2.95e9 3.05e9} 0.4 1.4] == $low}] \
+        [expr {[spurmeas::worst_gain $curve {3.05e9 2.95e9} 0.4 1.4] == $low}]
+} -result {1 1 1}
+
+test curve-window {a lock point outside the window fails} -body {
+    spurmeas::worst_gain $curve {2.90e9} 0.4 1.4
+} -returnCodes error -match glob -result {*outside*}
+
+test curve-falling {a curve that falls fails} -body {
+    spurmeas::lock_point {{0.5 3.0e9} {0.9 2.9e9} {1.3 3.1e9}} 3.0e9 0.4 1.4
+} -returnCodes error -match glob -result {*does not rise*}
+
+test curve-short {a curve of two points fails} -body {
+    spurmeas::lock_point {{0.5 2.9e9} {1.3 3.1e9}} 3.0e9 0.4 1.4
+} -returnCodes error -match glob -result {*2 points, not 3*}
+
+test curve-garbled {a garbled point fails} -body {
+    spurmeas::lock_point {{0.5 2.9e9} {0.9 abc} {1.3 3.1e9}} 3.0e9 0.4 1.4
+} -returnCodes error -match glob -result {*not a number*}
 
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 ::tcltest::cleanupTests
