@@ -148,23 +148,28 @@ proc ngspice_once {deck text log outputs {checker pumpmeas::log_error}} {
 
 # Some mismatch samples overflow an xhigh_po resistor on the way to the
 # operating point by gmin stepping, and others fail source stepping, so a
-# run that fails the first way is made again the second way.
+# run that fails the first way is made again the second way. Once a run has
+# needed source stepping, the later runs of the sample start with it.
+set stepping_first 0
+
 proc run_ngspice {deck text log outputs} {
     set first [string map {@OPTIONS@ {}} $text]
-    lassign [ngspice_once $deck $first $log $outputs] ok result
-    if {$ok} {
-        return $result
-    }
-    note "$result; again with source stepping"
-    file rename -force $log $log.first
     set second [string map [list @OPTIONS@ [join {
         {.options noopiter gminsteps=0}
         {.nodeset v(xbias.hi_raw)=1.34 v(xbias.vref_fb)=1.27 v(xbias.vref)=1.27 v(xbias.mid_raw)=0.92}
         {+ v(xbias.casc)=0.72 v(xbias.lo_raw)=0.515}} \n]] $text]
-    lassign [ngspice_once $deck $second $log $outputs] ok result
+    set tries [expr {$::stepping_first ? [list $second $first] : [list $first $second]}]
+    lassign [ngspice_once $deck [lindex $tries 0] $log $outputs] ok result
+    if {$ok} {
+        return $result
+    }
+    note "$result; again the other way"
+    file rename -force $log $log.first
+    lassign [ngspice_once $deck [lindex $tries 1] $log $outputs] ok result
     if {!$ok} {
         fail $result
     }
+    set ::stepping_first [expr {!$::stepping_first}]
     return $result
 }
 
