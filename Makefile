@@ -10,7 +10,7 @@ NETLISTS    := $(CELLS:%=build/xschem/%.spice)
 RTL         := $(wildcard rtl/*.sv)
 PYTHON      ?= python3
 
-.PHONY: all netlists rtl unit test lock pending clean lock-copy dev plots logic synth dump model
+.PHONY: all netlists rtl unit test lock pending clean lock-copy dev plots logic synth dump model crossings
 
 # ------------------------------------------------------------------------------
 # main job: the closed loop at the typical corner
@@ -135,6 +135,36 @@ test: unit netlists
 	    signoff run $$config || exit 1; \
 	done
 	@$(MAKE) --no-print-directory pending
+
+# ------------------------------------------------------------------------------
+# corner crossings, outside CI
+# ------------------------------------------------------------------------------
+# The short block benches at the crossings that the specification's ranges
+# allow: slow and cold, fast and hot at low supply, and the passives against
+# the transistors. The configuration under build/ adds these corners to the
+# sign-off one, whose own corners stay as they are.
+CROSSINGS        := build/crossings/lilac_crossings.toml
+CROSSING_BENCHES := pump_step window spur
+CROSSING_CORNERS := ss_cold,ff_hot,ss_passive_low,ff_passive_high
+
+crossings: netlists $(CROSSINGS)
+	signoff sim -j 1 --samples 0 --out build/crossings/run $(CROSSINGS) \
+	    $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS)
+
+$(CROSSINGS): Makefile
+	mkdir -p $(@D)
+	printf '%s\n' \
+	    '# Written by make crossings; development corners only.' \
+	    'include = "signoff/lilac.toml"' \
+	    'name    = "lilac_crossings"' '' \
+	    '[[corner]]' 'name    = "ss_cold"' 'process = "ss"' 'vdd     = 1.71' \
+	    'temp    = -40' 'res     = "high"' 'cap     = "high"' '' \
+	    '[[corner]]' 'name    = "ff_hot"' 'process = "ff"' 'vdd     = 1.71' \
+	    'temp    = 125' 'res     = "low"' 'cap     = "low"' '' \
+	    '[[corner]]' 'name    = "ss_passive_low"' 'process = "ss"' 'vdd     = 1.71' \
+	    'temp    = 125' 'res     = "low"' 'cap     = "low"' '' \
+	    '[[corner]]' 'name    = "ff_passive_high"' 'process = "ff"' 'vdd     = 1.89' \
+	    'temp    = -40' 'res     = "high"' 'cap     = "high"' > $@
 
 # ------------------------------------------------------------------------------
 # plots for doc/ (gnuplot); the lock plot reads the last lock run at tt

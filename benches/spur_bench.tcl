@@ -27,9 +27,9 @@ set margin        0.1e-9
 
 # Phases are set at the sources. The kit buffer on fb puts the fb clock
 # about 156 ps behind the reference clock at tt, and the balance lies at
-# -223 to -105 ps over the corners. The charge is nearly straight over that
-# span, so two phases serve, one a cycle from the enable on. The spur run
-# takes one cycle to settle and the Fourier component over the next.
+# -227 to -99 ps over the corners. The charge is nearly straight over that
+# span, so two phases serve, each in a settled cycle. The spur run takes one
+# cycle to settle and the Fourier component over the next.
 set search_phases {-290e-12 -50e-12}
 set spur_cycles   1
 
@@ -37,17 +37,17 @@ set spur_cycles   1
 # the kick and lasts window, which holds least_periods whole periods or more
 # down to 2.7 GHz. A band change needs a new run, because the bank's switch
 # nodes settle through their bias resistors over several ns.
-set tmax          [format %.4g [expr {1.0 / (50 * $f_nominal)}]]
-set first_settle  1.6e-9
-set window        1.5e-9
-set least_periods 3
+set tmax            [format %.4g [expr {1.0 / (50 * $f_nominal)}]]
+set first_settle    1.6e-9
+set window          1.5e-9
+set least_periods   3
 set vtune_tolerance 0.015
 
 # A search trial is decided from the LC law when its band lies further than
 # predict_margin band steps from the target, and from the first run, whose
 # vtune is not yet compensated, when that lies further than first_margin.
-set predict_margin 0.6
-set first_margin   15e6
+set predict_margin  0.6
+set first_margin    15e6
 
 proc fail {message} {
     puts stderr "spur: $message"
@@ -239,31 +239,16 @@ proc clock_phase {waves from} {
 # ------------------------------------------------------------------------------
 # oscillator runs
 # ------------------------------------------------------------------------------
-# The varactor model's cosh overflows on wild Newton iterations while the
-# operating point steps gmin. ngspice rejects those iterations, so the
-# message is let pass before the initial solution and fails after it.
-proc osc_error {output} {
-    set solved 0
-    foreach line [split $output \n] {
-        if {[string match "Initial Transient Solution*" $line]} {
-            set solved 1
-        }
-        if {!$solved && [regexp {^Error: \S+ out of range for cosh$} $line]} {
-            continue
-        }
-        if {[regexp -nocase {^\s*error\y|fatal|aborted|timestep too small} $line]} {
-            return $line
-        }
-    }
-    return ""
-}
-
 proc band_levels {band} {
     set fields {}
     foreach name {@BAND3@ @BAND2@ @BAND1@ @BAND0@} bit [bits $band 4] {
         lappend fields $name [expr {$bit * $::vdd}]
     }
     return $fields
+}
+
+proc osc_error {output} {
+    return [spurmeas::oscillator_log_error $output]
 }
 
 proc osc_text {band force ic control} {
@@ -287,38 +272,19 @@ proc window_commands {tag t_from t_to} {
         "echo OSCWINDOW $tag \$&t_a \$&t_b \$&t_z \$&v_t"]
 }
 
-# Frequency from a window's crossings; the whole periods between the first
-# and the last crossing are counted from the first period.
 proc window_frequency {output tag t_from} {
     if {![regexp -line "^OSCWINDOW $tag (\\S+) (\\S+) (\\S+) (\\S+)\\s*$" $output -> t_a t_b t_z v_t]} {
         fail "oscillator window $tag printed nothing"
     }
-    foreach value [list $t_a $t_b $t_z $v_t] {
-        if {![string is double -strict $value]} {
-            fail "oscillator window $tag: \"$value\" is not a number"
-        }
+    if {[catch {spurmeas::window_frequency $t_from $t_a $t_b $t_z $::least_periods} frequency]} {
+        fail "oscillator window $tag: $frequency"
     }
-    if {$t_a < $t_from || $t_b <= $t_a || $t_z < $t_b || $v_t < 0} {
-        fail "oscillator window $tag was not measured (crossings $t_a, $t_b, $t_z)"
+    if {[catch {spurmeas::positive $v_t "vtune"} vtune]} {
+        fail "oscillator window $tag: $vtune"
     }
-    set periods [expr {int(round(($t_z - $t_a) / ($t_b - $t_a)))}]
-    if {$periods < $::least_periods} {
-        fail "oscillator window $tag holds $periods periods, fewer than $::least_periods"
-    }
-    return [list [expr {$periods / ($t_z - $t_a)}] $v_t]
+    return [list $frequency $vtune]
 }
 
-proc proc_cpu {process} {
-    if {[catch {read_text /proc/$process/stat} stat] || ![regexp {\)\s+(.*)$} $stat -> fields]} {
-        fail "cannot read the CPU time of ngspice process $process"
-    }
-    return [expr {([lindex $fields 11] + [lindex $fields 12]) / 100.0}]
-}
-
-# One oscillator point a run: a kick on the tank, a settling time, and one
-# window. The first run solves the operating point from scratch; the later
-# ones start divider and bias from its solution, which spares them the gmin
-# stepping.
 set parameters [spurmeas::sequencer_parameters [file join $root rtl lilac_sequencer.sv] \
     {SEARCH_WINDOW CHECK_WINDOW GAIN_WINDOW TARGET_PPM BAND_RANGE_PPM TRIM_PRODUCT CODE_MIN CODE_MAX}]
 set osc_wires [top_wires {lp ln outp outn fb vtune vctrl ibias_cp ibias_vco ibias_mmd ibias_ob v_lo v_mid v_hi}]
@@ -329,6 +295,10 @@ set state_ic {}
 set vtune_shift 0.0
 set vtune_worst 0.0
 
+# One oscillator point a run: a kick on the tank, a settling time, and one
+# window. The first run solves the operating point from scratch; the later
+# ones start divider and bias from its solution, which spares them the gmin
+# stepping.
 proc oscillator_point {band level} {
     global tmax first_settle window kick state_ic vtune_shift
     set stop [format %.6g [expr {$first_settle + $window}]]
@@ -502,12 +472,16 @@ proc pump_run {name phases} {
     return $waves
 }
 
+# The first cycle after the enable moves a few fC more than a settled one,
+# so each search run repeats its first phase and drops the first cycle.
+# Charges of first and settled cycles mixed in one search can fall with the
+# phase and miss the balance.
 proc charge_search {phases name} {
     global before after
-    set waves [pump_run $name $phases]
+    set waves [pump_run $name [concat [lindex $phases 0] $phases]]
     if {[catch {
-        spurmeas::cycle_charges [dict get $waves time] [dict get $waves i(vmeter)] \
-            [edge_times [llength $phases]] $before $after
+        lrange [spurmeas::cycle_charges [dict get $waves time] [dict get $waves i(vmeter)] \
+            [edge_times [expr {[llength $phases] + 1}]] $before $after] 1 end
     } charges]} {
         fail "$name: $charges"
     }
@@ -582,6 +556,13 @@ puts [format "filter_z_vtune_ohm = %.3f" $z_tune]
 puts [format "filter_z_vtune_deg = %.2f" $z_phase]
 puts [format "filter_z_vctrl_ohm = %.3f" $z_ctrl]
 puts [format "kvco_mhz_v = %.2f" [expr {$kvco / 1e6}]]
+puts [format "kvco_chord_mhz_v = %.2f" [expr {$chord / 1e6}]]
+puts [format "f_low_ghz = %.5f" [expr {$f_low / 1e9}]]
+puts [format "f_mid_ghz = %.5f" [expr {$f_mid / 1e9}]]
+puts [format "f_high_ghz = %.5f" [expr {$f_high / 1e9}]]
+puts [format "vtune_shift_mv = %.2f" [expr {$vtune_shift * 1e3}]]
+puts [format "vtune_offset_max_mv = %.2f" [expr {$vtune_worst * 1e3}]]
+puts "oscillator_runs = $osc_runs"
 puts "band = $band"
 puts "gain_count = $gain"
 puts [format "gain_count_exact = %.3f" $gain_exact]

@@ -187,6 +187,47 @@ proc spurmeas::balance {phases charges} {
 }
 
 # ------------------------------------------------------------------------------
+# oscillator runs
+# ------------------------------------------------------------------------------
+# Frequency from the tank's rising crossings after t_from: the first, the
+# second and the last. The whole periods between the first and the last are
+# counted from the first period, and there must be least of them.
+proc spurmeas::window_frequency {t_from t_a t_b t_z least} {
+    set t_from [number $t_from "window: start"]
+    set t_a    [number $t_a "window: first crossing"]
+    set t_b    [number $t_b "window: second crossing"]
+    set t_z    [number $t_z "window: last crossing"]
+    if {$t_a < $t_from || $t_b <= $t_a || $t_z < $t_b} {
+        error "window: crossings $t_a, $t_b, $t_z after $t_from were not measured"
+    }
+    set periods [expr {int(round(($t_z - $t_a) / ($t_b - $t_a)))}]
+    if {$periods < $least} {
+        error "window: $periods whole periods, fewer than $least"
+    }
+    return [expr {$periods / ($t_z - $t_a)}]
+}
+
+# First error line of an oscillator run, or nothing. The varactor model's
+# cosh overflows on wild Newton iterations while the operating point steps
+# gmin, and ngspice rejects those iterations, so that message passes before
+# the initial solution and fails after it.
+proc spurmeas::oscillator_log_error {log} {
+    set solved 0
+    foreach line [split $log \n] {
+        if {[string match "Initial Transient Solution*" $line]} {
+            set solved 1
+        }
+        if {!$solved && [regexp {^Error: \S+ out of range for cosh$} $line]} {
+            continue
+        }
+        if {[regexp -nocase {^\s*error\y|fatal|aborted|timestep too small} $line]} {
+            return $line
+        }
+    }
+    return ""
+}
+
+# ------------------------------------------------------------------------------
 # calibration as the logic does it
 # ------------------------------------------------------------------------------
 # Parameter defaults of the sequencer's RTL, as a dict of the names asked for

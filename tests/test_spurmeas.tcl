@@ -251,6 +251,42 @@ test trim-garbled {a gain count that is not whole fails} -body {
 } -returnCodes error -match glob -result {*not a whole number*}
 
 # ------------------------------------------------------------------------------
+# oscillator windows
+# ------------------------------------------------------------------------------
+# 3 GHz from 1.6 ns on: crossings at 1.7, 2.0333 and 3.3667 ns, five periods
+test window-known {crossings of a 3 GHz tank give 3.000 GHz over five periods} -body {
+    format %.4f [expr {[spurmeas::window_frequency 1.6e-9 1.7e-9 2.03333e-9 3.36667e-9 3] / 1e9}]
+} -result 3.0000
+
+test window-swapped {a last crossing before the second fails} -body {
+    spurmeas::window_frequency 1.6e-9 1.7e-9 2.03333e-9 1.9e-9 3
+} -returnCodes error -match glob -result {*not measured*}
+
+test window-early {a first crossing before the window fails, as a stale value would} -body {
+    spurmeas::window_frequency 1.6e-9 -1 2.03333e-9 3.36667e-9 3
+} -returnCodes error -match glob -result {*not measured*}
+
+test window-short {two periods fail where three are needed} -body {
+    spurmeas::window_frequency 1.6e-9 1.7e-9 2.03333e-9 2.36667e-9 3
+} -returnCodes error -match glob -result {*2 whole periods*}
+
+test window-garbled {a garbled crossing fails} -body {
+    spurmeas::window_frequency 1.6e-9 1.7e-9 2.0e-9x 3.36667e-9 3
+} -returnCodes error -match glob -result {*not a number*}
+
+test log-cosh-before {cosh overflows before the initial solution pass} -body {
+    spurmeas::oscillator_log_error "Error: 896997 out of range for cosh\nInitial Transient Solution\nt_a = 1e-9"
+} -result {}
+
+test log-cosh-after {a cosh overflow in the transient fails} -body {
+    spurmeas::oscillator_log_error "Initial Transient Solution\nError: 860.966 out of range for cosh"
+} -result {Error: 860.966 out of range for cosh}
+
+test log-timestep {a time step too small fails} -body {
+    spurmeas::oscillator_log_error "Initial Transient Solution\ndoAnalyses: TRAN:  Timestep too small"
+} -result {doAnalyses: TRAN:  Timestep too small}
+
+# ------------------------------------------------------------------------------
 # sequencer parameters and band search
 # ------------------------------------------------------------------------------
 set rtl [file join $here .. rtl lilac_sequencer.sv]
