@@ -152,20 +152,20 @@ proc ngspice_once {deck text log outputs {checker pumpmeas::log_error}} {
 # needed source stepping, the later runs of the sample start with it.
 set stepping_first 0
 
-proc run_ngspice {deck text log outputs} {
+proc run_ngspice {deck text log outputs {checker pumpmeas::log_error}} {
     set first [string map {@OPTIONS@ {}} $text]
     set second [string map [list @OPTIONS@ [join {
         {.options noopiter gminsteps=0}
         {.nodeset v(xbias.hi_raw)=1.34 v(xbias.vref_fb)=1.27 v(xbias.vref)=1.27 v(xbias.mid_raw)=0.92}
         {+ v(xbias.casc)=0.72 v(xbias.lo_raw)=0.515}} \n]] $text]
     set tries [expr {$::stepping_first ? [list $second $first] : [list $first $second]}]
-    lassign [ngspice_once $deck [lindex $tries 0] $log $outputs] ok result
+    lassign [ngspice_once $deck [lindex $tries 0] $log $outputs $checker] ok result
     if {$ok} {
         return $result
     }
     note "$result; again the other way"
     file rename -force $log $log.first
-    lassign [ngspice_once $deck [lindex $tries 1] $log $outputs] ok result
+    lassign [ngspice_once $deck [lindex $tries 1] $log $outputs $checker] ok result
     if {!$ok} {
         fail $result
     }
@@ -309,11 +309,8 @@ proc oscillator_point {band level} {
         set ic [concat $ic $state_ic [list [format "v(vtune)=%.5g" [expr {$::force($level) - $vtune_shift}]]]]
     }
     set name osc_[incr ::osc_runs]
-    lassign [ngspice_once $name.sp [osc_text $band [dict get $::force_code $level] [join $ic "\n+ "] $control] \
-        $name.log {} osc_error] ok output
-    if {!$ok} {
-        fail $output
-    }
+    set output [run_ngspice $name.sp [osc_text $band [dict get $::force_code $level] [join $ic "\n+ "] $control] \
+        $name.log {} osc_error]
     lassign [window_frequency $output $band $first_settle] frequency vtune
     note [format "%s: band %d at %s, %.4f GHz, vtune %.4f V" $name $band $level [expr {$frequency / 1e9}] $vtune]
     return [list $frequency $vtune $output]
@@ -491,22 +488,23 @@ proc charge_search {phases name} {
     return $charges
 }
 
+# A balance is taken from the charges of one run only: settled cycles of
+# two runs can differ by a few fC at the same phase.
 set charges [charge_search $search_phases search]
 set charge_slope [expr {([lindex $charges end] - [lindex $charges 0]) /
     ([lindex $search_phases end] - [lindex $search_phases 0])}]
 if {[catch {spurmeas::balance $search_phases $charges} balance]} {
-    # One more search past the end that the charges point to, at the slope
-    # found between the outer phases
+    # One more search around the phase that the charges point to, at the
+    # slope found between the outer phases
     if {$charge_slope <= 0} {
         fail "search: $balance"
     }
     set guess [expr {[lindex $search_phases 0] - [lindex $charges 0] / $charge_slope}]
-    set more [list [expr {$guess - 30e-12}] [expr {$guess + 30e-12}]]
+    set search_phases [list [expr {$guess - 40e-12}] [expr {$guess + 40e-12}]]
     note [format "no balance inside the search phases, a second search at %+.0f ps" [expr {$guess * 1e12}]]
-    set charges [concat $charges [charge_search $more search_more]]
-    set search_phases [concat $search_phases $more]
+    set charges [charge_search $search_phases search_more]
     if {[catch {spurmeas::balance $search_phases $charges} balance]} {
-        fail "search: $balance"
+        fail "second search: $balance"
     }
 }
 note [format "balance at fb %+.1f ps against ref at the sources" [expr {$balance * 1e12}]]

@@ -65,6 +65,7 @@ cwn   clk_n 0 40f
 * state from the search run's operating point.
 .ic @IC@
 .options method=trap klu
+@OPTIONS@
 
 .control
 @CONTROL@
