@@ -125,6 +125,7 @@ unit: rtl
 	tclsh tests/test_pumpmeas.tcl
 	tclsh tests/test_spurmeas.tcl
 	$(PYTHON) tests/test_model.py
+	$(PYTHON) tests/test_agreement.py
 	vvp -n build/rtl/tb_spread.vvp
 	vvp -n build/rtl/tb_cosim_smoke.vvp +midsweep +spread=1 +band=9 +icp=33
 	vvp -n build/rtl/tb_cosim_smoke.vvp +midsweep +spread=1 +profile=1 +ref_start_ns=15
