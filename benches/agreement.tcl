@@ -12,14 +12,15 @@ source [file join $root benches lockmeas.tcl]
 set ratio          30
 set ref_period     10e-9
 set step_ppm       1000
-set pre_cycles     2
-set post_cycles    31
+set pre_cycles     12
+set record_lead    2
+set post_cycles    26
 set steps_a_cycle  50
 set gain_window    1024
 set gain_points    {0.5 0.9 1.3}
 set search_vtune   0.9
 set ref_edge       0.2e-9
-set kick_v         0.2
+set kick_v         0.07
 
 # Snapshot of the start point this long ahead of the divider edge that the
 # first reference edge meets
@@ -28,6 +29,13 @@ set snapshot_lead  2e-9
 # The loop starts with the reference at the divider edge. Its balance phase
 # is fitted from the first cycles, so no offset is set here.
 set start_offset   0.0
+
+# The .ic that holds the tank apart in the operating point also sets the
+# coil's starting current. A kick of 0.2 V drove the tank to 2.9 V
+# differential in the first nanosecond and pumped charge into the varactor
+# and bank bias nodes, which then drifted the frequency by 0.3 % over 300 ns.
+# 0.07 V starts the coil near the current of the settled swing. The slower
+# settling of those nodes is left to the cycles before the step.
 
 set f_target   [expr {$ratio / $ref_period}]
 set ref_after  [expr {$ref_period / (1.0 + $step_ppm * 1e-6)}]
@@ -247,9 +255,9 @@ proc frequency_of {results band vtune} {
 }
 
 # Two bands fix the LC law 1/f^2 = a + b*band, which predicts the band. The
-# band check then keeps the band of the three around it that lies nearest the
-# target at 0.9 V, as the sequencer's check of a band and its neighbour does,
-# and moves on while the nearest is an outer one.
+# band's curve is run at once, and the band is kept when the law, anchored on
+# its measured frequency, puts neither neighbour nearer the target at 0.9 V,
+# as the sequencer's check of a band against its neighbour would.
 set ends [oscillator_points [list [list 0 $search_vtune 4.5e-9 4 11 {}] [list 15 $search_vtune 4.5e-9 4 11 {}]]]
 set f_band0  [frequency_of $ends 0 $search_vtune]
 set f_band15 [frequency_of $ends 15 $search_vtune]
@@ -257,24 +265,28 @@ set law_a [expr {1.0 / ($f_band0 * $f_band0)}]
 set law_b [expr {(1.0 / ($f_band15 * $f_band15) - $law_a) / 15.0}]
 set band [expr {min(15, max(0, int(round((1.0 / ($f_search * $f_search) - $law_a) / $law_b))))}]
 
-set checked [dict create 0 $f_band0 15 $f_band15]
+proc neighbour_frequency {f_band step} {
+    set inverse [expr {1.0 / ($f_band * $f_band) + $::law_b * $step}]
+    return [expr {$inverse > 0 ? 1.0 / sqrt($inverse) : Inf}]
+}
+
+set tried {}
 for {set trial 0} {$trial < 3} {incr trial} {
-    set points {}
-    foreach candidate [list [expr {$band - 1}] $band [expr {$band + 1}]] {
-        if {$candidate >= 0 && $candidate <= 15 && ![dict exists $checked $candidate]} {
-            lappend points [list $candidate $search_vtune 4e-9 4 11 {}]
-        }
+    lappend tried $band
+    set results [oscillator_points [lmap vtune $gain_points {list $band $vtune 4e-9 4 11 {}}]]
+    set curve [dict create]
+    foreach result $results {
+        dict set curve [lindex $result 1] [lindex $result 2]
     }
-    if {[llength $points]} {
-        foreach result [oscillator_points $points] {
-            dict set checked [lindex $result 0] [lindex $result 2]
-        }
-    }
+    set f_band [dict get $curve $search_vtune]
     set nearest $band
-    foreach candidate [list [expr {$band - 1}] [expr {$band + 1}]] {
-        if {[dict exists $checked $candidate] && abs([dict get $checked $candidate] - $f_search)
-                < abs([dict get $checked $nearest] - $f_search)} {
-            set nearest $candidate
+    set miss [expr {abs($f_band - $f_search)}]
+    foreach step {-1 1} {
+        set neighbour [expr {$band + $step}]
+        if {$neighbour >= 0 && $neighbour <= 15
+                && abs([neighbour_frequency $f_band $step] - $f_search) < $miss} {
+            set nearest $neighbour
+            set miss [expr {abs([neighbour_frequency $f_band $step] - $f_search)}]
         }
     }
     if {$nearest == $band} {
@@ -282,23 +294,12 @@ for {set trial 0} {$trial < 3} {incr trial} {
     }
     set band $nearest
 }
-if {$trial == 3} {
-    fail "band check did not settle (last band $band)"
+if {$trial == 3 || [llength [lsort -unique $tried]] < [llength $tried]} {
+    fail "band check did not settle (bands $tried)"
 }
 note [format "band %d at %.2f V: %.4f GHz against the search target %.4f GHz" \
-    $band $search_vtune [expr {[dict get $checked $band] / 1e9}] [expr {$f_search / 1e9}]]
+    $band $search_vtune [expr {$f_band / 1e9}] [expr {$f_search / 1e9}]]
 
-# Tuning curve of the band at the gain points, 0.9 V from the check
-set points {}
-foreach vtune $gain_points {
-    if {$vtune != $search_vtune} {
-        lappend points [list $band $vtune 4e-9 4 11 {}]
-    }
-}
-set curve [dict create $search_vtune [dict get $checked $band]]
-foreach result [oscillator_points $points] {
-    dict set curve [lindex $result 1] [lindex $result 2]
-}
 set curve [lsort -stride 2 -real -index 0 $curve]
 lassign [dict keys $curve] v_low v_mid v_high
 lassign [dict values $curve] f_low f_mid f_high
@@ -346,9 +347,9 @@ note [format "band %d, gain count %d, pump code %d, lock point %.4f V, local gai
 # start point and truncation tolerance
 # ------------------------------------------------------------------------------
 # The start point runs at the lock point until the divider has counted whole
-# cycles, and gives the oscillator frequency there and the state snapshot. A
-# second run at trtol=1 gives the period shift of the default tolerance of 7
-# that the loop runs at.
+# cycles, and gives the oscillator frequency there and the state snapshot. The
+# band's 0.9 V point run again at trtol=1 gives the period shift of the
+# default tolerance of 7 that the loop runs at.
 set snapshot_save [concat {v(lp) v(ln)} [lmap node $state_nodes {format v(%s) $node}]]
 proc snapshot_edge {waves f_start} {
     set time [dict get $waves time]
@@ -381,11 +382,11 @@ if {[catch {lockmeas::initial_solution $osc_output} start_solution]} {
     fail "start point: $start_solution"
 }
 
-set tight [oscillator_points [list [list $band $vtune_lock 12e-9 10 30 {}]] "trtol=1"]
+set tight [oscillator_points [list [list $band $search_vtune 4e-9 4 11 {}]] "trtol=1"]
 set f_tight [lindex $tight 0 2]
-set period_shift [expr {1.0 / $f_start - 1.0 / $f_tight}]
-note [format "start point %.6f GHz, at trtol=1 %.6f GHz, period shift %+.3f ps" \
-    [expr {$f_start / 1e9}] [expr {$f_tight / 1e9}] [expr {$period_shift * 1e12}]]
+set period_shift [expr {1.0 / $f_mid - 1.0 / $f_tight}]
+note [format "start point %.6f GHz; at %.2f V %.6f GHz, at trtol=1 %.6f GHz, period shift %+.3f ps" \
+    [expr {$f_start / 1e9}] $search_vtune [expr {$f_mid / 1e9}] [expr {$f_tight / 1e9}] [expr {$period_shift * 1e12}]]
 
 # Snapshot at the falling tank crossing nearest snapshot_lead ahead of the
 # edge, the phase at which the kicked tank starts
@@ -438,16 +439,24 @@ foreach {prefix count value} [list p 4 14 band 4 $band icp 6 $icp force 2 0] {
 }
 lappend logic "ven d_en 0 $vdd"
 
-set loop_ic [list xtop.vctrl $vtune_lock xtop.vtune $vtune_lock]
+# The start point's frequency corrects the lock point along the local gain,
+# since the short search points read the oscillator a few tens of ppm off.
+set vtune_start [format %.5f [expr {$vtune_lock + ($f_target - $f_start) / $kvco}]]
+set loop_ic [list xtop.vctrl $vtune_start xtop.vtune $vtune_start]
 foreach {node value} [concat $snapshot $kick] {
     lappend loop_ic xtop.$node $value
 }
-# The oscillator and buffer start from the start point's solution. Varactor
-# inner nodes stay out, since a .nodeset there stops ngspice under KLU.
+# The oscillator, the buffer and the nets that the start point shares with
+# lilac_top start from the start point's solution. Varactor inner nodes stay
+# out, since a .nodeset there stops ngspice under KLU.
+set shared_nets {outp outn up up_b dn dn_b ibias_vco ibias_mmd ibias_ob v_lo v_mid v_hi
+    p3 p2 p1 p0 band3 band2 band1 band0 en}
 set loop_seed {}
 dict for {node value} $start_solution {
-    if {[regexp {^(xvco|xob)\.} $node] && ![regexp {^xvco\.xcv} $node]} {
+    if {([regexp {^(xvco|xob)\.} $node] && ![regexp {^xvco\.xcv} $node]) || $node in $shared_nets} {
         lappend loop_seed xtop.$node $value
+    } elseif {$node in {clk_p clk_n clk_pb clk_nb}} {
+        lappend loop_seed $node $value
     }
 }
 if {[llength $loop_seed] < 20} {
@@ -483,17 +492,39 @@ if {[llength $ref_clock] != [llength $ref_edges]} {
     fail "[llength $ref_clock] reference clock edges for [llength $ref_edges] source edges"
 }
 
+# Tank cycles from the first crossing up to a time, with the fraction of the
+# cycle in progress
+proc tank_phase {edges at} {
+    set index [lsearch -sorted -real -bisect $edges $at]
+    if {$index < 0 || $index >= [llength $edges] - 1} {
+        fail "no tank crossings around [expr {$at * 1e9}] ns"
+    }
+    set before [lindex $edges $index]
+    return [expr {$index + ($at - $before) / ([lindex $edges $index+1] - $before)}]
+}
+
+# The record starts record_lead cycles before the step, from the frequency
+# of the cycle before it, once the loop has carried the oscillator through
+# its start. Divider edges are kept from the record's start.
+set first_record [expr {$pre_cycles - $record_lead}]
+set lead_from [lindex $ref_edges $first_record-1]
+set lead_to   [lindex $ref_edges $first_record]
+set f_record_start [expr {([tank_phase $osc_edges $lead_to] - [tank_phase $osc_edges $lead_from]) / ($lead_to - $lead_from)}]
 set lines [list "# agreement record, corner $corner" \
     "ratio $ratio" "period_before_s $ref_period" [format "period_after_s %.12g" $ref_after] \
-    "step_edge $pre_cycles" [format "start_frequency_hz %.10g" $f_start]]
-foreach edge $ref_edges {
+    "step_edge $record_lead" [format "start_frequency_hz %.10g" $f_record_start]]
+foreach edge [lrange $ref_edges $first_record end] {
     lappend lines [format "ref %.15g" $edge]
 }
 foreach edge $osc_edges {
-    lappend lines [format "osc %.15g" $edge]
+    if {$edge > $lead_to - 1e-9} {
+        lappend lines [format "osc %.15g" $edge]
+    }
 }
 foreach edge $fb_edges {
-    lappend lines [format "fb %.15g" $edge]
+    if {$edge > $lead_to - 1e-9} {
+        lappend lines [format "fb %.15g" $edge]
+    }
 }
 write_text loop.rec [join $lines \n]
 
@@ -510,7 +541,7 @@ if {[dict get $result model_band] != $band || [dict get $result model_code] != $
 # Detector phase error at the first reference edges, fb clock less reference
 # clock, for the start
 set phase_errors {}
-foreach edge [lrange $ref_clock 0 $pre_cycles] {
+foreach edge [lrange $ref_clock 0 2] {
     set nearest [lindex $fb_clock 0]
     foreach clock $fb_clock {
         if {abs($clock - $edge) < abs($nearest - $edge)} {
@@ -557,6 +588,9 @@ puts "gain_count = $gain_count"
 puts "icp_code = $icp"
 puts [format "kvco_mhz_v = %.2f" [expr {$kvco / 1e6}]]
 puts [format "vtune_lock_v = %.4f" $vtune_lock]
+puts [format "start_point_ppm = %.1f" [expr {($f_start / $f_target - 1.0) * 1e6}]]
+puts [format "record_start_ppm = %.1f" [expr {($f_record_start / $f_target - 1.0) * 1e6}]]
+puts [format "vtune_start_v = %.5f" $vtune_start]
 puts [format "vctrl_change_mv = %.2f" [expr {([lindex $vctrl end] - [lockmeas::interpolate $time $vctrl $step_at]) * 1e3}]]
 puts [format "tank_swing_v = %.3f" [expr {$swing_max - $swing_min}]]
 puts [format "op_loop_s = %.1f" $op_loop]
