@@ -528,20 +528,11 @@ foreach edge $fb_edges {
 }
 write_text loop.rec [join $lines \n]
 
-set result [run_python model [list compare $corner_file loop.rec --band $band --code $icp --cycles cycles.txt] compare.log]
-foreach name {step_error_pct loop_gain_ratio start_phase_ps model_band model_code} {
-    if {![dict exists $result $name]} {
-        fail "the comparison printed no $name"
-    }
-}
-if {[dict get $result model_band] != $band || [dict get $result model_code] != $icp} {
-    fail "the model loop is not the transistor run's band and code"
-}
-
-# Detector phase error at the first reference edges, fb clock less reference
-# clock, for the start
+# Detector phase error, fb clock less reference clock, at the start, the step
+# and the end, and the tank and control voltages, read as a check of the run
+# before the comparison
 set phase_errors {}
-foreach edge [lrange $ref_clock 0 2] {
+foreach edge [concat [lrange $ref_clock 0 2] [lindex $ref_clock $pre_cycles] [lindex $ref_clock end]] {
     set nearest [lindex $fb_clock 0]
     foreach clock $fb_clock {
         if {abs($clock - $edge) < abs($nearest - $edge)} {
@@ -551,7 +542,6 @@ foreach edge [lrange $ref_clock 0 2] {
     lappend phase_errors [format %.1f [expr {($nearest - $edge) * 1e12}]]
 }
 
-# Tank swing and control voltages, read as a check of the run
 set last_start [expr {[lindex $time end] - 10e-9}]
 set swing_max -Inf
 set swing_min Inf
@@ -565,11 +555,21 @@ set vctrl [dict get $waves v(xtop.vctrl)]
 set vtune [dict get $waves v(xtop.vtune)]
 set vzero [dict get $waves v(xtop.xlf.vzero)]
 set step_at [lindex $ref_edges $pre_cycles]
-note "detector phase error at the first edges (ps): $phase_errors"
+note "detector phase error at the first three edges, the step and the last edge (ps): $phase_errors"
 note [format "vctrl %.4f V at the step, %.4f V at the end; C1 %.4f V and %.4f V; tank swing %.3f to %.3f V" \
     [lockmeas::interpolate $time $vctrl $step_at] [lindex $vctrl end] \
     [lockmeas::interpolate $time $vzero $step_at] [lindex $vzero end] $swing_min $swing_max]
 note [format "wall time %.0f s, run folder %s" [expr {([clock milliseconds] - $start_clock) / 1000.0}] $run_dir]
+
+set result [run_python model [list compare $corner_file loop.rec --band $band --code $icp --cycles cycles.txt] compare.log]
+foreach name {step_error_pct loop_gain_ratio start_phase_ps model_band model_code} {
+    if {![dict exists $result $name]} {
+        fail "the comparison printed no $name"
+    }
+}
+if {[dict get $result model_band] != $band || [dict get $result model_code] != $icp} {
+    fail "the model loop is not the transistor run's band and code"
+}
 
 # ------------------------------------------------------------------------------
 # figures

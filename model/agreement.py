@@ -21,6 +21,7 @@ GAIN_LOW = 0.25
 GAIN_HIGH = 4.0
 START_PHASE_LIMIT_S = 200e-12
 START_CYCLES = 2
+START_LIMIT = 0.3
 
 
 # ------------------------------------------------------------------------------
@@ -220,6 +221,9 @@ def compare(model, record):
         raise ValueError(f"{errors} of {counted} divider cycles did not hold {record['ratio']} tank cycles")
     measured = transistor_response(record)
     step = record["step_edge"]
+    if np.max(np.abs(measured[:step])) > START_LIMIT:
+        raise ValueError(f"the loop was not in lock before the step: {np.max(np.abs(measured[:step])):.2f} "
+                         f"of the step off nominal")
     window = measured[step:]
     tail = window[len(window) * 2 // 3:]
     if np.mean(tail) < 0.25:

@@ -169,6 +169,12 @@ class Comparison(unittest.TestCase):
         record["start_frequency_hz"] = 3.0e9
         self.assertGreater(agreement.compare(self.model, record)["step_error_pct"], 3)
 
+    def test_start_out_of_lock(self):
+        shell = make_record(np.zeros(CYCLES))
+        response = agreement.model_response(self.model, shell) + 0.5
+        with self.assertRaises(ValueError):
+            agreement.compare(self.model, make_record(response))
+
     def test_swapped_sign(self):
         shell = make_record(np.zeros(CYCLES))
         response = agreement.model_response(self.model, shell)
