@@ -17,7 +17,7 @@ namespace eval modelmeas {
 
     variable nominal       3.000e9
     variable bottom        [expr {3.000e9 * (1 - 4500e-6)}]
-    variable target        [expr {3.000e9 * (1 - 2250e-6)}]
+    variable target        3.000e9
     variable edge_v        0.4
     variable pump_codes    {28 32 36}
     variable pump_steps    2
@@ -516,6 +516,13 @@ proc modelmeas::measure_here {} {
 
     set cpu_start [child_cpu]
     write_text .spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
+
+    # band search target from the sequencer's RTL
+    if {![regexp {parameter\s+int\s+TARGET_PPM\s*=\s*(\d+)} \
+            [read_text [file join $root rtl lilac_sequencer.sv]] -> target_ppm]} {
+        error "no TARGET_PPM in lilac_sequencer.sv"
+    }
+    set target [expr {$nominal * (1 - $target_ppm * 1e-6)}]
 
     set corner [env SIGNOFF_CORNER]
     set vdd    [env SIGNOFF_VDD]

@@ -17,7 +17,7 @@ FORCE_OHM = 100.0
 FORCE_MID_V = 0.9
 GAIN_HIGH_V = 1.3
 NAMES = ("BIAS_CYCLES", "SETTLE_CYCLES", "SEARCH_WINDOW", "CHECK_WINDOW", "GAIN_WINDOW",
-         "LOCK_WINDOW", "LOCK_TIMEOUT", "CODE_MIN")
+         "LOCK_WINDOW", "LOCK_TIMEOUT", "CODE_MIN", "TARGET_PPM")
 
 
 # ------------------------------------------------------------------------------

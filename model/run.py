@@ -19,7 +19,8 @@ import spectrum
 
 NOMINAL_HZ = 3.000e9
 SPREAD_PPM = 4500
-SEARCH_TARGET_PPM = 2250
+# The band search's target below 3.000 GHz; main() takes it from the RTL.
+SEARCH_TARGET_PPM = 0
 WINDOW_EDGE_V = 0.4
 GAIN_LOW_V = 0.5
 GAIN_HIGH_V = 1.3
@@ -409,6 +410,8 @@ def main(arguments=None):
     main_section = data["sections"][0]
     values, points, bands = main_section["values"], main_section["points"], main_section["bands"]
     sequencer = coldstart.read_sequencer(options.sequencer)
+    global SEARCH_TARGET_PPM
+    SEARCH_TARGET_PPM = sequencer["TARGET_PPM"]
     sequences = {"hk": spectrum.read_sequence(options.hershey_kiss),
                  "tri": spectrum.read_sequence(options.triangular)}
 

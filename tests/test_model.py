@@ -267,8 +267,8 @@ class ColdStartTest(unittest.TestCase):
         # bias 201, four searches, two checks and two gain windows of 80 more
         # cycles each, then 25 trim steps to code 32
         sequencer = coldstart.read_sequencer(SEQUENCER)
-        self.assertEqual(coldstart.schedule_cycles(sequencer, 32), (4450, 25, 528))
-        self.assertEqual(coldstart.schedule_cycles(sequencer, 40, neighbour=False)[0], 4450 - 592 + 8)
+        self.assertEqual(coldstart.schedule_cycles(sequencer, 32), (5474, 25, 528))
+        self.assertEqual(coldstart.schedule_cycles(sequencer, 40, neighbour=False)[0], 5474 - 1104 + 8)
 
     def test_in_lock(self):
         sequencer = coldstart.read_sequencer(SEQUENCER)
@@ -628,8 +628,16 @@ class SectionTest(unittest.TestCase):
     def test_check_bands(self):
         corner, values, points, bands = run.read_parameters(TT)
         section = dict(points=points, bands=bands)
-        # target 2.99325 GHz at 0.9 V lies between band 6 (2.9971) and band 7 (2.9644)
-        self.assertEqual(run.check_bands(section), [6, 7])
+        saved = run.SEARCH_TARGET_PPM
+        try:
+            # 3.000 GHz at 0.9 V lies between band 5 (3.0309) and band 6 (2.9971)
+            run.SEARCH_TARGET_PPM = 0
+            self.assertEqual(run.check_bands(section), [5, 6])
+            # 2.99325 GHz lies between band 6 and band 7 (2.9644)
+            run.SEARCH_TARGET_PPM = 2250
+            self.assertEqual(run.check_bands(section), [6, 7])
+        finally:
+            run.SEARCH_TARGET_PPM = saved
 
     def test_bad_sections(self):
         cases = {

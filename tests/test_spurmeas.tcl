@@ -307,7 +307,7 @@ proc shifted_band {shift band stage} {
 
 test parameters-rtl {the sequencer's defaults are read from its RTL} -body {
     spurmeas::sequencer_parameters $rtl $names
-} -result {SEARCH_WINDOW 128 CHECK_WINDOW 512 GAIN_WINDOW 1024 TARGET_PPM 2250 BAND_RANGE_PPM 10000 TRIM_PRODUCT 1311 CODE_MIN 8 CODE_MAX 63}
+} -result {SEARCH_WINDOW 128 CHECK_WINDOW 1024 GAIN_WINDOW 1024 TARGET_PPM 0 BAND_RANGE_PPM 10000 TRIM_PRODUCT 1311 CODE_MIN 8 CODE_MAX 63}
 
 test parameters-missing {a parameter the RTL does not hold fails} -body {
     spurmeas::sequencer_parameters $rtl {SEARCH_WINDOW NO_SUCH_WINDOW}
