@@ -153,6 +153,42 @@ block, in the order the blocks were brought up.
    At 2.58 GHz twenty cycles did not fit in the 8 ns window of the tuning
    deck, so the measure failed. The deck runs to 17 ns.
 
+3.8 Band step too coarse for tracking
+   With a 72 fF bank unit the band step near 3 GHz was 38.4 MHz at slow,
+   and the lock point after calibration could land +-0.15 V from its
+   target, which with 0.255 V of temperature drift and 0.09 V of spread
+   left no margin to the window edges. The bank unit is now 30 fF (3.72 um
+   square, 5 um switches) and the fixed capacitor about 630 fF, so the step
+   is 16.4 MHz at slow and 12 MHz at fast and every corner still reaches
+   2.90 and 3.05 GHz. The band check counts 1024 cycles and walks on while a
+   further neighbour reads nearer on the same side, because the 128-cycle
+   search (23 MHz a count) can land two bands from the nearest. With the
+   old mid-spread target the margin was 54.9 mV at slow (125 mV of room on
+   the low side, 55 mV on the high side), so the search now aims at
+   3.000 GHz, which gives 81.6 mV.
+
+3.9 Operating point at -40 C
+   At tt neither a fresh start nor a direct step from 27 C converges at
+   -40 C. The vco bench reaches it from the corner's temperature by
+   .nodeset in halving steps (27, -6.5, -23.25, -40 C). Even so each point
+   needs gmin stepping (1,400 to 2,900 iterations, about 30 CPU s against
+   10 s at 125 C), and band 6 at 0.9 V at tt fails with a cosh overflow in
+   the varactor model, which stops the tt run before its tracking figure.
+   Holding the bias generator by .ic skipped the operating point but put
+   the second point of each deck 13 MHz high at slow, and was taken out.
+
+3.10 Slow settling after start
+   Started from its operating point, the oscillator's period moved from
+   334.11 to 332.82 ps between 20 and 192 ns (tt, band 4, vtune held), a
+   time constant of about 240 ns that shows in the tail node, the varactor
+   bias ladder and the tank common mode, and that puts the settled
+   frequency up to about 0.8 % above a reading 5 to 10 ns after start.
+   Every bench reads the oscillator within a few ns of its kick, so their
+   absolute frequencies carry this offset, while steps and drifts read
+   between points on the same schedule do not. The vco bench saw a drift of
+   about 0.1 % within its own window. The cause is not yet isolated and the
+   offset is not yet measured at each corner.
+
 4. Detector and pump
 ====================
 
@@ -687,6 +723,22 @@ block, in the order the blocks were brought up.
    The stop time was rounded to six digits and fell before the end of the
    measured window. The run now stops 0.1 ns after it.
 
+10.5 Band search in one transient
+   With the band bits altered inside one run, the bank's switch nodes
+   settled over several ns through their bias resistors, so a bank bit had
+   almost no effect within 1 ns. The spur bench runs one transient a point.
+
+10.6 vtune off its force in a short run
+   The tank swing builds faster than R3 and C3 let vtune settle, so vtune
+   sat 16 to 56 mV above its force. The first run measures the shift and
+   later runs start vtune that far the other way, checked within 15 mV.
+
+10.7 Balance search across runs
+   In a mismatch sample the first cycle after the enable moved several fC
+   more than later ones, and settled cycles of two runs differed by about
+   5 fC at the same phase. Each balance search repeats its first phase,
+   drops the first cycle and takes its charges from one run.
+
 11. Noise estimate
 ==================
 
@@ -754,4 +806,23 @@ block, in the order the blocks were brought up.
    for half the Newton iterations, so the bench runs at xtrtol=7 with a
    maximum step of a tenth of an input period (T/5 and T/8 rejected steps,
    T/12 and T/15 took more points).
+
+13. Agreement bench
+===================
+
+13.1 Tank kick copied from the lock bench
+   The lock bench's 0.2 V kick on the tank starts the coil with about
+   105 mA, and the tank reached 2.9 V differential in the first ns,
+   forward-biasing junctions and pumping charge into the oscillator's bias
+   nodes. The agreement bench kicks by 0.07 V.
+
+13.2 Loop out of lock before the step
+   Started in lock from the search's frequencies, the whole transistor loop
+   drifted away before the step: the detector's phase error went from
+   -63 ps to -143 ps in twelve cycles while the output ran 1421 ppm high,
+   because the oscillator still settles with the 240 ns time constant of
+   note 3.10 and the loop must follow about 60 kHz/ns of drift. A start in
+   lock needs the oscillator's settled state (about 1 us of oscillation,
+   about 90 CPU minutes a corner) or a faster-settling oscillator bias, so
+   the bench stays out of the sign-off run.
 
