@@ -8,7 +8,8 @@
 module lilac_div_mod #(
   parameter int ALPHA      = 1,
   parameter int BETA       = 3,
-  parameter int RAMP_SHIFT = 9
+  parameter int RAMP_SHIFT = 9,
+  parameter int RAMP_FLOOR = 5
 ) (
   input  logic        clk_div,
   input  logic        rst_n,
@@ -26,8 +27,7 @@ module lilac_div_mod #(
   input  logic [11:0] bundle_d,
   input  logic [13:0] bundle_f_top,
 
-  output logic [3:0]  p,
-  output logic        stopping
+  output logic [3:0]  p
 );
 
   localparam logic [3:0]  P_OFF  = 4'd14;
@@ -153,112 +153,49 @@ module lilac_div_mod #(
   logic        carry2_delayed;
   logic [14:0] sum1;
   logic [14:0] sum2;
+  logic        idle_equivalent;
 
   assign sum1 = {1'b0, accumulator1} + f_value;
   assign sum2 = {1'b0, accumulator2} + {1'b0, accumulator1};
 
-  // ---------------------------------------------------------------- stop, MASH part
-  // After a register stop the MASH deficit from N = 30 follows the remaining
-  // area over 512 down to HANDOVER_DEFICIT and holds there. The frame part
-  // then takes over once the MASH residue (divisions sent less divisions
-  // asked) is within RESIDUE_WINDOW of zero, so no phase step is left behind.
-  localparam int          FRAME            = 100;
-  localparam logic [14:0] HANDOVER_DEFICIT = 15'(16384 >> RAMP_SHIFT);
-  localparam int          RESIDUE_WINDOW   = 64;
-  localparam int          EVENT_BITS       = 9;
-
+  // ---------------------------------------------------------------- stop ramp
+  // After a register stop the deficit from N = 30 is the remaining ramp area
+  // over 512, so it decays with a 5 us time constant, far below the loop
+  // bandwidth, and the output frequency rises to nominal from below. The
+  // starting area is the smallest at or above 512 times the F_top deficit
+  // that equals the first accumulator modulo 16384. The accumulator then
+  // reaches exactly 0 as the area runs out, so fixed N = 30 takes over with
+  // no residue left to flush and no phase step at the hand-off.
   logic [23:0] area;
   logic [23:0] area_start;
   logic [14:0] area_deficit;
   logic [14:0] start_deficit;
   logic [14:0] top_deficit;
-  logic        residue_small;
 
+  // The deficit stays at 5 LSB (10 ppm) until the area runs out, because the
+  // MASH noise moves the 1 us average by about 10 ppm while it still runs.
   function automatic logic [14:0] ramp_deficit(input logic [23:0] remaining);
     logic [23:0] proportional;
     proportional = (remaining + 24'((1 << RAMP_SHIFT) - 1)) >> RAMP_SHIFT;
-    if (proportional > 24'(HANDOVER_DEFICIT))
+    if (proportional >= 24'(RAMP_FLOOR))
       return 15'(proportional);
-    return HANDOVER_DEFICIT;
+    else if (remaining >= 24'(RAMP_FLOOR))
+      return 15'(RAMP_FLOOR);
+    else
+      return 15'(remaining);
   endfunction
 
-  function automatic logic [23:0] area_after(input logic [23:0] remaining, input logic [14:0] deficit);
-    if (remaining > 24'(deficit))
-      return remaining - 24'(deficit);
-    return 24'd0;
-  endfunction
-
-  assign top_deficit   = F_FULL - {1'b0, f_top};
-  assign area_start    = {top_deficit, 9'd0};
   assign area_deficit  = ramp_deficit(area);
+  assign top_deficit   = F_FULL - {1'b0, f_top};
+  assign area_start    = {top_deficit, 9'd0}
+                         + {10'd0, 14'(sum1[13:0] - {top_deficit[4:0], 9'd0})};
   assign start_deficit = ramp_deficit(area_start);
 
-  // The residue is 1 - acc1/16384 - carry 1 + carry 2 divisions.
-  always_comb begin
-    if (carry1_delayed && !carry2_delayed)
-      residue_small = (accumulator1 < 14'(RESIDUE_WINDOW));
-    else if (carry1_delayed || !carry2_delayed)
-      residue_small = (accumulator1 > 14'(16384 - RESIDUE_WINDOW));
-    else
-      residue_small = 1'b0;
-  end
-
-  // ---------------------------------------------------------------- stop, frame part
-  // The frame part removes exactly one more division, as 100 events of a
-  // hundredth each. An event lowers the divider phase by one division in the
-  // slot of the present cycle and in that slot of every later 100-cycle
-  // frame, so the 1 us average sees each event as one step of a hundredth
-  // and never sees the frame pattern. A slot is lowered only once, and an
-  // event due in a lowered slot waits for the next free one. With every slot
-  // lowered the pattern is flat again, one division below, and N = 30 takes
-  // over.
-  //
-  // The event rate decays with the 512-cycle time constant of the MASH part
-  // until TAIL_EVENTS are left. Their spacing (in sixteenths of a cycle) then
-  // grows by 3/32 an event, counted from the last event placed, because the
-  // loop overshoots each event by about a quarter and a rate that keeps
-  // falling exponentially piles those overshoots up as the events thin out.
-  localparam int          TAIL_EVENTS  = 20;
-  localparam logic [13:0] TAIL_SPACING = 14'((512 << 4) / TAIL_EVENTS);
-
-  logic                  framing;
-  logic [FRAME-1:0]      lowered;
-  logic [6:0]            filled;
-  logic                  previous_low;
-  logic [EVENT_BITS+6:0] events_left;
-  logic [EVENT_BITS-1:0] event_fraction;
-  logic [2:0]            pending;
-  logic [6:0]            generated;
-  logic                  tail;
-  logic [13:0]           spacing;
-  logic [13:0]           elapsed;
-
-  logic [EVENT_BITS+6:0] event_step;
-  logic [EVENT_BITS:0]   event_sum;
-  logic [13:0]           elapsed_next;
-  logic                  tail_event;
-  logic                  new_event;
-  logic [3:0]            due;
-  logic                  place;
-  logic                  slot_low;
-  logic [7:0]            filled_next;
-  logic                  full;
-  logic                  frame_done;
-
-  assign event_step   = (events_left + (EVENT_BITS+7)'((1 << RAMP_SHIFT) - 1)) >> RAMP_SHIFT;
-  assign event_sum    = {1'b0, event_fraction} + event_step[EVENT_BITS:0];
-  assign elapsed_next = elapsed + 14'd16;
-  assign tail_event   = (pending == 3'd0) && (elapsed_next >= spacing) && (generated != 7'(FRAME));
-  assign new_event    = tail ? tail_event : event_sum[EVENT_BITS];
-  assign due          = {1'b0, pending} + {3'd0, new_event};
-  assign place        = (due != 4'd0) && !lowered[0];
-  assign slot_low     = lowered[0] || place;
-  assign filled_next  = {1'b0, filled} + {7'd0, place};
-  assign full         = (filled_next == 8'(FRAME));
-  assign frame_done   = (generated == 7'(FRAME)) && (pending == 3'd0) && (filled == 7'd0) &&
-                        !previous_low;
-
-  assign stopping = (mode == RAMP);
+  // ---------------------------------------------------------------- hand-off
+  // The MASH at F = 16384 with the first accumulator empty, carry 1 set and
+  // carry 2 clear sends exactly what fixed N = 30 sends.
+  assign idle_equivalent = (area == 24'd0) && (f_value == F_FULL) && (accumulator1 == 14'd0) &&
+                           carry1_delayed && !carry2_delayed;
 
   // ---------------------------------------------------------------- mode, profile and P
   // P leaves straight from these flip-flops
@@ -274,17 +211,6 @@ module lilac_div_mod #(
       accumulator2   <= 14'd0;
       carry1_delayed <= 1'b1;
       carry2_delayed <= 1'b0;
-      framing        <= 1'b0;
-      lowered        <= '0;
-      filled         <= 7'd0;
-      previous_low   <= 1'b0;
-      events_left    <= '0;
-      event_fraction <= '0;
-      pending        <= 3'd0;
-      generated      <= 7'd0;
-      tail           <= 1'b0;
-      spacing        <= 14'd0;
-      elapsed        <= 14'd0;
       p              <= P_OFF;
     end else if (!enable_sync) begin
       // loss of lock or calibration: stop at once
@@ -297,56 +223,13 @@ module lilac_div_mod #(
       accumulator2   <= 14'd0;
       carry1_delayed <= 1'b1;
       carry2_delayed <= 1'b0;
-      framing        <= 1'b0;
-      lowered        <= '0;
-      filled         <= 7'd0;
-      previous_low   <= 1'b0;
-      events_left    <= '0;
-      event_fraction <= '0;
-      pending        <= 3'd0;
-      generated      <= 7'd0;
-      tail           <= 1'b0;
-      spacing        <= 14'd0;
-      elapsed        <= 14'd0;
       p              <= P_OFF;
-    end else if (framing) begin
-
-      // frame part of a stop, with any start held in the slope modulator
-      if (frame_done) begin
-        mode    <= IDLE;
-        framing <= 1'b0;
-        p       <= P_OFF;
-      end else begin
-        events_left    <= events_left - event_step;
-        event_fraction <= event_sum[EVENT_BITS-1:0];
-        pending        <= 3'(due - {3'd0, place});
-        generated      <= generated + {6'd0, new_event};
-
-        // spacing of the last events
-        if (!tail && new_event && generated == 7'(FRAME - TAIL_EVENTS - 1)) begin
-          tail    <= 1'b1;
-          spacing <= TAIL_SPACING;
-          elapsed <= 14'd0;
-        end else if (tail) begin
-          if (place)
-            elapsed <= 14'd0;
-          else if (pending == 3'd0)
-            elapsed <= elapsed_next;
-          if (tail_event)
-            spacing <= spacing + (spacing >> 4) + (spacing >> 5);
-        end
-        lowered        <= full ? '0 : {slot_low, lowered[FRAME-1:1]};
-        filled         <= full ? 7'd0 : filled_next[6:0];
-        previous_low   <= slot_low && !full;
-        p              <= P_OFF - {3'd0, slot_low && !full} + {3'd0, previous_low} - {3'd0, full};
-      end
-
     end else begin
 
       // F for the next cycle
       if (mode == RAMP) begin
         f_value <= F_FULL - area_deficit;
-        area    <= area_after(area, area_deficit);
+        area    <= area - 24'(area_deficit);
       end else begin
         f_value <= {1'b0, f_profile[13:0]};
       end
@@ -368,31 +251,15 @@ module lilac_div_mod #(
       end else if (arrived && mode == RUN) begin
         mode    <= RAMP;
         f_value <= F_FULL - start_deficit;
-        area    <= area_after(area_start, start_deficit);
+        area    <= area_start - 24'(start_deficit);
       end
 
       mash_on <= (mode == RUN) || (mode == RAMP);
 
-      // MASH, handing over to the frame part at the held deficit
-      if (mode == RAMP && f_value == F_FULL - HANDOVER_DEFICIT && residue_small &&
-          !(arrived && hold_run)) begin
-        framing        <= 1'b1;
-        f_value        <= F_FULL;
-        area           <= 24'd0;
-        accumulator1   <= 14'd0;
+      // MASH, handing over once it is in the idle state with the ramp done
+      if (mode == RAMP && idle_equivalent && !(arrived && hold_run)) begin
+        mode           <= IDLE;
         accumulator2   <= 14'd0;
-        carry1_delayed <= 1'b1;
-        carry2_delayed <= 1'b0;
-        lowered        <= '0;
-        filled         <= 7'd0;
-        previous_low   <= 1'b0;
-        events_left    <= (EVENT_BITS+7)'(FRAME << EVENT_BITS);
-        event_fraction <= '0;
-        pending        <= 3'd0;
-        generated      <= 7'd0;
-        tail           <= 1'b0;
-        spacing        <= 14'd0;
-        elapsed        <= 14'd0;
         p              <= P_OFF;
       end else if (mash_on && mode != IDLE) begin
         accumulator1   <= sum1[13:0];

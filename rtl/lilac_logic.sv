@@ -158,7 +158,6 @@ module lilac_logic (
   logic        bundle_triangular;
   logic [11:0] bundle_d;
   logic [13:0] bundle_f_top;
-  logic        stopping;
 
   lilac_slope_mod #(.K(200)) slope (
     .clk_ref           (clk_ref),
@@ -169,7 +168,6 @@ module lilac_logic (
     .d_hk              (d_hk),
     .d_tri             (d_tri),
     .f_top             (f_top),
-    .stopping          (stopping),
     .toggle            (toggle),
     .bundle_run        (bundle_run),
     .bundle_falling    (bundle_falling),
@@ -191,8 +189,7 @@ module lilac_logic (
     .bundle_triangular (bundle_triangular),
     .bundle_d          (bundle_d),
     .bundle_f_top      (bundle_f_top),
-    .p                 (p),
-    .stopping          (stopping)
+    .p                 (p)
   );
 
   assign en = analog_enable;

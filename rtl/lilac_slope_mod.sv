@@ -19,9 +19,6 @@ module lilac_slope_mod #(
   input  logic [11:0] d_tri,
   input  logic [13:0] f_top,
 
-  // stop in progress in the division modulator, clk_div domain
-  input  logic        stopping,
-
   // crossing to clk_div
   output logic        toggle,
   output logic        bundle_run,
@@ -54,22 +51,6 @@ module lilac_slope_mod #(
 
   assign sum = {1'b0, accumulator} + {1'b0, count};
 
-  // ---------------------------------------------------------------- stop hand-off
-  // After a stop marker a new start waits until the division modulator has
-  // been seen stopping and then idle, because its frame part cannot be left
-  // half way without a phase step. The stopping level comes from clk_div
-  // through two flip-flops and lasts thousands of cycles.
-  logic [1:0] stopping_chain;
-  logic       waiting;
-  logic       seen_stopping;
-
-  always_ff @(posedge clk_ref or negedge rst_n) begin
-    if (!rst_n)
-      stopping_chain <= 2'b00;
-    else
-      stopping_chain <= {stopping_chain[0], stopping};
-  end
-
   // ---------------------------------------------------------------- counter, mode and crossing
   // The mode and settings are registered with the toggle and held for a whole
   // slope clock, so they are stable while the toggle passes the clk_div
@@ -92,29 +73,18 @@ module lilac_slope_mod #(
       bundle_triangular <= 1'b0;
       bundle_d          <= 12'd0;
       bundle_f_top      <= 14'd0;
-      waiting           <= 1'b0;
-      seen_stopping     <= 1'b0;
     end else if (!allow) begin
       // Loss of lock stops the profile at once. The division modulator is
       // cleared by the same request, so no stop marker is sent.
-      prescale      <= prescale + 2'd1;
-      run           <= 1'b0;
-      count         <= TOP;
-      down          <= 1'b1;
-      falling       <= 1'b1;
-      accumulator   <= 8'd0;
-      bundle_run    <= 1'b0;
-      waiting       <= 1'b0;
-      seen_stopping <= 1'b0;
+      prescale    <= prescale + 2'd1;
+      run         <= 1'b0;
+      count       <= TOP;
+      down        <= 1'b1;
+      falling     <= 1'b1;
+      accumulator <= 8'd0;
+      bundle_run  <= 1'b0;
     end else begin
       prescale <= prescale + 2'd1;
-
-      if (waiting && stopping_chain[1])
-        seen_stopping <= 1'b1;
-      if (waiting && seen_stopping && !stopping_chain[1]) begin
-        waiting       <= 1'b0;
-        seen_stopping <= 1'b0;
-      end
 
       if (tick) begin
         if (run) begin
@@ -157,9 +127,8 @@ module lilac_slope_mod #(
           // stop marker
           toggle     <= ~toggle;
           bundle_run <= 1'b0;
-          waiting    <= 1'b1;
 
-        end else if (spread_enable && !waiting) begin
+        end else if (spread_enable) begin
           // start marker, one slope clock at F_top before the first step
           run               <= 1'b1;
           active_triangular <= triangular;

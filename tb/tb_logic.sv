@@ -518,33 +518,26 @@ module tb_logic;
   endtask
 
   // ---------------------------------------------------------------- case: register stop with the loop
-  // The 1 us average must stay below 3.000 GHz while the MASH part of the
-  // stop runs. The frame part removes its last division in hundredths, and
-  // the loop overshoots each by about a quarter, so the average may rise up
-  // to STOP_CEILING_PPM above nominal as the events thin out and after the
-  // hand-off.
-  localparam real STOP_CEILING_PPM = 2.0;
-
+  // The 1 us average must rise to 3.000 GHz from below after a stop. The
+  // ramp ends with a 10 ppm step, kept above the MASH noise, and the loop
+  // peaks on it by about a quarter, so 5 ppm above nominal is allowed after
+  // the hand-off and none before it.
   real stop_ramp_peak_ppm    = -1.0e9;
   real stop_handoff_peak_ppm = -1.0e9;
 
   task automatic stop_case(input logic [15:0] profile);
     real   ramp_peak;
-    real   frame_peak;
     real   handoff_peak;
     int    ratio_peak;
     real   low;
     real   start;
-    real   framed;
     real   ppm;
     string name;
     name         = (profile != 0) ? "triangular" : "Hershey-Kiss";
     ramp_peak    = -1.0e9;
-    frame_peak   = -1.0e9;
     handoff_peak = -1.0e9;
     low          = 1.0e9;
     ratio_peak   = 0;
-    framed       = 0.0;
     write_register(ADDR_CONTROL, ENABLE | MANUAL | SPREAD | profile);
     wait (dut.division.mode == 2'd1);
     #20000;
@@ -554,15 +547,11 @@ module tb_logic;
     while (dut.division.mode != 2'd0 && $realtime - start < 100000.0) begin
       @(posedge clk_ref);
       ppm = (average_ghz / NOMINAL_GHZ - 1.0) * 1e6;
-      if (dut.division.framing && framed == 0.0)
-        framed = $realtime;
-      if (framed == 0.0 && ppm > ramp_peak) ramp_peak  = ppm;
-      if (framed != 0.0 && ppm > frame_peak) frame_peak = ppm;
-      if (ppm < low)                         low        = ppm;
-      if (ratio_sum > ratio_peak)            ratio_peak = ratio_sum;
+      if (ppm > ramp_peak)       ramp_peak  = ppm;
+      if (ppm < low)             low        = ppm;
+      if (ratio_sum > ratio_peak) ratio_peak = ratio_sum;
     end
     check(dut.division.mode == 2'd0, $sformatf("stop %s: no hand-over to N = 30", name));
-    check(framed != 0.0, $sformatf("stop %s: no frame part", name));
     repeat (100) @(posedge clk_ref);
     repeat (1900) begin
       @(posedge clk_ref);
@@ -570,18 +559,15 @@ module tb_logic;
       if (ppm > handoff_peak)     handoff_peak = ppm;
       if (ratio_sum > ratio_peak) ratio_peak   = ratio_sum;
     end
-    check(ramp_peak < 0.0, $sformatf("stop %s: 1 us average %+0.2f ppm in the MASH part", name, ramp_peak));
-    check(frame_peak < STOP_CEILING_PPM,
-          $sformatf("stop %s: 1 us average %+0.2f ppm in the frame part", name, frame_peak));
-    check(handoff_peak < STOP_CEILING_PPM,
-          $sformatf("stop %s: 1 us average %+0.2f ppm after the hand-off", name, handoff_peak));
+    check(ramp_peak < 0.0, $sformatf("stop %s: 1 us average %+0.2f ppm during the ramp", name, ramp_peak));
+    check(handoff_peak < 5.0, $sformatf("stop %s: 1 us average %+0.2f ppm after the hand-off", name,
+                                        handoff_peak));
     check(ppm < 0.1 && ppm > -0.1, $sformatf("stop %s: %+0.3f ppm 20 us after the hand-off", name, ppm));
     check(lock, $sformatf("stop %s: lock lost", name));
-    if (frame_peak > stop_ramp_peak_ppm)      stop_ramp_peak_ppm    = frame_peak;
+    if (ramp_peak > stop_ramp_peak_ppm)       stop_ramp_peak_ppm    = ramp_peak;
     if (handoff_peak > stop_handoff_peak_ppm) stop_handoff_peak_ppm = handoff_peak;
-    $display("stop %s: 1 us average %+0.2f to %+0.2f ppm during the %0.1f us stop, %+0.2f ppm at most in its first %0.1f us (MASH part), at most %+0.2f ppm from 1 us after the hand-off",
-             name, low, frame_peak, ($realtime - start) / 1000.0 - 20.0, ramp_peak,
-             (framed - start) / 1000.0, handoff_peak);
+    $display("stop %s: 1 us average %+0.2f to %+0.2f ppm during the %0.1f us ramp, at most %+0.2f ppm from 1 us after the hand-off",
+             name, low, ramp_peak, ($realtime - start) / 1000.0 - 20.0, handoff_peak);
     $display("stop %s: 100-cycle average of the ratio sent at most %0.2f, %+0.1f ppm of 30",
              name, ratio_peak / 100.0, (ratio_peak / 3000.0 - 1.0) * 1e6);
   endtask

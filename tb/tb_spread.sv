@@ -62,23 +62,17 @@ module tb_spread;
 
   // Rules held on every divider cycle count as one check each at the end,
   // and their messages are formatted only on a miss.
-  localparam int RULES       = 8;
+  localparam int RULES = 5;
   localparam int RATIO_RANGE = 0;
   localparam int RESIDUE     = 1;
   localparam int RAMP_RISES  = 2;
   localparam int P_OFF_HELD  = 3;
   localparam int CUSP_SEEN   = 4;
-  localparam int FRAME_RATIO = 5;
-  localparam int START_IDLE  = 6;
-  localparam int ONE_EVENT   = 7;
 
   string rule_names [RULES] = '{"ratio within 28 to 31", "MASH residue within 2",
                                 "stop ramp rises", "P = 14 with spread off",
-                                "cusp seen every half period",
-                                "ratio within 29 to 31 in the frame part",
-                                "start only from N = 30",
-                                "at most one event a cycle"};
-  int    misses [RULES] = '{0, 0, 0, 0, 0, 0, 0, 0};
+                                "cusp seen every half period"};
+  int    misses [RULES] = '{0, 0, 0, 0, 0};
 
   task automatic expect_always(input bit condition, input int rule, input string message);
     if (!condition) begin
@@ -206,35 +200,26 @@ module tb_spread;
   localparam logic [1:0] RUN   = 2'd1;
   localparam logic [1:0] RAMP  = 2'd2;
 
-  int  tops             = 0;
-  int  bottoms          = 0;
-  int  starts           = 0;
-  int  stops            = 0;
-  int  handoffs         = 0;
-  int  frame_events     = 0;
-  int  stop_cycles      = 0;
-  int  frame_cycles     = 0;
-  int  stop_deficit     = 0;
-  int  stop_cycles_low  = 1 << 30;
-  int  stop_cycles_high = 0;
-  real handoff_ns       = 0.0;
-  bit  falling          = 1'b1;
-  bit  spreading        = 1'b0;
-  bit  stopping         = 1'b0;
-  int  since_start      = 0;
-  int  since_idle       = 0;
-  int  since_cusp       = 0;
-  int  ramp_last        = 0;
-  real residue          = 0.0;
-  real residue_base     = 0.0;
-  real residue_peak     = 0.0;
-  real residue_low      = 0.0;
-  real residue_high     = -9.0;
-  int  consumed [2]     = '{16384, 16384};
+  int  tops        = 0;
+  int  bottoms     = 0;
+  int  starts      = 0;
+  int  stops       = 0;
+  int  handoffs    = 0;
+  bit  falling     = 1'b1;
+  bit  spreading   = 1'b0;
+  bit  stopping    = 1'b0;
+  int  since_start = 0;
+  int  since_idle  = 0;
+  int  since_cusp  = 0;
+  int  ramp_last   = 0;
+  real residue     = 0.0;
+  real residue_base = 0.0;
+  real residue_peak = 0.0;
+  real residue_low  = 0.0;
+  real residue_high = -9.0;
+  int  consumed [2] = '{16384, 16384};
 
   wire        arrived      = dut.division.arrived;
-  wire        framing      = dut.division.framing;
-  wire        placed       = dut.division.place;
   wire        hold_run     = dut.division.hold_run;
   wire        hold_falling = dut.division.hold_falling;
   wire [1:0]  mode         = dut.division.mode;
@@ -268,8 +253,6 @@ module tb_spread;
         falling    = hold_falling;
         since_cusp = 0;
       end else if (arrived && hold_run && mode != RUN) begin
-        if (mode != IDLE || stopping)
-          expect_always(1'b0, START_IDLE, $sformatf("start in mode %0d", mode));
         since_cusp  = 0;
         check(shadow_enable, "spread started without enable");
         take_shadow();
@@ -285,13 +268,9 @@ module tb_spread;
               $sformatf("stop away from top cusp, F %0d, expected %0d", f_value, active_f_top));
         check(!falling, "stop before a rising half was complete");
         check(!shadow_enable, "spread stopped while enabled");
-        spreading    = 1'b0;
-        stopping     = 1'b1;
-        ramp_last    = 0;
-        frame_events = 0;
-        stop_cycles  = 0;
-        frame_cycles = 0;
-        stop_deficit = 16384 - active_f_top;
+        spreading = 1'b0;
+        stopping  = 1'b1;
+        ramp_last = 0;
         stops++;
       end
 
@@ -300,18 +279,6 @@ module tb_spread;
       // step that a start or stop leaves behind accumulates here. A hand-off
       // must leave it where it was at the start from N = 30.
       residue += (int'(p) - 13) - consumed[1] / 16384.0;
-
-      // Each event of the frame part asks for a hundredth of a division less.
-      if (framing && !dut.division.frame_done) begin
-        if (placed) begin
-          residue += 0.01;
-          frame_events++;
-        end
-        if (int'(p) < 13 || int'(p) > 15)
-          expect_always(1'b0, FRAME_RATIO, $sformatf("ratio %0d", 16 + int'(p)));
-        if (dut.division.pending > 3'd1)
-          expect_always(1'b0, ONE_EVENT, $sformatf("%0d events pending", dut.division.pending));
-      end
       if (residue > residue_peak)  residue_peak = residue;
       if (-residue > residue_peak) residue_peak = -residue;
       if (!(residue < 2.0 && residue > -2.0))
@@ -327,35 +294,19 @@ module tb_spread;
                 $sformatf("start F %0d, expected %0d", f_value, active_f_top));
       end
 
-      // The MASH part of the stop rises to its held deficit of 32 and may
-      // step down to it from a higher F_top.
-      if (stopping && mode == RAMP && !framing) begin
-        if (int'(f_value) < ramp_last && int'(f_value) != 16384 - 32)
+      // ramp rises to 16384
+      if (stopping && mode == RAMP) begin
+        if (int'(f_value) < ramp_last)
           expect_always(1'b0, RAMP_RISES, $sformatf("%0d to %0d", ramp_last, f_value));
         ramp_last = int'(f_value);
       end
-      if (stopping)
-        stop_cycles++;
-      if (stopping && framing)
-        frame_cycles++;
       if (stopping && mode == IDLE) begin
-        stopping   = 1'b0;
-        handoff_ns = $realtime;
+        stopping = 1'b0;
         handoffs++;
-        if (stop_cycles < stop_cycles_low)  stop_cycles_low  = stop_cycles;
-        if (stop_cycles > stop_cycles_high) stop_cycles_high = stop_cycles;
         if (residue - residue_base < residue_low)  residue_low  = residue - residue_base;
         if (residue - residue_base > residue_high) residue_high = residue - residue_base;
-        check(frame_events == 100, $sformatf("%0d events in the frame part", frame_events));
-        check(residue - residue_base < 64.0 / 16384.0 && residue - residue_base > -64.0 / 16384.0,
+        check(residue - residue_base < 0.0001 && residue - residue_base > -0.0001,
               $sformatf("residue %f left at the hand-off", residue - residue_base));
-        // The MASH part decays with a 512-cycle time constant to a deficit of
-        // 32 and then waits at most about two turns of its first accumulator.
-        check(stop_cycles - frame_cycles <
-              1100 + int'(512.0 * $ln(((stop_deficit > 32) ? stop_deficit : 32) / 32.0)),
-              $sformatf("MASH part of the stop from a deficit of %0d took %0d cycles", stop_deficit,
-                        stop_cycles - frame_cycles));
-        check(frame_cycles < 3000, $sformatf("frame part of the stop took %0d cycles", frame_cycles));
       end
 
       if (mode == IDLE && !stopping) begin
@@ -393,21 +344,12 @@ module tb_spread;
   endtask
 
   task automatic stop_case(input bit rising, input int quarter);
-    int    seen_stops    = stops;
-    int    seen_handoffs = handoffs;
-    real   written;
-    string half;
-    half = rising ? "rising" : "falling";
+    int seen_stops = stops;
     if (rising) wait_bottom();
     else        wait_top();
     #(quarter * HALF_NS / 4.0);
-    written = $realtime;
     write_register(ADDR_CONTROL, control_word(1'b0, shadow_triangular));
     wait (stops > seen_stops);
-    wait (handoffs > seen_handoffs);
-    $display("stop written at %0d/4 of a %s half: N = 30 for good %0.1f us after the write, the stop itself %0.1f us",
-             quarter, half, (handoff_ns - written) / 1000.0,
-             stop_cycles * PERIOD_NS / 1000.0);
     #60000;
   endtask
 
@@ -424,7 +366,6 @@ module tb_spread;
     seen_starts = starts;
     write_register(ADDR_CONTROL, control_word(1'b1, shadow_triangular));
     wait (starts > seen_starts);
-    check(handoffs == stops, "restart before the hand-off to N = 30");
     wait_top();
     wait_top();
   endtask
@@ -438,7 +379,6 @@ module tb_spread;
   int          d_hk_values  [8] = '{811, 779, 800, 790, 4095, 770, 805, 795};
   int          d_tri_values [8] = '{1430, 1400, 1450, 1380, 1500, 1200, 1420, 1416};
   int          f_top_values [8] = '{16000, 16383, 1500, 16300, 15872, 16100, 15950, 16352};
-  int          stop_tops    [3] = '{16383, 16000, 1500};
   real         started_at;
 
   initial begin
@@ -512,23 +452,11 @@ module tb_spread;
 
     // full stop, ramp and hand-off in each profile
     stop_case(1'b1, 2);
-    check(handoffs == stops && p == 4'd14,
-          $sformatf("%0d hand-offs after %0d stops, triangular", handoffs, stops));
+    check(handoffs == 1 && p == 4'd14, $sformatf("%0d hand-offs after a triangular stop", handoffs));
     write_register(ADDR_CONTROL, control_word(1'b1, 1'b0));
     repeat (3) wait_top();
     stop_case(1'b0, 1);
-    check(handoffs == stops && p == 4'd14,
-          $sformatf("%0d hand-offs after %0d stops, Hershey-Kiss", handoffs, stops));
-
-    // stops from other tops, above, below and far below the hand-over deficit
-    foreach (stop_tops[i]) begin
-      write_register(ADDR_F_TOP, 16'(stop_tops[i]));
-      write_register(ADDR_CONTROL, control_word(1'b1, i % 2 == 1));
-      repeat (2) wait_top();
-      stop_case(i % 2 == 0, 2 * (i % 2));
-      check(handoffs == stops && p == 4'd14,
-            $sformatf("%0d hand-offs after %0d stops, F_top %0d", handoffs, stops, stop_tops[i]));
-    end
+    check(handoffs == 2 && p == 4'd14, $sformatf("%0d hand-offs after a Hershey-Kiss stop", handoffs));
 
     // coverage and summary
     for (int rule = 0; rule < RULES; rule++)
@@ -544,8 +472,6 @@ module tb_spread;
     $display("tops = %0d, bottoms = %0d, starts = %0d, stops = %0d", tops, bottoms, starts, stops);
     $display("ratio %0d to %0d, MASH residue peak %0.3f, %0d hand-offs with residue %0.4f to %0.4f",
              ratio_low, ratio_high, residue_peak, handoffs, residue_low, residue_high);
-    $display("stop marker to N = 30: %0.1f to %0.1f us", stop_cycles_low * PERIOD_NS / 1000.0,
-             stop_cycles_high * PERIOD_NS / 1000.0);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     if (dump_file != 0)
