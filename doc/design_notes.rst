@@ -337,9 +337,9 @@ block, in the order the blocks were brought up.
 6.5 Hand-off to N = 30 with a residue
    Handing over to the fixed ratio with the MASH residue anywhere in
    (-1, 0] made the loop's phase-step response dip by 412 ppm and then
-   overshoot by 73 ppm. The MASH now hands over only when its residue
-   (divisions sent less divisions asked) lies within 64 LSB of zero, so the
-   hand-off leaves no phase step (at most 0.0015 divisions in tb_spread).
+   overshoot by 73 ppm. The register stop now ramps F by the remaining
+   area, chosen so that the first accumulator reaches exactly 0 when the
+   ramp ends, and N = 30 takes over with no residue and no flush.
 
 6.6 A 29 at every spread start
    The MASH started from cleared accumulators without its carry, so the
@@ -348,12 +348,9 @@ block, in the order the blocks were brought up.
 
 6.7 MASH noise at the end of the stop ramp
    With F close to 16384 the MASH noise put the end of the ramp 8.8 ppm above
-   nominal, and a floor of 5 LSB on the deficit still left +2.5 ppm after the
-   hand-off (loop model, tt). The MASH part of the stop now ends at a deficit
-   of 32 LSB, and the last division is removed by a frame modulator as 100
-   events of 1/100 division, each lowering one slot of a rotating 100-cycle
-   pattern, so the 1 us average sees each event as one small step and no
-   MASH noise remains near nominal (design note 9.1).
+   nominal. The deficit from N = 30 is held at no less than 5 LSB until the
+   ramp area runs out, which leaves +2.5 ppm after the hand-off (loop model,
+   tt).
 
 6.8 Testbench divider running free
    The cosimulation smoke test ran its divider at a fixed 3 GHz. With the
@@ -618,34 +615,36 @@ block, in the order the blocks were brought up.
 =====================
 
 9.1 Overshoot after a register stop
-   After a register stop the 1 us filtered frequency rose 2.43 (Hershey-Kiss)
-   and 2.68 ppm (triangular) above 3.000 GHz in the model at tt, so rows
-   hk_ceiling and tri_ceiling failed. The stop ramp held a deficit of 5 LSB
-   until its area ran out and then handed off to N = 30, and the loop's 24 %
-   peaking overshot on that last step. Three designs were tried, each run
-   through the model at tt (development corner file) over the loops of
-   least phase margin and of least and greatest bandwidth:
+   After a register stop the 1 us filtered frequency rises 2.4 (Hershey-Kiss)
+   and 2.7 ppm (triangular) above 3.000 GHz in the model at tt, so rows
+   hk_ceiling and tri_ceiling fail. The stop ramp holds a deficit of 5 LSB
+   until its area runs out and then hands off to N = 30, and the loop's 24 %
+   peaking overshoots on that last step. Three designs were tried, each run
+   through the model at tt (development corner file) over the loops of least
+   phase margin and of least and greatest bandwidth:
 
-   1. The MASH ramp with floors of 0 to 16 LSB: 2.0 to 8.7 ppm above
-      nominal on one profile or the other.
+   1. The MASH ramp with floors of 0 to 16 LSB: 2.0 to 8.7 ppm above nominal
+      on one profile or the other (5 LSB, shipped: 2.43 and 2.68 ppm).
    2. A frame modulator taking the last division as 100 events of 1/100
-      division at an exponentially falling rate (commit acadfff): 1.36 ppm.
+      division, each lowering one slot of a rotating 100-cycle pattern, at an
+      exponentially falling rate (commit acadfff): 1.36 ppm.
    3. The same with its last 20 events spaced by a step growing 3/32 each
-      (commit f40ec8d, shipped): 1.16 ppm on both profiles.
+      (commit f40ec8d): 1.16 ppm on both profiles.
 
    The 1 us average is the loop's response to whole-number sums of
    (ratio - 30) over 100 cycles, and the last change of those sums is at
-   least one division in 100 cycles. The loop's response to it rebounds
-   about 0.95 ppm above nominal at every tt loop, and nothing after it can
-   cover the rebound: a search of up to three further steps of either sign,
-   and of the last 20 event spacings, found nothing below 0.94 ppm. The rows
-   stay pending with 1.16 ppm; holding 0 ppm needs a loop whose phase step
-   response does not peak.
+   least one division in 100 cycles. Its response rebounds about 0.95 ppm
+   above nominal at every tt loop, and a search of up to three further steps
+   of either sign, and of the last 20 event spacings, found nothing below
+   0.94 ppm. Holding 0 ppm needs a loop whose phase step response does not
+   peak.
 
-   The frame part costs 140 flip-flops, and while it runs (about 24 us) its
-   100-cycle pattern moves the output phase by 14.5 ps rms (51.5 ps peak)
-   at 1 MHz in the nominal loop. A start written during a stop waits until
-   the stop has handed off (25 to 58 us).
+   The frame modulator was not kept. Its 100-cycle pattern moves the output
+   phase by about 52 ps peak to peak (14.5 ps rms) at 1 MHz for the 26 us of
+   the frame part, with sidebands near -16.5 dBc at +-1 MHz, where the MASH
+   ramp leaves 10 to 15 ps, and it cost 140 flip-flops, all for 1.3 ppm less
+   overshoot in rows that fail either way. The rows stay pending with the
+   shipped design's figure.
 
 9.2 Depth read from a bottom-cusp start
    A test profile that started at its bottom cusp read 5127 ppm of depth,

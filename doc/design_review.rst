@@ -306,16 +306,14 @@ cover in this revision.
        steps the ratio by 65 ppm at the steepest point of the profile, so the
        1 us filtered frequency rises 74 to 151 ppm above 3.000 GHz.
      - Serious
-     - At a register stop F ramps toward N = 30 with a 512-cycle time
-       constant down to a deficit of 32 LSB, the MASH hands over only with
-       its residue within 64 LSB of zero (no flush), and a frame modulator
-       removes the last division as 100 events of 1/100 division.
-     - tb_spread in make unit: the residue at each hand-off, exactly 100
-       events a stop, ratios 29 to 31 in the frame part, stops from F_top
-       16383, 16000 and 1500 bounded in time. Logic bench stop cases (MASH
-       part below 0 ppm, frame part below 2.0 ppm in the behavioural loop).
-       The model leaves 1.16 ppm above nominal after the stop, so rows
-       hk_ceiling and tri_ceiling stay pending (design note 9.1).
+     - At a register stop F ramps by the remaining area toward N = 30, with a
+       deficit of at least 5 LSB until the area runs out, and fixed N = 30
+       takes over when the first MASH accumulator reaches exactly zero, with
+       no flush.
+     - Logic bench: the stop cases (1 us average from -285 ppm to +2.5 ppm
+       after the hand-off in the loop model) and the hand-off residue check
+       over 10 starts and stops. The 2.5 ppm that remains is left to the
+       model rows hk_ceiling and tri_ceiling (pending).
    * - L6
      - The lock bench ran past its 45-minute limit at tt and fast in a
        clean-clone CI run on a loaded machine.
@@ -393,12 +391,11 @@ against the specification. Its findings and their state follow.
        leave the filtered frequency 17 to 204 ppm high, and flushing 1.71
        divisions in one cycle gives N = 32.
      - Serious
-     - The exponential ramp, near-zero-residue hand-off and frame modulator
-       of L5, with at most one extra division a cycle.
-     - tb_spread and the logic bench's stop cases. make dump writes divide
-       sequences that contain a start and a stop for the model; division_high
-       is 31 over them, and hk_ceiling and tri_ceiling stay pending at
-       1.16 ppm above nominal.
+     - The exponential ramp and zero-residue hand-off of L5, with at most one
+       extra division a cycle.
+     - Logic bench stop cases. make dump writes divide sequences that contain
+       a start and a stop for the model, whose rows hk_ceiling, tri_ceiling
+       and division_high are pending.
    * - P2
      - With a third less band span and 512-cycle checks, the lock point lands
        up to 16.7 MHz from target against the 15.7 MHz that drift and spread

@@ -124,10 +124,9 @@ is lost 1.52 us later with spread off and 1.65 us later at the bottom cusp
 with recalibration enabled the loop calibrates again from N = 30 and locks.
 With the comparators held low the count difference alone drops lock after
 5.19 us. A band that cannot be reached, a loop that never locks and gain
-counts of 12 and 204 each end in calibration failed. After a register stop
-the 1 us filtered frequency in this behavioural loop stays below 3.000 GHz
-through the MASH part of the stop and rises at most 1.7 ppm above it in the
-frame part (commit f40ec8d).
+counts of 12 and 204 each end in calibration failed. A register stop leaves
+the 1 us filtered frequency at most 2.5 ppm above 3.000 GHz in the loop
+model, from the loop's peaking on the last 10 ppm step.
 
 ### 1.4 CPU time
 
@@ -196,16 +195,17 @@ They are model figures, and no noise estimate is among them.
 | Fundamental reduction, power average over 34 periods (peak hold), Hershey-Kiss | 18.6 (12.1) dB | 16 dB |
 | Fundamental reduction, triangular | 18.9 (10.9) dB | 13 dB |
 | Depth of the 1 us filtered frequency, Hershey-Kiss and triangular | 4539, 4550 ppm | 4400 to 4600 ppm |
-| Margin below 3.000 GHz at its highest, Hershey-Kiss and triangular (commit a35f21d) | -1.16, -1.16 ppm | 0 ppm |
+| Margin below 3.000 GHz at its highest, Hershey-Kiss and triangular | -2.43, -2.68 ppm | 0 ppm |
 | Division range over start, run and stop | 28 to 31 | 28 to 31 |
 | Power-up to lock flag (stretch) | 50.1 us | 60 us |
 | Hershey-Kiss advantage over triangular (stretch) | -0.33 dB | 2 dB |
 
-Both ceiling rows fail. After a register stop the last whole-division
-change of the 1 us window sum rebounds through the loop's 24 % peaking and
-carries the filtered frequency 1.16 ppm above 3.000 GHz. Three stop designs
-were tried (2.0 to 8.7, 1.36 and 1.16 ppm), and no hand-off of whole
-divisions was found below 0.94 ppm with this loop (design note 9.1).
+Both ceiling rows fail. After a register stop the stop ramp hands off to
+N = 30 with its last step of about 10 ppm, and the loop's 24 % peaking
+carries the filtered frequency 2.4 to 2.7 ppm above 3.000 GHz. A frame
+modulator that removed the last division in hundredths came to 1.16 ppm but
+put about 52 ps of phase ripple at 1 MHz on the clock for 26 us, and was not
+kept (design note 9.1).
 
 ## 2. Blocks
 
@@ -255,14 +255,10 @@ cycles of settling.
 | Failed | Lock flag low, calibration failed set |
 
 Spread starts at a top cusp after lock when enabled. At a register stop the
-ratio returns from F_top toward 30 along an exponential ramp (time constant
-512 cycles) down to a deficit of 32 LSB. When the MASH's residue lies within
-64 LSB of zero a frame modulator takes over and removes the last division as
-100 events of 1/100 division, each lowering one slot of a rotating
-100-cycle pattern, with its last 20 events spaced further apart. When every
-slot is lowered the divider holds N = 30. The stop takes 24 to 58 us from
-the top cusp, depending on F_top, and a start written meanwhile waits for
-it. The register map follows.
+ratio returns from F_top to 30 along an exponential ramp, and fixed N = 30
+takes over when the MASH's first accumulator reaches exactly zero, so that
+the filtered frequency approaches 3.000 GHz from below. The register map
+follows.
 
 | Address | Register | Bits | Access | Reset |
 |---|---|---|---|---|
