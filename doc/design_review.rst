@@ -264,12 +264,13 @@ cover in this revision.
        With the +-0.15 V band-check offset and the 0.09 V spread, the
        tracking row keeps 5 mV against its 50 mV.
      - Serious
-     - A narrower band step (about 0.57 of the first one) with 1024-cycle
-       band checks and the tank lowered about 40 MHz, or a
-       temperature-compensating varactor bias. The band-check length is a
-       parameter of the logic.
-     - Row tracking of the vco bench. Not built yet (pending:
-       lilac:spec:tracking).
+     - Bank unit 30 fF and fixed capacitor about 630 fF (step 16.4 MHz at
+       slow, 12 MHz at fast), 1024-cycle band checks that walk on while a
+       further neighbour reads nearer on the same side, and the search aimed
+       at 3.000 GHz.
+     - Row tracking of the vco bench: 81.6 mV at slow, 127.8 mV at fast. At
+       tt the bench stops at a -40 C operating point (pending:
+       lilac:spec:tracking). Logic bench walk case.
    * - L3
      - The transistor run started with up to a whole reference period of
        phase error, the correction check passed any change of 0.1 mV with
@@ -436,6 +437,107 @@ against the specification. Its findings and their state follow.
      - A row of the project's own that fits the loop gain from the
        transistor record within +-10 %, beside the specification's row, and
        KLU with the xtrtol shift stated where figures are relative.
-     - Agreement bench. Not built yet (pending:
-       lilac:spec:model_agreement). The model's ratio step response gives
-       11.7 and 9.8 % for 0.8 and 1.2 times the loop gain at tt.
+     - The model bench prints the step change for 0.8 and 1.2 times the
+       loop gain at each corner (12.0 to 12.5 and 10.0 to 10.5 %). The
+       agreement bench and its fit (tests/test_agreement.py: 1.2 times the
+       gain fits 1.200) are built, but the transistor loop is not in lock
+       at its step, so the bench and its row are not in the sign-off run
+       (pending: lilac:spec:model_agreement).
+
+5. Findings on the changed band plan and stop
+=============================================
+
+The band plan of finding L2 and a frame-modulator register stop were
+reviewed against the specification by a reviewer given only the
+specification and the changed plan, who worked each case through a noiseless
+phase-domain model of the plan's loop. The frame-modulator stop was then
+withdrawn (design note 9.1), so findings B1, B3 and B7 concern a design that
+is not shipped. Findings the reviewer checked and found sound included the
+walk's termination, count noise inside the 11.1 MHz pick error, and the
+adjacent-band overlap.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - A start written during the frame part, if held only until the MASH
+       is idle, restarts the MASH over lowered slots and asks for 32 or 27;
+       loss of lock might leave the frame register set.
+     - Serious
+     - The frame modulator was withdrawn. Its RTL had held the ramp mode
+       through the frame part and cleared the frame register on loss of
+       lock. With the MASH ramp a start during a stop continues from the
+       ramp's MASH state.
+     - No testbench case writes a start inside a stop ramp or drops lock
+       there (pending: start_during_stop).
+   * - B2
+     - With the smaller bank, the corners are covered only if the band set
+       moves less than about 188 MHz from slow to fast, against about
+       141 to 176 MHz expected from MIM spread and temperature.
+     - Serious
+     - A unit of about 36 fF, chosen from the corner spread the vco bench
+       measures, with a band table in the plan.
+     - vco bench: f_low 2.877 GHz at fast (23 MHz inside 2.90) and f_high
+       3.089 GHz at slow. The larger unit is not yet taken (pending:
+       band_margin).
+   * - B3
+     - The frame part's 100-cycle pattern puts about 52 ps peak to peak of
+       phase at 1 MHz on the clock for 26 us after each stop, with sidebands
+       near -16.5 dBc at +-1 MHz, about ten times the spread-off jitter.
+     - Moderate
+     - Keep the MASH-only stop ramp, whose tail leaves 10 to 15 ps.
+     - Taken: the stop is the MASH ramp with its 5 LSB floor (tb_spread and
+       the logic bench's stop cases).
+   * - B4
+     - The 1 us filtered frequency rises above 3.000 GHz after every stop,
+       1.2 to 1.75 ppm with the frame modulator over the plan's loops.
+     - Moderate
+     - Report the stop's excess as a model figure at the worst loop and
+       leave the rows unmet; the limit is not relaxed.
+     - Model bench: hk_margin_ppm and tri_margin_ppm at each corner over
+       the loops of least phase margin and least and greatest bandwidth
+       (pending: lilac:spec:hk_ceiling, tri_ceiling).
+   * - B5
+     - At a 12 MHz step the 128-cycle search can land three bands from the
+       nearest, and each walk step adds about 10 us, so cold start grows
+       to 60 to 90 us against the 60 us stretch row.
+     - Moderate
+     - Jump to the predicted nearest band from the measured step, or cap
+       the walk.
+     - Model bench cold_lock (stretch, 60.35 us at tt and 60.67 us at fast
+       with one neighbour), logic bench walk case. The jump is not built.
+   * - B6
+     - At a band end the neighbour of band 0 would wrap to band 15, and the
+       acceptance range was not defined.
+     - Moderate
+     - Saturate the band and fail outside an acceptance range.
+     - The sequencer walks only while the band is not 0 or 15, keeps the
+       current band on a tie (strict comparison) and fails beyond its
+       check range (rtl/lilac_sequencer.sv); logic bench no-band case.
+   * - B7
+     - The plan's residue expression for the frame hand-over is off by two
+       divisions when carry1 is 0.
+     - Minor
+     - Define the residue as the running sum of divisions sent less asked.
+     - Withdrawn with the frame modulator.
+   * - B8
+     - After loss of lock with recalibrate clear, whether the spread
+       restarts by itself is not stated.
+     - Minor
+     - Clear enable on loss of lock, or state the rule.
+     - Not yet decided.
+   * - B9
+     - Aiming the search at 3.000 GHz lowers the spread by about 45 mV at
+       150 MHz/V, not 23 mV, and at 135 MHz/V the top margin falls near
+       45 mV.
+     - Minor
+     - Give the window arithmetic with the gain at each corner.
+     - vco bench tracking row with the measured curves (81.6 mV at slow,
+       127.8 mV at fast), which takes the local gain at each voltage.
+

@@ -46,10 +46,10 @@ C {lab_pin.sym} 1680 -390 0 0 {name=l14 lab=vctrl}
 C {lab_pin.sym} 1680 -330 0 0 {name=l15 lab=vtune}
 C {lab_pin.sym} 1660 -360 0 0 {name=l16 lab=vss}
 T {with R3A: 4 kOhm} 1720 -320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 -220 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=33 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 -220 0 0 {name=C3 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1260 -250 0 0 {name=l17 lab=vtune}
 C {lab_pin.sym} 1260 -190 0 0 {name=l18 lab=vss}
-T {30u x 33u: 2 pF} 1300 -180 0 0 0.15 0.15 {}
+T {20u x 20u: 0.8 pF, with about 1.3 pF of varactors on vtune} 1300 -180 0 0 0.15 0.15 {}
 T {Force decode} 0 -40 0 0 0.3 0.3 {}
 C {sky130_stdcells/inv_1.sym} 60 40 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 20 40 0 0 {name=l19 lab=force1}
