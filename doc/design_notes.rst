@@ -115,6 +115,13 @@ block, in the order the blocks were brought up.
    (v_lo 1.24 V, v_mid 0 V). The window and pump_step benches start from a
    2 us supply ramp without a DC operating point.
 
+2.11 Varactors on vtune counted twice
+   C3 was drawn at its 2 pF design value, but the oscillator's varactors
+   and the vtune wire add about 1.3 pF, so the model bench fitted C3 at 3.2
+   to 3.4 pF and, with the 30 fF bank, the least phase margin at fast came
+   to 49.97 degrees. C3 is now 0.8 pF (20 um square), so the total is close
+   to the design value again.
+
 3. Oscillator
 =============
 
