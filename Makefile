@@ -146,7 +146,8 @@ test: unit netlists
 # ------------------------------------------------------------------------------
 # The short block benches at the crossings that the specification's ranges
 # allow: slow and cold, fast and hot at low supply, and the passives against
-# the transistors. The configuration under build/ adds these corners to the
+# the transistors. The configuration under build/ adds these corners, and the
+# spur bench that the sign-off run leaves out for its CPU time, to the
 # sign-off one, whose own corners stay as they are.
 CROSSINGS        := build/crossings/lilac_crossings.toml
 CROSSING_BENCHES := pump_step window spur
@@ -169,7 +170,10 @@ $(CROSSINGS): Makefile
 	    '[[corner]]' 'name    = "ss_passive_low"' 'process = "ss"' 'vdd     = 1.71' \
 	    'temp    = 125' 'res     = "low"' 'cap     = "low"' '' \
 	    '[[corner]]' 'name    = "ff_passive_high"' 'process = "ff"' 'vdd     = 1.89' \
-	    'temp    = -40' 'res     = "high"' 'cap     = "high"' > $@
+	    'temp    = -40' 'res     = "high"' 'cap     = "high"' '' \
+	    '[[bench]]' 'name       = "spur"' 'command    = "tclsh benches/spur_bench.tcl"' \
+	    'cell       = ["lilac_pfd", "lilac_cp", "lilac_lf", "lilac_vco", "lilac_mmd", "lilac_bias", "lilac_outbuf"]' \
+	    'as_printed = ["ref_spur_dbc"]' 'minutes    = 12' > $@
 
 # ------------------------------------------------------------------------------
 # plots for doc/ (gnuplot); the lock plot reads the last lock run at tt

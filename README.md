@@ -220,8 +220,8 @@ block's ports in netlist order and its design.
 |---|---|---|
 | lilac_pfd | ref fb en up up_b dn dn_b ref_clk vdd vss | dfrtp_2 flip-flops, one buf_1 in the reset path, clkbuf_4 on ref (ref_clk, also to the logic) and on fb; en low holds both flip-flops in reset; up and up_b driven by inverters of the inv_16 sizes, dn and dn_b by inv_4 |
 | lilac_cp | up up_b dn dn_b icp5..icp0 ibias vctrl vdd vss | Cascoded current-steering pump, 6.25 uA a code, 200 uA at code 32. The cascode gates are static, and each unit is steered to a dump when its code bit is off, so a code change reaches both currents within a few tens of ns. Rail-to-rail follower holding the dummy node at vctrl, 1 uA bleed that cancels the charge delivered at zero phase error, start-up device |
-| lilac_lf | vctrl force1 force0 v_lo v_mid v_hi vtune vctrl_low vctrl_high vdd vss | R1 4.2 kOhm, C1 150 pF, C2 10 pF, R3 4 kOhm, C3 2 pF of xhigh_po and MIM; low-threshold force switches of 30 to 109 Ohm; two window comparators on vctrl with thresholds at 0.4 V and vdd - 0.4 V from a 2 uA resistor string, about 5 uA |
-| lilac_vco | vtune band3..band0 en ibias lp ln outp outn vdd vss | Complementary cross-coupled pair, four varactor slices at staggered bias, 4-bit MIM bank (code 0 highest), 3.5 mA |
+| lilac_lf | vctrl force1 force0 v_lo v_mid v_hi vtune vctrl_low vctrl_high vdd vss | R1 4.2 kOhm, C1 150 pF, C2 10 pF, R3 4 kOhm and C3 0.8 pF of xhigh_po and MIM (the varactors add about 1.3 pF on vtune); low-threshold force switches of 30 to 109 Ohm; two window comparators on vctrl with thresholds at 0.4 V and vdd - 0.4 V from a 2 uA resistor string, about 5 uA |
+| lilac_vco | vtune band3..band0 en ibias lp ln outp outn vdd vss | Complementary cross-coupled pair, four varactor slices at staggered bias, 4-bit bank of 30 fF MIM units (code 0 highest, about 16 MHz a band near 3 GHz at slow and 12 MHz at fast) beside about 630 fF fixed, 3.5 mA |
 | lilac_mmd | inp inn p3..p0 ibias fb vdd vss | CML first 2/3 cell, converter, TSPC second cell, kit flip-flop cells 3 and 4, internal P register; P launched at fb edge k sets the cycle from edge k + 2 |
 | lilac_bias | en ibias_cp ibias_vco ibias_mmd ibias_ob v_lo v_mid v_hi vdd vss | PNP bandgap with start-up, I = V_ref / R_b in xhigh_po, four cascoded 25 uA outputs, buffered 0.5, 0.9 and 1.3 V |
 | lilac_outbuf | inp inn en ibias clk_p clk_n vdd vss | AC-coupled CML pre-amplifier, self-biased CML-to-CMOS stages (first stage P 12 um, N 6 um), inverter drivers into the serializer's clkinv_4 and 40 fF |
@@ -246,8 +246,8 @@ cycles of settling.
 | State | Action |
 |---|---|
 | Bias | Wait 2 us for the bias generator |
-| Band search | vctrl forced to 0.9 V, detector off, four binary steps of 128-cycle counts at N = 30 against a target half the spread depth below 3.000 GHz |
-| Band check | The chosen band and its neighbour counted over 512 cycles each (parameter CHECK_WINDOW), the nearer kept; no band within 10000 ppm fails calibration |
+| Band search | vctrl forced to 0.9 V, detector off, four binary steps of 128-cycle counts at N = 30 against 3.000 GHz (parameter TARGET_PPM = 0) |
+| Band check | The chosen band and its neighbour toward the target counted over 1024 cycles each (parameter CHECK_WINDOW); while a further neighbour reads nearer and on the same side the check walks on, never past band 0 or 15, and the nearest is kept; no band within 10000 ppm fails calibration |
 | Gain | vctrl forced to 0.5 V and 1.3 V, 1024 cycles each; the difference is the gain count |
 | Trim | Pump code round(1311 / gain count) from 8 to 63; a gain count outside that range fails calibration |
 | Acquire | Force released and detector enabled. The count difference is cleared and the 512-cycle lock count restarts whenever it leaves +-1, and no lock within 20 us fails calibration |
@@ -277,7 +277,9 @@ Shadow fields take effect at the next top cusp. With manual set, the
 sequencer skips calibration and closes the loop on the manual band, trim and
 force code.
 
-## 4. Closed-loop lock bench
+## 4. Benches
+
+### 4.1 Closed-loop lock bench
 
 The whole loop on transistors costs about 7.5 s of CPU for each simulated
 nanosecond at tt, because every kit transistor carries body and series
@@ -289,10 +291,12 @@ at every corner. Every transient deck uses KLU and sets its state nodes by
 1. An oscillator search on the transistor oscillator, loaded by the top
    level's wire loads and the filter's C3, picks the band, the tuning curve,
    the lock-point vtune and the pump code (code 32 at 150 MHz/V chord gain
-   between 0.5 and 1.3 V). A 32 ns run at the start voltage gives the
+   between 0.5 and 1.3 V). A 24 ns run at the start voltage, with the
+   divider's P register started at the preset word 14, gives the
    oscillator frequency there and a snapshot of the 282 state nodes of the
-   divider, detector and bias generator. The search points run side by
-   side. A DC deck measures the pump's up, down and off currents at the
+   divider, detector and bias generator. The first search point runs alone
+   and the others start from its solution, with at most two ngspice runs
+   at once. A DC deck measures the pump's up, down and off currents at the
    trimmed code, one cycle of detector and pump with the edges together
    measures the charge a pulse moves beyond its width, and a short run
    measures the filter's step response at the corner.
@@ -311,8 +315,8 @@ at every corner. Every transient deck uses KLU and sets its state nodes by
 3. The settling run is lilac_top with only the oscillator and the divider
    replaced by models fitted in step 1: the oscillator's tuning curve and a
    divider with the two-cycle P latency. It starts with a 1 ns phase error
-   and a 30 mV offset with spread on at mid-sweep, and runs 2.5 us beside the
-   transistor run. Lock is declared when, over the last 64 reference cycles,
+   and a 30 mV offset with spread on at mid-sweep, and runs 2.5 us at
+   xtrtol=7 beside the transistor run. Lock is declared when, over the last 64 reference cycles,
    each 16-cycle mean of the phase error at the detector's flip-flop clocks
    lies within +-100 ps.
 
@@ -334,6 +338,72 @@ frequency couples onto vtune through the varactors. The oscillator's tuning
 curves at the three corners, from `benches/vco_tune.sp` at commit 2180387
 with the wire loads, are in `doc/vco_tuning.png`.
 
+### 4.2 Oscillator bench
+
+The vco bench (`benches/vco_bench.tcl`) runs the oscillator with its coil,
+the divider's input, the output buffer into the serializer load, lilac_bias
+and the top level's wire loads, one short transient a point with a kick on
+the tank, reading the frequency from 0.6 to 1.7 ns after the kick at 50
+steps a cycle. It measures all 16 bands at 0.4 V and vdd - 0.4 V and band 0
+at vdd (rows range_low, range_high, band_overlap, range_ceiling), then runs
+the sequencer's band search and walk, with its parameters read from the RTL,
+at -40 and 125 C, moves the picked band anywhere the 1024-cycle check allows
+(half the larger step plus one count), and measures those bands on a 0.1 V
+grid to find the least distance of the control voltages for 2.9865 and
+3.000 GHz to the window edges (row tracking). The -40 C operating point is
+reached from the corner's temperature in halving steps. With `VCO_TABLE` set
+it writes the band tables that the logic bench reads.
+
+### 4.3 Divider speed bench
+
+The mmd bench (`benches/mmd_bench.tcl`) drives lilac_mmd from a stand-in of
+the tank (its mean and four harmonics at the corner behind 187 Ohm and
+21 fF of route) and loads fb as in the loop. P follows the shortest ring of
+the RTL's dumped MASH sequence that holds every ratio 28 to 31 and every
+change the modulators make (29 30 30 31 28 31 30 29 31 29), through kit
+flip-flops, once with the earliest arrival (the P register clocked straight
+from fb) and once with the latest the divider's own register allows (28
+input periods less fb's lag behind that register's clock and the flip-flop's
+set-up time). Eleven divider cycles are checked a run, and the input
+frequency is searched upward from 3.6 GHz in 50 MHz steps to 4.35 GHz (row
+divider_speed).
+
+### 4.4 Model bench
+
+The model bench (`benches/model_bench.tcl`) measures the blocks at its corner
+through the sign-off netlist and runs the phase-domain model in `model/`.
+It runs the bare oscillator at the tuning points of every band that can
+hold 2.9865 to 3.000 GHz, corrected by the load shift measured at loaded
+anchor points, and the two bands the band check can keep also at -40 and
+125 C; the pump at codes 28, 32 and 36 and three control voltages; an AC run
+of lilac_lf with the varactors on vtune, to which R1, C1, C2, R3 and C3 are
+fitted; one detector cycle for its reset delay; and the divider's delay. It
+dumps both profiles from the RTL over 34 periods with a register stop, and
+the model computes bandwidth and phase margin after trim over every band,
+gain count, lock point and temperature end, the spectra and the filtered
+frequency of both profiles, and the cold start from the sequencer's
+windows. The noise estimate then runs in the same bench: the oscillator's
+impulse sensitivity from 20 charge kicks in one transient, its cyclostationary
+device noise from `.noise` at eight bias points of the cycle, the pump,
+filter, bias, detector, divider and reference buffer from `.noise` of their
+own decks, each through its transfer function, integrated from 10 kHz to
+50 MHz (row jitter, an estimate).
+
+### 4.5 Benches outside the sign-off run
+
+The spur bench (`benches/spur_bench.tcl`) runs the band search, gain count
+and trim on the loaded oscillator as the logic would, finds the phase at
+which a reference cycle moves no net charge, and takes the pump current's
+100 MHz component through the filter's transimpedance and the measured
+oscillator gain. At about 4 CPU minutes a run, and 23 runs with the 20
+mismatch samples, it would take CI past its CPU budget, so it is run by hand
+and its rows stay on the pending list. The agreement bench
+(`benches/agreement.tcl`) starts the whole transistor loop in lock and
+compares its response to a reference step with the model's. It is built
+with its tests but not yet in the sign-off run, because the oscillator's
+slow settling after start (design note 3.10) pulls the loop out of lock
+before the step.
+
 ## 5. Building and testing
 
 Two commands do all the set-up and work, from the repository root:
@@ -354,6 +424,7 @@ Other targets serve design work.
 | `make dev` | Corner headers for the block development decks in `benches/` (run by `tclsh benches/NAME_dev.tcl`) |
 | `make plots` | Redraws the PNG plots in `doc/` |
 | `make model` | Dumps 34 profile periods of both profiles from the RTL and runs the phase-domain model on `model/tt.txt` |
+| `make crossings` | Runs the output buffer, pump_step, window and spur benches at the crossings ss -40 C and ff 125 C at 1.71 V, and with res and cap low with ss and high with ff, outside CI |
 
 `.ci/run` installs what CI needs and calls `make test` on a clean clone.
 
