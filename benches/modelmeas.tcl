@@ -19,6 +19,7 @@ namespace eval modelmeas {
     variable bottom        [expr {3.000e9 * (1 - 4500e-6)}]
     variable target        3.000e9
     variable edge_v        0.4
+    variable force_v       0.9
     variable pump_codes    {28 32 36}
     variable pump_steps    2
     variable pump_segment  150e-9
@@ -507,6 +508,7 @@ proc modelmeas::measure {run_dir} {
 
 proc modelmeas::measure_here {} {
     variable root
+    variable force_v
     variable cpu
     variable nominal
     variable bottom
@@ -617,10 +619,18 @@ proc modelmeas::measure_here {} {
     # temperature ends too, and moved onto the loaded tank with the offset
     # of the corner's temperature, since the loads are gate and wire
     # capacitance.
+    # The sequencer forces 0.9 V, which is not the middle tuning point at
+    # slow and fast, so each band is read there through the parabola of its
+    # loaded points, as the model reads it. A band within 2 MHz of the
+    # target could fall on either side in the model's arithmetic, so the
+    # band beyond it is measured as well.
     set faster {}
     set slower {}
     foreach band $measured {
-        set frequency [loaded_frequency [lindex [oscillator_curve $bare $home $band $tune] 1] $middle $offset]
+        set curve [lmap vtune $tune frequency [oscillator_curve $bare $home $band $tune] {
+            loaded_frequency $frequency $vtune $offset
+        }]
+        set frequency [parabola $tune $curve $force_v]
         if {$frequency >= $target} {
             lappend faster [list $band $frequency]
         } else {
@@ -629,11 +639,20 @@ proc modelmeas::measure_here {} {
     }
     set check {}
     if {[llength $faster]} {
-        lappend check [lindex [lsort -real -index 1 $faster] 0 0]
+        lassign [lindex [lsort -real -index 1 $faster] 0] band frequency
+        lappend check $band
+        if {$frequency - $target < 2e6 && $band > 0} {
+            lappend check [expr {$band - 1}]
+        }
     }
     if {[llength $slower]} {
-        lappend check [lindex [lsort -real -index 1 $slower] end 0]
+        lassign [lindex [lsort -real -index 1 $slower] end] band frequency
+        lappend check $band
+        if {$target - $frequency < 2e6 && $band < 15} {
+            lappend check [expr {$band + 1}]
+        }
     }
+    set check [lsort -integer -unique $check]
     if {[llength $ends]} {
         set points {}
         foreach temperature $ends {
@@ -688,6 +707,26 @@ proc modelmeas::measure_here {} {
 proc modelmeas::figures {} {
     variable figures
     return $figures
+}
+
+# Quadratic through three points, read at x
+proc modelmeas::parabola {xs ys x} {
+    if {[llength $xs] != 3 || [llength $ys] != 3} {
+        error "parabola needs three points"
+    }
+    foreach value [concat $xs $ys [list $x]] {
+        if {![string is double -strict $value]} {
+            error "parabola: not a number: $value"
+        }
+    }
+    lassign $xs x0 x1 x2
+    lassign $ys y0 y1 y2
+    if {$x0 == $x1 || $x1 == $x2 || $x0 == $x2} {
+        error "parabola: two points at the same voltage"
+    }
+    return [expr {$y0 * ($x - $x1) * ($x - $x2) / (($x0 - $x1) * ($x0 - $x2))
+                + $y1 * ($x - $x0) * ($x - $x2) / (($x1 - $x0) * ($x1 - $x2))
+                + $y2 * ($x - $x0) * ($x - $x1) / (($x2 - $x0) * ($x2 - $x1))}]
 }
 
 proc modelmeas::band_points {temperature band tune} {

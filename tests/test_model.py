@@ -687,6 +687,18 @@ class BenchProcTest(unittest.TestCase):
                       "1e-9 5e-9 1.1e-9 1.35e-9"):
             self.assertTrue(tcl(f"modelmeas::pulse_widths {edges}").startswith("ERROR:"), edges)
 
+    def test_parabola(self):
+        xs, ys = [0.4, 0.855, 1.31], [2.90e9, 3.00e9, 3.08e9]
+        expected = float(np.polyval(np.polyfit(xs, ys, 2), 0.9))
+        value = float(tcl("modelmeas::parabola {0.4 0.855 1.31} {2.90e9 3.00e9 3.08e9} 0.9"))
+        self.assertAlmostEqual(value, expected, delta=1.0)
+        # 0.9 V reads above the middle point, not at it
+        self.assertGreater(value - 3.00e9, 5e6)
+        swapped = float(tcl("modelmeas::parabola {1.31 0.855 0.4} {3.08e9 3.00e9 2.90e9} 0.9"))
+        self.assertAlmostEqual(swapped, expected, delta=1.0)
+        self.assertTrue(tcl("modelmeas::parabola {0.4 0.4 1.31} {2.9e9 3.0e9 3.08e9} 0.9").startswith("ERROR:"))
+        self.assertTrue(tcl("modelmeas::parabola {0.4 0.855 1.31} {2.9e9 x 3.08e9} 0.9").startswith("ERROR:"))
+
     def test_edge_lag(self):
         self.assertAlmostEqual(float(tcl("modelmeas::edge_lag {1e-9 1.3e-9 1.6e-9} {0.5e-9 1.45e-9} 1")),
                                0.15e-9, delta=1e-15)
