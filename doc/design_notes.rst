@@ -595,6 +595,17 @@ block, in the order the blocks were brought up.
    still holds 22 cycles after settling beside the criterion's 64. A
    reltol of 2e-3 moved phase errors by up to 80 ps and was not used.
 
+7.30 Search decks with the former C3
+   The oscillator decks of the lock bench (lock_osc.sp, an ideal 2 pF on
+   vtune) and of the model bench (model_osc.sp, the kit capacitor at
+   30 x 33 um) still carry C3 at its former 2 pF after C3 became 0.8 pF
+   (design note 2.11). In the CI run of commit 3b7ae48 the transistor run's
+   oscillator period then sat 0.29 ps (tt) and 0.22 ps (slow) below the
+   search's (0.32 ps at fast), where it had been within 0.01 ps, and the
+   phase deviation of the lock check rose from 24 to 76 ps at tt, from 33
+   to 54 ps at slow and from 22 to 92 ps at fast, still inside its
+   100 ps. The decks must take C3 from the filter's schematic.
+
 8. Lock-bench measurement
 =========================
 

@@ -106,9 +106,9 @@ sign-off configuration (signoff/pending).
        bench compares every divider cycle, counted in oscillator cycles, with
        the word the modulators launched for it.
      - Bench lock, figure count_errors (transistor run, P from the
-       modulators). Divider deck benches/mmd_dev.sp at 3.6 GHz at every
-       corner. Row divider_speed not built yet (pending:
-       lilac:spec:divider_speed).
+       modulators). Bench mmd, row divider_speed: P follows the dumped MASH
+       ring through kit flip-flops and every cycle is checked, 3.90, 3.90
+       and at least 4.35 GHz at tt, slow and fast.
    * - R9
      - CI took about 61 minutes on 8 cores.
      - Serious
@@ -222,11 +222,14 @@ its state in this revision.
      - Serious
      - The rising edge of fb launches P. The divider loads it into an
        internal register, so P may change from 0 ns after fb rise k until
-       about 0.25 ns before fb rise k + 1, and it sets the cycle that starts
-       at edge k + 2. The flow must constrain p[3:0] to that window.
-     - Deck benches/mmd_dev.sp with P arriving 0.36 and 3.0 ns after fb at
-       tt and 0.28 ns at fast, every cycle counted right at 3.6 GHz. The lock
-       bench uses 400 ps. The flow constraint is not built yet (pending:
+       fb's lag behind that register's clock plus its set-up time before fb
+       rise k + 1 (about 0.30 ns at tt, 0.51 ns at slow and 0.23 ns at
+       fast), and it sets the cycle that starts at edge k + 2. The flow
+       must constrain p[3:0] to that window.
+     - Bench mmd at every corner with P at its earliest arrival (0.71, 0.97
+       and 0.54 ns after fb at tt, slow and fast) and at the latest the
+       register allows, within 53 to 117 ps of that bound. The lock bench
+       uses 400 ps. The flow constraint is not built yet (pending:
        logic_flow).
 
 3. Findings on the first closed loop

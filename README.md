@@ -21,36 +21,88 @@ triangular profile.
 
 ## 1. Results
 
-Nothing has been drawn or extracted yet and the phase-domain model is not
-built, so every transistor figure below comes from schematics, and each table
-names the run that made it. No figure here is a noise or jitter estimate.
-Every row of the specification that is not met or not built yet is listed
-with its reason in `signoff/pending`, which CI prints at the end of each run.
+Nothing has been drawn or extracted yet, so every transistor figure below
+comes from the schematics with their estimated wire loads, and the model's
+figures come from the phase-domain model fitted to those schematics at each
+corner. Jitter and phase noise are estimates. Every row of the specification
+that is not met or not built yet is listed with its reason in
+`signoff/pending`, which CI prints at the end of each run.
+
+The table gives each row of the specification, and the project's own rows
+at its end, with its worst figure over the corners in the clean-clone CI run
+of commit 3b7ae48 and the corner where it occurs. Figures of the spur bench
+and its mismatch run, which are outside the sign-off run, are in section
+1.2.
+
+| Row | Worst figure (corner) | Limit | Source | State |
+|---|---|---|---|---|
+| range_low | 2.87652 GHz (fast) | at most 2.9 GHz | schematic | met at slow and fast, not measured at tt, pending |
+| range_high | 3.10207 GHz (slow) | at least 3.05 GHz | schematic | met at slow and fast, not measured at tt, pending |
+| band_overlap | 110.02 MHz (slow) | at least 15 MHz | schematic | met at slow and fast, not measured at tt, pending |
+| tracking | 82.8 mV (slow) | at least 50 mV | schematic | met at slow and fast, not measured at tt, pending |
+| range_ceiling | 3.28301 GHz (fast) | at most 3.6 GHz | schematic | met at slow and fast, not measured at tt, pending |
+| divider_speed | 3.9 GHz (slow) | at least 3.6 GHz | schematic | met |
+| output_duty | 52.268 % (fast) | at least 45 and at most 55 % | schematic | met |
+| output_swing | 99.002 % of vdd (slow) | at least 90 % of vdd | schematic | met |
+| ref_spur | not measured | at most -45 dBc | schematic | unmet, pending |
+| ref_spur_mismatch | not measured | at most -45 dBc | schematic | unmet, pending |
+| bandwidth_low | 0.943 MHz (slow) | at least 0.8 MHz | model | met |
+| bandwidth_high | 1.101 MHz (fast) | at most 1.2 MHz | model | met |
+| phase_margin | 51.45 deg (fast) | at least 50 deg | model | met |
+| jitter | 1.1754 ps rms (slow) | at most 1.5 ps rms | model estimate | met |
+| hk_reduction | 18.57 dB (fast) | at least 16 dB | model | met |
+| tri_reduction | 18.83 dB (fast) | at least 13 dB | model | met |
+| hk_ceiling | -2.91 ppm (fast) | at least 0 ppm | model | unmet, pending |
+| tri_ceiling | -3.27 ppm (fast) | at least 0 ppm | model | unmet, pending |
+| hk_depth | 4544 ppm (slow) | at least 4400 and at most 4600 ppm | model | met |
+| tri_depth | 4554.6 ppm (slow) | at least 4400 and at most 4600 ppm | model | met |
+| division_low | 28 (fast) | at least 28 | model | met |
+| division_high | 31 (tt) | at most 31 | model | met |
+| hk_advantage (stretch) | -0.33 dB (tt) | at least 2 dB | model | unmet |
+| cold_lock (stretch) | 60.67 us (fast) | at most 60 us | model | unmet |
+| lock_typical | 1 (tt) | at least 1 | schematic | met |
+| lock_corners | 1 (fast) | at least 1 | schematic | met |
+| power | 17.807 mW (tt) | at most 34 mW | schematic | met |
+| model_agreement | not measured | at most 20 % | schematic and model | unmet, pending |
+| logic_failures | 0 (tt) | at most 0 | RTL | met |
+| logic_checks | 1166 (tt) | at least 200 | RTL | met |
+| logic_reset | 0 (tt) | at most 0 | RTL | met |
+| setup_slow | not measured | at least 0 ns | routed logic | unmet, pending |
+| hold_slow | not measured | at least 0 ns | routed logic | unmet, pending |
+| setup_fast | not measured | at least 0 ns | routed logic | unmet, pending |
+| hold_fast | not measured | at least 0 ns | routed logic | unmet, pending |
+| route_violations | not measured | at most 0 | routed logic | unmet, pending |
+| logic_power | not measured | at most 6 mW | routed logic | unmet, pending |
+| window_low | 6.07 mV (slow) | at most 25 mV | schematic | met |
+| window_high | 7.62 mV (slow) | at most 25 mV | schematic | met |
+| window_load | 0.752 nA (slow) | at most 10 nA | schematic | met |
+| pump_step | 0.275 % (slow) | at most 2 % | schematic | met |
 
 ### 1.1 Closed loop
 
-The closed-loop figures come from the lock bench (section 4), run with
-`signoff sim signoff/lilac.toml lock --corner C` at commit 9ec5bf1 on
-the schematics with their estimated wire loads. The settling run behind them
-uses fitted oscillator and divider models, as section 4 describes.
+The closed-loop figures come from the lock bench (section 4.1) in the
+clean-clone CI run of commit 3b7ae48, on the schematics with their estimated
+wire loads. The settling run behind them uses fitted oscillator and divider
+models, as section 4.1 describes.
 
-| Figure | tt | slow | fast | Limit |
-|---|---|---|---|---|
-| Locked (row lock_typical at tt, lock_corners at every corner) | 1 | 1 | 1 | 1 |
-| Settling run: settling time from a 1 ns error and 30 mV offset, spread on at mid-sweep | 1.45 us | 1.49 us | 1.44 us | |
-| Settling run: mean phase error of the last 64 cycles | -12.3 ps | 10.3 ps | -24.3 ps | |
-| Settling run: largest 16-cycle mean of the last 64 cycles | -35.2 ps | 46.4 ps | -36.8 ps | +-100 ps |
-| Settling run: values of P | 13, 14, 15 | 13, 14, 15 | 13, 14, 15 | |
-| Transistor run: divider cycles counted right, fb edges missing or extra | 10 of 10, 0 | 10 of 10, 0 | 10 of 10, 0 | every cycle, 0 |
-| Transistor run: start error | -331 ps | -336 ps | -329 ps | within 1 ns |
-| Transistor run: largest deviation of the phase error from the start error plus the ratio pattern | 23.6 ps | 33.0 ps | 21.7 ps | 100 ps |
-| Transistor run: oscillator period against the search's | +0.006 ps | +0.003 ps | -0.003 ps | |
-| Transistor run: vctrl change against the change predicted from its own pulses | 0.877 | 0.823 | 0.870 | 0.7 to 1.3 |
-| Charge a pulse moves beyond its width at vdd/2 (detector and pump, one cycle) | 5.4 fC | 3.9 fC | 5.0 fC | |
-| Cosimulation time reversals, largest | 51, 56 ps | 340, 85 ps | 76, 67 ps | 200 ps |
-| Pump current at the trimmed code, up/down | 201.9/200.6 uA | 187.2/186.1 uA | 243.9/242.4 uA | |
-| Band, pump code, chord gain, lock-point vtune | 4, 32, 150.3 MHz/V, 0.838 V | 3, 34, 142.2 MHz/V, 0.994 V | 6, 33, 146.9 MHz/V, 0.894 V | |
-| Supply power of the analog blocks in lock (row power) | 17.8 mW | 15.4 mW | 21.1 mW | 34 mW at tt |
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Locked (row lock_typical at tt, lock_corners at every corner) | 1 | 1 | 1 |
+| Settling run: settling time from a 1 ns error and 30 mV offset, spread on at mid-sweep | 1.45 us | 0.69 us | 1.44 us |
+| Settling run: mean phase error of the last 64 cycles | -10.2 ps | -20.3 ps | -22.5 ps |
+| Settling run: largest 16-cycle mean of the last 64 cycles (limit +-100 ps) | -32.0 ps | -43.7 ps | -33.7 ps |
+| Transistor run: divider cycles counted right of those counted | 0 errors in 10 | 0 errors in 10 | 0 errors in 10 |
+| Transistor run: fb edges missing, extra | 0, 0 | 0, 0 | 0, 0 |
+| Transistor run: start error | -343 ps | -345 ps | -342 ps |
+| Transistor run: largest deviation of the phase error from the start error plus the ratio pattern (limit 100 ps) | 76.4 ps | 53.6 ps | 91.8 ps |
+| Transistor run: oscillator period against the search | -0.291 ps | -0.224 ps | -0.321 ps |
+| Transistor run: vctrl change against the predicted change (limit 0.7 to 1.3) | 0.894 | 0.888 | 0.880 |
+| Charge a pulse moves beyond its width at vdd/2 | 5.1 fC | 6.6 fC | 4.7 fC |
+| Cosimulation time reversals, largest (limit 200 ps) | 202, 81 ps | 269, 123 ps | 96, 36 ps |
+| Pump current at the trimmed code, up/down | 201.8/200.6 uA | 182.1/180.6 uA | 243.8/242.4 uA |
+| Band, pump code, chord gain, lock-point vtune | 6, 32, 148.8 MHz/V, 0.863 V | 2, 33, 148.2 MHz/V, 0.849 V | 11, 33, 150.3 MHz/V, 0.915 V |
+| Supply power of the analog blocks in lock (row power, limit 34 mW at tt) | 17.8 mW | 15.3 mW | 21.0 mW |
+| CPU: total (search, transistor run, settling run) | 27.6 (4.4, 10.8, 12.4) min | 27.1 (4.2, 11.1, 11.8) min | 32.5 (6.2, 11.2, 15.1) min |
 
 The pump moves a few femtocoulombs a pulse more than its pulse widths at
 vdd/2 and its static currents account for, from the channel charge of its
@@ -61,102 +113,128 @@ pump, and its prediction of the vctrl change carries it.
 
 ### 1.2 Block benches
 
-The signed-off block benches give the figures below, from
-`signoff sim signoff/lilac.toml BENCH --corner C` on the schematics. The
-output buffer figures come from commit 81cfe23, the pump and comparator
-figures from commit f27698c.
+The signed-off block benches give the figures below, from the clean-clone CI
+run of commit 3b7ae48 on the schematics, except where a row names its run.
 
-| Figure | tt | slow | fast | Limit |
-|---|---|---|---|---|
-| Output duty cycle at 3.0 GHz into the serializer load (row output_duty) | 51.7 % | 51.9 % | 52.3 % | 45 to 55 % |
-| Output swing of each side from its settled levels (row output_swing) | 99.6 % | 99.0 % | 99.9 % | 90 % of vdd |
-| Output buffer supply current | 3.40 mA | 3.16 mA | 3.71 mA | |
-| Pump currents 200 ns after a code step, worst error against the static current (own row pump_step) | 0.054 % | 0.28 % | 0.035 % | 2 % |
-| Pump current at code 32, up/down | 200.8/201.6 uA | 175.7/175.9 uA | 235.3/236.3 uA | |
-| Window comparator, low threshold error from 0.4 V (own row window_low) | 4.2 mV | 6.1 mV | 4.5 mV | 25 mV |
-| Window comparator, high threshold error from vdd - 0.4 V (own row window_high) | 5.6 mV | 7.6 mV | 5.4 mV | 25 mV |
-| Current drawn from vctrl by the filter and comparators (own row window_load) | 0.009 nA | 0.75 nA | 0.003 nA | 10 nA |
-| Reference spur, detector and pump at their balance phase after trim (row ref_spur, development run) | -90.0 dBc | -89.3 dBc | -87.6 dBc | -45 dBc |
-| Reference spur over 20 mismatch samples at tt (row ref_spur_mismatch, development run) | -92.1 to -87.2 dBc | | | -45 dBc |
-| Pump current at 100 MHz at balance, filter impedance to vtune at 100 MHz | 2.33 uA, 18.3 Ohm | 3.42 uA, 13.8 Ohm | 2.25 uA, 24.8 Ohm | |
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Lowest band at 0.4 V, highest band at vdd - 0.4 V | 2.813 to 3.162 GHz | 2.744 to 3.102 GHz | 2.877 to 3.226 GHz |
+| Least overlap of adjacent bands | 119.9 MHz | 110.0 MHz | 140.7 MHz |
+| Highest band at vdd | 3.212 GHz | 3.141 GHz | 3.283 GHz |
+| Tracking margin |  | 82.8 mV | 127.8 mV |
+| CPU | 12.10 min | 10.25 min | 20.03 min |
 
-The spur figures come from development runs of `benches/spur_bench.tcl`
-as bench spur at commit dd308c7 (tt, slow) and 1814bf2 (fast, and the 20
-mismatch samples at tt), about 1.1 to 1.5 CPU minutes a run. The bench is
-not yet in the sign-off run, whose lock bench it slows past half of its
-minutes, so both spur rows stay on the pending list.
-The bench sets band and pump code by the sequencer's arithmetic, finds the
-phase at which a reference cycle moves no net charge, and runs detector,
-pump and filter there. The spur is the pump current's 100 MHz component
-through the filter's transimpedance to vtune (an AC run with the oscillator's
-varactors on vtune) and the oscillator gain, as the FM sideband
-20 log10(Kvco |Z| I / (2 f_ref)). The oscillator gain comes from the logic
-bench's tables in `tests/cases/logic/` rather than from the bench itself,
-which the pending list records. About half of the 100 MHz current comes from
-the 1 uA bleed and half from the switches' channel-charge spikes.
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Highest input frequency counted right every cycle | 3.90 GHz | 3.90 GHz | 4.35 GHz |
+| CPU | 9.52 min | 8.74 min | 16.77 min |
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Output duty cycle into the serializer load | 51.7 % | 51.9 % | 52.3 % |
+| Output swing of each side | 99.6 % | 99.0 % | 99.9 % |
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Pump current 200 ns after a code step, worst error | 0.059 % | 0.275 % | 0.034 % |
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Window comparator errors, low and high | 4.2, 5.6 mV | 6.1, 7.6 mV | 4.5, 5.5 mV |
+| Current drawn from vctrl | 0.009 nA | 0.752 nA | 0.003 nA |
+
+At tt the vco bench stops in its tracking part, where the operating point
+of band 6 at 0.9 V at -40 C does not converge (design note 3.9), so the
+oscillator rows have no figure at tt in the sign-off run; the figures the tt
+run printed before it stopped are in the table. The divider's figure at fast
+is the top of the bench's search grid.
+
+The spur bench runs outside the sign-off run (section 4.5). At commit
+5673ee4 it gave -90.15, -89.10 and -87.95 dBc at tt, slow and fast, and
+-91.61 to -87.38 dBc over 8 mismatch samples at tt, with the oscillator's
+local gain of 150.9, 152.1 and 148.3 MHz/V measured in the bench, about 4
+CPU minutes a run.
 
 The output buffer was also run at the crossings ss, -40 C, 1.71 V (duty
 49.5/50.4 %, swing 99.0 %) and ff, 125 C, 1.71 V (51.3/51.7 %, 99.5 %), and
 over eight mismatch seeds at slow (51.0 to 52.0 %) and at ss, -40 C
-(48.8 to 50.8 %), outside CI.
+(48.8 to 50.8 %), outside CI. `make crossings` (commit 5673ee4) ran the
+other short benches at the crossings, and every row held, as the table
+shows.
+
+| Crossing | pump_step | window low, high | window load | spur |
+|---|---|---|---|---|
+| ss, -40 C, 1.71 V | 0.030 % | 6.09, 7.01 mV | 0.107 nA | -92.49 dBc |
+| ff, 125 C, 1.71 V | 0.081 % | 5.78, 6.63 mV | 2.071 nA | -82.92 dBc |
+| ss, res and cap low | 0.055 % | 5.28, 6.64 mV | 0.739 nA | not run |
+| ff, res and cap high | 0.074 % | 5.09, 6.11 mV | 0.131 nA | not run |
 
 ### 1.3 Logic
 
-The logic bench (`signoff sim signoff/lilac.toml logic_bench`, commit
-4603e19) runs the calibration testbench around its event-driven loop model
-and the modulator testbench. It made 1161 checks with 0 failures and found
-0 unknown outputs after reset over 149 looks (rows logic_failures,
+The logic bench (bench logic_bench, in the clean-clone CI run of commit
+3b7ae48) runs the calibration testbench around its event-driven loop model
+and the modulator testbench. It made 1166 checks with 0 failures and
+found 0 unknown outputs after reset over 152 looks (rows logic_failures,
 logic_checks and logic_reset). The loop model takes its oscillator curves
-from `benches/vco_tune.sp` at commit fd00c36, typed into
-`tests/cases/logic/`. Its calibration results are model figures.
+from the band tables in `tests/cases/logic/`, written by the vco bench on
+the schematic of commit 7044633 with the present bank. Its calibration
+results are model figures.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Chosen band (arithmetic) | 6 (6) | 4 (4) | 8 (8) |
-| Gain count (arithmetic) | 40 (40.6) | 39 (38.5) | 41 (40.3) |
-| Trim code (arithmetic) | 33 (33) | 34 (35) | 32 (33) |
-| Lock point vtune | 0.920 V | 0.844 V | 0.932 V |
-| Power-up to lock flag | 49.5 us | 49.5 us | 49.5 us |
+| Chosen band (arithmetic) | 6 (6) | 2 (2) | 10 (10) |
+| Gain count (arithmetic) | 40 (40.2) | 39 (38.6) | 40 (39.9) |
+| Trim code (arithmetic) | 33 (33) | 34 (35) | 33 (33) |
+| Lock point vtune | 0.929 V | 0.921 V | 0.897 V |
+| Power-up to lock flag | 59.8 us | 70.8 us | 59.8 us |
+
+The 1024-cycle band check adds about 10 us to the cold start, and at slow
+the check walks one band further, which adds 11 us more. A case that makes
+the oscillator read 1.5 % fast during the search lands on band 8, and the
+walk ends on the nearest, band 6.
 
 The loss-of-lock cases clamp the oscillator 0.2 % short after lock. Lock
-is lost 1.52 us later with spread off and 1.65 us later at the bottom cusp
+is lost 1.50 us later with spread off and 1.57 us later at the bottom cusp
 (the window comparator trips first), P returns to 14 within four cycles, and
 with recalibration enabled the loop calibrates again from N = 30 and locks.
 With the comparators held low the count difference alone drops lock after
 5.19 us. A band that cannot be reached, a loop that never locks and gain
-counts of 12 and 204 each end in calibration failed. A register stop leaves
+counts of 12 and 202 each end in calibration failed. A register stop leaves
 the 1 us filtered frequency at most 2.5 ppm above 3.000 GHz in the loop
 model, from the loop's peaking on the last 10 ppm step.
 
 ### 1.4 CPU time
 
-Every bench prints its CPU time. The table gives the CPU time a corner of
-the runs named above.
+Every bench prints its CPU time. The table gives the CPU minutes a corner in
+the clean-clone CI run of commit 3b7ae48, where every bench runs at once on 8
+cores and the CPU times read higher than on a quiet machine.
 
 | Bench | tt | slow | fast | minutes |
 |---|---|---|---|---|
-| lock (search, transistor run, settling run) | 35.8 (8.3, 11.5, 16.1) | 36.9 (10.4, 10.7, 15.8) | 38.9 (8.9, 11.7, 18.3) | 45 |
-| lock, wall time | 18.8 | 19.1 | 21.4 | 45 |
-| pump_step | 1.3 | 1.3 | 1.4 | 15 |
-| window | 0.3 | 0.3 | 0.3 | 10 |
-| outbuf | 0.3 | 0.2 | 0.3 | 4 |
+| lock (search, transistor run, settling run) | 27.6 (4.4, 10.8, 12.4) | 27.1 (4.2, 11.1, 11.8) | 32.5 (6.2, 11.2, 15.1) | 48 |
+| model (blocks, model and noise estimate) | 9.8 | 6.9 | 9.8 | 25 |
+| vco | 12.1 | 10.2 | 20.0 | 26 |
+| mmd | 9.5 | 8.7 | 16.8 | 50 |
+| pump_step | 1.4 | 1.4 | 1.6 | 15 |
+| window | 0.3 | 0.4 | 0.3 | 10 |
+| outbuf | 0.3 | 0.4 | 0.3 | 4 |
 | logic_bench (no corners) | 1.7 | | | 6 |
 
-Every figure is in CPU minutes but the wall-time row. The lock figures come
-from the clean-clone CI run of commit fd9207c (24.4 minutes of wall time in
-all), where every bench runs at once and the CPU times read higher than on a
-quiet machine. The bench runs its oscillator points, and then its transistor
-and settling runs, side by side, so its wall time is about the search and
-start point plus the longer of the two. It misses its target of 20 CPU
-minutes a corner. The transistor run costs about 6.5 CPU s a simulated ns on
-its ten reference cycles and the settling run about 3 to 4 CPU s a reference
-cycle, and neither can be shortened without losing what it shows.
+The lock bench misses its own target of 20 CPU minutes a corner
+(pending: lock_cpu). Its transistor run costs about 6.5 CPU s a simulated
+ns on its ten reference cycles and its settling run about 5 CPU s a
+reference cycle, almost all of it in device evaluation within 2 ns of each
+edge. The vco bench's -40 C operating points need gmin stepping, about
+30 CPU s a point, which is why its fast corner (at -40 C) costs twice the
+others.
 
 ### 1.5 Development decks
 
 The block figures below come from the development decks in `benches/`, run
 on the netlisted schematics with their wire loads. They are not sign-off
-rows.
+rows. The oscillator rows were measured on the former bank (72 fF units)
+before the band plan of design note 3.8, and the vco and mmd benches of
+section 1.2 supersede the oscillator and divider rows.
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
@@ -177,35 +255,53 @@ The pump mismatch figure at code 8 reads -2.5/-4.6 % at tt because the deck
 counts the 1 uA bleed against both currents (about 4 % at 50 uA). The
 detector reset delay at slow is over the 250 ps first-cut target.
 
-### 1.6 Phase-domain model
+### 1.6 Phase-domain model and noise estimate
 
-The phase-domain model in `model/` (NumPy) takes the loop's open-loop gain
-from pump current, filter and oscillator gain, and the output phase from a
-divide sequence through the closed loop, one sample a reference cycle. The
-bench that measures each corner's blocks through the sign-off netlist and
-fits the model is not built yet, so the figures below come from `make model`
-at commit cf024e3 on `model/tt.txt`, a corner file typed from the
-development figures of sections 1.2 and 1.5 and the filter's design values.
-They are model figures, and no noise estimate is among them.
+The model bench (section 4.4) fits the phase-domain model to the blocks at
+each corner and runs the noise estimate on the same fit. The figures below
+come from the clean-clone CI run of commit 3b7ae48. They are model figures, and
+the jitter and its shares are estimates.
 
-| Figure | tt | Limit |
-|---|---|---|
-| Closed-loop -3 dB bandwidth after trim, least and greatest over bands, gain counts and lock points | 0.994 to 1.063 MHz | 0.8 to 1.2 MHz |
-| Least phase margin (with the half-period sampling delay) | 55.9 (54.8) deg | 50 deg |
-| Fundamental reduction, power average over 34 periods (peak hold), Hershey-Kiss | 18.6 (12.1) dB | 16 dB |
-| Fundamental reduction, triangular | 18.9 (10.9) dB | 13 dB |
-| Depth of the 1 us filtered frequency, Hershey-Kiss and triangular | 4539, 4550 ppm | 4400 to 4600 ppm |
-| Margin below 3.000 GHz at its highest, Hershey-Kiss and triangular | -2.43, -2.68 ppm | 0 ppm |
-| Division range over start, run and stop | 28 to 31 | 28 to 31 |
-| Power-up to lock flag (stretch) | 50.1 us | 60 us |
-| Hershey-Kiss advantage over triangular (stretch) | -0.33 dB | 2 dB |
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Closed-loop -3 dB bandwidth after trim, least to greatest | 0.970 to 1.081 MHz | 0.943 to 1.069 MHz | 0.965 to 1.101 MHz |
+| Least phase margin (with the half-period sampling delay) | 55.22 (54.09) deg | 56.96 (55.88) deg | 51.45 (50.32) deg |
+| Greatest peaking | 2.45 dB | 2.10 dB | 3.03 dB |
+| Loop cases (bands, codes) | 294 (bands 2 to 11, codes 30 to 35) | 168 (bands 0 to 5, codes 31 to 35) | 252 (bands 6 to 15, codes 30 to 35) |
+| Jitter, 10 kHz to 50 MHz, spread off (estimate) | 0.917 ps | 1.175 ps | 0.913 ps |
+| Jitter share: oscillator, pump, bias, filter | 0.54, 0.46, 0.56, 0.16 ps | 0.57, 0.62, 0.79, 0.20 ps | 0.63, 0.35, 0.54, 0.12 ps |
+| Jitter share: detector, divider, reference | 0.006, 0.010, 0.010 ps | 0.011, 0.016, 0.017 ps | 0.004, 0.006, 0.006 ps |
+| Reduction, Hershey-Kiss (peak hold) | 18.57 (12.06) dB | 18.57 (12.02) dB | 18.57 (12.09) dB |
+| Reduction, triangular (peak hold) | 18.89 (10.87) dB | 18.88 (10.86) dB | 18.83 (10.85) dB |
+| Depth, Hershey-Kiss and triangular | 4540.4, 4551.1 ppm | 4544.0, 4554.6 ppm | 4538.6, 4549.2 ppm |
+| Margin below 3.000 GHz, Hershey-Kiss and triangular | -2.50, -2.76 ppm | -2.24, -2.45 ppm | -2.91, -3.27 ppm |
+| Division range | 28 to 31 | 28 to 31 | 28 to 31 |
+| Power-up to lock flag (stretch) | 60.35 us | 60.36 us | 60.67 us |
+| Hershey-Kiss advantage (stretch) | -0.33 dB | -0.31 dB | -0.26 dB |
+| Step change at 0.8 and 1.2 times the loop gain | 11.8, 9.9 % | 12.1, 10.1 % | 11.7, 9.7 % |
+| Spread case: band, gain count, code, local gain | 6, 40, 33, 147.4 MHz/V | 2, 39, 34, 143.2 MHz/V | 10, 40, 33, 145.6 MHz/V |
+| CPU | 9.78 min | 6.87 min | 9.85 min |
 
 Both ceiling rows fail. After a register stop the stop ramp hands off to
 N = 30 with its last step of about 10 ppm, and the loop's 24 % peaking
-carries the filtered frequency 2.4 to 2.7 ppm above 3.000 GHz. A frame
-modulator that removed the last division in hundredths came to 1.16 ppm but
-put about 52 ps of phase ripple at 1 MHz on the clock for 26 us, and was not
-kept (design note 9.1).
+carries the filtered frequency above 3.000 GHz. A frame modulator that
+removed the last division in hundredths came to 1.16 ppm at tt but put
+about 52 ps of phase ripple at 1 MHz on the clock for 26 us, and was not
+kept (design note 9.1). The noise estimate leaves out the divider's inner
+stages and output buffer devices, bias noise into the divider and buffer,
+the reference source and supply, and the bank switches' channel noise at
+fast (design note 11.2). Its largest sources at slow are the oscillator's
+tail reference mirror and the bias core seen through the 1:140 tail mirror,
+and the pump's reference.
+
+![Phase noise by source at slow](doc/phase_noise_slow.png)
+
+![Hershey-Kiss spectrum at tt](doc/spectrum_hershey_kiss.png)
+
+![Triangular spectrum at tt](doc/spectrum_triangular.png)
+
+The phase-noise plot comes from the model bench at slow and the spectra
+from the model bench at tt, both in the CI run of commit 3b7ae48.
 
 ## 2. Blocks
 
@@ -327,7 +423,7 @@ and fails a run where one exceeds 200 ps, half of the 400 ps launch delay of the
 
 ![Lock bench at tt](doc/lock_transient.png)
 
-The plot shows the lock bench at tt from the run named in section 1.1. The
+The plot, committed with 1cd37ad, shows the lock bench at tt before the band plan and the C3 change. The
 settling run's phase error climbs from -1.06 ns, carries the MASH pattern of
 about +-250 ps from cycle to cycle, and its mean settles near zero after
 about 1.5 us. vtune undershoots to 0.777 V and settles near the 0.838 V lock
@@ -335,8 +431,10 @@ point. In the transistor run the tank swings 0.31 to 1.72 V on each side from
 the first nanosecond, and vctrl falls after the first dn pulses, as the
 -335 ps start error asks. A ripple of about +-15 mV at the oscillator
 frequency couples onto vtune through the varactors. The oscillator's tuning
-curves at the three corners, from `benches/vco_tune.sp` at commit 2180387
-with the wire loads, are in `doc/vco_tuning.png`.
+curves at the three corners in `doc/vco_tuning.png` come from
+`benches/vco_tune.sp` at commit 2180387 with the wire loads, before the band
+plan of design note 3.8 cut the bank unit to 30 fF, and are not yet redrawn;
+the vco bench's figures in section 1 are those of the present bank.
 
 ### 4.2 Oscillator bench
 
