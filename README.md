@@ -220,7 +220,9 @@ cores and the CPU times read higher than on a quiet machine.
 | outbuf | 0.3 | 0.4 | 0.3 | 4 |
 | logic_bench (no corners) | 1.7 | | | 6 |
 
-The lock bench misses its own target of 20 CPU minutes a corner
+The whole run took 50.6 minutes of wall time and 206 CPU minutes, against
+CI's aim of 30 minutes (pending: ci_time). The lock bench misses its own
+target of 20 CPU minutes a corner
 (pending: lock_cpu). Its transistor run costs about 6.5 CPU s a simulated
 ns on its ten reference cycles and its settling run about 5 CPU s a
 reference cycle, almost all of it in device evaluation within 2 ns of each
