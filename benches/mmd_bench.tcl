@@ -21,7 +21,7 @@ set grid_span      16
 set steps_a_period 10
 # Start-up allowed before the first cell-2 clock. The first fb edge can come
 # a whole cycle later than the start state asks (tt 3.9 GHz, slow 3.6 GHz),
-# so the lead is this and one ratio-31 cycle, and the first cycle can be
+# so the run-in is this and one ratio-31 cycle, and the first cycle can be
 # short (tt 3.9 GHz). At slow the converter after the CML cell idles for
 # 5.4 ns at 3.6 GHz and 7.0 ns at 3.95 GHz.
 set start_time     {tt 5e-9 slow 10e-9 fast 4e-9}
@@ -292,7 +292,7 @@ proc start_state {timing chain} {
     return [join [lmap {node value} $pairs {format "v(%s)=%.4g" $node $value}] " "]
 }
 
-# The first fb edge within the lead, the first cycle, the checked ones and
+# The first fb edge within the run-in, the first cycle, the checked ones and
 # a few periods for the last edge
 proc stop_time {period timing} {
     set periods [expr {31 + [inside_word $timing] + 16 * ($::checked_cycles + 1) + 3}]
@@ -482,14 +482,14 @@ proc analyse {folder frequency timing} {
     set checked_edges [lrange $fb_edges 1 [expr {$::checked_cycles + 1}]]
     dict set result arrivals [mmdmeas::launch_delays $checked_edges $changes]
 
-    # A run whose first fb edge came after the lead may have lost its last
+    # A run whose first fb edge came after the run-in may have lost its last
     # cycles to the stop time, not to the divider. Where it miscounted as
     # well, the fail stands.
-    set lead [expr {[dict get $::start_time $::corner] + 31.0 / $frequency}]
+    set run_in [expr {[dict get $::start_time $::corner] + 31.0 / $frequency}]
     set miscounts [expr {[dict get $result wrong] + [dict get $result extra] + [dict get $result undecided]}]
-    if {![dict get $result pass] && $miscounts == 0 && [llength $fb_edges] && [lindex $fb_edges 0] > $lead} {
-        error [format "first fb edge at %.2f ns, after the lead of %.2f ns" \
-            [expr {[lindex $fb_edges 0] * 1e9}] [expr {$lead * 1e9}]]
+    if {![dict get $result pass] && $miscounts == 0 && [llength $fb_edges] && [lindex $fb_edges 0] > $run_in} {
+        error [format "first fb edge at %.2f ns, after the run-in of %.2f ns" \
+            [expr {[lindex $fb_edges 0] * 1e9}] [expr {$run_in * 1e9}]]
     }
 
     # fb behind the divider's own register clock, where it still runs

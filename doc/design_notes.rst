@@ -812,9 +812,9 @@ block, in the order the blocks were brought up.
    The first feedback edge comes 2.7 ns into a run or a whole cycle later,
    the first cycle can be short (26.86 input periods at tt, 3.9 GHz), and at
    slow the converter after the CML cell idles for 5.4 to 7.0 ns whatever
-   its .ic. The first cycle is not checked, and the lead before the checked
+   its .ic. The first cycle is not checked, and the run-in before the checked
    cycles is a start-up allowance plus one ratio-31 cycle. A failing run
-   whose first edge came after that lead stops the bench, unless it
+   whose first edge came after that run-in stops the bench, unless it
    miscounted.
 
 12.4 Truncation tolerance
