@@ -44,7 +44,7 @@ xbias en ibias_cp ibias_vco ibias_mmd ibias_ob v_lo v_mid v_hi vdda 0 lilac_bias
 rcp   ibias_cp 0 20k
 xvco  vtune band3 band2 band1 band0 en ibias_vco lp ln outp outn vdda 0 lilac_vco
 xcoil lp ln 0 lilac_coil
-xmmd  outp outn p3 p2 p1 p0 ibias_mmd fb vdda 0 lilac_mmd
+xmmd  outp outn p3 p2 p1 p0 en ibias_mmd fb vdda 0 lilac_mmd
 xpfd  low fb low up up_b dn dn_b ref_clk vdda 0 lilac_pfd
 xfbl  fb 0 0 vddd vddd fbo sky130_fd_sc_hd__clkbuf_2
 xob   outp outn en ibias_ob clk_p clk_n vdda 0 lilac_outbuf

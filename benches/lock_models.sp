@@ -22,7 +22,7 @@ cvt   vtune vss 1.5p
 * ------------------------------------------------------------------------------
 * P passes two registers clocked by fb, so the word launched at fb edge k sets
 * the cycle that starts at edge k + 2, as in the transistor divider.
-.subckt lilac_mmd_model inp inn p3 p2 p1 p0 ibias fb vdd vss
+.subckt lilac_mmd_model inp inn p3 p2 p1 p0 en ibias fb vdd vss
 xmb   ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2
 aadc  [p3 p2 p1 p0] [dp3 dp2 dp1 dp0] mmd_in
 alo   low  mmd_low

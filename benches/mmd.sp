@@ -42,7 +42,7 @@ cw_outn  inn      0    21f  $ 140 um, oscillator to divider 60 um and buffer 80 
 * ------------------------------------------------------------------------------
 * divider under test
 * ------------------------------------------------------------------------------
-xmmd     inp inn p3 p2 p1 p0 ibias_mmd fb vdd_mmd 0 lilac_mmd
+xmmd     inp inn p3 p2 p1 p0 en ibias_mmd fb vdd_mmd 0 lilac_mmd
 
 * ------------------------------------------------------------------------------
 * fb load: detector input, logic clock buffer

@@ -42,7 +42,7 @@ Rsn  sn  inn  50
 *----------------------------------------------------------------------------
 * Device under test
 *----------------------------------------------------------------------------
-Xdut inp inn p3 p2 p1 p0 ibias fb vdut 0 lilac_mmd
+Xdut inp inn p3 p2 p1 p0 vlog ibias fb vdut 0 lilac_mmd
 
 *----------------------------------------------------------------------------
 * fb load: detector flip-flop, logic clock buffer, wire

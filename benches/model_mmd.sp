@@ -33,7 +33,7 @@ xdcp  ibias_cp  ibias_cp  0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2
 xdvco ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=10
 xdob  ibias_ob  ibias_ob  0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2
 cw_im ibias_mmd 0 25f
-xmmd  outp outn p3 p2 p1 p0 ibias_mmd fb vdda 0 lilac_mmd
+xmmd  outp outn p3 p2 p1 p0 den ibias_mmd fb vdda 0 lilac_mmd
 xpfd  0 fb 0 up up_b dn dn_b ref_clk vdda 0 lilac_pfd
 xbfb  fb 0 0 vddd vddd fb_out sky130_fd_sc_hd__clkbuf_2
 cw_fb fb 0 25f

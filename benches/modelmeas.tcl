@@ -169,7 +169,7 @@ proc modelmeas::oscillator {name mode points} {
             "xbp2 dp  0 0 vddd vddd p2 sky130_fd_sc_hd__buf_2"
             "xbp1 dp  0 0 vddd vddd p1 sky130_fd_sc_hd__buf_2"
             "xbp0 dpl 0 0 vddd vddd p0 sky130_fd_sc_hd__buf_2"
-            "xmmd outp outn p3 p2 p1 p0 ibias_mmd fb vdda 0 lilac_mmd"
+            "xmmd outp outn p3 p2 p1 p0 en ibias_mmd fb vdda 0 lilac_mmd"
             "xpfd 0 fb 0 up up_b dn dn_b ref_clk vdda 0 lilac_pfd"
             "xbfb fb 0 0 vddd vddd fb_out sky130_fd_sc_hd__clkbuf_2"
             "xob  outp outn en ibias_ob clk_p clk_n vdda 0 lilac_outbuf"

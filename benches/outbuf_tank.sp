@@ -51,7 +51,7 @@ xbias    en ibias_cp ibias_vco ibias_mmd ibias_ob v_lo v_mid v_hi vdda 0 lilac_b
 xdcp     ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 xvco     vtune band3 band2 band1 band0 en ibias_vco lp ln outp outn vdda 0 lilac_vco
 xcoil    lp ln 0 lilac_coil
-xmmd     outp outn p3 p2 p1 p0 ibias_mmd fb vdda 0 lilac_mmd
+xmmd     outp outn p3 p2 p1 p0 en ibias_mmd fb vdda 0 lilac_mmd
 xfbl     fb 0 0 vddd vddd fbo sky130_fd_sc_hd__clkbuf_2
 ctank_p  outp 0 12f
 ctank_n  outn 0 12f

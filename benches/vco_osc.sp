@@ -47,7 +47,7 @@ xbias en ibias_cp ibias_vco ibias_mmd ibias_ob v_lo v_mid v_hi vdda 0 lilac_bias
 rcp   ibias_cp 0 20k
 xvco  vtune band3 band2 band1 band0 en ibias_vco lp ln outp outn vdda 0 lilac_vco
 xcoil lp ln 0 lilac_coil
-xmmd  outp outn p3 p2 p1 p0 ibias_mmd fb vdda 0 lilac_mmd
+xmmd  outp outn p3 p2 p1 p0 en ibias_mmd fb vdda 0 lilac_mmd
 * fb drives the detector's input buffer and the logic's buffer
 xfbd  fb 0 0 vdda vdda fbd sky130_fd_sc_hd__clkbuf_4
 xfbl  fb 0 0 vddd vddd fbo sky130_fd_sc_hd__clkbuf_2

@@ -47,7 +47,7 @@ xcp     up up_b dn dn_b icp5 icp4 icp3 icp2 icp1 icp0 ibias_cp vctrl vdda vss li
 xlf     vctrl force1 force0 v_lo v_mid v_hi vtune win_low win_high vdda vss lilac_lf
 xvco    vtune band3 band2 band1 band0 en ibias_vco lp ln outp outn vdda vss lilac_vco
 xcoil   lp ln vss lilac_coil
-xmmd    outp outn p3 p2 p1 p0 ibias_mmd fb vdda vss lilac_mmd
+xmmd    outp outn p3 p2 p1 p0 en ibias_mmd fb vdda vss lilac_mmd
 xob     outp outn en ibias_ob clk_p clk_n vdda vss lilac_outbuf
 
 * ------------------------------------------------------------------------------

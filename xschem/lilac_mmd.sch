@@ -13,6 +13,7 @@ C {ipin.sym} -400 -320 0 0 {name=p3 lab=p3}
 C {ipin.sym} -400 -280 0 0 {name=p4 lab=p2}
 C {ipin.sym} -400 -240 0 0 {name=p5 lab=p1}
 C {ipin.sym} -400 -200 0 0 {name=p6 lab=p0}
+C {ipin.sym} -440 -200 0 0 {name=p11 lab=en}
 C {ipin.sym} -400 -160 0 0 {name=p7 lab=ibias}
 C {opin.sym} -400 -120 0 0 {name=p8 lab=fb}
 C {iopin.sym} -400 -80 0 0 {name=p9 lab=vdd}

@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -100 -20 100 -20 100 200 -100 200 -100 -20 {}
-T {@symname} -90 205 0 0 0.3 0.3 {}
+P 4 5 -100 -20 100 -20 100 220 -100 220 -100 -20 {}
+T {@symname} -90 225 0 0 0.3 0.3 {}
 T {@name} -90 -45 0 0 0.3 0.3 {}
 L 4 -120 0 -100 0 {}
 T {inp} -95 -6 0 0 0.2 0.2 {}
@@ -29,14 +29,18 @@ L 4 -120 100 -100 100 {}
 T {p0} -95 94 0 0 0.2 0.2 {}
 B 5 -122.5 97.5 -117.5 102.5 {name=p0 dir=in}
 L 4 -120 120 -100 120 {}
-T {ibias} -95 114 0 0 0.2 0.2 {}
-B 5 -122.5 117.5 -117.5 122.5 {name=ibias dir=in}
+T {en} -95 114 0 0 0.2 0.2 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=en dir=in}
+L 4 -120 140 -100 140 {}
+T {ibias} -95 134 0 0 0.2 0.2 {}
+B 5 -122.5 137.5 -117.5 142.5 {name=ibias dir=in}
 L 4 100 0 120 0 {}
 T {fb} 95 -6 0 1 0.2 0.2 {}
 B 5 117.5 -2.5 122.5 2.5 {name=fb dir=out}
-L 4 -120 140 -100 140 {}
-T {vdd} -95 134 0 0 0.2 0.2 {}
-B 5 -122.5 137.5 -117.5 142.5 {name=vdd dir=inout}
 L 4 -120 160 -100 160 {}
-T {vss} -95 154 0 0 0.2 0.2 {}
-B 5 -122.5 157.5 -117.5 162.5 {name=vss dir=inout}
+T {vdd} -95 154 0 0 0.2 0.2 {}
+B 5 -122.5 157.5 -117.5 162.5 {name=vdd dir=inout}
+L 4 -120 180 -100 180 {}
+T {vss} -95 174 0 0 0.2 0.2 {}
+B 5 -122.5 177.5 -117.5 182.5 {name=vss dir=inout}
+

@@ -73,7 +73,7 @@ rib ibias vss 10k
 * ------------------------------------------------------------------------------
 * divider: counter in the logic simulator
 * ------------------------------------------------------------------------------
-.subckt lilac_mmd inp inn p3 p2 p1 p0 ibias fb vdd vss
+.subckt lilac_mmd inp inn p3 p2 p1 p0 en ibias fb vdd vss
 aadc [inp p3 p2 p1 p0] [dclk dp3 dp2 dp1 dp0] mmd_adc
 adiv [dclk dp3 dp2 dp1 dp0] [dfb] mmd_counter
 adac [dfb] [fb] mmd_dac

@@ -20,7 +20,7 @@ xpfd  ref fb high up up_b dn dn_b ref_clk vdda 0 lilac_pfd
 xcp   up up_b dn dn_b high low low low low low ibias_cp vctrl vdda 0 lilac_cp
 xlf   vctrl low low v_lo v_mid v_hi vtune vdda 0 lilac_lf
 xvco  vtune low high high high high ibias_vco lp ln outp outn vdda 0 lilac_vco
-xmmd  outp outn high high high low ibias_mmd fb vdda 0 lilac_mmd
+xmmd  outp outn high high high low high ibias_mmd fb vdda 0 lilac_mmd
 xob   outp outn high ibias_ob clk_p clk_n vdda 0 lilac_outbuf
 
 .ic v(vctrl)=0.93 v(vtune)=0.93
