@@ -103,24 +103,24 @@ Ria    va vb 4.2k
 Cia    vb 0  150p
 Cib    va 0  10p
 Rib    va vt 4k
-Cic    vt 0  2p
+Cic    vt 0  0.8p
 Ridc   va 0  1e12
 
 * ---------------------------------------------------------------------------
 * Kit device values, same geometry as in lilac_lf
 * ---------------------------------------------------------------------------
 Vr1    kr1 0 dc 0.1
-XR1A   0 kr1 0 sky130_fd_pr__res_xhigh_po_1p41 L=5.655 mult=1 m=1
-XR1B   0 kr1 0 sky130_fd_pr__res_xhigh_po_1p41 L=5.655 mult=1 m=1
+XR1A   0 kr1 0 sky130_fd_pr__res_high_po_1p41 L=35.27 mult=1 m=1
+XR1B   0 kr1 0 sky130_fd_pr__res_high_po_1p41 L=35.27 mult=1 m=1
 Vr3    kr3 0 dc 0.1
-XR3A   0 kr3 0 sky130_fd_pr__res_xhigh_po_1p41 L=5.384 mult=1 m=1
-XR3B   0 kr3 0 sky130_fd_pr__res_xhigh_po_1p41 L=5.384 mult=1 m=1
+XR3A   0 kr3 0 sky130_fd_pr__res_high_po_1p41 L=33.53 mult=1 m=1
+XR3B   0 kr3 0 sky130_fd_pr__res_high_po_1p41 L=33.53 mult=1 m=1
 Vc1    kc1 0 dc 0 ac 1
 XC1    kc1 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30.2 MF=82 m=82
 Vc2    kc2 0 dc 0 ac 1
 XC2    kc2 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=33 MF=5 m=5
 Vc3    kc3 0 dc 0 ac 1
-XC3    kc3 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=33 MF=1 m=1
+XC3    kc3 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
 
 .control
 set wr_singlescale

@@ -3,18 +3,20 @@
 # lfbias_dev.tcl                 bias generator and loop filter over corners
 # ==============================================================================
 # Usage from the repository root: tclsh benches/lfbias_dev.tcl ?corner ...?
-# Corners: tt slow fast tt_m40 tt_125 (all when none is given). Each corner
-# runs in build/run_lfbias_CORNER.
+# Corners: tt slow fast tt_m40 tt_125 slow_m40 fast_125 (all when none is
+# given). Each corner runs in build/run_lfbias_CORNER.
 
 source [file join [file dirname [info script]] dev_run.tcl]
 
 # corner: header and temperature, empty for the header's own
 set settings {
-    tt     {tt   {}}
-    slow   {slow {}}
-    fast   {fast {}}
-    tt_m40 {tt   -40}
-    tt_125 {tt   125}
+    tt       {tt   {}}
+    slow     {slow {}}
+    fast     {fast {}}
+    tt_m40   {tt   -40}
+    tt_125   {tt   125}
+    slow_m40 {slow -40}
+    fast_125 {fast 125}
 }
 set pattern {^(vref_op|v\(v_|t_start|vref|icp|ivco|immd|iob|vdiode|vlo|vmid|vhi|isupply|[a-z]+_2us|[a-z]+_ref|[a-z]+_err|isup_off|t_restart|z[0-9]|e[0-9]|pd1m|[a-z]+_pp|ron_|r[13]_value|c[123]_value)}
 

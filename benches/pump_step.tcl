@@ -40,6 +40,7 @@ set netlist [require_env SIGNOFF_NETLIST]
 set vdd     [require_env SIGNOFF_VDD]
 cd $run_dir
 set cpu_start [pumpmeas::cpu_seconds]
+set wall_start [clock milliseconds]
 
 set channel [open .spiceinit w]
 puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
@@ -169,3 +170,4 @@ puts [format "static_up_32_ua = %.2f" [expr {[lindex [dict get $static 32] 0] * 
 puts [format "static_down_32_ua = %.2f" [expr {[lindex [dict get $static 32] 1] * 1e6}]]
 puts [format "worst_error_pct = %.3f" $worst]
 puts [format "cpu_s = %.1f" [expr {[pumpmeas::cpu_seconds] - $cpu_start}]]
+puts [format "wall_s = %.1f" [expr {([clock milliseconds] - $wall_start) / 1000.0}]]

@@ -24,6 +24,7 @@ set netlist [require_env SIGNOFF_NETLIST]
 set vdd     [require_env SIGNOFF_VDD]
 cd $run_dir
 set cpu_start [pumpmeas::cpu_seconds]
+set wall_start [clock milliseconds]
 
 # ------------------------------------------------------------------------------
 # deck and run
@@ -91,3 +92,4 @@ puts [format "high_error_mv = %.2f"   [expr {$high_error * 1000}]]
 puts [format "vctrl_load_na = %.3f"   $load_na]
 puts [format "supply_ua = %.2f"       [expr {abs($supply) * 1e6}]]
 puts [format "cpu_s = %.1f"           [expr {[pumpmeas::cpu_seconds] - $cpu_start}]]
+puts [format "wall_s = %.1f"           [expr {([clock milliseconds] - $wall_start) / 1000.0}]]

@@ -78,26 +78,26 @@ C {lab_pin.sym} 860 30 0 0 {name=l38 lab=rt}
 C {lab_pin.sym} 820 0 0 0 {name=l39 lab=en_b}
 C {lab_pin.sym} 860 0 0 0 {name=l40 lab=vdd}
 T {W 1u: cuts the tail reference when off} 880 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 840 220 0 0 {name=RT L=135.272 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 840 220 0 0 {name=RT L=866.59 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 840 190 0 0 {name=l41 lab=rt}
 C {lab_pin.sym} 840 250 0 0 {name=l42 lab=vbn_amp}
 C {lab_pin.sym} 820 220 0 0 {name=l43 lab=vss}
-T {200 kOhm: 5 uA amp tails, independent of the core} 880 260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 0 220 0 0 {name=RB2A L=56.476 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+T {199.9 kOhm: 5 uA amp tails, independent of the core} 880 260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 220 0 0 {name=RB2A L=361.22 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 190 0 0 {name=l44 lab=vref}
 C {lab_pin.sym} 0 250 0 0 {name=l45 lab=ve1}
 C {lab_pin.sym} -20 220 0 0 {name=l46 lab=vss}
-T {sets Vbe + PTAT sum} 40 260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 420 220 0 0 {name=RB2B L=56.476 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+T {83.5 kOhm: sets Vbe + PTAT sum} 40 260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 420 220 0 0 {name=RB2B L=361.22 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 420 190 0 0 {name=l47 lab=vb}
 C {lab_pin.sym} 420 250 0 0 {name=l48 lab=vr1}
 C {lab_pin.sym} 400 220 0 0 {name=l49 lab=vss}
 T {matches RB2A} 460 260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 420 440 0 0 {name=RB1 L=6.155 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 420 440 0 0 {name=RB1 L=38.48 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 420 410 0 0 {name=l50 lab=vr1}
 C {lab_pin.sym} 420 470 0 0 {name=l51 lab=ve2}
 C {lab_pin.sym} 400 440 0 0 {name=l52 lab=vss}
-T {dVbe / 6 uA} 460 480 0 0 0.15 0.15 {}
+T {9.14 kOhm: dVbe / 6 uA} 460 480 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pnp_05v5.sym} 0 660 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 spiceprefix=X m=1}
 C {lab_pin.sym} 20 630 0 0 {name=l53 lab=ve1}
 C {lab_pin.sym} -20 660 0 0 {name=l54 lab=vss}
@@ -175,6 +175,7 @@ C {lab_pin.sym} 2920 0 0 0 {name=l99 lab=en_b}
 C {lab_pin.sym} 2960 0 0 0 {name=l100 lab=vss}
 T {min size: start-up off when disabled} 2980 40 0 0 0.15 0.15 {}
 T {Current loop} 0 820 0 0 0.3 0.3 {}
+T {R_b is RS2 to RS4, 246 kOhm of high_po 1.41u, the poly and width of R1 in lilac_lf} 1680 820 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=MI1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 850 0 0 {name=l101 lab=ei}
 C {lab_pin.sym} 20 910 0 0 {name=l102 lab=ti}
@@ -211,31 +212,31 @@ C {lab_pin.sym} 1280 910 0 0 {name=l122 lab=hi_raw}
 C {lab_pin.sym} 1240 880 0 0 {name=l123 lab=pb}
 C {lab_pin.sym} 1280 880 0 0 {name=l124 lab=vdd}
 T {1 unit: 5 uA into string} 1300 920 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1680 880 0 0 {name=RS1 L=9.199 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1680 880 0 0 {name=RS1 L=58.00 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 850 0 0 {name=l125 lab=hi_raw}
 C {lab_pin.sym} 1680 910 0 0 {name=l126 lab=vref_fb}
 C {lab_pin.sym} 1660 880 0 0 {name=l127 lab=vss}
-T {1.3 V tap} 1720 920 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1680 1100 0 0 {name=RS2 L=44.91 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+T {13.6 kOhm: 1.3 V tap} 1720 920 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1680 1100 0 0 {name=RS2 L=287.04 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 1070 0 0 {name=l128 lab=vref_fb}
 C {lab_pin.sym} 1680 1130 0 0 {name=l129 lab=mid_raw}
 C {lab_pin.sym} 1660 1100 0 0 {name=l130 lab=vss}
-T {R_b top, vref tap} 1720 1140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1680 1320 0 0 {name=RS3A L=27.054 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+T {66.4 kOhm: R_b top, vref tap} 1720 1140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1680 1320 0 0 {name=RS3A L=172.52 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 1290 0 0 {name=l131 lab=mid_raw}
 C {lab_pin.sym} 1680 1350 0 0 {name=l132 lab=casc}
 C {lab_pin.sym} 1660 1320 0 0 {name=l133 lab=vss}
-T {0.9 V tap} 1720 1360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1680 1540 0 0 {name=RS3B L=27.054 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+T {40.0 kOhm: 0.9 V tap} 1720 1360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1680 1540 0 0 {name=RS3B L=172.52 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 1510 0 0 {name=l134 lab=casc}
 C {lab_pin.sym} 1680 1570 0 0 {name=l135 lab=lo_raw}
 C {lab_pin.sym} 1660 1540 0 0 {name=l136 lab=vss}
-T {0.7 V cascode tap} 1720 1580 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1680 1660 0 0 {name=RS4 L=67.636 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+T {40.0 kOhm: 0.7 V cascode tap} 1720 1580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1680 1660 0 0 {name=RS4 L=432.80 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 1630 0 0 {name=l137 lab=lo_raw}
 C {lab_pin.sym} 1680 1690 0 0 {name=l138 lab=vss}
 C {lab_pin.sym} 1660 1660 0 0 {name=l139 lab=vss}
-T {0.5 V tap} 1720 1700 0 0 0.15 0.15 {}
+T {100.0 kOhm: 0.5 V tap} 1720 1700 0 0 0.15 0.15 {}
 T {Bias outputs} 2100 820 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 880 0 0 {name=MO1 L=2 W=8 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 850 0 0 {name=l140 lab=vdd}

@@ -18,12 +18,12 @@ C {opin.sym} -360 -80 0 0 {name=p11 lab=vctrl_high}
 C {iopin.sym} -360 -40 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -360 0 0 0 {name=p9 lab=vss}
 T {Filter} 0 -460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 40 -360 0 0 {name=R1A L=5.655 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 40 -360 0 0 {name=R1A L=35.27 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 40 -390 0 0 {name=l1 lab=vctrl}
 C {lab_pin.sym} 40 -330 0 0 {name=l2 lab=vzero}
 C {lab_pin.sym} 20 -360 0 0 {name=l3 lab=vss}
-T {L 5.655u: 8.4 kOhm, R_b poly type} 80 -320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 420 -360 0 0 {name=R1B L=5.655 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+T {L 35.27u: 8.40 kOhm, poly and width of R_b} 80 -320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 420 -360 0 0 {name=R1B L=35.27 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 420 -390 0 0 {name=l4 lab=vctrl}
 C {lab_pin.sym} 420 -330 0 0 {name=l5 lab=vzero}
 C {lab_pin.sym} 400 -360 0 0 {name=l6 lab=vss}
@@ -36,12 +36,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -360 0 0 {name=C2 model=cap_mim_m3_1 W=30 
 C {lab_pin.sym} 840 -390 0 0 {name=l9 lab=vctrl}
 C {lab_pin.sym} 840 -330 0 0 {name=l10 lab=vss}
 T {5 x 30u x 33u: 10 pF} 880 -320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1260 -360 0 0 {name=R3A L=5.384 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1260 -360 0 0 {name=R3A L=33.53 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 -390 0 0 {name=l11 lab=vctrl}
 C {lab_pin.sym} 1260 -330 0 0 {name=l12 lab=vtune}
 C {lab_pin.sym} 1240 -360 0 0 {name=l13 lab=vss}
-T {L 5.384u: 8 kOhm} 1300 -320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1680 -360 0 0 {name=R3B L=5.384 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+T {L 33.53u: 8.00 kOhm} 1300 -320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1680 -360 0 0 {name=R3B L=33.53 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 -390 0 0 {name=l14 lab=vctrl}
 C {lab_pin.sym} 1680 -330 0 0 {name=l15 lab=vtune}
 C {lab_pin.sym} 1660 -360 0 0 {name=l16 lab=vss}
@@ -130,20 +130,20 @@ C {lab_pin.sym} 20 1000 0 0 {name=lw102 lab=ptail}
 C {lab_pin.sym} 60 1030 0 0 {name=lw103 lab=ptail}
 C {lab_pin.sym} 60 1000 0 0 {name=lw104 lab=vdd}
 T {W 1u L 2u: diode of the tail reference} 90 980 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 1000 0 0 {name=RT1 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 1000 0 0 {name=RT1 L=295.35 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 970 0 0 {name=lw105 lab=ptail}
 C {lab_pin.sym} 400 1030 0 0 {name=lw106 lab=rt1}
 C {lab_pin.sym} 380 1000 0 0 {name=lw107 lab=vss}
-T {L 40u: 0.7 uA tail reference} 440 1040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 560 1000 0 0 {name=RT2 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {L 295.35u: 295 kOhm each, 0.7 uA tail reference} 440 1040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 560 1000 0 0 {name=RT2 L=295.35 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 560 970 0 0 {name=lw108 lab=rt1}
 C {lab_pin.sym} 560 1030 0 0 {name=lw109 lab=rt2}
 C {lab_pin.sym} 540 1000 0 0 {name=lw110 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 1000 0 0 {name=RT3 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 720 1000 0 0 {name=RT3 L=295.35 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 720 970 0 0 {name=lw111 lab=rt2}
 C {lab_pin.sym} 720 1030 0 0 {name=lw112 lab=rt3}
 C {lab_pin.sym} 700 1000 0 0 {name=lw113 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 880 1000 0 0 {name=RT4 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 880 1000 0 0 {name=RT4 L=295.35 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 880 970 0 0 {name=lw114 lab=rt3}
 C {lab_pin.sym} 880 1030 0 0 {name=lw115 lab=vss}
 C {lab_pin.sym} 860 1000 0 0 {name=lw116 lab=vss}
@@ -188,41 +188,41 @@ C {lab_pin.sym} 1620 1230 0 0 {name=lw141 lab=wref}
 C {lab_pin.sym} 1620 1200 0 0 {name=lw142 lab=vss}
 T {lvt W 20u: low Vgs leaves MO2 its headroom} 1650 1180 0 0 0.15 0.15 {}
 T {String: 2 uA from v_lo across 5 units, 0.4 V across 4} 0 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 40 1640 0 0 {name=RH1 L=8.7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 40 1640 0 0 {name=RH1 L=49.29 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 40 1610 0 0 {name=lw143 lab=vdd}
 C {lab_pin.sym} 40 1670 0 0 {name=lw144 lab=rh1}
 C {lab_pin.sym} 20 1640 0 0 {name=lw145 lab=vss}
-T {L 8.7u: 50 kOhm unit, vdd - 0.8 v_lo} 80 1680 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 1640 0 0 {name=RH2 L=8.7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {L 49.29u: 50.0 kOhm unit, vdd - 0.8 v_lo} 80 1680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 1640 0 0 {name=RH2 L=49.29 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 200 1610 0 0 {name=lw146 lab=rh1}
 C {lab_pin.sym} 200 1670 0 0 {name=lw147 lab=rh2}
 C {lab_pin.sym} 180 1640 0 0 {name=lw148 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 360 1640 0 0 {name=RH3 L=8.7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 360 1640 0 0 {name=RH3 L=49.29 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 360 1610 0 0 {name=lw149 lab=rh2}
 C {lab_pin.sym} 360 1670 0 0 {name=lw150 lab=rh3}
 C {lab_pin.sym} 340 1640 0 0 {name=lw151 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 520 1640 0 0 {name=RH4 L=8.7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 520 1640 0 0 {name=RH4 L=49.29 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 520 1610 0 0 {name=lw152 lab=rh3}
 C {lab_pin.sym} 520 1670 0 0 {name=lw153 lab=vref_hi}
 C {lab_pin.sym} 500 1640 0 0 {name=lw154 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 1640 0 0 {name=RL1 L=8.7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 1640 0 0 {name=RL1 L=49.29 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 800 1610 0 0 {name=lw155 lab=wref}
 C {lab_pin.sym} 800 1670 0 0 {name=lw156 lab=vref_lo}
 C {lab_pin.sym} 780 1640 0 0 {name=lw157 lab=vss}
 T {same unit: 0.8 v_lo at vref_lo} 840 1680 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 960 1640 0 0 {name=RL2 L=8.7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 960 1640 0 0 {name=RL2 L=49.29 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 960 1610 0 0 {name=lw158 lab=vref_lo}
 C {lab_pin.sym} 960 1670 0 0 {name=lw159 lab=rl1}
 C {lab_pin.sym} 940 1640 0 0 {name=lw160 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1120 1640 0 0 {name=RL3 L=8.7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1120 1640 0 0 {name=RL3 L=49.29 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1120 1610 0 0 {name=lw161 lab=rl1}
 C {lab_pin.sym} 1120 1670 0 0 {name=lw162 lab=rl2}
 C {lab_pin.sym} 1100 1640 0 0 {name=lw163 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1280 1640 0 0 {name=RL4 L=8.7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1280 1640 0 0 {name=RL4 L=49.29 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1280 1610 0 0 {name=lw164 lab=rl2}
 C {lab_pin.sym} 1280 1670 0 0 {name=lw165 lab=rl3}
 C {lab_pin.sym} 1260 1640 0 0 {name=lw166 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1440 1640 0 0 {name=RL5 L=8.7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1440 1640 0 0 {name=RL5 L=49.29 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1440 1610 0 0 {name=lw167 lab=rl3}
 C {lab_pin.sym} 1440 1670 0 0 {name=lw168 lab=vss}
 C {lab_pin.sym} 1420 1640 0 0 {name=lw169 lab=vss}

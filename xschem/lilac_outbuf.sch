@@ -43,16 +43,16 @@ C {lab_pin.sym} 20 -40 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 -70 0 0 {name=l15 sig_type=std_logic lab=en}
 C {lab_pin.sym} 20 -70 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {MB3: W 0.5u: enable inverter} 140 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 700 -550 0 0 {name=RB1 L=2.8 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 -550 0 0 {name=RB1 L=19.58 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 700 -580 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 700 -520 0 1 {name=l18 sig_type=std_logic lab=vgate}
 C {lab_pin.sym} 680 -550 0 0 {name=l19 sig_type=std_logic lab=vss}
-T {RB1: 20 kOhm: vgate near 0.65 vdd, 30 uA with RB2} 820 -570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 700 -390 0 0 {name=RB2 L=5.3 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {RB1: 20.4 kOhm: vgate near 0.65 vdd, 30 uA with RB2} 820 -570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 -390 0 0 {name=RB2 L=38.11 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 700 -420 0 1 {name=l20 sig_type=std_logic lab=vgate}
 C {lab_pin.sym} 700 -360 0 1 {name=l21 sig_type=std_logic lab=vgate_foot}
 C {lab_pin.sym} 680 -390 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {RB2: 39 kOhm: xhigh poly keeps the divider current small} 820 -410 0 0 0.2 0.2 {}
+T {RB2: 38.9 kOhm: sets vgate with RB1} 820 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 680 -230 0 0 {name=MB4 L=0.15 W=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 700 -260 0 1 {name=l23 sig_type=std_logic lab=vgate_foot}
 C {lab_pin.sym} 700 -200 0 1 {name=l24 sig_type=std_logic lab=vss}
@@ -79,16 +79,16 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -390 0 0 {name=CS2 W=8 L=8 MF=1 model=cap
 C {lab_pin.sym} 2100 -420 0 1 {name=l35 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 2100 -360 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {CS2: 128 fF: matches CS1} 2220 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1400 -230 0 0 {name=RG1 L=4 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 -230 0 0 {name=RG1 L=28.47 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 -260 0 1 {name=l37 sig_type=std_logic lab=vgate}
 C {lab_pin.sym} 1400 -200 0 1 {name=l38 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 1380 -230 0 0 {name=l39 sig_type=std_logic lab=vss}
-T {RG1: 29 kOhm: input corner near 20 MHz} 1520 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1400 -70 0 0 {name=RG2 L=4 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {RG1: 29.3 kOhm: input corner near 20 MHz} 1520 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 -70 0 0 {name=RG2 L=28.47 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 -100 0 1 {name=l40 sig_type=std_logic lab=vgate}
 C {lab_pin.sym} 1400 -40 0 1 {name=l41 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 1380 -70 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {RG2: 29 kOhm: matches RG1} 1520 -90 0 0 0.2 0.2 {}
+T {RG2: 29.3 kOhm: matches RG1} 1520 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2800 -550 0 0 {name=RL1 L=2.2 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 2800 -580 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2800 -520 0 1 {name=l44 sig_type=std_logic lab=pre_n}
@@ -121,11 +121,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CCP W=10 L=10 MF=1 model=cap_m
 C {lab_pin.sym} 0 370 0 1 {name=l61 sig_type=std_logic lab=pre_p}
 C {lab_pin.sym} 0 430 0 1 {name=l62 sig_type=std_logic lab=in1_p}
 T {CCP: 200 fF: about 10x the stage 1 gate load} 120 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 560 0 0 {name=RFP L=7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 560 0 0 {name=RFP L=50.71 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 530 0 1 {name=l63 sig_type=std_logic lab=in1_p}
 C {lab_pin.sym} 0 590 0 1 {name=l64 sig_type=std_logic lab=out1_p}
 C {lab_pin.sym} -20 560 0 0 {name=l65 sig_type=std_logic lab=vss}
-T {RFP: 50 kOhm: holds stage 1 at its own threshold} 120 540 0 0 0.2 0.2 {}
+T {RFP: 51.4 kOhm: holds stage 1 at its own threshold} 120 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 400 0 0 {name=MP1P L=0.15 W=12 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 370 0 1 {name=l66 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 430 0 1 {name=l67 sig_type=std_logic lab=out1_p}
@@ -191,7 +191,7 @@ C {lab_pin.sym} 2820 370 0 1 {name=l106 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2820 430 0 1 {name=l107 sig_type=std_logic lab=clk_p}
 C {lab_pin.sym} 2780 400 0 0 {name=l108 sig_type=std_logic lab=out3_p}
 C {lab_pin.sym} 2820 400 0 1 {name=l109 sig_type=std_logic lab=vdd}
-T {MP4P: W 32u: P/N 2.9 centres the duty from ss -40 C to ss 125 C at 1.71 V} 2940 380 0 0 0.2 0.2 {}
+T {MP4P: W 24u: P/N 2.2 centres the duty from ss -40 C to ss 125 C at 1.71 V} 2940 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 560 0 0 {name=MN4P L=0.15 W=11 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 530 0 1 {name=l110 sig_type=std_logic lab=clk_p}
 C {lab_pin.sym} 2820 590 0 1 {name=l111 sig_type=std_logic lab=vss}
@@ -202,11 +202,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1400 0 0 {name=CCN W=10 L=10 MF=1 model=cap_
 C {lab_pin.sym} 0 1370 0 1 {name=l114 sig_type=std_logic lab=pre_n}
 C {lab_pin.sym} 0 1430 0 1 {name=l115 sig_type=std_logic lab=in1_n}
 T {CCN: 200 fF: about 10x the stage 1 gate load} 120 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 1560 0 0 {name=RFN L=7 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1560 0 0 {name=RFN L=50.71 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1530 0 1 {name=l116 sig_type=std_logic lab=in1_n}
 C {lab_pin.sym} 0 1590 0 1 {name=l117 sig_type=std_logic lab=out1_n}
 C {lab_pin.sym} -20 1560 0 0 {name=l118 sig_type=std_logic lab=vss}
-T {RFN: 50 kOhm: holds stage 1 at its own threshold} 120 1540 0 0 0.2 0.2 {}
+T {RFN: 51.4 kOhm: holds stage 1 at its own threshold} 120 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 1400 0 0 {name=MP1N L=0.15 W=12 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 1370 0 1 {name=l119 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 1430 0 1 {name=l120 sig_type=std_logic lab=out1_n}
@@ -272,47 +272,47 @@ C {lab_pin.sym} 2820 1370 0 1 {name=l159 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2820 1430 0 1 {name=l160 sig_type=std_logic lab=clk_n}
 C {lab_pin.sym} 2780 1400 0 0 {name=l161 sig_type=std_logic lab=out3_n}
 C {lab_pin.sym} 2820 1400 0 1 {name=l162 sig_type=std_logic lab=vdd}
-T {MP4N: W 32u: matches MP4P} 2940 1380 0 0 0.2 0.2 {}
+T {MP4N: W 24u: matches MP4P} 2940 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 1560 0 0 {name=MN4N L=0.15 W=11 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 1530 0 1 {name=l163 sig_type=std_logic lab=clk_n}
 C {lab_pin.sym} 2820 1590 0 1 {name=l164 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2780 1560 0 0 {name=l165 sig_type=std_logic lab=out3_n}
 C {lab_pin.sym} 2820 1560 0 1 {name=l166 sig_type=std_logic lab=vss}
 T {MN4N: W 11u: matches MN4P} 2940 1540 0 0 0.2 0.2 {}
-T {Estimated wire loads, 0.2 fF/um} 3700 -700 0 0 0.4 0.4 {}
-C {capa.sym} 3700 -550 0 0 {name=Cw1 value=5f m=1}
+T {Estimated wire loads, 0.1 fF/um} 3700 -700 0 0 0.4 0.4 {}
+C {capa.sym} 3700 -550 0 0 {name=Cw1 value=2.5f m=1}
 C {lab_pin.sym} 3700 -580 0 1 {name=l200 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 3700 -520 0 1 {name=l201 sig_type=std_logic lab=vss}
-T {Cw1: inp: 25 um of met2, pin to CI1, 5 fF} 3820 -570 0 0 0.2 0.2 {}
-C {capa.sym} 3700 -390 0 0 {name=Cw2 value=5f m=1}
+T {Cw1: inp: 25 um of met2, pin to CI1, 2.5 fF} 3820 -570 0 0 0.2 0.2 {}
+C {capa.sym} 3700 -390 0 0 {name=Cw2 value=2.5f m=1}
 C {lab_pin.sym} 3700 -420 0 1 {name=l202 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 3700 -360 0 1 {name=l203 sig_type=std_logic lab=vss}
-T {Cw2: inn: 25 um of met2, pin to CI2, 5 fF} 3820 -410 0 0 0.2 0.2 {}
-C {capa.sym} 3700 -230 0 0 {name=Cw3 value=8f m=1}
+T {Cw2: inn: 25 um of met2, pin to CI2, 2.5 fF} 3820 -410 0 0 0.2 0.2 {}
+C {capa.sym} 3700 -230 0 0 {name=Cw3 value=4f m=1}
 C {lab_pin.sym} 3700 -260 0 1 {name=l204 sig_type=std_logic lab=pre_p}
 C {lab_pin.sym} 3700 -200 0 1 {name=l205 sig_type=std_logic lab=vss}
-T {Cw3: pre_p: 40 um of met1, pre-amplifier to CCP, 8 fF} 3820 -250 0 0 0.2 0.2 {}
-C {capa.sym} 3700 -70 0 0 {name=Cw4 value=8f m=1}
+T {Cw3: pre_p: 40 um of met1, pre-amplifier to CCP, 4 fF} 3820 -250 0 0 0.2 0.2 {}
+C {capa.sym} 3700 -70 0 0 {name=Cw4 value=4f m=1}
 C {lab_pin.sym} 3700 -100 0 1 {name=l206 sig_type=std_logic lab=pre_n}
 C {lab_pin.sym} 3700 -40 0 1 {name=l207 sig_type=std_logic lab=vss}
-T {Cw4: pre_n: 40 um of met1, pre-amplifier to CCN, 8 fF} 3820 -90 0 0 0.2 0.2 {}
-C {capa.sym} 3700 90 0 0 {name=Cw5 value=4f m=1}
+T {Cw4: pre_n: 40 um of met1, pre-amplifier to CCN, 4 fF} 3820 -90 0 0 0.2 0.2 {}
+C {capa.sym} 3700 90 0 0 {name=Cw5 value=2f m=1}
 C {lab_pin.sym} 3700 60 0 1 {name=l208 sig_type=std_logic lab=clk_p}
 C {lab_pin.sym} 3700 120 0 1 {name=l209 sig_type=std_logic lab=vss}
-T {Cw5: clk_p: 20 um of met2, driver to pin, 4 fF} 3820 70 0 0 0.2 0.2 {}
-C {capa.sym} 3700 250 0 0 {name=Cw6 value=4f m=1}
+T {Cw5: clk_p: 20 um of met2, driver to pin, 2 fF} 3820 70 0 0 0.2 0.2 {}
+C {capa.sym} 3700 250 0 0 {name=Cw6 value=2f m=1}
 C {lab_pin.sym} 3700 220 0 1 {name=l210 sig_type=std_logic lab=clk_n}
 C {lab_pin.sym} 3700 280 0 1 {name=l211 sig_type=std_logic lab=vss}
-T {Cw6: clk_n: 20 um of met2, driver to pin, 4 fF} 3820 230 0 0 0.2 0.2 {}
-C {capa.sym} 3700 410 0 0 {name=Cw7 value=8f m=1}
+T {Cw6: clk_n: 20 um of met2, driver to pin, 2 fF} 3820 230 0 0 0.2 0.2 {}
+C {capa.sym} 3700 410 0 0 {name=Cw7 value=4f m=1}
 C {lab_pin.sym} 3700 380 0 1 {name=l212 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 3700 440 0 1 {name=l213 sig_type=std_logic lab=vss}
-T {Cw7: ibias: 40 um of met1, pin to MB0 and MT0, 8 fF} 3820 390 0 0 0.2 0.2 {}
-C {capa.sym} 3700 570 0 0 {name=Cw8 value=6f m=1}
+T {Cw7: ibias: 40 um of met1, pin to MB0 and MT0, 4 fF} 3820 390 0 0 0.2 0.2 {}
+C {capa.sym} 3700 570 0 0 {name=Cw8 value=3f m=1}
 C {lab_pin.sym} 3700 540 0 1 {name=l214 sig_type=std_logic lab=vgate}
 C {lab_pin.sym} 3700 600 0 1 {name=l215 sig_type=std_logic lab=vss}
-T {Cw8: vgate: 30 um of met1, RB1 to RG1 and RG2, 6 fF} 3820 550 0 0 0.2 0.2 {}
-C {capa.sym} 3700 730 0 0 {name=Cw9 value=40f m=1}
+T {Cw8: vgate: 30 um of met1, RB1 to RG1 and RG2, 3 fF} 3820 550 0 0 0.2 0.2 {}
+C {capa.sym} 3700 730 0 0 {name=Cw9 value=20f m=1}
 C {lab_pin.sym} 3700 700 0 1 {name=l216 sig_type=std_logic lab=en}
 C {lab_pin.sym} 3700 760 0 1 {name=l217 sig_type=std_logic lab=vss}
-T {Cw9: en: 200 um of met1 along both chains and the bias, 40 fF} 3820 710 0 0 0.2 0.2 {}
+T {Cw9: en: 200 um of met1 along both chains and the bias, 20 fF} 3820 710 0 0 0.2 0.2 {}
