@@ -9,10 +9,6 @@
 .include ../xschem/lilac_lf.spice
 .options method=trap
 .csparam vdd_level={vdd}
-.options noopiter gminsteps=0
-* Source stepping is used for the operating point because direct Newton
-* iteration can settle on a non-physical string solution (hundreds of volts)
-* in which the xhigh_po voltage-coefficient term turns the resistance negative.
 
 * ---------------------------------------------------------------------------
 * Supplies
