@@ -63,6 +63,12 @@ block, in the order the blocks were brought up.
    rail, which starts at about 55 % of the half period at slow. The window
    is 40 to 55 %.
 
+1.10 Wire loads at twice the common density
+   The buffer's estimated wire loads were taken at 0.2 fF/um, twice the
+   0.1 fF/um of met2 that the other blocks use, and the driver comments gave
+   W 32u for the 24 um MP4 devices. The loads now use 0.1 fF/um and the
+   comments give the drawn widths.
+
 2. Bias generator and loop filter
 =================================
 
@@ -121,6 +127,21 @@ block, in the order the blocks were brought up.
    to 3.4 pF and, with the 30 fF bank, the least phase margin at fast came
    to 49.97 degrees. C3 is now 0.8 pF (20 um square), so the total is close
    to the design value again.
+
+2.12 Resistors without a temperature coefficient
+   Under the sign-off models res_xhigh_po reads about 25 % above the kit's
+   ngspice library and has no temperature coefficient (W 0.35 um, L 5 um:
+   36.63 kOhm from -40 to 125 C, against 32.3 to 25.8 kOhm in the
+   library), so the bias currents, the window references and the filter time
+   constants were judged flat over temperature. Every resistor in
+   lilac_bias, lilac_lf and lilac_outbuf is now res_high_po of the same
+   width, which agrees between the two model sets within 4 % and has the
+   same coefficient in both, at lengths that keep each value at tt. The
+   window string's units went to their 50 kOhm design value (xhigh_po gave
+   64 kOhm), so the string carries the intended 2 uA. R_b and R1 stay on
+   one poly and width, so Icp times R1 still holds. The bias output now
+   moves from 25.46 uA at -40 C to 23.71 uA at 125 C at tt, and the
+   string's operating point no longer needs source stepping.
 
 3. Oscillator
 =============
