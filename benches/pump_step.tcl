@@ -19,7 +19,7 @@ set delay        200e-9
 set window       20e-9
 set edge         100e-12
 set unit_current 6.25e-6
-# lilac_bias gives 21.9 to 29.3 uA over the corners, so the absolute check is wide
+# lilac_bias gives 20.9 to 29.9 uA over the corners, so the absolute check is wide
 set current_range {0.7 1.4}
 
 proc fail {message} {
