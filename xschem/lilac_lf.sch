@@ -134,7 +134,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 400 1000 0 0 {name=RT1 L=295.35 model=res_
 C {lab_pin.sym} 400 970 0 0 {name=lw105 lab=ptail}
 C {lab_pin.sym} 400 1030 0 0 {name=lw106 lab=rt1}
 C {lab_pin.sym} 380 1000 0 0 {name=lw107 lab=vss}
-T {L 295.35u: 295 kOhm each, 0.7 uA tail reference} 440 1040 0 0 0.15 0.15 {}
+T {L 295.35u: 295 kOhm each, 0.57 uA tail reference} 440 1040 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 560 1000 0 0 {name=RT2 L=295.35 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 560 970 0 0 {name=lw108 lab=rt1}
 C {lab_pin.sym} 560 1030 0 0 {name=lw109 lab=rt2}
