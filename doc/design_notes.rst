@@ -143,6 +143,15 @@ block, in the order the blocks were brought up.
    moves from 25.46 uA at -40 C to 23.71 uA at 125 C at tt, and the
    string's operating point no longer needs source stepping.
 
+2.13 Loaded oscillator operating point at fast
+   With the high_po string, the model bench's loaded oscillator deck at
+   fast (-40 C) failed gmin stepping, source stepping and the transient
+   start, where the xhigh_po string had let true gmin stepping through. The
+   divider then had no state defined at DC, so the outcome of the search
+   depended on small changes anywhere in the deck. With the divider parked
+   by its enable (section 5), true gmin stepping converges and the period
+   reads within 0.15 ps of the former bias.
+
 3. Oscillator
 =============
 
