@@ -148,9 +148,9 @@ block, in the order the blocks were brought up.
    fast (-40 C) failed gmin stepping, source stepping and the transient
    start, where the xhigh_po string had let true gmin stepping through. The
    divider then had no state defined at DC, so the outcome of the search
-   depended on small changes anywhere in the deck. With the divider parked
-   by its enable (section 5), true gmin stepping converges and the period
-   reads within 0.15 ps of the former bias.
+   depended on small changes anywhere in the deck. With the divider of
+   section 5, whose cells have a state defined at DC, true gmin stepping
+   converges and the period reads within 0.15 ps of the former bias.
 
 3. Oscillator
 =============
