@@ -56,11 +56,11 @@ C {lab_pin.sym} -20 -250 0 0 {name=l20 lab=ibias}
 C {lab_pin.sym} 20 -220 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 20 -250 0 0 {name=l22 lab=vss}
 T {W 10u L 0.5u: 25 uA reference unit} 60 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 -250 0 0 {name=RF1 W=0.35 L=5.0 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 -250 0 0 {name=RF1 W=0.35 L=5.0 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 -280 0 0 {name=l23 lab=ibias}
 C {lab_pin.sym} 900 -220 0 0 {name=l24 lab=ngate}
 C {lab_pin.sym} 880 -250 0 0 {name=l25 lab=vss}
-T {about 30 kOhm: with 6 pF of tail gate, corner near 1 MHz} 960 -260 0 0 0.2 0.2 {}
+T {5.9 kOhm: with MT1 and MCF1, about 55 pF, corner 0.5 MHz} 960 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -250 0 0 {name=MT1 L=0.5 W=10 nf=1 mult=140 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -280 0 0 {name=l26 lab=tail}
 C {lab_pin.sym} 1780 -250 0 0 {name=l27 lab=ngate}
@@ -73,37 +73,43 @@ C {lab_pin.sym} 2680 -250 0 0 {name=l31 lab=en_b}
 C {lab_pin.sym} 2720 -220 0 0 {name=l32 lab=vss}
 C {lab_pin.sym} 2720 -250 0 0 {name=l33 lab=vss}
 T {W 1u: grounds tail gate when disabled} 2760 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 -250 0 0 {name=MCF1 L=10 W=10 nf=1 mult=72 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 -280 0 0 {name=l184 lab=vss}
+C {lab_pin.sym} 3580 -250 0 0 {name=l185 lab=ngate}
+C {lab_pin.sym} 3620 -220 0 0 {name=l186 lab=vss}
+C {lab_pin.sym} 3620 -250 0 0 {name=l187 lab=vss}
+T {72 x 10u x 10u, 49 pF at 0.65 V: holds the tail gate against the start kick through MT1 Cgd} 3660 -260 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 0 -120 0 0 {name=XEN1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -40 -120 0 0 {name=l34 lab=en}
 C {lab_pin.sym} 40 -120 0 0 {name=l35 lab=en_b}
 T {enable inverter} 60 -110 0 0 0.2 0.2 {}
 T {Varactor bias ladder, vb1 to vb4 at 0.48, 0.92, 1.36 and 1.79 V at tt} 0 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 80 0 0 {name=MPL1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 80 0 0 {name=MPL1 L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 50 0 0 {name=l36 lab=vdd}
 C {lab_pin.sym} -20 80 0 0 {name=l37 lab=en_b}
 C {lab_pin.sym} 20 110 0 0 {name=l38 lab=vb4}
 C {lab_pin.sym} 20 80 0 0 {name=l39 lab=vdd}
-T {W 4u: ladder off when disabled, drop under 10 mV} 60 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 80 0 0 {name=RL1 W=0.35 L=3.85 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {W 16u: ladder off when disabled, drop under 10 mV at 100 uA} 60 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 80 0 0 {name=RL1 W=0.35 L=3.85 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 50 0 0 {name=l40 lab=vb1}
 C {lab_pin.sym} 900 110 0 0 {name=l41 lab=vss}
 C {lab_pin.sym} 880 80 0 0 {name=l42 lab=vss}
-T {ladder segment 1} 960 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1800 80 0 0 {name=RL2 W=0.35 L=3.5 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {ladder segment 1, 4.8 kOhm} 960 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 80 0 0 {name=RL2 W=0.35 L=3.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 50 0 0 {name=l43 lab=vb2}
 C {lab_pin.sym} 1800 110 0 0 {name=l44 lab=vb1}
 C {lab_pin.sym} 1780 80 0 0 {name=l45 lab=vss}
-T {ladder segment 2} 1860 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2700 80 0 0 {name=RL3 W=0.35 L=3.5 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {ladder segment 2, 4.45 kOhm} 1860 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2700 80 0 0 {name=RL3 W=0.35 L=3.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2700 50 0 0 {name=l46 lab=vb3}
 C {lab_pin.sym} 2700 110 0 0 {name=l47 lab=vb2}
 C {lab_pin.sym} 2680 80 0 0 {name=l48 lab=vss}
-T {ladder segment 3} 2760 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3600 80 0 0 {name=RL4 W=0.35 L=3.5 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {ladder segment 3, 4.45 kOhm} 2760 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3600 80 0 0 {name=RL4 W=0.35 L=3.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 3600 50 0 0 {name=l49 lab=vb4}
 C {lab_pin.sym} 3600 110 0 0 {name=l50 lab=vb3}
 C {lab_pin.sym} 3580 80 0 0 {name=l51 lab=vss}
-T {ladder segment 4} 3660 70 0 0 0.2 0.2 {}
+T {ladder segment 4, 4.45 kOhm} 3660 70 0 0 0.2 0.2 {}
 T {Varactor slices, gates biased at staggered offsets} 0 200 0 0 0.2 0.2 {}
 T {Varactor format drops m. The kit symbol passes VM as both vm and m, which squares the unit count in ngspice.} 0 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=CCP1 model=cap_mim_m3_1 W=20.3 L=20.3 MF=1 spiceprefix=X}
@@ -117,7 +123,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 0 600 0 0 {name=RBP1 W=0.35 L=3.3 model=re
 C {lab_pin.sym} 0 570 0 0 {name=l56 lab=gp1}
 C {lab_pin.sym} 0 630 0 0 {name=l57 lab=vb1}
 C {lab_pin.sym} -20 600 0 0 {name=l58 lab=vss}
-T {about 3 kOhm: gate bias settles within a few ns of start-up} 60 590 0 0 0.2 0.2 {}
+T {4.25 kOhm: gate bias settles within a few ns of start-up} 60 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 750 0 0 {name=RBN1 W=0.35 L=3.3 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 720 0 0 {name=l59 lab=gn1}
 C {lab_pin.sym} 0 780 0 0 {name=l60 lab=vb1}
@@ -142,7 +148,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 900 600 0 0 {name=RBP2 W=0.35 L=3.3 model=
 C {lab_pin.sym} 900 570 0 0 {name=l72 lab=gp2}
 C {lab_pin.sym} 900 630 0 0 {name=l73 lab=vb2}
 C {lab_pin.sym} 880 600 0 0 {name=l74 lab=vss}
-T {about 3 kOhm: gate bias settles within a few ns of start-up} 960 590 0 0 0.2 0.2 {}
+T {4.25 kOhm: gate bias settles within a few ns of start-up} 960 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 900 750 0 0 {name=RBN2 W=0.35 L=3.3 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 720 0 0 {name=l75 lab=gn2}
 C {lab_pin.sym} 900 780 0 0 {name=l76 lab=vb2}
@@ -167,7 +173,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1800 600 0 0 {name=RBP3 W=0.35 L=3.3 model
 C {lab_pin.sym} 1800 570 0 0 {name=l88 lab=gp3}
 C {lab_pin.sym} 1800 630 0 0 {name=l89 lab=vb3}
 C {lab_pin.sym} 1780 600 0 0 {name=l90 lab=vss}
-T {about 3 kOhm: gate bias settles within a few ns of start-up} 1860 590 0 0 0.2 0.2 {}
+T {4.25 kOhm: gate bias settles within a few ns of start-up} 1860 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1800 750 0 0 {name=RBN3 W=0.35 L=3.3 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 720 0 0 {name=l91 lab=gn3}
 C {lab_pin.sym} 1800 780 0 0 {name=l92 lab=vb3}
@@ -192,7 +198,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 2700 600 0 0 {name=RBP4 W=0.35 L=3.3 model
 C {lab_pin.sym} 2700 570 0 0 {name=l104 lab=gp4}
 C {lab_pin.sym} 2700 630 0 0 {name=l105 lab=vb4}
 C {lab_pin.sym} 2680 600 0 0 {name=l106 lab=vss}
-T {about 3 kOhm: gate bias settles within a few ns of start-up} 2760 590 0 0 0.2 0.2 {}
+T {4.25 kOhm: gate bias settles within a few ns of start-up} 2760 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2700 750 0 0 {name=RBN4 W=0.35 L=3.3 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2700 720 0 0 {name=l107 lab=gn4}
 C {lab_pin.sym} 2700 780 0 0 {name=l108 lab=vb4}
@@ -225,12 +231,12 @@ C {lab_pin.sym} -20 1750 0 0 {name=l123 lab=band0}
 C {lab_pin.sym} 20 1780 0 0 {name=l124 lab=sb0}
 C {lab_pin.sym} 20 1750 0 0 {name=l125 lab=vss}
 T {1 x 5u: on-resistance scales with the capacitor switched} 60 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 1900 0 0 {name=RPA0 W=0.35 L=9.0 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1900 0 0 {name=RPA0 W=0.35 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1870 0 0 {name=l126 lab=sa0}
 C {lab_pin.sym} 0 1930 0 0 {name=l127 lab=bandb0}
 C {lab_pin.sym} -20 1900 0 0 {name=l128 lab=vss}
-T {about 50 kOhm: holds open switch plates at vdd} 60 1890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 2050 0 0 {name=RPB0 W=0.35 L=9.0 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {50.7 kOhm: holds open switch plates at vdd} 60 1890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 2050 0 0 {name=RPB0 W=0.35 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 2020 0 0 {name=l129 lab=sb0}
 C {lab_pin.sym} 0 2080 0 0 {name=l130 lab=bandb0}
 C {lab_pin.sym} -20 2050 0 0 {name=l131 lab=vss}
@@ -251,12 +257,12 @@ C {lab_pin.sym} 880 1750 0 0 {name=l139 lab=band1}
 C {lab_pin.sym} 920 1780 0 0 {name=l140 lab=sb1}
 C {lab_pin.sym} 920 1750 0 0 {name=l141 lab=vss}
 T {2 x 5u: on-resistance scales with the capacitor switched} 960 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 1900 0 0 {name=RPA1 W=0.35 L=9.0 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 1900 0 0 {name=RPA1 W=0.35 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 1870 0 0 {name=l142 lab=sa1}
 C {lab_pin.sym} 900 1930 0 0 {name=l143 lab=bandb1}
 C {lab_pin.sym} 880 1900 0 0 {name=l144 lab=vss}
-T {about 50 kOhm: holds open switch plates at vdd} 960 1890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 2050 0 0 {name=RPB1 W=0.35 L=9.0 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {50.7 kOhm: holds open switch plates at vdd} 960 1890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 2050 0 0 {name=RPB1 W=0.35 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 2020 0 0 {name=l145 lab=sb1}
 C {lab_pin.sym} 900 2080 0 0 {name=l146 lab=bandb1}
 C {lab_pin.sym} 880 2050 0 0 {name=l147 lab=vss}
@@ -277,12 +283,12 @@ C {lab_pin.sym} 1780 1750 0 0 {name=l155 lab=band2}
 C {lab_pin.sym} 1820 1780 0 0 {name=l156 lab=sb2}
 C {lab_pin.sym} 1820 1750 0 0 {name=l157 lab=vss}
 T {4 x 5u: on-resistance scales with the capacitor switched} 1860 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1800 1900 0 0 {name=RPA2 W=0.35 L=9.0 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 1900 0 0 {name=RPA2 W=0.35 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 1870 0 0 {name=l158 lab=sa2}
 C {lab_pin.sym} 1800 1930 0 0 {name=l159 lab=bandb2}
 C {lab_pin.sym} 1780 1900 0 0 {name=l160 lab=vss}
-T {about 50 kOhm: holds open switch plates at vdd} 1860 1890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1800 2050 0 0 {name=RPB2 W=0.35 L=9.0 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {50.7 kOhm: holds open switch plates at vdd} 1860 1890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 2050 0 0 {name=RPB2 W=0.35 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 2020 0 0 {name=l161 lab=sb2}
 C {lab_pin.sym} 1800 2080 0 0 {name=l162 lab=bandb2}
 C {lab_pin.sym} 1780 2050 0 0 {name=l163 lab=vss}
@@ -303,12 +309,12 @@ C {lab_pin.sym} 2680 1750 0 0 {name=l171 lab=band3}
 C {lab_pin.sym} 2720 1780 0 0 {name=l172 lab=sb3}
 C {lab_pin.sym} 2720 1750 0 0 {name=l173 lab=vss}
 T {8 x 5u: on-resistance scales with the capacitor switched} 2760 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2700 1900 0 0 {name=RPA3 W=0.35 L=9.0 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2700 1900 0 0 {name=RPA3 W=0.35 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2700 1870 0 0 {name=l174 lab=sa3}
 C {lab_pin.sym} 2700 1930 0 0 {name=l175 lab=bandb3}
 C {lab_pin.sym} 2680 1900 0 0 {name=l176 lab=vss}
-T {about 50 kOhm: holds open switch plates at vdd} 2760 1890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2700 2050 0 0 {name=RPB3 W=0.35 L=9.0 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {50.7 kOhm: holds open switch plates at vdd} 2760 1890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2700 2050 0 0 {name=RPB3 W=0.35 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2700 2020 0 0 {name=l177 lab=sb3}
 C {lab_pin.sym} 2700 2080 0 0 {name=l178 lab=bandb3}
 C {lab_pin.sym} 2680 2050 0 0 {name=l179 lab=vss}
