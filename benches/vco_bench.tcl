@@ -25,18 +25,31 @@ if {[info exists env(VCO_WORKERS)]} {
     set workers $env(VCO_WORKERS)
 }
 
-# Each point starts from a differential kick on the tank. The coil's 3.8 Ohm
-# carries kick / 1.9 Ohm at the start, and 0.06 V puts about the energy of
-# the settled swing into the coil, so the swing settles within a few cycles.
-# The varactor gate bias then drifts for tens of ns, which every point shares
-# because each runs the same schedule.
+# Each point starts from a differential kick on the tank about its natural
+# common mode, which the seed run at each temperature measures. The coil's
+# 3.8 Ohm carries kick / 1.9 Ohm at the start, and 0.06 V puts about the
+# energy of the settled swing into the coil, so the swing settles within a
+# few cycles.
 set kick            0.06
 set steps_a_cycle   50
 set highest_freq    3.6e9
-set point_start     0.6e-9
-set point_stop      1.7e-9
-set least_cycles    2
+set point_start     1.0e-9
+set point_stop      2.7e-9
+set least_cycles    4
 set drift_ppm       1000
+set common_from     3e-9
+set common_stop     5e-9
+
+# The range ends run on to settle_stop and are read again over its last
+# late_length, once the varactor network has settled. The change of their
+# period from the early window is the settling figure.
+set settle_stop     40e-9
+set late_length     4e-9
+
+# Bias reference after every operating point, since gmin stepping can
+# report success with the bandgap off
+set vref_low        1.10
+set vref_high       1.40
 
 # Count limits of the loops below
 set search_rounds   5
@@ -134,7 +147,7 @@ proc top_wires {nodes} {
     }
     return $lines
 }
-set wire_nets {lp ln outp outn vtune fb ibias_cp ibias_vco ibias_mmd ibias_ob
+set wire_nets {lp ln outp outn vtune vctrl fb ibias_cp ibias_vco ibias_mmd ibias_ob
     v_lo v_mid v_hi p3 p2 p1 p0 band3 band2 band1 band0 en}
 set wires [top_wires $wire_nets]
 if {[llength $wires] != [llength $wire_nets]} {
@@ -142,7 +155,42 @@ if {[llength $wires] != [llength $wire_nets]} {
 }
 
 set template [read_text [file join $root benches vco_osc.sp]]
-set ic [format "v(lp)=%.4f v(ln)=%.4f" [expr {$half + $kick}] [expr {$half - $kick}]]
+
+# Tank common mode at each solved temperature, from its seed run
+set common_modes [dict create]
+
+proc ic_text {temp} {
+    global half kick corner_temp
+    set centre $half
+    if {[dict exists $::common_modes $temp]} {
+        set centre [dict get $::common_modes $temp]
+    } elseif {[dict exists $::common_modes $corner_temp]} {
+        set centre [dict get $::common_modes $corner_temp]
+    }
+    return [format "v(lp)=%.4f v(ln)=%.4f" [expr {$centre + $kick}] [expr {$centre - $kick}]]
+}
+
+# The bias generator's string nodes are seeded in the first operating point,
+# where they otherwise run off to hundreds of volts. Only nodes that the
+# netlist's lilac_bias has are named.
+set bias_guess {vref 1.23 vref_fb 1.27 hi_raw 1.34 mid_raw 0.92 casc 0.72 lo_raw 0.515}
+proc bias_nodeset {} {
+    set text [string tolower [read_text $::netlist]]
+    if {![regexp {\n\.subckt lilac_bias [^\n]*\n(.*?)\n\.ends} $text -> body]} {
+        fail "the netlist has no lilac_bias"
+    }
+    set words [regexp -all -inline {[a-z0-9_]+} $body]
+    set pairs {}
+    dict for {node value} $::bias_guess {
+        if {$node in $words} {
+            lappend pairs "v(xbias.$node)=$value"
+        }
+    }
+    if {"v(xbias.vref)=1.23" ni $pairs} {
+        fail "lilac_bias has no node vref"
+    }
+    return ".nodeset [join $pairs " "]"
+}
 
 proc point_key {band vtune temp} {
     return [format "%d %.4f %g" $band $vtune $temp]
@@ -170,8 +218,10 @@ proc point_lines {index band vtune temp {stop ""}} {
         lappend lines "alter $source dc=[expr {($band & $bit) ? $vdd : 0}]"
     }
     lappend lines "alter vtune_src dc=$vtune" "option temp=$temp" \
-        "tran $tmax $stop 0 $tmax" "let vd = v(outp) - v(outn)" \
-        "wrdata point_$index.txt vd" "echo VCOPOINT $index" "destroy all"
+        "tran $tmax $stop 0 $tmax" "let vref_start = v(xbias.vref)\[0\]" \
+        "echo VCOREF $index \$&vref_start" "let vd = v(outp) - v(outn)" \
+        "let cm = (v(lp) + v(ln)) / 2" "wrdata point_$index.txt vd cm" \
+        "echo VCOPOINT $index" "destroy all"
     return $lines
 }
 
@@ -202,8 +252,9 @@ proc seed_text {temp {band ""} {vtune ""}} {
     }
     set pairs {}
     dict for {node value} [dict get $::seeds $temp] {
-        if {[regexp {^(db[0-3]|band[0-3]|vtune|vtsrc|lp|ln|outp|outn|vdda|vddd|vload)$} $node]
-                || [regexp {^xvco\.(bandb[0-3]|sa[0-3]|sb[0-3]|xrp[ab][0-3]\.|xcv)} $node]} {
+        if {[regexp {^(db[0-3]|band[0-3]|vtune|vtsrc|vctrl|xlf\.vzero|lp|ln|outp|outn|vdda|vddd|vload)$} $node]
+                || [regexp {^xvco\.(bandb[0-3]|sa[0-3]|sb[0-3]|xrp[ab][0-3]\.|xcv)} $node]
+                || [regexp {^xlf\.xr[13][ab]\.} $node]} {
             continue
         }
         lappend pairs [format "v(%s)=%.6g" $node $value]
@@ -221,7 +272,7 @@ proc seed_text {temp {band ""} {vtune ""}} {
                 }
             }
         }
-        lappend pairs "v(vtsrc)=$vtune" "v(vtune)=$vtune"
+        lappend pairs "v(vtsrc)=$vtune" "v(vctrl)=$vtune" "v(xlf.vzero)=$vtune" "v(vtune)=$vtune"
     }
     return ".nodeset [join $pairs " "]"
 }
@@ -230,11 +281,15 @@ proc seed_text {temp {band ""} {vtune ""}} {
 # temperature, and returns its job. The points hold their temperature's
 # solution, and a seed deck instead starts from the solution at seed_temp.
 proc start_deck {share {seed_temp ""}} {
-    global template header netlist root wires ic
+    global template header netlist root wires
     lassign [lindex $share 0] index band vtune temp
     set seed [seed_text $temp $band $vtune]
+    set ic [ic_text $temp]
     if {$seed_temp ne ""} {
         set seed [seed_text $seed_temp $band $vtune]
+    }
+    if {$seed eq ""} {
+        set seed [bias_nodeset]
     }
     incr ::deck_count
     set deck vco_$::deck_count.sp
@@ -299,21 +354,54 @@ proc finish_deck {job} {
     return $log
 }
 
-# Solution of a seed deck, or "" when its operating point failed
+# Bias reference at the start of point index, from a deck's log
+proc start_reference {log index} {
+    if {![regexp "(?n)^VCOREF $index (\\S+)\$" $log -> text]} {
+        error "no bias reference printed"
+    }
+    set vref [vcomeas::number $text "bias reference"]
+    if {$vref < $::vref_low || $vref > $::vref_high} {
+        error [format "bias reference at %.3f V, outside %.2f to %.2f V" $vref $::vref_low $::vref_high]
+    }
+    return $vref
+}
+
+# Solution and tank common mode of a seed deck, or "" when its operating
+# point failed or left the bias generator off
 proc seed_result {job} {
+    global common_from common_stop
     lassign $job deck share
+    set index [lindex $share 0 0]
     wait_deck $deck
     set log [read_text $deck.log]
     if {[regexp {could not be simulated|Transient op failed} $log]
             || [catch {lockmeas::initial_solution $log} solution]} {
         return ""
     }
-    return $solution
+    if {[catch {start_reference $log $index} vref]} {
+        note "$deck: $vref"
+        return ""
+    }
+    if {[catch {
+        set waves [vcomeas::read_columns point_$index.txt {time cm}]
+        vcomeas::mean_between [dict get $waves time] [dict get $waves cm] $common_from $common_stop
+    } common]} {
+        fail "$deck: tank common mode: $common"
+    }
+    return [list $solution $common]
 }
 
 proc seed_job {temp from} {
-    global search_vtune
-    return [start_deck [list [list seed[format %g $temp] 8 $search_vtune $temp 20e-12]] $from]
+    global search_vtune common_stop
+    return [start_deck [list [list seed[format %g $temp] 8 $search_vtune $temp $common_stop]] $from]
+}
+
+proc keep_seed {temp result} {
+    lassign $result solution common
+    dict set ::seeds $temp $solution
+    dict set ::common_modes $temp $common
+    note [format "operating point at %s C: %d nodes, tank common mode %.4f V" \
+        $temp [dict size $solution] $common]
 }
 
 # The corner's temperature is solved from scratch. Every other temperature
@@ -324,12 +412,11 @@ set unsolved {}
 proc make_seeds {temps} {
     global corner_temp ramp_levels
     if {![dict exists $::seeds $corner_temp]} {
-        set solution [seed_result [seed_job $corner_temp ""]]
-        if {$solution eq ""} {
+        set result [seed_result [seed_job $corner_temp ""]]
+        if {$result eq ""} {
             fail "no operating point at the corner's temperature $corner_temp C"
         }
-        dict set ::seeds $corner_temp $solution
-        note "operating point at $corner_temp C: [dict size $solution] nodes"
+        keep_seed $corner_temp $result
     }
     set jobs {}
     foreach temp $temps {
@@ -341,10 +428,9 @@ proc make_seeds {temps} {
         set job [lindex $jobs 0]
         set jobs [lrange $jobs 1 end]
         lassign $job temp deck from level
-        set solution [seed_result $deck]
-        if {$solution ne ""} {
-            dict set ::seeds $temp $solution
-            note "operating point at $temp C from $from C: [dict size $solution] nodes"
+        set result [seed_result $deck]
+        if {$result ne ""} {
+            keep_seed $temp $result
             continue
         }
         if {$level == $ramp_levels} {
@@ -354,13 +440,13 @@ proc make_seeds {temps} {
         }
         set step [format %g [expr {($temp + $from) / 2.0}]]
         note "operating point at $temp C from $from C failed, stepping through $step C"
-        set solution [seed_result [seed_job $step $from]]
-        if {$solution eq ""} {
+        set result [seed_result [seed_job $step $from]]
+        if {$result eq ""} {
             note "operating point at $step C failed"
             lappend ::unsolved $temp
             continue
         }
-        dict set ::seeds $step $solution
+        keep_seed $step $result
         lappend jobs [list $temp [seed_job $temp $step] $step [expr {$level + 1}]]
     }
 }
@@ -370,8 +456,16 @@ proc make_seeds {temps} {
 # ------------------------------------------------------------------------------
 # The points of one call run in one ngspice process for each band and
 # temperature, workers of them side by side.
+# Points whose key is in long_keys run to settle_stop, each in its own
+# deck, and settled and changes hold their late reading and the change of
+# the period in ppm.
+set long_keys {}
+set settled   [dict create]
+set changes   [dict create]
+
 proc run_points {points} {
     global workers measured checks point_count point_start least_cycles drift_ppm point_stop
+    global long_keys settled changes settle_stop late_length
     set fresh {}
     foreach point $points {
         set key [point_key {*}$point]
@@ -388,13 +482,17 @@ proc run_points {points} {
         return
     }
 
-    # one band at one temperature a deck
+    # one band at one temperature a deck, long points first and alone
     set groups [dict create]
     foreach item $fresh {
         incr point_count
         lassign $item key point
         lassign $point band vtune temp
-        dict lappend groups [list $temp $band] [list $point_count {*}$point]
+        if {$key in $long_keys} {
+            dict set groups [list long $point_count] [list [list $point_count {*}$point $settle_stop]]
+        } else {
+            dict lappend groups [list $temp $band] [list $point_count {*}$point]
+        }
         file delete -force point_$point_count.txt
     }
     set shares [dict values $groups]
@@ -403,7 +501,7 @@ proc run_points {points} {
     set running {}
     set done {}
     foreach share $shares {
-        if {[llength $running] == $workers} {
+        if {[llength $running] >= $workers} {
             lappend done [list [lindex $running 0] [finish_deck [lindex $running 0]]]
             set running [lrange $running 1 end]
         }
@@ -421,6 +519,9 @@ proc run_points {points} {
             if {![regexp "(?n)^VCOPOINT $index\$" $log]} {
                 fail "$deck did not finish point $index (band $band, $vtune V, $temp C)"
             }
+            if {[catch {start_reference $log $index} vref]} {
+                fail "point $index (band $band, $vtune V, $temp C): $vref"
+            }
             if {[catch {
                 set waves [vcomeas::read_columns point_$index.txt {time vd}]
                 set times [dict get $waves time]
@@ -434,11 +535,38 @@ proc run_points {points} {
             set key [point_key $band $vtune $temp]
             dict set measured $key [dict get $result frequency]
             dict set checks $key $result
+            if {$key in $long_keys} {
+                if {[catch {
+                    set late [list [expr {$settle_stop - $late_length}] $settle_stop]
+                    if {[lindex $times end] < 0.999 * $settle_stop} {
+                        error "the record ends at [lindex $times end] s"
+                    }
+                    set period [vcomeas::period_between $times [dict get $waves vd] {*}$late]
+                    set change [vcomeas::settling_ppm $times [dict get $waves vd] \
+                        [list $point_start $point_stop] $late]
+                } message]} {
+                    fail "point $index (band $band, $vtune V, $temp C), settled reading: $message"
+                }
+                dict set settled $key [expr {1.0 / $period}]
+                dict set changes $key $change
+                note [format "point %3d  band %2d  %6.3f V  %4s C  settled %.5f GHz  period change %+.0f ppm" \
+                    $index $band $vtune $temp [expr {1e-9 / $period}] $change]
+            }
             note [format "point %3d  band %2d  %6.3f V  %4s C  %.5f GHz  %2d cycles  drift %+5.0f ppm  swing %.3f %.3f V" \
                 $index $band $vtune $temp [expr {[dict get $result frequency] / 1e9}] \
                 [dict get $result cycles] [dict get $result drift_ppm] {*}[dict get $result swings]]
         }
     }
+}
+
+# 1 when a curve's frequencies rise with vtune
+proc rising {pairs} {
+    foreach below [lrange $pairs 0 end-1] above [lrange $pairs 1 end] {
+        if {[lindex $above 1] <= [lindex $below 1]} {
+            return 0
+        }
+    }
+    return 1
 }
 
 proc frequency_at {band vtune temp} {
@@ -597,6 +725,72 @@ if {[info exists env(VCO_TABLE)] && $env(VCO_TABLE) ne ""} {
 }
 
 # ------------------------------------------------------------------------------
+# range ends
+# ------------------------------------------------------------------------------
+# The range figures are settled readings: band 15 at the bottom of the window,
+# band 0 at its top and at vdd, and band 0 at 0 V as well when its curve does
+# not rise through them.
+proc range_keys {} {
+    global window_low window_high vdd corner_temp
+    return [list [point_key 15 $window_low $corner_temp] [point_key 0 $window_high $corner_temp] \
+        [point_key 0 $vdd $corner_temp]]
+}
+
+proc settled_at {band vtune temp} {
+    set key [point_key $band $vtune $temp]
+    if {![dict exists $::settled $key]} {
+        fail "point $key has no settled reading"
+    }
+    return [dict get $::settled $key]
+}
+
+# Prints the range, ceiling and settling figures once the range ends are in
+proc range_figures {} {
+    global corner_temp window_low window_high vdd long_keys settled changes
+    set monotonic [rising [curve 0 $corner_temp]]
+    if {!$monotonic} {
+        lappend long_keys [point_key 0 0.0 $corner_temp]
+        run_points [list [list 0 0.0 $corner_temp]]
+    }
+    set tops {}
+    dict for {key frequency} $settled {
+        if {[lindex $key 0] == 0 && [lindex $key 2] == $corner_temp} {
+            lappend tops $frequency
+        }
+    }
+    set worst 0.0
+    dict for {key change} $changes {
+        if {abs($change) >= abs($worst)} {
+            set worst $change
+        }
+    }
+    puts [format "f_low_ghz = %.5f" [expr {[settled_at 15 $window_low $corner_temp] / 1e9}]]
+    puts [format "f_high_ghz = %.5f" [expr {[settled_at 0 $window_high $corner_temp] / 1e9}]]
+    puts [format "f_top_ghz = %.5f" [expr {[tcl::mathfunc::max {*}$tops] / 1e9}]]
+    puts "top_monotonic = $monotonic"
+    puts [format "settling_ppm = %.1f" [expr {abs($worst)}]]
+    puts [format "settling_change_ppm = %+.1f" $worst]
+}
+
+# With VCO_SHORT=1 the bench reads only the range ends, for runs at extra
+# corners, prints their figures and stops.
+if {[info exists env(VCO_SHORT)] && $env(VCO_SHORT) ni {"" 0}} {
+    if {$env(VCO_SHORT) ne "1"} {
+        fail "VCO_SHORT is \"$env(VCO_SHORT)\", not 1"
+    }
+    make_seeds [list $corner_temp]
+    set long_keys [range_keys]
+    run_points [lmap key $long_keys {lrange $key 0 2}]
+    note [format "wall time %.0f s, run folder %s" \
+        [expr {([clock milliseconds] - $start_clock) / 1000.0}] $run_dir]
+    range_figures
+    puts "points = $point_count"
+    puts [format "wall_min = %.2f" [expr {([clock milliseconds] - $start_clock) / 60000.0}]]
+    puts [format "cpu_min = %.2f" [expr {($cpu_children + [own_cpu]) / 60.0}]]
+    exit 0
+}
+
+# ------------------------------------------------------------------------------
 # window ends of every band and the ceiling
 # ------------------------------------------------------------------------------
 set first_points {}
@@ -607,47 +801,41 @@ for {set band 0} {$band < 16} {incr band} {
 }
 lappend first_points [list 0 $vdd $corner_temp]
 make_seeds $calibrations
+set long_keys [range_keys]
 run_points $first_points
 
+# The overlap is read on the early readings of every band, and band 15 and
+# band 0 must hold the range ends there.
 set bands [dict create]
-set f_low Inf
-set f_high -Inf
+set lowest  {}
+set highest {}
 for {set band 0} {$band < 16} {incr band} {
     set bottom [frequency_at $band $window_low $corner_temp]
     set top    [frequency_at $band $window_high $corner_temp]
     dict set bands $band [list [expr {min($bottom, $top)}] [expr {max($bottom, $top)}]]
-    set f_low  [expr {min($f_low, $bottom, $top)}]
-    set f_high [expr {max($f_high, $bottom, $top)}]
+    foreach vtune [list $window_low $window_high] frequency [list $bottom $top] {
+        if {$lowest eq "" || $frequency < [lindex $lowest 2]} {
+            set lowest [list $band $vtune $frequency]
+        }
+        if {$highest eq "" || $frequency > [lindex $highest 2]} {
+            set highest [list $band $vtune $frequency]
+        }
+    }
+}
+if {[lrange $lowest 0 1] ne [list 15 $window_low] || [lrange $highest 0 1] ne [list 0 $window_high]} {
+    fail "the range ends are band [lindex $lowest 0] at [lindex $lowest 1] V and band\
+        [lindex $highest 0] at [lindex $highest 1] V, not band 15 and band 0 at the window ends"
 }
 if {[catch {vcomeas::least_overlap $bands $range_low $range_high} least]} {
     fail $least
 }
 lassign $least overlap_min overlap_from overlap_to
 
-# The highest band is measured at 0 V as well when its curve does not rise
-# through the window ends to vdd.
-proc rising {pairs} {
-    foreach below [lrange $pairs 0 end-1] above [lrange $pairs 1 end] {
-        if {[lindex $above 1] <= [lindex $below 1]} {
-            return 0
-        }
-    }
-    return 1
-}
-set ceiling_monotonic [rising [curve 0 $corner_temp]]
-if {!$ceiling_monotonic} {
-    run_points [list [list 0 0.0 $corner_temp]]
-}
-set f_top [tcl::mathfunc::max {*}[lmap pair [curve 0 $corner_temp] {lindex $pair 1}]]
-
 # The range figures stand before the runs at other temperatures start.
-puts [format "f_low_ghz = %.5f" [expr {$f_low / 1e9}]]
-puts [format "f_high_ghz = %.5f" [expr {$f_high / 1e9}]]
+range_figures
 puts [format "overlap_min_mhz = %.2f" [expr {$overlap_min / 1e6}]]
 puts "overlap_band_low = $overlap_from"
 puts "overlap_band_high = $overlap_to"
-puts [format "f_top_ghz = %.5f" [expr {$f_top / 1e9}]]
-puts "top_monotonic = $ceiling_monotonic"
 flush stdout
 
 # ------------------------------------------------------------------------------

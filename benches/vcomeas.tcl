@@ -136,6 +136,68 @@ proc vcomeas::frequency {times values start least_cycles tolerance_ppm} {
     return [dict create frequency $frequency cycles $cycles drift_ppm $drift swings $swings]
 }
 
+# Mean period over the whole periods between the first and the last rising
+# zero crossing inside from to to
+proc vcomeas::period_between {times values from to} {
+    if {$to <= $from} {
+        error "period_between: the window [format %.4g $from] to [format %.4g $to] s is empty"
+    }
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        error [format "period_between: the window %.4g to %.4g s is not inside the record" $from $to]
+    }
+    set edges {}
+    foreach edge [rising_crossings $times $values 0.0] {
+        if {$edge >= $from && $edge <= $to} {
+            lappend edges $edge
+        }
+    }
+    if {[llength $edges] < 3} {
+        error [format "period_between: %d rising crossings from %.4g to %.4g s, need 3" \
+            [llength $edges] $from $to]
+    }
+    return [expr {([lindex $edges end] - [lindex $edges 0]) / ([llength $edges] - 1)}]
+}
+
+# Change of the period from the early window to the late one, in ppm of the
+# late period; each window is {from to}. Positive when the period grows.
+proc vcomeas::settling_ppm {times values early late} {
+    if {[llength $early] != 2 || [llength $late] != 2} {
+        error "settling_ppm: a window is not a {from to} pair"
+    }
+    if {[lindex $late 0] < [lindex $early 1]} {
+        error "settling_ppm: the late window starts before the early one ends"
+    }
+    set first [period_between $times $values {*}$early]
+    set last  [period_between $times $values {*}$late]
+    return [expr {($last - $first) / $last * 1e6}]
+}
+
+# Time-weighted mean of values from from to to, by the trapezoid rule
+proc vcomeas::mean_between {times values from to} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "mean_between: need two equal lists of at least two samples"
+    }
+    if {$to <= $from || $from < [lindex $times 0] || $to > [lindex $times end]} {
+        error [format "mean_between: the window %.4g to %.4g s is not inside the record" $from $to]
+    }
+    set area 0.0
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        set a [expr {max($t0, $from)}]
+        set b [expr {min($t1, $to)}]
+        if {$b > $a} {
+            set slope [expr {($v1 - $v0) / ($t1 - $t0)}]
+            set va [expr {$v0 + $slope * ($a - $t0)}]
+            set vb [expr {$v0 + $slope * ($b - $t0)}]
+            set area [expr {$area + 0.5 * ($va + $vb) * ($b - $a)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return [expr {$area / ($to - $from)}]
+}
+
 # ------------------------------------------------------------------------------
 # band overlap
 # ------------------------------------------------------------------------------

@@ -119,6 +119,74 @@ test frequency-swing {the swing of each half} -body {
 } -result {1 1}
 
 # ------------------------------------------------------------------------------
+# settling and common mode
+# ------------------------------------------------------------------------------
+test period-3ghz {a 3.000 GHz tank has a 333.33 ps period in a window} -body {
+    lassign [tank 3.0e9] times values
+    near [vcomeas::period_between $times $values 1e-9 3e-9] 333.333e-12 0.01e-12
+} -result 1
+
+test period-half {a 1.5 GHz tank reads 666.67 ps, not 333.33 ps} -body {
+    lassign [tank 1.5e9 0.0 8e-9] times values
+    near [vcomeas::period_between $times $values 1e-9 7e-9] 666.667e-12 0.02e-12
+} -result 1
+
+test period-outside {a window past the end of the record fails} -body {
+    lassign [tank 3.0e9] times values
+    vcomeas::period_between $times $values 3e-9 5e-9
+} -returnCodes error -match glob -result {*not inside the record*}
+
+test period-few {a window with a single period fails} -body {
+    lassign [tank 3.0e9] times values
+    vcomeas::period_between $times $values 1e-9 1.5e-9
+} -returnCodes error -match glob -result {*need 3}
+
+# A sweep of 1000 ppm over 6 ns moves the period by about 650 ppm from the
+# window centred near 1.3 ns to the one centred near 5.2 ns.
+test settling-up {a tank that speeds up reads a shrinking period} -body {
+    lassign [tank 3.0e9 1e-3 6e-9] times values
+    near [vcomeas::settling_ppm $times $values {0.5e-9 2e-9} {4.5e-9 5.99e-9}] -650 60
+} -result 1
+
+test settling-down {a tank that slows down reads a growing period} -body {
+    lassign [tank 3.0e9 -1e-3 6e-9] times values
+    near [vcomeas::settling_ppm $times $values {0.5e-9 2e-9} {4.5e-9 5.99e-9}] 650 60
+} -result 1
+
+test settling-steady {a steady tank reads within 20 ppm of zero} -body {
+    lassign [tank 3.0e9 0.0 6e-9] times values
+    near [vcomeas::settling_ppm $times $values {0.5e-9 2e-9} {4.5e-9 5.99e-9}] 0 20
+} -result 1
+
+test settling-order {windows given late first fail} -body {
+    lassign [tank 3.0e9 1e-3 6e-9] times values
+    vcomeas::settling_ppm $times $values {4.5e-9 5.99e-9} {0.5e-9 2e-9}
+} -returnCodes error -match glob -result {*starts before*}
+
+test settling-garbled {a window that is not a pair fails} -body {
+    lassign [tank 3.0e9] times values
+    vcomeas::settling_ppm $times $values {0.5e-9} {3e-9 3.9e-9}
+} -returnCodes error -match glob -result {*not a {from to} pair*}
+
+test mean-ramp {a ramp from 0 to 1 V over 1 s averages 0.4 V from 0.2 to 0.6 s} -body {
+    near [vcomeas::mean_between {0 0.5 1} {0 0.5 1} 0.2 0.6] 0.4 1e-12
+} -result 1
+
+test mean-sine {a tank swinging about 1.02 V averages 1.02 V over whole periods} -body {
+    lassign [tank 3.0e9] times values
+    set values [lmap value $values {expr {$value + 1.02}}]
+    near [vcomeas::mean_between $times $values 1e-9 3e-9] 1.02 1e-3
+} -result 1
+
+test mean-outside {a window before the record fails} -body {
+    vcomeas::mean_between {0 0.5 1} {0 0.5 1} -0.2 0.6
+} -returnCodes error -match glob -result {*not inside the record*}
+
+test mean-empty {an empty record fails} -body {
+    vcomeas::mean_between {} {} 0 1
+} -returnCodes error -match glob -result {*two equal lists*}
+
+# ------------------------------------------------------------------------------
 # band overlap
 # ------------------------------------------------------------------------------
 test overlap-known {bands 32 MHz apart and 100 MHz wide overlap by 68 MHz} -body {
