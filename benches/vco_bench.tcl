@@ -495,15 +495,31 @@ proc run_points {points} {
         }
         file delete -force point_$point_count.txt
     }
-    set shares [dict values $groups]
+    set shares {}
+    dict for {group share} $groups {
+        if {[lindex $group 0] eq "long"} {
+            set shares [linsert $shares 0 $share]
+        } else {
+            lappend shares $share
+        }
+    }
 
     # at most workers decks at once
     set running {}
     set done {}
     foreach share $shares {
-        if {[llength $running] >= $workers} {
-            lappend done [list [lindex $running 0] [finish_deck [lindex $running 0]]]
-            set running [lrange $running 1 end]
+        # the first deck to finish frees its place
+        while {[llength $running] >= $workers} {
+            foreach job $running {
+                if {[file exists [lindex $job 0].done]} {
+                    lappend done [list $job [finish_deck $job]]
+                    set running [lsearch -exact -all -inline -not $running $job]
+                    break
+                }
+            }
+            if {[llength $running] >= $workers} {
+                after 200
+            }
         }
         lappend running [start_deck $share]
     }
@@ -528,7 +544,10 @@ proc run_points {points} {
                 if {[lindex $times end] < 0.999 * $point_stop} {
                     error "the record ends at [lindex $times end] s"
                 }
-                vcomeas::frequency $times [dict get $waves vd] $point_start $least_cycles $drift_ppm
+                # a long point's early reading stops where a short point's does
+                set early [lsearch -real -sorted -bisect $times $point_stop]
+                vcomeas::frequency [lrange $times 0 $early] [lrange [dict get $waves vd] 0 $early] \
+                    $point_start $least_cycles $drift_ppm
             } result]} {
                 fail "point $index (band $band, $vtune V, $temp C): $result"
             }
