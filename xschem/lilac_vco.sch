@@ -48,7 +48,7 @@ T {W 64u: same as MN1} 960 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -500 0 0 {name=CF1 model=cap_mim_m3_1 W=17.95 L=17.95 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -530 0 0 {name=l17 lab=lp}
 C {lab_pin.sym} 1800 -470 0 0 {name=l18 lab=ln}
-T {658 fF: centres the bank between band 15 at 0.4 V at ff, -40 C, 1.71 V and band 0 at vdd - 0.4 V at slow} 1860 -510 0 0 0.2 0.2 {}
+T {658 fF: band 15 at 0.4 V settles at 2.866 GHz at ff, -40 C, 1.71 V and band 0 at vdd - 0.4 V at 3.085 GHz at slow} 1860 -510 0 0 0.2 0.2 {}
 T {Tail mirror} 0 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -250 0 0 {name=MB1 L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -280 0 0 {name=l19 lab=ibias}
@@ -83,7 +83,7 @@ C {sky130_stdcells/inv_1.sym} 0 -120 0 0 {name=XEN1 VGND=vss VNB=vss VPB=vdd VPW
 C {lab_pin.sym} -40 -120 0 0 {name=l34 lab=en}
 C {lab_pin.sym} 40 -120 0 0 {name=l35 lab=en_b}
 T {enable inverter} 60 -110 0 0 0.2 0.2 {}
-T {Varactor bias ladder, vb1 to vb4 at 0.48, 0.92, 1.36 and 1.79 V at tt} 0 0 0 0 0.2 0.2 {}
+T {Varactor bias ladder, vb1 to vb4 at 0.47, 0.90, 1.34 and 1.78 V at tt} 0 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 80 0 0 {name=MPL1 L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 50 0 0 {name=l36 lab=vdd}
 C {lab_pin.sym} -20 80 0 0 {name=l37 lab=en_b}
