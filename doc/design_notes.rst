@@ -196,26 +196,60 @@ block, in the order the blocks were brought up.
    3.000 GHz, which gives 81.6 mV.
 
 3.9 Operating point at -40 C
-   At tt neither a fresh start nor a direct step from 27 C converges at
-   -40 C. The vco bench reaches it from the corner's temperature by
-   .nodeset in halving steps (27, -6.5, -23.25, -40 C). Even so each point
-   needs gmin stepping (1,400 to 2,900 iterations, about 30 CPU s against
-   10 s at 125 C), and band 6 at 0.9 V at tt fails with a cosh overflow in
-   the varactor model, which stops the tt run before its tracking figure.
-   Holding the bias generator by .ic skipped the operating point but put
-   the second point of each deck 13 MHz high at slow, and was taken out.
+   At tt neither a fresh start nor a direct step from 27 C converged at
+   -40 C, and band 6 at 0.9 V failed with a cosh overflow in the varactor
+   model. The first singular pivot was in the divider, whose CML and TSPC
+   cells have no state defined at DC. The vco bench now holds the divider's
+   enable low through every operating point (en_div rises 0.2 ns into the
+   run), seeds the bias generator's string nodes in the first operating
+   point, and checks the bias reference (1.10 to 1.40 V) at the start of
+   every point, because plain gmin stepping can report success with the
+   string at hundreds of volts. Each temperature still gets its own seed run,
+   reached from a solved temperature in halving steps when it fails.
 
 3.10 Slow settling after start
-   Started from its operating point, the oscillator's period moved from
-   334.11 to 332.82 ps between 20 and 192 ns (tt, band 4, vtune held), a
-   time constant of about 240 ns that shows in the tail node, the varactor
-   bias ladder and the tank common mode, and that puts the settled
-   frequency up to about 0.8 % above a reading 5 to 10 ns after start.
-   Every bench reads the oscillator within a few ns of its kick, so their
-   absolute frequencies carry this offset, while steps and drifts read
-   between points on the same schedule do not. The vco bench saw a drift of
-   about 0.1 % within its own window. The cause is not yet isolated and the
-   offset is not yet measured at each corner.
+   The period moved from 334.11 to 332.82 ps between 20 and 192 ns after
+   start (tt, band 4). Two parts of the bias were kicked at start, because
+   the benches started the tank at vdd/2 while it runs at about 1.02 V. The
+   tail gate sat behind RF1 (xhigh_po, 36.6 kOhm) on 6 pF of MT1 gate, a
+   220 ns time constant, and took the kick through MT1's gate-drain
+   capacitance. The varactor ladder (xhigh_po, 26 kOhm a segment) took it
+   through the 840 fF coupling capacitors. RF1 is now res_high_po (5.9 kOhm)
+   with a 49 pF MOS capacitor (MCF1) on the tail gate, which keeps the tail
+   filter's corner at 0.5 MHz and holds the gate within 0.2 mV through the
+   start. The ladder is res_high_po at 4.45 kOhm a segment (about 100 uA,
+   MPL1 16 um), and the bank's plate resistors are res_high_po as well.
+   Every oscillator point now starts at the tank's natural common mode,
+   measured in the run at each temperature.
+
+   The table gives the period of band 4 at 0.9 V at tt on the bench's deck
+   (lilac_lf on vtune, vctrl through 1 kOhm), started at the natural common
+   mode, before and after the change (schematic).
+
+   ============  ===========  ===========  ============  ============
+   Circuit       1 to 3 ns    20 to 30 ns  90 to 100 ns  190 to 200 ns
+   ============  ===========  ===========  ============  ============
+   Before        329.147 ps   329.446 ps   329.298 ps    329.045 ps
+   After         328.103 ps   328.462 ps   328.554 ps    328.541 ps
+   ============  ===========  ===========  ============  ============
+
+   A part with a time constant of 10 to 20 ns remains. When the swing
+   builds up, the varactors' mean charge changes, and the charge moves vtune
+   (about +20 mV, back through R3 of the filter) and the middle ladder nodes
+   (about +5 mV). Driving vctrl through 10 Ohm instead of 1 kOhm left it as
+   it was, and starting vtune 20 mV low still left 690 ppm at 0.5 to 2.2 ns.
+   The vco bench therefore reads the range ends 36 to 40 ns after start and
+   prints the change from its own 1.0 to 2.7 ns window as the settling
+   figure (1480 to 2250 ppm at ff, -40 C, 1.71 V). The other points, and so
+   the overlap, band search, tracking and the band tables, still carry that
+   offset.
+
+3.11 Range ends too close to the specification's
+   With settled readings the 30 fF bank left band 15 at 0.4 V at 2.901 GHz
+   at ff, -40 C and 1.71 V, above 2.90 GHz, while band 0 at vdd - 0.4 V
+   reached 3.113 GHz at slow. The bank unit is now 33 fF (3.87 um square)
+   and CF1 658 fF, which puts the two ends at 2.866 and 3.085 GHz, 34 and
+   35 MHz outside 2.90 and 3.05 GHz.
 
 4. Detector and pump
 ====================
