@@ -354,16 +354,8 @@ proc finish_deck {job} {
     return $log
 }
 
-# Bias reference at the start of point index, from a deck's log
 proc start_reference {log index} {
-    if {![regexp "(?n)^VCOREF $index (\\S+)\$" $log -> text]} {
-        error "no bias reference printed"
-    }
-    set vref [vcomeas::number $text "bias reference"]
-    if {$vref < $::vref_low || $vref > $::vref_high} {
-        error [format "bias reference at %.3f V, outside %.2f to %.2f V" $vref $::vref_low $::vref_high]
-    }
-    return $vref
+    return [vcomeas::start_reference $log $index $::vref_low $::vref_high]
 }
 
 # Solution and tank common mode of a seed deck, or "" when its operating

@@ -198,6 +198,23 @@ proc vcomeas::mean_between {times values from to} {
     return [expr {$area / ($to - $from)}]
 }
 
+# Bias reference that a deck printed as "VCOREF index value" at the start of
+# point index, which must lie within low to high
+proc vcomeas::start_reference {log index low high} {
+    set found [regexp -all -inline -line "^VCOREF [string map {. \\.} $index] (\\S+)\$" $log]
+    if {[llength $found] == 0} {
+        error "start_reference: no bias reference printed for point $index"
+    }
+    if {[llength $found] > 2} {
+        error "start_reference: point $index printed its bias reference twice"
+    }
+    set vref [number [lindex $found 1] "start_reference: point $index"]
+    if {$vref < $low || $vref > $high} {
+        error [format "start_reference: bias reference at %.3f V, outside %.2f to %.2f V" $vref $low $high]
+    }
+    return $vref
+}
+
 # ------------------------------------------------------------------------------
 # band overlap
 # ------------------------------------------------------------------------------

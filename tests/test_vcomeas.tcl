@@ -187,6 +187,31 @@ test mean-empty {an empty record fails} -body {
 } -returnCodes error -match glob -result {*two equal lists*}
 
 # ------------------------------------------------------------------------------
+# bias reference
+# ------------------------------------------------------------------------------
+set deck_log "VCOREF 3 1.23078\nVCOPOINT 3\nVCOREF 13 0.0012\nVCOREF seed27 1.3\n"
+
+test reference-known {the reference of point 3 reads 1.23078 V} -body {
+    vcomeas::start_reference $deck_log 3 1.1 1.4
+} -result 1.23078
+
+test reference-other {point 13's dead reference is not taken for point 3's, and fails} -body {
+    vcomeas::start_reference $deck_log 13 1.1 1.4
+} -returnCodes error -match glob -result {*0.001 V, outside*}
+
+test reference-seed {a seed deck's reference reads by its name} -body {
+    vcomeas::start_reference $deck_log seed27 1.1 1.4
+} -result 1.3
+
+test reference-missing {a point without a reference fails} -body {
+    vcomeas::start_reference $deck_log 4 1.1 1.4
+} -returnCodes error -match glob -result {*no bias reference*}
+
+test reference-garbled {an unevaluated reference fails} -body {
+    vcomeas::start_reference "VCOREF 5 \$&vref_start\n" 5 1.1 1.4
+} -returnCodes error -match glob -result {*not a number*}
+
+# ------------------------------------------------------------------------------
 # band overlap
 # ------------------------------------------------------------------------------
 test overlap-known {bands 32 MHz apart and 100 MHz wide overlap by 68 MHz} -body {
