@@ -34,7 +34,7 @@ set kick            0.06
 set steps_a_cycle   50
 set highest_freq    3.6e9
 set point_start     1.0e-9
-set point_stop      2.7e-9
+set point_stop      3.0e-9
 set least_cycles    4
 set drift_ppm       1000
 set common_from     3e-9

@@ -239,7 +239,7 @@ block, in the order the blocks were brought up.
    (about +5 mV). Driving vctrl through 10 Ohm instead of 1 kOhm left it as
    it was, and starting vtune 20 mV low still left 690 ppm at 0.5 to 2.2 ns.
    The vco bench therefore reads the range ends 36 to 40 ns after start and
-   prints the change from its own 1.0 to 2.7 ns window as the settling
+   prints the change from its own 1.0 to 3.0 ns window as the settling
    figure (1480 to 2250 ppm at ff, -40 C, 1.71 V). The other points, and so
    the overlap, band search, tracking and the band tables, still carry that
    offset.
