@@ -14,10 +14,10 @@ source [file join $root benches mmdmeas.tcl]
 # ------------------------------------------------------------------------------
 set sequence_file  [file join $root tests cases mmd mash_sequence.txt]
 set limit          3.6e9
-set grid_step      50e6
-# 16 grid steps take exactly four halvings: up to 4.35 GHz from a pass at the
+set grid_step      100e6
+# 8 grid steps take exactly three halvings: up to 4.30 GHz from a pass at the
 # limit, down to 2.80 GHz from a fail.
-set grid_span      16
+set grid_span      8
 set steps_a_period 10
 # Start-up allowed before the first cell-2 clock. The first fb edge can come
 # a whole cycle later than the start state asks (tt 3.9 GHz, slow 3.6 GHz),
@@ -66,8 +66,10 @@ set logic_state {
     q2 1 q2b 0 r2 0 r2b 1 sw 0 swb 1 mod1 0 mod1b 1
     q3 0 r3 0 mod2 1 q4 0 r4 0 mod3 1 fb 0
 }
-# kit flip-flops of cells 3 and 4, whose slave latches are set to match
+# kit flip-flops of cells 3 and 4, whose slave latches are set to match, and
+# the slave nodes of their cell (sky130_fd_sc_hd__dfrtp_1): level, complement
 set divider_registers {x11 q3 x12 r3 x14 mod2 x16 q4 x17 r4 x18 mod3}
+set register_slave    {a_1108_47# a_1283_21#}
 set bandgap_vref 1.23
 
 proc fail {message} {
@@ -256,9 +258,10 @@ proc start_state {timing chain} {
     foreach {node level} $::logic_state {
         lappend pairs [expr {$node eq "fb" ? "fb" : "xmmd.$node"}] [expr {$level * $vdd}]
     }
+    lassign $::register_slave stored complement
     foreach {register node} $::divider_registers {
         set level [expr {[dict get $::logic_state $node] * $vdd}]
-        lappend pairs xmmd.$register.a_891_413# $level xmmd.$register.a_1059_315# [expr {$vdd - $level}]
+        lappend pairs xmmd.$register.$stored $level xmmd.$register.$complement [expr {$vdd - $level}]
     }
     # The registers hold their words in their slave latches as well, because
     # with only Q set the operating point can leave a flip-flop in the other
@@ -270,7 +273,7 @@ proc start_state {timing chain} {
         set level [expr {(($inside >> $bit) & 1) * $vdd}]
         set bus_level [expr {(($bus >> $bit) & 1) * $vdd}]
         lappend pairs xmmd.p${bit}i $level d_p$bit $bus_level p$bit $bus_level
-        lappend pairs xmmd.x$x.a_891_413# $level xmmd.x$x.a_1059_315# [expr {$vdd - $level}]
+        lappend pairs xmmd.x$x.$stored $level xmmd.x$x.$complement [expr {$vdd - $level}]
         lappend pairs xpr$bit.a_891_413# $bus_level xpr$bit.a_1059_315# [expr {$vdd - $bus_level}]
         incr x
     }
@@ -537,12 +540,12 @@ if {[llength $argv] == 2} {
 # ------------------------------------------------------------------------------
 # search
 # ------------------------------------------------------------------------------
-# Four halvings of the 16 grid steps above the limit find the early launch's
+# Three halvings of the 8 grid steps above the limit find the early launch's
 # highest pass. The limit itself runs only when nothing above it passes, and
-# after a fail there the search drops to the 16 steps below it, from a floor
+# after a fail there the search drops to the 8 steps below it, from a floor
 # that must pass. The late launch then runs at the early figure, and only
 # when it fails does it get its own halvings below that point. A corner
-# takes 5 runs when both launches pass at the same point.
+# takes 4 runs when both launches pass at the same point.
 proc search {timing low high} {
     if {$high <= $low} {
         return $low

@@ -41,13 +41,13 @@ C {lab_pin.sym} 20 390 0 0 {name=l13 sig_type=std_logic lab=qn}
 C {lab_pin.sym} -20 420 0 0 {name=l14 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 20 450 0 0 {name=l15 sig_type=std_logic lab=track}
 C {lab_pin.sym} 20 420 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {W 3u: gain 2.5 with 1.6k load} -90 475 0 0 0.2 0.2 {}
+T {W 3u: full steer at the 0.5 V input swing} -90 475 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 420 0 0 {name=M5 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 390 0 0 {name=l17 sig_type=std_logic lab=qp}
 C {lab_pin.sym} 380 420 0 0 {name=l18 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 420 450 0 0 {name=l19 sig_type=std_logic lab=track}
 C {lab_pin.sym} 420 420 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {W 3u: gain 2.5 with 1.6k load} 310 475 0 0 0.2 0.2 {}
+T {W 3u: full steer at the 0.5 V input swing} 310 475 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 420 0 0 {name=M6 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 390 0 0 {name=l21 sig_type=std_logic lab=qn}
 C {lab_pin.sym} 780 420 0 0 {name=l22 sig_type=std_logic lab=qp}
@@ -65,9 +65,23 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 0 720 0 0 {name=R1 L=1.05 model=res_high_p
 C {lab_pin.sym} 0 690 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 750 0 0 {name=l30 sig_type=std_logic lab=qp}
 C {lab_pin.sym} -20 720 0 0 {name=l31 sig_type=std_logic lab=vss}
-T {1.6k: 0.4 V swing at 250 uA} -90 775 0 0 0.2 0.2 {}
+T {2.0k at tt: 0.5 V swing at 250 uA} -90 775 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 720 0 0 {name=R2 L=1.05 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 690 0 0 {name=l32 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 400 750 0 0 {name=l33 sig_type=std_logic lab=qn}
 C {lab_pin.sym} 380 720 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {1.6k: 0.4 V swing at 250 uA} 310 775 0 0 0.2 0.2 {}
+T {2.0k at tt: 0.5 V swing at 250 uA} 310 775 0 0 0.2 0.2 {}
+T {Estimated wire loads} 1600 -60 0 0 0.3 0.3 {}
+T {Removed when the cell is drawn. Met2 at minimum width, 0.1 fF/um, in a 15 by 8 um cell.} 1600 -20 0 0 0.15 0.15 {}
+C {capa.sym} 1600 120 0 0 {name=Cw_tail value=0.6f m=1}
+C {lab_pin.sym} 1600 90 0 0 {name=lw0a lab=tail}
+C {lab_pin.sym} 1600 150 0 0 {name=lw0b lab=vss}
+T {6 um} 1630 160 0 0 0.15 0.15 {}
+C {capa.sym} 1900 120 0 0 {name=Cw_track value=0.5f m=1}
+C {lab_pin.sym} 1900 90 0 0 {name=lw1a lab=track}
+C {lab_pin.sym} 1900 150 0 0 {name=lw1b lab=vss}
+T {5 um} 1930 160 0 0 0.15 0.15 {}
+C {capa.sym} 2200 120 0 0 {name=Cw_hold value=0.5f m=1}
+C {lab_pin.sym} 2200 90 0 0 {name=lw2a lab=hold}
+C {lab_pin.sym} 2200 150 0 0 {name=lw2b lab=vss}
+T {5 um} 2230 160 0 0 0.15 0.15 {}

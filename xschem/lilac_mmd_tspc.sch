@@ -9,6 +9,7 @@ lilac_mmd_tspc.sch true single-phase flip-flop, rising edge
 ------------------------------------------------------------} -400 -520 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=d}
 C {ipin.sym} -400 -360 0 0 {name=p2 lab=clk}
+C {ipin.sym} -440 -360 0 0 {name=p7 lab=rb}
 C {opin.sym} -400 -320 0 0 {name=p3 lab=q}
 C {opin.sym} -400 -280 0 0 {name=p4 lab=qb}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=vdd}
@@ -83,3 +84,36 @@ C {lab_pin.sym} 380 1020 0 0 {name=l42 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 420 1050 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 1020 0 0 {name=l44 sig_type=std_logic lab=vss}
 T {W 1u: drives next clock and logic} 310 1075 0 0 0.2 0.2 {}
+T {Reset, held with clk low} 0 1140 0 0 0.5 0.5 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1320 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1350 0 0 {name=lM12d sig_type=std_logic lab=qb}
+C {lab_pin.sym} -20 1320 0 0 {name=lM12g sig_type=std_logic lab=rb}
+C {lab_pin.sym} 20 1290 0 0 {name=lM12s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1320 0 0 {name=lM12b sig_type=std_logic lab=vdd}
+T {min size: qb floats with clk low, q = 0} -90 1375 0 0 0.2 0.2 {}
+T {Estimated wire loads} 1600 -60 0 0 0.3 0.3 {}
+T {Removed when the cell is drawn. Met2 at minimum width, 0.1 fF/um, in a 6 by 5 um cell.} 1600 -20 0 0 0.15 0.15 {}
+C {capa.sym} 1600 120 0 0 {name=Cw_a value=0.3f m=1}
+C {lab_pin.sym} 1600 90 0 0 {name=lw0a lab=a}
+C {lab_pin.sym} 1600 150 0 0 {name=lw0b lab=vss}
+T {3 um} 1630 160 0 0 0.15 0.15 {}
+C {capa.sym} 1900 120 0 0 {name=Cw_x value=0.8f m=1}
+C {lab_pin.sym} 1900 90 0 0 {name=lw1a lab=x}
+C {lab_pin.sym} 1900 150 0 0 {name=lw1b lab=vss}
+T {8 um} 1930 160 0 0 0.15 0.15 {}
+C {capa.sym} 2200 120 0 0 {name=Cw_y value=0.8f m=1}
+C {lab_pin.sym} 2200 90 0 0 {name=lw2a lab=y}
+C {lab_pin.sym} 2200 150 0 0 {name=lw2b lab=vss}
+T {8 um} 2230 160 0 0 0.15 0.15 {}
+C {capa.sym} 2500 120 0 0 {name=Cw_e value=0.3f m=1}
+C {lab_pin.sym} 2500 90 0 0 {name=lw3a lab=e}
+C {lab_pin.sym} 2500 150 0 0 {name=lw3b lab=vss}
+T {3 um} 2530 160 0 0 0.15 0.15 {}
+C {capa.sym} 1600 280 0 0 {name=Cw_f value=0.3f m=1}
+C {lab_pin.sym} 1600 250 0 0 {name=lw4a lab=f}
+C {lab_pin.sym} 1600 310 0 0 {name=lw4b lab=vss}
+T {3 um} 1630 320 0 0 0.15 0.15 {}
+C {capa.sym} 1900 280 0 0 {name=Cw_qb value=0.8f m=1}
+C {lab_pin.sym} 1900 250 0 0 {name=lw5a lab=qb}
+C {lab_pin.sym} 1900 310 0 0 {name=lw5b lab=vss}
+T {8 um} 1930 320 0 0 0.15 0.15 {}

@@ -16,6 +16,9 @@ B 5 -122.5 -2.5 -117.5 2.5 {name=d dir=in}
 L 4 -120 20 -100 20 {}
 T {clk} -95 14 0 0 0.2 0.2 {}
 B 5 -122.5 17.5 -117.5 22.5 {name=clk dir=in}
+L 4 -120 80 -100 80 {}
+T {rb} -95 74 0 0 0.2 0.2 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=rb dir=in}
 L 4 100 0 120 0 {}
 T {q} 95 -6 0 1 0.2 0.2 {}
 B 5 117.5 -2.5 122.5 2.5 {name=q dir=out}
