@@ -22,6 +22,7 @@
 .param vcm    = 0.9
 .param ntap   = 0
 .param ncyc   = 450
+.param ten    = 0.5n
 .param tper   = {1/fin}
 
 *----------------------------------------------------------------------------
@@ -30,6 +31,11 @@
 Vdut   vdut  0  {vdd}
 Vlogic vlog  0  {vdd}
 Ibias  vlog  ibias  25u
+
+* The divider's enable is low through the operating point, which parks it,
+* and rises at ten.
+Ven    den   0  PWL(0 0 {ten} 0 {ten + 0.1n} {vdd})
+Xben   den 0 0 vlog vlog en sky130_fd_sc_hd__buf_2
 
 *----------------------------------------------------------------------------
 * Tank stand-in: differential sine through 50 Ohm per side
@@ -42,7 +48,7 @@ Rsn  sn  inn  50
 *----------------------------------------------------------------------------
 * Device under test
 *----------------------------------------------------------------------------
-Xdut inp inn p3 p2 p1 p0 vlog ibias fb vdut 0 lilac_mmd
+Xdut inp inn p3 p2 p1 p0 en ibias fb vdut 0 lilac_mmd
 
 *----------------------------------------------------------------------------
 * fb load: detector flip-flop, logic clock buffer, wire

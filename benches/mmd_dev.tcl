@@ -3,16 +3,17 @@
 # mmd_dev.tcl                    divider deck at one corner and input frequency
 # ==============================================================================
 # Usage from the repository root:
-#   tclsh benches/mmd_dev.tcl ?corner? ?fin_hz? ?amp_v? ?ntap? ?ncyc? ?vcm_v?
+#   tclsh benches/mmd_dev.tcl ?corner? ?fin_hz? ?amp_v? ?ntap? ?ncyc? ?vcm_v? ?ten_s?
 # The run folder is build/run_mmd_CORNER_FIN_AMP_NTAP_VCM.
 
 source [file join [file dirname [info script]] dev_run.tcl]
 source [file join [file dirname [info script]] mmd_dev_meas.tcl]
+source [file join [file dirname [info script]] mmdmeas.tcl]
 
-set names    {corner fin amp ntap ncyc vcm}
-set defaults {tt 3.6e9 0.5 0 450 0.9}
+set names    {corner fin amp ntap ncyc vcm ten}
+set defaults {tt 3.6e9 0.5 0 450 0.9 0.5e-9}
 if {[llength $argv] > [llength $names]} {
-    dev_run::fail "usage: mmd_dev.tcl ?corner? ?fin_hz? ?amp_v? ?ntap? ?ncyc? ?vcm_v?"
+    dev_run::fail "usage: mmd_dev.tcl ?corner? ?fin_hz? ?amp_v? ?ntap? ?ncyc? ?vcm_v? ?ten_s?"
 }
 lassign [concat $argv [lrange $defaults [llength $argv] end]] {*}$names
 dev_run::check_corner $corner
@@ -31,7 +32,7 @@ set folder [dev_run::run_folder run_mmd_$tag]
 set lines {}
 foreach line [split [dev_run::read_text [file join $dev_run::root benches mmd_dev.sp]] \n] {
     set line [regsub {^\.include \.\./dev/tt\.spice} $line ".include ../dev/$corner.spice"]
-    foreach name {fin amp vcm ntap ncyc} {
+    foreach name {fin amp vcm ntap ncyc ten} {
         set line [regsub "^\\.param $name .*" $line [format ".param %-6s = %s" $name [set $name]]]
     }
     lappend lines $line
@@ -68,3 +69,10 @@ puts [format "cycles %d  wrong %d  supply %.3f mA" [llength [dict get $result cy
     [dict get $result wrong] [expr {[dict get $result current] * 1e3}]]
 puts [format "fb delay from input %.0f ps (in-Q1 %.0f, Q1-clk2 %.0f, clk2-mod1 %.0f, mod1-fb %.0f)" \
     {*}[lmap delay [dict get $result delays] {expr {$delay * 1e12}}]]
+
+# start-up from the parked state
+if {[catch {mmdmeas::settled_from [dict get $result cycles]} from]} {
+    dev_run::fail $from
+}
+puts [format "counting right from %.2f ns, %.2f ns after en rises" \
+    [expr {$from * 1e9}] [expr {($from - $ten) * 1e9}]]

@@ -322,3 +322,31 @@ proc mmdmeas::bisect {low high test} {
     }
     return [list [lindex $state 0] $runs]
 }
+
+# ------------------------------------------------------------------------------
+# start-up
+# ------------------------------------------------------------------------------
+# Start of the first cycle from which every cycle counts right, from cycles
+# of {index start ...  count ratio}. A run whose last cycle is wrong has not
+# settled and is an error.
+proc mmdmeas::settled_from {cycles} {
+    if {[llength $cycles] == 0} {
+        error "settled_from: no cycles"
+    }
+    set from {}
+    foreach cycle $cycles {
+        if {[llength $cycle] < 3} {
+            error "settled_from: cycle \"$cycle\" has no count and ratio"
+        }
+        lassign [lrange $cycle end-1 end] count ratio
+        if {$count != $ratio} {
+            set from {}
+        } elseif {$from eq ""} {
+            set from [lindex $cycle 1]
+        }
+    }
+    if {$from eq ""} {
+        error "settled_from: the last cycle counts [lindex $cycles end end-1], not [lindex $cycles end end]"
+    }
+    return $from
+}

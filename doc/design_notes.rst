@@ -318,6 +318,41 @@ block, in the order the blocks were brought up.
    rcfile. The top schematic names them by their path from the repository
    root, where the Makefile runs xschem.
 
+5.5 No defined state at DC
+   The divider's state was left to the operating point. The CML cell's
+   latches, the converter's cross-coupled stage and the static flip-flops of
+   cells 3 and 4 and the P register are bistable, and a TSPC cell's qb node
+   floats while its clock is low. In the oscillator decks the solver's first
+   singular pivot was at ibias_mmd, and at tt, -40 C the operating point
+   failed. The enable now parks every stage while it is low: a switch
+   grounds the tail mirror, so both outputs of each CML latch sit at vdd,
+   the converter's first inputs are pulled to opposite rails (clk2 low), a
+   small PMOS holds each TSPC qb high (q low), and the kit flip-flops are
+   sky130_fd_sc_hd__dfrtp_1, reset by the enable. With the divider's enable
+   low, the deck of the vco bench at band 6 and vtune 0.9 V converges from
+   scratch without rshunt at tt, slow and fast at -40 and 125 C.
+
+5.6 Converter stuck at ss, -40 C and 1.71 V
+   The first inverter (W 1 and 0.5 um) swung 0.54 V at 1.8 GHz, and the
+   cross-coupled keeper (W 0.5 and 0.42 um) then held c1 low and c2 high
+   against the second inverter, so clk2 never moved and cells 2 to 4 stood
+   still. With the inverters enlarged and the keeper lengthened to 0.5 um,
+   clk2 swung fully but still skipped a cell-1 cycle after each swallow at
+   3.7 GHz, and the divider counted 40 and 44 for ratios of 28 to 31. The
+   keeper's hysteresis was the cause. It is gone, the first inverter is W 5
+   and 2.5 um, the second W 3 and 1.5 um, and a third (W 2 and 1 um) on the
+   c1 side drives the clk2 inverter, while a dummy of the same size loads c2.
+
+5.7 Self-bias resistor in high_po
+   The converter's self-bias resistors moved from xhigh_po (73.5 kOhm at
+   tt) to high_po. At 31 kOhm (L 30 um) the first inverter's swing at
+   4.0 GHz and ss, -40 C fell from 0.90 to 0.70 V, and at 10.9 kOhm to
+   0.27 V, through the lower value and the longer resistor's capacitance on
+   the inverter's output. Biasing the inputs from a replica inverter instead
+   freed that output, but the mean of its swing then drifted off the next
+   stage's threshold and clk2 reached only 0.72 V. The self-bias stays, in
+   high_po at L 40 um (40.9 kOhm at tt), with the larger first inverter.
+
 6. Logic
 ========
 

@@ -279,6 +279,30 @@ test search-outside {an index outside the bracket is an error} -body {
     mmdmeas::search_update {20 50} 60 1
 } -returnCodes error -match glob -result {*outside the open bracket*}
 
+# ----------------------------------------------------------------------------
+# Start-up
+# ----------------------------------------------------------------------------
+
+test settled-known {right from the first cycle after the last wrong one} -body {
+    mmdmeas::settled_from {{2 1.0 {} 30 30} {3 2.0 {} 29 30} {4 3.0 {} 30 30} {5 4.0 {} 31 31}}
+} -result 3.0
+
+test settled-first {a run right throughout settles at its first cycle} -body {
+    mmdmeas::settled_from {{2 1.5 {} 16 16} {3 2.5 {} 17 17}}
+} -result 1.5
+
+test settled-late-miss {a wrong last cycle is an error} -body {
+    mmdmeas::settled_from {{2 1.0 {} 30 30} {3 2.0 {} 30 29}}
+} -returnCodes error -match glob -result {*not 29}
+
+test settled-empty {no cycles is an error} -body {
+    mmdmeas::settled_from {}
+} -returnCodes error -match glob -result {*no cycles}
+
+test settled-garbled {a cycle without count and ratio is an error} -body {
+    mmdmeas::settled_from {{2 1.0}}
+} -returnCodes error -match glob -result {*no count and ratio}
+
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 ::tcltest::cleanupTests
 exit $failed

@@ -177,73 +177,61 @@ C {lab_pin.sym} 20 1650 0 0 {name=l95 sig_type=std_logic lab=c1}
 C {lab_pin.sym} -20 1620 0 0 {name=l96 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 20 1590 0 0 {name=l97 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1620 0 0 {name=l98 sig_type=std_logic lab=vdd}
-T {W 3u: overrides the keeper at ss, -40 C} -90 1675 0 0 0.2 0.2 {}
+T {W 3u: second stage} -90 1675 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1620 0 0 {name=M14 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1590 0 0 {name=l99 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 380 1620 0 0 {name=l100 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 420 1650 0 0 {name=l101 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 1620 0 0 {name=l102 sig_type=std_logic lab=vss}
-T {W 1.5u: overrides the keeper at ss, -40 C} 310 1675 0 0 0.2 0.2 {}
+T {W 1.5u: second stage} 310 1675 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1620 0 0 {name=M15 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1650 0 0 {name=l103 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 780 1620 0 0 {name=l104 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 820 1590 0 0 {name=l105 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 1620 0 0 {name=l106 sig_type=std_logic lab=vdd}
-T {W 3u: overrides the keeper at ss, -40 C} 710 1675 0 0 0.2 0.2 {}
+T {W 3u: second stage} 710 1675 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1620 0 0 {name=M16 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1590 0 0 {name=l107 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 1180 1620 0 0 {name=l108 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 1220 1650 0 0 {name=l109 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1620 0 0 {name=l110 sig_type=std_logic lab=vss}
-T {W 1.5u: overrides the keeper at ss, -40 C} 1110 1675 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1620 0 0 {name=M17 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 1650 0 0 {name=l111 sig_type=std_logic lab=c2}
+T {W 1.5u: second stage} 1110 1675 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1620 0 0 {name=M17 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1650 0 0 {name=l111 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1580 1620 0 0 {name=l112 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 1620 1590 0 0 {name=l113 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 1620 0 0 {name=l114 sig_type=std_logic lab=vdd}
-T {W 0.5u L 0.5u: keeper a tenth of the driver} 1510 1675 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1620 0 0 {name=M18 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 1590 0 0 {name=l115 sig_type=std_logic lab=c2}
+T {W 2u: third stage, full swing at ss, -40 C} 1510 1675 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1620 0 0 {name=M18 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1590 0 0 {name=l115 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1980 1620 0 0 {name=l116 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 2020 1650 0 0 {name=l117 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 1620 0 0 {name=l118 sig_type=std_logic lab=vss}
-T {W 0.42u L 0.5u: keeper a tenth of the driver} 1910 1675 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 1620 0 0 {name=M19 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 1650 0 0 {name=l119 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 2380 1620 0 0 {name=l120 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 2420 1590 0 0 {name=l121 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2420 1620 0 0 {name=l122 sig_type=std_logic lab=vdd}
-T {W 0.5u L 0.5u: keeper a tenth of the driver} 2310 1675 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 1620 0 0 {name=M20 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 1590 0 0 {name=l123 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 2780 1620 0 0 {name=l124 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 2820 1650 0 0 {name=l125 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2820 1620 0 0 {name=l126 sig_type=std_logic lab=vss}
-T {W 0.42u L 0.5u: keeper a tenth of the driver} 2710 1675 0 0 0.2 0.2 {}
+T {W 1u: third stage, full swing at ss, -40 C} 1910 1675 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1920 0 0 {name=M21 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1950 0 0 {name=l127 sig_type=std_logic lab=clk2}
-C {lab_pin.sym} -20 1920 0 0 {name=l128 sig_type=std_logic lab=c2}
+C {lab_pin.sym} -20 1920 0 0 {name=l128 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 20 1890 0 0 {name=l129 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1920 0 0 {name=l130 sig_type=std_logic lab=vdd}
 T {W 4u: drives four TSPC clocks} -90 1975 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1920 0 0 {name=M22 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1890 0 0 {name=l131 sig_type=std_logic lab=clk2}
-C {lab_pin.sym} 380 1920 0 0 {name=l132 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 380 1920 0 0 {name=l132 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 420 1950 0 0 {name=l133 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 1920 0 0 {name=l134 sig_type=std_logic lab=vss}
 T {W 2u: drives four TSPC clocks} 310 1975 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1920 0 0 {name=M23 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 1950 0 0 {name=l135 sig_type=std_logic lab=c1x}
-C {lab_pin.sym} 780 1920 0 0 {name=l136 sig_type=std_logic lab=c1}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1920 0 0 {name=M23 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1950 0 0 {name=l135 sig_type=std_logic lab=c2x}
+C {lab_pin.sym} 780 1920 0 0 {name=l136 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 820 1890 0 0 {name=l137 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 1920 0 0 {name=l138 sig_type=std_logic lab=vdd}
-T {W 4u: dummy, balances c1 and c2 load} 710 1975 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1920 0 0 {name=M24 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1890 0 0 {name=l139 sig_type=std_logic lab=c1x}
-C {lab_pin.sym} 1180 1920 0 0 {name=l140 sig_type=std_logic lab=c1}
+T {W 2u: dummy, balances c1 and c2 load} 710 1975 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1920 0 0 {name=M24 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1890 0 0 {name=l139 sig_type=std_logic lab=c2x}
+C {lab_pin.sym} 1180 1920 0 0 {name=l140 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 1220 1950 0 0 {name=l141 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1920 0 0 {name=l142 sig_type=std_logic lab=vss}
-T {W 2u: dummy, balances c1 and c2 load} 1110 1975 0 0 0.2 0.2 {}
+T {W 1u: dummy, balances c1 and c2 load} 1110 1975 0 0 0.2 0.2 {}
 C {capa.sym} 1600 1920 0 0 {name=Cw1 value=4f m=1}
 C {lab_pin.sym} 1600 1890 0 0 {name=l143 sig_type=std_logic lab=clk2}
 C {lab_pin.sym} 1600 1950 0 0 {name=l144 sig_type=std_logic lab=vss}
@@ -253,13 +241,13 @@ C {lab_pin.sym} 2020 1890 0 0 {name=lM26d sig_type=std_logic lab=a1}
 C {lab_pin.sym} 1980 1920 0 0 {name=lM26g sig_type=std_logic lab=enb}
 C {lab_pin.sym} 2020 1950 0 0 {name=lM26s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 1920 0 0 {name=lM26b sig_type=std_logic lab=vss}
-T {W 0.42u: parks c1 low} 1910 1975 0 0 0.2 0.2 {}
+T {W 0.42u: parks c1 low, clk2 low} 1910 1975 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 1920 0 0 {name=M27 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 1950 0 0 {name=lM27d sig_type=std_logic lab=a2}
 C {lab_pin.sym} 2380 1920 0 0 {name=lM27g sig_type=std_logic lab=run}
 C {lab_pin.sym} 2420 1890 0 0 {name=lM27s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2420 1920 0 0 {name=lM27b sig_type=std_logic lab=vdd}
-T {W 0.42u: parks c2 high, clk2 low} 2310 1975 0 0 0.2 0.2 {}
+T {W 0.42u: parks c2 high} 2310 1975 0 0 0.2 0.2 {}
 T {Cell 2 (TSPC)} 0 2040 0 0 0.5 0.5 {}
 C {sky130_stdcells/a31oi_1.sym} 0 2220 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -80 2160 0 0 {name=l145 sig_type=std_logic lab=r2}
@@ -539,8 +527,8 @@ C {capa.sym} 4000 1440 0 0 {name=Cw_c2 value=1.2f m=1}
 C {lab_pin.sym} 4000 1410 0 0 {name=lw963 lab=c2}
 C {lab_pin.sym} 4000 1470 0 0 {name=lw964 lab=vss}
 T {12 um} 4030 1480 0 0 0.15 0.15 {}
-C {capa.sym} 4300 1440 0 0 {name=Cw_c1x value=0.3f m=1}
-C {lab_pin.sym} 4300 1410 0 0 {name=lw965 lab=c1x}
+C {capa.sym} 4300 1440 0 0 {name=Cw_c2x value=0.3f m=1}
+C {lab_pin.sym} 4300 1410 0 0 {name=lw965 lab=c2x}
 C {lab_pin.sym} 4300 1470 0 0 {name=lw966 lab=vss}
 T {3 um} 4330 1480 0 0 0.15 0.15 {}
 C {capa.sym} 4600 1440 0 0 {name=Cw_d2q value=1f m=1}
@@ -611,3 +599,7 @@ C {capa.sym} 4600 2080 0 0 {name=Cw_run value=12f m=1}
 C {lab_pin.sym} 4600 2050 0 0 {name=lw999 lab=run}
 C {lab_pin.sym} 4600 2110 0 0 {name=lw1000 lab=vss}
 T {120 um} 4630 2120 0 0 0.15 0.15 {}
+C {capa.sym} 4900 2240 0 0 {name=Cw_d1 value=1f m=1}
+C {lab_pin.sym} 4900 2210 0 0 {name=lw1001 lab=d1}
+C {lab_pin.sym} 4900 2270 0 0 {name=lw1002 lab=vss}
+T {10 um} 4930 2280 0 0 0.15 0.15 {}
