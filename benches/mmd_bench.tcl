@@ -22,8 +22,8 @@ set steps_a_period 10
 # Start-up allowed before the first cell-2 clock. The first fb edge can come
 # a whole cycle later than the start state asks (tt 3.9 GHz, slow 3.6 GHz),
 # so the run-in is this and one ratio-31 cycle, and the first cycle can be
-# short (tt 3.9 GHz). At slow the converter after the CML cell idles for
-# 5.4 ns at 3.6 GHz and 7.0 ns at 3.95 GHz.
+# short (tt 3.9 GHz). At slow the first fb edge comes 7.7 ns in at 4.3 GHz,
+# and at ss, -40 C, 1.71 V 8.3 ns in at 4.0 GHz.
 set start_time     {tt 5e-9 slow 10e-9 fast 4e-9}
 set xtrtol         7
 
@@ -131,6 +131,7 @@ set checked_cycles [expr {[llength $sequence] + 1}]
 set late_offset    0.0
 cd $run_dir
 set cpu_start [pumpmeas::cpu_seconds]
+set wall_start [clock milliseconds]
 
 # ------------------------------------------------------------------------------
 # deck
@@ -613,3 +614,4 @@ puts [format "fb_lag_ps = %.1f" [expr {[dict get $early_run lag] * 1e12}]]
 puts "cycles_checked = $checked_cycles"
 puts "runs = $runs"
 puts [format "cpu_min = %.2f" [expr {([pumpmeas::cpu_seconds] - $cpu_start) / 60.0}]]
+puts [format "wall_min = %.2f" [expr {([clock milliseconds] - $wall_start) / 60000.0}]]
