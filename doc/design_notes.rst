@@ -330,7 +330,12 @@ block, in the order the blocks were brought up.
    small PMOS holds each TSPC qb high (q low), and the kit flip-flops are
    sky130_fd_sc_hd__dfrtp_1, reset by the enable. With the divider's enable
    low, the deck of the vco bench at band 6 and vtune 0.9 V converges from
-   scratch without rshunt at tt, slow and fast at -40 and 125 C.
+   scratch without rshunt at tt, slow and fast at -40 and 125 C, in 4 to
+   15 CPU s, with the bandgap reference at 1.226 to 1.230 V. Parked, the
+   divider draws about 70 uA, most of it through the converter's bias
+   resistors. After en rises the tail mirror charges for about 13 ns, clk2
+   starts 13.5 ns and fb 21.4 ns after the edge (tt and ss, -40 C, 1.71 V,
+   3.6 GHz), and the first cycle counts 16, the P register's reset word.
 
 5.6 Converter stuck at ss, -40 C and 1.71 V
    The first inverter (W 1 and 0.5 um) swung 0.54 V at 1.8 GHz, and the
