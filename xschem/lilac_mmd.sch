@@ -133,7 +133,7 @@ T {CML to CMOS converter} 0 1140 0 0 0.5 0.5 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1320 0 0 {name=C1 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1290 0 0 {name=l69 sig_type=std_logic lab=q1p}
 C {lab_pin.sym} 0 1350 0 0 {name=l70 sig_type=std_logic lab=a1}
-T {W 8u L 8u: 130 fF coupling, 20x the inverter gate} -90 1375 0 0 0.2 0.2 {}
+T {W 8u L 8u: 133 fF at tt, 10x the inverter gate} -90 1375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1320 0 0 {name=C2 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 1290 0 0 {name=l71 sig_type=std_logic lab=q1n}
 C {lab_pin.sym} 400 1350 0 0 {name=l72 sig_type=std_logic lab=a2}

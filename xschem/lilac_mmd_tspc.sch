@@ -84,13 +84,13 @@ C {lab_pin.sym} 380 1020 0 0 {name=l42 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 420 1050 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 1020 0 0 {name=l44 sig_type=std_logic lab=vss}
 T {W 1u: drives next clock and logic} 310 1075 0 0 0.2 0.2 {}
-T {Reset, held with clk low} 0 1140 0 0 0.5 0.5 {}
+T {Reset} 0 1140 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1320 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1350 0 0 {name=lM12d sig_type=std_logic lab=qb}
 C {lab_pin.sym} -20 1320 0 0 {name=lM12g sig_type=std_logic lab=rb}
 C {lab_pin.sym} 20 1290 0 0 {name=lM12s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1320 0 0 {name=lM12b sig_type=std_logic lab=vdd}
-T {min size: qb floats with clk low, q = 0} -90 1375 0 0 0.2 0.2 {}
+T {W 0.42u: holds qb high while clk is low} -90 1375 0 0 0.2 0.2 {}
 T {Estimated wire loads} 1600 -60 0 0 0.3 0.3 {}
 T {Removed when the cell is drawn. Met2 at minimum width, 0.1 fF/um, in a 6 by 5 um cell.} 1600 -20 0 0 0.15 0.15 {}
 C {capa.sym} 1600 120 0 0 {name=Cw_a value=0.3f m=1}
