@@ -344,9 +344,12 @@ block, in the order the blocks were brought up.
    still. With the inverters enlarged and the keeper lengthened to 0.5 um,
    clk2 swung fully but still skipped a cell-1 cycle after each swallow at
    3.7 GHz, and the divider counted 40 and 44 for ratios of 28 to 31. The
-   keeper's hysteresis was the cause. It is gone, the first inverter is W 5
-   and 2.5 um, the second W 3 and 1.5 um, and a third (W 2 and 1 um) on the
-   c1 side drives the clk2 inverter, while a dummy of the same size loads c2.
+   keeper's hysteresis and too little gain were the cause. Without the
+   keeper the divider still counted 33 to 38, and with a third inverter but
+   the keeper kept it counted 31 throughout. The keeper is gone, the first
+   inverter is W 5 and 2.5 um, the second W 3 and 1.5 um, and a third (W 2
+   and 1 um) on the c1 side drives the clk2 inverter, while a dummy of the
+   same size loads c2.
 
 5.7 Self-bias resistor in high_po
    The converter's self-bias resistors moved from xhigh_po (73.5 kOhm at
