@@ -205,7 +205,10 @@ block, in the order the blocks were brought up.
    point, and checks the bias reference (1.10 to 1.40 V) at the start of
    every point, because plain gmin stepping can report success with the
    string at hundreds of volts. Each temperature still gets its own seed run,
-   reached from a solved temperature in halving steps when it fails.
+   reached from a solved temperature in halving steps when it fails. With
+   the oscillator and bias on res_high_po the seed runs at -40 and 125 C
+   converge directly from the corner's temperature at tt and slow, and band
+   6 at 0.9 V at -40 C reads 2.998 GHz at tt.
 
 3.10 Slow settling after start
    The period moved from 334.11 to 332.82 ps between 20 and 192 ns after
