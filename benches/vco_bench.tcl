@@ -267,9 +267,7 @@ proc seed_text {temp {band ""} {vtune ""}} {
             lappend pairs "v(db$bit)=$high" "v(band$bit)=$high" "v(xvco.bandb$bit)=$low" \
                 "v(xvco.sa$bit)=$low" "v(xvco.sb$bit)=$low"
             foreach resistor {xrpa xrpb} {
-                foreach end {t1 t2} {
-                    lappend pairs "v(xvco.$resistor$bit.x0.$end)=$low"
-                }
+                lappend pairs "v(xvco.$resistor$bit.x0.rb)=$low"
             }
         }
         lappend pairs "v(vtsrc)=$vtune" "v(vctrl)=$vtune" "v(xlf.vzero)=$vtune" "v(vtune)=$vtune"
