@@ -444,11 +444,30 @@ proc late_valid {result} {
         return 1
     }
     set predicted [lindex [dict get $result cells] 2]
+
+    # At a crossing the chain can run longer than a whole cycle, and its
+    # change then shows early after the next fb edge. A passing run with
+    # such an arrival passed nothing: the arrival is taken a cycle later and
+    # the run is made again. Failing runs are judged as they are.
+    set wrapped 0
+    if {$pass} {
+        if {![dict exists $result cycle]} {
+            fail "late launch: a passing run with too few fb edges"
+        }
+        if {[catch {mmdmeas::unwrap_arrival $arrival $predicted [dict get $result cycle] \
+                [dict get $result misaligned]} unwrapped]} {
+            fail "late launch: $unwrapped"
+        }
+        lassign $unwrapped arrival wrapped
+    }
     set ::late_offset [expr {$::late_offset + $arrival - $predicted}]
     if {[dict get $result lag] ne ""} {
         set ::fb_lag [dict get $result lag]
     }
     set bound [dict get $result bound]
+    if {$wrapped} {
+        return 0
+    }
     if {[mmdmeas::on_target $arrival $bound $::late_tolerance]} {
         return 1
     }
@@ -474,9 +493,23 @@ proc analyse {folder frequency timing} {
     # can be short or long after the start, so it is not checked.
     set words [mmdmeas::bus_words $times $bits $fb_edges 0.0 $::half]
     set result [mmdmeas::count_cycles $input_edges $fb_edges $words 1 $::checked_cycles]
+    # A late launch that reaches the divider after the next fb edge loads
+    # each word a cycle late, so its words leave the ring's order. Such a
+    # run is judged by late_valid and run again, never passed.
+    dict set result misaligned 0
     if {[dict get $result pass]} {
         set used [lrange $words 0 [expr {$::checked_cycles - 1}]]
-        dict set result ring_start [mmdmeas::ring_start $used $::sequence]
+        if {[catch {mmdmeas::ring_start $used $::sequence} start]} {
+            if {$timing ne "late"} {
+                error $start
+            }
+            dict set result misaligned 1
+        } else {
+            dict set result ring_start $start
+        }
+    }
+    if {[llength $fb_edges] >= 2} {
+        dict set result cycle [expr {([lindex $fb_edges end] - [lindex $fb_edges 0]) / ([llength $fb_edges] - 1)}]
     }
 
     # P arrival at the divider after each checked fb edge
