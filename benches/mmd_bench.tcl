@@ -392,10 +392,11 @@ proc report_run {frequency timing result} {
 
 # A late run is valid when P arrives within late_tolerance of its bound,
 # when it passed with P later still, or when it failed with P earlier. Any
-# other late run is run again once, its chain corrected by what it measured.
+# other late run is run again, at most twice, its chain corrected by what it
+# measured. A chain that ran past the next fb edge takes the third run.
 proc run_batch {points} {
     set again {}
-    foreach round {first second} {
+    foreach round {first second third} {
         set started {}
         foreach point [expr {$round eq "first" ? $points : $again}] {
             lassign $point frequency timing
@@ -409,7 +410,7 @@ proc run_batch {points} {
             report_run $frequency $timing $result
             dict set ::results $timing $frequency $result
             if {$timing eq "late" && ![late_valid $result]} {
-                if {$round eq "second"} {
+                if {$round eq "third"} {
                     fail [format "late launch at %.3f GHz: P arrives at %.0f ps against a bound of %.0f ps" \
                         [expr {$frequency / 1e9}] [expr {[late_arrival $result] * 1e12}] \
                         [expr {[dict get $result bound] * 1e12}]]
