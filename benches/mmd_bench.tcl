@@ -449,17 +449,20 @@ proc late_valid {result} {
     # At a crossing the chain can run longer than a whole cycle, and its
     # change then shows early after the next fb edge. A passing run with
     # such an arrival passed nothing: the arrival is taken a cycle later and
-    # the run is made again. Failing runs are judged as they are.
+    # the run is made again, as is a passing run whose words left the ring's
+    # order. Failing runs are judged as they are.
     set wrapped 0
     if {$pass} {
         if {![dict exists $result cycle]} {
             fail "late launch: a passing run with too few fb edges"
         }
-        if {[catch {mmdmeas::unwrap_arrival $arrival $predicted [dict get $result cycle] \
-                [dict get $result misaligned]} unwrapped]} {
+        if {[catch {mmdmeas::unwrap_arrival $arrival $predicted [dict get $result cycle]} unwrapped]} {
             fail "late launch: $unwrapped"
         }
         lassign $unwrapped arrival wrapped
+        if {[dict get $result misaligned]} {
+            set wrapped 1
+        }
     }
     set ::late_offset [expr {$::late_offset + $arrival - $predicted}]
     if {[dict get $result lag] ne ""} {

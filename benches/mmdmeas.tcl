@@ -351,20 +351,16 @@ proc mmdmeas::settled_from {cycles} {
     return $from
 }
 
-# A late arrival more than half a cycle before its prediction, or one whose
-# run loaded its words out of the ring's order, came after the next fb edge
-# and is taken a cycle later. Returns {arrival wrapped}.
-proc mmdmeas::unwrap_arrival {arrival predicted cycle misaligned} {
+# A late arrival more than half a cycle before its prediction came after the
+# next fb edge and is taken a cycle later. Returns {arrival wrapped}.
+proc mmdmeas::unwrap_arrival {arrival predicted cycle} {
     set arrival [number $arrival "unwrap_arrival arrival"]
     set predicted [number $predicted "unwrap_arrival prediction"]
     set cycle [number $cycle "unwrap_arrival cycle"]
     if {$cycle <= 0} {
         error "unwrap_arrival: cycle must be positive, got $cycle"
     }
-    if {$misaligned ni {0 1}} {
-        error "unwrap_arrival: misaligned flag \"$misaligned\" is not 0 or 1"
-    }
-    if {$misaligned || $arrival < $predicted - 0.5 * $cycle} {
+    if {$arrival < $predicted - 0.5 * $cycle} {
         return [list [expr {$arrival + $cycle}] 1]
     }
     return [list $arrival 0]

@@ -336,6 +336,8 @@ block, in the order the blocks were brought up.
    resistors. After en rises the tail mirror charges for about 13 ns, clk2
    starts 13.5 ns and fb 21.4 ns after the edge (tt and ss, -40 C, 1.71 V,
    3.6 GHz), and the first cycle counts 16, the P register's reset word.
+   In the oscillator deck at tt, -40 C (2.99 GHz) fb starts 21.5 ns after
+   en, and its first two cycles count 16 and 30.
 
 5.6 Converter stuck at ss, -40 C and 1.71 V
    The first inverter (W 1 and 0.5 um) swung 0.54 V at 1.8 GHz, and the
@@ -360,6 +362,18 @@ block, in the order the blocks were brought up.
    freed that output, but the mean of its swing then drifted off the next
    stage's threshold and clk2 reached only 0.72 V. The self-bias stays, in
    high_po at L 40 um (40.9 kOhm at tt), with the larger first inverter.
+
+5.8 Late launch past the next fb edge at ff and 1.71 V
+   The bench sizes its late-launch chain from kit cell delays measured at
+   each corner's own supply and temperature. At ff with 1.71 V the cells are
+   slower, so at 4.3 GHz P reached the divider after the next fb edge (about
+   7.1 ns against a 6.26 ns bound). Its change then showed 0.5 to 1.4 ns
+   after that edge, the correction shortened nothing, and the run at 125 C
+   stopped on words out of the ring's order. A passing late run whose
+   arrival lies more than half a cycle before the chain's prediction is now
+   taken to have landed a cycle late, a passing late run whose words leave
+   the ring's order is never accepted, and either runs again with its chain
+   corrected, with one more rerun allowed for the correction to settle.
 
 6. Logic
 ========

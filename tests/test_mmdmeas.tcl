@@ -308,32 +308,27 @@ test settled-garbled {a cycle without count and ratio is an error} -body {
 # ----------------------------------------------------------------------------
 
 test unwrap-late {an arrival far before its prediction is a cycle late} -body {
-    lassign [mmdmeas::unwrap_arrival 1.2e-9 6.2e-9 6.7e-9 0] arrival wrapped
+    lassign [mmdmeas::unwrap_arrival 1.2e-9 6.2e-9 6.7e-9] arrival wrapped
     list [format %.4g $arrival] $wrapped
 } -result {7.9e-09 1}
 
 test unwrap-near {an arrival near its prediction stands} -body {
-    lassign [mmdmeas::unwrap_arrival 6.1e-9 6.2e-9 6.7e-9 0] arrival wrapped
+    lassign [mmdmeas::unwrap_arrival 6.1e-9 6.2e-9 6.7e-9] arrival wrapped
     list [format %.4g $arrival] $wrapped
 } -result {6.1e-09 0}
 
 test unwrap-after {an arrival after its prediction stands} -body {
-    lassign [mmdmeas::unwrap_arrival 6.9e-9 6.2e-9 6.7e-9 0] arrival wrapped
+    lassign [mmdmeas::unwrap_arrival 6.9e-9 6.2e-9 6.7e-9] arrival wrapped
     list [format %.4g $arrival] $wrapped
 } -result {6.9e-09 0}
 
-test unwrap-misaligned {words out of the ring's order mean a late load} -body {
-    lassign [mmdmeas::unwrap_arrival 6.1e-9 6.2e-9 6.7e-9 1] arrival wrapped
-    list [format %.4g $arrival] $wrapped
-} -result {1.28e-08 1}
-
 test unwrap-garbled {a garbled arrival is an error} -body {
-    mmdmeas::unwrap_arrival late 6.2e-9 6.7e-9 0
+    mmdmeas::unwrap_arrival late 6.2e-9 6.7e-9
 } -returnCodes error -match glob -result {*arrival*}
 
-test unwrap-flag {a flag other than 0 or 1 is an error} -body {
-    mmdmeas::unwrap_arrival 6.1e-9 6.2e-9 6.7e-9 yes
-} -returnCodes error -match glob -result {*not 0 or 1}
+test unwrap-cycle {a cycle that is not positive is an error} -body {
+    mmdmeas::unwrap_arrival 6.1e-9 6.2e-9 0
+} -returnCodes error -match glob -result {*must be positive*}
 
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 ::tcltest::cleanupTests
