@@ -120,6 +120,7 @@ build/rtl:
 unit: rtl
 	tclsh tests/test_lockmeas.tcl
 	tclsh tests/outbuf_meas_test.tcl
+	tclsh tests/tank_terms_test.tcl
 	tclsh tests/dev_run_test.tcl
 	tclsh tests/test_logic_bench.tcl
 	tclsh tests/test_pumpmeas.tcl

@@ -8,6 +8,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches pumpmeas.tcl]
 source [file join $root benches mmdmeas.tcl]
+source [file join $root benches tank_terms.tcl]
 
 # ------------------------------------------------------------------------------
 # settings
@@ -43,19 +44,6 @@ set late_fixed     {tt 1.09e-9 slow 1.46e-9 fast 0.92e-9}
 set reset_tap      4
 set late_tolerance 120e-12
 set late_margin    10e-12
-
-# Generated: the "tank terms" of benches/outbuf_tank.tcl at the lock bench's
-# band and vtune (2.97 GHz), as in benches/outbuf_bench.tcl. Each side holds
-# its mean in V and the amplitude in V and sine phase in degrees of
-# harmonics 1 to 4.
-set tank_terms {
-    tt   {p {0.9801 {0.7489 0.0} {0.0129 -164.9} {0.0244 -62.0} {0.0093 95.1}}
-          n {0.9800 {0.7488 180.0} {0.0129 -165.1} {0.0244 118.1} {0.0093 95.1}}}
-    slow {p {0.9454 {0.6819 0.0} {0.0137 116.5} {0.0190 -67.1} {0.0064 63.4}}
-          n {0.9454 {0.6818 180.0} {0.0137 116.5} {0.0190 112.9} {0.0064 63.4}}}
-    fast {p {1.0224 {0.8242 0.0} {0.0178 -124.1} {0.0320 -58.0} {0.0121 126.2}}
-          n {1.0224 {0.8242 180.0} {0.0177 -124.2} {0.0320 122.0} {0.0121 126.1}}}
-}
 
 # Divider state at the start: CML latch outputs as {p n} in V below vdd,
 # static nodes as 0 or 1. Cells 2 to 4 stand two cell-2 clocks before mod1
@@ -110,7 +98,7 @@ if {[catch {mmdmeas::number $vdd SIGNOFF_VDD} vdd]} {
     fail $vdd
 }
 set half [expr {$vdd / 2.0}]
-foreach table {tank_terms setup_time cell_delays late_fixed start_time} {
+foreach table {setup_time cell_delays late_fixed start_time} {
     if {![dict exists [set $table] $corner]} {
         fail "no entry for corner $corner in $table"
     }
@@ -130,6 +118,14 @@ set late_offset    0.0
 cd $run_dir
 set cpu_start [pumpmeas::cpu_seconds]
 
+# Tank terms of the loaded oscillator at this corner
+if {[catch {tank_terms::run [file join $run_dir tank] $header $netlist $vdd \
+        [require_env SIGNOFF_TEMP]} tank]} {
+    fail $tank
+}
+note [format "tank at %.4f GHz, band %d, vtune %s V: %s" [expr {[dict get $tank frequency] / 1e9}] \
+    [dict get $tank band] [dict get $tank vtune] [dict get $tank terms]]
+
 # ------------------------------------------------------------------------------
 # deck
 # ------------------------------------------------------------------------------
@@ -137,23 +133,9 @@ proc frequency {index} {
     return [expr {$::limit + $index * $::grid_step}]
 }
 
+# The tank's own waveform near 3.0 GHz, moved to the frequency of the run
 proc tank_sources {frequency} {
-    set sources {}
-    foreach side {p n} {
-        set terms [dict get $::tank_terms $::corner $side]
-        set node tank_$side
-        set h 0
-        foreach term [lrange $terms 1 end] {
-            incr h
-            lassign $term amplitude phase
-            set next [expr {$h == [llength $terms] - 1 ? 0 : "tank_${side}$h"}]
-            set offset [expr {$h == 1 ? [lindex $terms 0] : 0}]
-            lappend sources [format "vtank_%s%d  %-8s %-8s sin(%s %s %.6g 0 0 %s)" \
-                $side $h $node $next $offset $amplitude [expr {$h * $frequency}] $phase]
-            set node $next
-        }
-    }
-    return [join $sources \n]
+    return [tank_terms::sources [dict get $::tank terms] $frequency]
 }
 
 # Latest arrival of P at the divider that its own register still takes at
