@@ -145,18 +145,60 @@ test: unit netlists
 # ------------------------------------------------------------------------------
 # corner crossings, outside CI
 # ------------------------------------------------------------------------------
-# The short block benches at the crossings that the specification's ranges
-# allow: slow and cold, fast and hot at low supply, and the passives against
-# the transistors. The configuration under build/ adds these corners, and the
-# spur bench that the sign-off run leaves out for its CPU time, to the
-# sign-off one, whose own corners stay as they are.
+# The benches at the crossings that the specification's ranges allow. The
+# short block benches run slow and cold, fast and hot at low supply, and the
+# passives against the transistors. The oscillator's short form (range rows
+# only), the divider and the closed loop run slow and cold, fast and hot, and
+# fast and cold, all at 1.71 V. The configuration under build/ adds these
+# corners, and the spur bench that the sign-off run leaves out for its CPU
+# time, to the sign-off one, whose own corners stay as they are.
+#
+# Each corner is one signoff sim into its own folder, so a failed bench
+# stops nothing and every log stays. The lock bench and the vco bench run two
+# ngspice processes each, so two benches at a time keep four at most.
+# build/crossings/summary.txt lists every row of every corner with its
+# figure and verdict as signoff printed them.
 CROSSINGS        := build/crossings/lilac_crossings.toml
-CROSSING_BENCHES := pump_step window spur
-CROSSING_CORNERS := ss_cold,ff_hot,ss_passive_low,ff_passive_high
+CROSSING_SUMMARY := build/crossings/summary.txt
+CROSSING_JOBS    := 2
+CROSSING_PLAN    := ss_cold=pump_step,window,spur,vco,mmd,lock \
+                    ff_hot=pump_step,window,spur,vco,mmd,lock \
+                    ff_cold=vco,mmd,lock \
+                    ss_passive_low=pump_step,window,spur \
+                    ff_passive_high=pump_step,window,spur
+# rows of the vco bench's short form
+CROSSING_VCO_ROWS := range_low range_high range_ceiling
 
-crossings: netlists $(CROSSINGS)
-	signoff sim -j 1 --samples 0 --out build/crossings/run $(CROSSINGS) \
-	    $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS)
+crossings: netlists rtl $(CROSSINGS)
+	@status=0; \
+	printf '%s\n' '# Written by make crossings: each row at each crossing as signoff sim printed it.' \
+	    '# The vco bench runs its short form, so only $(CROSSING_VCO_ROWS) are listed for it.' \
+	    "# Commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- xschem spice benches || echo ', with uncommitted changes')." \
+	    '' > $(CROSSING_SUMMARY).part; \
+	for entry in $(CROSSING_PLAN); do \
+	    corner=$${entry%%=*}; \
+	    benches=$$(echo $${entry#*=} | tr , ' '); \
+	    log=build/crossings/$$corner.log; \
+	    echo "crossing $$corner: $$benches, log in $$log"; \
+	    VCO_SHORT=1 VCO_WORKERS=2 signoff sim -j $(CROSSING_JOBS) --samples 0 \
+	        --out build/crossings/$$corner $(CROSSINGS) $$benches --corner $$corner \
+	        > $$log 2>&1 || status=1; \
+	    grep -q '^row ' $$log || { echo "$$corner: no row printed, see $$log" \
+	        >> $(CROSSING_SUMMARY).part; status=1; }; \
+	    awk -v corner=$$corner -v short="$(CROSSING_VCO_ROWS)" \
+	        'FNR == 1 { file++ } \
+	         file < 3 && /^name/ { row = $$3; gsub(/"/, "", row) } \
+	         file < 3 && /^figure/ { figure = $$3; gsub(/"/, "", figure); \
+	             split(figure, part, "."); bench[row] = part[1] } \
+	         file == 3 && /^row / { sub(/^row /, ""); row = $$0; sub(/,.*/, "", row); \
+	             sub(/^[^,]*, /, ""); \
+	             if (bench[row] == "vco" && index(" " short " ", " " row " ") == 0) next; \
+	             printf "%-16s %-10s %-16s %s\n", corner, bench[row], row, $$0 }' \
+	        signoff/lilac.limits.toml signoff/lilac.toml $$log >> $(CROSSING_SUMMARY).part; \
+	done; \
+	mv $(CROSSING_SUMMARY).part $(CROSSING_SUMMARY); \
+	cat $(CROSSING_SUMMARY); \
+	exit $$status
 
 $(CROSSINGS): Makefile
 	mkdir -p $(@D)
@@ -168,6 +210,8 @@ $(CROSSINGS): Makefile
 	    'temp    = -40' 'res     = "high"' 'cap     = "high"' '' \
 	    '[[corner]]' 'name    = "ff_hot"' 'process = "ff"' 'vdd     = 1.71' \
 	    'temp    = 125' 'res     = "low"' 'cap     = "low"' '' \
+	    '[[corner]]' 'name    = "ff_cold"' 'process = "ff"' 'vdd     = 1.71' \
+	    'temp    = -40' 'res     = "low"' 'cap     = "low"' '' \
 	    '[[corner]]' 'name    = "ss_passive_low"' 'process = "ss"' 'vdd     = 1.71' \
 	    'temp    = 125' 'res     = "low"' 'cap     = "low"' '' \
 	    '[[corner]]' 'name    = "ff_passive_high"' 'process = "ff"' 'vdd     = 1.89' \
