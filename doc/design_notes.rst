@@ -63,6 +63,32 @@ block, in the order the blocks were brought up.
    rail, which starts at about 55 % of the half period at slow. The window
    is 40 to 55 %.
 
+1.10 Tank terms of a superseded oscillator
+   The buffer and divider benches drove their inputs from committed tables
+   of the tank's mean and harmonics, taken at lock points of the oscillator
+   before the present band plan. Rerun on the present schematic, the
+   fundamental moved from 0.7489 to 0.7608 V at tt, so an oscillator change
+   would not have shown in output_duty, output_swing or divider_speed. Both
+   benches now run the loaded oscillator at the corner (two 2.2 ns probes at
+   the ends of the bank, then 12 ns at the band and vtune nearest 3.0 GHz)
+   and take the terms from that run. The buffer is measured on the running
+   oscillator itself.
+
+1.11 Bias reference check that read its own seed
+   The reference of lilac_bias was set by .ic, which holds the node through
+   the operating point, so its value at the start read 1.23 V whatever state
+   the bandgap had found. The decks lead it by .nodeset, which leaves the
+   operating point free, and the reference is checked at the start and at
+   the end of every run.
+
+1.12 Loaded oscillator without an operating point at fast
+   At ff and -40 C the operating point of the loaded oscillator failed in
+   gmin and source stepping, with a singular node in the xhigh_po ladder of
+   the filter's window comparators. With the filter's and bias generator's
+   resistors in res_high_po, true gmin stepping completes. Later runs of
+   the same bench start from the first run's solution, which takes the
+   operating point at tt from about 18 s of CPU to about 4 s.
+
 2. Bias generator and loop filter
 =================================
 
@@ -843,3 +869,14 @@ block, in the order the blocks were brought up.
    about 90 CPU minutes a corner) or a faster-settling oscillator bias, so
    the bench stays out of the sign-off run.
 
+14. Corner crossings
+====================
+
+14.1 Crossings that make crossings did not run
+   The crossings target ran only the pump, window and spur benches, so the
+   divider's converter failure at ss, -40 C and 1.71 V and the thin band
+   margin at ff, -40 C and 1.71 V were found by hand. The target now also
+   runs the oscillator's short form, the divider and the closed loop at ss
+   and -40 C, ff and 125 C, and ff and -40 C, all at 1.71 V. Each corner
+   runs into its own folder, so a failed bench keeps its log and stops no
+   other, and a summary lists every row at every corner.
