@@ -16,6 +16,11 @@ source [file join $root benches tank_terms.tcl]
 # on at the slow corner, 65 % at tt.
 set settle_from     0.40
 set settle_to       0.55
+# The buffer's coupling networks settle for tens of ns after the start, the
+# two sides converging on one duty cycle. Against 24 ns, the p and n duty
+# cycles differ by 0.12 and 0.25 % at 8 ns and by 0.06 and 0.06 % at 16 ns
+# at tt, and by 0.29 and 0.28 % and by 0.12 and 0.10 % at slow.
+set buffer_wait     16e-9
 
 proc fail {message} {
     puts stderr "outbuf: $message"
@@ -40,7 +45,7 @@ set wall_start [clock milliseconds]
 # ------------------------------------------------------------------------------
 # oscillator near 3.0 GHz with the buffer as one of its loads
 # ------------------------------------------------------------------------------
-if {[catch {tank_terms::run [file join $run_dir tank] $header $netlist $vdd $temp} tank]} {
+if {[catch {tank_terms::run [file join $run_dir tank] $header $netlist $vdd $temp $buffer_wait} tank]} {
     fail $tank
 }
 set measure_start [dict get $tank start]

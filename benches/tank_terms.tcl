@@ -29,10 +29,11 @@ namespace eval tank_terms {
 
     # runs
     # The tank's frequency falls about 0.7 % in its first ns, so a probe is
-    # read from 1.2 ns on. The buffer's input coupling settles with about
-    # 1.7 ns after the start, and its duty cycle at 8 ns lies within 0.02 %
-    # of that at 9.5 ns (tt). Steps of 4 ps move the duty cycle by 0.01 %
-    # against 2 ps at half the CPU time.
+    # read from 1.2 ns on. From 8 ns on, the fundamental and harmonics lie
+    # within 0.1 % of their values at 24 ns (tt and slow), and the frequency
+    # drifts by less than 30 ppm a ns. Steps of 4 ps move the buffer's duty
+    # cycle by 0.01 % and the terms by 0.0003 V against 2 ps, at half the
+    # CPU time.
     variable probe_stop   2.2e-9
     variable probe_from   1.2e-9
     variable probe_steps  50
@@ -393,8 +394,9 @@ proc tank_terms::probe {folder header netlist vdd temp band vtune common solutio
 # returns a dict: frequency, band, vtune, common_mode, vref, drift_ppm, terms
 # (as shifted_terms gives them), start and stop of the measured periods,
 # wave (the long run's record, with the buffer's outputs and currents), cpu
-# (seconds) and probes.
-proc tank_terms::run {folder header netlist vdd temp} {
+# (seconds) and probes. The periods are taken from settle after the start,
+# by default the oscillator's own wait.
+proc tank_terms::run {folder header netlist vdd temp {settle ""}} {
     variable target
     variable tolerance
     variable probe_bands
@@ -402,13 +404,16 @@ proc tank_terms::run {folder header netlist vdd temp} {
     variable window_edge
     variable gain_guess
     variable start_share
-    variable settle
     variable periods
     variable long_step
     variable vref_range
     variable drift_limit
     variable cpu 0.0
 
+    if {$settle eq ""} {
+        set settle $tank_terms::settle
+    }
+    set settle [outbuf_meas::number $settle settle]
     set vdd [outbuf_meas::number $vdd vdd]
     set temp [outbuf_meas::number $temp temperature]
     foreach path [list $header $netlist] {
