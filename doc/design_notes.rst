@@ -89,6 +89,13 @@ block, in the order the blocks were brought up.
    the same bench start from the first run's solution, which takes the
    operating point at tt from about 18 s of CPU to about 4 s.
 
+1.13 Duty cycle read before the coupling networks settled
+   On the running oscillator the two outputs' duty cycles converge for tens
+   of ns after the start, while the tank's terms hold within 0.1 % from
+   8 ns on. At slow the p side read 52.13 % at 8 ns and 51.84 % at 24 ns,
+   the n side 51.35 and 51.63 %. The buffer is measured from 16 ns, where
+   both sides lie within 0.12 % of their values at 24 ns.
+
 2. Bias generator and loop filter
 =================================
 
