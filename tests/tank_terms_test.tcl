@@ -276,6 +276,27 @@ test sources-garbled {a garbled amplitude fails} -body {
     tank_terms::sources {p {1.0 {0.7x 0.0}} n {1.0 {0.7 180.0}}} 3e9
 } -returnCodes error -match glob -result {*not a number*}
 
+# ------------------------------------------------------------------------------
+# inputs of a run
+# ------------------------------------------------------------------------------
+test run-missing-header {a run without its model header fails before any simulation} -body {
+    tank_terms::run [file join $scratch run] [file join $cases absent.spice] \
+        [file join $cases absent.spice] 1.8 27
+} -returnCodes error -match glob -result {*cannot read*}
+
+test run-missing-cell {a netlist without the oscillator fails before any simulation} -body {
+    set netlist [file join $scratch cells.spice]
+    set channel [open $netlist w]
+    puts $channel ".subckt lilac_bias en vdd vss\n.ends\n.subckt lilac_mmd inp inn vdd vss\n.ends"
+    close $channel
+    tank_terms::run [file join $scratch run] $netlist $netlist 1.8 27
+} -returnCodes error -match glob -result {*holds no lilac_vco*}
+
+test run-garbled-supply {a supply that is no number fails} -body {
+    tank_terms::run [file join $scratch run] [file join $cases absent.spice] \
+        [file join $cases absent.spice] 1.8V 27
+} -returnCodes error -match glob -result {*not a number*}
+
 file delete -force $scratch
 set failed $::tcltest::numTests(Failed)
 ::tcltest::cleanupTests
