@@ -53,6 +53,7 @@ xbf0     dforce 0 0 vddd vddd force0 sky130_fd_sc_hd__buf_2
 vctrl_src vcsrc 0 @VTUNE@
 xrsrc    vcsrc vctrl 0 sky130_fd_pr__res_high_po_0p35 L=3.3 mult=1 m=1  $ about 4.3 kOhm
 xbias    en ibias_cp ibias_vco ibias_mmd ibias_ob v_lo v_mid v_hi vdda 0 lilac_bias
+* pump bias input
 xdcp     ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 xlf      vctrl force1 force0 v_lo v_mid v_hi vtune win_low win_high vdda 0 lilac_lf
 xbwl     win_low  0 0 vddd vddd vctrl_low  sky130_fd_sc_hd__buf_2
@@ -86,6 +87,8 @@ cwire_n  clk_n 0  40f
 * led to the running one, and its reference is read at the start.
 .ic @IC@
 @SEED@
+
+* The varactors' charge currents of about 1e-13 A need an abstol below them.
 .options abstol=1e-15
 .options method=trap klu
 
