@@ -29,11 +29,11 @@ namespace eval tank_terms {
 
     # runs
     # The tank's frequency falls about 0.7 % in its first ns, so a probe is
-    # read from 1.2 ns on. From 8 ns on, the fundamental and harmonics lie
-    # within 0.1 % of their values at 24 ns (tt and slow), and the frequency
-    # drifts by less than 30 ppm a ns. Steps of 4 ps move the buffer's duty
-    # cycle by 0.01 % and the terms by 0.0003 V against 2 ps, at half the
-    # CPU time.
+    # read from 1.2 ns on. From 8 ns on, with the divider started at 0.1 ns,
+    # the fundamental and harmonics lie within 0.001 V of their values at
+    # 24 ns (tt and slow), and the frequency drifts by less than 50 ppm a ns.
+    # Steps of 4 ps move the buffer's duty cycle by 0.01 % and the terms by
+    # 0.0003 V against 2 ps, at half the CPU time.
     variable probe_stop   2.2e-9
     variable probe_from   1.2e-9
     variable probe_steps  50
