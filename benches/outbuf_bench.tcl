@@ -18,7 +18,7 @@ set settle_from     0.40
 set settle_to       0.55
 # The buffer's coupling networks settle for tens of ns after the start, the
 # two sides converging on one duty cycle. Against 24 ns, the p and n duty
-# cycles differ by 0.12 and 0.25 % at 8 ns and by 0.06 and 0.06 % at 16 ns
+# cycles differ by 0.11 and 0.27 % at 8 ns and by 0.06 and 0.06 % at 16 ns
 # at tt, and by 0.29 and 0.28 % and by 0.12 and 0.10 % at slow.
 set buffer_wait     16e-9
 
