@@ -177,9 +177,9 @@ test: unit netlists
 # ------------------------------------------------------------------------------
 # The benches at the crossings that the specification's ranges allow. The
 # short block benches run slow and cold, fast and hot at low supply, and the
-# passives against the transistors. The oscillator's short form (range rows
-# only), the divider and the closed loop run slow and cold, fast and hot, and
-# fast and cold, all at 1.71 V. The configuration under build/ adds these
+# passives against the transistors. The output buffer on its oscillator, the
+# oscillator's short form (range rows only), the divider and the closed loop
+# run slow and cold, fast and hot, and fast and cold, all at 1.71 V. The configuration under build/ adds these
 # corners, and the spur bench that the sign-off run leaves out for its CPU
 # time, to the sign-off one, whose own corners stay as they are.
 #
@@ -191,9 +191,9 @@ test: unit netlists
 CROSSINGS        := build/crossings/lilac_crossings.toml
 CROSSING_SUMMARY := build/crossings/summary.txt
 CROSSING_JOBS    := 2
-CROSSING_PLAN    := ss_cold=pump_step,window,spur,vco,mmd,lock \
-                    ff_hot=pump_step,window,spur,vco,mmd,lock \
-                    ff_cold=vco,mmd,lock \
+CROSSING_PLAN    := ss_cold=pump_step,window,spur,outbuf,vco,mmd,lock \
+                    ff_hot=pump_step,window,spur,outbuf,vco,mmd,lock \
+                    ff_cold=outbuf,vco,mmd,lock \
                     ss_passive_low=pump_step,window,spur \
                     ff_passive_high=pump_step,window,spur
 # rows of the vco bench's short form

@@ -448,8 +448,16 @@ proc tank_terms::run {folder header netlist vdd temp {settle ""}} {
         }
     }
     set common [expr {[tcl::mathop::+ {*}$common_modes] / [llength $common_modes]}]
-    lassign [choose $probes $probe_vtune $target $gain_guess $window_edge \
-        [expr {$vdd - $window_edge}]] band vtune
+    set low $window_edge
+    set high [expr {$vdd - $window_edge}]
+    lassign [choose $probes $probe_vtune $target $gain_guess $low $high] band vtune
+
+    # The interpolation between the ends of the bank misses by up to about
+    # 10 MHz (ss, -40 C), so a probe at the chosen point corrects vtune.
+    lassign [probe $folder $header $netlist $vdd $temp $band $vtune $common $solution] \
+        frequency common
+    lappend probes [list $band $frequency $vtune]
+    set vtune [format %.4f [expr {min($high, max($low, $vtune + ($target - $frequency) / $gain_guess))}]]
 
     # long run
     set stop [expr {$settle + ($periods + 2.0) / ($target - $tolerance)}]
