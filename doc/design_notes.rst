@@ -69,10 +69,10 @@ block, in the order the blocks were brought up.
    before the present band plan. Rerun on the present schematic, the
    fundamental moved from 0.7489 to 0.7608 V at tt, so an oscillator change
    would not have shown in output_duty, output_swing or divider_speed. Both
-   benches now run the loaded oscillator at the corner (two 2.2 ns probes at
-   the ends of the bank, then 12 ns at the band and vtune nearest 3.0 GHz)
-   and take the terms from that run. The buffer is measured on the running
-   oscillator itself.
+   benches now run the loaded oscillator at the corner (2.2 ns probes at
+   both ends of the bank and at the band chosen between them, then a long
+   run at the band and vtune nearest 3.0 GHz) and take the terms from that
+   run. The buffer is measured on the running oscillator itself.
 
 1.11 Bias reference check that read its own seed
    The reference of lilac_bias was set by .ic, which holds the node through
@@ -923,7 +923,8 @@ block, in the order the blocks were brought up.
    The crossings target ran only the pump, window and spur benches, so the
    divider's converter failure at ss, -40 C and 1.71 V and the thin band
    margin at ff, -40 C and 1.71 V were found by hand. The target now also
-   runs the oscillator's short form, the divider and the closed loop at ss
-   and -40 C, ff and 125 C, and ff and -40 C, all at 1.71 V. Each corner
+   runs the output buffer on its oscillator, the oscillator's short form,
+   the divider and the closed loop at ss and -40 C, ff and 125 C, and ff
+   and -40 C, all at 1.71 V. Each corner
    runs into its own folder, so a failed bench keeps its log and stops no
    other, and a summary lists every row at every corner.
