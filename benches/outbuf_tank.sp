@@ -21,13 +21,15 @@ vload    vload    0  {vdd}
 * controls through kit buffers, P = 14, force switches open
 * ------------------------------------------------------------------------------
 * The divider's enable is low through the operating point, which parks its
-* cells, and rises just after the start.
+* cells, and rises just after the start. Its edge is exponential, so it sets
+* no breakpoint: one at 50 ps left a step of under 1 fs at ff and 125 C, in
+* which the varactor model overflowed and the run stopped.
 vb3      db3   0  @BAND3@
 vb2      db2   0  @BAND2@
 vb1      db1   0  @BAND1@
 vb0      db0   0  @BAND0@
 ven      den   0  {vdd}
-vendiv   dendiv 0 pwl(0 0 50p 0 80p {vdd})
+vendiv   dendiv 0 exp(0 {vdd} 0 20p 1 1)
 vp       dp    0  {vdd}
 vpl      dpl   0  0
 vforce   dforce 0 0
