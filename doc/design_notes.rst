@@ -96,6 +96,13 @@ block, in the order the blocks were brought up.
    the n side 51.35 and 51.63 %. The buffer is measured from 16 ns, where
    both sides lie within 0.12 % of their values at 24 ns.
 
+1.14 Divider enable edge that stopped a run at ff and 125 C
+   The divider's enable first rose on a piecewise-linear edge from 50 ps.
+   At ff, 125 C and 1.71 V one probe reached 49.999 ps, the breakpoint left
+   a step of under 1 fs, the varactor model's cosh overflowed in it, and the
+   run stopped with the time step too small. The enable now rises on an
+   exponential edge, which sets no breakpoint inside the run.
+
 2. Bias generator and loop filter
 =================================
 
