@@ -69,6 +69,46 @@ block, in the order the blocks were brought up.
    W 32u for the 24 um MP4 devices. The loads now use 0.1 fF/um and the
    comments give the drawn widths.
 
+1.11 Tank terms of a superseded oscillator
+   The buffer and divider benches drove their inputs from committed tables
+   of the tank's mean and harmonics, taken at lock points of the oscillator
+   before the present band plan. Rerun on the present schematic, the
+   fundamental moved from 0.7489 to 0.7608 V at tt, so an oscillator change
+   would not have shown in output_duty, output_swing or divider_speed. Both
+   benches now run the loaded oscillator at the corner (2.2 ns probes at
+   both ends of the bank and at the band chosen between them, then a long
+   run at the band and vtune nearest 3.0 GHz) and take the terms from that
+   run. The buffer is measured on the running oscillator itself.
+
+1.12 Bias reference check that read its own seed
+   The reference of lilac_bias was set by .ic, which holds the node through
+   the operating point, so its value at the start read 1.23 V whatever state
+   the bandgap had found. The decks lead it by .nodeset, which leaves the
+   operating point free, and the reference is checked at the start and at
+   the end of every run.
+
+1.13 Loaded oscillator without an operating point at fast
+   At ff and -40 C the operating point of the loaded oscillator failed in
+   gmin and source stepping, with a singular node in the xhigh_po ladder of
+   the filter's window comparators. With the filter's and bias generator's
+   resistors in res_high_po, true gmin stepping completes. Later runs of
+   the same bench start from the first run's solution, which takes the
+   operating point at tt from about 18 s of CPU to about 4 s.
+
+1.14 Duty cycle read before the coupling networks settled
+   On the running oscillator the two outputs' duty cycles converge for tens
+   of ns after the start, while the tank's terms hold within 0.1 % from
+   8 ns on. At slow the p side read 52.13 % at 8 ns and 51.84 % at 24 ns,
+   the n side 51.35 and 51.63 %. The buffer is measured from 16 ns, where
+   both sides lie within 0.12 % of their values at 24 ns.
+
+1.15 Divider enable edge that stopped a run at ff and 125 C
+   The divider's enable first rose on a piecewise-linear edge from 50 ps.
+   At ff, 125 C and 1.71 V one probe reached 49.999 ps, the breakpoint left
+   a step of under 1 fs, the varactor model's cosh overflowed in it, and the
+   run stopped with the time step too small. The enable now rises on an
+   exponential edge, which sets no breakpoint inside the run.
+
 2. Bias generator and loop filter
 =================================
 
@@ -967,3 +1007,15 @@ block, in the order the blocks were brought up.
    about 90 CPU minutes a corner) or a faster-settling oscillator bias, so
    the bench stays out of the sign-off run.
 
+14. Corner crossings
+====================
+
+14.1 Crossings that make crossings did not run
+   The crossings target ran only the pump, window and spur benches, so the
+   divider's converter failure at ss, -40 C and 1.71 V and the thin band
+   margin at ff, -40 C and 1.71 V were found by hand. The target now also
+   runs the output buffer on its oscillator, the oscillator's short form,
+   the divider and the closed loop at ss and -40 C, ff and 125 C, and ff
+   and -40 C, all at 1.71 V. Each corner
+   runs into its own folder, so a failed bench keeps its log and stops no
+   other, and a summary lists every row at every corner.
