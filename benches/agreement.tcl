@@ -187,7 +187,14 @@ if {"xpfd.fb_clk" ni $state_nodes} {
 # ------------------------------------------------------------------------------
 # oscillator search on transistors
 # ------------------------------------------------------------------------------
-set kick [list lp [expr {$half + $kick_v}] ln [expr {$half - $kick_v}]]
+# The tank starts about its common mode in oscillation, about 0.1 V above
+# vdd/2. The first run probes it with a kick about vdd/2 and restarts about
+# it, and later runs take the mean common mode of the last run's points.
+set tank_cm ""
+proc kick {} {
+    return [list lp [expr {$::tank_cm + $::kick_v}] ln [expr {$::tank_cm - $::kick_v}]]
+}
+set probe {2 8 3e-9}
 
 # Wire loads of lilac_top on the nets that the oscillator deck shares with it
 proc top_wires {nodes} {
@@ -203,45 +210,67 @@ proc top_wires {nodes} {
     }
     return $lines
 }
-set wires [top_wires {lp ln outp outn fb vtune ibias_cp ibias_vco ibias_mmd ibias_ob
-    v_lo v_mid v_hi p3 p2 p1 p0 band3 band2 band1 band0 en}]
+set wires [top_wires {lp ln outp outn fb vtune vctrl ibias_cp ibias_vco ibias_mmd ibias_ob
+    v_lo v_mid v_hi p3 p2 p1 p0 band3 band2 band1 band0 en force1 force0 win_low win_high}]
 
 # Points {band vtune stop first last extra} run one after another in one
 # ngspice. The frequency is taken from rising tank crossings first to last.
 set osc_runs 0
 proc oscillator_points {points {options ""}} {
-    global vdd root header netlist tmax kick wires
+    global vdd root header netlist tmax wires half
     set lines {}
+    set probed [expr {$::tank_cm eq ""}]
+    if {$probed} {
+        lassign [lindex $points 0] band vtune
+        lassign $::probe first last stop
+        foreach source {vb3 vb2 vb1 vb0} bit [bits $band 4] {
+            lappend lines "alter $source dc=[expr {$bit * $vdd}]"
+        }
+        lappend lines "alter vtune_src dc=$vtune" "let t_a = -1" "let t_b = -1" "let cm = -1" \
+            "tran $tmax $stop 0 $tmax" "let vd = v(outp) - v(outn)" "let vcm = (v(lp) + v(ln)) / 2" \
+            "meas tran t_a when vd=0 rise=$first" "meas tran t_b when vd=0 rise=$last" \
+            "meas tran cm avg vcm from=\$&t_a to=\$&t_b" "echo PROBE \$&t_a \$&t_b \$&cm" \
+            "alterparam tank_cm=\$&cm" "destroy all" "reset"
+    }
     foreach point $points {
         lassign $point band vtune stop first last extra
         foreach source {vb3 vb2 vb1 vb0} bit [bits $band 4] {
             lappend lines "alter $source dc=[expr {$bit * $vdd}]"
         }
-        lappend lines "alter vtune_src dc=$vtune" "let t_a = -1" "let t_b = -1" \
-            "tran $tmax $stop 0 $tmax" "let vd = v(outp) - v(outn)" \
+        lappend lines "alter vtune_src dc=$vtune" "let t_a = -1" "let t_b = -1" "let cm = -1" \
+            "tran $tmax $stop 0 $tmax" "let vd = v(outp) - v(outn)" "let vcm = (v(lp) + v(ln)) / 2" \
             "meas tran t_a when vd=0 rise=$first" "meas tran t_b when vd=0 rise=$last" \
-            "echo OSCPOINT $band $vtune $first $last \$&t_a \$&t_b" {*}$extra
+            "meas tran cm avg vcm from=\$&t_a to=\$&t_b" \
+            "echo OSCPOINT $band $vtune $first $last \$&t_a \$&t_b \$&cm" {*}$extra
     }
     set text [fill_template agreement_osc.sp [list @HEADER@ $header @NETLIST@ $netlist \
-        @ROOT@ $root @IC@ [ic_line $kick] @WIRES@ [join $wires \n] @OPTIONS@ $options \
-        @POINTS@ [join $lines \n]]]
+        @ROOT@ $root @CM@ [format %.4f [expr {$probed ? $half : $::tank_cm}]] @KICK@ $::kick_v \
+        @WIRES@ [join $wires \n] @OPTIONS@ $options @POINTS@ [join $lines \n]]]
     incr ::osc_runs
     set output [run_ngspice search osc_$::osc_runs.sp $text osc_$::osc_runs.log]
     set ::osc_output $output
+    if {[catch {lockmeas::initial_solution $output} solution]
+            || [catch {lockmeas::bias_reference $solution xbias.vref 1.10 1.35} message]} {
+        fail "osc_$::osc_runs.sp: [expr {[info exists message] ? $message : $solution}]"
+    }
 
     set result {}
+    set modes {}
     foreach line [split $output \n] {
-        if {[regexp {^OSCPOINT (\d+) (\S+) (\d+) (\d+) (\S+) (\S+)} $line -> band vtune first last t_a t_b]} {
+        if {[regexp {^OSCPOINT (\d+) (\S+) (\d+) (\d+) (\S+) (\S+) (\S+)} $line -> band vtune first last t_a t_b cm]} {
             if {![string is double -strict $t_a] || ![string is double -strict $t_b] \
-                    || $t_a <= 0 || $t_b <= $t_a} {
+                    || ![string is double -strict $cm] || $t_a <= 0 || $t_b <= $t_a || $cm <= 0} {
                 fail "oscillator point band $band vtune $vtune was not measured"
             }
             lappend result [list $band $vtune [expr {($last - $first) / ($t_b - $t_a)}]]
+            lappend modes $cm
         }
     }
     if {[llength $result] != [llength $points]} {
         fail "oscillator run gave [llength $result] of [llength $points] points"
     }
+    set ::tank_cm [expr {[tcl::mathop::+ {*}$modes] / [llength $modes]}]
+    note [format "tank common mode %.4f V" $::tank_cm]
     return $result
 }
 
@@ -366,6 +395,7 @@ proc snapshot_edge {waves f_start} {
 }
 
 foreach stop {24e-9 32e-9} {
+    set start_kick [kick]
     set point [list $band $vtune_lock $stop 10 30 [list "wrdata snapshot.txt [join $snapshot_save " "]"]]
     set f_start [lindex [oscillator_points [list $point]] 0 2]
     set waves [lockmeas::read_columns snapshot.txt $snapshot_save]
@@ -443,7 +473,7 @@ lappend logic "ven d_en 0 $vdd"
 # since the short search points read the oscillator a few tens of ppm off.
 set vtune_start [format %.5f [expr {$vtune_lock + ($f_target - $f_start) / $kvco}]]
 set loop_ic [list xtop.vctrl $vtune_start xtop.vtune $vtune_start]
-foreach {node value} [concat $snapshot $kick] {
+foreach {node value} [concat $snapshot $start_kick] {
     lappend loop_ic xtop.$node $value
 }
 # The oscillator, the buffer and the nets that the start point shares with

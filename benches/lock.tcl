@@ -27,6 +27,12 @@ set phase_tolerance 100e-12
 set p_delay_ps      400
 set preset_word     14
 
+# Common-mode probe ahead of the search: the tank's mean common mode
+# between two rising crossings, band 0 at 0.9 V
+set probe_stop      3e-9
+set probe_first     2
+set probe_last      8
+
 # The transistor run starts with the divider some oscillator cycles ahead of
 # an output edge, and its first reference edge reaches the detector clock
 # start_offset after the divider's. The logic's first P word settles on the
@@ -228,7 +234,24 @@ note "state nodes: [llength $state_nodes]"
 # ------------------------------------------------------------------------------
 # oscillator search on transistors: band, tuning curve, trim
 # ------------------------------------------------------------------------------
-set kick [list lp [expr {$half + 0.2}] ln [expr {$half - 0.2}]]
+# The tank starts from a 0.2 V differential kick about its common mode in
+# oscillation, which lies about 0.1 V above vdd/2 and above the operating
+# point's. A kick about vdd/2 moves that common mode at start and pushes
+# charge into the oscillator's bias nodes.
+set kick_v 0.2
+proc kick {cm} {
+    return [list lp [expr {$cm + $::kick_v}] ln [expr {$cm - $::kick_v}]]
+}
+
+# The bias generator's reference after every operating point
+set reference_window {1.10 1.35}
+proc check_reference {deck output node} {
+    if {[catch {lockmeas::initial_solution $output} solution]
+            || [catch {lockmeas::bias_reference $solution $node {*}$::reference_window} value]} {
+        fail "$deck: [expr {[info exists value] ? $value : $solution}]"
+    }
+    return $value
+}
 
 # The top level's estimated wire loads on the nets that the search deck
 # shares with it, so that the search sees the loop's tank and fb loads
@@ -242,14 +265,14 @@ proc top_wires {nodes} {
     }
     return $lines
 }
-set search_wires [top_wires {lp ln outp outn fb vtune ibias_cp ibias_vco ibias_mmd ibias_ob
-    v_lo v_mid v_hi p3 p2 p1 p0 band3 band2 band1 band0 en}]
+set search_wires [top_wires {lp ln outp outn fb vtune vctrl ibias_cp ibias_vco ibias_mmd ibias_ob
+    v_lo v_mid v_hi p3 p2 p1 p0 band3 band2 band1 band0 en force1 force0 win_low win_high}]
 note "search deck wire loads: [llength $search_wires]"
 
-# Each point is {band vtune stop first last extra}: the frequency is taken
-# from rising tank crossings first to last, and extra lines run after it.
-# The points run side by side, one ngspice each.
-proc oscillator_start {points ic} {
+# Each point is {band vtune stop first last extra}: the frequency and the
+# tank's common mode are taken from rising tank crossings first to last, and
+# extra lines run after it. The points run side by side, one ngspice each.
+proc oscillator_start {points cm} {
     global vdd root header netlist tmax search_seed
     set jobs {}
     foreach point $points {
@@ -258,14 +281,16 @@ proc oscillator_start {points ic} {
         foreach source {vb3 vb2 vb1 vb0} bit [bits $band 4] {
             lappend lines "alter $source dc=[expr {$bit * $vdd}]"
         }
-        lappend lines "alter vtune_src dc=$vtune" "let t_a = -1" "let t_b = -1" \
-            "tran $tmax $stop 0 $tmax" "let vd = v(outp) - v(outn)" \
+        lappend lines "alter vtune_src dc=$vtune"
+        lappend lines "let t_a = -1" "let t_b = -1" "let cm = -1" \
+            "tran $tmax $stop 0 $tmax" "let vd = v(outp) - v(outn)" "let vcm = (v(lp) + v(ln)) / 2" \
             "meas tran t_a when vd=0 rise=$first" "meas tran t_b when vd=0 rise=$last" \
-            "echo OSCPOINT $band $vtune $first $last \$&t_a \$&t_b" {*}$extra
+            "meas tran cm avg vcm from=\$&t_a to=\$&t_b" \
+            "echo OSCPOINT $band $vtune $first $last \$&t_a \$&t_b \$&cm" {*}$extra
         set seed [expr {[llength $search_seed] ? ".nodeset [ic_line $search_seed]" : "* no seed"}]
         set text [fill_template lock_osc.sp [list @HEADER@ $header @NETLIST@ $netlist \
-            @ROOT@ $root @IC@ [ic_line $ic] @NODESET@ $seed @WIRES@ [join $::search_wires \n] \
-            @POINTS@ [join $lines \n]]]
+            @ROOT@ $root @CM@ [format %.4f $cm] @KICK@ $::kick_v @NODESET@ $seed \
+            @WIRES@ [join $::search_wires \n] @POINTS@ [join $lines \n]]]
         incr ::osc_runs
         lappend jobs [start_run search osc_$::osc_runs.sp $text osc_$::osc_runs.log]
     }
@@ -273,17 +298,21 @@ proc oscillator_start {points ic} {
 }
 
 proc oscillator_finish {jobs points} {
-    set output [join [lmap job $jobs {finish_run $job}] \n]
+    set outputs [lmap job $jobs {finish_run $job}]
+    foreach job $jobs output $outputs {
+        check_reference [lindex $job 1] $output xbias.vref
+    }
+    set output [join $outputs \n]
     set ::osc_output $output
 
     set result {}
     foreach line [split $output \n] {
-        if {[regexp {^OSCPOINT (\d+) (\S+) (\d+) (\d+) (\S+) (\S+)} $line -> band vtune first last t_a t_b]} {
+        if {[regexp {^OSCPOINT (\d+) (\S+) (\d+) (\d+) (\S+) (\S+) (\S+)} $line -> band vtune first last t_a t_b cm]} {
             if {![string is double -strict $t_a] || ![string is double -strict $t_b] \
-                    || $t_a <= 0 || $t_b <= $t_a} {
+                    || ![string is double -strict $cm] || $t_a <= 0 || $t_b <= $t_a || $cm <= 0} {
                 fail "oscillator point band $band vtune $vtune was not measured"
             }
-            lappend result [list $band $vtune [expr {($last - $first) / ($t_b - $t_a)}]]
+            lappend result [list $band $vtune [expr {($last - $first) / ($t_b - $t_a)}] $cm]
         }
     }
     if {[llength $result] != [llength $points]} {
@@ -292,8 +321,8 @@ proc oscillator_finish {jobs points} {
     return $result
 }
 
-proc oscillator_points {points ic} {
-    return [oscillator_finish [oscillator_start $points $ic] $points]
+proc oscillator_points {points cm} {
+    return [oscillator_finish [oscillator_start $points $cm] $points]
 }
 set osc_runs 0
 
@@ -358,28 +387,41 @@ proc register_seed {word} {
     return [expr {[llength $seed] == 4 * 10 ? $seed : {}}]
 }
 
-set first [lindex [oscillator_points {{0 0.9 4.5e-9 4 11 {}}} $kick] 0]
-set search_seed [dict merge [seed_from $osc_output $kick] [register_seed $preset_word]]
-set last [lindex [oscillator_points {{15 0.9 4.5e-9 4 11 {}}} $kick] 0]
+# A short probe from a kick about vdd/2 finds the common mode and the
+# operating point that seeds every later point.
+set probe [lindex [oscillator_points [list [list 0 0.9 $probe_stop $probe_first $probe_last {}]] $half] 0]
+set tank_cm [lindex $probe 3]
+note [format "tank common mode from a kick about vdd/2: %.4f V" $tank_cm]
+set search_seed [dict merge [seed_from $osc_output [kick $half]] [register_seed $preset_word]]
+set first [lindex [oscillator_points {{0 0.9 4.5e-9 4 11 {}}} $tank_cm] 0]
+set last [lindex [oscillator_points {{15 0.9 4.5e-9 4 11 {}}} $tank_cm] 0]
 set f_band0  [lindex $first 2]
 set f_band15 [lindex $last 2]
 set band_step [expr {abs($f_band0 - $f_band15) / 15.0}]
 set band [predict_band $f_band0 $f_band15]
 set direction [expr {$f_band15 > $f_band0 ? 1 : -1}]
+set tank_cm [expr {([lindex $first 3] + [lindex $last 3]) / 2.0}]
 for {set trial 0} {$trial < 3} {incr trial} {
     set points [lmap vtune $curve_points {list $band $vtune 4e-9 4 11 {}}]
     set curve [dict create]
-    foreach point [oscillator_points $points $kick] {
+    foreach point [oscillator_points $points $tank_cm] {
         dict set curve [lindex $point 1] [lindex $point 2]
+        dict set band_cm [lindex $point 1] [lindex $point 3]
     }
     set f_mid_band [dict get $curve 0.9]
-    note [format "band %d at 0.90 V: %.4f GHz" $band [expr {$f_mid_band / 1e9}]]
+    note [format "band %d at 0.90 V: %.4f GHz, tank common mode %.4f V" $band \
+        [expr {$f_mid_band / 1e9}] [dict get $band_cm 0.9]]
     set miss [expr {($f_target - $f_mid_band) / $band_step}]
     if {abs($miss) <= 0.6} {
         break
     }
     set band [expr {min(15, max(0, $band + $direction * int(round($miss))))}]
 }
+
+# The start point and the transistor run start the tank about the common
+# mode of the chosen band at 0.9 V.
+set tank_cm [dict get $band_cm 0.9]
+set kick [kick $tank_cm]
 
 proc lock_point {curve} {
     set previous {}
@@ -526,9 +568,9 @@ set pump_job [start_run search pump.sp [fill_template lock_pump.sp [list @HEADER
 # cycle can end as late as about 31 ns.
 set snapshot_save [concat {v(lp) v(ln)} [lmap node $state_nodes {format v(%s) $node}]]
 proc start_point {stop} {
-    global band vtune_start snapshot_save kick
+    global band vtune_start snapshot_save tank_cm
     set point [list $band $vtune_start $stop 10 30 [list "wrdata snapshot.txt [join $snapshot_save " "]"]]
-    return [list [oscillator_start [list $point] $kick] [list $point]]
+    return [list [oscillator_start [list $point] $tank_cm] [list $point]]
 }
 if {[llength [register_seed $preset_word]]} {
     set start_stop 24e-9
@@ -539,6 +581,7 @@ if {[llength [register_seed $preset_word]]} {
 set start_job [start_point $start_stop]
 
 set align_output [finish_run $align_job]
+check_reference align_settle.sp $align_output xtop.xbias.vref
 if {[catch {lockmeas::initial_solution $align_output} align_solution]} {
     fail "align_settle.sp: $align_solution"
 }
@@ -557,6 +600,10 @@ set settle_job [start_run settle settle.sp [settle_deck $settle_tref $settle_sto
 # pump current at the trimmed code
 # ------------------------------------------------------------------------------
 set output [finish_run $pump_job]
+if {![regexp {BIASREF (\S+)} $output -> value]
+        || [catch {lockmeas::bias_reference [list xbias.vref $value] xbias.vref {*}$reference_window} message]} {
+    fail "pump.sp: [expr {[info exists message] ? $message : "no bias reference printed"}]"
+}
 foreach state {off up dn} {
     if {![regexp "PUMP $state (\\S+)" $output -> value] || ![string is double -strict $value]} {
         fail "the pump run did not measure the $state current"
@@ -707,12 +754,14 @@ set filter_job [start_run search filter.sp [fill_template lock_filter.sp [list @
     @TSTEP@ 10p @TMAX@ 100p @TSTOP@ [format %.4g [expr {$filter_stop + 2e-9}]] @WAVES@ filter.txt]] filter.log]
 
 set loop_output [finish_run $loop_job]
+check_reference loop.sp $loop_output xtop.xbias.vref
 set op_loop [op_seconds $loop_output]
 
 set settle_output [finish_run $settle_job]
+check_reference settle.sp $settle_output xtop.xbias.vref
 set op_settle [op_seconds $settle_output]
 
-finish_run $charge_job
+check_reference charge.sp [finish_run $charge_job] xbias.vref
 set waves [lockmeas::read_columns charge.txt {v(up) v(dn) i(vctrl)}]
 set time [dict get $waves time]
 set charge_up [lockmeas::pulses $time [dict get $waves v(up)] $half]

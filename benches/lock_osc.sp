@@ -9,10 +9,18 @@
 vdda  vdda  0 {vdd}
 vddd  vddd  0 {vdd}
 vload vload 0 {vdd}
+
+* ------------------------------------------------------------------------------
+* filter with its force switches open, driven at vctrl
+* ------------------------------------------------------------------------------
+* The source reaches vctrl through a kit resistor of about 30 kOhm, which
+* carries no current at DC, so vtune sees the filter's R3 and C3 and the
+* varactors as in the loop.
 vtune_src vtsrc 0 0.9
-rtune vtsrc vtune 4k
-* C3 of the filter holds vtune at the tank's frequencies
-ctune vtune 0 2p
+xrdrive   vtsrc vctrl 0 sky130_fd_pr__res_high_po_0p35 L=30 mult=1 m=1
+xlf   vctrl force1 force0 v_lo v_mid v_hi vtune win_low win_high vdda 0 lilac_lf
+xbwl  win_low  0 0 vddd vddd vctrl_low  sky130_fd_sc_hd__buf_2
+xbwh  win_high 0 0 vddd vddd vctrl_high sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
 * controls through kit buffers
@@ -25,6 +33,7 @@ ven den 0 {vdd}
 vp  dp  0 {vdd}
 vpl dpl 0 0
 vlo low 0 0
+vf  df  0 0
 xbb3 db3 0 0 vddd vddd band3 sky130_fd_sc_hd__buf_2
 xbb2 db2 0 0 vddd vddd band2 sky130_fd_sc_hd__buf_2
 xbb1 db1 0 0 vddd vddd band1 sky130_fd_sc_hd__buf_2
@@ -34,6 +43,8 @@ xbp3 dp  0 0 vddd vddd p3    sky130_fd_sc_hd__buf_2
 xbp2 dp  0 0 vddd vddd p2    sky130_fd_sc_hd__buf_2
 xbp1 dp  0 0 vddd vddd p1    sky130_fd_sc_hd__buf_2
 xbp0 dpl 0 0 vddd vddd p0    sky130_fd_sc_hd__buf_2
+xbf1 df  0 0 vddd vddd force1 sky130_fd_sc_hd__buf_2
+xbf0 df  0 0 vddd vddd force0 sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
 * oscillator and its loads
@@ -58,7 +69,9 @@ cwn   clk_n 0 40f
 * ------------------------------------------------------------------------------
 @WIRES@
 
-.ic @IC@
+* Tank kick about its common mode in oscillation
+.param tank_cm=@CM@
+.ic v(lp)={tank_cm+@KICK@} v(ln)={tank_cm-@KICK@}
 @NODESET@
 .options method=trap klu
 

@@ -35,6 +35,7 @@ xdob  ibias_ob  ibias_ob  0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2
 
 .control
 op
+echo BIASREF $&v(xbias.vref)
 echo PUMP off $&i(vctrl)
 alter vup dc=@VDD@
 op

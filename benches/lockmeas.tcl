@@ -9,7 +9,7 @@ namespace eval lockmeas {
     namespace export read_columns rising_edges mean_period phase_errors \
         settle sample_word distinct mean_power subckt_nodes pulses \
         filter_response step_prediction pulse_charge correction_gain phase_prediction \
-        transistor_verdict initial_solution
+        transistor_verdict initial_solution bias_reference
 }
 
 # ----------------------------------------------------------------------------
@@ -838,6 +838,25 @@ proc lockmeas::initial_solution {text} {
         error "initial_solution: the solution table is empty"
     }
     return $result
+}
+
+# The bias generator's reference in an operating point, checked against its
+# window. Gmin stepping can report success with the generator in a false
+# state (resistor string at hundreds of volts, every output dead).
+proc lockmeas::bias_reference {solution node low high} {
+    set low [number $low "bias_reference: low end"]
+    set high [number $high "bias_reference: high end"]
+    if {$low >= $high} {
+        error "bias_reference: window $low to $high is empty"
+    }
+    if {![dict exists $solution $node]} {
+        error "bias_reference: no $node in the operating point"
+    }
+    set value [number [dict get $solution $node] "bias_reference: $node"]
+    if {$value < $low || $value > $high} {
+        error [format "bias_reference: %s reads %.4g V, outside %g to %g V" $node $value $low $high]
+    }
+    return $value
 }
 
 # ----------------------------------------------------------------------------

@@ -32,6 +32,13 @@ namespace eval modelmeas {
     # closer to its final value.
     variable bare_count    {3 5 2.0e-9}
     variable loaded_count  {4 9 3.1e-9}
+
+    # Tank kick, common-mode probe {first last stop} and common modes found
+    # by temperature
+    variable kick_v        0.2
+    variable probe         {2 8 3.0e-9}
+    variable tank_cm       [dict create]
+    variable reference_window {1.10 1.35}
 }
 
 # ------------------------------------------------------------------------------
@@ -159,7 +166,8 @@ proc modelmeas::oscillator {name mode points} {
     set half [expr {$vdd / 2.0}]
     lassign [expr {$mode eq "bare" ? $bare_count : $loaded_count}] first last stop
 
-    set nodes {lp ln outp outn vtune ibias_vco band3 band2 band1 band0 en}
+    set nodes {lp ln outp outn vtune vctrl ibias_vco band3 band2 band1 band0 en
+        force1 force0 win_low win_high v_lo v_mid v_hi}
     if {$mode eq "loaded"} {
         lappend nodes fb ibias_mmd ibias_ob p3 p2 p1 p0
         set loads [join {
@@ -188,19 +196,41 @@ proc modelmeas::oscillator {name mode points} {
         error "oscillator: unknown mode $mode"
     }
 
+    # The tank starts about its common mode in oscillation. At a temperature
+    # not yet probed, a short run from a kick about vdd/2 measures it and
+    # the deck restarts about it, which clears every alter and option.
+    variable tank_cm
+    variable kick_v
+    variable probe
+    lassign $probe probe_first probe_last probe_stop
+    set tmax [format %.4g [expr {1.0 / ($steps_a_cycle * 3.3e9)}]]
+    set start [lindex $points 0 0]
+    set cm [expr {[dict exists $tank_cm $start] ? [dict get $tank_cm $start] : $half}]
     set lines {}
     set temperature ""
     foreach point $points {
         lassign $point at band vtune
+        set setup [list "option temp=$at"]
+        foreach source {vb3 vb2 vb1 vb0} bit [bits $band 4] {
+            lappend setup "alter $source dc=[expr {$bit * $vdd}]"
+        }
+        lappend setup "alter vtune_src dc=$vtune"
         if {$at ne $temperature} {
-            lappend lines "option temp=$at"
+            if {![dict exists $tank_cm $at]} {
+                lappend lines {*}$setup "let t_a = -1" "let t_b = -1" "let cm = -1" \
+                    "tran $tmax $probe_stop 0 $tmax" "let vd = v(outp) - v(outn)" \
+                    "let vcm = (v(lp) + v(ln)) / 2" \
+                    "meas tran t_a when vd=0 rise=$probe_first" "meas tran t_b when vd=0 rise=$probe_last" \
+                    "meas tran cm avg vcm from=\$&t_a to=\$&t_b" "echo PROBE $at \$&t_a \$&t_b \$&cm" \
+                    "alterparam tank_cm=\$&cm" "destroy all" "reset"
+                set cm ""
+            } elseif {[dict get $tank_cm $at] != $cm} {
+                set cm [dict get $tank_cm $at]
+                lappend lines "alterparam tank_cm=$cm" "reset"
+            }
             set temperature $at
         }
-        foreach source {vb3 vb2 vb1 vb0} bit [bits $band 4] {
-            lappend lines "alter $source dc=[expr {$bit * $vdd}]"
-        }
-        set tmax [format %.4g [expr {1.0 / ($steps_a_cycle * 3.3e9)}]]
-        lappend lines "alter vtune_src dc=$vtune" "let t_a = -1" "let t_b = -1" \
+        lappend lines {*}$setup "let t_a = -1" "let t_b = -1" \
             "tran $tmax $stop 0 $tmax" "let vd = v(outp) - v(outn)" \
             "meas tran t_a when vd=0 rise=$first" "meas tran t_b when vd=0 rise=$last" \
             "echo OSCPOINT $at $band $vtune \$&t_a \$&t_b"
@@ -209,11 +239,41 @@ proc modelmeas::oscillator {name mode points} {
         }
         lappend lines "destroy all"
     }
-    set kick [list "v(lp)=[expr {$half + 0.2}]" "v(ln)=[expr {$half - 0.2}]"]
     set text [fill model_osc.sp [list @HEADER@ [env SIGNOFF_HEADER] @NETLIST@ [env SIGNOFF_NETLIST] \
-        @ROOT@ $root @LOADS@ $loads @WIRES@ [top_wires $nodes] @IC@ [join $kick " "] \
+        @ROOT@ $root @LOADS@ $loads @WIRES@ [top_wires $nodes] @CM@ [format %.4f $cm] @KICK@ $kick_v \
         @POINTS@ [join $lines \n]]]
-    return [oscillator_points [ngspice $name $text] $points $first $last]
+    set log [ngspice $name $text]
+    foreach {at cm} [probed_modes $log] {
+        dict set tank_cm $at $cm
+    }
+    check_reference $name $log
+    return [oscillator_points $log $points $first $last]
+}
+
+# Tank common modes that a run's probes measured, as temperature and volts
+proc modelmeas::probed_modes {log} {
+    set result {}
+    foreach line [split $log \n] {
+        if {[regexp {^PROBE (\S+) (\S+) (\S+) (\S+)\s*$} $line -> at t_a t_b cm]} {
+            foreach value [list $t_a $t_b $cm] {
+                if {![string is double -strict $value]} {
+                    error "common-mode probe at $at C printed $value"
+                }
+            }
+            if {$t_a <= 0 || $t_b <= $t_a || $cm <= 0} {
+                error "common-mode probe at $at C was not measured"
+            }
+            lappend result $at $cm
+        }
+    }
+    return $result
+}
+
+# The bias generator's reference after a run's first operating point
+proc modelmeas::check_reference {name log} {
+    variable reference_window
+    set solution [lockmeas::initial_solution $log]
+    return [lockmeas::bias_reference $solution xbias.vref {*}$reference_window]
 }
 
 # Frequencies of the points, in their order, from the OSCPOINT lines

@@ -288,7 +288,33 @@ proc window_frequency {output tag t_from} {
 set parameters [spurmeas::sequencer_parameters [file join $root rtl lilac_sequencer.sv] \
     {SEARCH_WINDOW CHECK_WINDOW GAIN_WINDOW TARGET_PPM BAND_RANGE_PPM TRIM_PRODUCT CODE_MIN CODE_MAX}]
 set osc_wires [top_wires {lp ln outp outn fb vtune vctrl ibias_cp ibias_vco ibias_mmd ibias_ob v_lo v_mid v_hi}]
-set kick [format "v(lp)=%.4g v(ln)=%.4g" [expr {$half + 0.2}] [expr {$half - 0.2}]]
+
+# The tank starts about its common mode in oscillation, about 0.1 V above
+# vdd/2. A short run from a kick about vdd/2 measures it first, as the mean
+# between the probe's rising crossings probe_first and probe_last.
+proc kick_about {cm} {
+    return [format "v(lp)=%.4g v(ln)=%.4g" [expr {$cm + 0.2}] [expr {$cm - 0.2}]]
+}
+set probe_stop  3e-9
+set probe_first 2
+set probe_last  8
+set control [list "set wr_singlescale" "option numdgt=12" "tran $tmax $probe_stop 0 $tmax" \
+    "let vd = v(outp) - v(outn)" "let vcm = (v(lp) + v(ln)) / 2" "let t_a = -1" "let t_b = -1" "let cm = -1" \
+    "meas tran t_a when vd=0 rise=$probe_first" "meas tran t_b when vd=0 rise=$probe_last" \
+    "meas tran cm avg vcm from=\$&t_a to=\$&t_b" "echo PROBE \$&t_a \$&t_b \$&cm" quit]
+set output [run_ngspice osc_probe.sp [osc_text 8 2 [kick_about $half] $control] \
+    osc_probe.log {} osc_error]
+if {![regexp -line {^PROBE (\S+) (\S+) (\S+)\s*$} $output -> t_a t_b tank_cm]
+        || ![string is double -strict $t_a] || ![string is double -strict $t_b] || ![string is double -strict $tank_cm]
+        || $t_a <= 0 || $t_b <= $t_a || $tank_cm <= 0} {
+    fail "the common-mode probe was not measured, see osc_probe.log"
+}
+if {[catch {lockmeas::initial_solution $output} solution]
+        || [catch {lockmeas::bias_reference $solution xbias.vref 1.10 1.35} message]} {
+    fail "osc_probe.sp: [expr {[info exists message] ? $message : $solution}]"
+}
+note [format "tank common mode: %.4f V" $tank_cm]
+set kick [kick_about $tank_cm]
 set force_code [dict create v_lo 1 v_mid 2 v_hi 3]
 set osc_runs 0
 set state_ic {}

@@ -578,6 +578,30 @@ test solution-unreadable {a row of three fields is an error} -body {
     lockmeas::initial_solution [string map {"0.61234" "0.61234 V"} $solution_text]
 } -returnCodes error -match glob -result {*unreadable line*}
 
+test reference-inside {a reference inside its window is returned} -body {
+    lockmeas::bias_reference {xbias.vref 1.2308 xbias.ve1 0.61} xbias.vref 1.10 1.35
+} -result 1.2308
+
+test reference-dead {a dead generator is an error} -body {
+    lockmeas::bias_reference {xbias.vref 0.0012 xbias.ve1 0.61} xbias.vref 1.10 1.35
+} -returnCodes error -match glob -result {*xbias.vref reads 0.0012 V*}
+
+test reference-high {a reference above its window is an error} -body {
+    lockmeas::bias_reference {xtop.xbias.vref 1.62} xtop.xbias.vref 1.10 1.35
+} -returnCodes error -match glob -result {*outside 1.1 to 1.35 V*}
+
+test reference-missing {a solution without the node is an error} -body {
+    lockmeas::bias_reference {xbias.ve1 0.61} xbias.vref 1.10 1.35
+} -returnCodes error -match glob -result {*no xbias.vref*}
+
+test reference-garbled {a reference that is not a number is an error} -body {
+    lockmeas::bias_reference {xbias.vref nan} xbias.vref 1.10 1.35
+} -returnCodes error -match glob -result {*not a number*}
+
+test reference-window {a window given high end first is an error} -body {
+    lockmeas::bias_reference {xbias.vref 1.23} xbias.vref 1.35 1.10
+} -returnCodes error -match glob -result {*is empty*}
+
 test reversals-known {two reversals give their count and the larger step} -body {
     set text "Note: start\nError: time reversal (4.01e-10->3.802e-10) in Icarus Shim VPI!\nline\nError: time reversal (2.5479e-08->2.547122004e-08) in Icarus Shim VPI!\n"
     lassign [lockmeas::cosim_reversals $text] count largest
