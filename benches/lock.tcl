@@ -172,13 +172,9 @@ proc finish_run {job} {
     }
     dict incr ::reversals count $count
     dict set ::reversals largest [expr {max([dict get $::reversals largest], $largest)}]
-    foreach line [split $output \n] {
-        if {[string match "*Error: time reversal*in Icarus Shim VPI!*" $line]} {
-            continue
-        }
-        if {[regexp -nocase {^\s*error\y|fatal|aborted|timestep too small|simulation interrupted} $line]} {
-            fail "ngspice on $deck reported '$line', see $log"
-        }
+    set line [lockmeas::log_error $output]
+    if {$line ne ""} {
+        fail "ngspice on $deck reported '$line', see $log"
     }
     set child [lindex [split [string trim [read_text $deck.times]] \n] end]
     if {![regexp {^(\d+)m([0-9.]+)s (\d+)m([0-9.]+)s$} $child -> user_min user_s system_min system_s]} {

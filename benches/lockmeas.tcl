@@ -859,6 +859,36 @@ proc lockmeas::bias_reference {solution node low high} {
     return $value
 }
 
+# First line of an ngspice log that fails a run, or "". The varactor model
+# overflows its cosh while Newton wanders in an operating point, which is
+# harmless once gmin or source stepping completes ahead of the solution.
+# The Icarus shim's time reversals are judged apart.
+proc lockmeas::log_error {text} {
+    set pending ""
+    foreach line [split $text \n] {
+        if {[regexp {^Error: \S+ out of range for cosh\s*$} $line]} {
+            if {$pending eq ""} {
+                set pending $line
+            }
+            continue
+        }
+        if {[regexp -nocase {stepping completed} $line]} {
+            set pending ""
+            continue
+        }
+        if {[string match "*Error: time reversal*in Icarus Shim VPI!*" $line]} {
+            continue
+        }
+        if {[regexp -nocase {^\s*error\y|fatal|aborted|timestep too small|simulation interrupted} $line]} {
+            return $line
+        }
+        if {$pending ne "" && [string match "Initial Transient Solution*" $line]} {
+            return $pending
+        }
+    }
+    return $pending
+}
+
 # ----------------------------------------------------------------------------
 # Logic cosimulation
 # ----------------------------------------------------------------------------

@@ -606,6 +606,31 @@ block, in the order the blocks were brought up.
    to 54 ps at slow and from 22 to 92 ps at fast, still inside its
    100 ps. The decks must take C3 from the filter's schematic.
 
+7.31 Ideal filter parts on vtune
+   The search deck loaded vtune with an ideal 4 kOhm and 2 pF in place of
+   the filter. It now holds lilac_lf itself with the force switches open,
+   and the bench source drives vctrl through a 30 kOhm high_po resistor,
+   which carries no current at DC. vtune then sees R3, C3 (0.8 pF), C2 and
+   the varactors as in the loop, and the top level's wire loads on vctrl
+   and the window nets are added.
+
+7.32 Tank kicked about vdd/2
+   The 0.2 V kick on the tank was centred on vdd/2 (0.90 V at tt), while
+   the tank oscillates about 0.98 to 1.02 V, so the common mode stepped at
+   start and moved charge into the oscillator's bias nodes. A 3 ns probe
+   from a kick about vdd/2 (band 0 at 0.9 V) now gives the common mode at
+   the corner, every search point starts about it, and the start point and
+   the transistor run start about the common mode measured at the chosen
+   band. At tt the probe read 0.984 V and band 8 1.019 V.
+
+7.33 Varactor overflow in the first operating point
+   The first search point, solved without a seed, printed "out of range
+   for cosh" from a varactor in its first Newton steps and then completed
+   dynamic gmin stepping. The log check now accepts that line only when a
+   stepping method completes after it and before the transient starts, and
+   every run that holds the bias generator checks its reference (xbias.vref,
+   1.10 to 1.35 V) after the operating point.
+
 8. Lock-bench measurement
 =========================
 

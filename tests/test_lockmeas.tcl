@@ -602,6 +602,30 @@ test reference-window {a window given high end first is an error} -body {
     lockmeas::bias_reference {xbias.vref 1.23} xbias.vref 1.35 1.10
 } -returnCodes error -match glob -result {*is empty*}
 
+test log-recovered {a cosh overflow that gmin stepping recovers is no error} -body {
+    lockmeas::log_error "Error: 1.3469e+06 out of range for cosh\n    in line b.xvco.xcvn4.bcg\nNote: Dynamic gmin stepping completed\nInitial Transient Solution\nOSCPOINT 0 0.9"
+} -result {}
+
+test log-overflow {a cosh overflow left standing before the solution is an error} -body {
+    lockmeas::log_error "Error: 1.3469e+06 out of range for cosh\nInitial Transient Solution\n"
+} -result {Error: 1.3469e+06 out of range for cosh}
+
+test log-overflow-last {a cosh overflow at the end of the log is an error} -body {
+    lockmeas::log_error "Initial Transient Solution\nError: -2488.48 out of range for cosh"
+} -result {Error: -2488.48 out of range for cosh}
+
+test log-fatal {a step failure is an error} -body {
+    lockmeas::log_error "Initial Transient Solution\ndoAnalyses: TRAN:  Timestep too small; initial timepoint\n"
+} -result {doAnalyses: TRAN:  Timestep too small; initial timepoint}
+
+test log-reversal {the shim's time reversals are left to their own check} -body {
+    lockmeas::log_error "Initial Transient Solution\nError: time reversal (4.01e-10->3.802e-10) in Icarus Shim VPI!\n"
+} -result {}
+
+test log-measure {a failed measurement is an error} -body {
+    lockmeas::log_error "Error: measure t_a: out of interval"
+} -result {Error: measure t_a: out of interval}
+
 test reversals-known {two reversals give their count and the larger step} -body {
     set text "Note: start\nError: time reversal (4.01e-10->3.802e-10) in Icarus Shim VPI!\nline\nError: time reversal (2.5479e-08->2.547122004e-08) in Icarus Shim VPI!\n"
     lassign [lockmeas::cosim_reversals $text] count largest

@@ -718,6 +718,17 @@ class BenchProcTest(unittest.TestCase):
                        "OSCPOINT 27.0 4 0.4 2.5e-9 1e-9\nOSCPOINT 27.0 4 1.4 1e-9 2.4e-9"):
             self.assertTrue(tcl(f"modelmeas::oscillator_points {{{broken}}} {{{points}}} 3 7").startswith("ERROR:"))
 
+    def test_probed_modes(self):
+        log = "OSCPOINT 27.0 4 0.4 1e-9 2.5e-9\nPROBE -40.0 6.1e-10 2.41e-09 1.0412\nPROBE 125.0 6.3e-10 2.45e-09 0.9987"
+        result = tcl(f"modelmeas::probed_modes {{{log}}}").split()
+        self.assertEqual(result[0::2], ["-40.0", "125.0"])
+        self.assertAlmostEqual(float(result[1]), 1.0412, delta=1e-6)
+        self.assertAlmostEqual(float(result[3]), 0.9987, delta=1e-6)
+        self.assertEqual(tcl('modelmeas::probed_modes "OSCPOINT 27.0 4 0.4 1e-9 2.5e-9"'), "")
+        for broken in ("PROBE 27.0 6.1e-10 2.41e-09 -1", "PROBE 27.0 -1 2.41e-09 1.02",
+                       "PROBE 27.0 2.41e-09 6.1e-10 1.02", "PROBE 27.0 6.1e-10 2.41e-09 x"):
+            self.assertTrue(tcl(f"modelmeas::probed_modes {{{broken}}}").startswith("ERROR:"), broken)
+
     def test_log_error(self):
         overflow = "Error: 1.29e+158, 2 out of range for ^"
         recovered = f"{overflow}\\nNote: Starting true gmin stepping\\nNote: True gmin stepping completed\\nOSCPOINT 1"
