@@ -281,11 +281,13 @@ proc oscillator_start {points cm} {
         lappend lines "let t_a = -1" "let t_b = -1" "let cm = -1" \
             "tran $tmax $stop 0 $tmax" "let vd = v(outp) - v(outn)" "let vcm = (v(lp) + v(ln)) / 2" \
             "meas tran t_a when vd=0 rise=$first" "meas tran t_b when vd=0 rise=$last" \
-            "meas tran cm avg vcm from=\$&t_a to=\$&t_b" \
-            "echo OSCPOINT $band $vtune $first $last \$&t_a \$&t_b \$&cm" {*}$extra
+            "let vt = -1" "meas tran cm avg vcm from=\$&t_a to=\$&t_b" \
+            "meas tran vt avg v(vtune) from=\$&t_a to=\$&t_b" \
+            "echo OSCPOINT $band $vtune $first $last \$&t_a \$&t_b \$&cm \$&vt" {*}$extra
         set seed [expr {[llength $search_seed] ? ".nodeset [ic_line $search_seed]" : "* no seed"}]
         set text [fill_template lock_osc.sp [list @HEADER@ $header @NETLIST@ $netlist \
             @ROOT@ $root @CM@ [format %.4f $cm] @KICK@ $::kick_v @NODESET@ $seed \
+            @VTUNE@ [format %.5f [expr {$vtune - $::vtune_shift}]] @VCTRL@ $vtune \
             @WIRES@ [join $::search_wires \n] @POINTS@ [join $lines \n]]]
         incr ::osc_runs
         lappend jobs [start_run search osc_$::osc_runs.sp $text osc_$::osc_runs.log]
@@ -303,12 +305,13 @@ proc oscillator_finish {jobs points} {
 
     set result {}
     foreach line [split $output \n] {
-        if {[regexp {^OSCPOINT (\d+) (\S+) (\d+) (\d+) (\S+) (\S+) (\S+)} $line -> band vtune first last t_a t_b cm]} {
+        if {[regexp {^OSCPOINT (\d+) (\S+) (\d+) (\d+) (\S+) (\S+) (\S+) (\S+)} $line -> band vtune first last t_a t_b cm vt]} {
             if {![string is double -strict $t_a] || ![string is double -strict $t_b] \
-                    || ![string is double -strict $cm] || $t_a <= 0 || $t_b <= $t_a || $cm <= 0} {
+                    || ![string is double -strict $cm] || ![string is double -strict $vt] \
+                    || $t_a <= 0 || $t_b <= $t_a || $cm <= 0 || $vt <= 0} {
                 fail "oscillator point band $band vtune $vtune was not measured"
             }
-            lappend result [list $band $vtune [expr {($last - $first) / ($t_b - $t_a)}] $cm]
+            lappend result [list $band $vtune [expr {($last - $first) / ($t_b - $t_a)}] $cm $vt]
         }
     }
     if {[llength $result] != [llength $points]} {
@@ -334,7 +337,7 @@ proc seed_from {output ic} {
     }
     set seed {}
     dict for {node value} $solution {
-        if {![regexp {^xvco\.xcv} $node] && $node ni [dict keys $ic]} {
+        if {![regexp {^xvco\.xcv} $node] && $node ni [dict keys $ic] && $node ni {vtune vctrl}} {
             lappend seed $node $value
         }
     }
@@ -385,11 +388,21 @@ proc register_seed {word} {
 
 # A short probe from a kick about vdd/2 finds the common mode and the
 # operating point that seeds every later point.
+set vtune_shift 0.0
 set probe [lindex [oscillator_points [list [list 0 0.9 $probe_stop $probe_first $probe_last {}]] $half] 0]
 set tank_cm [lindex $probe 3]
 note [format "tank common mode from a kick about vdd/2: %.4f V" $tank_cm]
 set search_seed [dict merge [seed_from $osc_output [kick $half]] [register_seed $preset_word]]
 set first [lindex [oscillator_points {{0 0.9 4.5e-9 4 11 {}}} $tank_cm] 0]
+
+# As the swing builds, the varactors push charge onto vtune, which then
+# drains through R3, C2 and R1 for about 100 ns, in the search decks as in
+# the loop. Band 0 measures that step from a kick about the common mode, and
+# every later point and the transistor run start vtune that far below
+# vctrl, so the oscillator starts near its settled state. The chosen band's
+# point at 0.9 V corrects the step once more for the start point.
+set vtune_shift [expr {[lindex $first 4] - 0.9}]
+note [format "vtune step at start: %+.1f mV" [expr {$vtune_shift * 1e3}]]
 set last [lindex [oscillator_points {{15 0.9 4.5e-9 4 11 {}}} $tank_cm] 0]
 set f_band0  [lindex $first 2]
 set f_band15 [lindex $last 2]
@@ -403,10 +416,12 @@ for {set trial 0} {$trial < 3} {incr trial} {
     foreach point [oscillator_points $points $tank_cm] {
         dict set curve [lindex $point 1] [lindex $point 2]
         dict set band_cm [lindex $point 1] [lindex $point 3]
+        dict set band_vtune [lindex $point 1] [lindex $point 4]
     }
     set f_mid_band [dict get $curve 0.9]
-    note [format "band %d at 0.90 V: %.4f GHz, tank common mode %.4f V" $band \
-        [expr {$f_mid_band / 1e9}] [dict get $band_cm 0.9]]
+    note [format "band %d at 0.90 V: %.4f GHz, tank common mode %.4f V, vtune %s" $band \
+        [expr {$f_mid_band / 1e9}] [dict get $band_cm 0.9] \
+        [join [lmap {vtune mean} $band_vtune {format "%+.1f mV" [expr {($mean - $vtune) * 1e3}]}] ", "]]
     set miss [expr {($f_target - $f_mid_band) / $band_step}]
     if {abs($miss) <= 0.6} {
         break
@@ -418,6 +433,7 @@ for {set trial 0} {$trial < 3} {incr trial} {
 # mode of the chosen band at 0.9 V.
 set tank_cm [dict get $band_cm 0.9]
 set kick [kick $tank_cm]
+set vtune_shift [expr {$vtune_shift + [dict get $band_vtune 0.9] - 0.9}]
 
 proc lock_point {curve} {
     set previous {}
@@ -442,6 +458,7 @@ if {$vtune_lock eq "" || $vtune_lock < 0.4 || $vtune_lock > $vdd - 0.4} {
 set chord [expr {([dict get $curve 1.3] - [dict get $curve 0.5]) / 0.8}]
 set icp [expr {min(63, max(8, int(round($trim_code * $trim_gain / $chord))))}]
 set vtune_start [format %.4f [expr {$vtune_lock + $vtune_offset}]]
+set vtune_preset [format %.5f [expr {$vtune_start - $vtune_shift}]]
 
 # ------------------------------------------------------------------------------
 # preset shared by both runs
@@ -451,9 +468,12 @@ exec iverilog -g2012 -o lilac_cosim.vvp [file join $root tb lilac_cosim.sv] \
 
 # The logic's outputs read 0 until its first event, so the buffered controls
 # are held at their preset levels for the operating point.
-proc preset_ic {} {
+proc preset_ic {{vtune ""}} {
     global vdd band icp vtune_start preset_word
-    set ic [list vctrl $vtune_start vtune $vtune_start en $vdd det_en 0 force1 0 force0 0]
+    if {$vtune eq ""} {
+        set vtune $vtune_start
+    }
+    set ic [list vctrl $vtune_start vtune $vtune en $vdd det_en 0 force1 0 force0 0]
     foreach name {icp5 icp4 icp3 icp2 icp1 icp0} bit [bits $icp 6] {
         lappend ic $name [expr {$bit * $vdd}]
     }
@@ -692,7 +712,7 @@ set loop_stop [format %.5g [expr {$tref + $check_cycles * $ref_period + 0.2e-9}]
 # same kick on the tank, and the rest from the settling deck's first
 # solution. The varactors' internal nodes stay out, since a .nodeset there
 # stops ngspice under KLU.
-set loop_ic [concat [top_ic [preset_ic]] [top_ic $start_ic]]
+set loop_ic [concat [top_ic [preset_ic $vtune_preset]] [top_ic $start_ic]]
 set loop_seed [dict create]
 dict for {node value} $start_solution {
     if {[regexp {^(xvco|xob)\.} $node] && ![regexp {^xvco\.xcv} $node]} {

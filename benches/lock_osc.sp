@@ -72,6 +72,7 @@ cwn   clk_n 0 40f
 * Tank kick about its common mode in oscillation
 .param tank_cm=@CM@
 .ic v(lp)={tank_cm+@KICK@} v(ln)={tank_cm-@KICK@}
+.ic v(vtune)=@VTUNE@ v(vctrl)=@VCTRL@
 @NODESET@
 .options method=trap klu
 

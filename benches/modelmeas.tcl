@@ -205,7 +205,8 @@ proc modelmeas::oscillator {name mode points} {
     lassign $probe probe_first probe_last probe_stop
     set tmax [format %.4g [expr {1.0 / ($steps_a_cycle * 3.3e9)}]]
     set start [lindex $points 0 0]
-    set cm [expr {[dict exists $tank_cm $start] ? [dict get $tank_cm $start] : $half}]
+    set start_cm [expr {[dict exists $tank_cm $start] ? [dict get $tank_cm $start] : $half}]
+    set cm $start_cm
     set lines {}
     set temperature ""
     foreach point $points {
@@ -240,7 +241,7 @@ proc modelmeas::oscillator {name mode points} {
         lappend lines "destroy all"
     }
     set text [fill model_osc.sp [list @HEADER@ [env SIGNOFF_HEADER] @NETLIST@ [env SIGNOFF_NETLIST] \
-        @ROOT@ $root @LOADS@ $loads @WIRES@ [top_wires $nodes] @CM@ [format %.4f $cm] @KICK@ $kick_v \
+        @ROOT@ $root @LOADS@ $loads @WIRES@ [top_wires $nodes] @CM@ [format %.4f $start_cm] @KICK@ $kick_v \
         @POINTS@ [join $lines \n]]]
     set log [ngspice $name $text]
     foreach {at cm} [probed_modes $log] {

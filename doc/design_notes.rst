@@ -631,6 +631,21 @@ block, in the order the blocks were brought up.
    every run that holds the bias generator checks its reference (xbias.vref,
    1.10 to 1.35 V) after the operating point.
 
+7.34 Varactor charge on vtune at start
+   With the oscillator's repaired bias (tail gate on 49 pF, ladder on
+   high_po), the tail gate holds 0.6976 V and the ladder top 1.777 V from
+   the first ns after the kick, and the tank's common mode is steady from
+   2 ns. What still moves is vtune: as the swing builds, the varactors push
+   charge onto it, and at tt (band 8, 0.9 V, search deck) it read 0.925 V
+   at 1 ns, 0.911 V at 8 ns and 0.901 V at 100 ns, draining through R3, C2
+   and R1. The period moved from 334.20 ps at 2 ns to 334.41 ps at 30 ns
+   and 334.45 ps at 100 ns, and in the first transistor run on the repaired
+   oscillator the phase deviation read 59.3 ps and the correction gain
+   0.794, because the prediction counts only the pump's charge. Band 0 now
+   measures that step, every later point and the transistor run start vtune
+   that far below vctrl, and the chosen band's point at 0.9 V corrects it
+   once more for the start point.
+
 8. Lock-bench measurement
 =========================
 
