@@ -21,6 +21,11 @@ set trim_gain       150e6
 set trim_code       32
 set code_lsb        6.25e-6
 set curve_points    {0.5 0.9 1.3}
+
+# The tuning curve is read over the same crossings as the start point, from
+# about 3 ns, where the varactors' bias nodes have settled.
+set curve_crossings {10 20}
+set curve_stop      7.5e-9
 set steps_a_cycle   50
 set filter          {4200.0 150e-12 10e-12 4000.0 2e-12}
 set phase_tolerance 100e-12
@@ -353,29 +358,30 @@ proc predict_band {f0 f15} {
     return [expr {min(15, max(0, $band))}]
 }
 
-# The divider's P register (dfxtp_1 cells with D on p3 to p0) comes out of
-# an unseeded operating point holding 0, so the cycle after the first
-# divider edge counts 16. Its latches are seeded with the preset word, so
-# that cycle is already whole. Q follows a_891_413# and a_634_159#, and
-# their inverses a_1059_315# and a_466_413#.
+# The divider's P register (four kit flip-flops with D on p3 to p0) comes
+# out of an unseeded operating point holding 0, so the cycle after the
+# first divider edge counts 16. Its latches are seeded with the preset
+# word, so that cycle is already whole. For each cell kind, the nodes that
+# follow Q are marked 1 and their inverses 0.
+set register_latches {
+    sky130_fd_sc_hd__dfrtp_1 {a_1108_47# 1 a_761_289# 1 a_1283_21# 0 a_543_47# 0}
+    sky130_fd_sc_hd__dfxtp_1 {a_891_413# 1 a_634_159# 1 a_1059_315# 0 a_466_413# 0}
+}
 proc register_seed {word} {
-    global cells vdd
-    set latch {a_891_413# 1 a_634_159# 1 a_1059_315# 0 a_466_413# 0}
-    set cell sky130_fd_sc_hd__dfxtp_1
-    if {![dict exists $cells $cell]} {
-        return {}
-    }
-    set inner [lockmeas::subckt_nodes $cells $cell]
-    foreach {node level} $latch {
-        if {$node ni $inner} {
-            return {}
-        }
-    }
+    global cells vdd register_latches
     set seed {}
     foreach words [dict get $cells lilac_mmd elements] {
         set data [lsearch -exact {p3 p2 p1 p0} [lindex $words 2]]
-        if {[lindex $words end] ne $cell || $data < 0} {
+        set cell [lindex $words end]
+        if {$data < 0 || ![dict exists $register_latches $cell] || ![dict exists $cells $cell]} {
             continue
+        }
+        set latch [dict get $register_latches $cell]
+        set inner [lockmeas::subckt_nodes $cells $cell]
+        foreach {node level} $latch {
+            if {$node ni $inner} {
+                return {}
+            }
         }
         set bit [expr {($word >> (3 - $data)) & 1}]
         lappend seed xmmd.[lindex $words end-1] [expr {$bit * $vdd}]
@@ -411,7 +417,7 @@ set band [predict_band $f_band0 $f_band15]
 set direction [expr {$f_band15 > $f_band0 ? 1 : -1}]
 set tank_cm [expr {([lindex $first 3] + [lindex $last 3]) / 2.0}]
 for {set trial 0} {$trial < 3} {incr trial} {
-    set points [lmap vtune $curve_points {list $band $vtune 4e-9 4 11 {}}]
+    set points [lmap vtune $curve_points {list $band $vtune $curve_stop {*}$curve_crossings {}}]
     set curve [dict create]
     foreach point [oscillator_points $points $tank_cm] {
         dict set curve [lindex $point 1] [lindex $point 2]
@@ -591,7 +597,7 @@ proc start_point {stop} {
 if {[llength [register_seed $preset_word]]} {
     set start_stop 24e-9
 } else {
-    note "no P register of four dfxtp_1 cells found in lilac_mmd, start point run to 32 ns"
+    note "no P register of four kit flip-flops found in lilac_mmd, start point run to 32 ns"
     set start_stop 32e-9
 }
 set start_job [start_point $start_stop]

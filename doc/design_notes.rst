@@ -686,6 +686,23 @@ block, in the order the blocks were brought up.
    that far below vctrl, and the chosen band's point at 0.9 V corrects it
    once more for the start point.
 
+7.35 Tuning curve read before the varactor bias settled
+   With vtune started below vctrl, the transistor run's period still fell
+   from 333.51 ps at 1 ns to 333.31 ps at 7 ns while vtune stayed within
+   2 mV, as the varactors' bias nodes settled through their 4.25 kOhm
+   resistors. The curve points, read over crossings 4 to 11, then lay about
+   2.9 MHz below the start point, read over crossings 10 to 30, and at tt
+   the curve fell by 0.6 MHz between the start point (0.885 V) and 0.9 V,
+   which the settling run's fitted oscillator took as a negative gain. The
+   curve points are now read over crossings 10 to 20 (7.5 ns runs), past
+   that settling.
+
+7.36 P register of reset flip-flops
+   The divider's P register moved from dfxtp_1 to dfrtp_1, whose latch
+   nodes have other names, so the seed of the register was empty and the
+   start point ran to 32 ns. The seed now knows the latch nodes of both
+   cells (dfrtp_1: a_1108_47# and a_761_289# follow Q).
+
 8. Lock-bench measurement
 =========================
 
