@@ -661,7 +661,7 @@ block, in the order the blocks were brought up.
    from a kick about vdd/2 (band 0 at 0.9 V) now gives the common mode at
    the corner, every search point starts about it, and the start point and
    the transistor run start about the common mode measured at the chosen
-   band. At tt the probe read 0.984 V and band 8 1.019 V.
+   band. At tt the probe read 0.991 V and band 8 at 0.9 V 1.026 V.
 
 7.33 Varactor overflow in the first operating point
    The first search point, solved without a seed, printed "out of range
@@ -684,7 +684,9 @@ block, in the order the blocks were brought up.
    0.794, because the prediction counts only the pump's charge. Band 0 now
    measures that step, every later point and the transistor run start vtune
    that far below vctrl, and the chosen band's point at 0.9 V corrects it
-   once more for the start point.
+   once more for the start point. The step reads +35 mV at tt and +36 mV at
+   slow, the curve points then sit within 5 mV of their sources, and the
+   phase deviation fell to 6.3 ps at tt and 13.8 ps at slow.
 
 7.35 Tuning curve read before the varactor bias settled
    With vtune started below vctrl, the transistor run's period still fell
@@ -811,6 +813,16 @@ block, in the order the blocks were brought up.
    margin is 50.03 degrees (band 4, lock point 0.44 V, gain count 43,
    code 30).
 
+9.11 Oscillator deck with the former C3 and a kick about vdd/2
+   model_osc.sp held vtune through R3 and a 2 pF MIM capacitor after C3
+   became 0.8 pF, and kicked the tank about vdd/2. It now holds lilac_lf
+   with its force switches open, driven at vctrl through a 30 kOhm high_po
+   resistor, and the tank starts about its common mode in oscillation. The
+   first run at each temperature probes that common mode with a 3 ns run
+   from a kick about vdd/2 and restarts the deck about it (0.982 V at
+   27 C, 0.949 V at -40 C and 1.062 V at 125 C at tt). Every run checks
+   the bias generator's reference after its operating point.
+
 10. Reference spur bench
 ========================
 
@@ -852,6 +864,12 @@ block, in the order the blocks were brought up.
    more than later ones, and settled cycles of two runs differed by about
    5 fC at the same phase. Each balance search repeats its first phase,
    drops the first cycle and takes its charges from one run.
+
+10.8 Tank kicked about vdd/2
+   The oscillator runs kicked the tank about vdd/2, 0.1 V below its common
+   mode in oscillation. A 3 ns probe from that kick (band 8 at the middle
+   force) now measures the common mode, every later run starts about it,
+   and the probe checks the bias generator's reference.
 
 11. Noise estimate
 ==================
@@ -940,3 +958,10 @@ block, in the order the blocks were brought up.
    about 90 CPU minutes a corner) or a faster-settling oscillator bias, so
    the bench stays out of the sign-off run.
 
+13.3 Ideal filter parts and a kick about vdd/2
+   agreement_osc.sp loaded vtune with an ideal 4 kOhm and 2 pF and kicked
+   the tank about vdd/2. It now holds lilac_lf with its force switches
+   open, driven at vctrl through a 30 kOhm high_po resistor. Its first run
+   probes the tank's common mode with a 3 ns run from a kick about vdd/2
+   and restarts about it, and later runs and the loop start about the mean
+   common mode of the last run's points.
