@@ -158,15 +158,27 @@ proc start_run {stage deck text log} {
     return [list $stage $deck $log [clock milliseconds]]
 }
 
-proc finish_run {job} {
+# A tolerant finish returns "" for a run that failed, and its CPU time is
+# counted all the same. A run is finished once, and later calls return its
+# output.
+set finished [dict create]
+proc finish_run {job {tolerant 0}} {
     lassign $job stage deck log started
+    if {[dict exists $::finished $deck]} {
+        return [dict get $::finished $deck]
+    }
     while {![file exists $deck.done]} {
         after 1000
+    }
+    set output [read_text $log]
+    if {$tolerant && ([string trim [read_text $deck.status]] ne "0" || [lockmeas::log_error $output] ne "")} {
+        run_cpu $stage $deck
+        note "$deck failed, see $log"
+        return ""
     }
     if {[string trim [read_text $deck.status]] ne "0"} {
         fail "ngspice on $deck failed, see $log"
     }
-    set output [read_text $log]
     if {[catch {lockmeas::cosim_reversals $output} found]} {
         fail "$deck: $found"
     }
@@ -181,15 +193,21 @@ proc finish_run {job} {
     if {$line ne ""} {
         fail "ngspice on $deck reported '$line', see $log"
     }
+    set seconds [run_cpu $stage $deck]
+    note [format "%s: %.0f s CPU, %.0f s wall" $deck $seconds \
+        [expr {([clock milliseconds] - $started) / 1000.0}]]
+    dict set ::finished $deck $output
+    return $output
+}
+
+proc run_cpu {stage deck} {
     set child [lindex [split [string trim [read_text $deck.times]] \n] end]
     if {![regexp {^(\d+)m([0-9.]+)s (\d+)m([0-9.]+)s$} $child -> user_min user_s system_min system_s]} {
         fail "no CPU time for $deck: '$child'"
     }
     set seconds [expr {60 * $user_min + $user_s + 60 * $system_min + $system_s}]
     dict set ::cpu $stage [expr {([dict exists $::cpu $stage] ? [dict get $::cpu $stage] : 0.0) + $seconds}]
-    note [format "%s: %.0f s CPU, %.0f s wall" $deck $seconds \
-        [expr {([clock milliseconds] - $started) / 1000.0}]]
-    return $output
+    return $seconds
 }
 
 proc run_ngspice {stage deck text log} {
@@ -293,6 +311,7 @@ proc oscillator_start {points cm} {
         set text [fill_template lock_osc.sp [list @HEADER@ $header @NETLIST@ $netlist \
             @ROOT@ $root @CM@ [format %.4f $cm] @KICK@ $::kick_v @NODESET@ $seed \
             @VTUNE@ [format %.5f [expr {$vtune - $::vtune_shift}]] @VCTRL@ $vtune \
+            @DIVIDER_ENABLE@ [expr {$::divider_parked ? "pwl(0 0 100p 0 150p {vdd})" : "{vdd}"}] \
             @WIRES@ [join $::search_wires \n] @POINTS@ [join $lines \n]]]
         incr ::osc_runs
         lappend jobs [start_run search osc_$::osc_runs.sp $text osc_$::osc_runs.log]
@@ -394,11 +413,29 @@ proc register_seed {word} {
 
 # A short probe from a kick about vdd/2 finds the common mode and the
 # operating point that seeds every later point.
+#
+# The divider runs through every operating point, as in the loop, unless
+# the probe's operating point fails (ff at -40 C): the divider's bistable
+# stages have no defined state at DC while it runs. Its enable then stays
+# low through every search point's operating point and rises 0.1 ns into
+# the run, and the start point runs long enough for the divider to start
+# (about 21 ns) and is read after that.
 set vtune_shift 0.0
-set probe [lindex [oscillator_points [list [list 0 0.9 $probe_stop $probe_first $probe_last {}]] $half] 0]
+set divider_parked 0
+set probe_points [list [list 0 0.9 $probe_stop $probe_first $probe_last {}]]
+set jobs [oscillator_start $probe_points $half]
+if {[finish_run [lindex $jobs 0] 1] eq ""} {
+    note "the probe's operating point failed with the divider running, so the search parks the divider through its operating points"
+    set divider_parked 1
+    set jobs [oscillator_start $probe_points $half]
+}
+set probe [lindex [oscillator_finish $jobs $probe_points] 0]
 set tank_cm [lindex $probe 3]
 note [format "tank common mode from a kick about vdd/2: %.4f V" $tank_cm]
-set search_seed [dict merge [seed_from $osc_output [kick $half]] [register_seed $preset_word]]
+set search_seed [seed_from $osc_output [kick $half]]
+if {!$divider_parked} {
+    set search_seed [dict merge $search_seed [register_seed $preset_word]]
+}
 set first [lindex [oscillator_points {{0 0.9 4.5e-9 4 11 {}}} $tank_cm] 0]
 
 # As the swing builds, the varactors push charge onto vtune, which then
@@ -591,10 +628,13 @@ set pump_job [start_run search pump.sp [fill_template lock_pump.sp [list @HEADER
 set snapshot_save [concat {v(lp) v(ln)} [lmap node $state_nodes {format v(%s) $node}]]
 proc start_point {stop} {
     global band vtune_start snapshot_save tank_cm
-    set point [list $band $vtune_start $stop 10 30 [list "wrdata snapshot.txt [join $snapshot_save " "]"]]
+    lassign [expr {$::divider_parked ? {80 110} : {10 30}}] first last
+    set point [list $band $vtune_start $stop $first $last [list "wrdata snapshot.txt [join $snapshot_save " "]"]]
     return [list [oscillator_start [list $point] $tank_cm] [list $point]]
 }
-if {[llength [register_seed $preset_word]]} {
+if {$divider_parked} {
+    set start_stop 44e-9
+} elseif {[llength [register_seed $preset_word]]} {
     set start_stop 24e-9
 } else {
     note "no P register of four kit flip-flops found in lilac_mmd, start point run to 32 ns"

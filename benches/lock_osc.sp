@@ -39,6 +39,8 @@ xbb2 db2 0 0 vddd vddd band2 sky130_fd_sc_hd__buf_2
 xbb1 db1 0 0 vddd vddd band1 sky130_fd_sc_hd__buf_2
 xbb0 db0 0 0 vddd vddd band0 sky130_fd_sc_hd__buf_2
 xben den 0 0 vddd vddd en    sky130_fd_sc_hd__buf_2
+vmen dmen 0 @DIVIDER_ENABLE@
+xbmen dmen 0 0 vddd vddd en_mmd sky130_fd_sc_hd__buf_2
 xbp3 dp  0 0 vddd vddd p3    sky130_fd_sc_hd__buf_2
 xbp2 dp  0 0 vddd vddd p2    sky130_fd_sc_hd__buf_2
 xbp1 dp  0 0 vddd vddd p1    sky130_fd_sc_hd__buf_2
@@ -55,7 +57,7 @@ xbias en ibias_cp ibias_vco ibias_mmd ibias_ob v_lo v_mid v_hi vdda 0 lilac_bias
 rcp   ibias_cp 0 20k
 xvco  vtune band3 band2 band1 band0 en ibias_vco lp ln outp outn vdda 0 lilac_vco
 xcoil lp ln 0 lilac_coil
-xmmd  outp outn p3 p2 p1 p0 en ibias_mmd fb vdda 0 lilac_mmd
+xmmd  outp outn p3 p2 p1 p0 en_mmd ibias_mmd fb vdda 0 lilac_mmd
 xpfd  low fb low up up_b dn dn_b ref_clk vdda 0 lilac_pfd
 xfbl  fb 0 0 vddd vddd fbo sky130_fd_sc_hd__clkbuf_2
 xob   outp outn en ibias_ob clk_p clk_n vdda 0 lilac_outbuf
