@@ -21,11 +21,22 @@ set trim_gain       150e6
 set trim_code       32
 set code_lsb        6.25e-6
 set curve_points    {0.5 0.9 1.3}
+
+# The tuning curve is read over the same crossings as the start point, from
+# about 3 ns, where the varactors' bias nodes have settled.
+set curve_crossings {10 20}
+set curve_stop      7.5e-9
 set steps_a_cycle   50
 set filter          {4200.0 150e-12 10e-12 4000.0 2e-12}
 set phase_tolerance 100e-12
 set p_delay_ps      400
 set preset_word     14
+
+# Common-mode probe ahead of the search: the tank's mean common mode
+# between two rising crossings, band 0 at 0.9 V
+set probe_stop      3e-9
+set probe_first     2
+set probe_last      8
 
 # The transistor run starts with the divider some oscillator cycles ahead of
 # an output edge, and its first reference edge reaches the detector clock
@@ -147,15 +158,27 @@ proc start_run {stage deck text log} {
     return [list $stage $deck $log [clock milliseconds]]
 }
 
-proc finish_run {job} {
+# A tolerant finish returns "" for a run that failed, and its CPU time is
+# counted all the same. A run is finished once, and later calls return its
+# output.
+set finished [dict create]
+proc finish_run {job {tolerant 0}} {
     lassign $job stage deck log started
+    if {[dict exists $::finished $deck]} {
+        return [dict get $::finished $deck]
+    }
     while {![file exists $deck.done]} {
         after 1000
+    }
+    set output [read_text $log]
+    if {$tolerant && ([string trim [read_text $deck.status]] ne "0" || [lockmeas::log_error $output] ne "")} {
+        run_cpu $stage $deck
+        note "$deck failed, see $log"
+        return ""
     }
     if {[string trim [read_text $deck.status]] ne "0"} {
         fail "ngspice on $deck failed, see $log"
     }
-    set output [read_text $log]
     if {[catch {lockmeas::cosim_reversals $output} found]} {
         fail "$deck: $found"
     }
@@ -166,23 +189,25 @@ proc finish_run {job} {
     }
     dict incr ::reversals count $count
     dict set ::reversals largest [expr {max([dict get $::reversals largest], $largest)}]
-    foreach line [split $output \n] {
-        if {[string match "*Error: time reversal*in Icarus Shim VPI!*" $line]} {
-            continue
-        }
-        if {[regexp -nocase {^\s*error\y|fatal|aborted|timestep too small|simulation interrupted} $line]} {
-            fail "ngspice on $deck reported '$line', see $log"
-        }
+    set line [lockmeas::log_error $output]
+    if {$line ne ""} {
+        fail "ngspice on $deck reported '$line', see $log"
     }
+    set seconds [run_cpu $stage $deck]
+    note [format "%s: %.0f s CPU, %.0f s wall" $deck $seconds \
+        [expr {([clock milliseconds] - $started) / 1000.0}]]
+    dict set ::finished $deck $output
+    return $output
+}
+
+proc run_cpu {stage deck} {
     set child [lindex [split [string trim [read_text $deck.times]] \n] end]
     if {![regexp {^(\d+)m([0-9.]+)s (\d+)m([0-9.]+)s$} $child -> user_min user_s system_min system_s]} {
         fail "no CPU time for $deck: '$child'"
     }
     set seconds [expr {60 * $user_min + $user_s + 60 * $system_min + $system_s}]
     dict set ::cpu $stage [expr {([dict exists $::cpu $stage] ? [dict get $::cpu $stage] : 0.0) + $seconds}]
-    note [format "%s: %.0f s CPU, %.0f s wall" $deck $seconds \
-        [expr {([clock milliseconds] - $started) / 1000.0}]]
-    return $output
+    return $seconds
 }
 
 proc run_ngspice {stage deck text log} {
@@ -228,7 +253,24 @@ note "state nodes: [llength $state_nodes]"
 # ------------------------------------------------------------------------------
 # oscillator search on transistors: band, tuning curve, trim
 # ------------------------------------------------------------------------------
-set kick [list lp [expr {$half + 0.2}] ln [expr {$half - 0.2}]]
+# The tank starts from a 0.2 V differential kick about its common mode in
+# oscillation, which lies about 0.1 V above vdd/2 and above the operating
+# point's. A kick about vdd/2 moves that common mode at start and pushes
+# charge into the oscillator's bias nodes.
+set kick_v 0.2
+proc kick {cm} {
+    return [list lp [expr {$cm + $::kick_v}] ln [expr {$cm - $::kick_v}]]
+}
+
+# The bias generator's reference after every operating point
+set reference_window {1.10 1.35}
+proc check_reference {deck output node} {
+    if {[catch {lockmeas::initial_solution $output} solution]
+            || [catch {lockmeas::bias_reference $solution $node {*}$::reference_window} value]} {
+        fail "$deck: [expr {[info exists value] ? $value : $solution}]"
+    }
+    return $value
+}
 
 # The top level's estimated wire loads on the nets that the search deck
 # shares with it, so that the search sees the loop's tank and fb loads
@@ -242,14 +284,14 @@ proc top_wires {nodes} {
     }
     return $lines
 }
-set search_wires [top_wires {lp ln outp outn fb vtune ibias_cp ibias_vco ibias_mmd ibias_ob
-    v_lo v_mid v_hi p3 p2 p1 p0 band3 band2 band1 band0 en}]
+set search_wires [top_wires {lp ln outp outn fb vtune vctrl ibias_cp ibias_vco ibias_mmd ibias_ob
+    v_lo v_mid v_hi p3 p2 p1 p0 band3 band2 band1 band0 en force1 force0 win_low win_high}]
 note "search deck wire loads: [llength $search_wires]"
 
-# Each point is {band vtune stop first last extra}: the frequency is taken
-# from rising tank crossings first to last, and extra lines run after it.
-# The points run side by side, one ngspice each.
-proc oscillator_start {points ic} {
+# Each point is {band vtune stop first last extra}: the frequency and the
+# tank's common mode are taken from rising tank crossings first to last, and
+# extra lines run after it. The points run side by side, one ngspice each.
+proc oscillator_start {points cm} {
     global vdd root header netlist tmax search_seed
     set jobs {}
     foreach point $points {
@@ -258,14 +300,19 @@ proc oscillator_start {points ic} {
         foreach source {vb3 vb2 vb1 vb0} bit [bits $band 4] {
             lappend lines "alter $source dc=[expr {$bit * $vdd}]"
         }
-        lappend lines "alter vtune_src dc=$vtune" "let t_a = -1" "let t_b = -1" \
-            "tran $tmax $stop 0 $tmax" "let vd = v(outp) - v(outn)" \
+        lappend lines "alter vtune_src dc=$vtune"
+        lappend lines "let t_a = -1" "let t_b = -1" "let cm = -1" \
+            "tran $tmax $stop 0 $tmax" "let vd = v(outp) - v(outn)" "let vcm = (v(lp) + v(ln)) / 2" \
             "meas tran t_a when vd=0 rise=$first" "meas tran t_b when vd=0 rise=$last" \
-            "echo OSCPOINT $band $vtune $first $last \$&t_a \$&t_b" {*}$extra
+            "let vt = -1" "meas tran cm avg vcm from=\$&t_a to=\$&t_b" \
+            "meas tran vt avg v(vtune) from=\$&t_a to=\$&t_b" \
+            "echo OSCPOINT $band $vtune $first $last \$&t_a \$&t_b \$&cm \$&vt" {*}$extra
         set seed [expr {[llength $search_seed] ? ".nodeset [ic_line $search_seed]" : "* no seed"}]
         set text [fill_template lock_osc.sp [list @HEADER@ $header @NETLIST@ $netlist \
-            @ROOT@ $root @IC@ [ic_line $ic] @NODESET@ $seed @WIRES@ [join $::search_wires \n] \
-            @POINTS@ [join $lines \n]]]
+            @ROOT@ $root @CM@ [format %.4f $cm] @KICK@ $::kick_v @NODESET@ $seed \
+            @VTUNE@ [format %.5f [expr {$vtune - $::vtune_shift}]] @VCTRL@ $vtune \
+            @DIVIDER_ENABLE@ [expr {$::divider_parked ? "pwl(0 0 100p 0 150p {vdd})" : "{vdd}"}] \
+            @WIRES@ [join $::search_wires \n] @POINTS@ [join $lines \n]]]
         incr ::osc_runs
         lappend jobs [start_run search osc_$::osc_runs.sp $text osc_$::osc_runs.log]
     }
@@ -273,17 +320,22 @@ proc oscillator_start {points ic} {
 }
 
 proc oscillator_finish {jobs points} {
-    set output [join [lmap job $jobs {finish_run $job}] \n]
+    set outputs [lmap job $jobs {finish_run $job}]
+    foreach job $jobs output $outputs {
+        check_reference [lindex $job 1] $output xbias.vref
+    }
+    set output [join $outputs \n]
     set ::osc_output $output
 
     set result {}
     foreach line [split $output \n] {
-        if {[regexp {^OSCPOINT (\d+) (\S+) (\d+) (\d+) (\S+) (\S+)} $line -> band vtune first last t_a t_b]} {
+        if {[regexp {^OSCPOINT (\d+) (\S+) (\d+) (\d+) (\S+) (\S+) (\S+) (\S+)} $line -> band vtune first last t_a t_b cm vt]} {
             if {![string is double -strict $t_a] || ![string is double -strict $t_b] \
-                    || $t_a <= 0 || $t_b <= $t_a} {
+                    || ![string is double -strict $cm] || ![string is double -strict $vt] \
+                    || $t_a <= 0 || $t_b <= $t_a || $cm <= 0 || $vt <= 0} {
                 fail "oscillator point band $band vtune $vtune was not measured"
             }
-            lappend result [list $band $vtune [expr {($last - $first) / ($t_b - $t_a)}]]
+            lappend result [list $band $vtune [expr {($last - $first) / ($t_b - $t_a)}] $cm $vt]
         }
     }
     if {[llength $result] != [llength $points]} {
@@ -292,8 +344,8 @@ proc oscillator_finish {jobs points} {
     return $result
 }
 
-proc oscillator_points {points ic} {
-    return [oscillator_finish [oscillator_start $points $ic] $points]
+proc oscillator_points {points cm} {
+    return [oscillator_finish [oscillator_start $points $cm] $points]
 }
 set osc_runs 0
 
@@ -309,7 +361,7 @@ proc seed_from {output ic} {
     }
     set seed {}
     dict for {node value} $solution {
-        if {![regexp {^xvco\.xcv} $node] && $node ni [dict keys $ic]} {
+        if {![regexp {^xvco\.xcv} $node] && $node ni [dict keys $ic] && $node ni {vtune vctrl}} {
             lappend seed $node $value
         }
     }
@@ -325,29 +377,30 @@ proc predict_band {f0 f15} {
     return [expr {min(15, max(0, $band))}]
 }
 
-# The divider's P register (dfxtp_1 cells with D on p3 to p0) comes out of
-# an unseeded operating point holding 0, so the cycle after the first
-# divider edge counts 16. Its latches are seeded with the preset word, so
-# that cycle is already whole. Q follows a_891_413# and a_634_159#, and
-# their inverses a_1059_315# and a_466_413#.
+# The divider's P register (four kit flip-flops with D on p3 to p0) comes
+# out of an unseeded operating point holding 0, so the cycle after the
+# first divider edge counts 16. Its latches are seeded with the preset
+# word, so that cycle is already whole. For each cell kind, the nodes that
+# follow Q are marked 1 and their inverses 0.
+set register_latches {
+    sky130_fd_sc_hd__dfrtp_1 {a_1108_47# 1 a_761_289# 1 a_1283_21# 0 a_543_47# 0}
+    sky130_fd_sc_hd__dfxtp_1 {a_891_413# 1 a_634_159# 1 a_1059_315# 0 a_466_413# 0}
+}
 proc register_seed {word} {
-    global cells vdd
-    set latch {a_891_413# 1 a_634_159# 1 a_1059_315# 0 a_466_413# 0}
-    set cell sky130_fd_sc_hd__dfxtp_1
-    if {![dict exists $cells $cell]} {
-        return {}
-    }
-    set inner [lockmeas::subckt_nodes $cells $cell]
-    foreach {node level} $latch {
-        if {$node ni $inner} {
-            return {}
-        }
-    }
+    global cells vdd register_latches
     set seed {}
     foreach words [dict get $cells lilac_mmd elements] {
         set data [lsearch -exact {p3 p2 p1 p0} [lindex $words 2]]
-        if {[lindex $words end] ne $cell || $data < 0} {
+        set cell [lindex $words end]
+        if {$data < 0 || ![dict exists $register_latches $cell] || ![dict exists $cells $cell]} {
             continue
+        }
+        set latch [dict get $register_latches $cell]
+        set inner [lockmeas::subckt_nodes $cells $cell]
+        foreach {node level} $latch {
+            if {$node ni $inner} {
+                return {}
+            }
         }
         set bit [expr {($word >> (3 - $data)) & 1}]
         lappend seed xmmd.[lindex $words end-1] [expr {$bit * $vdd}]
@@ -358,28 +411,72 @@ proc register_seed {word} {
     return [expr {[llength $seed] == 4 * 10 ? $seed : {}}]
 }
 
-set first [lindex [oscillator_points {{0 0.9 4.5e-9 4 11 {}}} $kick] 0]
-set search_seed [dict merge [seed_from $osc_output $kick] [register_seed $preset_word]]
-set last [lindex [oscillator_points {{15 0.9 4.5e-9 4 11 {}}} $kick] 0]
+# A short probe from a kick about vdd/2 finds the common mode and the
+# operating point that seeds every later point.
+#
+# The divider runs through every operating point, as in the loop, unless
+# the probe's operating point fails (ff at -40 C): the divider's bistable
+# stages have no defined state at DC while it runs. Its enable then stays
+# low through every search point's operating point and rises 0.1 ns into
+# the run, and the start point runs long enough for the divider to start
+# (about 21 ns) and is read after that.
+set vtune_shift 0.0
+set divider_parked 0
+set probe_points [list [list 0 0.9 $probe_stop $probe_first $probe_last {}]]
+set jobs [oscillator_start $probe_points $half]
+if {[finish_run [lindex $jobs 0] 1] eq ""} {
+    note "the probe's operating point failed with the divider running, so the search parks the divider through its operating points"
+    set divider_parked 1
+    set jobs [oscillator_start $probe_points $half]
+}
+set probe [lindex [oscillator_finish $jobs $probe_points] 0]
+set tank_cm [lindex $probe 3]
+note [format "tank common mode from a kick about vdd/2: %.4f V" $tank_cm]
+set search_seed [seed_from $osc_output [kick $half]]
+if {!$divider_parked} {
+    set search_seed [dict merge $search_seed [register_seed $preset_word]]
+}
+set first [lindex [oscillator_points {{0 0.9 4.5e-9 4 11 {}}} $tank_cm] 0]
+
+# As the swing builds, the varactors push charge onto vtune, which then
+# drains through R3, C2 and R1 for about 100 ns, in the search decks as in
+# the loop. Band 0 measures that step from a kick about the common mode, and
+# every later point and the transistor run start vtune that far below
+# vctrl, so the oscillator starts near its settled state. The chosen band's
+# point at 0.9 V corrects the step once more for the start point.
+set vtune_shift [expr {[lindex $first 4] - 0.9}]
+note [format "vtune step at start: %+.1f mV" [expr {$vtune_shift * 1e3}]]
+set last [lindex [oscillator_points {{15 0.9 4.5e-9 4 11 {}}} $tank_cm] 0]
 set f_band0  [lindex $first 2]
 set f_band15 [lindex $last 2]
 set band_step [expr {abs($f_band0 - $f_band15) / 15.0}]
 set band [predict_band $f_band0 $f_band15]
 set direction [expr {$f_band15 > $f_band0 ? 1 : -1}]
+set tank_cm [expr {([lindex $first 3] + [lindex $last 3]) / 2.0}]
 for {set trial 0} {$trial < 3} {incr trial} {
-    set points [lmap vtune $curve_points {list $band $vtune 4e-9 4 11 {}}]
+    set points [lmap vtune $curve_points {list $band $vtune $curve_stop {*}$curve_crossings {}}]
     set curve [dict create]
-    foreach point [oscillator_points $points $kick] {
+    foreach point [oscillator_points $points $tank_cm] {
         dict set curve [lindex $point 1] [lindex $point 2]
+        dict set band_cm [lindex $point 1] [lindex $point 3]
+        dict set band_vtune [lindex $point 1] [lindex $point 4]
     }
     set f_mid_band [dict get $curve 0.9]
-    note [format "band %d at 0.90 V: %.4f GHz" $band [expr {$f_mid_band / 1e9}]]
+    note [format "band %d at 0.90 V: %.4f GHz, tank common mode %.4f V, vtune %s" $band \
+        [expr {$f_mid_band / 1e9}] [dict get $band_cm 0.9] \
+        [join [lmap {vtune mean} $band_vtune {format "%+.1f mV" [expr {($mean - $vtune) * 1e3}]}] ", "]]
     set miss [expr {($f_target - $f_mid_band) / $band_step}]
     if {abs($miss) <= 0.6} {
         break
     }
     set band [expr {min(15, max(0, $band + $direction * int(round($miss))))}]
 }
+
+# The start point and the transistor run start the tank about the common
+# mode of the chosen band at 0.9 V.
+set tank_cm [dict get $band_cm 0.9]
+set kick [kick $tank_cm]
+set vtune_shift [expr {$vtune_shift + [dict get $band_vtune 0.9] - 0.9}]
 
 proc lock_point {curve} {
     set previous {}
@@ -404,6 +501,7 @@ if {$vtune_lock eq "" || $vtune_lock < 0.4 || $vtune_lock > $vdd - 0.4} {
 set chord [expr {([dict get $curve 1.3] - [dict get $curve 0.5]) / 0.8}]
 set icp [expr {min(63, max(8, int(round($trim_code * $trim_gain / $chord))))}]
 set vtune_start [format %.4f [expr {$vtune_lock + $vtune_offset}]]
+set vtune_preset [format %.5f [expr {$vtune_start - $vtune_shift}]]
 
 # ------------------------------------------------------------------------------
 # preset shared by both runs
@@ -413,9 +511,12 @@ exec iverilog -g2012 -o lilac_cosim.vvp [file join $root tb lilac_cosim.sv] \
 
 # The logic's outputs read 0 until its first event, so the buffered controls
 # are held at their preset levels for the operating point.
-proc preset_ic {} {
+proc preset_ic {{vtune ""}} {
     global vdd band icp vtune_start preset_word
-    set ic [list vctrl $vtune_start vtune $vtune_start en $vdd det_en 0 force1 0 force0 0]
+    if {$vtune eq ""} {
+        set vtune $vtune_start
+    }
+    set ic [list vctrl $vtune_start vtune $vtune en $vdd det_en 0 force1 0 force0 0]
     foreach name {icp5 icp4 icp3 icp2 icp1 icp0} bit [bits $icp 6] {
         lappend ic $name [expr {$bit * $vdd}]
     }
@@ -526,19 +627,23 @@ set pump_job [start_run search pump.sp [fill_template lock_pump.sp [list @HEADER
 # cycle can end as late as about 31 ns.
 set snapshot_save [concat {v(lp) v(ln)} [lmap node $state_nodes {format v(%s) $node}]]
 proc start_point {stop} {
-    global band vtune_start snapshot_save kick
-    set point [list $band $vtune_start $stop 10 30 [list "wrdata snapshot.txt [join $snapshot_save " "]"]]
-    return [list [oscillator_start [list $point] $kick] [list $point]]
+    global band vtune_start snapshot_save tank_cm
+    lassign [expr {$::divider_parked ? {80 110} : {10 30}}] first last
+    set point [list $band $vtune_start $stop $first $last [list "wrdata snapshot.txt [join $snapshot_save " "]"]]
+    return [list [oscillator_start [list $point] $tank_cm] [list $point]]
 }
-if {[llength [register_seed $preset_word]]} {
+if {$divider_parked} {
+    set start_stop 44e-9
+} elseif {[llength [register_seed $preset_word]]} {
     set start_stop 24e-9
 } else {
-    note "no P register of four dfxtp_1 cells found in lilac_mmd, start point run to 32 ns"
+    note "no P register of four kit flip-flops found in lilac_mmd, start point run to 32 ns"
     set start_stop 32e-9
 }
 set start_job [start_point $start_stop]
 
 set align_output [finish_run $align_job]
+check_reference align_settle.sp $align_output xtop.xbias.vref
 if {[catch {lockmeas::initial_solution $align_output} align_solution]} {
     fail "align_settle.sp: $align_solution"
 }
@@ -557,6 +662,10 @@ set settle_job [start_run settle settle.sp [settle_deck $settle_tref $settle_sto
 # pump current at the trimmed code
 # ------------------------------------------------------------------------------
 set output [finish_run $pump_job]
+if {![regexp {BIASREF (\S+)} $output -> value]
+        || [catch {lockmeas::bias_reference [list xbias.vref $value] xbias.vref {*}$reference_window} message]} {
+    fail "pump.sp: [expr {[info exists message] ? $message : "no bias reference printed"}]"
+}
 foreach state {off up dn} {
     if {![regexp "PUMP $state (\\S+)" $output -> value] || ![string is double -strict $value]} {
         fail "the pump run did not measure the $state current"
@@ -649,7 +758,7 @@ set loop_stop [format %.5g [expr {$tref + $check_cycles * $ref_period + 0.2e-9}]
 # same kick on the tank, and the rest from the settling deck's first
 # solution. The varactors' internal nodes stay out, since a .nodeset there
 # stops ngspice under KLU.
-set loop_ic [concat [top_ic [preset_ic]] [top_ic $start_ic]]
+set loop_ic [concat [top_ic [preset_ic $vtune_preset]] [top_ic $start_ic]]
 set loop_seed [dict create]
 dict for {node value} $start_solution {
     if {[regexp {^(xvco|xob)\.} $node] && ![regexp {^xvco\.xcv} $node]} {
@@ -707,12 +816,14 @@ set filter_job [start_run search filter.sp [fill_template lock_filter.sp [list @
     @TSTEP@ 10p @TMAX@ 100p @TSTOP@ [format %.4g [expr {$filter_stop + 2e-9}]] @WAVES@ filter.txt]] filter.log]
 
 set loop_output [finish_run $loop_job]
+check_reference loop.sp $loop_output xtop.xbias.vref
 set op_loop [op_seconds $loop_output]
 
 set settle_output [finish_run $settle_job]
+check_reference settle.sp $settle_output xtop.xbias.vref
 set op_settle [op_seconds $settle_output]
 
-finish_run $charge_job
+check_reference charge.sp [finish_run $charge_job] xbias.vref
 set waves [lockmeas::read_columns charge.txt {v(up) v(dn) i(vctrl)}]
 set time [dict get $waves time]
 set charge_up [lockmeas::pulses $time [dict get $waves v(up)] $half]

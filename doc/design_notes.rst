@@ -770,6 +770,65 @@ block, in the order the blocks were brought up.
    to 54 ps at slow and from 22 to 92 ps at fast, still inside its
    100 ps. The decks must take C3 from the filter's schematic.
 
+7.31 Ideal filter parts on vtune
+   The search deck loaded vtune with an ideal 4 kOhm and 2 pF in place of
+   the filter. It now holds lilac_lf itself with the force switches open,
+   and the bench source drives vctrl through a 30 kOhm high_po resistor,
+   which carries no current at DC. vtune then sees R3, C3 (0.8 pF), C2 and
+   the varactors as in the loop, and the top level's wire loads on vctrl
+   and the window nets are added.
+
+7.32 Tank kicked about vdd/2
+   The 0.2 V kick on the tank was centred on vdd/2 (0.90 V at tt), while
+   the tank oscillates about 0.98 to 1.02 V, so the common mode stepped at
+   start and moved charge into the oscillator's bias nodes. A 3 ns probe
+   from a kick about vdd/2 (band 0 at 0.9 V) now gives the common mode at
+   the corner, every search point starts about it, and the start point and
+   the transistor run start about the common mode measured at the chosen
+   band. At tt the probe read 0.991 V and band 8 at 0.9 V 1.026 V.
+
+7.33 Varactor overflow in the first operating point
+   The first search point, solved without a seed, printed "out of range
+   for cosh" from a varactor in its first Newton steps and then completed
+   dynamic gmin stepping. The log check now accepts that line only when a
+   stepping method completes after it and before the transient starts, and
+   every run that holds the bias generator checks its reference (xbias.vref,
+   1.10 to 1.35 V) after the operating point.
+
+7.34 Varactor charge on vtune at start
+   With the oscillator's repaired bias (tail gate on 49 pF, ladder on
+   high_po), the tail gate holds 0.6976 V and the ladder top 1.777 V from
+   the first ns after the kick, and the tank's common mode is steady from
+   2 ns. What still moves is vtune: as the swing builds, the varactors push
+   charge onto it, and at tt (band 8, 0.9 V, search deck) it read 0.925 V
+   at 1 ns, 0.911 V at 8 ns and 0.901 V at 100 ns, draining through R3, C2
+   and R1. The period moved from 334.20 ps at 2 ns to 334.41 ps at 30 ns
+   and 334.45 ps at 100 ns, and in the first transistor run on the repaired
+   oscillator the phase deviation read 59.3 ps and the correction gain
+   0.794, because the prediction counts only the pump's charge. Band 0 now
+   measures that step, every later point and the transistor run start vtune
+   that far below vctrl, and the chosen band's point at 0.9 V corrects it
+   once more for the start point. The step reads +35 mV at tt and +36 mV at
+   slow, the curve points then sit within 5 mV of their sources, and the
+   phase deviation fell to 6.3 ps at tt and 13.8 ps at slow.
+
+7.35 Tuning curve read before the varactor bias settled
+   With vtune started below vctrl, the transistor run's period still fell
+   from 333.51 ps at 1 ns to 333.31 ps at 7 ns while vtune stayed within
+   2 mV, as the varactors' bias nodes settled through their 4.25 kOhm
+   resistors. The curve points, read over crossings 4 to 11, then lay about
+   2.9 MHz below the start point, read over crossings 10 to 30, and at tt
+   the curve fell by 0.6 MHz between the start point (0.885 V) and 0.9 V,
+   which the settling run's fitted oscillator took as a negative gain. The
+   curve points are now read over crossings 10 to 20 (7.5 ns runs), past
+   that settling.
+
+7.36 P register of reset flip-flops
+   The divider's P register moved from dfxtp_1 to dfrtp_1, whose latch
+   nodes have other names, so the seed of the register was empty and the
+   start point ran to 32 ns. The seed now knows the latch nodes of both
+   cells (dfrtp_1: a_1108_47# and a_761_289# follow Q).
+
 8. Lock-bench measurement
 =========================
 
@@ -878,6 +937,16 @@ block, in the order the blocks were brought up.
    margin is 50.03 degrees (band 4, lock point 0.44 V, gain count 43,
    code 30).
 
+9.11 Oscillator deck with the former C3 and a kick about vdd/2
+   model_osc.sp held vtune through R3 and a 2 pF MIM capacitor after C3
+   became 0.8 pF, and kicked the tank about vdd/2. It now holds lilac_lf
+   with its force switches open, driven at vctrl through a 30 kOhm high_po
+   resistor, and the tank starts about its common mode in oscillation. The
+   first run at each temperature probes that common mode with a 3 ns run
+   from a kick about vdd/2 and restarts the deck about it (0.982 V at
+   27 C, 0.949 V at -40 C and 1.062 V at 125 C at tt). Every run checks
+   the bias generator's reference after its operating point.
+
 10. Reference spur bench
 ========================
 
@@ -919,6 +988,12 @@ block, in the order the blocks were brought up.
    more than later ones, and settled cycles of two runs differed by about
    5 fC at the same phase. Each balance search repeats its first phase,
    drops the first cycle and takes its charges from one run.
+
+10.8 Tank kicked about vdd/2
+   The oscillator runs kicked the tank about vdd/2, 0.1 V below its common
+   mode in oscillation. A 3 ns probe from that kick (band 8 at the middle
+   force) now measures the common mode, every later run starts about it,
+   and the probe checks the bias generator's reference.
 
 11. Noise estimate
 ==================
@@ -1007,8 +1082,6 @@ block, in the order the blocks were brought up.
    about 90 CPU minutes a corner) or a faster-settling oscillator bias, so
    the bench stays out of the sign-off run.
 
-14. Corner crossings
-====================
 
 14.1 Crossings that make crossings did not run
    The crossings target ran only the pump, window and spur benches, so the
@@ -1019,3 +1092,14 @@ block, in the order the blocks were brought up.
    and -40 C, all at 1.71 V. Each corner
    runs into its own folder, so a failed bench keeps its log and stops no
    other, and a summary lists every row at every corner.
+=======
+13.3 Ideal filter parts and a kick about vdd/2
+   agreement_osc.sp loaded vtune with an ideal 4 kOhm and 2 pF and kicked
+   the tank about vdd/2. It now holds lilac_lf with its force switches
+   open, driven at vctrl through a 30 kOhm high_po resistor. Its first run
+   probes the tank's common mode with a 3 ns run from a kick about vdd/2
+   and restarts about it, and later runs and the loop start about the mean
+   common mode of the last run's points.
+
+14. Corner crossings
+=============
