@@ -31,6 +31,19 @@ namespace eval noise {
     variable steps_a_cycle  100
     variable bias_points    8
 
+    # tail gain: two runs with the tail mirror's input current moved by
+    # -step and +step, each read over rising crossings first to middle and
+    # middle to last. The tank starts at its natural common mode, first
+    # guessed as a fraction of vdd and then taken from the band search.
+    variable tail_gate      xvco.ngate
+    variable tail_devices   {xbias xvco.xmb1 xvco.xrf1}
+    variable tail_step      1e-6
+    variable gain_crossings {12 27 42}
+    variable gain_steps     50
+    variable drift_limit    0.1
+    variable common_guess   0.57
+    variable common         ""
+
     variable cpu 0.0
     variable search_cpu 0.0
     variable vdd 1.8
@@ -135,12 +148,14 @@ proc noise::noisy_netlist {text} {
         }
     }
     set result {}
-    set count 0
     foreach statement $statements {
         lappend result $statement
         set flat [string map {"\n+" " "} $statement]
-        if {![regexp -nocase {^(x\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__res_xhigh_po_(\d+)p(\d+)\s} $flat -> name first second whole fraction]} {
+        if {![regexp -nocase {^x\S*\s.*sky130_fd_pr__res_xhigh_po} $flat]} {
             continue
+        }
+        if {![regexp -nocase {^(x\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__res_xhigh_po_(\d+)p(\d+)\s} $flat -> name first second whole fraction]} {
+            error "unparsed res_xhigh_po instance: $flat"
         }
         if {![regexp -nocase {\sl=([0-9.eE+-]+)} $flat -> length]} {
             error "resistor $name has no length"
@@ -150,10 +165,6 @@ proc noise::noisy_netlist {text} {
         set tag [string tolower $name]
         lappend result "rnz_$tag 0 nz_$tag {$body} tc1=-1.47e-3 tc2=2.7e-6" \
             "vnz_$tag nz_$tag 0 0" "fnz_$tag $first $second vnz_$tag 1"
-        incr count
-    }
-    if {$count == 0} {
-        error "no res_xhigh_po instance found in the netlist"
     }
     return [join $result \n]
 }
@@ -239,26 +250,41 @@ proc noise::vco_frequencies {points context} {
         foreach index {3 2 1 0} bit [bits $band 4] {
             lappend lines "alter vb$index dc=[expr {$bit * $vdd}]"
         }
-        lappend lines "alter vtune_src dc=$vtune" "let t_a = -1" "let t_b = -1" \
+        lappend lines "alter vtune_src dc=$vtune" "let t_a = -1" "let t_b = -1" "let cm = -1" \
             "tran 6.7e-12 2.5e-9 0 6.7e-12" "let vd = v(lp) - v(ln)" \
+            "let vc = (v(lp) + v(ln)) / 2" \
             "meas tran t_a when vd=0 rise=3" "meas tran t_b when vd=0 rise=7" \
-            "echo VCOPOINT ${band}_$vtune \$&t_a \$&t_b" "destroy all"
+            "meas tran cm avg vc from=1.5n to=2.5n" \
+            "echo VCOPOINT ${band}_$vtune \$&t_a \$&t_b \$&cm" "destroy all"
     }
     set text [fill_template noise_vco.sp [dict merge $context [list @VTUNE@ [lindex $points 0 1] \
-        @BAND@ [band_lines [lindex $points 0 0] $vdd] @POINTS@ [join $lines \n]]]]
+        @BAND@ [band_lines [lindex $points 0 0] $vdd] @POINTS@ [join $lines \n] \
+        @IC@ [tank_ic $vdd]]]]
     set before $::noise::cpu
     set output [run vco_$::noise::search_runs.sp $text]
     set ::noise::search_cpu [expr {$::noise::search_cpu + $::noise::cpu - $before}]
     set result {}
+    set modes {}
     foreach point $points {
         lassign $point band vtune
-        lassign [tagged $output VCOPOINT 2 ${band}_$vtune] t_a t_b
-        if {$t_a <= 0 || $t_b <= $t_a} {
+        lassign [tagged $output VCOPOINT 3 ${band}_$vtune] t_a t_b cm
+        if {$t_a <= 0 || $t_b <= $t_a || $cm <= 0 || $cm >= $vdd} {
             error "oscillator point band $band at $vtune V was not measured"
         }
         lappend result [expr {4.0 / ($t_b - $t_a)}]
+        lappend modes $cm
     }
+    set ::noise::common [expr {[tcl::mathop::+ {*}$modes] / [llength $modes]}]
     return $result
+}
+
+# Tank start: 0.4 V apart about the common mode that the last search run
+# measured, so that the start kicks neither the tail gate nor the ladder
+proc noise::tank_ic {vdd} {
+    variable common
+    variable common_guess
+    set middle [expr {$common eq "" ? $common_guess * $vdd : $common}]
+    return [format "v(lp)=%.4f v(ln)=%.4f" [expr {$middle + 0.2}] [expr {$middle - 0.2}]]
 }
 
 # LC law 1/f^2 = a + b band through the two end bands, rounded to a code
@@ -337,6 +363,78 @@ proc noise::kick_charge {current edge flat} {
 }
 
 # ------------------------------------------------------------------------------
+# frequency against the tail gate
+# ------------------------------------------------------------------------------
+# Two runs of the loaded oscillator with the tail mirror's input current moved
+# by -step and +step. The gain is the change of frequency over the change of
+# the tail gate's mean, both read from the middle to the last crossing. The
+# gain read from the first to the middle crossing must agree within the drift
+# limit, or the tank and its bias had not settled.
+proc noise::tail_gain {loaded period} {
+    variable tail_step
+    variable tail_gate
+    variable gain_crossings
+    variable gain_steps
+    variable drift_limit
+    lassign $gain_crossings first middle last
+    set tmax [format %.4g [expr {$period / $gain_steps}]]
+    set marks [lmap count $gain_crossings {format %.4g [expr {$count * $period}]}]
+    set lines {}
+    foreach {name current} [list low [expr {-$tail_step}] high $tail_step] {
+        lappend lines "alter itail dc=$current" \
+            "tran $tmax [format %.4g [expr {($last + 2) * $period}]] 0 $tmax" \
+            "let t_a = -1" "let t_b = -1" "let t_c = -1" "let gate_a = -1" "let gate_b = -1" \
+            "let vd = v(lp) - v(ln)" \
+            "meas tran t_a when vd=0 rise=$first" "meas tran t_b when vd=0 rise=$middle" \
+            "meas tran t_c when vd=0 rise=$last" \
+            "meas tran gate_a avg v($tail_gate) from=[lindex $marks 0] to=[lindex $marks 1]" \
+            "meas tran gate_b avg v($tail_gate) from=[lindex $marks 1] to=[lindex $marks 2]" \
+            "echo GAIN $name \$&t_a \$&t_b \$&t_c \$&gate_a \$&gate_b" "destroy all"
+    }
+    lappend lines "echo NOISE_GAIN done"
+    set output [run noise_gain.sp [fill_template noise_osc.sp [dict merge $loaded [list \
+        @KICKS@ "0 0 1e-9 0" @CONTROL@ [join $lines \n]]]]]
+    foreach name {low high} {
+        lassign [tagged $output GAIN 5 $name] t_a t_b t_c gate_a gate_b
+        if {!($t_a > 0 && $t_b > $t_a && $t_c > $t_b && $gate_a > 0 && $gate_b > 0)} {
+            error "tail gain run $name was not measured"
+        }
+        set reading($name) [list [expr {($middle - $first) / ($t_b - $t_a)}] \
+            [expr {($last - $middle) / ($t_c - $t_b)}] $gate_a $gate_b]
+    }
+    return [gain_figures $reading(low) $reading(high) $drift_limit]
+}
+
+# Gain of one window pair: frequency and gate readings {early late} of the
+# low and the high run
+proc noise::window_gain {low_frequency high_frequency low_gate high_gate} {
+    set step [expr {$high_gate - $low_gate}]
+    set change [expr {$high_frequency - $low_frequency}]
+    if {$step == 0} {
+        error "the tail gate did not move"
+    }
+    if {$change == 0} {
+        error "the frequency did not move with the tail gate"
+    }
+    return [expr {$change / $step}]
+}
+
+# Each reading is {early_frequency late_frequency early_gate late_gate}. The
+# late gain is kept, and the early one must agree with it within the limit.
+proc noise::gain_figures {low high limit} {
+    lassign $low early_f_low late_f_low early_g_low late_g_low
+    lassign $high early_f_high late_f_high early_g_high late_g_high
+    set early [window_gain $early_f_low $early_f_high $early_g_low $early_g_high]
+    set late [window_gain $late_f_low $late_f_high $late_g_low $late_g_high]
+    set drift [expr {($early - $late) / $late}]
+    if {abs($drift) > $limit} {
+        error [format "tail gain drifts by %.1f %% between its windows" [expr {100 * $drift}]]
+    }
+    return [dict create gain $late gate_step [expr {$late_g_high - $late_g_low}] \
+        frequency [expr {0.5 * ($late_f_low + $late_f_high)}] drift $drift]
+}
+
+# ------------------------------------------------------------------------------
 # one corner
 # ------------------------------------------------------------------------------
 proc noise::estimate {header netlist vdd} {
@@ -357,9 +455,9 @@ proc noise::estimate {header netlist vdd} {
 
     set ::noise::vdd $vdd
     set half [expr {$vdd / 2.0}]
+    set ::noise::common ""
     set context [dict create @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root \
-        @WIRES@ [top_wires {lp ln outp outn vtune ibias_vco}] \
-        @IC@ [format "v(lp)=%.4f v(ln)=%.4f" [expr {$half + 0.2}] [expr {$half - 0.2}]]]
+        @WIRES@ [top_wires {lp ln outp outn vtune ibias_vco}]]
     set target [expr {$ratio * $reference_hz}]
 
     # band, gain, trim
@@ -438,18 +536,23 @@ proc noise::estimate {header netlist vdd} {
     set kicks [kick_times $kick_start $period $kick_count]
     set stop [expr {[lindex $kicks end] + $kick_tail + 2 * $period}]
     set tmax [format %.4g [expr {$period / $steps_a_cycle}]]
-    set text [fill_template noise_osc.sp [dict merge $context [list @VTUNE@ $lock @BAND@ $band_text \
-        @KICKS@ [kick_pwl $kicks $kick_current $kick_edge $kick_flat] \
+    set control [join [list "tran $tmax [format %.4g $stop] 0 $tmax" \
+        "wrdata tank.txt v(lp) v(ln)" "echo NOISE_OSC done"] \n]
+    set loaded [dict merge $context [list @VTUNE@ $lock @BAND@ $band_text @IC@ [tank_ic $vdd] \
         @KICK_CHARGE@ [format %.3g [kick_charge $kick_current $kick_edge $kick_flat]] \
-        @TMAX@ $tmax @TSTOP@ [format %.4g $stop] \
-        @WIRES@ [top_wires {lp ln outp outn vtune fb ibias_vco ibias_mmd ibias_ob}]]]]
-    run noise_osc.sp $text
+        @WIRES@ [top_wires {lp ln outp outn vtune fb ibias_vco ibias_mmd ibias_ob}]]]
+    run noise_osc.sp [fill_template noise_osc.sp [dict merge $loaded [list \
+        @KICKS@ [kick_pwl $kicks $kick_current $kick_edge $kick_flat] @CONTROL@ $control]]]
+
+    # tail gain from the same deck without kicks
+    set gain [tail_gain $loaded $period]
 
     # tank bias points after the last kick has settled
     set after [expr {[lindex $kicks end] + $kick_tail}]
     set points [python points tank.txt $after $bias_points]
     set lines {}
     set index 0
+    set sum 0.0
     foreach line [split $points \n] {
         set fields [regexp -all -inline {\S+} $line]
         if {[lindex $fields 0] ne "POINT"} {
@@ -459,6 +562,7 @@ proc noise::estimate {header netlist vdd} {
         if {$point != $index || ![is_number $v_p] || ![is_number $v_n]} {
             error "bias point line '$line' out of order or garbled"
         }
+        set sum [expr {$sum + $v_p + $v_n}]
         lappend lines "alter vhold_p dc=$v_p" "alter vhold_n dc=$v_n"
         foreach side {p n s} {
             lappend lines "noise v(out_$side) vtune_src dec 2 1e4 1e10 1" "setplot noise1" \
@@ -469,9 +573,16 @@ proc noise::estimate {header netlist vdd} {
     if {$index != $bias_points} {
         error "kick run gave $index of $bias_points bias points"
     }
+
+    # tail gate noise with the tank held at its mean
+    variable tail_gate
+    set middle [format %.6f [expr {$sum / (2 * $bias_points)}]]
+    set tail [list "alter vhold_p dc=$middle" "alter vhold_n dc=$middle" \
+        "noise v($tail_gate) vtune_src dec 10 1e3 1e9 1" "setplot noise1" \
+        "wrdata tail_gate.txt all" "destroy all"]
     run noise_tank.sp [fill_template noise_tank.sp [dict merge $context $noisy [list @VTUNE@ $lock \
-        @BAND@ $band_text @POINTS@ [join $lines \n] \
-        @WIRES@ [top_wires {lp ln outp outn ibias_vco}]]]]
+        @BAND@ $band_text @POINTS@ [join $lines \n] @TAIL@ [join $tail \n] \
+        @WIRES@ [top_wires {lp ln outp outn vtune ibias_vco}]]]]
 
     # records for the model
     set settings [list "reference_hz $reference_hz" "vdd $vdd" "ratio $ratio" \
@@ -480,11 +591,15 @@ proc noise::estimate {header netlist vdd} {
         "kick_width [expr {2 * $kick_edge + $kick_flat}]" \
         "kick_charge [kick_charge $kick_current $kick_edge $kick_flat]" \
         "bias_points $bias_points" "pump_on_share [format %.6g $share]" \
-        "edge_count [llength $stages]" "edge_stages $stages" {*}$edge_lines]
+        "edge_count [llength $stages]" "edge_stages $stages" {*}$edge_lines \
+        "tail_record tail_gate.txt" "tail_gain [format %.6g [dict get $gain gain]]" \
+        "tail_gate_step [format %.6g [dict get $gain gate_step]]" \
+        "tail_drift [format %.6g [dict get $gain drift]]" "tank_common [format %.6g $::noise::common]" \
+        "tail_device_count [llength $::noise::tail_devices]" "tail_devices $::noise::tail_devices"]
     write_text noise_settings.txt [join $settings \n]
     set figures [python estimate . --spectra spectra.txt]
     return [dict create figures $figures band $band code $icp_code lock $lock icp $icp \
-        chord $chord share $share]
+        chord $chord share $share common $::noise::common {*}$gain]
 }
 
 proc noise::python {args} {

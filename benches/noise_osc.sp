@@ -1,5 +1,5 @@
 * ==============================================================================
-* noise_osc.sp                   oscillator impulse sensitivity by tank kicks
+* noise_osc.sp                   loaded oscillator for tank kicks and tail gain
 * ==============================================================================
 
 .include "@HEADER@"
@@ -9,10 +9,6 @@
 vdda  vdda  0 {vdd}
 vddd  vddd  0 {vdd}
 vload vload 0 {vdd}
-vtune_src vtsrc 0 @VTUNE@
-rtune vtsrc vtune 4k
-* C3 of the filter holds vtune at the tank's frequencies
-ctune vtune 0 2p
 
 * ------------------------------------------------------------------------------
 * controls through kit buffers
@@ -22,11 +18,29 @@ ven den 0 {vdd}
 vp  dp  0 {vdd}
 vpl dpl 0 0
 vlo low 0 0
+vfrc dforce 0 0
 xben den 0 0 vddd vddd en    sky130_fd_sc_hd__buf_2
+xbf1 dforce 0 0 vddd vddd force1 sky130_fd_sc_hd__buf_2
+xbf0 dforce 0 0 vddd vddd force0 sky130_fd_sc_hd__buf_2
+
+* The divider is parked through the operating point, where its latches have
+* no defined state, and enabled 0.1 ns into the run.
+vdiv  ddiv 0 pwl(0 0 0.1n 0 0.2n {vdd})
+xbdiv ddiv 0 0 vddd vddd en_div sky130_fd_sc_hd__buf_2
 xbp3 dp  0 0 vddd vddd p3    sky130_fd_sc_hd__buf_2
 xbp2 dp  0 0 vddd vddd p2    sky130_fd_sc_hd__buf_2
 xbp1 dp  0 0 vddd vddd p1    sky130_fd_sc_hd__buf_2
 xbp0 dpl 0 0 vddd vddd p0    sky130_fd_sc_hd__buf_2
+
+* ------------------------------------------------------------------------------
+* filter with vctrl held
+* ------------------------------------------------------------------------------
+* Over a few ns C1 and C2 hold vctrl, so a source stands in for them there
+* and R3 and C3 of lilac_lf lead to vtune. The force switches stay open.
+vtune_src vctrl 0 @VTUNE@
+xlf  vctrl force1 force0 v_lo v_mid v_hi vtune win_low win_high vdda 0 lilac_lf
+xbwl win_low  0 0 vddd vddd vctrl_low  sky130_fd_sc_hd__buf_2
+xbwh win_high 0 0 vddd vddd vctrl_high sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
 * oscillator and its loads
@@ -36,7 +50,7 @@ xbias en ibias_cp ibias_vco ibias_mmd ibias_ob v_lo v_mid v_hi vdda 0 lilac_bias
 xdcp  ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2
 xvco  vtune band3 band2 band1 band0 en ibias_vco lp ln outp outn vdda 0 lilac_vco
 xcoil lp ln 0 lilac_coil
-xmmd  outp outn p3 p2 p1 p0 en ibias_mmd fb vdda 0 lilac_mmd
+xmmd  outp outn p3 p2 p1 p0 en_div ibias_mmd fb vdda 0 lilac_mmd
 xpfd  low fb low up up_b dn dn_b ref_clk vdda 0 lilac_pfd
 xfbl  fb 0 0 vddd vddd fbo sky130_fd_sc_hd__clkbuf_2
 xob   outp outn en ibias_ob clk_p clk_n vdda 0 lilac_outbuf
@@ -53,21 +67,33 @@ cwn   clk_n 0 40f
 ikick 0 lp pwl(@KICKS@)
 
 * ------------------------------------------------------------------------------
+* tail gain step
+* ------------------------------------------------------------------------------
+* A small current into the tail mirror's input moves the tail gate by a few
+* mV. It is zero in the kick run.
+itail 0 ibias_vco dc 0
+
+* ------------------------------------------------------------------------------
 * wire loads of the top level
 * ------------------------------------------------------------------------------
 @WIRES@
 
+* The varactor model overflows in some operating points reached through
+* lilac_lf unless the ladder starts near its own voltages.
+.nodeset v(xvco.vb1)={0.266*vdd} v(xvco.vb2)={0.508*vdd} v(xvco.vb3)={0.749*vdd} v(xvco.vb4)={0.991*vdd}
++ v(xvco.gp1)={0.266*vdd} v(xvco.gp2)={0.508*vdd} v(xvco.gp3)={0.749*vdd} v(xvco.gp4)={0.991*vdd}
++ v(xvco.gn1)={0.266*vdd} v(xvco.gn2)={0.508*vdd} v(xvco.gn3)={0.749*vdd} v(xvco.gn4)={0.991*vdd}
 .ic @IC@
-.options method=trap klu
+* abstol below the varactors' charge currents, so that a point seeded from
+* another converges
+.options method=trap klu abstol=1e-15
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-tran @TMAX@ @TSTOP@ 0 @TMAX@
-wrdata tank.txt v(lp) v(ln)
-echo NOISE_OSC done
+@CONTROL@
 quit
 .endc
 .end

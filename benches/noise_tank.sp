@@ -8,13 +8,23 @@
 
 vdda  vdda  0 {vdd}
 vddd  vddd  0 {vdd}
-vtune_src vtsrc 0 dc @VTUNE@ ac 1
-rtune vtsrc vtune 4k noisy=0
-ctune vtune 0 2p
 
 @BAND@
-ven den 0 {vdd}
-xben den 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
+ven  den    0 {vdd}
+vfrc dforce 0 0
+xben den    0 0 vddd vddd en     sky130_fd_sc_hd__buf_2
+xbf1 dforce 0 0 vddd vddd force1 sky130_fd_sc_hd__buf_2
+xbf0 dforce 0 0 vddd vddd force0 sky130_fd_sc_hd__buf_2
+
+* ------------------------------------------------------------------------------
+* filter with vctrl held
+* ------------------------------------------------------------------------------
+* C1 and C2 hold vctrl at the tank's frequencies, so a source stands in for
+* them, and R3 and C3 of lilac_lf lead to vtune. The force switches stay open.
+vtune_src vctrl 0 dc @VTUNE@ ac 1
+xlf  vctrl force1 force0 v_lo v_mid v_hi vtune win_low win_high vdda 0 lilac_lf
+xbwl win_low  0 0 vddd vddd vctrl_low  sky130_fd_sc_hd__buf_2
+xbwh win_high 0 0 vddd vddd vctrl_high sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
 * oscillator with its tank nodes held
@@ -58,6 +68,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
+@TAIL@
 @POINTS@
 quit
 .endc

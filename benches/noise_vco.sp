@@ -8,13 +8,23 @@
 
 vdda  vdda  0 {vdd}
 vddd  vddd  0 {vdd}
-vtune_src vtsrc 0 @VTUNE@
-rtune vtsrc vtune 4k
-ctune vtune 0 2p
 
 @BAND@
 ven den 0 {vdd}
-xben den 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
+vfrc dforce 0 0
+xben den    0 0 vddd vddd en     sky130_fd_sc_hd__buf_2
+xbf1 dforce 0 0 vddd vddd force1 sky130_fd_sc_hd__buf_2
+xbf0 dforce 0 0 vddd vddd force0 sky130_fd_sc_hd__buf_2
+
+* ------------------------------------------------------------------------------
+* filter with vctrl held
+* ------------------------------------------------------------------------------
+* Over a few ns C1 and C2 hold vctrl, so a source stands in for them there
+* and R3 and C3 of lilac_lf lead to vtune. The force switches stay open.
+vtune_src vctrl 0 @VTUNE@
+xlf  vctrl force1 force0 v_lo v_mid v_hi vtune win_low win_high vdda 0 lilac_lf
+xbwl win_low  0 0 vddd vddd vctrl_low  sky130_fd_sc_hd__buf_2
+xbwh win_high 0 0 vddd vddd vctrl_high sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
 * oscillator without its divider and buffer
@@ -29,8 +39,15 @@ xvco  vtune band3 band2 band1 band0 en ibias_vco lp ln outp outn vdda 0 lilac_vc
 xcoil lp ln 0 lilac_coil
 @WIRES@
 
+* The varactor model overflows in some operating points reached through
+* lilac_lf unless the ladder starts near its own voltages.
+.nodeset v(xvco.vb1)={0.266*vdd} v(xvco.vb2)={0.508*vdd} v(xvco.vb3)={0.749*vdd} v(xvco.vb4)={0.991*vdd}
++ v(xvco.gp1)={0.266*vdd} v(xvco.gp2)={0.508*vdd} v(xvco.gp3)={0.749*vdd} v(xvco.gp4)={0.991*vdd}
++ v(xvco.gn1)={0.266*vdd} v(xvco.gn2)={0.508*vdd} v(xvco.gn3)={0.749*vdd} v(xvco.gn4)={0.991*vdd}
 .ic @IC@
-.options method=trap klu
+* abstol below the varactors' charge currents, so that a point seeded from
+* another converges
+.options method=trap klu abstol=1e-15
 
 .control
 set num_threads=1

@@ -19,7 +19,7 @@ LOW_HZ = 10e3
 HIGH_HZ = 50e6
 GRID_POINTS = 600
 HARMONICS = 3
-SOURCES = ("oscillator", "pump", "filter", "bias", "detector", "divider", "reference")
+SOURCES = ("oscillator", "tail", "pump", "filter", "bias", "detector", "divider", "reference")
 
 
 class NoiseError(ValueError):
@@ -292,6 +292,31 @@ def source_of(name, instances):
     raise NoiseError(f"noise generator {name} belongs to no known instance")
 
 
+def in_devices(name, devices):
+    """Whether a generator belongs to one of devices, each a top-level
+    instance (xbias) or an element inside one (xvco.xrf1). The thermal
+    companion that the bench gives an xhigh_po body (rnz_xrf1_thermal)
+    belongs to its resistor."""
+    rest = name[len("onoise"):].lstrip("._")
+    parts = [part.lower() for part in rest.split(".")]
+    if len(parts) < 2:
+        return False
+    for device in devices:
+        wanted = device.lower().split(".")
+        found = parts[1:1 + len(wanted)]
+        if len(found) != len(wanted):
+            continue
+        if len(parts) == 1 + len(wanted):
+            for suffix in ("_thermal", "_1overf"):
+                if found[-1].endswith(suffix):
+                    found[-1] = found[-1][:-len(suffix)]
+        if found[-1].startswith("rnz_"):
+            found[-1] = found[-1][len("rnz_"):]
+        if found == wanted:
+            return True
+    return False
+
+
 def at_frequency(frequency, density, target):
     """Density at target, interpolated in log-log."""
     frequency = np.asarray(frequency, dtype=float)
@@ -303,6 +328,9 @@ def at_frequency(frequency, density, target):
 
 def power_law(frequency, density, grid):
     """Power spectral density (density squared) on grid, log-log interpolation."""
+    frequency = np.asarray(frequency, dtype=float)
+    if grid[0] < frequency[0] * (1 - 1e-9) or grid[-1] > frequency[-1] * (1 + 1e-9):
+        raise NoiseError(f"noise sweep {frequency[0]:g} to {frequency[-1]:g} Hz does not cover the grid")
     power = np.maximum(np.asarray(density, dtype=float) ** 2, 1e-300)
     return np.exp(np.interp(np.log(grid), np.log(frequency), np.log(power)))
 
@@ -310,7 +338,7 @@ def power_law(frequency, density, grid):
 # ------------------------------------------------------------------------------
 # oscillator: cyclostationary sources weighted by the sensitivity
 # ------------------------------------------------------------------------------
-def oscillator_noise(tables, coefficients, f0, grid, instances):
+def oscillator_noise(tables, coefficients, f0, grid, instances, tail_devices=()):
     """Open-loop output phase noise of the oscillator (one-sided, rad^2/Hz) on
     grid, by source. tables holds, for each bias point in phase order, the
     three tables (current into lp, into ln, and into both).
@@ -319,7 +347,11 @@ def oscillator_noise(tables, coefficients, f0, grid, instances):
     of the tank pass, and add by the mean square of their weighted current.
     Flicker generators add by the square of their weighted current's mean
     over the cycle, which is what reaches the tank's phase at low offsets.
-    The ln sensitivity is the lp sensitivity half a cycle later."""
+    The ln sensitivity is the lp sensitivity half a cycle later.
+
+    The flicker of the tail devices is left out here, because it reaches the
+    phase through the tail gate, where tail_noise counts it with the
+    measured frequency sensitivity."""
     count = len(tables)
     if count < 4:
         raise NoiseError("fewer than four bias points")
@@ -345,6 +377,8 @@ def oscillator_noise(tables, coefficients, f0, grid, instances):
         if source == "bench":
             continue
         if is_flicker(name):
+            if in_devices(name, tail_devices):
+                continue
             into_p = np.array([power_law(f, sets[0][name], grid) for f, sets in parsed])
             into_n = np.array([power_law(f, sets[1][name], grid) for f, sets in parsed])
             into_both = np.array([power_law(f, sets[2][name], grid) for f, sets in parsed])
@@ -369,6 +403,28 @@ def oscillator_noise(tables, coefficients, f0, grid, instances):
     spectra["white_rate"] = sum(white_rate.values())
     spectra["flicker_rate"] = sum(flicker.values())
     return spectra
+
+
+def tail_noise(table, gain, grid, devices):
+    """Open-loop output phase noise (one-sided, rad^2/Hz) on grid from the
+    baseband noise voltage at the oscillator's tail gate, which moves the
+    frequency by gain (Hz/V): S_phi = (gain v_n)^2 / f^2.
+
+    Only the generators of the tail devices count. The rest of the
+    oscillator reaches the gate only through MT1's gate-drain capacitance,
+    and the tank tables already hold it."""
+    if not math.isfinite(gain) or gain == 0:
+        raise NoiseError(f"tail gate sensitivity {gain} Hz/V")
+    frequency = table["frequency"]
+    power = np.zeros_like(grid)
+    found = 0
+    for name, density in generators(table).items():
+        if in_devices(name, devices):
+            power += power_law(frequency, density, grid)
+            found += 1
+    if found == 0:
+        raise NoiseError("the tail gate record holds no generator of the tail devices")
+    return gain ** 2 * power / grid ** 2, power
 
 
 def flicker_corner(white_rate, flicker_rate, grid):
@@ -515,7 +571,14 @@ def estimate(folder):
     for point in range(points):
         tables.append([read_columns(os.path.join(folder, f"tank_{point}_{side}.txt"))
                        for side in ("p", "n", "s")])
-    open_loop = oscillator_noise(tables, fit["coefficients"], f0, grid, INSTANCES)
+    tail_devices = get("tail_devices", str, int(get("tail_device_count", int)))
+    open_loop = oscillator_noise(tables, fit["coefficients"], f0, grid, INSTANCES, tail_devices)
+
+    # tail gate, baseband noise through the measured sensitivity
+    tail_gain = get("tail_gain")
+    tail_figures = (get("tail_gate_step"), get("tail_drift"), get("tank_common"))
+    tail_table = read_columns(os.path.join(folder, get("tail_record", str)))
+    open_loop["tail"], tail_power = tail_noise(tail_table, tail_gain, grid, tail_devices)
     spectra = {source: open_loop[source] * oscillator_transfer(loop, grid) for source in SOURCES}
 
     # pump, weighted by the share of the cycle with both switches on
@@ -567,7 +630,8 @@ def estimate(folder):
 
     total = sum(spectra.values())
     return dict(fit=fit, loop=loop, grid=grid, spectra=spectra, total=total, f0=f0,
-                edges=edges, open_loop=open_loop)
+                edges=edges, open_loop=open_loop, tail_gain=tail_gain, tail_power=tail_power,
+                tail_figures=tail_figures)
 
 
 def report(result):
@@ -584,6 +648,14 @@ def report(result):
     print(f"isf_scatter_rad_per_pc = {fit['scatter'] * 1e-12:.5f}")
     print(f"isf_kicks = {len(fit['phases'])}")
     print(f"bandwidth_mhz = {loopmodel.bandwidth_hz(loop) / 1e6:.4f}")
+    print(f"tail_gain_mhz_per_v = {result['tail_gain'] / 1e6:.3f}")
+    step, drift, common = result["tail_figures"]
+    print(f"tail_gate_step_mv = {step * 1e3:.3f}")
+    print(f"tail_gain_drift_pct = {drift * 100:.2f}")
+    print(f"tank_common_v = {common:.4f}")
+    for offset in (1e4, 1e6):
+        index = int(np.argmin(np.abs(grid - offset)))
+        print(f"tail_gate_{int(offset / 1e3)}k_nv = {math.sqrt(result['tail_power'][index]) * 1e9:.3f}")
     for offset in (1e5, 1e6, 1e7):
         index = int(np.argmin(np.abs(grid - offset)))
         print(f"pn_{int(offset / 1e3)}k_dbc = {ssb_dbc(result['total'][index]):.2f}")

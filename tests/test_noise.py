@@ -243,6 +243,75 @@ class WeightingTest(unittest.TestCase):
         self.assertEqual(noise.instance_of("onoise_rtune"), "rtune")
 
 
+# ------------------------------------------------------------------------------
+# tail gate
+# ------------------------------------------------------------------------------
+class TailTest(unittest.TestCase):
+    frequency = [1e3, 1e6, 1e9]
+    devices = ("xbias", "xvco.xmb1", "xvco.xrf1")
+    bias = "onoise.m.xbias.xmo2.msky130_fd_pr__pfet_01v8_lvt.1overf"
+    mirror = "onoise.m.xvco.xmb1.msky130_fd_pr__nfet_01v8.id"
+    resistor = "onoise_r.xvco.xrf1.x0.rend1_thermal"
+    companion = "onoise_r.xvco.rnz_xrf1_thermal"
+    core = "onoise.m.xvco.xmn1.msky130_fd_pr__nfet_01v8_lvt.1overf"
+
+    def test_flat_known_answer(self):
+        # 1e-8 V/rtHz through 100 MHz/V is 1 Hz/rtHz of frequency noise, so
+        # S_phi = 1 / f^2: 1e-12 rad^2/Hz at 1 MHz
+        table = tank_table(self.frequency, {self.bias: 1e-8})
+        grid = np.array([1e4, 1e6, 1e8])
+        for gain in (100e6, -100e6):
+            with self.subTest(gain=gain):
+                power, gate = noise.tail_noise(table, gain, grid, self.devices)
+                np.testing.assert_allclose(power * grid ** 2, 1.0, rtol=1e-9)
+                np.testing.assert_allclose(gate, 1e-16, rtol=1e-9)
+
+    def test_devices_add_by_power(self):
+        # Two tail generators of 3e-9 and 4e-9 V/rtHz make 5e-9; the core's
+        # own flicker at the gate is left to the tank tables
+        table = tank_table(self.frequency, {self.mirror: 3e-9, self.companion: 4e-9,
+                                            self.core: 1e-6})
+        power, _ = noise.tail_noise(table, 100e6, np.array([1e6]), self.devices)
+        self.assertAlmostEqual(power[0] / (100e6 * 5e-9 / 1e6) ** 2, 1.0, places=9)
+
+    def test_membership(self):
+        for name in (self.bias, self.mirror, self.resistor, self.companion):
+            with self.subTest(name=name):
+                self.assertTrue(noise.in_devices(name, self.devices))
+        for name in (self.core, "onoise.m.xvco.xrf10.msky130_fd_pr__nfet_01v8.id",
+                     "onoise_r.xvco.rnz_xrf10_thermal", "onoise_r.xvco.xrf1_thermal_x",
+                     "onoise_rtune", "onoise.m.xbias2.xmo2.msky130_fd_pr__pfet_01v8.id"):
+            with self.subTest(name=name):
+                self.assertFalse(noise.in_devices(name, self.devices))
+
+    def test_bad_inputs_fail(self):
+        table = tank_table(self.frequency, {self.bias: 1e-8})
+        grid = np.array([1e6])
+        for gain in (0.0, math.nan, math.inf):
+            with self.subTest(gain=gain), self.assertRaises(noise.NoiseError):
+                noise.tail_noise(table, gain, grid, self.devices)
+        with self.assertRaises(noise.NoiseError):
+            noise.tail_noise(tank_table(self.frequency, {self.core: 1e-8}), 1e8, grid, self.devices)
+        with self.assertRaises(noise.NoiseError):
+            noise.tail_noise(table, 1e8, np.array([1e2, 1e6]), self.devices)
+
+    def test_tank_path_drops_tail_flicker(self):
+        # The tail devices' flicker leaves the tank path, their white stays
+        white = "onoise.m.xbias.xmo2.msky130_fd_pr__pfet_01v8_lvt.id"
+        frequency = [1e4, 1e6, 1e8, 1e10]
+        table = tank_table(frequency, {white: 1e-11, self.bias: 1e-10})
+        tables = [[table, tank_table(frequency, {white: 0, self.bias: 0}), table]] * 8
+        coefficients = np.array([0.05e12, 0.3e12, 0.0])
+        instances = {"xbias": "bias"}
+        grid = np.array([1e6])
+        rate = lambda result: result["bias"][0] * (2 * math.pi * 1e6) ** 2
+        kept = noise.oscillator_noise(tables, coefficients, 3e9, grid, instances)
+        dropped = noise.oscillator_noise(tables, coefficients, 3e9, grid, instances, self.devices)
+        # white 1e-22 * mean((0.05 + 0.3 cos)^2) e24 = 4.75; flicker (1e-10 * 0.05e12)^2 = 25
+        self.assertAlmostEqual(rate(dropped) / 4.75, 1.0, places=6)
+        self.assertAlmostEqual(rate(kept) / 29.75, 1.0, places=6)
+
+
 class EdgeTest(unittest.TestCase):
     def test_white_edge(self):
         # C = 20 fF, I = 1 mA, 1.8 V: t_d = 18 ps. S_w = 1e-22 gives a
@@ -296,6 +365,8 @@ class InputTest(unittest.TestCase):
 
     def test_settings(self):
         settings = noise.read_settings(os.path.join(CASES, "settings_bad.txt"))
+        with self.assertRaises(noise.NoiseError):
+            noise.setting(settings, "tail_gain")
         with self.assertRaises(noise.NoiseError):
             noise.setting(settings, "icp")
         with self.assertRaises(noise.NoiseError):
@@ -367,6 +438,31 @@ class BenchProcTest(unittest.TestCase):
             with self.subTest(script=script), self.assertRaises(RuntimeError):
                 tcl(script)
 
+    def test_tail_gain(self):
+        # 3 MHz over 10 mV is 300 MHz/V; a frequency that falls as the gate
+        # rises keeps its sign, and the late window is the one kept
+        rising = tcl("puts [dict get [noise::gain_figures {3.000e9 3.000e9 0.700 0.700} "
+                     "{3.0029e9 3.003e9 0.7097 0.710} 0.1] gain]")
+        self.assertAlmostEqual(float(rising) / 300e6, 1.0, places=9)
+        falling = tcl("puts [dict get [noise::gain_figures {3.003e9 3.003e9 0.70 0.70} "
+                      "{3.000e9 3.000e9 0.71 0.71} 0.1] gain]")
+        self.assertAlmostEqual(float(falling) / -300e6, 1.0, places=9)
+        # an early gain of 200 MHz/V against a late one of 300 MHz/V drifts
+        # by a third; a gate or frequency that did not move fails
+        for script in ("noise::gain_figures {3.000e9 3.000e9 0.70 0.70} {3.002e9 3.003e9 0.71 0.71} 0.1",
+                       "noise::gain_figures {3.000e9 3.000e9 0.70 0.70} {3.002e9 3.003e9 0.705 0.71} 0.1",
+                       "noise::gain_figures {3.000e9 3.000e9 0.70 0.70} {3.003e9 3.003e9 0.70 0.70} 0.1",
+                       "noise::gain_figures {3.000e9 3.000e9 0.70 0.70} {3.000e9 3.000e9 0.71 0.71} 0.1",
+                       "noise::gain_figures {3.000e9 3.000e9 0.70} {3.003e9 3.003e9 0.71 0.71} 0.1"):
+            with self.subTest(script=script), self.assertRaises(RuntimeError):
+                tcl(script)
+
+    def test_tank_start(self):
+        self.assertEqual(tcl("set noise::common 1.02\nputs [noise::tank_ic 1.8]"),
+                         "v(lp)=1.2200 v(ln)=0.8200")
+        self.assertEqual(tcl("set noise::common {}\nputs [noise::tank_ic 1.8]"),
+                         "v(lp)=1.2260 v(ln)=0.8260")
+
     def test_cpu_seconds(self):
         self.assertAlmostEqual(float(tcl('puts [noise::cpu_seconds "1m3.5s 0m0.5s"]')), 64.0)
         with self.assertRaises(RuntimeError):
@@ -380,8 +476,14 @@ class BenchProcTest(unittest.TestCase):
         self.assertIn("fnz_xr1 a mid vnz_xr1 1", text)
         self.assertIn("(5.655-0.0592)/(1.41-0.056", text)
         self.assertNotIn("xr2", text.lower().replace("xr2 mid", ""))
-        with self.assertRaises(RuntimeError):
-            tcl("noise::noisy_netlist {XR2 a b vss sky130_fd_pr__res_high_po_0p35 L=3.3}")
+        # A netlist without xhigh_po passes unchanged; an instance that the
+        # pattern cannot read fails
+        plain = "XR2 a b vss sky130_fd_pr__res_high_po_0p35 L=3.3"
+        self.assertEqual(tcl(f"puts [noise::noisy_netlist {{{plain}}}]"), plain)
+        for line in ("XR3 a b vss sky130_fd_pr__res_xhigh_po_1p41 mult=1",
+                     "XR4 a vss sky130_fd_pr__res_xhigh_po_1p41 L=2"):
+            with self.subTest(line=line), self.assertRaises(RuntimeError):
+                tcl(f"noise::noisy_netlist {{{line}}}")
 
 
 if __name__ == "__main__":
