@@ -36,7 +36,7 @@ namespace eval noise {
     # middle to last. The tank starts at its natural common mode, first
     # guessed as a fraction of vdd and then taken from the band search.
     variable tail_gate      xvco.ngate
-    variable tail_devices   {xbias xvco.xmb1 xvco.xrf1}
+    variable tail_devices   {xbias xvco.xmb1 xvco.xrf1 xvco.xmcf*}
     variable tail_step      1e-6
     variable gain_crossings {12 27 42}
     variable gain_steps     50
@@ -606,7 +606,6 @@ proc noise::python {args} {
     variable root
     variable cpu
     set python [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
-    set started [clock milliseconds]
     if {[catch {exec bash -c "$python [file join $root model noise.py] $args; status=\$?; times >&2; exit \$status" 2> python.err} output]} {
         error "model/noise.py $args failed: [read_text python.err]"
     }
@@ -620,6 +619,7 @@ proc noise::python {args} {
 # ------------------------------------------------------------------------------
 proc noise::main {} {
     variable cpu
+    set started [clock milliseconds]
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             fail "environment variable $name is not set"
@@ -643,6 +643,7 @@ proc noise::main {} {
     puts [format "noise_pump_on_share_pct = %.3f" [expr {[dict get $result share] * 100}]]
     puts [format "cpu_search_min = %.2f" [expr {$::noise::search_cpu / 60.0}]]
     puts [format "cpu_min = %.2f" [expr {$cpu / 60.0}]]
+    puts [format "wall_min = %.2f" [expr {([clock milliseconds] - $started) / 60000.0}]]
 }
 
 # ------------------------------------------------------------------------------

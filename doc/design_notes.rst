@@ -793,6 +793,45 @@ block, in the order the blocks were brought up.
    After op runs, a noise run's plot is not noise1, so the deck read the
    wrong vectors. Every plot is destroyed before each noise run.
 
+11.7 Tail modulation counted through the held tank only
+   The bias generator and the tail mirror reached the phase only as
+   currents into the held tank nodes, weighted by the mean of the impulse
+   sensitivity, and their white noise below the carrier was not counted at
+   all. That weighting leaves out the conversion of amplitude into
+   frequency by the varactors. At slow the loaded oscillator moves by
+   -674 MHz/V of tail gate (the amplitude by 8.6 % and the frequency by
+   -0.24 % for 10.6 mV), against the 141 MHz/V of vtune. The estimate now
+   takes the tail gate's noise from .noise with the tank held at its mean
+   and multiplies it by that gain, measured from two runs with the mirror's
+   input moved by 1 uA either way, and the tank path drops the tail
+   devices' flicker. The tail term reads 5.77 ps at slow, where the
+   held-tank weighting of the same devices gave 1.09 ps, so the tail gate
+   filter's corner of about 0.7 MHz must come down to about 20 kHz for a
+   0.5 ps share. MT1's own
+   noise, referred to its gate by its 37.7 mS, is 1.8 nV/sqrt(Hz) at 1 MHz
+   against 53 nV/sqrt(Hz) from the mirror and the bias generator.
+
+11.8 Oscillator decks loaded by an ideal 2 pF
+   The search, kick and tank decks held vtune through an ideal 4 kOhm and
+   2 pF, after C3 had gone to 0.8 pF. They now load vtune with lilac_lf,
+   whose force switches stay open, with vctrl held by a source at the
+   lock point.
+
+11.9 Varactor overflow in the search deck
+   With lilac_lf on vtune, the operating point of band 6 at 1.3 V at slow
+   printed "out of range for cosh" in a varactor and recovered by gmin
+   stepping. The decks now set the ladder and varactor gate nodes by
+   .nodeset and run with abstol 1e-15, below the varactors' charge currents.
+
+11.10 Tank started off its common mode
+   The decks started the tank at vdd/2 while it runs at 0.999 V at slow,
+   which kicks the tail gate and the ladder. The band search now starts at
+   0.57 vdd and measures the common mode, and every later run starts there.
+   The tail gate still moves by 2 to 4 mV after start and the varactor gate
+   gp1 by 40 mV between 4 and 14 ns, so the tail gain is read from crossings
+   27 to 42 and must agree with crossings 12 to 27 within 10 % (2.3 % at
+   slow).
+
 12. Divider speed bench
 =======================
 

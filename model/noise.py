@@ -294,9 +294,9 @@ def source_of(name, instances):
 
 def in_devices(name, devices):
     """Whether a generator belongs to one of devices, each a top-level
-    instance (xbias) or an element inside one (xvco.xrf1). The thermal
-    companion that the bench gives an xhigh_po body (rnz_xrf1_thermal)
-    belongs to its resistor."""
+    instance (xbias) or an element inside one (xvco.xrf1), where a trailing
+    * matches any suffix. The thermal companion that the bench gives an
+    xhigh_po body (rnz_xrf1_thermal) belongs to its resistor."""
     rest = name[len("onoise"):].lstrip("._")
     parts = [part.lower() for part in rest.split(".")]
     if len(parts) < 2:
@@ -312,7 +312,9 @@ def in_devices(name, devices):
                     found[-1] = found[-1][:-len(suffix)]
         if found[-1].startswith("rnz_"):
             found[-1] = found[-1][len("rnz_"):]
-        if found == wanted:
+        if found[:-1] != wanted[:-1]:
+            continue
+        if found[-1] == wanted[-1] or (wanted[-1].endswith("*") and found[-1].startswith(wanted[-1][:-1])):
             return True
     return False
 

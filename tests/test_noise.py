@@ -278,6 +278,9 @@ class TailTest(unittest.TestCase):
         for name in (self.bias, self.mirror, self.resistor, self.companion):
             with self.subTest(name=name):
                 self.assertTrue(noise.in_devices(name, self.devices))
+        capacitor = "onoise.m.xvco.xmcf1.msky130_fd_pr__nfet_01v8.id"
+        self.assertTrue(noise.in_devices(capacitor, self.devices + ("xvco.xmcf*",)))
+        self.assertFalse(noise.in_devices(capacitor, self.devices + ("xbias.xmcf*",)))
         for name in (self.core, "onoise.m.xvco.xrf10.msky130_fd_pr__nfet_01v8.id",
                      "onoise_r.xvco.rnz_xrf10_thermal", "onoise_r.xvco.xrf1_thermal_x",
                      "onoise_rtune", "onoise.m.xbias2.xmo2.msky130_fd_pr__pfet_01v8.id"):
