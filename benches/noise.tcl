@@ -36,7 +36,7 @@ namespace eval noise {
     # middle to last. The tank starts at its natural common mode, first
     # guessed as a fraction of vdd and then taken from the band search.
     variable tail_gate      xvco.ngate
-    variable tail_devices   {xbias xvco.xmb1 xvco.xrf1 xvco.xmcf*}
+    variable tail_devices   {xbias xvco.xmb1 xvco.xrf1 xvco.xmcf* xvco.xmen1}
     variable tail_step      1e-6
     variable gain_crossings {12 27 42}
     variable gain_steps     50
