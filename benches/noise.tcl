@@ -33,12 +33,14 @@ namespace eval noise {
 
     # tail gain: two runs with the tail mirror's input current moved by
     # -step and +step, each read over rising crossings first to middle and
-    # middle to last. The tank starts at its natural common mode, first
-    # guessed as a fraction of vdd and then taken from the band search.
+    # middle to last. The varactor gates settle from the start over about
+    # 30 ns, which raises the gain by a third, so the readings begin after
+    # 40 ns. The tank starts at its natural common mode, first guessed as a
+    # fraction of vdd and then taken from the band search.
     variable tail_gate      xvco.ngate
     variable tail_devices   {xbias xvco.xmb1 xvco.xrf1 xvco.xmcf* xvco.xmen1}
     variable tail_step      1e-6
-    variable gain_crossings {12 27 42}
+    variable gain_crossings {120 180 240}
     variable gain_steps     50
     variable drift_limit    0.1
     variable common_guess   0.57
@@ -365,12 +367,13 @@ proc noise::kick_charge {current edge flat} {
 # ------------------------------------------------------------------------------
 # frequency against the tail gate
 # ------------------------------------------------------------------------------
-# Two runs of the loaded oscillator with the tail mirror's input current moved
-# by -step and +step. The gain is the change of frequency over the change of
+# Two runs of the oscillator, with lilac_lf on vtune, and the tail mirror's
+# input current moved by -step and +step. The gain is the change of frequency over the change of
 # the tail gate's mean, both read from the middle to the last crossing. The
 # gain read from the first to the middle crossing must agree within the drift
 # limit, or the tank and its bias had not settled.
-proc noise::tail_gain {loaded period} {
+proc noise::tail_gain {context band_text vtune period} {
+    variable vdd
     variable tail_step
     variable tail_gate
     variable gain_crossings
@@ -392,8 +395,8 @@ proc noise::tail_gain {loaded period} {
             "echo GAIN $name \$&t_a \$&t_b \$&t_c \$&gate_a \$&gate_b" "destroy all"
     }
     lappend lines "echo NOISE_GAIN done"
-    set output [run noise_gain.sp [fill_template noise_osc.sp [dict merge $loaded [list \
-        @KICKS@ "0 0 1e-9 0" @CONTROL@ [join $lines \n]]]]]
+    set output [run noise_gain.sp [fill_template noise_vco.sp [dict merge $context [list \
+        @VTUNE@ $vtune @BAND@ $band_text @IC@ [tank_ic $vdd] @POINTS@ [join $lines \n]]]]]
     foreach name {low high} {
         lassign [tagged $output GAIN 5 $name] t_a t_b t_c gate_a gate_b
         if {!($t_a > 0 && $t_b > $t_a && $t_c > $t_b && $gate_a > 0 && $gate_b > 0)} {
@@ -544,8 +547,8 @@ proc noise::estimate {header netlist vdd} {
     run noise_osc.sp [fill_template noise_osc.sp [dict merge $loaded [list \
         @KICKS@ [kick_pwl $kicks $kick_current $kick_edge $kick_flat] @CONTROL@ $control]]]
 
-    # tail gain from the same deck without kicks
-    set gain [tail_gain $loaded $period]
+    # tail gain of the oscillator alone
+    set gain [tail_gain $context $band_text $lock $period]
 
     # tank bias points after the last kick has settled
     set after [expr {[lindex $kicks end] + $kick_tail}]

@@ -1,5 +1,5 @@
 * ==============================================================================
-* noise_osc.sp                   loaded oscillator for tank kicks and tail gain
+* noise_osc.sp                   oscillator impulse sensitivity by tank kicks
 * ==============================================================================
 
 .include "@HEADER@"
@@ -65,13 +65,6 @@ cwn   clk_n 0 40f
 * Each kick is a trapezoid of @KICK_CHARGE@ C, a few percent of the tank's
 * charge swing, so that the phase response stays linear.
 ikick 0 lp pwl(@KICKS@)
-
-* ------------------------------------------------------------------------------
-* tail gain step
-* ------------------------------------------------------------------------------
-* A small current into the tail mirror's input moves the tail gate by a few
-* mV. It is zero in the kick run.
-itail 0 ibias_vco dc 0
 
 * ------------------------------------------------------------------------------
 * wire loads of the top level

@@ -1,5 +1,5 @@
 * ==============================================================================
-* noise_vco.sp                   oscillator alone for the band and gain
+* noise_vco.sp                   oscillator alone for the band, gain and tail gain
 * ==============================================================================
 
 .include "@HEADER@"
@@ -29,8 +29,9 @@ xbwh win_high 0 0 vddd vddd vctrl_high sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------------
 * oscillator without its divider and buffer
 * ------------------------------------------------------------------------------
-* The divider and buffer inputs, which lower the frequency by a fraction of a
-* band step, are left out because this deck only picks the band and the gain.
+* The divider and buffer inputs lower the frequency by a fraction of a band
+* step and the tail gain by about 7 %. They are left out because they cost
+* four times the oscillator's own time.
 xbias en ibias_cp ibias_vco ibias_mmd ibias_ob v_lo v_mid v_hi vdda 0 lilac_bias
 xdcp  ibias_cp  ibias_cp  0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2
 xdmmd ibias_mmd ibias_mmd 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2
@@ -38,6 +39,10 @@ xdob  ibias_ob  ibias_ob  0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2
 xvco  vtune band3 band2 band1 band0 en ibias_vco lp ln outp outn vdda 0 lilac_vco
 xcoil lp ln 0 lilac_coil
 @WIRES@
+
+* A small current into the tail mirror's input moves the tail gate by a few
+* mV in the tail gain runs, and is zero otherwise.
+itail 0 ibias_vco dc 0
 
 * The varactor model overflows in some operating points reached through
 * lilac_lf unless the ladder starts near its own voltages.

@@ -799,17 +799,19 @@ block, in the order the blocks were brought up.
    sensitivity, and their white noise below the carrier was not counted at
    all. That weighting leaves out the conversion of amplitude into
    frequency by the varactors. At slow the loaded oscillator moves by
-   -674 MHz/V of tail gate (the amplitude by 8.6 % and the frequency by
-   -0.24 % for 10.6 mV), against the 141 MHz/V of vtune. The estimate now
-   takes the tail gate's noise from .noise with the tank held at its mean
-   and multiplies it by that gain, measured from two runs with the mirror's
-   input moved by 1 uA either way, and the tank path drops the tail
-   devices' flicker. The tail term reads 5.77 ps at slow, where the
-   held-tank weighting of the same devices gave 1.09 ps, so the tail gate
-   filter's corner of about 0.7 MHz must come down to about 20 kHz for a
-   0.5 ps share. MT1's own
+   -696 MHz/V of tail gate, against about 140 MHz/V of vtune, and its amplitude
+   follows the tail current. The estimate now takes the tail gate's noise
+   from .noise with the tank held at its mean and multiplies it by that
+   gain, measured from two runs with the mirror's input moved by 1 uA
+   either way, and the tank path drops the tail devices' flicker. In the
+   model bench at slow the tail term reads 3.87 ps, where the held-tank
+   weighting of the same devices gave 0.88 ps, and the jitter 3.95 ps. The
+   gate noise is mostly the bias core's mirror pair (XMB1, XMB2) and input
+   pair (XMA1, XMA2) and the tail mirror's diode, and the tail filter passes
+   it up to about 0.5 MHz. Scaled by one more pole, the tail term falls to
+   1.00 ps with the corner at 50 kHz and to 0.46 ps at 20 kHz. MT1's own
    noise, referred to its gate by its 37.7 mS, is 1.8 nV/sqrt(Hz) at 1 MHz
-   against 53 nV/sqrt(Hz) from the mirror and the bias generator.
+   and stays with the tank path.
 
 11.8 Oscillator decks loaded by an ideal 2 pF
    The search, kick and tank decks held vtune through an ideal 4 kOhm and
