@@ -798,20 +798,20 @@ block, in the order the blocks were brought up.
    currents into the held tank nodes, weighted by the mean of the impulse
    sensitivity, and their white noise below the carrier was not counted at
    all. That weighting leaves out the conversion of amplitude into
-   frequency by the varactors. At slow the loaded oscillator moves by
-   -696 MHz/V of tail gate, against about 140 MHz/V of vtune, and its amplitude
+   frequency by the varactors. At slow the oscillator moves by -945 MHz/V
+   of tail gate, against about 140 MHz/V of vtune, and its amplitude
    follows the tail current. The estimate now takes the tail gate's noise
    from .noise with the tank held at its mean and multiplies it by that
    gain, measured from two runs with the mirror's input moved by 1 uA
    either way, and the tank path drops the tail devices' flicker. In the
-   model bench at slow the tail term reads 3.87 ps, where the held-tank
-   weighting of the same devices gave 0.88 ps, and the jitter 3.95 ps. The
-   gate noise is mostly the bias core's mirror pair (XMB1, XMB2) and input
-   pair (XMA1, XMA2) and the tail mirror's diode, and the tail filter passes
-   it up to about 0.5 MHz. Scaled by one more pole, the tail term falls to
-   1.00 ps with the corner at 50 kHz and to 0.46 ps at 20 kHz. MT1's own
-   noise, referred to its gate by its 37.7 mS, is 1.8 nV/sqrt(Hz) at 1 MHz
-   and stays with the tank path.
+   model bench at slow the tail term reads 5.26 ps, where the held-tank
+   weighting of the same devices gave 0.88 ps, and the jitter 5.31 ps. The
+   gate noise comes mostly from the bias core's mirror pair (XMB1, XMB2),
+   its input pair (XMA1, XMA2), the tail mirror's diode and the core's
+   resistors, and the tail filter passes it up to about 0.3 MHz. With the
+   filter's corner scaled to 50 kHz the tail term would fall to 1.49 ps,
+   and at 15 kHz to 0.51 ps. MT1's own noise, referred to its gate by its
+   37.7 mS, is 1.8 nV/sqrt(Hz) at 1 MHz and stays with the tank path.
 
 11.8 Oscillator decks loaded by an ideal 2 pF
    The search, kick and tank decks held vtune through an ideal 4 kOhm and
@@ -826,13 +826,21 @@ block, in the order the blocks were brought up.
    .nodeset and run with abstol 1e-15, below the varactors' charge currents.
 
 11.10 Tank started off its common mode
-   The decks started the tank at vdd/2 while it runs at 0.999 V at slow,
-   which kicks the tail gate and the ladder. The band search now starts at
-   0.57 vdd and measures the common mode, and every later run starts there.
-   The tail gate still moves by 2 to 4 mV after start and the varactor gate
-   gp1 by 40 mV between 4 and 14 ns, so the tail gain is read from crossings
-   27 to 42 and must agree with crossings 12 to 27 within 10 % (2.3 % at
-   slow).
+   The decks started the tank at vdd/2 while it runs at 1.01 V at slow,
+   which kicks the tail gate and the varactor ladder. The band search now
+   starts at 0.57 vdd and measures the common mode, and every later run
+   starts there.
+
+11.11 Tail gain read before the varactor gates settled
+   Read over 4 to 14 ns of the loaded oscillator at slow, the tail gain was
+   -696 MHz/V, and the first and second halves of that span agreed within
+   2.2 %. The varactor gates, kicked by the start, settle over about 30 ns,
+   and the gain of the oscillator alone rose from -745 MHz/V at 9 to 14 ns
+   to -949 MHz/V at 70 to 80 ns (-945 MHz/V in the bench, 4.2 % above the
+   reading at 40 to 60 ns). The gain is now read from crossings 180 to
+   240 of the oscillator with lilac_lf on vtune but without the divider and
+   buffer, whose inputs lower the gain by about 7 % and take four times the
+   oscillator's own time, and crossings 120 to 180 must agree within 10 %.
 
 12. Divider speed bench
 =======================
