@@ -199,6 +199,32 @@ proc noise::run {deck text} {
     return $output
 }
 
+# The trap step can collapse at a transient's very last point, where the
+# varactor model overflows although every earlier point converged. Such a
+# run is repeated once with every stop a third of a period later. build is
+# a command that takes that delay and returns the deck's text.
+proc noise::run_shifted {deck build stop period} {
+    set delay 0.0
+    for {set attempt 0} {1} {incr attempt} {
+        if {![catch {run $deck [{*}$build $delay]} output]} {
+            return $output
+        }
+        set log [read_text [file rootname $deck].log]
+        if {$attempt > 0 || ![collapsed_at_stop $log [expr {$stop + $delay}] [expr {$period / 10}]]} {
+            error $output
+        }
+        note "$deck: time step collapsed at the stop time, run again with a later stop"
+        set delay [expr {$period / 3}]
+    }
+}
+
+proc noise::collapsed_at_stop {log stop tolerance} {
+    if {![regexp {Timestep too small; time = ([0-9.eE+-]+)} $log -> time] || ![is_number $time]} {
+        return 0
+    }
+    return [expr {abs($time - $stop) <= $tolerance}]
+}
+
 # Child user and system time from a bash times line such as "0m3.1s 0m0.2s"
 proc noise::cpu_seconds {line} {
     if {![regexp {^(\d+)m([0-9.]+)s (\d+)m([0-9.]+)s$} $line -> user_min user_s system_min system_s]} {
@@ -364,6 +390,12 @@ proc noise::kick_charge {current edge flat} {
     return [expr {$current * ($edge + $flat)}]
 }
 
+proc noise::kick_text {loaded tmax stop delay} {
+    set control [join [list "tran $tmax [format %.4g [expr {$stop + $delay}]] 0 $tmax" \
+        "wrdata tank.txt v(lp) v(ln)" "echo NOISE_OSC done"] \n]
+    return [fill_template noise_osc.sp [dict merge $loaded [list @CONTROL@ $control]]]
+}
+
 # ------------------------------------------------------------------------------
 # frequency against the tail gate
 # ------------------------------------------------------------------------------
@@ -373,30 +405,15 @@ proc noise::kick_charge {current edge flat} {
 # gain read from the first to the middle crossing must agree within the drift
 # limit, or the tank and its bias had not settled.
 proc noise::tail_gain {context band_text vtune period} {
-    variable vdd
-    variable tail_step
-    variable tail_gate
     variable gain_crossings
     variable gain_steps
     variable drift_limit
     lassign $gain_crossings first middle last
     set tmax [format %.4g [expr {$period / $gain_steps}]]
     set marks [lmap count $gain_crossings {format %.4g [expr {$count * $period}]}]
-    set lines {}
-    foreach {name current} [list low [expr {-$tail_step}] high $tail_step] {
-        lappend lines "alter itail dc=$current" \
-            "tran $tmax [format %.4g [expr {($last + 2) * $period}]] 0 $tmax" \
-            "let t_a = -1" "let t_b = -1" "let t_c = -1" "let gate_a = -1" "let gate_b = -1" \
-            "let vd = v(lp) - v(ln)" \
-            "meas tran t_a when vd=0 rise=$first" "meas tran t_b when vd=0 rise=$middle" \
-            "meas tran t_c when vd=0 rise=$last" \
-            "meas tran gate_a avg v($tail_gate) from=[lindex $marks 0] to=[lindex $marks 1]" \
-            "meas tran gate_b avg v($tail_gate) from=[lindex $marks 1] to=[lindex $marks 2]" \
-            "echo GAIN $name \$&t_a \$&t_b \$&t_c \$&gate_a \$&gate_b" "destroy all"
-    }
-    lappend lines "echo NOISE_GAIN done"
-    set output [run noise_gain.sp [fill_template noise_vco.sp [dict merge $context [list \
-        @VTUNE@ $vtune @BAND@ $band_text @IC@ [tank_ic $vdd] @POINTS@ [join $lines \n]]]]]
+    set stop [expr {($last + 2) * $period}]
+    set build [list noise::gain_text $context $band_text $vtune $tmax $stop $marks]
+    set output [run_shifted noise_gain.sp $build $stop $period]
     foreach name {low high} {
         lassign [tagged $output GAIN 5 $name] t_a t_b t_c gate_a gate_b
         if {!($t_a > 0 && $t_b > $t_a && $t_c > $t_b && $gate_a > 0 && $gate_b > 0)} {
@@ -406,6 +423,29 @@ proc noise::tail_gain {context band_text vtune period} {
             [expr {($last - $middle) / ($t_c - $t_b)}] $gate_a $gate_b]
     }
     return [gain_figures $reading(low) $reading(high) $drift_limit]
+}
+
+proc noise::gain_text {context band_text vtune tmax stop marks delay} {
+    variable vdd
+    variable tail_step
+    variable tail_gate
+    variable gain_crossings
+    lassign $gain_crossings first middle last
+    set lines {}
+    foreach {name current} [list low [expr {-$tail_step}] high $tail_step] {
+        lappend lines "alter itail dc=$current" \
+            "tran $tmax [format %.4g [expr {$stop + $delay}]] 0 $tmax" \
+            "let t_a = -1" "let t_b = -1" "let t_c = -1" "let gate_a = -1" "let gate_b = -1" \
+            "let vd = v(lp) - v(ln)" \
+            "meas tran t_a when vd=0 rise=$first" "meas tran t_b when vd=0 rise=$middle" \
+            "meas tran t_c when vd=0 rise=$last" \
+            "meas tran gate_a avg v($tail_gate) from=[lindex $marks 0] to=[lindex $marks 1]" \
+            "meas tran gate_b avg v($tail_gate) from=[lindex $marks 1] to=[lindex $marks 2]" \
+            "echo GAIN $name \$&t_a \$&t_b \$&t_c \$&gate_a \$&gate_b" "destroy all"
+    }
+    lappend lines "echo NOISE_GAIN done"
+    return [fill_template noise_vco.sp [dict merge $context [list \
+        @VTUNE@ $vtune @BAND@ $band_text @IC@ [tank_ic $vdd] @POINTS@ [join $lines \n]]]]
 }
 
 # Gain of one window pair: frequency and gate readings {early late} of the
@@ -539,13 +579,11 @@ proc noise::estimate {header netlist vdd} {
     set kicks [kick_times $kick_start $period $kick_count]
     set stop [expr {[lindex $kicks end] + $kick_tail + 2 * $period}]
     set tmax [format %.4g [expr {$period / $steps_a_cycle}]]
-    set control [join [list "tran $tmax [format %.4g $stop] 0 $tmax" \
-        "wrdata tank.txt v(lp) v(ln)" "echo NOISE_OSC done"] \n]
     set loaded [dict merge $context [list @VTUNE@ $lock @BAND@ $band_text @IC@ [tank_ic $vdd] \
         @KICK_CHARGE@ [format %.3g [kick_charge $kick_current $kick_edge $kick_flat]] \
-        @WIRES@ [top_wires {lp ln outp outn vtune fb ibias_vco ibias_mmd ibias_ob}]]]
-    run noise_osc.sp [fill_template noise_osc.sp [dict merge $loaded [list \
-        @KICKS@ [kick_pwl $kicks $kick_current $kick_edge $kick_flat] @CONTROL@ $control]]]
+        @WIRES@ [top_wires {lp ln outp outn vtune fb ibias_vco ibias_mmd ibias_ob}] \
+        @KICKS@ [kick_pwl $kicks $kick_current $kick_edge $kick_flat]]]
+    run_shifted noise_osc.sp [list noise::kick_text $loaded $tmax $stop] $stop $period
 
     # tail gain of the oscillator alone
     set gain [tail_gain $context $band_text $lock $period]

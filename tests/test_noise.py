@@ -460,6 +460,14 @@ class BenchProcTest(unittest.TestCase):
             with self.subTest(script=script), self.assertRaises(RuntimeError):
                 tcl(script)
 
+    def test_collapse_at_stop(self):
+        # Only a collapse within the tolerance of the stop time is retried
+        log = 'doAnalyses: TRAN:  Timestep too small; time = 1.324e-08, timestep = 4.2e-24'
+        self.assertEqual(tcl(f"puts [noise::collapsed_at_stop {{{log}}} 1.3241e-8 3e-11]"), "1")
+        self.assertEqual(tcl(f"puts [noise::collapsed_at_stop {{{log}}} 1.2e-8 3e-11]"), "0")
+        self.assertEqual(tcl("puts [noise::collapsed_at_stop {Error: out of range} 1.324e-8 3e-11]"), "0")
+        self.assertEqual(tcl("puts [noise::collapsed_at_stop {Timestep too small; time = nan,} 1e-8 1]"), "0")
+
     def test_tank_start(self):
         self.assertEqual(tcl("set noise::common 1.02\nputs [noise::tank_ic 1.8]"),
                          "v(lp)=1.2200 v(ln)=0.8200")
