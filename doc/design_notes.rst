@@ -842,6 +842,15 @@ block, in the order the blocks were brought up.
    buffer, whose inputs lower the gain by about 7 % and take four times the
    oscillator's own time, and crossings 120 to 180 must agree within 10 %.
 
+11.12 Time step collapse at the stop time
+   At tt the kick run stopped with "Timestep too small" at exactly its stop
+   time, 13.24 ns, after a varactor overflow in its last step, although
+   every earlier point had converged. With the stop 17 ps later the same
+   deck ran to its end. A kick or tail gain run that collapses within a
+   tenth of a period of its stop now runs once more with every stop a third
+   of a period later, and any other failure, or a second one, stops the
+   bench.
+
 12. Divider speed bench
 =======================
 
