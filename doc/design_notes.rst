@@ -374,6 +374,11 @@ block, in the order the blocks were brought up.
    taken to have landed a cycle late, a passing late run whose words leave
    the ring's order is never accepted, and either runs again with its chain
    corrected, with one more rerun allowed for the correction to settle.
+   This is not enough at ff, 125 C, 1.71 V: each coarse stage there is
+   slower than the fast corner's figure, so the third run's chain of 14
+   stages still brought P 192 ps past its bound, and the crossing has no
+   late-launch figure. The early launch counts right to 4.3 GHz at both ff
+   crossings at 1.71 V.
 
 6. Logic
 ========
