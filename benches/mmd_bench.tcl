@@ -95,6 +95,15 @@ set run_dir [require_env SIGNOFF_DIR]
 set header  [require_env SIGNOFF_HEADER]
 set netlist [require_env SIGNOFF_NETLIST]
 set corner  [require_env SIGNOFF_CORNER]
+
+# Crossings take the delay tables of their process corner
+if {$corner ni {tt slow fast}} {
+    set process [require_env SIGNOFF_PROCESS]
+    if {![dict exists {tt tt ss slow ff fast} $process]} {
+        fail "no delay tables for process $process of corner $corner"
+    }
+    set corner [dict get {tt tt ss slow ff fast} $process]
+}
 set vdd     [require_env SIGNOFF_VDD]
 if {[catch {mmdmeas::number $vdd SIGNOFF_VDD} vdd]} {
     fail $vdd
