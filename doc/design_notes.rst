@@ -705,6 +705,19 @@ block, in the order the blocks were brought up.
    start point ran to 32 ns. The seed now knows the latch nodes of both
    cells (dfrtp_1: a_1108_47# and a_761_289# follow Q).
 
+7.37 Search operating point at fast with the parked divider
+   With the divider that parks on its enable, the first search point at
+   fast (ff, -40 C) failed its operating point: gmin and source stepping
+   failed at a varactor node and the transient fallback drove vtune to
+   -1.77 V. The divider runs through the search's operating points as in
+   the loop, but when the probe fails the search now parks the divider
+   (its enable held low through the operating point, rising 0.1 ns into the
+   run), reads the start point over crossings 80 to 110 of a 44 ns run,
+   after the divider has started, and leaves the P register unseeded. The
+   curve points are then read while the divider's tail mirror still
+   charges. With the divider's enable on a buffer of its own the probe
+   converged at fast in the next run, so the fallback was not taken there.
+
 8. Lock-bench measurement
 =========================
 
