@@ -322,3 +322,46 @@ proc mmdmeas::bisect {low high test} {
     }
     return [list [lindex $state 0] $runs]
 }
+
+# ------------------------------------------------------------------------------
+# start-up
+# ------------------------------------------------------------------------------
+# Start of the first cycle from which every cycle counts right, from cycles
+# of {index start ...  count ratio}. A run whose last cycle is wrong has not
+# settled and is an error.
+proc mmdmeas::settled_from {cycles} {
+    if {[llength $cycles] == 0} {
+        error "settled_from: no cycles"
+    }
+    set from {}
+    foreach cycle $cycles {
+        if {[llength $cycle] < 3} {
+            error "settled_from: cycle \"$cycle\" has no count and ratio"
+        }
+        lassign [lrange $cycle end-1 end] count ratio
+        if {$count != $ratio} {
+            set from {}
+        } elseif {$from eq ""} {
+            set from [lindex $cycle 1]
+        }
+    }
+    if {$from eq ""} {
+        error "settled_from: the last cycle counts [lindex $cycles end end-1], not [lindex $cycles end end]"
+    }
+    return $from
+}
+
+# A late arrival more than half a cycle before its prediction came after the
+# next fb edge and is taken a cycle later. Returns {arrival wrapped}.
+proc mmdmeas::unwrap_arrival {arrival predicted cycle} {
+    set arrival [number $arrival "unwrap_arrival arrival"]
+    set predicted [number $predicted "unwrap_arrival prediction"]
+    set cycle [number $cycle "unwrap_arrival cycle"]
+    if {$cycle <= 0} {
+        error "unwrap_arrival: cycle must be positive, got $cycle"
+    }
+    if {$arrival < $predicted - 0.5 * $cycle} {
+        return [list [expr {$arrival + $cycle}] 1]
+    }
+    return [list $arrival 0]
+}

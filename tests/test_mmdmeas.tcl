@@ -279,6 +279,57 @@ test search-outside {an index outside the bracket is an error} -body {
     mmdmeas::search_update {20 50} 60 1
 } -returnCodes error -match glob -result {*outside the open bracket*}
 
+# ----------------------------------------------------------------------------
+# Start-up
+# ----------------------------------------------------------------------------
+
+test settled-known {right from the first cycle after the last wrong one} -body {
+    mmdmeas::settled_from {{2 1.0 {} 30 30} {3 2.0 {} 29 30} {4 3.0 {} 30 30} {5 4.0 {} 31 31}}
+} -result 3.0
+
+test settled-first {a run right throughout settles at its first cycle} -body {
+    mmdmeas::settled_from {{2 1.5 {} 16 16} {3 2.5 {} 17 17}}
+} -result 1.5
+
+test settled-late-miss {a wrong last cycle is an error} -body {
+    mmdmeas::settled_from {{2 1.0 {} 30 30} {3 2.0 {} 30 29}}
+} -returnCodes error -match glob -result {*not 29}
+
+test settled-empty {no cycles is an error} -body {
+    mmdmeas::settled_from {}
+} -returnCodes error -match glob -result {*no cycles}
+
+test settled-garbled {a cycle without count and ratio is an error} -body {
+    mmdmeas::settled_from {{2 1.0}}
+} -returnCodes error -match glob -result {*no count and ratio}
+
+# ----------------------------------------------------------------------------
+# Late arrival past the next edge
+# ----------------------------------------------------------------------------
+
+test unwrap-late {an arrival far before its prediction is a cycle late} -body {
+    lassign [mmdmeas::unwrap_arrival 1.2e-9 6.2e-9 6.7e-9] arrival wrapped
+    list [format %.4g $arrival] $wrapped
+} -result {7.9e-09 1}
+
+test unwrap-near {an arrival near its prediction stands} -body {
+    lassign [mmdmeas::unwrap_arrival 6.1e-9 6.2e-9 6.7e-9] arrival wrapped
+    list [format %.4g $arrival] $wrapped
+} -result {6.1e-09 0}
+
+test unwrap-after {an arrival after its prediction stands} -body {
+    lassign [mmdmeas::unwrap_arrival 6.9e-9 6.2e-9 6.7e-9] arrival wrapped
+    list [format %.4g $arrival] $wrapped
+} -result {6.9e-09 0}
+
+test unwrap-garbled {a garbled arrival is an error} -body {
+    mmdmeas::unwrap_arrival late 6.2e-9 6.7e-9
+} -returnCodes error -match glob -result {*arrival*}
+
+test unwrap-cycle {a cycle that is not positive is an error} -body {
+    mmdmeas::unwrap_arrival 6.1e-9 6.2e-9 0
+} -returnCodes error -match glob -result {*must be positive*}
+
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 ::tcltest::cleanupTests
 exit $failed
