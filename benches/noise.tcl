@@ -11,7 +11,7 @@ namespace eval noise {
     # loop at lock
     variable reference_hz   100e6
     variable ratio          30
-    variable filter         {4200.0 150e-12 10e-12 4000.0 2e-12}
+    variable filter         {4200.0 150e-12 10e-12 4000.0 0.8e-12}
     variable trim_gain      150e6
     variable trim_code      32
     variable search_vtune   0.9
