@@ -183,14 +183,15 @@ test: unit netlists
 # corners, and the spur bench that the sign-off run leaves out for its CPU
 # time, to the sign-off one, whose own corners stay as they are.
 #
-# Each corner is one signoff sim into its own folder, so a failed bench
-# stops nothing and every log stays. The lock bench and the vco bench run two
-# ngspice processes each, so two benches at a time keep four at most.
+# Each corner is one signoff sim into its own folder, all corners side by
+# side, so a failed bench stops nothing and every log stays. Each corner runs
+# one bench at a time, and the lock and vco benches run two ngspice processes
+# each, so the five corners keep ten at most.
 # build/crossings/summary.txt lists every row of every corner with its
 # figure and verdict as signoff printed them.
 CROSSINGS        := build/crossings/lilac_crossings.toml
 CROSSING_SUMMARY := build/crossings/summary.txt
-CROSSING_JOBS    := 2
+CROSSING_JOBS    := 1
 CROSSING_PLAN    := ss_cold=pump_step,window,spur,outbuf,vco,mmd,lock \
                     ff_hot=pump_step,window,spur,outbuf,vco,mmd,lock \
                     ff_cold=outbuf,vco,mmd,lock \
@@ -200,11 +201,7 @@ CROSSING_PLAN    := ss_cold=pump_step,window,spur,outbuf,vco,mmd,lock \
 CROSSING_VCO_ROWS := range_low range_high range_ceiling
 
 crossings: netlists rtl $(CROSSINGS)
-	@status=0; \
-	printf '%s\n' '# Written by make crossings: each row at each crossing as signoff sim printed it.' \
-	    '# The vco bench runs its short form, so only $(CROSSING_VCO_ROWS) are listed for it.' \
-	    "# Commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- xschem spice benches || echo ', with uncommitted changes')." \
-	    '' > $(CROSSING_SUMMARY).part; \
+	@status=0; pids=; \
 	for entry in $(CROSSING_PLAN); do \
 	    corner=$${entry%%=*}; \
 	    benches=$$(echo $${entry#*=} | tr , ' '); \
@@ -212,7 +209,16 @@ crossings: netlists rtl $(CROSSINGS)
 	    echo "crossing $$corner: $$benches, log in $$log"; \
 	    VCO_SHORT=1 VCO_WORKERS=2 signoff sim -j $(CROSSING_JOBS) --samples 0 \
 	        --out build/crossings/$$corner $(CROSSINGS) $$benches --corner $$corner \
-	        > $$log 2>&1 || status=1; \
+	        > $$log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	printf '%s\n' '# Written by make crossings: each row at each crossing as signoff sim printed it.' \
+	    '# The vco bench runs its short form, so only $(CROSSING_VCO_ROWS) are listed for it.' \
+	    "# Commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- xschem spice benches || echo ', with uncommitted changes')." \
+	    '' > $(CROSSING_SUMMARY).part; \
+	for entry in $(CROSSING_PLAN); do \
+	    corner=$${entry%%=*}; \
+	    log=build/crossings/$$corner.log; \
 	    grep -q '^row ' $$log || { echo "$$corner: no row printed, see $$log" \
 	        >> $(CROSSING_SUMMARY).part; status=1; }; \
 	    awk -v corner=$$corner -v short="$(CROSSING_VCO_ROWS)" \
