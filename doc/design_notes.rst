@@ -243,7 +243,7 @@ block, in the order the blocks were brought up.
    it was, and starting vtune 20 mV low still left 690 ppm at 0.5 to 2.2 ns.
    The vco bench therefore reads the range ends 36 to 40 ns after start and
    prints the change from its own 1.0 to 3.0 ns window as the settling
-   figure (800, 1610 and 3040 ppm at slow, tt and fast). The other points,
+   figure (1710, 2480 and 3040 ppm at slow, tt and fast). The other points,
    and so the overlap, band search, tracking and the band tables, still
    carry that offset, in which every point reads high.
 
