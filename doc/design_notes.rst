@@ -1158,6 +1158,16 @@ block, in the order the blocks were brought up.
    about 90 CPU minutes a corner) or a faster-settling oscillator bias, so
    the bench stays out of the sign-off run.
 
+13.3 Ideal filter parts and a kick about vdd/2
+   agreement_osc.sp loaded vtune with an ideal 4 kOhm and 2 pF and kicked
+   the tank about vdd/2. It now holds lilac_lf with its force switches
+   open, driven at vctrl through a 30 kOhm high_po resistor. Its first run
+   probes the tank's common mode with a 3 ns run from a kick about vdd/2
+   and restarts about it, and later runs and the loop start about the mean
+   common mode of the last run's points.
+
+14. Corner crossings
+====================
 
 14.1 Crossings that make crossings did not run
    The crossings target ran only the pump, window and spur benches, so the
@@ -1168,14 +1178,3 @@ block, in the order the blocks were brought up.
    and -40 C, all at 1.71 V. Each corner
    runs into its own folder, so a failed bench keeps its log and stops no
    other, and a summary lists every row at every corner.
-=======
-13.3 Ideal filter parts and a kick about vdd/2
-   agreement_osc.sp loaded vtune with an ideal 4 kOhm and 2 pF and kicked
-   the tank about vdd/2. It now holds lilac_lf with its force switches
-   open, driven at vctrl through a 30 kOhm high_po resistor. Its first run
-   probes the tank's common mode with a 3 ns run from a kick about vdd/2
-   and restarts about it, and later runs and the loop start about the mean
-   common mode of the last run's points.
-
-14. Corner crossings
-=============

@@ -486,9 +486,8 @@ adjacent-band overlap.
      - Serious
      - A unit of about 36 fF, chosen from the corner spread the vco bench
        measures, with a band table in the plan.
-     - vco bench: f_low 2.877 GHz at fast (23 MHz inside 2.90) and f_high
-       3.089 GHz at slow. The larger unit is not yet taken (pending:
-       band_margin).
+     - Taken with finding Q3 below: a 33 fF unit, with the range ends read
+       on settled frequencies at every corner and crossing (vco bench).
    * - B3
      - The frame part's 100-cycle pattern puts about 52 ps peak to peak of
        phase at 1 MHz on the clock for 26 us after each stop, with sidebands
