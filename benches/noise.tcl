@@ -4,6 +4,9 @@
 # ==============================================================================
 
 package require Tcl 8.6
+if {[info commands lockmeas::log_error] eq ""} {
+    source [file join [file dirname [file normalize [info script]]] lockmeas.tcl]
+}
 
 namespace eval noise {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -190,10 +193,9 @@ proc noise::run {deck text} {
     if {[string trim [read_text $deck.status]] ne "0"} {
         error "ngspice on $deck failed, see $log"
     }
-    foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*error\y|fatal|aborted|timestep too small|simulation interrupted} $line]} {
-            error "ngspice on $deck reported '$line', see $log"
-        }
+    set line [log_error $output]
+    if {$line ne ""} {
+        error "ngspice on $deck reported '$line', see $log"
     }
     note [format "%s: %.1f s CPU" $deck $seconds]
     return $output
@@ -223,6 +225,13 @@ proc noise::collapsed_at_stop {log stop tolerance} {
         return 0
     }
     return [expr {abs($time - $stop) <= $tolerance}]
+}
+
+# A varactor cosh overflow in the first Newton steps of an operating point
+# passes when a stepping method completes after it, as in the lock bench.
+# Any other error line, or an overflow left standing, is returned.
+proc noise::log_error {output} {
+    return [lockmeas::log_error $output]
 }
 
 # Child user and system time from a bash times line such as "0m3.1s 0m0.2s"

@@ -388,14 +388,18 @@ class InputTest(unittest.TestCase):
 # ------------------------------------------------------------------------------
 # bench procs in Tcl
 # ------------------------------------------------------------------------------
-def tcl(script):
+def tcl(script, path=None, folder=None):
     """Runs script after sourcing the bench's procs; returns stdout."""
     with tempfile.NamedTemporaryFile("w", suffix=".tcl", delete=False) as handle:
         handle.write(script + "\n")
     program = (f"source {{{BENCH}}}\n"
                f"if {{[catch {{source {{{handle.name}}}}} message]}} {{puts stderr $message; exit 1}}\n")
+    environment = dict(os.environ)
+    if path is not None:
+        environment["PATH"] = path + os.pathsep + environment["PATH"]
     try:
-        done = subprocess.run(["tclsh"], input=program, capture_output=True, text=True, timeout=60)
+        done = subprocess.run(["tclsh"], input=program, capture_output=True, text=True, timeout=60,
+                              env=environment, cwd=folder)
     finally:
         os.unlink(handle.name)
     if done.returncode != 0:
@@ -473,6 +477,38 @@ class BenchProcTest(unittest.TestCase):
                          "v(lp)=1.2200 v(ln)=0.8200")
         self.assertEqual(tcl("set noise::common {}\nputs [noise::tank_ic 1.8]"),
                          "v(lp)=1.2260 v(ln)=0.8260")
+
+    def test_log_overflow(self):
+        # A cosh overflow passes only when a stepping method completes after
+        # it and before the solution
+        def check(name):
+            path = os.path.join(CASES, name)
+            return tcl(f"puts [noise::log_error [noise::read_text {{{path}}}]]")
+        self.assertEqual(check("log_recovered.txt"), "")
+        self.assertEqual(check("log_standing.txt"), "Error: 320486 out of range for cosh")
+        self.assertEqual(check("log_failed.txt"), "Error: Transient op failed, timestep too small")
+        self.assertEqual(tcl('puts [noise::log_error "Initial Transient Solution\nError: -2488.48 out of range for cosh"]'),
+                         "Error: -2488.48 out of range for cosh")
+        self.assertEqual(tcl('puts [noise::log_error "doAnalyses: TRAN:  Timestep too small; time = 1.3e-08"]'),
+                         "doAnalyses: TRAN:  Timestep too small; time = 1.3e-08")
+        self.assertEqual(tcl('puts [noise::log_error "Error: measure t_a: out of interval"]'),
+                         "Error: measure t_a: out of interval")
+
+    def test_run_log(self):
+        # noise::run through a stand-in ngspice that prints a case log
+        with tempfile.TemporaryDirectory() as folder:
+            tools = os.path.join(folder, "tools")
+            os.mkdir(tools)
+            stand_in = os.path.join(tools, "ngspice")
+            with open(stand_in, "w") as handle:
+                handle.write(f"#!/bin/sh\ncat {CASES}/$(head -n 1 \"$2\")\n")
+            os.chmod(stand_in, 0o755)
+            output = tcl("puts [noise::tagged [noise::run vco_1.sp log_recovered.txt] VCOPOINT 3 6_0.9]",
+                         path=tools, folder=folder)
+            self.assertEqual(output.split("\n")[-1], "1.0e-09 2.3e-09 1.01")
+            for name in ("log_standing.txt", "log_failed.txt"):
+                with self.subTest(name=name), self.assertRaisesRegex(RuntimeError, "reported"):
+                    tcl(f"noise::run vco_1.sp {name}", path=tools, folder=folder)
 
     def test_cpu_seconds(self):
         self.assertAlmostEqual(float(tcl('puts [noise::cpu_seconds "1m3.5s 0m0.5s"]')), 64.0)
