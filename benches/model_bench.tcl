@@ -38,6 +38,7 @@ if {[catch {
 }
 cd $run_dir
 set cpu_start [modelmeas::child_cpu]
+set wall_start [clock milliseconds]
 
 # ------------------------------------------------------------------------------
 # blocks at this corner
@@ -153,3 +154,4 @@ dict for {name value} $noise_figures {
     puts "$name = $value"
 }
 puts [format "cpu_min = %.2f" [expr {([modelmeas::child_cpu] - $cpu_start) / 60.0}]]
+puts [format "wall_min = %.2f" [expr {([clock milliseconds] - $wall_start) / 60000.0}]]
