@@ -52,10 +52,19 @@ xcoil lp ln 0 lilac_coil
 * ------------------------------------------------------------------------------
 @WIRES@
 
+* The varactor model overflows in some operating points reached through
+* lilac_lf unless the ladder starts near its own voltages.
+.nodeset v(xvco.vb1)={0.266*vdd} v(xvco.vb2)={0.508*vdd} v(xvco.vb3)={0.749*vdd} v(xvco.vb4)={0.991*vdd}
++ v(xvco.gp1)={0.266*vdd} v(xvco.gp2)={0.508*vdd} v(xvco.gp3)={0.749*vdd} v(xvco.gp4)={0.991*vdd}
++ v(xvco.gn1)={0.266*vdd} v(xvco.gn2)={0.508*vdd} v(xvco.gn3)={0.749*vdd} v(xvco.gn4)={0.991*vdd}
+
 * Tank kick about its common mode, which a probe run may alter
 .param tank_cm=@CM@
 .ic v(lp)={tank_cm+@KICK@} v(ln)={tank_cm-@KICK@}
-.options method=trap klu
+
+* abstol below the varactors' charge currents, so that a point seeded from
+* another converges
+.options method=trap klu abstol=1e-15
 
 .control
 set wr_singlescale

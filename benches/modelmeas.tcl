@@ -156,7 +156,10 @@ proc modelmeas::top_wires {nodes} {
 # Each point is {temperature band vtune}. A bare run holds the oscillator,
 # its bias and the top level's wire loads. A loaded run adds the divider,
 # the detector on fb and the output buffer into the serializer's load, which
-# cost about four times as much a nanosecond.
+# cost about four times as much a nanosecond. The divider is parked through
+# the operating point, where its enable low gives it a state defined at DC,
+# and enabled 0.1 ns into the run. At ff and -40 C its running state left
+# gmin and source stepping to fail on a varactor overflow.
 proc modelmeas::oscillator {name mode points} {
     variable root
     variable steps_a_cycle
@@ -177,7 +180,9 @@ proc modelmeas::oscillator {name mode points} {
             "xbp2 dp  0 0 vddd vddd p2 sky130_fd_sc_hd__buf_2"
             "xbp1 dp  0 0 vddd vddd p1 sky130_fd_sc_hd__buf_2"
             "xbp0 dpl 0 0 vddd vddd p0 sky130_fd_sc_hd__buf_2"
-            "xmmd outp outn p3 p2 p1 p0 en ibias_mmd fb vdda 0 lilac_mmd"
+            "vdiv  ddiv 0 pwl(0 0 0.1n 0 0.2n {vdd})"
+            "xbdiv ddiv 0 0 vddd vddd en_div sky130_fd_sc_hd__buf_2"
+            "xmmd outp outn p3 p2 p1 p0 en_div ibias_mmd fb vdda 0 lilac_mmd"
             "xpfd 0 fb 0 up up_b dn dn_b ref_clk vdda 0 lilac_pfd"
             "xbfb fb 0 0 vddd vddd fb_out sky130_fd_sc_hd__clkbuf_2"
             "xob  outp outn en ibias_ob clk_p clk_n vdda 0 lilac_outbuf"
@@ -235,9 +240,6 @@ proc modelmeas::oscillator {name mode points} {
             "tran $tmax $stop 0 $tmax" "let vd = v(outp) - v(outn)" \
             "meas tran t_a when vd=0 rise=$first" "meas tran t_b when vd=0 rise=$last" \
             "echo OSCPOINT $at $band $vtune \$&t_a \$&t_b"
-        if {$mode eq "loaded"} {
-            lappend lines "wrdata ${name}_[llength $lines].txt vd v(fb)"
-        }
         lappend lines "destroy all"
     }
     set text [fill model_osc.sp [list @HEADER@ [env SIGNOFF_HEADER] @NETLIST@ [env SIGNOFF_NETLIST] \
@@ -500,19 +502,13 @@ proc modelmeas::pulse_widths {up_rise up_fall dn_rise dn_fall} {
 }
 
 # Lag of a divider edge behind the tank's rising crossing before it, modulo
-# one tank period. The loaded runs drive the divider from the tank, and the
-# first of their records with a divider edge after its first 0.5 ns gives
-# the lag. Without one, a divider run at ratio 16 on a 3 GHz source through
-# 50 Ohm gives it instead. It runs 13 ns, because at the slow corner the
-# divider leaves its operating point with a first edge after about 11 ns.
-proc modelmeas::divider_delay {records} {
+# one tank period, from a divider run at ratio 16 on a 3 GHz source through
+# 50 Ohm. The loaded oscillator runs cannot give it, because their divider
+# is enabled after the operating point and gives no edge inside the record.
+# The run lasts 13 ns, because at the slow corner the divider leaves
+# its operating point with a first edge after about 11 ns.
+proc modelmeas::divider_delay {} {
     variable steps_a_cycle
-    foreach record $records {
-        set lag [record_lag $record]
-        if {$lag ne ""} {
-            return $lag
-        }
-    }
     set frequency 3.0e9
     set tmax [format %.4g [expr {1.0 / ($steps_a_cycle * $frequency)}]]
     set text [fill model_mmd.sp [list @HEADER@ [env SIGNOFF_HEADER] @NETLIST@ [env SIGNOFF_NETLIST] \
@@ -744,8 +740,7 @@ proc modelmeas::measure_here {} {
     }
     lassign [reset_delay] reset up_width dn_width
     lappend raw [format "reset_delay_ps %.2f" [expr {$reset * 1e12}]]
-    set records [concat [lsort [glob -nocomplain load_home_*.txt]] [lsort [glob -nocomplain load_far_*.txt]]]
-    lappend raw [format "divider_delay_ps %.2f" [expr {[divider_delay $records] * 1e12}]]
+    lappend raw [format "divider_delay_ps %.2f" [expr {[divider_delay] * 1e12}]]
     write_text measured.txt [join $raw \n]
 
     if {[catch {exec python3 [file join $root model fit.py] measured.txt corner.txt 2>@1} output]} {
