@@ -965,6 +965,18 @@ block, in the order the blocks were brought up.
    27 C, 0.949 V at -40 C and 1.062 V at 125 C at tt). Every run checks
    the bias generator's reference after its operating point.
 
+9.12 Loaded oscillator without an operating point at fast
+   At ff and -40 C the model bench's loaded anchor run (load_home.sp)
+   overflowed cosh in a varactor through dynamic gmin, true gmin and
+   source stepping, and stopped. With the ladder and varactor gate nodes
+   seeded by .nodeset and abstol at 1e-15 alone, the first anchor converged
+   and the second failed. The divider is now parked through the operating
+   point by its enable, which gives it a state defined at DC, and enabled
+   from 0.1 to 0.2 ns, as in the noise decks. True gmin stepping then
+   completes at both anchors. The parked divider gives no edge inside the
+   3.1 ns record, so the divider's delay always comes from its own run at
+   ratio 16.
+
 10. Reference spur bench
 ========================
 
@@ -1107,6 +1119,14 @@ block, in the order the blocks were brought up.
    tenth of a period of its stop now runs once more with every stop a third
    of a period later, and any other failure, or a second one, stops the
    bench.
+
+11.13 Recovered varactor overflow that stopped the estimate
+   The noise runs treated every error line as fatal, so a varactor cosh
+   overflow in the first Newton steps stopped the estimate at tt
+   (vco_1.log) although gmin stepping then completed. The runs now apply
+   the lock bench's rule, under which such an overflow passes only when a
+   stepping method completes after it and before the solution. Any other
+   error line still stops the bench.
 
 12. Divider speed bench
 =======================
