@@ -975,7 +975,8 @@ block, in the order the blocks were brought up.
    from 0.1 to 0.2 ns, as in the noise decks. True gmin stepping then
    completes at both anchors. The parked divider gives no edge inside the
    3.1 ns record, so the divider's delay always comes from its own run at
-   ratio 16.
+   ratio 16. At tt it reads 206.9 ps there against 144.0 ps from the loaded
+   record, which moves the sampled phase margin by about 0.02 degrees.
 
 10. Reference spur bench
 ========================
