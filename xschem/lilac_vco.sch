@@ -56,23 +56,23 @@ C {lab_pin.sym} -20 -250 0 0 {name=l20 lab=ibias}
 C {lab_pin.sym} 20 -220 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 20 -250 0 0 {name=l22 lab=vss}
 T {W 10u L 0.5u: 25 uA reference unit} 60 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 900 -250 0 0 {name=RF1 W=0.35 L=5.0 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 -250 0 0 {name=RF1 W=0.35 L=210 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 -280 0 0 {name=l23 lab=ibias}
 C {lab_pin.sym} 900 -220 0 0 {name=l24 lab=ngate}
 C {lab_pin.sym} 880 -250 0 0 {name=l25 lab=vss}
-T {5.9 kOhm: with MT1 and MCF1, about 55 pF, corner 0.5 MHz} 960 -260 0 0 0.2 0.2 {}
+T {210 kOhm: with MT1 and MCF1, about 55 pF, corner 14 kHz} 960 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -250 0 0 {name=MT1 L=0.5 W=10 nf=1 mult=140 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -280 0 0 {name=l26 lab=tail}
 C {lab_pin.sym} 1780 -250 0 0 {name=l27 lab=ngate}
 C {lab_pin.sym} 1820 -220 0 0 {name=l28 lab=vss}
 C {lab_pin.sym} 1820 -250 0 0 {name=l29 lab=vss}
 T {140 units: 3.5 mA from 25 uA, gate area filters RF1 noise} 1860 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 -250 0 0 {name=MEN1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 -250 0 0 {name=MEN1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2720 -280 0 0 {name=l30 lab=ngate}
 C {lab_pin.sym} 2680 -250 0 0 {name=l31 lab=en_b}
 C {lab_pin.sym} 2720 -220 0 0 {name=l32 lab=vss}
 C {lab_pin.sym} 2720 -250 0 0 {name=l33 lab=vss}
-T {W 1u: grounds tail gate when disabled} 2760 -260 0 0 0.2 0.2 {}
+T {L 0.5u: grounds tail gate when disabled, leaks little through RF1} 2760 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 -250 0 0 {name=MCF1 L=10 W=10 nf=1 mult=72 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 -280 0 0 {name=l184 lab=vss}
 C {lab_pin.sym} 3580 -250 0 0 {name=l185 lab=ngate}
@@ -377,3 +377,85 @@ C {capa.sym} 4700 -220 0 0 {name=Cw_band3 value=10f m=1}
 C {lab_pin.sym} 4700 -250 0 0 {name=lw923 lab=band3}
 C {lab_pin.sym} 4700 -190 0 0 {name=lw924 lab=vss}
 T {100 um} 4730 -180 0 0 0.15 0.15 {}
+T {Tail gate start-up} 5400 -700 0 0 0.2 0.2 {}
+T {Both pulses start at the rising edge of en. While charge is high the replica pulls the gate near its final voltage, and while settle is high MB1 trims the rest through MSS1.} 5400 -670 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 5400 -550 0 0 {name=RD1 W=0.35 L=170 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 5400 -580 0 0 {name=l1001 lab=en}
+C {lab_pin.sym} 5400 -520 0 0 {name=l1002 lab=delay1}
+C {lab_pin.sym} 5380 -550 0 0 {name=l1003 lab=vss}
+T {170 kOhm on CD1, 0.54 us} 5460 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6300 -550 0 0 {name=CD1 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {lab_pin.sym} 6300 -580 0 0 {name=l1004 lab=delay1}
+C {lab_pin.sym} 6300 -520 0 0 {name=l1005 lab=vss}
+T {3.2 pF} 6360 -560 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 7200 -550 0 0 {name=XD1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 7160 -550 0 0 {name=l1006 lab=delay1}
+C {lab_pin.sym} 7240 -550 0 0 {name=l1007 lab=delay1_b}
+C {sky130_stdcells/inv_1.sym} 7600 -550 0 0 {name=XD2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 7560 -550 0 0 {name=l1008 lab=delay1_b}
+C {lab_pin.sym} 7640 -550 0 0 {name=l1009 lab=delay1_out}
+C {sky130_fd_pr/res_high_po_0p35.sym} 5400 -400 0 0 {name=RD2 W=0.35 L=350 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 5400 -430 0 0 {name=l1010 lab=delay1_out}
+C {lab_pin.sym} 5400 -370 0 0 {name=l1011 lab=delay2}
+C {lab_pin.sym} 5380 -400 0 0 {name=l1012 lab=vss}
+T {350 kOhm on CD2, 1.1 us} 5460 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6300 -400 0 0 {name=CD2 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {lab_pin.sym} 6300 -430 0 0 {name=l1013 lab=delay2}
+C {lab_pin.sym} 6300 -370 0 0 {name=l1014 lab=vss}
+T {same as CD1} 6360 -410 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 7200 -400 0 0 {name=XD3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 7160 -400 0 0 {name=l1015 lab=delay2}
+C {lab_pin.sym} 7240 -400 0 0 {name=l1016 lab=delay2_b}
+C {sky130_stdcells/inv_1.sym} 7600 -400 0 0 {name=XD4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 7560 -400 0 0 {name=l1017 lab=delay2_b}
+C {lab_pin.sym} 7640 -400 0 0 {name=l1018 lab=delay2_out}
+C {sky130_stdcells/nor2_1.sym} 5400 -250 0 0 {name=XCH1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 5340 -270 0 0 {name=l1019 lab=en_b}
+C {lab_pin.sym} 5340 -230 0 0 {name=l1020 lab=delay1_out}
+C {lab_pin.sym} 5460 -250 0 0 {name=l1021 lab=charge}
+T {high from en rising until delay1 crosses} 5480 -240 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 6300 -250 0 0 {name=XCH2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 6260 -250 0 0 {name=l1022 lab=charge}
+C {lab_pin.sym} 6340 -250 0 0 {name=l1023 lab=charge_b}
+C {sky130_stdcells/nor2_1.sym} 7200 -250 0 0 {name=XST1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 7140 -270 0 0 {name=l1024 lab=en_b}
+C {lab_pin.sym} 7140 -230 0 0 {name=l1025 lab=delay2_out}
+C {lab_pin.sym} 7260 -250 0 0 {name=l1026 lab=settle}
+T {high from en rising until delay2 crosses} 7280 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5400 -100 0 0 {name=MCP1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5420 -130 0 0 {name=l1027 lab=vdd}
+C {lab_pin.sym} 5380 -100 0 0 {name=l1028 lab=charge_b}
+C {lab_pin.sym} 5420 -70 0 0 {name=l1029 lab=charge_top}
+C {lab_pin.sym} 5420 -100 0 0 {name=l1030 lab=vdd}
+T {W 4u: drops little at 0.3 mA} 5460 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 6300 -100 0 0 {name=RCH1 W=0.35 L=5.0 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 6300 -130 0 0 {name=l1031 lab=charge_top}
+C {lab_pin.sym} 6300 -70 0 0 {name=l1032 lab=replica}
+C {lab_pin.sym} 6280 -100 0 0 {name=l1033 lab=vss}
+T {5.9 kOhm: about 200 uA into the replica} 6360 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7200 -100 0 0 {name=MCR1 L=0.5 W=10 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7220 -130 0 0 {name=l1034 lab=replica}
+C {lab_pin.sym} 7180 -100 0 0 {name=l1035 lab=replica}
+C {lab_pin.sym} 7220 -70 0 0 {name=l1036 lab=vss}
+C {lab_pin.sym} 7220 -100 0 0 {name=l1037 lab=vss}
+T {8 units of MB1 at about 8 times its current, near the gate voltage} 7260 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5400 50 0 0 {name=MCS1 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5420 20 0 0 {name=l1038 lab=replica}
+C {lab_pin.sym} 5380 50 0 0 {name=l1039 lab=charge}
+C {lab_pin.sym} 5420 80 0 0 {name=l1040 lab=ngate}
+C {lab_pin.sym} 5420 50 0 0 {name=l1041 lab=vss}
+T {W 4u L 0.5u: about 1 kOhm on, leaks little when off} 5460 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6300 50 0 0 {name=MSS1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6320 20 0 0 {name=l1042 lab=ibias}
+C {lab_pin.sym} 6280 50 0 0 {name=l1043 lab=settle}
+C {lab_pin.sym} 6320 80 0 0 {name=l1044 lab=ngate}
+C {lab_pin.sym} 6320 50 0 0 {name=l1045 lab=vss}
+T {W 1u: small charge injected into the gate when it opens} 6360 40 0 0 0.2 0.2 {}
+C {capa.sym} 7200 50 0 0 {name=Cw_charge value=5f m=1}
+C {lab_pin.sym} 7200 20 0 0 {name=l1046 lab=charge}
+C {lab_pin.sym} 7200 80 0 0 {name=l1047 lab=vss}
+T {50 um} 7230 90 0 0 0.15 0.15 {}
+C {capa.sym} 7500 50 0 0 {name=Cw_settle value=5f m=1}
+C {lab_pin.sym} 7500 20 0 0 {name=l1048 lab=settle}
+C {lab_pin.sym} 7500 80 0 0 {name=l1049 lab=vss}
+T {50 um} 7530 90 0 0 0.15 0.15 {}
