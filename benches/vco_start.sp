@@ -88,6 +88,10 @@ cw_v_hi      v_hi      0   15f
 * has no noise to start from.
 ikick lp ln pulse(0 {kick_current} {en_time + 20n} 0.1n 0.1n 1n 1)
 
+* The held start damps the tank with hold_resistance so that it does not
+* oscillate, which makes a 4 us run cheap.
+rhold lp ln {hold_resistance}
+
 * The start from en stops at a varactor overflow under KLU a few ns into the
 * run, so the deck keeps the default solver.
 .options method=trap abstol=1e-15
@@ -103,24 +107,34 @@ let itail = @m.xvco.xmt1.msky130_fd_pr__nfet_01v8[id]
 let gmtail = @m.xvco.xmt1.msky130_fd_pr__nfet_01v8[gm]
 let gate_error = v(xvco.ngate) - v(ibias_vco)
 if $&running = 0
-  * start-up from en
+  * start-up from en, against the bias line at the end of the run
   meas tran t_charge_end when v(xvco.charge)=0.9 fall=1
   meas tran t_settle_end when v(xvco.settle)=0.9 fall=1
+  meas tran ibias_final  find v(ibias_vco) at=$&stop
+  meas tran ngate_final  find v(xvco.ngate) at=$&stop
   meas tran ngate_05us   find v(xvco.ngate) at=$&t05
   meas tran ngate_1us    find v(xvco.ngate) at=$&t10
+  meas tran ngate_15us   find v(xvco.ngate) at=$&t15
   meas tran ngate_2us    find v(xvco.ngate) at=$&t20
   meas tran ibias_2us    find v(ibias_vco) at=$&t20
-  meas tran error_1us    find gate_error at=$&t10
-  meas tran error_15us   find gate_error at=$&t15
-  meas tran error_2us    find gate_error at=$&t20
-  meas tran error_end    find gate_error at=$&stop
+  let before_open = t_settle_end - 20n
+  let after_open = t_settle_end + 50n
+  meas tran ngate_closed find v(xvco.ngate) at=$&before_open
+  meas tran ngate_open   find v(xvco.ngate) at=$&after_open
   meas tran itail_2us    avg itail from=$&t19 to=$&t20
   meas tran gm_2us       avg gmtail from=$&t19 to=$&t20
-  meas tran itail_end    avg itail from=$&t24 to=$&stop
-  meas tran amp_2us      max vd from=$&t19 to=$&t20
-  let tail_error_ppm = gm_2us * error_2us / itail_2us * 1e6
-  let tail_error_end_ppm = gm_2us * error_end / itail_2us * 1e6
-  print tail_error_ppm tail_error_end_ppm
+  meas tran itail_end    avg itail from=$&t39 to=$&stop
+  let gm_over_i = gm_2us / itail_2us
+  let injection_uv = (ngate_open - ngate_closed) * 1e6
+  let error_1us_uv = (ngate_1us - ibias_final) * 1e6
+  let error_15us_uv = (ngate_15us - ibias_final) * 1e6
+  let error_2us_uv = (ngate_2us - ibias_final) * 1e6
+  let error_end_uv = (ngate_final - ibias_final) * 1e6
+  let tail_error_2us_ppm = gm_over_i * error_2us_uv
+  let tail_error_end_ppm = gm_over_i * error_end_uv
+  let tail_change_ppm = (itail_2us - itail_end) / itail_end * 1e6
+  print gm_over_i injection_uv error_1us_uv error_15us_uv error_2us_uv error_end_uv
+  print tail_error_2us_ppm tail_error_end_ppm tail_change_ppm
   wrdata start.txt v(xvco.ngate) v(ibias_vco) itail v(xvco.charge) v(xvco.settle) v(xvco.replica)
 else
   * running oscillator from its operating point

@@ -379,11 +379,11 @@ C {lab_pin.sym} 4700 -190 0 0 {name=lw924 lab=vss}
 T {100 um} 4730 -180 0 0 0.15 0.15 {}
 T {Tail gate start-up} 5400 -700 0 0 0.2 0.2 {}
 T {Both pulses start at the rising edge of en. While charge is high the replica pulls the gate near its final voltage, and while settle is high MB1 trims the rest through MSS1.} 5400 -670 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 5400 -550 0 0 {name=RD1 W=0.35 L=170 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 5400 -550 0 0 {name=RD1 W=0.35 L=410 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 5400 -580 0 0 {name=l1001 lab=en}
 C {lab_pin.sym} 5400 -520 0 0 {name=l1002 lab=delay1}
 C {lab_pin.sym} 5380 -550 0 0 {name=l1003 lab=vss}
-T {170 kOhm on CD1, 0.54 us} 5460 -560 0 0 0.2 0.2 {}
+T {409 kOhm on CD1, 1.3 us: charge ends about 0.8 us after en} 5460 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 6300 -550 0 0 {name=CD1 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 6300 -580 0 0 {name=l1004 lab=delay1}
 C {lab_pin.sym} 6300 -520 0 0 {name=l1005 lab=vss}
@@ -394,15 +394,15 @@ C {lab_pin.sym} 7240 -550 0 0 {name=l1007 lab=delay1_b}
 C {sky130_stdcells/inv_1.sym} 7600 -550 0 0 {name=XD2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 7560 -550 0 0 {name=l1008 lab=delay1_b}
 C {lab_pin.sym} 7640 -550 0 0 {name=l1009 lab=delay1_out}
-C {sky130_fd_pr/res_high_po_0p35.sym} 5400 -400 0 0 {name=RD2 W=0.35 L=350 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 5400 -400 0 0 {name=RD2 W=0.35 L=505 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 5400 -430 0 0 {name=l1010 lab=delay1_out}
 C {lab_pin.sym} 5400 -370 0 0 {name=l1011 lab=delay2}
 C {lab_pin.sym} 5380 -400 0 0 {name=l1012 lab=vss}
-T {350 kOhm on CD2, 1.1 us} 5460 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 6300 -400 0 0 {name=CD2 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+T {503 kOhm on CD2, 3.3 us: settle ends about 2.6 us after en} 5460 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6300 -400 0 0 {name=CD2 model=cap_mim_m3_1 W=57 L=57 MF=1 spiceprefix=X}
 C {lab_pin.sym} 6300 -430 0 0 {name=l1013 lab=delay2}
 C {lab_pin.sym} 6300 -370 0 0 {name=l1014 lab=vss}
-T {same as CD1} 6360 -410 0 0 0.2 0.2 {}
+T {6.5 pF} 6360 -410 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 7200 -400 0 0 {name=XD3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 7160 -400 0 0 {name=l1015 lab=delay2}
 C {lab_pin.sym} 7240 -400 0 0 {name=l1016 lab=delay2_b}
@@ -439,18 +439,18 @@ C {lab_pin.sym} 7180 -100 0 0 {name=l1035 lab=replica}
 C {lab_pin.sym} 7220 -70 0 0 {name=l1036 lab=vss}
 C {lab_pin.sym} 7220 -100 0 0 {name=l1037 lab=vss}
 T {8 units of MB1 at about 8 times its current, near the gate voltage} 7260 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5400 50 0 0 {name=MCS1 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5400 50 0 0 {name=MCS1 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5420 20 0 0 {name=l1038 lab=replica}
 C {lab_pin.sym} 5380 50 0 0 {name=l1039 lab=charge}
 C {lab_pin.sym} 5420 80 0 0 {name=l1040 lab=ngate}
 C {lab_pin.sym} 5420 50 0 0 {name=l1041 lab=vss}
-T {W 4u L 0.5u: about 1 kOhm on, leaks little when off} 5460 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6300 50 0 0 {name=MSS1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W 8u L 0.5u: about 0.5 kOhm on, reverse-biased by the replica when off} 5460 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6300 50 0 0 {name=MSS1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6320 20 0 0 {name=l1042 lab=ibias}
 C {lab_pin.sym} 6280 50 0 0 {name=l1043 lab=settle}
 C {lab_pin.sym} 6320 80 0 0 {name=l1044 lab=ngate}
 C {lab_pin.sym} 6320 50 0 0 {name=l1045 lab=vss}
-T {W 1u: small charge injected into the gate when it opens} 6360 40 0 0 0.2 0.2 {}
+T {W 2u: about 0.7 kOhm on against 4 kOhm of MB1, small charge injected into the gate when it opens} 6360 40 0 0 0.2 0.2 {}
 C {capa.sym} 7200 50 0 0 {name=Cw_charge value=5f m=1}
 C {lab_pin.sym} 7200 20 0 0 {name=l1046 lab=charge}
 C {lab_pin.sym} 7200 80 0 0 {name=l1047 lab=vss}
