@@ -17,7 +17,7 @@ source [file join [file dirname [info script]] dev_run.tcl]
 set common_modes {tt 1.02 slow 1.01 fast 1.03}
 set kick         0.06
 set en_time      20e-9
-set pattern {^(t_charge_end|t_settle_end|ngate_|ibias_|error_|itail_|gm_|tail_|injection|early_|late_|period_|settling_ppm)}
+set pattern {^(t_charge_end|t_settle_end|ngate_|ibias_2us|ibias_final|error_|itail_|gm_|tail_|injection|early_|late_|period_|settling_ppm)}
 
 set arguments $argv
 set netlists [file join $dev_run::root build xschem]

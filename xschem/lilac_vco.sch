@@ -378,12 +378,12 @@ C {lab_pin.sym} 4700 -250 0 0 {name=lw923 lab=band3}
 C {lab_pin.sym} 4700 -190 0 0 {name=lw924 lab=vss}
 T {100 um} 4730 -180 0 0 0.15 0.15 {}
 T {Tail gate start-up} 5400 -700 0 0 0.2 0.2 {}
-T {Both pulses start at the rising edge of en. While charge is high the replica pulls the gate near its final voltage, and while settle is high MB1 trims the rest through MSS1.} 5400 -670 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 5400 -550 0 0 {name=RD1 W=0.35 L=410 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {Both pulses start at the rising edge of en. While charge is high the replica pulls the gate near its final voltage. Then settle closes MSS1 and MB1 trims the rest.} 5400 -670 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 5400 -550 0 0 {name=RD1 W=0.35 L=315 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 5400 -580 0 0 {name=l1001 lab=en}
 C {lab_pin.sym} 5400 -520 0 0 {name=l1002 lab=delay1}
 C {lab_pin.sym} 5380 -550 0 0 {name=l1003 lab=vss}
-T {409 kOhm on CD1, 1.3 us: charge ends about 0.8 us after en} 5460 -560 0 0 0.2 0.2 {}
+T {314 kOhm on CD1, 1.0 us: charge ends about 0.6 us after en} 5460 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 6300 -550 0 0 {name=CD1 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 6300 -580 0 0 {name=l1004 lab=delay1}
 C {lab_pin.sym} 6300 -520 0 0 {name=l1005 lab=vss}
@@ -417,22 +417,18 @@ T {high from en rising until delay1 crosses} 5480 -240 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 6300 -250 0 0 {name=XCH2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 6260 -250 0 0 {name=l1022 lab=charge}
 C {lab_pin.sym} 6340 -250 0 0 {name=l1023 lab=charge_b}
-C {sky130_stdcells/nor2_1.sym} 7200 -250 0 0 {name=XST1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 7140 -270 0 0 {name=l1024 lab=en_b}
-C {lab_pin.sym} 7140 -230 0 0 {name=l1025 lab=delay2_out}
+C {sky130_stdcells/nor3_1.sym} 7200 -250 0 0 {name=XST1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 7140 -290 0 0 {name=l1024 lab=en_b}
+C {lab_pin.sym} 7140 -250 0 0 {name=l1025 lab=delay2_out}
+C {lab_pin.sym} 7140 -210 0 0 {name=l1090 lab=charge}
 C {lab_pin.sym} 7260 -250 0 0 {name=l1026 lab=settle}
-T {high from en rising until delay2 crosses} 7280 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5400 -100 0 0 {name=MCP1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {high from the end of charge until delay2 crosses} 7280 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5400 -100 0 0 {name=MCP1 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5420 -130 0 0 {name=l1027 lab=vdd}
 C {lab_pin.sym} 5380 -100 0 0 {name=l1028 lab=charge_b}
 C {lab_pin.sym} 5420 -70 0 0 {name=l1029 lab=charge_top}
 C {lab_pin.sym} 5420 -100 0 0 {name=l1030 lab=vdd}
-T {W 4u: drops little at 0.3 mA} 5460 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 6300 -100 0 0 {name=RCH1 W=0.35 L=5.0 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 6300 -130 0 0 {name=l1031 lab=charge_top}
-C {lab_pin.sym} 6300 -70 0 0 {name=l1032 lab=replica}
-C {lab_pin.sym} 6280 -100 0 0 {name=l1033 lab=vss}
-T {5.9 kOhm: about 200 uA into the replica} 6360 -110 0 0 0.2 0.2 {}
+T {W 8u: drops little at 0.2 mA} 5460 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 7200 -100 0 0 {name=MCR1 L=0.5 W=10 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 7220 -130 0 0 {name=l1034 lab=replica}
 C {lab_pin.sym} 7180 -100 0 0 {name=l1035 lab=replica}
@@ -459,3 +455,8 @@ C {capa.sym} 7500 50 0 0 {name=Cw_settle value=5f m=1}
 C {lab_pin.sym} 7500 20 0 0 {name=l1048 lab=settle}
 C {lab_pin.sym} 7500 80 0 0 {name=l1049 lab=vss}
 T {50 um} 7530 90 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 6300 -100 0 0 {name=RCH1 W=0.35 L=5.0 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 6300 -130 0 0 {name=l1031 lab=charge_top}
+C {lab_pin.sym} 6300 -70 0 0 {name=l1032 lab=replica}
+C {lab_pin.sym} 6280 -100 0 0 {name=l1033 lab=vss}
+T {5.9 kOhm: about 180 uA into the replica} 6360 -110 0 0 0.2 0.2 {}
