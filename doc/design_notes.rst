@@ -254,6 +254,85 @@ block, in the order the blocks were brought up.
    and CF1 658 fF, which puts the two ends at 2.866 and 3.085 GHz, 34 and
    35 MHz outside 2.90 and 3.05 GHz.
 
+3.12 Bias noise through the tail filter
+   With RF1 at 5.9 kOhm on about 55 pF of gate capacitance (MT1 and MCF1)
+   the tail filter's corner was 0.5 MHz, and the bias generator's baseband
+   noise reached the tail gate through and beyond the loop bandwidth (note
+   11.7). At slow the tail term read 5.26 ps and the jitter 5.31 ps. RF1 is
+   now res_high_po of 210 kOhm (L 210 um), which puts the corner at 14 kHz
+   with the same capacitance. RF1 carries no DC current, so the gate still
+   sits at the mirror diode's voltage. MEN1 is now L 0.5 um, because its
+   leakage flows through RF1.
+
+   The model bench at slow then gives the shares below.
+
+   ===========  ===========
+   Source       Jitter
+   ===========  ===========
+   Pump         0.628 ps
+   Tail         0.482 ps
+   Bias         0.324 ps
+   Filter       0.185 ps
+   Oscillator   0.162 ps
+   Total        0.890 ps
+   ===========  ===========
+
+   The gate noise is 231 nV/sqrt(Hz) at 10 kHz and 1.35 nV/sqrt(Hz) at
+   1 MHz. Split by device through the same shaping, the tail term holds
+   0.40 ps from the bias generator, 0.22 ps from RF1's own thermal noise
+   and 0.16 ps from MB1. The start-up devices below add 0.0006 nV/sqrt(Hz)
+   at 1 MHz.
+
+   The filter's time constant is now 11.5 us, while the sequencer leaves
+   2 us in its Bias state. Two pulses, charge and settle, follow the rising
+   edge of en, and each ends when an RC delay (RD1 on CD1, RD2 on CD2)
+   crosses an inverter's threshold. While charge is high, MCS1 ties the gate
+   to a replica of eight MB1 units that RCH1 feeds with about 180 uA from
+   vdd, which charges the gate within about 0.3 us. Settle then closes MSS1
+   across RF1, and MB1 takes the gate the rest of the way with a time
+   constant of 0.21 us at tt and 0.33 us at slow. MSS1 stays open during
+   charge, because the bias generator needs 0.5 to 0.8 us to start and would
+   otherwise pull the replica low. Settle ends after the Bias state at tt
+   and slow, which moves the frequency by only 8 ppm (below). Both pulses are low at DC with
+   en high, so every operating point sees the filter as drawn.
+
+   The table gives the start-up from en in the start-up deck (vco_start.sp,
+   band 4, vtune 0.9 V, tank damped by 20 Ohm so that the 4 us run is
+   short), with times after en and the gate's error against the bias line
+   at the end of the run. The tail current's error follows from MT1's gm/I
+   (15.8 /V at tt, 13.5 /V at slow).
+
+   ======  ============  ===========  ============  ============  ============
+   Corner  Charge ends   Settle ends  Gate, 1 us    Gate, 2 us    Tail, 2 us
+   ======  ============  ===========  ============  ============  ============
+   tt      0.60 us       2.55 us      -1.41 mV      -0.012 mV     -0.018 %
+   slow    0.84 us       3.53 us      -6.60 mV      -0.224 mV     -0.30 %
+   fast    0.44 us       1.87 us      -0.17 mV      -0.029 mV     -0.051 %
+   ======  ============  ===========  ============  ============  ============
+
+   At slow the replica ends the charge 6.6 mV low, and 1.15 us of settling
+   leaves 0.22 mV, so the tail current misses 0.1 % at 2 us. A replica fed
+   from the bias current would land closer, but it charges only as fast as
+   the bias generator starts, which left the gate 12 mV low at 1 us at tt.
+
+   When MSS1 opens, its charge moves the gate by -0.025 to -0.029 mV at the
+   three corners (0.033 to 0.051 % of tail current), which is +8 ppm of
+   frequency at the slow corner's -955 MHz/V and decays with RF1's time
+   constant.
+
+   Started from its operating point, the running oscillator (band 4, vtune
+   0.9 V, tt, same deck) settles as before, because the start kick moves the
+   gate by only 0.62 mV through MT1's gate-drain capacitance. With RF1 at
+   210 kOhm that offset decays over tens of microseconds instead of 0.3 us,
+   and in the chip the replica and then MB1 absorb it.
+
+   ==========  ===========  ============  ==============  =============
+   Circuit     1 to 3 ns    36 to 40 ns   Settling        Gate at 40 ns
+   ==========  ===========  ============  ==============  =============
+   Before      331.223 ps   331.885 ps    2000 ppm        +0.56 mV
+   After       331.223 ps   331.895 ps    2027 ppm        +0.62 mV
+   ==========  ===========  ============  ==============  =============
+
 4. Detector and pump
 ====================
 
