@@ -283,40 +283,46 @@ block, in the order the blocks were brought up.
    and 0.16 ps from MB1. The start-up devices below add 0.0006 nV/sqrt(Hz)
    at 1 MHz.
 
-   The filter's time constant is now 11.5 us, while the sequencer leaves
-   2 us in its Bias state. Two pulses, charge and settle, follow the rising
+   The filter's time constant is now 11.5 us, while the sequencer leaves 2
+   us in its Bias state. Two pulses, charge and settle, follow the rising
    edge of en, and each ends when an RC delay (RD1 on CD1, RD2 on CD2)
    crosses an inverter's threshold. While charge is high, MCS1 ties the gate
-   to a replica of eight MB1 units that RCH1 feeds with about 180 uA from
-   vdd, which charges the gate within about 0.3 us. Settle then closes MSS1
-   across RF1, and MB1 takes the gate the rest of the way with a time
-   constant of 0.21 us at tt and 0.33 us at slow. MSS1 stays open during
-   charge, because the bias generator needs 0.5 to 0.8 us to start and would
-   otherwise pull the replica low. Settle ends after the Bias state at tt
-   and slow, which moves the frequency by only 8 ppm (below). Both pulses are low at DC with
-   en high, so every operating point sees the filter as drawn.
+   to a replica of eight MB1 units that RCH1 feeds with about 210 uA from
+   vdd, which charges the gate within about 0.3 us and lands within 2 mV of
+   its final voltage (+0.6, -0.35 and +1.9 mV at tt, slow and fast). Settle
+   then closes MSS1 across RF1, and MB1 takes the gate the rest of the way
+   with a time constant of 0.21 us at tt and 0.33 us at slow. MSS1 stays
+   open during charge, because the bias generator needs 0.5 to 0.8 us to
+   start and would otherwise pull the replica low. Settle ends after the
+   Bias state at tt and slow, which moves the frequency by only 8 ppm
+   (below). Both pulses are low at DC with en high, so every operating point
+   sees the filter as drawn.
 
    The table gives the start-up from en in the start-up deck (vco_start.sp,
    band 4, vtune 0.9 V, tank damped by 20 Ohm so that the 4 us run is
    short), with times after en and the gate's error against the bias line
    at the end of the run. The tail current's error follows from MT1's gm/I
-   (15.8 /V at tt, 13.5 /V at slow).
+   (15.8 /V at tt, 13.5 /V at slow and 17.9 /V at fast).
 
    ======  ============  ===========  ============  ============  ============
    Corner  Charge ends   Settle ends  Gate, 1 us    Gate, 2 us    Tail, 2 us
    ======  ============  ===========  ============  ============  ============
-   tt      0.60 us       2.55 us      -1.41 mV      -0.012 mV     -0.018 %
-   slow    0.84 us       3.53 us      -6.60 mV      -0.224 mV     -0.30 %
-   fast    0.44 us       1.87 us      -0.17 mV      -0.029 mV     -0.051 %
+   tt      0.60 us       2.55 us      +0.071 mV     +0.001 mV     +0.002 %
+   slow    0.84 us       3.53 us      -0.158 mV     -0.003 mV     -0.004 %
+   fast    0.44 us       1.87 us      +0.056 mV     -0.028 mV     -0.050 %
    ======  ============  ===========  ============  ============  ============
 
-   At slow the replica ends the charge 6.6 mV low, and 1.15 us of settling
-   leaves 0.22 mV, so the tail current misses 0.1 % at 2 us. A replica fed
-   from the bias current would land closer, but it charges only as fast as
-   the bias generator starts, which left the gate 12 mV low at 1 us at tt.
+   At fast settle has already ended at 2 us, so that row holds the charge
+   injected by MSS1.
 
-   When MSS1 opens, its charge moves the gate by -0.025 to -0.029 mV at the
-   three corners (0.033 to 0.051 % of tail current), which is +8 ppm of
+   With RCH1 at 5.9 kOhm (about 180 uA) the replica ended the charge
+   6.6 mV low at slow, and the tail current was still 0.30 % low at 2 us. A
+   replica fed from eight times the bias current lands closer, but charges
+   only as fast as the bias generator starts, and left the gate 12 mV low at
+   1 us at tt.
+
+   When MSS1 opens, its charge moves the gate by -0.025 to -0.028 mV at the
+   three corners (0.034 to 0.050 % of tail current), which is +8 ppm of
    frequency at the slow corner's -955 MHz/V and decays with RF1's time
    constant.
 
