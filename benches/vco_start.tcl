@@ -4,7 +4,8 @@
 # ==============================================================================
 # Usage from the repository root:
 #   tclsh benches/vco_start.tcl start|held|running ?corner ...? ?-netlists DIR?
-# start raises en 20 ns into the run and follows the tail gate for 4 us.
+# start raises en 20 ns into the run and follows the tail gate for 4 us with
+# the tank oscillating, which takes well over 17 CPU minutes at tt.
 # held does the same with the tank damped by 20 Ohm, so that it never
 # oscillates and the run is short.
 # running starts from the operating point with en high and reads the period
