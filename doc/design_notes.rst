@@ -270,11 +270,11 @@ block, in the order the blocks were brought up.
    Source       Jitter
    ===========  ===========
    Pump         0.628 ps
-   Tail         0.482 ps
+   Tail         0.480 ps
    Bias         0.324 ps
    Filter       0.185 ps
    Oscillator   0.162 ps
-   Total        0.890 ps
+   Total        0.889 ps
    ===========  ===========
 
    The gate noise is 231 nV/sqrt(Hz) at 10 kHz and 1.35 nV/sqrt(Hz) at
