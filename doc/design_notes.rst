@@ -262,7 +262,8 @@ block, in the order the blocks were brought up.
    now res_high_po of 210 kOhm (L 210 um), which puts the corner at 14 kHz
    with the same capacitance. RF1 carries no DC current, so the gate still
    sits at the mirror diode's voltage. MEN1 is now L 0.5 um, because its
-   leakage flows through RF1.
+   leakage flows through RF1. At the operating point the gate sits 0.03 mV
+   below the diode at slow (125 C) and within 0.001 mV of it at fast.
 
    The model bench at slow then gives the shares below.
 
