@@ -389,6 +389,20 @@ block, in the order the blocks were brought up.
    After       331.223 ps   331.895 ps    2027 ppm        +0.62 mV
    ==========  ===========  ============  ==============  =============
 
+3.13 Start-up pulses after a short disable
+   The delays that end the charge and settle pulses (RD1 on CD1, RD2 on
+   CD2) discharged only through their resistors when en fell, in about 1
+   and 3 us. A disable of tens of ns would leave both delays high, so the
+   next rising edge of en would start neither pulse, while MEN1 had already
+   pulled the tail gate down, and the gate would then recover only through
+   RF1's 11.5 us. MDR1 and MDR2 (W 4 um) now empty both delays while en is
+   low. In the start-up deck at tt with the tank held (vco_start.sp, en low
+   for 50 ns at 4.02 us), the gate fell 166 mV during the disable, the second
+   charge pulse ended 0.60 us after en rose again and settle 2.55 us after
+   it, and 2 us after the second edge the gate sat 0.1 uV from its final
+   voltage. The first start was unchanged (charge ends 0.62 us, settle
+   2.57 us, gate error 1 uV at 2 us).
+
 4. Detector and pump
 ====================
 

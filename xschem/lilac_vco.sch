@@ -460,3 +460,14 @@ C {lab_pin.sym} 6300 -130 0 0 {name=l1031 lab=charge_top}
 C {lab_pin.sym} 6300 -70 0 0 {name=l1032 lab=replica}
 C {lab_pin.sym} 6280 -100 0 0 {name=l1033 lab=vss}
 T {4.95 kOhm: about 210 uA, so the replica lands within 2 mV at every corner} 6360 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6800 -550 0 0 {name=MDR1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6820 -580 0 0 {name=l1091 lab=delay1}
+C {lab_pin.sym} 6780 -550 0 0 {name=l1092 lab=en_b}
+C {lab_pin.sym} 6820 -520 0 0 {name=l1093 lab=vss}
+C {lab_pin.sym} 6820 -550 0 0 {name=l1094 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 6800 -400 0 0 {name=MDR2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6820 -430 0 0 {name=l1095 lab=delay2}
+C {lab_pin.sym} 6780 -400 0 0 {name=l1096 lab=en_b}
+C {lab_pin.sym} 6820 -370 0 0 {name=l1097 lab=vss}
+C {lab_pin.sym} 6820 -400 0 0 {name=l1098 lab=vss}
+T {W 4u: empties the delay within a few ns when en falls, so a short disable still restarts both pulses} 6860 -480 0 0 0.2 0.2 {}

@@ -318,10 +318,10 @@ block's ports in netlist order and its design.
 |---|---|---|
 | lilac_pfd | ref fb en up up_b dn dn_b ref_clk vdd vss | dfrtp_2 flip-flops, one buf_1 in the reset path, clkbuf_4 on ref (ref_clk, also to the logic) and on fb; en low holds both flip-flops in reset; up and up_b driven by inverters of the inv_16 sizes, dn and dn_b by inv_4 |
 | lilac_cp | up up_b dn dn_b icp5..icp0 ibias vctrl vdd vss | Cascoded current-steering pump, 6.25 uA a code, 200 uA at code 32. The cascode gates are static, and each unit is steered to a dump when its code bit is off, so a code change reaches both currents within a few tens of ns. Rail-to-rail follower holding the dummy node at vctrl, 1 uA bleed that cancels the charge delivered at zero phase error, start-up device |
-| lilac_lf | vctrl force1 force0 v_lo v_mid v_hi vtune vctrl_low vctrl_high vdd vss | R1 4.2 kOhm, C1 150 pF, C2 10 pF, R3 4 kOhm and C3 0.8 pF of xhigh_po and MIM (the varactors add about 1.3 pF on vtune); low-threshold force switches of 30 to 109 Ohm; two window comparators on vctrl with thresholds at 0.4 V and vdd - 0.4 V from a 2 uA resistor string, about 5 uA |
-| lilac_vco | vtune band3..band0 en ibias lp ln outp outn vdd vss | Complementary cross-coupled pair, four varactor slices at staggered bias, 4-bit bank of 30 fF MIM units (code 0 highest, about 16 MHz a band near 3 GHz at slow and 12 MHz at fast) beside about 630 fF fixed, 3.5 mA |
-| lilac_mmd | inp inn p3..p0 ibias fb vdd vss | CML first 2/3 cell, converter, TSPC second cell, kit flip-flop cells 3 and 4, internal P register; P launched at fb edge k sets the cycle from edge k + 2 |
-| lilac_bias | en ibias_cp ibias_vco ibias_mmd ibias_ob v_lo v_mid v_hi vdd vss | PNP bandgap with start-up, I = V_ref / R_b in xhigh_po, four cascoded 25 uA outputs, buffered 0.5, 0.9 and 1.3 V |
+| lilac_lf | vctrl force1 force0 v_lo v_mid v_hi vtune vctrl_low vctrl_high vdd vss | R1 4.2 kOhm, C1 150 pF, C2 10 pF, R3 4 kOhm and C3 0.8 pF of high_po and MIM (the varactors add about 1.3 pF on vtune); low-threshold force switches of 30 to 109 Ohm; two window comparators on vctrl with thresholds at 0.4 V and vdd - 0.4 V from a 2 uA resistor string, about 5 uA |
+| lilac_vco | vtune band3..band0 en ibias lp ln outp outn vdd vss | Complementary cross-coupled pair, four varactor slices biased from a high_po ladder (4.45 kOhm a segment), 4-bit bank of 33 fF MIM units (code 0 highest, about 17.5 MHz a band near 3 GHz at slow, 14.9 at tt and 12.6 at fast) beside 658 fF fixed, 3.5 mA. The 1:140 tail mirror's gate is filtered at about 14 kHz (210 kOhm of high_po on about 55 pF), and two pulses timed from en charge the gate from a replica and then settle it through a switch across the resistor within 2 us of enable |
+| lilac_mmd | inp inn p3..p0 en ibias fb vdd vss | CML first 2/3 cell, converter, TSPC second cell, kit flip-flop cells 3 and 4 (dfrtp_1), internal P register; P launched at fb edge k sets the cycle from edge k + 2. en low parks every stage in a state defined at DC (CML tails off, converter and TSPC cells set, flip-flops reset, P register word 0); fb starts about 22 ns after en rises |
+| lilac_bias | en ibias_cp ibias_vco ibias_mmd ibias_ob v_lo v_mid v_hi vdd vss | PNP bandgap with start-up, I = V_ref / R_b in high_po (the poly and width of R1), four cascoded 25 uA outputs, buffered 0.5, 0.9 and 1.3 V |
 | lilac_outbuf | inp inn en ibias clk_p clk_n vdd vss | AC-coupled CML pre-amplifier, self-biased CML-to-CMOS stages (first stage P 12 um, N 6 um), inverter drivers into the serializer's clkinv_4 and 40 fF |
 | lilac_coil | lp ln vss | 2.0 nH with 3.8 Ohm (Q of 10 at 3 GHz) and 50 fF to ground at each end, outside every drawn block |
 
@@ -441,32 +441,45 @@ the vco bench's figures in section 1 are those of the present bank.
 ### 4.2 Oscillator bench
 
 The vco bench (`benches/vco_bench.tcl`) runs the oscillator with its coil,
-the divider's input, the output buffer into the serializer load, lilac_bias
-and the top level's wire loads, one short transient a point with a kick on
-the tank, reading the frequency from 0.6 to 1.7 ns after the kick at 50
-steps a cycle. It measures all 16 bands at 0.4 V and vdd - 0.4 V and band 0
-at vdd (rows range_low, range_high, band_overlap, range_ceiling), then runs
-the sequencer's band search and walk, with its parameters read from the RTL,
-at -40 and 125 C, moves the picked band anywhere the 1024-cycle check allows
-(half the larger step plus one count), and measures those bands on a 0.1 V
-grid to find the least distance of the control voltages for 2.9865 and
-3.000 GHz to the window edges (row tracking). The -40 C operating point is
-reached from the corner's temperature in halving steps. With `VCO_TABLE` set
-it writes the band tables that the logic bench reads.
+lilac_lf on vtune (force switches open, vctrl driven through 1 kOhm), the
+divider's input, the output buffer into the serializer load, lilac_bias and
+the top level's wire loads, one short transient a point at 50 steps a cycle.
+A seed run at each temperature measures the tank's common mode, and every
+point starts with a small kick about it. The divider's enable is held low
+through each operating point and rises 0.2 ns into the run, so the parked
+divider gives the point a state defined at DC, and the bias reference is
+checked at the start of every point. The three range-end points (band 15 at
+0.4 V, band 0 at vdd - 0.4 V and at vdd) run to 40 ns and are read at 36 to
+40 ns (rows range_low, range_high, range_ceiling). Every other point is read
+1.0 to 3.0 ns after start, and the change of the range-end periods between
+the two windows is printed as the settling figure (project row
+oscillator_settling). The bench then runs the sequencer's band search and
+walk, with its parameters read from the RTL, at -40 and 125 C, moves the
+picked band anywhere the 1024-cycle check allows, and measures those bands
+on a 0.1 V grid for row tracking. With `VCO_SHORT=1` it reads only the
+range ends, for the crossings. With `VCO_TABLE` set it writes the band
+tables that the logic bench reads (`make logic-tables`).
 
-### 4.3 Divider speed bench
+### 4.3 Divider speed and output buffer benches
 
-The mmd bench (`benches/mmd_bench.tcl`) drives lilac_mmd from a stand-in of
-the tank (its mean and four harmonics at the corner behind 187 Ohm and
-21 fF of route) and loads fb as in the loop. P follows the shortest ring of
-the RTL's dumped MASH sequence that holds every ratio 28 to 31 and every
-change the modulators make (29 30 30 31 28 31 30 29 31 29), through kit
-flip-flops, once with the earliest arrival (the P register clocked straight
-from fb) and once with the latest the divider's own register allows (28
-input periods less fb's lag behind that register's clock and the flip-flop's
-set-up time). Eleven divider cycles are checked a run, and the input
-frequency is searched upward from 3.6 GHz in 50 MHz steps to 4.35 GHz (row
-divider_speed).
+Both benches drive their block from this run's oscillator. The procedure in
+`benches/tank_terms.tcl` runs the loaded oscillator at the corner (coil,
+lilac_bias, lilac_lf on vtune, the divider and output buffer as loads with
+the top level's wire loads), probes bands 0 and 15 and the band picked
+between them, starts the tank at its measured common mode, and returns the
+mean and four harmonics of each tank side at the band and vtune nearest
+3.0 GHz, with the bias reference checked at the start and the end.
+
+The mmd bench (`benches/mmd_bench.tcl`) drives lilac_mmd from those terms
+behind 187 Ohm and 21 fF of route at each input frequency and loads fb as
+in the loop. P follows the shortest ring of the RTL's dumped MASH sequence
+that holds every ratio 28 to 31 and every change the modulators make,
+through kit flip-flops, once with the earliest arrival and once with the
+latest the divider's own register allows. Eleven divider cycles are checked
+a run, and the input frequency is searched from 3.6 to 4.3 GHz on a 100 MHz
+grid (row divider_speed). The outbuf bench (`benches/outbuf_bench.tcl`)
+measures the buffer on the running oscillator itself, from 16 ns after
+start, into the serializer load (rows output_duty and output_swing).
 
 ### 4.4 Model bench
 
@@ -500,9 +513,10 @@ mismatch samples, it would take CI past its CPU budget, so it is run by hand
 and its rows stay on the pending list. The agreement bench
 (`benches/agreement.tcl`) starts the whole transistor loop in lock and
 compares its response to a reference step with the model's. It is built
-with its tests but not yet in the sign-off run, because the oscillator's
-slow settling after start (design note 3.10) pulls the loop out of lock
-before the step.
+with its tests but not in the sign-off run: it reads a committed corner file
+instead of fitting the model at its corner, and it has not been rerun on the
+repaired oscillator. Both benches' oscillator decks carry lilac_lf on vtune
+and start the tank at its common mode.
 
 ## 5. Building and testing
 
@@ -524,7 +538,8 @@ Other targets serve design work.
 | `make dev` | Corner headers for the block development decks in `benches/` (run by `tclsh benches/NAME_dev.tcl`) |
 | `make plots` | Redraws the PNG plots in `doc/` |
 | `make model` | Dumps 34 profile periods of both profiles from the RTL and runs the phase-domain model on `model/tt.txt` |
-| `make crossings` | Runs the output buffer, pump_step, window and spur benches at the crossings ss -40 C and ff 125 C at 1.71 V, and with res and cap low with ss and high with ff, outside CI |
+| `make crossings` | Runs the output buffer, the oscillator's short form, the divider and the lock bench at ss -40 C, ff 125 C and ff -40 C at 1.71 V, and pump_step, window and spur there and with res and cap low with ss and high with ff, outside CI; `build/crossings/summary.txt` lists every row |
+| `make logic-tables` | Regenerates the logic bench's band tables in `tests/cases/logic/` from the vco bench at tt, slow and fast, then runs the logic bench |
 
 `.ci/run` installs what CI needs and calls `make test` on a clean clone.
 
