@@ -290,39 +290,77 @@ note "search deck wire loads: [llength $search_wires]"
 
 # Each point is {band vtune stop first last extra}: the frequency and the
 # tank's common mode are taken from rising tank crossings first to last, and
-# extra lines run after it. The points run side by side, one ngspice each.
-proc oscillator_start {points cm} {
+# extra lines run after it. A seventh element {stop first last} replaces
+# those three when the point runs with the divider parked. The points run
+# side by side, one ngspice each.
+proc oscillator_job {point cm parked seeded} {
     global vdd root header netlist tmax search_seed
-    set jobs {}
-    foreach point $points {
-        lassign $point band vtune stop first last extra
-        set lines {}
-        foreach source {vb3 vb2 vb1 vb0} bit [bits $band 4] {
-            lappend lines "alter $source dc=[expr {$bit * $vdd}]"
-        }
-        lappend lines "alter vtune_src dc=$vtune"
-        lappend lines "let t_a = -1" "let t_b = -1" "let cm = -1" \
-            "tran $tmax $stop 0 $tmax" "let vd = v(outp) - v(outn)" "let vcm = (v(lp) + v(ln)) / 2" \
-            "meas tran t_a when vd=0 rise=$first" "meas tran t_b when vd=0 rise=$last" \
-            "let vt = -1" "meas tran cm avg vcm from=\$&t_a to=\$&t_b" \
-            "meas tran vt avg v(vtune) from=\$&t_a to=\$&t_b" \
-            "echo OSCPOINT $band $vtune $first $last \$&t_a \$&t_b \$&cm \$&vt" {*}$extra
-        set seed [expr {[llength $search_seed] ? ".nodeset [ic_line $search_seed]" : "* no seed"}]
-        set text [fill_template lock_osc.sp [list @HEADER@ $header @NETLIST@ $netlist \
-            @ROOT@ $root @CM@ [format %.4f $cm] @KICK@ $::kick_v @NODESET@ $seed \
-            @VTUNE@ [format %.5f [expr {$vtune - $::vtune_shift}]] @VCTRL@ $vtune \
-            @DIVIDER_ENABLE@ [expr {$::divider_parked ? "pwl(0 0 100p 0 150p {vdd})" : "{vdd}"}] \
-            @WIRES@ [join $::search_wires \n] @POINTS@ [join $lines \n]]]
-        incr ::osc_runs
-        lappend jobs [start_run search osc_$::osc_runs.sp $text osc_$::osc_runs.log]
+    lassign $point band vtune stop first last extra
+    if {$parked && [llength $point] > 6} {
+        lassign [lindex $point 6] stop first last
     }
-    return $jobs
+    set lines {}
+    foreach source {vb3 vb2 vb1 vb0} bit [bits $band 4] {
+        lappend lines "alter $source dc=[expr {$bit * $vdd}]"
+    }
+    lappend lines "alter vtune_src dc=$vtune"
+    lappend lines "let t_a = -1" "let t_b = -1" "let cm = -1" \
+        "tran $tmax $stop 0 $tmax" "let vd = v(outp) - v(outn)" "let vcm = (v(lp) + v(ln)) / 2" \
+        "meas tran t_a when vd=0 rise=$first" "meas tran t_b when vd=0 rise=$last" \
+        "let vt = -1" "meas tran cm avg vcm from=\$&t_a to=\$&t_b" \
+        "meas tran vt avg v(vtune) from=\$&t_a to=\$&t_b" \
+        "echo OSCPOINT $band $vtune $first $last \$&t_a \$&t_b \$&cm \$&vt" {*}$extra
+    if {$seeded} {
+        set seed $search_seed
+    } elseif {!$parked} {
+        set seed [register_seed $::preset_word]
+    } else {
+        set seed {}
+    }
+    set text [fill_template lock_osc.sp [list @HEADER@ $header @NETLIST@ $netlist \
+        @ROOT@ $root @CM@ [format %.4f $cm] @KICK@ $::kick_v \
+        @NODESET@ [expr {[llength $seed] ? ".nodeset [ic_line $seed]" : "* no seed"}] \
+        @VTUNE@ [format %.5f [expr {$vtune - $::vtune_shift}]] @VCTRL@ $vtune \
+        @DIVIDER_ENABLE@ [expr {$parked ? "pwl(0 0 100p 0 150p {vdd})" : "{vdd}"}] \
+        @WIRES@ [join $::search_wires \n] @POINTS@ [join $lines \n]]]
+    incr ::osc_runs
+    return [start_run search osc_$::osc_runs.sp $text osc_$::osc_runs.log]
 }
 
-proc oscillator_finish {jobs points} {
-    set outputs [lmap job $jobs {finish_run $job}]
-    foreach job $jobs output $outputs {
+proc oscillator_start {points cm} {
+    return [lmap point $points {oscillator_job $point $cm $::divider_parked 1}]
+}
+
+# A point whose operating point fails is made again, first unseeded with
+# the divider as before, then with the divider parked, seeded and unseeded.
+# At ss, -40 C and 1.71 V the seed from band 0 failed gmin and source
+# stepping at band 15 with the divider running, and the unseeded point
+# converged. At ff, -40 C and 1.71 V a point at 1.3 V converged only with
+# the divider parked.
+proc oscillator_finish {jobs points cm} {
+    set outputs {}
+    foreach job $jobs point $points {
+        set output [finish_run $job 1]
+        set retries [list [list $::divider_parked 0]]
+        if {!$::divider_parked} {
+            lappend retries {1 1} {1 0}
+        }
+        foreach retry $retries {
+            if {$output ne ""} {
+                break
+            }
+            lassign $retry parked seeded
+            note [format "band %d at %s V: operating point made again, divider %s, %s" \
+                [lindex $point 0] [lindex $point 1] [expr {$parked ? "parked" : "running"}] \
+                [expr {$seeded ? "seeded" : "unseeded"}]]
+            set job [oscillator_job $point $cm $parked $seeded]
+            set output [finish_run $job 1]
+        }
+        if {$output eq ""} {
+            fail "the operating point of band [lindex $point 0] at [lindex $point 1] V failed, see [lindex $job 2]"
+        }
         check_reference [lindex $job 1] $output xbias.vref
+        lappend outputs $output
     }
     set output [join $outputs \n]
     set ::osc_output $output
@@ -345,7 +383,7 @@ proc oscillator_finish {jobs points} {
 }
 
 proc oscillator_points {points cm} {
-    return [oscillator_finish [oscillator_start $points $cm] $points]
+    return [oscillator_finish [oscillator_start $points $cm] $points $cm]
 }
 set osc_runs 0
 
@@ -429,7 +467,7 @@ if {[finish_run [lindex $jobs 0] 1] eq ""} {
     set divider_parked 1
     set jobs [oscillator_start $probe_points $half]
 }
-set probe [lindex [oscillator_finish $jobs $probe_points] 0]
+set probe [lindex [oscillator_finish $jobs $probe_points $half] 0]
 set tank_cm [lindex $probe 3]
 note [format "tank common mode from a kick about vdd/2: %.4f V" $tank_cm]
 set search_seed [seed_from $osc_output [kick $half]]
@@ -629,8 +667,9 @@ set snapshot_save [concat {v(lp) v(ln)} [lmap node $state_nodes {format v(%s) $n
 proc start_point {stop} {
     global band vtune_start snapshot_save tank_cm
     lassign [expr {$::divider_parked ? {80 110} : {10 30}}] first last
-    set point [list $band $vtune_start $stop $first $last [list "wrdata snapshot.txt [join $snapshot_save " "]"]]
-    return [list [oscillator_start [list $point] $tank_cm] [list $point]]
+    set point [list $band $vtune_start $stop $first $last [list "wrdata snapshot.txt [join $snapshot_save " "]"] \
+        {44e-9 80 110}]
+    return [list [oscillator_start [list $point] $tank_cm] [list $point] $tank_cm]
 }
 if {$divider_parked} {
     set start_stop 44e-9
