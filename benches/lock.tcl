@@ -310,13 +310,7 @@ proc oscillator_job {point cm parked seeded} {
         "let vt = -1" "meas tran cm avg vcm from=\$&t_a to=\$&t_b" \
         "meas tran vt avg v(vtune) from=\$&t_a to=\$&t_b" \
         "echo OSCPOINT $band $vtune $first $last \$&t_a \$&t_b \$&cm \$&vt" {*}$extra
-    if {$seeded} {
-        set seed $search_seed
-    } elseif {!$parked} {
-        set seed [register_seed $::preset_word]
-    } else {
-        set seed {}
-    }
+    set seed [expr {$seeded ? $search_seed : {}}]
     set text [fill_template lock_osc.sp [list @HEADER@ $header @NETLIST@ $netlist \
         @ROOT@ $root @CM@ [format %.4f $cm] @KICK@ $::kick_v \
         @NODESET@ [expr {[llength $seed] ? ".nodeset [ic_line $seed]" : "* no seed"}] \
@@ -331,28 +325,22 @@ proc oscillator_start {points cm} {
     return [lmap point $points {oscillator_job $point $cm $::divider_parked 1}]
 }
 
-# A point whose operating point fails is made again, first unseeded with
-# the divider as before, then with the divider parked, seeded and unseeded.
-# At ss, -40 C and 1.71 V the seed from band 0 failed gmin and source
-# stepping at band 15 with the divider running, and the unseeded point
-# converged. At ff, -40 C and 1.71 V a point at 1.3 V converged only with
-# the divider parked.
+# A point whose operating point fails is made again with the divider
+# parked, seeded and then unseeded. At ss and ff at -40 C and 1.71 V the
+# seeded operating point of some points failed with the divider running and
+# converged with it parked.
 proc oscillator_finish {jobs points cm} {
     set outputs {}
     foreach job $jobs point $points {
         set output [finish_run $job 1]
-        set retries [list [list $::divider_parked 0]]
-        if {!$::divider_parked} {
-            lappend retries {1 1} {1 0}
-        }
+        set retries [expr {$::divider_parked ? {{1 0}} : {{1 1} {1 0}}}]
         foreach retry $retries {
             if {$output ne ""} {
                 break
             }
             lassign $retry parked seeded
-            note [format "band %d at %s V: operating point made again, divider %s, %s" \
-                [lindex $point 0] [lindex $point 1] [expr {$parked ? "parked" : "running"}] \
-                [expr {$seeded ? "seeded" : "unseeded"}]]
+            note [format "band %d at %s V: operating point made again with the divider parked, %s" \
+                [lindex $point 0] [lindex $point 1] [expr {$seeded ? "seeded" : "unseeded"}]]
             set job [oscillator_job $point $cm $parked $seeded]
             set output [finish_run $job 1]
         }

@@ -852,17 +852,16 @@ block, in the order the blocks were brought up.
    from band 0's solution with the divider running, failed gmin stepping,
    source stepping and the transient fallback (singular matrix at
    xvco.xcvp4.p2). At ff, -40 C and 1.71 V the chosen band's point at
-   1.3 V failed the same way. Made again on its own, the ss point converged
-   by true gmin stepping unseeded with the divider running, and with the
-   divider parked whether seeded or not. The ff point converged only with
-   the divider parked. A point whose operating point fails is now made
-   again, first unseeded with the divider as before, then with the divider
-   parked (enable low through the operating point, rising 0.1 ns into the
-   run), seeded and then unseeded. A start point made with the divider
-   parked runs 44 ns and is read over crossings 80 to 110, after the
-   divider has started and its P register has loaded the preset word from
-   the bus. A curve point made with the divider parked is read while the
-   divider's tail mirror still charges.
+   1.3 V failed the same way. Both points converged by true gmin stepping
+   with the divider parked, seeded or not, while unseeded with the divider
+   running the ss point converged once and failed once and the ff point
+   failed. A point whose operating point fails is now made again with the
+   divider parked (enable low through the operating point, rising 0.1 ns
+   into the run), seeded and then unseeded. A start point made that way
+   runs 44 ns and is read over crossings 80 to 110, after the divider has
+   started and its P register has loaded the preset word from the bus. A
+   curve point made that way is read while the divider's tail mirror still
+   charges.
 
 8. Lock-bench measurement
 =========================
