@@ -838,8 +838,13 @@ set charge_job [start_run search charge.sp [fill_template lock_charge.sp [list @
 # 10 ps steps at a tenth of the CPU time.
 set filter_current 10e-6
 set filter_stop    [expr {($check_cycles + 2) * $ref_period}]
+set band_lines {}
+foreach name {band3 band2 band1 band0} bit [bits $band 4] {
+    lappend band_lines "v$name d$name 0 [expr {$bit * $vdd}]" \
+        "x$name d$name 0 0 vddd vddd $name sky130_fd_sc_hd__buf_2"
+}
 set filter_job [start_run search filter.sp [fill_template lock_filter.sp [list @HEADER@ $header \
-    @NETLIST@ $netlist @VSTART@ $vtune_start @T0@ 1n @T1@ 1.001n @ISTEP@ $filter_current \
+    @NETLIST@ $netlist @ROOT@ $root @BAND@ [join $band_lines \n] @VSTART@ $vtune_start @T0@ 1n @T1@ 1.001n @ISTEP@ $filter_current \
     @TSTEP@ 10p @TMAX@ 100p @TSTOP@ [format %.4g [expr {$filter_stop + 2e-9}]] @WAVES@ filter.txt]] filter.log]
 
 set loop_output [finish_run $loop_job]

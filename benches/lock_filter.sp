@@ -4,8 +4,10 @@
 
 .include "@HEADER@"
 .include "@NETLIST@"
+.include "@ROOT@/spice/lilac_coil.spice"
 
 vdda  vdda  0 {vdd}
+vddd  vddd  0 {vdd}
 vlo   v_lo  0 0.5
 vmid  v_mid 0 0.9
 vhi   v_hi  0 1.3
@@ -24,6 +26,21 @@ cwcs  vctrl_s 0 10f
 cwcq  vctrl_q 0 10f
 cwts  vtune_s 0 20f
 cwtq  vtune_q 0 20f
+
+* ------------------------------------------------------------------------------
+* oscillator loads on vtune at the chosen band
+* ------------------------------------------------------------------------------
+* Each copy carries an oscillator whose tail is left unbiased, so the tank
+* holds still and vtune sees the varactors at their own bias. At tt that
+* small-signal load (1.6 pF) matches the one the loop's vtune carries in
+* oscillation within a few percent.
+@BAND@
+ven   den 0 {vdd}
+xben  den 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
+xvcs  vtune_s band3 band2 band1 band0 en 0 lps lns outps outns vdda 0 lilac_vco
+xvcq  vtune_q band3 band2 band1 band0 en 0 lpq lnq outpq outnq vdda 0 lilac_vco
+xcls  lps lns 0 lilac_coil
+xclq  lpq lnq 0 lilac_coil
 
 .ic v(vctrl_s)=@VSTART@ v(vctrl_q)=@VSTART@ v(vtune_s)=@VSTART@ v(vtune_q)=@VSTART@
 + v(xlfs.vzero)=@VSTART@ v(xlfq.vzero)=@VSTART@
