@@ -863,6 +863,20 @@ block, in the order the blocks were brought up.
    curve point made that way is read while the divider's tail mirror still
    charges.
 
+7.39 Filter step response without the varactors
+   The filter deck that gives the predicted change of vctrl carried only C3
+   (0.8 pF) and 20 fF of wire on vtune, while the loop's vtune also carries
+   the oscillator's varactors. In the tt transistor run the charge through
+   R3 (taken as 4 kOhm), fitted against the mean of vtune, gives 2.38 pF on
+   vtune, about 1.56 pF beyond C3 and wires, and the oscillator with its
+   tank at rest reads 1.60 pF on vtune at band 8 and 0.96 V. Each copy of
+   the filter in the deck now carries an oscillator at the chosen band,
+   enabled with its tail unbiased. The deck's CPU time rises from about 1.4
+   to 6.7 s. Recomputed from the records of the runs before the change, the
+   correction gain rises from 0.750 to 0.799 at tt, from 0.759 to 0.800 at
+   slow, from 0.737 to 0.792 at fast and from 0.733 to 0.785 at ff, -40 C
+   and 1.71 V, and the phase deviation is unchanged.
+
 8. Lock-bench measurement
 =========================
 
