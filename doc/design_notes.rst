@@ -853,15 +853,35 @@ block, in the order the blocks were brought up.
    source stepping and the transient fallback (singular matrix at
    xvco.xcvp4.p2). At ff, -40 C and 1.71 V the chosen band's point at
    1.3 V failed the same way. Both points converged by true gmin stepping
-   with the divider parked, seeded or not, while unseeded with the divider
-   running the ss point converged once and failed once and the ff point
-   failed. A point whose operating point fails is now made again with the
-   divider parked (enable low through the operating point, rising 0.1 ns
-   into the run), seeded and then unseeded. A start point made that way
-   runs 44 ns and is read over crossings 80 to 110, after the divider has
-   started and its P register has loaded the preset word from the bus. A
-   curve point made that way is read while the divider's tail mirror still
-   charges.
+   with the divider parked, seeded or not. With the divider running and no
+   seed the ff point failed, and the ss point converged only when the P
+   register was left unseeded as well. A point whose operating point fails
+   is now made again with the divider parked (enable low through the
+   operating point, rising 0.1 ns into the run), seeded and then unseeded.
+   A start point made that way runs 44 ns and is read over crossings 80 to
+   110, after the divider has started and its P register has loaded the
+   preset word from the bus. A curve point made that way is read while the
+   divider's tail mirror still charges.
+
+   With the retry the bench locks at both crossings. At ss, band 15 was
+   made again with the divider parked and seeded, after an unseeded attempt
+   with the divider running that the bench no longer makes (77 s of CPU in
+   the figure below). At ff the chosen band was 11 and every point
+   converged with the divider running.
+
+   The following table gives the lock bench's figures at the crossings
+   before note 7.39.
+
+   ==================  ============  ============
+   Figure              ss, -40 C     ff, -40 C
+   ==================  ============  ============
+   band                3             11
+   lock point          0.870 V       0.928 V
+   settling time       1.357 us      1.516 us
+   phase deviation     6.3 ps        20.8 ps
+   correction gain     0.837         0.733
+   CPU time            26.7 min      25.8 min
+   ==================  ============  ============
 
 7.39 Filter step response without the varactors
    The filter deck that gives the predicted change of vctrl carried only C3
@@ -874,8 +894,9 @@ block, in the order the blocks were brought up.
    enabled with its tail unbiased. The deck's CPU time rises from about 1.4
    to 6.7 s. Recomputed from the records of the runs before the change, the
    correction gain rises from 0.750 to 0.799 at tt, from 0.759 to 0.800 at
-   slow, from 0.737 to 0.792 at fast and from 0.733 to 0.785 at ff, -40 C
-   and 1.71 V, and the phase deviation is unchanged.
+   slow, from 0.737 to 0.792 at fast, from 0.837 to 0.884 at ss, -40 C and
+   1.71 V and from 0.733 to 0.785 at ff, -40 C and 1.71 V, and the phase
+   deviation is unchanged.
 
 8. Lock-bench measurement
 =========================
