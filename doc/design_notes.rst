@@ -898,6 +898,22 @@ block, in the order the blocks were brought up.
    1.71 V and from 0.733 to 0.785 at ff, -40 C and 1.71 V, and the phase
    deviation is unchanged.
 
+   The following table gives the lock bench's figures with the loaded deck.
+   The former deck's gain is recomputed from the same run's record. At ff,
+   125 C and 1.71 V the former deck would have failed the correction check.
+
+   ==================  ============  ===============
+   Figure              tt            ff, 125 C
+   ==================  ============  ===============
+   band                5             9
+   lock point          0.867 V       0.884 V
+   settling time       1.446 us      1.356 us
+   phase deviation     8.0 ps        17.6 ps
+   correction gain     0.811         0.751
+   former deck's gain  0.760         0.699
+   CPU time            20.0 min      17.5 min
+   ==================  ============  ===============
+
 8. Lock-bench measurement
 =========================
 
