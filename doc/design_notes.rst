@@ -914,6 +914,17 @@ block, in the order the blocks were brought up.
    CPU time            20.0 min      17.5 min
    ==================  ============  ===============
 
+7.40 Search transient stopped at its last step at fast
+   At fast (ff, -40 C, 1.89 V) the search chose band 9. Seeded with the
+   divider running, the operating points at 0.5 and 0.9 V failed as in note
+   7.38, and 0.5 V converged with the divider parked. At 0.9 V the parked
+   point, seeded and unseeded, converged and measured its crossings (cm
+   1.051 V, vtune 0.901 V), but its transient stopped at 7.49999 ns of the
+   7.5 ns run with "timestep too small" after a cosh overflow in the
+   varactor xvco.xcvn4. The log check counts that line, so the bench fails
+   at fast. The failure lies past every measured crossing. It is not yet
+   repaired.
+
 8. Lock-bench measurement
 =========================
 
