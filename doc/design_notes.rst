@@ -902,17 +902,17 @@ block, in the order the blocks were brought up.
    The former deck's gain is recomputed from the same run's record. At ff,
    125 C and 1.71 V the former deck would have failed the correction check.
 
-   ==================  ============  ===============
-   Figure              tt            ff, 125 C
-   ==================  ============  ===============
-   band                5             9
-   lock point          0.867 V       0.884 V
-   settling time       1.446 us      1.356 us
-   phase deviation     8.0 ps        17.6 ps
-   correction gain     0.811         0.751
-   former deck's gain  0.760         0.699
-   CPU time            20.0 min      17.5 min
-   ==================  ============  ===============
+   ==================  ============  ============  ===============
+   Figure              tt            slow          ff, 125 C
+   ==================  ============  ============  ===============
+   band                5             2             9
+   lock point          0.867 V       0.916 V       0.884 V
+   settling time       1.446 us      0.727 us      1.356 us
+   phase deviation     8.0 ps        11.6 ps       17.6 ps
+   correction gain     0.811         0.801         0.751
+   former deck's gain  0.760         0.760         0.699
+   CPU time            20.0 min      15.8 min      17.5 min
+   ==================  ============  ============  ===============
 
 7.40 Search transient stopped at its last step at fast
    At fast (ff, -40 C, 1.89 V) the search chose band 9. Seeded with the
