@@ -947,6 +947,84 @@ block, in the order the blocks were brought up.
    charges. With the divider's enable on a buffer of its own the probe
    converged at fast in the next run, so the fallback was not taken there.
 
+7.38 Search operating points at the cold crossings
+   At ss, -40 C and 1.71 V the operating point of band 15 at 0.9 V, seeded
+   from band 0's solution with the divider running, failed gmin stepping,
+   source stepping and the transient fallback (singular matrix at
+   xvco.xcvp4.p2). At ff, -40 C and 1.71 V the chosen band's point at
+   1.3 V failed the same way. Both points converged by true gmin stepping
+   with the divider parked, seeded or not. With the divider running and no
+   seed the ff point failed, and the ss point converged only when the P
+   register was left unseeded as well. A point whose operating point fails
+   is now made again with the divider parked (enable low through the
+   operating point, rising 0.1 ns into the run), seeded and then unseeded.
+   A start point made that way runs 44 ns and is read over crossings 80 to
+   110, after the divider has started and its P register has loaded the
+   preset word from the bus. A curve point made that way is read while the
+   divider's tail mirror still charges.
+
+   With the retry the bench locks at both crossings. At ss, band 15 was
+   made again with the divider parked and seeded, after an unseeded attempt
+   with the divider running that the bench no longer makes (77 s of CPU in
+   the figure below). At ff the chosen band was 11 and every point
+   converged with the divider running.
+
+   The following table gives the lock bench's figures at the crossings
+   before note 7.39.
+
+   ==================  ============  ============
+   Figure              ss, -40 C     ff, -40 C
+   ==================  ============  ============
+   band                3             11
+   lock point          0.870 V       0.928 V
+   settling time       1.357 us      1.516 us
+   phase deviation     6.3 ps        20.8 ps
+   correction gain     0.837         0.733
+   CPU time            26.7 min      25.8 min
+   ==================  ============  ============
+
+7.39 Filter step response without the varactors
+   The filter deck that gives the predicted change of vctrl carried only C3
+   (0.8 pF) and 20 fF of wire on vtune, while the loop's vtune also carries
+   the oscillator's varactors. In the tt transistor run the charge through
+   R3 (taken as 4 kOhm), fitted against the mean of vtune, gives 2.38 pF on
+   vtune, about 1.56 pF beyond C3 and wires, and the oscillator with its
+   tank at rest reads 1.60 pF on vtune at band 8 and 0.96 V. Each copy of
+   the filter in the deck now carries an oscillator at the chosen band,
+   enabled with its tail unbiased. The deck's CPU time rises from about 1.4
+   to 6.7 s. Recomputed from the records of the runs before the change, the
+   correction gain rises from 0.750 to 0.799 at tt, from 0.759 to 0.800 at
+   slow, from 0.737 to 0.792 at fast, from 0.837 to 0.884 at ss, -40 C and
+   1.71 V and from 0.733 to 0.785 at ff, -40 C and 1.71 V, and the phase
+   deviation is unchanged.
+
+   The following table gives the lock bench's figures with the loaded deck.
+   The former deck's gain is recomputed from the same run's record. At ff,
+   125 C and 1.71 V the former deck would have failed the correction check.
+
+   ==================  ============  ============  ===============
+   Figure              tt            slow          ff, 125 C
+   ==================  ============  ============  ===============
+   band                5             2             9
+   lock point          0.867 V       0.916 V       0.884 V
+   settling time       1.446 us      0.727 us      1.356 us
+   phase deviation     8.0 ps        11.6 ps       17.6 ps
+   correction gain     0.811         0.801         0.751
+   former deck's gain  0.760         0.760         0.699
+   CPU time            20.0 min      15.8 min      17.5 min
+   ==================  ============  ============  ===============
+
+7.40 Search transient stopped at its last step at fast
+   At fast (ff, -40 C, 1.89 V) the search chose band 9. Seeded with the
+   divider running, the operating points at 0.5 and 0.9 V failed as in note
+   7.38, and 0.5 V converged with the divider parked. At 0.9 V the parked
+   point, seeded and unseeded, converged and measured its crossings (cm
+   1.051 V, vtune 0.901 V), but its transient stopped at 7.49999 ns of the
+   7.5 ns run with "timestep too small" after a cosh overflow in the
+   varactor xvco.xcvn4. The log check counts that line, so the bench fails
+   at fast. The failure lies past every measured crossing. It is not yet
+   repaired.
+
 8. Lock-bench measurement
 =========================
 
