@@ -293,11 +293,14 @@ note "search deck wire loads: [llength $search_wires]"
 # extra lines run after it. A seventh element {stop first last} replaces
 # those three when the point runs with the divider parked. The points run
 # side by side, one ngspice each.
-proc oscillator_job {point cm parked seeded} {
+proc oscillator_job {point cm parked seeded {stretched 0}} {
     global vdd root header netlist tmax search_seed
     lassign $point band vtune stop first last extra
     if {$parked && [llength $point] > 6} {
         lassign [lindex $point 6] stop first last
+    }
+    if {$stretched} {
+        set stop [format %.5g [expr {$stop * 1.02}]]
     }
     set lines {}
     foreach source {vb3 vb2 vb1 vb0} bit [bits $band 4] {
@@ -328,20 +331,23 @@ proc oscillator_start {points cm} {
 # A point whose operating point fails is made again with the divider
 # parked, seeded and then unseeded. At ss and ff at -40 C and 1.71 V the
 # seeded operating point of some points failed with the divider running and
-# converged with it parked.
+# converged with it parked. At fast a parked point once stopped on a varactor
+# overflow in a last step of under 10 fs before its stop time, so the last
+# retry runs 2 % longer, past every crossing it reads.
 proc oscillator_finish {jobs points cm} {
     set outputs {}
     foreach job $jobs point $points {
         set output [finish_run $job 1]
-        set retries [expr {$::divider_parked ? {{1 0}} : {{1 1} {1 0}}}]
+        set retries [expr {$::divider_parked ? {{1 0 0} {1 1 1}} : {{1 1 0} {1 0 0} {1 1 1}}}]
         foreach retry $retries {
             if {$output ne ""} {
                 break
             }
-            lassign $retry parked seeded
-            note [format "band %d at %s V: operating point made again with the divider parked, %s" \
-                [lindex $point 0] [lindex $point 1] [expr {$seeded ? "seeded" : "unseeded"}]]
-            set job [oscillator_job $point $cm $parked $seeded]
+            lassign $retry parked seeded stretched
+            note [format "band %d at %s V: made again with the divider parked, %s%s" \
+                [lindex $point 0] [lindex $point 1] [expr {$seeded ? "seeded" : "unseeded"}] \
+                [expr {$stretched ? ", 2 % longer" : ""}]]
+            set job [oscillator_job $point $cm $parked $seeded $stretched]
             set output [finish_run $job 1]
         }
         if {$output eq ""} {
