@@ -1022,8 +1022,10 @@ block, in the order the blocks were brought up.
    1.051 V, vtune 0.901 V), but its transient stopped at 7.49999 ns of the
    7.5 ns run with "timestep too small" after a cosh overflow in the
    varactor xvco.xcvn4. The log check counts that line, so the bench fails
-   at fast. The failure lies past every measured crossing. It is not yet
-   repaired.
+   at fast. The failure lies past every measured crossing. The last retry
+   of a failed point now runs 2 % longer, so its final step no longer falls
+   in the few fs before the stop time. The clean-clone CI run is the first
+   run of the lock bench at fast with it.
 
 8. Lock-bench measurement
 =========================

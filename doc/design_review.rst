@@ -543,3 +543,187 @@ adjacent-band overlap.
      - vco bench tracking row with the measured curves (81.6 mV at slow,
        127.8 mV at fast), which takes the local gain at each voltage.
 
+6. Findings on the calibrated loop
+==================================
+
+The calibrated loop (calibration logic, block benches at three corners, the
+phase-domain model) was reviewed by reading its schematics, benches, logic
+and model with short runs of its own, and the plan revised after it was
+reviewed again by a reviewer given only the specification and the revision
+(items V1 to V4). The table holds the findings taken up with the oscillator
+and divider repairs. Q4, Q5, Q7 and Q8 concern the logic, the stop and the
+sign-off run's budget, and stay on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - The oscillator's period moved from 330.86 to 329.66 ps between 20
+       and 192 ns after start (tt, band 4, 0.9 V), because the tail gate
+       (36.6 kOhm of xhigh_po on 6 pF) and the varactor ladder (26 kOhm a
+       segment) were kicked by a tank started at vdd/2, so every bench read
+       the oscillator up to 0.8 % from its settled frequency.
+     - Serious
+     - RF1 and the varactor ladder on res_high_po (4.45 kOhm a segment, MPL1
+       16 um), a MOS capacitor on the tail gate, and every bench starts the
+       tank at its common mode measured in the run (design note 3.10). The
+       tail gate then moves 0.2 mV in a run instead of 3.5 mV. A 10 to 20 ns
+       part remains, as the varactors' charge pushes vtune about 20 mV up
+       through R3. The tail filter later moved to 14 kHz (item V4).
+     - Project row oscillator_settling in the vco bench (1708, 2480 and
+       3038 ppm at slow, tt and fast between 1.0 to 3.0 ns and 36 to 40 ns,
+       limit 4000), which reads the range ends at 36 to 40 ns. The other
+       points are still read early (pending: oscillator_early_points).
+   * - Q2
+     - The vco bench's operating point at tt, -40 C, band 6, 0.9 V failed
+       (singular pivot at ibias_mmd, then a varactor node at -217 V), so the
+       oscillator rows had no figure at tt.
+     - Serious
+     - The divider's enable parks it at DC (CML tails off, converter and
+       TSPC cells set, kit dfrtp_1 flip-flops reset), and the oscillator
+       benches hold it low through the operating point. The bias string is
+       seeded and the bias reference checked after every operating point.
+       The point converges without simulator options and reads 3.000 GHz.
+     - vco bench at tt, slow and fast, whose seed runs at -40 and 125 C now
+       converge directly; the development deck of design note 5.5 at every
+       corner and temperature end.
+   * - Q3
+     - Band 15 at 0.4 V read 2.8976 GHz at ff, -40 C and 1.71 V, 2.4 MHz
+       inside 2.90 GHz, before settling added another 0.06 to 0.44 %.
+     - Serious
+     - Bank unit 33 fF and CF1 658 fF (design note 3.11), four bits kept.
+       Settled range ends of 2.8664 GHz at worst (ff, -40 C, 1.71 V) and
+       3.0855 GHz at worst (slow), 33.6 and 35.5 MHz outside the
+       specification's range.
+     - Rows range_low, range_high, band_overlap, tracking and range_ceiling
+       at tt, slow and fast; the vco bench's short form at the three
+       crossings in make crossings.
+   * - Q6
+     - res_xhigh_po reads 25 % above the kit's library value under the
+       sign-off header and has no temperature coefficient there, so bias
+       currents, thresholds and time constants carried an unmeasured error
+       of up to +-10 % at the temperature ends.
+     - Serious
+     - Every resistor of the bias generator, filter, oscillator, divider and
+       output buffer is res_high_po at its value at tt. R_b and R1 are both
+       high_po 1.41 um, so Icp times R1 still tracks (within -3.6 to +0.7 %
+       of tt over the corners and temperature ends).
+     - Rows window_low, window_high, window_load, pump_step, output_duty and
+       output_swing at every corner and in make crossings; design notes 2.12
+       and 2.13.
+   * - Q9
+     - The output buffer and divider benches were driven by committed tank
+       terms of a superseded oscillator, so output_duty, output_swing and
+       divider_speed came from no simulation of this run's oscillator.
+     - Moderate
+     - A shared procedure runs the loaded oscillator at the corner in the
+       same run (band and vtune near 3.0 GHz found by three probes, tank at
+       its common mode, read after its bias has settled), and both benches
+       take its waveform.
+     - Rows output_duty, output_swing and divider_speed at every corner;
+       its tests (tests/tank_terms_test.tcl).
+   * - Q10
+     - At ss, -40 C and 1.71 V the converter's first inverter swung 0.68 V
+       and clk2 only 0.28 V, so cells 2 to 4 never toggled and the lock
+       bench found no divider cycle.
+     - Serious
+     - Converter inverters W 5/2.5 um and 3/1.5 um, the cross-coupled keeper
+       removed (its hysteresis skipped a clk2 cycle after each swallow), a
+       third inverter before clk2 (design notes 5.6 and 5.7). The divider
+       counts right to 4.1 GHz there.
+     - mmd bench at ss, -40 C, 1.71 V (make crossings); lock bench at ss,
+       -40 C, 1.71 V, which locked once its search retried failed points
+       with the divider parked (settling 1.36 us, phase deviation 6.3 ps,
+       design note 7.38).
+   * - V1
+     - A 36 fF bank unit leaves 46.3 to 48.5 mV of tracking at slow with
+       38 MHz of drift and 1024-cycle band checks.
+     - Serious
+     - Drift measured again after the move to res_high_po: 14.5 to 22.1 MHz
+       from -40 to 125 C. With the 33 fF unit the 1024-cycle checks and the
+       3.000 GHz target are kept.
+     - Row tracking (170.8 mV at slow, 211.9 at tt, 253.4 at fast).
+   * - V4
+     - The model counted bias noise only as current into the held tank.
+       The oscillator moves by about -945 MHz/V of tail gate at slow
+       (amplitude into frequency through the varactors), and the bias
+       core's baseband noise through the tail filter adds 5.26 ps.
+     - Serious
+     - RF1 of 210 kOhm (res_high_po) on about 55 pF, a 14 kHz corner. Two
+       pulses timed from en charge the gate from a replica and then settle
+       it through a switch across RF1, so the tail current is within 0.05 %
+       of its final value 2 us after enable at tt, slow and fast (design
+       note 3.12). Estimated jitter at slow 0.889 ps, tail term 0.480 ps.
+     - Row jitter, whose estimate now carries a tail term of its own
+       (model bench); tests of the term in tests/test_noise.py.
+
+7. Findings on the tail bias change
+===================================
+
+The 14 kHz tail filter and its start-up pulses (item V4) change the plan's
+tail bias, so the change was given, with the specification, to a reviewer
+who had no part in it and who worked by arithmetic and a loop model of
+their own. The reviewer found the filter arithmetic, the jitter budget,
+leakage at 125 C, the switch's charge injection, supply and temperature
+steps, and recalibration without a new enable sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The delays that end the pulses discharge only through their
+       resistors when en falls, so a disable of 10 to 200 ns leaves them
+       high and the next enable starts no pulse, while the enable pull-down
+       has discharged the gate (18 mV for each 10 ns of disable at 100 uA).
+       With RF1's 11.5 us the gate is still 15 mV off when band search
+       starts after a 10 ns disable (33 MHz at fast).
+     - Serious
+     - MDR1 and MDR2 empty both delays while en is low (design note 3.13).
+     - Start-up deck at tt with a 50 ns disable: both pulses ran again and
+       the gate was 0.1 uV from its final voltage 2 us after the second
+       edge. The logic bench has no disable case (pending:
+       start_disable_case).
+   * - T2
+     - Benches start from an operating point with en high, and the tank's
+       start kicks the gate by about 0.6 mV (191 to 430 ppm), which now
+       decays over 11.5 us instead of 0.3 us. A frequency step compared
+       with the model would carry that drift.
+     - Moderate
+     - None in the circuit, since a chip starts from en and the pulses
+       absorb the kick. Benches read the oscillator within 40 ns of its
+       start, where the drift is a few ppm, and the agreement bench must
+       place its step after the kick has died or start from en.
+     - Lock bench transistor run (its period against the search within
+       0.05 ps); agreement bench not in the sign-off run (pending:
+       model_agreement).
+   * - T3
+     - The replica (eight MB1 units fed 210 uA through 4.95 kOhm from vdd)
+       runs 5 % above MB1's current and follows the supply (+-7.7 % over
+       +-90 mV), about 19 mV of gate error at a passives crossing, leaving
+       about 0.25 mV (0.17 % of tail current, about 80 ppm) when the settle
+       switch opens.
+     - Minor
+     - Feed the replica from a 1:8 mirror of the bias reference. Not taken:
+       the error decays with RF1's time constant and moves no band count.
+     - Start-up deck at tt, slow and fast (design note 3.12); not run at
+       the passives crossings (pending: start_disable_case).
+   * - T4
+     - The settle pulse ends up to 3.53 us after en, inside the first band
+       search count, and its switch's charge steps the frequency by 8.6 to
+       19 ppm.
+     - Minor
+     - None: the step is far below one count of the 128-cycle search
+       (about 23 MHz).
+     - Start-up deck (injection -25.6 uV at tt).
