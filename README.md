@@ -113,61 +113,76 @@ pump, and its prediction of the vctrl change carries it.
 
 ### 1.2 Block benches
 
-The signed-off block benches give the figures below, from the clean-clone CI
-run of commit 3b7ae48 on the schematics, except where a row names its run.
+The tables below give the block benches on the repaired schematics, run
+during development with `signoff sim` at each corner. Each table names its
+commit. They are schematic figures.
 
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| Lowest band at 0.4 V, highest band at vdd - 0.4 V | 2.813 to 3.162 GHz | 2.744 to 3.102 GHz | 2.877 to 3.226 GHz |
-| Least overlap of adjacent bands | 119.9 MHz | 110.0 MHz | 140.7 MHz |
-| Highest band at vdd | 3.212 GHz | 3.141 GHz | 3.283 GHz |
-| Tracking margin |  | 82.8 mV | 127.8 mV |
-| CPU | 12.10 min | 10.25 min | 20.03 min |
+The oscillator's range ends are read 36 to 40 ns after start, on settled
+frequencies, at every corner and at the three crossings of the supply and
+temperature ranges (vco bench, commits 02f7560 at tt and slow, fae4bf9 at
+fast, and its short form at the crossings at 02f7560 and 1c158f5). The bank
+unit is 33 fF and the fixed capacitor 658 fF.
 
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| Highest input frequency counted right every cycle | 3.90 GHz | 3.90 GHz | 4.35 GHz |
-| CPU | 9.52 min | 8.74 min | 16.77 min |
+| Corner | range_low | range_high | Least overlap | Tracking | range_ceiling | Settling |
+|---|---|---|---|---|---|---|
+| tt | 2.7966 GHz (103 MHz spare) | 3.1529 GHz (103 MHz) | 117.4 MHz | 211.9 mV | 3.2004 GHz | 2480 ppm |
+| slow | 2.7303 GHz (170 MHz) | 3.0855 GHz (35.5 MHz) | 97.8 MHz | 170.8 mV | 3.1225 GHz | 1708 ppm |
+| fast | 2.8550 GHz (45 MHz) | 3.2078 GHz (158 MHz) | 137.7 MHz | 253.4 mV | 3.2628 GHz | 3038 ppm |
+| ss, -40 C, 1.71 V | 2.7469 GHz (153 MHz) | 3.1082 GHz (58 MHz) | | | 3.1481 GHz | 1747 ppm |
+| ff, -40 C, 1.71 V | 2.8664 GHz (33.6 MHz) | 3.2087 GHz (159 MHz) | | | 3.2688 GHz | 3064 ppm |
+| ff, 125 C, 1.71 V | 2.8504 GHz (49.6 MHz) | 3.1897 GHz (140 MHz) | | | 3.2437 GHz | 2744 ppm |
 
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| Output duty cycle into the serializer load | 51.7 % | 51.9 % | 52.3 % |
-| Output swing of each side | 99.6 % | 99.0 % | 99.9 % |
+The drift of the picked band from -40 to 125 C is 19.6, 22.1 and 14.5 MHz
+at tt, slow and fast (38 MHz before the resistors moved to res_high_po). The
+settling figure is the change of the range-end periods from the 1.0 to
+3.0 ns window, in which every other point is still read, to 36 to 40 ns
+(pending: oscillator_early_points).
 
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| Pump current 200 ns after a code step, worst error | 0.059 % | 0.275 % | 0.034 % |
+The divider (mmd bench, commit dd98eea) counts right every cycle up to the
+top of its 3.6 to 4.3 GHz grid at tt, slow and fast, and to 4.1 GHz at ss,
+-40 C and 1.71 V, where the converter failed before (finding Q10).
 
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| Window comparator errors, low and high | 4.2, 5.6 mV | 6.1, 7.6 mV | 4.5, 5.5 mV |
-| Current drawn from vctrl | 0.009 nA | 0.752 nA | 0.003 nA |
-
-At tt the vco bench stops in its tracking part, where the operating point
-of band 6 at 0.9 V at -40 C does not converge (design note 3.9), so the
-oscillator rows have no figure at tt in the sign-off run; the figures the tt
-run printed before it stopped are in the table. The divider's figure at fast
-is the top of the bench's search grid.
-
-The spur bench runs outside the sign-off run (section 4.5). At commit
-5673ee4 it gave -90.15, -89.10 and -87.95 dBc at tt, slow and fast, and
--91.61 to -87.38 dBc over 8 mismatch samples at tt, with the oscillator's
-local gain of 150.9, 152.1 and 148.3 MHz/V measured in the bench, about 4
-CPU minutes a run.
-
-The output buffer was also run at the crossings ss, -40 C, 1.71 V (duty
-49.5/50.4 %, swing 99.0 %) and ff, 125 C, 1.71 V (51.3/51.7 %, 99.5 %), and
-over eight mismatch seeds at slow (51.0 to 52.0 %) and at ss, -40 C
-(48.8 to 50.8 %), outside CI. `make crossings` (commit 5673ee4) ran the
-other short benches at the crossings, and every row held, as the table
-shows.
-
-| Crossing | pump_step | window low, high | window load | spur |
+| Figure | tt | slow | fast | ss, -40 C, 1.71 V |
 |---|---|---|---|---|
-| ss, -40 C, 1.71 V | 0.030 % | 6.09, 7.01 mV | 0.107 nA | -92.49 dBc |
-| ff, 125 C, 1.71 V | 0.081 % | 5.78, 6.63 mV | 2.071 nA | -82.92 dBc |
-| ss, res and cap low | 0.055 % | 5.28, 6.64 mV | 0.739 nA | not run |
-| ff, res and cap high | 0.074 % | 5.09, 6.11 mV | 0.131 nA | not run |
+| Highest input frequency counted right every cycle | 4.3 GHz | 4.3 GHz | 4.3 GHz | 4.1 GHz |
+| Supply current | 2.118 mA | 1.866 mA | 2.467 mA | 1.685 mA |
+| CPU | 5.73 min | 5.89 min | 10.79 min | 7.44 min |
+
+The output buffer is measured on the running oscillator (outbuf bench,
+commit 904becf at tt, slow and fast, 61e7b49, 7c47bd0 and 5f9b123 at the
+crossings).
+
+| Corner | Oscillator | Duty cycle | Swing | CPU |
+|---|---|---|---|---|
+| tt | 2.9928 GHz, band 8 | 51.72 % | 99.61 % | 2.0 min |
+| slow | 2.9945 GHz, band 4 | 51.96 % | 99.10 % | 2.1 min |
+| fast | 2.9920 GHz, band 12 | 52.27 % | 99.94 % | 2.5 min |
+| ss, -40 C, 1.71 V | 2.9933 GHz, band 6 | 49.28 % | 99.09 % | 2.1 min |
+| ff, 125 C, 1.71 V | 2.9933 GHz, band 12 | 51.33 % | 99.50 % | 2.9 min |
+| ff, -40 C, 1.71 V | 2.9920 GHz, band 15 | 51.90 % | 99.82 % | 2.2 min |
+
+The pump and window benches (commit cbae106, resistors on res_high_po) read
+as follows.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Pump current 200 ns after a code step, worst error | 0.130 % | 0.302 % | 0.052 % |
+| Window comparator errors, low and high | 4.44, 5.33 mV | 7.10, 8.22 mV | 4.54, 5.15 mV |
+| Current drawn from vctrl | 0.009 nA | 0.758 nA | 0.003 nA |
+
+`make crossings` ran once on commit c5a3032, before the 14 kHz tail filter
+and the lock bench's parked retries, with every bench at every crossing
+side by side. The table gives its rows, failures too. The lock bench was
+run again at the three 1.71 V crossings with the parked retries of its
+search (design note 7.38), and locked at each of them.
+
+| Crossing | Rows met | Rows without a figure or missed |
+|---|---|---|
+| ss, -40 C, 1.71 V | range_low 2.7469, range_high 3.1082, range_ceiling 3.1481 GHz; divider_speed 4.1 GHz; duty 49.26 %, swing 99.09 %; window 5.85, 6.72 mV, 0.071 nA; pump_step 0.119 % | lock (search operating point failed; locked with the parked retry: settling 1.357 us, 14.17 mW); ref_spur (probe operating point failed) |
+| ff, 125 C, 1.71 V | range_low 2.8504, range_high 3.1897, range_ceiling 3.2437 GHz; ref_spur -80.79 dBc; window 7.29, 7.84 mV, 1.788 nA; pump_step 0.138 %; power 18.44 mW | lock missed (locked after the filter-deck change: settling 1.356 us, 18.44 mW); divider_speed, duty and swing (the tank-terms probe read one whole period where two are needed) |
+| ff, -40 C, 1.71 V | lock 1, 17.98 mW; range_low 2.8664, range_high 3.2087, range_ceiling 3.2688 GHz; divider_speed 4.3 GHz; duty 51.89 %, swing 99.82 % | |
+| ss, res and cap low | ref_spur -78.76 dBc; window 6.53, 7.54 mV, 0.74 nA; pump_step 0.091 % | |
+| ff, res and cap high | window 5.09, 5.82 mV, 0.10 nA; pump_step 0.223 % | ref_spur (its band search found band 0 at 0.9 V at 2.940 GHz) |
 
 ### 1.3 Logic
 
@@ -177,8 +192,10 @@ and the modulator testbench. It made 1166 checks with 0 failures and
 found 0 unknown outputs after reset over 152 looks (rows logic_failures,
 logic_checks and logic_reset). The loop model takes its oscillator curves
 from the band tables in `tests/cases/logic/`, written by the vco bench on
-the schematic of commit 7044633 with the present bank. Its calibration
-results are model figures.
+the schematic of commit 7044633 with the former 30 fF bank. `make
+logic-tables` regenerates them from the repaired oscillator, but with the
+new tables the closing-phase case saw no cycle slip, so the former tables
+stay (pending: logic_tables). Its calibration results are model figures.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -386,18 +403,23 @@ resistor networks. The lock bench (`benches/lock.tcl`, bench `lock` in
 at every corner. Every transient deck uses KLU and sets its state nodes by
 .ic.
 
-1. An oscillator search on the transistor oscillator, loaded by the top
-   level's wire loads and the filter's C3, picks the band, the tuning curve,
-   the lock-point vtune and the pump code (code 32 at 150 MHz/V chord gain
-   between 0.5 and 1.3 V). A 24 ns run at the start voltage, with the
-   divider's P register started at the preset word 14, gives the
-   oscillator frequency there and a snapshot of the 282 state nodes of the
-   divider, detector and bias generator. The first search point runs alone
-   and the others start from its solution, with at most two ngspice runs
-   at once. A DC deck measures the pump's up, down and off currents at the
-   trimmed code, one cycle of detector and pump with the edges together
-   measures the charge a pulse moves beyond its width, and a short run
-   measures the filter's step response at the corner.
+1. An oscillator search on the transistor oscillator, loaded by lilac_lf
+   on vtune (force switches open, vctrl driven through 30.8 kOhm of
+   high_po) and the top level's wire loads, picks the band, the tuning
+   curve, the lock-point vtune and the pump code (code 32 at 150 MHz/V
+   chord gain between 0.5 and 1.3 V). A 3 ns probe measures the tank's
+   common mode and the step that the varactors' charge puts on vtune at
+   start, and every later run kicks the tank about that common mode with
+   vtune started that far below vctrl. A search point whose operating point
+   fails is made again with the divider parked by its enable. A 24 ns run
+   at the start voltage, with the divider's P register started at the
+   preset word 14, gives the oscillator frequency there and a snapshot of
+   the state nodes of the divider, detector and bias generator. Every run
+   checks the bias reference after its operating point. A DC deck measures
+   the pump's up, down and off currents at the trimmed code, one cycle of
+   detector and pump with the edges together measures the charge a pulse
+   moves beyond its width, and a short run measures the filter's step
+   response at the corner with the oscillator's varactors on vtune.
 2. The transistor run puts every block, the coil and the logic (Icarus in
    d_cosim, preset in lock with spread on at mid-sweep) together, started
    from the snapshot, with the first reference edge 0.3 ns after a divider
@@ -435,8 +457,9 @@ the first nanosecond, and vctrl falls after the first dn pulses, as the
 frequency couples onto vtune through the varactors. The oscillator's tuning
 curves at the three corners in `doc/vco_tuning.png` come from
 `benches/vco_tune.sp` at commit 2180387 with the wire loads, before the band
-plan of design note 3.8 cut the bank unit to 30 fF, and are not yet redrawn;
-the vco bench's figures in section 1 are those of the present bank.
+plan of design note 3.8 and the 33 fF bank of design note 3.11, and are not
+yet redrawn; the vco bench's figures in section 1 are those of the present
+bank.
 
 ### 4.2 Oscillator bench
 
