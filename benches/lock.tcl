@@ -735,6 +735,19 @@ set start_points [oscillator_finish {*}$start_job]
 set f_start [lindex $start_points 0 2]
 set waves [lockmeas::read_columns snapshot.txt $snapshot_save]
 lassign [snapshot_edge $waves $f_start] snapshot_edge edges
+
+# At slow the seeded P register once counted 16 (word 0) in the start point,
+# so its first whole cycle came after the 24 ns run. The start point is then
+# made again as with a parked divider, which loads the preset word from the
+# bus before the cycles it reads.
+if {$snapshot_edge eq "" && !$divider_parked} {
+    note "no whole divider cycle in the start point (edges $edges), made again with the divider parked"
+    set divider_parked 1
+    set start_points [oscillator_finish {*}[start_point 44e-9]]
+    set f_start [lindex $start_points 0 2]
+    set waves [lockmeas::read_columns snapshot.txt $snapshot_save]
+    lassign [snapshot_edge $waves $f_start] snapshot_edge edges
+}
 if {$snapshot_edge eq ""} {
     fail "the divider gave no whole cycle in the start point (edges $edges)"
 }

@@ -33,8 +33,10 @@ namespace eval tank_terms {
     # the fundamental and harmonics lie within 0.001 V of their values at
     # 24 ns (tt and slow), and the frequency drifts by less than 50 ppm a ns.
     # Steps of 4 ps move the buffer's duty cycle by 0.01 % and the terms by
-    # 0.0003 V against 2 ps, at half the CPU time.
-    variable probe_stop   2.2e-9
+    # 0.0003 V against 2 ps, at half the CPU time. A probe runs 1.5 ns past
+    # probe_from, because at fast band 15's period is 0.34 ns and a 1 ns
+    # window held only one whole period when its crossings fell late.
+    variable probe_stop   2.7e-9
     variable probe_from   1.2e-9
     variable probe_steps  50
     variable settle       8e-9
