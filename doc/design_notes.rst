@@ -109,6 +109,13 @@ block, in the order the blocks were brought up.
    run stopped with the time step too small. The enable now rises on an
    exponential edge, which sets no breakpoint inside the run.
 
+1.16 Tank probe with one whole period at fast
+   In the clean-clone CI run of commit 9ef06a6 the mmd and outbuf benches
+   stopped at fast, and make crossings at ff, 125 C and 1.71 V, because the
+   probe of band 15 read one whole period between 1.2 and 2.2 ns (crossings
+   at 1.188, 1.527 and 1.872 ns, period 0.34 ns). The probes now run to
+   2.7 ns, which holds at least three whole periods at the lowest band.
+
 2. Bias generator and loop filter
 =================================
 
@@ -1026,6 +1033,16 @@ block, in the order the blocks were brought up.
    of a failed point now runs 2 % longer, so its final step no longer falls
    in the few fs before the stop time. The clean-clone CI run is the first
    run of the lock bench at fast with it.
+
+7.41 Start point without a whole divider cycle at slow
+   In the clean-clone CI run of commit 9ef06a6 the start point at slow
+   (band 2, 24 ns, P register seeded with the preset word) gave fb edges at
+   10.2 and 15.6 ns, 16 tank cycles apart, so the seed had not held and the
+   first whole cycle of 30 would have ended after the run. The bench now
+   makes such a start point again as with a parked divider (44 ns, read over
+   crossings 80 to 110), which loads the preset word from the bus before
+   the cycles it reads. The cause of the lost seed is not yet found, and the
+   remade start point has not yet run at slow in a whole run.
 
 8. Lock-bench measurement
 =========================

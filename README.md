@@ -28,41 +28,46 @@ corner. Jitter and phase noise are estimates. Every row of the specification
 that is not met or not built yet is listed with its reason in
 `signoff/pending`, which CI prints at the end of each run.
 
-The table gives each row of the specification, and the project's own rows
-at its end, with its worst figure over the corners in the clean-clone CI run
-of commit 3b7ae48 and the corner where it occurs. Figures of the spur bench
-and its mismatch run, which are outside the sign-off run, are in section
-1.2.
+The clean-clone CI run of commit 9ef06a6 (42.6 minutes of wall time, 179
+CPU minutes) ended SIGNOFF FAIL. The lock bench at slow found no whole
+divider cycle in its start point (its seeded P register counted 16), the
+tank-terms probe of the mmd and outbuf benches held only one whole period at
+fast, and hk_ceiling and tri_ceiling error because signoff reads the locked
+out_of_reach records as files. The first two are mended in the commit after
+it (design notes 7.41 and 1.16) and were not yet rerun in a whole run. The
+table gives each row with its worst figure over the corners. A figure marked
+CI comes from that run, and the others from the development runs named in
+section 1.2 and 1.6.
 
 | Row | Worst figure (corner) | Limit | Source | State |
 |---|---|---|---|---|
-| range_low | 2.87652 GHz (fast) | at most 2.9 GHz | schematic | met at slow and fast, not measured at tt, pending |
-| range_high | 3.10207 GHz (slow) | at least 3.05 GHz | schematic | met at slow and fast, not measured at tt, pending |
-| band_overlap | 110.02 MHz (slow) | at least 15 MHz | schematic | met at slow and fast, not measured at tt, pending |
-| tracking | 82.8 mV (slow) | at least 50 mV | schematic | met at slow and fast, not measured at tt, pending |
-| range_ceiling | 3.28301 GHz (fast) | at most 3.6 GHz | schematic | met at slow and fast, not measured at tt, pending |
-| divider_speed | 3.9 GHz (slow) | at least 3.6 GHz | schematic | met |
-| output_duty | 52.268 % (fast) | at least 45 and at most 55 % | schematic | met |
-| output_swing | 99.002 % of vdd (slow) | at least 90 % of vdd | schematic | met |
+| range_low | 2.85489 GHz (fast, CI) | at most 2.9 GHz | schematic | met |
+| range_high | 3.08544 GHz (slow, CI) | at least 3.05 GHz | schematic | met |
+| band_overlap | 97.76 MHz (slow) | at least 15 MHz | schematic | met |
+| tracking | 171.0 mV (slow, CI) | at least 50 mV | schematic | met |
+| range_ceiling | 3.26284 GHz (fast) | at most 3.6 GHz | schematic | met |
+| divider_speed | 4.3 GHz (tt and slow, CI; fast in development) | at least 3.6 GHz | schematic | met at tt and slow in CI |
+| output_duty | 52.27 % (fast) | at least 45 and at most 55 % | schematic | met at tt and slow in CI |
+| output_swing | 99.10 % of vdd (slow) | at least 90 % of vdd | schematic | met |
 | ref_spur | not measured | at most -45 dBc | schematic | unmet, pending |
 | ref_spur_mismatch | not measured | at most -45 dBc | schematic | unmet, pending |
-| bandwidth_low | 0.943 MHz (slow) | at least 0.8 MHz | model | met |
-| bandwidth_high | 1.101 MHz (fast) | at most 1.2 MHz | model | met |
-| phase_margin | 51.45 deg (fast) | at least 50 deg | model | met |
-| jitter | 1.1754 ps rms (slow) | at most 1.5 ps rms | model estimate | met |
-| hk_reduction | 18.57 dB (fast) | at least 16 dB | model | met |
-| tri_reduction | 18.83 dB (fast) | at least 13 dB | model | met |
-| hk_ceiling | -2.91 ppm (fast) | at least 0 ppm | model | unmet, pending |
-| tri_ceiling | -3.27 ppm (fast) | at least 0 ppm | model | unmet, pending |
-| hk_depth | 4544 ppm (slow) | at least 4400 and at most 4600 ppm | model | met |
-| tri_depth | 4554.6 ppm (slow) | at least 4400 and at most 4600 ppm | model | met |
+| bandwidth_low | 0.889 MHz (slow) | at least 0.8 MHz | model | met |
+| bandwidth_high | 1.102 MHz (fast) | at most 1.2 MHz | model | met |
+| phase_margin | 51.44 deg (fast) | at least 50 deg | model | met |
+| jitter | 0.8892 ps rms (slow, CI) | at most 1.5 ps rms | model estimate | met |
+| hk_reduction | 18.56 dB (slow) | at least 16 dB | model | met |
+| tri_reduction | 18.80 dB (fast) | at least 13 dB | model | met |
+| hk_ceiling | -2.91 ppm (slow) | at least 0 ppm | model | out of reach, pending |
+| tri_ceiling | -3.27 ppm (fast) | at least 0 ppm | model | out of reach, pending |
+| hk_depth | 4547.4 ppm (slow) | at least 4400 and at most 4600 ppm | model | met |
+| tri_depth | 4557.7 ppm (slow) | at least 4400 and at most 4600 ppm | model | met |
 | division_low | 28 (fast) | at least 28 | model | met |
 | division_high | 31 (tt) | at most 31 | model | met |
-| hk_advantage (stretch) | -0.33 dB (tt) | at least 2 dB | model | unmet |
-| cold_lock (stretch) | 60.67 us (fast) | at most 60 us | model | unmet |
+| hk_advantage (stretch) | -0.35 dB (slow, CI) | at least 2 dB | model | unmet |
+| cold_lock (stretch) | 60.52 us (slow, CI) | at most 60 us | model | unmet |
 | lock_typical | 1 (tt) | at least 1 | schematic | met |
-| lock_corners | 1 (fast) | at least 1 | schematic | met |
-| power | 17.807 mW (tt) | at most 34 mW | schematic | met |
+| lock_corners | 1 at tt and fast (CI); no figure at slow in CI | at least 1 | schematic | met at tt and fast |
+| power | 17.610 mW (tt, CI) | at most 34 mW | schematic | met |
 | model_agreement | not measured | at most 20 % | schematic and model | unmet, pending |
 | logic_failures | 0 (tt) | at most 0 | RTL | met |
 | logic_checks | 1166 (tt) | at least 200 | RTL | met |
@@ -73,10 +78,11 @@ and its mismatch run, which are outside the sign-off run, are in section
 | hold_fast | not measured | at least 0 ns | routed logic | unmet, pending |
 | route_violations | not measured | at most 0 | routed logic | unmet, pending |
 | logic_power | not measured | at most 6 mW | routed logic | unmet, pending |
-| window_low | 6.07 mV (slow) | at most 25 mV | schematic | met |
-| window_high | 7.62 mV (slow) | at most 25 mV | schematic | met |
-| window_load | 0.752 nA (slow) | at most 10 nA | schematic | met |
-| pump_step | 0.275 % (slow) | at most 2 % | schematic | met |
+| window_low | 7.10 mV (slow) | at most 25 mV | schematic | met |
+| window_high | 8.22 mV (slow) | at most 25 mV | schematic | met |
+| window_load | 0.758 nA (slow) | at most 10 nA | schematic | met |
+| pump_step | 0.302 % (slow) | at most 2 % | schematic | met |
+| oscillator_settling | 3060.4 ppm (fast, CI) | at most 4000 ppm | schematic | met |
 
 ### 1.1 Closed loop
 
@@ -232,7 +238,7 @@ cores and the CPU times read higher than on a quiet machine.
 | model (blocks, model and noise estimate) | 9.8 | 6.9 | 9.8 | 25 |
 | vco | 12.1 | 10.2 | 20.0 | 26 |
 | mmd | 9.5 | 8.7 | 16.8 | 50 |
-| pump_step | 1.4 | 1.4 | 1.6 | 15 |
+| pump_step | 0.302 % (slow) | at most 2 % | schematic | met |
 | window | 0.3 | 0.4 | 0.3 | 10 |
 | outbuf | 0.3 | 0.4 | 0.3 | 4 |
 | logic_bench (no corners) | 1.7 | | | 6 |
