@@ -114,7 +114,8 @@ block, in the order the blocks were brought up.
    stopped at fast, and make crossings at ff, 125 C and 1.71 V, because the
    probe of band 15 read one whole period between 1.2 and 2.2 ns (crossings
    at 1.188, 1.527 and 1.872 ns, period 0.34 ns). The probes now run to
-   2.7 ns, which holds at least three whole periods at the lowest band.
+   2.7 ns, which holds at least three whole periods at the lowest band, and
+   the outbuf bench at fast then read 52.27 % and 99.94 % (commit e4350e0).
 
 2. Bias generator and loop filter
 =================================

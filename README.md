@@ -284,28 +284,33 @@ detector reset delay at slow is over the 250 ps first-cut target.
 
 The model bench (section 4.4) fits the phase-domain model to the blocks at
 each corner and runs the noise estimate on the same fit. The figures below
-come from the clean-clone CI run of commit 3b7ae48. They are model figures, and
-the jitter and its shares are estimates.
+come from its development runs at commit 5f76d45 on the repaired blocks
+before the 14 kHz tail filter, except the jitter, which comes from the
+clean-clone CI run of commit 9ef06a6 with the filter, and the jitter shares
+at slow, from the run of commit 5a00c89. They are model figures, and the
+jitter and its shares are estimates.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Closed-loop -3 dB bandwidth after trim, least to greatest | 0.970 to 1.081 MHz | 0.943 to 1.069 MHz | 0.965 to 1.101 MHz |
-| Least phase margin (with the half-period sampling delay) | 55.22 (54.09) deg | 56.96 (55.88) deg | 51.45 (50.32) deg |
-| Greatest peaking | 2.45 dB | 2.10 dB | 3.03 dB |
-| Loop cases (bands, codes) | 294 (bands 2 to 11, codes 30 to 35) | 168 (bands 0 to 5, codes 31 to 35) | 252 (bands 6 to 15, codes 30 to 35) |
-| Jitter, 10 kHz to 50 MHz, spread off (estimate) | 0.917 ps | 1.175 ps | 0.913 ps |
-| Jitter share: oscillator, pump, bias, filter | 0.54, 0.46, 0.56, 0.16 ps | 0.57, 0.62, 0.79, 0.20 ps | 0.63, 0.35, 0.54, 0.12 ps |
-| Jitter share: detector, divider, reference | 0.006, 0.010, 0.010 ps | 0.011, 0.016, 0.017 ps | 0.004, 0.006, 0.006 ps |
-| Reduction, Hershey-Kiss (peak hold) | 18.57 (12.06) dB | 18.57 (12.02) dB | 18.57 (12.09) dB |
-| Reduction, triangular (peak hold) | 18.89 (10.87) dB | 18.88 (10.86) dB | 18.83 (10.85) dB |
-| Depth, Hershey-Kiss and triangular | 4540.4, 4551.1 ppm | 4544.0, 4554.6 ppm | 4538.6, 4549.2 ppm |
-| Margin below 3.000 GHz, Hershey-Kiss and triangular | -2.50, -2.76 ppm | -2.24, -2.45 ppm | -2.91, -3.27 ppm |
+| Closed-loop -3 dB bandwidth after trim, least to greatest | 0.976 to 1.080 MHz | 0.889 to 1.092 MHz | 0.991 to 1.102 MHz |
+| Least phase margin (with the half-period sampling delay) | 55.10 (53.92) deg | 56.87 (55.82) deg | 51.44 (50.28) deg |
+| Jitter, 10 kHz to 50 MHz, spread off (estimate) | 0.747 ps | 0.889 ps | 0.695 ps |
+| Jitter share at slow: pump, tail, bias, filter, oscillator | | 0.628, 0.480, 0.324, 0.185, 0.162 ps | |
+| Oscillator's frequency against its tail gate | -1529 MHz/V | -952 MHz/V | -2150 MHz/V |
+| Reduction, Hershey-Kiss and triangular | 18.57, 18.91 dB | 18.56, 18.92 dB | 18.57, 18.80 dB |
+| Depth, Hershey-Kiss and triangular | 4540.7, 4551.4 ppm | 4547.4, 4557.7 ppm | 4537.1, 4547.9 ppm |
+| Margin below 3.000 GHz, Hershey-Kiss and triangular | -2.51, -2.78 ppm | -2.91, -2.46 ppm | -2.90, -3.27 ppm |
 | Division range | 28 to 31 | 28 to 31 | 28 to 31 |
-| Power-up to lock flag (stretch) | 60.35 us | 60.36 us | 60.67 us |
-| Hershey-Kiss advantage (stretch) | -0.33 dB | -0.31 dB | -0.26 dB |
-| Step change at 0.8 and 1.2 times the loop gain | 11.8, 9.9 % | 12.1, 10.1 % | 11.7, 9.7 % |
-| Spread case: band, gain count, code, local gain | 6, 40, 33, 147.4 MHz/V | 2, 39, 34, 143.2 MHz/V | 10, 40, 33, 145.6 MHz/V |
-| CPU | 9.78 min | 6.87 min | 9.85 min |
+| Power-up to lock flag (stretch) | 60.35 us | 60.52 us | 60.52 us |
+| Hershey-Kiss advantage (stretch) | -0.34 dB | -0.35 dB | -0.24 dB |
+| CPU, wall | 10.26, 12.06 min | 7.46, 8.76 min | 10.11, 10.93 min |
+
+The noise estimate counts the bias generator's baseband noise at the
+oscillator's tail gate times the oscillator's sensitivity to it, which the
+varactors make large (amplitude into frequency). With the tail filter at
+0.5 MHz that term alone was 5.26 ps at slow; the 14 kHz filter with its
+start-up pulses takes it to 0.48 ps (design notes 3.12 and 11.7). The CPU
+figures are those of the CI run.
 
 Both ceiling rows fail. After a register stop the stop ramp hands off to
 N = 30 with its last step of about 10 ppm, and the loop's 24 % peaking
