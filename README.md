@@ -229,29 +229,25 @@ model, from the loop's peaking on the last 10 ppm step.
 ### 1.4 CPU time
 
 Every bench prints its CPU time. The table gives the CPU minutes a corner in
-the clean-clone CI run of commit 3b7ae48, where every bench runs at once on 8
-cores and the CPU times read higher than on a quiet machine.
+the clean-clone CI run of commit 9ef06a6, where every bench runs at once on 8
+cores and the CPU times read higher than on a quiet machine. A dash marks a
+run that stopped (section 1), and the pump_step, window and outbuf figures
+come from the development runs of section 1.2.
 
 | Bench | tt | slow | fast | minutes |
 |---|---|---|---|---|
-| lock (search, transistor run, settling run) | 27.6 (4.4, 10.8, 12.4) | 27.1 (4.2, 11.1, 11.8) | 32.5 (6.2, 11.2, 15.1) | 48 |
-| model (blocks, model and noise estimate) | 9.8 | 6.9 | 9.8 | 25 |
-| vco | 12.1 | 10.2 | 20.0 | 26 |
-| mmd | 9.5 | 8.7 | 16.8 | 50 |
-| pump_step | 0.302 % (slow) | at most 2 % | schematic | met |
-| window | 0.3 | 0.4 | 0.3 | 10 |
-| outbuf | 0.3 | 0.4 | 0.3 | 4 |
-| logic_bench (no corners) | 1.7 | | | 6 |
+| lock | 21.5 | - | 25.2 | 55 |
+| model (blocks, model and noise estimate) | 10.3 | 7.5 | 10.1 | 48 |
+| vco | 19.4 | 18.3 | 22.6 | 40 |
+| mmd | 7.6 | 7.2 | - | 50 |
+| pump_step | 1.4 | 1.1 | 0.9 | 15 |
+| window | 0.2 | 0.2 | 0.2 | 10 |
+| outbuf | 2.0 | 2.1 | 2.5 | 10 |
 
-The whole run took 50.6 minutes of wall time and 206 CPU minutes, against
+The whole run took 42.6 minutes of wall time and 179 CPU minutes, against
 CI's aim of 30 minutes (pending: ci_time). The lock bench misses its own
-target of 20 CPU minutes a corner
-(pending: lock_cpu). Its transistor run costs about 6.5 CPU s a simulated
-ns on its ten reference cycles and its settling run about 5 CPU s a
-reference cycle, almost all of it in device evaluation within 2 ns of each
-edge. The vco bench's -40 C operating points need gmin stepping, about
-30 CPU s a point, which is why its fast corner (at -40 C) costs twice the
-others.
+target of 20 CPU minutes a corner (pending: lock_cpu). The vco bench's range
+ends run 40 ns each, so it costs more than before.
 
 ### 1.5 Development decks
 
