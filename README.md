@@ -86,29 +86,30 @@ section 1.2 and 1.6.
 
 ### 1.1 Closed loop
 
-The closed-loop figures come from the lock bench (section 4.1) in the
-clean-clone CI run of commit 3b7ae48, on the schematics with their estimated
-wire loads. The settling run behind them uses fitted oscillator and divider
-models, as section 4.1 describes.
+The closed-loop figures come from the lock bench (section 4.1) in its
+development runs on the repaired blocks before the 14 kHz tail filter
+(commits 9f5a344 at tt and slow, ea38e55 at fast), on the schematics with
+their estimated wire loads; the correction gains are those recomputed with
+the filter deck that carries the varactors (commit 3b82855). The settling
+run behind them uses fitted oscillator and divider models, as section 4.1
+describes. In the CI run of commit 9ef06a6 the bench locked at tt (17.61 mW)
+and fast (21.34 mW) and stopped at slow (section 1).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | Locked (row lock_typical at tt, lock_corners at every corner) | 1 | 1 | 1 |
-| Settling run: settling time from a 1 ns error and 30 mV offset, spread on at mid-sweep | 1.45 us | 0.69 us | 1.44 us |
-| Settling run: mean phase error of the last 64 cycles | -10.2 ps | -20.3 ps | -22.5 ps |
-| Settling run: largest 16-cycle mean of the last 64 cycles (limit +-100 ps) | -32.0 ps | -43.7 ps | -33.7 ps |
-| Transistor run: divider cycles counted right of those counted | 0 errors in 10 | 0 errors in 10 | 0 errors in 10 |
-| Transistor run: fb edges missing, extra | 0, 0 | 0, 0 | 0, 0 |
-| Transistor run: start error | -343 ps | -345 ps | -342 ps |
-| Transistor run: largest deviation of the phase error from the start error plus the ratio pattern (limit 100 ps) | 76.4 ps | 53.6 ps | 91.8 ps |
-| Transistor run: oscillator period against the search | -0.291 ps | -0.224 ps | -0.321 ps |
-| Transistor run: vctrl change against the predicted change (limit 0.7 to 1.3) | 0.894 | 0.888 | 0.880 |
-| Charge a pulse moves beyond its width at vdd/2 | 5.1 fC | 6.6 fC | 4.7 fC |
-| Cosimulation time reversals, largest (limit 200 ps) | 202, 81 ps | 269, 123 ps | 96, 36 ps |
-| Pump current at the trimmed code, up/down | 201.8/200.6 uA | 182.1/180.6 uA | 243.8/242.4 uA |
-| Band, pump code, chord gain, lock-point vtune | 6, 32, 148.8 MHz/V, 0.863 V | 2, 33, 148.2 MHz/V, 0.849 V | 11, 33, 150.3 MHz/V, 0.915 V |
-| Supply power of the analog blocks in lock (row power, limit 34 mW at tt) | 17.8 mW | 15.3 mW | 21.0 mW |
-| CPU: total (search, transistor run, settling run) | 27.6 (4.4, 10.8, 12.4) min | 27.1 (4.2, 11.1, 11.8) min | 32.5 (6.2, 11.2, 15.1) min |
+| Settling run: settling time from a 1 ns error and 30 mV offset, spread on at mid-sweep | 1.47 us | 0.71 us | 1.44 us |
+| Settling run: mean phase error of the last 64 cycles, worst 16-cycle block | -5.0, -24.7 ps | -3.3, 21.8 ps | -21.3, -35.5 ps |
+| Transistor run: start error | -326 ps | -331 ps | -325 ps |
+| Transistor run: largest deviation of the phase error from the start error plus the ratio pattern (limit 100 ps) | 6.3 ps | 13.8 ps | 8.7 ps |
+| Transistor run: vctrl change against the predicted change (limit 0.7 to 1.3) | 0.799 | 0.800 | 0.792 |
+| Transistor run: oscillator period against the search | +0.029 ps | +0.022 ps | +0.047 ps |
+| Charge a pulse moves beyond its width at vdd/2 | 4.3 fC | 5.3 fC | 4.7 fC |
+| Cosimulation time reversals, largest (limit 200 ps) | 193, 81 ps | 257, 124 ps | 105, 42 ps |
+| Pump current at the trimmed code, up/down | 207.9/206.8 uA | 179.4/178.0 uA | 248.2/246.7 uA |
+| Band, pump code, chord gain, lock-point vtune | 8, 33, 145.9 MHz/V, 0.930 V | 4, 34, 137.5 MHz/V, 0.916 V | 12, 33, 146.7 MHz/V, 0.923 V |
+| Supply power of the analog blocks in lock (row power, limit 34 mW at tt) | 17.6 mW | 14.6 mW | 21.3 mW |
+| CPU: total (search, transistor run, settling run) | 24.2 (11.5, 6.7, 6.1) min | 18.6 (5.3, 7.6, 5.7) min | 26.5 (12.0, 6.9, 7.7) min |
 
 The pump moves a few femtocoulombs a pulse more than its pulse widths at
 vdd/2 and its static currents account for, from the channel charge of its
