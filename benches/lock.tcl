@@ -656,17 +656,19 @@ set pump_job [start_run search pump.sp [fill_template lock_pump.sp [list @HEADER
 # With the P register seeded, the first divider edge ends a partial cycle
 # and the next one ends a whole cycle, by about 21 ns. Without it the cycle
 # between them may count the operating point's word, and the first whole
-# cycle can end as late as about 31 ns.
+# cycle can end as late as about 31 ns. A parked divider starts about 22 ns
+# after its enable (29.5 ns at slow), counts 16 for two cycles from its reset
+# word, and ends its first whole cycle about 50 ns in, so that run takes 60 ns.
 set snapshot_save [concat {v(lp) v(ln)} [lmap node $state_nodes {format v(%s) $node}]]
 proc start_point {stop} {
     global band vtune_start snapshot_save tank_cm
     lassign [expr {$::divider_parked ? {80 110} : {10 30}}] first last
     set point [list $band $vtune_start $stop $first $last [list "wrdata snapshot.txt [join $snapshot_save " "]"] \
-        {44e-9 80 110}]
+        {60e-9 80 110}]
     return [list [oscillator_start [list $point] $tank_cm] [list $point] $tank_cm]
 }
 if {$divider_parked} {
-    set start_stop 44e-9
+    set start_stop 60e-9
 } elseif {[llength [register_seed $preset_word]]} {
     set start_stop 24e-9
 } else {
@@ -739,11 +741,11 @@ lassign [snapshot_edge $waves $f_start] snapshot_edge edges
 # At slow the seeded P register once counted 16 (word 0) in the start point,
 # so its first whole cycle came after the 24 ns run. The start point is then
 # made again as with a parked divider, which loads the preset word from the
-# bus before the cycles it reads.
+# bus before its first whole cycle.
 if {$snapshot_edge eq "" && !$divider_parked} {
     note "no whole divider cycle in the start point (edges $edges), made again with the divider parked"
     set divider_parked 1
-    set start_points [oscillator_finish {*}[start_point 44e-9]]
+    set start_points [oscillator_finish {*}[start_point 60e-9]]
     set f_start [lindex $start_points 0 2]
     set waves [lockmeas::read_columns snapshot.txt $snapshot_save]
     lassign [snapshot_edge $waves $f_start] snapshot_edge edges

@@ -1040,10 +1040,11 @@ block, in the order the blocks were brought up.
    (band 2, 24 ns, P register seeded with the preset word) gave fb edges at
    10.2 and 15.6 ns, 16 tank cycles apart, so the seed had not held and the
    first whole cycle of 30 would have ended after the run. The bench now
-   makes such a start point again as with a parked divider (44 ns, read over
-   crossings 80 to 110), which loads the preset word from the bus before
-   the cycles it reads. The cause of the lost seed is not yet found, and the
-   remade start point has not yet run at slow in a whole run.
+   makes such a start point again as with a parked divider, which loads the
+   preset word from the bus before its first whole cycle. At 44 ns that run
+   was too short at slow: the parked divider's first edges came at 29.5 and
+   34.9 ns, still counting 16 from its reset word, so the parked start point
+   now runs 60 ns. The cause of the lost seed is not yet found.
 
 8. Lock-bench measurement
 =========================
