@@ -1044,7 +1044,9 @@ block, in the order the blocks were brought up.
    preset word from the bus before its first whole cycle. At 44 ns that run
    was too short at slow: the parked divider's first edges came at 29.5 and
    34.9 ns, still counting 16 from its reset word, so the parked start point
-   now runs 60 ns. The cause of the lost seed is not yet found.
+   now runs 60 ns, and the bench then locked at slow (settling 0.71 us,
+   14.61 mW, 20.5 CPU minutes, commit ccecea6). The cause of the lost seed
+   is not yet found.
 
 8. Lock-bench measurement
 =========================
