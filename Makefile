@@ -148,6 +148,7 @@ build/rtl:
 # tests
 # ------------------------------------------------------------------------------
 unit: rtl
+	tclsh tests/test_bench_common.tcl
 	tclsh tests/test_lockmeas.tcl
 	tclsh tests/outbuf_meas_test.tcl
 	tclsh tests/tank_terms_test.tcl

@@ -2,6 +2,9 @@
 # logic_bench.tcl                self-checking logic testbenches in Icarus
 # ==============================================================================
 
+set bench_name logic_bench
+source [file join [file dirname [info script]] bench_common.tcl]
+
 namespace eval logicbench {
 
     # --------------------------------------------------------------------------
@@ -32,16 +35,6 @@ namespace eval logicbench {
             }
         }
         return $found
-    }
-
-    # CPU time of the finished child processes (cutime and cstime of
-    # /proc/self/stat, counted after the command name)
-    proc child_cpu_seconds {} {
-        set handle [open /proc/self/stat r]
-        set fields [split [string trim [lindex [split [read $handle] ")"] end]]]
-        close $handle
-        set ticks [exec getconf CLK_TCK]
-        return [expr {([lindex $fields 13] + [lindex $fields 14]) / double($ticks)}]
     }
 
     # --------------------------------------------------------------------------
@@ -88,13 +81,12 @@ namespace eval logicbench {
         puts "checks = [expr {[dict get $loop checks] + [dict get $spread checks]}]"
         puts "unknown_outputs = [dict get $loop unknown_outputs]"
         puts "reset_checks = [dict get $loop reset_checks]"
-        puts [format "cpu_seconds = %.1f" [child_cpu_seconds]]
+        print_times
     }
 }
 
 if {[info script] eq $::argv0} {
     if {[catch {logicbench::main} message]} {
-        puts stderr "logic_bench: $message"
-        exit 1
+        fail $message
     }
 }

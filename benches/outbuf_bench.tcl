@@ -4,6 +4,8 @@
 # ==============================================================================
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+set bench_name outbuf
+source [file join $root benches bench_common.tcl]
 source [file join $root benches tank_terms.tcl]
 
 # ------------------------------------------------------------------------------
@@ -22,25 +24,8 @@ set settle_to       0.55
 # at tt, and by 0.29 and 0.28 % and by 0.12 and 0.10 % at slow.
 set buffer_wait     16e-9
 
-proc fail {message} {
-    puts stderr "outbuf: $message"
-    exit 1
-}
-
-proc require_env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "environment variable $name is not set"
-    }
-    return $::env($name)
-}
-
-set run_dir [require_env SIGNOFF_DIR]
-set header  [require_env SIGNOFF_HEADER]
-set netlist [require_env SIGNOFF_NETLIST]
-set vdd     [outbuf_meas::number [require_env SIGNOFF_VDD] SIGNOFF_VDD]
-set temp    [outbuf_meas::number [require_env SIGNOFF_TEMP] SIGNOFF_TEMP]
+signoff_setup
 cd $run_dir
-set wall_start [clock milliseconds]
 
 # ------------------------------------------------------------------------------
 # oscillator near 3.0 GHz with the buffer as one of its loads
@@ -104,5 +89,4 @@ puts [format "tank_common_v = %.4f" [dict get $tank common_mode]]
 puts [format "vref_v = %.4f" [dict get $tank vref]]
 puts [format "drift_ppm = %.0f" [dict get $tank drift_ppm]]
 puts stderr "tank terms {[dict get $tank terms]}"
-puts [format "cpu_s = %.1f" [tank_terms::process_cpu]]
-puts [format "wall_s = %.1f" [expr {([clock milliseconds] - $wall_start) / 1000.0}]]
+print_times

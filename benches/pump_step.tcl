@@ -4,6 +4,8 @@
 # ==============================================================================
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+set bench_name pump_step
+source [file join $root benches bench_common.tcl]
 source [file join $root benches pumpmeas.tcl]
 
 # ------------------------------------------------------------------------------
@@ -22,29 +24,9 @@ set unit_current 6.25e-6
 # lilac_bias gives 20.9 to 29.9 uA over the corners, so the absolute check is wide
 set current_range {0.7 1.4}
 
-proc fail {message} {
-    puts stderr "pump_step: $message"
-    exit 1
-}
-
-proc require_env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "environment variable $name is not set"
-    }
-    return $::env($name)
-}
-
-set run_dir [require_env SIGNOFF_DIR]
-set header  [require_env SIGNOFF_HEADER]
-set netlist [require_env SIGNOFF_NETLIST]
-set vdd     [require_env SIGNOFF_VDD]
+signoff_setup
 cd $run_dir
-set cpu_start [pumpmeas::cpu_seconds]
-set wall_start [clock milliseconds]
-
-set channel [open .spiceinit w]
-puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
-close $channel
+write_text .spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
 
 # ------------------------------------------------------------------------------
 # decks
@@ -68,26 +50,21 @@ proc code_sources {start schedule} {
 
 proc run_deck {name start schedule stop} {
     global root header netlist
-    set channel [open [file join $root benches pump_step.sp] r]
     set text [string map [list @HEADER@ $header @NETLIST@ $netlist @TSTOP@ $stop \
-        @CODE_SOURCES@ [code_sources $start $schedule]] [read $channel]]
-    close $channel
+        @CODE_SOURCES@ [code_sources $start $schedule]] \
+        [read_text [file join $root benches pump_step.sp]]]
     if {[regexp {@[A-Z_]+@} $text field]} {
         fail "template field $field left unset"
     }
     file mkdir $name
-    set channel [open [file join $name pump_step.sp] w]
-    puts $channel $text
-    close $channel
+    write_text [file join $name pump_step.sp] $text
     file copy -force .spiceinit [file join $name .spiceinit]
 
     set here [pwd]
     cd $name
     file delete -force pump_step.txt
     set failed [catch {exec ngspice -b pump_step.sp >& pump_step.log} message]
-    set channel [open pump_step.log r]
-    set log [read $channel]
-    close $channel
+    set log [read_text pump_step.log]
     cd $here
     if {$failed} {
         fail "ngspice failed in $name, see $name/pump_step.log: $message"
@@ -169,5 +146,4 @@ foreach {time code up_error down_error} $errors {
 puts [format "static_up_32_ua = %.2f" [expr {[lindex [dict get $static 32] 0] * 1e6}]]
 puts [format "static_down_32_ua = %.2f" [expr {[lindex [dict get $static 32] 1] * 1e6}]]
 puts [format "worst_error_pct = %.3f" $worst]
-puts [format "cpu_s = %.1f" [expr {[pumpmeas::cpu_seconds] - $cpu_start}]]
-puts [format "wall_s = %.1f" [expr {([clock milliseconds] - $wall_start) / 1000.0}]]
+print_times

@@ -241,10 +241,6 @@ proc tank_terms::child_cpu {{own 0}} {
     return [expr {$total / double($ticks)}]
 }
 
-proc tank_terms::process_cpu {} {
-    return [child_cpu 1]
-}
-
 # Runs one deck in folder and returns the path of its record.
 proc tank_terms::simulate {folder name fields temp} {
     variable root

@@ -4,52 +4,29 @@
 # ==============================================================================
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+set bench_name window
+source [file join $root benches bench_common.tcl]
 source [file join $root benches pumpmeas.tcl]
 
-proc fail {message} {
-    puts stderr "window: $message"
-    exit 1
-}
-
-proc require_env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "environment variable $name is not set"
-    }
-    return $::env($name)
-}
-
-set run_dir [require_env SIGNOFF_DIR]
-set header  [require_env SIGNOFF_HEADER]
-set netlist [require_env SIGNOFF_NETLIST]
-set vdd     [require_env SIGNOFF_VDD]
+signoff_setup
 cd $run_dir
-set cpu_start [pumpmeas::cpu_seconds]
-set wall_start [clock milliseconds]
 
 # ------------------------------------------------------------------------------
 # deck and run
 # ------------------------------------------------------------------------------
-set channel [open [file join $root benches window.sp] r]
 set fields [list @HEADER@ $header @NETLIST@ $netlist]
-set text [string map $fields [read $channel]]
-close $channel
+set text [string map $fields [read_text [file join $root benches window.sp]]]
 if {[regexp {@[A-Z_]+@} $text field]} {
     fail "template field $field left unset"
 }
-set channel [open window.sp w]
-puts $channel $text
-close $channel
-set channel [open .spiceinit w]
-puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
-close $channel
+write_text window.sp $text
+write_text .spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
 
 file delete -force window_tran.txt
 if {[catch {exec ngspice -b window.sp >& window.log} message]} {
     fail "ngspice failed, see window.log: $message"
 }
-set channel [open window.log r]
-set log [read $channel]
-close $channel
+set log [read_text window.log]
 set line [pumpmeas::log_error $log]
 if {$line ne ""} {
     fail "ngspice reported '$line', see window.log"
@@ -91,5 +68,4 @@ puts [format "low_error_mv = %.2f"    [expr {$low_error * 1000}]]
 puts [format "high_error_mv = %.2f"   [expr {$high_error * 1000}]]
 puts [format "vctrl_load_na = %.3f"   $load_na]
 puts [format "supply_ua = %.2f"       [expr {abs($supply) * 1e6}]]
-puts [format "cpu_s = %.1f"           [expr {[pumpmeas::cpu_seconds] - $cpu_start}]]
-puts [format "wall_s = %.1f"           [expr {([clock milliseconds] - $wall_start) / 1000.0}]]
+print_times
