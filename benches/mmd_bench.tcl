@@ -5,7 +5,9 @@
 # Usage under signoff: tclsh benches/mmd_bench.tcl ?GHZ early|late?
 # With a frequency and a timing it runs that one point and prints its count.
 
+set bench_name mmd
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches bench_common.tcl]
 source [file join $root benches pumpmeas.tcl]
 source [file join $root benches mmdmeas.tcl]
 source [file join $root benches tank_terms.tcl]
@@ -16,8 +18,8 @@ source [file join $root benches tank_terms.tcl]
 set sequence_file  [file join $root tests cases mmd mash_sequence.txt]
 set limit          3.6e9
 set grid_step      100e6
-# 8 grid steps take exactly three halvings: up to 4.30 GHz from a pass at the
-# limit, down to 2.80 GHz from a fail.
+# grid of 3.6 to 4.3 GHz, and as many steps below it for a divider that
+# fails at the limit
 set grid_span      8
 set steps_a_period 10
 # Start-up allowed before the first cell-2 clock. The first fb edge can come
@@ -60,53 +62,14 @@ set divider_registers {x11 q3 x12 r3 x14 mod2 x16 q4 x17 r4 x18 mod3}
 set register_slave    {a_1108_47# a_1283_21#}
 set bandgap_vref 1.23
 
-proc fail {message} {
-    puts stderr "mmd: $message"
-    exit 1
-}
-
-proc note {message} {
-    puts stderr $message
-}
-
-proc require_env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "environment variable $name is not set"
-    }
-    return $::env($name)
-}
-
-proc read_text {path} {
-    if {[catch {open $path r} channel]} {
-        fail "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-}
-
-set run_dir [require_env SIGNOFF_DIR]
-set header  [require_env SIGNOFF_HEADER]
-set netlist [require_env SIGNOFF_NETLIST]
-set corner  [require_env SIGNOFF_CORNER]
+signoff_setup
 
 # Crossings take the delay tables of their process corner
 if {$corner ni {tt slow fast}} {
-    set process [require_env SIGNOFF_PROCESS]
     if {![dict exists {tt tt ss slow ff fast} $process]} {
         fail "no delay tables for process $process of corner $corner"
     }
     set corner [dict get {tt tt ss slow ff fast} $process]
-}
-set vdd     [require_env SIGNOFF_VDD]
-if {[catch {mmdmeas::number $vdd SIGNOFF_VDD} vdd]} {
-    fail $vdd
 }
 set half [expr {$vdd / 2.0}]
 foreach table {setup_time cell_delays late_fixed start_time} {
@@ -126,13 +89,11 @@ if {[llength $argv] ni {0 2} || ([llength $argv] == 2 &&
 # one cycle more than the ring, so that the wrap lies between checked cycles.
 set checked_cycles [expr {[llength $sequence] + 1}]
 set late_offset    0.0
+set run_count      0
 cd $run_dir
-set cpu_start [pumpmeas::cpu_seconds]
-set wall_start [clock milliseconds]
 
 # Tank terms of the loaded oscillator at this corner
-if {[catch {tank_terms::run [file join $run_dir tank] $header $netlist $vdd \
-        [require_env SIGNOFF_TEMP]} tank]} {
+if {[catch {tank_terms::run [file join $run_dir tank] $header $netlist $vdd $temp} tank]} {
     fail $tank
 }
 note [format "tank at %.4f GHz, band %d, vtune %s V: %s" [expr {[dict get $tank frequency] / 1e9}] \
@@ -325,7 +286,7 @@ proc deck {frequency timing} {
 }
 
 # ------------------------------------------------------------------------------
-# runs, up to two at once
+# runs, one at a time
 # ------------------------------------------------------------------------------
 write_text .spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
 
@@ -333,22 +294,18 @@ proc folder {frequency timing} {
     return [format "run_%s_%04.0f" $timing [expr {$frequency / 1e6}]]
 }
 
-proc start_run {frequency timing} {
+proc simulate {frequency timing} {
     set folder [folder $frequency $timing]
     file delete -force $folder
     file mkdir $folder
     file copy .spiceinit [file join $folder .spiceinit]
     lassign [deck $frequency $timing] text cells
     write_text [file join $folder mmd.sp] $text
+    incr ::run_count
     cd $folder
-    set channel [open "|ngspice -b mmd.sp >& mmd.log" w]
+    set failed [catch {exec ngspice -b mmd.sp >& mmd.log} message]
     cd ..
-    return [list $channel $cells]
-}
-
-proc finish_run {frequency timing channel cells} {
-    set folder [folder $frequency $timing]
-    if {[catch {close $channel} message]} {
+    if {$failed} {
         fail "ngspice failed in $folder: $message"
     }
     set problem [pumpmeas::log_error [read_text [file join $folder mmd.log]]]
@@ -359,6 +316,7 @@ proc finish_run {frequency timing channel cells} {
         fail "$folder: $result"
     }
     dict set result cells $cells
+    report_run $frequency $timing $result
     return $result
 }
 
@@ -381,39 +339,23 @@ proc report_run {frequency timing result} {
     note $line
 }
 
-# A late run is valid when P arrives within late_tolerance of its bound,
-# when it passed with P later still, or when it failed with P earlier. Any
-# other late run is run again, at most twice, its chain corrected by what it
-# measured. A chain that ran past the next fb edge takes the third run.
-proc run_batch {points} {
-    set again {}
-    foreach round {first second third} {
-        set started {}
-        foreach point [expr {$round eq "first" ? $points : $again}] {
-            lassign $point frequency timing
-            lappend started $point [start_run $frequency $timing]
-        }
-        set again {}
-        foreach {point run} $started {
-            lassign $point frequency timing
-            lassign $run channel cells
-            set result [finish_run $frequency $timing $channel $cells]
-            report_run $frequency $timing $result
-            dict set ::results $timing $frequency $result
-            if {$timing eq "late" && ![late_valid $result]} {
-                if {$round eq "third"} {
-                    fail [format "late launch at %.3f GHz: P arrives at %.0f ps against a bound of %.0f ps" \
-                        [expr {$frequency / 1e9}] [expr {[late_arrival $result] * 1e12}] \
-                        [expr {[dict get $result bound] * 1e12}]]
-                }
-                lappend again $point
-            }
-        }
-        if {[llength $again] == 0} {
-            break
+# One grid point of one launch. A late run is valid when P arrives within
+# late_tolerance of its bound, when it passed with P later still, or when it
+# failed with P earlier. Any other late run is run again, at most twice, its
+# chain corrected by what it measured. A chain that ran past the next fb
+# edge takes the third run.
+proc passes {timing index} {
+    set frequency [frequency $index]
+    foreach attempt {1 2 3} {
+        set result [simulate $frequency $timing]
+        dict set ::results $timing $frequency $result
+        if {$timing ne "late" || [late_valid $result]} {
+            return [dict get $result pass]
         }
     }
-    return [lmap point $points {dict get $::results [lindex $point 1] [lindex $point 0] pass}]
+    fail [format "late launch at %.3f GHz: P arrives at %.0f ps against a bound of %.0f ps" \
+        [expr {$frequency / 1e9}] [expr {[late_arrival $result] * 1e12}] \
+        [expr {[dict get $result bound] * 1e12}]]
 }
 
 proc late_arrival {result} {
@@ -551,9 +493,8 @@ set results [dict create]
 if {[llength $argv] == 2} {
     lassign $argv ghz timing
     set frequency [expr {$ghz * 1e9}]
-    set start [pumpmeas::cpu_seconds]
-    set result [finish_run $frequency $timing {*}[start_run $frequency $timing]]
-    report_run $frequency $timing $result
+    set start [cpu_seconds]
+    set result [simulate $frequency $timing]
     if {$timing eq "late"} {
         note [format "late arrival %.0f ps against %.0f ps predicted" \
             [expr {[late_arrival $result] * 1e12}] [expr {[lindex [dict get $result cells] 2] * 1e12}]]
@@ -562,57 +503,47 @@ if {[llength $argv] == 2} {
         note [format "  fb %8.3f ns  count %2d  ratio %2d  %s" [expr {[lindex $cycle 0] * 1e9}] {*}[lrange $cycle 1 end]]
     }
     note [format "fb lag %.0f ps, bound %.0f ps, cpu %.1f s" [expr {[dict get $result lag] * 1e12}] \
-        [expr {[dict get $result bound] * 1e12}] [expr {[pumpmeas::cpu_seconds] - $start}]]
+        [expr {[dict get $result bound] * 1e12}] [expr {[cpu_seconds] - $start}]]
     exit 0
 }
 
 # ------------------------------------------------------------------------------
 # search
 # ------------------------------------------------------------------------------
-# Three halvings of the 8 grid steps above the limit find the early launch's
-# highest pass. The limit itself runs only when nothing above it passes, and
-# after a fail there the search drops to the 8 steps below it, from a floor
-# that must pass. The late launch then runs at the early figure, and only
-# when it fails does it get its own halvings below that point. A corner
-# takes 4 runs when both launches pass at the same point.
-proc search {timing low high} {
-    if {$high <= $low} {
-        return $low
+# The early launch is searched on the grid, its top first, then by halvings
+# (mmdmeas::grid_search). The late launch then runs at the early figure, and
+# only when it fails there is it searched below that point. A corner whose
+# divider counts at the top of the grid with both launches takes two runs.
+# A divider that fails at the limit is searched on the steps below it, from
+# a floor that must pass, so that its figure is printed.
+#
+# Both searches assume that a divider which counts at one frequency counts
+# at every lower one. A divider that miscounts in a band and counts again
+# above it can be reported above that band. The figure's own run and the
+# failing run just above it (none at the top of the grid) are the guard, so
+# the point reported has counted every cycle and the next one up has not.
+proc highest {timing top} {
+    if {$top >= 0} {
+        lassign [mmdmeas::grid_search 0 $top [list passes $timing]] best
+        if {$best ne ""} {
+            return $best
+        }
+        set top -1
     }
-    set state [mmdmeas::search_start $low $high]
-    while {[set index [mmdmeas::search_next $state]] ne ""} {
-        lassign [run_batch [list [list [frequency $index] $timing]]] pass
-        set state [mmdmeas::search_update $state $index $pass]
+    if {$top >= -$::grid_span} {
+        lassign [mmdmeas::grid_search -$::grid_span $top [list passes $timing]] best
+        if {$best ne ""} {
+            return $best
+        }
     }
-    return [lindex $state 0]
+    fail "$timing launch: the divider miscounts at [expr {[frequency -$::grid_span] / 1e9}] GHz, the floor of the search"
 }
 
-proc passes {timing index} {
-    lassign [run_batch [list [list [frequency $index] $timing]]] pass
-    return $pass
-}
-
-# Highest passing index up to high, high taken to fail
-proc highest {timing high} {
-    set best [search $timing 0 [expr {min($high, $::grid_span) - 1}]]
-    if {$best > 0 || [passes $timing 0]} {
-        return $best
-    }
-    if {![passes $timing -$::grid_span]} {
-        fail "$timing launch: the divider miscounts at [expr {[frequency -$::grid_span] / 1e9}] GHz, the floor of the search"
-    }
-    return [search $timing -$::grid_span -1]
-}
-
-set best(early) [highest early $grid_span]
+set best(early) [highest early [expr {$grid_span - 1}]]
 if {[passes late $best(early)]} {
     set best(late) $best(early)
-} elseif {$best(early) > 0} {
-    set best(late) [highest late $best(early)]
-} elseif {$best(early) > -$grid_span && [passes late -$grid_span]} {
-    set best(late) [search late -$grid_span [expr {$best(early) - 1}]]
 } else {
-    fail "late launch: the divider miscounts at [expr {[frequency -$grid_span] / 1e9}] GHz, the floor of the search"
+    set best(late) [highest late [expr {$best(early) - 1}]]
 }
 
 # ------------------------------------------------------------------------------
@@ -627,11 +558,6 @@ set late_run [dict get $results late [frequency $best(late)]]
 if {![dict exists $early_run current]} {
     fail "no supply current in the early run at [expr {[frequency $best(early)] / 1e9}] GHz"
 }
-set runs 0
-foreach timing {early late} {
-    incr runs [dict size [dict get $results $timing]]
-}
-
 puts [format "f_max_ghz = %.3f" $f_max]
 puts [format "f_max_early_ghz = %.3f" [expr {[frequency $best(early)] / 1e9}]]
 puts [format "idd_ma = %.4f" [expr {[dict get $early_run current] * 1e3}]]
@@ -640,6 +566,5 @@ puts [format "p_arrival_late_ps = %.1f" [expr {[late_arrival $late_run] * 1e12}]
 puts [format "p_arrival_bound_ps = %.1f" [expr {[dict get $late_run bound] * 1e12}]]
 puts [format "fb_lag_ps = %.1f" [expr {[dict get $early_run lag] * 1e12}]]
 puts "cycles_checked = $checked_cycles"
-puts "runs = $runs"
-puts [format "cpu_min = %.2f" [expr {([pumpmeas::cpu_seconds] - $cpu_start) / 60.0}]]
-puts [format "wall_min = %.2f" [expr {([clock milliseconds] - $wall_start) / 60000.0}]]
+puts "runs = $run_count"
+print_times

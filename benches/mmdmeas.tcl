@@ -281,15 +281,7 @@ proc mmdmeas::on_target {arrival bound tolerance} {
 # frequency search
 # ------------------------------------------------------------------------------
 # Bisection for the highest grid index that passes, kept as a state {low
-# failing} so that two searches can run side by side. low has passed, and
-# failing has failed or lies one past the top of the grid.
-proc mmdmeas::search_start {low high} {
-    if {![string is integer -strict $low] || ![string is integer -strict $high] || $high <= $low} {
-        error "search_start: need integer indices low < high, got \"$low\" and \"$high\""
-    }
-    return [list $low [expr {$high + 1}]]
-}
-
+# failing}. low has passed or is taken to pass, and failing has failed.
 # Next index to run, or an empty string once the search is done
 proc mmdmeas::search_next {state} {
     lassign $state low failing
@@ -310,17 +302,52 @@ proc mmdmeas::search_update {state index pass} {
     return [expr {$pass ? [list $index $failing] : [list $low $index]}]
 }
 
-# Whole search with one test command, for tests and serial use. Returns the
-# highest passing index and the list of {index pass} runs.
-proc mmdmeas::bisect {low high test} {
-    set state [search_start $low $high]
+# Highest passing index from low to high, with test giving 0 or 1 for an
+# index. The top runs first and ends the search when it passes. Otherwise
+# halvings between low, taken to pass, and the failing top follow, and low
+# runs only when nothing above it passed. Returns the index, or an empty
+# string when low fails, and the list of {index pass} runs.
+#
+# On a monotonic pass/fail this gives the index that a stepped search from
+# low would give. The index returned has always run and passed, and the one
+# above it has run and failed unless the top passed. A divider that fails in
+# a band of frequencies and counts again above it can still be returned
+# above that band, because the indices below the returned one are taken on
+# trust, so the pair that was run is the whole of the guard.
+proc mmdmeas::grid_search {low high test} {
+    if {![string is integer -strict $low] || ![string is integer -strict $high] || $high < $low} {
+        error "grid_search: need integer indices low <= high, got \"$low\" and \"$high\""
+    }
     set runs {}
+    set pass [{*}$test $high]
+    if {$pass ni {0 1}} {
+        error "grid_search: result \"$pass\" at $high is not 0 or 1"
+    }
+    lappend runs [list $high $pass]
+    if {$pass} {
+        return [list $high $runs]
+    }
+    if {$high == $low} {
+        return [list "" $runs]
+    }
+    set state [list $low $high]
     while {[set index [search_next $state]] ne ""} {
         set pass [{*}$test $index]
         set state [search_update $state $index $pass]
         lappend runs [list $index $pass]
     }
-    return [list [lindex $state 0] $runs]
+    set best [lindex $state 0]
+    if {$best == $low} {
+        set pass [{*}$test $low]
+        if {$pass ni {0 1}} {
+            error "grid_search: result \"$pass\" at $low is not 0 or 1"
+        }
+        lappend runs [list $low $pass]
+        if {!$pass} {
+            set best ""
+        }
+    }
+    return [list $best $runs]
 }
 
 # ------------------------------------------------------------------------------

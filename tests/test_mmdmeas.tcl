@@ -253,23 +253,99 @@ test on-target-garbled {a missing arrival is an error} -body {
 # Search
 # ----------------------------------------------------------------------------
 
-proc below {limit index} {
-    expr {$index <= $limit}
+# Pass or fail by frequency in GHz on the bench's grid, 3.6 GHz at index 0
+proc from_table {table index} {
+    set ghz [format %.1f [expr {3.6 + 0.1 * $index}]]
+    if {![dict exists $table $ghz]} {
+        error "no entry at $ghz GHz"
+    }
+    return [dict get $table $ghz]
 }
 
-test bisect-known {highest passing index of a threshold, in six runs over 60 steps} -body {
-    lassign [mmdmeas::bisect 20 80 {below 37}] found runs
-    list $found [llength $runs]
-} -result {37 6}
+# Highest pass of a search stepping up from low until the first fail
+proc stepped {low high test} {
+    set best ""
+    for {set index $low} {$index <= $high} {incr index} {
+        if {![{*}$test $index]} {
+            break
+        }
+        set best $index
+    }
+    return $best
+}
 
-test bisect-top {a pass at the top counts only once run} -body {
-    lassign [mmdmeas::bisect 20 80 {below 100}] found runs
-    list $found [lindex $runs end]
-} -result {80 {80 1}}
+# A divider that counts up to and including limit GHz
+proc threshold {limit} {
+    set table {}
+    foreach ghz {3.6 3.7 3.8 3.9 4.0 4.1 4.2 4.3} {
+        lappend table $ghz [expr {$ghz <= $limit + 1e-9}]
+    }
+    return $table
+}
 
-test bisect-none {nothing above the low end passes} -body {
-    lindex [mmdmeas::bisect 20 80 {below 0}] 0
-} -result 20
+proc reversed {table} {
+    set rows {}
+    foreach {ghz pass} $table {
+        set rows [linsert $rows 0 $ghz $pass]
+    }
+    return $rows
+}
+
+test grid-known {4.0 GHz from a table, top run first, then halvings} -body {
+    mmdmeas::grid_search 0 7 [list from_table [threshold 4.0]]
+} -result {4 {{7 0} {3 1} {5 0} {4 1}}}
+
+test grid-both-orders {the same table listed downwards gives the same runs} -body {
+    mmdmeas::grid_search 0 7 [list from_table [reversed [threshold 4.0]]]
+} -result {4 {{7 0} {3 1} {5 0} {4 1}}}
+
+test grid-stepped {every threshold gives the stepped search's point, in at most four runs} -body {
+    set rows {}
+    foreach limit {3.5 3.6 3.7 3.8 3.9 4.0 4.1 4.2 4.3} {
+        foreach table [list [threshold $limit] [reversed [threshold $limit]]] {
+            lassign [mmdmeas::grid_search 0 7 [list from_table $table]] best runs
+            lappend rows [expr {$best eq [stepped 0 7 [list from_table $table]] && [llength $runs] <= 4}]
+        }
+    }
+    lsort -unique $rows
+} -result 1
+
+test grid-bracket {the point returned passed and the one above failed} -body {
+    lassign [mmdmeas::grid_search 0 7 [list from_table [threshold 3.8]]] best runs
+    list $best [lsearch -inline -index 0 $runs $best] [lsearch -inline -index 0 $runs [expr {$best + 1}]]
+} -result {2 {2 1} {3 0}}
+
+test grid-top {a pass at the top of the grid ends the search in one run} -body {
+    mmdmeas::grid_search 0 7 [list from_table [threshold 4.3]]
+} -result {7 {{7 1}}}
+
+test grid-bottom-pass {only the bottom passes, and it has run} -body {
+    mmdmeas::grid_search 0 7 [list from_table [threshold 3.6]]
+} -result {0 {{7 0} {3 0} {1 0} {0 1}}}
+
+test grid-bottom-fail {a fail at the bottom gives no point} -body {
+    mmdmeas::grid_search 0 7 [list from_table [threshold 3.5]]
+} -result {{} {{7 0} {3 0} {1 0} {0 0}}}
+
+test grid-single {a grid of one failing point gives no point} -body {
+    mmdmeas::grid_search 3 3 [list from_table [threshold 3.5]]
+} -result {{} {{3 0}}}
+
+test grid-hole {a fail at 4.0 GHz between passes is stepped over, and the bracket returned still holds} -body {
+    mmdmeas::grid_search 0 7 [list from_table {3.6 1 3.7 1 3.8 1 3.9 1 4.0 0 4.1 1 4.2 0 4.3 0}]
+} -result {5 {{7 0} {3 1} {5 1} {6 0}}}
+
+test grid-missing {a frequency missing from the table is an error} -body {
+    mmdmeas::grid_search 0 7 [list from_table {3.6 1 3.7 1}]
+} -returnCodes error -result {no entry at 4.3 GHz}
+
+test grid-garbled {a result other than 0 or 1 is an error} -body {
+    mmdmeas::grid_search 0 7 [list from_table {3.6 1 4.3 maybe}]
+} -returnCodes error -match glob -result {*is not 0 or 1}
+
+test grid-swapped {a grid given top first is an error} -body {
+    mmdmeas::grid_search 7 0 [list from_table [threshold 4.0]]
+} -returnCodes error -match glob -result {grid_search: need integer indices*}
 
 test search-undecided {a result other than 0 or 1 is an error} -body {
     mmdmeas::search_update {20 81} 50 maybe
