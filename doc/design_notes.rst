@@ -1361,6 +1361,18 @@ block, in the order the blocks were brought up.
    maximum step of a tenth of an input period (T/5 and T/8 rejected steps,
    T/12 and T/15 took more points).
 
+12.5 Search runs below a passing grid top
+   The speed search bisected the 3.6 to 4.3 GHz grid from the limit, which
+   it took to pass, so a divider that counts at 4.3 GHz still ran 4.0, 4.2
+   and 4.3 GHz before its late launch. On commit 2a2b535 every corner took
+   four runs, and the bench used 12.01, 9.44 and 17.22 CPU minutes at tt,
+   slow and fast on a shared machine. The top of the grid now runs first
+   and ends the search when it passes, and halvings between the limit and
+   the failing top follow otherwise, which costs one run more when the top
+   fails. On commit 131669c every corner passed at 4.3 GHz with both
+   launches in two runs, in 6.87, 6.53 and 10.07 CPU minutes, with the same
+   figures on the schematic.
+
 13. Agreement bench
 ===================
 
