@@ -3,7 +3,9 @@
 # model_bench.tcl                block fits and phase-domain model of a corner
 # ==============================================================================
 
+set bench_name model
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches bench_common.tcl]
 source [file join $root benches modelmeas.tcl]
 
 # ------------------------------------------------------------------------------
@@ -19,26 +21,22 @@ set shown {
     loop_cases trim_failures temperatures lock_points_outside bands_min bands_max code_min code_max
     bw_min_mhz bw_max_mhz pm_min_deg pm_sampled_min_deg peaking_max_db
     step_change_low_pct step_change_high_pct
-    spread_band spread_gain_count spread_code spread_kvco_mhz_v spread_bw_mhz
+    spread_band spread_gain_count spread_code spread_kvco_mhz_v spread_bw_mhz spread_vtune_v spread_chord_mhz_v
     hk_periods hk_reduction_db hk_peak_hold_db hk_depth_ppm hk_margin_ppm hk_stop_top_ppm
     tri_periods tri_reduction_db tri_peak_hold_db tri_depth_ppm tri_margin_ppm tri_stop_top_ppm
     hk_advantage_db cold_lock_us div_min div_max divider_delay_ps reset_delay_ps
 }
 
-proc fail {message} {
-    puts stderr "model: $message"
-    exit 1
+# CPU of each stage, as a note
+set stage_start [cpu_seconds]
+proc stage_done {name} {
+    set now [cpu_seconds]
+    note [format "model: %-22s %6.1f s CPU" $name [expr {$now - $::stage_start}]]
+    set ::stage_start $now
 }
 
-if {[catch {
-    set run_dir [modelmeas::env SIGNOFF_DIR]
-    modelmeas::env SIGNOFF_CORNER
-} message]} {
-    fail $message
-}
+signoff_setup
 cd $run_dir
-set cpu_start [modelmeas::child_cpu]
-set wall_start [clock milliseconds]
 
 # ------------------------------------------------------------------------------
 # blocks at this corner
@@ -46,8 +44,11 @@ set wall_start [clock milliseconds]
 if {[catch {modelmeas::measure $run_dir} corner_file]} {
     fail "block measurements: $corner_file"
 }
-puts stderr [read [set channel [open $corner_file r]]]
-close $channel
+note [read_text $corner_file]
+foreach {name seconds} [modelmeas::run_cpu] {
+    note [format "model: %-22s %6.1f s CPU" $name $seconds]
+}
+stage_done "block measurements"
 
 # ------------------------------------------------------------------------------
 # divide sequences from the shipped RTL
@@ -67,6 +68,7 @@ foreach name {hershey_kiss triangular} triangular {0 1} {
     }
     lappend sequences [file normalize $name.txt]
 }
+stage_done "divide sequences"
 
 # ------------------------------------------------------------------------------
 # model
@@ -88,29 +90,45 @@ foreach line [split $output \n] {
         puts stderr $line
     }
 }
+stage_done "model"
 
 # ------------------------------------------------------------------------------
 # noise
 # ------------------------------------------------------------------------------
 # The noise procedures run in a folder of their own, because their decks
-# share names with the block decks, and take the filter as fitted here.
+# share names with the block decks. They take the filter as fitted here, and
+# the band, chord and lock point of the model's searched band with the tank
+# common mode that the oscillator runs probed, in place of their own search.
 source [file join $root benches noise.tcl]
 set filter {}
 foreach {name scale} {r1_ohm 1 c1_pf 1e-12 c2_pf 1e-12 r3_ohm 1 c3_pf 1e-12} {
-    if {![regexp -line "^$name\\s+(\\S+)\\s*$" [modelmeas::read_text $corner_file] -> value]
+    if {![regexp -line "^$name\\s+(\\S+)\\s*$" [read_text $corner_file] -> value]
             || ![string is double -strict $value] || $value <= 0} {
         fail "corner file holds no $name"
     }
     lappend filter [expr {$value * $scale}]
 }
 set noise::filter $filter
+foreach name {spread_band spread_vtune_v spread_chord_mhz_v} {
+    if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
+        fail "model/run.py printed no $name"
+    }
+}
+if {[catch {modelmeas::tank_common $temp} common]} {
+    fail $common
+}
+set noise::given [dict create band [dict get $figures spread_band] \
+    frequency [expr {$noise::ratio * $noise::reference_hz}] \
+    chord [expr {[dict get $figures spread_chord_mhz_v] * 1e6}] \
+    lock [dict get $figures spread_vtune_v] common $common]
 file mkdir noise
 cd noise
 noise::write_text .spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
-if {[catch {noise::estimate $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_VDD)} result]} {
+if {[catch {noise::estimate $header $netlist $vdd} result]} {
     fail "noise: $result"
 }
 cd $run_dir
+stage_done "noise"
 set noise_figures [dict create]
 foreach line [split [dict get $result figures] \n] {
     if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
@@ -153,5 +171,4 @@ foreach {name value} [modelmeas::figures] {
 dict for {name value} $noise_figures {
     puts "$name = $value"
 }
-puts [format "cpu_min = %.2f" [expr {([modelmeas::child_cpu] - $cpu_start) / 60.0}]]
-puts [format "wall_min = %.2f" [expr {([clock milliseconds] - $wall_start) / 60000.0}]]
+print_times

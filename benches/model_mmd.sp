@@ -44,7 +44,7 @@ cw_fb fb 0 25f
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-tran @TSTEP@ @TSTOP@ 0 @TSTEP@
+@TRAN@
 let vd = v(outp) - v(outn)
 wrdata mmd.txt vd v(fb)
 quit

@@ -10,9 +10,11 @@ source [file join [file dirname [file normalize [info script]]] lockmeas.tcl]
 namespace eval modelmeas {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
-    # ngspice runs, CPU seconds and figures of the last corner
+    # ngspice runs, CPU seconds, CPU seconds by run and figures of the last
+    # corner
     variable runs    0
     variable cpu     0.0
+    variable run_cpu {}
     variable figures {}
 
     variable nominal       3.000e9
@@ -122,10 +124,17 @@ proc modelmeas::log_error {log} {
 
 proc modelmeas::ngspice {name text} {
     variable runs
+    variable run_cpu
     incr runs
     write_text $name.sp $text
     file delete -force $name.log
+    set start [child_cpu]
     set failed [catch {exec ngspice -b $name.sp > $name.log 2>@1} message]
+    set seconds [expr {[child_cpu] - $start}]
+    if {[dict exists $run_cpu $name]} {
+        set seconds [expr {$seconds + [dict get $run_cpu $name]}]
+    }
+    dict set run_cpu $name $seconds
     set log [read_text $name.log]
     if {$failed} {
         error "ngspice on $name.sp failed, see $name.log: $message"
@@ -505,20 +514,33 @@ proc modelmeas::pulse_widths {up_rise up_fall dn_rise dn_fall} {
 # one tank period, from a divider run at ratio 16 on a 3 GHz source through
 # 50 Ohm. The loaded oscillator runs cannot give it, because their divider
 # is enabled after the operating point and gives no edge inside the record.
-# The run lasts 13 ns, because at the slow corner the divider leaves
-# its operating point with a first edge after about 11 ns.
+# The run may last 13 ns, because at the slow corner the divider leaves its
+# operating point with a first edge after about 11 ns. Two breakpoints stop
+# it once fb has been low after 0.5 ns and then risen past 80 % of vdd,
+# which at tt is at about 1.9 ns. A record that still holds no edge after
+# 0.5 ns is run again to 13 ns without them.
 proc modelmeas::divider_delay {} {
     variable steps_a_cycle
     set frequency 3.0e9
     set tmax [format %.4g [expr {1.0 / ($steps_a_cycle * $frequency)}]]
-    set text [fill model_mmd.sp [list @HEADER@ [env SIGNOFF_HEADER] @NETLIST@ [env SIGNOFF_NETLIST] \
-        @FREQ@ $frequency @TSTEP@ $tmax @TSTOP@ 13e-9]]
-    ngspice mmd $text
-    set lag [record_lag mmd.txt]
-    if {$lag eq ""} {
-        error "the divider gave no edge after 0.5 ns"
+    set tran "tran $tmax 13e-9 0 $tmax"
+    foreach control [list [mmd_breakpoints $tran [env SIGNOFF_VDD]] $tran] {
+        set text [fill model_mmd.sp [list @HEADER@ [env SIGNOFF_HEADER] @NETLIST@ [env SIGNOFF_NETLIST] \
+            @FREQ@ $frequency @TRAN@ $control]]
+        ngspice mmd $text
+        set lag [record_lag mmd.txt]
+        if {$lag ne ""} {
+            return $lag
+        }
     }
-    return $lag
+    error "the divider gave no edge after 0.5 ns"
+}
+
+# The transient with a breakpoint at fb low after 0.5 ns and one at fb
+# high after that
+proc modelmeas::mmd_breakpoints {tran vdd} {
+    return [join [list [format "stop when time > 0.5n when v(fb) < %.4g" [expr {0.2 * $vdd}]] $tran \
+        "delete all" [format "stop when v(fb) > %.4g" [expr {0.8 * $vdd}]] "resume" "delete all"] \n]
 }
 
 proc modelmeas::record_lag {path} {
@@ -572,8 +594,10 @@ proc modelmeas::measure_here {} {
     variable target
     variable edge_v
     variable figures
+    variable run_cpu
 
     set cpu_start [child_cpu]
+    set run_cpu {}
     write_text .spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
 
     # band search target from the sequencer's RTL
@@ -604,7 +628,7 @@ proc modelmeas::measure_here {} {
     set b [expr {(1.0 / [dict get $bare [list $home 15 $middle]] ** 2 - $a) / 15.0}]
     set first [expr {min(15, max(0, int(round((1.0 / $target ** 2 - $a) / $b))))}]
 
-    set points [band_points $home $first $tune]
+    set points [unmeasured $bare [band_points $home $first $tune]]
     foreach point $points frequency [oscillator osc_$first bare $points] {
         dict set bare $point $frequency
     }
@@ -644,7 +668,7 @@ proc modelmeas::measure_here {} {
             }
         }
         if {[llength $fresh]} {
-            set points [concat {*}[lmap band $fresh {band_points $home $band $tune}]]
+            set points [unmeasured $bare [concat {*}[lmap band $fresh {band_points $home $band $tune}]]]
             foreach point $points frequency [oscillator osc_[join $fresh _] bare $points] {
                 dict set bare $point $frequency
             }
@@ -765,6 +789,26 @@ proc modelmeas::figures {} {
     return $figures
 }
 
+# CPU seconds of each ngspice run of the last measure, as name value pairs
+proc modelmeas::run_cpu {} {
+    variable run_cpu
+    return $run_cpu
+}
+
+# Tank common mode that a probe run measured at a temperature
+proc modelmeas::tank_common {temperature} {
+    variable tank_cm
+    if {![string is double -strict $temperature]} {
+        error "temperature $temperature is not a number"
+    }
+    foreach {at cm} $tank_cm {
+        if {$at == $temperature} {
+            return $cm
+        }
+    }
+    error "no tank common mode was probed at $temperature C"
+}
+
 # Quadratic through three points, read at x
 proc modelmeas::parabola {xs ys x} {
     if {[llength $xs] != 3 || [llength $ys] != 3} {
@@ -783,6 +827,12 @@ proc modelmeas::parabola {xs ys x} {
     return [expr {$y0 * ($x - $x1) * ($x - $x2) / (($x0 - $x1) * ($x0 - $x2))
                 + $y1 * ($x - $x0) * ($x - $x2) / (($x1 - $x0) * ($x1 - $x2))
                 + $y2 * ($x - $x0) * ($x - $x1) / (($x2 - $x0) * ($x2 - $x1))}]
+}
+
+# Points that the bare dict does not hold yet, such as the mid-window
+# points of bands 0 and 15 after the first run
+proc modelmeas::unmeasured {bare points} {
+    return [lmap point $points {expr {[dict exists $bare $point] ? [continue] : $point}}]
 }
 
 proc modelmeas::band_points {temperature band tune} {

@@ -49,6 +49,10 @@ namespace eval noise {
     variable common_guess   0.57
     variable common         ""
 
+    # band, frequency at the search voltage, chord, lock point and common
+    # mode from the model bench, or empty for the own search
+    variable given          {}
+
     variable cpu 0.0
     variable search_cpu 0.0
     variable vdd 1.8
@@ -363,6 +367,34 @@ proc noise::find_band {context target} {
     return [dict create band $band frequency $f_band chord $chord lock $lock]
 }
 
+# Search results handed over by a bench, checked as the own search would be
+proc noise::given_search {given vdd} {
+    foreach name {band frequency chord lock common} {
+        if {![dict exists $given $name]} {
+            error "given search holds no $name"
+        }
+        if {![is_number [dict get $given $name]]} {
+            error "given search $name is not a number: '[dict get $given $name]'"
+        }
+    }
+    set band [dict get $given band]
+    if {![string is integer -strict $band] || $band < 0 || $band > 15} {
+        error "given band $band is no band code"
+    }
+    if {[dict get $given chord] <= 0} {
+        error "band $band does not tune upward"
+    }
+    if {[dict get $given frequency] <= 0} {
+        error "given frequency [dict get $given frequency] Hz is not positive"
+    }
+    set common [dict get $given common]
+    if {$common <= 0 || $common >= $vdd} {
+        error "given tank common mode $common V lies outside the supply"
+    }
+    return [dict create band $band frequency [dict get $given frequency] \
+        chord [dict get $given chord] lock [dict get $given lock] common $common]
+}
+
 # ------------------------------------------------------------------------------
 # tank kicks
 # ------------------------------------------------------------------------------
@@ -514,8 +546,15 @@ proc noise::estimate {header netlist vdd} {
 
     # band, gain, trim
     # Run on its own, the bench finds these with the oscillator alone. The
-    # model bench has them from its own search.
-    set search [find_band $context $target]
+    # model bench hands over the band, chord, lock point and tank common
+    # mode of its own search in given.
+    variable given
+    if {[dict size $given]} {
+        set search [given_search $given $vdd]
+        set ::noise::common [dict get $search common]
+    } else {
+        set search [find_band $context $target]
+    }
     dict with search {}
     set icp_code [expr {min(63, max(8, int(round($trim_code * $trim_gain / $chord))))}]
     set lock [format %.4f [expr {min($vdd - 0.4, max(0.4, $lock))}]]

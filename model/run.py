@@ -342,11 +342,12 @@ def spread_case(data):
     vtune = band.vtune_for(target, low, high)
     if vtune is None:
         raise ValueError(f"band {band.code} cannot hold the middle of the spread")
+    chord = (band.frequency(GAIN_HIGH_V) - band.frequency(GAIN_LOW_V)) / (GAIN_HIGH_V - GAIN_LOW_V)
     exact = (band.frequency(GAIN_HIGH_V) - band.frequency(GAIN_LOW_V)) / 30 * 1024 / spectrum.REFERENCE_HZ
     count = int(round(exact))
     trim = loopmodel.trim_code(count)
     loop = make_loop(main, trim, band, vtune, 30)
-    return dict(band=band.code, count=count, code=trim, vtune=vtune, loop=loop)
+    return dict(band=band.code, count=count, code=trim, vtune=vtune, loop=loop, chord=chord)
 
 
 # ------------------------------------------------------------------------------
@@ -466,6 +467,8 @@ def main(arguments=None):
     show("spread_code", case["code"], 0)
     show("spread_kvco_mhz_v", case["loop"].kvco / 1e6, 2)
     show("spread_bw_mhz", loopmodel.bandwidth_hz(case["loop"]) / 1e6, 3)
+    show("spread_vtune_v", case["vtune"], 4)
+    show("spread_chord_mhz_v", case["chord"] / 1e6, 3)
 
     # The ceiling and depth also run through the loops of least phase margin
     # and of least and greatest bandwidth, because the peaking sets the

@@ -309,6 +309,21 @@ class InputTest(unittest.TestCase):
         self.assertEqual(points, [0.4, 0.9, 1.4])
         self.assertAlmostEqual(bands[15][2], 2.7928e9)
 
+    def test_spread_case(self):
+        # The searched band's chord over 0.5 to 1.3 V and the lock point,
+        # where the band's parabola reads 3.000 GHz
+        data = run.read_corner(TT)
+        main = data["sections"][0]
+        case = run.spread_case(data)
+        band = run.Band(case["band"], main["points"], main["bands"][case["band"]])
+        self.assertAlmostEqual(case["chord"], (band.frequency(1.3) - band.frequency(0.5)) / 0.8, delta=1.0)
+        self.assertAlmostEqual(band.frequency(case["vtune"]), 3.000e9, delta=1e3)
+        self.assertGreater(case["chord"], 50e6)
+        self.assertLess(case["chord"], 500e6)
+        others = [abs(run.Band(code, main["points"], row).frequency(0.9) - 3.000e9)
+                  for code, row in main["bands"].items()]
+        self.assertEqual(abs(band.frequency(0.9) - 3.000e9), min(others))
+
     def test_bad_corner_files(self):
         for name in ("params_missing", "params_garbled", "params_nan", "params_bands",
                      "params_twice", "params_unknown", "no_such_file"):
@@ -707,6 +722,66 @@ class BenchProcTest(unittest.TestCase):
         self.assertTrue(tcl("modelmeas::edge_lag {1e-9 1.3e-9} {0.5e-9} 1").startswith("ERROR:"))
         self.assertTrue(tcl("modelmeas::edge_lag {1e-9 1.3e-9} {} 0").startswith("ERROR:"))
         self.assertTrue(tcl("modelmeas::edge_lag {2e-9} {0.5e-9 1e-9} 1").startswith("ERROR:"))
+
+    def test_mmd_breakpoints(self):
+        # fb low after 0.5 ns first, then high; the transient sits between
+        lines = tcl("modelmeas::mmd_breakpoints {tran 1p 13e-9 0 1p} 1.8").split("\n")
+        self.assertEqual(lines, ["stop when time > 0.5n when v(fb) < 0.36", "tran 1p 13e-9 0 1p", "delete all",
+                                 "stop when v(fb) > 1.44", "resume", "delete all"])
+        self.assertIn("v(fb) < 0.324", tcl("modelmeas::mmd_breakpoints {tran} 1.62"))
+
+    def test_record_lag(self):
+        # A record stopped at its first edge after 0.5 ns gives the lag; one
+        # whose only edge is before 0.5 ns gives none
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "mmd.txt")
+            times = np.arange(0.0, 2.0e-9, 5e-12)
+            tank = np.sin(2 * math.pi * 3e9 * times)
+            fb = np.where(times > 1.47e-9, 1.8, 0.0)
+            np.savetxt(path, np.column_stack([times, tank, fb]), header="time vd v(fb)", comments="")
+            script = f"set env(SIGNOFF_VDD) 1.8\nmodelmeas::record_lag {{{path}}}"
+            lag = float(tcl(script))
+            crossing = math.floor(1.47e-9 * 3e9) / 3e9
+            self.assertAlmostEqual(lag, 1.47e-9 - crossing, delta=6e-12)
+            fb = np.where(times < 0.3e-9, 1.8, 0.0)
+            np.savetxt(path, np.column_stack([times, tank, fb]), header="time vd v(fb)", comments="")
+            self.assertEqual(tcl(script), "")
+
+    def test_unmeasured(self):
+        # The mid point of band 0 is kept from the first run, the others run
+        bare = "{27.0 0 0.9000} 3.1e9 {27.0 15 0.9000} 2.8e9"
+        points = tcl(f"modelmeas::unmeasured {{{bare}}} {{{{27.0 0 0.4000}} {{27.0 0 0.9000}} {{27.0 0 1.4000}}}}")
+        self.assertEqual(points, "{27.0 0 0.4000} {27.0 0 1.4000}")
+        self.assertEqual(tcl(f"llength [modelmeas::unmeasured {{{bare}}} {{{{27.0 1 0.9000}}}}]"), "1")
+        self.assertEqual(tcl("llength [modelmeas::unmeasured {} {{27.0 1 0.9000} {27.0 1 1.4000}}]"), "2")
+
+    def test_tank_common(self):
+        # A probe keyed 27.0 answers 27 and 27.0; another temperature, or
+        # one that is not a number, fails
+        script = "set modelmeas::tank_cm {27.0 0.982 -40.0 0.949}\n"
+        self.assertEqual(tcl(script + "modelmeas::tank_common 27"), "0.982")
+        self.assertEqual(tcl(script + "modelmeas::tank_common -40"), "0.949")
+        for temperature in ("125", "x", "{}"):
+            self.assertTrue(tcl(script + f"modelmeas::tank_common {temperature}").startswith("ERROR:"), temperature)
+
+    def test_run_cpu(self):
+        # Each run's CPU is kept under its name, and a repeated name adds up
+        with tempfile.TemporaryDirectory() as folder:
+            tools = os.path.join(folder, "tools")
+            os.mkdir(tools)
+            with open(os.path.join(tools, "ngspice"), "w") as handle:
+                handle.write("#!/bin/sh\ni=0; while [ $i -lt 200000 ]; do i=$((i+1)); done\necho done\n")
+            os.chmod(os.path.join(tools, "ngspice"), 0o755)
+            script = (f"set env(PATH) \"{tools}:$env(PATH)\"\ncd {{{folder}}}\n"
+                      "modelmeas::ngspice first {* deck}\nmodelmeas::ngspice second {* deck}\n"
+                      "set once [dict get [modelmeas::run_cpu] first]\n"
+                      "modelmeas::ngspice first {* deck}\n"
+                      "list [dict size [modelmeas::run_cpu]] $once [dict get [modelmeas::run_cpu] first]")
+            result = tcl(script)
+            size, once, twice = result.split()
+        self.assertEqual(size, "2")
+        self.assertGreater(float(once), 0.0)
+        self.assertGreater(float(twice), 1.5 * float(once))
 
     def test_oscillator_points(self):
         points = "{27.0 4 0.4} {27.0 4 1.4}"

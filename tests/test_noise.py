@@ -464,6 +464,21 @@ class BenchProcTest(unittest.TestCase):
             with self.subTest(script=script), self.assertRaises(RuntimeError):
                 tcl(script)
 
+    def test_given_search(self):
+        # The model bench's search passes through, checked as the own search is
+        given = "band 5 frequency 3.0e9 chord 1.52e8 lock 0.8731 common 0.982"
+        result = tcl(f"puts [noise::given_search {{{given}}} 1.8]")
+        self.assertEqual(result, "band 5 frequency 3.0e9 chord 1.52e8 lock 0.8731 common 0.982")
+        for broken in ("band 5 frequency 3.0e9 chord 1.52e8 lock 0.8731",
+                       "band 5 frequency 3.0e9 chord -1.52e8 lock 0.8731 common 0.982",
+                       "band 16 frequency 3.0e9 chord 1.52e8 lock 0.8731 common 0.982",
+                       "band 5.5 frequency 3.0e9 chord 1.52e8 lock 0.8731 common 0.982",
+                       "band 5 frequency 3.0e9 chord 1.52e8 lock nan common 0.982",
+                       "band 5 frequency 0 chord 1.52e8 lock 0.8731 common 0.982",
+                       "band 5 frequency 3.0e9 chord 1.52e8 lock 0.8731 common 1.9"):
+            with self.subTest(given=broken), self.assertRaises(RuntimeError):
+                tcl(f"noise::given_search {{{broken}}} 1.8")
+
     def test_collapse_at_stop(self):
         # Only a collapse within the tolerance of the stop time is retried
         log = 'doAnalyses: TRAN:  Timestep too small; time = 1.324e-08, timestep = 4.2e-24'
