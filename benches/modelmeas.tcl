@@ -122,7 +122,7 @@ proc modelmeas::log_error {log} {
     return $pending
 }
 
-proc modelmeas::ngspice {name text} {
+proc modelmeas::ngspice {name text {pauses 0}} {
     variable runs
     variable run_cpu
     incr runs
@@ -139,11 +139,46 @@ proc modelmeas::ngspice {name text} {
     if {$failed} {
         error "ngspice on $name.sp failed, see $name.log: $message"
     }
-    set line [log_error $log]
+    set line [log_error [without_pauses $log $pauses]]
     if {$line ne ""} {
         error "ngspice on $name.sp reported '$line', see $name.log"
     }
     return $log
+}
+
+# The log without the lines that up to count breakpoints print when they
+# stop a run. A tran stopped by its first breakpoint prints "Too many
+# iterations without convergence" before "tran simulation interrupted",
+# although its record matches that of a run without the breakpoint point
+# for point, and a resumed run prints "pause requested". Any other line,
+# and a stop beyond count, stays for the log check.
+proc modelmeas::without_pauses {log count} {
+    set kept {}
+    set stops 0
+    set pause 0
+    foreach line [split $log \n] {
+        if {[regexp {^\s*\d+ : condition met: stop } $line]} {
+            incr stops
+            if {$stops > $count} {
+                return "$log\nError: breakpoint $stops of $count stopped the run"
+            }
+            set pause 1
+            continue
+        }
+        if {$pause} {
+            if {[string trim $line] eq ""
+                    || [regexp {^doAnalyses: (Too many iterations without convergence|pause requested)\s*$} $line]} {
+                continue
+            }
+            if {[regexp {^(tran )?simulation interrupted\s*$} $line]} {
+                set pause 0
+                continue
+            }
+            set pause 0
+        }
+        lappend kept $line
+    }
+    return [join $kept \n]
 }
 
 # Estimated wire loads of the top level on the nets a deck shares with it
@@ -524,10 +559,10 @@ proc modelmeas::divider_delay {} {
     set frequency 3.0e9
     set tmax [format %.4g [expr {1.0 / ($steps_a_cycle * $frequency)}]]
     set tran "tran $tmax 13e-9 0 $tmax"
-    foreach control [list [mmd_breakpoints $tran [env SIGNOFF_VDD]] $tran] {
+    foreach {control pauses} [list [mmd_breakpoints $tran [env SIGNOFF_VDD]] 2 $tran 0] {
         set text [fill model_mmd.sp [list @HEADER@ [env SIGNOFF_HEADER] @NETLIST@ [env SIGNOFF_NETLIST] \
             @FREQ@ $frequency @TRAN@ $control]]
-        ngspice mmd $text
+        ngspice mmd $text $pauses
         set lag [record_lag mmd.txt]
         if {$lag ne ""} {
             return $lag

@@ -730,6 +730,22 @@ class BenchProcTest(unittest.TestCase):
                                  "stop when v(fb) > 1.44", "resume", "delete all"])
         self.assertIn("v(fb) < 0.324", tcl("modelmeas::mmd_breakpoints {tran} 1.62"))
 
+    def test_without_pauses(self):
+        # Lines of expected breakpoint stops go; a further stop or any other
+        # error line stays for the log check
+        log = ("Initial Transient Solution\n1 : condition met: stop  when time > 5e-10 when v(fb) < 0.36\n"
+               "doAnalyses: Too many iterations without convergence\n\ntran simulation interrupted\n"
+               "2 : condition met: stop  when v(fb) > 1.44\ndoAnalyses: pause requested\n\n"
+               "simulation interrupted\nngspice-45 done")
+        check = "modelmeas::log_error [modelmeas::without_pauses {%s} %d]"
+        self.assertEqual(tcl(check % (log, 2)), "")
+        self.assertNotEqual(tcl(check % (log, 1)), "")
+        self.assertEqual(tcl(check % (log, 0)), "tran simulation interrupted")
+        failed = log.replace("ngspice-45 done", "doAnalyses: TRAN:  Timestep too small; time = 1e-9")
+        self.assertIn("Timestep too small", tcl(check % (failed, 2)))
+        interrupted = "Initial Transient Solution\ntran simulation interrupted"
+        self.assertEqual(tcl(check % (interrupted, 2)), "tran simulation interrupted")
+
     def test_record_lag(self):
         # A record stopped at its first edge after 0.5 ns gives the lag; one
         # whose only edge is before 0.5 ns gives none
