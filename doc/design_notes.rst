@@ -1179,6 +1179,50 @@ block, in the order the blocks were brought up.
    ratio 16. At tt it reads 206.9 ps there against 144.0 ps from the loaded
    record, which moves the sampled phase margin by about 0.02 degrees.
 
+9.13 Model bench CPU
+   In the clean-clone CI run the model bench took 10.3, 7.5 and 10.1 CPU
+   minutes at tt, slow and fast, and the filter_c1_multiplier fault runs it
+   again at each corner. At tt on a shared machine the noise estimate took
+   about 450 s of CPU and the block measurements 512 s. By the times of
+   their logs the kick run took 143 s, the tail gain runs 196 s, the
+   estimate's own band search 45 s, and the divider run 60 s for a first
+   edge at 1.88 ns of its 13 ns. Three repeats were
+   cut. The noise estimate takes the model's search (note 11.14). The
+   divider run stops by two ngspice breakpoints once fb has been low after
+   0.5 ns and then risen past 80 % of vdd, and runs again to 13 ns only when
+   that record holds no edge. Its record matches the full run's point for
+   point, and divider_delay_ps stays at 206.9 ps at tt. ngspice reports the
+   first stop as "Too many iterations without convergence" followed by
+   "tran simulation interrupted", so the divider run's log check drops the
+   lines of exactly two stops. The mid-window points of bands 0 and 15,
+   measured by the first run, are no longer measured again. The bench now
+   prints the CPU of every ngspice run and stage.
+
+   The table below gives the CPU minutes of the bench on the same shared
+   machine before (commit 2a2b535) and after (commit 90e4f5e) the change.
+   Every block and model figure is unchanged at each corner.
+
+   ======  ==========  =========
+   corner  before      after
+   ======  ==========  =========
+   tt      16.48       13.82
+   slow    9.44        9.65
+   fast    15.24       16.06
+   ======  ==========  =========
+
+   The kick run, the tail gain runs and the tank's noise runs remain the
+   largest stages (122, 166 and 78 s at tt after the change), so the bench
+   does not reach 6 CI minutes a corner. The tail gain runs spend their
+   first 40 ns on the varactor gates' settling, and the tank's noise runs
+   solve each of their 8 operating points three times, once for each
+   sensed output. CPU on the shared machine varies from deck to deck of the
+   same size (9.5 to 18.0 s for the three-point oscillator decks at tt, and
+   the kick run took 122 to 156 s over the three corners after the change),
+   so the totals above carry 10 to 20 % of noise from the load of other
+   runs. That noise hides the saving at slow and fast, about one CPU minute
+   each: the search, one oscillator point and, at fast, 7 ns of the divider
+   run, whose first edge comes at 5.73 ns there (10.7 ns at slow).
+
 10. Reference spur bench
 ========================
 
@@ -1329,6 +1373,23 @@ block, in the order the blocks were brought up.
    the lock bench's rule, under which such an overflow passes only when a
    stepping method completes after it and before the solution. Any other
    error line still stops the bench.
+
+11.14 Band search on the oscillator without its loads
+   The estimate searched its band on the oscillator without the divider
+   and buffer, which runs 41 to 53 MHz above the loaded tank (note 9.9),
+   and set the lock point by the chord from 0.5 to 1.3 V. At tt it chose
+   band 8 and 0.916 V, where the loaded kick run ran at 2.9625 GHz, while
+   the model's search holds 3.000 GHz in band 5. In the model bench the
+   estimate now takes the band, chord and lock point of the model's
+   searched band (spread_band, spread_chord_mhz_v and spread_vtune_v) and
+   the tank common mode of the oscillator runs' probe. The kick run then
+   runs at 3.0028 GHz in band 5 at 0.902 V, and the jitter estimate reads
+   0.7555 ps against 0.7468 ps at tt (commit 90e4f5e, model). At slow the
+   band moves from 4 to 2 and the jitter estimate from 0.8892 to 0.8903 ps.
+   The pump code still follows the estimate's own rule from the chord,
+   which gives 35 at slow where the sequencer's trim sets 34. The search
+   cost about 45 s of CPU a corner. Run alone, noise.tcl still searches for
+   itself.
 
 12. Divider speed bench
 =======================
