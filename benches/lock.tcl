@@ -3,7 +3,9 @@
 # lock.tcl                       closed-loop lock bench, two runs
 # ==============================================================================
 
+set bench_name lock
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches bench_common.tcl]
 source [file join $root benches lockmeas.tcl]
 
 # ------------------------------------------------------------------------------
@@ -59,53 +61,10 @@ set f_mid           [expr {$f_top - (356 * 795 >> 8)}]
 set ratio_mid       [expr {29.0 + $f_mid / 16384.0}]
 set f_target        [expr {$ratio_mid / $ref_period}]
 
-# Runs still going on in the background end with the bench.
-set background {}
-
-proc fail {message} {
-    puts stderr "lock: $message"
-    foreach pid $::background {
-        catch {exec pkill -P $pid}
-        catch {exec kill $pid}
-    }
-    exit 1
-}
-
-proc note {message} {
-    puts stderr $message
-}
-
-proc require_env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "environment variable $name is not set"
-    }
-    return $::env($name)
-}
-
-proc read_text {path} {
-    if {[catch {open $path r} channel]} {
-        fail "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-}
-
-set run_dir [require_env SIGNOFF_DIR]
-set header  [require_env SIGNOFF_HEADER]
-set netlist [require_env SIGNOFF_NETLIST]
-set vdd     [require_env SIGNOFF_VDD]
-set corner  [require_env SIGNOFF_CORNER]
+signoff_setup
 set half    [expr {$vdd / 2.0}]
 set tmax    [format %.4g [expr {1.0 / ($steps_a_cycle * $f_target)}]]
 cd $run_dir
-set start_clock [clock milliseconds]
 
 # ------------------------------------------------------------------------------
 # ngspice runs
@@ -121,8 +80,14 @@ proc fill_template {template fields} {
     return $text
 }
 
-# CPU seconds of each run, by stage
-set cpu [dict create]
+# CPU seconds by stage, own and children's
+set cpu [dict create search 0.0 settle 0.0 loop 0.0]
+set stage_start [cpu_seconds]
+proc stage_done {stage} {
+    set now [cpu_seconds]
+    dict set ::cpu $stage [expr {[dict get $::cpu $stage] + $now - $::stage_start}]
+    set ::stage_start $now
+}
 
 # The Icarus shim cannot step back when ngspice rejects a step, so logic
 # events may come early by the rejected part. In lock the logic times only
@@ -131,54 +96,19 @@ set cpu [dict create]
 set reversal_limit 200e-12
 set reversals [dict create count 0 largest 0.0]
 
-# At most run_limit ngspice processes run at once, because CI may have only
-# two cores.
-set run_limit 2
-set running {}
-
-proc wait_for_slot {} {
-    while 1 {
-        set ::running [lmap deck $::running {expr {[file exists $deck.done] ? [continue] : $deck}}]
-        if {[llength $::running] < $::run_limit} {
-            return
-        }
-        after 500
-    }
-}
-
-# ngspice prints no CPU time of its own, so bash's times reports it. A run
-# started here goes on in the background until finish_run waits for it.
-proc start_run {stage deck text log} {
-    wait_for_slot
+# One ngspice process at a time, waited for, so that its CPU time counts
+# with the bench's own.
+proc run_ngspice {deck text log} {
     write_text $deck $text
-    file delete -force $deck.status $deck.times $deck.done
-    set script "ngspice -b $deck > $log 2>&1; echo \$? > $deck.status; times > $deck.times; touch $deck.done"
-    lappend ::background [exec bash -c $script &]
-    lappend ::running $deck
-    return [list $stage $deck $log [clock milliseconds]]
-}
-
-# A tolerant finish returns "" for a run that failed, and its CPU time is
-# counted all the same. A run is finished once, and later calls return its
-# output.
-set finished [dict create]
-proc finish_run {job {tolerant 0}} {
-    lassign $job stage deck log started
-    if {[dict exists $::finished $deck]} {
-        return [dict get $::finished $deck]
-    }
-    while {![file exists $deck.done]} {
-        after 1000
-    }
-    set output [read_text $log]
-    if {$tolerant && ([string trim [read_text $deck.status]] ne "0" || [lockmeas::log_error $output] ne "")} {
-        run_cpu $stage $deck
-        note "$deck failed, see $log"
-        return ""
-    }
-    if {[string trim [read_text $deck.status]] ne "0"} {
+    set started [clock milliseconds]
+    if {[catch {exec ngspice -b $deck >& $log} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            fail "cannot run ngspice on $deck: $message"
+        }
         fail "ngspice on $deck failed, see $log"
     }
+    set output [read_text $log]
     if {[catch {lockmeas::cosim_reversals $output} found]} {
         fail "$deck: $found"
     }
@@ -193,25 +123,8 @@ proc finish_run {job {tolerant 0}} {
     if {$line ne ""} {
         fail "ngspice on $deck reported '$line', see $log"
     }
-    set seconds [run_cpu $stage $deck]
-    note [format "%s: %.0f s CPU, %.0f s wall" $deck $seconds \
-        [expr {([clock milliseconds] - $started) / 1000.0}]]
-    dict set ::finished $deck $output
+    note [format "%s: %.0f s wall" $deck [expr {([clock milliseconds] - $started) / 1000.0}]]
     return $output
-}
-
-proc run_cpu {stage deck} {
-    set child [lindex [split [string trim [read_text $deck.times]] \n] end]
-    if {![regexp {^(\d+)m([0-9.]+)s (\d+)m([0-9.]+)s$} $child -> user_min user_s system_min system_s]} {
-        fail "no CPU time for $deck: '$child'"
-    }
-    set seconds [expr {60 * $user_min + $user_s + 60 * $system_min + $system_s}]
-    dict set ::cpu $stage [expr {([dict exists $::cpu $stage] ? [dict get $::cpu $stage] : 0.0) + $seconds}]
-    return $seconds
-}
-
-proc run_ngspice {stage deck text log} {
-    return [finish_run [start_run $stage $deck $text $log]]
 }
 
 # Operating-point seconds of a run that printed rusage after its transient
@@ -288,13 +201,98 @@ set search_wires [top_wires {lp ln outp outn fb vtune vctrl ibias_cp ibias_vco i
     v_lo v_mid v_hi p3 p2 p1 p0 band3 band2 band1 band0 en force1 force0 win_low win_high}]
 note "search deck wire loads: [llength $search_wires]"
 
+# ------------------------------------------------------------------------------
+# oscillator session
+# ------------------------------------------------------------------------------
+# The search points run one after another in one ngspice process in pipe
+# mode, each made by alterparam and reset, which costs about 1.5 s against
+# 4.4 s for loading the deck anew. Its .nodeset is fixed when it is loaded,
+# so a point with another seed, or none, opens a session of its own.
+set session ""
+set session_seed {}
+set session_runs 0
+set session_marks 0
+lappend at_fail {session_close}
+
+proc session_open {seed} {
+    global header netlist root session_runs
+    session_close
+    incr session_runs
+    set ::session_deck osc_$session_runs.sp
+    set ::session_log osc_$session_runs.log
+    set save [concat {v(lp) v(ln) v(outp) v(outn) v(vtune)} [lmap node $::state_nodes {format v(%s) $node}]]
+    write_text $::session_deck [fill_template lock_osc.sp [list @HEADER@ $header @NETLIST@ $netlist \
+        @ROOT@ $root @KICK@ $::kick_v @WIRES@ [join $::search_wires \n] @SAVE@ [join $save " "] \
+        @NODESET@ [expr {[llength $seed] ? ".nodeset [ic_line $seed]" : "* no seed"}]]]
+    write_text $::session_log ""
+    if {[catch {open "|ngspice -p $::session_deck 2>@1" r+} channel]} {
+        fail "cannot start ngspice on $::session_deck: $channel"
+    }
+    fconfigure $channel -buffering line
+    set ::session $channel
+    set ::session_seed $seed
+    set line [lockmeas::log_error [lockmeas::session_text [session_send {}]]]
+    if {$line ne ""} {
+        fail "ngspice on $::session_deck reported '$line', see $::session_log"
+    }
+}
+
+# Sends commands and returns what ngspice printed up to a marker echoed
+# after them. An ngspice that ends inside fails the bench.
+proc session_send {commands} {
+    set mark "LOCKMARK [incr ::session_marks]"
+    foreach command $commands {
+        puts $::session $command
+    }
+    puts $::session "echo $mark"
+    flush $::session
+    set output ""
+    while {[gets $::session line] >= 0} {
+        if {$line eq $mark} {
+            set channel [open $::session_log a]
+            puts -nonewline $channel $output
+            close $channel
+            return $output
+        }
+        append output $line \n
+    }
+    set channel [open $::session_log a]
+    puts -nonewline $channel $output
+    close $channel
+    catch {close $::session}
+    set ::session ""
+    fail "ngspice on $::session_deck ended inside a point, see $::session_log"
+}
+
+proc session_close {} {
+    if {$::session eq ""} {
+        return
+    }
+    set channel $::session
+    set ::session ""
+    puts $channel quit
+    flush $channel
+    set rest [read $channel]
+    catch {close $channel}
+    set log [open $::session_log a]
+    puts -nonewline $log $rest
+    close $log
+}
+
+proc session_for {seed} {
+    if {$::session eq "" || $seed ne $::session_seed} {
+        session_open $seed
+    }
+}
+
 # Each point is {band vtune stop first last extra}: the frequency and the
 # tank's common mode are taken from rising tank crossings first to last, and
-# extra lines run after it. A seventh element {stop first last} replaces
-# those three when the point runs with the divider parked. The points run
-# side by side, one ngspice each.
-proc oscillator_job {point cm parked seeded {stretched 0}} {
-    global vdd root header netlist tmax search_seed
+# extra commands run after it. A seventh element {stop first last} replaces
+# those three when the point runs with the divider parked. A point with a
+# list of pauses stops at each of them until the script check returns 1.
+# Returns the point's output, or "" when its run failed.
+proc session_point {point cm parked seeded stretched {pauses {}} {check {}}} {
+    global vdd tmax
     lassign $point band vtune stop first last extra
     if {$parked && [llength $point] > 6} {
         lassign [lindex $point 6] stop first last
@@ -302,30 +300,46 @@ proc oscillator_job {point cm parked seeded {stretched 0}} {
     if {$stretched} {
         set stop [format %.5g [expr {$stop * 1.02}]]
     }
-    set lines {}
-    foreach source {vb3 vb2 vb1 vb0} bit [bits $band 4] {
-        lappend lines "alter $source dc=[expr {$bit * $vdd}]"
+    session_for [expr {$seeded ? $::search_seed : {}}]
+    set commands {"destroy all"}
+    foreach name {band3_v band2_v band1_v band0_v} bit [bits $band 4] {
+        lappend commands "alterparam $name=[expr {$bit * $vdd}]"
     }
-    lappend lines "alter vtune_src dc=$vtune"
-    lappend lines "let t_a = -1" "let t_b = -1" "let cm = -1" \
-        "tran $tmax $stop 0 $tmax" "let vd = v(outp) - v(outn)" "let vcm = (v(lp) + v(ln)) / 2" \
+    lappend commands "alterparam vctrl_v=$vtune" \
+        "alterparam vtune_v=[format %.5f [expr {$vtune - $::vtune_shift}]]" \
+        "alterparam tank_cm=[format %.4f $cm]" "alterparam enable_v=[expr {$parked ? 0 : $vdd}]" reset \
+        "let t_a = -1" "let t_b = -1" "let cm = -1" "let vt = -1"
+    if {[llength $pauses]} {
+        lappend commands "stop when time > [lindex $pauses 0]"
+    }
+    lappend commands "tran $tmax $stop 0 $tmax"
+    set chunk [session_send $commands]
+    set output $chunk
+    set next 1
+    while {[lockmeas::log_error [lockmeas::session_text $chunk]] eq ""} {
+        set number [lockmeas::pause_number $chunk]
+        if {$number eq "" || [uplevel #0 $check]} {
+            break
+        }
+        set commands [list "delete $number"]
+        if {$next < [llength $pauses]} {
+            lappend commands "stop when time > [lindex $pauses $next]"
+        }
+        incr next
+        lappend commands resume
+        set chunk [session_send $commands]
+        append output $chunk
+    }
+    append output [session_send [list "let vd = v(outp) - v(outn)" "let vcm = (v(lp) + v(ln)) / 2" \
         "meas tran t_a when vd=0 rise=$first" "meas tran t_b when vd=0 rise=$last" \
-        "let vt = -1" "meas tran cm avg vcm from=\$&t_a to=\$&t_b" \
-        "meas tran vt avg v(vtune) from=\$&t_a to=\$&t_b" \
-        "echo OSCPOINT $band $vtune $first $last \$&t_a \$&t_b \$&cm \$&vt" {*}$extra
-    set seed [expr {$seeded ? $search_seed : {}}]
-    set text [fill_template lock_osc.sp [list @HEADER@ $header @NETLIST@ $netlist \
-        @ROOT@ $root @CM@ [format %.4f $cm] @KICK@ $::kick_v \
-        @NODESET@ [expr {[llength $seed] ? ".nodeset [ic_line $seed]" : "* no seed"}] \
-        @VTUNE@ [format %.5f [expr {$vtune - $::vtune_shift}]] @VCTRL@ $vtune \
-        @DIVIDER_ENABLE@ [expr {$parked ? "pwl(0 0 100p 0 150p {vdd})" : "{vdd}"}] \
-        @WIRES@ [join $::search_wires \n] @POINTS@ [join $lines \n]]]
-    incr ::osc_runs
-    return [start_run search osc_$::osc_runs.sp $text osc_$::osc_runs.log]
-}
-
-proc oscillator_start {points cm} {
-    return [lmap point $points {oscillator_job $point $cm $::divider_parked 1}]
+        "meas tran cm avg vcm from=\$&t_a to=\$&t_b" "meas tran vt avg v(vtune) from=\$&t_a to=\$&t_b" \
+        "echo OSCPOINT $band $vtune $first $last \$&t_a \$&t_b \$&cm \$&vt" {*}$extra]]
+    set text [lockmeas::session_text $output]
+    if {[lockmeas::log_error $text] ne ""} {
+        note "$::session_deck: band $band at $vtune V failed: [lockmeas::log_error $text]"
+        return ""
+    }
+    return $text
 }
 
 # A point whose operating point fails is made again with the divider
@@ -333,32 +347,38 @@ proc oscillator_start {points cm} {
 # seeded operating point of some points failed with the divider running and
 # converged with it parked. At fast a parked point once stopped on a varactor
 # overflow in a last step of under 10 fs before its stop time, so the last
-# retry runs 2 % longer, past every crossing it reads.
-proc oscillator_finish {jobs points cm} {
-    set outputs {}
-    foreach job $jobs point $points {
-        set output [finish_run $job 1]
-        set retries [expr {$::divider_parked ? {{1 0 0} {1 1 1}} : {{1 1 0} {1 0 0} {1 1 1}}}]
-        foreach retry $retries {
-            if {$output ne ""} {
-                break
-            }
-            lassign $retry parked seeded stretched
+# retry runs 2 % longer, past every crossing it reads. A failed operating
+# point took 96 s of CPU in the probe at tt, 53 s of it in the transient
+# fallback, so once a point has needed the parked divider, every later
+# point starts parked. The start point still tries the running divider
+# first, because a parked one runs about twice as long.
+set curve_parked 0
+proc oscillator_point {point cm {pauses {}} {check {}}} {
+    set parked_first [expr {$::divider_parked || ($::curve_parked && ![llength $pauses])}]
+    set attempts [expr {$parked_first ? {{1 1 0} {1 0 0} {1 1 1}} : {{0 1 0} {1 1 0} {1 0 0} {1 1 1}}}]
+    foreach attempt $attempts {
+        lassign $attempt parked seeded stretched
+        if {$attempt ne [lindex $attempts 0]} {
             note [format "band %d at %s V: made again with the divider parked, %s%s" \
                 [lindex $point 0] [lindex $point 1] [expr {$seeded ? "seeded" : "unseeded"}] \
                 [expr {$stretched ? ", 2 % longer" : ""}]]
-            set job [oscillator_job $point $cm $parked $seeded $stretched]
-            set output [finish_run $job 1]
+        } elseif {$parked && !$::divider_parked} {
+            note [format "band %d at %s V: made with the divider parked, as the point before it" \
+                [lindex $point 0] [lindex $point 1]]
         }
-        if {$output eq ""} {
-            fail "the operating point of band [lindex $point 0] at [lindex $point 1] V failed, see [lindex $job 2]"
+        set output [session_point $point $cm $parked $seeded $stretched $pauses $check]
+        if {$output ne ""} {
+            check_reference $::session_deck $output xbias.vref
+            if {$parked && ![llength $pauses]} {
+                set ::curve_parked 1
+            }
+            return $output
         }
-        check_reference [lindex $job 1] $output xbias.vref
-        lappend outputs $output
     }
-    set output [join $outputs \n]
-    set ::osc_output $output
+    fail "the operating point of band [lindex $point 0] at [lindex $point 1] V failed, see $::session_log"
+}
 
+proc point_figures {output} {
     set result {}
     foreach line [split $output \n] {
         if {[regexp {^OSCPOINT (\d+) (\S+) (\d+) (\d+) (\S+) (\S+) (\S+) (\S+)} $line -> band vtune first last t_a t_b cm vt]} {
@@ -370,16 +390,20 @@ proc oscillator_finish {jobs points cm} {
             lappend result [list $band $vtune [expr {($last - $first) / ($t_b - $t_a)}] $cm $vt]
         }
     }
-    if {[llength $result] != [llength $points]} {
-        fail "oscillator run gave [llength $result] of [llength $points] points"
+    if {[llength $result] != 1} {
+        fail "an oscillator point printed [llength $result] results, see $::session_log"
     }
-    return $result
+    return [lindex $result 0]
 }
 
 proc oscillator_points {points cm} {
-    return [oscillator_finish [oscillator_start $points $cm] $points $cm]
+    set result {}
+    foreach point $points {
+        set ::osc_output [oscillator_point $point $cm]
+        lappend result [point_figures $::osc_output]
+    }
+    return $result
 }
-set osc_runs 0
 
 # Unseeded, a point's operating point takes about 2,000 iterations, half of
 # its CPU time. Every point after the first is seeded by .nodeset from the
@@ -454,14 +478,16 @@ proc register_seed {word} {
 # (about 21 ns) and is read after that.
 set vtune_shift 0.0
 set divider_parked 0
-set probe_points [list [list 0 0.9 $probe_stop $probe_first $probe_last {}]]
-set jobs [oscillator_start $probe_points $half]
-if {[finish_run [lindex $jobs 0] 1] eq ""} {
+set probe_point [list 0 0.9 $probe_stop $probe_first $probe_last {}]
+set osc_output [session_point $probe_point $half 0 1 0]
+if {$osc_output eq ""} {
     note "the probe's operating point failed with the divider running, so the search parks the divider through its operating points"
     set divider_parked 1
-    set jobs [oscillator_start $probe_points $half]
+    set osc_output [oscillator_point $probe_point $half]
+} else {
+    check_reference $session_deck $osc_output xbias.vref
 }
-set probe [lindex [oscillator_finish $jobs $probe_points $half] 0]
+set probe [point_figures $osc_output]
 set tank_cm [lindex $probe 3]
 note [format "tank common mode from a kick about vdd/2: %.4f V" $tank_cm]
 set search_seed [seed_from $osc_output [kick $half]]
@@ -636,20 +662,9 @@ proc settle_deck {tref stop waves} {
         @WAVES@ $waves @WRITE@ [join $settle_save " "]]]
 }
 
-# Nothing before the first reference edge depends on the reference, so a
-# short run with it held off gives the second divider edge, and the main run
-# puts its first reference edge phase_error after it. The alignment run, the
-# pump's DC deck and the start point below run side by side.
-set align_job [start_run settle align_settle.sp [settle_deck 1 30n align_settle.txt] align_settle.log]
-
-set code_lines {}
-foreach name {icp5 icp4 icp3 icp2 icp1 icp0} bit [bits $icp 6] {
-    lappend code_lines "v$name d$name 0 [expr {$bit * $vdd}]" \
-        "x$name d$name 0 0 vddd vddd $name sky130_fd_sc_hd__buf_2"
-}
-set pump_job [start_run search pump.sp [fill_template lock_pump.sp [list @HEADER@ $header \
-    @NETLIST@ $netlist @VCTRL@ $vtune_start @VDD@ $vdd @CODE@ [join $code_lines \n]]] pump.log]
-
+# ------------------------------------------------------------------------------
+# start point: oscillator frequency and state snapshot
+# ------------------------------------------------------------------------------
 # The start point runs long enough for the divider to leave its
 # operating-point state and count whole cycles. It gives the oscillator
 # frequency at the start voltage, and the state nodes for the transistor run.
@@ -658,63 +673,15 @@ set pump_job [start_run search pump.sp [fill_template lock_pump.sp [list @HEADER
 # between them may count the operating point's word, and the first whole
 # cycle can end as late as about 31 ns. A parked divider starts about 22 ns
 # after its enable (29.5 ns at slow), counts 16 for two cycles from its reset
-# word, and ends its first whole cycle about 50 ns in, so that run takes 60 ns.
-set snapshot_save [concat {v(lp) v(ln)} [lmap node $state_nodes {format v(%s) $node}]]
-proc start_point {stop} {
-    global band vtune_start snapshot_save tank_cm
-    lassign [expr {$::divider_parked ? {80 110} : {10 30}}] first last
-    set point [list $band $vtune_start $stop $first $last [list "wrdata snapshot.txt [join $snapshot_save " "]"] \
-        {60e-9 80 110}]
-    return [list [oscillator_start [list $point] $tank_cm] [list $point] $tank_cm]
+# word, and ends its first whole cycle about 50 ns in. The run therefore
+# pauses every 4 ns from 24 ns on and stops at the first pause that holds a
+# whole cycle, 60 ns at most.
+set start_pauses {}
+for {set at 24} {$at < 60} {incr at 4} {
+    lappend start_pauses ${at}e-9
 }
-if {$divider_parked} {
-    set start_stop 60e-9
-} elseif {[llength [register_seed $preset_word]]} {
-    set start_stop 24e-9
-} else {
-    note "no P register of four kit flip-flops found in lilac_mmd, start point run to 32 ns"
-    set start_stop 32e-9
-}
-set start_job [start_point $start_stop]
+set start_save {v(lp) v(ln) v(fb) v(xpfd.fb_clk)}
 
-set align_output [finish_run $align_job]
-check_reference align_settle.sp $align_output xtop.xbias.vref
-if {[catch {lockmeas::initial_solution $align_output} align_solution]} {
-    fail "align_settle.sp: $align_solution"
-}
-set waves [lockmeas::read_columns align_settle.txt {v(xtop.fb)}]
-set edges [lockmeas::rising_edges [dict get $waves time] [dict get $waves v(xtop.fb)] $half]
-if {[llength $edges] < 2} {
-    fail "the settling run's divider gave fewer than two edges in 30 ns"
-}
-set settle_tref [format %.6g [expr {[lindex $edges 1] + $phase_error - 0.1e-9}]]
-
-# The settling run needs nothing from the transistor run, so it goes on in
-# the background while the start point and the transistor run are made.
-set settle_job [start_run settle settle.sp [settle_deck $settle_tref $settle_stop settle.txt] settle.log]
-
-# ------------------------------------------------------------------------------
-# pump current at the trimmed code
-# ------------------------------------------------------------------------------
-set output [finish_run $pump_job]
-if {![regexp {BIASREF (\S+)} $output -> value]
-        || [catch {lockmeas::bias_reference [list xbias.vref $value] xbias.vref {*}$reference_window} message]} {
-    fail "pump.sp: [expr {[info exists message] ? $message : "no bias reference printed"}]"
-}
-foreach state {off up dn} {
-    if {![regexp "PUMP $state (\\S+)" $output -> value] || ![string is double -strict $value]} {
-        fail "the pump run did not measure the $state current"
-    }
-    # i(vctrl) flows from vctrl through the source, so it is the pump's output
-    set pump_$state $value
-}
-set pump_currents [list [expr {$pump_up - $pump_off}] [expr {$pump_off - $pump_dn}] $pump_off]
-note [format "pump at code %d: up %.2f uA, dn %.2f uA, off %.3f uA" $icp \
-    [expr {[lindex $pump_currents 0] * 1e6}] [expr {[lindex $pump_currents 1] * 1e6}] [expr {$pump_off * 1e6}]]
-
-# ------------------------------------------------------------------------------
-# start point: oscillator frequency and state snapshot
-# ------------------------------------------------------------------------------
 # Snapshot just ahead of a divider edge that ends a whole cycle, at a falling
 # zero crossing of the tank, the phase at which the preset tank starts. The
 # transistor run then gives that edge snapshot_lead after its start. The
@@ -733,21 +700,39 @@ proc snapshot_edge {waves f_start} {
     return [list $chosen $edges]
 }
 
-set start_points [oscillator_finish {*}$start_job]
-set f_start [lindex $start_points 0 2]
-set waves [lockmeas::read_columns snapshot.txt $snapshot_save]
+proc start_waves {} {
+    session_send [list "wrdata start_edges.txt [join $::start_save " "]"]
+    return [lockmeas::read_columns start_edges.txt $::start_save]
+}
+
+proc start_check {} {
+    return [expr {[lindex [snapshot_edge [start_waves] $::f_target] 0] ne ""}]
+}
+
+proc start_point {} {
+    global band vtune_start tank_cm start_pauses
+    lassign [expr {$::divider_parked ? {80 110} : {10 30}}] first last
+    set point [list $band $vtune_start 60e-9 $first $last {} {60e-9 80 110}]
+    set ::osc_output [oscillator_point $point $tank_cm $start_pauses start_check]
+    set ::f_start [lindex [point_figures $::osc_output] 2]
+    return [start_waves]
+}
+
+if {!$divider_parked && ![llength [register_seed $preset_word]]} {
+    note "no P register of four kit flip-flops found in lilac_mmd, so the start point may run to 32 ns"
+}
+set waves [start_point]
 lassign [snapshot_edge $waves $f_start] snapshot_edge edges
 
 # At slow the seeded P register once counted 16 (word 0) in the start point,
-# so its first whole cycle came after the 24 ns run. The start point is then
-# made again as with a parked divider, which loads the preset word from the
-# bus before its first whole cycle.
+# so its first whole cycle came after 24 ns. The run then goes on to the
+# next pause. A start point that holds no whole cycle in 60 ns is made again
+# as with a parked divider, which loads the preset word from the bus before
+# its first whole cycle.
 if {$snapshot_edge eq "" && !$divider_parked} {
     note "no whole divider cycle in the start point (edges $edges), made again with the divider parked"
     set divider_parked 1
-    set start_points [oscillator_finish {*}[start_point 60e-9]]
-    set f_start [lindex $start_points 0 2]
-    set waves [lockmeas::read_columns snapshot.txt $snapshot_save]
+    set waves [start_point]
     lassign [snapshot_edge $waves $f_start] snapshot_edge edges
 }
 if {$snapshot_edge eq ""} {
@@ -772,10 +757,21 @@ foreach crossing $falling {
         set snapshot_time $crossing
     }
 }
-set snapshot {}
+
+# State nodes at the snapshot, read inside the session rather than written
+# at every time step
+set commands {}
+set index 0
 foreach node $state_nodes {
-    lappend snapshot $node [lockmeas::interpolate $time [dict get $waves v($node)] $snapshot_time]
+    lappend commands "meas tran snap[incr index] find v($node) at=$snapshot_time"
 }
+if {[catch {lockmeas::measured_values [session_send $commands] snap [llength $state_nodes]} values]} {
+    fail "start point snapshot: $values"
+}
+set snapshot [concat {*}[lmap node $state_nodes value $values {list $node $value}]]
+session_close
+stage_done search
+
 set snapshot_clock [lindex $clock_edges [lsearch -sorted -real -bisect $clock_edges [expr {$snapshot_edge + 0.5e-9}]]]
 set clock_delay [expr {$snapshot_clock - $snapshot_edge}]
 if {$clock_delay <= 0 || $clock_delay > 0.5e-9} {
@@ -783,6 +779,52 @@ if {$clock_delay <= 0 || $clock_delay > 0.5e-9} {
 }
 note [format "snapshot at %.3f ns, %.3f ns ahead of a divider edge, fb clock %.0f ps behind it" \
     [expr {$snapshot_time * 1e9}] [expr {($snapshot_edge - $snapshot_time) * 1e9}] [expr {$clock_delay * 1e12}]]
+
+# ------------------------------------------------------------------------------
+# settling run and pump current
+# ------------------------------------------------------------------------------
+# Nothing before the first reference edge depends on the reference, so a
+# short run with it held off gives the second divider edge, and the main run
+# puts its first reference edge phase_error after it.
+set align_output [run_ngspice align_settle.sp [settle_deck 1 30n align_settle.txt] align_settle.log]
+check_reference align_settle.sp $align_output xtop.xbias.vref
+if {[catch {lockmeas::initial_solution $align_output} align_solution]} {
+    fail "align_settle.sp: $align_solution"
+}
+set waves [lockmeas::read_columns align_settle.txt {v(xtop.fb)}]
+set edges [lockmeas::rising_edges [dict get $waves time] [dict get $waves v(xtop.fb)] $half]
+if {[llength $edges] < 2} {
+    fail "the settling run's divider gave fewer than two edges in 30 ns"
+}
+set settle_tref [format %.6g [expr {[lindex $edges 1] + $phase_error - 0.1e-9}]]
+set settle_output [run_ngspice settle.sp [settle_deck $settle_tref $settle_stop settle.txt] settle.log]
+check_reference settle.sp $settle_output xtop.xbias.vref
+set op_settle [op_seconds $settle_output]
+stage_done settle
+
+set code_lines {}
+foreach name {icp5 icp4 icp3 icp2 icp1 icp0} bit [bits $icp 6] {
+    lappend code_lines "v$name d$name 0 [expr {$bit * $vdd}]" \
+        "x$name d$name 0 0 vddd vddd $name sky130_fd_sc_hd__buf_2"
+}
+set output [run_ngspice pump.sp [fill_template lock_pump.sp [list @HEADER@ $header \
+    @NETLIST@ $netlist @VCTRL@ $vtune_start @VDD@ $vdd @CODE@ [join $code_lines \n]]] pump.log]
+if {![regexp {BIASREF (\S+)} $output -> value]
+        || [catch {lockmeas::bias_reference [list xbias.vref $value] xbias.vref {*}$reference_window} message]} {
+    fail "pump.sp: [expr {[info exists message] ? $message : "no bias reference printed"}]"
+}
+foreach state {off up dn} {
+    if {![regexp "PUMP $state (\\S+)" $output -> value] || ![string is double -strict $value]} {
+        fail "the pump run did not measure the $state current"
+    }
+    # i(vctrl) flows from vctrl through the source, so it is the pump's output
+    set pump_$state $value
+}
+set pump_currents [list [expr {$pump_up - $pump_off}] [expr {$pump_off - $pump_dn}] $pump_off]
+note [format "pump at code %d: up %.2f uA, dn %.2f uA, off %.3f uA" $icp \
+    [expr {[lindex $pump_currents 0] * 1e6}] [expr {[lindex $pump_currents 1] * 1e6}] [expr {$pump_off * 1e6}]]
+stage_done search
+
 set start_ic [concat $snapshot $kick]
 
 # ------------------------------------------------------------------------------
@@ -833,21 +875,24 @@ set loop_text [fill_template lock_loop.sp [list @HEADER@ $header @NETLIST@ $netl
     @IC@ $loop_ic @NODESET@ [ic_line $loop_seed] \
     @SAVE@ [join $loop_save " "] @TSTEP@ $tmax @TSTOP@ $loop_stop @TMAX@ $tmax \
     @WAVES@ loop.txt @WRITE@ [join $loop_save " "]]]
-set loop_job [start_run loop loop.sp $loop_text loop.log]
+set loop_output [run_ngspice loop.sp $loop_text loop.log]
+check_reference loop.sp $loop_output xtop.xbias.vref
+set op_loop [op_seconds $loop_output]
+stage_done loop
 
 # ------------------------------------------------------------------------------
 # charge of a detector cycle beyond its pulse widths
 # ------------------------------------------------------------------------------
 # The switches' channel charge and the edges' finite slopes move charge that
 # the widths read at vdd/2 do not account for, a constant amount per pulse.
-# One cycle of detector and pump with its edges together measures it, beside
-# the transistor run once the settling run is done. Steps of up to 10 ps read
+# One cycle of detector and pump with its edges together measures it. Steps of up to 10 ps read
 # the charge within 0.03 fC of 5 ps steps at tt, while 50 ps steps read it
 # 0.6 fC high.
 set charge_window {11.5e-9 21.5e-9}
-set charge_job [start_run search charge.sp [fill_template lock_charge.sp [list @HEADER@ $header \
+set charge_output [run_ngspice charge.sp [fill_template lock_charge.sp [list @HEADER@ $header \
     @NETLIST@ $netlist @VCTRL@ $vtune_start @CODE@ [join $code_lines \n] @TSTOP@ 22n \
     @WAVES@ charge.txt]] charge.log]
+check_reference charge.sp $charge_output xbias.vref
 
 # ------------------------------------------------------------------------------
 # filter step response at this corner
@@ -864,19 +909,11 @@ foreach name {band3 band2 band1 band0} bit [bits $band 4] {
     lappend band_lines "v$name d$name 0 [expr {$bit * $vdd}]" \
         "x$name d$name 0 0 vddd vddd $name sky130_fd_sc_hd__buf_2"
 }
-set filter_job [start_run search filter.sp [fill_template lock_filter.sp [list @HEADER@ $header \
+run_ngspice filter.sp [fill_template lock_filter.sp [list @HEADER@ $header \
     @NETLIST@ $netlist @ROOT@ $root @BAND@ [join $band_lines \n] @VSTART@ $vtune_start @T0@ 1n @T1@ 1.001n @ISTEP@ $filter_current \
-    @TSTEP@ 10p @TMAX@ 100p @TSTOP@ [format %.4g [expr {$filter_stop + 2e-9}]] @WAVES@ filter.txt]] filter.log]
+    @TSTEP@ 10p @TMAX@ 100p @TSTOP@ [format %.4g [expr {$filter_stop + 2e-9}]] @WAVES@ filter.txt]] filter.log
+stage_done search
 
-set loop_output [finish_run $loop_job]
-check_reference loop.sp $loop_output xtop.xbias.vref
-set op_loop [op_seconds $loop_output]
-
-set settle_output [finish_run $settle_job]
-check_reference settle.sp $settle_output xtop.xbias.vref
-set op_settle [op_seconds $settle_output]
-
-check_reference charge.sp [finish_run $charge_job] xbias.vref
 set waves [lockmeas::read_columns charge.txt {v(up) v(dn) i(vctrl)}]
 set time [dict get $waves time]
 set charge_up [lockmeas::pulses $time [dict get $waves v(up)] $half]
@@ -892,7 +929,6 @@ if {[catch {lockmeas::pulse_charge $time [dict get $waves i(vctrl)] \
 }
 note [format "charge beyond the pulse widths: %.2f fC a pulse" [expr {$pulse_charge * 1e15}]]
 
-finish_run $filter_job
 set waves [lockmeas::read_columns filter.txt {step_v}]
 set filter_step {}
 foreach at [dict get $waves time] value [dict get $waves step_v] {
@@ -997,11 +1033,9 @@ set transistor_ok [dict get $verdict locked]
 set locked [expr {$settled && $transistor_ok}]
 set settle_time [dict get $result settle_time]
 set checks [dict get $verdict checks]
-set cpu_total [expr {[tcl::mathop::+ {*}[dict values $cpu]]}]
 note [format "settling run: initial error %+.0f ps, P took %s" \
     [expr {[lindex $errors 0 1] * 1e12}] $values]
-note [format "wall time %.0f s, run folder %s" \
-    [expr {([clock milliseconds] - $start_clock) / 1000.0}] $run_dir]
+note "run folder $run_dir"
 
 puts "locked = $locked"
 puts "settled = $settled"
@@ -1039,9 +1073,9 @@ puts "band = $band"
 puts "icp_code = $icp"
 puts [format "kvco_mhz_v = %.1f" [expr {$kvco / 1e6}]]
 puts [format "vtune_lock_v = %.4f" $vtune_lock]
-puts [format "cpu_min = %.2f" [expr {$cpu_total / 60.0}]]
 puts [format "cpu_search_min = %.2f" [expr {[dict get $cpu search] / 60.0}]]
 puts [format "cpu_loop_min = %.2f" [expr {[dict get $cpu loop] / 60.0}]]
 puts [format "cpu_settle_min = %.2f" [expr {[dict get $cpu settle] / 60.0}]]
 puts [format "op_loop_s = %.1f" $op_loop]
 puts [format "op_settle_s = %.1f" $op_settle]
+print_times

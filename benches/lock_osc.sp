@@ -1,5 +1,5 @@
 * ==============================================================================
-* lock_osc.sp                    oscillator frequency at given band and vtune
+* lock_osc.sp                    oscillator search session, one point a run
 * ==============================================================================
 
 .include "@HEADER@"
@@ -16,7 +16,7 @@ vload vload 0 {vdd}
 * The source reaches vctrl through a kit resistor of about 30 kOhm, which
 * carries no current at DC, so vtune sees the filter's R3 and C3 and the
 * varactors as in the loop.
-vtune_src vtsrc 0 0.9
+vtune_src vtsrc 0 {vctrl_v}
 xrdrive   vtsrc vctrl 0 sky130_fd_pr__res_high_po_0p35 L=30 mult=1 m=1
 xlf   vctrl force1 force0 v_lo v_mid v_hi vtune win_low win_high vdda 0 lilac_lf
 xbwl  win_low  0 0 vddd vddd vctrl_low  sky130_fd_sc_hd__buf_2
@@ -25,10 +25,10 @@ xbwh  win_high 0 0 vddd vddd vctrl_high sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------------
 * controls through kit buffers
 * ------------------------------------------------------------------------------
-vb3 db3 0 0
-vb2 db2 0 0
-vb1 db1 0 0
-vb0 db0 0 0
+vb3 db3 0 {band3_v}
+vb2 db2 0 {band2_v}
+vb1 db1 0 {band1_v}
+vb0 db0 0 {band0_v}
 ven den 0 {vdd}
 vp  dp  0 {vdd}
 vpl dpl 0 0
@@ -39,7 +39,7 @@ xbb2 db2 0 0 vddd vddd band2 sky130_fd_sc_hd__buf_2
 xbb1 db1 0 0 vddd vddd band1 sky130_fd_sc_hd__buf_2
 xbb0 db0 0 0 vddd vddd band0 sky130_fd_sc_hd__buf_2
 xben den 0 0 vddd vddd en    sky130_fd_sc_hd__buf_2
-vmen dmen 0 @DIVIDER_ENABLE@
+vmen dmen 0 pwl(0 {enable_v} 100p {enable_v} 150p {vdd})
 xbmen dmen 0 0 vddd vddd en_mmd sky130_fd_sc_hd__buf_2
 xbp3 dp  0 0 vddd vddd p3    sky130_fd_sc_hd__buf_2
 xbp2 dp  0 0 vddd vddd p2    sky130_fd_sc_hd__buf_2
@@ -71,18 +71,22 @@ cwn   clk_n 0 40f
 * ------------------------------------------------------------------------------
 @WIRES@
 
-* Tank kick about its common mode in oscillation
-.param tank_cm=@CM@
+* ------------------------------------------------------------------------------
+* point: band, vctrl, vtune and tank kick, set by alterparam and reset
+* ------------------------------------------------------------------------------
+* The divider's enable rises 0.1 ns into the run when enable_v is 0 (divider
+* parked through the operating point) and is held high otherwise.
+.param band3_v=0 band2_v=0 band1_v=0 band0_v=0
+.param vctrl_v=0.9 vtune_v=0.9 tank_cm=0.9 enable_v={vdd}
 .ic v(lp)={tank_cm+@KICK@} v(ln)={tank_cm-@KICK@}
-.ic v(vtune)=@VTUNE@ v(vctrl)=@VCTRL@
+.ic v(vtune)={vtune_v} v(vctrl)={vctrl_v}
 @NODESET@
+.save @SAVE@
 .options method=trap klu
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-@POINTS@
-quit
 .endc
 .end

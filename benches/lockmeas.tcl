@@ -890,6 +890,73 @@ proc lockmeas::log_error {text} {
 }
 
 # ----------------------------------------------------------------------------
+# Interactive ngspice
+# ----------------------------------------------------------------------------
+
+# Output of an ngspice session in pipe mode, with its prompts cut off and
+# without the lines of a pause that a stop condition requested, so that
+# log_error judges the rest as it judges a batch log.
+proc lockmeas::session_text {text} {
+    set kept {}
+    set pause 0
+    foreach line [split $text \n] {
+        regsub {^ngspice \d+ -> } $line {} line
+        if {[regexp {^\s*\d+\s*: condition met: stop\s} $line]} {
+            set pause 1
+            continue
+        }
+        if {$pause && [string trim $line] eq "doAnalyses: pause requested"} {
+            continue
+        }
+        if {$pause && [string trim $line] in {"tran simulation interrupted" "simulation interrupted"}} {
+            set pause 0
+            continue
+        }
+        lappend kept $line
+    }
+    return [join $kept \n]
+}
+
+# Number of the last stop condition that paused a transient, or "" when
+# the output holds no pause
+proc lockmeas::pause_number {text} {
+    set number ""
+    foreach line [split $text \n] {
+        regsub {^ngspice \d+ -> } $line {} line
+        regexp {^\s*(\d+)\s*: condition met: stop\s} $line -> number
+    }
+    return $number
+}
+
+# Values that meas printed as NAME1 to NAMEcount, in that order
+proc lockmeas::measured_values {text name count} {
+    need_positive_integer $count "measured_values: count"
+    set values [dict create]
+    foreach line [split $text \n] {
+        regsub {^ngspice \d+ -> } $line {} line
+        if {![regexp "^\\s*[string tolower $name](\\d+)\\s*=\\s*(\\S+)" [string tolower $line] -> index value]} {
+            continue
+        }
+        set index [scan $index %d]
+        if {[dict exists $values $index]} {
+            error "measured_values: $name$index printed twice"
+        }
+        dict set values $index [number $value "measured_values: $name$index"]
+    }
+    set result {}
+    for {set index 1} {$index <= $count} {incr index} {
+        if {![dict exists $values $index]} {
+            error "measured_values: no $name$index in the output"
+        }
+        lappend result [dict get $values $index]
+    }
+    if {[dict size $values] != $count} {
+        error "measured_values: [dict size $values] values of $name where $count were asked"
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------------
 # Logic cosimulation
 # ----------------------------------------------------------------------------
 

@@ -827,6 +827,72 @@ test record-missing {a missing record file is an error} -body {
 # ----------------------------------------------------------------------------
 # Summary
 # ----------------------------------------------------------------------------
+# Interactive ngspice
+# ----------------------------------------------------------------------------
+
+set paused {ngspice 4 -> stop when time > 2.4e-08
+ngspice 5 -> tran 6.7e-12 6e-08 0 6.7e-12
+Initial Transient Solution
+12 : condition met: stop  when time > 2.4e-08
+doAnalyses: pause requested
+tran simulation interrupted
+ngspice 6 -> delete 12
+ngspice 7 -> stop when time > 2.8e-08
+ngspice 8 -> resume
+13 : condition met: stop  when time > 2.8e-08
+doAnalyses: pause requested
+simulation interrupted
+ngspice 9 -> delete 13
+ngspice 10 -> stop when time > 3.2e-08
+ngspice 11 -> resume
+2171: condition met: stop  when time > 3.2e-08
+doAnalyses: pause requested
+
+tran simulation interrupted
+}
+
+test session-pause {a requested pause is no error and its number is read} -body {
+    list [lockmeas::log_error [lockmeas::session_text $paused]] [lockmeas::pause_number $paused]
+} -result {{} 2171}
+
+test session-error {an error after a prompt still fails the run} -body {
+    lockmeas::log_error [lockmeas::session_text "ngspice 3 -> tran 1p 1n\nngspice 4 -> Error: timestep too small\n"]
+} -result {Error: timestep too small}
+
+test session-interrupted {an interruption without a pause request fails the run} -body {
+    lockmeas::log_error [lockmeas::session_text "tran 1p 1n\nsimulation interrupted\n"]
+} -result {simulation interrupted}
+
+test session-no-pause {a run to its stop time has no pause number} -body {
+    lockmeas::pause_number "ngspice 5 -> tran 1p 1n\nNo. of Data Rows : 1000\n"
+} -result {}
+
+test measured-order {values come back by index, not by line order} -body {
+    lockmeas::measured_values "ngspice 9 -> meas tran snap2 find v(a) at=1n\nsnap2               =  1.250000e+00\nsnap1 = -2.5e-01\nsnap10 = 7\n" snap 2
+} -returnCodes error -result {measured_values: 3 values of snap where 2 were asked}
+
+test measured-known {ten values read in index order} -body {
+    set text ""
+    for {set index 10} {$index >= 1} {incr index -1} {
+        append text [format "ngspice %d -> meas tran snap%d find v(n%d) at=1e-9\nsnap%d = %.6e\n" \
+            $index $index $index $index [expr {$index * 0.1 - 0.35}]]
+    }
+    near [lockmeas::measured_values $text snap 10] {-0.25 -0.15 -0.05 0.05 0.15 0.25 0.35 0.45 0.55 0.65} 1e-12
+} -result 1
+
+test measured-missing {a value that meas did not print is an error} -body {
+    lockmeas::measured_values "snap1 = 1.0\nmeas tran snap2 find v(a) at=1n failed!\n" snap 2
+} -returnCodes error -result {measured_values: no snap2 in the output}
+
+test measured-garbled {a value that is not a number is an error} -body {
+    lockmeas::measured_values "snap1 = 1.0\nsnap2 = nan\n" snap 2
+} -returnCodes error -result {measured_values: snap2: not a number: "nan"}
+
+test measured-twice {a value printed twice is an error} -body {
+    lockmeas::measured_values "snap1 = 1.0\nsnap1 = 1.1\n" snap 1
+} -returnCodes error -result {measured_values: snap1 printed twice}
+
+# ----------------------------------------------------------------------------
 
 set failed $::tcltest::numTests(Failed)
 ::tcltest::cleanupTests
