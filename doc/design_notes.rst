@@ -1048,6 +1048,72 @@ block, in the order the blocks were brought up.
    14.61 mW, 20.5 CPU minutes, commit ccecea6). The cause of the lost seed
    is not yet found.
 
+7.42 Two ngspice processes at once
+   The bench ran its search points one ngspice each, two at a time, and the
+   alignment run, pump deck, start point, settling run, transistor run,
+   charge run and filter run side by side, while sign-off runs eight benches
+   on eight cores and gives each one core. Every run now waits for the one
+   before it. The search points run in one ngspice process in pipe mode,
+   each point set by alterparam and reset (about 1.5 s of CPU, where loading
+   the deck takes 4.4 s), with the .nodeset of the probe's solution fixed
+   when the deck is loaded. The probe and an unseeded retry run in a session
+   of their own. Seeded points after the first reset converged without gmin
+   stepping at tt.
+
+7.43 Start point run past its first whole cycle
+   The start point ran a fixed 24 ns, or 60 ns with the divider parked, and
+   at slow a 24 ns run without a whole divider cycle was followed by a 60 ns
+   parked run (92 and 209 s of CPU in the run of note 7.41). The run now
+   pauses every 4 ns from 24 ns on (stop when, resume) and ends at the first
+   pause that holds a whole cycle with 0.5 ns after its edge, 60 ns at most.
+   A running divider whose seeded register lost its word therefore goes on
+   to its next whole cycle, and only a run without one in 60 ns is made
+   again with the divider parked. At tt the parked start point ended at
+   40 ns.
+
+7.44 Snapshot written at every time step
+   The start point wrote the 305 state nodes at every time step, about
+   3,600 rows at 24 ns and 9,000 at 60 ns, and the bench read them back to
+   take one instant. The session now saves those nodes and reads them with
+   meas at the snapshot time, and only lp, ln, fb and the fb clock are
+   written.
+
+7.45 Probe operating point at tt with the divider running
+   On the present netlist the probe's operating point at tt with the
+   divider running failed dynamic gmin stepping, true gmin stepping, source
+   stepping and the transient fallback (13, 17, 9 and 53 s), with the former
+   deck as well, so the search parks the divider at tt as at ff, -40 C. The
+   parked probe converged by true gmin stepping. The cause was not found.
+   Once a point has needed the parked divider, every later point but the
+   start point now starts parked, so a failed operating point is paid once.
+
+7.46 CPU time with one process at a time
+   The following table gives the bench's figures on the schematic after
+   notes 7.42 to 7.45 (tt on the working tree of commit 1232429 ahead of its
+   last rule of note 7.45, which does not act when the probe parks the
+   divider, slow and fast on commit 1232429). They were run one corner at a
+   time while other simulations loaded the machine (load about 6 on 8
+   cores). The settling deck at slow took 533 s of CPU for the same run that
+   took 276 s in the run of note 7.41, so CPU time per iteration was about
+   1.9 times that of the earlier runs.
+
+   ==================  ============  ============  ============
+   Figure              tt            slow          fast
+   ==================  ============  ============  ============
+   band                5             2             9
+   lock point          0.851 V       0.916 V       0.890 V
+   settling time       1.376 us      0.697 us      1.436 us
+   phase deviation     15.3 ps       11.3 ps       11.9 ps
+   correction gain     0.819         0.801         0.797
+   power               17.61 mW      14.63 mW      21.33 mW
+   CPU time            27.7 min      24.0 min      31.2 min
+   wall time           28.0 min      24.1 min      31.4 min
+   ==================  ============  ============  ============
+
+   The bench's time limit in the sign-off configuration is 95 minutes,
+   three times the longest wall time in the table, which overstates the
+   wall time on an idle machine.
+
 8. Lock-bench measurement
 =========================
 
@@ -1070,6 +1136,15 @@ block, in the order the blocks were brought up.
 8.4 Sign of the bench's own mean_value
    The first mean_value of the verdict had a sign error, which its
    known-answer test caught.
+
+8.5 Pause lines read as a failure
+   A transient paused by a stop condition prints "simulation interrupted",
+   which the log check counts as a failure. lockmeas::session_text drops the
+   condition line, the pause request and the interruption that follows them
+   from a session's output, and keeps an interruption without a requested
+   pause. Its first form read only "13 : condition met" and missed "2171:
+   condition met", so the first paused start point at tt failed and was made
+   again twice.
 
 9. Phase-domain model
 =====================
