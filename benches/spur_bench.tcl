@@ -3,7 +3,9 @@
 # spur_bench.tcl                 reference spur after trim
 # ==============================================================================
 
+set bench_name spur
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches bench_common.tcl]
 source [file join $root benches spurmeas.tcl]
 source [file join $root benches lockmeas.tcl]
 source [file join $root benches pumpmeas.tcl]
@@ -15,7 +17,6 @@ set f_ref         100e6
 set ref_period    10e-9
 set ratio         30
 set f_nominal     3.0e9
-set spread_ppm    4500
 set first_edge    3e-9
 set time_step     10e-12
 
@@ -41,59 +42,26 @@ set tmax            [format %.4g [expr {1.0 / (50 * $f_nominal)}]]
 set first_settle    1.6e-9
 set window          1.5e-9
 set least_periods   3
-set vtune_tolerance 0.015
+set vtune_tolerance 0.03
+set drift_limit     0.06
 
-# A search trial is decided from the LC law when its band lies further than
-# predict_margin band steps from the target, and from the first run, whose
-# vtune is not yet compensated, when that lies further than first_margin.
-set predict_margin  0.6
-set first_margin    15e6
+# The lock band is predicted from the probe's band 8 by the LC law of the
+# bank, whose 1/f^2 grows by band_step of its value a code. The band steps
+# near 3 GHz of 12 MHz at fast and 16.4 MHz at slow (design notes, 3.8) give
+# 0.8 to 1.1 %. The gain runs then measure the predicted band, and the
+# neighbour that the same law puts nearer the target is run as well, as the
+# sequencer's band check would count it, at most band_tries bands in all.
+set band_step       0.009
+set band_tries      2
 
-proc fail {message} {
-    puts stderr "spur: $message"
-    exit 1
-}
-
-proc note {message} {
-    puts stderr $message
-}
-
-proc require_env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "environment variable $name is not set"
-    }
-    return $::env($name)
-}
-
-proc read_text {path} {
-    if {[catch {open $path r} channel]} {
-        fail "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-}
-
-set run_dir [require_env SIGNOFF_DIR]
-set header  [require_env SIGNOFF_HEADER]
-set netlist [require_env SIGNOFF_NETLIST]
-set vdd     [require_env SIGNOFF_VDD]
-set corner  [require_env SIGNOFF_CORNER]
-set half    [expr {$vdd / 2.0}]
+signoff_setup
+set half [expr {$vdd / 2.0}]
 cd $run_dir
 write_text .spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
 
 # ------------------------------------------------------------------------------
 # ngspice runs
 # ------------------------------------------------------------------------------
-set cpu_seconds 0.0
-
 proc fill_template {template fields} {
     set text [string map $fields [read_text [file join $::root benches $template]]]
     if {[regexp {@(?!OPTIONS@)[A-Z_]+@} $text field]} {
@@ -117,18 +85,13 @@ proc top_wires {nodes} {
     return $lines
 }
 
-# ngspice prints no CPU time of its own, so bash's times reports it.
+# CPU of each deck, as the difference of the bench's count of its children
 proc ngspice_once {deck text log outputs {checker pumpmeas::log_error}} {
     write_text $deck $text
-    file delete -force $deck.status $deck.times {*}$outputs
-    exec bash -c "ngspice -b $deck > $log 2>&1; echo \$? > $deck.status; times > $deck.times"
-    set child [lindex [split [string trim [read_text $deck.times]] \n] end]
-    if {![regexp {^(\d+)m([0-9.]+)s (\d+)m([0-9.]+)s$} $child -> user_min user_s system_min system_s]} {
-        fail "no CPU time for $deck: '$child'"
-    }
-    set seconds [expr {60 * $user_min + $user_s + 60 * $system_min + $system_s}]
-    set ::cpu_seconds [expr {$::cpu_seconds + $seconds}]
-    note [format "%s: %.1f s CPU" $deck $seconds]
+    file delete -force $deck.status {*}$outputs
+    set before [cpu_seconds]
+    exec bash -c "ngspice -b $deck > $log 2>&1; echo \$? > $deck.status"
+    note [format "%s: %.1f s CPU" $deck [expr {[cpu_seconds] - $before}]]
 
     set output [read_text $log]
     if {[string trim [read_text $deck.status]] ne "0"} {
@@ -149,7 +112,9 @@ proc ngspice_once {deck text log outputs {checker pumpmeas::log_error}} {
 # Some mismatch samples overflow an xhigh_po resistor on the way to the
 # operating point by gmin stepping, and others fail source stepping, so a
 # run that fails the first way is made again the second way. Once a run has
-# needed source stepping, the later runs of the sample start with it.
+# needed source stepping, the later runs of the sample start with it. A run
+# that failed after its operating point fails the bench, because source
+# stepping cannot mend it and can run on for many minutes.
 set stepping_first 0
 
 proc run_ngspice {deck text log outputs {checker pumpmeas::log_error}} {
@@ -162,6 +127,9 @@ proc run_ngspice {deck text log outputs {checker pumpmeas::log_error}} {
     lassign [ngspice_once $deck [lindex $tries 0] $log $outputs $checker] ok result
     if {$ok} {
         return $result
+    }
+    if {[regexp -line {^Initial Transient Solution} [read_text $log]]} {
+        fail $result
     }
     note "$result; again the other way"
     file rename -force $log $log.first
@@ -261,179 +229,182 @@ proc osc_text {band force ic control} {
 
 # Commands that measure the tank from t_from on: the first rising crossing,
 # the second, and the last, from which the bench counts whole periods. The
-# mean of vtune over the same span is printed beside them.
+# mean of vtune over the same span and its values at both ends are printed
+# beside them. The end value is taken margin before the stop, which the
+# record can miss by a rounding.
 proc window_commands {tag t_from t_to} {
     set from [format %.6g $t_from]
     set to   [format %.6g $t_to]
+    set end  [format %.6g [expr {$t_to - $::margin}]]
     return [list "let vd = v(outp) - v(outn)" "let t_a = -1" "let t_b = -1" "let t_z = -1" \
-        "let v_t = -1" \
+        "let v_t = -1" "let v_s = -1" "let v_e = -1" \
         "meas tran t_a when vd=0 rise=1 td=$from" "meas tran t_b when vd=0 rise=2 td=$from" \
         "meas tran t_z when vd=0 rise=last" "meas tran v_t avg v(vtune) from=$from to=$to" \
-        "echo OSCWINDOW $tag \$&t_a \$&t_b \$&t_z \$&v_t"]
+        "meas tran v_s find v(vtune) at=$from" "meas tran v_e find v(vtune) at=$end" \
+        "echo OSCWINDOW $tag \$&t_a \$&t_b \$&t_z \$&v_t \$&v_s \$&v_e"]
 }
 
+# Frequency, mean vtune and the drift of vtune over the window
 proc window_frequency {output tag t_from} {
-    if {![regexp -line "^OSCWINDOW $tag (\\S+) (\\S+) (\\S+) (\\S+)\\s*$" $output -> t_a t_b t_z v_t]} {
+    set number {(\S+)}
+    if {![regexp -line "^OSCWINDOW $tag [join [lrepeat 6 $number] " "]\\s*$" $output -> \
+            t_a t_b t_z v_t v_s v_e]} {
         fail "oscillator window $tag printed nothing"
     }
     if {[catch {spurmeas::window_frequency $t_from $t_a $t_b $t_z $::least_periods} frequency]} {
         fail "oscillator window $tag: $frequency"
     }
-    if {[catch {spurmeas::positive $v_t "vtune"} vtune]} {
-        fail "oscillator window $tag: $vtune"
+    foreach name {v_t v_s v_e} {
+        if {[catch {spurmeas::positive [set $name] "vtune"} $name]} {
+            fail "oscillator window $tag: [set $name]"
+        }
     }
-    return [list $frequency $vtune]
+    return [list $frequency $v_t [expr {$v_e - $v_s}]]
 }
 
 set parameters [spurmeas::sequencer_parameters [file join $root rtl lilac_sequencer.sv] \
-    {SEARCH_WINDOW CHECK_WINDOW GAIN_WINDOW TARGET_PPM BAND_RANGE_PPM TRIM_PRODUCT CODE_MIN CODE_MAX}]
+    {CHECK_WINDOW GAIN_WINDOW TARGET_PPM TRIM_PRODUCT CODE_MIN CODE_MAX}]
+set target [expr {[spurmeas::count_target [dict get $parameters CHECK_WINDOW] \
+    [dict get $parameters TARGET_PPM]] * $ratio * $f_ref / (256.0 * [dict get $parameters CHECK_WINDOW])}]
 set osc_wires [top_wires {lp ln outp outn fb vtune vctrl ibias_cp ibias_vco ibias_mmd ibias_ob v_lo v_mid v_hi}]
+set force_code [dict create v_lo 1 v_mid 2 v_hi 3]
+set osc_stop [format %.6g [expr {$first_settle + $window}]]
 
+# ------------------------------------------------------------------------------
+# probe: common mode, forces and band 8
+# ------------------------------------------------------------------------------
 # The tank starts about its common mode in oscillation, about 0.1 V above
-# vdd/2. A short run from a kick about vdd/2 measures it first, as the mean
-# between the probe's rising crossings probe_first and probe_last.
+# vdd/2. A run from a kick about start_share of vdd, band 8 at the middle
+# force, measures it as the mean between the rising crossings probe_first
+# and probe_last, and reads band 8 and vtune over the gain runs' window.
+# A kick about vdd/2 doubled the rise of vtune against a kick about the
+# common mode, so the probe starts near the common mode of tt.
 proc kick_about {cm} {
     return [format "v(lp)=%.4g v(ln)=%.4g" [expr {$cm + 0.2}] [expr {$cm - 0.2}]]
 }
-set probe_stop  3e-9
+set start_share 0.556
 set probe_first 2
 set probe_last  8
-set control [list "set wr_singlescale" "option numdgt=12" "tran $tmax $probe_stop 0 $tmax" \
-    "let vd = v(outp) - v(outn)" "let vcm = (v(lp) + v(ln)) / 2" "let t_a = -1" "let t_b = -1" "let cm = -1" \
-    "meas tran t_a when vd=0 rise=$probe_first" "meas tran t_b when vd=0 rise=$probe_last" \
-    "meas tran cm avg vcm from=\$&t_a to=\$&t_b" "echo PROBE \$&t_a \$&t_b \$&cm" quit]
-set output [run_ngspice osc_probe.sp [osc_text 8 2 [kick_about $half] $control] \
+set control [concat [list "set wr_singlescale" "option numdgt=12" "tran $tmax $osc_stop 0 $tmax" \
+    "let vd = v(outp) - v(outn)" "let vcm = (v(lp) + v(ln)) / 2" "let t_p = -1" "let t_q = -1" \
+    "let cm = -1" "meas tran t_p when vd=0 rise=$probe_first" "meas tran t_q when vd=0 rise=$probe_last" \
+    "meas tran cm avg vcm from=\$&t_p to=\$&t_q" "echo PROBE \$&t_p \$&t_q \$&cm"] \
+    [window_commands 8 $first_settle $osc_stop] {quit}]
+set output [run_ngspice osc_probe.sp [osc_text 8 2 [kick_about [expr {$start_share * $vdd}]] $control] \
     osc_probe.log {} osc_error]
-if {![regexp -line {^PROBE (\S+) (\S+) (\S+)\s*$} $output -> t_a t_b tank_cm]
-        || ![string is double -strict $t_a] || ![string is double -strict $t_b] || ![string is double -strict $tank_cm]
-        || $t_a <= 0 || $t_b <= $t_a || $tank_cm <= 0} {
+if {![regexp -line {^PROBE (\S+) (\S+) (\S+)\s*$} $output -> t_p t_q tank_cm]
+        || ![string is double -strict $t_p] || ![string is double -strict $t_q] || ![string is double -strict $tank_cm]
+        || $t_p <= 0 || $t_q <= $t_p || $tank_cm <= 0} {
     fail "the common-mode probe was not measured, see osc_probe.log"
 }
 if {[catch {lockmeas::initial_solution $output} solution]
         || [catch {lockmeas::bias_reference $solution xbias.vref 1.10 1.35} message]} {
     fail "osc_probe.sp: [expr {[info exists message] ? $message : $solution}]"
 }
-note [format "tank common mode: %.4f V" $tank_cm]
-set kick [kick_about $tank_cm]
-set force_code [dict create v_lo 1 v_mid 2 v_hi 3]
-set osc_runs 0
-set state_ic {}
-set vtune_shift 0.0
-set vtune_worst 0.0
-
-# One oscillator point a run: a kick on the tank, a settling time, and one
-# window. The first run solves the operating point from scratch; the later
-# ones start divider and bias from its solution, which spares them the gmin
-# stepping.
-proc oscillator_point {band level} {
-    global tmax first_settle window kick state_ic vtune_shift
-    set stop [format %.6g [expr {$first_settle + $window}]]
-    set control [concat {"set wr_singlescale" "option numdgt=12"} [list "tran $tmax $stop 0 $tmax"] \
-        [window_commands $band $first_settle $stop] {quit}]
-    set ic [list $kick]
-    if {[llength $state_ic]} {
-        set ic [concat $ic $state_ic [list [format "v(vtune)=%.5g" [expr {$::force($level) - $vtune_shift}]]]]
-    }
-    set name osc_[incr ::osc_runs]
-    set output [run_ngspice $name.sp [osc_text $band [dict get $::force_code $level] [join $ic "\n+ "] $control] \
-        $name.log {} osc_error]
-    lassign [window_frequency $output $band $first_settle] frequency vtune
-    note [format "%s: band %d at %s, %.4f GHz, vtune %.4f V" $name $band $level [expr {$frequency / 1e9}] $vtune]
-    return [list $frequency $vtune $output]
-}
-
-# The tank's swing builds up faster than vtune can settle through the
-# filter's R3, so vtune sits some tens of mV off its force in a short run.
-# The first run measures that shift and the later ones start vtune that far
-# on the other side; what remains must stay within vtune_tolerance.
-lassign [oscillator_point 8 v_mid] first_frequency first_vtune first_output
-if {[catch {lockmeas::initial_solution $first_output} solution]} {
-    fail "first oscillator run: $solution"
-}
 foreach name {v_lo v_mid v_hi} {
     if {![dict exists $solution $name]} {
-        fail "first oscillator run: no $name in the initial solution"
+        fail "osc_probe.sp: no $name in the initial solution"
     }
     set force($name) [dict get $solution $name]
 }
-set vtune_shift [expr {$first_vtune - $force(v_mid)}]
+lassign [window_frequency $output 8 $first_settle] probe_frequency probe_vtune
+set kick [kick_about $tank_cm]
+note [format "tank common mode %.4f V, band 8 at %.4f GHz, vtune %.4f V" \
+    $tank_cm [expr {$probe_frequency / 1e9}] $probe_vtune]
+
+# The later runs start divider and bias from the probe's solution, which
+# spares them the gmin stepping.
+set state_ic {}
 dict for {node value} $solution {
     if {[string match xmmd.* $node] || [string match xbias.* $node] || $node eq "fb"} {
         lappend state_ic [format "v(%s)=%.6g" $node $value]
     }
 }
+
+# The tank's swing builds up faster than vtune can settle through the
+# filter's R3, so vtune sits some tens of mV off its force in a short run.
+# The probe measures that shift and the gain runs start vtune that far on
+# the other side.
+set vtune_shift [expr {$probe_vtune - $force(v_mid)}]
 note [format "vtune shift in a short run: %+.1f mV" [expr {$vtune_shift * 1e3}]]
 
 # ------------------------------------------------------------------------------
-# band search at the middle force
+# gain runs at the low and high force
 # ------------------------------------------------------------------------------
-# A search trial whose band lies clearly on one side of the target is
-# decided from the LC law through the bands already run; every other trial,
-# and both bands of the check, are run.
-set measured [dict create]
-set search_target [expr {[spurmeas::count_target [dict get $parameters SEARCH_WINDOW] \
-    [dict get $parameters TARGET_PPM]] * $ratio * $f_ref / (256.0 * [dict get $parameters SEARCH_WINDOW])}]
+# vtune still rises 30 to 45 mV over the window at tt, as the varactors'
+# charge settles through R3 over 10 to 20 ns, and waiting for it would cost
+# about seven times the CPU of a run. Each point is therefore taken at its
+# mean vtune over the window, the frequency at the force follows from the
+# line through both points, and a rise above drift_limit fails the run.
+set osc_runs 0
+set vtune_worst 0.0
+set drift_worst 0.0
 
-proc measure_band {level band} {
-    global measured vtune_worst
-    set key [list $band $level]
-    if {![dict exists $measured $key]} {
-        lassign [oscillator_point $band $level] frequency vtune
-        set offset [expr {$vtune - $::force($level)}]
-        if {abs($offset) > $::vtune_tolerance} {
-            fail [format "band %d at %s: vtune %.4f V is %+.1f mV off its force" $band $level $vtune [expr {$offset * 1e3}]]
-        }
-        set vtune_worst [expr {max($vtune_worst, abs($offset))}]
-        dict set measured $key [list $frequency $vtune]
+proc oscillator_point {band level} {
+    global tmax first_settle osc_stop kick state_ic vtune_shift vtune_tolerance drift_limit
+    set control [concat {"set wr_singlescale" "option numdgt=12"} [list "tran $tmax $osc_stop 0 $tmax"] \
+        [window_commands $band $first_settle $osc_stop] {quit}]
+    set ic [concat [list $kick] $state_ic \
+        [list [format "v(vtune)=%.5g" [expr {$::force($level) - $vtune_shift}]]]]
+    set name osc_[incr ::osc_runs]
+    set output [run_ngspice $name.sp [osc_text $band [dict get $::force_code $level] [join $ic "\n+ "] $control] \
+        $name.log {} osc_error]
+    lassign [window_frequency $output $band $first_settle] frequency vtune drift
+    note [format "%s: band %d at %s, %.4f GHz, vtune %.4f V, drift %+.1f mV" \
+        $name $band $level [expr {$frequency / 1e9}] $vtune [expr {$drift * 1e3}]]
+    set offset [expr {$vtune - $::force($level)}]
+    if {abs($offset) > $vtune_tolerance} {
+        fail [format "band %d at %s: vtune %.4f V is %+.1f mV off its force" $band $level $vtune [expr {$offset * 1e3}]]
     }
-    return [dict get $measured $key]
+    if {abs($drift) > $drift_limit} {
+        fail [format "band %d at %s: vtune moves %+.1f mV over the window" $band $level [expr {$drift * 1e3}]]
+    }
+    set ::vtune_worst [expr {max($::vtune_worst, abs($offset))}]
+    set ::drift_worst [expr {max($::drift_worst, abs($drift))}]
+    return [list $vtune $frequency]
 }
 
-proc search_frequency {band stage} {
-    global measured search_target first_frequency
-    set known [dict create]
-    dict for {key value} $measured {
-        lassign $key known_band level
-        if {$level eq "v_mid"} {
-            dict set known $known_band [lindex $value 0]
-        }
+proc gain_line {band} {
+    set low  [oscillator_point $band v_lo]
+    set high [oscillator_point $band v_hi]
+    if {[catch {spurmeas::chord $low $high} line]} {
+        fail "band $band: $line"
     }
-    set with_first $known
-    if {![dict exists $with_first 8]} {
-        dict set with_first 8 $first_frequency
-    }
-    if {$stage eq "search" && [dict size $with_first] >= 2} {
-        set guess [spurmeas::lc_predict $with_first $band]
-        set step [expr {abs([spurmeas::lc_predict $with_first [expr {$band < 15 ? $band + 1 : $band - 1}]] - $guess)}]
-        if {abs($guess - $search_target) > $::predict_margin * $step} {
-            return $guess
-        }
-    }
-    if {$stage eq "search" && $band == 8 && ![dict size $known]
-            && abs($first_frequency - $search_target) > $::first_margin} {
-        return $first_frequency
-    }
-    return [lindex [measure_band v_mid $band] 0]
+    return $line
 }
 
-if {[catch {spurmeas::band_search search_frequency $parameters $ratio $f_ref} search]} {
-    fail $search
+# ------------------------------------------------------------------------------
+# lock band
+# ------------------------------------------------------------------------------
+if {[catch {spurmeas::predict_band 8 $probe_frequency $target $band_step} band]} {
+    fail $band
 }
-set band [dict get $search band]
-lassign [measure_band v_mid $band] f_mid vtune_mid
-note "band search trials (band, GHz): [lmap {trial frequency} [dict get $search trials] {format "%d %.4f" $trial [expr {$frequency / 1e9}]}]"
-
-# ------------------------------------------------------------------------------
-# gain counts at the low and high force
-# ------------------------------------------------------------------------------
-lassign [measure_band v_lo $band] f_low vtune_low
-lassign [measure_band v_hi $band] f_high vtune_high
+set lines [dict create]
+for {set try 0} {$try < $band_tries && ![dict exists $lines $band]} {incr try} {
+    dict set lines $band [gain_line $band]
+    set f_mid [spurmeas::chord_frequency [dict get $lines $band] $force(v_mid)]
+    set band [spurmeas::predict_band $band $f_mid $target $band_step]
+}
+set best ""
+dict for {tried line} $lines {
+    set error [expr {abs([spurmeas::chord_frequency $line $force(v_mid)] - $target)}]
+    if {$best eq "" || $error < $best_error} {
+        set best $tried
+        set best_error $error
+    }
+}
+set band $best
+set line [dict get $lines $band]
+note "bands run: [dict keys $lines], band $band kept"
 
 # ------------------------------------------------------------------------------
 # trim and lock point
 # ------------------------------------------------------------------------------
 # The window counts can read either side of their exact values. The lowest
 # gain count gives the highest code and pump current, so it is taken.
+set f_low  [spurmeas::chord_frequency $line $force(v_lo)]
+set f_mid  [spurmeas::chord_frequency $line $force(v_mid)]
+set f_high [spurmeas::chord_frequency $line $force(v_hi)]
 set gain_window [dict get $parameters GAIN_WINDOW]
 set gain_exact [expr {($f_high - $f_low) * $gain_window / ($ratio * $f_ref)}]
 set counts [spurmeas::gain_counts $f_low $f_high $gain_window $ratio $f_ref]
@@ -443,20 +414,18 @@ if {[catch {spurmeas::trim_code $gain [dict get $parameters TRIM_PRODUCT] \
     fail $icp
 }
 
-set curve [list [list $vtune_low $f_low] [list $vtune_mid $f_mid] [list $vtune_high $f_high]]
-set f_bottom [expr {$f_nominal * (1.0 - $spread_ppm * 1e-6)}]
-if {[catch {
-    set vtune_lock [format %.4f [spurmeas::lock_point $curve $f_nominal 0.4 [expr {$vdd - 0.4}]]]
-    spurmeas::worst_gain $curve [list $f_nominal $f_bottom] 0.4 [expr {$vdd - 0.4}]
-} kvco]} {
-    fail "band $band: $kvco"
+# The chord stands for the local gain at the lock point. The slices hold the
+# gain within a few % over the window (design notes, 3.6), which moves the
+# spur by under 1 dB.
+set kvco [lindex $line 0]
+if {[catch {spurmeas::chord_vtune $line $f_nominal 0.4 [expr {$vdd - 0.4}]} vtune_lock]} {
+    fail "band $band: $vtune_lock"
 }
-set chord [expr {($f_high - $f_low) / ($force(v_hi) - $force(v_lo))}]
+set vtune_lock [format %.4f $vtune_lock]
 note [format "band %d: %.4f/%.4f/%.4f GHz at %.3f/%.3f/%.3f V, gain count %.2f read as %s, code %d" \
     $band [expr {$f_low / 1e9}] [expr {$f_mid / 1e9}] [expr {$f_high / 1e9}] \
-    $vtune_low $vtune_mid $vtune_high $gain_exact [join $counts " or "] $icp]
-note [format "lock point %.3f V, local gain %.1f MHz/V, chord gain %.1f MHz/V" \
-    $vtune_lock [expr {$kvco / 1e6}] [expr {$chord / 1e6}]]
+    $force(v_lo) $force(v_mid) $force(v_hi) $gain_exact [join $counts " or "] $icp]
+note [format "lock point %.3f V, gain %.1f MHz/V" $vtune_lock [expr {$kvco / 1e6}]]
 
 set code_lines [logic_lines {icp5 icp4 icp3 icp2 icp1 icp0} $icp]
 
@@ -566,26 +535,20 @@ note [format "pump current at %.0f MHz: %.3f uA, cycle charges %s fC, vctrl %.4f
 # ------------------------------------------------------------------------------
 # figures
 # ------------------------------------------------------------------------------
-# CPU of this script from its own process record, in clock ticks of 10 ms
-set own 0.0
-if {![catch {read_text /proc/[pid]/stat} stat] && [regexp {\)\s+(.*)$} $stat -> fields]} {
-    set own [expr {([lindex $fields 11] + [lindex $fields 12]) / 100.0}]
-} else {
-    fail "cannot read the CPU time of this process"
-}
-
 puts [format "ref_spur_dbc = %.3f" $spur]
 puts [format "pump_ref_component_ua = %.4f" [expr {$i_ref * 1e6}]]
 puts [format "filter_z_vtune_ohm = %.3f" $z_tune]
 puts [format "filter_z_vtune_deg = %.2f" $z_phase]
 puts [format "filter_z_vctrl_ohm = %.3f" $z_ctrl]
 puts [format "kvco_mhz_v = %.2f" [expr {$kvco / 1e6}]]
-puts [format "kvco_chord_mhz_v = %.2f" [expr {$chord / 1e6}]]
 puts [format "f_low_ghz = %.5f" [expr {$f_low / 1e9}]]
 puts [format "f_mid_ghz = %.5f" [expr {$f_mid / 1e9}]]
 puts [format "f_high_ghz = %.5f" [expr {$f_high / 1e9}]]
+puts [format "probe_band8_ghz = %.5f" [expr {$probe_frequency / 1e9}]]
+puts [format "tank_cm_v = %.4f" $tank_cm]
 puts [format "vtune_shift_mv = %.2f" [expr {$vtune_shift * 1e3}]]
 puts [format "vtune_offset_max_mv = %.2f" [expr {$vtune_worst * 1e3}]]
+puts [format "vtune_drift_max_mv = %.2f" [expr {$drift_worst * 1e3}]]
 puts "oscillator_runs = $osc_runs"
 puts "band = $band"
 puts "gain_count = $gain"
@@ -596,4 +559,4 @@ puts [format "charge_slope_fc_ps = %.4f" [expr {$charge_slope * 1e3}]]
 puts [format "balance_source_ps = %.2f" [expr {$balance * 1e12}]]
 puts [format "balance_clock_ps = %.2f" [expr {$clock_balance * 1e12}]]
 puts [format "balance_residual_fc = %.3f" [expr {$residual * 1e15}]]
-puts [format "cpu_min = %.3f" [expr {($cpu_seconds + $own) / 60.0}]]
+print_times

@@ -14,7 +14,7 @@ vload vload 0 {vdd}
 * logic levels through kit buffers, as in calibration
 * ------------------------------------------------------------------------------
 * The detector stays in reset and P holds 14, as during the band search and
-* the gain counts. The search run alters the band bits as it goes.
+* the gain counts.
 vb3  db3 0 @BAND3@
 vb2  db2 0 @BAND2@
 vb1  db1 0 @BAND1@
@@ -62,7 +62,7 @@ cwn   clk_n 0 40f
 @WIRES@
 
 * The tank starts from a kick, and the gain runs take the divider and bias
-* state from the search run's operating point.
+* state from the probe's operating point.
 .ic @IC@
 .options method=trap klu
 @OPTIONS@

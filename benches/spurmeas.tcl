@@ -265,87 +265,30 @@ proc spurmeas::count_target {window ppm} {
     return [expr {$window * 256 - ($window * 256 * $ppm) / 1000000}]
 }
 
-# Error of a window count against its target in 1/256 of a count. The
-# count is taken at its exact value, the mean over the window's phase.
-proc spurmeas::count_error {frequency window ratio f_ref target} {
-    set frequency [positive $frequency "count error: frequency"]
-    set window    [positive $window "count error: window"]
-    set ratio     [positive $ratio "count error: ratio"]
-    set f_ref     [positive $f_ref "count error: reference"]
-    set target    [number $target "count error: target"]
-    return [expr {256.0 * $window * $frequency / ($ratio * $f_ref) - $target}]
-}
-
-# Band search of the sequencer: a binary search from band 8 over windows of
-# SEARCH_WINDOW (code 0 is the highest band), then the long count of the
-# chosen band and of its neighbour toward the target, keeping the nearer.
-# measure is a command prefix that returns the frequency of a band at the
-# middle force, called with the band and the stage (search or check). The
-# result is a dict of band, error and trials.
-proc spurmeas::band_search {measure parameters ratio f_ref} {
-    foreach name {SEARCH_WINDOW CHECK_WINDOW TARGET_PPM BAND_RANGE_PPM} {
-        if {![dict exists $parameters $name]} {
-            error "band search: no $name"
-        }
-        set $name [dict get $parameters $name]
+# Band whose frequency at one control voltage lies nearest the target,
+# from the frequency of one band there. The bank adds capacitance in equal
+# steps, so 1/f^2 grows by the fraction step of its value at that band for
+# each code (code 0 is the highest band).
+proc spurmeas::predict_band {band frequency target step {lowest 0} {highest 15}} {
+    if {![string is integer -strict $band] || $band < $lowest || $band > $highest} {
+        error "band prediction: band \"$band\" is not one of $lowest to $highest"
     }
-    set search_target [count_target $SEARCH_WINDOW $TARGET_PPM]
-    set check_target  [count_target $CHECK_WINDOW $TARGET_PPM]
-    set check_range   [expr {($CHECK_WINDOW * 256 * $BAND_RANGE_PPM) / 1000000}]
-    set trials {}
-
-    set trial 8
-    set mask 8
-    while 1 {
-        set frequency [{*}$measure $trial search]
-        lappend trials $trial $frequency
-        set error [count_error $frequency $SEARCH_WINDOW $ratio $f_ref $search_target]
-        set kept [expr {$error > 0 ? $trial : ($trial & ~$mask)}]
-        if {$mask == 1} {
-            break
+    set frequency [positive $frequency "band prediction: frequency"]
+    set target    [positive $target "band prediction: target"]
+    set step      [positive $step "band prediction: step"]
+    set best ""
+    for {set trial $lowest} {$trial <= $highest} {incr trial} {
+        set scale [expr {1.0 + $step * ($trial - $band)}]
+        if {$scale <= 0} {
+            continue
         }
-        set mask [expr {$mask >> 1}]
-        set trial [expr {$kept | $mask}]
-    }
-
-    set best $kept
-    set frequency [{*}$measure $best check]
-    set best_error [count_error $frequency $CHECK_WINDOW $ratio $f_ref $check_target]
-    lappend trials $best $frequency
-    if {($best_error > 0 && $best != 15) || ($best_error <= 0 && $best != 0)} {
-        set neighbour [expr {$best_error > 0 ? $best + 1 : $best - 1}]
-        set frequency [{*}$measure $neighbour check]
-        lappend trials $neighbour $frequency
-        set error [count_error $frequency $CHECK_WINDOW $ratio $f_ref $check_target]
-        if {abs($error) < abs($best_error)} {
-            set best $neighbour
+        set error [expr {abs($frequency / sqrt($scale) - $target)}]
+        if {$best eq "" || $error < $best_error} {
+            set best $trial
             set best_error $error
         }
     }
-    if {abs($best_error) > $check_range} {
-        error [format "band search: band %d misses the target by %.1f counts of 256, over %d, calibration fails" \
-            $best [expr {abs($best_error)}] $check_range]
-    }
-    return [dict create band $best error $best_error trials $trials]
-}
-
-# Frequency of a band by the LC law 1/f^2 = a + b*band through the two
-# known bands nearest it; known is a dict of band and frequency
-proc spurmeas::lc_predict {known band} {
-    if {[dict size $known] < 2} {
-        error "LC law: needs two bands, has [dict size $known]"
-    }
-    set order [lsort -integer -index 1 [lsort -integer -index 0 \
-        [lmap key [dict keys $known] {list $key [expr {abs($key - $band)}]}]]]
-    lassign [lindex $order 0] b0
-    lassign [lindex $order 1] b1
-    set y0 [expr {1.0 / [positive [dict get $known $b0] "LC law: band $b0"] ** 2}]
-    set y1 [expr {1.0 / [positive [dict get $known $b1] "LC law: band $b1"] ** 2}]
-    set y [expr {$y0 + ($y1 - $y0) * ($band - $b0) / double($b1 - $b0)}]
-    if {$y <= 0} {
-        error "LC law: no frequency for band $band"
-    }
-    return [expr {1.0 / sqrt($y)}]
+    return $best
 }
 
 # Gain counts the sequencer can read from the oscillator at the low and
@@ -389,108 +332,45 @@ proc spurmeas::trim_code {gain {product 1311} {code_min 8} {code_max 63}} {
 }
 
 # ------------------------------------------------------------------------------
-# tuning curve of the chosen band
+# gain of the chosen band
 # ------------------------------------------------------------------------------
-# A curve is a list of {vtune frequency} points, three of them, through
-# which a parabola is taken.
-proc spurmeas::curve_check {points} {
-    if {[llength $points] != 3} {
-        error "curve: [llength $points] points, not 3"
-    }
-    set previous ""
-    foreach point [lsort -real -index 0 $points] {
+# A line through two {vtune frequency} points, as {gain vtune frequency} of
+# its lower point. The frequency must rise with vtune.
+proc spurmeas::chord {first second} {
+    set points {}
+    foreach point [list $first $second] {
         if {[llength $point] != 2} {
-            error "curve: \"$point\" is not a pair"
+            error "chord: \"$point\" is not a pair"
         }
         lassign $point vtune frequency
-        number $vtune "curve: control voltage"
-        positive $frequency "curve: frequency"
-        if {$previous ne "" && $vtune <= [lindex $previous 0]} {
-            error "curve: control voltage $vtune given twice"
-        }
-        if {$previous ne "" && $frequency <= [lindex $previous 1]} {
-            error "curve: frequency does not rise from [lindex $previous 0] to $vtune V"
-        }
-        set previous $point
+        lappend points [list [number $vtune "chord: control voltage"] [positive $frequency "chord: frequency"]]
     }
-    return [lsort -real -index 0 $points]
+    lassign [lsort -real -index 0 $points] low high
+    lassign $low v_low f_low
+    lassign $high v_high f_high
+    if {$v_high == $v_low} {
+        error "chord: control voltage $v_low given twice"
+    }
+    if {$f_high <= $f_low} {
+        error "chord: frequency does not rise from $v_low to $v_high V"
+    }
+    return [list [expr {($f_high - $f_low) / ($v_high - $v_low)}] $v_low $f_low]
 }
 
-proc spurmeas::curve_frequency {points vtune} {
-    set sum 0.0
-    foreach this $points {
-        lassign $this x_this f_this
-        set weight 1.0
-        foreach other $points {
-            set x_other [lindex $other 0]
-            if {$x_other != $x_this} {
-                set weight [expr {$weight * ($vtune - $x_other) / ($x_this - $x_other)}]
-            }
-        }
-        set sum [expr {$sum + $weight * $f_this}]
-    }
-    return $sum
+proc spurmeas::chord_frequency {line vtune} {
+    lassign $line gain v_low f_low
+    return [expr {$f_low + $gain * ([number $vtune "chord: control voltage"] - $v_low)}]
 }
 
-proc spurmeas::curve_gain {points vtune} {
-    set sum 0.0
-    foreach this $points {
-        lassign $this x_this f_this
-        set others {}
-        set denominator 1.0
-        foreach other $points {
-            set x_other [lindex $other 0]
-            if {$x_other != $x_this} {
-                lappend others $x_other
-                set denominator [expr {$denominator * ($x_this - $x_other)}]
-            }
-        }
-        lassign $others a b
-        set sum [expr {$sum + $f_this * (2.0 * $vtune - $a - $b) / $denominator}]
-    }
-    return $sum
-}
-
-# Control voltage at which the curve gives the target, by bisection inside
+# Control voltage at which the line gives the target, which must lie inside
 # low to high
-proc spurmeas::lock_point {points target low high} {
-    set points [curve_check $points]
+proc spurmeas::chord_vtune {line target low high} {
+    lassign $line gain v_low f_low
     set target [positive $target "lock point: target"]
-    set f_low  [curve_frequency $points $low]
-    set f_high [curve_frequency $points $high]
-    if {($f_low - $target) * ($f_high - $target) > 0} {
-        error [format "lock point: %.4f GHz lies outside %.4f to %.4f GHz of %.2f to %.2f V" \
-            [expr {$target / 1e9}] [expr {$f_low / 1e9}] [expr {$f_high / 1e9}] $low $high]
+    set vtune [expr {$v_low + ($target - $f_low) / $gain}]
+    if {$vtune < $low || $vtune > $high} {
+        error [format "lock point: %.4f GHz lies at %.3f V, outside %.2f to %.2f V" \
+            [expr {$target / 1e9}] $vtune $low $high]
     }
-    for {set step 0} {$step < 60} {incr step} {
-        set middle [expr {0.5 * ($low + $high)}]
-        if {($f_low - $target) * ([curve_frequency $points $middle] - $target) <= 0} {
-            set high $middle
-        } else {
-            set low $middle
-            set f_low [curve_frequency $points $low]
-        }
-    }
-    return [expr {0.5 * ($low + $high)}]
-}
-
-# Largest local gain over the lock points of the given frequencies, each of
-# which must lie inside the tuning window
-proc spurmeas::worst_gain {points frequencies low high} {
-    if {![llength $frequencies]} {
-        error "worst gain: no frequency given"
-    }
-    set points [curve_check $points]
-    set worst ""
-    foreach frequency $frequencies {
-        set vtune [lock_point $points $frequency $low $high]
-        set gain [curve_gain $points $vtune]
-        if {$gain <= 0} {
-            error [format "worst gain: the curve does not rise at %.3f V" $vtune]
-        }
-        if {$worst eq "" || $gain > $worst} {
-            set worst $gain
-        }
-    }
-    return $worst
+    return $vtune
 }

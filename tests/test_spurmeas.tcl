@@ -287,22 +287,23 @@ test log-timestep {a time step too small fails} -body {
 } -result {doAnalyses: TRAN:  Timestep too small}
 
 # ------------------------------------------------------------------------------
-# sequencer parameters and band search
+# sequencer parameters and band choice
 # ------------------------------------------------------------------------------
 set rtl [file join $here .. rtl lilac_sequencer.sv]
 set names {SEARCH_WINDOW CHECK_WINDOW GAIN_WINDOW TARGET_PPM BAND_RANGE_PPM TRIM_PRODUCT CODE_MIN CODE_MAX}
 
-# Bands of an LC tank from 3.20 GHz (band 0) to 2.70 GHz (band 15)
-proc lc_band {band args} {
+# Bands of an LC tank from 3.20 GHz (band 0) to 2.70 GHz (band 15), and
+# the step of 1/f^2 a code against its value at a band
+proc lc_band {band} {
     set a [expr {1.0 / (3.20e9 * 3.20e9)}]
     set b [expr {(1.0 / (2.70e9 * 2.70e9) - $a) / 15.0}]
     return [expr {1.0 / sqrt($a + $b * $band)}]
 }
 
-# The same bands moved by shift, counting the calls
-proc shifted_band {shift band stage} {
-    incr ::calls
-    return [expr {[lc_band $band] + $shift}]
+proc lc_step {band} {
+    set a [expr {1.0 / (3.20e9 * 3.20e9)}]
+    set b [expr {(1.0 / (2.70e9 * 2.70e9) - $a) / 15.0}]
+    return [expr {$b / ($a + $b * $band)}]
 }
 
 test parameters-rtl {the sequencer's defaults are read from its RTL} -body {
@@ -326,67 +327,40 @@ test target-known {count targets of 128 and 512 cycles at 2250 ppm are 32695 and
     list [spurmeas::count_target 128 2250] [spurmeas::count_target 512 2250]
 } -result {32695 130778}
 
-test error-known {3.000 GHz over 512 cycles at N = 30 is 294 counts of 256 above 130778} -body {
-    format %.3f [spurmeas::count_error 3.0e9 512 30 1e8 130778]
-} -result 294.000
+# 3.000 GHz lies between band 5 (3.0038 GHz) and band 6 (2.9687 GHz).
+test predict-known {band 8 of the LC bands predicts band 5 for 3.000 GHz} -body {
+    spurmeas::predict_band 8 [lc_band 8] 3.0e9 [lc_step 8]
+} -result 5
 
-test error-sign {a slower oscillator gives a negative error} -body {
-    expr {[spurmeas::count_error 2.98e9 512 30 1e8 130778] < 0}
-} -result 1
+test predict-sign {a target below band 8 gives a higher code, above it a lower one} -body {
+    list [spurmeas::predict_band 8 [lc_band 8] [lc_band 11] [lc_step 8]] \
+        [spurmeas::predict_band 8 [lc_band 8] [lc_band 2] [lc_step 8]]
+} -result {11 2}
 
-test error-garbled {a garbled frequency fails} -body {
-    spurmeas::count_error 3.0x9 512 30 1e8 130778
+test predict-double {twice the step halves the distance in bands} -body {
+    spurmeas::predict_band 8 [lc_band 8] 3.0e9 [expr {2 * [lc_step 8]}]
+} -result 7
+
+test predict-other {the law holds from another band with its own step} -body {
+    spurmeas::predict_band 3 [lc_band 3] 2.80e9 [lc_step 3]
+} -result 11
+
+test predict-ends {targets beyond the bank end at band 0 and band 15} -body {
+    list [spurmeas::predict_band 8 [lc_band 8] 3.5e9 [lc_step 8]] \
+        [spurmeas::predict_band 8 [lc_band 8] 2.5e9 [lc_step 8]]
+} -result {0 15}
+
+test predict-garbled {a garbled frequency fails} -body {
+    spurmeas::predict_band 8 2.9e9x 3.0e9 0.009
 } -returnCodes error -match glob -result {*not a number*}
 
-# Target 2.99327 GHz between band 5 (3.0038) and band 6 (2.9687): the
-# search keeps band 5 and the check finds band 6 further away.
-test search-known {the LC bands give band 5, trials 8 4 6 5, then 5 and its neighbour 6} -body {
-    set parameters [spurmeas::sequencer_parameters $rtl $names]
-    set result [spurmeas::band_search lc_band $parameters 30 1e8]
-    list [dict get $result band] [dict keys [dict get $result trials]]
-} -result {5 {8 4 6 5}}
+test predict-step {a step of zero fails} -body {
+    spurmeas::predict_band 8 2.9e9 3.0e9 0
+} -returnCodes error -match glob -result {*step: not positive*}
 
-# 30 MHz slower moves the target between bands 4 (3.0102) and 5 (2.9738),
-# and band 4 is nearer.
-test search-shifted {the same bands 30 MHz slower give band 4} -body {
-    set parameters [spurmeas::sequencer_parameters $rtl $names]
-    dict get [spurmeas::band_search {shifted_band -30e6} $parameters 30 1e8] band
-} -result 4
-
-test search-calls {the search asks for at most six frequencies} -body {
-    set ::calls 0
-    set parameters [spurmeas::sequencer_parameters $rtl $names]
-    spurmeas::band_search {shifted_band 0} $parameters 30 1e8
-    expr {$::calls <= 6}
-} -result 1
-
-test search-fails {bands that all run 500 MHz fast fail calibration} -body {
-    set parameters [spurmeas::sequencer_parameters $rtl $names]
-    spurmeas::band_search {shifted_band 500e6} $parameters 30 1e8
-} -returnCodes error -match glob -result {*band 15 misses the target*calibration fails*}
-
-test search-top {bands that all run slow end at band 0 and fail} -body {
-    set parameters [spurmeas::sequencer_parameters $rtl $names]
-    spurmeas::band_search {shifted_band -400e6} $parameters 30 1e8
-} -returnCodes error -match glob -result {*band 0 misses the target*}
-
-test search-missing {a missing parameter fails} -body {
-    spurmeas::band_search lc_band {SEARCH_WINDOW 128} 30 1e8
-} -returnCodes error -match glob -result {*no CHECK_WINDOW*}
-
-test lc-known {bands 0 and 15 of the LC law give band 7 within 1 kHz} -body {
-    set known [dict create 0 [lc_band 0] 15 [lc_band 15]]
-    near [spurmeas::lc_predict $known 7] [lc_band 7] 1e3
-} -result 1
-
-test lc-nearest {the two known bands nearest the band are taken} -body {
-    set known [dict create 0 3.3e9 6 [lc_band 6] 8 [lc_band 8]]
-    near [spurmeas::lc_predict $known 7] [lc_band 7] 1e3
-} -result 1
-
-test lc-one {one known band fails} -body {
-    spurmeas::lc_predict [dict create 8 2.9e9] 7
-} -returnCodes error -match glob -result {*needs two bands*}
+test predict-band {a band outside the bank fails} -body {
+    spurmeas::predict_band 16 2.9e9 3.0e9 0.009
+} -returnCodes error -match glob -result {*is not one of 0 to 15*}
 
 # ------------------------------------------------------------------------------
 # gain counts
@@ -410,48 +384,47 @@ test counts-garbled {a garbled frequency fails} -body {
 } -returnCodes error -match glob -result {*not a number*}
 
 # ------------------------------------------------------------------------------
-# tuning curve
+# chord gain and lock point
 # ------------------------------------------------------------------------------
-# f = 3.0 GHz + 150 MHz/V (v - 0.9) - 50 MHz/V^2 (v - 0.9)^2 through three
-# unevenly spaced points
-proc parabola {vtune} {
-    set x [expr {$vtune - 0.9}]
-    return [expr {3.0e9 + 150e6 * $x - 50e6 * $x * $x}]
-}
-set curve [lmap vtune {0.52 0.93 1.31} {list $vtune [parabola $vtune]}]
+set line [spurmeas::chord {0.5 2.94e9} {1.3 3.06e9}]
 
-test curve-known {the parabola is recovered at 1.1 V with its gain of 130 MHz/V} -body {
-    list [near [spurmeas::curve_frequency $curve 1.1] [parabola 1.1] 1.0] \
-        [format %.1f [expr {[spurmeas::curve_gain $curve 1.1] / 1e6}]]
-} -result {1 130.0}
+test chord-known {2.94 and 3.06 GHz at 0.5 and 1.3 V give 150 MHz/V} -body {
+    format %.1f [expr {[lindex $line 0] / 1e6}]
+} -result 150.0
 
-test curve-lock {3.000 GHz lies at 0.900 V} -body {
-    format %.4f [spurmeas::lock_point $curve 3.0e9 0.4 1.4]
-} -result 0.9000
+test chord-order {the points in either order give the same line} -body {
+    expr {[spurmeas::chord {1.3 3.06e9} {0.5 2.94e9}] eq $line}
+} -result 1
 
-test curve-worst {the larger local gain is taken whichever lock point comes first} -body {
-    set low  [spurmeas::curve_gain $curve [spurmeas::lock_point $curve 2.95e9 0.4 1.4]]
-    set high [spurmeas::curve_gain $curve [spurmeas::lock_point $curve 3.05e9 0.4 1.4]]
-    list [expr {$low > $high}] \
-        [expr {[spurmeas::worst_gain $curve {2.95e9 3.05e9} 0.4 1.4] == $low}] \
-        [expr {[spurmeas::worst_gain $curve {3.05e9 2.95e9} 0.4 1.4] == $low}]
-} -result {1 1 1}
+test chord-frequency {the line gives 3.000 GHz at 0.9 V and 3.015 GHz at 1.0 V} -body {
+    list [format %.4f [expr {[spurmeas::chord_frequency $line 0.9] / 1e9}]] \
+        [format %.4f [expr {[spurmeas::chord_frequency $line 1.0] / 1e9}]]
+} -result {3.0000 3.0150}
 
-test curve-window {a lock point outside the window fails} -body {
-    spurmeas::worst_gain $curve {2.90e9} 0.4 1.4
-} -returnCodes error -match glob -result {*outside*}
+test chord-lock {3.030 GHz lies at 1.100 V, 2.985 GHz at 0.800 V} -body {
+    list [format %.4f [spurmeas::chord_vtune $line 3.03e9 0.4 1.4]] \
+        [format %.4f [spurmeas::chord_vtune $line 2.985e9 0.4 1.4]]
+} -result {1.1000 0.8000}
 
-test curve-falling {a curve that falls fails} -body {
-    spurmeas::lock_point {{0.5 3.0e9} {0.9 2.9e9} {1.3 3.1e9}} 3.0e9 0.4 1.4
+test chord-window {a lock point outside the window fails} -body {
+    spurmeas::chord_vtune $line 2.90e9 0.4 1.4
+} -returnCodes error -match glob -result {*outside 0.40 to 1.40 V*}
+
+test chord-falling {a frequency that falls with vtune fails} -body {
+    spurmeas::chord {0.5 3.06e9} {1.3 2.94e9}
 } -returnCodes error -match glob -result {*does not rise*}
 
-test curve-short {a curve of two points fails} -body {
-    spurmeas::lock_point {{0.5 2.9e9} {1.3 3.1e9}} 3.0e9 0.4 1.4
-} -returnCodes error -match glob -result {*2 points, not 3*}
+test chord-same {one control voltage twice fails} -body {
+    spurmeas::chord {0.9 2.94e9} {0.9 3.06e9}
+} -returnCodes error -match glob -result {*given twice*}
 
-test curve-garbled {a garbled point fails} -body {
-    spurmeas::lock_point {{0.5 2.9e9} {0.9 abc} {1.3 3.1e9}} 3.0e9 0.4 1.4
+test chord-garbled {a nan frequency fails} -body {
+    spurmeas::chord {0.5 nan} {1.3 3.06e9}
 } -returnCodes error -match glob -result {*not a number*}
+
+test chord-missing {a point without its frequency fails} -body {
+    spurmeas::chord {0.5} {1.3 3.06e9}
+} -returnCodes error -match glob -result {*is not a pair*}
 
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 ::tcltest::cleanupTests
