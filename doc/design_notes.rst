@@ -1227,6 +1227,39 @@ block, in the order the blocks were brought up.
    force) now measures the common mode, every later run starts about it,
    and the probe checks the bias generator's reference.
 
+10.9 vtune read past the record
+   The vtune read at the end of a window was placed at the stop time, which
+   the record missed by a rounding, as in 10.4, so the measure failed. The
+   failure set off the retry with source stepping, which had not finished
+   after 1.5 CPU minutes, and on a copy of the probe deck ran for 10 minutes
+   without a solution. The value is now read 0.1 ns before the stop, and a
+   run that fails after its operating point fails the bench at once.
+
+10.10 Probe kicked about vdd/2
+   With the band search gone, the probe's vtune shift sets the start of the
+   gain runs. Kicked about vdd/2, the probe read vtune 67 mV above its
+   force, twice the 33 mV of a run kicked about the common mode, and would
+   have started the gain runs 34 mV low. The probe is kicked about 0.556 of
+   vdd, the common mode at tt, and reads a shift of 33.2 mV there.
+
+10.11 vtune still moving in the gain windows
+   Started at its force less the probe's shift, vtune rose 42 mV over the
+   window at the low force and fell 41 mV at the high force (tt), because
+   the varactors' charge settles through R3 over 10 to 20 ns. A settled read
+   would cost about seven times the CPU of a run. Each point is taken at its
+   mean vtune over the window, and the frequencies at the forces follow
+   from the line through both points. At tt the gain (147.2 MHz/V), band,
+   gain count and code agree with the band search and three-point curve of
+   the earlier bench (147.7 MHz/V local, 147.3 MHz/V chord).
+
+10.12 vtune sweep limit too tight at fast
+   A first limit of 60 mV on the sweep of vtune over a window failed band 9
+   at the low force at fast, where vtune rose 64.1 mV. The limit had no
+   basis in the measurement. Pairing the mean frequency with the mean vtune
+   of a linear sweep errs by the curve's second derivative times the square
+   of the sweep over 24, which for a gain that changes 10 % in 0.4 V and a
+   0.1 V sweep is under 20 kHz. The limit is now 0.1 V.
+
 11. Noise estimate
 ==================
 
