@@ -113,8 +113,10 @@ proc ngspice_once {deck text log outputs {checker pumpmeas::log_error}} {
 # operating point by gmin stepping, and others fail source stepping, so a
 # run that fails the first way is made again the second way. Once a run has
 # needed source stepping, the later runs of the sample start with it. A run
-# that failed after its operating point fails the bench, because source
-# stepping cannot mend it and can run on for many minutes.
+# that failed after a stepped operating point fails the bench, because source
+# stepping cannot mend it and can run on for many minutes. An operating
+# point that only ngspice's transient operating point reached can leave the
+# tank in a state from which it starts late, so such a run is made again.
 set stepping_first 0
 
 proc run_ngspice {deck text log outputs {checker pumpmeas::log_error}} {
@@ -128,7 +130,8 @@ proc run_ngspice {deck text log outputs {checker pumpmeas::log_error}} {
     if {$ok} {
         return $result
     }
-    if {[regexp -line {^Initial Transient Solution} [read_text $log]]} {
+    set text [read_text $log]
+    if {[regexp -line {^Initial Transient Solution} $text] && ![regexp -line {^Note: Transient op started} $text]} {
         fail $result
     }
     note "$result; again the other way"

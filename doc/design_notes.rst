@@ -1260,6 +1260,22 @@ block, in the order the blocks were brought up.
    of the sweep over 24, which for a gain that changes 10 % in 0.4 V and a
    0.1 V sweep is under 20 kHz. The limit is now 0.1 V.
 
+10.13 Probe operating point lost at tt
+   With the probe kicked about the common mode and the varactor ladder
+   left to the solver, gmin and source stepping both failed at tt, and
+   ngspice's transient operating point then ran for over 4 CPU minutes
+   without an answer. The ladder taps are seeded at their divided levels
+   (0.261, 0.503, 0.745 and 0.987 of vdd), with which true gmin stepping
+   completes the probe's operating point in about 50 s at tt.
+
+10.14 Late start after the transient operating point
+   In mismatch sample 2 at tt, gmin and source stepping both failed on the
+   probe and ngspice's transient operating point supplied the solution.
+   From it the tank's second rising crossing came only at 1.07 ns, and the
+   eighth fell after the stop, so the common mode was not measured. A run
+   whose operating point came that way and failed is now made again the
+   other way.
+
 11. Noise estimate
 ==================
 
