@@ -1239,26 +1239,29 @@ block, in the order the blocks were brought up.
    With the band search gone, the probe's vtune shift sets the start of the
    gain runs. Kicked about vdd/2, the probe read vtune 67 mV above its
    force, twice the 33 mV of a run kicked about the common mode, and would
-   have started the gain runs 34 mV low. The probe is kicked about 0.556 of
-   vdd, the common mode at tt, and reads a shift of 33.2 mV there.
+   have started the gain runs 34 mV low (trial run ahead of commit
+   9a43002). The probe is kicked about 0.556 of vdd, the common mode at tt,
+   and reads a shift of 33.2 mV there (schematic, commit c060d88).
 
 10.11 vtune still moving in the gain windows
    Started at its force less the probe's shift, vtune rose 42 mV over the
-   window at the low force and fell 41 mV at the high force (tt), because
-   the varactors' charge settles through R3 over 10 to 20 ns. A settled read
-   would cost about seven times the CPU of a run. Each point is taken at its
-   mean vtune over the window, and the frequencies at the forces follow
-   from the line through both points. At tt the gain (147.2 MHz/V), band,
-   gain count and code agree with the band search and three-point curve of
-   the earlier bench (147.7 MHz/V local, 147.3 MHz/V chord).
+   window at the low force and fell 41 mV at the high force (tt, schematic,
+   commit c060d88), because the varactors' charge settles through R3 over
+   10 to 20 ns. A settled read would cost about seven times the CPU of a
+   run. Each point is taken at its mean vtune over the window, and the
+   frequencies at the forces follow from the line through both points. At
+   tt the gain (147.2 MHz/V), band, gain count and code agree with the band
+   search and three-point curve of the earlier bench (147.7 MHz/V local,
+   147.3 MHz/V chord, commit 2a2b535).
 
 10.12 vtune sweep limit too tight at fast
    A first limit of 60 mV on the sweep of vtune over a window failed band 9
-   at the low force at fast, where vtune rose 64.1 mV. The limit had no
-   basis in the measurement. Pairing the mean frequency with the mean vtune
-   of a linear sweep errs by the curve's second derivative times the square
-   of the sweep over 24, which for a gain that changes 10 % in 0.4 V and a
-   0.1 V sweep is under 20 kHz. The limit is now 0.1 V.
+   at the low force at fast, where vtune rose 64.1 mV (schematic, commit
+   9a43002). The limit had no basis in the measurement. Pairing the mean
+   frequency with the mean vtune of a linear sweep errs by the curve's
+   second derivative times the square of the sweep over 24, which for a
+   gain that changes 10 % in 0.4 V and a 0.1 V sweep is under 20 kHz. The
+   limit is now 0.1 V.
 
 10.13 Probe operating point lost at tt
    With the probe kicked about the common mode and the varactor ladder

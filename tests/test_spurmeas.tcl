@@ -410,6 +410,14 @@ test chord-window {a lock point outside the window fails} -body {
     spurmeas::chord_vtune $line 2.90e9 0.4 1.4
 } -returnCodes error -match glob -result {*outside 0.40 to 1.40 V*}
 
+test chord-garbled-vtune {a garbled control voltage fails} -body {
+    spurmeas::chord_frequency $line 0.9V
+} -returnCodes error -match glob -result {*not a number*}
+
+test chord-garbled-target {a missing target fails} -body {
+    spurmeas::chord_vtune $line {} 0.4 1.4
+} -returnCodes error -match glob -result {*not a number*}
+
 test chord-falling {a frequency that falls with vtune fails} -body {
     spurmeas::chord {0.5 3.06e9} {1.3 2.94e9}
 } -returnCodes error -match glob -result {*does not rise*}
