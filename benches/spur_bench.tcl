@@ -119,7 +119,7 @@ proc ngspice_once {deck text log outputs {checker pumpmeas::log_error}} {
 # tank in a state from which it starts late, so such a run is made again.
 set stepping_first 0
 
-proc run_ngspice {deck text log outputs {checker pumpmeas::log_error}} {
+proc run_ngspice {deck text log outputs {checker pumpmeas::log_error} {reseed 0}} {
     set first [string map {@OPTIONS@ {}} $text]
     set second [string map [list @OPTIONS@ [join {
         {.options noopiter gminsteps=0}
@@ -130,18 +130,45 @@ proc run_ngspice {deck text log outputs {checker pumpmeas::log_error}} {
     if {$ok} {
         return $result
     }
-    set text [read_text $log]
-    if {[regexp -line {^Initial Transient Solution} $text] && ![regexp -line {^Note: Transient op started} $text]} {
+    set log_text [read_text $log]
+    if {[regexp -line {^Initial Transient Solution} $log_text] && ![regexp -line {^Note: Transient op started} $log_text]} {
         fail $result
     }
     note "$result; again the other way"
     file rename -force $log $log.first
     lassign [ngspice_once $deck [lindex $tries 1] $log $outputs $checker] ok result
+    if {$ok} {
+        set ::stepping_first [expr {!$::stepping_first}]
+        return $result
+    }
+
+    # ngspice's transient operating point drops the kick of .ic, so the tank
+    # can start too late for the probe. Its solution then seeds divider and
+    # bias for one more run, as in the gain runs, which keeps the kick.
+    set log_text [read_text $log]
+    if {!$reseed || ![regexp -line {^Note: Transient op started} $log_text]
+            || [catch {lockmeas::initial_solution $log_text} solution]} {
+        fail $result
+    }
+    note "$result; again from its transient operating point"
+    file rename -force $log $log.second
+    set third [string map [list @OPTIONS@ ".ic [join [state_lines $solution] "\n+ "]"] $text]
+    lassign [ngspice_once $deck $third $log $outputs $checker] ok result
     if {!$ok} {
         fail $result
     }
-    set ::stepping_first [expr {!$::stepping_first}]
     return $result
+}
+
+# Divider and bias nodes of a solution, as .ic entries
+proc state_lines {solution} {
+    set lines {}
+    dict for {node value} $solution {
+        if {[string match xmmd.* $node] || [string match xbias.* $node] || $node eq "fb"} {
+            lappend lines [format "v(%s)=%.6g" $node $value]
+        }
+    }
+    return $lines
 }
 
 proc bits {value width} {
@@ -294,7 +321,7 @@ set control [concat [list "set wr_singlescale" "option numdgt=12" "tran $tmax $o
     "meas tran cm avg vcm from=\$&t_p to=\$&t_q" "echo PROBE \$&t_p \$&t_q \$&cm"] \
     [window_commands 8 $first_settle $osc_stop] {quit}]
 set output [run_ngspice osc_probe.sp [osc_text 8 2 [kick_about [expr {$start_share * $vdd}]] $control] \
-    osc_probe.log {} osc_error]
+    osc_probe.log {} osc_error 1]
 if {![regexp -line {^PROBE (\S+) (\S+) (\S+)\s*$} $output -> t_p t_q tank_cm]
         || ![string is double -strict $t_p] || ![string is double -strict $t_q] || ![string is double -strict $tank_cm]
         || $t_p <= 0 || $t_q <= $t_p || $tank_cm <= 0} {
@@ -317,12 +344,7 @@ note [format "tank common mode %.4f V, band 8 at %.4f GHz, vtune %.4f V" \
 
 # The later runs start divider and bias from the probe's solution, which
 # spares them the gmin stepping.
-set state_ic {}
-dict for {node value} $solution {
-    if {[string match xmmd.* $node] || [string match xbias.* $node] || $node eq "fb"} {
-        lappend state_ic [format "v(%s)=%.6g" $node $value]
-    }
-}
+set state_ic [state_lines $solution]
 
 # The tank's swing builds up faster than vtune can settle through the
 # filter's R3, so vtune sits some tens of mV off its force in a short run.
