@@ -119,39 +119,45 @@ proc ngspice_once {deck text log outputs {checker pumpmeas::log_error}} {
 # tank in a state from which it starts late, so such a run is made again.
 set stepping_first 0
 
-proc run_ngspice {deck text log outputs {checker pumpmeas::log_error} {reseed 0}} {
+proc run_ngspice {deck text log outputs {checker pumpmeas::log_error} {reseed 0} {seed {}}} {
     set first [string map {@OPTIONS@ {}} $text]
     set second [string map [list @OPTIONS@ [join {
         {.options noopiter gminsteps=0}
         {.nodeset v(xbias.hi_raw)=1.34 v(xbias.vref_fb)=1.27 v(xbias.vref)=1.27 v(xbias.mid_raw)=0.92}
         {+ v(xbias.casc)=0.72 v(xbias.lo_raw)=0.515}} \n]] $text]
     set tries [expr {$::stepping_first ? [list $second $first] : [list $first $second]}]
-    lassign [ngspice_once $deck [lindex $tries 0] $log $outputs $checker] ok result
-    if {$ok} {
-        return $result
+    if {$seed ne ""} {
+        set tries [linsert $tries 0 [string map [list @OPTIONS@ $seed] $text]]
     }
-    set log_text [read_text $log]
-    if {[regexp -line {^Initial Transient Solution} $log_text] && ![regexp -line {^Note: Transient op started} $log_text]} {
-        fail $result
-    }
-    note "$result; again the other way"
-    file rename -force $log $log.first
-    lassign [ngspice_once $deck [lindex $tries 1] $log $outputs $checker] ok result
-    if {$ok} {
-        set ::stepping_first [expr {!$::stepping_first}]
-        return $result
+    set count 0
+    foreach try $tries {
+        if {$count} {
+            file rename -force $log $log.$count
+        }
+        incr count
+        lassign [ngspice_once $deck $try $log $outputs $checker] ok result
+        if {$ok} {
+            if {$try eq $second} {
+                set ::stepping_first 1
+            }
+            return $result
+        }
+        set log_text [read_text $log]
+        if {[regexp -line {^Initial Transient Solution} $log_text] && ![regexp -line {^Note: Transient op started} $log_text]} {
+            fail $result
+        }
+        note "$result; again another way"
     }
 
     # ngspice's transient operating point drops the kick of .ic, so the tank
     # can start too late for the probe. Its solution then seeds divider and
     # bias for one more run, as in the gain runs, which keeps the kick.
-    set log_text [read_text $log]
     if {!$reseed || ![regexp -line {^Note: Transient op started} $log_text]
             || [catch {lockmeas::initial_solution $log_text} solution]} {
         fail $result
     }
-    note "$result; again from its transient operating point"
-    file rename -force $log $log.second
+    note "again from its transient operating point"
+    file rename -force $log $log.$count
     set third [string map [list @OPTIONS@ ".ic [join [state_lines $solution] "\n+ "]"] $text]
     lassign [ngspice_once $deck $third $log $outputs $checker] ok result
     if {!$ok} {
@@ -313,6 +319,15 @@ proc kick_about {cm} {
     return [format "v(lp)=%.4g v(ln)=%.4g" [expr {$cm + 0.2}] [expr {$cm - 0.2}]]
 }
 set start_share 0.556
+
+# The probe's operating point is tried first with the varactor ladder taps
+# at their divided levels. At tt it failed every stepping without them and
+# then ran on in ngspice's transient operating point, while at fast it
+# failed with them and converged without.
+set ladder_seed [join {
+    {.nodeset v(xvco.vb1)={0.261*vdd} v(xvco.vb2)={0.503*vdd} v(xvco.vb3)={0.745*vdd} v(xvco.vb4)={0.987*vdd}}
+    {+ v(xvco.gp1)={0.261*vdd} v(xvco.gp2)={0.503*vdd} v(xvco.gp3)={0.745*vdd} v(xvco.gp4)={0.987*vdd}}
+    {+ v(xvco.gn1)={0.261*vdd} v(xvco.gn2)={0.503*vdd} v(xvco.gn3)={0.745*vdd} v(xvco.gn4)={0.987*vdd}}} \n]
 set probe_first 2
 set probe_last  8
 set control [concat [list "set wr_singlescale" "option numdgt=12" "tran $tmax $osc_stop 0 $tmax" \
@@ -321,7 +336,7 @@ set control [concat [list "set wr_singlescale" "option numdgt=12" "tran $tmax $o
     "meas tran cm avg vcm from=\$&t_p to=\$&t_q" "echo PROBE \$&t_p \$&t_q \$&cm"] \
     [window_commands 8 $first_settle $osc_stop] {quit}]
 set output [run_ngspice osc_probe.sp [osc_text 8 2 [kick_about [expr {$start_share * $vdd}]] $control] \
-    osc_probe.log {} osc_error 1]
+    osc_probe.log {} osc_error 1 $ladder_seed]
 if {![regexp -line {^PROBE (\S+) (\S+) (\S+)\s*$} $output -> t_p t_q tank_cm]
         || ![string is double -strict $t_p] || ![string is double -strict $t_q] || ![string is double -strict $tank_cm]
         || $t_p <= 0 || $t_q <= $t_p || $tank_cm <= 0} {

@@ -67,13 +67,6 @@ cwn   clk_n 0 40f
 .options method=trap klu
 @OPTIONS@
 
-* The varactor ladder starts at its divided levels. Without them the
-* probe's operating point at tt failed gmin and source stepping and then
-* ran on in ngspice's transient operating point for minutes.
-.nodeset v(xvco.vb1)={0.261*vdd} v(xvco.vb2)={0.503*vdd} v(xvco.vb3)={0.745*vdd} v(xvco.vb4)={0.987*vdd}
-+ v(xvco.gp1)={0.261*vdd} v(xvco.gp2)={0.503*vdd} v(xvco.gp3)={0.745*vdd} v(xvco.gp4)={0.987*vdd}
-+ v(xvco.gn1)={0.261*vdd} v(xvco.gn2)={0.503*vdd} v(xvco.gn3)={0.745*vdd} v(xvco.gn4)={0.987*vdd}
-
 .control
 @CONTROL@
 .endc

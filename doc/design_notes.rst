@@ -1267,17 +1267,39 @@ block, in the order the blocks were brought up.
    With the probe kicked about the common mode and the varactor ladder
    left to the solver, gmin and source stepping both failed at tt, and
    ngspice's transient operating point then ran for over 4 CPU minutes
-   without an answer. The ladder taps are seeded at their divided levels
-   (0.261, 0.503, 0.745 and 0.987 of vdd), with which true gmin stepping
-   completes the probe's operating point in about 50 s at tt.
+   without an answer. With the ladder taps seeded at their divided levels
+   (0.261, 0.503, 0.745 and 0.987 of vdd), true gmin stepping completes it
+   in about 50 s at tt. At fast the seeded operating point failed every
+   stepping and the transient operating point ended in a time step too
+   small (commit a0e1fac), while the unseeded one had converged (commit
+   9a43002). The seeded probe is therefore a first try, followed by the
+   unseeded one and then by source stepping.
 
 10.14 Late start after the transient operating point
-   In mismatch sample 2 at tt, gmin and source stepping both failed on the
-   probe and ngspice's transient operating point supplied the solution.
-   From it the tank's second rising crossing came only at 1.07 ns, and the
-   eighth fell after the stop, so the common mode was not measured. A run
-   whose operating point came that way and failed is now made again the
-   other way.
+   In mismatch sample 2 at tt (commit c060d88), gmin and source stepping
+   both failed on the probe and ngspice's transient operating point
+   supplied the solution. From it the tank's second rising crossing came
+   only at 1.07 ns, and the eighth fell after the stop, so the common mode
+   was not measured. A run whose operating point came that way and failed
+   is now made again the other way.
+
+   In samples 2, 6, 7, 12, 18 and 19 both ways ended in the transient
+   operating point, which also drops the kick of .ic, so the tank started
+   from rest. The probe is then run once more from that solution with the
+   kick kept, as the gain runs start, which gave samples 6, 7, 12, 18 and
+   19 their figures (commit a0e1fac). Sample 2 ran before that change and
+   has no figure.
+
+10.15 Bias reference outside its window under mismatch
+   The probe checks the bias generator's reference against 1.10 to 1.35 V,
+   because gmin stepping can report a false state. In mismatch samples 1,
+   5, 8, 16 and 20 at tt (commits 2464a67 and a0e1fac) the reference read
+   1.479, 1.396, 1.429, 1.058 and 1.432 V against 1.231 V without mismatch,
+   so those samples give no figure. In sample 1 the reference held 1.479 V
+   over the probe's 3.1 ns, and a deck of the generator alone, which draws
+   its mismatch differently, held 1.450 V over 5 us. This points to the
+   generator's spread under mismatch rather than to the solver. The bench
+   keeps failing such samples.
 
 11. Noise estimate
 ==================
