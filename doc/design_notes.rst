@@ -1346,6 +1346,80 @@ block, in the order the blocks were brought up.
    force) now measures the common mode, every later run starts about it,
    and the probe checks the bias generator's reference.
 
+10.9 vtune read past the record
+   The vtune read at the end of a window was placed at the stop time, which
+   the record missed by a rounding, as in 10.4, so the measure failed. The
+   failure set off the retry with source stepping, which had not finished
+   after 1.5 CPU minutes, and on a copy of the probe deck ran for 10 minutes
+   without a solution. The value is now read 0.1 ns before the stop, and a
+   run that fails after its operating point fails the bench at once.
+
+10.10 Probe kicked about vdd/2
+   With the band search gone, the probe's vtune shift sets the start of the
+   gain runs. Kicked about vdd/2, the probe read vtune 67 mV above its
+   force, twice the 33 mV of a run kicked about the common mode, and would
+   have started the gain runs 34 mV low (trial run ahead of commit
+   9a43002). The probe is kicked about 0.556 of vdd, the common mode at tt,
+   and reads a shift of 33.2 mV there (schematic, commit c060d88).
+
+10.11 vtune still moving in the gain windows
+   Started at its force less the probe's shift, vtune rose 42 mV over the
+   window at the low force and fell 41 mV at the high force (tt, schematic,
+   commit c060d88), because the varactors' charge settles through R3 over
+   10 to 20 ns. A settled read would cost about seven times the CPU of a
+   run. Each point is taken at its mean vtune over the window, and the
+   frequencies at the forces follow from the line through both points. At
+   tt the gain (147.2 MHz/V), band, gain count and code agree with the band
+   search and three-point curve of the earlier bench (147.7 MHz/V local,
+   147.3 MHz/V chord, commit 2a2b535).
+
+10.12 vtune sweep limit too tight at fast
+   A first limit of 60 mV on the sweep of vtune over a window failed band 9
+   at the low force at fast, where vtune rose 64.1 mV (schematic, commit
+   9a43002). The limit had no basis in the measurement. Pairing the mean
+   frequency with the mean vtune of a linear sweep errs by the curve's
+   second derivative times the square of the sweep over 24, which for a
+   gain that changes 10 % in 0.4 V and a 0.1 V sweep is under 20 kHz. The
+   limit is now 0.1 V.
+
+10.13 Probe operating point lost at tt
+   With the probe kicked about the common mode and the varactor ladder
+   left to the solver, gmin and source stepping both failed at tt, and
+   ngspice's transient operating point then ran for over 4 CPU minutes
+   without an answer. With the ladder taps seeded at their divided levels
+   (0.261, 0.503, 0.745 and 0.987 of vdd), true gmin stepping completes it
+   in about 50 s at tt. At fast the seeded operating point failed every
+   stepping and the transient operating point ended in a time step too
+   small (commit a0e1fac), while the unseeded one had converged (commit
+   9a43002). The seeded probe is therefore a first try, followed by the
+   unseeded one and then by source stepping.
+
+10.14 Late start after the transient operating point
+   In mismatch sample 2 at tt (commit c060d88), gmin and source stepping
+   both failed on the probe and ngspice's transient operating point
+   supplied the solution. From it the tank's second rising crossing came
+   only at 1.07 ns, and the eighth fell after the stop, so the common mode
+   was not measured. A run whose operating point came that way and failed
+   is now made again the other way.
+
+   In samples 2, 6, 7, 12, 18 and 19 both ways ended in the transient
+   operating point, which also drops the kick of .ic, so the tank started
+   from rest. The probe is then run once more from that solution with the
+   kick kept, as the gain runs start, which gave samples 6, 7, 12, 18 and
+   19 their figures (commit a0e1fac). Sample 2 ran before that change and
+   has no figure.
+
+10.15 Bias reference outside its window under mismatch
+   The probe checks the bias generator's reference against 1.10 to 1.35 V,
+   because gmin stepping can report a false state. In mismatch samples 1,
+   5, 8, 16 and 20 at tt (commits 2464a67 and a0e1fac) the reference read
+   1.479, 1.396, 1.429, 1.058 and 1.432 V against 1.231 V without mismatch,
+   so those samples give no figure. In sample 1 the reference held 1.479 V
+   over the probe's 3.1 ns, and a deck of the generator alone, which draws
+   its mismatch differently, held 1.450 V over 5 us. This points to the
+   generator's spread under mismatch rather than to the solver. The bench
+   keeps failing such samples.
+
 11. Noise estimate
 ==================
 
