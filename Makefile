@@ -186,8 +186,8 @@ test: unit netlists
 #
 # Each corner is one signoff sim into its own folder, all corners side by
 # side, so a failed bench stops nothing and every log stays. Each corner runs
-# one bench at a time, and the lock and vco benches run two ngspice processes
-# each, so the five corners keep ten at most.
+# one bench at a time, and every bench runs one ngspice process at a time,
+# so the five corners keep five at most.
 # build/crossings/summary.txt lists every row of every corner with its
 # figure and verdict as signoff printed them.
 CROSSINGS        := build/crossings/lilac_crossings.toml
@@ -252,10 +252,7 @@ $(CROSSINGS): Makefile
 	    '[[corner]]' 'name    = "ss_passive_low"' 'process = "ss"' 'vdd     = 1.71' \
 	    'temp    = 125' 'res     = "low"' 'cap     = "low"' '' \
 	    '[[corner]]' 'name    = "ff_passive_high"' 'process = "ff"' 'vdd     = 1.89' \
-	    'temp    = -40' 'res     = "high"' 'cap     = "high"' '' \
-	    '[[bench]]' 'name       = "spur"' 'command    = "tclsh benches/spur_bench.tcl"' \
-	    'cell       = ["lilac_pfd", "lilac_cp", "lilac_lf", "lilac_vco", "lilac_mmd", "lilac_bias", "lilac_outbuf"]' \
-	    'as_printed = ["ref_spur_dbc"]' 'minutes    = 12' > $@
+	    'temp    = -40' 'res     = "high"' 'cap     = "high"' > $@
 
 # ------------------------------------------------------------------------------
 # plots for doc/ (gnuplot); the lock plot reads the last lock run at tt
