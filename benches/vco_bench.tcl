@@ -18,12 +18,6 @@ set nominal         3.000e9
 set search_vtune    0.9
 set temperatures    {-40 125}
 set grid_step       0.1
-# VCO_WORKERS lowers the count of ngspice processes when corners run side
-# by side on a shared machine.
-set workers         2
-if {[info exists env(VCO_WORKERS)]} {
-    set workers $env(VCO_WORKERS)
-}
 
 # Each point starts from a differential kick on the tank about its natural
 # common mode, which the seed run at each temperature measures. The coil's
@@ -56,67 +50,13 @@ set search_rounds   5
 set grid_rounds     4
 set ramp_levels     3
 
-proc fail {message} {
-    puts stderr "vco: $message"
-    if {[info exists ::cpu_children]} {
-        puts [format "cpu_min = %.2f" [expr {($::cpu_children + [own_cpu]) / 60.0}]]
-    }
-    foreach pid $::background {
-        catch {exec pkill -P $pid}
-        catch {exec kill $pid}
-    }
-    exit 1
-}
-
-proc note {message} {
-    puts stderr $message
-}
-
-proc require_env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "environment variable $name is not set"
-    }
-    return $::env($name)
-}
-
-proc read_text {path} {
-    if {[catch {open $path r} channel]} {
-        fail "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-}
-
-# CPU seconds of this Tcl process, from the kernel's own count
-proc own_cpu {} {
-    set stat [read_text /proc/self/stat]
-    if {[catch {exec getconf CLK_TCK} ticks] || ![string is integer -strict $ticks]} {
-        fail "cannot read the clock tick of the CPU count"
-    }
-    set fields [split [string trim [string range $stat [string last ")" $stat]+1 end]]]
-    set utime [lindex $fields 11]
-    set stime [lindex $fields 12]
-    if {![string is integer -strict $utime] || ![string is integer -strict $stime]} {
-        fail "cannot parse /proc/self/stat"
-    }
-    return [expr {($utime + $stime) / double($ticks)}]
-}
-
-set background {}
-set run_dir [require_env SIGNOFF_DIR]
-set header  [require_env SIGNOFF_HEADER]
-set netlist [require_env SIGNOFF_NETLIST]
-set corner  [require_env SIGNOFF_CORNER]
+set bench_name vco
+source [file join $root benches bench_common.tcl]
+lappend at_fail print_times
+signoff_setup
 if {[catch {
-    set vdd         [vcomeas::number [require_env SIGNOFF_VDD] SIGNOFF_VDD]
-    set corner_temp [vcomeas::number [require_env SIGNOFF_TEMP] SIGNOFF_TEMP]
+    set vdd         [vcomeas::number $vdd SIGNOFF_VDD]
+    set corner_temp [vcomeas::number $temp SIGNOFF_TEMP]
     set sequencer   [vcomeas::sequencer_parameters [file join $root rtl lilac_sequencer.sv]]
 } message]} {
     fail $message
@@ -126,7 +66,6 @@ set half        [expr {$vdd / 2.0}]
 set window_low  $window_edge
 set window_high [format %.4f [expr {$vdd - $window_edge}]]
 cd $run_dir
-set start_clock [clock milliseconds]
 
 set calibrations $temperatures
 
@@ -207,17 +146,19 @@ proc point_step {band vtune temp} {
     return [format %.4g [expr {1.0 / ($steps_a_cycle * $frequency)}]]
 }
 
+# A point sets its band and vtune by parameter and rebuilds the circuit, so
+# that its sources and the .nodeset entries of the bank and vtune follow it.
 proc point_lines {index band vtune temp {stop ""}} {
-    global vdd point_stop
+    global point_stop
     if {$stop eq ""} {
         set stop $point_stop
     }
     set tmax [point_step $band $vtune $temp]
-    set lines {}
-    foreach source {vb3 vb2 vb1 vb0} bit {8 4 2 1} {
-        lappend lines "alter $source dc=[expr {($band & $bit) ? $vdd : 0}]"
+    set lines [list "echo VCOBEGIN $index"]
+    foreach bit {3 2 1 0} {
+        lappend lines "alterparam bit$bit=[expr {($band >> $bit) & 1}]"
     }
-    lappend lines "alter vtune_src dc=$vtune" "option temp=$temp" \
+    lappend lines "alterparam tune=$vtune" "reset" "option temp=$temp" \
         "tran $tmax $stop 0 $tmax" "let vref_start = v(xbias.vref)\[0\]" \
         "echo VCOREF $index \$&vref_start" "let vd = v(outp) - v(outn)" \
         "let cm = (v(lp) + v(ln)) / 2" "wrdata point_$index.txt vd cm" \
@@ -232,21 +173,19 @@ proc point_lines {index band vtune temp {stop ""}} {
 # its record.
 set measured [dict create]
 set checks   [dict create]
-set cpu_children 0.0
 set point_count  0
 set deck_count   0
 
 # The operating point from scratch fails at some temperatures, so each
-# temperature gets one, reached from a solved temperature, and every deck at
-# that temperature starts from it by .nodeset. Holding it by .ic instead
-# spoils the first cycles at -40 C. The bank's nodes and vtune are set for
-# the deck's band and first point, since left free they fail the operating
-# point at -40 C. The kicked tank and the varactors' internal nodes (a
-# .nodeset there stops KLU) are left out.
+# temperature gets one, reached from a solved temperature, and every point
+# at that temperature starts from it by .nodeset. Holding it by .ic instead
+# spoils the first cycles at -40 C. The bank's nodes and vtune follow the
+# point's own band and vtune, since left free they fail the operating point
+# at -40 C. The kicked tank and the varactors' internal nodes (a .nodeset
+# there stops KLU) are left out.
 set seeds [dict create]
 
-proc seed_text {temp {band ""} {vtune ""}} {
-    global vdd
+proc seed_text {temp} {
     if {![dict exists $::seeds $temp]} {
         return ""
     }
@@ -259,110 +198,101 @@ proc seed_text {temp {band ""} {vtune ""}} {
         }
         lappend pairs [format "v(%s)=%.6g" $node $value]
     }
-    if {$band ne ""} {
-        foreach bit {0 1 2 3} {
-            set on [expr {($band >> $bit) & 1}]
-            set high [expr {$on ? $vdd : 0}]
-            set low  [expr {$on ? 0 : $vdd}]
-            lappend pairs "v(db$bit)=$high" "v(band$bit)=$high" "v(xvco.bandb$bit)=$low" \
-                "v(xvco.sa$bit)=$low" "v(xvco.sb$bit)=$low"
-            foreach resistor {xrpa xrpb} {
-                lappend pairs "v(xvco.$resistor$bit.x0.rb)=$low"
-            }
+    foreach bit {0 1 2 3} {
+        set high "{bit$bit*vdd}"
+        set low  "{(1-bit$bit)*vdd}"
+        lappend pairs "v(db$bit)=$high" "v(band$bit)=$high" "v(xvco.bandb$bit)=$low" \
+            "v(xvco.sa$bit)=$low" "v(xvco.sb$bit)=$low"
+        foreach resistor {xrpa xrpb} {
+            lappend pairs "v(xvco.$resistor$bit.x0.rb)=$low"
         }
-        lappend pairs "v(vtsrc)=$vtune" "v(vctrl)=$vtune" "v(xlf.vzero)=$vtune" "v(vtune)=$vtune"
     }
+    lappend pairs "v(vtsrc)={tune}" "v(vctrl)={tune}" "v(xlf.vzero)={tune}" "v(vtune)={tune}"
     return ".nodeset [join $pairs " "]"
 }
 
-# Starts one ngspice on the points {index band vtune temp ?stop?}, all at one
-# temperature, and returns its job. The points hold their temperature's
-# solution, and a seed deck instead starts from the solution at seed_temp.
-proc start_deck {share {seed_temp ""}} {
+# Runs one ngspice on the points {index band vtune temp ?stop?}, all at one
+# temperature, and returns the deck and its exit status. The points start
+# from their temperature's solution, or from seed_temp's when it is given.
+proc run_deck {points {seed_temp ""}} {
     global template header netlist root wires
-    lassign [lindex $share 0] index band vtune temp
-    set seed [seed_text $temp $band $vtune]
-    set ic [ic_text $temp]
-    if {$seed_temp ne ""} {
-        set seed [seed_text $seed_temp $band $vtune]
+    set temp [lindex $points 0 3]
+    if {$seed_temp eq ""} {
+        set seed_temp $temp
     }
+    set seed [seed_text $seed_temp]
     if {$seed eq ""} {
         set seed [bias_nodeset]
     }
     incr ::deck_count
     set deck vco_$::deck_count.sp
     set lines {}
-    foreach entry $share {
+    foreach entry $points {
         lappend lines {*}[point_lines {*}$entry]
     }
     set text [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root \
-        @WIRES@ [join $wires \n] @IC@ $ic @SEED@ $seed \
+        @WIRES@ [join $wires \n] @IC@ [ic_text $temp] @SEED@ $seed \
         @POINTS@ [join $lines \n]] $template]
     if {[regexp {@[A-Z_]+@} $text field]} {
         fail "template vco_osc.sp: field $field left unset"
     }
     write_text $deck $text
-    file delete -force $deck.status $deck.times $deck.done
-    set script "ngspice -b $deck > $deck.log 2>&1; echo \$? > $deck.status; times > $deck.times; touch $deck.done"
-    lappend ::background [exec bash -c $script &]
-    return [list $deck $share]
+    set status [catch {exec ngspice -b $deck >& $deck.log}]
+    return [list $deck $status]
 }
 
-proc wait_deck {deck} {
-    while {![file exists $deck.done]} {
-        after 200
-    }
-    if {[catch {vcomeas::child_seconds [read_text $deck.times]} seconds]} {
-        fail "$deck: $seconds"
-    }
-    set ::cpu_children [expr {$::cpu_children + $seconds}]
-}
-
-# Waits for a deck and returns its log. Every point must have run at its own
-# temperature.
-proc finish_deck {job} {
-    lassign $job deck share
-    wait_deck $deck
-    if {[string trim [read_text $deck.status]] ne "0"} {
+# Splits the log of a points deck by point and checks each part. Every point
+# must have run once, at its own temperature.
+proc deck_parts {deck status points} {
+    if {$status != 0} {
         fail "ngspice on $deck failed, see $deck.log"
     }
-    # The varactor model's cosh overflows in a rejected Newton step. A run
-    # that stops on it in the last step before its end has its whole record,
-    # as the record length check below makes sure, and any other stop fails.
-    set log [read_text $deck.log]
-    set stop [expr {[llength [lindex $share 0]] > 4 ? [lindex $share 0 4] : $::point_stop}]
-    foreach line [split $log \n] {
-        if {[regexp {Timestep too small; time = (\S+),} $line -> at]
-                && [string is double -strict $at] && $at >= 0.999 * $stop} {
-            continue
+    if {[catch {vcomeas::point_logs [read_text $deck.log]} parts]} {
+        fail "$deck: $parts"
+    }
+    set line [vcomeas::log_error [dict get $parts ""] 0]
+    if {$line ne ""} {
+        fail "ngspice on $deck reported '$line', see $deck.log"
+    }
+    foreach entry $points {
+        lassign $entry index band vtune temp stop
+        if {$stop eq ""} {
+            set stop $::point_stop
         }
-        if {[regexp {^Error: \S+ out of range for cosh$|^\s*in line b\.\S+\.bcg$|^tran simulation\(s\) aborted$} $line]} {
-            continue
+        if {![dict exists $parts $index]} {
+            fail "$deck did not start point $index (band $band, $vtune V, $temp C)"
         }
-        if {[regexp -nocase {^\s*error\y|fatal|aborted|timestep too small|simulation interrupted|could not be simulated} $line]} {
-            fail "ngspice on $deck reported '$line', see $deck.log"
+        set text [dict get $parts $index]
+        set line [vcomeas::log_error $text $stop]
+        if {$line ne ""} {
+            fail "ngspice on $deck reported '$line' in point $index, see $deck.log"
+        }
+        set temps [regexp -all -inline {Doing analysis at TEMP = (\S+)} $text]
+        set temps [lmap {match value} $temps {format %g $value}]
+        if {$temps ne [list [format %g $temp]]} {
+            fail "$deck ran point $index at temperatures {$temps}, not $temp"
+        }
+        if {![regexp "(?n)^VCOPOINT $index\$" $text]} {
+            fail "$deck did not finish point $index (band $band, $vtune V, $temp C)"
         }
     }
-    set temps [regexp -all -inline {Doing analysis at TEMP = (\S+)} $log]
-    set temps [lmap {match value} $temps {format %g $value}]
-    set expected [lmap entry $share {format %g [lindex $entry 3]}]
-    if {$temps ne $expected} {
-        fail "$deck ran at temperatures {$temps}, not {$expected}"
+    if {[dict size $parts] != [llength $points] + 1} {
+        fail "$deck holds [expr {[dict size $parts] - 1}] points, not [llength $points]"
     }
-    return $log
+    return $parts
 }
 
 proc start_reference {log index} {
     return [vcomeas::start_reference $log $index $::vref_low $::vref_high]
 }
 
-# Solution and tank common mode of a seed deck, or "" when its operating
-# point failed or left the bias generator off
-proc seed_result {job} {
-    global common_from common_stop
-    lassign $job deck share
-    set index [lindex $share 0 0]
-    wait_deck $deck
+# Seed run at temp from the solution at from, or from scratch when from is
+# empty. Returns its solution and tank common mode, or "" when its operating
+# point failed or left the bias generator off.
+proc seed_result {temp from} {
+    global search_vtune common_from common_stop
+    set index seed[format %g $temp]
+    lassign [run_deck [list [list $index 8 $search_vtune $temp $common_stop]] $from] deck
     set log [read_text $deck.log]
     if {[regexp {could not be simulated|Transient op failed} $log]
             || [catch {lockmeas::initial_solution $log} solution]} {
@@ -381,11 +311,6 @@ proc seed_result {job} {
     return [list $solution $common]
 }
 
-proc seed_job {temp from} {
-    global search_vtune common_stop
-    return [start_deck [list [list seed[format %g $temp] 8 $search_vtune $temp $common_stop]] $from]
-}
-
 proc keep_seed {temp result} {
     lassign $result solution common
     dict set ::seeds $temp $solution
@@ -395,66 +320,62 @@ proc keep_seed {temp result} {
 }
 
 # The corner's temperature is solved from scratch. Every other temperature
-# starts from the nearest solved one, and a failure is retried from a
-# temperature halfway between, down to ramp_levels halvings.
+# starts from the corner's, and a failure is retried from a temperature
+# halfway between, down to ramp_levels halvings.
 set unsolved {}
 
 proc make_seeds {temps} {
     global corner_temp ramp_levels
     if {![dict exists $::seeds $corner_temp]} {
-        set result [seed_result [seed_job $corner_temp ""]]
+        set result [seed_result $corner_temp ""]
         if {$result eq ""} {
             fail "no operating point at the corner's temperature $corner_temp C"
         }
         keep_seed $corner_temp $result
     }
-    set jobs {}
     foreach temp $temps {
-        if {![dict exists $::seeds $temp] && $temp ni $::unsolved} {
-            lappend jobs [list $temp [seed_job $temp $corner_temp] $corner_temp 0]
-        }
-    }
-    while {[llength $jobs]} {
-        set job [lindex $jobs 0]
-        set jobs [lrange $jobs 1 end]
-        lassign $job temp deck from level
-        set result [seed_result $deck]
-        if {$result ne ""} {
-            keep_seed $temp $result
+        if {[dict exists $::seeds $temp] || $temp in $::unsolved} {
             continue
         }
-        if {$level == $ramp_levels} {
-            note "operating point at $temp C failed after $level halvings, see [lindex $deck 0].log"
-            lappend ::unsolved $temp
-            continue
+        set from $corner_temp
+        for {set level 0} {1} {incr level} {
+            set result [seed_result $temp $from]
+            if {$result ne ""} {
+                keep_seed $temp $result
+                break
+            }
+            if {$level == $ramp_levels} {
+                note "operating point at $temp C failed after $level halvings, see vco_$::deck_count.sp.log"
+                lappend ::unsolved $temp
+                break
+            }
+            set step [format %g [expr {($temp + $from) / 2.0}]]
+            note "operating point at $temp C from $from C failed, stepping through $step C"
+            set result [seed_result $step $from]
+            if {$result eq ""} {
+                note "operating point at $step C failed"
+                lappend ::unsolved $temp
+                break
+            }
+            keep_seed $step $result
+            set from $step
         }
-        set step [format %g [expr {($temp + $from) / 2.0}]]
-        note "operating point at $temp C from $from C failed, stepping through $step C"
-        set result [seed_result [seed_job $step $from]]
-        if {$result eq ""} {
-            note "operating point at $step C failed"
-            lappend ::unsolved $temp
-            continue
-        }
-        keep_seed $step $result
-        lappend jobs [list $temp [seed_job $temp $step] $step [expr {$level + 1}]]
     }
 }
 
 # ------------------------------------------------------------------------------
 # points
 # ------------------------------------------------------------------------------
-# The points of one call run in one ngspice process for each band and
-# temperature, workers of them side by side.
-# Points whose key is in long_keys run to settle_stop, each in its own
-# deck, and settled and changes hold their late reading and the change of
-# the period in ppm.
+# The points of one call run in one ngspice process for each temperature,
+# one process at a time. Points whose key is in long_keys run first and to
+# settle_stop, and settled and changes hold their late reading and the
+# change of the period in ppm.
 set long_keys {}
 set settled   [dict create]
 set changes   [dict create]
 
 proc run_points {points} {
-    global workers measured checks point_count point_start least_cycles drift_ppm point_stop
+    global measured checks point_count point_start least_cycles drift_ppm point_stop
     global long_keys settled changes settle_stop late_length
     set fresh {}
     foreach point $points {
@@ -472,60 +393,35 @@ proc run_points {points} {
         return
     }
 
-    # one band at one temperature a deck, long points first and alone
-    set groups [dict create]
+    # long points first, then band by band
+    set long {}
+    set short [dict create]
     foreach item $fresh {
         incr point_count
         lassign $item key point
         lassign $point band vtune temp
         if {$key in $long_keys} {
-            dict set groups [list long $point_count] [list [list $point_count {*}$point $settle_stop]]
+            lappend long [list $point_count {*}$point $settle_stop]
         } else {
-            dict lappend groups [list $temp $band] [list $point_count {*}$point]
+            dict lappend short [list $temp $band] [list $point_count {*}$point]
         }
         file delete -force point_$point_count.txt
     }
-    set shares {}
-    dict for {group share} $groups {
-        if {[lindex $group 0] eq "long"} {
-            set shares [linsert $shares 0 $share]
-        } else {
-            lappend shares $share
-        }
+    set decks [dict create]
+    foreach entry [concat $long {*}[dict values $short]] {
+        dict lappend decks [lindex $entry 3] $entry
     }
-
-    # at most workers decks at once
-    set running {}
     set done {}
-    foreach share $shares {
-        # the first deck to finish frees its place
-        while {[llength $running] >= $workers} {
-            foreach job $running {
-                if {[file exists [lindex $job 0].done]} {
-                    lappend done [list $job [finish_deck $job]]
-                    set running [lsearch -exact -all -inline -not $running $job]
-                    break
-                }
-            }
-            if {[llength $running] >= $workers} {
-                after 200
-            }
-        }
-        lappend running [start_deck $share]
-    }
-    foreach job $running {
-        lappend done [list $job [finish_deck $job]]
+    dict for {temp share} $decks {
+        lassign [run_deck $share] deck status
+        lappend done [list $deck $share [deck_parts $deck $status $share]]
     }
 
     foreach finished $done {
-        lassign $finished job log
-        lassign $job deck share
+        lassign $finished deck share parts
         foreach entry $share {
             lassign $entry index band vtune temp
-            if {![regexp "(?n)^VCOPOINT $index\$" $log]} {
-                fail "$deck did not finish point $index (band $band, $vtune V, $temp C)"
-            }
-            if {[catch {start_reference $log $index} vref]} {
+            if {[catch {start_reference [dict get $parts $index] $index} vref]} {
                 fail "point $index (band $band, $vtune V, $temp C): $vref"
             }
             if {[catch {
@@ -729,7 +625,7 @@ if {[info exists env(VCO_TABLE)] && $env(VCO_TABLE) ne ""} {
     write_text $env(VCO_TABLE) [join $lines \n]
     note "band table written to $env(VCO_TABLE)"
     puts "points = $point_count"
-    puts [format "cpu_min = %.2f" [expr {($cpu_children + [own_cpu]) / 60.0}]]
+    print_times
     exit 0
 }
 
@@ -790,12 +686,10 @@ if {[info exists env(VCO_SHORT)] && $env(VCO_SHORT) ni {"" 0}} {
     make_seeds [list $corner_temp]
     set long_keys [range_keys]
     run_points [lmap key $long_keys {lrange $key 0 2}]
-    note [format "wall time %.0f s, run folder %s" \
-        [expr {([clock milliseconds] - $start_clock) / 1000.0}] $run_dir]
+    note "run folder $run_dir"
     range_figures
     puts "points = $point_count"
-    puts [format "wall_min = %.2f" [expr {([clock milliseconds] - $start_clock) / 60000.0}]]
-    puts [format "cpu_min = %.2f" [expr {($cpu_children + [own_cpu]) / 60.0}]]
+    print_times
     exit 0
 }
 
@@ -1055,9 +949,7 @@ dict for {key check} $checks {
     set worst_drift [expr {max($worst_drift, abs([dict get $check drift_ppm]))}]
     set fewest [expr {min($fewest, [dict get $check cycles])}]
 }
-set cpu_total [expr {$cpu_children + [own_cpu]}]
-note [format "wall time %.0f s, run folder %s" \
-    [expr {([clock milliseconds] - $start_clock) / 1000.0}] $run_dir]
+note "run folder $run_dir"
 
 # The row's figure needs both temperatures, the others stand alone.
 if {[llength $unsolved] == 0} {
@@ -1086,8 +978,7 @@ puts "track_extrapolated = $outside"
 puts "points = $point_count"
 puts "fewest_cycles = $fewest"
 puts [format "worst_drift_ppm = %.1f" $worst_drift]
-puts [format "wall_min = %.2f" [expr {([clock milliseconds] - $start_clock) / 60000.0}]]
 if {[llength $unsolved]} {
     fail "no operating point at [join $unsolved " and "] C, so the tracking row has no figure"
 }
-puts [format "cpu_min = %.2f" [expr {$cpu_total / 60.0}]]
+print_times

@@ -11,12 +11,16 @@ vdda  vdda  0 {vdd}
 vddd  vddd  0 {vdd}
 vload vload 0 {vdd}
 
+* Each point sets the band bits and vtune by alterparam and reset, since the
+* .nodeset below holds them as well.
+.param bit3=0 bit2=0 bit1=0 bit0=0 tune=0.9
+
 * ------------------------------------------------------------------------------
 * control voltage through the filter
 * ------------------------------------------------------------------------------
 * The force switches stay open and vctrl is driven through 1 kOhm, so vtune
 * sees R3 and C3 of lilac_lf as in the loop.
-vtune_src vtsrc 0 0.9
+vtune_src vtsrc 0 {tune}
 rsource   vtsrc vctrl 1k
 xlf   vctrl force1 force0 v_lo v_mid v_hi vtune win_low win_high vdda 0 lilac_lf
 xbwl  win_low  0 0 vddd vddd vctrl_low  sky130_fd_sc_hd__buf_2
@@ -25,10 +29,10 @@ xbwh  win_high 0 0 vddd vddd vctrl_high sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------------
 * controls through kit buffers
 * ------------------------------------------------------------------------------
-vb3 db3 0 0
-vb2 db2 0 0
-vb1 db1 0 0
-vb0 db0 0 0
+vb3 db3 0 {bit3*vdd}
+vb2 db2 0 {bit2*vdd}
+vb1 db1 0 {bit1*vdd}
+vb0 db0 0 {bit0*vdd}
 vf  df  0 0
 ven den 0 {vdd}
 vp  dp  0 {vdd}

@@ -215,6 +215,51 @@ proc vcomeas::start_reference {log index low high} {
     return $vref
 }
 
+# Splits the log of a deck that echoes "VCOBEGIN index" ahead of each point
+# into a dict from each index to the lines of its point, and from "" to the
+# lines before the first point.
+proc vcomeas::point_logs {log} {
+    set parts [dict create "" {}]
+    set index ""
+    foreach line [split $log \n] {
+        if {[regexp {^VCOBEGIN (\S+)\s*$} $line -> index]} {
+            if {[dict exists $parts $index]} {
+                error "point_logs: point $index begins twice"
+            }
+            dict set parts $index {}
+            continue
+        }
+        if {[regexp {^VCOBEGIN} $line]} {
+            error "point_logs: unreadable line \"$line\""
+        }
+        dict append parts $index "$line\n"
+    }
+    if {[dict size $parts] == 1} {
+        error "point_logs: no point begins in the log"
+    }
+    return $parts
+}
+
+# First line of an ngspice log that reports a failure, or "" when none
+# does. The varactor model's cosh overflows in rejected Newton steps, which
+# pass. A run that stops in its last step before stop has its whole record
+# (the bench checks the record's length), and any other stop fails.
+proc vcomeas::log_error {text stop} {
+    foreach line [split $text \n] {
+        if {[regexp {Timestep too small; time = (\S+),} $line -> at]
+                && [string is double -strict $at] && $at >= 0.999 * $stop} {
+            continue
+        }
+        if {[regexp {^Error: \S+ out of range for cosh$|^\s*in line b\.\S+\.bcg$|^tran simulation\(s\) aborted$} $line]} {
+            continue
+        }
+        if {[regexp -nocase {^\s*error\y|fatal|aborted|timestep too small|simulation interrupted|could not be simulated} $line]} {
+            return $line
+        }
+    }
+    return ""
+}
+
 # ------------------------------------------------------------------------------
 # band overlap
 # ------------------------------------------------------------------------------
@@ -459,18 +504,4 @@ proc vcomeas::window_margin {voltages low high} {
         set least [expr {min($least, $vtune - $low, $high - $vtune)}]
     }
     return $least
-}
-
-# ------------------------------------------------------------------------------
-# CPU time
-# ------------------------------------------------------------------------------
-# CPU seconds of the children from the two lines that bash's times prints
-proc vcomeas::child_seconds {text} {
-    set lines [split [string trim $text] \n]
-    if {[llength $lines] != 2
-            || ![regexp {^(\d+)m([0-9.]+)s (\d+)m([0-9.]+)s$} [lindex $lines 1] -> \
-                user_min user_s system_min system_s]} {
-        error "child_seconds: cannot read \"$text\""
-    }
-    return [expr {60 * $user_min + $user_s + 60 * $system_min + $system_s}]
 }

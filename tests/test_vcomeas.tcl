@@ -454,15 +454,48 @@ test margin-empty {no voltage fails} -body {
 } -returnCodes error -match glob -result {*no voltages*}
 
 # ------------------------------------------------------------------------------
-# CPU time
+# deck log by point
 # ------------------------------------------------------------------------------
-test cpu-known {the children's user and system time add up} -body {
-    vcomeas::child_seconds "0m0.004s 0m0.000s\n1m19.737s 0m0.540s\n"
-} -result 80.277
+set channel [open [file join $cases points_log.txt] r]
+set points_log [read $channel]
+close $channel
 
-test cpu-garbled {a times report without its children's line fails} -body {
-    vcomeas::child_seconds "0m0.004s 0m0.000s\n"
-} -returnCodes error -match glob -result {*cannot read*}
+test points-known {two points and the lines ahead of them, each in its own part} -body {
+    set parts [vcomeas::point_logs $points_log]
+    list [dict keys $parts] [llength [split [string trim [dict get $parts ""]] \n]] \
+        [vcomeas::start_reference [dict get $parts 1] 1 1.1 1.4] \
+        [regexp {cosh} [dict get $parts 31]] [regexp {cosh} [dict get $parts 1]]
+} -result {{{} 31 1} 2 1.23087 0 1}
+
+test points-other {a point's reference is not found in another point's part} -body {
+    vcomeas::start_reference [dict get [vcomeas::point_logs $points_log] 31] 1 1.1 1.4
+} -returnCodes error -match glob -result {*no bias reference*}
+
+test points-twice {a point that begins twice fails} -body {
+    vcomeas::point_logs "$points_log\nVCOBEGIN 31\n"
+} -returnCodes error -match glob -result {*31 begins twice*}
+
+test points-none {a log without points fails} -body {
+    vcomeas::point_logs "Circuit: * vco_osc.sp\nngspice-45 done\n"
+} -returnCodes error -match glob -result {*no point begins*}
+
+test points-garbled {a begin line without its index fails} -body {
+    vcomeas::point_logs "VCOBEGIN\nVCOREF 1 1.2\n"
+} -returnCodes error -match glob -result {*unreadable line*}
+
+test log-clean {cosh overflows in rejected steps pass} -body {
+    vcomeas::log_error [dict get [vcomeas::point_logs $points_log] 1] 3e-9
+} -result {}
+
+test log-end {a stop in the last step before the end passes, one earlier fails} -body {
+    set text "doAnalyses: TRAN:  Timestep too small; time = 2.9995e-09, timestep = 1e-22: trouble with node\n"
+    list [vcomeas::log_error $text 3e-9] [string match *2.9995e-09* [vcomeas::log_error $text 40e-9]]
+} -result {{} 1}
+
+test log-failure {a singular matrix and an aborted run are reported} -body {
+    list [vcomeas::log_error "Note: Starting true gmin stepping\nError: singular matrix\n" 3e-9] \
+        [vcomeas::log_error "run simulation(s) aborted\n" 3e-9]
+} -result {{Error: singular matrix} {run simulation(s) aborted}}
 
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 ::tcltest::cleanupTests
