@@ -411,6 +411,51 @@ block, in the order the blocks were brought up.
    voltage. The first start was unchanged (charge ends 0.62 us, settle
    2.57 us, gate error 1 uV at 2 us).
 
+3.14 Bench CPU over its share of the machine
+   The vco bench ran up to two ngspice processes at once, while sign-off
+   runs up to eight benches side by side and gives each one core, and it
+   took 19.4, 18.3 and 22.6 CPU minutes at tt, slow and fast in a
+   clean-clone CI run. Every band at a temperature had its own deck, and
+   each deck loaded the kit and the netlist again. The bench now runs the
+   points of each step in one ngspice process for each temperature, one
+   process at a time. A point sets its band and vtune by alterparam, and
+   reset rebuilds the circuit (about 1.3 s of CPU), so the .nodeset from the
+   temperature's seed solution carries the point's own bank and vtune
+   entries. Before, the later points of a deck were seeded at the first
+   point's vtune. The deck keeps abstol at 1e-15, because the varactors'
+   charge currents (about 1e-13 A) sit under the default, and a point seeded
+   from another vtune could otherwise start unconverged.
+
+   The table gives the bench's time on one machine before (commit 2a2b535,
+   run with one process at a time) and after (commit 4f2bb32), schematic.
+   Other simulations shared the machine, and the same 40 ns point took
+   218 s of CPU in the first tt run and about 170 s in the second, so much
+   of the difference is the machine's load. Counted by process, the change
+   saves the load of the kit and netlist (about 7 s) for each of the 22
+   decks it no longer starts and spends 1.3 s on each of the 46 resets,
+   about 1.6 CPU minutes a corner.
+
+   ======  ==========  ===========  ==========  ===========
+   Corner  CPU before  Wall before  CPU after   Wall after
+   ======  ==========  ===========  ==========  ===========
+   tt      25.53 min   25.35 min    21.36 min   21.52 min
+   slow    23.48 min   23.54 min    20.67 min   20.73 min
+   fast                             26.25 min   26.35 min
+   ======  ==========  ===========  ==========  ===========
+
+   Every figure the bench prints is unchanged at tt and slow. The early
+   frequencies of the 46 points moved by at most 37 Hz at tt and 56 Hz at
+   slow, and the settled range-end readings by at most 7 and 16 Hz, because
+   each operating point converges within Newton's tolerance from a slightly
+   different seed. At fast the bench was not run in full before the change.
+
+   The transient sets the rest of the time. The three range-end points run
+   40 ns at 5.6 ps a step and take about 3 CPU minutes each, and each 3 ns
+   point about 14 s, so the bench still takes 21 to 27 CPU minutes a
+   corner, well above the estimate of about 21 CPU minutes for all three
+   corners. Its sign-off limit is 80 minutes, three times the 26.35-minute
+   wall time at fast.
+
 4. Detector and pump
 ====================
 
