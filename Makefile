@@ -208,7 +208,7 @@ crossings: netlists rtl $(CROSSINGS)
 	    benches=$$(echo $${entry#*=} | tr , ' '); \
 	    log=build/crossings/$$corner.log; \
 	    echo "crossing $$corner: $$benches, log in $$log"; \
-	    VCO_SHORT=1 VCO_WORKERS=2 signoff sim -j $(CROSSING_JOBS) --samples 0 \
+	    VCO_SHORT=1 signoff sim -j $(CROSSING_JOBS) --samples 0 \
 	        --out build/crossings/$$corner $(CROSSINGS) $$benches --corner $$corner \
 	        > $$log 2>&1 & pids="$$pids $$!"; \
 	done; \
