@@ -3,8 +3,10 @@
 # agreement.tcl                  transistor loop against the model, step
 # ==============================================================================
 
+set bench_name agreement
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root benches lockmeas.tcl]
+source [file join $root benches bench_common.tcl]
+source [file join $root benches modelmeas.tcl]
 
 # ------------------------------------------------------------------------------
 # bench settings
@@ -12,79 +14,45 @@ source [file join $root benches lockmeas.tcl]
 set ratio          30
 set ref_period     10e-9
 set step_ppm       1000
-set pre_cycles     12
-set record_lead    2
+set open_cycles    4
+set pre_cycles     7
 set post_cycles    26
-set steps_a_cycle  50
+set close_lead     1.5e-9
 set gain_window    1024
 set gain_points    {0.5 0.9 1.3}
 set search_vtune   0.9
 set ref_edge       0.2e-9
 set kick_v         0.07
 
+# Every oscillator run and the transistor run take 25 steps a tank cycle at
+# most, half the project's 50 for frequency, to keep the loop near 15 CPU
+# minutes. The setting moves the oscillator period, which the start point
+# and the model's tuning curve share with the loop, so only the shift is
+# printed. The reference point at 50 steps measures it.
+set steps_a_cycle  25
+set reference_steps 50
+
 # Snapshot of the start point this long ahead of the divider edge that the
 # first reference edge meets
 set snapshot_lead  2e-9
 
-# The loop starts with the reference at the divider edge. Its balance phase
-# is fitted from the first cycles, so no offset is set here.
-set start_offset   0.0
-
 # The .ic that holds the tank apart in the operating point also sets the
 # coil's starting current. A kick of 0.2 V drove the tank to 2.9 V
 # differential in the first nanosecond and pumped charge into the varactor
-# and bank bias nodes, which then drifted the frequency by 0.3 % over 300 ns.
-# 0.07 V starts the coil near the current of the settled swing. The slower
-# settling of those nodes is left to the cycles before the step.
+# and bank bias nodes. 0.07 V starts the coil near the current of the
+# settled swing.
 
 set f_target   [expr {$ratio / $ref_period}]
 set ref_after  [expr {$ref_period / (1.0 + $step_ppm * 1e-6)}]
 
-proc fail {message} {
-    puts stderr "agreement: $message"
-    exit 1
-}
-
-proc note {message} {
-    puts stderr $message
-}
-
-proc require_env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "environment variable $name is not set"
-    }
-    return $::env($name)
-}
-
-proc read_text {path} {
-    if {[catch {open $path r} channel]} {
-        fail "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-}
-
-set run_dir [require_env SIGNOFF_DIR]
-set header  [require_env SIGNOFF_HEADER]
-set netlist [require_env SIGNOFF_NETLIST]
-set vdd     [require_env SIGNOFF_VDD]
-set corner  [require_env SIGNOFF_CORNER]
+signoff_setup
 set python  [expr {[info exists env(PYTHON)] && $env(PYTHON) ne "" ? $env(PYTHON) : "python3"}]
 set half    [expr {$vdd / 2.0}]
-set tmax    [format %.4g [expr {1.0 / ($steps_a_cycle * $f_target)}]]
-set corner_file [file join $root tests cases agreement corner_$corner.txt]
-if {![file readable $corner_file]} {
-    fail "no corner file for $corner ($corner_file)"
+proc step_limit {steps} {
+    return [format %.4g [expr {1.0 / ($steps * $::f_target)}]]
 }
+set tmax [step_limit $steps_a_cycle]
 cd $run_dir
-set start_clock [clock milliseconds]
 write_text .spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
 
 # The search aims where the sequencer's band search does, below 3.000 GHz by
@@ -107,44 +75,42 @@ proc fill_template {template fields} {
     return $text
 }
 
-# CPU seconds by stage. bash's times gives the CPU time of the child, since
-# ngspice prints none of its own. One run at a time.
+# CPU seconds by stage, one run at a time
 set cpu [dict create]
-
-proc run_timed {stage command log} {
-    file delete -force $log.status $log.times
-    set script "$command > $log 2>&1; echo \$? > $log.status; times > $log.times"
+proc timed {stage script} {
+    set before [cpu_seconds]
     set started [clock milliseconds]
-    exec bash -c $script
-    set status [string trim [read_text $log.status]]
-    set child [lindex [split [string trim [read_text $log.times]] \n] end]
-    if {![regexp {^(\d+)m([0-9.]+)s (\d+)m([0-9.]+)s$} $child -> user_min user_s system_min system_s]} {
-        fail "no CPU time for $log: '$child'"
+    set failed [catch {uplevel 1 $script} result]
+    set seconds [expr {[cpu_seconds] - $before}]
+    if {![dict exists $::cpu $stage]} {
+        dict set ::cpu $stage 0.0
     }
-    set seconds [expr {60 * $user_min + $user_s + 60 * $system_min + $system_s}]
-    dict set ::cpu $stage [expr {([dict exists $::cpu $stage] ? [dict get $::cpu $stage] : 0.0) + $seconds}]
-    note [format "%s: %.0f s CPU, %.0f s wall" $log $seconds [expr {([clock milliseconds] - $started) / 1000.0}]]
-    return [list $status [read_text $log]]
+    dict set ::cpu $stage [expr {[dict get $::cpu $stage] + $seconds}]
+    note [format "%s: %.0f s CPU, %.0f s wall" $stage $seconds [expr {([clock milliseconds] - $started) / 1000.0}]]
+    if {$failed} {
+        fail $result
+    }
+    return $result
 }
 
 proc run_ngspice {stage deck text log} {
     write_text $deck $text
-    lassign [run_timed $stage "ngspice -b $deck" $log] status output
-    if {$status ne "0"} {
+    set failed [timed $stage {catch {exec ngspice -b $deck > $log 2>@1}}]
+    set output [read_text $log]
+    if {$failed} {
         fail "ngspice on $deck failed, see $log"
     }
-    foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*error\y|fatal|aborted|timestep too small|simulation interrupted} $line]} {
-            fail "ngspice on $deck reported '$line', see $log"
-        }
+    set line [modelmeas::log_error $output]
+    if {$line ne ""} {
+        fail "ngspice on $deck reported '$line', see $log"
     }
     return $output
 }
 
 proc run_python {stage arguments log} {
-    set command [join [concat [list $::python [file join $::root model agreement.py]] $arguments] " "]
-    lassign [run_timed $stage $command $log] status output
-    if {$status ne "0"} {
+    set failed [timed $stage {catch {exec $::python [file join $::root model agreement.py] {*}$arguments > $log 2>@1}}]
+    set output [read_text $log]
+    if {$failed} {
         fail "model: [string trim $output]"
     }
     set figures [dict create]
@@ -215,9 +181,15 @@ set wires [top_wires {lp ln outp outn fb vtune vctrl ibias_cp ibias_vco ibias_mm
 
 # Points {band vtune stop first last extra} run one after another in one
 # ngspice. The frequency is taken from rising tank crossings first to last.
+# Unseeded, every operating point takes gmin stepping, about 12 s. Runs
+# after the first are seeded by .nodeset from its first solution. The
+# varactors' internal nodes stay out, since a .nodeset there stops ngspice
+# under KLU.
 set osc_runs 0
-proc oscillator_points {points {options ""}} {
-    global vdd root header netlist tmax wires half
+set osc_seed {}
+proc oscillator_points {points {steps ""}} {
+    global vdd root header netlist wires half
+    set tmax [step_limit [expr {$steps eq "" ? $::steps_a_cycle : $steps}]]
     set lines {}
     set probed [expr {$::tank_cm eq ""}]
     if {$probed} {
@@ -243,15 +215,23 @@ proc oscillator_points {points {options ""}} {
             "meas tran cm avg vcm from=\$&t_a to=\$&t_b" \
             "echo OSCPOINT $band $vtune $first $last \$&t_a \$&t_b \$&cm" {*}$extra
     }
+    set seed [expr {[llength $::osc_seed] ? ".nodeset [ic_line $::osc_seed]" : "* no seed"}]
     set text [fill_template agreement_osc.sp [list @HEADER@ $header @NETLIST@ $netlist \
         @ROOT@ $root @CM@ [format %.4f [expr {$probed ? $half : $::tank_cm}]] @KICK@ $::kick_v \
-        @WIRES@ [join $wires \n] @OPTIONS@ $options @POINTS@ [join $lines \n]]]
+        @WIRES@ [join $wires \n] @SEED@ $seed @POINTS@ [join $lines \n]]]
     incr ::osc_runs
     set output [run_ngspice search osc_$::osc_runs.sp $text osc_$::osc_runs.log]
     set ::osc_output $output
     if {[catch {lockmeas::initial_solution $output} solution]
             || [catch {lockmeas::bias_reference $solution xbias.vref 1.10 1.35} message]} {
         fail "osc_$::osc_runs.sp: [expr {[info exists message] ? $message : $solution}]"
+    }
+    if {![llength $::osc_seed]} {
+        dict for {node value} $solution {
+            if {![regexp {^xvco\.(xcv|vb[1-4]$|gp[1-4]$|gn[1-4]$)|^(lp|ln|vtune|vctrl|vtsrc)$} $node]} {
+                lappend ::osc_seed $node $value
+            }
+        }
     }
 
     set result {}
@@ -373,12 +353,49 @@ note [format "band %d, gain count %d, pump code %d, lock point %.4f V, local gai
     $band $gain_count $icp $vtune_lock [expr {$kvco / 1e6}]]
 
 # ------------------------------------------------------------------------------
-# start point and truncation tolerance
+# blocks at this corner for the model
+# ------------------------------------------------------------------------------
+# Pump at the trimmed code over the window and filter loaded by the band's
+# varactors, as the model bench measures them, beside the band's tuning
+# curve from the search
+set modelmeas::pump_codes [list $icp]
+set pump_rows [timed blocks {modelmeas::pump [list $temp]}]
+set filter_files [timed blocks {modelmeas::filter [list $temp] $band $vtune_lock}]
+set block_lines [list "# block runs of the agreement bench, corner $corner" \
+    "vdd_v         $vdd" "band          $band" "code          $icp" "vtune_lock_v  $vtune_lock"]
+dict for {vtune frequency} $curve {
+    lappend block_lines [format "tune          %.4f %.10g" $vtune $frequency]
+}
+foreach row $pump_rows {
+    lassign $row at code vctrl up down
+    lappend block_lines [format "pump          %.4f %.6g %.6g" $vctrl $up $down]
+}
+lappend block_lines "filter        [lindex $filter_files 1]"
+write_text blocks.txt [join $block_lines \n]
+set model_loop [run_python model [list loop blocks.txt] model_loop.log]
+foreach name {model_band model_code model_kvco_mhz_v model_icp_ua model_bw_mhz} {
+    if {![dict exists $model_loop $name]} {
+        fail "the model printed no $name, see model_loop.log"
+    }
+}
+if {[dict get $model_loop model_band] != $band || [dict get $model_loop model_code] != $icp} {
+    fail "the model loop is not the transistor run's band and code"
+}
+note [format "model: pump %.1f uA, gain %.1f MHz/V, bandwidth %.3f MHz" [dict get $model_loop model_icp_ua] \
+    [dict get $model_loop model_kvco_mhz_v] [dict get $model_loop model_bw_mhz]]
+
+# ------------------------------------------------------------------------------
+# start point and step limit
 # ------------------------------------------------------------------------------
 # The start point runs at the lock point until the divider has counted whole
-# cycles, and gives the oscillator frequency there and the state snapshot. The
-# band's 0.9 V point run again at trtol=1 gives the period shift of the
-# default tolerance of 7 that the loop runs at.
+# cycles, and gives the oscillator frequency there and the state snapshot.
+# The parked divider starts about 22 ns after its enable (29.5 ns at slow),
+# counts 16 for two cycles from its reset word and ends its first whole
+# cycle about 50 ns in. The frequency is read from 33 ns on, long after the
+# varactors' charge from the tank's start has drained from vtune, since the
+# loop starts at the voltage that gives 3.000 GHz there.
+# The band's 0.9 V point run again at reference_steps gives the period shift
+# of the bench's step limit.
 set snapshot_save [concat {v(lp) v(ln)} [lmap node $state_nodes {format v(%s) $node}]]
 proc snapshot_edge {waves f_start} {
     set time [dict get $waves time]
@@ -394,9 +411,9 @@ proc snapshot_edge {waves f_start} {
     return [list $chosen $edges]
 }
 
-foreach stop {24e-9 32e-9} {
+foreach stop {60e-9 80e-9} {
     set start_kick [kick]
-    set point [list $band $vtune_lock $stop 10 30 [list "wrdata snapshot.txt [join $snapshot_save " "]"]]
+    set point [list $band $vtune_lock $stop 100 170 [list "wrdata snapshot.txt [join $snapshot_save " "]"]]
     set f_start [lindex [oscillator_points [list $point]] 0 2]
     set waves [lockmeas::read_columns snapshot.txt $snapshot_save]
     lassign [snapshot_edge $waves $f_start] snapshot_edge edges
@@ -412,11 +429,12 @@ if {[catch {lockmeas::initial_solution $osc_output} start_solution]} {
     fail "start point: $start_solution"
 }
 
-set tight [oscillator_points [list [list $band $search_vtune 4e-9 4 11 {}]] "trtol=1"]
-set f_tight [lindex $tight 0 2]
-set period_shift [expr {1.0 / $f_mid - 1.0 / $f_tight}]
-note [format "start point %.6f GHz; at %.2f V %.6f GHz, at trtol=1 %.6f GHz, period shift %+.3f ps" \
-    [expr {$f_start / 1e9}] $search_vtune [expr {$f_mid / 1e9}] [expr {$f_tight / 1e9}] [expr {$period_shift * 1e12}]]
+set fine [oscillator_points [list [list $band $search_vtune 4e-9 4 11 {}]] $reference_steps]
+set f_fine [lindex $fine 0 2]
+set period_shift [expr {1.0 / $f_mid - 1.0 / $f_fine}]
+note [format "start point %.6f GHz; at %.2f V %.6f GHz, at %d steps a cycle %.6f GHz, period shift %+.3f ps" \
+    [expr {$f_start / 1e9}] $search_vtune [expr {$f_mid / 1e9}] $reference_steps [expr {$f_fine / 1e9}] \
+    [expr {$period_shift * 1e12}]]
 
 # Snapshot at the falling tank crossing nearest snapshot_lead ahead of the
 # edge, the phase at which the kicked tank starts
@@ -443,15 +461,50 @@ if {$clock_delay <= 0 || $clock_delay > 0.5e-9} {
 # ------------------------------------------------------------------------------
 # transistor run: reference step from lock
 # ------------------------------------------------------------------------------
+# Tank cycles from the first crossing up to a time, with the fraction of the
+# cycle in progress
+proc tank_phase {edges at} {
+    set index [lsearch -sorted -real -bisect $edges $at]
+    if {$index < 0 || $index >= [llength $edges] - 1} {
+        fail "no tank crossings around [expr {$at * 1e9}] ns"
+    }
+    set before [lindex $edges $index]
+    return [expr {$index + ($at - $before) / ([lindex $edges $index+1] - $before)}]
+}
+
+# The tank restarts from its kick in the transistor run and runs up to about
+# 2000 ppm fast for its first 30 ns, as in the start point. The detector is
+# therefore held in reset for open_cycles, and the loop closes on a settled
+# oscillator. The divider edge it closes on is predicted from the start
+# point's tank, which started alike, moved by the start voltage's offset.
+set start_crossings [lockmeas::rising_edges $time \
+    [lmap p [dict get $waves v(lp)] n [dict get $waves v(ln)] {expr {$p - $n}}] 0.0]
+set first_edge [expr {$snapshot_edge - $snapshot_time}]
+set offset_hz [expr {$f_target - $f_start}]
+proc loop_phase {at} {
+    return [expr {[tank_phase $::start_crossings $at] + $::offset_hz * $at}]
+}
+set close_edge $first_edge
+set wanted [expr {[loop_phase $first_edge] + $ratio * $open_cycles}]
+for {set index 0} {$index < 4} {incr index} {
+    set close_edge [expr {$close_edge + ($wanted - [loop_phase $close_edge]) / $f_target}]
+}
+if {abs([loop_phase $close_edge] - $wanted) > 1e-3} {
+    fail "no divider edge predicted for the loop's closing"
+}
+
 # The reference crosses vdd/2 half an edge after its start and passes the same
 # clock buffer as fb, so its crossing is placed on the divider edge.
-set first_edge [expr {$snapshot_edge - $snapshot_time + $start_offset}]
 set ref_edges {}
-set at $first_edge
+set at [expr {$close_edge - $open_cycles * $ref_period}]
 for {set index 0} {$index <= $pre_cycles + $post_cycles} {incr index} {
     lappend ref_edges $at
     set at [expr {$at + ($index < $pre_cycles ? $ref_period : $ref_after)}]
 }
+set close_at [expr {$close_edge - $close_lead}]
+note [format "loop closes at %.3f ns on the divider edge predicted at %.3f ns, %.1f ps off even spacing" \
+    [expr {$close_at * 1e9}] [expr {$close_edge * 1e9}] \
+    [expr {($close_edge - $first_edge - $open_cycles * $ratio / $f_target) * 1e12}]]
 set pwl [list 0 0]
 foreach edge $ref_edges next [concat [lrange $ref_edges 1 end] [expr {[lindex $ref_edges end] + $ref_after}]] {
     set rise [expr {$edge - $ref_edge / 2}]
@@ -470,7 +523,7 @@ foreach {prefix count value} [list p 4 14 band 4 $band icp 6 $icp force 2 0] {
 lappend logic "ven d_en 0 $vdd"
 
 # The start point's frequency corrects the lock point along the local gain,
-# since the short search points read the oscillator a few tens of ppm off.
+# since the short search points read the oscillator before it settles.
 set vtune_start [format %.5f [expr {$vtune_lock + ($f_target - $f_start) / $kvco}]]
 set loop_ic [list xtop.vctrl $vtune_start xtop.vtune $vtune_start]
 foreach {node value} [concat $snapshot $start_kick] {
@@ -498,6 +551,7 @@ set loop_save {v(ref_clk) v(xtop.fb) v(xtop.xpfd.fb_clk) v(xtop.up) v(xtop.dn) v
 set loop_text [fill_template agreement_loop.sp [list @HEADER@ $header @NETLIST@ $netlist \
     @ROOT@ $root @REFPWL@ $pwl_text @LOGIC@ [join $logic \n] @IC@ [ic_line $loop_ic] \
     @NODESET@ [ic_line $loop_seed] @SAVE@ [join $loop_save " "] @TMAX@ $tmax \
+    @CLOSE@ [format %.6gn [expr {$close_at * 1e9}]] @CLOSED@ [format %.6gn [expr {($close_at + 50e-12) * 1e9}]] \
     @TSTOP@ $loop_stop @WAVES@ loop.txt]]
 note [format "transistor run to %.1f ns, reference step of %d ppm at %.3f ns" \
     [expr {$loop_stop * 1e9}] $step_ppm [expr {[lindex $ref_edges $pre_cycles] * 1e9}]]
@@ -522,21 +576,10 @@ if {[llength $ref_clock] != [llength $ref_edges]} {
     fail "[llength $ref_clock] reference clock edges for [llength $ref_edges] source edges"
 }
 
-# Tank cycles from the first crossing up to a time, with the fraction of the
-# cycle in progress
-proc tank_phase {edges at} {
-    set index [lsearch -sorted -real -bisect $edges $at]
-    if {$index < 0 || $index >= [llength $edges] - 1} {
-        fail "no tank crossings around [expr {$at * 1e9}] ns"
-    }
-    set before [lindex $edges $index]
-    return [expr {$index + ($at - $before) / ([lindex $edges $index+1] - $before)}]
-}
-
-# The record starts record_lead cycles before the step, from the frequency
-# of the cycle before it, once the loop has carried the oscillator through
-# its start. Divider edges are kept from the record's start.
-set first_record [expr {$pre_cycles - $record_lead}]
+# The record starts at the loop's closing, with the frequency of the open
+# cycle before it. Divider edges are kept from the record's start.
+set first_record $open_cycles
+set record_lead [expr {$pre_cycles - $open_cycles}]
 set lead_from [lindex $ref_edges $first_record-1]
 set lead_to   [lindex $ref_edges $first_record]
 set f_record_start [expr {([tank_phase $osc_edges $lead_to] - [tank_phase $osc_edges $lead_from]) / ($lead_to - $lead_from)}]
@@ -558,19 +601,23 @@ foreach edge $fb_edges {
 }
 write_text loop.rec [join $lines \n]
 
-# Detector phase error, fb clock less reference clock, at the start, the step
-# and the end, and the tank and control voltages, read as a check of the run
-# before the comparison
+# Detector phase error, fb clock less reference clock, at every reference
+# edge, read with the control voltage as a check that the loop is in lock
+# and quiet before the step
 set phase_errors {}
-foreach edge [concat [lrange $ref_clock 0 2] [lindex $ref_clock $pre_cycles] [lindex $ref_clock end]] {
+foreach edge $ref_clock {
     set nearest [lindex $fb_clock 0]
     foreach clock $fb_clock {
         if {abs($clock - $edge) < abs($nearest - $edge)} {
             set nearest $clock
         }
     }
-    lappend phase_errors [format %.1f [expr {($nearest - $edge) * 1e12}]]
+    lappend phase_errors [expr {($nearest - $edge) * 1e12}]
 }
+set quiet [lrange $phase_errors $first_record $pre_cycles]
+set phase_before [lindex $phase_errors $pre_cycles]
+set phase_wander [expr {max(0.0, [tcl::mathfunc::max {*}$quiet] - [tcl::mathfunc::min {*}$quiet])}]
+note "detector phase error at each edge (ps): [lmap value $phase_errors {format %.1f $value}]"
 
 set last_start [expr {[lindex $time end] - 10e-9}]
 set swing_max -Inf
@@ -585,45 +632,46 @@ set vctrl [dict get $waves v(xtop.vctrl)]
 set vtune [dict get $waves v(xtop.vtune)]
 set vzero [dict get $waves v(xtop.xlf.vzero)]
 set step_at [lindex $ref_edges $pre_cycles]
-note "detector phase error at the first three edges, the step and the last edge (ps): $phase_errors"
-note [format "vctrl %.4f V at the step, %.4f V at the end; C1 %.4f V and %.4f V; tank swing %.3f to %.3f V" \
-    [lockmeas::interpolate $time $vctrl $step_at] [lindex $vctrl end] \
+set record_at [lindex $ref_edges $first_record]
+note [format "vctrl %.4f V at the record's start, %.4f V at the step, %.4f V at the end; C1 %.4f V and %.4f V; tank swing %.3f to %.3f V" \
+    [lockmeas::interpolate $time $vctrl $record_at] [lockmeas::interpolate $time $vctrl $step_at] [lindex $vctrl end] \
     [lockmeas::interpolate $time $vzero $step_at] [lindex $vzero end] $swing_min $swing_max]
-note [format "wall time %.0f s, run folder %s" [expr {([clock milliseconds] - $start_clock) / 1000.0}] $run_dir]
 
-set result [run_python model [list compare $corner_file loop.rec --band $band --code $icp --cycles cycles.txt] compare.log]
-foreach name {step_error_pct loop_gain_ratio start_phase_ps model_band model_code} {
+set result [run_python model [list compare blocks.txt loop.rec --cycles cycles.txt] compare.log]
+set shown {step_error_pct loop_gain_pct worst_cycle_us fitted_bw_mhz start_phase_ps fit_start_phase_ps
+    start_error_ppm pre_step_max_pct window_us window_cycles divider_cycles model_vtune_v model_kvco_mhz_v
+    model_icp_ua model_up_ua model_down_ua model_r1_ohm model_c1_pf model_c2_pf model_r3_ohm model_c3_pf
+    filter_fit_error_pct model_bw_mhz model_pm_deg}
+foreach name $shown {
     if {![dict exists $result $name]} {
-        fail "the comparison printed no $name"
+        fail "the comparison printed no $name, see compare.log"
     }
-}
-if {[dict get $result model_band] != $band || [dict get $result model_code] != $icp} {
-    fail "the model loop is not the transistor run's band and code"
 }
 
 # ------------------------------------------------------------------------------
 # figures
 # ------------------------------------------------------------------------------
-set cpu_total [tcl::mathop::+ {*}[dict values $cpu]]
-foreach name {step_error_pct worst_cycle_us loop_gain_ratio start_phase_ps fit_start_phase_ps
-        start_error_ppm window_us window_cycles divider_cycles model_kvco_mhz_v model_icp_ua
-        model_vtune_v model_bw_mhz} {
+foreach name $shown {
     puts "$name = [dict get $result $name]"
 }
-puts [format "period_shift_ps = %.4f" [expr {$period_shift * 1e12}]]
-puts [format "first_phase_error_ps = %s" [lindex $phase_errors 0]]
 puts "step_ppm = $step_ppm"
 puts "band = $band"
 puts "gain_count = $gain_count"
 puts "icp_code = $icp"
-puts [format "kvco_mhz_v = %.2f" [expr {$kvco / 1e6}]]
 puts [format "vtune_lock_v = %.4f" $vtune_lock]
+puts [format "vtune_start_v = %.5f" $vtune_start]
 puts [format "start_point_ppm = %.1f" [expr {($f_start / $f_target - 1.0) * 1e6}]]
 puts [format "record_start_ppm = %.1f" [expr {($f_record_start / $f_target - 1.0) * 1e6}]]
-puts [format "vtune_start_v = %.5f" $vtune_start]
+puts [format "first_phase_error_ps = %.1f" [lindex $phase_errors 0]]
+puts [format "step_phase_error_ps = %.1f" $phase_before]
+puts [format "pre_step_phase_wander_ps = %.1f" $phase_wander]
+puts [format "vctrl_pre_step_mv = %.2f" [expr {([lockmeas::interpolate $time $vctrl $step_at] - [lockmeas::interpolate $time $vctrl $record_at]) * 1e3}]]
 puts [format "vctrl_change_mv = %.2f" [expr {([lindex $vctrl end] - [lockmeas::interpolate $time $vctrl $step_at]) * 1e3}]]
 puts [format "tank_swing_v = %.3f" [expr {$swing_max - $swing_min}]]
+puts "steps_a_cycle = $steps_a_cycle"
+puts [format "period_shift_ps = %.4f" [expr {$period_shift * 1e12}]]
 puts [format "op_loop_s = %.1f" $op_loop]
-puts [format "cpu_search_min = %.2f" [expr {[dict get $cpu search] / 60.0}]]
-puts [format "cpu_loop_min = %.2f" [expr {[dict get $cpu loop] / 60.0}]]
-puts [format "cpu_min = %.2f" [expr {$cpu_total / 60.0}]]
+foreach stage {search blocks loop} {
+    puts [format "cpu_%s_min = %.2f" $stage [expr {[dict get $cpu $stage] / 60.0}]]
+}
+print_times

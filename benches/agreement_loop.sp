@@ -40,10 +40,11 @@ cwn  clk_n 0 40f
 * logic outputs in lock, spread off
 * ------------------------------------------------------------------------------
 * The calibrated logic holds every output still in lock with spread off, so
-* its levels stand in for it. The detector enable rises after the operating
-* point, as the logic raises it when the loop closes.
+* its levels stand in for it. The detector enable rises after a falling
+* divider edge, as the logic raises it when the loop closes, once the
+* oscillator has settled from its start.
 @LOGIC@
-vdet d_det_en 0 pwl(0 0 0.5n 0 0.55n {vdd})
+vdet d_det_en 0 pwl(0 0 @CLOSE@ 0 @CLOSED@ {vdd})
 
 * ------------------------------------------------------------------------------
 * preset: lock point and state nodes

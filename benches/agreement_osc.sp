@@ -50,12 +50,17 @@ xbf0 df  0 0 vddd vddd force0 sky130_fd_sc_hd__buf_2
 * oscillator and its loads
 * ------------------------------------------------------------------------------
 * The detector is held in reset, as the loop's is before its enable, and
-* loads fb like the loop's. P = 14 gives the ratio of 30.
+* loads fb like the loop's. P = 14 gives the ratio of 30. The divider is
+* parked through the operating point and enabled 0.1 ns into the run,
+* because its bistable stages have no state at DC while it runs and gmin
+* and source stepping then fail on a varactor overflow.
 xbias en ibias_cp ibias_vco ibias_mmd ibias_ob v_lo v_mid v_hi vdda 0 lilac_bias
 rcp   ibias_cp 0 20k
 xvco  vtune band3 band2 band1 band0 en ibias_vco lp ln outp outn vdda 0 lilac_vco
 xcoil lp ln 0 lilac_coil
-xmmd  outp outn p3 p2 p1 p0 en ibias_mmd fb vdda 0 lilac_mmd
+vdiv  ddiv 0 pwl(0 0 0.1n 0 0.2n {vdd})
+xbdiv ddiv 0 0 vddd vddd en_div sky130_fd_sc_hd__buf_2
+xmmd  outp outn p3 p2 p1 p0 en_div ibias_mmd fb vdda 0 lilac_mmd
 xpfd  low fb low up up_b dn dn_b ref_clk vdda 0 lilac_pfd
 xfbl  fb 0 0 vddd vddd fbo sky130_fd_sc_hd__clkbuf_2
 xob   outp outn en ibias_ob clk_p clk_n vdda 0 lilac_outbuf
@@ -69,9 +74,17 @@ cwn   clk_n 0 40f
 * ------------------------------------------------------------------------------
 @WIRES@
 
+* The varactor model overflows in some operating points reached through
+* lilac_lf unless the ladder starts near its own voltages.
+.nodeset v(xvco.vb1)={0.266*vdd} v(xvco.vb2)={0.508*vdd} v(xvco.vb3)={0.749*vdd} v(xvco.vb4)={0.991*vdd}
++ v(xvco.gp1)={0.266*vdd} v(xvco.gp2)={0.508*vdd} v(xvco.gp3)={0.749*vdd} v(xvco.gp4)={0.991*vdd}
++ v(xvco.gn1)={0.266*vdd} v(xvco.gn2)={0.508*vdd} v(xvco.gn3)={0.749*vdd} v(xvco.gn4)={0.991*vdd}
+
+@SEED@
+
 .param tank_cm=@CM@
 .ic v(lp)={tank_cm+@KICK@} v(ln)={tank_cm-@KICK@}
-.options method=trap klu @OPTIONS@
+.options method=trap klu
 
 .control
 set num_threads=1

@@ -5,18 +5,19 @@
 
 import argparse
 import math
+import os
 import re
 import sys
 
 import numpy as np
 
+import fit
 import loop as loopmodel
 import run as corners
 import spectrum
 
 
 RATIO = 30
-GAIN_WINDOW = 1024
 GAIN_LOW = 0.25
 GAIN_HIGH = 4.0
 START_PHASE_LIMIT_S = 200e-12
@@ -25,47 +26,102 @@ START_LIMIT = 0.3
 
 
 # ------------------------------------------------------------------------------
-# model loop of a corner
+# model loop from the bench's block runs
 # ------------------------------------------------------------------------------
-def gain_count(band):
-    """Gain count of the sequencer's two forced windows, rounded."""
-    exact = (band.frequency(corners.GAIN_HIGH_V) - band.frequency(corners.GAIN_LOW_V)) \
-        / RATIO * GAIN_WINDOW / spectrum.REFERENCE_HZ
-    return int(round(exact))
+BLOCK_SCALARS = {"vdd_v": float, "band": int, "code": int, "vtune_lock_v": float}
 
 
-def corner_loop(path, band=None, code=None):
-    """Loop locked at 3.000 GHz with spread off, from a corner file.
+def read_blocks(path):
+    """Block measurements of one corner: supply, band, pump code and lock
+    point, the band's tuning curve ('tune V Hz', three or more), the pump's
+    up and down currents at the code ('pump V A A', two or more) and the
+    filter's AC run ('filter PATH', relative to the file)."""
+    blocks = dict(tune=[], pump=[], filter=None)
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            where = f"{path}:{number}"
+            fields = line.split("#", 1)[0].split()
+            if not fields:
+                continue
+            name = fields[0]
+            if name in BLOCK_SCALARS and len(fields) == 2:
+                if name in blocks:
+                    raise ValueError(f"{where}: {name} given twice")
+                if BLOCK_SCALARS[name] is int and not re.fullmatch(r"[0-9]+", fields[1]):
+                    raise ValueError(f"{where}: {name} is not a whole number: {fields[1]!r}")
+                blocks[name] = BLOCK_SCALARS[name](fit.number(fields[1], where))
+            elif name == "tune" and len(fields) == 3:
+                blocks["tune"].append(tuple(fit.number(text, where) for text in fields[1:]))
+            elif name == "pump" and len(fields) == 4:
+                blocks["pump"].append(tuple(fit.number(text, where) for text in fields[1:]))
+            elif name == "filter" and len(fields) == 2 and blocks["filter"] is None:
+                blocks["filter"] = os.path.join(os.path.dirname(os.path.abspath(path)), fields[1])
+            else:
+                raise ValueError(f"{where}: unparsed line: {line.strip()!r}")
+    missing = [name for name in BLOCK_SCALARS if name not in blocks]
+    if blocks["filter"] is None:
+        missing.append("filter")
+    if len(blocks["tune"]) < 3:
+        missing.append("three tune points")
+    if len(blocks["pump"]) < 2:
+        missing.append("two pump points")
+    if missing:
+        raise ValueError(f"{path}: missing {', '.join(missing)}")
+    if not 0 <= blocks["band"] <= 15:
+        raise ValueError(f"{path}: band {blocks['band']} is not 0 to 15")
+    if not loopmodel.CODE_MIN <= blocks["code"] <= loopmodel.CODE_MAX:
+        raise ValueError(f"{path}: pump code {blocks['code']} is not "
+                         f"{loopmodel.CODE_MIN} to {loopmodel.CODE_MAX}")
+    for key in ("tune", "pump"):
+        blocks[key].sort()
+        voltages = [row[0] for row in blocks[key]]
+        if any(b <= a for a, b in zip(voltages, voltages[1:])):
+            raise ValueError(f"{path}: {key} points at the same voltage")
+        if min(min(row[1:]) for row in blocks[key]) <= 0:
+            raise ValueError(f"{path}: a {key} value is not positive")
+    return blocks
 
-    Without band and code the calibration is the sequencer's: the band
-    nearest its search target at 0.9 V, and the trim of that band's gain
-    count. Given band and code, the loop takes them, so that it can match a
-    transistor run calibrated on its own.
-    """
-    corner, values, points, bands = corners.read_parameters(path)
-    target = corners.NOMINAL_HZ * (1 - corners.SEARCH_TARGET_PPM * 1e-6)
-    candidates = [corners.Band(number, points, bands[number]) for number in range(16)]
-    if band is None:
-        chosen = min(candidates, key=lambda item: abs(item.frequency(0.9) - target))
-    elif isinstance(band, int) and 0 <= band <= 15:
-        chosen = candidates[band]
-    else:
-        raise ValueError(f"band must be 0 to 15: {band!r}")
-    count = gain_count(chosen)
-    if code is None:
-        code = loopmodel.trim_code(count)
-    elif not isinstance(code, int) or not loopmodel.CODE_MIN <= code <= loopmodel.CODE_MAX:
-        raise ValueError(f"pump code must be {loopmodel.CODE_MIN} to {loopmodel.CODE_MAX}: {code!r}")
-    low = corners.WINDOW_EDGE_V
-    high = values["vdd_v"] - corners.WINDOW_EDGE_V
-    vtune = chosen.vtune_for(corners.NOMINAL_HZ, low, high)
-    if vtune is None:
-        raise ValueError(f"{path}: band {chosen.code} does not hold 3.000 GHz inside the tuning window")
-    lsb = 0.5 * (values["icp_up_32_ua"] + values["icp_down_32_ua"]) / 32
-    model = loopmodel.Loop(icp=code * lsb, r1=values["r1_ohm"], c1=values["c1_pf"],
-                           c2=values["c2_pf"], r3=values["r3_ohm"], c3=values["c3_pf"],
-                           kvco=chosen.gain(vtune), n=RATIO)
-    return dict(corner=corner, loop=model, band=chosen.code, count=count, code=code, vtune=vtune)
+
+def tuning_gain(tune, vtune):
+    """Gain in Hz/V at vtune of the parabola through the tuning points nearest
+    it, which must rise."""
+    nearest = sorted(sorted(tune, key=lambda row: abs(row[0] - vtune))[:3])
+    voltages = [row[0] for row in nearest]
+    frequencies = [row[1] for row in nearest]
+    if not voltages[0] <= vtune <= voltages[-1]:
+        raise ValueError(f"lock point {vtune:.4f} V outside the tuning points")
+    if any(b <= a for a, b in zip(frequencies, frequencies[1:])):
+        raise ValueError("tuning curve does not rise")
+    slope = np.polyder(np.polyfit(voltages, frequencies, 2))
+    return float(np.polyval(slope, vtune))
+
+
+def pump_current(pump, vctrl):
+    """Mean of up and down current at vctrl, from the pump points."""
+    voltages = [row[0] for row in pump]
+    if not voltages[0] <= vctrl <= voltages[-1]:
+        raise ValueError(f"lock point {vctrl:.4f} V outside the pump points")
+    up = np.interp(vctrl, voltages, [row[1] for row in pump])
+    down = np.interp(vctrl, voltages, [row[2] for row in pump])
+    return float(0.5 * (up + down)), float(up), float(down)
+
+
+def block_loop(blocks):
+    """Loop locked at 3.000 GHz at the bench's band and pump code, with the
+    filter fitted to its AC run, the pump current and the band's gain at the
+    lock point."""
+    vtune = blocks["vtune_lock_v"]
+    if not corners.WINDOW_EDGE_V <= vtune <= blocks["vdd_v"] - corners.WINDOW_EDGE_V:
+        raise ValueError(f"lock point {vtune:.4f} V outside the tuning window")
+    filter_fit = fit.fit_filter(*fit.read_ac(blocks["filter"]))
+    if filter_fit["error"] > fit.FILTER_ERROR_LIMIT:
+        raise ValueError(f"filter fit is off by {100 * filter_fit['error']:.1f} %")
+    icp, up, down = pump_current(blocks["pump"], vtune)
+    kvco = tuning_gain(blocks["tune"], vtune)
+    model = loopmodel.Loop(icp=icp, r1=filter_fit["r1"], c1=filter_fit["c1"], c2=filter_fit["c2"],
+                           r3=filter_fit["r3"], c3=filter_fit["c3"], kvco=kvco, n=RATIO)
+    return dict(loop=model, band=blocks["band"], code=blocks["code"], vtune=vtune,
+                up=up, down=down, filter_error=filter_fit["error"])
 
 
 # ------------------------------------------------------------------------------
@@ -265,6 +321,7 @@ def compare(model, record):
                 start_phase_ps=phase / frequency * 1e12,
                 fit_start_phase_ps=gain_phase / frequency * 1e12,
                 start_error_ppm=(record["start_frequency_hz"] / frequency - 1) * 1e6,
+                pre_step_max_pct=100.0 * float(np.max(np.abs(measured[:step]))),
                 window_us=float((record["ref"][-1] - record["ref"][step]) * 1e6),
                 window_cycles=len(window),
                 divider_cycles=counted,
@@ -284,39 +341,45 @@ def main(arguments=None):
     commands = parser.add_subparsers(dest="command", required=True)
     trim = commands.add_parser("trim", help="pump code of a gain count")
     trim.add_argument("count", type=int)
-    loop = commands.add_parser("loop", help="model loop of a corner file")
-    loop.add_argument("corner")
-    loop.add_argument("--band", type=int)
-    loop.add_argument("--code", type=int)
+    loop = commands.add_parser("loop", help="model loop of the block measurements")
+    loop.add_argument("blocks")
     check = commands.add_parser("compare", help="record of a step run against the model")
-    check.add_argument("corner")
+    check.add_argument("blocks")
     check.add_argument("record")
-    check.add_argument("--band", type=int, required=True)
-    check.add_argument("--code", type=int, required=True)
     check.add_argument("--cycles", help="file for the per-cycle responses")
     options = parser.parse_args(arguments)
 
     if options.command == "trim":
         print(f"code = {loopmodel.trim_code(options.count)}")
         return 0
-    case = corner_loop(options.corner, options.band, options.code)
+    case = block_loop(read_blocks(options.blocks))
     model = case["loop"]
     show("model_band", case["band"], 0)
-    show("model_gain_count", case["count"], 0)
     show("model_code", case["code"], 0)
     show("model_vtune_v", case["vtune"], 4)
     show("model_kvco_mhz_v", model.kvco / 1e6, 2)
     show("model_icp_ua", model.icp * 1e6, 2)
+    show("model_up_ua", case["up"] * 1e6, 2)
+    show("model_down_ua", case["down"] * 1e6, 2)
+    show("model_r1_ohm", model.r1, 1)
+    show("model_c1_pf", model.c1 * 1e12, 3)
+    show("model_c2_pf", model.c2 * 1e12, 3)
+    show("model_r3_ohm", model.r3, 1)
+    show("model_c3_pf", model.c3 * 1e12, 4)
+    show("filter_fit_error_pct", 100 * case["filter_error"], 3)
     show("model_bw_mhz", loopmodel.bandwidth_hz(model) / 1e6, 3)
+    show("model_pm_deg", loopmodel.phase_margin_deg(model), 2)
     if options.command == "loop":
         return 0
     result = compare(model, read_record(options.record))
     show("step_error_pct", result["step_error_pct"], 2)
     show("worst_cycle_us", result["worst_cycle_us"], 3)
-    show("loop_gain_ratio", result["loop_gain_ratio"], 4)
+    show("loop_gain_pct", 100 * result["loop_gain_ratio"], 2)
+    show("fitted_bw_mhz", loopmodel.bandwidth_hz(model.scaled(icp=result["loop_gain_ratio"] * model.icp)) / 1e6, 3)
     show("start_phase_ps", result["start_phase_ps"], 1)
     show("fit_start_phase_ps", result["fit_start_phase_ps"], 1)
     show("start_error_ppm", result["start_error_ppm"], 1)
+    show("pre_step_max_pct", result["pre_step_max_pct"], 2)
     show("window_us", result["window_us"], 4)
     show("window_cycles", result["window_cycles"], 0)
     show("divider_cycles", result["divider_cycles"], 0)
@@ -331,6 +394,6 @@ def main(arguments=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (OSError, ValueError, loopmodel.TrimFailed) as error:
+    except (OSError, ValueError, np.linalg.LinAlgError, loopmodel.TrimFailed) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -18,7 +18,6 @@ import agreement  # noqa: E402
 import loop as loopmodel  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases", "agreement")
-TT = os.path.join(ROOT, "model", "tt.txt")
 SCRIPT = os.path.join(ROOT, "model", "agreement.py")
 
 BEFORE = 10e-9
@@ -75,34 +74,108 @@ def write_record(record, path):
                 handle.write(f"{name} {float(value)!r}\n")
 
 
-class ModelLoop(unittest.TestCase):
-    def test_corner_file_calibrates_like_the_sequencer(self):
-        case = agreement.corner_loop(TT)
-        # band 6 runs 2.9971 GHz at 0.9 V, nearest the 2.99325 GHz target
-        self.assertEqual(case["band"], 6)
-        self.assertEqual(case["count"], 41)
-        self.assertEqual(case["code"], 32)
-        self.assertTrue(0.9 < case["vtune"] < 0.95)
-        self.assertAlmostEqual(case["loop"].kvco / 1e6, 147.8, delta=2.0)
-        self.assertAlmostEqual(case["loop"].icp * 1e6, 201.2, delta=0.1)
+PLAN = dict(r1=4200.0, c1=150e-12, c2=10e-12, r3=4000.0, c3=0.8e-12)
 
-    def test_given_band_and_code_are_kept(self):
-        case = agreement.corner_loop(TT, band=5, code=40)
-        self.assertEqual(case["band"], 5)
-        self.assertEqual(case["code"], 40)
-        self.assertAlmostEqual(case["loop"].icp * 1e6, 40 * 201.2 / 32, delta=0.1)
 
-    def test_bad_band_code_and_file_fail(self):
+def write_filter(path, values=PLAN):
+    """AC run of the plan's filter in the columns of the model bench's deck."""
+    frequency = np.logspace(3, 9, 121)
+    s = 2j * np.pi * frequency
+    admittance = s * values["c2"] + 1 / (values["r1"] + 1 / (s * values["c1"])) \
+        + 1 / (values["r3"] + 1 / (s * values["c3"]))
+    impedance = 1 / admittance
+    transfer = 1 / (1 + s * values["r3"] * values["c3"])
+    with open(path, "w") as handle:
+        for row in zip(frequency, impedance.real, impedance.imag, transfer.real, transfer.imag):
+            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+
+
+def tuning(vtune):
+    return 3.0e9 + 150e6 * (vtune - 0.9) + 20e6 * (vtune - 0.9) ** 2
+
+
+BLOCKS = """# block runs
+vdd_v         1.8
+band          6
+code          32
+vtune_lock_v  0.95
+tune          0.5 {low:.6e}
+tune          0.9 {middle:.6e}
+tune          1.3 {high:.6e}
+pump          0.4 220e-6 180e-6
+pump          1.4 200e-6 200e-6
+filter        filter.txt
+""".format(low=tuning(0.5), middle=tuning(0.9), high=tuning(1.3))
+
+
+class BlockLoop(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        write_filter(os.path.join(self.folder.name, "filter.txt"))
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def write(self, text):
+        path = os.path.join(self.folder.name, "blocks.txt")
+        with open(path, "w") as handle:
+            handle.write(text)
+        return path
+
+    def test_known_loop(self):
+        case = agreement.block_loop(agreement.read_blocks(self.write(BLOCKS)))
+        model = case["loop"]
+        # slope of the tuning parabola at 0.95 V: 150 + 2 * 20 * 0.05 MHz/V
+        self.assertAlmostEqual(model.kvco / 1e6, 152.0, delta=0.01)
+        # up 210 and down 190 uA at 0.95 V by interpolation
+        self.assertAlmostEqual(case["up"] * 1e6, 209.0, delta=0.01)
+        self.assertAlmostEqual(case["down"] * 1e6, 191.0, delta=0.01)
+        self.assertAlmostEqual(model.icp * 1e6, 200.0, delta=0.01)
+        for name, value in PLAN.items():
+            self.assertAlmostEqual(getattr(model, name) / value, 1.0, delta=0.005, msg=name)
+        self.assertEqual((case["band"], case["code"], model.n), (6, 32, 30))
+
+    def test_falling_curve_fails(self):
+        text = BLOCKS.replace(f"0.5 {tuning(0.5):.6e}", f"0.5 {tuning(1.3) + 1e6:.6e}")
         with self.assertRaises(ValueError):
-            agreement.corner_loop(TT, band=16)
+            agreement.block_loop(agreement.read_blocks(self.write(text)))
+
+    def test_lock_point_outside(self):
+        for value in ("0.30", "1.45"):
+            with self.subTest(value=value):
+                text = BLOCKS.replace("vtune_lock_v  0.95", f"vtune_lock_v  {value}")
+                with self.assertRaises(ValueError):
+                    agreement.block_loop(agreement.read_blocks(self.write(text)))
+
+    def test_missing_and_garbled_fail(self):
+        cases = {
+            "no filter": BLOCKS.replace("filter        filter.txt\n", ""),
+            "two tune points": BLOCKS.replace(f"tune          0.9 {tuning(0.9):.6e}\n", ""),
+            "one pump point": BLOCKS.replace("pump          1.4 200e-6 200e-6\n", ""),
+            "no code": BLOCKS.replace("code          32\n", ""),
+            "code twice": BLOCKS + "code          33\n",
+            "code below range": BLOCKS.replace("code          32", "code          7"),
+            "fractional band": BLOCKS.replace("band          6", "band          6.5"),
+            "band 16": BLOCKS.replace("band          6", "band          16"),
+            "garbled": BLOCKS.replace("220e-6", "220u"),
+            "unknown": BLOCKS + "spare 1\n",
+            "negative current": BLOCKS.replace("180e-6", "-180e-6"),
+        }
+        for name, text in cases.items():
+            with self.subTest(case=name):
+                with self.assertRaises(ValueError):
+                    agreement.block_loop(agreement.read_blocks(self.write(text)))
+
+    def test_filter_file_fails(self):
+        with open(os.path.join(self.folder.name, "filter.txt"), "w") as handle:
+            handle.write("1e3 1 2 3\n" * 20)
         with self.assertRaises(ValueError):
-            agreement.corner_loop(TT, band=6, code=7)
-        with self.assertRaises(ValueError):
-            agreement.corner_loop(TT, band=0)
+            agreement.block_loop(agreement.read_blocks(self.write(BLOCKS)))
+        os.remove(os.path.join(self.folder.name, "filter.txt"))
         with self.assertRaises(OSError):
-            agreement.corner_loop(os.path.join(CASES, "corner_absent.txt"))
-        with self.assertRaises(ValueError):
-            agreement.corner_loop(os.path.join(ROOT, "tests", "cases", "model", "params_garbled.txt"))
+            agreement.block_loop(agreement.read_blocks(self.write(BLOCKS)))
+        with self.assertRaises(OSError):
+            agreement.read_blocks(os.path.join(CASES, "blocks_absent.txt"))
 
 
 class Frequencies(unittest.TestCase):
@@ -220,6 +293,16 @@ class Records(unittest.TestCase):
 
 
 class CommandLine(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        write_filter(os.path.join(self.folder.name, "filter.txt"))
+        self.blocks = os.path.join(self.folder.name, "blocks.txt")
+        with open(self.blocks, "w") as handle:
+            handle.write(BLOCKS)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
     def run_script(self, *arguments):
         return subprocess.run([sys.executable, SCRIPT, *arguments], capture_output=True, text=True)
 
@@ -230,21 +313,24 @@ class CommandLine(unittest.TestCase):
         self.assertNotEqual(self.run_script("trim", "12").returncode, 0)
 
     def test_compare_prints_figures(self):
-        model = agreement.corner_loop(TT)["loop"]
-        with tempfile.TemporaryDirectory() as folder:
-            path = os.path.join(folder, "step.rec")
-            write_record(model_record(model, gain=1.2), path)
-            result = self.run_script("compare", TT, path, "--band", "6", "--code", "32")
+        model = agreement.block_loop(agreement.read_blocks(self.blocks))["loop"]
+        path = os.path.join(self.folder.name, "step.rec")
+        write_record(model_record(model, gain=1.2), path)
+        result = self.run_script("compare", self.blocks, path)
         self.assertEqual(result.returncode, 0, result.stderr)
         figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-        self.assertAlmostEqual(float(figures["loop_gain_ratio"]), 1.2, delta=0.03)
+        self.assertAlmostEqual(float(figures["loop_gain_pct"]), 120, delta=3)
+        self.assertAlmostEqual(float(figures["model_kvco_mhz_v"]), 152.0, delta=0.01)
+        self.assertGreater(float(figures["fitted_bw_mhz"]), float(figures["model_bw_mhz"]))
         self.assertIn("step_error_pct", figures)
 
     def test_compare_garbled_fails(self):
-        result = self.run_script("compare", TT, os.path.join(CASES, "record_garbled.txt"),
-                                 "--band", "6", "--code", "32")
+        result = self.run_script("compare", self.blocks, os.path.join(CASES, "record_garbled.txt"))
         self.assertEqual(result.returncode, 1)
         self.assertNotIn("step_error_pct", result.stdout)
+        result = self.run_script("loop", os.path.join(CASES, "record_garbled.txt"))
+        self.assertEqual(result.returncode, 1)
+        self.assertNotIn("model_bw_mhz", result.stdout)
 
 
 if __name__ == "__main__":
