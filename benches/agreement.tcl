@@ -11,36 +11,35 @@ source [file join $root benches modelmeas.tcl]
 # ------------------------------------------------------------------------------
 # bench settings
 # ------------------------------------------------------------------------------
-set ratio          30
-set ref_period     10e-9
-set step_ppm       1000
-set open_cycles    4
-set pre_cycles     7
-set post_cycles    26
-set close_lead     1.5e-9
-set gain_window    1024
-set gain_points    {0.5 0.9 1.3}
-set search_vtune   0.9
-set ref_edge       0.2e-9
-set kick_v         0.07
+set ratio           30
+set ref_period      10e-9
+set step_ppm        1000
+set open_cycles     8
+set pre_cycles      11
+set post_cycles     26
+set close_lead      1.5e-9
+set gain_window     1024
+set gain_points     {0.5 0.9 1.3}
+set search_vtune    0.9
+set ref_edge        0.2e-9
+set kick_v          0.07
+set snapshot_lead   2e-9
 
-# Every oscillator run and the transistor run take 25 steps a tank cycle at
-# most, half the project's 50 for frequency, to keep the loop near 15 CPU
-# minutes. The setting moves the oscillator period, which the start point
-# and the model's tuning curve share with the loop, so only the shift is
-# printed. The reference point at 50 steps measures it.
-set steps_a_cycle  25
+# Every oscillator run and the transistor run take at most 25 steps a tank
+# cycle, half the 50 used elsewhere for frequency. The transistor run then
+# costs about 3.6 s of CPU a simulated ns at tt, against 7.2 s at 50 steps.
+# The coarser step moves the oscillator period by about 1.1 ps, but the
+# start point and the model's tuning curve share it with the loop. A point
+# at reference_steps measures the shift in every run.
+set steps_a_cycle   25
 set reference_steps 50
-
-# Snapshot of the start point this long ahead of the divider edge that the
-# first reference edge meets
-set snapshot_lead  2e-9
 
 # The .ic that holds the tank apart in the operating point also sets the
 # coil's starting current. A kick of 0.2 V drove the tank to 2.9 V
 # differential in the first nanosecond and pumped charge into the varactor
 # and bank bias nodes. 0.07 V starts the coil near the current of the
-# settled swing.
+# settled swing. The start point's snapshot is taken snapshot_lead ahead of
+# the divider edge that the transistor run starts on.
 
 set f_target   [expr {$ratio / $ref_period}]
 set ref_after  [expr {$ref_period / (1.0 + $step_ppm * 1e-6)}]
@@ -473,16 +472,24 @@ proc tank_phase {edges at} {
 }
 
 # The tank restarts from its kick in the transistor run and runs up to about
-# 2000 ppm fast for its first 30 ns, as in the start point. The detector is
-# therefore held in reset for open_cycles, and the loop closes on a settled
-# oscillator. The divider edge it closes on is predicted from the start
-# point's tank, which started alike, moved by the start voltage's offset.
+# 2000 ppm fast for its first 30 ns, as in the start point, and still
+# 250 ppm fast after 40 ns. The detector is therefore held in reset for
+# open_cycles, and the loop closes on a settled oscillator. The divider
+# edge it closes on is predicted from the start point's tank, which started
+# alike, moved by the start voltage's offset.
 set start_crossings [lockmeas::rising_edges $time \
     [lmap p [dict get $waves v(lp)] n [dict get $waves v(ln)] {expr {$p - $n}}] 0.0]
 set first_edge [expr {$snapshot_edge - $snapshot_time}]
 set offset_hz [expr {$f_target - $f_start}]
+
+# Beyond the start point's end its tank runs on at its frequency there.
 proc loop_phase {at} {
-    return [expr {[tank_phase $::start_crossings $at] + $::offset_hz * $at}]
+    set last [lindex $::start_crossings end-1]
+    if {$at < $last} {
+        return [expr {[tank_phase $::start_crossings $at] + $::offset_hz * $at}]
+    }
+    return [expr {[tank_phase $::start_crossings $last] + ($::f_start + $::offset_hz) * ($at - $last)
+        + $::offset_hz * $last}]
 }
 set close_edge $first_edge
 set wanted [expr {[loop_phase $first_edge] + $ratio * $open_cycles}]

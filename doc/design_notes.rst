@@ -1388,6 +1388,51 @@ block, in the order the blocks were brought up.
    and restarts about it, and later runs and the loop start about the mean
    common mode of the last run's points.
 
+13.4 Committed corner file in place of a fit
+   The bench built its model from a committed tt file that held the
+   filter's design values (C3 = 2 pF) and the band table of an earlier
+   bank, and had no file for slow or fast. It now fits the model from
+   runs of the same corner: the filter's AC run loaded by the lock band's
+   varactors and the pump at the trimmed code over the window, both from
+   the model bench's procedures, and the lock band's tuning curve from the
+   search. These runs take about 10 s of CPU.
+
+13.5 Operating point of the oscillator deck with the divider running
+   At tt the first oscillator run stopped in its operating point: the
+   varactor model's cosh overflowed in xvco.xcvn4, gmin and source
+   stepping failed, and the transient operating point ran for over three
+   CPU minutes. The deck now parks the divider through the operating point
+   and seeds the varactor ladder, as model_osc.sp does, and gmin stepping
+   completes in about 10 s. Runs after the first are seeded from its
+   solution, which saves about 20 s a run. The parked divider starts
+   about 22 ns after its enable, so the start point runs 60 ns.
+
+13.6 Loop pulled off lock by the tank's restart
+   With the detector enabled 0.5 ns into the transistor run, the tank,
+   restarted from its kick, ran 1012, 547, 301 and 148 ppm fast in the
+   first four reference cycles, and the detector's phase error moved from
+   -62 to -83 ps. The loop answered with about -200 ppm for 100 ns, so the
+   step started from a fifth of the step off nominal and the comparison
+   stopped (schematic, tt, working tree on 2a2b535). The start point shows
+   the cause: at the lock point the kicked tank reads 2.9996 GHz in its
+   first 6 ns and settles to 2.9932 GHz by 50 ns, as the varactors' charge
+   leaves vtune. The detector is now held in reset for four reference
+   cycles and released 1.5 ns ahead of the divider edge predicted from the
+   start point's tank, so that the loop closes on a settled oscillator with
+   its filter at rest. The record starts at the closing edge, where the
+   model's start state (filter at rest, fitted phase) holds. With four
+   open cycles the loop's tank still ran 435, 329 and 256 ppm fast in the
+   cycles around the closing (schematic, tt, commit 66dda32), more slowly
+   settled than the start point's, so the loop now closes after eight.
+
+13.7 Transient stopped on a varactor overflow
+   The transistor run of commit 66dda32 at tt stopped at 261.7 ns with
+   "timestep too small" after the varactor model's cosh overflowed in
+   xtop.xvco.xcvn1, 190 ns after the step and short of the 0.26 us
+   window. The run before it, with the same settings but the detector
+   enabled at 0.5 ns, completed 322 ns. The bench fails on such a run, and
+   no retry is made.
+
 14. Corner crossings
 ====================
 
