@@ -1433,6 +1433,28 @@ block, in the order the blocks were brought up.
    enabled at 0.5 ns, completed 322 ns. The bench fails on such a run, and
    no retry is made.
 
+13.8 Loop gain below the model's
+   At tt (commit 1318dcd) the loop closed quietly: the detector's phase
+   error held -64.3 to -64.5 ps over the three closed cycles before the
+   step and the output stayed within 5.3 % of the step of nominal. The
+   step error was 11.96 %, but the loop gain that fits the record best is
+   85.26 % of the model's (0.894 against 1.033 MHz), below the project's
+   90 %. The cause is not yet found. The model's tuning gain comes from
+   points read 1.2 to 3.6 ns after the tank's kick, while the settled
+   start point reads 2197 ppm below them at the lock point, so the settled
+   gain may differ from the early one. The fitted start phase (86 to
+   103 ps) also shows that the loop closed about 90 ps from its balance,
+   where the pump's charge is not the product of its pulse widths and
+   currents (note 4.14). A settled point at each end of the tuning curve
+   would separate the two.
+
+13.9 CPU time
+   The tt run took 32.5 CPU minutes against the aim of 20: 7.0 in the
+   oscillator runs (60 ns of the start point among them), 0.2 in the
+   block runs and 25.2 in the 372 ns transistor run, 2.9 of it in its
+   operating point. Halving the step limit to 25 steps a cycle brought the
+   transistor run to about 3.6 s of CPU a simulated ns.
+
 14. Corner crossings
 ====================
 
