@@ -1445,14 +1445,15 @@ block, in the order the blocks were brought up.
    gain may differ from the early one. The fitted start phase (86 to
    103 ps) also shows that the loop closed about 90 ps from its balance,
    where the pump's charge is not the product of its pulse widths and
-   currents (note 4.14). A settled point at each end of the tuning curve
-   would separate the two.
+   currents (note 4.14). At slow the same commit gave a step error of
+   6.99 % and a loop gain of 86.16 % (0.881 against 1.017 MHz). A settled
+   point at each end of the tuning curve would separate the two causes.
 
 13.9 CPU time
-   The tt run took 32.5 CPU minutes against the aim of 20: 7.0 in the
-   oscillator runs (60 ns of the start point among them), 0.2 in the
-   block runs and 25.2 in the 372 ns transistor run, 2.9 of it in its
-   operating point. Halving the step limit to 25 steps a cycle brought the
+   The tt run took 32.5 CPU minutes against the aim of 20, and the slow
+   run 27.7. At tt 7.0 went to the oscillator runs (60 ns of the start
+   point among them), 0.2 to the block runs and 25.2 to the 372 ns
+   transistor run, 2.9 of it in its operating point. Halving the step limit to 25 steps a cycle brought the
    transistor run to about 3.6 s of CPU a simulated ns.
 
 14. Corner crossings
