@@ -328,7 +328,9 @@ cover in this revision.
        run side by side, a 2.5 us settling run beside the transistor run,
        and CPU time printed by stage.
      - CPU time figures of each bench, recorded in the README. The lock bench
-       still takes more than its 20-minute CPU target (see the README).
+       still takes more than its 20-minute CPU target (see the README). The
+       side-by-side runs were later replaced by one ngspice process at a
+       time (item Q7).
    * - L7
      - The crossing bundle was captured when the first synchronizer stage
        differed from the second, so a late resolution of the first stage
@@ -551,8 +553,8 @@ phase-domain model) was reviewed by reading its schematics, benches, logic
 and model with short runs of its own, and the plan revised after it was
 reviewed again by a reviewer given only the specification and the revision
 (items V1 to V4). The table holds the findings taken up with the oscillator
-and divider repairs. Q4, Q5, Q7 and Q8 concern the logic, the stop and the
-sign-off run's budget, and stay on the pending list.
+and divider repairs. Q4 and Q5 concern the logic and the stop and stay on
+the pending list, and Q7 and Q8 are in section 8.
 
 .. list-table::
    :header-rows: 1
@@ -727,3 +729,70 @@ steps, and recalibration without a new enable sound.
      - None: the step is far below one count of the 128-cycle search
        (about 23 MHz).
      - Start-up deck (injection -25.6 uV at tt).
+
+8. Findings on the sign-off run's budget and agreement
+======================================================
+
+Items Q7 and Q8 of the review of the calibrated loop, with two of its minor
+findings, were taken up when the spur and agreement benches joined the
+sign-off run. Every bench now runs one ngspice process at a time, because
+signoff runs up to eight bench runs side by side and gives each one core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q7
+     - A clean-clone CI run on a loaded machine (load about 13 on 8 cores)
+       took 73.8 minutes and 215.7 CPU minutes and failed, because the
+       model bench passed its 25 minutes and the vco bench its 30 minutes,
+       while the vco and lock benches each ran two ngspice processes.
+     - Serious
+     - One ngspice process at a time in every bench. The vco bench runs
+       the points of one temperature in one seeded process (design note
+       3.14), the mmd bench runs the top of its grid first (design note
+       12.5), the model bench's noise estimate takes band, chord, lock
+       point and trim from the model and seeds its tank runs (design notes
+       9.13, 11.14), and the lock bench runs its search in one seeded
+       session and stops its start point at the first whole divider cycle
+       (design notes 7.42 to 7.46). Every bench's minutes are at least
+       three times its wall time measured on this machine, and every bench
+       prints cpu_min and wall_min from one shared set-up file.
+     - The clean-clone CI run recorded in the README, section 1.4, with its
+       CPU minutes by bench. Adding the spur and agreement benches took the
+       run past 240 CPU minutes (pending: ci_time).
+   * - Q8
+     - The agreement bench read a committed tt corner file with a stale
+       filter and band table, had no slow or fast file, and started the
+       loop out of lock.
+     - Serious
+     - The bench fits filter, pump at the trimmed code and the lock band's
+       tuning gain at its corner in the same run, starts the loop from a
+       60 ns run of the loaded oscillator with the detector held for eight
+       cycles, and compares 0.26 us after a reference frequency step
+       (design notes 13.4 to 13.9). The project's row agreement_loop_gain
+       (within 10 % of the model's loop gain) stands beside it (finding
+       P5).
+     - Rows model_agreement and agreement_loop_gain at tt, slow and fast
+       in the sign-off run. The fitted loop gain reads 85.3 and 86.2 % of
+       the model's at tt and slow (pending: agreement_loop_gain).
+   * - M1
+     - The noise estimate ran its own band search on the oscillator without
+       its divider and buffer, which runs 41 to 53 MHz fast, so at tt it
+       estimated band 8 at 2.9625 GHz instead of the model's band 5.
+     - Minor
+     - The estimate takes band, chord, lock point and tank common mode from
+       the model bench's own search (design note 9.13).
+     - Row jitter (model bench), which now runs at 3.0028 GHz at tt.
+   * - M2
+     - Pending reasons quoted the spur from before the band plan and the C3
+       cut, and hk_ceiling quoted a development corner file.
+     - Minor
+     - ref_spur is judged in the sign-off run; the hk_ceiling and
+       tri_ceiling reasons quote the model bench.
+     - signoff/pending, printed by every CI run.
