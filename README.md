@@ -419,10 +419,13 @@ at every corner. Every transient deck uses KLU and sets its state nodes by
    common mode and the step that the varactors' charge puts on vtune at
    start, and every later run kicks the tank about that common mode with
    vtune started that far below vctrl. A search point whose operating point
-   fails is made again with the divider parked by its enable. A 24 ns run
-   at the start voltage, with the divider's P register started at the
-   preset word 14, gives the oscillator frequency there and a snapshot of
-   the state nodes of the divider, detector and bias generator. Every run
+   fails is made again with the divider parked by its enable, and later
+   points then start parked. The search points run in one ngspice session,
+   each set by alterparam and reset. A run at the start voltage, with the
+   divider's P register started at the preset word 14, pauses every 4 ns
+   from 24 ns and stops at the divider's first whole cycle (60 ns at most).
+   It gives the oscillator frequency there and a snapshot of the state
+   nodes of the divider, detector and bias generator. Every run
    checks the bias reference after its operating point. A DC deck measures
    the pump's up, down and off currents at the trimmed code, one cycle of
    detector and pump with the edges together measures the charge a pulse
@@ -444,7 +447,7 @@ at every corner. Every transient deck uses KLU and sets its state nodes by
    replaced by models fitted in step 1: the oscillator's tuning curve and a
    divider with the two-cycle P latency. It starts with a 1 ns phase error
    and a 30 mV offset with spread on at mid-sweep, and runs 2.5 us at
-   xtrtol=7 beside the transistor run. Lock is declared when, over the last 64 reference cycles,
+   xtrtol=7 after the transistor run. Lock is declared when, over the last 64 reference cycles,
    each 16-cycle mean of the phase error at the detector's flip-flop clocks
    lies within +-100 ps.
 
@@ -533,21 +536,35 @@ filter, bias, detector, divider and reference buffer from `.noise` of their
 own decks, each through its transfer function, integrated from 10 kHz to
 50 MHz (row jitter, an estimate).
 
-### 4.5 Benches outside the sign-off run
+### 4.5 Spur and agreement benches
 
-The spur bench (`benches/spur_bench.tcl`) runs the band search, gain count
-and trim on the loaded oscillator as the logic would, finds the phase at
-which a reference cycle moves no net charge, and takes the pump current's
-100 MHz component through the filter's transimpedance and the measured
-oscillator gain. At about 4 CPU minutes a run, and 23 runs with the 20
-mismatch samples, it would take CI past its CPU budget, so it is run by hand
-and its rows stay on the pending list. The agreement bench
-(`benches/agreement.tcl`) starts the whole transistor loop in lock and
-compares its response to a reference step with the model's. It is built
-with its tests but not in the sign-off run: it reads a committed corner file
-instead of fitting the model at its corner, and it has not been rerun on the
-repaired oscillator. Both benches' oscillator decks carry lilac_lf on vtune
-and start the tank at its common mode.
+The spur bench (`benches/spur_bench.tcl`) runs at every corner and over 20
+mismatch samples at tt. A probe of band 8 at the middle force measures the
+tank's common mode, the step on vtune at start and the band's frequency,
+and the bank's LC law predicts the lock band from it. Two runs of that band
+at the low and high force give the oscillator gain as their chord. The
+filter's transimpedance at 100 MHz comes from an AC run at the lock point,
+the pump code from the trim rule, and a balance search of detector and pump
+into the filter finds the phase at which a reference cycle moves no net
+charge. The spur run takes the pump current's 100 MHz component at that
+phase through the transimpedance and the gain (row ref_spur). The pump and
+filter runs are made in full for every sample, since mismatch acts through
+the pump's balance.
+
+The agreement bench (`benches/agreement.tcl`) fits the model at its corner
+from the same run: the filter from an AC run loaded by the lock band's
+varactors, the pump at the trimmed code over the window, and the lock band's
+tuning gain. A 60 ns run of the loaded oscillator gives the start point and
+the snapshot of divider, detector and bias. The whole transistor loop then
+starts with the detector held for eight reference cycles, closes on a
+divider edge predicted from the start point's tank, and takes a reference
+frequency step of 1000 ppm. The output frequency is compared with the
+model's over 0.26 us after the step (row model_agreement), and the loop
+gain fitted from the record is printed against the model's (project row
+agreement_loop_gain, within 10 %). Its oscillator runs take at most 25
+steps a tank cycle instead of 50, which lengthens the period by 1.13 ps at
+tt and 1.30 ps at slow. The model's tuning curve is measured at the same
+setting.
 
 ## 5. Building and testing
 
