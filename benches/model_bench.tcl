@@ -97,8 +97,9 @@ stage_done "model"
 # ------------------------------------------------------------------------------
 # The noise procedures run in a folder of their own, because their decks
 # share names with the block decks. They take the filter as fitted here, and
-# the band, chord and lock point of the model's searched band with the tank
-# common mode that the oscillator runs probed, in place of their own search.
+# the band, chord, lock point and trimmed pump code of the model's searched
+# band with the tank common mode that the oscillator runs probed, in place of
+# their own search.
 source [file join $root benches noise.tcl]
 set filter {}
 foreach {name scale} {r1_ohm 1 c1_pf 1e-12 c2_pf 1e-12 r3_ohm 1 c3_pf 1e-12} {
@@ -109,7 +110,7 @@ foreach {name scale} {r1_ohm 1 c1_pf 1e-12 c2_pf 1e-12 r3_ohm 1 c3_pf 1e-12} {
     lappend filter [expr {$value * $scale}]
 }
 set noise::filter $filter
-foreach name {spread_band spread_vtune_v spread_chord_mhz_v} {
+foreach name {spread_band spread_code spread_vtune_v spread_chord_mhz_v} {
     if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
         fail "model/run.py printed no $name"
     }
@@ -120,7 +121,7 @@ if {[catch {modelmeas::tank_common $temp} common]} {
 set noise::given [dict create band [dict get $figures spread_band] \
     frequency [expr {$noise::ratio * $noise::reference_hz}] \
     chord [expr {[dict get $figures spread_chord_mhz_v] * 1e6}] \
-    lock [dict get $figures spread_vtune_v] common $common]
+    lock [dict get $figures spread_vtune_v] common $common code [dict get $figures spread_code]]
 file mkdir noise
 cd noise
 noise::write_text .spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"

@@ -49,6 +49,11 @@ namespace eval noise {
     variable common_guess   0.57
     variable common         ""
 
+    # nodes that the tank deck holds or senses, or seeds by its own .nodeset,
+    # and so takes no seed from its mean operating point
+    variable held_nodes     {lp ln hp hn outp outn out_p out_n out_s sum_a
+                             xvco.vb? xvco.gp? xvco.gn?}
+
     # band, frequency at the search voltage, chord, lock point and common
     # mode from the model bench, or empty for the own search
     variable given          {}
@@ -369,7 +374,7 @@ proc noise::find_band {context target} {
 
 # Search results handed over by a bench, checked as the own search would be
 proc noise::given_search {given vdd} {
-    foreach name {band frequency chord lock common} {
+    foreach name {band frequency chord lock common code} {
         if {![dict exists $given $name]} {
             error "given search holds no $name"
         }
@@ -391,8 +396,12 @@ proc noise::given_search {given vdd} {
     if {$common <= 0 || $common >= $vdd} {
         error "given tank common mode $common V lies outside the supply"
     }
+    set code [dict get $given code]
+    if {![string is integer -strict $code] || $code < 8 || $code > 63} {
+        error "given pump code $code lies outside the trim range 8 to 63"
+    }
     return [dict create band $band frequency [dict get $given frequency] \
-        chord [dict get $given chord] lock [dict get $given lock] common $common]
+        chord [dict get $given chord] lock [dict get $given lock] common $common code $code]
 }
 
 # ------------------------------------------------------------------------------
@@ -519,6 +528,38 @@ proc noise::gain_figures {low high limit} {
 }
 
 # ------------------------------------------------------------------------------
+# operating point seeds
+# ------------------------------------------------------------------------------
+# .nodeset lines from the ".ic v(node) = value" lines of ngspice's wrnodev,
+# leaving out nodes that match a pattern of skip
+proc noise::nodeset_lines {text skip} {
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {![regexp {^\.ic v\(([^()\s]+)\) = (\S+)$} $line -> node value] || ![is_number $value]} {
+            error "unparsed node voltage line '$line'"
+        }
+        set kept 1
+        foreach pattern $skip {
+            if {[string match -nocase $pattern $node]} {
+                set kept 0
+                break
+            }
+        }
+        if {$kept} {
+            lappend lines ".nodeset v($node)=$value"
+        }
+    }
+    if {![llength $lines]} {
+        error "no node voltages to seed from"
+    }
+    return [join $lines \n]
+}
+
+# ------------------------------------------------------------------------------
 # one corner
 # ------------------------------------------------------------------------------
 proc noise::estimate {header netlist vdd} {
@@ -545,18 +586,20 @@ proc noise::estimate {header netlist vdd} {
     set target [expr {$ratio * $reference_hz}]
 
     # band, gain, trim
-    # Run on its own, the bench finds these with the oscillator alone. The
-    # model bench hands over the band, chord, lock point and tank common
-    # mode of its own search in given.
+    # Run on its own, the bench finds these with the oscillator alone and
+    # sets the pump code by its own rule from the chord. The model bench
+    # hands over the band, chord, lock point, tank common mode and the
+    # sequencer's trimmed code of its own search in given.
     variable given
     if {[dict size $given]} {
         set search [given_search $given $vdd]
         set ::noise::common [dict get $search common]
     } else {
         set search [find_band $context $target]
+        dict set search code [expr {min(63, max(8, int(round($trim_code * $trim_gain / [dict get $search chord]))))}]
     }
     dict with search {}
-    set icp_code [expr {min(63, max(8, int(round($trim_code * $trim_gain / $chord))))}]
+    set icp_code $code
     set lock [format %.4f [expr {min($vdd - 0.4, max(0.4, $lock))}]]
     note [format "band %d at %.4f GHz, gain %.1f MHz/V, code %d, lock point %s V" \
         $band [expr {$frequency / 1e9}] [expr {$chord / 1e6}] $icp_code $lock]
@@ -666,12 +709,22 @@ proc noise::estimate {header netlist vdd} {
     # tail gate noise with the tank held at its mean
     variable tail_gate
     set middle [format %.6f [expr {$sum / (2 * $bias_points)}]]
-    set tail [list "alter vhold_p dc=$middle" "alter vhold_n dc=$middle" \
-        "noise v($tail_gate) vtune_src dec 10 1e3 1e9 1" "setplot noise1" \
+    set hold [list "alter vhold_p dc=$middle" "alter vhold_n dc=$middle"]
+    set tail [list {*}$hold "noise v($tail_gate) vtune_src dec 10 1e3 1e9 1" "setplot noise1" \
         "wrdata tail_gate.txt all" "destroy all"]
-    run noise_tank.sp [fill_template noise_tank.sp [dict merge $context $noisy [list @VTUNE@ $lock \
-        @BAND@ $band_text @POINTS@ [join $lines \n] @TAIL@ [join $tail \n] \
-        @WIRES@ [top_wires {lp ln outp outn vtune ibias_vco}]]]]
+    set tank [dict merge $context $noisy [list @VTUNE@ $lock @BAND@ $band_text \
+        @WIRES@ [top_wires {lp ln outp outn vtune ibias_vco}]]]
+
+    # Every .noise run solves its own operating point, and from the deck's
+    # seeds each one fails plain Newton and dynamic gmin stepping before true
+    # gmin stepping completes. One operating point with the tank at its mean
+    # seeds all 25 by .nodeset, so that each converges in a few iterations.
+    file delete -force tank_op.txt
+    run noise_tank_op.sp [fill_template noise_tank.sp [dict merge $tank [list @NODESET@ "" \
+        @TAIL@ [join [list {*}$hold op "wrnodev tank_op.txt"] \n] @POINTS@ ""]]]
+    set seeds [nodeset_lines [read_text tank_op.txt] $::noise::held_nodes]
+    run noise_tank.sp [fill_template noise_tank.sp [dict merge $tank [list @NODESET@ $seeds \
+        @TAIL@ [join $tail \n] @POINTS@ [join $lines \n]]]]
 
     # records for the model
     set settings [list "reference_hz $reference_hz" "vdd $vdd" "ratio $ratio" \

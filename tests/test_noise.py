@@ -466,18 +466,35 @@ class BenchProcTest(unittest.TestCase):
 
     def test_given_search(self):
         # The model bench's search passes through, checked as the own search is
-        given = "band 5 frequency 3.0e9 chord 1.52e8 lock 0.8731 common 0.982"
+        given = "band 5 frequency 3.0e9 chord 1.52e8 lock 0.8731 common 0.982 code 34"
         result = tcl(f"puts [noise::given_search {{{given}}} 1.8]")
-        self.assertEqual(result, "band 5 frequency 3.0e9 chord 1.52e8 lock 0.8731 common 0.982")
-        for broken in ("band 5 frequency 3.0e9 chord 1.52e8 lock 0.8731",
-                       "band 5 frequency 3.0e9 chord -1.52e8 lock 0.8731 common 0.982",
-                       "band 16 frequency 3.0e9 chord 1.52e8 lock 0.8731 common 0.982",
-                       "band 5.5 frequency 3.0e9 chord 1.52e8 lock 0.8731 common 0.982",
-                       "band 5 frequency 3.0e9 chord 1.52e8 lock nan common 0.982",
-                       "band 5 frequency 0 chord 1.52e8 lock 0.8731 common 0.982",
-                       "band 5 frequency 3.0e9 chord 1.52e8 lock 0.8731 common 1.9"):
+        self.assertEqual(result, "band 5 frequency 3.0e9 chord 1.52e8 lock 0.8731 common 0.982 code 34")
+        for broken in ("band 5 frequency 3.0e9 chord 1.52e8 lock 0.8731 code 34",
+                       "band 5 frequency 3.0e9 chord 1.52e8 lock 0.8731 common 0.982",
+                       "band 5 frequency 3.0e9 chord -1.52e8 lock 0.8731 common 0.982 code 34",
+                       "band 16 frequency 3.0e9 chord 1.52e8 lock 0.8731 common 0.982 code 34",
+                       "band 5.5 frequency 3.0e9 chord 1.52e8 lock 0.8731 common 0.982 code 34",
+                       "band 5 frequency 3.0e9 chord 1.52e8 lock nan common 0.982 code 34",
+                       "band 5 frequency 0 chord 1.52e8 lock 0.8731 common 0.982 code 34",
+                       "band 5 frequency 3.0e9 chord 1.52e8 lock 0.8731 common 1.9 code 34",
+                       "band 5 frequency 3.0e9 chord 1.52e8 lock 0.8731 common 0.982 code 64",
+                       "band 5 frequency 3.0e9 chord 1.52e8 lock 0.8731 common 0.982 code 7",
+                       "band 5 frequency 3.0e9 chord 1.52e8 lock 0.8731 common 0.982 code 34.0"):
             with self.subTest(given=broken), self.assertRaises(RuntimeError):
                 tcl(f"noise::given_search {{{broken}}} 1.8")
+
+    def test_nodeset_lines(self):
+        # wrnodev lines become seeds, except for nodes that match a pattern
+        text = ("* Intermediate Transient Solution\n* Circuit: deck\n"
+                ".ic v(lp) = 1.2\n.ic v(xbias.net3) = 0.731245\n.ic v(xvco.gp1) = 0.48\n"
+                ".ic v(xvco.tail) = -1.5e-03\n")
+        seeds = tcl(f"puts [noise::nodeset_lines {{{text}}} {{lp xvco.gp?}}]")
+        self.assertEqual(seeds, ".nodeset v(xbias.net3)=0.731245\n.nodeset v(xvco.tail)=-1.5e-03")
+        # a garbled value or line, or nothing left to seed, fails
+        for broken in (".ic v(lp) = nan", ".ic v(lp) 1.2", ".ic v(xbias.net3) = 0.7 0.8",
+                       "* header only", ".ic v(lp) = 1.2"):
+            with self.subTest(text=broken), self.assertRaises(RuntimeError):
+                tcl(f"noise::nodeset_lines {{{broken}}} {{lp}}")
 
     def test_collapse_at_stop(self):
         # Only a collapse within the tolerance of the stop time is retried
