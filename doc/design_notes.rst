@@ -1391,6 +1391,67 @@ block, in the order the blocks were brought up.
    cost about 45 s of CPU a corner. Run alone, noise.tcl still searches for
    itself.
 
+11.15 Operating point solved anew for every tank noise run
+   Each of the tank deck's 25 .noise runs (three sensed outputs at each of
+   the 8 bias points, and the tail gate) solves its own operating point.
+   From the deck's seeds every one of them failed plain Newton and dynamic
+   gmin stepping before true gmin stepping completed, and the deck took
+   49 s of CPU at tt and 95 s at fast. A first run now solves one
+   operating point with the tank held at its mean and writes its node
+   voltages (wrnodev), and the tank deck seeds every node from them by
+   .nodeset, except the held and sensed nodes and the ladder and varactor
+   gate nodes, which keep their own seeds. Every run then converges
+   without stepping. At tt every generator above a thousandth of its
+   table's total agrees with the unseeded tables within 0.13 %, and the
+   totals within 3e-5. The exceptions are the band switches, fully on at
+   zero drain voltage, whose series resistance noise is a few parts in
+   1e8 of the total.
+
+   The table below gives the CPU seconds of the tank runs (seed and noise
+   runs together) before (commit 692d658 at tt, 90e4f5e at fast) and after
+   (commit 5a91428) the change, on a shared machine.
+
+   ======  ==========  =========
+   corner  before      after
+   ======  ==========  =========
+   tt      49.2 s      15.1 s
+   fast    95.3 s      13.0 s
+   ======  ==========  =========
+
+   At tt the model's jitter estimate stays at 0.7555 ps and every noise
+   term is unchanged. The tail gain runs were not shortened. In an 80 ns
+   run at tt, vtune rises by 30 mV as the tank starts and falls back to the lock point with a time constant of about
+   6 ns, while the ladder nodes relax over about 20 ns, both driven by the
+   varactors' rectification as the amplitude builds up. A start with the
+   tank 40 mV apart in place of 400 mV followed the same course, so only
+   starting these nodes with their settled charge would shorten the runs.
+
+11.16 Pump code by the estimate's own rule
+   In the model bench the estimate set its pump code by its own rule from
+   the chord, which gave 35 at slow where the sequencer's trim sets 34
+   (note 11.14), and 33 at fast where the trim sets 34. It now takes the
+   model's trimmed code (spread_code) with the band, chord and lock point.
+   At tt both give 33. The table below gives the model's estimate at fast
+   before (commit 90e4f5e) and after (commit 5a91428), in ps rms. The
+   higher pump current widens the loop, so the oscillator's and the tail's
+   terms fall, while the tail gain stays at -2226 MHz/V.
+
+   ==========  ======  =====
+   term        before  after
+   ==========  ======  =====
+   jitter      0.7055  0.6915
+   oscillator  0.1228  0.1209
+   tail        0.5788  0.5614
+   pump        0.3452  0.3464
+   filter      0.1184  0.1167
+   bias        0.1197  0.1215
+   detector    0.0039  0.0039
+   divider     0.0061  0.0061
+   reference   0.0064  0.0065
+   ==========  ======  =====
+
+   Run alone, noise.tcl keeps its own rule.
+
 12. Divider speed bench
 =======================
 
