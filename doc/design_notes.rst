@@ -1450,7 +1450,9 @@ block, in the order the blocks were brought up.
    reference   0.0064  0.0065
    ==========  ======  =====
 
-   Run alone, noise.tcl keeps its own rule.
+   At slow the lower code narrows the loop, and the jitter estimate moves
+   from 0.8903 to 0.8932 ps (commit 5a91428, model). Run alone, noise.tcl
+   keeps its own rule.
 
 12. Divider speed bench
 =======================
