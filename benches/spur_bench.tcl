@@ -19,6 +19,7 @@ set ratio         30
 set f_nominal     3.0e9
 set first_edge    3e-9
 set time_step     10e-12
+set step_limit    100e-12
 
 # Charge of a cycle is taken from 1.5 ns before its reference edge to
 # 8.5 ns after, which holds the pulses and the rest of the period.
@@ -493,16 +494,33 @@ note [format "filter at %.0f MHz: %.2f ohm at %.1f deg to vtune, %.2f ohm at vct
 # The search runs the very netlist of the spur run, because a mismatch sample
 # draws its devices in netlist order, so another netlist is another sample.
 # The charge of a cycle moves vctrl by about 0.2 mV on the filter.
-proc pump_run {name phases} {
-    global header netlist vtune_lock code_lines first_edge ref_period time_step after margin
+proc pump_run {name phases {seed {}}} {
+    global header netlist vtune_lock code_lines first_edge ref_period time_step step_limit after margin
     set stop [format %.6g [expr {$first_edge + ([llength $phases] - 1) * $ref_period + $after + $margin}]]
-    run_ngspice $name.sp [fill_template spur_pump.sp [list @HEADER@ $header @NETLIST@ $netlist \
+    set output [run_ngspice $name.sp [fill_template spur_pump.sp [list @HEADER@ $header @NETLIST@ $netlist \
         @VCTRL@ $vtune_lock @TREF@ $first_edge @FBPWL@ [fb_pwl $phases] @CODE@ $code_lines \
-        @TSTEP@ $time_step @TSTOP@ $stop @WAVES@ $name.txt]] $name.log [list $name.txt]
+        @TSTEP@ $time_step @TMAX@ $step_limit @TSTOP@ $stop @WAVES@ $name.txt]] $name.log [list $name.txt] \
+        pumpmeas::log_error 0 $seed]
+    if {[catch {lockmeas::initial_solution $output} ::pump_solution]} {
+        fail "$name: $::pump_solution"
+    }
     if {[catch {lockmeas::read_columns $name.txt {i(vmeter) v(vctrl) v(ref_clk) v(xpfd.fb_clk)}} waves]} {
         fail "$name: $waves"
     }
     return $waves
+}
+
+# Every pump run starts from the same state, because fb and the enable are
+# low until the first cycle. The spur run therefore holds the nodes of bias,
+# detector, pump and filter at the last search's operating point, which
+# spares it the gmin stepping. The filter's vzero keeps the deck's own .ic.
+proc pump_seed {solution} {
+    if {[catch {spurmeas::held_nodes $solution {xbias xcp xpfd xlf} \
+            {ibias_cp ibias_vco ibias_mmd ibias_ob v_lo v_mid v_hi up up_b dn dn_b pump_out ref_clk} \
+            {xlf.vzero}} seed]} {
+        fail "search: $seed"
+    }
+    return $seed
 }
 
 # The first cycle after the enable moves a few fC more than a settled one,
@@ -549,7 +567,7 @@ note [format "balance at fb %+.1f ps against ref at the sources" [expr {$balance
 # detector and pump at the balance into the filter
 # ------------------------------------------------------------------------------
 set spur_edges [edge_times [expr {$spur_cycles + 1}]]
-set waves [pump_run spur [lrepeat [llength $spur_edges] $balance]]
+set waves [pump_run spur [lrepeat [llength $spur_edges] $balance] [pump_seed $pump_solution]]
 
 if {[catch {
     set time    [dict get $waves time]

@@ -59,7 +59,10 @@ cw_vhi   v_hi     0 15f
 * Direct Newton from zero can push the xhigh_po resistors to hundreds of
 * volts, where their voltage coefficient overflows. The bench then makes the
 * run again with source stepping from the bias string's own levels.
-.options method=trap klu
+* Gear with a tight truncation error places the steps on the pulses and
+* lets them grow to the step limit between. Fixed 10 ps steps under trap
+* took 2.6 times the iterations and lay further from a 5 ps run.
+.options method=gear trtol=1 klu
 @OPTIONS@
 .nodeset v(xcp.dummy)=@VCTRL@
 .ic v(vctrl)=@VCTRL@ v(xlf.vzero)=@VCTRL@ v(vtune)=@VCTRL@
@@ -68,7 +71,7 @@ cw_vhi   v_hi     0 15f
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-tran @TSTEP@ @TSTOP@ 0 @TSTEP@
+tran @TSTEP@ @TSTOP@ 0 @TMAX@
 rusage all
 wrdata @WAVES@ i(vmeter) v(vctrl) v(ref_clk) v(xpfd.fb_clk)
 quit

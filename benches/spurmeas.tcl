@@ -374,3 +374,32 @@ proc spurmeas::chord_vtune {line target low high} {
     }
     return $vtune
 }
+
+# ------------------------------------------------------------------------------
+# operating point of an earlier run
+# ------------------------------------------------------------------------------
+# An .ic card from a solution dict: every node inside the named instances
+# and every net listed, which must all be there, less the nodes in skip
+proc spurmeas::held_nodes {solution instances nets skip} {
+    foreach net $nets {
+        if {![dict exists $solution $net]} {
+            error "held nodes: no $net in the operating point"
+        }
+    }
+    set entries {}
+    dict for {node value} $solution {
+        set value [number $value "held nodes: $node"]
+        set instance [lindex [split $node .] 0]
+        if {$node ni $skip && ($node in $nets || ([string match *.* $node] && $instance in $instances))} {
+            lappend entries [format "v(%s)=%.9g" $node $value]
+        }
+    }
+    if {![llength $entries]} {
+        error "held nodes: none of $instances or $nets in the operating point"
+    }
+    set lines {}
+    for {set index 0} {$index < [llength $entries]} {incr index 5} {
+        lappend lines [join [lrange $entries $index [expr {$index + 4}]] " "]
+    }
+    return ".ic [join $lines "\n+ "]"
+}

@@ -434,6 +434,37 @@ test chord-missing {a point without its frequency fails} -body {
     spurmeas::chord {0.5} {1.3 3.06e9}
 } -returnCodes error -match glob -result {*is not a pair*}
 
+# ------------------------------------------------------------------------------
+# operating point of an earlier run
+# ------------------------------------------------------------------------------
+set solution [dict create vdda 1.8 xbias.vref 1.2309 xcp.dummy 0.9391 xlf.vzero 0.9391 \
+    xlfo.tail 0.3 v_mid 0.901591 fb 7.6e-09 xcp.mirror 0.851089]
+
+test held-known {instance nodes and listed nets are held, the rest left out} -body {
+    spurmeas::held_nodes $solution {xbias xcp xlf} {v_mid} {xlf.vzero}
+} -result ".ic v(xbias.vref)=1.2309 v(xcp.dummy)=0.9391 v(v_mid)=0.901591 v(xcp.mirror)=0.851089"
+
+test held-lines {eleven nodes go five to a line} -body {
+    set many [dict create]
+    for {set index 1} {$index <= 11} {incr index} {
+        dict set many xcp.n$index [expr {$index / 10.0}]
+    }
+    split [spurmeas::held_nodes $many {xcp} {} {}] \n
+} -result [list ".ic v(xcp.n1)=0.1 v(xcp.n2)=0.2 v(xcp.n3)=0.3 v(xcp.n4)=0.4 v(xcp.n5)=0.5" \
+    "+ v(xcp.n6)=0.6 v(xcp.n7)=0.7 v(xcp.n8)=0.8 v(xcp.n9)=0.9 v(xcp.n10)=1" "+ v(xcp.n11)=1.1"]
+
+test held-missing {a listed net that the solution lacks fails} -body {
+    spurmeas::held_nodes $solution {xbias} {v_mid v_hi} {}
+} -returnCodes error -match glob -result {*no v_hi*}
+
+test held-none {a solution without the instances or nets fails} -body {
+    spurmeas::held_nodes $solution {xpfd} {} {}
+} -returnCodes error -match glob -result {*none of*}
+
+test held-garbled {a garbled node voltage fails} -body {
+    spurmeas::held_nodes [dict create xcp.dummy 0.9 xcp.bias nan] {xcp} {} {}
+} -returnCodes error -match glob -result {*not a number*}
+
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 ::tcltest::cleanupTests
 exit $failed
