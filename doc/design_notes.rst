@@ -1420,6 +1420,70 @@ block, in the order the blocks were brought up.
    generator's spread under mismatch rather than to the solver. The bench
    keeps failing such samples.
 
+10.16 Detector and pump runs over the CPU budget
+   With 23 runs in the sign-off run (tt, slow, fast and 20 mismatch
+   samples at tt), the spur bench took 2.6 to 5.6 CPU minutes a run and
+   about 55 minutes for the samples, which breaks the sign-off run's budget.
+   The search and spur runs took fixed 10 ps steps under trap, about 1000
+   points a reference cycle, although the current flows only for about
+   1.6 ns after each edge. They now run under gear with trtol=1 and a
+   100 ps step limit, which places the steps on the pulses and needs 2.6
+   times fewer iterations. On the spur deck of a tt run before commit
+   e6dc036, the reference-rate current differs from a run with 5 ps steps
+   by 0.6 % and the cycle charge by 0.13 fC, against 0.9 % and 0.14 fC
+   with 10 ps steps under trap. On the spur deck of commit e6dc036 at fast
+   the current is 2.2 % (0.2 dB) below the 5 ps run and the cycle charge
+   0.41 fC more negative, against 1.4 % above and 0.17 fC with 10 ps
+   steps under trap. Together with the balance, which moved by 2 ps, this
+   takes 0.6 dB off the figure at fast.
+
+   The spur run starts from the same state as the search, because fb and
+   the enable are low until the first cycle. It now holds the nodes of
+   bias, detector, pump and filter at the search's operating point, which
+   takes about 30 iterations where gmin stepping took about 2000.
+
+   The following table gives the CPU of each run at tt before (commit
+   a0e1fac, nominal run of the mismatch set) and after (commit e6dc036).
+
+   ==================  ===========  ==========
+   Run                 Before (s)   After (s)
+   ==================  ===========  ==========
+   Probe               49.0         53.3
+   Gain runs           39.0         42.5
+   Filter              2.2          2.7
+   Search              43.0         20.7
+   Spur                36.1         10.1
+   Whole bench (min)   2.83         2.16
+   ==================  ===========  ==========
+
+   At slow the bench fell from 3.07 to 2.90 CPU minutes and at fast from
+   5.59 to 4.54 (commits 2af28df and e6dc036). Both corners make four gain
+   runs, because the band that the LC law predicts from the probe is one
+   off the band kept, and at fast the probe's seeded first try fails after
+   about 45 s.
+
+   The probe's operating point still takes 25 to 35 s of true gmin
+   stepping. Holding the divider and output buffer at a tt state, or
+   setting the bias nodes as .nodeset, did not spare it, and holding the
+   bias nodes would hide the reference check of note 10.15. Source
+   stepping from the bias string's levels failed at tt and then ran for
+   10 minutes in ngspice's transient operating point. The target of 1.5
+   CPU minutes a run is not met.
+
+10.17 Source of the bias reference spread
+   The probe's operating points of the 20 mismatch samples at tt (commits
+   2464a67 and a0e1fac) show where the reference of note 10.15 moves. In
+   every sample its error from 1.231 V follows the difference between the
+   core's nodes vr1 and ve1, which ranges from -14.6 mV (sample 16,
+   1.058 V) to +23.2 mV (sample 1, 1.479 V). In the 11 samples where that
+   difference exceeds 5 mV the ratio is 10.1 to 11.7, while vref and vb at
+   the amplifier's inputs differ by -9.8 to +4.0 mV. The ratio is
+   close to the core's 1 + R2/R1 of 10.4 (361.22 and 38.48 um of high_po
+   in XRB2A, XRB2B and XRB1), so the
+   spread is the core's input-referred offset (PNP, resistor and amplifier
+   matching) times the core's gain. The bench's check stays at 1.10 to
+   1.35 V, and the generator is left unchanged here.
+
 11. Noise estimate
 ==================
 
