@@ -1850,6 +1850,18 @@ block, in the order the blocks were brought up.
    transistor run, 2.9 of it in its operating point. Halving the step limit to 25 steps a cycle brought the
    transistor run to about 3.6 s of CPU a simulated ns.
 
+13.10 Varactor overflow at fast
+   At fast (commit 650bba8, by signoff sim and again in the clean-clone CI
+   run) the transistor run stopped at 146.8 ns, 35 ns after the reference
+   step, with "timestep too small". Just before, the varactor model's cosh
+   overflowed in xtop.xvco.xcvp4 (argument -852), as in xtop.xvco.xcvn1 at
+   tt in note 13.7. The cause is not yet shown. A Newton step that sends a
+   varactor's internal node far outside its range would give it, and the
+   step limit of 25 steps a cycle may make such a jump larger. Fast has no
+   agreement figure
+   until the run is made robust, for example by a retry at 50 steps a cycle
+   from the last good state.
+
 14. Corner crossings
 ====================
 

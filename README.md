@@ -28,47 +28,48 @@ corner. Jitter and phase noise are estimates. Every row of the specification
 that is not met or not built yet is listed with its reason in
 `signoff/pending`, which CI prints at the end of each run.
 
-The clean-clone CI run of commit 9ef06a6 (42.6 minutes of wall time, 179
-CPU minutes) ended SIGNOFF FAIL. The lock bench at slow found no whole
-divider cycle in its start point (its seeded P register counted 16), the
-tank-terms probe of the mmd and outbuf benches held only one whole period at
-fast, and hk_ceiling and tri_ceiling error because signoff reads the locked
-out_of_reach records as files. The first two are mended in the commit after
-it (design notes 7.41 and 1.16) and were not yet rerun in a whole run. The
-table gives each row with its worst figure over the corners. A figure marked
-CI comes from that run, and the others from the development runs named in
-section 1.2 and 1.6.
+The clean-clone CI run of commit 650bba8 (69.9 minutes of wall time, 370.9
+CPU minutes) ended SIGNOFF OPEN: every row that failed or gave no figure is
+on the pending list. The spur and agreement benches now run in it. The
+agreement bench's transistor run stopped at fast on a varactor model
+overflow (design note 13.10), five of the twenty spur samples gave no figure
+because the bias reference left its check under mismatch (design note
+10.17), and hk_ceiling and tri_ceiling error because signoff reads the
+locked out_of_reach records as files. The table gives each row with its
+worst figure over the corners. A figure marked CI comes from that run, and
+the others from the development runs named in sections 1.2 and 1.6.
 
 | Row | Worst figure (corner) | Limit | Source | State |
 |---|---|---|---|---|
 | range_low | 2.85489 GHz (fast, CI) | at most 2.9 GHz | schematic | met |
 | range_high | 3.08544 GHz (slow, CI) | at least 3.05 GHz | schematic | met |
-| band_overlap | 97.76 MHz (slow) | at least 15 MHz | schematic | met |
+| band_overlap | 97.77 MHz (slow, CI) | at least 15 MHz | schematic | met |
 | tracking | 171.0 mV (slow, CI) | at least 50 mV | schematic | met |
-| range_ceiling | 3.26284 GHz (fast) | at most 3.6 GHz | schematic | met |
-| divider_speed | 4.3 GHz (tt and slow, CI; fast in development) | at least 3.6 GHz | schematic | met at tt and slow in CI |
-| output_duty | 52.27 % (fast) | at least 45 and at most 55 % | schematic | met at tt and slow in CI |
-| output_swing | 99.10 % of vdd (slow) | at least 90 % of vdd | schematic | met |
-| ref_spur | not measured | at most -45 dBc | schematic | unmet, pending |
-| ref_spur_mismatch | not measured | at most -45 dBc | schematic | unmet, pending |
-| bandwidth_low | 0.889 MHz (slow) | at least 0.8 MHz | model | met |
-| bandwidth_high | 1.102 MHz (fast) | at most 1.2 MHz | model | met |
-| phase_margin | 51.44 deg (fast) | at least 50 deg | model | met |
-| jitter | 0.8892 ps rms (slow, CI) | at most 1.5 ps rms | model estimate | met |
-| hk_reduction | 18.56 dB (slow) | at least 16 dB | model | met |
-| tri_reduction | 18.80 dB (fast) | at least 13 dB | model | met |
-| hk_ceiling | -2.91 ppm (slow) | at least 0 ppm | model | out of reach, pending |
-| tri_ceiling | -3.27 ppm (fast) | at least 0 ppm | model | out of reach, pending |
-| hk_depth | 4547.4 ppm (slow) | at least 4400 and at most 4600 ppm | model | met |
-| tri_depth | 4557.7 ppm (slow) | at least 4400 and at most 4600 ppm | model | met |
+| range_ceiling | 3.26278 GHz (fast, CI) | at most 3.6 GHz | schematic | met |
+| divider_speed | 4.3 GHz (tt, slow and fast, CI) | at least 3.6 GHz | schematic | met |
+| output_duty | 52.27 % (fast, CI) | at least 45 and at most 55 % | schematic | met |
+| output_swing | 99.10 % of vdd (slow, CI) | at least 90 % of vdd | schematic | met |
+| ref_spur | -85.68 dBc (slow, CI) | at most -45 dBc | schematic | met |
+| ref_spur_mismatch | -83.98 dBc over 15 of 20 samples (tt, CI); 5 samples without a figure | at most -45 dBc | schematic | unmet, pending |
+| bandwidth_low | 0.889 MHz (slow, CI) | at least 0.8 MHz | model | met |
+| bandwidth_high | 1.102 MHz (fast, CI) | at most 1.2 MHz | model | met |
+| phase_margin | 51.43 deg (fast, CI) | at least 50 deg | model | met |
+| jitter | 0.8932 ps rms (slow, CI) | at most 1.5 ps rms | model estimate | met |
+| hk_reduction | 18.56 dB (slow, CI) | at least 16 dB | model | met |
+| tri_reduction | 18.80 dB (fast, CI) | at least 13 dB | model | met |
+| hk_ceiling | -2.95 ppm (slow, CI) | at least 0 ppm | model | out of reach, pending |
+| tri_ceiling | -3.27 ppm (fast, CI) | at least 0 ppm | model | out of reach, pending |
+| hk_depth | 4547.4 ppm (slow, CI) | at least 4400 and at most 4600 ppm | model | met |
+| tri_depth | 4557.8 ppm (slow, CI) | at least 4400 and at most 4600 ppm | model | met |
 | division_low | 28 (fast) | at least 28 | model | met |
 | division_high | 31 (tt) | at most 31 | model | met |
 | hk_advantage (stretch) | -0.35 dB (slow, CI) | at least 2 dB | model | unmet |
 | cold_lock (stretch) | 60.52 us (slow, CI) | at most 60 us | model | unmet |
 | lock_typical | 1 (tt) | at least 1 | schematic | met |
-| lock_corners | 1 at tt and fast (CI); no figure at slow in CI | at least 1 | schematic | met at tt and fast |
+| lock_corners | 1 at tt, slow and fast (CI) | at least 1 | schematic | met |
 | power | 17.610 mW (tt, CI) | at most 34 mW | schematic | met |
-| model_agreement | not measured | at most 20 % | schematic and model | unmet, pending |
+| model_agreement | 11.96 % (tt, CI); no figure at fast | at most 20 % | schematic and model | unmet at fast, pending |
+| agreement_loop_gain (project) | 85.26 % of the model's (tt, CI); no figure at fast | at least 90 and at most 110 % | schematic and model | unmet, pending |
 | logic_failures | 0 (tt) | at most 0 | RTL | met |
 | logic_checks | 1166 (tt) | at least 200 | RTL | met |
 | logic_reset | 0 (tt) | at most 0 | RTL | met |
@@ -78,11 +79,11 @@ section 1.2 and 1.6.
 | hold_fast | not measured | at least 0 ns | routed logic | unmet, pending |
 | route_violations | not measured | at most 0 | routed logic | unmet, pending |
 | logic_power | not measured | at most 6 mW | routed logic | unmet, pending |
-| window_low | 7.10 mV (slow) | at most 25 mV | schematic | met |
-| window_high | 8.22 mV (slow) | at most 25 mV | schematic | met |
-| window_load | 0.758 nA (slow) | at most 10 nA | schematic | met |
-| pump_step | 0.302 % (slow) | at most 2 % | schematic | met |
-| oscillator_settling | 3060.4 ppm (fast, CI) | at most 4000 ppm | schematic | met |
+| window_low | 7.10 mV (slow, CI) | at most 25 mV | schematic | met |
+| window_high | 8.22 mV (slow, CI) | at most 25 mV | schematic | met |
+| window_load | 0.758 nA (slow, CI) | at most 10 nA | schematic | met |
+| pump_step | 0.302 % (slow, CI) | at most 2 % | schematic | met |
+| oscillator_settling | 3059.7 ppm (fast, CI) | at most 4000 ppm | schematic | met |
 
 ### 1.1 Closed loop
 
@@ -229,26 +230,33 @@ model, from the loop's peaking on the last 10 ppm step.
 
 ### 1.4 CPU time
 
-Every bench prints its CPU time. The table gives the CPU minutes a corner in
-the clean-clone CI run of commit 9ef06a6, where every bench runs at once on 8
-cores and the CPU times read higher than on a quiet machine. A dash marks a
-run that stopped (section 1), and the pump_step, window and outbuf figures
-come from the development runs of section 1.2.
+Every bench runs one ngspice process at a time and prints its CPU and wall
+minutes. The table gives the CPU minutes of each run in the clean-clone CI
+run of commit 650bba8, where signoff ran eight bench runs at once on 8
+cores, with each bench's minutes. A run that stopped prints no figure, and
+its CPU time is estimated from its stage logs where it is given.
 
-| Bench | tt | slow | fast | minutes |
+| Bench | tt | slow | fast | Minutes |
 |---|---|---|---|---|
-| lock | 21.5 | - | 25.2 | 55 |
-| model (blocks, model and noise estimate) | 10.3 | 7.5 | 10.1 | 48 |
-| vco | 19.4 | 18.3 | 22.6 | 40 |
-| mmd | 7.6 | 7.2 | - | 50 |
-| pump_step | 1.4 | 1.1 | 0.9 | 15 |
-| window | 0.2 | 0.2 | 0.2 | 10 |
-| outbuf | 2.0 | 2.1 | 2.5 | 10 |
+| lock | 25.8 | 24.9 | 30.4 | 95 |
+| agreement | 31.3 | 23.4 | about 21 (stopped) | 110 |
+| vco | 20.5 | 18.3 | 21.7 | 80 |
+| model | 11.5 | 8.8 | 12.3 | 49 |
+| mmd | 6.7 | 5.8 | 9.3 | 31 |
+| spur | 1.7 | 2.1 | 3.3 | 15 |
+| outbuf | 3.1 | 3.0 | 3.2 | 12 |
+| pump_step | 1.0 | 1.1 | 1.2 | 15 |
+| window | 0.1 | 0.2 | 0.2 | 10 |
+| logic_bench | 1.6 | | | 6 |
 
-The whole run took 42.6 minutes of wall time and 179 CPU minutes, against
-CI's aim of 30 minutes (pending: ci_time). The lock bench misses its own
-target of 20 CPU minutes a corner (pending: lock_cpu). The vco bench's range
-ends run 40 ns each, so it costs more than before.
+The 20 spur samples at tt took 1.2 to 4.4 CPU minutes each (37.9 minutes
+for the 15 that gave a figure), and the fault runs took 20.0 minutes of wall
+time, most of it the model bench at three corners again under the fault
+filter_c1_multiplier. The whole run took 69.9 minutes of wall time and 370.9
+CPU minutes, against the budget of 240 CPU minutes and the aim of 30
+minutes (pending: ci_time), and the lock bench misses its own target of 20
+CPU minutes a corner (pending: lock_cpu). Every bench ended within a third
+of its minutes.
 
 ### 1.5 Development decks
 
@@ -529,7 +537,8 @@ dumps both profiles from the RTL over 34 periods with a register stop, and
 the model computes bandwidth and phase margin after trim over every band,
 gain count, lock point and temperature end, the spectra and the filtered
 frequency of both profiles, and the cold start from the sequencer's
-windows. The noise estimate then runs in the same bench: the oscillator's
+windows. The noise estimate then runs in the same bench, at the band, lock
+point, chord and trimmed pump code that the model found: the oscillator's
 impulse sensitivity from 20 charge kicks in one transient, its cyclostationary
 device noise from `.noise` at eight bias points of the cycle, the pump,
 filter, bias, detector, divider and reference buffer from `.noise` of their
