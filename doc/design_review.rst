@@ -764,8 +764,9 @@ signoff runs up to eight bench runs side by side and gives each one core.
        three times its wall time measured on this machine, and every bench
        prints cpu_min and wall_min from one shared set-up file.
      - The clean-clone CI run recorded in the README, section 1.4, with its
-       CPU minutes by bench. Adding the spur and agreement benches took the
-       run past 240 CPU minutes (pending: ci_time).
+       CPU minutes by bench. With the spur and agreement benches the run of
+       commit 650bba8 took 370.9 CPU minutes and 69.9 minutes of wall time,
+       past the budget of 240 (pending: ci_time).
    * - Q8
      - The agreement bench read a committed tt corner file with a stale
        filter and band table, had no slow or fast file, and started the
@@ -779,8 +780,10 @@ signoff runs up to eight bench runs side by side and gives each one core.
        (within 10 % of the model's loop gain) stands beside it (finding
        P5).
      - Rows model_agreement and agreement_loop_gain at tt, slow and fast
-       in the sign-off run. The fitted loop gain reads 85.3 and 86.2 % of
-       the model's at tt and slow (pending: agreement_loop_gain).
+       in the sign-off run: 11.96 and 6.99 % at tt and slow, with the
+       fitted loop gain at 85.3 and 86.2 % of the model's (pending:
+       agreement_loop_gain). At fast the transistor run stopped on a
+       varactor overflow (design note 13.10, pending: model_agreement).
    * - M1
      - The noise estimate ran its own band search on the oscillator without
        its divider and buffer, which runs 41 to 53 MHz fast, so at tt it
