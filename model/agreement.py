@@ -6,7 +6,6 @@
 import argparse
 import math
 import os
-import re
 import sys
 
 import numpy as np
@@ -37,27 +36,23 @@ def read_blocks(path):
     up and down currents at the code ('pump V A A', two or more) and the
     filter's AC run ('filter PATH', relative to the file)."""
     blocks = dict(tune=[], pump=[], filter=None)
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            where = f"{path}:{number}"
-            fields = line.split("#", 1)[0].split()
-            if not fields:
-                continue
-            name = fields[0]
-            if name in BLOCK_SCALARS and len(fields) == 2:
-                if name in blocks:
-                    raise ValueError(f"{where}: {name} given twice")
-                if BLOCK_SCALARS[name] is int and not re.fullmatch(r"[0-9]+", fields[1]):
-                    raise ValueError(f"{where}: {name} is not a whole number: {fields[1]!r}")
-                blocks[name] = BLOCK_SCALARS[name](fit.number(fields[1], where))
-            elif name == "tune" and len(fields) == 3:
-                blocks["tune"].append(tuple(fit.number(text, where) for text in fields[1:]))
-            elif name == "pump" and len(fields) == 4:
-                blocks["pump"].append(tuple(fit.number(text, where) for text in fields[1:]))
-            elif name == "filter" and len(fields) == 2 and blocks["filter"] is None:
-                blocks["filter"] = os.path.join(os.path.dirname(os.path.abspath(path)), fields[1])
+    for where, fields, line in fit.data_lines(path):
+        name = fields[0]
+        if name in BLOCK_SCALARS and len(fields) == 2:
+            if name in blocks:
+                raise ValueError(f"{where}: {name} given twice")
+            if BLOCK_SCALARS[name] is int:
+                blocks[name] = fit.whole_number(fields[1], where, name)
             else:
-                raise ValueError(f"{where}: unparsed line: {line.strip()!r}")
+                blocks[name] = fit.number(fields[1], where)
+        elif name == "tune" and len(fields) == 3:
+            blocks["tune"].append(tuple(fit.number(text, where) for text in fields[1:]))
+        elif name == "pump" and len(fields) == 4:
+            blocks["pump"].append(tuple(fit.number(text, where) for text in fields[1:]))
+        elif name == "filter" and len(fields) == 2 and blocks["filter"] is None:
+            blocks["filter"] = os.path.join(os.path.dirname(os.path.abspath(path)), fields[1])
+        else:
+            raise ValueError(f"{where}: unparsed line: {line.strip()!r}")
     missing = [name for name in BLOCK_SCALARS if name not in blocks]
     if blocks["filter"] is None:
         missing.append("filter")
@@ -135,7 +130,6 @@ HEADER = {
     "start_frequency_hz": float,
 }
 EDGES = ("ref", "osc", "fb")
-NUMBER = re.compile(r"[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?")
 
 
 def read_record(path):
@@ -144,26 +138,21 @@ def read_record(path):
     divider edges ('fb'), one a line."""
     header = {}
     edges = {name: [] for name in EDGES}
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            where = f"{path}:{number}"
-            fields = line.split("#", 1)[0].split()
-            if not fields:
-                continue
-            if len(fields) != 2 or not NUMBER.fullmatch(fields[1]):
-                raise ValueError(f"{where}: unparsed line: {line.strip()!r}")
-            name, text = fields
-            if name in HEADER:
-                if name in header:
-                    raise ValueError(f"{where}: {name} given twice")
-                kind = HEADER[name]
-                if kind is int and not re.fullmatch(r"[0-9]+", text):
-                    raise ValueError(f"{where}: {name} is not a whole number: {text!r}")
-                header[name] = kind(text)
-            elif name in edges:
-                edges[name].append(float(text))
+    for where, fields, line in fit.data_lines(path):
+        if len(fields) != 2 or not fit.NUMBER.fullmatch(fields[1]):
+            raise ValueError(f"{where}: unparsed line: {line.strip()!r}")
+        name, text = fields
+        if name in HEADER:
+            if name in header:
+                raise ValueError(f"{where}: {name} given twice")
+            if HEADER[name] is int:
+                header[name] = fit.whole_number(text, where, name)
             else:
-                raise ValueError(f"{where}: unknown name {name!r}")
+                header[name] = HEADER[name](text)
+        elif name in edges:
+            edges[name].append(float(text))
+        else:
+            raise ValueError(f"{where}: unknown name {name!r}")
     missing = [name for name in HEADER if name not in header]
     missing += [name for name in EDGES if not edges[name]]
     if missing:

@@ -25,6 +25,22 @@ def number(text, where):
     return value
 
 
+def data_lines(path):
+    """(where, fields, line) for each line of path that holds data, with the
+    text after # dropped."""
+    with open(path) as handle:
+        for index, line in enumerate(handle, 1):
+            fields = line.split("#", 1)[0].split()
+            if fields:
+                yield f"{path}:{index}", fields, line
+
+
+def whole_number(text, where, name):
+    if not re.fullmatch(r"[0-9]+", text):
+        raise ValueError(f"{where}: {name} is not a whole number: {text!r}")
+    return int(text)
+
+
 # ------------------------------------------------------------------------------
 # filter from its AC run
 # ------------------------------------------------------------------------------
@@ -233,40 +249,35 @@ def dac_error_pct(voltages, up, down):
 def read_raw(path):
     raw = dict(corner=None, vdd=None, temperature=None, points=None, delays={},
                bare={}, loaded={}, pump={}, filter={})
-    with open(path) as handle:
-        for index, line in enumerate(handle, 1):
-            where = f"{path}:{index}"
-            fields = line.split("#", 1)[0].split()
-            if not fields:
-                continue
-            name = fields[0]
-            if name == "corner" and len(fields) == 2:
-                raw["corner"] = fields[1]
-            elif name == "vdd_v" and len(fields) == 2:
-                raw["vdd"] = number(fields[1], where)
-            elif name == "temperature_c" and len(fields) == 2:
-                raw["temperature"] = number(fields[1], where)
-            elif name == "tune_points_v" and len(fields) == 4:
-                raw["points"] = [number(text, where) for text in fields[1:]]
-            elif name in ("divider_delay_ps", "reset_delay_ps") and len(fields) == 2:
-                raw["delays"][name] = number(fields[1], where)
-            elif name == "osc" and len(fields) == 6 and fields[1] in ("bare", "loaded"):
-                temperature, band, vtune, frequency = (number(text, where) for text in fields[2:])
-                if band != int(band) or not 0 <= band <= 15 or frequency <= 0:
-                    raise ValueError(f"{where}: bad oscillator point")
-                table = raw[fields[1]].setdefault(temperature, {})
-                if (int(band), vtune) in table:
-                    raise ValueError(f"{where}: point given twice")
-                table[(int(band), vtune)] = frequency
-            elif name == "pump" and len(fields) == 6:
-                temperature, code, vtune, up, down = (number(text, where) for text in fields[1:])
-                if code != int(code):
-                    raise ValueError(f"{where}: bad pump code")
-                raw["pump"].setdefault(temperature, []).append((int(code), vtune, up, down))
-            elif name == "filter" and len(fields) == 3:
-                raw["filter"][number(fields[1], where)] = fields[2]
-            else:
-                raise ValueError(f"{where}: unparsed line: {line.strip()!r}")
+    for where, fields, line in data_lines(path):
+        name = fields[0]
+        if name == "corner" and len(fields) == 2:
+            raw["corner"] = fields[1]
+        elif name == "vdd_v" and len(fields) == 2:
+            raw["vdd"] = number(fields[1], where)
+        elif name == "temperature_c" and len(fields) == 2:
+            raw["temperature"] = number(fields[1], where)
+        elif name == "tune_points_v" and len(fields) == 4:
+            raw["points"] = [number(text, where) for text in fields[1:]]
+        elif name in ("divider_delay_ps", "reset_delay_ps") and len(fields) == 2:
+            raw["delays"][name] = number(fields[1], where)
+        elif name == "osc" and len(fields) == 6 and fields[1] in ("bare", "loaded"):
+            temperature, band, vtune, frequency = (number(text, where) for text in fields[2:])
+            if band != int(band) or not 0 <= band <= 15 or frequency <= 0:
+                raise ValueError(f"{where}: bad oscillator point")
+            table = raw[fields[1]].setdefault(temperature, {})
+            if (int(band), vtune) in table:
+                raise ValueError(f"{where}: point given twice")
+            table[(int(band), vtune)] = frequency
+        elif name == "pump" and len(fields) == 6:
+            temperature, code, vtune, up, down = (number(text, where) for text in fields[1:])
+            if code != int(code):
+                raise ValueError(f"{where}: bad pump code")
+            raw["pump"].setdefault(temperature, []).append((int(code), vtune, up, down))
+        elif name == "filter" and len(fields) == 3:
+            raw["filter"][number(fields[1], where)] = fields[2]
+        else:
+            raise ValueError(f"{where}: unparsed line: {line.strip()!r}")
     for key in ("corner", "vdd", "temperature", "points"):
         if raw[key] is None:
             raise ValueError(f"{path}: missing {key}")
