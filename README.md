@@ -61,18 +61,18 @@ the others from the development runs named in sections 1.2 and 1.6.
 | tri_ceiling | -3.27 ppm (fast, CI) | at least 0 ppm | model | out of reach, pending |
 | hk_depth | 4547.4 ppm (slow, CI) | at least 4400 and at most 4600 ppm | model | met |
 | tri_depth | 4557.8 ppm (slow, CI) | at least 4400 and at most 4600 ppm | model | met |
-| division_low | 28 (fast) | at least 28 | model | met |
-| division_high | 31 (tt) | at most 31 | model | met |
+| division_low | 28 (RTL sequence, CI) | at least 28 | model | met |
+| division_high | 31 (RTL sequence, CI) | at most 31 | model | met |
 | hk_advantage (stretch) | -0.35 dB (slow, CI) | at least 2 dB | model | unmet |
 | cold_lock (stretch) | 60.52 us (slow, CI) | at most 60 us | model | unmet |
-| lock_typical | 1 (tt) | at least 1 | schematic | met |
+| lock_typical | 1 (tt, CI) | at least 1 | schematic | met |
 | lock_corners | 1 at tt, slow and fast (CI) | at least 1 | schematic | met |
 | power | 17.610 mW (tt, CI) | at most 34 mW | schematic | met |
 | model_agreement | 11.96 % (tt, CI); no figure at fast | at most 20 % | schematic and model | unmet at fast, pending |
 | agreement_loop_gain (project) | 85.26 % of the model's (tt, CI); no figure at fast | at least 90 and at most 110 % | schematic and model | unmet, pending |
-| logic_failures | 0 (tt) | at most 0 | RTL | met |
-| logic_checks | 1166 (tt) | at least 200 | RTL | met |
-| logic_reset | 0 (tt) | at most 0 | RTL | met |
+| logic_failures | 0 (CI) | at most 0 | RTL | met |
+| logic_checks | 1166 (CI) | at least 200 | RTL | met |
+| logic_reset | 0 (CI) | at most 0 | RTL | met |
 | setup_slow | not measured | at least 0 ns | routed logic | unmet, pending |
 | hold_slow | not measured | at least 0 ns | routed logic | unmet, pending |
 | setup_fast | not measured | at least 0 ns | routed logic | unmet, pending |
