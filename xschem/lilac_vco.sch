@@ -45,10 +45,10 @@ C {lab_pin.sym} 880 -450 0 0 {name=l14 lab=lp}
 C {lab_pin.sym} 920 -420 0 0 {name=l15 lab=tail}
 C {lab_pin.sym} 920 -450 0 0 {name=l16 lab=vss}
 T {W 64u: same as MN1} 960 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -500 0 0 {name=CF1 model=cap_mim_m3_1 W=17.95 L=17.95 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -500 0 0 {name=CF1 model=cap_mim_m3_1 W=17.3 L=17.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -530 0 0 {name=l17 lab=lp}
 C {lab_pin.sym} 1800 -470 0 0 {name=l18 lab=ln}
-T {658 fF: band 15 at 0.4 V settles at 2.866 GHz at ff, -40 C, 1.71 V and band 0 at vdd - 0.4 V at 3.085 GHz at slow} 1860 -510 0 0 0.2 0.2 {}
+T {612 fF: band 0 at vdd - 0.4 V settles at 3.078 GHz at ff with high passives, the range's tightest top} 1860 -510 0 0 0.2 0.2 {}
 T {Tail mirror} 0 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -250 0 0 {name=MB1 L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -280 0 0 {name=l19 lab=ibias}
@@ -212,25 +212,25 @@ C {sky130_fd_pr/cap_var_hvt.sym} 2700 1050 0 0 {name=CVN4 model=cap_var_hvt W=2 
 C {lab_pin.sym} 2700 1020 0 0 {name=l113 lab=gn4}
 C {lab_pin.sym} 2700 1080 0 0 {name=l114 lab=vtune}
 C {lab_pin.sym} 2660 1070 0 0 {name=l115 lab=vss}
-T {Switched MIM bank, band bit high adds capacitance, step about 17.5 MHz near 3 GHz at slow} 0 1200 0 0 0.2 0.2 {}
+T {Switched MIM bank, band bit high adds capacitance. Band 15 at 0.4 V settles at 2.877 GHz at ss with low passives, the range's tightest bottom.} 0 1200 0 0 0.2 0.2 {}
 T {Band code 0 is the highest frequency.} 0 1230 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 0 1300 0 0 {name=XB0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -40 1300 0 0 {name=l116 lab=band0}
 C {lab_pin.sym} 40 1300 0 0 {name=l117 lab=bandb0}
 T {bit 0 inverter} 60 1310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1450 0 0 {name=CBP0 model=cap_mim_m3_1 W=3.87 L=3.87 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1450 0 0 {name=CBP0 model=cap_mim_m3_1 W=4.83 L=4.83 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1420 0 0 {name=l118 lab=lp}
 C {lab_pin.sym} 0 1480 0 0 {name=l119 lab=sa0}
-T {MF 1: binary weight, 33 fF unit} 60 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1600 0 0 {name=CBN0 model=cap_mim_m3_1 W=3.87 L=3.87 MF=1 spiceprefix=X}
+T {MF 1: binary weight, 50 fF unit} 60 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1600 0 0 {name=CBN0 model=cap_mim_m3_1 W=4.83 L=4.83 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1570 0 0 {name=l120 lab=ln}
 C {lab_pin.sym} 0 1630 0 0 {name=l121 lab=sb0}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1750 0 0 {name=MS0 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1750 0 0 {name=MS0 L=0.15 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1720 0 0 {name=l122 lab=sa0}
 C {lab_pin.sym} -20 1750 0 0 {name=l123 lab=band0}
 C {lab_pin.sym} 20 1780 0 0 {name=l124 lab=sb0}
 C {lab_pin.sym} 20 1750 0 0 {name=l125 lab=vss}
-T {1 x 5u: on-resistance scales with the capacitor switched} 60 1740 0 0 0.2 0.2 {}
+T {1 x 7.5u: on-resistance scales with the capacitor switched} 60 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 1900 0 0 {name=RPA0 W=0.35 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1870 0 0 {name=l126 lab=sa0}
 C {lab_pin.sym} 0 1930 0 0 {name=l127 lab=bandb0}
@@ -244,19 +244,19 @@ C {sky130_stdcells/inv_1.sym} 900 1300 0 0 {name=XB1 VGND=vss VNB=vss VPB=vdd VP
 C {lab_pin.sym} 860 1300 0 0 {name=l132 lab=band1}
 C {lab_pin.sym} 940 1300 0 0 {name=l133 lab=bandb1}
 T {bit 1 inverter} 960 1310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1450 0 0 {name=CBP1 model=cap_mim_m3_1 W=3.87 L=3.87 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1450 0 0 {name=CBP1 model=cap_mim_m3_1 W=4.83 L=4.83 MF=2 spiceprefix=X}
 C {lab_pin.sym} 900 1420 0 0 {name=l134 lab=lp}
 C {lab_pin.sym} 900 1480 0 0 {name=l135 lab=sa1}
-T {MF 2: binary weight, 33 fF unit} 960 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1600 0 0 {name=CBN1 model=cap_mim_m3_1 W=3.87 L=3.87 MF=2 spiceprefix=X}
+T {MF 2: binary weight, 50 fF unit} 960 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1600 0 0 {name=CBN1 model=cap_mim_m3_1 W=4.83 L=4.83 MF=2 spiceprefix=X}
 C {lab_pin.sym} 900 1570 0 0 {name=l136 lab=ln}
 C {lab_pin.sym} 900 1630 0 0 {name=l137 lab=sb1}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1750 0 0 {name=MS1 L=0.15 W=5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1750 0 0 {name=MS1 L=0.15 W=7.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1720 0 0 {name=l138 lab=sa1}
 C {lab_pin.sym} 880 1750 0 0 {name=l139 lab=band1}
 C {lab_pin.sym} 920 1780 0 0 {name=l140 lab=sb1}
 C {lab_pin.sym} 920 1750 0 0 {name=l141 lab=vss}
-T {2 x 5u: on-resistance scales with the capacitor switched} 960 1740 0 0 0.2 0.2 {}
+T {2 x 7.5u: on-resistance scales with the capacitor switched} 960 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 900 1900 0 0 {name=RPA1 W=0.35 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 1870 0 0 {name=l142 lab=sa1}
 C {lab_pin.sym} 900 1930 0 0 {name=l143 lab=bandb1}
@@ -270,19 +270,19 @@ C {sky130_stdcells/inv_1.sym} 1800 1300 0 0 {name=XB2 VGND=vss VNB=vss VPB=vdd V
 C {lab_pin.sym} 1760 1300 0 0 {name=l148 lab=band2}
 C {lab_pin.sym} 1840 1300 0 0 {name=l149 lab=bandb2}
 T {bit 2 inverter} 1860 1310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1450 0 0 {name=CBP2 model=cap_mim_m3_1 W=3.87 L=3.87 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1450 0 0 {name=CBP2 model=cap_mim_m3_1 W=4.83 L=4.83 MF=4 spiceprefix=X}
 C {lab_pin.sym} 1800 1420 0 0 {name=l150 lab=lp}
 C {lab_pin.sym} 1800 1480 0 0 {name=l151 lab=sa2}
-T {MF 4: binary weight, 33 fF unit} 1860 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1600 0 0 {name=CBN2 model=cap_mim_m3_1 W=3.87 L=3.87 MF=4 spiceprefix=X}
+T {MF 4: binary weight, 50 fF unit} 1860 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1600 0 0 {name=CBN2 model=cap_mim_m3_1 W=4.83 L=4.83 MF=4 spiceprefix=X}
 C {lab_pin.sym} 1800 1570 0 0 {name=l152 lab=ln}
 C {lab_pin.sym} 1800 1630 0 0 {name=l153 lab=sb2}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1750 0 0 {name=MS2 L=0.15 W=5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1750 0 0 {name=MS2 L=0.15 W=7.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 1720 0 0 {name=l154 lab=sa2}
 C {lab_pin.sym} 1780 1750 0 0 {name=l155 lab=band2}
 C {lab_pin.sym} 1820 1780 0 0 {name=l156 lab=sb2}
 C {lab_pin.sym} 1820 1750 0 0 {name=l157 lab=vss}
-T {4 x 5u: on-resistance scales with the capacitor switched} 1860 1740 0 0 0.2 0.2 {}
+T {4 x 7.5u: on-resistance scales with the capacitor switched} 1860 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1800 1900 0 0 {name=RPA2 W=0.35 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 1870 0 0 {name=l158 lab=sa2}
 C {lab_pin.sym} 1800 1930 0 0 {name=l159 lab=bandb2}
@@ -296,19 +296,19 @@ C {sky130_stdcells/inv_1.sym} 2700 1300 0 0 {name=XB3 VGND=vss VNB=vss VPB=vdd V
 C {lab_pin.sym} 2660 1300 0 0 {name=l164 lab=band3}
 C {lab_pin.sym} 2740 1300 0 0 {name=l165 lab=bandb3}
 T {bit 3 inverter} 2760 1310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 1450 0 0 {name=CBP3 model=cap_mim_m3_1 W=3.87 L=3.87 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 1450 0 0 {name=CBP3 model=cap_mim_m3_1 W=4.83 L=4.83 MF=8 spiceprefix=X}
 C {lab_pin.sym} 2700 1420 0 0 {name=l166 lab=lp}
 C {lab_pin.sym} 2700 1480 0 0 {name=l167 lab=sa3}
-T {MF 8: binary weight, 33 fF unit} 2760 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 1600 0 0 {name=CBN3 model=cap_mim_m3_1 W=3.87 L=3.87 MF=8 spiceprefix=X}
+T {MF 8: binary weight, 50 fF unit} 2760 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 1600 0 0 {name=CBN3 model=cap_mim_m3_1 W=4.83 L=4.83 MF=8 spiceprefix=X}
 C {lab_pin.sym} 2700 1570 0 0 {name=l168 lab=ln}
 C {lab_pin.sym} 2700 1630 0 0 {name=l169 lab=sb3}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 1750 0 0 {name=MS3 L=0.15 W=5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 1750 0 0 {name=MS3 L=0.15 W=7.5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2720 1720 0 0 {name=l170 lab=sa3}
 C {lab_pin.sym} 2680 1750 0 0 {name=l171 lab=band3}
 C {lab_pin.sym} 2720 1780 0 0 {name=l172 lab=sb3}
 C {lab_pin.sym} 2720 1750 0 0 {name=l173 lab=vss}
-T {8 x 5u: on-resistance scales with the capacitor switched} 2760 1740 0 0 0.2 0.2 {}
+T {8 x 7.5u: on-resistance scales with the capacitor switched} 2760 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2700 1900 0 0 {name=RPA3 W=0.35 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2700 1870 0 0 {name=l174 lab=sa3}
 C {lab_pin.sym} 2700 1930 0 0 {name=l175 lab=bandb3}
