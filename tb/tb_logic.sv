@@ -615,6 +615,8 @@ module tb_logic;
     calibration_case("tt");
     calibration_case("slow");
     calibration_case("fast");
+    calibration_case("ss_passive_low");
+    calibration_case("ff_passive_high");
     walk_case();
     closing_phase_case();
     loss_case();
