@@ -125,12 +125,12 @@ module tb_logic;
            + (fit[code][2] + fit[code][0] - 2.0 * fit[code][1]) * 2.0 * x * x;
   endfunction
 
-  function automatic int nearest_band();
+  function automatic int band_nearest(input real f_ghz);
     int  best = 0;
     real error;
     real best_error = 1.0e9;
     for (int code = 0; code < 16; code++) begin
-      error = band_ghz(code, 0.9) - TARGET_GHZ;
+      error = band_ghz(code, 0.9) - f_ghz;
       if (error < 0.0) error = -error;
       if (error < best_error) begin
         best_error = error;
@@ -138,6 +138,10 @@ module tb_logic;
       end
     end
     return best;
+  endfunction
+
+  function automatic int nearest_band();
+    return band_nearest(TARGET_GHZ);
   endfunction
 
   // Each long count reads up to one edge high or low, so the band check may
@@ -217,13 +221,15 @@ module tb_logic;
   end
 
   // ---------------------------------------------------------------- start-up
-  task automatic start_corner(input string corner, input real divider_phase);
-    string path;
-    path = $sformatf("tests/cases/logic/vco_%s.txt", corner);
-    loop.load_fit(path);
+  task automatic load_table(input string corner);
+    loop.load_fit($sformatf("tests/cases/logic/vco_%s.txt", corner));
     for (int code = 0; code < 16; code++)
       for (int point = 0; point < 3; point++)
         fit[code][point] = loop.fit[code][point];
+  endtask
+
+  task automatic start_corner(input string corner, input real divider_phase);
+    load_table(corner);
     loop.gain_scale      = 1.0;
     loop.frequency_scale = 1.0;
     loop.clamp_ghz       = 0.0;
@@ -349,6 +355,7 @@ module tb_logic;
 
   // ---------------------------------------------------------------- helpers
   localparam logic [15:0] MANUAL = 16'h0040;
+  int tt_band;
 
   task automatic manual_lock(input int band_code, input int trim_code, input logic [15:0] extra,
                              input real divider_phase, output real lock_us);
@@ -402,9 +409,10 @@ module tb_logic;
   endtask
 
   // ---------------------------------------------------------------- case: closing phase
-  // The loop closes four bands away from the calibrated one, 1.9% slow at
-  // 0.9 V, so it slips cycles while it pulls in, and the first divider edge
-  // after close is placed anywhere in the reference period.
+  // The loop closes in the band of the tt table nearest 1.9% slow at 0.9 V,
+  // so it slips cycles while it pulls in, and the first divider edge after
+  // close is placed anywhere in the reference period.
+  localparam real CLOSING_OFFSET = 0.019;
   int restarts = 0;
 
   always @(posedge clk_ref)
@@ -415,10 +423,14 @@ module tb_logic;
     real lock_us;
     real worst_us = 0.0;
     int  slips    = 0;
+    int  slow_band;
+    load_table("tt");
+    slow_band = band_nearest(TARGET_GHZ * (1.0 - CLOSING_OFFSET));
+    $display("closing phase: band %0d, %0.4f GHz at 0.9 V", slow_band, band_ghz(slow_band, 0.9));
     for (int step = 0; step < 8; step++) begin
       restarts = 0;
       fork
-        manual_lock(10, 33, 16'h0000, 0.37, lock_us);
+        manual_lock(slow_band, 33, 16'h0000, 0.37, lock_us);
         begin
           wait (detector_enable);
           loop.place_divider_edge(step * 1.25);
@@ -475,7 +487,7 @@ module tb_logic;
     $display("loss of lock at the bottom cusp: %0.2f us after the clamp", loss_us);
 
     // the count alone, with both window comparators held low
-    manual_lock(6, 33, 16'h0000, 0.37, loss_us);
+    manual_lock(tt_band, 33, 16'h0000, 0.37, loss_us);
     #2000;
     loop.comparators_off = 1'b1;
     clamp_case("count difference alone", loss_us);
@@ -484,7 +496,7 @@ module tb_logic;
     $display("loss of lock by the count difference alone: %0.2f us after the clamp", loss_us);
 
     // recalibration off, the loop reacquires once the clamp goes
-    manual_lock(6, 33, 16'h0000, 0.37, loss_us);
+    manual_lock(tt_band, 33, 16'h0000, 0.37, loss_us);
     #2000;
     clamp_case("no recalibration", loss_us);
     check(dut.sequencer.state == ACQUIRE && detector_enable,
@@ -590,7 +602,7 @@ module tb_logic;
     end
 
     // reset while spread runs
-    manual_lock(6, 33, SPREAD, 0.37, index);
+    manual_lock(tt_band, 33, SPREAD, 0.37, index);
     #5000;
     rst_n = 1'b0;
     #1;
@@ -605,9 +617,12 @@ module tb_logic;
   // ---------------------------------------------------------------- scenario
   real scratch;
 
+  // Manual closes use the band of the tt table nearest the target at 0.9 V.
   initial begin
+    load_table("tt");
+    tt_band = nearest_band();
     if ($test$plusargs("stop_only")) begin
-      manual_lock(6, 33, 16'h0000, 0.37, scratch);
+      manual_lock(tt_band, 33, 16'h0000, 0.37, scratch);
       stop_case(16'h0000);
       stop_case(TRIANGULAR);
       $finish;
@@ -624,7 +639,7 @@ module tb_logic;
     failure_case("loop never locks", 1.0, 1.0, -1.0);
     failure_case("gain count below range", 1.0, 0.3, 1.0);
     failure_case("gain count above range", 1.0, 5.0, 1.0);
-    manual_lock(6, 33, 16'h0000, 0.37, scratch);
+    manual_lock(tt_band, 33, 16'h0000, 0.37, scratch);
     stop_case(16'h0000);
     stop_case(TRIANGULAR);
     reset_case();
