@@ -30,6 +30,13 @@ set highest_freq    3.6e9
 set point_start     1.0e-9
 set point_stop      3.0e-9
 set least_cycles    4
+# A point that ngspice stops runs once more in a deck of its own on a time
+# grid of 0.9 times the step. Points stopped just before the divider's enable
+# edge at 0.2 ns, with the varactor model's cosh overflowed, at tt and at ff
+# with high passives. The finer grid moves the trapezoidal period error by
+# under 0.1 ps.
+set step_scale      1.0
+set retry_scale     0.9
 set drift_ppm       1000
 set common_from     3e-9
 set common_stop     5e-9
@@ -138,12 +145,12 @@ proc point_key {band vtune temp} {
 # Time step for 50 steps a cycle at the point's frequency, estimated 5%
 # high, or at highest_freq before its band has been measured
 proc point_step {band vtune temp} {
-    global steps_a_cycle highest_freq
+    global steps_a_cycle highest_freq step_scale
     set frequency $highest_freq
     if {[llength [curve $band $::corner_temp]]} {
         set frequency [expr {min($highest_freq, 1.05 * [estimate $band $vtune $temp])}]
     }
-    return [format %.4g [expr {1.0 / ($steps_a_cycle * $frequency)}]]
+    return [format %.4g [expr {$step_scale / ($steps_a_cycle * $frequency)}]]
 }
 
 # A point sets its band and vtune by parameter and rebuilds the circuit, so
@@ -242,7 +249,8 @@ proc run_deck {points {seed_temp ""}} {
 }
 
 # Splits the log of a points deck by point and checks each part. Every point
-# must have run once, at its own temperature.
+# must have run once, at its own temperature. Returns the parts and the
+# points that ngspice stopped, {index line} each.
 proc deck_parts {deck status points} {
     if {$status != 0} {
         fail "ngspice on $deck failed, see $deck.log"
@@ -254,6 +262,7 @@ proc deck_parts {deck status points} {
     if {$line ne ""} {
         fail "ngspice on $deck reported '$line', see $deck.log"
     }
+    set stopped {}
     foreach entry $points {
         lassign $entry index band vtune temp stop
         if {$stop eq ""} {
@@ -265,7 +274,8 @@ proc deck_parts {deck status points} {
         set text [dict get $parts $index]
         set line [vcomeas::log_error $text $stop]
         if {$line ne ""} {
-            fail "ngspice on $deck reported '$line' in point $index, see $deck.log"
+            lappend stopped [list $index $line]
+            continue
         }
         set temps [regexp -all -inline {Doing analysis at TEMP = (\S+)} $text]
         set temps [lmap {match value} $temps {format %g $value}]
@@ -279,7 +289,7 @@ proc deck_parts {deck status points} {
     if {[dict size $parts] != [llength $points] + 1} {
         fail "$deck holds [expr {[dict size $parts] - 1}] points, not [llength $points]"
     }
-    return $parts
+    return [list $parts $stopped]
 }
 
 proc start_reference {log index} {
@@ -414,7 +424,27 @@ proc run_points {points} {
     set done {}
     dict for {temp share} $decks {
         lassign [run_deck $share] deck status
-        lappend done [list $deck $share [deck_parts $deck $status $share]]
+        lassign [deck_parts $deck $status $share] parts stopped
+        set kept {}
+        foreach entry $share {
+            lassign $entry index band vtune temp
+            set found [lsearch -exact -index 0 $stopped $index]
+            if {$found < 0} {
+                lappend kept $entry
+                continue
+            }
+            set line [lindex $stopped $found 1]
+            note "point $index (band $band, $vtune V, $temp C): ngspice reported '$line' in $deck, run again at $::retry_scale times the time step"
+            set ::step_scale $::retry_scale
+            lassign [run_deck [list $entry]] again again_status
+            set ::step_scale 1.0
+            lassign [deck_parts $again $again_status [list $entry]] again_parts again_stopped
+            if {[llength $again_stopped]} {
+                fail "ngspice on $again reported '[lindex $again_stopped 0 1]' in point $index, and on $deck before"
+            }
+            lappend done [list $again [list $entry] $again_parts]
+        }
+        lappend done [list $deck $kept $parts]
     }
 
     foreach finished $done {
