@@ -310,6 +310,10 @@ jitter and its shares are estimates.
 | Hershey-Kiss advantage (stretch) | -0.34 dB | -0.35 dB | -0.24 dB |
 | CPU, wall | 10.26, 12.06 min | 7.46, 8.76 min | 10.11, 10.93 min |
 
+The depth and margin rows (hk_depth, tri_depth, hk_ceiling, tri_ceiling)
+are read on the output frequency averaged over 1 us (100 reference cycles),
+sliding by one reference cycle, as the model computes it.
+
 The noise estimate counts the bias generator's baseband noise at the
 oscillator's tail gate times the oscillator's sensitivity to it, which the
 varactors make large (amplitude into frequency). With the tail filter at
