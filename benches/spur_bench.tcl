@@ -47,12 +47,12 @@ set vtune_tolerance 0.03
 set drift_limit     0.1
 
 # The lock band is predicted from the probe's band 8 by the LC law of the
-# bank, whose 1/f^2 grows by band_step of its value a code. The band steps
-# near 3 GHz of 12 MHz at fast and 16.4 MHz at slow (design notes, 3.8) give
-# 0.8 to 1.1 %. The gain runs then measure the predicted band, and the
+# bank, whose 1/f^2 grows by band_step of its value a code. The logic
+# bench's band tables give 1.30 % at fast, 1.48 % at tt and 1.62 to 1.71 %
+# at slow near band 8. The gain runs then measure the predicted band, and the
 # neighbour that the same law puts nearer the target is run as well, as the
 # sequencer's band check would count it, at most band_tries bands in all.
-set band_step       0.009
+set band_step       0.0148
 set band_tries      2
 
 signoff_setup

@@ -298,15 +298,23 @@ module tb_logic;
   endtask
 
   // ---------------------------------------------------------------- case: band check walk
-  // The oscillator reads 1.5% fast through the binary steps, so the search
-  // lands several bands too slow, and the long counts must walk back to a
-  // band that the check allows.
+  // The oscillator reads three band steps of the tt table fast through the
+  // binary steps, so the search lands several bands too slow, and the long
+  // counts must walk back to a band that the check allows.
+  localparam int WALK_BANDS = 3;
+
   task automatic walk_case();
     bit         reached;
     logic [3:0] searched;
+    int         middle;
+    real        step;
 
     start_corner("tt", 0.37);
-    loop.frequency_scale = 1.015;
+    middle = nearest_band();
+    middle = (middle < 1) ? 1 : (middle > 14) ? 14 : middle;
+    step   = (band_ghz(middle - 1, 0.9) - band_ghz(middle + 1, 0.9)) / 2.0 / TARGET_GHZ;
+    $display("walk: oscillator %0.2f%% fast", 100.0 * WALK_BANDS * step);
+    loop.frequency_scale = 1.0 + WALK_BANDS * step;
     write_register(ADDR_CONTROL, ENABLE);
     wait_state(CHECK, CHECK, 60.0, reached);
     check(reached, "walk: no band check");
