@@ -276,8 +276,9 @@ build/run_vco/tune_%.log: benches/vco_tune.sp build/xschem/lilac_vco.spice build
 	cp build/dev/$*.spice build/run_vco/corner.spice
 	cd build/run_vco && ngspice -b ../../benches/vco_tune.sp > tune_$*.log
 
-doc/vco_tuning.png: benches/plot_tuning.tcl build/run_vco/tune_tt.log build/run_vco/tune_slow.log build/run_vco/tune_fast.log
-	tclsh $< $@ tt=build/run_vco/tune_tt.log slow=build/run_vco/tune_slow.log fast=build/run_vco/tune_fast.log
+# The tuning curves are the logic bench's band tables (make logic-tables).
+doc/vco_tuning.png: benches/plot_tuning.tcl $(LOGIC_CORNERS:%=$(LOGIC_TABLES)/vco_%.txt)
+	tclsh $< $@ $(foreach corner,$(LOGIC_CORNERS),$(corner)=$(LOGIC_TABLES)/vco_$(corner).txt)
 
 doc/lock_transient.png: benches/plot_lock.tcl $(LOCK_RUN)/settle.txt $(LOCK_RUN)/loop.txt
 	tclsh $< $(LOCK_RUN) $@

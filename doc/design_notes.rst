@@ -456,6 +456,53 @@ block, in the order the blocks were brought up.
    corners. Its sign-off limit is 80 minutes, three times the 26.35-minute
    wall time at fast.
 
+3.15 Band set outside the range at the passives crossings
+   The MIM capacitors' corner (2.00 fF/um2 with 0.19 fF/um of edge at tt,
+   1.778 with 0.03 at low and 2.231 with 0.35 at high) moves the whole band
+   set against the transistors' corner. In the locked corners the two
+   partly cancel, but crossed they do not. With the 33 fF bank unit and a
+   658 fF CF1, band 15 at 0.4 V settled at 2.9427 GHz at ss with low
+   passives and band 0 at vdd - 0.4 V at 3.0329 GHz at ff with high
+   passives (vco bench short form on the crossings configuration, commit
+   fe62b0c). At ff with high passives band 0 read 2.9505 GHz at 0.9 V,
+   16500 ppm under 3.000 GHz, so the band check stopped in FAILED and the
+   loop never locked (logic bench on that crossing's band table, commit
+   62edfe8), although band 0 holds 3.000 GHz near 1.3 V.
+
+   The bank unit is now 50 fF (4.83 um square, one 7.5 um switch a unit)
+   and CF1 612 fF (17.3 um square). The larger bank reaches down at ss with
+   low passives, and the smaller CF1 lifts band 0 at ff with high passives.
+   The table gives the settled range ends before and after (vco bench
+   short form, commits fe62b0c and 2930df5, schematic).
+
+   ===============  =====================  =====================
+   Corner           range_low              range_high
+   ===============  =====================  =====================
+   slow             2.7303 to 2.6596 GHz   3.0855 to 3.1321 GHz
+   fast             2.8550 to 2.7942 GHz   3.2078 to 3.2478 GHz
+   ss_passive_low   2.9427 to 2.8770 GHz   3.2838 to 3.3254 GHz
+   ff_passive_high  2.6616 to 2.5954 GHz   3.0329 to 3.0785 GHz
+   ===============  =====================  =====================
+
+   The band step near 3 GHz grew from about 17.5 to 26.9 MHz at slow and
+   19.9 MHz at fast, which leaves 92.1 and 123.1 MHz of least overlap and
+   140.9 and 234.6 mV of tracking margin (full vco bench, commit 2930df5).
+   On the band tables of commit 86cb713 the logic bench calibrates and
+   locks in band 12 at 0.869 V at ss with low passives and in band 0 at
+   0.947 V at ff with high passives.
+
+3.16 Points stopped at the divider's enable edge
+   With the 50 fF bank, ngspice stopped three of the vco bench's points
+   with "Timestep too small" at 0.19999 ns, just before the divider's
+   enable edge at 0.2 ns, after the varactor model's cosh overflowed (band
+   1 at 0.4 V and band 8 at 0.9 V at tt, band 3 at 1.4 V at ff with high
+   passives, commit 2930df5). A stopped point now runs once more in a deck
+   of its own at 0.9 times the time step, and each of the three then ran
+   through. The trapezoidal period error falls with the square of the
+   step. From the 1.13 ps that 25 instead of 50 steps a cycle add at tt
+   (section 13), it is about 0.38 ps at 50 steps, so a retried point reads
+   about 0.07 ps (about 220 ppm) shorter than at the bench's own step.
+
 4. Detector and pump
 ====================
 

@@ -664,6 +664,12 @@ the pending list, and Q7 and Q8 are in section 8.
        note 3.12). Estimated jitter at slow 0.889 ps, tail term 0.480 ps.
      - Row jitter, whose estimate now carries a tail term of its own
        (model bench); tests of the term in tests/test_noise.py.
+   * - V5
+     - Crossed passives put band 15 at 2.943 GHz (ss, low) and band 0 at
+       2.951 GHz at 0.9 V (ff, high), so calibration failed.
+     - Serious
+     - 50 fF bank unit, 612 fF CF1 (design note 3.15).
+     - make crossings and logic bench at both crossings.
 
 7. Findings on the tail bias change
 ===================================

@@ -212,7 +212,7 @@ C {sky130_fd_pr/cap_var_hvt.sym} 2700 1050 0 0 {name=CVN4 model=cap_var_hvt W=2 
 C {lab_pin.sym} 2700 1020 0 0 {name=l113 lab=gn4}
 C {lab_pin.sym} 2700 1080 0 0 {name=l114 lab=vtune}
 C {lab_pin.sym} 2660 1070 0 0 {name=l115 lab=vss}
-T {Switched MIM bank, band bit high adds capacitance. Band 15 at 0.4 V settles at 2.877 GHz at ss with low passives, the range's tightest bottom.} 0 1200 0 0 0.2 0.2 {}
+T {Switched MIM bank, band bit high adds capacitance, step about 26.9 MHz near 3 GHz at slow. Band 15 at 0.4 V settles at 2.877 GHz at ss with low passives, the range's tightest bottom.} 0 1200 0 0 0.2 0.2 {}
 T {Band code 0 is the highest frequency.} 0 1230 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 0 1300 0 0 {name=XB0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -40 1300 0 0 {name=l116 lab=band0}
