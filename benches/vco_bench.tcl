@@ -433,8 +433,9 @@ proc run_points {points} {
                 lappend kept $entry
                 continue
             }
-            set line [lindex $stopped $found 1]
-            note "point $index (band $band, $vtune V, $temp C): ngspice reported '$line' in $deck, run again at $::retry_scale times the time step"
+            # The ngspice line holds "time = ...", which signoff would read
+            # as a figure, so the note names the log instead.
+            note "point $index (band $band, $vtune V, $temp C) stopped in $deck (see its log), run again at $::retry_scale times the time step"
             set ::step_scale $::retry_scale
             lassign [run_deck [list $entry]] again again_status
             set ::step_scale 1.0
