@@ -307,9 +307,9 @@ block, in the order the blocks were brought up.
 3.11 Range ends too close to the specification's
    With settled readings the 30 fF bank left band 15 at 0.4 V at 2.901 GHz
    at ff, -40 C and 1.71 V, above 2.90 GHz, while band 0 at vdd - 0.4 V
-   reached 3.113 GHz at slow. The bank unit is now 33 fF (3.87 um square)
-   and CF1 658 fF, which puts the two ends at 2.866 and 3.085 GHz, 34 and
-   35 MHz outside 2.90 and 3.05 GHz.
+   reached 3.113 GHz at slow. A 33 fF unit (3.87 um square) with CF1 at
+   658 fF put the two ends at 2.866 and 3.085 GHz, 34 and 35 MHz outside
+   2.90 and 3.05 GHz, but not at the passives crossings (note 3.15).
 
 3.12 Bias noise through the tail filter
    With RF1 at 5.9 kOhm on about 55 pF of gate capacitance (MT1 and MCF1)

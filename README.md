@@ -357,7 +357,7 @@ block's ports in netlist order and its design.
 | lilac_pfd | ref fb en up up_b dn dn_b ref_clk vdd vss | dfrtp_2 flip-flops, one buf_1 in the reset path, clkbuf_4 on ref (ref_clk, also to the logic) and on fb; en low holds both flip-flops in reset; up and up_b driven by inverters of the inv_16 sizes, dn and dn_b by inv_4 |
 | lilac_cp | up up_b dn dn_b icp5..icp0 ibias vctrl vdd vss | Cascoded current-steering pump, 6.25 uA a code, 200 uA at code 32. The cascode gates are static, and each unit is steered to a dump when its code bit is off, so a code change reaches both currents within a few tens of ns. Rail-to-rail follower holding the dummy node at vctrl, 1 uA bleed that cancels the charge delivered at zero phase error, start-up device |
 | lilac_lf | vctrl force1 force0 v_lo v_mid v_hi vtune vctrl_low vctrl_high vdd vss | R1 4.2 kOhm, C1 150 pF, C2 10 pF, R3 4 kOhm and C3 0.8 pF of high_po and MIM (the varactors add about 1.3 pF on vtune); low-threshold force switches of 30 to 109 Ohm; two window comparators on vctrl with thresholds at 0.4 V and vdd - 0.4 V from a 2 uA resistor string, about 5 uA |
-| lilac_vco | vtune band3..band0 en ibias lp ln outp outn vdd vss | Complementary cross-coupled pair, four varactor slices biased from a high_po ladder (4.45 kOhm a segment), 4-bit bank of 33 fF MIM units (code 0 highest, about 17.5 MHz a band near 3 GHz at slow, 14.9 at tt and 12.6 at fast) beside 658 fF fixed, 3.5 mA. The 1:140 tail mirror's gate is filtered at about 14 kHz (210 kOhm of high_po on about 55 pF), and two pulses timed from en charge the gate from a replica and then settle it through a switch across the resistor within 2 us of enable |
+| lilac_vco | vtune band3..band0 en ibias lp ln outp outn vdd vss | Complementary cross-coupled pair, four varactor slices biased from a high_po ladder (4.45 kOhm a segment), 4-bit bank of 50 fF MIM units (code 0 highest, about 26.9 MHz a band near 3 GHz at slow, 22.8 at tt and 19.9 at fast) beside 612 fF fixed, 3.5 mA. The 1:140 tail mirror's gate is filtered at about 14 kHz (210 kOhm of high_po on about 55 pF), and two pulses timed from en charge the gate from a replica and then settle it through a switch across the resistor within 2 us of enable |
 | lilac_mmd | inp inn p3..p0 en ibias fb vdd vss | CML first 2/3 cell, converter, TSPC second cell, kit flip-flop cells 3 and 4 (dfrtp_1), internal P register; P launched at fb edge k sets the cycle from edge k + 2. en low parks every stage in a state defined at DC (CML tails off, converter and TSPC cells set, flip-flops reset, P register word 0); fb starts about 22 ns after en rises |
 | lilac_bias | en ibias_cp ibias_vco ibias_mmd ibias_ob v_lo v_mid v_hi vdd vss | PNP bandgap with start-up, I = V_ref / R_b in high_po (the poly and width of R1), four cascoded 25 uA outputs, buffered 0.5, 0.9 and 1.3 V |
 | lilac_outbuf | inp inn en ibias clk_p clk_n vdd vss | AC-coupled CML pre-amplifier, self-biased CML-to-CMOS stages (first stage P 12 um, N 6 um), inverter drivers into the serializer's clkinv_4 and 40 fF |
@@ -479,11 +479,9 @@ point. In the transistor run the tank swings 0.31 to 1.72 V on each side from
 the first nanosecond, and vctrl falls after the first dn pulses, as the
 -335 ps start error asks. A ripple of about +-15 mV at the oscillator
 frequency couples onto vtune through the varactors. The oscillator's tuning
-curves at the three corners in `doc/vco_tuning.png` come from
-`benches/vco_tune.sp` at commit 2180387 with the wire loads, before the band
-plan of design note 3.8 and the 33 fF bank of design note 3.11, and are not
-yet redrawn; the vco bench's figures in section 1 are those of the present
-bank.
+curves in `doc/vco_tuning.png` are the logic bench's band tables (section
+1.3), read 1.0 to 3.0 ns after the tank's kick, so they lie about 1800 to
+3200 ppm above settled readings (row oscillator_settling).
 
 ### 4.2 Oscillator bench
 
