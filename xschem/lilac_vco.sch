@@ -225,12 +225,12 @@ T {MF 1: binary weight, 50 fF unit} 60 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1600 0 0 {name=CBN0 model=cap_mim_m3_1 W=4.83 L=4.83 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1570 0 0 {name=l120 lab=ln}
 C {lab_pin.sym} 0 1630 0 0 {name=l121 lab=sb0}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1750 0 0 {name=MS0 L=0.15 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1750 0 0 {name=MS0 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1720 0 0 {name=l122 lab=sa0}
 C {lab_pin.sym} -20 1750 0 0 {name=l123 lab=band0}
 C {lab_pin.sym} 20 1780 0 0 {name=l124 lab=sb0}
 C {lab_pin.sym} 20 1750 0 0 {name=l125 lab=vss}
-T {1 x 7.5u: on-resistance scales with the capacitor switched} 60 1740 0 0 0.2 0.2 {}
+T {1 x 5u: a 7.5u finger stopped several benches' transients on varactor overflows} 60 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 1900 0 0 {name=RPA0 W=0.35 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1870 0 0 {name=l126 lab=sa0}
 C {lab_pin.sym} 0 1930 0 0 {name=l127 lab=bandb0}
@@ -251,12 +251,12 @@ T {MF 2: binary weight, 50 fF unit} 960 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1600 0 0 {name=CBN1 model=cap_mim_m3_1 W=4.83 L=4.83 MF=2 spiceprefix=X}
 C {lab_pin.sym} 900 1570 0 0 {name=l136 lab=ln}
 C {lab_pin.sym} 900 1630 0 0 {name=l137 lab=sb1}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1750 0 0 {name=MS1 L=0.15 W=7.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1750 0 0 {name=MS1 L=0.15 W=5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1720 0 0 {name=l138 lab=sa1}
 C {lab_pin.sym} 880 1750 0 0 {name=l139 lab=band1}
 C {lab_pin.sym} 920 1780 0 0 {name=l140 lab=sb1}
 C {lab_pin.sym} 920 1750 0 0 {name=l141 lab=vss}
-T {2 x 7.5u: on-resistance scales with the capacitor switched} 960 1740 0 0 0.2 0.2 {}
+T {2 x 5u: a 7.5u finger stopped several benches' transients on varactor overflows} 960 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 900 1900 0 0 {name=RPA1 W=0.35 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 1870 0 0 {name=l142 lab=sa1}
 C {lab_pin.sym} 900 1930 0 0 {name=l143 lab=bandb1}
@@ -277,12 +277,12 @@ T {MF 4: binary weight, 50 fF unit} 1860 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1600 0 0 {name=CBN2 model=cap_mim_m3_1 W=4.83 L=4.83 MF=4 spiceprefix=X}
 C {lab_pin.sym} 1800 1570 0 0 {name=l152 lab=ln}
 C {lab_pin.sym} 1800 1630 0 0 {name=l153 lab=sb2}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1750 0 0 {name=MS2 L=0.15 W=7.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1750 0 0 {name=MS2 L=0.15 W=5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 1720 0 0 {name=l154 lab=sa2}
 C {lab_pin.sym} 1780 1750 0 0 {name=l155 lab=band2}
 C {lab_pin.sym} 1820 1780 0 0 {name=l156 lab=sb2}
 C {lab_pin.sym} 1820 1750 0 0 {name=l157 lab=vss}
-T {4 x 7.5u: on-resistance scales with the capacitor switched} 1860 1740 0 0 0.2 0.2 {}
+T {4 x 5u: a 7.5u finger stopped several benches' transients on varactor overflows} 1860 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1800 1900 0 0 {name=RPA2 W=0.35 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 1870 0 0 {name=l158 lab=sa2}
 C {lab_pin.sym} 1800 1930 0 0 {name=l159 lab=bandb2}
@@ -303,12 +303,12 @@ T {MF 8: binary weight, 50 fF unit} 2760 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 1600 0 0 {name=CBN3 model=cap_mim_m3_1 W=4.83 L=4.83 MF=8 spiceprefix=X}
 C {lab_pin.sym} 2700 1570 0 0 {name=l168 lab=ln}
 C {lab_pin.sym} 2700 1630 0 0 {name=l169 lab=sb3}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 1750 0 0 {name=MS3 L=0.15 W=7.5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 1750 0 0 {name=MS3 L=0.15 W=5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2720 1720 0 0 {name=l170 lab=sa3}
 C {lab_pin.sym} 2680 1750 0 0 {name=l171 lab=band3}
 C {lab_pin.sym} 2720 1780 0 0 {name=l172 lab=sb3}
 C {lab_pin.sym} 2720 1750 0 0 {name=l173 lab=vss}
-T {8 x 7.5u: on-resistance scales with the capacitor switched} 2760 1740 0 0 0.2 0.2 {}
+T {8 x 5u: a 7.5u finger stopped several benches' transients on varactor overflows} 2760 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2700 1900 0 0 {name=RPA3 W=0.35 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2700 1870 0 0 {name=l174 lab=sa3}
 C {lab_pin.sym} 2700 1930 0 0 {name=l175 lab=bandb3}

@@ -533,7 +533,7 @@ through the sign-off netlist and runs the phase-domain model in `model/`.
 It runs the bare oscillator at the tuning points of every band that can
 hold 2.9865 to 3.000 GHz, corrected by the load shift measured at loaded
 anchor points, and the two bands the band check can keep also at -40 and
-125 C; the pump at codes 28, 32 and 36 and three control voltages; an AC run
+125 C; the pump at codes 28, 32 and 40 and three control voltages; an AC run
 of lilac_lf with the varactors on vtune, to which R1, C1, C2, R3 and C3 are
 fitted; one detector cycle for its reset delay; and the divider's delay. It
 dumps both profiles from the RTL over 34 periods with a register stop, and
