@@ -469,8 +469,8 @@ block, in the order the blocks were brought up.
    loop never locked (logic bench on that crossing's band table, commit
    62edfe8), although band 0 holds 3.000 GHz near 1.3 V.
 
-   The bank unit is now 50 fF (4.83 um square, one 7.5 um switch a unit)
-   and CF1 612 fF (17.3 um square). The larger bank reaches down at ss with
+   The bank unit is now 50 fF (4.83 um square, still one 5 um switch a
+   unit) and CF1 612 fF (17.3 um square). The larger bank reaches down at ss with
    low passives, and the smaller CF1 lifts band 0 at ff with high passives.
    The table gives the settled range ends before and after (vco bench
    short form, commits fe62b0c and 2930df5, schematic).
@@ -502,6 +502,22 @@ block, in the order the blocks were brought up.
    step. From the 1.13 ps that 25 instead of 50 steps a cycle add at tt
    (section 13), it is about 0.38 ps at 50 steps, so a retried point reads
    about 0.07 ps (about 220 ppm) shorter than at the bench's own step.
+
+3.17 Bank switches of 7.5 um that stopped transients
+   With the 50 fF unit the bank switches first grew to 7.5 um a unit, to
+   keep the on-resistance times capacitance of the 33 fF unit. In the
+   clean-clone CI run of that schematic (commit 2f7b8ef) six transistor
+   runs stopped with "Timestep too small" after the varactor model's cosh
+   overflowed: the lock bench's search at fast, the model bench's
+   oscillator runs at slow, and the agreement bench at tt, slow and fast.
+   The kit's varactor overflows in some Newton steps with every bank
+   (nine times in the model bench's slow deck of the 33 fF bank, which ran
+   through), but with the 7.5 um switches the steps no longer recovered.
+   The failing decks of the model bench at slow and the agreement bench at
+   slow and fast stopped again when rerun, ran through with 5 um switches,
+   and with the 7.5 um switch split in two fingers one of the two still
+   stopped. The switches stay at 5 um a unit, so the on-branches' series
+   resistance times capacitance is 1.5 times that of the 33 fF bank.
 
 4. Detector and pump
 ====================
