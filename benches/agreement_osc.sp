@@ -58,7 +58,8 @@ xbias en ibias_cp ibias_vco ibias_mmd ibias_ob v_lo v_mid v_hi vdda 0 lilac_bias
 rcp   ibias_cp 0 20k
 xvco  vtune band3 band2 band1 band0 en ibias_vco lp ln outp outn vdda 0 lilac_vco
 xcoil lp ln 0 lilac_coil
-vdiv  ddiv 0 pwl(0 0 0.1n 0 0.2n {vdd})
+* smooth edge without a breakpoint, as in the vco bench's deck
+bdiv  ddiv 0 v={vdd}*0.5*(1+tanh((time-0.15e-9)/25e-12))
 xbdiv ddiv 0 0 vddd vddd en_div sky130_fd_sc_hd__buf_2
 xmmd  outp outn p3 p2 p1 p0 en_div ibias_mmd fb vdda 0 lilac_mmd
 xpfd  low fb low up up_b dn dn_b ref_clk vdda 0 lilac_pfd

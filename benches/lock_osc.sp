@@ -39,7 +39,8 @@ xbb2 db2 0 0 vddd vddd band2 sky130_fd_sc_hd__buf_2
 xbb1 db1 0 0 vddd vddd band1 sky130_fd_sc_hd__buf_2
 xbb0 db0 0 0 vddd vddd band0 sky130_fd_sc_hd__buf_2
 xben den 0 0 vddd vddd en    sky130_fd_sc_hd__buf_2
-vmen dmen 0 pwl(0 {enable_v} 100p {enable_v} 150p {vdd})
+* smooth edge without a breakpoint, as in the vco bench's deck
+bmen dmen 0 v={enable_v}+({vdd}-{enable_v})*0.5*(1+tanh((time-125e-12)/12.5e-12))
 xbmen dmen 0 0 vddd vddd en_mmd sky130_fd_sc_hd__buf_2
 xbp3 dp  0 0 vddd vddd p3    sky130_fd_sc_hd__buf_2
 xbp2 dp  0 0 vddd vddd p2    sky130_fd_sc_hd__buf_2

@@ -224,7 +224,7 @@ proc modelmeas::oscillator {name mode points} {
             "xbp2 dp  0 0 vddd vddd p2 sky130_fd_sc_hd__buf_2"
             "xbp1 dp  0 0 vddd vddd p1 sky130_fd_sc_hd__buf_2"
             "xbp0 dpl 0 0 vddd vddd p0 sky130_fd_sc_hd__buf_2"
-            "vdiv  ddiv 0 pwl(0 0 0.1n 0 0.2n {vdd})"
+            "bdiv  ddiv 0 v={vdd}*0.5*(1+tanh((time-0.15e-9)/25e-12))"
             "xbdiv ddiv 0 0 vddd vddd en_div sky130_fd_sc_hd__buf_2"
             "xmmd outp outn p3 p2 p1 p0 en_div ibias_mmd fb vdda 0 lilac_mmd"
             "xpfd 0 fb 0 up up_b dn dn_b ref_clk vdda 0 lilac_pfd"

@@ -25,7 +25,8 @@ xbf0 dforce 0 0 vddd vddd force0 sky130_fd_sc_hd__buf_2
 
 * The divider is parked through the operating point, where its latches have
 * no defined state, and enabled 0.1 ns into the run.
-vdiv  ddiv 0 pwl(0 0 0.1n 0 0.2n {vdd})
+* smooth edge without a breakpoint, as in the vco bench's deck
+bdiv  ddiv 0 v={vdd}*0.5*(1+tanh((time-0.15e-9)/25e-12))
 xbdiv ddiv 0 0 vddd vddd en_div sky130_fd_sc_hd__buf_2
 xbp3 dp  0 0 vddd vddd p3    sky130_fd_sc_hd__buf_2
 xbp2 dp  0 0 vddd vddd p2    sky130_fd_sc_hd__buf_2

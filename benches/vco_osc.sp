@@ -50,8 +50,11 @@ xbp1 dp  0 0 vddd vddd p1     sky130_fd_sc_hd__buf_2
 xbp0 dpl 0 0 vddd vddd p0     sky130_fd_sc_hd__buf_2
 
 * The divider is parked through the operating point, where its free state
-* would fail to converge, and enabled 0.2 ns into every point.
-vdiv ddiv 0 pwl(0 0 0.2n 0 0.25n {vdd})
+* would fail to converge, and enabled 0.2 ns into every point. The enable
+* is a smooth edge with no breakpoint: the corners of a PWL source forced
+* steps of a few fs, where the varactor model's cosh overflowed and
+* ngspice stopped the run.
+bdiv ddiv 0 v={vdd}*0.5*(1+tanh((time-0.225e-9)/12.5e-12))
 xbdv ddiv 0 0 vddd vddd en_div sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------

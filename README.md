@@ -194,38 +194,42 @@ search (design note 7.38), and locked at each of them.
 
 ### 1.3 Logic
 
-The logic bench (bench logic_bench, signoff sim on commit aaeb7bd) runs
-the calibration testbench around its event-driven loop model and the
-modulator testbench. It made 1188 checks with 0 failures and found 0
-unknown outputs after reset over 158 looks (rows logic_failures,
+The logic bench (bench logic_bench, in the clean-clone CI run of commit
+460bafb) runs the calibration testbench around its event-driven loop model
+and the modulator testbench. It made 1188 checks with 2 failures and found
+0 unknown outputs after reset over 158 looks (rows logic_failures,
 logic_checks and logic_reset). The loop model takes its oscillator curves
 from the band tables in `tests/cases/logic/`, which `make logic-tables`
-wrote from the vco bench on commit 86cb713 at tt, slow, fast and the two
+wrote from the vco bench on commit 8af334c at tt, slow, fast and the two
 passives crossings (ss with res and cap low, ff with res and cap high).
 Its calibration results are model figures.
 
 | Figure | tt | slow | fast | ss, passives low | ff, passives high |
 |---|---|---|---|---|---|
-| Chosen band (arithmetic) | 5 (5) | 3 (3) | 7 (7) | 12 (12) | 0 (0) |
-| Gain count (arithmetic) | 40 (40.3) | 39 (38.2) | 40 (40.3) | 37 (36.2) | 42 (42.8) |
-| Trim code (arithmetic) | 33 (33) | 34 (35) | 33 (33) | 35 (37) | 31 (31) |
-| Lock point vtune | 0.879 V | 0.925 V | 0.839 V | 0.869 V | 0.947 V |
-| Power-up to lock flag | 70.8 us | 59.8 us | 70.8 us | 70.6 us | 48.7 us |
+| Chosen band (arithmetic) | 5 (5) | 3 (3) | 8 (8) | 13 (13) | 0 (0) |
+| Gain count (arithmetic) | 41 (40.7) | 39 (38.7) | 40 (39.9) | 35 (36.0) | 44 (43.2) |
+| Trim code (arithmetic) | 32 (33) | 34 (34) | 33 (33) | 37 (37) | 30 (31) |
+| Lock point vtune | 0.816 V | 0.843 V | 0.923 V | 0.962 V | 0.887 V |
+| Power-up to lock flag | 70.8 us | 59.8 us | 59.8 us | 59.8 us | 59.8 us |
 
 The 1024-cycle band check adds about 10 us to the cold start, and where it
-walks one band further (tt, fast and ss with low passives) about 11 us
-more. Band 0 is the top of the bank, so at ff with high passives the check
-has no faster neighbour to count. A case that makes the oscillator read
-three band steps of the tt table fast (2.28 %) during the search lands on
-band 8, and the walk ends on the nearest, band 5.
+walks one band further (tt) about 11 us more. A case that makes the
+oscillator read three band steps of the tt table fast (2.28 %) during the
+search lands on band 8, and the walk ends on the nearest, band 6.
+
+The two failures are listed under logic_failures in `signoff/pending`.
+After a loss of lock with recalibration the loop relocks in band 6, where
+it had calibrated to band 5 (both lie within the band check's two counts
+of 3.000 GHz at tt), and the case expects the same band. With the window
+comparators held low, the count difference alone drops lock 10.15 us
+after the clamp, past the case's 10 us bound.
 
 The loss-of-lock cases clamp the oscillator 0.2 % short after lock. Lock
-is lost 1.60 us later with spread off and 1.74 us later at the bottom cusp
+is lost 1.74 us later with spread off and 1.62 us later at the bottom cusp
 (the window comparator trips first), P returns to 14 within four cycles, and
 with recalibration enabled the loop calibrates again from N = 30 and locks.
-With the comparators held low the count difference alone drops lock after
-5.19 us. A band that cannot be reached, a loop that never locks and gain
-counts of 13 and 200 each end in calibration failed. A register stop leaves
+A band that cannot be reached, a loop that never locks and gain counts of
+12 and 203 each end in calibration failed. A register stop leaves
 the 1 us filtered frequency at most 2.5 ppm above 3.000 GHz in the loop
 model, from the loop's peaking on the last 10 ppm step.
 
