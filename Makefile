@@ -187,10 +187,10 @@ test: unit netlists
 # The benches at the crossings that the specification's ranges allow. The
 # short block benches and the oscillator's short form (range rows only) run
 # slow and cold, fast and hot at low supply, and the passives against the
-# transistors. The output buffer on its oscillator, the divider and the
-# closed loop run slow and cold, fast and hot, and fast and cold, all at
-# 1.71 V. The configuration under build/ adds these corners to the sign-off
-# one, whose own corners stay as they are.
+# transistors. The divider and the closed loop run at every crossing, and
+# the output buffer on its oscillator slow and cold, fast and hot, and fast
+# and cold, all at 1.71 V. The configuration under build/ adds these
+# corners to the sign-off one, whose own corners stay as they are.
 #
 # Each corner is one signoff sim into its own folder, all corners side by
 # side, so a failed bench stops nothing and every log stays. Each corner runs
@@ -203,8 +203,8 @@ CROSSING_JOBS    := 1
 CROSSING_PLAN    := ss_cold=pump_step,window,spur,outbuf,vco,mmd,lock \
                     ff_hot=pump_step,window,spur,outbuf,vco,mmd,lock \
                     ff_cold=outbuf,vco,mmd,lock \
-                    ss_passive_low=pump_step,window,spur,vco \
-                    ff_passive_high=pump_step,window,spur,vco
+                    ss_passive_low=pump_step,window,spur,vco,mmd,lock \
+                    ff_passive_high=pump_step,window,spur,vco,mmd,lock
 # rows of the vco bench's short form
 CROSSING_VCO_ROWS := range_low range_high range_ceiling
 

@@ -491,17 +491,28 @@ block, in the order the blocks were brought up.
    locks in band 12 at 0.869 V at ss with low passives and in band 0 at
    0.947 V at ff with high passives.
 
-3.16 Points stopped at the divider's enable edge
-   With the 50 fF bank, ngspice stopped three of the vco bench's points
-   with "Timestep too small" at 0.19999 ns, just before the divider's
-   enable edge at 0.2 ns, after the varactor model's cosh overflowed (band
-   1 at 0.4 V and band 8 at 0.9 V at tt, band 3 at 1.4 V at ff with high
-   passives, commit 2930df5). A stopped point now runs once more in a deck
-   of its own at 0.9 times the time step, and each of the three then ran
-   through. The trapezoidal period error falls with the square of the
-   step. From the 1.13 ps that 25 instead of 50 steps a cycle add at tt
-   (section 13), it is about 0.38 ps at 50 steps, so a retried point reads
-   about 0.07 ps (about 220 ppm) shorter than at the bench's own step.
+3.16 Runs stopped at the divider's enable edge
+   With the 50 fF bank, ngspice stopped runs with "Timestep too small" a
+   few fs before a corner of the PWL source that enables the divider,
+   after the varactor model's cosh overflowed: three of the vco bench's
+   points (band 1 at 0.4 V and band 8 at 0.9 V at tt, band 3 at 1.4 V at
+   ff with high passives, commit 2930df5), and in the CI run of commit
+   460bafb the lock bench's search at fast, on every retry, and the
+   agreement bench's oscillator run at fast. ngspice shortens the step to
+   land on a breakpoint, and the varactor's charge, a log-cosh of its
+   voltage, took a Newton step out of range in that short step. The enable
+   is now a B source, vdd (1 + tanh((t - t0) / tau)) / 2, with the same
+   mid-point and no breakpoint, in the vco, lock, agreement, noise and
+   model oscillator decks. The lock deck of fast and the agreement deck of
+   fast from that CI run ran through with it, the lock deck also with its
+   enable level set by alterparam and reset.
+
+   The vco bench also runs a point that ngspice stops once more, in a deck
+   of its own at 0.9 times the time step. The trapezoidal period error
+   falls with the square of the step. From the 1.13 ps that 25 instead of
+   50 steps a cycle add at tt (section 13), it is about 0.38 ps at 50
+   steps, so a retried point reads about 0.07 ps (about 220 ppm) shorter
+   than at the bench's own step.
 
 3.17 Bank switches of 7.5 um that stopped transients
    With the 50 fF unit the bank switches first grew to 7.5 um a unit, to
@@ -517,7 +528,9 @@ block, in the order the blocks were brought up.
    slow and fast stopped again when rerun, ran through with 5 um switches,
    and with the 7.5 um switch split in two fingers one of the two still
    stopped. The switches stay at 5 um a unit, so the on-branches' series
-   resistance times capacitance is 1.5 times that of the 33 fF bank.
+   resistance times capacitance is 1.5 times that of the 33 fF bank. The
+   5 um switches alone did not end the stops at the divider's enable edge
+   (note 3.16).
 
 4. Detector and pump
 ====================
