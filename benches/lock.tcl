@@ -300,6 +300,7 @@ proc session_point {point cm parked seeded stretched {pauses {}} {check {}}} {
     if {$stretched} {
         set stop [format %.5g [expr {$stop * 1.02}]]
     }
+    set ::point_last $last
     session_for [expr {$seeded ? $::search_seed : {}}]
     set commands {"destroy all"}
     foreach name {band3_v band2_v band1_v band0_v} bit [bits $band 4] {
@@ -705,8 +706,15 @@ proc start_waves {} {
     return [lockmeas::read_columns start_edges.txt $::start_save]
 }
 
+# The pause must also lie past the last tank crossing that the frequency
+# is read to. A parked divider once held a whole cycle by 36 ns at fast,
+# before its 110th crossing.
 proc start_check {} {
-    return [expr {[lindex [snapshot_edge [start_waves] $::f_target] 0] ne ""}]
+    set waves [start_waves]
+    if {[lindex [dict get $waves time] end] < ($::point_last + 2) / $::f_target} {
+        return 0
+    }
+    return [expr {[lindex [snapshot_edge $waves $::f_target] 0] ne ""}]
 }
 
 proc start_point {} {
