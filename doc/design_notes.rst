@@ -470,26 +470,39 @@ block, in the order the blocks were brought up.
    62edfe8), although band 0 holds 3.000 GHz near 1.3 V.
 
    The bank unit is now 50 fF (4.83 um square, still one 5 um switch a
-   unit) and CF1 612 fF (17.3 um square). The larger bank reaches down at ss with
-   low passives, and the smaller CF1 lifts band 0 at ff with high passives.
-   The table gives the settled range ends before and after (vco bench
-   short form, commits fe62b0c and 2930df5, schematic).
+   unit) and CF1 612 fF (17.3 um square). The larger bank reaches down at
+   ss with low passives, and the smaller CF1 lifts band 0 at ff with high
+   passives. The table gives the settled range ends before (commit
+   fe62b0c and the vco bench runs named in the README) and after (the
+   clean-clone CI run of commit e2934d8 at slow and fast, the vco bench's
+   short form on commit 8af334c at the crossings), schematic.
 
    ===============  =====================  =====================
    Corner           range_low              range_high
    ===============  =====================  =====================
-   slow             2.7303 to 2.6596 GHz   3.0855 to 3.1321 GHz
-   fast             2.8550 to 2.7942 GHz   3.2078 to 3.2478 GHz
-   ss_passive_low   2.9427 to 2.8770 GHz   3.2838 to 3.3254 GHz
-   ff_passive_high  2.6616 to 2.5954 GHz   3.0329 to 3.0785 GHz
+   slow             2.7303 to 2.6647 GHz   3.0855 to 3.1450 GHz
+   fast             2.8550 to 2.7978 GHz   3.2078 to 3.2595 GHz
+   ss_passive_low   2.9427 to 2.8824 GHz   3.2838 to 3.3403 GHz
+   ff_passive_high  2.6616 to 2.5986 GHz   3.0329 to 3.0887 GHz
    ===============  =====================  =====================
 
-   The band step near 3 GHz grew from about 17.5 to 26.9 MHz at slow and
-   19.9 MHz at fast, which leaves 92.1 and 123.1 MHz of least overlap and
-   140.9 and 234.6 mV of tracking margin (full vco bench, commit 2930df5).
-   On the band tables of commit 86cb713 the logic bench calibrates and
-   locks in band 12 at 0.869 V at ss with low passives and in band 0 at
-   0.947 V at ff with high passives.
+   The band step near 3 GHz grew from about 17.5 to 27.4 MHz at slow,
+   23.4 MHz at tt and 20.0 MHz at fast, which leaves 91.4, 106.5 and
+   124.0 MHz of least overlap and 150.9, 195.0 and 245.9 mV of tracking
+   margin (same CI run). On the band tables of commit 8af334c the logic
+   bench calibrates and locks in band 13 at 0.962 V at ss with low
+   passives and in band 0 at 0.887 V at ff with high passives.
+
+   In the same CI run the model bench's worst hk_ceiling figure moved from
+   -2.95 to -3.26 ppm (slow), 10.5 % worse, and the agreement bench gave no
+   figure at slow, where its transistor record did not follow the
+   reference step (6.99 % on the 33 fF bank). The model bench there read
+   the pump at codes 28, 32 and 40 instead of 28, 32 and 36. Read at 28,
+   32, 36 and 40 on the same schematic (signoff sim at slow) the slow
+   figure is -3.23 ppm (9.5 % worse), so the move comes from the band plan
+   and not from the pump table. A change may cost a listed miss at most a
+   tenth of its figure, and the agreement figure at slow is lost, so the
+   bank is not yet accepted on that count.
 
 3.16 Runs stopped at the divider's enable edge
    With the 50 fF bank, ngspice stopped runs with "Timestep too small" a

@@ -28,50 +28,53 @@ corner. Jitter and phase noise are estimates. Every row of the specification
 that is not met or not built yet is listed with its reason in
 `signoff/pending`, which CI prints at the end of each run.
 
-The clean-clone CI run of commit 650bba8 (69.9 minutes of wall time, 370.9
+The clean-clone CI run of commit e2934d8 (@WALL@ minutes of wall time, @CPU@
 CPU minutes) ended SIGNOFF OPEN: every row that failed or gave no figure is
-on the pending list. The spur and agreement benches now run in it. The
-agreement bench's transistor run stopped at fast on a varactor model
-overflow (design note 13.10), five of the twenty spur samples gave no figure
-because the bias reference left its check under mismatch (design note
-10.17), and hk_ceiling and tri_ceiling error because signoff reads the
-locked out_of_reach records as files. The table gives each row with its
-worst figure over the corners. A figure marked CI comes from that run, and
-the others from the development runs named in sections 1.2 and 1.6.
+on the pending list. Its oscillator has the 50 fF bank that spans the MIM
+capacitors' corner spread (design note 3.15). The agreement bench's
+transistor run stopped at fast on a varactor model overflow (design note
+13.10), and at slow its record did not follow the reference step. Six of
+the twenty spur samples gave no figure, five because the bias reference
+left its check under mismatch (design note 10.17). Two logic bench checks
+fail on the band tables of the new bank, and hk_ceiling and tri_ceiling
+error because signoff reads the locked out_of_reach records as files. The
+table gives each row with its worst figure over the corners. A figure
+marked CI comes from that run, and the others from the development runs
+named in sections 1.2 and 1.6.
 
 | Row | Worst figure (corner) | Limit | Source | State |
 |---|---|---|---|---|
-| range_low | 2.85489 GHz (fast, CI) | at most 2.9 GHz | schematic | met |
-| range_high | 3.08544 GHz (slow, CI) | at least 3.05 GHz | schematic | met |
-| band_overlap | 97.77 MHz (slow, CI) | at least 15 MHz | schematic | met |
-| tracking | 171.0 mV (slow, CI) | at least 50 mV | schematic | met |
-| range_ceiling | 3.26278 GHz (fast, CI) | at most 3.6 GHz | schematic | met |
+| range_low | 2.79780 GHz (fast, CI) | at most 2.9 GHz | schematic | met |
+| range_high | 3.14502 GHz (slow, CI) | at least 3.05 GHz | schematic | met |
+| band_overlap | 91.41 MHz (slow, CI) | at least 15 MHz | schematic | met |
+| tracking | 150.9 mV (slow, CI) | at least 50 mV | schematic | met |
+| range_ceiling | 3.31704 GHz (fast, CI) | at most 3.6 GHz | schematic | met |
 | divider_speed | 4.3 GHz (tt, slow and fast, CI) | at least 3.6 GHz | schematic | met |
-| output_duty | 52.27 % (fast, CI) | at least 45 and at most 55 % | schematic | met |
+| output_duty | 52.29 % (fast, CI) | at least 45 and at most 55 % | schematic | met |
 | output_swing | 99.10 % of vdd (slow, CI) | at least 90 % of vdd | schematic | met |
-| ref_spur | -85.68 dBc (slow, CI) | at most -45 dBc | schematic | met |
-| ref_spur_mismatch | -83.98 dBc over 15 of 20 samples (tt, CI); 5 samples without a figure | at most -45 dBc | schematic | unmet, pending |
-| bandwidth_low | 0.889 MHz (slow, CI) | at least 0.8 MHz | model | met |
-| bandwidth_high | 1.102 MHz (fast, CI) | at most 1.2 MHz | model | met |
-| phase_margin | 51.43 deg (fast, CI) | at least 50 deg | model | met |
-| jitter | 0.8932 ps rms (slow, CI) | at most 1.5 ps rms | model estimate | met |
+| ref_spur | -85.20 dBc (slow, CI) | at most -45 dBc | schematic | met |
+| ref_spur_mismatch | -84.39 dBc over 14 of 20 samples (tt, CI); 6 samples without a figure | at most -45 dBc | schematic | unmet, pending |
+| bandwidth_low | 0.885 MHz (slow, CI) | at least 0.8 MHz | model | met |
+| bandwidth_high | 1.157 MHz (slow, CI) | at most 1.2 MHz | model | met |
+| phase_margin | 51.49 deg (fast, CI) | at least 50 deg | model | met |
+| jitter | 0.8869 ps rms (slow, CI) | at most 1.5 ps rms | model estimate | met |
 | hk_reduction | 18.56 dB (slow, CI) | at least 16 dB | model | met |
 | tri_reduction | 18.80 dB (fast, CI) | at least 13 dB | model | met |
-| hk_ceiling | -2.95 ppm (slow, CI) | at least 0 ppm | model | out of reach, pending |
-| tri_ceiling | -3.27 ppm (fast, CI) | at least 0 ppm | model | out of reach, pending |
-| hk_depth | 4547.4 ppm (slow, CI) | at least 4400 and at most 4600 ppm | model | met |
-| tri_depth | 4557.8 ppm (slow, CI) | at least 4400 and at most 4600 ppm | model | met |
+| hk_ceiling | -3.26 ppm (slow, CI) | at least 0 ppm | model | out of reach, pending |
+| tri_ceiling | -3.26 ppm (fast, CI) | at least 0 ppm | model | out of reach, pending |
+| hk_depth | 4547.7 ppm (slow, CI) | at least 4400 and at most 4600 ppm | model | met |
+| tri_depth | 4558.0 ppm (slow, CI) | at least 4400 and at most 4600 ppm | model | met |
 | division_low | 28 (RTL sequence, CI) | at least 28 | model | met |
 | division_high | 31 (RTL sequence, CI) | at most 31 | model | met |
-| hk_advantage (stretch) | -0.35 dB (slow, CI) | at least 2 dB | model | unmet |
-| cold_lock (stretch) | 60.52 us (slow, CI) | at most 60 us | model | unmet |
+| hk_advantage (stretch) | -0.33 dB (tt and slow, CI) | at least 2 dB | model | unmet |
+| cold_lock (stretch) | 60.52 us (fast, CI) | at most 60 us | model | unmet |
 | lock_typical | 1 (tt, CI) | at least 1 | schematic | met |
 | lock_corners | 1 at tt, slow and fast (CI) | at least 1 | schematic | met |
-| power | 17.610 mW (tt, CI) | at most 34 mW | schematic | met |
-| model_agreement | 11.96 % (tt, CI); no figure at fast | at most 20 % | schematic and model | unmet at fast, pending |
-| agreement_loop_gain (project) | 85.26 % of the model's (tt, CI); no figure at fast | at least 90 and at most 110 % | schematic and model | unmet, pending |
-| logic_failures | 0 (CI) | at most 0 | RTL | met |
-| logic_checks | 1166 (CI) | at least 200 | RTL | met |
+| power | 17.615 mW (tt, CI) | at most 34 mW | schematic | met |
+| model_agreement | 9.56 % (tt, CI); no figure at slow and fast | at most 20 % | schematic and model | unmet at slow and fast, pending |
+| agreement_loop_gain (project) | 83.37 % of the model's (tt, CI); no figure at slow and fast | at least 90 and at most 110 % | schematic and model | unmet, pending |
+| logic_failures | 2 (CI) | at most 0 | RTL | unmet, pending |
+| logic_checks | 1188 (CI) | at least 200 | RTL | met |
 | logic_reset | 0 (CI) | at most 0 | RTL | met |
 | setup_slow | not measured | at least 0 ns | routed logic | unmet, pending |
 | hold_slow | not measured | at least 0 ns | routed logic | unmet, pending |
@@ -83,7 +86,7 @@ the others from the development runs named in sections 1.2 and 1.6.
 | window_high | 8.22 mV (slow, CI) | at most 25 mV | schematic | met |
 | window_load | 0.758 nA (slow, CI) | at most 10 nA | schematic | met |
 | pump_step | 0.302 % (slow, CI) | at most 2 % | schematic | met |
-| oscillator_settling | 3059.7 ppm (fast, CI) | at most 4000 ppm | schematic | met |
+| oscillator_settling | 3276.3 ppm (fast, CI) | at most 4000 ppm | schematic | met |
 
 ### 1.1 Closed loop
 
@@ -126,22 +129,28 @@ during development with `signoff sim` at each corner. Each table names its
 commit. They are schematic figures.
 
 The oscillator's range ends are read 36 to 40 ns after start, on settled
-frequencies, at every corner and at the three crossings of the supply and
-temperature ranges (vco bench, commits 02f7560 at tt and slow, fae4bf9 at
-fast, and its short form at the crossings at 02f7560 and 1c158f5). The bank
-unit is 33 fF and the fixed capacitor 658 fF.
+frequencies (vco bench, in the clean-clone CI run of commit e2934d8 at tt,
+slow and fast, and its short form at the five crossings of `make
+crossings` on the same schematic). The bank unit is 50 fF and the fixed
+capacitor 612 fF (design note 3.15). Overlap and tracking at the passives
+crossings come from the full vco bench on the 7.5 um bank switches (commit
+2f7b8ef), whose range ends read within 6 MHz of these.
 
 | Corner | range_low | range_high | Least overlap | Tracking | range_ceiling | Settling |
 |---|---|---|---|---|---|---|
-| tt | 2.7966 GHz (103 MHz spare) | 3.1529 GHz (103 MHz) | 117.4 MHz | 211.9 mV | 3.2004 GHz | 2480 ppm |
-| slow | 2.7303 GHz (170 MHz) | 3.0855 GHz (35.5 MHz) | 97.8 MHz | 170.8 mV | 3.1225 GHz | 1708 ppm |
-| fast | 2.8550 GHz (45 MHz) | 3.2078 GHz (158 MHz) | 137.7 MHz | 253.4 mV | 3.2628 GHz | 3038 ppm |
-| ss, -40 C, 1.71 V | 2.7469 GHz (153 MHz) | 3.1082 GHz (58 MHz) | | | 3.1481 GHz | 1747 ppm |
-| ff, -40 C, 1.71 V | 2.8664 GHz (33.6 MHz) | 3.2087 GHz (159 MHz) | | | 3.2688 GHz | 3064 ppm |
-| ff, 125 C, 1.71 V | 2.8504 GHz (49.6 MHz) | 3.1897 GHz (140 MHz) | | | 3.2437 GHz | 2744 ppm |
+| tt | 2.7354 GHz (165 MHz spare) | 3.2088 GHz (159 MHz) | 106.5 MHz | 195.0 mV | 3.2586 GHz | 2662 ppm |
+| slow | 2.6647 GHz (235 MHz) | 3.1450 GHz (95 MHz) | 91.4 MHz | 150.9 mV | 3.1839 GHz | 1874 ppm |
+| fast | 2.7978 GHz (102 MHz) | 3.2595 GHz (210 MHz) | 124.0 MHz | 245.9 mV | 3.3170 GHz | 3276 ppm |
+| ss, -40 C, 1.71 V | 2.6774 GHz (223 MHz) | 3.1678 GHz (118 MHz) | | | 3.2099 GHz | 1821 ppm |
+| ff, -40 C, 1.71 V | 2.8085 GHz (92 MHz) | 3.2607 GHz (211 MHz) | | | 3.3237 GHz | 3280 ppm |
+| ff, 125 C, 1.71 V | 2.7957 GHz (104 MHz) | 3.2416 GHz (192 MHz) | | | 3.2981 GHz | 3013 ppm |
+| ss, res and cap low | 2.8824 GHz (17.6 MHz) | 3.3403 GHz (290 MHz) | 99.4 MHz | 169.1 mV | 3.3846 GHz | 2634 ppm |
+| ff, res and cap high | 2.5986 GHz (301 MHz) | 3.0887 GHz (38.7 MHz) | 124.3 MHz | 188.7 mV | 3.1418 GHz | 2213 ppm |
 
-The drift of the picked band from -40 to 125 C is 19.6, 22.1 and 14.5 MHz
-at tt, slow and fast (38 MHz before the resistors moved to res_high_po). The
+![Tuning curves at five corners](doc/vco_tuning.png)
+
+The drift of the picked band from -40 to 125 C is 18.4, 20.3 and 12.3 MHz
+at tt, slow and fast in that CI run. The
 settling figure is the change of the range-end periods from the 1.0 to
 3.0 ns window, in which every other point is still read, to 36 to 40 ns
 (pending: oscillator_early_points).
@@ -178,19 +187,20 @@ as follows.
 | Window comparator errors, low and high | 4.44, 5.33 mV | 7.10, 8.22 mV | 4.54, 5.15 mV |
 | Current drawn from vctrl | 0.009 nA | 0.758 nA | 0.003 nA |
 
-`make crossings` ran once on commit c5a3032, before the 14 kHz tail filter
-and the lock bench's parked retries, with every bench at every crossing
-side by side. The table gives its rows, failures too. The lock bench was
-run again at the three 1.71 V crossings with the parked retries of its
-search (design note 7.38), and locked at each of them.
+The other blocks at the crossings were last run on the 50 fF bank with its
+first, 7.5 um switches (`make crossings` on commit 0f370b1, and the divider
+at ss with low passives by `signoff sim` on commit 2f7b8ef). The table gives
+those rows, failures too. The present schematic's range ends at the
+crossings are in the table above, and `signoff/pending` (entry corners)
+says what has not been run on it.
 
 | Crossing | Rows met | Rows without a figure or missed |
 |---|---|---|
-| ss, -40 C, 1.71 V | range_low 2.7469, range_high 3.1082, range_ceiling 3.1481 GHz; divider_speed 4.1 GHz; duty 49.26 %, swing 99.09 %; window 5.85, 6.72 mV, 0.071 nA; pump_step 0.119 % | lock (search operating point failed; locked with the parked retry: settling 1.357 us, 14.17 mW); ref_spur (probe operating point failed) |
-| ff, 125 C, 1.71 V | range_low 2.8504, range_high 3.1897, range_ceiling 3.2437 GHz; ref_spur -80.79 dBc; window 7.29, 7.84 mV, 1.788 nA; pump_step 0.138 %; power 18.44 mW | lock missed (locked after the filter-deck change: settling 1.356 us, 18.44 mW); divider_speed, duty and swing (the tank-terms probe read one whole period where two are needed) |
-| ff, -40 C, 1.71 V | lock 1, 17.98 mW; range_low 2.8664, range_high 3.2087, range_ceiling 3.2688 GHz; divider_speed 4.3 GHz; duty 51.89 %, swing 99.82 % | |
-| ss, res and cap low | ref_spur -78.76 dBc; window 6.53, 7.54 mV, 0.74 nA; pump_step 0.091 % | |
-| ff, res and cap high | window 5.09, 5.82 mV, 0.10 nA; pump_step 0.223 % | ref_spur (its band search found band 0 at 0.9 V at 2.940 GHz) |
+| ss, -40 C, 1.71 V | lock 1 (settling 1.467 us, 14.15 mW) | |
+| ff, 125 C, 1.71 V | lock 1 (settling 1.356 us, 18.45 mW); duty 51.34 %, swing 99.50 %; ref_spur -80.74 dBc; window 7.29, 7.84 mV, 1.788 nA; pump_step 0.138 % | divider_speed (late launch at 4.3 GHz, design note 5.8) |
+| ff, -40 C, 1.71 V | lock 1 (settling 1.436 us, 17.96 mW) | |
+| ss, res and cap low | ref_spur -77.96 dBc; window 6.53, 7.54 mV, 0.74 nA; pump_step 0.091 % | divider: counts no cycle from 4.3 down to 2.9 GHz, so the loop cannot lock there on transistors |
+| ff, res and cap high | ref_spur -91.61 dBc; window 5.09, 5.82 mV, 0.10 nA; pump_step 0.223 % | |
 
 ### 1.3 Logic
 
@@ -237,31 +247,33 @@ model, from the loop's peaking on the last 10 ppm step.
 
 Every bench runs one ngspice process at a time and prints its CPU and wall
 minutes. The table gives the CPU minutes of each run in the clean-clone CI
-run of commit 650bba8, where signoff ran eight bench runs at once on 8
-cores, with each bench's minutes. A run that stopped prints no figure, and
-its CPU time is estimated from its stage logs where it is given.
+run of commit e2934d8, where signoff ran eight bench runs at once on 8
+cores, with each bench's minutes. Other simulations ran beside it at the
+lowest priority. A run that stopped prints no figure, and its CPU time is
+summed from its stage logs.
 
 | Bench | tt | slow | fast | Minutes |
 |---|---|---|---|---|
-| lock | 25.8 | 24.9 | 30.4 | 95 |
-| agreement | 31.3 | 23.4 | about 21 (stopped) | 110 |
-| vco | 20.5 | 18.3 | 21.7 | 80 |
-| model | 11.5 | 8.8 | 12.3 | 49 |
-| mmd | 6.7 | 5.8 | 9.3 | 31 |
-| spur | 1.7 | 2.1 | 3.3 | 15 |
-| outbuf | 3.1 | 3.0 | 3.2 | 12 |
-| pump_step | 1.0 | 1.1 | 1.2 | 15 |
-| window | 0.1 | 0.2 | 0.2 | 10 |
-| logic_bench | 1.6 | | | 6 |
+| lock | 18.7 | 15.5 | 20.0 | 95 |
+| agreement | 21.7 | about 18.6 (stopped) | about 14.8 (stopped) | 110 |
+| vco | 13.2 | 12.4 | 15.2 | 80 |
+| model | 7.8 | 6.8 | 8.6 | 49 |
+| mmd | 4.4 | 3.8 | 6.1 | 31 |
+| spur | 1.4 | 1.7 | 2.8 | 15 |
+| outbuf | 2.0 | 1.9 | 2.3 | 12 |
+| pump_step | 0.7 | 0.7 | 0.7 | 15 |
+| window | 0.1 | 0.1 | 0.1 | 10 |
+| logic_bench | 1.3 | | | 6 |
 
-The 20 spur samples at tt took 1.2 to 4.4 CPU minutes each (37.9 minutes
-for the 15 that gave a figure), and the fault runs took 20.0 minutes of wall
+The 20 spur samples at tt took 25.8 CPU minutes for the 14 that gave a
+figure. The bench runs of the sign-off rows add up to about 229 CPU
+minutes, and the fault runs to @FAULTCPU@ more (@FAULTWALL@ minutes of wall
 time, most of it the model bench at three corners again under the fault
-filter_c1_multiplier. The whole run took 69.9 minutes of wall time and 370.9
-CPU minutes, against the budget of 240 CPU minutes and the aim of 30
-minutes (pending: ci_time), and the lock bench misses its own target of 20
-CPU minutes a corner (pending: lock_cpu). Every bench ended within a third
-of its minutes.
+filter_c1_multiplier). The whole run took @WALL@ minutes of wall time and
+about @CPU@ CPU minutes, against the budget of 240 CPU minutes and the aim
+of 30 minutes (pending: ci_time). The lock bench stays under its own
+target of 20 CPU minutes a corner (20.0 at fast). Every bench ended within
+a third of its minutes.
 
 ### 1.5 Development decks
 
