@@ -96,8 +96,9 @@ development runs on the repaired blocks before the 14 kHz tail filter
 their estimated wire loads; the correction gains are those recomputed with
 the filter deck that carries the varactors (commit 3b82855). The settling
 run behind them uses fitted oscillator and divider models, as section 4.1
-describes. In the CI run of commit 9ef06a6 the bench locked at tt (17.61 mW)
-and fast (21.34 mW) and stopped at slow (section 1).
+describes. They were measured on the 33 fF bank. In the clean-clone CI run
+of commit e2934d8, on the 50 fF bank, the bench locked at tt, slow and fast
+(settling 1.566, 0.727 and 1.436 us, 17.615, 14.635 and 21.317 mW).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
