@@ -28,9 +28,11 @@ corner. Jitter and phase noise are estimates. Every row of the specification
 that is not met or not built yet is listed with its reason in
 `signoff/pending`, which CI prints at the end of each run.
 
-The clean-clone CI run of commit e2934d8 (@WALL@ minutes of wall time, @CPU@
-CPU minutes) ended SIGNOFF OPEN: every row that failed or gave no figure is
-on the pending list. Its oscillator has the 50 fF bank that spans the MIM
+The clean-clone CI run of commit e2934d8 (66.5 minutes of wall time, 268
+CPU minutes) ended SIGNOFF FAIL. Its rows were OPEN, with every row that
+failed or gave no figure on the pending list, but the fault
+logic_difference_cleared_in_lock could not be shown while logic_failures
+fails without it, and it is now listed as pending too. Its oscillator has the 50 fF bank that spans the MIM
 capacitors' corner spread (design note 3.15). The agreement bench's
 transistor run stopped at fast on a varactor model overflow (design note
 13.10), and at slow its record did not follow the reference step. Six of
@@ -268,10 +270,10 @@ summed from its stage logs.
 
 The 20 spur samples at tt took 25.8 CPU minutes for the 14 that gave a
 figure. The bench runs of the sign-off rows add up to about 229 CPU
-minutes, and the fault runs to @FAULTCPU@ more (@FAULTWALL@ minutes of wall
+minutes, and the fault runs to 39.0 more (25.0 minutes of wall
 time, most of it the model bench at three corners again under the fault
-filter_c1_multiplier). The whole run took @WALL@ minutes of wall time and
-about @CPU@ CPU minutes, against the budget of 240 CPU minutes and the aim
+filter_c1_multiplier). The whole run took 66.5 minutes of wall time and
+about 268 CPU minutes, against the budget of 240 CPU minutes and the aim
 of 30 minutes (pending: ci_time). The lock bench stays under its own
 target of 20 CPU minutes a corner (20.0 at fast). Every bench ended within
 a third of its minutes.
