@@ -729,6 +729,22 @@ block, in the order the blocks were brought up.
    late-launch figure. The early launch counts right to 4.3 GHz at both ff
    crossings at 1.71 V.
 
+5.9 CML swing lost with low resistors at ss and 125 C
+   At ss, 125 C and 1.71 V with the resistors and capacitors at their low
+   corner, lilac_mmd counted no cycle from 2.9 to 3.6 GHz and missed cycles
+   up to 4.3 GHz (mmd bench on commit 2f7b8ef and again on eadb909), so the
+   loop could not lock there. The CML loads (high_po, L 1.05 um) fell to
+   1.74 kOhm, and the tail mirror, whose drain sits near 0.15 V below the
+   clock pair, gave 186 uA instead of its nominal 250 uA. The latch held
+   only 0.23 V of differential swing at DC against 0.35 V at the slow
+   corner, the hold pair no longer steered fully, and the latch worked only
+   dynamically at the top of the range. The loads are now L 1.6 um
+   (2.56 kOhm at tt, 2.22 kOhm at ss with low resistors), which gives about
+   0.39 V there and 0.47 to 0.58 V at the other corners. With them the
+   divider counts right at 2.9 GHz at ss with low passives (block deck of
+   the mmd bench's point) and at 4.3 GHz at tt, slow, fast and both passives
+   crossings (mmd bench, signoff sim).
+
 6. Logic
 ========
 

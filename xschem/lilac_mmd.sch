@@ -51,7 +51,7 @@ C {lab_pin.sym} 120 440 0 0 {name=l10 sig_type=std_logic lab=m1n}
 C {lab_pin.sym} -120 500 0 0 {name=l11 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -120 520 0 0 {name=l12 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -120 540 0 0 {name=l13 sig_type=std_logic lab=vss}
-T {master, D = not Q, 250 uA tail} -90 475 0 0 0.2 0.2 {}
+T {master, D = not Q, 200 uA tail} -90 475 0 0 0.2 0.2 {}
 C {xschem/lilac_mmd_latch.sym} 400 420 0 0 {name=x2}
 C {lab_pin.sym} 280 420 0 0 {name=l14 sig_type=std_logic lab=m1p}
 C {lab_pin.sym} 280 440 0 0 {name=l15 sig_type=std_logic lab=m1n}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 520 440 0 0 {name=l19 sig_type=std_logic lab=q1n}
 C {lab_pin.sym} 280 500 0 0 {name=l20 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 280 520 0 0 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 540 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {slave, 250 uA tail} 310 475 0 0 0.2 0.2 {}
+T {slave, 200 uA tail} 310 475 0 0 0.2 0.2 {}
 T {Cell 1 (CML): R flip-flop, R = Q delayed} 0 540 0 0 0.5 0.5 {}
 C {xschem/lilac_mmd_latch.sym} 0 720 0 0 {name=x3}
 C {lab_pin.sym} -120 720 0 0 {name=l23 sig_type=std_logic lab=q1p}
@@ -74,7 +74,7 @@ C {lab_pin.sym} 120 740 0 0 {name=l28 sig_type=std_logic lab=m2n}
 C {lab_pin.sym} -120 800 0 0 {name=l29 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -120 820 0 0 {name=l30 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -120 840 0 0 {name=l31 sig_type=std_logic lab=vss}
-T {master, 250 uA tail} -90 775 0 0 0.2 0.2 {}
+T {master, 200 uA tail} -90 775 0 0 0.2 0.2 {}
 C {xschem/lilac_mmd_latch.sym} 400 720 0 0 {name=x4}
 C {lab_pin.sym} 280 720 0 0 {name=l32 sig_type=std_logic lab=m2p}
 C {lab_pin.sym} 280 740 0 0 {name=l33 sig_type=std_logic lab=m2n}
@@ -85,7 +85,7 @@ C {lab_pin.sym} 520 740 0 0 {name=l37 sig_type=std_logic lab=r1n}
 C {lab_pin.sym} 280 800 0 0 {name=l38 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 280 820 0 0 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 840 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {slave, 250 uA tail} 310 775 0 0 0.2 0.2 {}
+T {slave, 200 uA tail} 310 775 0 0 0.2 0.2 {}
 T {Cell 1 (CML): swallow injection into the Q master} 0 840 0 0 0.5 0.5 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1020 0 0 {name=M2 L=0.5 W=2 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 990 0 0 {name=l41 sig_type=std_logic lab=xt}

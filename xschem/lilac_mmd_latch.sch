@@ -22,7 +22,7 @@ C {lab_pin.sym} 20 90 0 0 {name=l1 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 120 0 0 {name=l2 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 20 150 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 120 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {x10 of the bias diode: 250 uA} -90 175 0 0 0.2 0.2 {}
+T {x10 of the bias diode: 200 uA at tt} -90 175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 120 0 0 {name=M2 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 90 0 0 {name=l5 sig_type=std_logic lab=track}
 C {lab_pin.sym} 380 120 0 0 {name=l6 sig_type=std_logic lab=ckp}
@@ -61,16 +61,16 @@ C {lab_pin.sym} 1220 450 0 0 {name=l27 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 1220 420 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {W 3u: loop gain above 1 at hold} 1110 475 0 0 0.2 0.2 {}
 T {Loads} 0 540 0 0 0.5 0.5 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 720 0 0 {name=R1 L=1.05 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 720 0 0 {name=R1 L=1.6 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 690 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 750 0 0 {name=l30 sig_type=std_logic lab=qp}
 C {lab_pin.sym} -20 720 0 0 {name=l31 sig_type=std_logic lab=vss}
-T {2.0k at tt: 0.5 V swing at 250 uA} -90 775 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 720 0 0 {name=R2 L=1.05 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {2.6k at tt: 0.4 V swing at ss, res low} -90 775 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 720 0 0 {name=R2 L=1.6 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 690 0 0 {name=l32 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 400 750 0 0 {name=l33 sig_type=std_logic lab=qn}
 C {lab_pin.sym} 380 720 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {2.0k at tt: 0.5 V swing at 250 uA} 310 775 0 0 0.2 0.2 {}
+T {2.6k at tt: 0.4 V swing at ss, res low} 310 775 0 0 0.2 0.2 {}
 T {Estimated wire loads} 1600 -60 0 0 0.3 0.3 {}
 T {Removed when the cell is drawn. Met2 at minimum width, 0.1 fF/um, in a 15 by 8 um cell.} 1600 -20 0 0 0.15 0.15 {}
 C {capa.sym} 1600 120 0 0 {name=Cw_tail value=0.6f m=1}
