@@ -22,7 +22,7 @@ namespace eval modelmeas {
     variable target        3.000e9
     variable edge_v        0.4
     variable force_v       0.9
-    variable pump_codes    {28 32 40}
+    variable pump_codes    {28 32 36 40}
     variable pump_steps    2
     variable pump_segment  150e-9
     variable pump_average  50e-9
