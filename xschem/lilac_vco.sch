@@ -230,7 +230,7 @@ C {lab_pin.sym} 20 1720 0 0 {name=l122 lab=sa0}
 C {lab_pin.sym} -20 1750 0 0 {name=l123 lab=band0}
 C {lab_pin.sym} 20 1780 0 0 {name=l124 lab=sb0}
 C {lab_pin.sym} 20 1750 0 0 {name=l125 lab=vss}
-T {1 x 5u: a 7.5u finger stopped several benches' transients on varactor overflows} 60 1740 0 0 0.2 0.2 {}
+T {1 x 5u: wider fingers stall the transients} 60 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 1900 0 0 {name=RPA0 W=0.35 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1870 0 0 {name=l126 lab=sa0}
 C {lab_pin.sym} 0 1930 0 0 {name=l127 lab=bandb0}
@@ -256,7 +256,7 @@ C {lab_pin.sym} 920 1720 0 0 {name=l138 lab=sa1}
 C {lab_pin.sym} 880 1750 0 0 {name=l139 lab=band1}
 C {lab_pin.sym} 920 1780 0 0 {name=l140 lab=sb1}
 C {lab_pin.sym} 920 1750 0 0 {name=l141 lab=vss}
-T {2 x 5u: a 7.5u finger stopped several benches' transients on varactor overflows} 960 1740 0 0 0.2 0.2 {}
+T {2 x 5u: wider fingers stall the transients} 960 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 900 1900 0 0 {name=RPA1 W=0.35 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 1870 0 0 {name=l142 lab=sa1}
 C {lab_pin.sym} 900 1930 0 0 {name=l143 lab=bandb1}
@@ -282,7 +282,7 @@ C {lab_pin.sym} 1820 1720 0 0 {name=l154 lab=sa2}
 C {lab_pin.sym} 1780 1750 0 0 {name=l155 lab=band2}
 C {lab_pin.sym} 1820 1780 0 0 {name=l156 lab=sb2}
 C {lab_pin.sym} 1820 1750 0 0 {name=l157 lab=vss}
-T {4 x 5u: a 7.5u finger stopped several benches' transients on varactor overflows} 1860 1740 0 0 0.2 0.2 {}
+T {4 x 5u: wider fingers stall the transients} 1860 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1800 1900 0 0 {name=RPA2 W=0.35 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 1870 0 0 {name=l158 lab=sa2}
 C {lab_pin.sym} 1800 1930 0 0 {name=l159 lab=bandb2}
@@ -308,7 +308,7 @@ C {lab_pin.sym} 2720 1720 0 0 {name=l170 lab=sa3}
 C {lab_pin.sym} 2680 1750 0 0 {name=l171 lab=band3}
 C {lab_pin.sym} 2720 1780 0 0 {name=l172 lab=sb3}
 C {lab_pin.sym} 2720 1750 0 0 {name=l173 lab=vss}
-T {8 x 5u: a 7.5u finger stopped several benches' transients on varactor overflows} 2760 1740 0 0 0.2 0.2 {}
+T {8 x 5u: wider fingers stall the transients} 2760 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2700 1900 0 0 {name=RPA3 W=0.35 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2700 1870 0 0 {name=l174 lab=sa3}
 C {lab_pin.sym} 2700 1930 0 0 {name=l175 lab=bandb3}
