@@ -665,11 +665,12 @@ the pending list, and Q7 and Q8 are in section 8.
      - Row jitter, whose estimate now carries a tail term of its own
        (model bench); tests of the term in tests/test_noise.py.
    * - V5
-     - Crossed passives put band 15 at 2.943 GHz (ss, low) and band 0 at
-       2.951 GHz at 0.9 V (ff, high), so calibration failed.
+     - Crossed passives put band 0 at 2.951 GHz at 0.9 V (ff, high), so
+       calibration failed, and stopped the divider (ss, low).
      - Serious
-     - 50 fF bank unit, 612 fF CF1 (design note 3.15).
-     - make crossings and logic bench at both crossings.
+     - 50 fF bank unit, 612 fF CF1, divider loads L 1.6 um (design notes
+       3.15, 5.9).
+     - make crossings, logic bench at both crossings.
 
 7. Findings on the tail bias change
 ===================================
