@@ -7,6 +7,7 @@ set bench_name agreement
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches bench_common.tcl]
 source [file join $root benches modelmeas.tcl]
+source [file join $root benches spurmeas.tcl]
 
 # ------------------------------------------------------------------------------
 # bench settings
@@ -24,6 +25,14 @@ set search_vtune    0.9
 set ref_edge        0.2e-9
 set kick_v          0.07
 set snapshot_lead   2e-9
+
+# Balance search on detector, pump and filter, fb phases at the sources
+set search_phases   {-290e-12 -50e-12}
+set search_edge     3e-9
+set search_step     10e-12
+set search_limit    100e-12
+set charge_before   1.5e-9
+set charge_after    8.5e-9
 
 # Every oscillator run and the transistor run take at most 25 steps a tank
 # cycle, half the 50 used elsewhere for frequency. The transistor run then
@@ -384,6 +393,86 @@ note [format "model: pump %.1f uA, gain %.1f MHz/V, bandwidth %.3f MHz" [dict ge
     [dict get $model_loop model_kvco_mhz_v] [dict get $model_loop model_bw_mhz]]
 
 # ------------------------------------------------------------------------------
+# balance of detector and pump
+# ------------------------------------------------------------------------------
+# The loop closes where a reference cycle moves no net charge, because a
+# start off that balance pulls the output away before the step (design
+# notes, 13.11). The spur bench's deck runs detector, pump and bleed into
+# the filter at the lock point, with the first phase repeated and its cycle
+# dropped. The balance is kept as the fb clock's delay behind the reference
+# clock.
+proc search_pwl {phases} {
+    set points {0 0}
+    set index 0
+    foreach phase $phases {
+        set start [expr {$::search_edge + $index * $::ref_period + $phase}]
+        lappend points [format %.6g $start] 0 [format %.6g [expr {$start + 0.2e-9}]] $::vdd \
+            [format %.6g [expr {$start + 5.0e-9}]] $::vdd [format %.6g [expr {$start + 5.2e-9}]] 0
+        incr index
+    }
+    return [join $points " "]
+}
+
+set code_lines {}
+foreach name {icp5 icp4 icp3 icp2 icp1 icp0} bit [bits $icp 6] {
+    lappend code_lines "v$name d$name 0 [expr {$bit * $vdd}]" \
+        "x$name d$name 0 0 vddd vddd $name sky130_fd_sc_hd__buf_2"
+}
+set search_all [concat [lindex $search_phases 0] $search_phases]
+set search_edges {}
+foreach phase $search_all {
+    lappend search_edges [expr {$search_edge + [llength $search_edges] * $ref_period}]
+}
+set search_stop [format %.6g [expr {[lindex $search_edges end] + $charge_after + 0.1e-9}]]
+set search_text [fill_template spur_pump.sp [list @HEADER@ $header @NETLIST@ $netlist \
+    @VCTRL@ $vtune_lock @TREF@ $search_edge @FBPWL@ [search_pwl $search_all] \
+    @CODE@ [join $code_lines \n] @TSTEP@ $search_step @TMAX@ $search_limit @TSTOP@ $search_stop \
+    @WAVES@ balance.txt @OPTIONS@ {}]]
+run_ngspice blocks balance.sp $search_text balance.log
+set search_waves [lockmeas::read_columns balance.txt {i(vmeter) v(vctrl) v(ref_clk) v(xpfd.fb_clk)}]
+set search_time [dict get $search_waves time]
+if {[catch {
+    set charges [lrange [spurmeas::cycle_charges $search_time [dict get $search_waves i(vmeter)] \
+        $search_edges $charge_before $charge_after] 1 end]
+    set balance [spurmeas::balance $search_phases $charges]
+} message]} {
+    fail "balance search: $message"
+}
+
+# Clock delays of the searched cycles, drawn through to the balance
+set ref_clocks [lockmeas::rising_edges $search_time [dict get $search_waves v(ref_clk)] $half]
+set fb_clocks  [lockmeas::rising_edges $search_time [dict get $search_waves v(xpfd.fb_clk)] $half]
+set clock_delays {}
+set ref_delays {}
+proc nearest_edge {edges at} {
+    set chosen ""
+    foreach edge $edges {
+        if {$chosen eq "" || abs($edge - $at) < abs($chosen - $at)} {
+            set chosen $edge
+        }
+    }
+    return $chosen
+}
+foreach edge [lrange $search_edges 1 end] {
+    set ref_clock [nearest_edge $ref_clocks [expr {$edge + 0.3e-9}]]
+    set fb_clock [nearest_edge $fb_clocks $ref_clock]
+    if {$ref_clock eq "" || $fb_clock eq "" || abs($ref_clock - $edge - 0.3e-9) > 0.3e-9
+            || abs($fb_clock - $ref_clock) > 1e-9} {
+        fail [format "balance search: no clock edges about the reference edge at %.3f ns" [expr {$edge * 1e9}]]
+    }
+    lappend clock_delays [expr {$fb_clock - $ref_clock}]
+    lappend ref_delays [expr {$ref_clock - $edge - 0.1e-9}]
+}
+lassign $search_phases phase_a phase_b
+lassign $clock_delays delay_a delay_b
+set clock_balance [expr {$delay_a + ($balance - $phase_a) * ($delay_b - $delay_a) / ($phase_b - $phase_a)}]
+set ref_delay [expr {[tcl::mathop::+ {*}$ref_delays] / [llength $ref_delays]}]
+note [format "balance: charges %s fC at fb %s ps, fb clock %+.1f ps behind the reference clock, reference path %.1f ps" \
+    [join [lmap charge $charges {format %+.2f [expr {$charge * 1e15}]}] /] \
+    [join [lmap phase $search_phases {format %+.0f [expr {$phase * 1e12}]}] /] \
+    [expr {$clock_balance * 1e12}] [expr {$ref_delay * 1e12}]]
+
+# ------------------------------------------------------------------------------
 # start point and step limit
 # ------------------------------------------------------------------------------
 # The start point runs at the lock point until the divider has counted whole
@@ -500,18 +589,21 @@ if {abs([loop_phase $close_edge] - $wanted) > 1e-3} {
     fail "no divider edge predicted for the loop's closing"
 }
 
-# The reference crosses vdd/2 half an edge after its start and passes the same
-# clock buffer as fb, so its crossing is placed on the divider edge.
+# The reference crosses vdd/2 half an edge after its start. Its crossing is
+# placed so that the fb clock follows the reference clock by the balance at
+# the closing edge, from the divider's clock delay in the start point and
+# the reference path's in the search.
+set ref_shift [expr {$clock_delay - $ref_delay - $clock_balance}]
 set ref_edges {}
-set at [expr {$close_edge - $open_cycles * $ref_period}]
+set at [expr {$close_edge + $ref_shift - $open_cycles * $ref_period}]
 for {set index 0} {$index <= $pre_cycles + $post_cycles} {incr index} {
     lappend ref_edges $at
     set at [expr {$at + ($index < $pre_cycles ? $ref_period : $ref_after)}]
 }
 set close_at [expr {$close_edge - $close_lead}]
-note [format "loop closes at %.3f ns on the divider edge predicted at %.3f ns, %.1f ps off even spacing" \
+note [format "loop closes at %.3f ns on the divider edge predicted at %.3f ns, %.1f ps off even spacing, reference %+.1f ps from it" \
     [expr {$close_at * 1e9}] [expr {$close_edge * 1e9}] \
-    [expr {($close_edge - $first_edge - $open_cycles * $ratio / $f_target) * 1e12}]]
+    [expr {($close_edge - $first_edge - $open_cycles * $ratio / $f_target) * 1e12}] [expr {$ref_shift * 1e12}]]
 set pwl [list 0 0]
 foreach edge $ref_edges next [concat [lrange $ref_edges 1 end] [expr {[lindex $ref_edges end] + $ref_after}]] {
     set rise [expr {$edge - $ref_edge / 2}]
@@ -669,6 +761,8 @@ puts [format "vtune_lock_v = %.4f" $vtune_lock]
 puts [format "vtune_start_v = %.5f" $vtune_start]
 puts [format "start_point_ppm = %.1f" [expr {($f_start / $f_target - 1.0) * 1e6}]]
 puts [format "record_start_ppm = %.1f" [expr {($f_record_start / $f_target - 1.0) * 1e6}]]
+puts [format "balance_clock_ps = %.1f" [expr {$clock_balance * 1e12}]]
+puts [format "reference_shift_ps = %.1f" [expr {$ref_shift * 1e12}]]
 puts [format "first_phase_error_ps = %.1f" [lindex $phase_errors 0]]
 puts [format "step_phase_error_ps = %.1f" $phase_before]
 puts [format "pre_step_phase_wander_ps = %.1f" $phase_wander]

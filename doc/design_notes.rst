@@ -1967,6 +1967,44 @@ block, in the order the blocks were brought up.
    until the run is made robust, for example by a retry at 50 steps a cycle
    from the last good state.
 
+13.11 Loop closed off its balance at slow
+   On the 50 fF bank at slow the transistor record reached only 0.23 of the
+   step over the last third of its window, under the 0.25 that the
+   comparison requires, and the bench gave no figure. The loop itself
+   followed the model. The output frequency against the cycle mean of vtune
+   gave 140.7 MHz/V, against the fitted 141.0 MHz/V, and the comparison run
+   on the same record without that check gave 6.75 % and a loop gain of
+   85.1 %. The cause was the start. The reference was placed on the divider
+   edge, but its path from the source to ref_clk took 232 ps and fb to
+   fb_clk took 169 ps, so the loop closed with the fb clock 54 ps ahead of
+   the reference clock. Detector, pump and bleed balance near 0 ps in the
+   spur bench's deck and near +24 ps in the loop, read from the charge on
+   the filter's capacitors cycle by cycle. The start therefore drove vctrl
+   down, and the output fell to 0.19 of the step below nominal before the
+   step. The model with its fitted start phase of 91 ps showed the same dip.
+
+   The bench now runs the spur bench's deck of detector, pump and filter at
+   the lock point and code, at fb phases of -290 and -50 ps, and places the
+   reference so that the fb clock follows the reference clock by the
+   balance at the closing edge. The search costs about 6 s of CPU. The table
+   gives the slow run before and after the change (signoff sim on commit
+   eadb909, schematic).
+
+   ===============================  ===========  ===========
+   Figure                           Before       After
+   ===============================  ===========  ===========
+   Phase error at the closing edge  -53.8 ps     +7.2 ps
+   Fitted start phase               91.1 ps      43.8 ps
+   Largest pre-step response        16.3 %       10.1 %
+   Last third of the window         0.23         0.38
+   Step error                       none         5.17 %
+   Loop gain                        none         88.08 %
+   ===============================  ===========  ===========
+
+   In the loop the filter's charge a cycle rises by 0.141 fC for each ps of
+   phase error, against 0.173 fC in the search deck, which is in line with
+   a loop gain under the model's (note 13.8).
+
 14. Corner crossings
 ====================
 

@@ -589,7 +589,9 @@ tuning gain. A 60 ns run of the loaded oscillator gives the start point and
 the snapshot of divider, detector and bias. The whole transistor loop then
 starts with the detector held for eight reference cycles, closes on a
 divider edge predicted from the start point's tank, and takes a reference
-frequency step of 1000 ppm. The output frequency is compared with the
+frequency step of 1000 ppm. The reference is placed so that the loop closes
+at the balance of detector, pump and bleed, found by the spur bench's search
+deck at the lock point. The output frequency is compared with the
 model's over 0.26 us after the step (row model_agreement), and the loop
 gain fitted from the record is printed against the model's (project row
 agreement_loop_gain, within 10 %). Its oscillator runs take at most 25
