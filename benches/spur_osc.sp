@@ -46,7 +46,11 @@ xbwl  win_low  0 0 vddd vddd vctrl_low  sky130_fd_sc_hd__buf_2
 xbwh  win_high 0 0 vddd vddd vctrl_high sky130_fd_sc_hd__buf_2
 xvco  vtune band3 band2 band1 band0 en ibias_vco lp ln outp outn vdda 0 lilac_vco
 xcoil lp ln 0 lilac_coil
-xmmd  outp outn p3 p2 p1 p0 en ibias_mmd fb vdda 0 lilac_mmd
+* The divider is parked through the operating point, where its latches have
+* no defined state, and enabled on a smooth edge 0.15 ns into the run.
+bdiv  ddiv 0 v={vdd}*0.5*(1+tanh((time-0.15e-9)/25e-12))
+xbdiv ddiv 0 0 vddd vddd en_div sky130_fd_sc_hd__buf_2
+xmmd  outp outn p3 p2 p1 p0 en_div ibias_mmd fb vdda 0 lilac_mmd
 * fb carries the logic buffer and its wire but not the detector, whose
 * flip-flops would double the cost of a point and cannot move the tank.
 xfbl  fb 0 0 vddd vddd fbo sky130_fd_sc_hd__clkbuf_2

@@ -1634,6 +1634,35 @@ block, in the order the blocks were brought up.
    matching) times the core's gain. The bench's check stays at 1.10 to
    1.35 V, and the generator is left unchanged here.
 
+10.18 Probe operating point with the divider running
+   The spur bench's oscillator deck was the only one that left the divider
+   enabled through its operating point. With the divider's loads at
+   L 1.6 um (note 5.9) its latches hold a gain above one with the clocks
+   balanced, and every stepping then failed on the probe at tt and at ff
+   with high passives, where ngspice's transient operating point either
+   ran on or ended in a time step too small. The same deck converged at ff
+   with high passives when only a buffer was added on the divider's
+   enable, so the outcome hung on small changes anywhere in the deck. The
+   divider is now parked through the operating point and enabled on a
+   smooth edge 0.15 ns into each run, as in the other oscillator decks.
+   It does not start within the 3 ns runs, so the tank carries a parked
+   divider. The table gives ref_spur before (clean-clone CI run of commit
+   e2934d8, and signoff sim on commit eadb909 at the crossing) and after
+   (signoff sim on the parked deck), schematic.
+
+   ===============  ===========  ===========
+   Corner           Before       After
+   ===============  ===========  ===========
+   tt               -86.96 dBc   -87.22 dBc
+   slow             -85.20 dBc   -85.36 dBc
+   fast             -86.03 dBc   -85.24 dBc
+   ff_passive_high  -92.28 dBc   -92.38 dBc
+   ===============  ===========  ===========
+
+   At ss, -40 C and 1.71 V the probe now converges, and the bench stops
+   later, on vtune 30.5 mV off its force in band 4 at v_hi, beyond the
+   bench's tolerance (note 10.6).
+
 11. Noise estimate
 ==================
 
