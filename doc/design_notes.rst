@@ -494,15 +494,16 @@ block, in the order the blocks were brought up.
    passives and in band 0 at 0.887 V at ff with high passives.
 
    In the same CI run the model bench's worst hk_ceiling figure moved from
-   -2.95 to -3.26 ppm (slow), 10.5 % worse, and the agreement bench gave no
-   figure at slow, where its transistor record did not follow the
-   reference step (6.99 % on the 33 fF bank). The model bench there read
-   the pump at codes 28, 32 and 40 instead of 28, 32 and 36. Read at 28,
-   32, 36 and 40 on the same schematic (signoff sim at slow) the slow
-   figure is -3.23 ppm (9.5 % worse), so the move comes from the band plan
-   and not from the pump table. A change may cost a listed miss at most a
-   tenth of its figure, and the agreement figure at slow is lost, so the
-   bank is not yet accepted on that count.
+   -2.95 to -3.26 ppm (slow), and the agreement bench gave no figure at
+   slow (6.99 % on the 33 fF bank). The model bench there read the pump at
+   codes 28, 32 and 40. Read at 28, 32, 36 and 40 the slow figure is
+   -3.23 ppm (signoff sim on commit 6b7b77c), 9.5 % worse than on the
+   33 fF bank. The agreement bench's lost figure came from its start off
+   the detector's balance (note 13.11), and it now reads 5.69 % at slow.
+   With the divider's loads of note 5.9, the loop locks on transistors at
+   both passives crossings (band 12 at 0.820 V at ss with low passives and
+   band 0 at 0.891 V at ff with high passives, make crossings on commit
+   6b7b77c).
 
 3.16 Runs stopped at the divider's enable edge
    With the 50 fF bank, ngspice stopped runs with "Timestep too small" a

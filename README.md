@@ -32,17 +32,22 @@ The clean-clone CI run of commit e2934d8 (66.5 minutes of wall time, 268
 CPU minutes) ended SIGNOFF FAIL. Its rows were OPEN, with every row that
 failed or gave no figure on the pending list, but the fault
 logic_difference_cleared_in_lock could not be shown while logic_failures
-fails without it, and it is now listed as pending too. Its oscillator has the 50 fF bank that spans the MIM
-capacitors' corner spread (design note 3.15). The agreement bench's
-transistor run stopped at fast on a varactor model overflow (design note
-13.10), and at slow its record did not follow the reference step. Six of
-the twenty spur samples gave no figure, five because the bias reference
-left its check under mismatch (design note 10.17). Two logic bench checks
-fail on the band tables of the new bank, and hk_ceiling and tri_ceiling
-error because signoff reads the locked out_of_reach records as files. The
-table gives each row with its worst figure over the corners. A figure
-marked CI comes from that run, and the others from the development runs
-named in sections 1.2 and 1.6.
+fails without it, and it is now listed as pending too. Its oscillator has
+the 50 fF bank that spans the MIM capacitors' corner spread (design note
+3.15). Since that run the divider's CML loads are longer (design note
+5.9), the spur bench parks the divider through its operating point (design
+note 10.18), the agreement bench closes its loop at the detector's balance
+(design note 13.11), and the model bench reads the pump at four codes. The
+rows these change carry figures from `signoff sim` runs on commits 6b7b77c
+and 3c14d65, marked dev. The agreement bench's transistor run stops at fast
+on a varactor model overflow (design note 13.10), five of the twenty spur
+samples give no figure because the bias reference leaves its check under
+mismatch (design note 10.17), two logic bench checks fail on the band
+tables of the new bank, and hk_ceiling and tri_ceiling error because
+signoff reads the locked out_of_reach records as files. The table gives
+each row with its worst figure over the corners. A figure marked CI comes
+from that run, and the others from the development runs named in sections
+1.2 and 1.6.
 
 | Row | Worst figure (corner) | Limit | Source | State |
 |---|---|---|---|---|
@@ -51,18 +56,18 @@ named in sections 1.2 and 1.6.
 | band_overlap | 91.41 MHz (slow, CI) | at least 15 MHz | schematic | met |
 | tracking | 150.9 mV (slow, CI) | at least 50 mV | schematic | met |
 | range_ceiling | 3.31704 GHz (fast, CI) | at most 3.6 GHz | schematic | met |
-| divider_speed | 4.3 GHz (tt, slow and fast, CI) | at least 3.6 GHz | schematic | met |
+| divider_speed | 4.3 GHz (tt, slow and fast, dev 6f610cb) | at least 3.6 GHz | schematic | met |
 | output_duty | 52.29 % (fast, CI) | at least 45 and at most 55 % | schematic | met |
 | output_swing | 99.10 % of vdd (slow, CI) | at least 90 % of vdd | schematic | met |
-| ref_spur | -85.20 dBc (slow, CI) | at most -45 dBc | schematic | met |
-| ref_spur_mismatch | -84.39 dBc over 14 of 20 samples (tt, CI); 6 samples without a figure | at most -45 dBc | schematic | unmet, pending |
+| ref_spur | -85.24 dBc (fast, dev 3c14d65) | at most -45 dBc | schematic | met |
+| ref_spur_mismatch | -83.74 dBc over 15 of 20 samples (tt, dev 3c14d65); 5 samples without a figure | at most -45 dBc | schematic | unmet, pending |
 | bandwidth_low | 0.885 MHz (slow, CI) | at least 0.8 MHz | model | met |
 | bandwidth_high | 1.157 MHz (slow, CI) | at most 1.2 MHz | model | met |
 | phase_margin | 51.49 deg (fast, CI) | at least 50 deg | model | met |
 | jitter | 0.8869 ps rms (slow, CI) | at most 1.5 ps rms | model estimate | met |
 | hk_reduction | 18.56 dB (slow, CI) | at least 16 dB | model | met |
 | tri_reduction | 18.80 dB (fast, CI) | at least 13 dB | model | met |
-| hk_ceiling | -3.26 ppm (slow, CI) | at least 0 ppm | model | out of reach, pending |
+| hk_ceiling | -3.23 ppm (slow, dev 6b7b77c) | at least 0 ppm | model | out of reach, pending |
 | tri_ceiling | -3.26 ppm (fast, CI) | at least 0 ppm | model | out of reach, pending |
 | hk_depth | 4547.7 ppm (slow, CI) | at least 4400 and at most 4600 ppm | model | met |
 | tri_depth | 4558.0 ppm (slow, CI) | at least 4400 and at most 4600 ppm | model | met |
@@ -73,8 +78,8 @@ named in sections 1.2 and 1.6.
 | lock_typical | 1 (tt, CI) | at least 1 | schematic | met |
 | lock_corners | 1 at tt, slow and fast (CI) | at least 1 | schematic | met |
 | power | 17.615 mW (tt, CI) | at most 34 mW | schematic | met |
-| model_agreement | 9.56 % (tt, CI); no figure at slow and fast | at most 20 % | schematic and model | unmet at slow and fast, pending |
-| agreement_loop_gain (project) | 83.37 % of the model's (tt, CI); no figure at slow and fast | at least 90 and at most 110 % | schematic and model | unmet, pending |
+| model_agreement | 8.43 % (tt, dev 6b7b77c); no figure at fast | at most 20 % | schematic and model | unmet at fast, pending |
+| agreement_loop_gain (project) | 83.82 % of the model's (tt, dev 6b7b77c); no figure at fast | at least 90 and at most 110 % | schematic and model | unmet, pending |
 | logic_failures | 2 (CI) | at most 0 | RTL | unmet, pending |
 | logic_checks | 1188 (CI) | at least 200 | RTL | met |
 | logic_reset | 0 (CI) | at most 0 | RTL | met |
@@ -134,7 +139,7 @@ commit. They are schematic figures.
 The oscillator's range ends are read 36 to 40 ns after start, on settled
 frequencies (vco bench, in the clean-clone CI run of commit e2934d8 at tt,
 slow and fast, and its short form at the five crossings of `make
-crossings` on the same schematic). The bank unit is 50 fF and the fixed
+crossings` on commit 6b7b77c, whose oscillator is the same). The bank unit is 50 fF and the fixed
 capacitor 612 fF (design note 3.15). Overlap and tracking at the passives
 crossings come from the full vco bench on the 7.5 um bank switches (commit
 2f7b8ef), whose range ends read within 6 MHz of these.
@@ -144,11 +149,11 @@ crossings come from the full vco bench on the 7.5 um bank switches (commit
 | tt | 2.7354 GHz (165 MHz spare) | 3.2088 GHz (159 MHz) | 106.5 MHz | 195.0 mV | 3.2586 GHz | 2662 ppm |
 | slow | 2.6647 GHz (235 MHz) | 3.1450 GHz (95 MHz) | 91.4 MHz | 150.9 mV | 3.1839 GHz | 1874 ppm |
 | fast | 2.7978 GHz (102 MHz) | 3.2595 GHz (210 MHz) | 124.0 MHz | 245.9 mV | 3.3170 GHz | 3276 ppm |
-| ss, -40 C, 1.71 V | 2.6774 GHz (223 MHz) | 3.1678 GHz (118 MHz) | | | 3.2099 GHz | 1821 ppm |
-| ff, -40 C, 1.71 V | 2.8085 GHz (92 MHz) | 3.2607 GHz (211 MHz) | | | 3.3237 GHz | 3280 ppm |
-| ff, 125 C, 1.71 V | 2.7957 GHz (104 MHz) | 3.2416 GHz (192 MHz) | | | 3.2981 GHz | 3013 ppm |
-| ss, res and cap low | 2.8824 GHz (17.6 MHz) | 3.3403 GHz (290 MHz) | 99.4 MHz | 169.1 mV | 3.3846 GHz | 2634 ppm |
-| ff, res and cap high | 2.5986 GHz (301 MHz) | 3.0887 GHz (38.7 MHz) | 124.3 MHz | 188.7 mV | 3.1418 GHz | 2213 ppm |
+| ss, -40 C, 1.71 V | 2.6773 GHz (223 MHz) | 3.1678 GHz (118 MHz) | | | 3.2099 GHz | 1833 ppm |
+| ff, -40 C, 1.71 V | 2.8085 GHz (92 MHz) | 3.2607 GHz (211 MHz) | | | 3.3236 GHz | 3298 ppm |
+| ff, 125 C, 1.71 V | 2.7957 GHz (104 MHz) | 3.2415 GHz (192 MHz) | | | 3.2981 GHz | 3035 ppm |
+| ss, res and cap low | 2.8823 GHz (17.7 MHz) | 3.3402 GHz (290 MHz) | 99.4 MHz | 169.1 mV | 3.3846 GHz | 2658 ppm |
+| ff, res and cap high | 2.5986 GHz (301 MHz) | 3.0886 GHz (38.6 MHz) | 124.3 MHz | 188.7 mV | 3.1417 GHz | 2236 ppm |
 
 ![Tuning curves at five corners](doc/vco_tuning.png)
 
@@ -158,15 +163,17 @@ settling figure is the change of the range-end periods from the 1.0 to
 3.0 ns window, in which every other point is still read, to 36 to 40 ns
 (pending: oscillator_early_points).
 
-The divider (mmd bench, commit dd98eea) counts right every cycle up to the
-top of its 3.6 to 4.3 GHz grid at tt, slow and fast, and to 4.1 GHz at ss,
--40 C and 1.71 V, where the converter failed before (finding Q10).
+The divider (mmd bench, signoff sim on commit 6f610cb at tt, slow, fast
+and both passives crossings, and `make crossings` on commit 6b7b77c at
+ss, -40 C and 1.71 V) counts right every cycle up to the top of its 3.6 to
+4.3 GHz grid, and to 4.1 GHz at ss, -40 C and 1.71 V. Its CML loads were
+lengthened so that it counts at ss with low passives (design note 5.9).
 
-| Figure | tt | slow | fast | ss, -40 C, 1.71 V |
-|---|---|---|---|---|
-| Highest input frequency counted right every cycle | 4.3 GHz | 4.3 GHz | 4.3 GHz | 4.1 GHz |
-| Supply current | 2.118 mA | 1.866 mA | 2.467 mA | 1.685 mA |
-| CPU | 5.73 min | 5.89 min | 10.79 min | 7.44 min |
+| Figure | tt | slow | fast | ss, -40 C, 1.71 V | ss, res and cap low | ff, res and cap high |
+|---|---|---|---|---|---|---|
+| Highest input frequency counted right every cycle | 4.3 GHz | 4.3 GHz | 4.3 GHz | 4.1 GHz | 4.3 GHz | 4.3 GHz |
+| Supply current | 2.112 mA | 1.829 mA | 2.477 mA | 1.721 mA | 2.090 mA | 2.068 mA |
+| CPU | 2.51 min | 2.26 min | 3.27 min | 6.92 min | 2.27 min | 3.35 min |
 
 The output buffer is measured on the running oscillator (outbuf bench,
 commit 904becf at tt, slow and fast, 61e7b49, 7c47bd0 and 5f9b123 at the
@@ -190,20 +197,18 @@ as follows.
 | Window comparator errors, low and high | 4.44, 5.33 mV | 7.10, 8.22 mV | 4.54, 5.15 mV |
 | Current drawn from vctrl | 0.009 nA | 0.758 nA | 0.003 nA |
 
-The other blocks at the crossings were last run on the 50 fF bank with its
-first, 7.5 um switches (`make crossings` on commit 0f370b1, and the divider
-at ss with low passives by `signoff sim` on commit 2f7b8ef). The table gives
-those rows, failures too. The present schematic's range ends at the
-crossings are in the table above, and `signoff/pending` (entry corners)
-says what has not been run on it.
+The other blocks at the crossings were run on the present schematic by
+`make crossings` on commit 6b7b77c, with the spur rows from `signoff sim`
+on the spur bench of commit 3c14d65. The table gives those rows, failures
+too.
 
 | Crossing | Rows met | Rows without a figure or missed |
 |---|---|---|
-| ss, -40 C, 1.71 V | lock 1 (settling 1.467 us, 14.15 mW) | |
-| ff, 125 C, 1.71 V | lock 1 (settling 1.356 us, 18.45 mW); duty 51.34 %, swing 99.50 %; ref_spur -80.74 dBc; window 7.29, 7.84 mV, 1.788 nA; pump_step 0.138 % | divider_speed (late launch at 4.3 GHz, design note 5.8) |
-| ff, -40 C, 1.71 V | lock 1 (settling 1.436 us, 17.96 mW) | |
-| ss, res and cap low | ref_spur -77.96 dBc; window 6.53, 7.54 mV, 0.74 nA; pump_step 0.091 % | divider: counts no cycle from 4.3 down to 2.9 GHz, so the loop cannot lock there on transistors |
-| ff, res and cap high | ref_spur -91.61 dBc; window 5.09, 5.82 mV, 0.10 nA; pump_step 0.223 % | |
+| ss, -40 C, 1.71 V | duty 49.38 %, swing 99.09 %; window 5.85, 6.72 mV, 0.071 nA; pump_step 0.119 % | lock (the bench locked in band 4, settling 1.207 us, 14.17 mW, but a retried search point printed ngspice's 'Timestep too small', which voids the run); ref_spur (vtune 30.5 mV off its force, design note 10.18) |
+| ff, 125 C, 1.71 V | lock 1 (settling 1.446 us, 18.43 mW); duty 51.35 %, swing 99.50 %; ref_spur -80.52 dBc; window 7.29, 7.84 mV, 1.788 nA; pump_step 0.138 % | divider_speed (late launch at 4.3 GHz, design note 5.8) |
+| ff, -40 C, 1.71 V | lock 1 (settling 1.516 us, 17.97 mW); duty 51.92 %, swing 99.82 % | |
+| ss, res and cap low | lock 1 (band 12 at 0.820 V, settling 1.357 us, 17.26 mW); ref_spur -78.63 dBc; window 6.53, 7.54 mV, 0.74 nA; pump_step 0.091 % | |
+| ff, res and cap high | lock 1 (band 0 at 0.891 V, settling 1.356 us, 17.75 mW); ref_spur -92.38 dBc; window 5.09, 5.82 mV, 0.10 nA; pump_step 0.223 % | |
 
 ### 1.3 Logic
 
@@ -552,7 +557,7 @@ through the sign-off netlist and runs the phase-domain model in `model/`.
 It runs the bare oscillator at the tuning points of every band that can
 hold 2.9865 to 3.000 GHz, corrected by the load shift measured at loaded
 anchor points, and the two bands the band check can keep also at -40 and
-125 C; the pump at codes 28, 32 and 40 and three control voltages; an AC run
+125 C; the pump at codes 28, 32, 36 and 40 and three control voltages; an AC run
 of lilac_lf with the varactors on vtune, to which R1, C1, C2, R3 and C3 are
 fitted; one detector cycle for its reset delay; and the divider's delay. It
 dumps both profiles from the RTL over 34 periods with a register stop, and
