@@ -38,8 +38,10 @@ the 50 fF bank that spans the MIM capacitors' corner spread (design note
 5.9), the spur bench parks the divider through its operating point (design
 note 10.18), the agreement bench closes its loop at the detector's balance
 (design note 13.11), and the model bench reads the pump at four codes. The
-rows these change carry figures from `signoff sim` runs on commits 6b7b77c
-and 3c14d65, marked dev. The agreement bench's transistor run stops at fast
+rows these change carry figures from `signoff sim` runs on commits 6f610cb,
+6b7b77c and 3c14d65, marked dev. The lock rows at tt, slow and fast are
+still those of that run, on the shorter loads; on the present divider the
+loop locked at the five crossings (section 1.2). The agreement bench's transistor run stops at fast
 on a varactor model overflow (design note 13.10), five of the twenty spur
 samples give no figure because the bias reference leaves its check under
 mismatch (design note 10.17), two logic bench checks fail on the band
