@@ -41,7 +41,8 @@ note 10.18), the agreement bench closes its loop at the detector's balance
 rows these change carry figures from `signoff sim` runs on commits 6f610cb,
 6b7b77c and 3c14d65, marked dev. The lock rows at tt, slow and fast are
 still those of that run, on the shorter loads; on the present divider the
-loop locked at the five crossings (section 1.2). The agreement bench's transistor run stops at fast
+lock bench locked at the five crossings, though signoff took no figure at
+ss, -40 C, where a retried search point voided the run (section 1.2). The agreement bench's transistor run stops at fast
 on a varactor model overflow (design note 13.10), five of the twenty spur
 samples give no figure because the bias reference leaves its check under
 mismatch (design note 10.17), two logic bench checks fail on the band
