@@ -1265,6 +1265,18 @@ block, in the order the blocks were brought up.
    three times the longest wall time in the table, which overstates the
    wall time on an idle machine.
 
+7.47 Search point stopped just before its stop time at ss, -40 C
+   At ss, -40 C and 1.71 V (make crossings on commit 6b7b77c) the search
+   point of band 4 at 0.9 V stopped with "Timestep too small" at
+   7.49999 ns, 10 fs before its 7.5 ns stop, with the divider parked, both
+   seeded and unseeded. The third try, 2 % longer, ran through, and the
+   bench locked (settling 1.207 us, 14.17 mW), but ngspice's error text in
+   its log voids the run for signoff, so the crossing has no lock figure.
+   Ending the point on a pause just past its stop time, with the run set
+   5 % longer, stopped at the same 7.49999 ns, so the pause also sets a
+   breakpoint there, and that change was left out. The cause is still the
+   varactor model in a step of a few fs (note 3.16).
+
 8. Lock-bench measurement
 =========================
 
