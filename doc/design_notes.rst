@@ -503,7 +503,9 @@ block, in the order the blocks were brought up.
    With the divider's loads of note 5.9, the loop locks on transistors at
    both passives crossings (band 12 at 0.820 V at ss with low passives and
    band 0 at 0.891 V at ff with high passives, make crossings on commit
-   6b7b77c).
+   6b7b77c). The full vco bench there gives 100.4 and 122.3 MHz of least
+   overlap and 178.7 and 193.1 mV of tracking (signoff sim on commit
+   d57346c).
 
 3.16 Runs stopped at the divider's enable edge
    With the 50 fF bank, ngspice stopped runs with "Timestep too small" a

@@ -144,8 +144,8 @@ frequencies (vco bench, in the clean-clone CI run of commit e2934d8 at tt,
 slow and fast, and its short form at the five crossings of `make
 crossings` on commit 6b7b77c, whose oscillator is the same). The bank unit is 50 fF and the fixed
 capacitor 612 fF (design note 3.15). Overlap and tracking at the passives
-crossings come from the full vco bench on the 7.5 um bank switches (commit
-2f7b8ef), whose range ends read within 6 MHz of these.
+crossings come from the full vco bench there (signoff sim on commit
+d57346c).
 
 | Corner | range_low | range_high | Least overlap | Tracking | range_ceiling | Settling |
 |---|---|---|---|---|---|---|
@@ -155,8 +155,8 @@ crossings come from the full vco bench on the 7.5 um bank switches (commit
 | ss, -40 C, 1.71 V | 2.6773 GHz (223 MHz) | 3.1678 GHz (118 MHz) | | | 3.2099 GHz | 1833 ppm |
 | ff, -40 C, 1.71 V | 2.8085 GHz (92 MHz) | 3.2607 GHz (211 MHz) | | | 3.3236 GHz | 3298 ppm |
 | ff, 125 C, 1.71 V | 2.7957 GHz (104 MHz) | 3.2415 GHz (192 MHz) | | | 3.2981 GHz | 3035 ppm |
-| ss, res and cap low | 2.8823 GHz (17.7 MHz) | 3.3402 GHz (290 MHz) | 99.4 MHz | 169.1 mV | 3.3846 GHz | 2658 ppm |
-| ff, res and cap high | 2.5986 GHz (301 MHz) | 3.0886 GHz (38.6 MHz) | 124.3 MHz | 188.7 mV | 3.1417 GHz | 2236 ppm |
+| ss, res and cap low | 2.8823 GHz (17.7 MHz) | 3.3402 GHz (290 MHz) | 100.4 MHz | 178.7 mV | 3.3846 GHz | 2658 ppm |
+| ff, res and cap high | 2.5986 GHz (301 MHz) | 3.0886 GHz (38.6 MHz) | 122.3 MHz | 193.1 mV | 3.1417 GHz | 2236 ppm |
 
 ![Tuning curves at five corners](doc/vco_tuning.png)
 
