@@ -287,16 +287,12 @@ proc session_for {seed} {
 
 # Each point is {band vtune stop first last extra}: the frequency and the
 # tank's common mode are taken from rising tank crossings first to last, and
-# extra commands run after it. A seventh element {stop first last} replaces
-# those three when the point runs with the divider parked. A point with a
-# list of pauses stops at each of them until the script check returns 1.
-# Returns the point's output, or "" when its run failed.
-proc session_point {point cm parked seeded stretched {pauses {}} {check {}}} {
+# extra commands run after it. A point with a list of pauses stops at each
+# of them until the script check returns 1. Returns the point's output, or ""
+# when its run failed.
+proc session_point {point cm seeded stretched {pauses {}} {check {}}} {
     global vdd tmax
     lassign $point band vtune stop first last extra
-    if {$parked && [llength $point] > 6} {
-        lassign [lindex $point 6] stop first last
-    }
     if {$stretched} {
         set stop [format %.5g [expr {$stop * 1.02}]]
     }
@@ -308,7 +304,7 @@ proc session_point {point cm parked seeded stretched {pauses {}} {check {}}} {
     }
     lappend commands "alterparam vctrl_v=$vtune" \
         "alterparam vtune_v=[format %.5f [expr {$vtune - $::vtune_shift}]]" \
-        "alterparam tank_cm=[format %.4f $cm]" "alterparam enable_v=[expr {$parked ? 0 : $vdd}]" reset \
+        "alterparam tank_cm=[format %.4f $cm]" reset \
         "let t_a = -1" "let t_b = -1" "let cm = -1" "let vt = -1"
     if {[llength $pauses]} {
         lappend commands "stop when time > [lindex $pauses 0]"
@@ -343,36 +339,23 @@ proc session_point {point cm parked seeded stretched {pauses {}} {check {}}} {
     return $text
 }
 
-# A point whose operating point fails is made again with the divider
-# parked, seeded and then unseeded. At ss and ff at -40 C and 1.71 V the
-# seeded operating point of some points failed with the divider running and
-# converged with it parked. At fast a parked point once stopped on a varactor
-# overflow in a last step of under 10 fs before its stop time, so the last
-# retry runs 2 % longer, past every crossing it reads. A failed operating
-# point took 96 s of CPU in the probe at tt, 53 s of it in the transient
-# fallback, so once a point has needed the parked divider, every later
-# point starts parked. The start point still tries the running divider
-# first, because a parked one runs about twice as long.
-set curve_parked 0
+# The divider is parked through every operating point (note at the probe).
+# A point whose operating point fails is made again unseeded. At fast a
+# point once stopped on a varactor overflow in a last step of under 10 fs
+# before its stop time, so the last retry runs 2 % longer, past every
+# crossing it reads.
 proc oscillator_point {point cm {pauses {}} {check {}}} {
-    set parked_first [expr {$::divider_parked || ($::curve_parked && ![llength $pauses])}]
-    set attempts [expr {$parked_first ? {{1 1 0} {1 0 0} {1 1 1}} : {{0 1 0} {1 1 0} {1 0 0} {1 1 1}}}]
+    set attempts {{1 0} {0 0} {1 1}}
     foreach attempt $attempts {
-        lassign $attempt parked seeded stretched
+        lassign $attempt seeded stretched
         if {$attempt ne [lindex $attempts 0]} {
-            note [format "band %d at %s V: made again with the divider parked, %s%s" \
+            note [format "band %d at %s V: made again, %s%s" \
                 [lindex $point 0] [lindex $point 1] [expr {$seeded ? "seeded" : "unseeded"}] \
                 [expr {$stretched ? ", 2 % longer" : ""}]]
-        } elseif {$parked && !$::divider_parked} {
-            note [format "band %d at %s V: made with the divider parked, as the point before it" \
-                [lindex $point 0] [lindex $point 1]]
         }
-        set output [session_point $point $cm $parked $seeded $stretched $pauses $check]
+        set output [session_point $point $cm $seeded $stretched $pauses $check]
         if {$output ne ""} {
             check_reference $::session_deck $output xbias.vref
-            if {$parked && ![llength $pauses]} {
-                set ::curve_parked 1
-            }
             return $output
         }
     }
@@ -434,67 +417,22 @@ proc predict_band {f0 f15} {
     return [expr {min(15, max(0, $band))}]
 }
 
-# The divider's P register (four kit flip-flops with D on p3 to p0) comes
-# out of an unseeded operating point holding 0, so the cycle after the
-# first divider edge counts 16. Its latches are seeded with the preset
-# word, so that cycle is already whole. For each cell kind, the nodes that
-# follow Q are marked 1 and their inverses 0.
-set register_latches {
-    sky130_fd_sc_hd__dfrtp_1 {a_1108_47# 1 a_761_289# 1 a_1283_21# 0 a_543_47# 0}
-    sky130_fd_sc_hd__dfxtp_1 {a_891_413# 1 a_634_159# 1 a_1059_315# 0 a_466_413# 0}
-}
-proc register_seed {word} {
-    global cells vdd register_latches
-    set seed {}
-    foreach words [dict get $cells lilac_mmd elements] {
-        set data [lsearch -exact {p3 p2 p1 p0} [lindex $words 2]]
-        set cell [lindex $words end]
-        if {$data < 0 || ![dict exists $register_latches $cell] || ![dict exists $cells $cell]} {
-            continue
-        }
-        set latch [dict get $register_latches $cell]
-        set inner [lockmeas::subckt_nodes $cells $cell]
-        foreach {node level} $latch {
-            if {$node ni $inner} {
-                return {}
-            }
-        }
-        set bit [expr {($word >> (3 - $data)) & 1}]
-        lappend seed xmmd.[lindex $words end-1] [expr {$bit * $vdd}]
-        foreach {node level} $latch {
-            lappend seed xmmd.[lindex $words 0].$node [expr {($bit == $level) * $vdd}]
-        }
-    }
-    return [expr {[llength $seed] == 4 * 10 ? $seed : {}}]
-}
-
 # A short probe from a kick about vdd/2 finds the common mode and the
 # operating point that seeds every later point.
 #
-# The divider runs through every operating point, as in the loop, unless
-# the probe's operating point fails (ff at -40 C): the divider's bistable
-# stages have no defined state at DC while it runs. Its enable then stays
-# low through every search point's operating point and rises 0.1 ns into
-# the run, and the start point runs long enough for the divider to start
-# (about 21 ns) and is read after that.
+# The divider's bistable stages have no defined state at DC while it runs,
+# so its enable stays low through every operating point and rises 0.1 ns
+# into the run. With it running, one search point's operating point at tt
+# fell into ngspice's transient operating point and ran on for over 40 CPU
+# minutes (design note 7.48). The start point runs long enough for the
+# divider to start (about 21 ns) and is read after that.
 set vtune_shift 0.0
-set divider_parked 0
 set probe_point [list 0 0.9 $probe_stop $probe_first $probe_last {}]
-set osc_output [session_point $probe_point $half 0 1 0]
-if {$osc_output eq ""} {
-    note "the probe's operating point failed with the divider running, so the search parks the divider through its operating points"
-    set divider_parked 1
-    set osc_output [oscillator_point $probe_point $half]
-} else {
-    check_reference $session_deck $osc_output xbias.vref
-}
+set osc_output [oscillator_point $probe_point $half]
 set probe [point_figures $osc_output]
 set tank_cm [lindex $probe 3]
 note [format "tank common mode from a kick about vdd/2: %.4f V" $tank_cm]
 set search_seed [seed_from $osc_output [kick $half]]
-if {!$divider_parked} {
-    set search_seed [dict merge $search_seed [register_seed $preset_word]]
-}
 set first [lindex [oscillator_points {{0 0.9 4.5e-9 4 11 {}}} $tank_cm] 0]
 
 # As the swing builds, the varactors push charge onto vtune, which then
@@ -669,14 +607,10 @@ proc settle_deck {tref stop waves} {
 # The start point runs long enough for the divider to leave its
 # operating-point state and count whole cycles. It gives the oscillator
 # frequency at the start voltage, and the state nodes for the transistor run.
-# With the P register seeded, the first divider edge ends a partial cycle
-# and the next one ends a whole cycle, by about 21 ns. Without it the cycle
-# between them may count the operating point's word, and the first whole
-# cycle can end as late as about 31 ns. A parked divider starts about 22 ns
-# after its enable (29.5 ns at slow), counts 16 for two cycles from its reset
-# word, and ends its first whole cycle about 50 ns in. The run therefore
-# pauses every 4 ns from 24 ns on and stops at the first pause that holds a
-# whole cycle, 60 ns at most.
+# The parked divider starts about 22 ns after its enable (29.5 ns at slow),
+# counts 16 for two cycles from its reset word, and ends its first whole
+# cycle about 50 ns in. The run therefore pauses every 4 ns from 24 ns on
+# and stops at the first pause that holds a whole cycle, 60 ns at most.
 set start_pauses {}
 for {set at 24} {$at < 60} {incr at 4} {
     lappend start_pauses ${at}e-9
@@ -719,30 +653,14 @@ proc start_check {} {
 
 proc start_point {} {
     global band vtune_start tank_cm start_pauses
-    lassign [expr {$::divider_parked ? {80 110} : {10 30}}] first last
-    set point [list $band $vtune_start 60e-9 $first $last {} {60e-9 80 110}]
+    set point [list $band $vtune_start 60e-9 80 110 {}]
     set ::osc_output [oscillator_point $point $tank_cm $start_pauses start_check]
     set ::f_start [lindex [point_figures $::osc_output] 2]
     return [start_waves]
 }
 
-if {!$divider_parked && ![llength [register_seed $preset_word]]} {
-    note "no P register of four kit flip-flops found in lilac_mmd, so the start point may run to 32 ns"
-}
 set waves [start_point]
 lassign [snapshot_edge $waves $f_start] snapshot_edge edges
-
-# At slow the seeded P register once counted 16 (word 0) in the start point,
-# so its first whole cycle came after 24 ns. The run then goes on to the
-# next pause. A start point that holds no whole cycle in 60 ns is made again
-# as with a parked divider, which loads the preset word from the bus before
-# its first whole cycle.
-if {$snapshot_edge eq "" && !$divider_parked} {
-    note "no whole divider cycle in the start point (edges $edges), made again with the divider parked"
-    set divider_parked 1
-    set waves [start_point]
-    lassign [snapshot_edge $waves $f_start] snapshot_edge edges
-}
 if {$snapshot_edge eq ""} {
     fail "the divider gave no whole cycle in the start point (edges $edges)"
 }

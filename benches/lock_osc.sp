@@ -39,8 +39,9 @@ xbb2 db2 0 0 vddd vddd band2 sky130_fd_sc_hd__buf_2
 xbb1 db1 0 0 vddd vddd band1 sky130_fd_sc_hd__buf_2
 xbb0 db0 0 0 vddd vddd band0 sky130_fd_sc_hd__buf_2
 xben den 0 0 vddd vddd en    sky130_fd_sc_hd__buf_2
-* smooth edge without a breakpoint, as in the vco bench's deck
-bmen dmen 0 v={enable_v}+({vdd}-{enable_v})*0.5*(1+tanh((time-125e-12)/12.5e-12))
+* The divider is parked through the operating point and enabled on a
+* smooth edge 0.125 ns into the run.
+bmen dmen 0 v={vdd}*0.5*(1+tanh((time-125e-12)/12.5e-12))
 xbmen dmen 0 0 vddd vddd en_mmd sky130_fd_sc_hd__buf_2
 xbp3 dp  0 0 vddd vddd p3    sky130_fd_sc_hd__buf_2
 xbp2 dp  0 0 vddd vddd p2    sky130_fd_sc_hd__buf_2
@@ -75,10 +76,8 @@ cwn   clk_n 0 40f
 * ------------------------------------------------------------------------------
 * point: band, vctrl, vtune and tank kick, set by alterparam and reset
 * ------------------------------------------------------------------------------
-* The divider's enable rises 0.1 ns into the run when enable_v is 0 (divider
-* parked through the operating point) and is held high otherwise.
 .param band3_v=0 band2_v=0 band1_v=0 band0_v=0
-.param vctrl_v=0.9 vtune_v=0.9 tank_cm=0.9 enable_v={vdd}
+.param vctrl_v=0.9 vtune_v=0.9 tank_cm=0.9
 .ic v(lp)={tank_cm+@KICK@} v(ln)={tank_cm-@KICK@}
 .ic v(vtune)={vtune_v} v(vctrl)={vctrl_v}
 @NODESET@
