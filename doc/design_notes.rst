@@ -1279,6 +1279,19 @@ block, in the order the blocks were brought up.
    breakpoint there, and that change was left out. The cause is still the
    varactor model in a step of a few fs (note 3.16).
 
+7.48 Search point stuck in the transient operating point at tt
+   In the clean-clone CI run of commit d57346c, with the divider's loads
+   at L 1.6 um (note 5.9), the lock bench's probe converged at tt with the
+   divider running, but the next point, band 5 at 0.5 V, failed dynamic
+   and true gmin stepping and source stepping (singular matrix at
+   xvco.xcvp4.p2) and then ran in ngspice's transient operating point for
+   over 40 CPU minutes without an answer, toward the bench's 95-minute
+   limit. Only a failed operating point sent the search to the parked
+   divider, and this one never failed. The search now parks the divider
+   through every operating point, as the fast corner and the crossings
+   already did after their probes failed, and the start point always runs
+   to the parked divider's first whole cycle (about 50 ns).
+
 8. Lock-bench measurement
 =========================
 

@@ -39,10 +39,11 @@ the 50 fF bank that spans the MIM capacitors' corner spread (design note
 note 10.18), the agreement bench closes its loop at the detector's balance
 (design note 13.11), and the model bench reads the pump at four codes. The
 rows these change carry figures from `signoff sim` runs on commits 6f610cb,
-6b7b77c and 3c14d65, marked dev. The lock rows at tt, slow and fast are
-still those of that run, on the shorter loads; on the present divider the
-lock bench locked at the five crossings, though signoff took no figure at
-ss, -40 C, where a retried search point voided the run (section 1.2). The agreement bench's transistor run stops at fast
+6b7b77c, 3c14d65 and e3a5b8b, marked dev. The lock bench now parks the
+divider through every search operating point (design note 7.48). It locked
+at tt, slow and fast and at the five crossings, though signoff took no
+figure at ss, -40 C, where a retried search point voided the run (section
+1.2). The agreement bench's transistor run stops at fast
 on a varactor model overflow (design note 13.10), five of the twenty spur
 samples give no figure because the bias reference leaves its check under
 mismatch (design note 10.17), two logic bench checks fail on the band
@@ -78,9 +79,9 @@ from that run, and the others from the development runs named in sections
 | division_high | 31 (RTL sequence, CI) | at most 31 | model | met |
 | hk_advantage (stretch) | -0.33 dB (tt and slow, CI) | at least 2 dB | model | unmet |
 | cold_lock (stretch) | 60.52 us (fast, CI) | at most 60 us | model | unmet |
-| lock_typical | 1 (tt, CI) | at least 1 | schematic | met |
-| lock_corners | 1 at tt, slow and fast (CI) | at least 1 | schematic | met |
-| power | 17.615 mW (tt, CI) | at most 34 mW | schematic | met |
+| lock_typical | 1 (tt, dev e3a5b8b) | at least 1 | schematic | met |
+| lock_corners | 1 at tt, slow and fast (dev e3a5b8b) | at least 1 | schematic | met |
+| power | 17.590 mW (tt, dev e3a5b8b) | at most 34 mW | schematic | met |
 | model_agreement | 8.43 % (tt, dev 6b7b77c); no figure at fast | at most 20 % | schematic and model | unmet at fast, pending |
 | agreement_loop_gain (project) | 83.82 % of the model's (tt, dev 6b7b77c); no figure at fast | at least 90 and at most 110 % | schematic and model | unmet, pending |
 | logic_failures | 2 (CI) | at most 0 | RTL | unmet, pending |
@@ -106,9 +107,10 @@ development runs on the repaired blocks before the 14 kHz tail filter
 their estimated wire loads; the correction gains are those recomputed with
 the filter deck that carries the varactors (commit 3b82855). The settling
 run behind them uses fitted oscillator and divider models, as section 4.1
-describes. They were measured on the 33 fF bank. In the clean-clone CI run
-of commit e2934d8, on the 50 fF bank, the bench locked at tt, slow and fast
-(settling 1.566, 0.727 and 1.436 us, 17.615, 14.635 and 21.317 mW).
+describes. They were measured on the 33 fF bank. On the 50 fF bank, the
+longer divider loads and the parked search (signoff sim on commit e3a5b8b)
+the bench locked at tt, slow and fast (settling 1.506, 0.707 and 1.436 us,
+17.59, 14.59 and 21.28 mW).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -458,12 +460,12 @@ at every corner. Every transient deck uses KLU and sets its state nodes by
    chord gain between 0.5 and 1.3 V). A 3 ns probe measures the tank's
    common mode and the step that the varactors' charge puts on vtune at
    start, and every later run kicks the tank about that common mode with
-   vtune started that far below vctrl. A search point whose operating point
-   fails is made again with the divider parked by its enable, and later
-   points then start parked. The search points run in one ngspice session,
-   each set by alterparam and reset. A run at the start voltage, with the
-   divider's P register started at the preset word 14, pauses every 4 ns
-   from 24 ns and stops at the divider's first whole cycle (60 ns at most).
+   vtune started that far below vctrl. The divider is parked by its enable
+   through every operating point and enabled 0.125 ns into the run. A
+   point whose operating point fails is made again unseeded. The search
+   points run in one ngspice session, each set by alterparam and reset. A
+   run at the start voltage pauses every 4 ns from 24 ns and stops at the
+   divider's first whole cycle (60 ns at most).
    It gives the oscillator frequency there and a snapshot of the state
    nodes of the divider, detector and bias generator. Every run
    checks the bias reference after its operating point. A DC deck measures
