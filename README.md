@@ -28,50 +28,39 @@ corner. Jitter and phase noise are estimates. Every row of the specification
 that is not met or not built yet is listed with its reason in
 `signoff/pending`, which CI prints at the end of each run.
 
-The clean-clone CI run of commit e2934d8 (66.5 minutes of wall time, 268
-CPU minutes) ended SIGNOFF FAIL. Its rows were OPEN, with every row that
-failed or gave no figure on the pending list, but the fault
-logic_difference_cleared_in_lock could not be shown while logic_failures
-fails without it, and it is now listed as pending too. Its oscillator has
-the 50 fF bank that spans the MIM capacitors' corner spread (design note
-3.15). Since that run the divider's CML loads are longer (design note
-5.9), the spur bench parks the divider through its operating point (design
-note 10.18), the agreement bench closes its loop at the detector's balance
-(design note 13.11), and the model bench reads the pump at four codes. The
-rows these change carry figures from `signoff sim` runs on commits 6f610cb,
-6b7b77c, 3c14d65 and e3a5b8b, marked dev. The lock bench now parks the
-divider through every search operating point (design note 7.48). It locked
-at tt, slow and fast and at the five crossings, though signoff took no
-figure at ss, -40 C, where a retried search point voided the run (section
-1.2). The agreement bench's transistor run stops at fast
-on a varactor model overflow (design note 13.10), five of the twenty spur
-samples give no figure because the bias reference leaves its check under
-mismatch (design note 10.17), two logic bench checks fail on the band
-tables of the new bank, and hk_ceiling and tri_ceiling error because
-signoff reads the locked out_of_reach records as files. The table gives
-each row with its worst figure over the corners. A figure marked CI comes
-from that run, and the others from the development runs named in sections
-1.2 and 1.6.
+The clean-clone CI run of commit 4c2749b (30.3 minutes of wall time, about
+167 CPU minutes) ended SIGNOFF OPEN: every row that failed or gave no figure
+is on the pending list. Its oscillator has the 50 fF bank that spans the
+MIM capacitors' corner spread (design note 3.15), and its divider the CML
+loads that count at ss with low passives (design note 5.9). The agreement
+bench's loop at fast was not in lock before the reference step, five of
+the twenty spur samples give no figure because the bias reference leaves
+its check under mismatch (design note 10.17), two logic bench checks fail
+on the band tables of the new bank, and hk_ceiling and tri_ceiling error
+because signoff reads the locked out_of_reach records as files. The table
+gives each row with its worst figure over the corners. A figure marked CI
+comes from that run, and the others from the development runs named in
+sections 1.2 and 1.6.
 
 | Row | Worst figure (corner) | Limit | Source | State |
 |---|---|---|---|---|
-| range_low | 2.79780 GHz (fast, CI) | at most 2.9 GHz | schematic | met |
-| range_high | 3.14502 GHz (slow, CI) | at least 3.05 GHz | schematic | met |
+| range_low | 2.79775 GHz (fast, CI) | at most 2.9 GHz | schematic | met |
+| range_high | 3.14499 GHz (slow, CI) | at least 3.05 GHz | schematic | met |
 | band_overlap | 91.41 MHz (slow, CI) | at least 15 MHz | schematic | met |
 | tracking | 150.9 mV (slow, CI) | at least 50 mV | schematic | met |
-| range_ceiling | 3.31704 GHz (fast, CI) | at most 3.6 GHz | schematic | met |
-| divider_speed | 4.3 GHz (tt, slow and fast, dev 6f610cb) | at least 3.6 GHz | schematic | met |
+| range_ceiling | 3.31697 GHz (fast, CI) | at most 3.6 GHz | schematic | met |
+| divider_speed | 4.3 GHz (tt, slow and fast, CI) | at least 3.6 GHz | schematic | met |
 | output_duty | 52.29 % (fast, CI) | at least 45 and at most 55 % | schematic | met |
 | output_swing | 99.10 % of vdd (slow, CI) | at least 90 % of vdd | schematic | met |
-| ref_spur | -85.24 dBc (fast, dev 3c14d65) | at most -45 dBc | schematic | met |
-| ref_spur_mismatch | -83.74 dBc over 15 of 20 samples (tt, dev 3c14d65); 5 samples without a figure | at most -45 dBc | schematic | unmet, pending |
+| ref_spur | -85.24 dBc (fast, CI) | at most -45 dBc | schematic | met |
+| ref_spur_mismatch | -83.74 dBc over 15 of 20 samples (tt, CI); 5 samples without a figure | at most -45 dBc | schematic | unmet, pending |
 | bandwidth_low | 0.885 MHz (slow, CI) | at least 0.8 MHz | model | met |
 | bandwidth_high | 1.157 MHz (slow, CI) | at most 1.2 MHz | model | met |
 | phase_margin | 51.49 deg (fast, CI) | at least 50 deg | model | met |
-| jitter | 0.8869 ps rms (slow, CI) | at most 1.5 ps rms | model estimate | met |
+| jitter | 0.887 ps rms (slow, CI) | at most 1.5 ps rms | model estimate | met |
 | hk_reduction | 18.56 dB (slow, CI) | at least 16 dB | model | met |
 | tri_reduction | 18.80 dB (fast, CI) | at least 13 dB | model | met |
-| hk_ceiling | -3.23 ppm (slow, dev 6b7b77c) | at least 0 ppm | model | out of reach, pending |
+| hk_ceiling | -3.23 ppm (slow, CI) | at least 0 ppm | model | out of reach, pending |
 | tri_ceiling | -3.26 ppm (fast, CI) | at least 0 ppm | model | out of reach, pending |
 | hk_depth | 4547.7 ppm (slow, CI) | at least 4400 and at most 4600 ppm | model | met |
 | tri_depth | 4558.0 ppm (slow, CI) | at least 4400 and at most 4600 ppm | model | met |
@@ -79,11 +68,11 @@ from that run, and the others from the development runs named in sections
 | division_high | 31 (RTL sequence, CI) | at most 31 | model | met |
 | hk_advantage (stretch) | -0.33 dB (tt and slow, CI) | at least 2 dB | model | unmet |
 | cold_lock (stretch) | 60.52 us (fast, CI) | at most 60 us | model | unmet |
-| lock_typical | 1 (tt, dev e3a5b8b) | at least 1 | schematic | met |
-| lock_corners | 1 at tt, slow and fast (dev e3a5b8b) | at least 1 | schematic | met |
-| power | 17.590 mW (tt, dev e3a5b8b) | at most 34 mW | schematic | met |
-| model_agreement | 8.43 % (tt, dev 6b7b77c); no figure at fast | at most 20 % | schematic and model | unmet at fast, pending |
-| agreement_loop_gain (project) | 83.82 % of the model's (tt, dev 6b7b77c); no figure at fast | at least 90 and at most 110 % | schematic and model | unmet, pending |
+| lock_typical | 1 (tt, CI) | at least 1 | schematic | met |
+| lock_corners | 1 at tt, slow and fast (CI) | at least 1 | schematic | met |
+| power | 17.590 mW (tt, CI) | at most 34 mW | schematic | met |
+| model_agreement | 8.43 % (tt, CI); no figure at fast | at most 20 % | schematic and model | unmet at fast, pending |
+| agreement_loop_gain (project) | 83.82 % of the model's (tt, CI); no figure at fast | at least 90 and at most 110 % | schematic and model | unmet, pending |
 | logic_failures | 2 (CI) | at most 0 | RTL | unmet, pending |
 | logic_checks | 1188 (CI) | at least 200 | RTL | met |
 | logic_reset | 0 (CI) | at most 0 | RTL | met |
@@ -97,7 +86,7 @@ from that run, and the others from the development runs named in sections
 | window_high | 8.22 mV (slow, CI) | at most 25 mV | schematic | met |
 | window_load | 0.758 nA (slow, CI) | at most 10 nA | schematic | met |
 | pump_step | 0.302 % (slow, CI) | at most 2 % | schematic | met |
-| oscillator_settling | 3276.3 ppm (fast, CI) | at most 4000 ppm | schematic | met |
+| oscillator_settling | 3301.9 ppm (fast, CI) | at most 4000 ppm | schematic | met |
 
 ### 1.1 Closed loop
 
@@ -107,10 +96,10 @@ development runs on the repaired blocks before the 14 kHz tail filter
 their estimated wire loads; the correction gains are those recomputed with
 the filter deck that carries the varactors (commit 3b82855). The settling
 run behind them uses fitted oscillator and divider models, as section 4.1
-describes. They were measured on the 33 fF bank. On the 50 fF bank, the
-longer divider loads and the parked search (signoff sim on commit e3a5b8b)
-the bench locked at tt, slow and fast (settling 1.506, 0.707 and 1.436 us,
-17.59, 14.59 and 21.28 mW).
+describes. They were measured on the 33 fF bank. In the clean-clone CI
+run of commit 4c2749b, with the 50 fF bank, the longer divider loads and
+the parked search, the bench locked at tt, slow and fast in bands 6, 3 and
+8 (settling 1.506, 0.707 and 1.436 us, 17.59, 14.59 and 21.28 mW).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -142,7 +131,7 @@ during development with `signoff sim` at each corner. Each table names its
 commit. They are schematic figures.
 
 The oscillator's range ends are read 36 to 40 ns after start, on settled
-frequencies (vco bench, in the clean-clone CI run of commit e2934d8 at tt,
+frequencies (vco bench, in the clean-clone CI run of commit 4c2749b at tt,
 slow and fast, and its short form at the five crossings of `make
 crossings` on commit 6b7b77c, whose oscillator is the same). The bank unit is 50 fF and the fixed
 capacitor 612 fF (design note 3.15). Overlap and tracking at the passives
@@ -151,9 +140,9 @@ d57346c).
 
 | Corner | range_low | range_high | Least overlap | Tracking | range_ceiling | Settling |
 |---|---|---|---|---|---|---|
-| tt | 2.7354 GHz (165 MHz spare) | 3.2088 GHz (159 MHz) | 106.5 MHz | 195.0 mV | 3.2586 GHz | 2662 ppm |
-| slow | 2.6647 GHz (235 MHz) | 3.1450 GHz (95 MHz) | 91.4 MHz | 150.9 mV | 3.1839 GHz | 1874 ppm |
-| fast | 2.7978 GHz (102 MHz) | 3.2595 GHz (210 MHz) | 124.0 MHz | 245.9 mV | 3.3170 GHz | 3276 ppm |
+| tt | 2.7354 GHz (165 MHz spare) | 3.2087 GHz (159 MHz) | 106.5 MHz | 195.0 mV | 3.2586 GHz | 2681 ppm |
+| slow | 2.6647 GHz (235 MHz) | 3.1450 GHz (95 MHz) | 91.4 MHz | 150.9 mV | 3.1839 GHz | 1886 ppm |
+| fast | 2.7978 GHz (102 MHz) | 3.2594 GHz (209 MHz) | 124.0 MHz | 245.9 mV | 3.3170 GHz | 3302 ppm |
 | ss, -40 C, 1.71 V | 2.6773 GHz (223 MHz) | 3.1678 GHz (118 MHz) | | | 3.2099 GHz | 1833 ppm |
 | ff, -40 C, 1.71 V | 2.8085 GHz (92 MHz) | 3.2607 GHz (211 MHz) | | | 3.3236 GHz | 3298 ppm |
 | ff, 125 C, 1.71 V | 2.7957 GHz (104 MHz) | 3.2415 GHz (192 MHz) | | | 3.2981 GHz | 3035 ppm |
@@ -260,33 +249,32 @@ model, from the loop's peaking on the last 10 ppm step.
 
 Every bench runs one ngspice process at a time and prints its CPU and wall
 minutes. The table gives the CPU minutes of each run in the clean-clone CI
-run of commit e2934d8, where signoff ran eight bench runs at once on 8
-cores, with each bench's minutes. Other simulations ran beside it at the
-lowest priority. A run that stopped prints no figure, and its CPU time is
-summed from its stage logs.
+run of commit 4c2749b, where signoff ran eight bench runs at once on 8
+cores and nothing else ran beside it, with each bench's minutes. A run that
+gives no figure prints no CPU line, and its CPU time is summed from its
+stage logs.
 
 | Bench | tt | slow | fast | Minutes |
 |---|---|---|---|---|
-| lock | 18.7 | 15.5 | 20.0 | 95 |
-| agreement | 21.7 | about 18.6 (stopped) | about 14.8 (stopped) | 110 |
-| vco | 13.2 | 12.4 | 15.2 | 80 |
-| model | 7.8 | 6.8 | 8.6 | 49 |
-| mmd | 4.4 | 3.8 | 6.1 | 31 |
-| spur | 1.4 | 1.7 | 2.8 | 15 |
-| outbuf | 2.0 | 1.9 | 2.3 | 12 |
-| pump_step | 0.7 | 0.7 | 0.7 | 15 |
+| lock | 11.7 | 9.8 | 12.4 | 95 |
+| agreement | 15.1 | 12.5 | about 18.5 (no figure) | 110 |
+| vco | 8.7 | 8.3 | 9.9 | 80 |
+| model | 4.9 | 4.3 | 5.1 | 49 |
+| mmd | 3.2 | 2.7 | 4.1 | 31 |
+| spur | 0.7 | 1.1 | 1.2 | 15 |
+| outbuf | 1.1 | 1.1 | 1.4 | 12 |
+| pump_step | 0.4 | 0.4 | 0.4 | 15 |
 | window | 0.1 | 0.1 | 0.1 | 10 |
-| logic_bench | 1.3 | | | 6 |
+| logic_bench | 1.0 | | | 6 |
 
-The 20 spur samples at tt took 25.8 CPU minutes for the 14 that gave a
-figure. The bench runs of the sign-off rows add up to about 229 CPU
-minutes, and the fault runs to 39.0 more (25.0 minutes of wall
-time, most of it the model bench at three corners again under the fault
-filter_c1_multiplier). The whole run took 66.5 minutes of wall time and
-about 268 CPU minutes, against the budget of 240 CPU minutes and the aim
-of 30 minutes (pending: ci_time). The lock bench stays under its own
-target of 20 CPU minutes a corner (20.0 at fast). Every bench ended within
-a third of its minutes.
+The 20 spur samples at tt took 14.1 CPU minutes, 13.3 of them for the 15
+that gave a figure. The bench runs of the sign-off rows add up to about 154
+CPU minutes, and the fault runs to 12.8 more. The whole run took 30.3
+minutes of wall time and about 167 CPU minutes, within the budget of 240
+CPU minutes and just over the aim of 30 minutes (pending: ci_time). Every
+bench ended within a third of its minutes. The same benches took 1.4 to 2
+times the CPU in the CI run of commit e2934d8, when other simulations ran
+beside it on the same cores.
 
 ### 1.5 Development decks
 
