@@ -401,31 +401,16 @@ note [format "model: pump %.1f uA, gain %.1f MHz/V, bandwidth %.3f MHz" [dict ge
 # the filter at the lock point, with the first phase repeated and its cycle
 # dropped. The balance is kept as the fb clock's delay behind the reference
 # clock.
-proc search_pwl {phases} {
-    set points {0 0}
-    set index 0
-    foreach phase $phases {
-        set start [expr {$::search_edge + $index * $::ref_period + $phase}]
-        lappend points [format %.6g $start] 0 [format %.6g [expr {$start + 0.2e-9}]] $::vdd \
-            [format %.6g [expr {$start + 5.0e-9}]] $::vdd [format %.6g [expr {$start + 5.2e-9}]] 0
-        incr index
-    }
-    return [join $points " "]
-}
-
 set code_lines {}
 foreach name {icp5 icp4 icp3 icp2 icp1 icp0} bit [bits $icp 6] {
     lappend code_lines "v$name d$name 0 [expr {$bit * $vdd}]" \
         "x$name d$name 0 0 vddd vddd $name sky130_fd_sc_hd__buf_2"
 }
 set search_all [concat [lindex $search_phases 0] $search_phases]
-set search_edges {}
-foreach phase $search_all {
-    lappend search_edges [expr {$search_edge + [llength $search_edges] * $ref_period}]
-}
+set search_edges [spurmeas::edge_times $search_edge $ref_period [llength $search_all]]
 set search_stop [format %.6g [expr {[lindex $search_edges end] + $charge_after + 0.1e-9}]]
 set search_text [fill_template spur_pump.sp [list @HEADER@ $header @NETLIST@ $netlist \
-    @VCTRL@ $vtune_lock @TREF@ $search_edge @FBPWL@ [search_pwl $search_all] \
+    @VCTRL@ $vtune_lock @TREF@ $search_edge @FBPWL@ [spurmeas::fb_pwl $search_edge $ref_period $vdd $search_all] \
     @CODE@ [join $code_lines \n] @TSTEP@ $search_step @TMAX@ $search_limit @TSTOP@ $search_stop \
     @WAVES@ balance.txt @OPTIONS@ {}]]
 run_ngspice blocks balance.sp $search_text balance.log
@@ -444,18 +429,9 @@ set ref_clocks [lockmeas::rising_edges $search_time [dict get $search_waves v(re
 set fb_clocks  [lockmeas::rising_edges $search_time [dict get $search_waves v(xpfd.fb_clk)] $half]
 set clock_delays {}
 set ref_delays {}
-proc nearest_edge {edges at} {
-    set chosen ""
-    foreach edge $edges {
-        if {$chosen eq "" || abs($edge - $at) < abs($chosen - $at)} {
-            set chosen $edge
-        }
-    }
-    return $chosen
-}
 foreach edge [lrange $search_edges 1 end] {
-    set ref_clock [nearest_edge $ref_clocks [expr {$edge + 0.3e-9}]]
-    set fb_clock [nearest_edge $fb_clocks $ref_clock]
+    set ref_clock [spurmeas::nearest_edge $ref_clocks [expr {$edge + 0.3e-9}]]
+    set fb_clock [spurmeas::nearest_edge $fb_clocks $ref_clock]
     if {$ref_clock eq "" || $fb_clock eq "" || abs($ref_clock - $edge - 0.3e-9) > 0.3e-9
             || abs($fb_clock - $ref_clock) > 1e-9} {
         fail [format "balance search: no clock edges about the reference edge at %.3f ns" [expr {$edge * 1e9}]]

@@ -196,27 +196,6 @@ proc logic_lines {names value} {
     return [join $lines \n]
 }
 
-# fb source with one rising edge a reference cycle, each at its own phase
-proc fb_pwl {phases} {
-    set points {0 0}
-    set index 0
-    foreach phase $phases {
-        set start [expr {$::first_edge + $index * $::ref_period + $phase}]
-        lappend points [format %.6g $start] 0 [format %.6g [expr {$start + 0.2e-9}]] $::vdd \
-            [format %.6g [expr {$start + 5.0e-9}]] $::vdd [format %.6g [expr {$start + 5.2e-9}]] 0
-        incr index
-    }
-    return [join $points " "]
-}
-
-proc edge_times {count} {
-    set edges {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend edges [expr {$::first_edge + $index * $::ref_period}]
-    }
-    return $edges
-}
-
 # Mean delay of each fb clock edge behind the nearest reference clock edge
 proc clock_phase {waves from} {
     set time [dict get $waves time]
@@ -224,12 +203,7 @@ proc clock_phase {waves from} {
     set fb_edges  [lockmeas::rising_edges $time [dict get $waves v(xpfd.fb_clk)] $::half]
     set delays {}
     foreach edge [lmap edge $ref_edges {expr {$edge > $from ? $edge : [continue]}}] {
-        set nearest ""
-        foreach fb $fb_edges {
-            if {$nearest eq "" || abs($fb - $edge) < abs($nearest - $edge)} {
-                set nearest $fb
-            }
-        }
+        set nearest [spurmeas::nearest_edge $fb_edges $edge]
         if {$nearest eq "" || abs($nearest - $edge) > 1e-9} {
             fail [format "no fb clock edge within 1 ns of the reference clock edge at %.3f ns" [expr {$edge * 1e9}]]
         }
@@ -495,10 +469,10 @@ note [format "filter at %.0f MHz: %.2f ohm at %.1f deg to vtune, %.2f ohm at vct
 # draws its devices in netlist order, so another netlist is another sample.
 # The charge of a cycle moves vctrl by about 0.2 mV on the filter.
 proc pump_run {name phases {seed {}}} {
-    global header netlist vtune_lock code_lines first_edge ref_period time_step step_limit after margin
+    global header netlist vtune_lock code_lines first_edge ref_period vdd time_step step_limit after margin
     set stop [format %.6g [expr {$first_edge + ([llength $phases] - 1) * $ref_period + $after + $margin}]]
     set output [run_ngspice $name.sp [fill_template spur_pump.sp [list @HEADER@ $header @NETLIST@ $netlist \
-        @VCTRL@ $vtune_lock @TREF@ $first_edge @FBPWL@ [fb_pwl $phases] @CODE@ $code_lines \
+        @VCTRL@ $vtune_lock @TREF@ $first_edge @FBPWL@ [spurmeas::fb_pwl $first_edge $ref_period $vdd $phases] @CODE@ $code_lines \
         @TSTEP@ $time_step @TMAX@ $step_limit @TSTOP@ $stop @WAVES@ $name.txt]] $name.log [list $name.txt] \
         pumpmeas::log_error 0 $seed]
     if {[catch {lockmeas::initial_solution $output} ::pump_solution]} {
@@ -528,11 +502,11 @@ proc pump_seed {solution} {
 # Charges of first and settled cycles mixed in one search can fall with the
 # phase and miss the balance.
 proc charge_search {phases name} {
-    global before after
+    global before after first_edge ref_period
     set waves [pump_run $name [concat [lindex $phases 0] $phases]]
     if {[catch {
         lrange [spurmeas::cycle_charges [dict get $waves time] [dict get $waves i(vmeter)] \
-            [edge_times [expr {[llength $phases] + 1}]] $before $after] 1 end
+            [spurmeas::edge_times $first_edge $ref_period [expr {[llength $phases] + 1}]] $before $after] 1 end
     } charges]} {
         fail "$name: $charges"
     }
@@ -566,7 +540,7 @@ note [format "balance at fb %+.1f ps against ref at the sources" [expr {$balance
 # ------------------------------------------------------------------------------
 # detector and pump at the balance into the filter
 # ------------------------------------------------------------------------------
-set spur_edges [edge_times [expr {$spur_cycles + 1}]]
+set spur_edges [spurmeas::edge_times $first_edge $ref_period [expr {$spur_cycles + 1}]]
 set waves [pump_run spur [lrepeat [llength $spur_edges] $balance] [pump_seed $pump_solution]]
 
 if {[catch {

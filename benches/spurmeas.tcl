@@ -157,6 +157,38 @@ proc spurmeas::cycle_charges {times current edges before after} {
     return $charges
 }
 
+# Reference edges of count cycles from first
+proc spurmeas::edge_times {first period count} {
+    set edges {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend edges [expr {$first + $index * $period}]
+    }
+    return $edges
+}
+
+# fb source with one rising edge a reference cycle from first, each at its
+# own phase, as PWL points
+proc spurmeas::fb_pwl {first period vdd phases} {
+    set points {0 0}
+    foreach edge [edge_times $first $period [llength $phases]] phase $phases {
+        set start [expr {$edge + $phase}]
+        lappend points [format %.6g $start] 0 [format %.6g [expr {$start + 0.2e-9}]] $vdd \
+            [format %.6g [expr {$start + 5.0e-9}]] $vdd [format %.6g [expr {$start + 5.2e-9}]] 0
+    }
+    return [join $points " "]
+}
+
+# Edge of a list nearest a time, "" for no edge
+proc spurmeas::nearest_edge {edges at} {
+    set chosen ""
+    foreach edge $edges {
+        if {$chosen eq "" || abs($edge - $at) < abs($chosen - $at)} {
+            set chosen $edge
+        }
+    }
+    return $chosen
+}
+
 # Phase of fb against ref where the charge a cycle crosses zero. A later fb
 # lengthens the up pulse, so the charge must rise with the phase.
 proc spurmeas::balance {phases charges} {

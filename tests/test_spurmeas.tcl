@@ -192,6 +192,42 @@ test spur-missing {a missing current fails} -body {
 # ------------------------------------------------------------------------------
 # balance search
 # ------------------------------------------------------------------------------
+test edges-known {three cycles of 10 ns from 3 ns} -body {
+    lmap edge [spurmeas::edge_times 3e-9 10e-9 3] {format %.1f [expr {$edge * 1e9}]}
+} -result {3.0 13.0 23.0}
+
+test edges-none {no cycle gives no edge} -body {
+    spurmeas::edge_times 3e-9 10e-9 0
+} -result {}
+
+test fb-pwl-known {an fb edge 50 ps early and one 20 ps late, 5 ns high} -body {
+    spurmeas::fb_pwl 3e-9 10e-9 1.8 {-50e-12 20e-12}
+} -result {0 0 2.95e-09 0 3.15e-09 1.8 7.95e-09 1.8 8.15e-09 0 1.302e-08 0 1.322e-08 1.8 1.802e-08 1.8 1.822e-08 0}
+
+test fb-pwl-garbled {a garbled phase fails} -body {
+    spurmeas::fb_pwl 3e-9 10e-9 1.8 {-50e-12 late}
+} -returnCodes error -match glob -result {*}
+
+test nearest-known {the edge nearest 12 ns of 3, 13 and 23 ns is 13 ns} -body {
+    spurmeas::nearest_edge {3e-9 13e-9 23e-9} 12e-9
+} -result 13e-9
+
+test nearest-order {edges given in falling order give the same edge} -body {
+    spurmeas::nearest_edge {23e-9 13e-9 3e-9} 12e-9
+} -result 13e-9
+
+test nearest-midpoint {a time past the midpoint picks the upper edge} -body {
+    spurmeas::nearest_edge {3e-9 13e-9} 8.5e-9
+} -result 13e-9
+
+test nearest-empty {no edge gives an empty answer} -body {
+    spurmeas::nearest_edge {} 12e-9
+} -result {}
+
+test nearest-garbled {a garbled edge fails} -body {
+    spurmeas::nearest_edge {3e-9 edge} 12e-9
+} -returnCodes error -match glob -result {*}
+
 test balance-known {charge of 0.2 fC/ps through zero at -46 ps gives -46 ps} -body {
     set phases {-90e-12 -45e-12 0 45e-12}
     set charges [lmap phase $phases {expr {0.2e-3 * ($phase + 46e-12)}}]
